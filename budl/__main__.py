@@ -1,0 +1,2 @@
+from budl.cli import main
+main()

@@ -1,0 +1,215 @@
+"""Reading hand-written CDL cells.
+
+A cell is one .SUBCKT of sg13_lv_nmos / sg13_lv_pmos M cards, with a
+*.PININFO line giving each port's direction (I, O, B; the supplies VDD and VSS
+are recognised by name).  Every error names the file and line.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str  # "n" or "p"
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float  # um, total over fingers and multiplier
+    l: float  # um
+    fingers: int
+    line: int
+    model: str = ""
+
+    @property
+    def finger_w(self) -> float:
+        return self.w / self.fingers
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list[str]
+    directions: dict[str, str]  # port -> "input" | "output" | "inout" | "power" | "ground"
+    devices: list[Device]
+    path: Path
+    line: int
+    functions: dict[str, str] = field(default_factory=dict)
+
+    @property
+    def inputs(self) -> list[str]:
+        return [p for p in self.ports if self.directions[p] == "input"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [p for p in self.ports if self.directions[p] == "output"]
+
+    def nets(self) -> set[str]:
+        return {n for dev in self.devices for n in (dev.d, dev.g, dev.s)}
+
+
+def _value(text: str, where: str) -> float:
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)", text.strip().lower())
+    if not m:
+        raise NetlistError(f"{where}: cannot read the number '{text}'")
+    return float(m.group(1)) * _SI[m.group(2)]
+
+
+def _logical_lines(path: Path):
+    """Yield (line number, text) with '+' continuations joined."""
+    pending, start = None, 0
+    for no, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.rstrip()
+        if line.startswith("+"):
+            if pending is None:
+                raise NetlistError(f"{path}:{no}: continuation line with nothing to continue")
+            pending += " " + line[1:]
+            continue
+        if pending is not None:
+            yield start, pending
+        pending, start = line, no
+    if pending is not None:
+        yield start, pending
+
+
+def read(path: str | Path, cell: str | None = None, min_w: float = 0.15, min_l: float = 0.13) -> Cell:
+    """Read one subcircuit (the only one, or the one named `cell`)."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such file")
+    cells: dict[str, Cell] = {}
+    current: Cell | None = None
+    for no, line in _logical_lines(path):
+        where = f"{path}:{no}"
+        text = line.strip()
+        if not text:
+            continue
+        upper = text.upper()
+        if upper.startswith("*.PININFO"):
+            if current is None:
+                raise NetlistError(f"{where}: *.PININFO outside a .SUBCKT")
+            for item in text.split()[1:]:
+                if ":" not in item:
+                    raise NetlistError(f"{where}: malformed PININFO item '{item}'")
+                pin, d = item.split(":", 1)
+                if pin not in current.ports:
+                    raise NetlistError(f"{where}: PININFO names '{pin}', which is not a port")
+                if d.upper() not in ("I", "O", "B"):
+                    raise NetlistError(f"{where}: direction '{d}' of '{pin}' is not I, O or B")
+                current.directions[pin] = {"I": "input", "O": "output", "B": "inout"}[d.upper()]
+            continue
+        if text.startswith("*"):
+            fm = re.match(r"\*\.FUNCTION\s+(\w+)\s*=\s*(.+)", text, re.I)
+            if fm and current is not None:
+                current.functions[fm.group(1)] = fm.group(2).strip()
+            continue
+        words = text.split()
+        if upper.startswith(".SUBCKT"):
+            if current is not None:
+                raise NetlistError(f"{where}: .SUBCKT inside .SUBCKT {current.name}")
+            if len(words) < 3:
+                raise NetlistError(f"{where}: .SUBCKT needs a name and ports")
+            current = Cell(words[1], words[2:], {}, [], path, no)
+            if len(set(current.ports)) != len(current.ports):
+                raise NetlistError(f"{where}: a port is listed twice")
+            continue
+        if upper.startswith(".ENDS"):
+            if current is None:
+                raise NetlistError(f"{where}: .ENDS without .SUBCKT")
+            _finish(current, where, min_w, min_l)
+            cells[current.name] = current
+            current = None
+            continue
+        if upper.startswith((".END", ".GLOBAL", ".PARAM", ".INCLUDE")):
+            continue
+        if current is None:
+            raise NetlistError(f"{where}: card outside a .SUBCKT: '{words[0]}'")
+        if upper[0] != "M":
+            raise NetlistError(f"{where}: only M device cards are allowed, found '{words[0]}'")
+        current.devices.append(_device(words, where, no))
+    if current is not None:
+        raise NetlistError(f"{path}:{current.line}: .SUBCKT {current.name} has no .ENDS")
+    if not cells:
+        raise NetlistError(f"{path}: no .SUBCKT found")
+    if cell is None:
+        if len(cells) > 1:
+            raise NetlistError(f"{path}: several subcircuits, name one with --cell: {', '.join(cells)}")
+        return next(iter(cells.values()))
+    if cell not in cells:
+        raise NetlistError(f"{path}: no subcircuit named {cell} (found {', '.join(cells)})")
+    return cells[cell]
+
+
+def _device(words: list[str], where: str, no: int) -> Device:
+    pos = [w for w in words[1:] if "=" not in w]
+    params = {}
+    for w in words[1:]:
+        if "=" in w:
+            k, v = w.split("=", 1)
+            params[k.lower()] = v
+    if len(pos) != 5:
+        raise NetlistError(f"{where}: M card needs drain gate source bulk model, got {' '.join(pos)}")
+    d, g, s, b, model = pos
+    if model not in MODELS:
+        raise NetlistError(f"{where}: unknown device model '{model}' (allowed: {', '.join(MODELS)})")
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"{where}: {words[0]} has no {key}=")
+    w = _value(params["w"], where) * 1e6
+    l = _value(params["l"], where) * 1e6
+    m = int(_value(params.get("m", "1"), where))
+    ng = int(_value(params.get("ng", params.get("nf", "1")), where))
+    if m < 1 or ng < 1:
+        raise NetlistError(f"{where}: m and ng must be at least 1")
+    return Device(words[0], MODELS[model], d, g, s, b, round(w * m, 4), round(l, 4), ng * m, no, model)
+
+
+def _finish(cell: Cell, where: str, min_w: float, min_l: float) -> None:
+    path = cell.path
+    for port in cell.ports:
+        if port in SUPPLIES:
+            cell.directions[port] = SUPPLIES[port].lower()
+        elif port not in cell.directions:
+            raise NetlistError(f"{path}:{cell.line}: port {port} has no direction in *.PININFO")
+    for s in SUPPLIES:
+        if s not in cell.ports:
+            raise NetlistError(f"{path}:{cell.line}: {cell.name} has no {s} port")
+    if not cell.devices:
+        raise NetlistError(f"{path}:{cell.line}: {cell.name} has no devices")
+    for dev in cell.devices:
+        at = f"{path}:{dev.line}"
+        if dev.finger_w < min_w - 1e-9:
+            raise NetlistError(f"{at}: {dev.name} finger width {dev.finger_w:.3f}u is below the kit minimum {min_w}u")
+        if dev.l < min_l - 1e-9:
+            raise NetlistError(f"{at}: {dev.name} length {dev.l:.3f}u is below the kit minimum {min_l}u")
+        want = "VSS" if dev.kind == "n" else "VDD"
+        if dev.b != want:
+            raise NetlistError(f"{at}: {dev.name} bulk is {dev.b}, expected {want}")
+    driven = {n for dev in cell.devices for n in (dev.d, dev.s)}
+    gates = {dev.g for dev in cell.devices}
+    for dev in cell.devices:
+        if dev.g not in cell.ports and dev.g not in driven:
+            raise NetlistError(f"{path}:{dev.line}: gate of {dev.name} is floating: net {dev.g} is no port and nothing drives it")
+    counts: dict[str, int] = {}
+    for dev in cell.devices:
+        for n in {dev.d, dev.s, dev.g}:
+            counts[n] = counts.get(n, 0) + 1
+    for dev in cell.devices:
+        for n in (dev.d, dev.s):
+            if n not in cell.ports and counts[n] < 2 and n not in gates:
+                raise NetlistError(f"{path}:{dev.line}: net {n} of {dev.name} connects nothing else")
+    for port in cell.ports:
+        if port not in counts:
+            raise NetlistError(f"{path}:{cell.line}: port {port} connects to no device")
