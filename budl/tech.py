@@ -113,6 +113,7 @@ class Tech:
     rule_table: Path
     dbu: float = 0.001
     derived: dict[str, float] = field(default_factory=dict)
+    derived_objects: dict[str, object] = field(default_factory=dict, repr=False)
 
     def rule(self, name: str) -> float:
         try:

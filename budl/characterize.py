@@ -1,0 +1,696 @@
+"""NLDM characterisation of standard cells with ngspice and the kit's models.
+
+    spec = budl_cell_spec("cells/budl_qmux_1/budl_qmux_1.cdl")      # or kit_cell_spec("sg13g2_inv_1")
+    cells = characterize([spec], "typ")                              # -> [liberty.CellData]
+    liberty.write(path, header("typ"), cells)
+
+Everything the tables are measured against comes from the kit's Liberty at
+the same corner, read at run time: the index grids (7 slews x 7 loads), the
+delay and slew thresholds, slew_derate_from_library, voltage and
+temperature.
+
+Input waveform.  A table's input slew s means: the input crosses the slew
+thresholds (20 % and 80 %) s * slew_derate apart.  The input is not a linear
+ramp but the shape a CMOS inverter's output has (a "pre-driver" waveform,
+as commercial characterisers use): the shape is simulated once per corner,
+normalised so its 20-80 % time is one unit, and stretched to each slew.  Its
+slow tails matter: with a linear 0-100 % ramp of s / 0.6 the kit's inv_1
+tables are missed by up to 14 % at mid slews; with the pre-driver shape
+they agree within a few percent (reports/characterizer_validation.md).
+
+One ngspice run measures one arc in one side-input state at one slew, for
+all loads at once (one instance per load, each with its own supplies) and
+both input edges.  Runs go to a process pool on all cores.
+
+Extension point: a cell's measurements are `Job`s (anything with .label and
+.run() -> dict, picklable) planned by `plan_combinational`; a sequential
+cell will add its own planner and jobs (constraint bisection runs inside
+.run()) and its own collector, and reuse `simulate`, the conditions and the
+stimulus.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from budl import boolexpr, liberty, netlist
+from budl.spice import SimulationError, cdl_to_ngspice, simulate, subckt_ports
+from budl.tech import kit_path
+
+REPO = Path(__file__).resolve().parent.parent
+KIT_LIB_DIR = ("libs.ref", "sg13g2_stdcell", "lib")
+KIT_CDL = ("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
+SUPPLY, GROUND = "VDD", "VSS"
+
+# Corner name -> (MOS model section, the kit Liberty read for grids, thresholds, V and T).
+CORNERS = {
+    "typ": ("tt", "sg13g2_stdcell_typ_1p20V_25C.lib"),
+    "slow": ("ss", "sg13g2_stdcell_slow_1p08V_125C.lib"),
+}
+THRESHOLD_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                  "output_threshold_pct_rise", "output_threshold_pct_fall",
+                  "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                  "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                  "slew_derate_from_library")
+
+# The pre-driver: an inverter of minimum-drive sizes with a step input and a
+# load that gives it a mid-grid output slew.  Only its normalised shape is used.
+PREDRIVER_NMOS_W, PREDRIVER_PMOS_W, PREDRIVER_L = "0.74u", "1.12u", "0.13u"
+PREDRIVER_LOAD_PF = 0.1
+SHAPE_LEVELS = 61
+
+SETTLE_NS = 4.0          # first guess of the time an output needs to settle after an edge
+SETTLE_TRIES = 4         # the settle time doubles on each retry
+SETTLED_FRACTION = 0.02  # "settled": within 2 % of the rail at the end of the edge window
+TMAX_NS = 0.02           # .tran maximum step; PWL breakpoints refine the input edges
+
+
+class CharacterizeError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------- conditions
+
+@dataclass(frozen=True)
+class Conditions:
+    corner: str
+    mos: str
+    library: str  # e.g. budl_typ_1p20V_25C
+    kit_lib: str
+    voltage: float
+    temperature: float
+    process: float
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    thresholds: tuple[tuple[str, float], ...]
+
+    def pct(self, key: str) -> float:
+        """A threshold as a fraction of the supply (or the slew derate)."""
+        value = dict(self.thresholds)[key]
+        return value if key == "slew_derate_from_library" else value / 100.0
+
+
+@lru_cache(maxsize=None)
+def kit_library(file_name: str) -> liberty.Group:
+    return liberty.read(kit_path(*KIT_LIB_DIR, file_name))
+
+
+@lru_cache(maxsize=None)
+def conditions(corner: str) -> Conditions:
+    if corner not in CORNERS:
+        raise CharacterizeError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+    mos, file_name = CORNERS[corner]
+    lib = kit_library(file_name)
+    where = kit_path(*KIT_LIB_DIR, file_name)
+    # The delay grid is the template indexed by input slew and output load.
+    delay = [g for g in lib.groups if g.kind == "lu_table_template"
+             and g.attrs.get("variable_1") == "input_net_transition"
+             and g.attrs.get("variable_2") == "total_output_net_capacitance"]
+    if len(delay) != 1:
+        raise CharacterizeError(f"{where}: expected one slew x load delay template, found {len(delay)}")
+    missing = [k for k in THRESHOLD_KEYS if k not in lib.attrs]
+    if missing:
+        raise CharacterizeError(f"{where}: no {', '.join(missing)}")
+    stem = Path(file_name).stem
+    return Conditions(
+        corner=corner, mos=mos, library=stem.replace("sg13g2_stdcell", "budl"), kit_lib=file_name,
+        voltage=float(lib.attrs["nom_voltage"]), temperature=float(lib.attrs["nom_temperature"]),
+        process=float(lib.attrs.get("nom_process", 1)),
+        slews=tuple(liberty.index(delay[0], 1)), loads=tuple(liberty.index(delay[0], 2)),
+        thresholds=tuple((k, float(lib.attrs[k])) for k in THRESHOLD_KEYS))
+
+
+def header(corner: str) -> liberty.Header:
+    c = conditions(corner)
+    return liberty.Header(name=c.library, voltage=c.voltage, temperature=c.temperature, process=c.process,
+                          thresholds=dict(c.thresholds), slews=list(c.slews), loads=list(c.loads),
+                          comment=f"Budl, characterised with ngspice, kit models mos_{c.mos}")
+
+
+# ------------------------------------------------------------------ the cells
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    subckt: str  # ngspice-ready .subckt text
+    ports: tuple[str, ...]  # .subckt port order
+    inputs: tuple[str, ...]
+    functions: tuple[tuple[str, str], ...]  # (output, function text)
+    area: float | None = None
+
+    def function(self, output: str) -> boolexpr.Expr:
+        return boolexpr.parse(dict(self.functions)[output])
+
+    @property
+    def outputs(self) -> tuple[str, ...]:
+        return tuple(o for o, _ in self.functions)
+
+
+def _check_spec(spec: CellSpec, where: str) -> CellSpec:
+    for pin in spec.inputs + spec.outputs + (SUPPLY, GROUND):
+        if pin not in spec.ports:
+            raise CharacterizeError(f"{where}: pin {pin} of {spec.name} is not a port of its .subckt")
+    for out, text in spec.functions:
+        extra = [n for n in boolexpr.parse(text).inputs if n not in spec.inputs]
+        if extra:
+            raise CharacterizeError(f"{where}: function of {out} uses {', '.join(extra)}, which are not inputs")
+    return spec
+
+
+def budl_cell_spec(cdl: str | Path, spice: str | Path | None = None, area: float | None = None) -> CellSpec:
+    """Logic (pins, *.FUNCTION) from the hand CDL; devices from `spice` (an
+    extracted netlist) or, without it, from the CDL itself."""
+    cell = netlist.read(cdl)
+    if not cell.functions:
+        raise CharacterizeError(f"{cell.path}:{cell.line}: {cell.name} has no *.FUNCTION line")
+    source = Path(spice) if spice else Path(cdl)
+    text = source.read_text()
+    return _check_spec(CellSpec(
+        name=cell.name, subckt=cdl_to_ngspice(text, cell.name, str(source)),
+        ports=tuple(subckt_ports(text, cell.name, str(source))), inputs=tuple(cell.inputs),
+        functions=tuple((o, cell.functions[o]) for o in cell.outputs), area=area), str(source))
+
+
+def kit_cell_spec(name: str) -> CellSpec:
+    """A shipped cell: devices from the kit's CDL (schematic), function and area from its typ Liberty."""
+    cdl = kit_path(*KIT_CDL)
+    text = cdl.read_text()
+    lib_cell = kit_library(CORNERS["typ"][1]).get("cell", name)
+    if lib_cell is None:
+        raise CharacterizeError(f"{kit_path(*KIT_LIB_DIR, CORNERS['typ'][1])}: no cell {name}")
+    pins = lib_cell.all("pin")
+    return _check_spec(CellSpec(
+        name=name, subckt=cdl_to_ngspice(text, name, str(cdl)), ports=tuple(subckt_ports(text, name, str(cdl))),
+        inputs=tuple(p.name for p in pins if p.attrs.get("direction") == "input"),
+        functions=tuple((p.name, p.attrs["function"]) for p in pins if p.attrs.get("direction") == "output"),
+        area=float(lib_cell.attrs["area"]) if "area" in lib_cell.attrs else None), str(cdl))
+
+
+# ------------------------------------------------------------------- stimulus
+
+@dataclass(frozen=True)
+class Shape:
+    """Normalised edge: time in slew units (0 at the 50 % point), level 0..1."""
+    u: tuple[float, ...]
+    v: tuple[float, ...]
+
+    @property
+    def span(self) -> float:
+        return self.u[-1] - self.u[0]
+
+
+def _levels() -> np.ndarray:
+    # Denser near both rails, where the tails are.
+    s = np.linspace(0.0, 1.0, SHAPE_LEVELS)
+    return 0.001 + 0.998 * (0.5 - 0.5 * np.cos(np.pi * s))
+
+
+@lru_cache(maxsize=None)
+def predriver_shapes(corner: str, run_root: str) -> tuple[Shape, Shape]:
+    """(rising, falling) input shapes from the pre-driver at this corner."""
+    c = conditions(corner)
+    levels = _levels()
+    shapes = []
+    for rising in (True, False):
+        start, end = (c.voltage, 0.0) if rising else (0.0, c.voltage)
+        lines = [f".temp {c.temperature}",
+                 f"vdd vdd 0 {c.voltage}",
+                 f"vin in 0 pwl(0 {start} 1n {start} 1.001n {end})",
+                 f"xn out in 0 0 sg13_lv_nmos w={PREDRIVER_NMOS_W} l={PREDRIVER_L} ng=1 m=1",
+                 f"xp out in vdd vdd sg13_lv_pmos w={PREDRIVER_PMOS_W} l={PREDRIVER_L} ng=1 m=1",
+                 f"cl out 0 {PREDRIVER_LOAD_PF}p",
+                 ".tran 1p 10n 0 2p"]
+        direction = "rise" if rising else "fall"
+        for i, lv in enumerate(levels):
+            level = lv if rising else 1 - lv
+            lines.append(f".measure tran t{i} when v(out)={level * c.voltage:.6g} td=1n {direction}=1")
+        m = simulate("\n".join(lines), Path(run_root) / corner / "predriver", c.mos, name=direction)
+        t = np.array([m[f"t{i}"] for i in range(len(levels))])
+        kind = "rise" if rising else "fall"
+        lo, hi = c.pct(f"slew_lower_threshold_pct_{kind}"), c.pct(f"slew_upper_threshold_pct_{kind}")
+        t_lo, t_hi, t_50 = np.interp([lo, hi, 0.5], levels, t)
+        shapes.append(Shape(tuple((t - t_50) / (t_hi - t_lo)), tuple(levels)))
+    return shapes[0], shapes[1]
+
+
+def _pwl_points(shape: Shape, t0: float, unit: float, rising: bool, vdd: float) -> list[tuple[float, float]]:
+    """The edge starting at t0 (ns), one slew unit = unit ns."""
+    return [(t0 + (u - shape.u[0]) * unit, (v if rising else 1 - v) * vdd) for u, v in zip(shape.u, shape.v)]
+
+
+# ----------------------------------------------------------------------- jobs
+
+@dataclass(frozen=True)
+class ArcJob:
+    """One input -> output arc in one side-input state at one input slew, all loads, both input edges.
+
+    Edge 1: the input rises; edge 2: it falls.  Measures per load k and edge e:
+    d{e}_{k} delay, s{e}_{k} output slew (thresholds to thresholds), qdd / qss
+    charge from VDD / into VSS over the edge window, qin input charge, v end level.
+    """
+    spec: CellSpec
+    cond: Conditions
+    shapes: tuple[Shape, Shape]
+    pin: str
+    output: str
+    state: tuple[tuple[str, int], ...]  # side inputs
+    positive: bool  # the output follows the input
+    slew: float
+    loads: tuple[float, ...]
+    run_dir: str
+
+    @property
+    def label(self) -> str:
+        st = "".join(f"{p}={v}" for p, v in self.state) or "-"
+        return f"{self.spec.name} {self.pin}->{self.output} [{st}] slew {self.slew:g}"
+
+    def edge_times(self, settle: float) -> tuple[float, float, float]:
+        unit = self.slew * self.cond.pct("slew_derate_from_library")
+        window = max(s.span for s in self.shapes) * unit + settle
+        t1 = 0.05
+        return t1, t1 + window, t1 + 2 * window
+
+    def deck(self, settle: float) -> str:
+        c, spec = self.cond, self.spec
+        unit = self.slew * c.pct("slew_derate_from_library")
+        t1, t2, t3 = self.edge_times(settle)
+        wave = [(0.0, 0.0)] + _pwl_points(self.shapes[0], t1, unit, True, c.voltage) \
+            + _pwl_points(self.shapes[1], t2, unit, False, c.voltage)
+        side = dict(self.state)
+        lines = [f".temp {c.temperature}", spec.subckt.rstrip(), f"vhi hi 0 {c.voltage}",
+                 "vin in 0 pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in wave) + ")"]
+        for k, load in enumerate(self.loads):
+            nets = {SUPPLY: f"vdd_{k}", GROUND: f"vss_{k}", self.pin: f"a_{k}", self.output: f"y_{k}"}
+            nets.update({p: ("hi" if v else "0") for p, v in side.items()})
+            nodes = [nets.get(p, f"{p.lower()}_open_{k}") for p in spec.ports]
+            lines += [f"vdd_{k} vdd_{k} 0 {c.voltage}", f"vss_{k} vss_{k} 0 0", f"vam_{k} in a_{k} 0",
+                      f"x_{k} {' '.join(nodes)} {spec.name}", f"cl_{k} y_{k} 0 {load:.6g}p"]
+        lines.append(f".tran 1p {t3:.6g}n 0 {TMAX_NS}n")
+        v = c.voltage
+        for e, (start, end) in enumerate(((t1, t2), (t2, t3)), 1):
+            in_rise = e == 1
+            out_rise = in_rise == self.positive
+            idir, odir = ("rise" if in_rise else "fall"), ("rise" if out_rise else "fall")
+            vin = c.pct(f"input_threshold_pct_{idir}") * v
+            vout = c.pct(f"output_threshold_pct_{odir}") * v
+            lo, hi = c.pct(f"slew_lower_threshold_pct_{odir}") * v, c.pct(f"slew_upper_threshold_pct_{odir}") * v
+            first, last = (lo, hi) if out_rise else (hi, lo)
+            ramp_end = start + self.shapes[e - 1].span * unit
+            for k in range(len(self.loads)):
+                lines += [
+                    f".measure tran d{e}_{k} trig v(in) val={vin:.6g} td={start:.6g}n {idir}=1"
+                    f" targ v(y_{k}) val={vout:.6g} td={start:.6g}n {odir}=1",
+                    f".measure tran s{e}_{k} trig v(y_{k}) val={first:.6g} td={start:.6g}n {odir}=1"
+                    f" targ v(y_{k}) val={last:.6g} td={start:.6g}n {odir}=1",
+                    f".measure tran qdd{e}_{k} integ i(vdd_{k}) from={start:.6g}n to={end:.6g}n",
+                    f".measure tran qss{e}_{k} integ i(vss_{k}) from={start:.6g}n to={end:.6g}n",
+                    f".measure tran qin{e}_{k} integ i(vam_{k}) from={start:.6g}n to={ramp_end:.6g}n",
+                    f".measure tran v{e}_{k} find v(y_{k}) at={end * 0.999:.6g}n"]
+        return "\n".join(lines) + "\n"
+
+    def settled(self, m: dict[str, float]) -> bool:
+        v = self.cond.voltage
+        for e in (1, 2):
+            out_high = (e == 1) == self.positive
+            for k in range(len(self.loads)):
+                end = m[f"v{e}_{k}"]
+                if abs(end - (v if out_high else 0.0)) > SETTLED_FRACTION * v:
+                    return False
+        return True
+
+    def run(self) -> dict[str, float]:
+        settle = SETTLE_NS
+        for _ in range(SETTLE_TRIES):
+            m = simulate(self.deck(settle), self.run_dir, self.cond.mos, name="arc")
+            if self.settled(m):
+                return m
+            settle *= 2
+        raise CharacterizeError(f"{self.run_dir}/arc.sp: output not settled after {settle / 2:g} ns per edge")
+
+
+@dataclass(frozen=True)
+class LeakageJob:
+    """Supply current of every input state at DC (one instance per state)."""
+    spec: CellSpec
+    cond: Conditions
+    run_dir: str
+
+    @property
+    def label(self) -> str:
+        return f"{self.spec.name} leakage"
+
+    def states(self) -> list[dict[str, int]]:
+        return [dict(zip(self.spec.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.spec.inputs))]
+
+    def run(self) -> dict[str, float]:
+        c, spec = self.cond, self.spec
+        # Leakage is tens of pA: tighten the absolute current tolerance and gmin well below it.
+        lines = [f".temp {c.temperature}", ".option abstol=1e-16 gmin=1e-18", spec.subckt.rstrip(),
+                 f"vhi hi 0 {c.voltage}"]
+        for k, state in enumerate(self.states()):
+            nets = {SUPPLY: f"vdd_{k}", GROUND: "0"}
+            nets.update({p: ("hi" if v else "0") for p, v in state.items()})
+            nodes = [nets.get(p, f"{p.lower()}_open_{k}") for p in spec.ports]
+            lines += [f"vdd_{k} vdd_{k} 0 {c.voltage}", f"x_{k} {' '.join(nodes)} {spec.name}",
+                      f".measure tran i_{k} find i(vdd_{k}) at=1n"]
+        lines.append(".tran 10p 1n 0 0.1n")
+        return simulate("\n".join(lines), self.run_dir, c.mos, name="leakage")
+
+
+# ------------------------------------------------------------------- planning
+
+def sensitizing_states(f: boolexpr.Expr, inputs: tuple[str, ...], pin: str) -> list[tuple[tuple[str, int], ...]]:
+    """Side-input states in which `pin` controls the output, in counting order."""
+    others = [p for p in inputs if p != pin]
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if f.eval({**side, pin: 0}) != f.eval({**side, pin: 1}):
+            states.append(tuple(side.items()))
+    return states
+
+
+def _run_dir(root: Path, cond: Conditions, spec: CellSpec, *parts: str) -> str:
+    return str(root / cond.corner / spec.name / "_".join(parts).replace("=", ""))
+
+
+def plan_combinational(spec: CellSpec, cond: Conditions, shapes: tuple[Shape, Shape], root: Path,
+                       slews=None, loads=None) -> list:
+    slews = cond.slews if slews is None else tuple(slews)
+    loads = cond.loads if loads is None else tuple(loads)
+    jobs: list = [LeakageJob(spec, cond, _run_dir(root, cond, spec, "leakage"))]
+    for out in spec.outputs:
+        f = spec.function(out)
+        for pin in spec.inputs:
+            for state in sensitizing_states(f, spec.inputs, pin):
+                positive = f.eval({**dict(state), pin: 1}) == 1
+                tag = "".join(f"{p}{v}" for p, v in state)
+                for i, slew in enumerate(slews):
+                    jobs.append(ArcJob(spec, cond, shapes, pin, out, state, positive, slew, loads,
+                                       _run_dir(root, cond, spec, pin, out, tag, f"s{i}")))
+    return jobs
+
+
+# ----------------------------------------------------------------- collecting
+
+def _when(state, sep: str = "&") -> str:
+    return sep.join(p if v else f"!{p}" for p, v in state)
+
+
+def _sdf_cond(state) -> str:
+    return " && ".join(f"{p} == 1'b{v}" for p, v in state)
+
+
+def internal_energy(m: dict[str, float], e: int, k: int, load_pf: float, vdd: float) -> float:
+    """Internal energy (pJ) of edge e at load k: the supply energy not stored in or
+    taken from the load.  VDD delivers C*V^2 more when the output rises; VSS
+    carries C*V^2/V more charge when it falls; averaging the two rails' energies
+    and removing C*V^2/2 makes rise and fall comparable (short-circuit and
+    internal-node energy)."""
+    e_vdd = -m[f"qdd{e}_{k}"] * vdd  # ngspice: current into a source's + node is positive
+    e_vss = m[f"qss{e}_{k}"] * vdd
+    return ((e_vdd + e_vss) / 2 - 0.5 * load_pf * 1e-12 * vdd * vdd) * 1e12
+
+
+def collect_combinational(spec: CellSpec, cond: Conditions, jobs: list, results: dict) -> liberty.CellData:
+    v = cond.voltage
+    arcs: dict[tuple, dict] = {}
+    caps: dict[str, dict[str, list[float]]] = {p: {"rise": [], "fall": []} for p in spec.inputs}
+    leakage: list[tuple[str, float]] = []
+    for job in jobs:
+        m = results[job]
+        if isinstance(job, LeakageJob):
+            for k, state in enumerate(job.states()):
+                outs = {o: spec.function(o).eval(state) for o in spec.outputs}
+                when = _when(list(state.items()) + list(outs.items()))
+                leakage.append((when, -m[f"i_{k}"] * v * 1e12))
+            continue
+        key = (job.output, job.pin, job.state, job.positive)
+        tabs = arcs.setdefault(key, {t: {} for t in liberty.TIMING_TABLES + liberty.POWER_TABLES})
+        # Edge 1 is the input rising: the output rises there when the arc is positive.
+        e_rise, e_fall = (1, 2) if job.positive else (2, 1)
+        derate = cond.pct("slew_derate_from_library")
+        for t, e, q in (("cell_rise", e_rise, "d"), ("cell_fall", e_fall, "d"),
+                        ("rise_transition", e_rise, "s"), ("fall_transition", e_fall, "s")):
+            scale = 1e9 / (derate if q == "s" else 1.0)
+            tabs[t][job.slew] = [m[f"{q}{e}_{k}"] * scale for k in range(len(job.loads))]
+        tabs["rise_power"][job.slew] = [internal_energy(m, e_rise, k, c, v) for k, c in enumerate(job.loads)]
+        tabs["fall_power"][job.slew] = [internal_energy(m, e_fall, k, c, v) for k, c in enumerate(job.loads)]
+        caps[job.pin]["rise"] += [m[f"qin1_{k}"] / v * 1e12 for k in range(len(job.loads))]
+        caps[job.pin]["fall"] += [-m[f"qin2_{k}"] / v * 1e12 for k in range(len(job.loads))]
+    outputs = []
+    for out, text in spec.functions:
+        out_arcs = []
+        for pin in spec.inputs:
+            mine = [(key, tabs) for key, tabs in arcs.items() if key[0] == out and key[1] == pin]
+            if not mine:
+                continue
+            tables = []
+            for (_, _, state, positive), tabs in mine:
+                t = {name: np.array([rows[s] for s in sorted(rows)]) for name, rows in tabs.items()}
+                tables.append(t)
+                if state:
+                    out_arcs.append(liberty.Arc(pin, "positive_unate" if positive else "negative_unate",
+                                                _when(state), _sdf_cond(state), t))
+            senses = {key[3] for key, _ in mine}
+            sense = ("positive_unate" if senses == {True} else
+                     "negative_unate" if senses == {False} else "non_unate")
+            # The default arc (no `when`) bounds every state: worst value point by point.
+            worst = {name: np.max([t[name] for t in tables], axis=0) for name in tables[0]}
+            out_arcs.append(liberty.Arc(pin, sense, None, None, worst))
+        outputs.append(liberty.OutputPin(out, str(boolexpr.parse(text)), out_arcs))
+    inputs = [liberty.InputPin(p, float(np.mean(caps[p]["rise"])), float(np.mean(caps[p]["fall"])),
+                               (min(caps[p]["rise"]), max(caps[p]["rise"])),
+                               (min(caps[p]["fall"]), max(caps[p]["fall"])))
+              for p in spec.inputs if caps[p]["rise"]]
+    return liberty.CellData(spec.name, spec.area, leakage, inputs, outputs)
+
+
+# -------------------------------------------------------------------- running
+
+def _run_job(job) -> dict[str, float]:
+    return job.run()
+
+
+def run_jobs(jobs: list, workers: int | None = None, quiet: bool = False) -> dict:
+    """Run jobs on a process pool; print progress; return {job: measures}."""
+    workers = workers or os.cpu_count() or 1
+    results: dict = {}
+    t0 = time.time()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(_run_job, job): job for job in jobs}
+        for n, fut in enumerate(as_completed(futures), 1):
+            job = futures[fut]
+            try:
+                results[job] = fut.result()
+            except (SimulationError, CharacterizeError) as err:
+                pool.shutdown(cancel_futures=True)
+                raise CharacterizeError(f"{job.label}: {err}") from None
+            if not quiet:
+                print(f"  [{n}/{len(jobs)}] {job.label}  ({time.time() - t0:.0f} s)", flush=True)
+    return results
+
+
+def default_run_root() -> Path:
+    return REPO / "build" / "characterize"
+
+
+def characterize(specs: list[CellSpec], corner: str, workers: int | None = None,
+                 run_root: str | Path | None = None, quiet: bool = False) -> list[liberty.CellData]:
+    """Full NLDM characterisation of combinational cells at one corner, all cells' runs in one pool."""
+    root = Path(run_root) if run_root else default_run_root()
+    cond = conditions(corner)
+    shapes = predriver_shapes(corner, str(root))
+    plans = [(spec, plan_combinational(spec, cond, shapes, root)) for spec in specs]
+    if not quiet:
+        print(f"characterise {', '.join(s.name for s in specs)} at {corner} "
+              f"({cond.mos}, {cond.voltage:g} V, {cond.temperature:g} C): "
+              f"{sum(len(j) for _, j in plans)} ngspice runs on {workers or os.cpu_count()} workers", flush=True)
+    results = run_jobs([j for _, jobs in plans for j in jobs], workers, quiet)
+    return [collect_combinational(spec, cond, jobs, results) for spec, jobs in plans]
+
+
+def simulate_point(spec: CellSpec, corner: str, pin: str, output: str, state: dict[str, int],
+                   slew: float, load: float, run_root: str | Path | None = None) -> dict[str, float]:
+    """Re-simulate one table point: {cell_rise, cell_fall, rise_transition, fall_transition} in ns."""
+    root = Path(run_root) if run_root else default_run_root()
+    cond = conditions(corner)
+    f = spec.function(output)
+    side = tuple((p, state[p]) for p in spec.inputs if p != pin)
+    positive = f.eval({**dict(side), pin: 1}) == 1
+    if f.eval({**dict(side), pin: 0}) == positive:
+        raise CharacterizeError(f"{spec.name}: {pin} does not control {output} in state {_when(side)}")
+    job = ArcJob(spec, cond, predriver_shapes(corner, str(root)), pin, output, side, positive, slew, (load,),
+                 _run_dir(root, cond, spec, "point", pin, output))
+    m = job.run()
+    e_rise, e_fall = (1, 2) if positive else (2, 1)
+    derate = cond.pct("slew_derate_from_library")
+    return {"cell_rise": m[f"d{e_rise}_0"] * 1e9, "cell_fall": m[f"d{e_fall}_0"] * 1e9,
+            "rise_transition": m[f"s{e_rise}_0"] * 1e9 / derate,
+            "fall_transition": m[f"s{e_fall}_0"] * 1e9 / derate}
+
+
+# ----------------------------------------------------------------- validation
+
+VALIDATION_CELLS = ("sg13g2_inv_1", "sg13g2_a22oi_1")
+DELAY_TABLES = ("cell_rise", "cell_fall")
+SLEW_TABLES = ("rise_transition", "fall_transition")
+
+
+def _kit_when_holds(kit_when: str, state: tuple) -> bool:
+    return boolexpr.parse(kit_when).eval(dict(state)) == 1
+
+
+def compare_with_kit(cells: list[liberty.CellData], corner: str = "typ") -> dict[str, list[float]]:
+    """Relative errors (ours/kit - 1), point by point, grouped by quantity.
+
+    Each of the kit's conditional arcs is matched with our arc whose
+    side-input state satisfies the kit's `when`; a kit default arc is
+    compared only where the kit has no conditional arc for that pin (our
+    default is the worst state, the kit's is one state)."""
+    kit = kit_library(CORNERS[corner][1])
+    errors: dict[str, list[float]] = {"delay": [], "transition": [], "power": [], "capacitance": [], "leakage": []}
+    for cell in cells:
+        kc = kit.get("cell", cell.name)
+        if kc is None:
+            raise CharacterizeError(f"the kit's {corner} Liberty has no cell {cell.name}")
+        ours_in = {p.name: p for p in cell.inputs}
+        for kp in kc.all("pin"):
+            if kp.name in ours_in:
+                mine = ours_in[kp.name]
+                for attr, val in (("rise_capacitance", mine.rise_capacitance), ("fall_capacitance", mine.fall_capacitance)):
+                    errors["capacitance"].append(val / float(kp.attrs[attr]) - 1)
+                continue
+            out = next((o for o in cell.outputs if o.name == kp.name), None)
+            if out is None:
+                continue
+            groups = kp.all("timing") + kp.all("internal_power")
+            conditional = {g.attrs["related_pin"] for g in groups if "when" in g.attrs}
+            for g in groups:
+                rel = g.attrs["related_pin"]
+                if "when" in g.attrs:
+                    arc = next((a for a in out.arcs if a.related_pin == rel and a.when is not None
+                                and _kit_when_holds(g.attrs["when"], _state_of(a.when))), None)
+                elif rel not in conditional:
+                    arc = next((a for a in out.arcs if a.related_pin == rel and a.when is None), None)
+                else:
+                    continue
+                if arc is None:
+                    raise CharacterizeError(f"{cell.name}: no arc of ours matches the kit's {rel} when "
+                                            f"{g.attrs.get('when')}")
+                for tab in g.groups:
+                    if tab.kind not in arc.tables:
+                        continue
+                    rel_err = (arc.tables[tab.kind] / liberty.table_values(tab) - 1).ravel().tolist()
+                    kind = ("delay" if tab.kind in DELAY_TABLES else
+                            "transition" if tab.kind in SLEW_TABLES else "power")
+                    errors[kind] += rel_err
+        kit_leak = {lp.attrs["when"]: float(lp.attrs["value"]) for lp in kc.all("leakage_power")}
+        errors["leakage"] += [val / kit_leak[w] - 1 for w, val in cell.leakage if w in kit_leak]
+    return errors
+
+
+def _state_of(when: str) -> tuple:
+    return tuple((t.lstrip("!"), 0 if t.startswith("!") else 1) for t in when.split("&"))
+
+
+def validate(workers: int | None = None, report: str | Path | None = None,
+             run_root: str | Path | None = None) -> dict[str, list[float]]:
+    """Characterise the kit's inv_1 and a22oi_1 from its CDL and compare with its typ Liberty."""
+    t0 = time.time()
+    specs = [kit_cell_spec(n) for n in VALIDATION_CELLS]
+    cells = characterize(specs, "typ", workers, run_root)
+    elapsed = time.time() - t0
+    errors = compare_with_kit(cells, "typ")
+    text = validation_report(errors, elapsed, workers or os.cpu_count())
+    path = Path(report) if report else REPO / "reports" / "characterizer_validation.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text)
+    return errors
+
+
+def _stats(errs: list[float]) -> tuple[float, float, float, int]:
+    a = np.abs(np.array(errs)) * 100
+    return float(np.median(a)), float(np.max(a)), float(np.mean(np.array(errs)) * 100), len(a)
+
+
+def validation_report(errors: dict[str, list[float]], seconds: float, workers: int) -> str:
+    c = conditions("typ")
+    lines = ["# Characteriser validation against the kit's Liberty", "",
+             f"Generated by `python -m budl.characterize --validate`: the kit's {', '.join(VALIDATION_CELLS)} "
+             f"characterised by budl.characterize from the kit's schematic CDL and compared point by point "
+             f"with `{c.kit_lib}` (every table point of every arc the kit lists; "
+             f"{len(c.slews)} slews x {len(c.loads)} loads).", "",
+             "| quantity | points | median abs error | worst abs error | mean signed error |",
+             "|---|---|---|---|---|"]
+    names = {"delay": "delay (cell_rise, cell_fall)", "transition": "transition (rise, fall)",
+             "capacitance": "input capacitance (rise, fall)", "power": "internal power (rise, fall)",
+             "leakage": "leakage per state"}
+    for key in ("delay", "transition", "capacitance", "power", "leakage"):
+        med, worst, mean, n = _stats(errors[key])
+        lines.append(f"| {names[key]} | {n} | {med:.2f} % | {worst:.2f} % | {mean:+.2f} % |")
+    med, worst, _, _ = _stats(errors["delay"])
+    verdict = "met" if med <= 3 and worst <= 10 else "NOT met"
+    lines += ["", f"Target (median delay error within 3 %, worst within 10 %): **{verdict}**.", "",
+              f"Run time: {seconds:.0f} s on {workers} workers (typ corner, both cells, including the pre-driver).", "",
+              "Conditions: input waveform is the normalised output edge of a CMOS inverter (pre-driver) "
+              "stretched so that its slew-threshold crossings are the table slew apart; delay at the kit's "
+              "50 % thresholds, transition between its 20 % and 80 % thresholds divided by its "
+              "slew_derate_from_library.",
+              "",
+              "Caveat: the kit's CDL is a schematic netlist: it has no wiring capacitance or resistance. "
+              "Device junction areas are the model's defaults (as = ad = 0 makes the kit's model compute "
+              "them), so the remaining error includes whatever layout parasitics the kit's own "
+              "characterisation saw. Budl's own cells are characterised on the extracted netlist."]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------ CLI
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m budl.characterize", description=__doc__.split("\n\n")[0])
+    ap.add_argument("cdl", nargs="*", help="hand CDL of each budl cell (logic and, without --netlist, devices)")
+    ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                    help="simulate CELL from this (extracted) netlist instead of its CDL")
+    ap.add_argument("--area", action="append", default=[], metavar="CELL=UM2", help="cell area for the Liberty")
+    ap.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: every corner")
+    ap.add_argument("--out", default=str(REPO / "lib"), help="folder for the Liberty files")
+    ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--run-root", default=None, help=f"simulation folders (default {default_run_root()})")
+    ap.add_argument("--validate", action="store_true", help="compare with the kit's inv_1 and a22oi_1")
+    args = ap.parse_args(argv)
+    try:
+        if args.validate:
+            validate(args.workers, run_root=args.run_root)
+            return 0
+        if not args.cdl:
+            ap.error("give CDL files or --validate")
+        extracted = dict(item.split("=", 1) for item in args.netlist)
+        areas = {k: float(v) for k, v in (item.split("=", 1) for item in args.area)}
+        specs = []
+        for path in args.cdl:
+            name = netlist.read(path).name
+            specs.append(budl_cell_spec(path, extracted.get(name), areas.get(name)))
+        for corner in args.corner or list(CORNERS):
+            cells = characterize(specs, corner, args.workers, args.run_root)
+            out = liberty.write(Path(args.out) / f"{conditions(corner).library}.lib", header(corner), cells)
+            print(f"wrote {out}")
+    except (CharacterizeError, SimulationError, netlist.NetlistError, liberty.LibertyError,
+            boolexpr.ExprError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,353 @@
+"""LibreCell's lclayout as a Budl layout engine.
+
+lclayout (PyPI `lclayout`, pinned in requirements.txt) places the devices in
+two rows with one uniform gate pitch and routes them on poly and Metal1.  It
+knows nothing of the kit, so this module
+  1. writes lclayout's technology file (a Python module) from budl.tech and
+     budl.template.frame: every number in it is a kit rule, a kit layer or a
+     frame edge, converted to database units here;
+  2. rewrites the cell's netlist for it (lclayout takes the device type from
+     the first letter of the model name, and 'sg13_lv_nmos' starts with 's');
+  3. runs it in a subprocess with a timeout and a fixed PYTHONHASHSEED (its
+     placer iterates over sets, so the seed makes runs repeatable);
+  4. puts the result into the Budl frame with klayout.db: lclayout's wells,
+     implants and pins are not written at all; the frame (rails, ties under
+     the rails, NWell, pSD, prBoundary) is drawn by budl.template.draw, the
+     width rounded up to whole sites, and the pins are put on Metal1.pin with
+     Metal1.text labels where the kit's LVS looks for them.
+lclayout writes no folding: a device wider than its row's band is an error.
+"""
+from __future__ import annotations
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+from budl import template
+from budl.engines import EngineError, LayoutResult
+from budl.netlist import SUPPLIES, Cell
+from budl.tech import Tech
+
+NAME = "lclayout"
+TIMEOUT_S = 300
+HASH_SEED = "1"
+
+# lclayout's own layer names (lclayout.layout.layers) and the kit layer each
+# one is written to.  Wells, implants, tap markers, lclayout's pin shapes and
+# its helper layers are left out: the frame replaces them.
+OUTPUT_LAYERS = {
+    "l_ndiffusion": "Activ", "l_pdiffusion": "Activ", "l_poly": "GatPoly",
+    "l_ndiff_contact": "Cont", "l_pdiff_contact": "Cont", "l_poly_contact": "Cont",
+    "l_metal1": "Metal1", "l_metal1_label": "Metal1.text",
+    "l_via1": "Via1", "l_metal2": "Metal2", "l_metal2_label": "Metal2.text",
+    "l_abutment_box": "prBoundary.boundary",
+}
+# Of those, what is copied into the Budl cell as drawn (labels, boundary and
+# rails are redrawn by the frame and the pin step).
+COPIED_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
+
+# Router costs per unit length: these steer lclayout's search and are no
+# design rules.  Metal2 is expensive because the shipped cells use none.
+WEIGHTS = {"l_poly": 2, "l_metal1": 1, "l_metal2": 8}
+VIA_WEIGHT = {("l_metal1", "l_ndiffusion"): 500, ("l_metal1", "l_pdiffusion"): 500,
+              ("l_metal1", "l_poly"): 500, ("l_metal1", "l_metal2"): 2000}
+ORIENTATION_CHANGE_PENALTY = 100
+
+
+def _grid_up(value_um: float, step_um: float) -> float:
+    return math.ceil(round(value_um / step_um, 6)) * step_um
+
+
+class _Units:
+    """Micrometres to lclayout's integer database units."""
+
+    def __init__(self, tech: Tech):
+        self.dbu = tech.dbu
+
+    def __call__(self, um: float) -> int:
+        return round(um / self.dbu)
+
+    def area(self, um2: float) -> int:
+        return round(um2 / self.dbu ** 2)
+
+
+def gate_pitch(tech: Tech) -> float:
+    """lclayout's one gate pitch: the contacted pitch, on twice the grid so
+    that the contact between two gates is on the grid too."""
+    return round(_grid_up(tech.derived["contacted_gate_pitch"], 2 * tech.rule("grid")), 4)
+
+
+def row_offset(tech: Tech) -> float:
+    """Distance of the nMOS Activ from the bottom edge and of the pMOS Activ
+    from the top edge.  lclayout has one value for both rows; it must keep
+    both rows inside the frame's device bands."""
+    f = template.frame(tech)
+    return round(max(f.n_bottom, f.height - f.p_top), 4)
+
+
+def track_ys(tech: Tech) -> list[float]:
+    """Horizontal routing tracks: on the Metal1 pitch, from the lowest to the
+    highest y where a Metal1 wire keeps M1.b from both rails."""
+    f = template.frame(tech)
+    r = tech.rule
+    low = f.rail_half + r("M1.b") + r("M1.a") / 2
+    high = f.height - low
+    pitch = tech.template["m1_pitch"]
+    n = int((high - low) / pitch + 1e-9)
+    return [round(low + i * pitch, 4) for i in range(n + 1)]
+
+
+def tech_values(tech: Tech) -> dict[str, object]:
+    """Every value of lclayout's technology module, keyed by its name there.
+    Layer names are lclayout's (l_metal1, ...), written unquoted."""
+    r, f, u = tech.rule, template.frame(tech), _Units(tech)
+    contact_layers = ("l_ndiff_contact", "l_pdiff_contact", "l_poly_contact")
+    diffusions = ("l_ndiffusion", "l_pdiffusion")
+    min_spacing = {
+        ("l_ndiffusion", "l_ndiffusion"): u(r("Act.b")),
+        ("l_pdiffusion", "l_pdiffusion"): u(r("Act.b")),
+        ("l_ndiffusion", "l_pdiffusion"): u(r("Act.b")),
+        ("l_poly", "l_poly"): u(r("Gat.b")),
+        ("l_poly", "l_ndiffusion"): u(r("Gat.d")),
+        ("l_poly", "l_pdiffusion"): u(r("Gat.d")),
+        ("l_metal1", "l_metal1"): u(r("M1.b")),
+        ("l_metal2", "l_metal2"): u(r("M2.b")),
+        ("l_via1", "l_via1"): u(r("V1.b")),
+        ("l_poly", "l_ndiff_contact"): u(r("Cnt.f")),
+        ("l_poly", "l_pdiff_contact"): u(r("Cnt.f")),
+        ("l_poly_contact", "l_ndiffusion"): u(r("Cnt.e")),
+        ("l_poly_contact", "l_pdiffusion"): u(r("Cnt.e")),
+        # lclayout's own wells are discarded; it only needs the entry to exist.
+        ("l_nwell", "l_pwell"): 0,
+    }
+    for i, a in enumerate(contact_layers):
+        for b in contact_layers[i:]:
+            min_spacing[(a, b)] = u(r("Cnt.b"))
+    minimum_enclosure = {
+        ("l_ndiffusion", "l_ndiff_contact"): u(r("Cnt.c")),
+        ("l_pdiffusion", "l_pdiff_contact"): u(r("Cnt.c")),
+        ("l_poly", "l_poly_contact"): u(r("Cnt.d")),
+        ("l_metal1", "l_ndiff_contact"): u(r("M1.c1")),
+        ("l_metal1", "l_pdiff_contact"): u(r("M1.c1")),
+        ("l_metal1", "l_poly_contact"): u(r("M1.c1")),
+        ("l_metal1", "l_via1"): u(r("V1.c1")),
+        ("l_metal2", "l_via1"): u(r("M2.c1")),
+        ("l_nwell", "l_pdiffusion"): u(r("NW.c")),
+        ("l_nplus", "l_ndiff_contact"): u(r("Cnt.c")),
+        ("l_pplus", "l_pdiff_contact"): u(r("Cnt.c")),
+        # An enclosure of a whole cell height leaves lclayout no place for
+        # well taps: Budl's frame carries the ties under the rails.
+        ("l_nwell", "l_nplus"): u(f.height),
+        ("l_pwell", "l_pplus"): u(f.height),
+    }
+    wire_width = {
+        "l_ndiffusion": u(r("Cnt.a") + 2 * r("Cnt.c")),
+        "l_pdiffusion": u(r("Cnt.a") + 2 * r("Cnt.c")),
+        "l_poly": u(r("Gat.a")),
+        "l_metal1": u(r("M1.a")),
+        "l_metal2": u(r("M2.a")),
+    }
+    pitch_x = u(gate_pitch(tech)) // 2
+    return {
+        "db_unit": tech.dbu * 1e-6,
+        "unit_cell_width": u(gate_pitch(tech)),
+        "unit_cell_height": u(f.height),
+        "routing_grid_pitch_x": pitch_x,
+        "routing_grid_pitch_y": u(tech.template["m1_pitch"]),
+        "grid_offset_x": pitch_x,
+        "grid_offset_y": u(track_ys(tech)[0]),
+        "grid_ys": [u(y) for y in track_ys(tech)],
+        "transistor_offset_y": u(row_offset(tech)),
+        "gate_extension": u(r("Gat.c")),
+        "power_rail_width": u(2 * f.rail_half),
+        "minimum_gate_width_nfet": u(r("Act.a")),
+        "minimum_gate_width_pfet": u(r("Act.a")),
+        "minimum_pin_width": u(r("M1.a")),
+        "transistor_channel_width_sizing": 1,
+        "power_layer": ["l_metal1"],
+        "pin_layer": "l_metal1",
+        # Source/drain regions are terminals only, never wires: no direction.
+        "routing_layers": {"l_ndiffusion": "", "l_pdiffusion": "", "l_poly": "hv",
+                           "l_metal1": "hv", "l_metal2": "hv"},
+        "weights_horizontal": WEIGHTS,
+        "weights_vertical": WEIGHTS,
+        "via_weights": VIA_WEIGHT,
+        "orientation_change_penalty": ORIENTATION_CHANGE_PENALTY,
+        "multi_via": {("l_metal1", d): 1 for d in diffusions} | {("l_metal1", "l_poly"): 1},
+        "wire_width": wire_width,
+        "wire_width_horizontal": wire_width,
+        "via_size": {**{c: u(r("Cnt.a")) for c in contact_layers}, "l_via1": u(r("V1.a"))},
+        "minimum_width": {"l_ndiffusion": u(r("Act.a")), "l_pdiffusion": u(r("Act.a")),
+                          "l_poly": u(r("Gat.a")), "l_metal1": u(r("M1.a")), "l_metal2": u(r("M2.a"))},
+        "minimum_notch": {"l_ndiffusion": u(r("Act.b")), "l_pdiffusion": u(r("Act.b")),
+                          "l_poly": u(r("Gat.b")), "l_metal1": u(r("M1.b")), "l_metal2": u(r("M2.b"))},
+        "min_area": {"l_ndiffusion": u.area(r("Act.d")), "l_pdiffusion": u.area(r("Act.d")),
+                     "l_poly": u.area(r("Gat.e")), "l_metal1": u.area(r("M1.d")),
+                     "l_metal2": u.area(r("M2.d"))},
+        "min_spacing": min_spacing,
+        "minimum_enclosure": minimum_enclosure,
+        # Notches are filled across shapes only on these; never across nets.
+        "connectable_layers": {"l_nwell", "l_pwell"},
+        "output_map": {k: tech.layer(v) for k, v in OUTPUT_LAYERS.items()},
+    }
+
+
+def _render(value: object) -> str:
+    """Python source for a value; strings starting with l_ are layer names."""
+    if isinstance(value, str):
+        return value if value.startswith("l_") else repr(value)
+    if isinstance(value, tuple):
+        return "(" + ", ".join(_render(v) for v in value) + ("," if len(value) == 1 else "") + ")"
+    if isinstance(value, list):
+        return "[" + ", ".join(_render(v) for v in value) + "]"
+    if isinstance(value, set):
+        return "{" + ", ".join(_render(v) for v in sorted(value)) + "}"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{_render(k)}: {_render(v)}" for k, v in value.items()) + "}"
+    return repr(value)
+
+
+def tech_module_text(tech: Tech) -> str:
+    lines = [f"# lclayout technology generated by budl from {tech.rule_table}",
+             "from lclayout.layout.layers import *",
+             "from lclayout.writer.gds_writer import GdsWriter", ""]
+    for name, value in tech_values(tech).items():
+        lines.append(f"{name} = {_render(value)}")
+    lines.append("output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)]")
+    return "\n".join(lines) + "\n"
+
+
+def lclayout_netlist(cell: Cell) -> str:
+    """The cell as lclayout reads it: model names NMOS/PMOS (it takes the
+    device type from the first letter, and its own LVS names the extracted
+    classes so), one card per finger because it cannot fold."""
+    model = {"n": "NMOS", "p": "PMOS"}
+    lines = [f".SUBCKT {cell.name} {' '.join(cell.ports)}"]
+    for dev in cell.devices:
+        for i in range(dev.fingers):
+            name = dev.name if dev.fingers == 1 else f"{dev.name}_f{i}"
+            lines.append(f"{name} {dev.d} {dev.g} {dev.s} {dev.b} {model[dev.kind]} "
+                         f"w={dev.finger_w:.4f}u l={dev.l:.4f}u")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def _check_fits(cell: Cell, tech: Tech) -> None:
+    """lclayout cannot fold: each finger must fit its row's band of the frame."""
+    f = template.frame(tech)
+    offset = row_offset(tech)
+    room = {"n": f.n_top - offset, "p": (f.height - offset) - f.p_bottom}
+    for dev in cell.devices:
+        if dev.finger_w > room[dev.kind] + 1e-9:
+            raise EngineError(cell.name, NAME,
+                              f"{cell.path}:{dev.line}: {dev.name} finger width {dev.finger_w}u exceeds the "
+                              f"{dev.kind}MOS band ({room[dev.kind]:.3f}u, set by pSD.i/pSD.j/NW.c/NW.d); "
+                              "lclayout cannot fold it")
+
+
+def _run_lclayout(cell: Cell, tech: Tech, work: Path) -> Path:
+    tech_file = work / "lclayout_tech.py"
+    tech_file.write_text(tech_module_text(tech))
+    netlist = work / f"{cell.name}.sp"
+    netlist.write_text(lclayout_netlist(cell))
+    log = work / "lclayout.log"
+    cmd = [sys.executable, "-c", "import sys; from lclayout.standalone import main; sys.exit(main())",
+           "--tech", str(tech_file), "--netlist", str(netlist), "--cell", cell.name,
+           "--output-dir", str(work), "--log", str(log)]
+    env = dict(os.environ, PYTHONHASHSEED=HASH_SEED)
+    try:
+        proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise EngineError(cell.name, NAME, f"lclayout did not finish within {TIMEOUT_S} s") from None
+    gds = work / f"{cell.name}.gds"
+    if proc.returncode != 0 or not gds.is_file():
+        errors = [l for l in (log.read_text() if log.is_file() else "").splitlines() if "ERROR" in l]
+        detail = (errors[-1] if errors else (proc.stderr.strip().splitlines() or ["no output"])[-1])
+        raise EngineError(cell.name, NAME, f"lclayout failed (exit {proc.returncode}): {detail}")
+    return gds
+
+
+def _pin_labels(cell: db.Cell, text_layer: int) -> dict[str, db.Point]:
+    labels = {}
+    for shape in cell.shapes(text_layer).each():
+        if shape.is_text():
+            labels[shape.text.string] = shape.text.trans.disp
+    return labels
+
+
+def _into_frame(raw_gds: Path, cell: Cell, tech: Tech, out_gds: Path) -> int:
+    """Copy lclayout's drawing into a fresh layout in the Budl frame.
+    Returns the width in sites."""
+    f = template.frame(tech)
+    src = db.Layout()
+    src.read(str(raw_gds))
+    src_cell = src.cell(cell.name)
+    if src_cell is None:
+        raise EngineError(cell.name, NAME, f"{raw_gds}: lclayout wrote no cell {cell.name}")
+    out = db.Layout()
+    out.dbu = tech.dbu
+    top = out.create_cell(cell.name)
+    text_layer = tech.layer("Metal1.text")
+    labels = _pin_labels(src_cell, src.layer(*text_layer))
+
+    boundary = db.Region(src_cell.begin_shapes_rec(src.layer(*tech.layer("prBoundary.boundary"))))
+    if boundary.is_empty():
+        raise EngineError(cell.name, NAME, f"{raw_gds}: lclayout drew no abutment box")
+    # lclayout's cell is (columns + 1) gate pitches wide; Budl's is whole sites,
+    # with lclayout's drawing centred on the grid in it.
+    width_raw = boundary.bbox().width() * tech.dbu
+    sites = math.ceil(round(width_raw / f.site, 6))
+    width = sites * f.site
+    shift = math.floor(round((width - width_raw) / 2 / tech.rule("grid"), 6)) * tech.rule("grid")
+    move = db.Trans(db.Vector(round(shift / tech.dbu), -boundary.bbox().bottom))
+    for name in COPIED_LAYERS:
+        region = db.Region(src_cell.begin_shapes_rec(src.layer(*tech.layer(name)))).merged()
+        top.shapes(out.layer(*tech.layer(name))).insert(region.transformed(move))
+
+    template.draw(top, tech, width)
+    _draw_pins(top, tech, cell, {n: move * p for n, p in labels.items()}, width)
+    out.write(str(out_gds))
+    return sites
+
+
+def _draw_pins(top: db.Cell, tech: Tech, cell: Cell, labels: dict[str, db.Point], width: float) -> None:
+    """Metal1.pin over the Metal1 of each signal pin and over the rails, with a
+    Metal1.text label on each, so that the kit's LVS names the ports."""
+    layout = top.layout()
+    f = template.frame(tech)
+    metal1 = db.Region(top.shapes(layout.layer(*tech.layer("Metal1")))).merged()
+    pin_layer = top.shapes(layout.layer(*tech.layer("Metal1.pin")))
+    text_layer = top.shapes(layout.layer(*tech.layer("Metal1.text")))
+    for port in cell.ports:
+        if port in SUPPLIES:
+            y = 0.0 if SUPPLIES[port] == "GROUND" else f.height
+            pin_layer.insert(db.DBox(0, y - f.rail_half, width, y + f.rail_half))
+            text_layer.insert(db.DText(port, db.DTrans(db.DVector(width / 2, y))))
+            continue
+        if port not in labels:
+            raise EngineError(cell.name, NAME, f"lclayout drew no pin for port {port}")
+        at = labels[port]
+        probe = db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1))
+        shape = metal1.interacting(probe)
+        if shape.is_empty():
+            raise EngineError(cell.name, NAME, f"pin {port}: no Metal1 under lclayout's label")
+        pin_layer.insert(shape)
+        text_layer.insert(db.Text(port, db.Trans(at.to_v())))
+
+
+def synthesize(cell: Cell, tech: Tech, out_gds: Path) -> LayoutResult:
+    start = time.monotonic()
+    _check_fits(cell, tech)
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f"budl_lclayout_{cell.name}_") as tmp:
+        raw = _run_lclayout(cell, tech, Path(tmp))
+        sites = _into_frame(raw, cell, tech, out_gds)
+    return LayoutResult(cell=cell.name, engine=NAME, gds=out_gds, width_sites=sites,
+                        seconds=round(time.monotonic() - start, 2))

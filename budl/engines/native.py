@@ -1,0 +1,276 @@
+"""Budl's own engine: placement by budl.place, routing by budl.route, drawn
+with klayout.db into the Budl frame.
+
+The two device rows sit against the rails (nMOS Activ from the band's bottom,
+pMOS Activ down from the band's top) so that supply contacts drop straight
+into the rails and the channel between the rows is left to the gates and the
+router.  Each placement candidate is tried with several net orders; the first
+that routes wins, and Metal2 is allowed only when no order routes without it.
+"""
+from __future__ import annotations
+
+import random
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from budl import template
+from budl.engines import EngineError, LayoutResult
+from budl.netlist import Cell, SUPPLIES
+from budl.place import Finger, Placement, Spacing, place
+from budl.route import CONT, M1, M2, POLY, VIA1, LAYER_NAMES, NetRequest, Router, RoutingError, Terminal
+from budl.tech import Tech
+
+NAME = "native"
+ORDERS_PER_PLACEMENT = 12
+
+
+@dataclass
+class Stub:
+    """A contacted diffusion: its contacts and the Metal1 strip over them."""
+    net: str
+    kind: str
+    x: float
+    ys: list
+    rect: tuple   # Metal1
+
+
+class Geometry:
+    """Devices of one placement turned into rectangles (in um)."""
+
+    def __init__(self, placement: Placement, tech: Tech, width: float):
+        self.tech, self.p, self.width = tech, placement, width
+        self.frame = template.frame(tech)
+        r = tech.rule
+        self.sp = Spacing(tech)
+        self.activ: list[tuple] = []
+        self.poly: list[tuple] = []        # (rect, net)
+        self.gate_ends: list[tuple] = []   # (x, y, net) channel end of each gate
+        self.stubs: list[Stub] = []
+        # Rows where a contact on a gate's poly keeps Cnt.e from its Activ.
+        self.contact_rows: set = set()
+        for kind in ("n", "p"):
+            row = [(c.x, getattr(c, kind)) for c in placement.columns if getattr(c, kind) is not None]
+            for k, (x, fin) in enumerate(row):
+                lo, hi = self._band(kind, fin.w)
+                left = row[k - 1] if k > 0 and row[k - 1][1].right == fin.left else None
+                right = row[k + 1] if k + 1 < len(row) and row[k + 1][1].left == fin.right else None
+                x1 = (left[0] + x) / 2 if left else x - self.sp.end(fin)
+                x2 = (right[0] + x) / 2 if right else x + self.sp.end(fin)
+                self.activ.append((x1, lo, x2, hi))
+                ext = r("Gat.c")
+                self.poly.append(((x - fin.l / 2, lo - ext, x + fin.l / 2, hi + ext), fin.gate))
+                self.gate_ends.append((x, hi + ext if kind == "n" else lo - ext, fin.gate))
+                reach = r("Cnt.e") + r("Cnt.a") / 2
+                self.contact_rows.add(round((hi + reach if kind == "n" else lo - reach) / 0.005) * 0.005)
+                if not left:
+                    self._stub(kind, fin.left, x - fin.l / 2 - r("Cnt.f") - r("Cnt.a") / 2, fin.w)
+                if right and placement.contacted.get((kind, self._col(x), "right")):
+                    self._stub(kind, fin.right, (x + right[0]) / 2, min(fin.w, right[1].w))
+                if not right:
+                    self._stub(kind, fin.right, x + fin.l / 2 + r("Cnt.f") + r("Cnt.a") / 2, fin.w)
+
+    def _col(self, x):
+        return next(i for i, c in enumerate(self.p.columns) if abs(c.x - x) < 1e-9)
+
+    def _band(self, kind, w):
+        f = self.frame
+        if kind == "n":
+            return f.n_bottom, round(f.n_bottom + w, 3)
+        return round(f.p_top - w, 3), f.p_top
+
+    def _stub(self, kind, net, x, w):
+        r = self.tech.rule
+        lo, hi = self._band(kind, w)
+        a, pitch = r("Cnt.a"), r("Cnt.a") + r("Cnt.b")
+        first, last = lo + r("Cnt.c") + a / 2, hi - r("Cnt.c") - a / 2
+        n = max(1, int((last - first) / pitch + 1e-9) + 1)
+        if n == 1:
+            ys = [round((first + last) / 2, 3)]
+        else:
+            step = (last - first) / (n - 1)
+            ys = [round(first + k * step, 3) for k in range(n)]
+        ys = [round(y / 0.005) * 0.005 for y in ys]
+        half = r("M1.a") / 2
+        end = a / 2 + r("M1.c1")
+        y1, y2 = ys[0] - end, ys[-1] + end
+        if net == "VSS":
+            y1 = 0.0
+        if net == "VDD":
+            y2 = self.frame.height
+        self.stubs.append(Stub(net, kind, round(x, 4), ys, (x - half, y1, x + half, y2)))
+
+
+def _grid(geo: Geometry, tech: Tech) -> tuple[list, list]:
+    r = tech.rule
+    f = geo.frame
+    edge = r("M1.b") / 2 + r("M1.a") / 2
+    xs = {round(c.x, 4) for c in geo.p.columns} | {s.x for s in geo.stubs}
+    xs = sorted(x for x in xs if edge - 1e-9 <= x <= geo.width - edge + 1e-9)
+    filled = []
+    for a, b in zip(xs, xs[1:]):
+        filled.append(a)
+        if b - a > 0.45:
+            filled.append(round((a + b) / 2 / 0.005) * 0.005)
+    filled.append(xs[-1])
+    for extra in (edge, geo.width - edge):
+        if all(abs(extra - x) > 0.2 for x in filled):
+            filled.append(round(extra, 3))
+    y_lo = f.rail_half + r("M1.b") + r("M1.a") / 2
+    y_hi = f.height - y_lo
+    special = {round(y, 3) for (_, y, _) in geo.gate_ends} | set(geo.contact_rows)
+    for s in geo.stubs:
+        special |= set(s.ys)
+    n = 17
+    uniform = [round((y_lo + (y_hi - y_lo) * k / n) / 0.005) * 0.005 for k in range(n + 1)]
+    ys = set(special)
+    for y in uniform:
+        if all(abs(y - s) > 0.06 for s in special):
+            ys.add(y)
+    return sorted(round(x, 4) for x in filled), sorted(round(y, 4) for y in ys if y_lo - 1e-9 <= y <= y_hi + 1e-9)
+
+
+def _router(geo: Geometry, tech: Tech, xs, ys) -> Router:
+    router = Router(tech, xs, ys)
+    f = geo.frame
+    r = tech.rule
+    for rail_y, net in ((0.0, "VSS"), (f.height, "VDD")):
+        router.add_fixed(M1, (0, rail_y - f.rail_half, geo.width, rail_y + f.rail_half), net)
+        router.add_activ((0, rail_y - f.tie_half, geo.width, rail_y + f.tie_half))
+        for k in range(round(geo.width / f.site)):
+            router.add_fixed_cut(CONT, (k + 0.5) * f.site, rail_y, net)
+    for rect in geo.activ:
+        router.add_activ(rect)
+    for rect, net in geo.poly:
+        router.add_fixed(POLY, rect, net)
+    for s in geo.stubs:
+        router.add_fixed(M1, s.rect, s.net)
+        for y in s.ys:
+            router.add_fixed_cut(CONT, s.x, y, s.net)
+    return router
+
+
+def _requests(geo: Geometry, cell: Cell, xs, ys) -> list[NetRequest]:
+    xi = {x: i for i, x in enumerate(xs)}
+    yi = {y: j for j, y in enumerate(ys)}
+    terms: dict[str, list[Terminal]] = {}
+    for s in geo.stubs:
+        if s.net in SUPPLIES:
+            continue
+        i = xi[s.x]
+        nodes = [(M1, i, j) for j, y in enumerate(ys) if s.rect[1] + 0.08 - 1e-9 <= y <= s.rect[3] - 0.08 + 1e-9]
+        terms.setdefault(s.net, []).append(Terminal(nodes))
+    for x, y, net in geo.gate_ends:
+        terms.setdefault(net, []).append(Terminal([(POLY, xi[round(x, 4)], yi[round(y, 4)])]))
+    ports = set(cell.ports) - set(SUPPLIES)
+    return [NetRequest(net, t, pin=net in ports) for net, t in terms.items()]
+
+
+def _orders(requests: list[NetRequest], xs, count: int, seed: int = 1):
+    def span(req):
+        cols = [n[1] for t in req.terminals for n in t.nodes]
+        return max(cols) - min(cols)
+    base = sorted(requests, key=span)
+    yield base
+    yield sorted(base, key=lambda r: not r.pin)
+    yield list(reversed(base))
+    rng = random.Random(seed)
+    for _ in range(count - 3):
+        order = base[:]
+        rng.shuffle(order)
+        yield order
+
+
+def route_placement(geo: Geometry, cell: Cell, tech: Tech):
+    xs, ys = _grid(geo, tech)
+    requests = _requests(geo, cell, xs, ys)
+    for allow_m2 in (False, True):
+        for order in _orders(requests, xs, ORDERS_PER_PLACEMENT):
+            router = _router(geo, tech, xs, ys)
+            try:
+                return router.route(order, allow_metal2=allow_m2), router
+            except RoutingError:
+                continue
+    return None, None
+
+
+def draw(geo: Geometry, routed, cell: Cell, tech: Tech, top: db.Cell) -> None:
+    r = tech.rule
+    layout = top.layout()
+    template.draw(top, tech, geo.width)
+
+    def layer(name):
+        return layout.layer(*tech.layer(name))
+
+    def region(rects):
+        reg = db.Region()
+        for x1, y1, x2, y2 in rects:
+            reg.insert(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+        return reg.merged()
+
+    top.shapes(layer("Activ")).insert(region(geo.activ))
+    cut = r("Cnt.a") / 2
+    conts = [(s.x - cut, y - cut, s.x + cut, y + cut) for s in geo.stubs for y in s.ys]
+    vias = []
+    metal = {POLY: {}, M1: {}, M2: {}}
+    for rect, net in geo.poly:
+        metal[POLY].setdefault(net, []).append(rect)
+    for s in geo.stubs:
+        metal[M1].setdefault(s.net, []).append(s.rect)
+    for net, wires in routed.wires.items():
+        for lyr, rect in wires:
+            metal[lyr].setdefault(net, []).append(rect)
+    for net, cuts in routed.cuts.items():
+        for name, x, y in cuts:
+            a = r("Cnt.a") / 2 if name == CONT else r("V1.a") / 2
+            (conts if name == CONT else vias).append((x - a, y - a, x + a, y + a))
+    top.shapes(layer("Cont")).insert(region(conts))
+    if vias:
+        top.shapes(layer("Via1")).insert(region(vias))
+    space = {POLY: r("Gat.b"), M1: r("M1.b"), M2: r("M2.b")}
+    for lyr, nets in metal.items():
+        d = int(round(space[lyr] / 2 / layout.dbu))
+        for net, rects in nets.items():
+            # Close the notches that same-net shapes leave between them.
+            reg = region(rects).sized(d).sized(-d)
+            top.shapes(layer(LAYER_NAMES[lyr])).insert(reg)
+    pin, text = layer("Metal1.pin"), layer("Metal1.text")
+    f = geo.frame
+    for net, y in (("VSS", 0.0), ("VDD", f.height)):
+        top.shapes(pin).insert(db.DBox(0, y - f.rail_half, geo.width, y + f.rail_half))
+        top.shapes(text).insert(db.DText(net, db.DTrans(geo.width / 2, y)))
+    for net, (x1, y1, x2, y2) in routed.pins.items():
+        top.shapes(pin).insert(db.DBox(x1, y1, x2, y2))
+        top.shapes(text).insert(db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print) -> LayoutResult:
+    start = time.time()
+    f = template.frame(tech)
+    band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
+    placements = place(cell, tech, band)
+    if not placements:
+        raise EngineError(cell.name, NAME, "no placement found")
+    for k, placement in enumerate(placements):
+        sites = int(-(-round(placement.width, 3) // f.site))
+        width = round(sites * f.site, 3)
+        geo = Geometry(placement, tech, width)
+        routed, _ = route_placement(geo, cell, tech)
+        if routed is None:
+            log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites) does not route")
+            continue
+        layout = db.Layout()
+        layout.dbu = tech.rules["grid"] / 5
+        top = layout.create_cell(cell.name)
+        draw(geo, routed, cell, tech, top)
+        out_gds = Path(out_gds)
+        out_gds.parent.mkdir(parents=True, exist_ok=True)
+        tmp = out_gds.with_suffix(".tmp.gds")
+        layout.write(str(tmp))
+        tmp.replace(out_gds)
+        if routed.metal2_nets:
+            log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
+        return LayoutResult(cell.name, NAME, out_gds, sites, time.time() - start)
+    raise EngineError(cell.name, NAME, f"none of {len(placements)} placements routes, even with Metal2")

@@ -1,0 +1,94 @@
+"""Parasitic extraction of a cell's layout into a SPICE subcircuit.
+
+Magic is the default engine: it runs in under half a second with the kit's
+own magicrc, and its coupling-capacitance netlist of the kit's a22oi_1
+reproduces the kit Liberty's delays within a few percent.  klayout-pex
+(kpex --2.5D) is selectable as a cross-check, but it needs its own Python
+3.12 environment and takes about 5 s a cell.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from budl import tech as techmod
+from budl.checks import MAGICRC, find_cell, log_tail, read_layout, run_tool
+
+ENGINES = ("magic", "kpex")
+# Where the project's setup puts klayout-pex (a Python 3.12 venv).
+KPEX_VENV = Path(__file__).resolve().parents[1] / "build" / "kpex-venv"
+KPEX_INSTALL = ("/root/.pyenv/versions/3.12.1/bin/python -m venv build/kpex-venv && "
+                "build/kpex-venv/bin/pip install -r requirements-kpex.txt")
+
+
+class ExtractError(Exception):
+    pass
+
+
+@dataclass
+class Extraction:
+    spice: Path
+    ports: list[str]    # the .subckt port order, which differs from the CDL's
+    engine: str
+    seconds: float
+
+
+def subckt_ports(spice: str | Path, cell: str) -> list[str]:
+    """Port order of cell's .subckt line (with '+' continuation lines)."""
+    lines = Path(spice).read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [p for p in ports if "=" not in p]   # drop parameters
+    raise ExtractError(f"{spice}: no .subckt {cell}")
+
+
+def kpex_exe() -> Path:
+    for candidate in (os.environ.get("BUDL_KPEX"), KPEX_VENV / "bin" / "kpex", shutil.which("kpex")):
+        if candidate and Path(candidate).is_file():
+            return Path(candidate)
+    raise ExtractError(f"klayout-pex is not installed (no $BUDL_KPEX, no {KPEX_VENV}/bin/kpex, no kpex on PATH); "
+                       f"install it with: {KPEX_INSTALL}")
+
+
+def _magic(gds: Path, cell: str, run_dir: Path) -> tuple[Path, float]:
+    script = run_dir / "extract.tcl"
+    script.write_text(
+        f"gds read {gds}\nload {cell}\n"
+        "extract do capacitance\nextract do coupling\nextract all\n"
+        "ext2spice lvs\next2spice cthresh 0\next2spice format ngspice\next2spice\nquit -noprompt\n")
+    log = run_dir / "magic_extract.log"
+    _, seconds = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(techmod.kit_path(*MAGICRC)), str(script)],
+                      log, f"Magic extraction of {cell}")
+    return run_dir / f"{cell}.spice", seconds
+
+
+def _kpex(gds: Path, cell: str, run_dir: Path) -> tuple[Path, float]:
+    spice = run_dir / f"{cell}.kpex.spice"
+    log = run_dir / "kpex.log"
+    _, seconds = run_tool([str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
+                       "--2.5D", "--out-dir", str(run_dir / "kpex"), "--out-netlist", str(spice)],
+                      log, f"kpex 2.5D extraction of {cell}")
+    return spice, seconds
+
+
+def extract(gds: str | Path, cell: str, run_dir: str | Path, engine: str = "magic") -> Extraction:
+    """Extract cell of gds with parasitic capacitances into run_dir."""
+    if engine not in ENGINES:
+        raise ExtractError(f"unknown extraction engine {engine!r}: choose one of {', '.join(ENGINES)}")
+    gds = Path(gds).resolve()
+    find_cell(read_layout(gds), cell, gds)   # Magic would extract a missing cell as an empty one
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    spice, seconds = (_magic if engine == "magic" else _kpex)(gds, cell, run_dir)
+    if not spice.is_file():
+        log = run_dir / ("magic_extract.log" if engine == "magic" else "kpex.log")
+        raise ExtractError(f"{log}: {engine} wrote no {spice.name}:\n{log_tail(log)}")
+    return Extraction(spice=spice, ports=subckt_ports(spice, cell), engine=engine, seconds=seconds)

@@ -1,0 +1,214 @@
+"""Transistor placement for the native engine: one pMOS row, one nMOS row.
+
+Devices wider than their row's band are folded into parallel fingers.  A beam
+search then orders the fingers of each row into diffusion-sharing chains (an
+Euler-path ordering found by search rather than by graph theory, so that it
+also handles the non-complementary networks of dynamic cells) and pairs a
+pMOS and an nMOS finger per gate column.  A column whose two gates carry
+different nets costs a little extra: the router must cross them in the
+channel, which it can, but it is not free.
+
+The gate-to-gate spacing of a row follows from the rules:
+  shared diffusion without contact:  Gat.b + L
+  shared diffusion with contact:     L + 2 Cnt.f + Cnt.a
+  diffusion break:                   two contacted ends and Act.b between them
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from budl.netlist import Cell, SUPPLIES
+from budl.tech import Tech
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    kind: str      # "n" or "p"
+    gate: str
+    left: str      # diffusion net on the left once placed
+    right: str
+    w: float
+    l: float
+
+    def flipped(self) -> "Finger":
+        return Finger(self.device, self.kind, self.gate, self.right, self.left, self.w, self.l)
+
+
+@dataclass
+class Column:
+    p: Finger | None
+    n: Finger | None
+    x: float = 0.0
+
+
+@dataclass
+class Placement:
+    columns: list[Column]
+    width: float            # um, before rounding to the site
+    contacted: dict = field(default_factory=dict)  # (kind, column index, side) -> bool
+    cost: float = 0.0
+
+
+def fold(cell: Cell, band: dict[str, float]) -> list[Finger]:
+    """Split each device into fingers no wider than its row's band."""
+    fingers = []
+    for dev in cell.devices:
+        count = max(dev.fingers, math.ceil(dev.w / band[dev.kind] - 1e-9))
+        w = round(dev.w / count / 0.005) * 0.005
+        for i in range(count):
+            # Alternate source and drain so that fingers share diffusion.
+            d, s = (dev.d, dev.s) if i % 2 == 0 else (dev.s, dev.d)
+            fingers.append(Finger(f"{dev.name}.{i}", dev.kind, dev.g, s, d, round(w, 3), dev.l))
+    return fingers
+
+
+class Spacing:
+    """Gate-to-gate distances of one row, from the rules."""
+
+    def __init__(self, tech: Tech):
+        r = tech.rule
+        self.cnt_f, self.cnt_a, self.cnt_c = r("Cnt.f"), r("Cnt.a"), r("Cnt.c")
+        self.gat_b, self.act_b = r("Gat.b"), r("Act.b")
+
+    def end(self, f: Finger) -> float:
+        """Gate centre to the edge of a contacted diffusion end."""
+        return f.l / 2 + self.cnt_f + self.cnt_a + self.cnt_c
+
+    def between(self, a: Finger, b: Finger, shared: bool, contacted: bool) -> float:
+        if not shared:
+            return self.end(a) + self.act_b + self.end(b)
+        if contacted:
+            return a.l / 2 + 2 * self.cnt_f + self.cnt_a + b.l / 2
+        return a.l / 2 + self.gat_b + b.l / 2
+
+
+def _needs_contact(net: str, fingers: list[Finger], ports: set[str]) -> bool:
+    """A shared diffusion needs a contact unless the net lives only there."""
+    if net in ports or net in SUPPLIES:
+        return True
+    diffusion_uses = sum((f.left == net) + (f.right == net) for f in fingers)
+    gate_uses = sum(f.gate == net for f in fingers)
+    return diffusion_uses > 2 or gate_uses > 0
+
+
+@dataclass(frozen=True)
+class _State:
+    p_left: frozenset
+    n_left: frozenset
+    p_end: tuple   # (right net, finger) of the last pMOS, or None
+    n_end: tuple
+    columns: tuple
+    xs: tuple      # gate x of each column
+    x_p: float     # x of the last pMOS gate (or -inf)
+    x_n: float
+    cost: float
+
+
+def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 400,
+          mismatch_cost: float = 1.0, keep: int = 12) -> list[Placement]:
+    """Return up to `keep` placements, cheapest first."""
+    fingers = fold(cell, band)
+    sp = Spacing(tech)
+    ports = set(cell.ports)
+    contact = {net: _needs_contact(net, fingers, ports) for f in fingers for net in (f.left, f.right)}
+    margin = sp.act_b / 2  # each cell keeps half the Activ spacing from its boundary
+    pmos = [f for f in fingers if f.kind == "p"]
+    nmos = [f for f in fingers if f.kind == "n"]
+
+    def options(pool):
+        seen = set()
+        for i, f in enumerate(pool):
+            key = (f.gate, f.left, f.right, f.w, f.l)
+            if key in seen:
+                continue
+            seen.add(key)
+            yield i, f
+            if f.left != f.right:
+                yield i, f.flipped()
+
+    def advance(end, x_last, f):
+        """x of the next gate in a row and whether the diffusion is shared."""
+        if f is None:
+            return None
+        if end is None:
+            return margin + sp.end(f)
+        net, last = end
+        shared = net == f.left
+        gap = sp.between(last, f, shared, shared and contact[net])
+        return x_last + gap
+
+    states = [_State(frozenset(range(len(pmos))), frozenset(range(len(nmos))), None, None, (), (),
+                     -math.inf, -math.inf, 0.0)]
+    done: list[Placement] = []
+    while states:
+        nxt: dict = {}
+        for st in states:
+            p_opts = [(i, f) for i, f in options([pmos[i] for i in sorted(st.p_left)])]
+            n_opts = [(i, f) for i, f in options([nmos[i] for i in sorted(st.n_left)])]
+            p_idx = sorted(st.p_left)
+            n_idx = sorted(st.n_left)
+            candidates = [(pi, pf, ni, nf) for pi, pf in p_opts for ni, nf in n_opts]
+            candidates += [(pi, pf, None, None) for pi, pf in p_opts]
+            candidates += [(None, None, ni, nf) for ni, nf in n_opts]
+            for pi, pf, ni, nf in candidates:
+                xp = advance(st.p_end, st.x_p, pf)
+                xn = advance(st.n_end, st.x_n, nf)
+                # Poly lines of neighbouring columns keep Gat.b.
+                floor = 0.0
+                if st.xs:
+                    prev = st.columns[-1]
+                    l_prev = max(f.l for f in (prev.p, prev.n) if f is not None)
+                    l_this = max(f.l for f in (pf, nf) if f is not None)
+                    floor = st.xs[-1] + (l_prev + l_this) / 2 + sp.gat_b
+                x = max(v for v in (xp, xn, floor) if v is not None)
+                penalty = 0.0
+                if pf is not None and nf is not None and pf.gate != nf.gate:
+                    penalty = mismatch_cost
+                if (pf is None) != (nf is None):
+                    penalty += mismatch_cost / 2
+                p_left = st.p_left - {p_idx[pi]} if pf is not None else st.p_left
+                n_left = st.n_left - {n_idx[ni]} if nf is not None else st.n_left
+                new = _State(p_left, n_left,
+                             (pf.right, pf) if pf is not None else st.p_end,
+                             (nf.right, nf) if nf is not None else st.n_end,
+                             st.columns + (Column(pf, nf),), st.xs + (x,),
+                             x if pf is not None else st.x_p, x if nf is not None else st.x_n,
+                             st.cost + penalty)
+                key = (p_left, n_left, new.p_end and new.p_end[0], new.n_end and new.n_end[0],
+                       tuple((c.p and c.p.gate, c.n and c.n.gate) for c in new.columns[-2:]))
+                score = x + new.cost
+                if key not in nxt or nxt[key][0] > score:
+                    nxt[key] = (score, new)
+        states = []
+        for score, st in sorted(nxt.values(), key=lambda t: t[0])[:beam]:
+            if not st.p_left and not st.n_left:
+                done.append(_finish(st, sp, margin, contact))
+            else:
+                states.append(st)
+    done.sort(key=lambda p: p.width + p.cost)
+    unique, seen = [], set()
+    for p in done:
+        sig = tuple((c.p and (c.p.gate, c.p.left, c.p.right), c.n and (c.n.gate, c.n.left, c.n.right))
+                    for c in p.columns)
+        if sig not in seen:
+            seen.add(sig)
+            unique.append(p)
+    return unique[:keep]
+
+
+def _finish(st: _State, sp: Spacing, margin: float, contact: dict) -> Placement:
+    columns = [Column(c.p, c.n, x) for c, x in zip(st.columns, st.xs)]
+    right = max(x + sp.end(f) for c, x in zip(st.columns, st.xs) for f in (c.p, c.n) if f is not None)
+    placement = Placement(columns, right + margin, cost=st.cost)
+    for kind in ("p", "n"):
+        row = [(i, getattr(c, kind)) for i, c in enumerate(columns) if getattr(c, kind) is not None]
+        for (i, a), (j, b) in zip(row, row[1:]):
+            shared = a.right == b.left
+            placement.contacted[(kind, i, "right")] = (not shared) or contact[a.right]
+            placement.contacted[(kind, j, "left")] = (not shared) or contact[b.left]
+        if row:
+            placement.contacted[(kind, row[0][0], "left")] = True
+            placement.contacted[(kind, row[-1][0], "right")] = True
+    return placement

@@ -1,0 +1,350 @@
+"""LEF macros written from a cell's layout, and the LEF-vs-layout check.
+
+The layout convention (the kit's own, and the Budl engine's): the cell box is
+the prBoundary shape with its lower left corner at the origin; each pin is a
+Metal1.pin shape carrying a Metal1.text label with the port name; the rails
+VDD and VSS run along the top and bottom edges.
+
+A PORT holds the whole Metal1 net the pin shape sits on, as the kit's LEF
+does: Metal1 of a pin's net left out of both PORT and OBS would be invisible
+to the router (a short), and the same metal put into OBS would be a
+pin-to-obstruction short at every access.  All other Metal1 and every Metal2
+and Via1 shape go to OBS.
+
+Directions come from the netlist.Cell: INPUT/OUTPUT for logic pins, INOUT
+with USE POWER/GROUND and SHAPE ABUTMENT for the rails.  An inout logic pin
+is refused.  Input pins carry ANTENNAGATEAREA from the netlist's gate areas.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from budl import netlist
+from budl import tech as techmod
+
+HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
+OBS_LAYERS = ("Metal1", "Via1", "Metal2")
+DIRECTIONS = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"),
+              "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
+RAIL_EDGE = {"VSS": "bottom", "VDD": "top"}
+
+
+class LefError(Exception):
+    pass
+
+
+Rect = tuple[int, int, int, int]  # database units
+
+
+@dataclass
+class LayoutPins:
+    """What the LEF is made from: one cell's geometry, read by the convention above."""
+    name: str
+    dbu: float
+    boundary: db.Box
+    metal1: db.Region                       # merged Metal1 drawing
+    pin_shapes: dict[str, db.Region]        # label -> Metal1.pin shapes it sits on
+    nets: dict[str, db.Region]              # label -> Metal1 polygons its pin shapes touch
+    layers: dict[str, db.Region] = field(default_factory=dict)  # OBS_LAYERS, merged
+    source: str = ""
+
+
+def _region(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> db.Region:
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def load_cell(gds: str | Path | db.Layout, name: str) -> tuple[db.Layout, db.Cell, str]:
+    if isinstance(gds, db.Layout):
+        layout, source = gds, "<layout>"
+    else:
+        source = str(gds)
+        if not Path(gds).is_file():
+            raise LefError(f"{gds}: no such GDS file")
+        layout = db.Layout()
+        layout.read(source)
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(f"{source}: no cell named {name}")
+    return layout, cell, source
+
+
+def read_layout(gds: str | Path | db.Layout, name: str, tech: techmod.Tech | None = None) -> LayoutPins:
+    tech = tech or techmod.load()
+    layout, cell, source = load_cell(gds, name)
+    where = f"{source}: cell {name}"
+    boundary = _region(layout, cell, tech.layer("prBoundary.boundary")).flatten()
+    if boundary.count() != 1 or not boundary[0].is_box():
+        raise LefError(f"{where}: needs exactly one rectangular prBoundary shape, found {boundary.count()}")
+    box = boundary.bbox()
+    metal1 = _region(layout, cell, tech.layer("Metal1"))
+    pins = _region(layout, cell, tech.layer("Metal1.pin"))
+    off_metal = pins - metal1
+    if not off_metal.is_empty():
+        raise LefError(f"{where}: Metal1.pin shape not covered by Metal1 at {off_metal.bbox()}")
+    texts = db.Texts(cell.begin_shapes_rec(layout.layer(*tech.layer("Metal1.text"))))
+    labelled: dict[int, str] = {}
+    pin_polys = list(pins.each())
+    for text in texts.each():
+        label, at = text.string, text.position()
+        hits = [i for i, p in enumerate(pin_polys) if p.inside(at)]
+        if not hits:
+            raise LefError(f"{where}: label {label} at {at} lies on no Metal1.pin shape")
+        for i in hits:
+            if labelled.get(i, label) != label:
+                raise LefError(f"{where}: one Metal1.pin shape carries two labels, {labelled[i]} and {label}")
+            labelled[i] = label
+    for i, p in enumerate(pin_polys):
+        if i not in labelled:
+            raise LefError(f"{where}: Metal1.pin shape {p.bbox()} has no label")
+    pin_shapes: dict[str, db.Region] = {}
+    for i, label in labelled.items():
+        pin_shapes.setdefault(label, db.Region()).insert(pin_polys[i])
+    nets = {label: metal1.interacting(shapes) for label, shapes in pin_shapes.items()}
+    names = sorted(nets)
+    for a_i, a in enumerate(names):
+        for b in names[a_i + 1:]:
+            if not (nets[a] & nets[b]).is_empty():
+                raise LefError(f"{where}: pins {a} and {b} are on the same Metal1 (a short)")
+    layers = {ln: _region(layout, cell, tech.layer(ln)) for ln in OBS_LAYERS}
+    return LayoutPins(name, layout.dbu, box, metal1, pin_shapes, nets, layers, source)
+
+
+def rectangles(region: db.Region, where: str) -> list[Rect]:
+    """Non-overlapping rectangles covering a Manhattan region."""
+    out = []
+    for poly in region.each():
+        for piece in poly.decompose_trapezoids():
+            if not piece.is_box():
+                raise LefError(f"{where}: non-Manhattan shape {poly}: LEF RECTs cannot hold it")
+            b = piece.bbox()
+            out.append((b.left, b.bottom, b.right, b.top))
+    return sorted(out)
+
+
+def _um(v: int, dbu: float) -> str:
+    text = f"{v * dbu:.4f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def _rect_line(r: Rect, dbu: float, indent: str) -> str:
+    return f"{indent}RECT {' '.join(_um(v, dbu) for v in r)} ;"
+
+
+def gate_areas(cell: netlist.Cell) -> dict[str, float]:
+    """Gate area (um2) each input drives: the LEF antenna model's ANTENNAGATEAREA."""
+    return {pin: round(sum(d.w * d.l for d in cell.devices if d.g == pin), 6) for pin in cell.inputs}
+
+
+def _check_frame(pins: LayoutPins, cell: netlist.Cell, tech: techmod.Tech) -> None:
+    where = f"{pins.source}: cell {pins.name}"
+    b, dbu = pins.boundary, pins.dbu
+    site = round(tech.template["site_width"] / dbu)
+    height = round(tech.template["cell_height"] / dbu)
+    if (b.left, b.bottom) != (0, 0):
+        raise LefError(f"{where}: prBoundary starts at ({_um(b.left, dbu)}, {_um(b.bottom, dbu)}), not at the origin")
+    if b.width() % site or b.height() != height:
+        raise LefError(f"{where}: prBoundary {_um(b.width(), dbu)} x {_um(b.height(), dbu)} is not "
+                       f"a whole number of {tech.template['site_width']} sites by {tech.template['cell_height']}")
+    for port in cell.ports:
+        if port not in pins.pin_shapes:
+            raise LefError(f"{where}: port {port} of {cell.path}:{cell.line} has no labelled Metal1.pin shape")
+        if cell.directions[port] == "inout":
+            raise LefError(f"{cell.path}:{cell.line}: logic pin {port} is inout; LEF pins must be INPUT or OUTPUT")
+    extra = set(pins.pin_shapes) - set(cell.ports)
+    if extra:
+        raise LefError(f"{where}: labels {', '.join(sorted(extra))} are no ports of {cell.path}:{cell.line}")
+    for rail, edge in RAIL_EDGE.items():
+        y = b.bottom if edge == "bottom" else b.top
+        line = db.Region(db.Box(b.left, y - 1, b.right, y + 1))
+        if not (line - pins.nets[rail]).is_empty():
+            raise LefError(f"{where}: {rail} Metal1 does not run along the whole {edge} edge (y={_um(y, dbu)})")
+
+
+def macro(pins: LayoutPins, cell: netlist.Cell, tech: techmod.Tech | None = None) -> str:
+    """The MACRO text of one cell."""
+    tech = tech or techmod.load()
+    _check_frame(pins, cell, tech)
+    where = f"{pins.source}: cell {pins.name}"
+    dbu, b = pins.dbu, pins.boundary
+    areas = gate_areas(cell)
+    lines = [f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {pins.name} 0 0 ;",
+             f"  SIZE {_um(b.width(), dbu)} BY {_um(b.height(), dbu)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
+    for port in cell.ports:
+        direction, use = DIRECTIONS[cell.directions[port]]
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        if port in areas and areas[port] > 0:
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"    ANTENNAGATEAREA {areas[port]:g} LAYER Metal1 ;"]
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [_rect_line(r, dbu, "        ") for r in rectangles(pins.nets[port], where)]
+        lines += ["    END", f"  END {port}"]
+    port_metal = db.Region()
+    for net in pins.nets.values():
+        port_metal += net
+    obs = {"Metal1": pins.metal1 - port_metal, "Via1": pins.layers["Via1"], "Metal2": pins.layers["Metal2"]}
+    if any(not r.is_empty() for r in obs.values()):
+        lines.append("  OBS")
+        for layer, region in obs.items():
+            if region.is_empty():
+                continue
+            lines.append(f"    LAYER {layer} ;")
+            lines += [_rect_line(r, dbu, "      ") for r in rectangles(region, where)]
+        lines.append("  END")
+    lines.append(f"END {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_lef(cell: netlist.Cell, gds: str | Path | db.Layout, tech: techmod.Tech | None = None) -> str:
+    tech = tech or techmod.load()
+    return f"{HEADER}\n{macro(read_layout(gds, cell.name, tech), cell, tech)}\nEND LIBRARY\n"
+
+
+def library_lef(entries: list[tuple[netlist.Cell, str | Path | db.Layout]], tech: techmod.Tech | None = None) -> str:
+    """The library LEF of (cell, gds) pairs.  CoreSite itself comes from the kit's LEF."""
+    tech = tech or techmod.load()
+    macros = [macro(read_layout(gds, cell.name, tech), cell, tech) for cell, gds in entries]
+    return HEADER + "\n" + "\n".join(macros) + "\nEND LIBRARY\n"
+
+
+# ---- reading LEF back (ours, and the kit's for cell widths) ----
+
+@dataclass
+class LefRect:
+    layer: str
+    box: tuple[float, float, float, float]  # um
+    line: int
+
+
+@dataclass
+class LefPin:
+    name: str
+    direction: str = ""
+    use: str = ""
+    rects: list[LefRect] = field(default_factory=list)
+    line: int = 0
+
+
+@dataclass
+class LefMacro:
+    name: str
+    size: tuple[float, float] = (0.0, 0.0)
+    origin: tuple[float, float] = (0.0, 0.0)
+    pins: dict[str, LefPin] = field(default_factory=dict)
+    obs: list[LefRect] = field(default_factory=list)
+    line: int = 0
+
+
+def parse(text: str, source: str = "<lef>") -> dict[str, LefMacro]:
+    """The macros of a LEF file: size, origin, pin directions and rectangles, OBS.
+    Statements the check does not need (antenna, properties, ...) are skipped."""
+    macros: dict[str, LefMacro] = {}
+    mac: LefMacro | None = None
+    pin: LefPin | None = None
+    in_obs = in_port = False
+    layer = ""
+    for no, raw in enumerate(text.splitlines(), 1):
+        words = raw.replace(";", " ").split()
+        if not words or words[0].startswith("#"):
+            continue
+        key = words[0].upper()
+        where = f"{source}:{no}"
+        try:
+            if key == "MACRO":
+                mac = macros.setdefault(words[1], LefMacro(words[1], line=no))
+            elif mac is None:
+                continue
+            elif key == "SIZE":
+                mac.size = (float(words[1]), float(words[3]))
+            elif key == "ORIGIN":
+                mac.origin = (float(words[1]), float(words[2]))
+            elif key == "PIN":
+                pin = mac.pins.setdefault(words[1], LefPin(words[1], line=no))
+            elif key == "OBS":
+                in_obs = True
+            elif key == "PORT":
+                in_port = True
+            elif key == "DIRECTION" and pin is not None:
+                pin.direction = words[1].upper()
+            elif key == "USE" and pin is not None:
+                pin.use = words[1].upper()
+            elif key == "LAYER" and (in_port or in_obs):
+                layer = words[1]
+            elif key == "RECT" and (in_port or in_obs):
+                nums = [w for w in words[1:] if w.upper() != "MASK"]
+                rect = LefRect(layer, tuple(float(v) for v in nums[-4:]), no)
+                (pin.rects if in_port else mac.obs).append(rect)
+            elif key == "END":
+                name = words[1] if len(words) > 1 else ""
+                if in_port:
+                    in_port = False
+                elif in_obs:
+                    in_obs = False
+                elif pin is not None and name == pin.name:
+                    pin = None
+                elif name == mac.name:
+                    mac = None
+        except (IndexError, ValueError, AttributeError):
+            raise LefError(f"{where}: cannot read '{raw.strip()}'") from None
+    return macros
+
+
+def read(path: str | Path) -> dict[str, LefMacro]:
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no such LEF file")
+    return parse(path.read_text(), str(path))
+
+
+def check(lef: str | Path, gds: str | Path | db.Layout, tech: techmod.Tech | None = None,
+          cells: list[str] | None = None) -> list[str]:
+    """LEF against layout: every pin rectangle lies on the Metal1 of the net
+    labelled with the pin's name, every labelled pin has a LEF pin, OBS lies
+    on drawn metal, SIZE is the prBoundary.  Returns the problems, each naming
+    the LEF file and line; empty when the two agree."""
+    tech = tech or techmod.load()
+    macros = read(lef)
+    errors = []
+    for name in cells or list(macros):
+        if name not in macros:
+            errors.append(f"{lef}: no MACRO {name}")
+            continue
+        errors += _check_macro(lef, macros[name], read_layout(gds, name, tech))
+    return errors
+
+
+def _dbu_box(r: LefRect, dbu: float) -> db.Box:
+    x1, y1, x2, y2 = (round(v / dbu) for v in r.box)
+    return db.Box(x1, y1, x2, y2)
+
+
+def _check_macro(lef, mac: LefMacro, pins: LayoutPins) -> list[str]:
+    errors, dbu, b = [], pins.dbu, pins.boundary
+    at = f"{lef}:{mac.line}"
+    size = (round(mac.size[0] / dbu), round(mac.size[1] / dbu))
+    if size != (b.width(), b.height()) or mac.origin != (0.0, 0.0) or (b.left, b.bottom) != (0, 0):
+        errors.append(f"{at}: MACRO {mac.name} SIZE {mac.size} ORIGIN {mac.origin} differs from the prBoundary {b}")
+    for label in sorted(set(pins.pin_shapes) - set(mac.pins)):
+        errors.append(f"{at}: MACRO {mac.name} has no PIN for the layout's labelled pin {label}")
+    for pin in mac.pins.values():
+        if pin.name not in pins.nets:
+            errors.append(f"{lef}:{pin.line}: PIN {pin.name} has no labelled pin in the layout of {mac.name}")
+            continue
+        if not pin.rects:
+            errors.append(f"{lef}:{pin.line}: PIN {pin.name} has no PORT rectangle")
+        for r in pin.rects:
+            if r.layer != "Metal1":
+                errors.append(f"{lef}:{r.line}: PIN {pin.name} rectangle on {r.layer}: only Metal1 pins are checked")
+                continue
+            off = db.Region(_dbu_box(r, dbu)) - pins.nets[pin.name]
+            if not off.is_empty():
+                errors.append(f"{lef}:{r.line}: PIN {pin.name} RECT {' '.join(f'{v:g}' for v in r.box)} "
+                              f"is off the layout's {pin.name} Metal1 by {off.area() * dbu * dbu:.4f} um2")
+    for r in mac.obs:
+        drawn = pins.layers.get(r.layer)
+        if drawn is None or not (db.Region(_dbu_box(r, dbu)) - drawn).is_empty():
+            errors.append(f"{lef}:{r.line}: OBS RECT on {r.layer} {r.box} is not on drawn {r.layer}")
+    return errors

@@ -1,0 +1,19 @@
+* budl_d3lqmuxin_1: D3L qmux precharged by the In pair (Rafati et al., Fig. 8), drive x1.
+* F = Ci1*In1 + Ci2*In2.  Precharge: In1 = In2 = 0; the Ci may take any value then.
+* q is pulled up through two series pMOS (In1 at VDD, In2 at q; inner node s), pulled down
+* by (Ci1 over In1) parallel (Ci2 over In2): here Ci sits next to q because the In are the
+* evaluating (late) inputs; with Ci on top a Ci=0 branch isolates its inner node from q,
+* while an In-on-top branch would share q's charge with an inner node left low.
+.SUBCKT budl_d3lqmuxin_1 F Ci1 In1 Ci2 In2 VDD VSS
+*.PININFO Ci1:I In1:I Ci2:I In2:I F:O VDD:B VSS:B
+*.FUNCTION F = (Ci1&In1)|(Ci2&In2)
+MN0 q Ci1 n1 VSS sg13_lv_nmos w=0.74u l=0.13u
+MN1 n1 In1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN2 q Ci2 n2 VSS sg13_lv_nmos w=0.74u l=0.13u
+MN3 n2 In2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 s In1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP1 q In2 s VDD sg13_lv_pmos w=1.12u l=0.13u
+MPK q F VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+MN4 F q VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP4 F q VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS

@@ -1,0 +1,122 @@
+"""Fast tests of budl.checks and budl.extract: report parsing, the XOR and the
+abutment geometry.  No DRC or LVS run here (see tests/signoff/)."""
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from budl import checks, extract
+
+CASES = Path(__file__).resolve().parents[1] / "cases" / "checks"
+SITE, HEIGHT = 0.48, 3.78
+
+
+def test_count_violations_per_rule_and_per_cell():
+    placed = {"cell_a": db.DBox(0, 0, 3, HEIGHT), "cell_b": db.DBox(38, 0, 41, HEIGHT)}
+    members = {"cell_a": {"cell_a", "via_a"}, "cell_b": {"cell_b"}}
+    counts, per_cell = checks.count_violations(CASES / "drc_two_cells.lyrdb.xml", placed, members)
+    assert counts == {"M1.b": 3, "Gat.a": 1}
+    assert per_cell == {"cell_a": {"M1.b": 2}, "cell_b": {"Gat.a": 1}, checks.OUTSIDE_CELLS: {"M1.b": 1}}
+
+
+def test_judge_lvs_needs_log_and_xref():
+    match_log = (CASES / "lvs_match.log").read_text()
+    mismatch_log = (CASES / "lvs_mismatch.log").read_text()
+    assert checks.judge_lvs(match_log, []) == (True, [])
+    ok, reasons = checks.judge_lvs(mismatch_log, [])
+    assert not ok and "Congratulations" in reasons[0]
+    ok, reasons = checks.judge_lvs(match_log, ["circuit x: NoMatch"])
+    assert not ok and reasons[-1] == "circuit x: NoMatch"
+    assert not checks.judge_lvs(mismatch_log, ["circuit x: NoMatch"])[0]
+
+
+def test_subckt_ports_follow_continuation_lines():
+    assert extract.subckt_ports(CASES / "extracted_two_lines.spice", "budl_test_1") == ["Y", "A", "B", "VDD", "VSS"]
+    with pytest.raises(extract.ExtractError, match="no .subckt missing"):
+        extract.subckt_ports(CASES / "extracted_two_lines.spice", "missing")
+
+
+def test_unknown_extraction_engine_is_refused(tmp_path):
+    with pytest.raises(extract.ExtractError, match="unknown extraction engine"):
+        extract.extract(tmp_path / "x.gds", "x", tmp_path, engine="calibre")
+
+
+def _kit_copy(tmp_path, kit_name, new_name, edit=None) -> Path:
+    """A run-time copy of a kit cell under another name (never in the repo)."""
+    layout = checks.kit_layout()
+    cell = layout.cell(kit_name)
+    if edit:
+        edit(layout, cell)
+    cell.name = new_name
+    out = tmp_path / f"{new_name}.gds"
+    cell.write(str(out))
+    return out
+
+
+def test_xor_finds_a_renamed_kit_cell(tmp_path):
+    gds = _kit_copy(tmp_path, "sg13g2_nand2_1", "budl_nand2_1")
+    assert checks.xor_against_kit(gds, "budl_nand2_1") == ["sg13g2_nand2_1"]
+
+
+def test_xor_finds_a_mirrored_kit_cell(tmp_path):
+    def flip(layout, cell):
+        width = round(checks.boundary(cell).width() / layout.dbu)
+        cell.transform(db.ICplxTrans(1, 180, True, width, 0))   # x -> width - x
+    gds = _kit_copy(tmp_path, "sg13g2_nand2_1", "budl_nand2_1", flip)
+    assert "sg13g2_nand2_1" in checks.xor_against_kit(gds, "budl_nand2_1")
+
+
+def test_xor_passes_a_cell_that_differs(tmp_path):
+    def move_input(layout, cell):
+        shape = next(s for s in cell.shapes(layout.layer(8, 0)).each() if s.is_box())
+        shape.box = shape.box.moved(0, 10)
+    gds = _kit_copy(tmp_path, "sg13g2_nand2_1", "budl_nand2_1", move_input)
+    assert checks.xor_against_kit(gds, "budl_nand2_1") == []
+
+
+def _frame_cell(tmp_path, name="budl_test_1", width=2 * SITE) -> Path:
+    """A bare cell: prBoundary plus a Metal1 marker at its lower left."""
+    layout = db.Layout()
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(189, 4)).insert(db.DBox(0, 0, width, HEIGHT))
+    cell.shapes(layout.layer(8, 0)).insert(db.DBox(0.1, 0.5, 0.3, 0.9))
+    out = tmp_path / f"{name}.gds"
+    layout.write(str(out))
+    return out
+
+
+def test_abutment_array_geometry(tmp_path):
+    out = tmp_path / "abut.gds"
+    placements = checks.abutment_array(_frame_cell(tmp_path), ["budl_test_1"], out)
+    names = [p.cell for p in placements if not p.mirrored]
+    assert names == ["sg13g2_inv_1", "budl_test_1", "sg13g2_a22oi_1", "budl_test_1", "sg13g2_inv_1"]
+    assert [p.cell for p in placements if p.mirrored] == names
+    for p in placements:
+        assert abs(p.x / SITE - round(p.x / SITE)) < 1e-9
+        assert p.y == (HEIGHT if p.mirrored else 0.0)
+
+    layout = checks.read_layout(out)
+    top = layout.cell(checks.ABUTMENT_TOP)
+    frames = db.Region(top.begin_shapes_rec(layout.layer(189, 4)))
+    row_width = sum(checks.boundary(layout.cell(n)).width() for n in names)
+    # Frames tile one rectangle of two rows exactly: no overlap, no gap.
+    assert frames.merged().count() == 1
+    assert frames.merged().bbox() == db.DBox(0, 0, row_width, 2 * HEIGHT).to_itype(layout.dbu)
+    assert frames.area() == frames.merged().area()
+    # The mirrored row is flipped about the x axis: the Metal1 marker sits at its top.
+    markers = [b.to_dtype(layout.dbu) for b in
+               db.Region(top.begin_shapes_rec(layout.layer(8, 0))).each() if b.bbox().width() == 200]
+    assert {round(m.bbox().bottom, 3) for m in markers} >= {0.5, round(2 * HEIGHT - 0.9, 3)}
+
+
+def test_abutment_array_refuses_off_site_width(tmp_path):
+    with pytest.raises(checks.CheckError, match="not a multiple of the 0.48 um site"):
+        checks.abutment_array(_frame_cell(tmp_path, width=1.0), ["budl_test_1"], tmp_path / "abut.gds")
+
+
+def test_drc_array_keeps_cells_apart(tmp_path):
+    gds = _kit_copy(tmp_path, "sg13g2_a22oi_1", "budl_a")
+    layout = checks.read_layout(gds)
+    layout.cell("budl_a").write(str(gds))
+    boxes = checks.drc_array(gds, ["budl_a", "budl_a"][:1], tmp_path / "array.gds")
+    assert list(boxes) == ["budl_a"]
