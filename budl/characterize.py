@@ -11,8 +11,8 @@ temperature.
 
 Input waveform.  A table's input slew s means: the input crosses the slew
 thresholds (20 % and 80 %) s * slew_derate apart.  The input is not a linear
-ramp but the shape a CMOS inverter's output has (a "pre-driver" waveform,
-as commercial characterisers use): the shape is simulated once per corner,
+ramp but the shape a CMOS inverter's output has (a "pre-driver" waveform):
+the shape is simulated once per corner,
 normalised so its 20-80 % time is one unit, and stretched to each slew.  Its
 slow tails matter: with a linear 0-100 % ramp of s / 0.6 the kit's inv_1
 tables are missed by up to 14 % at mid slews; with the pre-driver shape
@@ -21,6 +21,12 @@ they agree within a few percent (reports/characterizer_validation.md).
 One ngspice run measures one arc in one side-input state at one slew, for
 all loads at once (one instance per load, each with its own supplies) and
 both input edges.  Runs go to a process pool on all cores.
+
+Input capacitance: the charge the input source delivers from the start of
+the edge until the input crosses its delay threshold, over that voltage
+step (rise and fall, averaged over every state, slew and load; the range is
+their spread).  Internal power: see `internal_energy`.  Leakage counts the
+sources that hold inputs high as well as VDD (gate leakage flows from them).
 
 Extension point: a cell's measurements are `Job`s (anything with .label and
 .run() -> dict, picklable) planned by `plan_combinational`; a sequential
@@ -67,11 +73,16 @@ THRESHOLD_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
 PREDRIVER_NMOS_W, PREDRIVER_PMOS_W, PREDRIVER_L = "0.74u", "1.12u", "0.13u"
 PREDRIVER_LOAD_PF = 0.1
 SHAPE_LEVELS = 61
+MIN_PWL_STEP_NS = 1e-4
 
 SETTLE_NS = 4.0          # first guess of the time an output needs to settle after an edge
 SETTLE_TRIES = 4         # the settle time doubles on each retry
 SETTLED_FRACTION = 0.02  # "settled": within 2 % of the rail at the end of the edge window
-TMAX_NS = 0.02           # .tran maximum step; PWL breakpoints refine the input edges
+# .tran maximum step: a tenth of the input's slew unit, within these bounds.
+# Measured: the step grows to the maximum once the input's PWL breakpoints end
+# (trtol and reltol do not hold it back with the kit's PSP devices), and a
+# 20 ps step after a 19 ps input edge misplaces 10-ps output slews by 2-5 %.
+TMAX_MIN_NS, TMAX_MAX_NS = 0.002, 0.02
 
 
 class CharacterizeError(Exception):
@@ -243,8 +254,16 @@ def predriver_shapes(corner: str, run_root: str) -> tuple[Shape, Shape]:
 
 
 def _pwl_points(shape: Shape, t0: float, unit: float, rising: bool, vdd: float) -> list[tuple[float, float]]:
-    """The edge starting at t0 (ns), one slew unit = unit ns."""
-    return [(t0 + (u - shape.u[0]) * unit, (v if rising else 1 - v) * vdd) for u, v in zip(shape.u, shape.v)]
+    """The edge starting at t0 (ns), one slew unit = unit ns.
+
+    Points closer than MIN_PWL_STEP_NS to the previous one are dropped: a
+    near-vertical PWL segment makes ngspice's time step collapse."""
+    points: list[tuple[float, float]] = []
+    for u, v in zip(shape.u, shape.v):
+        t = t0 + (u - shape.u[0]) * unit
+        if not points or t - points[-1][0] >= MIN_PWL_STEP_NS:
+            points.append((t, (v if rising else 1 - v) * vdd))
+    return points
 
 
 # ----------------------------------------------------------------------- jobs
@@ -255,7 +274,8 @@ class ArcJob:
 
     Edge 1: the input rises; edge 2: it falls.  Measures per load k and edge e:
     d{e}_{k} delay, s{e}_{k} output slew (thresholds to thresholds), qdd / qss
-    charge from VDD / into VSS over the edge window, qin input charge, v end level.
+    charge from VDD / into VSS over the edge window, qin input charge up to the
+    input's delay threshold, v end level.
     """
     spec: CellSpec
     cond: Conditions
@@ -287,14 +307,15 @@ class ArcJob:
             + _pwl_points(self.shapes[1], t2, unit, False, c.voltage)
         side = dict(self.state)
         lines = [f".temp {c.temperature}", spec.subckt.rstrip(), f"vhi hi 0 {c.voltage}",
-                 "vin in 0 pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in wave) + ")"]
+                 "vin in 0 pwl(" + " ".join(f"{t:.9g}n {v:.6g}" for t, v in wave) + ")"]
         for k, load in enumerate(self.loads):
             nets = {SUPPLY: f"vdd_{k}", GROUND: f"vss_{k}", self.pin: f"a_{k}", self.output: f"y_{k}"}
             nets.update({p: ("hi" if v else "0") for p, v in side.items()})
             nodes = [nets.get(p, f"{p.lower()}_open_{k}") for p in spec.ports]
             lines += [f"vdd_{k} vdd_{k} 0 {c.voltage}", f"vss_{k} vss_{k} 0 0", f"vam_{k} in a_{k} 0",
                       f"x_{k} {' '.join(nodes)} {spec.name}", f"cl_{k} y_{k} 0 {load:.6g}p"]
-        lines.append(f".tran 1p {t3:.6g}n 0 {TMAX_NS}n")
+        tmax = min(max(unit / 10, TMAX_MIN_NS), TMAX_MAX_NS)
+        lines.append(f".tran 1p {t3:.6g}n 0 {tmax:.3g}n")
         v = c.voltage
         for e, (start, end) in enumerate(((t1, t2), (t2, t3)), 1):
             in_rise = e == 1
@@ -304,7 +325,11 @@ class ArcJob:
             vout = c.pct(f"output_threshold_pct_{odir}") * v
             lo, hi = c.pct(f"slew_lower_threshold_pct_{odir}") * v, c.pct(f"slew_upper_threshold_pct_{odir}") * v
             first, last = (lo, hi) if out_rise else (hi, lo)
-            ramp_end = start + self.shapes[e - 1].span * unit
+            # Input capacitance: the charge that brings the input from its rail to
+            # the delay threshold, over that voltage step.
+            shape = self.shapes[e - 1]
+            at_threshold = start + (np.interp(vin / v if in_rise else 1 - vin / v, shape.v, shape.u)
+                                    - shape.u[0]) * unit
             for k in range(len(self.loads)):
                 lines += [
                     f".measure tran d{e}_{k} trig v(in) val={vin:.6g} td={start:.6g}n {idir}=1"
@@ -313,7 +338,7 @@ class ArcJob:
                     f" targ v(y_{k}) val={last:.6g} td={start:.6g}n {odir}=1",
                     f".measure tran qdd{e}_{k} integ i(vdd_{k}) from={start:.6g}n to={end:.6g}n",
                     f".measure tran qss{e}_{k} integ i(vss_{k}) from={start:.6g}n to={end:.6g}n",
-                    f".measure tran qin{e}_{k} integ i(vam_{k}) from={start:.6g}n to={ramp_end:.6g}n",
+                    f".measure tran qin{e}_{k} integ i(vam_{k}) from={start:.6g}n to={at_threshold:.6g}n",
                     f".measure tran v{e}_{k} find v(y_{k}) at={end * 0.999:.6g}n"]
         return "\n".join(lines) + "\n"
 
@@ -339,7 +364,9 @@ class ArcJob:
 
 @dataclass(frozen=True)
 class LeakageJob:
-    """Supply current of every input state at DC (one instance per state)."""
+    """Static power of every input state (one instance per state): VDD and the
+    sources holding inputs high both count, since gate leakage flows from the
+    inputs (the kit's Liberty counts it too)."""
     spec: CellSpec
     cond: Conditions
     run_dir: str
@@ -354,14 +381,15 @@ class LeakageJob:
     def run(self) -> dict[str, float]:
         c, spec = self.cond, self.spec
         # Leakage is tens of pA: tighten the absolute current tolerance and gmin well below it.
-        lines = [f".temp {c.temperature}", ".option abstol=1e-16 gmin=1e-18", spec.subckt.rstrip(),
-                 f"vhi hi 0 {c.voltage}"]
+        lines = [f".temp {c.temperature}", ".option abstol=1e-16 gmin=1e-18", spec.subckt.rstrip()]
         for k, state in enumerate(self.states()):
             nets = {SUPPLY: f"vdd_{k}", GROUND: "0"}
-            nets.update({p: ("hi" if v else "0") for p, v in state.items()})
+            nets.update({p: (f"hi_{k}" if v else "0") for p, v in state.items()})
             nodes = [nets.get(p, f"{p.lower()}_open_{k}") for p in spec.ports]
-            lines += [f"vdd_{k} vdd_{k} 0 {c.voltage}", f"x_{k} {' '.join(nodes)} {spec.name}",
-                      f".measure tran i_{k} find i(vdd_{k}) at=1n"]
+            lines += [f"vdd_{k} vdd_{k} 0 {c.voltage}", f"vhi_{k} hi_{k} 0 {c.voltage}",
+                      f"x_{k} {' '.join(nodes)} {spec.name}",
+                      f".measure tran i_{k} find i(vdd_{k}) at=1n",
+                      f".measure tran ihi_{k} find i(vhi_{k}) at=1n"]
         lines.append(".tran 10p 1n 0 0.1n")
         return simulate("\n".join(lines), self.run_dir, c.mos, name="leakage")
 
@@ -432,7 +460,7 @@ def collect_combinational(spec: CellSpec, cond: Conditions, jobs: list, results:
             for k, state in enumerate(job.states()):
                 outs = {o: spec.function(o).eval(state) for o in spec.outputs}
                 when = _when(list(state.items()) + list(outs.items()))
-                leakage.append((when, -m[f"i_{k}"] * v * 1e12))
+                leakage.append((when, -(m[f"i_{k}"] + m[f"ihi_{k}"]) * v * 1e12))
             continue
         key = (job.output, job.pin, job.state, job.positive)
         tabs = arcs.setdefault(key, {t: {} for t in liberty.TIMING_TABLES + liberty.POWER_TABLES})
@@ -445,8 +473,10 @@ def collect_combinational(spec: CellSpec, cond: Conditions, jobs: list, results:
             tabs[t][job.slew] = [m[f"{q}{e}_{k}"] * scale for k in range(len(job.loads))]
         tabs["rise_power"][job.slew] = [internal_energy(m, e_rise, k, c, v) for k, c in enumerate(job.loads)]
         tabs["fall_power"][job.slew] = [internal_energy(m, e_fall, k, c, v) for k, c in enumerate(job.loads)]
-        caps[job.pin]["rise"] += [m[f"qin1_{k}"] / v * 1e12 for k in range(len(job.loads))]
-        caps[job.pin]["fall"] += [-m[f"qin2_{k}"] / v * 1e12 for k in range(len(job.loads))]
+        step_rise = cond.pct("input_threshold_pct_rise") * v
+        step_fall = (1 - cond.pct("input_threshold_pct_fall")) * v
+        caps[job.pin]["rise"] += [m[f"qin1_{k}"] / step_rise * 1e12 for k in range(len(job.loads))]
+        caps[job.pin]["fall"] += [-m[f"qin2_{k}"] / step_fall * 1e12 for k in range(len(job.loads))]
     outputs = []
     for out, text in spec.functions:
         out_arcs = []
@@ -477,13 +507,17 @@ def collect_combinational(spec: CellSpec, cond: Conditions, jobs: list, results:
 
 # -------------------------------------------------------------------- running
 
+def default_workers() -> int:
+    return len(os.sched_getaffinity(0))
+
+
 def _run_job(job) -> dict[str, float]:
     return job.run()
 
 
 def run_jobs(jobs: list, workers: int | None = None, quiet: bool = False) -> dict:
     """Run jobs on a process pool; print progress; return {job: measures}."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or default_workers()
     results: dict = {}
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -514,7 +548,7 @@ def characterize(specs: list[CellSpec], corner: str, workers: int | None = None,
     if not quiet:
         print(f"characterise {', '.join(s.name for s in specs)} at {corner} "
               f"({cond.mos}, {cond.voltage:g} V, {cond.temperature:g} C): "
-              f"{sum(len(j) for _, j in plans)} ngspice runs on {workers or os.cpu_count()} workers", flush=True)
+              f"{sum(len(j) for _, j in plans)} ngspice runs on {workers or default_workers()} workers", flush=True)
     results = run_jobs([j for _, jobs in plans for j in jobs], workers, quiet)
     return [collect_combinational(spec, cond, jobs, results) for spec, jobs in plans]
 
@@ -550,15 +584,16 @@ def _kit_when_holds(kit_when: str, state: tuple) -> bool:
     return boolexpr.parse(kit_when).eval(dict(state)) == 1
 
 
-def compare_with_kit(cells: list[liberty.CellData], corner: str = "typ") -> dict[str, list[float]]:
-    """Relative errors (ours/kit - 1), point by point, grouped by quantity.
+def compare_with_kit(cells: list[liberty.CellData], corner: str = "typ") -> dict[str, list[tuple[float, str]]]:
+    """Relative errors (ours/kit - 1) with where each was found, point by point, grouped by quantity.
 
     Each of the kit's conditional arcs is matched with our arc whose
     side-input state satisfies the kit's `when`; a kit default arc is
     compared only where the kit has no conditional arc for that pin (our
     default is the worst state, the kit's is one state)."""
     kit = kit_library(CORNERS[corner][1])
-    errors: dict[str, list[float]] = {"delay": [], "transition": [], "power": [], "capacitance": [], "leakage": []}
+    c = conditions(corner)
+    errors: dict[str, list[tuple[float, str]]] = {k: [] for k in ("delay", "transition", "power", "capacitance", "leakage")}
     for cell in cells:
         kc = kit.get("cell", cell.name)
         if kc is None:
@@ -568,7 +603,7 @@ def compare_with_kit(cells: list[liberty.CellData], corner: str = "typ") -> dict
             if kp.name in ours_in:
                 mine = ours_in[kp.name]
                 for attr, val in (("rise_capacitance", mine.rise_capacitance), ("fall_capacitance", mine.fall_capacitance)):
-                    errors["capacitance"].append(val / float(kp.attrs[attr]) - 1)
+                    errors["capacitance"].append((val / float(kp.attrs[attr]) - 1, f"{cell.name} {kp.name} {attr}"))
                 continue
             out = next((o for o in cell.outputs if o.name == kp.name), None)
             if out is None:
@@ -590,12 +625,14 @@ def compare_with_kit(cells: list[liberty.CellData], corner: str = "typ") -> dict
                 for tab in g.groups:
                     if tab.kind not in arc.tables:
                         continue
-                    rel_err = (arc.tables[tab.kind] / liberty.table_values(tab) - 1).ravel().tolist()
+                    rel_err = arc.tables[tab.kind] / liberty.table_values(tab) - 1
                     kind = ("delay" if tab.kind in DELAY_TABLES else
                             "transition" if tab.kind in SLEW_TABLES else "power")
-                    errors[kind] += rel_err
+                    errors[kind] += [(float(rel_err[i, j]), f"{cell.name} {rel}->{kp.name} [{arc.when or '-'}] "
+                                      f"{tab.kind} slew {c.slews[i]:g} load {c.loads[j]:g}")
+                                     for i in range(rel_err.shape[0]) for j in range(rel_err.shape[1])]
         kit_leak = {lp.attrs["when"]: float(lp.attrs["value"]) for lp in kc.all("leakage_power")}
-        errors["leakage"] += [val / kit_leak[w] - 1 for w, val in cell.leakage if w in kit_leak]
+        errors["leakage"] += [(val / kit_leak[w] - 1, f"{cell.name} {w}") for w, val in cell.leakage if w in kit_leak]
     return errors
 
 
@@ -604,14 +641,14 @@ def _state_of(when: str) -> tuple:
 
 
 def validate(workers: int | None = None, report: str | Path | None = None,
-             run_root: str | Path | None = None) -> dict[str, list[float]]:
+             run_root: str | Path | None = None) -> dict[str, list[tuple[float, str]]]:
     """Characterise the kit's inv_1 and a22oi_1 from its CDL and compare with its typ Liberty."""
-    t0 = time.time()
+    t0, load = time.time(), os.getloadavg()[0]
     specs = [kit_cell_spec(n) for n in VALIDATION_CELLS]
     cells = characterize(specs, "typ", workers, run_root)
     elapsed = time.time() - t0
     errors = compare_with_kit(cells, "typ")
-    text = validation_report(errors, elapsed, workers or os.cpu_count())
+    text = validation_report(errors, elapsed, workers or default_workers(), load)
     path = Path(report) if report else REPO / "reports" / "characterizer_validation.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -619,39 +656,60 @@ def validate(workers: int | None = None, report: str | Path | None = None,
     return errors
 
 
-def _stats(errs: list[float]) -> tuple[float, float, float, int]:
-    a = np.abs(np.array(errs)) * 100
-    return float(np.median(a)), float(np.max(a)), float(np.mean(np.array(errs)) * 100), len(a)
+def _stats(errs: list[tuple[float, str]]) -> tuple[float, float, float, int, str]:
+    e = np.array([x for x, _ in errs]) * 100
+    worst = int(np.argmax(np.abs(e)))
+    return float(np.median(np.abs(e))), float(abs(e[worst])), float(np.mean(e)), len(e), errs[worst][1]
 
 
-def validation_report(errors: dict[str, list[float]], seconds: float, workers: int) -> str:
+def validation_report(errors: dict[str, list[tuple[float, str]]], seconds: float, workers: int,
+                      load_average: float) -> str:
     c = conditions("typ")
     lines = ["# Characteriser validation against the kit's Liberty", "",
              f"Generated by `python -m budl.characterize --validate`: the kit's {', '.join(VALIDATION_CELLS)} "
              f"characterised by budl.characterize from the kit's schematic CDL and compared point by point "
              f"with `{c.kit_lib}` (every table point of every arc the kit lists; "
              f"{len(c.slews)} slews x {len(c.loads)} loads).", "",
-             "| quantity | points | median abs error | worst abs error | mean signed error |",
-             "|---|---|---|---|---|"]
+             "| quantity | points | median abs error | worst abs error | mean signed error | worst at |",
+             "|---|---|---|---|---|---|"]
     names = {"delay": "delay (cell_rise, cell_fall)", "transition": "transition (rise, fall)",
              "capacitance": "input capacitance (rise, fall)", "power": "internal power (rise, fall)",
              "leakage": "leakage per state"}
     for key in ("delay", "transition", "capacitance", "power", "leakage"):
-        med, worst, mean, n = _stats(errors[key])
-        lines.append(f"| {names[key]} | {n} | {med:.2f} % | {worst:.2f} % | {mean:+.2f} % |")
-    med, worst, _, _ = _stats(errors["delay"])
+        med, worst, mean, n, where = _stats(errors[key])
+        lines.append(f"| {names[key]} | {n} | {med:.2f} % | {worst:.2f} % | {mean:+.2f} % | {where} |")
+    med, worst, _, _, _ = _stats(errors["delay"])
     verdict = "met" if med <= 3 and worst <= 10 else "NOT met"
     lines += ["", f"Target (median delay error within 3 %, worst within 10 %): **{verdict}**.", "",
-              f"Run time: {seconds:.0f} s on {workers} workers (typ corner, both cells, including the pre-driver).", "",
+              "By output load (delay and transition together), median / worst abs error:", ""]
+    for load in c.loads:
+        tag = f" load {load:g}"
+        pts = [e for e in errors["delay"] + errors["transition"] if e[1].endswith(tag)]
+        med, worst, _, n, _ = _stats(pts)
+        lines.append(f"- {load:g} pF: {med:.2f} % / {worst:.2f} % ({n} points)")
+    lines += ["",
+              f"Run time: {seconds:.0f} s on {workers} workers (typ corner, both cells, including the pre-driver; "
+              f"machine load average {load_average:.1f} at the start).", "",
               "Conditions: input waveform is the normalised output edge of a CMOS inverter (pre-driver) "
               "stretched so that its slew-threshold crossings are the table slew apart; delay at the kit's "
               "50 % thresholds, transition between its 20 % and 80 % thresholds divided by its "
               "slew_derate_from_library.",
               "",
-              "Caveat: the kit's CDL is a schematic netlist: it has no wiring capacitance or resistance. "
-              "Device junction areas are the model's defaults (as = ad = 0 makes the kit's model compute "
-              "them), so the remaining error includes whatever layout parasitics the kit's own "
-              "characterisation saw. Budl's own cells are characterised on the extracted netlist."]
+              "Caveat: the kit's CDL is a schematic netlist: it has no wiring capacitance or resistance "
+              "(junction areas are the model's defaults, computed when as = ad = 0). The largest timing "
+              "errors sit at the smallest load, where missing output wiring would weigh most, and the "
+              "input capacitance comes out low; both are consistent with (not proven to be) the wiring "
+              "the schematic lacks. Budl's own cells are characterised on their extracted netlists.",
+              "",
+              "Internal power is reported for information: it depends on how the energy of internal "
+              "nodes is split between the rising and the falling edge. Budl takes half the sum of the "
+              "VDD and VSS energies minus C*V^2/2 for both edges; the kit's convention is not "
+              "documented. Per cell (median / worst abs error): "
+              + "; ".join(f"{name}: {_stats(pts)[0]:.1f} % / {_stats(pts)[1]:.1f} %"
+                          for name in VALIDATION_CELLS
+                          if (pts := [e for e in errors["power"] if e[1].startswith(name + " ")]))
+              + ". The kit's power tables are themselves not smooth (neighbouring points differ by "
+              "tens of percent at large loads), and a point there is a small difference of large energies."]
     return "\n".join(lines) + "\n"
 
 

@@ -264,8 +264,11 @@ def xref_reasons(lvsdb: str | Path) -> list[str]:
                 lay, sch = (d.expanded_name() if d else "-" for d in (pair.first(), pair.second()))
                 reasons.append(f"{circuit}: device layout {lay} / schematic {sch}: {pair.status()}")
         for pair in xref.each_pin_pair(cp):
-            lay, sch = (p.name() if p else "-" for p in (pair.first(), pair.second()))
-            if pair.status() != ok:
+            lay, sch = (p.name() if p else "" for p in (pair.first(), pair.second()))
+            if not lay or not sch:
+                reasons.append(f"{circuit}: schematic port {sch} has no layout pin (missing label?)" if sch
+                               else f"{circuit}: layout pin {lay} is not a schematic port")
+            elif pair.status() != ok:
                 reasons.append(f"{circuit}: pin layout {lay} / schematic {sch}: {pair.status()}")
             elif lay.lower() != sch.lower():
                 reasons.append(f"{circuit}: layout port {lay} is wired where the schematic has port {sch}")

@@ -88,6 +88,7 @@ class MarkResult:
     passed: bool
     numbers: dict[str, float]
     failures: list[str] = field(default_factory=list)
+    per_state: dict[str, dict[str, float]] = field(default_factory=dict)
 
     def __str__(self) -> str:
         head = f"{self.mark} {self.cell} {self.corner}: {'pass' if self.passed else 'FAIL'}"
@@ -195,10 +196,18 @@ class Schedule:
         return "\n".join(lines)
 
 
+def instance_line(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> str:
+    """An X card in the subcircuit's own port order; VSS is ground."""
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise spice.SimulationError(f"instance {name} of {cell}: no net for port(s) {', '.join(missing)}")
+    return " ".join([name] + ["0" if nets[p] == "VSS" else nets[p] for p in ports] + [cell])
+
+
 def deck(cell: DynamicCell, corner: Corner, schedule: Schedule, tstop: float, measures: list[str],
          tmax: float = 50e-12) -> str:
     """Cell instance (port order from its .subckt), supplies, load, stimulus."""
-    instance = "X1 " + " ".join("0" if p == "VSS" else p for p in cell.ports) + " " + cell.name
+    instance = instance_line("X1", cell.name, cell.ports, {p: p for p in cell.ports})
     return "\n".join([
         f".temp {corner.temp}",
         ".option abstol=1e-15",  # leakage currents are pA: the default 1 pA would blur them
@@ -314,16 +323,19 @@ def keeper_hold_mark(subckt_file, corner: str, run_dir, cell: str | None = None)
         meas += [f".meas tran qmin{i} min {q} from={start:.12g} to={end:.12g}",
                  f".meas tran qlo{i} min {q} from={start + HOLD_SETTLE:.12g} to={end:.12g}",
                  f".meas tran qhi{i} max {q} from={start + HOLD_SETTLE:.12g} to={end:.12g}",
+                 f".meas tran qend{i} find {q} at={end - 1e-9:.12g}",
                  f".meas tran fmax{i} max {f} from={start:.12g} to={end:.12g}"]
         starts.append(start)
         t = end
     m = spice.simulate(deck(dut, c, schedule, t, meas, tmax=1e-9), Path(run_dir),
                        c.mos, name=f"{dut.name}_hold_{corner}")
-    failures, droop, offset, fmax = [], 0.0, 0.0, 0.0
+    failures, droop, offset, fmax, per_state = [], 0.0, 0.0, 0.0, {}
     for i, levels in enumerate(states):
         tag = " ".join(f"{k}={v}" for k, v in levels.items())
         d = c.vdd - m[f"qmin{i}"]
         o = max(m[f"qhi{i}"] - c.vdd, c.vdd - m[f"qlo{i}"])
+        per_state[tag] = {"q_droop_mV": d * 1e3, "q_offset_after_settle_mV": o * 1e3,
+                          "q_end_minus_vdd_mV": (m[f"qend{i}"] - c.vdd) * 1e3, "F_max_mV": m[f"fmax{i}"] * 1e3}
         droop, offset, fmax = max(droop, d), max(offset, o), max(fmax, m[f"fmax{i}"])
         if d > HOLD_DROOP * c.vdd:
             failures.append(f"{tag}: q droops {d * 1e3:.1f} mV (limit {HOLD_DROOP * c.vdd * 1e3:.0f} mV)")
@@ -334,7 +346,7 @@ def keeper_hold_mark(subckt_file, corner: str, run_dir, cell: str | None = None)
             failures.append(f"{tag}: F rises to {m[f'fmax{i}']:.4f} V")
     return MarkResult("keeper hold", dut.name, corner, not failures,
                       {"vdd": c.vdd, "q_droop_mV": droop * 1e3, "q_offset_after_settle_mV": offset * 1e3,
-                       "F_max_mV": fmax * 1e3, "states": len(states)}, failures)
+                       "F_max_mV": fmax * 1e3, "states": len(states)}, failures, per_state)
 
 
 def crowbar_mark(subckt_file, corner: str, run_dir, reference=None, cell: str | None = None) -> MarkResult:

@@ -104,10 +104,11 @@ class _State:
     x_p: float     # x of the last pMOS gate (or -inf)
     x_n: float
     cost: float
+    spans: tuple = ()  # (net, x of its latest column)
 
 
-def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 400,
-          mismatch_cost: float = 1.0, keep: int = 12) -> list[Placement]:
+def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
+          single_cost: float = 0.8, wire_weight: float = 0.3, keep: int = 12) -> list[Placement]:
     """Return up to `keep` placements, cheapest first."""
     fingers = fold(cell, band)
     sp = Spacing(tech)
@@ -149,7 +150,9 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 400,
             n_opts = [(i, f) for i, f in options([nmos[i] for i in sorted(st.n_left)])]
             p_idx = sorted(st.p_left)
             n_idx = sorted(st.n_left)
-            candidates = [(pi, pf, ni, nf) for pi, pf in p_opts for ni, nf in n_opts]
+            # A column pairs a pMOS and an nMOS gate of the same net (one
+            # straight poly line) or holds one gate alone.
+            candidates = [(pi, pf, ni, nf) for pi, pf in p_opts for ni, nf in n_opts if pf.gate == nf.gate]
             candidates += [(pi, pf, None, None) for pi, pf in p_opts]
             candidates += [(None, None, ni, nf) for ni, nf in n_opts]
             for pi, pf, ni, nf in candidates:
@@ -163,11 +166,18 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 400,
                     l_this = max(f.l for f in (pf, nf) if f is not None)
                     floor = st.xs[-1] + (l_prev + l_this) / 2 + sp.gat_b
                 x = max(v for v in (xp, xn, floor) if v is not None)
-                penalty = 0.0
-                if pf is not None and nf is not None and pf.gate != nf.gate:
-                    penalty = mismatch_cost
-                if (pf is None) != (nf is None):
-                    penalty += mismatch_cost / 2
+                penalty = single_cost if (pf is None) != (nf is None) else 0.0
+                # Wire length: how far each net of this column reaches back.
+                spans = dict(st.spans)
+                for fin in (pf, nf):
+                    if fin is None:
+                        continue
+                    for net in (fin.gate, fin.left, fin.right):
+                        if net in SUPPLIES:
+                            continue
+                        if net in spans:
+                            penalty += wire_weight * (x - spans[net])
+                        spans[net] = x
                 p_left = st.p_left - {p_idx[pi]} if pf is not None else st.p_left
                 n_left = st.n_left - {n_idx[ni]} if nf is not None else st.n_left
                 new = _State(p_left, n_left,
@@ -175,7 +185,7 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 400,
                              (nf.right, nf) if nf is not None else st.n_end,
                              st.columns + (Column(pf, nf),), st.xs + (x,),
                              x if pf is not None else st.x_p, x if nf is not None else st.x_n,
-                             st.cost + penalty)
+                             st.cost + penalty, tuple(sorted(spans.items())))
                 key = (p_left, n_left, new.p_end and new.p_end[0], new.n_end and new.n_end[0],
                        tuple((c.p and c.p.gate, c.n and c.n.gate) for c in new.columns[-2:]))
                 score = x + new.cost

@@ -34,6 +34,7 @@ class Rules:
     poly_to_activ: float
     cont_to_activ: float
     v1_side: float
+    m1_area: float
 
     @classmethod
     def from_tech(cls, tech: Tech) -> "Rules":
@@ -55,7 +56,14 @@ class Rules:
             poly_to_activ=r("Gat.d"),
             cont_to_activ=r("Cnt.e"),
             v1_side=r("V1.c"),
+            m1_area=r("M1.d"),
         )
+
+
+def _pad(side: float, min_area: float = 0.0) -> tuple:
+    """(width, height) of a pad: square, or upright to reach min_area."""
+    height = max(side, min_area / side)
+    return side, round(-(-height // 0.01) * 0.01, 3)
 
 
 def _pad(side: float, min_area: float = 0.0) -> tuple:
@@ -310,10 +318,13 @@ class Router:
         if req.pin:
             self._make_pin(req.name, tree)
 
-    def _make_pin(self, net, tree, rows=2):
-        """A Metal1 pad over `rows` grid rows, wide enough for a Via1 from
-        the block router (Via1 plus its V1.c1 endcap on each side)."""
-        half = max(self.rules.pad[(CONT, M1)][0], self.rules.cut[VIA1] + 2 * self.rules.v1_side) / 2
+    def _make_pin(self, net, tree, rows=1):
+        """A Metal1 pad that a block router can land a Via1 on: V1.c
+        enclosure across, the V1.c1 endcap along, and M1.d of area."""
+        r = self.rules
+        half = max(r.pad[(CONT, M1)][0], r.cut[VIA1] + 2 * r.v1_side) / 2
+        half_h = max(half, r.pad[(VIA1, M1)][0] / 2, r.m1_area / (4 * half))
+        half_h = -(-half_h // 0.005) * 0.005
         best = None
         for i in range(len(self.xs)):
             for j0 in range(0, len(self.ys) - rows + 1):
@@ -322,7 +333,7 @@ class Router:
                 on_poly = [j for j in span if (POLY, i, j) in tree]
                 if not on_m1 and not on_poly:
                     continue
-                rect = (self.xs[i] - half, self.ys[j0] - half, self.xs[i] + half, self.ys[j0 + rows - 1] + half)
+                rect = (self.xs[i] - half, self.ys[j0] - half_h, self.xs[i] + half, self.ys[j0 + rows - 1] + half_h)
                 if not self._wire_ok(M1, rect, net):
                     continue
                 steps = []

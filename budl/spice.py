@@ -5,10 +5,10 @@
 `deck_text` is the circuit, sources, analyses and .measure cards; this module
 adds the title and `.lib cornerMOSlv.lib mos_<corner>` and copies the kit's
 .spiceinit beside the deck (it loads the PSP OSDI models and sets the model
-search path from PDK_ROOT and PDK).  Two checks guard against the slow or
-wrong runs described in docs (signoff notes): every MOS instance must give
-l= (the model default is 0.34u) and every .tran must give a maximum step
-(without it ngspice caps the step at the print step: 10x slower).
+search path from PDK_ROOT and PDK).  Two checks guard against slow or wrong
+runs measured on this machine: every MOS instance must give l= (the model
+default is 0.34u) and every .tran must give a maximum step (without it
+ngspice caps the step at the print step: 10x slower).
 
 Also converts CDL to ngspice: the kit's sg13_lv_nmos/pmos are subcircuits in
 its ngspice library, so M cards become X cards.
@@ -71,14 +71,17 @@ def simulate(deck_text: str, run_dir: str | Path, corner: str = "tt", name: str 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck_path = run_dir / f"{name}.sp"
-    text = f"* {name}: written by budl.spice\n.lib cornerMOSlv.lib mos_{corner}\n{deck_text.rstrip()}\n"
+    # num_threads=1: ngspice otherwise runs two OpenMP threads per run whatever
+    # OMP_NUM_THREADS says; with one run per core they spin against each other
+    # (8 parallel runs measured 7x slower).
+    text = (f"* {name}: written by budl.spice\n.options num_threads=1\n"
+            f".lib cornerMOSlv.lib mos_{corner}\n{deck_text.rstrip()}\n")
     if not re.search(r"^\.end\s*$", text, re.M | re.I):
         text += ".end\n"
     check_deck(text, str(deck_path))
     deck_path.write_text(text)
     shutil.copyfile(kit_path("libs.tech", "ngspice", ".spiceinit"), run_dir / ".spiceinit")
-    # One thread per ngspice: the characteriser runs one ngspice per core.
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK="ihp-sg13g2")
     try:
         proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, env=env,
                               capture_output=True, text=True, timeout=timeout)

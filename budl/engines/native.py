@@ -25,6 +25,7 @@ from budl.tech import Tech
 
 NAME = "native"
 ORDERS_PER_PLACEMENT = 12
+M1_ONLY_PLACEMENTS = 3
 
 
 @dataclass
@@ -40,8 +41,10 @@ class Stub:
 class Geometry:
     """Devices of one placement turned into rectangles (in um)."""
 
-    def __init__(self, placement: Placement, tech: Tech, width: float):
-        self.tech, self.p, self.width = tech, placement, width
+    def __init__(self, placement: Placement, tech: Tech, width: float, free_track: bool = False):
+        """free_track keeps the channel-side edge of each Activ free of
+        contacts, so that one Metal1 track runs along it over the gates."""
+        self.tech, self.p, self.width, self.free_track = tech, placement, width, free_track
         self.frame = template.frame(tech)
         r = tech.rule
         self.sp = Spacing(tech)
@@ -63,6 +66,8 @@ class Geometry:
                 ext = r("Gat.c")
                 self.poly.append(((x - fin.l / 2, lo - ext, x + fin.l / 2, hi + ext), fin.gate))
                 self.gate_ends.append((x, hi + ext if kind == "n" else lo - ext, fin.gate))
+                if free_track:
+                    self.contact_rows.add(round((hi if kind == "n" else lo) / 0.005) * 0.005)
                 reach = r("Cnt.e") + r("Cnt.a") / 2
                 self.contact_rows.add(round((hi + reach if kind == "n" else lo - reach) / 0.005) * 0.005)
                 if not left:
@@ -71,6 +76,24 @@ class Geometry:
                     self._stub(kind, fin.right, (x + right[0]) / 2, min(fin.w, right[1].w))
                 if not right:
                     self._stub(kind, fin.right, x + fin.l / 2 + r("Cnt.f") + r("Cnt.a") / 2, fin.w)
+
+        self._bridge_paired_gates()
+
+    def _bridge_paired_gates(self):
+        """A column holding a pMOS and an nMOS gate of one net gets one
+        straight poly line across the channel; its gate ends become a single
+        terminal that spans the channel."""
+        ends: dict = {}
+        for x, y, net in self.gate_ends:
+            ends.setdefault((round(x, 4), net), []).append(y)
+        self.gate_terminals = []   # (net, x, y_low, y_high)
+        for (x, net), ys in ends.items():
+            lo, hi = min(ys), max(ys)
+            if len(ys) > 1:
+                col = self.p.columns[self._col(x)]
+                half = max(col.p.l, col.n.l) / 2
+                self.poly.append(((x - half, lo, x + half, hi), net))
+            self.gate_terminals.append((net, x, lo, hi))
 
     def _col(self, x):
         return next(i for i, c in enumerate(self.p.columns) if abs(c.x - x) < 1e-9)
@@ -86,6 +109,13 @@ class Geometry:
         lo, hi = self._band(kind, w)
         a, pitch = r("Cnt.a"), r("Cnt.a") + r("Cnt.b")
         first, last = lo + r("Cnt.c") + a / 2, hi - r("Cnt.c") - a / 2
+        if self.free_track:
+            # Track centred on the Activ edge; contacts keep M1.b from it.
+            keep_out = r("M1.a") / 2 + r("M1.b") + r("M1.c1") + a / 2
+            if kind == "n":
+                last = max(first, min(last, hi - keep_out))
+            else:
+                first = min(last, max(first, lo + keep_out))
         n = max(1, int((last - first) / pitch + 1e-9) + 1)
         if n == 1:
             ys = [round((first + last) / 2, 3)]
@@ -118,17 +148,27 @@ def _grid(geo: Geometry, tech: Tech) -> tuple[list, list]:
     for extra in (edge, geo.width - edge):
         if all(abs(extra - x) > 0.2 for x in filled):
             filled.append(round(extra, 3))
-    y_lo = f.rail_half + r("M1.b") + r("M1.a") / 2
+    # Rows: half the Metal1 pitch apart, anchored on the first free track
+    # beside each rail and on each side of the channel between the rows of
+    # contact stubs, so that the full-pitch tracks there are usable.
+    pitch = (r("M1.a") + r("M1.b")) / 2
+    clear = r("M1.b") + r("M1.a") / 2
+    y_lo = f.rail_half + clear
     y_hi = f.height - y_lo
+    n_top = max((s.rect[3] for s in geo.stubs if s.kind == "n"), default=y_lo)
+    p_bottom = min((s.rect[1] for s in geo.stubs if s.kind == "p"), default=y_hi)
+    anchors = [(y_lo, 1), (n_top + clear, 1), (p_bottom - clear, -1), (y_hi, -1)]
     special = {round(y, 3) for (_, y, _) in geo.gate_ends} | set(geo.contact_rows)
     for s in geo.stubs:
         special |= set(s.ys)
-    n = 17
-    uniform = [round((y_lo + (y_hi - y_lo) * k / n) / 0.005) * 0.005 for k in range(n + 1)]
     ys = set(special)
-    for y in uniform:
-        if all(abs(y - s) > 0.06 for s in special):
-            ys.add(y)
+    for start, direction in anchors:
+        k = 0
+        while y_lo - 1e-9 <= start + direction * k * pitch <= y_hi + 1e-9:
+            y = round((start + direction * k * pitch) / 0.005) * 0.005
+            if all(abs(y - other) > 0.04 for other in ys):
+                ys.add(y)
+            k += 1
     return sorted(round(x, 4) for x in filled), sorted(round(y, 4) for y in ys if y_lo - 1e-9 <= y <= y_hi + 1e-9)
 
 
@@ -162,8 +202,9 @@ def _requests(geo: Geometry, cell: Cell, xs, ys) -> list[NetRequest]:
         i = xi[s.x]
         nodes = [(M1, i, j) for j, y in enumerate(ys) if s.rect[1] + 0.08 - 1e-9 <= y <= s.rect[3] - 0.08 + 1e-9]
         terms.setdefault(s.net, []).append(Terminal(nodes))
-    for x, y, net in geo.gate_ends:
-        terms.setdefault(net, []).append(Terminal([(POLY, xi[round(x, 4)], yi[round(y, 4)])]))
+    for net, x, lo, hi in geo.gate_terminals:
+        nodes = [(POLY, xi[round(x, 4)], j) for j, y in enumerate(ys) if lo - 1e-9 <= y <= hi + 1e-9]
+        terms.setdefault(net, []).append(Terminal(nodes))
     ports = set(cell.ports) - set(SUPPLIES)
     return [NetRequest(net, t, pin=net in ports) for net, t in terms.items()]
 
@@ -183,17 +224,16 @@ def _orders(requests: list[NetRequest], xs, count: int, seed: int = 1):
         yield order
 
 
-def route_placement(geo: Geometry, cell: Cell, tech: Tech):
+def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool):
     xs, ys = _grid(geo, tech)
     requests = _requests(geo, cell, xs, ys)
-    for allow_m2 in (False, True):
-        for order in _orders(requests, xs, ORDERS_PER_PLACEMENT):
-            router = _router(geo, tech, xs, ys)
-            try:
-                return router.route(order, allow_metal2=allow_m2), router
-            except RoutingError:
-                continue
-    return None, None
+    for order in _orders(requests, xs, ORDERS_PER_PLACEMENT):
+        router = _router(geo, tech, xs, ys)
+        try:
+            return router.route(order, allow_metal2=allow_m2)
+        except RoutingError:
+            continue
+    return None
 
 
 def draw(geo: Geometry, routed, cell: Cell, tech: Tech, top: db.Cell) -> None:
@@ -253,13 +293,17 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print) -> LayoutResult
     placements = place(cell, tech, band)
     if not placements:
         raise EngineError(cell.name, NAME, "no placement found")
-    for k, placement in enumerate(placements):
+    # Metal1 only on the cheapest placements first; Metal2 only if none routes.
+    attempts = [(k, ft, False) for k in range(min(M1_ONLY_PLACEMENTS, len(placements))) for ft in (False, True)]
+    attempts += [(k, ft, True) for k in range(len(placements)) for ft in (False, True)]
+    for k, free_track, allow_m2 in attempts:
+        placement = placements[k]
         sites = int(-(-round(placement.width, 3) // f.site))
-        width = round(sites * f.site, 3)
-        geo = Geometry(placement, tech, width)
-        routed, _ = route_placement(geo, cell, tech)
+        geo = Geometry(placement, tech, round(sites * f.site, 3), free_track)
+        routed = route_placement(geo, cell, tech, allow_m2)
         if routed is None:
-            log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites) does not route")
+            log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites, "
+                f"{'Metal2 allowed' if allow_m2 else 'Metal1 only'}) does not route")
             continue
         layout = db.Layout()
         layout.dbu = tech.rules["grid"] / 5

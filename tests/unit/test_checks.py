@@ -41,36 +41,24 @@ def test_unknown_extraction_engine_is_refused(tmp_path):
         extract.extract(tmp_path / "x.gds", "x", tmp_path, engine="calibre")
 
 
-def _kit_copy(tmp_path, kit_name, new_name, edit=None) -> Path:
-    """A run-time copy of a kit cell under another name (never in the repo)."""
-    layout = checks.kit_layout()
-    cell = layout.cell(kit_name)
-    if edit:
-        edit(layout, cell)
-    cell.name = new_name
-    out = tmp_path / f"{new_name}.gds"
-    cell.write(str(out))
-    return out
-
-
-def test_xor_finds_a_renamed_kit_cell(tmp_path):
-    gds = _kit_copy(tmp_path, "sg13g2_nand2_1", "budl_nand2_1")
+def test_xor_finds_a_renamed_kit_cell(kit_copy):
+    gds = kit_copy("sg13g2_nand2_1", "budl_nand2_1")
     assert checks.xor_against_kit(gds, "budl_nand2_1") == ["sg13g2_nand2_1"]
 
 
-def test_xor_finds_a_mirrored_kit_cell(tmp_path):
+def test_xor_finds_a_mirrored_kit_cell(kit_copy):
     def flip(layout, cell):
         width = round(checks.boundary(cell).width() / layout.dbu)
         cell.transform(db.ICplxTrans(1, 180, True, width, 0))   # x -> width - x
-    gds = _kit_copy(tmp_path, "sg13g2_nand2_1", "budl_nand2_1", flip)
+    gds = kit_copy("sg13g2_nand2_1", "budl_nand2_1", flip)
     assert "sg13g2_nand2_1" in checks.xor_against_kit(gds, "budl_nand2_1")
 
 
-def test_xor_passes_a_cell_that_differs(tmp_path):
+def test_xor_passes_a_cell_that_differs(kit_copy):
     def move_input(layout, cell):
         shape = next(s for s in cell.shapes(layout.layer(8, 0)).each() if s.is_box())
         shape.box = shape.box.moved(0, 10)
-    gds = _kit_copy(tmp_path, "sg13g2_nand2_1", "budl_nand2_1", move_input)
+    gds = kit_copy("sg13g2_nand2_1", "budl_nand2_1", move_input)
     assert checks.xor_against_kit(gds, "budl_nand2_1") == []
 
 
@@ -103,10 +91,12 @@ def test_abutment_array_geometry(tmp_path):
     assert frames.merged().count() == 1
     assert frames.merged().bbox() == db.DBox(0, 0, row_width, 2 * HEIGHT).to_itype(layout.dbu)
     assert frames.area() == frames.merged().area()
-    # The mirrored row is flipped about the x axis: the Metal1 marker sits at its top.
-    markers = [b.to_dtype(layout.dbu) for b in
-               db.Region(top.begin_shapes_rec(layout.layer(8, 0))).each() if b.bbox().width() == 200]
-    assert {round(m.bbox().bottom, 3) for m in markers} >= {0.5, round(2 * HEIGHT - 0.9, 3)}
+    # The mirrored row is flipped about the x axis: its marker sits under VDD at the top.
+    budl = [i for i in top.each_inst() if i.cell.name == "budl_test_1"]
+    markers = {(round(i.dcplx_trans.disp.x, 3), round((i.dcplx_trans * db.DBox(0.1, 0.5, 0.3, 0.9)).bottom, 3))
+               for i in budl}
+    assert {m[1] for m in markers} == {0.5, round(2 * HEIGHT - 0.9, 3)}
+    assert sum(i.dcplx_trans.is_mirror() for i in top.each_inst()) == len(placements) // 2
 
 
 def test_abutment_array_refuses_off_site_width(tmp_path):
@@ -115,8 +105,17 @@ def test_abutment_array_refuses_off_site_width(tmp_path):
 
 
 def test_drc_array_keeps_cells_apart(tmp_path):
-    gds = _kit_copy(tmp_path, "sg13g2_a22oi_1", "budl_a")
-    layout = checks.read_layout(gds)
-    layout.cell("budl_a").write(str(gds))
-    boxes = checks.drc_array(gds, ["budl_a", "budl_a"][:1], tmp_path / "array.gds")
-    assert list(boxes) == ["budl_a"]
+    layout = checks.kit_layout()
+    gds = tmp_path / "two.gds"
+    options = db.SaveLayoutOptions()
+    options.clear_cells()
+    for name in ("sg13g2_inv_1", "sg13g2_a22oi_1"):
+        options.add_cell(layout.cell(name).cell_index())
+    layout.write(str(gds), options)
+    boxes = checks.drc_array(gds, ["sg13g2_inv_1", "sg13g2_a22oi_1"], tmp_path / "array.gds")
+    assert list(boxes) == ["sg13g2_inv_1", "sg13g2_a22oi_1"]
+    # Farther apart than the latch-up tie distance, so no cell borrows a neighbour's tie.
+    assert boxes["sg13g2_a22oi_1"].left - boxes["sg13g2_inv_1"].right > 20.0
+    array = checks.read_layout(tmp_path / "array.gds")
+    assert array.cell(checks.DRC_ARRAY_TOP).dbbox().width() == pytest.approx(
+        boxes["sg13g2_a22oi_1"].right - boxes["sg13g2_inv_1"].left)

@@ -1,0 +1,145 @@
+"""Slow tests: the kit's DRC and LVS decks and Magic, run through budl.checks
+and budl.extract on kit cells (read from the kit at run time) and on faulty
+run-time copies of them.  Each check is shown to pass and to fail."""
+import re
+
+import klayout.db as db
+import pytest
+
+from budl import checks, extract
+from budl import tech as techmod
+
+KIT_GDS = techmod.kit_path(*checks.KIT_GDS)
+KIT_CDL = techmod.kit_path(*checks.KIT_CDL)
+CELL = "sg13g2_a22oi_1"
+
+
+def _kit_subckt(name: str) -> str:
+    text = KIT_CDL.read_text()
+    match = re.search(rf"^\.SUBCKT {name} .*?^\.ENDS\s*$", text, re.M | re.S | re.I)
+    assert match, f"{KIT_CDL}: no subckt {name}"
+    return match.group(0) + "\n"
+
+
+def _move_m1_box_left(layout, cell):
+    """Push the B1 input's Metal1 box 60 nm towards its neighbour: the
+    190 nm gap becomes 130 nm, under M1.b (180 nm)."""
+    metal1 = layout.layer(*techmod.load().layer("Metal1"))
+    box = db.Box(2270, 1330, 2720, 2070)
+    shape = next(s for s in cell.shapes(metal1).each() if s.is_box() and s.box == box)
+    shape.box = box.moved(-60, 0)
+
+
+def test_kit_cell_passes_kit_drc(tmp_path):
+    result = checks.run_drc(KIT_GDS, CELL, tmp_path)
+    print(f"DRC single cell: {result.seconds:.1f} s")
+    assert result.lyrdb.is_file()
+    assert result.counts == {}, result.counts
+    assert result.ok
+
+
+def test_drc_of_many_cells_in_one_run_maps_violations_back(tmp_path):
+    layout = checks.kit_layout()
+    _move_m1_box_left(layout, layout.cell(CELL))
+    layout.cell(CELL).name = "bad_a22oi"
+    options = db.SaveLayoutOptions()
+    options.clear_cells()
+    for name in ("sg13g2_inv_1", "bad_a22oi", "sg13g2_nand2_1"):
+        options.add_cell(layout.cell(name).cell_index())
+    gds = tmp_path / "cells.gds"
+    layout.write(str(gds), options)
+
+    result = checks.run_drc(gds, ["sg13g2_inv_1", "bad_a22oi", "sg13g2_nand2_1"], tmp_path / "drc")
+    print(f"DRC three cells: {result.seconds:.1f} s")
+    assert result.errors("bad_a22oi").get("M1.b", 0) > 0, result.per_cell
+    assert result.errors("sg13g2_inv_1") == {} and result.errors("sg13g2_nand2_1") == {}
+    assert checks.OUTSIDE_CELLS not in result.per_cell
+    assert not result.ok
+
+    # Magic agrees on both.
+    assert any("M1.b" in rule for rule in checks.magic_drc(gds, "bad_a22oi", tmp_path / "magic_bad"))
+    assert checks.magic_drc(gds, "sg13g2_nand2_1", tmp_path / "magic_good") == {}
+
+
+def test_abutment_with_kit_cells_is_clean(kit_copy, tmp_path):
+    gds = kit_copy("sg13g2_nand2_1", "budl_nand2_copy")
+    checks.abutment_array(gds, ["budl_nand2_copy"], tmp_path / "abut.gds")
+    result = checks.run_drc(tmp_path / "abut.gds", checks.ABUTMENT_TOP, tmp_path / "drc")
+    print(f"DRC abutment array: {result.seconds:.1f} s")
+    assert result.ok, result.counts
+
+
+def test_abutment_catches_drawing_outside_the_frame(kit_copy, tmp_path):
+    """inv_1 with its prBoundary cut from 3 sites to 2: alone it is clean,
+    abutted its output Metal1 comes within M1.b of the next cell."""
+    def shrink_frame(layout, cell):
+        frame = layout.layer(*techmod.load().layer("prBoundary.boundary"))
+        cell.shapes(frame).clear()
+        cell.shapes(frame).insert(db.DBox(0, 0, 0.96, 3.78))
+    gds = kit_copy("sg13g2_inv_1", "budl_inv_narrow", shrink_frame)
+    checks.abutment_array(gds, ["budl_inv_narrow"], tmp_path / "abut.gds")
+    result = checks.run_drc(tmp_path / "abut.gds", checks.ABUTMENT_TOP, tmp_path / "drc")
+    assert not result.ok
+    assert result.counts.get("M1.b", 0) > 0, result.counts
+
+
+def test_kit_cell_matches_its_kit_cdl(tmp_path):
+    result = checks.run_lvs(KIT_GDS, KIT_CDL, CELL, tmp_path)
+    print(f"LVS: {result.seconds:.1f} s")
+    assert result.match, result.reasons
+    assert result.reasons == []
+
+
+def test_lvs_catches_inputs_swapped_on_two_transistors(tmp_path):
+    """B1 and A2 swapped on the NMOS gates only: a different function."""
+    lines = _kit_subckt(CELL).splitlines()
+    swap = {"A2": "B1", "B1": "A2"}
+    wrong = [" ".join(swap.get(w, w) for w in line.split()) if line.startswith("MN") else line for line in lines]
+    assert wrong != lines
+    cdl = tmp_path / "a22oi_swapped.cdl"
+    cdl.write_text("\n".join(wrong) + "\n")
+    result = checks.run_lvs(KIT_GDS, cdl, CELL, tmp_path / "lvs")
+    assert not result.match
+    assert any("device" in r or "net" in r for r in result.reasons), result.reasons
+
+
+def test_lvs_catches_swapped_port_names(tmp_path):
+    """B1 and B2 renamed throughout: same circuit, wrong ports."""
+    text = _kit_subckt(CELL)
+    cdl = tmp_path / "a22oi_ports.cdl"
+    cdl.write_text(re.sub(r"\bB[12]\b", lambda m: {"B1": "B2", "B2": "B1"}[m.group(0)], text))
+    result = checks.run_lvs(KIT_GDS, cdl, CELL, tmp_path / "lvs")
+    assert not result.match
+    assert any("layout port B1" in r for r in result.reasons), result.reasons
+
+
+def test_lvs_catches_a_missing_port_label(kit_copy, tmp_path):
+    def drop_b1_label(layout, cell):
+        for index in layout.layer_indexes():
+            for shape in list(cell.shapes(index).each()):
+                if shape.is_text() and shape.text_string == "B1":
+                    cell.shapes(index).erase(shape)
+    gds = kit_copy(CELL, CELL, drop_b1_label)
+    result = checks.run_lvs(gds, KIT_CDL, CELL, tmp_path / "lvs")
+    assert not result.match
+    assert any("port B1 has no layout pin" in r for r in result.reasons), result.reasons
+
+
+def test_magic_extraction_of_a_kit_cell(tmp_path):
+    result = extract.extract(KIT_GDS, CELL, tmp_path)
+    print(f"Magic extraction: {result.seconds:.2f} s")
+    assert sorted(result.ports) == sorted(["Y", "A1", "A2", "B1", "B2", "VDD", "VSS"])
+    text = result.spice.read_text()
+    assert len(re.findall(r"^X\S* .* sg13_lv_[np]mos ", text, re.M)) == 8
+    assert re.search(r"^C\d+ ", text, re.M), "no parasitic capacitance extracted"
+
+
+def test_kpex_extraction_or_a_clear_error(tmp_path):
+    try:
+        extract.kpex_exe()
+    except extract.ExtractError as error:
+        assert "not installed" in str(error) and "pip install" in str(error)
+        pytest.skip(str(error))
+    result = extract.extract(KIT_GDS, CELL, tmp_path, engine="kpex")
+    print(f"kpex extraction: {result.seconds:.2f} s")
+    assert sorted(result.ports) == sorted(["Y", "A1", "A2", "B1", "B2", "VDD", "VSS"])
