@@ -8,6 +8,11 @@ pitch); instead every candidate wire, pad or cut is tested geometrically
 against the shapes of the other nets, with the Euclidean distance that the
 kit's deck measures.  Same-net shapes may touch; notches they leave are
 filled when the layout is drawn.
+
+Nets are routed one after another with rip-up and reroute: fixed geometry
+(devices, rails, contact stubs) is a hard obstacle; a net that finds no free
+path may run through other nets' wires at a high price, and the nets it
+displaces go back in the queue, up to a limit of retries per net.
 """
 from __future__ import annotations
 
@@ -22,6 +27,8 @@ from budl.tech import Tech
 POLY, M1, M2 = 0, 1, 2
 LAYER_NAMES = {POLY: "GatPoly", M1: "Metal1", M2: "Metal2"}
 CONT, VIA1 = "Cont", "Via1"
+CUT_LAYERS = {CONT: (POLY, M1), VIA1: (M1, M2)}
+PIN_NODE = ("pin", -1, -1)  # the virtual node every pin pad leads to
 
 
 @dataclass
@@ -30,7 +37,7 @@ class Rules:
     space: dict        # routing layer -> spacing to other nets
     cut: dict          # cut name -> cut size
     cut_space: dict    # cut name -> spacing between cuts
-    pad: dict          # (cut, layer) -> square pad size on that layer
+    pad: dict          # (cut, layer) -> (width, height) of the pad on that layer
     poly_to_activ: float
     cont_to_activ: float
     v1_side: float
@@ -66,20 +73,8 @@ def _pad(side: float, min_area: float = 0.0) -> tuple:
     return side, round(-(-height // 0.01) * 0.01, 3)
 
 
-def _pad(side: float, min_area: float = 0.0) -> tuple:
-    """(width, height) of a pad: square, or upright to reach min_area."""
-    height = max(side, min_area / side)
-    return side, round(-(-height // 0.01) * 0.01, 3)
-
-
 def _rect(x: float, y: float, half_w: float, half_h: float) -> tuple:
-    return (x - half_w, y - half_h, x + half_w, y + half_h)
-
-
-def _distances(rect: tuple, rects: np.ndarray) -> np.ndarray:
-    dx = np.maximum(0.0, np.maximum(rects[:, 0] - rect[2], rect[0] - rects[:, 2]))
-    dy = np.maximum(0.0, np.maximum(rects[:, 1] - rect[3], rect[1] - rects[:, 3]))
-    return np.hypot(dx, dy)
+    return (round(x - half_w, 4), round(y - half_h, 4), round(x + half_w, 4), round(y + half_h, 4))
 
 
 class ShapeSet:
@@ -87,29 +82,31 @@ class ShapeSet:
 
     def __init__(self):
         self.rects: list[tuple] = []
-        self.nets: list[str | None] = []
+        self.nets: list = []
         self._array = None
 
-    def add(self, rect: tuple, net: str | None) -> None:
-        self.rects.append(tuple(round(v, 4) for v in rect))
+    def add(self, rect: tuple, net) -> None:
+        self.rects.append(rect)
         self.nets.append(net)
         self._array = None
 
-    def clear_from(self, n: int) -> None:
-        del self.rects[n:], self.nets[n:]
+    def remove_net(self, net) -> None:
+        keep = [k for k, n in enumerate(self.nets) if n != net]
+        self.rects = [self.rects[k] for k in keep]
+        self.nets = [self.nets[k] for k in keep]
         self._array = None
 
-    def clear(self, rect: tuple, net: str | None, space: float) -> bool:
-        """True when rect keeps `space` from every shape of another net."""
+    def near(self, rect: tuple, space: float) -> set:
+        """Nets of the shapes closer than `space` to rect (None = obstacle)."""
         if not self.rects:
-            return True
+            return set()
         if self._array is None:
             self._array = (np.array(self.rects), np.array(self.nets, dtype=object))
         rects, nets = self._array
-        close = _distances(rect, rects) < space - 1e-6
-        if not close.any():
-            return True
-        return bool(np.all(nets[close] == net)) if net is not None else False
+        dx = np.maximum(0.0, np.maximum(rects[:, 0] - rect[2], rect[0] - rects[:, 2]))
+        dy = np.maximum(0.0, np.maximum(rects[:, 1] - rect[3], rect[1] - rects[:, 3]))
+        close = np.hypot(dx, dy) < space - 1e-6
+        return set(nets[close]) if close.any() else set()
 
 
 @dataclass
@@ -140,72 +137,104 @@ class RoutingError(Exception):
 class Router:
     COST = {POLY: 3.0, M1: 1.0, M2: 4.0}
     CUT_COST = {CONT: 1.5, VIA1: 6.0}
+    RETRIES = 4
+    PIN_COST = 2.0
+    RIP_COST = 25.0
 
     def __init__(self, tech: Tech, xs: list[float], ys: list[float], rules: Rules | None = None):
         self.rules = rules or Rules.from_tech(tech)
         self.xs, self.ys = xs, ys
-        self.layers = {POLY: ShapeSet(), M1: ShapeSet(), M2: ShapeSet()}
-        self.cut_shapes = {CONT: ShapeSet(), VIA1: ShapeSet()}
-        self.activ = ShapeSet()   # obstacles to routed poly and to cuts on poly
-        self.forbidden: dict = {}  # (layer, i, j) -> reason (e.g. poly over Activ)
-        self.routed = Routed()
+        # Fixed geometry is a hard obstacle; routed geometry can be negotiated.
+        self.fixed = {POLY: ShapeSet(), M1: ShapeSet(), M2: ShapeSet(), CONT: ShapeSet(), VIA1: ShapeSet()}
+        self.routed_shapes = {POLY: ShapeSet(), M1: ShapeSet(), M2: ShapeSet(), CONT: ShapeSet(), VIA1: ShapeSet()}
+        self.activ = ShapeSet()
+        self.allow_metal2 = False
+        self.steps: dict = {}      # net -> list of steps
+        self.hard: dict = {}       # step -> legal against the fixed geometry
+        self.needs_pin = False
+        r = self.rules
+        # A pin is a Metal1 pad that a block router can land a Via1 on: V1.c
+        # enclosure across, the V1.c1 endcap along, and M1.d of area.
+        half = max(r.pad[(CONT, M1)][0], r.cut[VIA1] + 2 * r.v1_side) / 2
+        half_h = max(half, r.pad[(VIA1, M1)][1] / 2, r.m1_area / (4 * half))
+        self.pin_half = (half, -(-half_h // 0.005) * 0.005)
 
     # -- fixed geometry -------------------------------------------------
     def add_fixed(self, layer: int, rect: tuple, net: str | None) -> None:
-        self.layers[layer].add(rect, net)
+        self.fixed[layer].add(tuple(round(v, 4) for v in rect), net)
 
     def add_fixed_cut(self, cut: str, x: float, y: float, net: str) -> None:
         a = self.rules.cut[cut] / 2
-        self.cut_shapes[cut].add(_rect(x, y, a, a), net)
+        self.fixed[cut].add(_rect(x, y, a, a), net)
 
     def add_activ(self, rect: tuple) -> None:
-        self.activ.add(rect, None)
+        self.activ.add(tuple(round(v, 4) for v in rect), None)
 
-    # -- legality ---------------------------------------------------------
-    def _node_rect(self, layer, i, j):
-        h = self.rules.width[layer] / 2
-        return _rect(self.xs[i], self.ys[j], h, h)
-
+    # -- geometry of steps ------------------------------------------------
     def _edge_rect(self, layer, a, b):
         h = self.rules.width[layer] / 2
         (i1, j1), (i2, j2) = a, b
         x1, x2 = sorted((self.xs[i1], self.xs[i2]))
         y1, y2 = sorted((self.ys[j1], self.ys[j2]))
-        return (x1 - h, y1 - h, x2 + h, y2 + h)
+        return (round(x1 - h, 4), round(y1 - h, 4), round(x2 + h, 4), round(y2 + h, 4))
 
-    def _wire_ok(self, layer, rect, net):
-        if not self.layers[layer].clear(rect, net, self.rules.space[layer]):
-            return False
-        if layer == POLY and not self.activ.clear(rect, net, self.rules.poly_to_activ):
-            return False
-        return True
-
-    def _cut_ok(self, cut, i, j, net):
+    def _shapes(self, step):
+        """(layer or cut, rect) drawn by a step."""
+        if step[0] == "pin":
+            _, i, j = step
+            return [(M1, _rect(self.xs[i], self.ys[j], *self.pin_half))]
+        if step[0] == "edge":
+            _, layer, a, b = step
+            return [(layer, self._edge_rect(layer, a, b))]
+        _, cut, i, j = step
         x, y = self.xs[i], self.ys[j]
-        r = self.rules
-        a = r.cut[cut] / 2
-        # Cuts keep their spacing from every other cut, same net or not,
-        # except a cut exactly here (that one is reused).
-        rect = _rect(x, y, a, a)
-        same = [k for k, c in enumerate(self.cut_shapes[cut].rects) if c == tuple(round(v, 4) for v in rect)]
-        if not same and not self.cut_shapes[cut].clear(rect, None, r.cut_space[cut]):
-            return False
-        lower, upper = (POLY, M1) if cut == CONT else (M1, M2)
-        for layer in (lower, upper):
-            pw, ph = r.pad[(cut, layer)]
-            if not self._wire_ok(layer, _rect(x, y, pw / 2, ph / 2), net):
+        a = self.rules.cut[cut] / 2
+        out = [(cut, _rect(x, y, a, a))]
+        for layer in CUT_LAYERS[cut]:
+            pw, ph = self.rules.pad[(cut, layer)]
+            out.append((layer, _rect(x, y, pw / 2, ph / 2)))
+        return out
+
+    def _space(self, key):
+        return self.rules.cut_space[key] if key in (CONT, VIA1) else self.rules.space[key]
+
+    def _hard_ok(self, net, step) -> bool:
+        for key, rect in self._shapes(step):
+            space = self._space(key)
+            near = self.fixed[key].near(rect, space)
+            if key in (CONT, VIA1):
+                # Cuts keep their spacing from every cut, of any net,
+                # unless it is the very same cut.
+                if any(r != rect for r, n in zip(self.fixed[key].rects, self.fixed[key].nets)
+                       if n in near and _overlap_or_close(r, rect, space)):
+                    return False
+                if key == CONT:
+                    if self.activ.near(rect, self.rules.cont_to_activ):
+                        return False
+            elif near - {net}:
                 return False
-        if cut == CONT:
-            if not self.activ.clear(rect, None, r.cont_to_activ):
-                return False
-            pw, ph = r.pad[(cut, POLY)]
-            if not self.activ.clear(_rect(x, y, pw / 2, ph / 2), None, r.poly_to_activ):
+            if key == POLY and self.activ.near(rect, self.rules.poly_to_activ):
                 return False
         return True
+
+    def _conflicts(self, net, step) -> set:
+        """Other nets whose routed shapes this step would come too close to."""
+        found = set()
+        for key, rect in self._shapes(step):
+            space = self._space(key)
+            near = self.routed_shapes[key].near(rect, space)
+            if key in (CONT, VIA1):
+                found |= {n for r, n in zip(self.routed_shapes[key].rects, self.routed_shapes[key].nets)
+                          if n in near and r != rect and _overlap_or_close(r, rect, space)}
+            else:
+                found |= near - {net}
+        return found
 
     # -- search -----------------------------------------------------------
     def _neighbours(self, node):
         layer, i, j = node
+        if layer == M1 and self.needs_pin:
+            yield PIN_NODE, self.PIN_COST, ("pin", i, j)
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             ni, nj = i + di, j + dj
             if 0 <= ni < len(self.xs) and 0 <= nj < len(self.ys):
@@ -220,27 +249,14 @@ class Router:
         else:
             yield (M1, i, j), self.CUT_COST[VIA1], ("cut", VIA1, i, j)
 
-    def _step_ok(self, net, step, cache):
-        if step in cache:
-            return cache[step]
-        if step[0] == "edge":
-            _, layer, a, b = step
-            ok = (layer, b[0], b[1]) not in self.forbidden and \
-                self._wire_ok(layer, self._edge_rect(layer, a, b), net)
-        else:
-            _, cut, i, j = step
-            ok = self._cut_ok(cut, i, j, net)
-        cache[step] = ok
-        return ok
-
-    def _path(self, net, sources, targets):
-        cache: dict = {}
+    def _path(self, net, sources, targets, penalty):
+        """Cheapest path; penalty None forbids crossing other nets' wires."""
+        hard = self.hard
         best = {s: 0.0 for s in sources}
         back: dict = {}
         counter = itertools.count()
         heap = [(0.0, next(counter), s) for s in sources]
         heapq.heapify(heap)
-        targets = set(targets)
         while heap:
             cost, _, node = heapq.heappop(heap)
             if cost > best.get(node, np.inf):
@@ -252,108 +268,139 @@ class Router:
                     steps.append(step)
                 return steps
             for nb, c, step in self._neighbours(node):
-                nc = cost + c
-                if nc < best.get(nb, np.inf) and self._step_ok(net, step, cache):
+                key = _canonical(step)
+                if (net, key) not in hard:
+                    hard[(net, key)] = self._hard_ok(net, step)
+                if not hard[(net, key)]:
+                    continue
+                extra = 0.0
+                clash = self._conflicts(net, step)
+                if clash:
+                    if penalty is None:
+                        continue
+                    extra = penalty * len(clash)
+                nc = cost + c + extra
+                if nc < best.get(nb, np.inf):
                     best[nb] = nc
                     back[nb] = (node, step)
                     heapq.heappush(heap, (nc, next(counter), nb))
         return None
 
-    def _commit(self, net, steps):
+    def _add_steps(self, net, steps):
         for step in steps:
-            if step[0] == "edge":
-                _, layer, a, b = step
-                rect = self._edge_rect(layer, a, b)
-                self.layers[layer].add(rect, net)
-                self.routed.wires.setdefault(net, []).append((layer, rect))
-                if layer == M2 and net not in self.routed.metal2_nets:
-                    self.routed.metal2_nets.append(net)
-            else:
-                _, cut, i, j = step
-                x, y = self.xs[i], self.ys[j]
-                a = self.rules.cut[cut] / 2
-                rect = tuple(round(v, 4) for v in _rect(x, y, a, a))
-                if rect in self.cut_shapes[cut].rects:
-                    continue
-                self.cut_shapes[cut].add(rect, net)
-                self.routed.cuts.setdefault(net, []).append((cut, x, y))
-                lower, upper = (POLY, M1) if cut == CONT else (M1, M2)
-                for layer in (lower, upper):
-                    pw, ph = self.rules.pad[(cut, layer)]
-                    pad = _rect(x, y, pw / 2, ph / 2)
-                    self.layers[layer].add(pad, net)
-                    self.routed.wires.setdefault(net, []).append((layer, pad))
+            for key, rect in self._shapes(step):
+                self.routed_shapes[key].add(rect, net)
+        self.steps.setdefault(net, []).extend(steps)
 
-    def _tree_nodes(self, steps, start):
-        nodes = set(start)
-        for step in steps:
-            if step[0] == "edge":
-                _, layer, a, b = step
-                nodes |= {(layer, a[0], a[1]), (layer, b[0], b[1])}
-            else:
-                _, cut, i, j = step
-                lower, upper = (POLY, M1) if cut == CONT else (M1, M2)
-                nodes |= {(lower, i, j), (upper, i, j)}
-        return nodes
+    def _rip_up(self, net):
+        for shapes in self.routed_shapes.values():
+            shapes.remove_net(net)
+        self.steps.pop(net, None)
 
-    def route_net(self, req: NetRequest) -> None:
+    def _route_net(self, req: NetRequest, penalty: float | None) -> set:
         terminals = [set(t.nodes) for t in req.terminals if t.nodes]
         if not terminals:
             raise RoutingError(f"net {req.name} has no reachable terminal")
+        # The pin is one more terminal, joined last so that it lands where
+        # the net already is.
+        self.needs_pin = False
+        tree = self._join(req, terminals, penalty)
+        if req.pin:
+            self.needs_pin = True
+            steps = self._path(req.name, tree, {PIN_NODE}, penalty)
+            self.needs_pin = False
+            if steps is None:
+                raise RoutingError(f"net {req.name}: no room for a Metal1 pin")
+            self._add_steps(req.name, steps)
+        return tree
+
+    def _join(self, req: NetRequest, terminals: list, penalty: float | None) -> set:
         tree = set(terminals[0])
         pending = terminals[1:]
         while pending:
-            # Join the terminal that the current tree reaches most cheaply.
-            target_all = set().union(*pending)
-            steps = self._path(req.name, tree, target_all)
+            steps = self._path(req.name, tree, set().union(*pending), penalty)
             if steps is None:
                 raise RoutingError(f"net {req.name}: no path between its terminals")
-            self._commit(req.name, steps)
-            reached = self._tree_nodes(steps, ())
-            hit = [t for t in pending if t & reached]
-            for t in hit:
+            self._add_steps(req.name, steps)
+            reached = _nodes(steps)
+            for t in [t for t in pending if t & reached]:
                 pending.remove(t)
                 tree |= t
             tree |= reached
-        if req.pin:
-            self._make_pin(req.name, tree)
-
-    def _make_pin(self, net, tree, rows=1):
-        """A Metal1 pad that a block router can land a Via1 on: V1.c
-        enclosure across, the V1.c1 endcap along, and M1.d of area."""
-        r = self.rules
-        half = max(r.pad[(CONT, M1)][0], r.cut[VIA1] + 2 * r.v1_side) / 2
-        half_h = max(half, r.pad[(VIA1, M1)][0] / 2, r.m1_area / (4 * half))
-        half_h = -(-half_h // 0.005) * 0.005
-        best = None
-        for i in range(len(self.xs)):
-            for j0 in range(0, len(self.ys) - rows + 1):
-                span = range(j0, j0 + rows)
-                on_m1 = [j for j in span if (M1, i, j) in tree]
-                on_poly = [j for j in span if (POLY, i, j) in tree]
-                if not on_m1 and not on_poly:
-                    continue
-                rect = (self.xs[i] - half, self.ys[j0] - half_h, self.xs[i] + half, self.ys[j0 + rows - 1] + half_h)
-                if not self._wire_ok(M1, rect, net):
-                    continue
-                steps = []
-                if not on_m1:
-                    if not self._cut_ok(CONT, i, on_poly[0], net):
-                        continue
-                    steps.append(("cut", CONT, i, on_poly[0]))
-                cost = len(steps) * 10 + abs(self.xs[i] - self.xs[len(self.xs) // 2]) * 0.01
-                if best is None or cost < best[0]:
-                    best = (cost, steps, rect)
-        if best is None:
-            raise RoutingError(f"net {net}: no room for a Metal1 pin")
-        _, steps, rect = best
-        self._commit(net, steps)
-        self.layers[M1].add(rect, net)
-        self.routed.wires.setdefault(net, []).append((M1, rect))
-        self.routed.pins[net] = rect
+        return tree
 
     def route(self, requests: list[NetRequest], allow_metal2: bool = False) -> Routed:
         self.allow_metal2 = allow_metal2
-        for req in requests:
-            self.route_net(req)
-        return self.routed
+        by_name = {r.name: r for r in requests}
+        queue = [r.name for r in requests]
+        tries: dict = {}
+        while queue:
+            name = queue.pop(0)
+            req = by_name[name]
+            try:
+                self._route_net(req, None)
+                continue
+            except RoutingError:
+                self._rip_up(name)
+            tries[name] = tries.get(name, 0) + 1
+            if tries[name] > self.RETRIES:
+                raise RoutingError(f"net {name}: no path after {self.RETRIES} rip-ups")
+            self._route_net(req, self.RIP_COST)
+            victims = set()
+            for step in self.steps.get(name, []):
+                victims |= self._conflicts(name, step)
+            for victim in sorted(victims):
+                self._rip_up(victim)
+                if victim not in queue:
+                    queue.append(victim)
+        return self._result()
+
+    def _result(self) -> Routed:
+        out = Routed()
+        for net, steps in self.steps.items():
+            seen = set()
+            for step in steps:
+                key = _canonical(step)
+                if key in seen:
+                    continue
+                seen.add(key)
+                if step[0] == "pin":
+                    out.pins[net] = self._shapes(step)[0][1]
+                for k, rect in self._shapes(step):
+                    if k in (CONT, VIA1):
+                        x, y = (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
+                        out.cuts.setdefault(net, []).append((k, x, y))
+                    else:
+                        out.wires.setdefault(net, []).append((k, rect))
+                        if k == M2 and net not in out.metal2_nets:
+                            out.metal2_nets.append(net)
+        return out
+
+
+def _overlap_or_close(a, b, space):
+    dx = max(0.0, b[0] - a[2], a[0] - b[2])
+    dy = max(0.0, b[1] - a[3], a[1] - b[3])
+    return (dx * dx + dy * dy) ** 0.5 < space - 1e-6
+
+
+def _canonical(step):
+    if step[0] == "edge":
+        _, layer, a, b = step
+        return ("edge", layer) + tuple(sorted((a, b)))
+    return step
+
+
+
+def _nodes(steps):
+    nodes = set()
+    for step in steps:
+        if step[0] == "pin":
+            continue
+        if step[0] == "edge":
+            _, layer, a, b = step
+            nodes |= {(layer, a[0], a[1]), (layer, b[0], b[1])}
+        else:
+            _, cut, i, j = step
+            lower, upper = CUT_LAYERS[cut]
+            nodes |= {(lower, i, j), (upper, i, j)}
+    return nodes

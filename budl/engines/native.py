@@ -24,7 +24,7 @@ from budl.route import CONT, M1, M2, POLY, VIA1, LAYER_NAMES, NetRequest, Router
 from budl.tech import Tech
 
 NAME = "native"
-ORDERS_PER_PLACEMENT = 12
+ORDERS_PER_PLACEMENT = 3
 M1_ONLY_PLACEMENTS = 3
 
 
@@ -106,8 +106,13 @@ class Geometry:
 
     def _stub(self, kind, net, x, w):
         r = self.tech.rule
-        lo, hi = self._band(kind, w)
         a, pitch = r("Cnt.a"), r("Cnt.a") + r("Cnt.b")
+        # A diffusion narrower than a contact with its Cnt.c enclosure gets
+        # a dog-bone: Activ widened around the contact only.
+        w = max(w, a + 2 * r("Cnt.c"))
+        lo, hi = self._band(kind, w)
+        reach = a / 2 + r("Cnt.c")
+        self.activ.append((x - reach, lo, x + reach, hi))
         first, last = lo + r("Cnt.c") + a / 2, hi - r("Cnt.c") - a / 2
         if self.free_track:
             # Track centred on the Activ edge; contacts keep M1.b from it.
