@@ -48,7 +48,7 @@ from pathlib import Path
 
 import numpy as np
 
-from budl import boolexpr, liberty, netlist
+from budl import boolexpr, liberty, liberty_dynamic, netlist
 from budl.spice import SimulationError, cdl_to_ngspice, simulate, subckt_ports
 from budl.tech import kit_path
 
@@ -74,6 +74,8 @@ PREDRIVER_NMOS_W, PREDRIVER_PMOS_W, PREDRIVER_L = "0.74u", "1.12u", "0.13u"
 PREDRIVER_LOAD_PF = 0.1
 SHAPE_LEVELS = 61
 MIN_PWL_STEP_NS = 1e-4
+START_NS = 0.05        # the first input edge starts here (for a dynamic cell: its inputs leave precharge)
+START_EDGE_NS = 0.02   # how fast a dynamic cell's inputs leave precharge (not a table input: only settled after)
 
 SETTLE_NS = 4.0          # first guess of the time an output needs to settle after an edge
 SETTLE_TRIES = 4         # the settle time doubles on each retry
@@ -157,6 +159,11 @@ class CellSpec:
     inputs: tuple[str, ...]
     functions: tuple[tuple[str, str], ...]  # (output, function text)
     area: float | None = None
+    precharge: tuple[tuple[str, int], ...] = ()  # a dynamic cell's precharge condition (input, level)
+
+    @property
+    def dynamic(self) -> bool:
+        return bool(self.precharge)
 
     def function(self, output: str) -> boolexpr.Expr:
         return boolexpr.parse(dict(self.functions)[output])
@@ -174,12 +181,15 @@ def _check_spec(spec: CellSpec, where: str) -> CellSpec:
         extra = [n for n in boolexpr.parse(text).inputs if n not in spec.inputs]
         if extra:
             raise CharacterizeError(f"{where}: function of {out} uses {', '.join(extra)}, which are not inputs")
+    for pin, _ in spec.precharge:
+        if pin not in spec.inputs:
+            raise CharacterizeError(f"{where}: precharge condition of {spec.name} names {pin}, which is no input")
     return spec
 
 
 def budl_cell_spec(cdl: str | Path, spice: str | Path | None = None, area: float | None = None) -> CellSpec:
-    """Logic (pins, *.FUNCTION) from the hand CDL; devices from `spice` (an
-    extracted netlist) or, without it, from the CDL itself."""
+    """Logic (pins, *.FUNCTION, *.PRECHARGE) from the hand CDL; devices from
+    `spice` (an extracted netlist) or, without it, from the CDL itself."""
     cell = netlist.read(cdl)
     if not cell.functions:
         raise CharacterizeError(f"{cell.path}:{cell.line}: {cell.name} has no *.FUNCTION line")
@@ -188,7 +198,8 @@ def budl_cell_spec(cdl: str | Path, spice: str | Path | None = None, area: float
     return _check_spec(CellSpec(
         name=cell.name, subckt=cdl_to_ngspice(text, cell.name, str(source)),
         ports=tuple(subckt_ports(text, cell.name, str(source))), inputs=tuple(cell.inputs),
-        functions=tuple((o, cell.functions[o]) for o in cell.outputs), area=area), str(source))
+        functions=tuple((o, cell.functions[o]) for o in cell.outputs), area=area,
+        precharge=tuple(cell.precharge.items())), str(source))
 
 
 def kit_cell_spec(name: str) -> CellSpec:
@@ -253,6 +264,10 @@ def predriver_shapes(corner: str, run_root: str) -> tuple[Shape, Shape]:
     return shapes[0], shapes[1]
 
 
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return "pwl(" + " ".join(f"{t:.9g}n {v:.6g}" for t, v in points) + ")"
+
+
 def _pwl_points(shape: Shape, t0: float, unit: float, rising: bool, vdd: float) -> list[tuple[float, float]]:
     """The edge starting at t0 (ns), one slew unit = unit ns.
 
@@ -276,6 +291,13 @@ class ArcJob:
     d{e}_{k} delay, s{e}_{k} output slew (thresholds to thresholds), qdd / qss
     charge from VDD / into VSS over the edge window, qin input charge up to the
     input's delay threshold, v end level.
+
+    A dynamic cell's arc (`precharge` set: the cell's precharge condition)
+    starts precharged: the run begins in the precharge state, the inputs
+    move to the arc's state at START_NS and the output settles before edge 1
+    (its level then is v0_{k}).  Edge 1 is the evaluation (the output rises);
+    edge 2 is a precharge arc only if `edge2_arc`, otherwise the output must
+    stay high and only the input charge and the supply charges are measured.
     """
     spec: CellSpec
     cond: Conditions
@@ -287,6 +309,8 @@ class ArcJob:
     slew: float
     loads: tuple[float, ...]
     run_dir: str
+    precharge: tuple[tuple[str, int], ...] = ()
+    edge2_arc: bool = True
 
     @property
     def label(self) -> str:
@@ -296,8 +320,24 @@ class ArcJob:
     def edge_times(self, settle: float) -> tuple[float, float, float]:
         unit = self.slew * self.cond.pct("slew_derate_from_library")
         window = max(s.span for s in self.shapes) * unit + settle
-        t1 = 0.05
+        t1 = START_NS + (settle if self.precharge else 0.0)
         return t1, t1 + window, t1 + 2 * window
+
+    def input_waves(self) -> dict[str, list[tuple[float, float]]]:
+        """Dynamic cells: the inputs that leave their precharge level at START_NS
+        (to the arc's state, the pin at 0), as PWL points in ns and volts."""
+        start = {**dict(self.state), self.pin: 0}
+        v = self.cond.voltage
+        return {p: [(0.0, level * v), (START_NS, level * v), (START_NS + START_EDGE_NS, start[p] * v)]
+                for p, level in self.precharge if start[p] != level}
+
+    def out_high(self, edge: int) -> bool:
+        """The output's level after edge 1 or 2 (edge 0: before edge 1)."""
+        if edge == 0:
+            return not self.positive
+        if edge == 2 and not self.edge2_arc:
+            return self.out_high(1)
+        return (edge == 1) == self.positive
 
     def deck(self, settle: float) -> str:
         c, spec = self.cond, self.spec
@@ -306,20 +346,27 @@ class ArcJob:
         wave = [(0.0, 0.0)] + _pwl_points(self.shapes[0], t1, unit, True, c.voltage) \
             + _pwl_points(self.shapes[1], t2, unit, False, c.voltage)
         side = dict(self.state)
+        moving = self.input_waves()
+        if self.pin in moving:
+            wave = moving.pop(self.pin) + wave[1:]
         lines = [f".temp {c.temperature}", spec.subckt.rstrip(), f"vhi hi 0 {c.voltage}",
-                 "vin in 0 pwl(" + " ".join(f"{t:.9g}n {v:.6g}" for t, v in wave) + ")"]
+                 "vin in 0 " + _pwl(wave)]
+        lines += [f"v_{p} side_{p} 0 {_pwl(points)}" for p, points in moving.items()]
         for k, load in enumerate(self.loads):
             nets = {SUPPLY: f"vdd_{k}", GROUND: f"vss_{k}", self.pin: f"a_{k}", self.output: f"y_{k}"}
-            nets.update({p: ("hi" if v else "0") for p, v in side.items()})
+            nets.update({p: (f"side_{p}" if p in moving else "hi" if v else "0") for p, v in side.items()})
             nodes = [nets.get(p, f"{p.lower()}_open_{k}") for p in spec.ports]
             lines += [f"vdd_{k} vdd_{k} 0 {c.voltage}", f"vss_{k} vss_{k} 0 0", f"vam_{k} in a_{k} 0",
                       f"x_{k} {' '.join(nodes)} {spec.name}", f"cl_{k} y_{k} 0 {load:.6g}p"]
         tmax = min(max(unit / 10, TMAX_MIN_NS), TMAX_MAX_NS)
         lines.append(f".tran 1p {t3:.6g}n 0 {tmax:.3g}n")
         v = c.voltage
+        if self.precharge:
+            lines += [f".measure tran v0_{k} find v(y_{k}) at={t1 * 0.999:.6g}n" for k in range(len(self.loads))]
         for e, (start, end) in enumerate(((t1, t2), (t2, t3)), 1):
             in_rise = e == 1
             out_rise = in_rise == self.positive
+            timed = e == 1 or self.edge2_arc
             idir, odir = ("rise" if in_rise else "fall"), ("rise" if out_rise else "fall")
             vin = c.pct(f"input_threshold_pct_{idir}") * v
             vout = c.pct(f"output_threshold_pct_{odir}") * v
@@ -331,11 +378,13 @@ class ArcJob:
             at_threshold = start + (np.interp(vin / v if in_rise else 1 - vin / v, shape.v, shape.u)
                                     - shape.u[0]) * unit
             for k in range(len(self.loads)):
+                if timed:
+                    lines += [
+                        f".measure tran d{e}_{k} trig v(in) val={vin:.6g} td={start:.6g}n {idir}=1"
+                        f" targ v(y_{k}) val={vout:.6g} td={start:.6g}n {odir}=1",
+                        f".measure tran s{e}_{k} trig v(y_{k}) val={first:.6g} td={start:.6g}n {odir}=1"
+                        f" targ v(y_{k}) val={last:.6g} td={start:.6g}n {odir}=1"]
                 lines += [
-                    f".measure tran d{e}_{k} trig v(in) val={vin:.6g} td={start:.6g}n {idir}=1"
-                    f" targ v(y_{k}) val={vout:.6g} td={start:.6g}n {odir}=1",
-                    f".measure tran s{e}_{k} trig v(y_{k}) val={first:.6g} td={start:.6g}n {odir}=1"
-                    f" targ v(y_{k}) val={last:.6g} td={start:.6g}n {odir}=1",
                     f".measure tran qdd{e}_{k} integ i(vdd_{k}) from={start:.6g}n to={end:.6g}n",
                     f".measure tran qss{e}_{k} integ i(vss_{k}) from={start:.6g}n to={end:.6g}n",
                     f".measure tran qin{e}_{k} integ i(vam_{k}) from={start:.6g}n to={at_threshold:.6g}n",
@@ -344,11 +393,10 @@ class ArcJob:
 
     def settled(self, m: dict[str, float]) -> bool:
         v = self.cond.voltage
-        for e in (1, 2):
-            out_high = (e == 1) == self.positive
+        for e in ((0, 1, 2) if self.precharge else (1, 2)):
             for k in range(len(self.loads)):
                 end = m[f"v{e}_{k}"]
-                if abs(end - (v if out_high else 0.0)) > SETTLED_FRACTION * v:
+                if abs(end - (v if self.out_high(e) else 0.0)) > SETTLED_FRACTION * v:
                     return False
         return True
 
@@ -473,10 +521,7 @@ def collect_combinational(spec: CellSpec, cond: Conditions, jobs: list, results:
             tabs[t][job.slew] = [m[f"{q}{e}_{k}"] * scale for k in range(len(job.loads))]
         tabs["rise_power"][job.slew] = [internal_energy(m, e_rise, k, c, v) for k, c in enumerate(job.loads)]
         tabs["fall_power"][job.slew] = [internal_energy(m, e_fall, k, c, v) for k, c in enumerate(job.loads)]
-        step_rise = cond.pct("input_threshold_pct_rise") * v
-        step_fall = (1 - cond.pct("input_threshold_pct_fall")) * v
-        caps[job.pin]["rise"] += [m[f"qin1_{k}"] / step_rise * 1e12 for k in range(len(job.loads))]
-        caps[job.pin]["fall"] += [-m[f"qin2_{k}"] / step_fall * 1e12 for k in range(len(job.loads))]
+        add_input_charges(caps, job, m)
     outputs = []
     for out, text in spec.functions:
         out_arcs = []
@@ -486,7 +531,7 @@ def collect_combinational(spec: CellSpec, cond: Conditions, jobs: list, results:
                 continue
             tables = []
             for (_, _, state, positive), tabs in mine:
-                t = {name: np.array([rows[s] for s in sorted(rows)]) for name, rows in tabs.items()}
+                t = table_arrays(tabs)
                 tables.append(t)
                 if state:
                     out_arcs.append(liberty.Arc(pin, "positive_unate" if positive else "negative_unate",
@@ -498,11 +543,29 @@ def collect_combinational(spec: CellSpec, cond: Conditions, jobs: list, results:
             worst = {name: np.max([t[name] for t in tables], axis=0) for name in tables[0]}
             out_arcs.append(liberty.Arc(pin, sense, None, None, worst))
         outputs.append(liberty.OutputPin(out, str(boolexpr.parse(text)), out_arcs))
-    inputs = [liberty.InputPin(p, float(np.mean(caps[p]["rise"])), float(np.mean(caps[p]["fall"])),
-                               (min(caps[p]["rise"]), max(caps[p]["rise"])),
-                               (min(caps[p]["fall"]), max(caps[p]["fall"])))
-              for p in spec.inputs if caps[p]["rise"]]
-    return liberty.CellData(spec.name, spec.area, leakage, inputs, outputs)
+    return liberty.CellData(spec.name, spec.area, leakage, input_pins(spec, caps), outputs)
+
+
+def table_arrays(tabs: dict[str, dict[float, list[float]]]) -> dict[str, np.ndarray]:
+    """{table: {slew: row over loads}} -> {table: array (slews, loads)}, slews ascending."""
+    return {name: np.array([rows[s] for s in sorted(rows)]) for name, rows in tabs.items()}
+
+
+def add_input_charges(caps: dict[str, dict[str, list[float]]], job: ArcJob, m: dict[str, float]) -> None:
+    """The pin's input capacitance (pF) on both edges of one arc run, every load."""
+    v = job.cond.voltage
+    step_rise = job.cond.pct("input_threshold_pct_rise") * v
+    step_fall = (1 - job.cond.pct("input_threshold_pct_fall")) * v
+    caps[job.pin]["rise"] += [m[f"qin1_{k}"] / step_rise * 1e12 for k in range(len(job.loads))]
+    caps[job.pin]["fall"] += [-m[f"qin2_{k}"] / step_fall * 1e12 for k in range(len(job.loads))]
+
+
+def input_pins(spec: CellSpec, caps: dict[str, dict[str, list[float]]]) -> list[liberty.InputPin]:
+    """Mean and range of each pin's capacitance over every state, slew and load."""
+    return [liberty.InputPin(p, float(np.mean(caps[p]["rise"])), float(np.mean(caps[p]["fall"])),
+                             (min(caps[p]["rise"]), max(caps[p]["rise"])),
+                             (min(caps[p]["fall"]), max(caps[p]["fall"])))
+            for p in spec.inputs if caps[p]["rise"]]
 
 
 # -------------------------------------------------------------------- running
@@ -538,39 +601,74 @@ def default_run_root() -> Path:
     return REPO / "build" / "characterize"
 
 
+def _dynamic():
+    # Imported when used: budl.characterize_dynamic builds on this module.
+    from budl import characterize_dynamic
+    return characterize_dynamic
+
+
 def characterize(specs: list[CellSpec], corner: str, workers: int | None = None,
-                 run_root: str | Path | None = None, quiet: bool = False) -> list[liberty.CellData]:
-    """Full NLDM characterisation of combinational cells at one corner, all cells' runs in one pool."""
+                 run_root: str | Path | None = None, quiet: bool = False, slews=None, loads=None) -> list:
+    """Full NLDM characterisation at one corner, all cells' runs in one pool.
+
+    Returns a liberty.CellData per combinational cell and a
+    liberty_dynamic.DynamicCellData per dynamic one (write them with
+    `write_library`).  slews and loads default to the kit's grids."""
     root = Path(run_root) if run_root else default_run_root()
     cond = conditions(corner)
     shapes = predriver_shapes(corner, str(root))
-    plans = [(spec, plan_combinational(spec, cond, shapes, root)) for spec in specs]
+    plans = [(spec, (_dynamic().plan_dynamic if spec.dynamic else plan_combinational)(
+        spec, cond, shapes, root, slews, loads)) for spec in specs]
     if not quiet:
         print(f"characterise {', '.join(s.name for s in specs)} at {corner} "
               f"({cond.mos}, {cond.voltage:g} V, {cond.temperature:g} C): "
               f"{sum(len(j) for _, j in plans)} ngspice runs on {workers or default_workers()} workers", flush=True)
     results = run_jobs([j for _, jobs in plans for j in jobs], workers, quiet)
-    return [collect_combinational(spec, cond, jobs, results) for spec, jobs in plans]
+    return [(_dynamic().collect_dynamic if spec.dynamic else collect_combinational)(spec, cond, jobs, results)
+            for spec, jobs in plans]
+
+
+def write_library(path: str | Path, corner: str, cells: list, slews=None, loads=None) -> Path:
+    """The Liberty file of characterised cells, static and dynamic (grids: as characterised)."""
+    head = header(corner)
+    if slews is not None:
+        head.slews = list(slews)
+    if loads is not None:
+        head.loads = list(loads)
+    return liberty_dynamic.write(path, head, cells)
 
 
 def simulate_point(spec: CellSpec, corner: str, pin: str, output: str, state: dict[str, int],
                    slew: float, load: float, run_root: str | Path | None = None) -> dict[str, float]:
-    """Re-simulate one table point: {cell_rise, cell_fall, rise_transition, fall_transition} in ns."""
+    """Re-simulate one table point: {cell_rise, cell_fall, rise_transition, fall_transition} in ns.
+
+    A dynamic cell's point has cell_rise and rise_transition (evaluation)
+    and, where the pin's fall precharges the cell, cell_fall and
+    fall_transition."""
     root = Path(run_root) if run_root else default_run_root()
     cond = conditions(corner)
-    f = spec.function(output)
+    shapes = predriver_shapes(corner, str(root))
     side = tuple((p, state[p]) for p in spec.inputs if p != pin)
-    positive = f.eval({**dict(side), pin: 1}) == 1
-    if f.eval({**dict(side), pin: 0}) == positive:
-        raise CharacterizeError(f"{spec.name}: {pin} does not control {output} in state {_when(side)}")
-    job = ArcJob(spec, cond, predriver_shapes(corner, str(root)), pin, output, side, positive, slew, (load,),
-                 _run_dir(root, cond, spec, "point", pin, output))
+    run_dir = _run_dir(root, cond, spec, "point", pin, output)
+    if spec.dynamic:
+        dyn = _dynamic()
+        arc = next((a for a in dyn.cell_arcs(spec, output) if a.pin == pin and a.state == side), None)
+        if arc is None:
+            raise CharacterizeError(f"{spec.name}: no arc {pin} -> {output} in state {_when(side)}")
+        job = dyn.arc_job(spec, cond, shapes, output, arc, slew, (load,), run_dir)
+    else:
+        f = spec.function(output)
+        positive = f.eval({**dict(side), pin: 1}) == 1
+        if f.eval({**dict(side), pin: 0}) == positive:
+            raise CharacterizeError(f"{spec.name}: {pin} does not control {output} in state {_when(side)}")
+        job = ArcJob(spec, cond, shapes, pin, output, side, positive, slew, (load,), run_dir)
     m = job.run()
-    e_rise, e_fall = (1, 2) if positive else (2, 1)
+    e_rise, e_fall = (1, 2) if job.positive else (2, 1)
     derate = cond.pct("slew_derate_from_library")
-    return {"cell_rise": m[f"d{e_rise}_0"] * 1e9, "cell_fall": m[f"d{e_fall}_0"] * 1e9,
-            "rise_transition": m[f"s{e_rise}_0"] * 1e9 / derate,
-            "fall_transition": m[f"s{e_fall}_0"] * 1e9 / derate}
+    out = {"cell_rise": m[f"d{e_rise}_0"] * 1e9, "rise_transition": m[f"s{e_rise}_0"] * 1e9 / derate}
+    if job.edge2_arc:
+        out.update(cell_fall=m[f"d{e_fall}_0"] * 1e9, fall_transition=m[f"s{e_fall}_0"] * 1e9 / derate)
+    return out
 
 
 # ----------------------------------------------------------------- validation
@@ -741,7 +839,7 @@ def main(argv: list[str] | None = None) -> int:
             specs.append(budl_cell_spec(path, extracted.get(name), areas.get(name)))
         for corner in args.corner or list(CORNERS):
             cells = characterize(specs, corner, args.workers, args.run_root)
-            out = liberty.write(Path(args.out) / f"{conditions(corner).library}.lib", header(corner), cells)
+            out = write_library(Path(args.out) / f"{conditions(corner).library}.lib", corner, cells)
             print(f"wrote {out}")
     except (CharacterizeError, SimulationError, netlist.NetlistError, liberty.LibertyError,
             boolexpr.ExprError) as err:

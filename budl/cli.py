@@ -7,6 +7,7 @@
   budl lvs                                 every built cell against its CDL
   budl xor                                 no built cell equals a shipped cell
   budl extract [CELL...]                   Magic extraction of the built cells
+  budl lib [CELL...]                       extract, characterise at typ and slow, write lib/
 """
 from __future__ import annotations
 
@@ -136,6 +137,27 @@ def _cmd_extract(args) -> int:
     return 0
 
 
+def _cmd_lib(args) -> int:
+    from budl import characterize, liberty
+    names = _built(args.cells)
+    tech = techmod.load()
+    specs = []
+    for k, n in enumerate(names, 1):
+        ex = extract.extract(BUILD / "gds" / f"{n}.gds", n, BUILD / "extract" / n)
+        width = checks.boundary(checks.read_layout(BUILD / "gds" / f"{n}.gds").cell(n)).width()
+        area = round(width * tech.template["cell_height"], 4)
+        print(f"[{k}/{len(names)}] extracted {n} ({ex.seconds:.1f} s, {area} um2)", flush=True)
+        specs.append(characterize.budl_cell_spec(build.cdl_path(n), ex.spice, area))
+    out_dir = build.ROOT / "lib"
+    for corner in characterize.CORNERS:
+        start = time.time()
+        cells = characterize.characterize(specs, corner, args.jobs)
+        out = liberty.write(out_dir / f"{characterize.conditions(corner).library}.lib",
+                            characterize.header(corner), cells)
+        print(f"{corner}: wrote {out} ({time.time() - start:.0f} s)", flush=True)
+    return 0
+
+
 def main(argv: list[str] | None = None) -> None:
     ap = argparse.ArgumentParser(prog="budl", description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="command", required=True)
@@ -162,6 +184,10 @@ def main(argv: list[str] | None = None) -> None:
     p.add_argument("cells", nargs="*")
     p.add_argument("--engine", default="magic", choices=["magic", "kpex"])
     p.set_defaults(func=_cmd_extract)
+    p = sub.add_parser("lib")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("-j", "--jobs", type=int, default=build.default_jobs())
+    p.set_defaults(func=_cmd_lib)
     args = ap.parse_args(argv)
     try:
         sys.exit(args.func(args))

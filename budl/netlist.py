@@ -3,6 +3,11 @@
 A cell is one .SUBCKT of sg13_lv_nmos / sg13_lv_pmos M cards, with a
 *.PININFO line giving each port's direction (I, O, B; the supplies VDD and VSS
 are recognised by name).  Every error names the file and line.
+
+A dynamic cell states when it precharges with one comment line, e.g.
+`*.PRECHARGE Ci1=0 Ci2=0`: the cell precharges (its output is forced to the
+precharged value) while every listed input has its listed level.  It becomes
+`Cell.precharge` ({input: level}; empty for a static cell).
 """
 from __future__ import annotations
 
@@ -47,6 +52,7 @@ class Cell:
     path: Path
     line: int
     functions: dict[str, str] = field(default_factory=dict)
+    precharge: dict[str, int] = field(default_factory=dict)  # input -> level while precharging
 
     @property
     def inputs(self) -> list[str]:
@@ -91,6 +97,7 @@ def read(path: str | Path, cell: str | None = None, min_w: float = 0.15, min_l: 
         raise NetlistError(f"{path}: no such file")
     cells: dict[str, Cell] = {}
     current: Cell | None = None
+    precharge_line = 0  # line of the current cell's *.PRECHARGE, checked at .ENDS
     for no, line in _logical_lines(path):
         where = f"{path}:{no}"
         text = line.strip()
@@ -109,6 +116,14 @@ def read(path: str | Path, cell: str | None = None, min_w: float = 0.15, min_l: 
                 if d.upper() not in ("I", "O", "B"):
                     raise NetlistError(f"{where}: direction '{d}' of '{pin}' is not I, O or B")
                 current.directions[pin] = {"I": "input", "O": "output", "B": "inout"}[d.upper()]
+            continue
+        if upper.startswith("*.PRECHARGE"):
+            if current is None:
+                raise NetlistError(f"{where}: *.PRECHARGE outside a .SUBCKT")
+            if precharge_line:
+                raise NetlistError(f"{where}: second *.PRECHARGE line (the first is line {precharge_line})")
+            current.precharge = _precharge(text.split()[1:], current, where)
+            precharge_line = no
             continue
         if text.startswith("*"):
             fm = re.match(r"\*\.FUNCTION\s+(\w+)\s*=\s*(.+)", text, re.I)
@@ -129,8 +144,12 @@ def read(path: str | Path, cell: str | None = None, min_w: float = 0.15, min_l: 
             if current is None:
                 raise NetlistError(f"{where}: .ENDS without .SUBCKT")
             _finish(current, where, min_w, min_l)
+            for pin in current.precharge:
+                if current.directions[pin] != "input":
+                    raise NetlistError(f"{path}:{precharge_line}: *.PRECHARGE names {pin}, "
+                                       f"which is not an input ({current.directions[pin]})")
             cells[current.name] = current
-            current = None
+            current, precharge_line = None, 0
             continue
         if upper.startswith((".END", ".GLOBAL", ".PARAM", ".INCLUDE")):
             continue
@@ -150,6 +169,23 @@ def read(path: str | Path, cell: str | None = None, min_w: float = 0.15, min_l: 
     if cell not in cells:
         raise NetlistError(f"{path}: no subcircuit named {cell} (found {', '.join(cells)})")
     return cells[cell]
+
+
+def _precharge(items: list[str], cell: Cell, where: str) -> dict[str, int]:
+    """`PIN=0 PIN=1 ...` of a *.PRECHARGE line."""
+    if not items:
+        raise NetlistError(f"{where}: *.PRECHARGE names no input")
+    out: dict[str, int] = {}
+    for item in items:
+        pin, _, level = item.partition("=")
+        if level not in ("0", "1"):
+            raise NetlistError(f"{where}: malformed PRECHARGE item '{item}' (expected PIN=0 or PIN=1)")
+        if pin not in cell.ports:
+            raise NetlistError(f"{where}: PRECHARGE names '{pin}', which is not a port")
+        if pin in out:
+            raise NetlistError(f"{where}: PRECHARGE names '{pin}' twice")
+        out[pin] = int(level)
+    return out
 
 
 def _device(words: list[str], where: str, no: int) -> Device:

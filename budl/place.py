@@ -70,17 +70,30 @@ class Spacing:
     def __init__(self, tech: Tech):
         r = tech.rule
         self.cnt_f, self.cnt_a, self.cnt_c = r("Cnt.f"), r("Cnt.a"), r("Cnt.c")
+        self.gat_d = r("Gat.d")
         self.gat_b, self.act_b = r("Gat.b"), r("Act.b")
+
+    def contact_gap(self, f: Finger) -> float:
+        """Gate edge to contact edge.  A finger narrower than a contact with
+        its Activ enclosure gets a dog-bone of Activ around the contact, and
+        that Activ must keep Gat.d from the gate's poly end cap."""
+        if f.w < self.cnt_a + 2 * self.cnt_c - 1e-9:
+            return max(self.cnt_f, self.gat_d + self.cnt_c)
+        return self.cnt_f
+
+    def contact_x(self, x: float, f: Finger, side: int) -> float:
+        """Centre of the contact beside gate x on side -1 (left) or +1."""
+        return x + side * (f.l / 2 + self.contact_gap(f) + self.cnt_a / 2)
 
     def end(self, f: Finger) -> float:
         """Gate centre to the edge of a contacted diffusion end."""
-        return f.l / 2 + self.cnt_f + self.cnt_a + self.cnt_c
+        return f.l / 2 + self.contact_gap(f) + self.cnt_a + self.cnt_c
 
     def between(self, a: Finger, b: Finger, shared: bool, contacted: bool) -> float:
         if not shared:
             return self.end(a) + self.act_b + self.end(b)
         if contacted:
-            return a.l / 2 + 2 * self.cnt_f + self.cnt_a + b.l / 2
+            return a.l / 2 + self.contact_gap(a) + self.cnt_a + self.contact_gap(b) + b.l / 2
         return a.l / 2 + self.gat_b + b.l / 2
 
 
@@ -137,7 +150,9 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
             return margin + sp.end(f)
         net, last = end
         shared = net == f.left
-        gap = sp.between(last, f, shared, shared and contact[net])
+        # Fingers of different widths share only a contacted diffusion: the
+        # wider one needs Act.c of full width past its gate.
+        gap = sp.between(last, f, shared, shared and (contact[net] or last.w != f.w))
         return x_last + gap
 
     states = [_State(frozenset(range(len(pmos))), frozenset(range(len(nmos))), None, None, (), (),
@@ -216,8 +231,9 @@ def _finish(st: _State, sp: Spacing, margin: float, contact: dict) -> Placement:
         row = [(i, getattr(c, kind)) for i, c in enumerate(columns) if getattr(c, kind) is not None]
         for (i, a), (j, b) in zip(row, row[1:]):
             shared = a.right == b.left
-            placement.contacted[(kind, i, "right")] = (not shared) or contact[a.right]
-            placement.contacted[(kind, j, "left")] = (not shared) or contact[b.left]
+            contacted = (not shared) or contact[a.right] or a.w != b.w
+            placement.contacted[(kind, i, "right")] = contacted
+            placement.contacted[(kind, j, "left")] = contacted
         if row:
             placement.contacted[(kind, row[0][0], "left")] = True
             placement.contacted[(kind, row[-1][0], "right")] = True

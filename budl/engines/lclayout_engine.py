@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import math
 import os
+import platform
 import subprocess
 import sys
 import tempfile
@@ -37,6 +38,7 @@ from budl.tech import Tech
 NAME = "lclayout"
 TIMEOUT_S = 300
 HASH_SEED = "1"
+ROUTE_MAX_ITER = 400
 
 # lclayout's own layer names (lclayout.layout.layers) and the kit layer each
 # one is written to.  Wells, implants, tap markers, lclayout's pin shapes and
@@ -53,10 +55,11 @@ OUTPUT_LAYERS = {
 COPIED_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
 
 # Router costs per unit length: these steer lclayout's search and are no
-# design rules.  Metal2 is expensive because the shipped cells use none.
-WEIGHTS = {"l_poly": 2, "l_metal1": 1, "l_metal2": 8}
+# design rules.  Metal2 costs as much as poly: in the gap between the rows an
+# AO22 needs a crossing that Metal1 and poly alone cannot give lclayout.
+WEIGHTS = {"l_poly": 2, "l_metal1": 1, "l_metal2": 2}
 VIA_WEIGHT = {("l_metal1", "l_ndiffusion"): 500, ("l_metal1", "l_pdiffusion"): 500,
-              ("l_metal1", "l_poly"): 500, ("l_metal1", "l_metal2"): 2000}
+              ("l_metal1", "l_poly"): 500, ("l_metal1", "l_metal2"): 500}
 ORIENTATION_CHANGE_PENALTY = 100
 
 
@@ -91,28 +94,63 @@ def row_offset(tech: Tech) -> float:
     return round(max(f.n_bottom, f.height - f.p_top), 4)
 
 
-def track_ys(tech: Tech) -> list[float]:
-    """Horizontal routing tracks: on the Metal1 pitch, from the lowest to the
-    highest y where a Metal1 wire keeps M1.b from both rails."""
+def _band_edges(cell: Cell, tech: Tech) -> tuple[float, float]:
+    """Top of the nMOS Activ and bottom of the pMOS Activ as lclayout draws
+    them: rows hang from the outer edges, so the widest finger decides."""
+    f = template.frame(tech)
+    offset = row_offset(tech)
+    widest = {k: max((d.finger_w for d in cell.devices if d.kind == k), default=0.0) for k in "np"}
+    return offset + widest["n"], f.height - offset - widest["p"]
+
+
+def track_ys(cell: Cell, tech: Tech) -> list[float]:
+    """Horizontal routing rows of lclayout's grid.
+
+    - the rail centres, so that supply nets are routed to the rails;
+    - the first Metal1 row that keeps M1.b from a rail, and inwards from it
+      rows one contact-pad pitch apart while they stay over the device rows
+      (a contact's Metal1 pad, M1.c1 around Cnt.a, keeps M1.b from a wire);
+    - in the gap between the rows, where gates are contacted, the lowest and
+      highest poly-contact row (Cnt.e from Activ) and the one between them.
+    lclayout adds rows at the contact positions in Activ itself.
+    """
     f = template.frame(tech)
     r = tech.rule
-    low = f.rail_half + r("M1.b") + r("M1.a") / 2
-    high = f.height - low
-    pitch = tech.template["m1_pitch"]
-    n = int((high - low) / pitch + 1e-9)
-    return [round(low + i * pitch, 4) for i in range(n + 1)]
+    grid = r("grid")
+    n_top, p_bottom = _band_edges(cell, tech)
+    edge_row = f.rail_half + r("M1.b") + r("M1.a") / 2
+    pad_pitch = r("Cnt.a") / 2 + r("M1.c1") + r("M1.b") + r("M1.a") / 2
+    rows = {0.0, f.height}
+    y = edge_row
+    while y <= n_top:
+        rows.add(y)
+        y += pad_pitch
+    y = f.height - edge_row
+    while y >= p_bottom:
+        rows.add(y)
+        y -= pad_pitch
+    gap_low = n_top + r("Cnt.e") + r("Cnt.a") / 2
+    gap_high = p_bottom - r("Cnt.e") - r("Cnt.a") / 2
+    if gap_high < gap_low:
+        raise ValueError(f"no room to contact a gate between the rows ({gap_low:.3f}..{gap_high:.3f} um)")
+    rows |= {gap_low, (gap_low + gap_high) / 2, gap_high}
+    return sorted({round(round(v / grid) * grid, 4) for v in rows})
 
 
-def tech_values(tech: Tech) -> dict[str, object]:
+def tech_values(cell: Cell, tech: Tech) -> dict[str, object]:
     """Every value of lclayout's technology module, keyed by its name there.
     Layer names are lclayout's (l_metal1, ...), written unquoted."""
     r, f, u = tech.rule, template.frame(tech), _Units(tech)
     contact_layers = ("l_ndiff_contact", "l_pdiff_contact", "l_poly_contact")
     diffusions = ("l_ndiffusion", "l_pdiffusion")
     min_spacing = {
-        ("l_ndiffusion", "l_ndiffusion"): u(r("Act.b")),
-        ("l_pdiffusion", "l_pdiffusion"): u(r("Act.b")),
-        ("l_ndiffusion", "l_pdiffusion"): u(r("Act.b")),
+        # lclayout draws source and drain of a device as two diffusion shapes
+        # with the gate between them, and keeps its diffusion spacing between
+        # the contacts of neighbouring ones: that space is the gate length.
+        # Separate Activ strips keep Act.b through the placer's empty column
+        # (unit_cell_width is the contacted pitch), checked by the kit's DRC.
+        ("l_ndiffusion", "l_ndiffusion"): u(r("Gat.a")),
+        ("l_pdiffusion", "l_pdiffusion"): u(r("Gat.a")),
         ("l_poly", "l_poly"): u(r("Gat.b")),
         ("l_poly", "l_ndiffusion"): u(r("Gat.d")),
         ("l_poly", "l_pdiffusion"): u(r("Gat.d")),
@@ -161,8 +199,8 @@ def tech_values(tech: Tech) -> dict[str, object]:
         "routing_grid_pitch_x": pitch_x,
         "routing_grid_pitch_y": u(tech.template["m1_pitch"]),
         "grid_offset_x": pitch_x,
-        "grid_offset_y": u(track_ys(tech)[0]),
-        "grid_ys": [u(y) for y in track_ys(tech)],
+        "grid_offset_y": 0,
+        "grid_ys": [u(y) for y in track_ys(cell, tech)],
         "transistor_offset_y": u(row_offset(tech)),
         "gate_extension": u(r("Gat.c")),
         "power_rail_width": u(2 * f.rail_half),
@@ -213,11 +251,11 @@ def _render(value: object) -> str:
     return repr(value)
 
 
-def tech_module_text(tech: Tech) -> str:
+def tech_module_text(cell: Cell, tech: Tech) -> str:
     lines = [f"# lclayout technology generated by budl from {tech.rule_table}",
              "from lclayout.layout.layers import *",
              "from lclayout.writer.gds_writer import GdsWriter", ""]
-    for name, value in tech_values(tech).items():
+    for name, value in tech_values(cell, tech).items():
         lines.append(f"{name} = {_render(value)}")
     lines.append("output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)]")
     return "\n".join(lines) + "\n"
@@ -253,13 +291,19 @@ def _check_fits(cell: Cell, tech: Tech) -> None:
 
 def _run_lclayout(cell: Cell, tech: Tech, work: Path) -> Path:
     tech_file = work / "lclayout_tech.py"
-    tech_file.write_text(tech_module_text(tech))
+    tech_file.write_text(tech_module_text(cell, tech))
     netlist = work / f"{cell.name}.sp"
     netlist.write_text(lclayout_netlist(cell))
     log = work / "lclayout.log"
-    cmd = [sys.executable, "-c", "import sys; from lclayout.standalone import main; sys.exit(main())",
+    # lclayout's router keeps sets of nodes such as (None, (layer, xy)), and
+    # hash(None) follows the address of None: PYTHONHASHSEED alone does not
+    # make its runs repeatable, a fixed address layout (setarch -R) does.
+    # Its own LVS knows no kit devices; the kit's LVS judges the result.
+    cmd = ["setarch", platform.machine(), "-R",
+           sys.executable, "-c", "import sys; from lclayout.standalone import main; sys.exit(main())",
            "--tech", str(tech_file), "--netlist", str(netlist), "--cell", cell.name,
-           "--output-dir", str(work), "--log", str(log)]
+           "--output-dir", str(work), "--log", str(log),
+           "--route-max-iter", str(ROUTE_MAX_ITER), "--ignore-lvs"]
     env = dict(os.environ, PYTHONHASHSEED=HASH_SEED)
     try:
         proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
@@ -273,11 +317,18 @@ def _run_lclayout(cell: Cell, tech: Tech, work: Path) -> Path:
     return gds
 
 
-def _pin_labels(cell: db.Cell, text_layer: int) -> dict[str, db.Point]:
+def _pin_labels(src: db.Cell, text_layer: int, cell: Cell) -> dict[str, db.Point]:
+    """lclayout's pin label positions by port name.  KLayout's SPICE reader
+    hands lclayout upper-case net names: map them back to the ports."""
+    port_by_upper = {p.upper(): p for p in cell.ports}
+    if len(port_by_upper) != len(cell.ports):
+        raise EngineError(cell.name, NAME, f"{cell.path}:{cell.line}: ports differ only by case, "
+                          "which lclayout cannot tell apart")
     labels = {}
-    for shape in cell.shapes(text_layer).each():
-        if shape.is_text():
-            labels[shape.text.string] = shape.text.trans.disp
+    for shape in src.shapes(text_layer).each():
+        if shape.is_text() and shape.text.string.upper() in port_by_upper:
+            disp = shape.text.trans.disp
+            labels[port_by_upper[shape.text.string.upper()]] = db.Point(disp.x, disp.y)
     return labels
 
 
@@ -294,7 +345,7 @@ def _into_frame(raw_gds: Path, cell: Cell, tech: Tech, out_gds: Path) -> int:
     out.dbu = tech.dbu
     top = out.create_cell(cell.name)
     text_layer = tech.layer("Metal1.text")
-    labels = _pin_labels(src_cell, src.layer(*text_layer))
+    labels = _pin_labels(src_cell, src.layer(*text_layer), cell)
 
     boundary = db.Region(src_cell.begin_shapes_rec(src.layer(*tech.layer("prBoundary.boundary"))))
     if boundary.is_empty():

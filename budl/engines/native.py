@@ -56,26 +56,41 @@ class Geometry:
         self.contact_rows: set = set()
         for kind in ("n", "p"):
             row = [(c.x, getattr(c, kind)) for c in placement.columns if getattr(c, kind) is not None]
+            stub_x = {}  # k -> x of the contact right of finger k in a shared diffusion
+            for k, (x, fin) in enumerate(row[:-1]):
+                nx, nfin = row[k + 1]
+                if nfin.left == fin.right and placement.contacted.get((kind, self._col(x), "right")):
+                    # Midway, unless a dog-bone on either side needs more room.
+                    mid = max((x + nx) / 2, self.sp.contact_x(x, fin, +1))
+                    stub_x[k] = round(min(mid, self.sp.contact_x(nx, nfin, -1)) / 0.005) * 0.005
+            reach = r("Cnt.a") / 2 + r("Cnt.c")
             for k, (x, fin) in enumerate(row):
                 lo, hi = self._band(kind, fin.w)
                 left = row[k - 1] if k > 0 and row[k - 1][1].right == fin.left else None
                 right = row[k + 1] if k + 1 < len(row) and row[k + 1][1].left == fin.right else None
+                # Each finger's Activ runs to the middle of a shared diffusion,
+                # and over the whole contact there, so that a wider finger
+                # keeps its full width for Act.c past the contact.
                 x1 = (left[0] + x) / 2 if left else x - self.sp.end(fin)
                 x2 = (right[0] + x) / 2 if right else x + self.sp.end(fin)
+                if left and k - 1 in stub_x:
+                    x1 = max(min(x1, stub_x[k - 1] - reach), left[0] + left[1].l / 2)
+                if right and k in stub_x:
+                    x2 = min(max(x2, stub_x[k] + reach), right[0] - right[1].l / 2)
                 self.activ.append((x1, lo, x2, hi))
                 ext = r("Gat.c")
                 self.poly.append(((x - fin.l / 2, lo - ext, x + fin.l / 2, hi + ext), fin.gate))
                 self.gate_ends.append((x, hi + ext if kind == "n" else lo - ext, fin.gate))
                 if free_track:
                     self.contact_rows.add(round((hi if kind == "n" else lo) / 0.005) * 0.005)
-                reach = r("Cnt.e") + r("Cnt.a") / 2
-                self.contact_rows.add(round((hi + reach if kind == "n" else lo - reach) / 0.005) * 0.005)
+                to_row = r("Cnt.e") + r("Cnt.a") / 2
+                self.contact_rows.add(round((hi + to_row if kind == "n" else lo - to_row) / 0.005) * 0.005)
                 if not left:
-                    self._stub(kind, fin.left, x - fin.l / 2 - r("Cnt.f") - r("Cnt.a") / 2, fin.w)
-                if right and placement.contacted.get((kind, self._col(x), "right")):
-                    self._stub(kind, fin.right, (x + right[0]) / 2, min(fin.w, right[1].w))
+                    self._stub(kind, fin.left, self.sp.contact_x(x, fin, -1), fin.w)
+                if k in stub_x:
+                    self._stub(kind, fin.right, stub_x[k], min(fin.w, right[1].w))
                 if not right:
-                    self._stub(kind, fin.right, x + fin.l / 2 + r("Cnt.f") + r("Cnt.a") / 2, fin.w)
+                    self._stub(kind, fin.right, self.sp.contact_x(x, fin, +1), fin.w)
 
         self._bridge_paired_gates()
 

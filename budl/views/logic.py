@@ -8,6 +8,7 @@ states make an arc (a Liberty `when` and a specify `if` each).
 from __future__ import annotations
 
 import itertools
+from dataclasses import dataclass
 
 from budl import boolexpr
 from budl.boolexpr import Expr
@@ -80,3 +81,72 @@ def unateness(expr: Expr, inputs: list[str], pin: str) -> str:
     if senses == {0}:
         return "negative_unate"
     return "non_unate"
+
+
+# ------------------------------------------------------------- dynamic cells
+#
+# A dynamic cell (netlist.Cell.precharge not empty) precharges while every
+# listed input has its listed level: its output is then 0, whatever the
+# *.FUNCTION says.  Otherwise it evaluates: the output can rise once, when
+# the function becomes 1, and falls again only when the cell precharges (a
+# discharged dynamic node has no pull-up but the precharge devices).
+
+@dataclass(frozen=True)
+class DynamicArc:
+    """One input -> output arc of a dynamic cell in one side-input state.
+
+    `rises_with_pin`: the output rises (evaluates) when the pin rises, i.e.
+    the evaluation edge of the pin is its rising edge.  `precharges`: the
+    opposite edge of the pin precharges the cell, so it makes the output
+    fall (a precharge arc); without it that edge leaves the output where it
+    is and there is no arc."""
+    pin: str
+    state: tuple[tuple[str, int], ...]  # the side inputs
+    rises_with_pin: bool
+    precharges: bool
+
+
+def precharging(precharge: dict[str, int], state: dict[str, int]) -> bool:
+    return bool(precharge) and all(state[p] == v for p, v in precharge.items())
+
+
+def precharge_text(precharge: dict[str, int]) -> str:
+    """The precharge condition as a Liberty expression, e.g. '!Ci1&!Ci2'."""
+    return "&".join(p if v else f"!{p}" for p, v in precharge.items())
+
+
+def effective_function(expr: Expr, inputs: list[str], precharge: dict[str, int]) -> Expr:
+    """The output's value in every input state: 0 while precharging, else the
+    function.  When the function is already 0 in every precharging state
+    (D3L: the precharging inputs are literals of every product term) it is
+    returned unchanged."""
+    if not precharge or all(expr.eval(s) == 0 for s in combinations(inputs) if precharging(precharge, s)):
+        return expr
+    literals = [Expr("var", name=p) if v == 0 else Expr("not", (Expr("var", name=p),))
+                for p, v in precharge.items()]
+    active = literals[0] if len(literals) == 1 else Expr("or", tuple(literals))
+    return Expr("and", (active, expr))
+
+
+def dynamic_arcs(expr: Expr, inputs: list[str], precharge: dict[str, int]) -> list[DynamicArc]:
+    """Every arc of a dynamic output (function `expr`), pin by pin, states in counting order.
+
+    Evaluation arcs: every side state in which the pin controls the
+    effective function; the pin's edge that makes it 1 makes the output
+    rise.  Precharge arcs: the same states where the other edge of the pin
+    puts the cell into its precharge condition."""
+    effective = effective_function(expr, inputs, precharge)
+    arcs = []
+    for pin in inputs:
+        for side in sensitising_states(effective, inputs, pin):
+            rises = effective.eval({**side, pin: 1}) == 1
+            low_state = {**side, pin: 0 if rises else 1}  # where the output is 0
+            arcs.append(DynamicArc(pin, tuple(side.items()), rises, precharging(precharge, low_state)))
+    return arcs
+
+
+def output_functions(cell) -> dict[str, Expr]:
+    """The value of each output in every input state: cell_functions, with a
+    dynamic cell's output forced low while it precharges."""
+    return {out: effective_function(expr, cell.inputs, cell.precharge)
+            for out, expr in cell_functions(cell).items()}

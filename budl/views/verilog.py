@@ -8,6 +8,18 @@ cells will add their state element to the function part and pass their
 `$setuphold`/`$recrem` lines as `checks` to specify_block(); combinational
 cells pass none.  The supplies are not ports of the model, as in the kit's
 Verilog.
+
+A dynamic cell (a *.PRECHARGE line) drives its output low while its
+precharge condition holds and otherwise follows its function.  The circuit
+differs only off its protocol: once evaluated, it keeps the output high
+until the next precharge even if the function returns to 0 (an In falling
+in a D3L qmux); with inputs that only rise while the cell evaluates, as the
+protocol asks, the model and the circuit agree.  Its specify block has
+edge-sensitive paths for the arcs the circuit has and no others: the
+evaluating edge of each input (output rising) and, where that edge's
+reverse precharges the cell, the reverse (output falling); each in every
+state of logic.dynamic_arcs plus an unconditional path (the Liberty default
+arc; simulators take the least delay of the paths whose condition holds).
 """
 from __future__ import annotations
 
@@ -43,12 +55,30 @@ def arc_paths(functions: dict[str, logic.Expr], inputs: list[str]) -> list[str]:
     return lines
 
 
+def dynamic_arc_paths(functions: dict[str, logic.Expr], inputs: list[str], precharge: dict[str, int]) -> list[str]:
+    lines = []
+    for out, expr in functions.items():
+        arcs = logic.dynamic_arcs(expr, inputs, precharge)
+        for pin in inputs:
+            conditions: dict[str, list[str]] = {}  # edge-sensitive path -> its states
+            for arc in (a for a in arcs if a.pin == pin):
+                evaluating, reverse = ("posedge", "negedge") if arc.rises_with_pin else ("negedge", "posedge")
+                polarity = "+" if arc.rises_with_pin else "-"
+                for edge in [evaluating] + ([reverse] if arc.precharges else []):
+                    path = f"({edge} {pin} => ({out} {polarity}: {pin}))"
+                    conditions.setdefault(path, []).append(_condition(dict(arc.state)))
+            for path, states in conditions.items():
+                lines += [f"if ({state}) {path} = (0.0, 0.0);" for state in states]
+                lines.append(f"{path} = (0.0, 0.0);")
+    return lines
+
+
 def specify_block(paths: list[str], checks: list[str] = ()) -> list[str]:
     return ["  specify"] + [f"    {line}" for line in list(paths) + list(checks)] + ["  endspecify"]
 
 
 def module(cell: netlist.Cell) -> str:
-    functions = logic.cell_functions(cell)
+    functions = logic.output_functions(cell)
     ports = logic_ports(cell)
     lines = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
     if cell.inputs:
@@ -56,7 +86,9 @@ def module(cell: netlist.Cell) -> str:
     lines.append(f"  output {', '.join(cell.outputs)};")
     for out, expr in functions.items():
         lines.append(f"  assign {out} = {logic.verilog(expr)};")
-    lines += specify_block(arc_paths(functions, cell.inputs))
+    paths = (dynamic_arc_paths(logic.cell_functions(cell), cell.inputs, cell.precharge) if cell.precharge
+             else arc_paths(functions, cell.inputs))
+    lines += specify_block(paths)
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
@@ -110,10 +142,11 @@ def simulate(cell: netlist.Cell, model: str) -> dict[tuple[int, ...], dict[str, 
 
 
 def mismatches(cell: netlist.Cell, model: str) -> list[str]:
-    """Icarus against the Python evaluation of the CDL's functions, every input state."""
+    """Icarus against the Python evaluation of the CDL's functions (a dynamic
+    cell's output low while it precharges), every input state."""
     sim = simulate(cell, model)
     errors = []
-    for state, want in logic.truth_table(logic.cell_functions(cell), cell.inputs):
+    for state, want in logic.truth_table(logic.output_functions(cell), cell.inputs):
         bits = tuple(state[i] for i in cell.inputs)
         got = sim.get(bits)
         if got is None:

@@ -4,6 +4,7 @@
 .SUBCKT budl_d3lqmux_2 F Ci1 In1 Ci2 In2 VDD VSS
 *.PININFO Ci1:I In1:I Ci2:I In2:I F:O VDD:B VSS:B
 *.FUNCTION F = (Ci1&In1)|(Ci2&In2)
+*.PRECHARGE Ci1=0 Ci2=0
 MN0 q In1 n1 VSS sg13_lv_nmos w=0.74u l=0.13u
 MN1 n1 Ci1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MN2 q In2 n2 VSS sg13_lv_nmos w=0.74u l=0.13u

@@ -7,6 +7,7 @@
 .SUBCKT budl_d3lqmuxin_1 F Ci1 In1 Ci2 In2 VDD VSS
 *.PININFO Ci1:I In1:I Ci2:I In2:I F:O VDD:B VSS:B
 *.FUNCTION F = (Ci1&In1)|(Ci2&In2)
+*.PRECHARGE In1=0 In2=0
 MN0 q Ci1 n1 VSS sg13_lv_nmos w=0.74u l=0.13u
 MN1 n1 In1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MN2 q Ci2 n2 VSS sg13_lv_nmos w=0.74u l=0.13u

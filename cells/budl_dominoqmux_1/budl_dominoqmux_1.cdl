@@ -6,6 +6,7 @@
 .SUBCKT budl_dominoqmux_1 F Ci1 In1 Ci2 In2 CLK VDD VSS
 *.PININFO Ci1:I In1:I Ci2:I In2:I CLK:I F:O VDD:B VSS:B
 *.FUNCTION F = (Ci1&In1)|(Ci2&In2)
+*.PRECHARGE CLK=0
 MN0 q In1 n1 VSS sg13_lv_nmos w=0.74u l=0.13u
 MN1 n1 Ci1 x VSS sg13_lv_nmos w=0.74u l=0.13u
 MN2 q In2 n2 VSS sg13_lv_nmos w=0.74u l=0.13u

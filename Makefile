@@ -1,0 +1,67 @@
+# Budl: standard cells for IHP SG13G2, generated from hand-written CDL.
+#   make          set up, build every cell (both engines, DRC, LVS), views, Liberty
+#   make test     fast unit tests, then the sign-off run (DRC, LVS, XOR, simulation, planted faults)
+# Needs PDK_ROOT (the kit), PYTHON_EXE (the python of the kit's KLayout decks), magic, ngspice,
+# iverilog, yosys, sta, openroad on PATH (all on the machine; nothing of theirs is copied here).
+
+PYTHON    ?= python3.11
+VENV      := .venv
+PY        := $(VENV)/bin/python
+BUDL      := PYTHONPATH=$(CURDIR) $(PY) -m budl
+JOBS      ?= $(shell nproc)
+CELLS_GDS := build/cells.json
+
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+export TMPDIR := /tmp
+
+.PHONY: all setup tech cells drc lvs xor extract lib views block unit signoff test clean
+
+all: cells drc lvs xor lib views
+
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+tech: setup
+	$(BUDL) tech --dump > build/tech.txt 2>&1 || (cat build/tech.txt; false)
+	@tail -n 8 build/tech.txt
+
+cells: setup
+	$(BUDL) cells -j $(JOBS)
+
+drc: setup
+	$(BUDL) drc
+
+lvs: setup
+	$(BUDL) lvs
+
+xor: setup
+	$(BUDL) xor
+
+extract: setup
+	$(BUDL) extract
+
+lib: setup
+	$(BUDL) lib -j $(JOBS)
+
+views: setup
+	PYTHONPATH=$(CURDIR) $(PY) -m budl.views --gds 'build/gds/{cell}.gds' --shipped sg13g2_a22oi_1 sg13g2_inv_1
+
+block: setup
+	PYTHONPATH=$(CURDIR) $(PY) -m budl.block
+
+unit: setup
+	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests/unit
+
+# The sign-off tier rebuilds every cell from source, then runs the kit's checks on the result.
+signoff: setup
+	$(MAKE) cells drc lvs xor
+	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests/signoff
+
+test: unit signoff
+
+clean:
+	rm -rf build

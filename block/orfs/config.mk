@@ -1,0 +1,73 @@
+# OpenROAD-flow-scripts configuration of the SARA block (issue 6), platform
+# ihp-sg13g2.  Run from the repository root by `make -C block` or budl.block:
+#
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/orfs/config.mk \
+#        WORK_HOME=$PWD/build/block/orfs SARA_STYLE=static SARA_LIBSET=budl
+#
+# SARA_STYLE   static | d3l | d3lin | domino   (block/sara.v's versions)
+# SARA_LIBSET  kit | budl   (static only: the shipped library alone, or with
+#              Budl's cells; the dynamic versions always need Budl's)
+# BUDL_LEF, BUDL_GDS, BUDL_TYP_LIB, BUDL_SLOW_LIB: Budl's views (defaults:
+#              the repository's lef/, build/gds/, lib/)
+# SARA_REGISTERS: the file defining module sara_dff (the register cell)
+
+BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+BUDL_ROOT := $(abspath $(BLOCK_DIR)/..)
+
+export SARA_STYLE ?= static
+export SARA_LIBSET ?= budl
+ifneq ($(SARA_STYLE),static)
+  override SARA_LIBSET = budl
+endif
+
+export DESIGN_NAME = sara_block
+export PLATFORM = ihp-sg13g2
+export DESIGN_NICKNAME = sara_$(SARA_STYLE)_$(SARA_LIBSET)
+
+export SARA_REGISTERS ?= $(BLOCK_DIR)/sara_regs_kit.v
+export VERILOG_FILES = $(BLOCK_DIR)/sara.v $(SARA_REGISTERS)
+export SDC_FILE = $(BLOCK_DIR)/sara.sdc
+
+STYLE_DEFINES_static =
+STYLE_DEFINES_d3l = -DSARA_D3L
+STYLE_DEFINES_d3lin = -DSARA_D3LIN
+STYLE_DEFINES_domino = -DSARA_DOMINO
+export VERILOG_DEFINES = $(STYLE_DEFINES_$(SARA_STYLE))
+
+# Budl's views, as variables so that a run can point at any build of them.
+BUDL_CELLS = budl_qmux_1 budl_qmux_2 budl_qmux_4 budl_d3lqmux_1 budl_d3lqmux_2 \
+             budl_d3lqmuxin_1 budl_dominoqmux_1 budl_d3lif_1
+export BUDL_LEF ?= $(BUDL_ROOT)/lef/budl.lef
+export BUDL_GDS ?= $(foreach c,$(BUDL_CELLS),$(BUDL_ROOT)/build/gds/$(c).gds)
+export BUDL_TYP_LIB ?= $(BUDL_ROOT)/lib/budl_typ_1p20V_25C.lib
+export BUDL_SLOW_LIB ?= $(BUDL_ROOT)/lib/budl_slow_1p08V_125C.lib
+
+ifeq ($(SARA_LIBSET),budl)
+  BUDL_MISSING = $(filter-out $(wildcard $(BUDL_LEF) $(BUDL_GDS) $(BUDL_TYP_LIB) $(BUDL_SLOW_LIB)), \
+                              $(BUDL_LEF) $(BUDL_GDS) $(BUDL_TYP_LIB) $(BUDL_SLOW_LIB))
+  ifneq ($(strip $(BUDL_MISSING)),)
+    $(error SARA $(SARA_STYLE) with Budl's cells needs $(BUDL_MISSING); run make cells, python -m budl.views and budl lib, or use SARA_LIBSET=kit for the static version)
+  endif
+  # ADDITIONAL_LIBS does not reach timing on this platform: the per-corner variables do.
+  export ADDITIONAL_LEFS += $(BUDL_LEF)
+  export ADDITIONAL_GDS += $(BUDL_GDS)
+  export ADDITIONAL_TYP_LIBS += $(BUDL_TYP_LIB)
+  export ADDITIONAL_SLOW_LIBS += $(BUDL_SLOW_LIB)
+endif
+
+# Liberty gives the dynamic cells only their function: no mapping or resizing
+# may put one where static logic is meant (nor swap a dynamic one for a static one).
+ifeq ($(SARA_STYLE),static)
+  export DONT_USE_CELLS += budl_d3l* budl_domino*
+  # Keeping the qmux hierarchy gave the smaller and faster mapping (reports/block.md).
+  export SYNTH_KEEP_MODULES = sara_qmux
+else
+  export DONT_USE_CELLS += budl_*
+endif
+
+export DIE_AREA = 0 0 150 150
+export CORE_AREA = 20 20 130 130
+export PLACE_DENSITY = 0.6
+# Decap cells break the kit's M1.b; fill with fill cells alone.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export CDL_FILE ?= $(BUDL_ROOT)/build/block/cdl/sara_cells.cdl

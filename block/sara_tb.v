@@ -1,0 +1,77 @@
+// Testbench of the SARA block (any version, RTL or gate level) against the
+// reference model's vectors (tests/cases/sara_vectors.txt, written by
+// budl.shifter_model: control data expected, hex).
+//
+//   vvp sim +vectors=PATH
+//
+// Each clock cycle: the input registers capture a vector at the rising edge;
+// clk high is the precharge phase of the dynamic versions, clk low the
+// evaluation, and the output registers capture the result at the next rising
+// edge, the end of evaluation.  The output is checked a quarter period after
+// that edge.  Prints "SARA PASS <n> vectors" or "SARA FAIL <m> of <n>".
+`timescale 1ns/10ps
+
+module sara_tb;
+  parameter PERIOD = 20.0;
+  parameter MAX_VECTORS = 1024;
+
+  reg clk = 1'b0, rst_n = 1'b0;
+  reg [15:0] data_in = 16'h0;
+  reg [5:0] ctrl_in = 6'h0;
+  wire [15:0] data_out;
+
+  reg [7:0] control [0:MAX_VECTORS - 1];
+  reg [15:0] data [0:MAX_VECTORS - 1], expected [0:MAX_VECTORS - 1];
+  integer n, i, fd, got, failures;
+  reg [8 * 512 - 1:0] path;
+  reg [8 * 256 - 1:0] line;
+
+  sara_block dut (.clk(clk), .rst_n(rst_n), .data_in(data_in), .ctrl_in(ctrl_in), .data_out(data_out));
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  task read_vectors;
+    begin
+      if (!$value$plusargs("vectors=%s", path)) begin
+        $display("SARA FAIL: no +vectors=PATH");
+        $finish;
+      end
+      fd = $fopen(path, "r");
+      if (fd == 0) begin
+        $display("SARA FAIL: cannot open %0s", path);
+        $finish;
+      end
+      n = 0;
+      while (!$feof(fd)) begin
+        got = $fscanf(fd, "%h %h %h\n", control[n], data[n], expected[n]);
+        if (got == 3) n = n + 1;
+        else got = $fgets(line, fd);  // a comment line
+      end
+      $fclose(fd);
+    end
+  endtask
+
+  initial begin
+    read_vectors;
+    failures = 0;
+    // Reset over two rising edges, inputs changing only mid-precharge.
+    #(PERIOD * 2 + PERIOD / 4) rst_n = 1'b1;
+    for (i = 0; i < n + 1; i = i + 1) begin
+      if (i < n) begin
+        ctrl_in = control[i][5:0];
+        data_in = data[i];
+      end
+      @(posedge clk);  // vector i into the input registers; vector i-1 out
+      #(PERIOD / 4);
+      if (i > 0 && data_out !== expected[i - 1]) begin
+        failures = failures + 1;
+        $display("mismatch: control %02h data %04h: got %04h, expected %04h",
+                 control[i - 1], data[i - 1], data_out, expected[i - 1]);
+      end
+    end
+    if (n == 0) $display("SARA FAIL: no vectors in %0s", path);
+    else if (failures == 0) $display("SARA PASS %0d vectors", n);
+    else $display("SARA FAIL %0d of %0d", failures, n);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,279 @@
+"""The SARA block before place and route: Yosys mapping, OpenSTA and the
+Icarus check against the reference model (budl.shifter_model).
+
+Sources are block/sara.v (one source, the version chosen by a define),
+block/sara_regs_kit.v (the registers) and block/sara.sdc (the constraints,
+shared with ORFS).  Kit files are read where they lie; every output goes
+under build/block/.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from budl.netlist import read as read_cdl
+from budl import tech as techmod
+from budl.views import verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCK = ROOT / "block"
+BUILD = ROOT / "build" / "block"
+TOP = "sara_block"
+SOURCES = (BLOCK / "sara.v",)
+REGISTERS = BLOCK / "sara_regs_kit.v"
+SDC = BLOCK / "sara.sdc"
+TESTBENCH = BLOCK / "sara_tb.v"
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+BUDL_CELLS = ("budl_qmux_1", "budl_qmux_2", "budl_qmux_4", "budl_d3lqmux_1", "budl_d3lqmux_2",
+              "budl_d3lqmuxin_1", "budl_dominoqmux_1", "budl_d3lif_1")
+# Liberty gives the dynamic cells only their Boolean function: mapping static
+# logic onto them would leave nodes that nothing precharges.
+DYNAMIC_CELLS = ("budl_d3l*", "budl_domino*")
+STYLES = {"static": (), "d3l": ("SARA_D3L",), "d3lin": ("SARA_D3LIN",), "domino": ("SARA_DOMINO",)}
+KIT_STDCELL = ("libs.ref", "sg13g2_stdcell")
+TIEHI, TIELO = "sg13g2_tiehi L_HI", "sg13g2_tielo L_LO"
+
+
+class BlockError(Exception):
+    pass
+
+
+def kit_lib(corner: str) -> Path:
+    return techmod.kit_path(*KIT_STDCELL, "lib", f"sg13g2_stdcell_{corner}.lib")
+
+
+def kit_models() -> list[Path]:
+    return [techmod.kit_path(*KIT_STDCELL, "verilog", name) for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
+
+
+def clock_period_ns(sdc: Path = SDC) -> float:
+    for line in sdc.read_text().splitlines():
+        m = re.match(r"\s*set\s+clk_period\s+([0-9.]+)", line)
+        if m:
+            return float(m.group(1))
+    raise BlockError(f"{sdc}:1: no 'set clk_period' line")
+
+
+@dataclass
+class Libraries:
+    """Liberty files per corner; budl may be empty (not characterised yet)."""
+    kit: dict[str, Path]
+    budl: dict[str, Path] = field(default_factory=dict)
+
+    @classmethod
+    def find(cls, budl_lib: str | None) -> "Libraries":
+        """budl_lib: a path with {corner}, e.g. lib/budl_{corner}.lib."""
+        kit = {c: kit_lib(c) for c in CORNERS}
+        budl = {}
+        if budl_lib:
+            budl = {c: Path(budl_lib.format(corner=c)) for c in CORNERS}
+            budl = {c: p for c, p in budl.items() if p.is_file()}
+        return cls(kit, budl)
+
+    def files(self, corner: str, with_budl: bool) -> list[Path]:
+        return [self.kit[corner]] + ([self.budl[corner]] if with_budl and corner in self.budl else [])
+
+    def budl_cells(self, corner: str = CORNERS[0]) -> set[str]:
+        if corner not in self.budl:
+            return set()
+        return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", self.budl[corner].read_text(), re.M))
+
+
+def budl_models(out_dir: Path = BUILD) -> Path:
+    """verilog/budl.v if the views were written, else models of the block's
+    Budl cells generated from their CDLs into build/."""
+    shipped = ROOT / "verilog" / "budl.v"
+    if shipped.is_file():
+        return shipped
+    return cell_models(list(BUDL_CELLS), out_dir / "budl.v")
+
+
+def cell_models(cells: list[str], out: Path) -> Path:
+    """Verilog models of the named Budl cells alone (Yosys reads them as black boxes)."""
+    chosen = [read_cdl(ROOT / "cells" / c / f"{c}.cdl", c) for c in cells]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(verilog.library(chosen))
+    return out
+
+
+def run(cmd: list[str], log: Path, what: str, env: dict | None = None, cwd: Path | None = None) -> str:
+    """Run a tool, its output into log; a failure names the log."""
+    log.parent.mkdir(parents=True, exist_ok=True)
+    full_env = {**os.environ, "TMPDIR": "/tmp", **(env or {})}  # abc hangs with a long TMPDIR
+    proc = subprocess.run(cmd, capture_output=True, text=True, env=full_env, cwd=cwd)
+    log.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        tail = "\n".join((proc.stdout + proc.stderr).splitlines()[-15:])
+        raise BlockError(f"{what} failed (exit {proc.returncode}), log {log}:\n{tail}")
+    return proc.stdout
+
+
+# ------------------------------------------------------------------ Yosys
+
+@dataclass
+class Mapping:
+    """One Yosys mapping of one version of the block."""
+    name: str
+    style: str
+    with_budl: bool
+    keep_qmux: bool
+    netlist: Path
+    cells: dict[str, int]          # leaf cell type -> count
+    area: float = 0.0              # um2, from the Liberty areas
+    slack: dict[str, float] = field(default_factory=dict)  # corner -> worst setup slack (ns)
+    notes: list[str] = field(default_factory=list)
+
+    @property
+    def cell_count(self) -> int:
+        return sum(self.cells.values())
+
+    @property
+    def qmux_cells(self) -> dict[str, int]:
+        return {c: n for c, n in self.cells.items() if c.startswith("budl_")}
+
+
+def yosys_script(style: str, libs: Libraries, with_budl: bool, keep_qmux: bool,
+                 netlist: Path, stat: Path, registers: Path = REGISTERS) -> str:
+    typ = CORNERS[0]
+    liberty = libs.files(typ, with_budl)
+    defines = " ".join(f"-D{d}" for d in STYLES[style])
+    lines = [f"read_liberty -lib {lib}" for lib in liberty]
+    if style != "static" or with_budl:
+        missing = sorted(set(BUDL_CELLS) - libs.budl_cells(typ))
+        if missing:
+            # Cells without Liberty: black boxes from their Verilog models.
+            lines.append(f"read_verilog -lib {cell_models(missing, netlist.parent / 'budl_blackboxes.v')}")
+    lines.append(f"read_verilog {defines} {' '.join(str(s) for s in SOURCES)} {registers}")
+    lines.append(f"hierarchy -check -top {TOP}")
+    if keep_qmux:
+        lines.append("setattr -mod -set keep_hierarchy 1 sara_qmux")
+    lines.append(f"synth -top {TOP} -flatten")
+    abc = ["abc", "-D", f"{clock_period_ns() * 1000:.0f}"] + [f"-liberty {lib}" for lib in liberty]
+    abc += [f"-dont_use {pattern}" for pattern in DYNAMIC_CELLS] if with_budl else []
+    lines += [" ".join(abc), "opt_clean -purge",
+              f"hilomap -singleton -hicell {TIEHI} -locell {TIELO}", "opt_clean -purge",
+              f"tee -q -o {stat} stat -json -top {TOP} " + " ".join(f"-liberty {lib}" for lib in liberty),
+              f"write_verilog -noattr -noexpr -nohex -nodec {netlist}"]
+    return "\n".join(l for l in lines if l) + "\n"
+
+
+def leaf_cells(stat: Path) -> dict[str, int]:
+    data = json.loads(stat.read_text())
+    design = data.get("design") or next(iter(data["modules"].values()))
+    modules = {m.lstrip("\\") for m in data["modules"]}
+    return {c: n for c, n in design["num_cells_by_type"].items() if c not in modules and not c.startswith("$")}
+
+
+def liberty_areas(files: list[Path]) -> dict[str, float]:
+    """Cell -> area from Liberty text (first file that gives a cell an area wins)."""
+    areas: dict[str, float] = {}
+    for path in files:
+        cell = None
+        for line in path.read_text().splitlines():
+            m = re.match(r"\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", line)
+            if m:
+                cell = m.group(1)
+                continue
+            m = re.match(r"\s*area\s*:\s*([0-9.eE+-]+)\s*;", line)
+            if m and cell and cell not in areas:
+                areas[cell] = float(m.group(1))
+    return areas
+
+
+def layout_area(cell: str) -> float | None:
+    """Area of a built Budl cell's prBoundary (um2), for a Liberty without areas."""
+    import klayout.db as db
+    from budl import checks
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        return None
+    layout = db.Layout()
+    layout.read(str(gds))
+    return checks.boundary(layout.cell(cell), gds).area()
+
+
+def total_area(cells: dict[str, int], liberty: list[Path], notes: list[str]) -> float:
+    areas = liberty_areas(liberty)
+    total = 0.0
+    for cell, n in cells.items():
+        area = areas.get(cell)
+        if area is None:
+            area = layout_area(cell)
+            if area is None:
+                raise BlockError(f"no area for {cell}: not in {', '.join(map(str, liberty))} nor built")
+            notes.append(f"{cell}: area {area:.2f} um2 from its layout boundary (its Liberty has none)")
+        total += n * area
+    return total
+
+
+def synthesize(style: str, libs: Libraries, with_budl: bool, keep_qmux: bool,
+               out_dir: Path = BUILD / "synth", registers: Path = REGISTERS) -> Mapping:
+    name = f"{style}_{'kit+budl' if with_budl else 'kit'}_{'hier' if keep_qmux else 'flat'}"
+    work = out_dir / name
+    work.mkdir(parents=True, exist_ok=True)
+    netlist, stat = work / f"{TOP}.v", work / "stat.json"
+    script = work / "synth.ys"
+    script.write_text(yosys_script(style, libs, with_budl, keep_qmux, netlist, stat, registers))
+    run(["yosys", "-q", "-l", str(work / "yosys.log"), str(script)], work / "yosys.out", f"Yosys {name}")
+    cells = leaf_cells(stat)
+    mapping = Mapping(name, style, with_budl, keep_qmux, netlist, cells)
+    mapping.area = total_area(cells, libs.files(CORNERS[0], with_budl), mapping.notes)
+    return mapping
+
+
+# ------------------------------------------------------------------ OpenSTA
+
+def sta_script(netlist: Path, liberty: list[Path], sdc: Path = SDC, spef: Path | None = None) -> str:
+    lines = [f"read_liberty {lib}" for lib in liberty]
+    lines += [f"read_verilog {netlist}", f"link_design {TOP}", f"read_sdc {sdc}"]
+    if spef:
+        lines.append(f"read_spef {spef}")
+    lines += ["report_checks -path_delay max -digits 3",
+              "report_worst_slack -max -digits 4", "exit"]
+    return "\n".join(lines) + "\n"
+
+
+def worst_slack(netlist: Path, liberty: list[Path], work: Path, tag: str, spef: Path | None = None) -> float:
+    script = work / f"sta_{tag}.tcl"
+    script.write_text(sta_script(netlist, liberty, spef=spef))
+    out = run(["sta", "-no_splash", "-exit", str(script)], work / f"sta_{tag}.log", f"OpenSTA {tag}")
+    m = re.search(r"worst slack max (-?[0-9.]+)", out)
+    if not m:
+        raise BlockError(f"OpenSTA printed no worst slack, log {work / f'sta_{tag}.log'}")
+    return float(m.group(1))
+
+
+def time_mapping(mapping: Mapping, libs: Libraries) -> None:
+    for corner in CORNERS:
+        liberty = libs.files(corner, mapping.with_budl or mapping.style != "static")
+        mapping.slack[corner] = worst_slack(mapping.netlist, liberty, mapping.netlist.parent, corner)
+
+
+# ------------------------------------------------------------------ Icarus
+
+VECTORS = ROOT / "tests" / "cases" / "sara_vectors.txt"
+
+
+@dataclass
+class Simulation:
+    passed: bool
+    summary: str
+    log: Path
+
+
+def simulate(netlist_or_rtl: list[Path], work: Path, defines: tuple[str, ...] = (),
+             vectors: Path = VECTORS) -> Simulation:
+    """Icarus on the block (gate level: the netlist; RTL: sources) with the kit's
+    and Budl's cell models; the testbench compares with the model's vectors."""
+    work.mkdir(parents=True, exist_ok=True)
+    exe, log = work / "sara_tb.vvp", work / "icarus.log"
+    sources = [TESTBENCH, *netlist_or_rtl, *kit_models(), budl_models()]
+    run(["iverilog", "-gspecify", "-o", str(exe), "-s", "sara_tb", *[f"-D{d}" for d in defines],
+         *map(str, sources)], work / "iverilog.log", "iverilog")
+    out = run(["vvp", "-n", str(exe), f"+vectors={vectors}"], log, "vvp")
+    summary = next((l for l in out.splitlines() if l.startswith("SARA ")), "SARA FAIL: no verdict printed")
+    return Simulation(summary.startswith("SARA PASS"), summary, log)

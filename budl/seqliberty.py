@@ -1,0 +1,159 @@
+"""Liberty cells of flip-flops, in the format budl.liberty writes for combinational cells.
+
+    text = library_text(header, templates, combinational_cells, flipflop_cells)
+
+A flip-flop cell has its `ff` group, output pins with clock-to-output
+arcs (timing_type rising_edge / falling_edge) and asynchronous arcs
+(clear / preset), and input pins carrying their constraint arcs (setup_*,
+hold_*, recovery_*, removal_*, min_pulse_width).  Constraint tables use
+the kit's constraint templates (copied by name and index from the kit's
+Liberty at run time into `Templates`), delay tables budl.liberty's 7x7
+template on the kit's grid.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from budl import liberty
+from budl.liberty import _cell_lines, _header_lines, _num, _row
+
+CONSTRAINT_TEMPLATE = "budl_constraint_4x4"
+MPW_TEMPLATE = "budl_mpw_4x4"
+
+
+@dataclass(frozen=True)
+class Templates:
+    constrained: tuple[float, ...]   # index_1 of constraint tables: constrained pin slew (ns)
+    related: tuple[float, ...]       # index_2: related (clock) pin slew
+    pulse: tuple[float, ...]         # index_1 of min_pulse_width tables: the pulsed pin's slew
+
+    def lines(self) -> list[str]:
+        return [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+                "    variable_1 : constrained_pin_transition;",
+                "    variable_2 : related_pin_transition;",
+                f'    index_1 ("{_row(self.constrained)}");',
+                f'    index_2 ("{_row(self.related)}");',
+                "  }",
+                f"  lu_table_template ({MPW_TEMPLATE}) {{",
+                "    variable_1 : constrained_pin_transition;",
+                f'    index_1 ("{_row(self.pulse)}");',
+                "  }"]
+
+
+@dataclass
+class OutputArc:
+    related_pin: str
+    timing_type: str                 # falling_edge | rising_edge | clear | preset
+    sense: str
+    tables: dict[str, np.ndarray]    # any of liberty.TIMING_TABLES, (slews, loads)
+
+
+@dataclass
+class FFOutput:
+    name: str
+    function: str
+    arcs: list[OutputArc]
+    power: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)  # related pin -> rise/fall_power
+
+
+@dataclass
+class Constraint:
+    related_pin: str
+    timing_type: str                 # setup_falling, hold_falling, recovery_*, removal_*, min_pulse_width
+    tables: dict[str, np.ndarray]    # rise_constraint / fall_constraint
+
+
+@dataclass
+class FFInput:
+    pin: liberty.InputPin
+    clock: bool = False
+    constraints: list[Constraint] = field(default_factory=list)
+
+
+@dataclass
+class FFCellData:
+    name: str
+    area: float | None
+    ff: tuple[str, str]                       # state variables
+    ff_attrs: list[tuple[str, str]]           # (key, value) of the ff group
+    leakage: list[tuple[str, float]]          # (when, pW)
+    inputs: list[FFInput]
+    outputs: list[FFOutput]
+
+    @property
+    def leakage_mean(self) -> float:
+        return float(np.mean([v for _, v in self.leakage]))
+
+
+def _table(kind: str, template: str, indexes: list, values: np.ndarray, ind: str) -> list[str]:
+    lines = [f"{ind}{kind} ({template}) {{"]
+    lines += [f'{ind}  index_{n} ("{_row(ix)}");' for n, ix in enumerate(indexes, 1)]
+    rows = np.atleast_2d(values)
+    lines.append(f"{ind}  values ( \\")
+    lines.append(", \\\n".join(f'{ind}    "{_row(r)}"' for r in rows) + " \\")
+    return lines + [f"{ind}  );", f"{ind}}}"]
+
+
+def _cell(c: FFCellData, h: liberty.Header, t: Templates) -> list[str]:
+    out = [f"  cell ({c.name}) {{"]
+    if c.area is not None:
+        out.append(f"    area : {_num(c.area)};")
+    out.append(f"    cell_leakage_power : {_num(c.leakage_mean)};")
+    for when, value in c.leakage:
+        out += ["    leakage_power () {", f"      value : {_num(value)};", f'      when : "{when}";', "    }"]
+    out.append(f"    ff ({c.ff[0]},{c.ff[1]}) {{")
+    out += [f'      {k} : "{v}";' for k, v in c.ff_attrs]
+    out.append("    }")
+    delay_index = [h.slews, h.loads]
+    for pin in c.outputs:
+        out += [f"    pin ({pin.name}) {{", '      direction : "output";', f'      function : "{pin.function}";',
+                f"      min_capacitance : {_num(min(h.loads))};", f"      max_capacitance : {_num(max(h.loads))};"]
+        for arc in pin.arcs:
+            out += ["      timing () {", f'        related_pin : "{arc.related_pin}";',
+                    f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
+            for kind in liberty.TIMING_TABLES:
+                if kind in arc.tables:
+                    out += _table(kind, liberty.DELAY_TEMPLATE, delay_index, arc.tables[kind], "        ")
+            out.append("      }")
+        for related, tables in pin.power.items():
+            out += ["      internal_power () {", f'        related_pin : "{related}";']
+            for kind in liberty.POWER_TABLES:
+                out += _table(kind, liberty.POWER_TEMPLATE, delay_index, tables[kind], "        ")
+            out.append("      }")
+        out.append("    }")
+    for ip in c.inputs:
+        p = ip.pin
+        out += [f"    pin ({p.name}) {{", '      direction : "input";']
+        if ip.clock:
+            out.append("      clock : true;")
+        out += [f"      max_transition : {_num(max(h.slews))};",
+                f"      capacitance : {_num(p.capacitance)};",
+                f"      rise_capacitance : {_num(p.rise_capacitance)};",
+                f"      rise_capacitance_range ({_num(p.rise_range[0])}, {_num(p.rise_range[1])});",
+                f"      fall_capacitance : {_num(p.fall_capacitance)};",
+                f"      fall_capacitance_range ({_num(p.fall_range[0])}, {_num(p.fall_range[1])});"]
+        for con in ip.constraints:
+            out += ["      timing () {", f'        related_pin : "{con.related_pin}";',
+                    f"        timing_type : {con.timing_type};"]
+            pulse = con.timing_type == "min_pulse_width"
+            template, index = (MPW_TEMPLATE, [t.pulse]) if pulse else (CONSTRAINT_TEMPLATE, [t.constrained, t.related])
+            for kind in ("rise_constraint", "fall_constraint"):
+                if kind in con.tables:
+                    out += _table(kind, template, index, con.tables[kind], "        ")
+            out.append("      }")
+        out.append("    }")
+    out.append("  }")
+    return out
+
+
+def library_text(header: liberty.Header, templates: Templates, combinational: list[liberty.CellData],
+                 flipflops: list[FFCellData]) -> str:
+    lines = _header_lines(header) + templates.lines()
+    cells = [(c.name, _cell_lines(c, header)) for c in combinational]
+    cells += [(c.name, _cell(c, header, templates)) for c in flipflops]
+    for _, cell_lines in sorted(cells):
+        lines += cell_lines
+    lines.append("}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,111 @@
+"""Planted damage on copies of built cells: each fault must be caught by the
+kit's DRC or LVS.  Needs `make cells` first (the sign-off tier runs it)."""
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from budl import build, checks, netlist
+from budl import tech as techmod
+from budl.engines import native
+
+ROOT = Path(__file__).resolve().parents[2]
+GDS = ROOT / "build" / "gds"
+
+
+def _built(cell):
+    path = GDS / f"{cell}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} missing: run make cells first")
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.cell(cell)
+
+
+def _layer(layout, tech, name):
+    return layout.layer(*tech.layer(name))
+
+
+def test_built_cells_are_clean():
+    """The clean baseline the faults below are measured against."""
+    names = build.cell_names()
+    for n in names:
+        res = checks.run_lvs(GDS / f"{n}.gds", build.cdl_path(n), n, ROOT / "build" / "lvs_baseline" / n)
+        assert res.match, f"{n}: {res.reasons}"
+
+
+def test_metal1_spacing_below_the_rule_is_caught(tmp_path):
+    """Regenerate with a rule table whose M1.b is below the kit's: the kit DRC must complain."""
+    tech = techmod.load()
+    table = json.loads(Path(tech.rule_table).read_text())
+    table["drc_rules"]["M1_b"] = round(tech.rule("M1.b") * 0.6, 3)
+    doctored = tmp_path / "rules.json"
+    doctored.write_text(json.dumps(table))
+    bad = techmod.load(doctored)
+    cell = netlist.read(build.cdl_path("budl_qmux_1"))
+    out = tmp_path / "budl_qmux_1.gds"
+    native.synthesize(cell, bad, out, log=lambda *_: None)
+    res = checks.run_drc(out, cell.name, tmp_path / "drc")
+    assert res.total > 0, "a layout made with M1.b below the kit's value passed the kit DRC"
+    assert any(rule.startswith("M1.") for rule in res.counts), res.counts
+
+
+def test_removed_gate_contacts_are_caught(tmp_path):
+    """Delete the contacts that land on GatPoly (the only contact of each gate node)."""
+    tech = techmod.load()
+    layout, cell = _built("budl_qmux_1")
+    cont, activ = _layer(layout, tech, "Cont"), _layer(layout, tech, "Activ")
+    on_poly = db.Region(cell.shapes(cont)).outside(db.Region(cell.shapes(activ)))
+    assert not on_poly.is_empty()
+    remaining = db.Region(cell.shapes(cont)) - on_poly
+    cell.shapes(cont).clear()
+    cell.shapes(cont).insert(remaining)
+    out = tmp_path / "budl_qmux_1.gds"
+    layout.write(str(out))
+    res = checks.run_lvs(out, build.cdl_path("budl_qmux_1"), "budl_qmux_1", tmp_path / "lvs")
+    assert not res.match
+
+
+def test_cut_inner_node_is_caught(tmp_path):
+    """Cut the largest Metal1 shape that carries no pin (an inner node) in two."""
+    tech = techmod.load()
+    layout, cell = _built("budl_qmux_1")
+    m1, pin = _layer(layout, tech, "Metal1"), _layer(layout, tech, "Metal1.pin")
+    metal = db.Region(cell.shapes(m1))
+    inner = metal.not_interacting(db.Region(cell.shapes(pin)))
+    victim = max(inner.each(), key=lambda p: p.area())
+    box = victim.bbox()
+    gap = int(round(tech.rule("M1.b") / layout.dbu))
+    if box.width() >= box.height():
+        slit = db.Box(box.center().x - gap // 2, box.bottom - 10, box.center().x + gap // 2, box.top + 10)
+    else:
+        slit = db.Box(box.left - 10, box.center().y - gap // 2, box.right + 10, box.center().y + gap // 2)
+    cell.shapes(m1).clear()
+    cell.shapes(m1).insert(metal - db.Region(slit))
+    out = tmp_path / "budl_qmux_1.gds"
+    layout.write(str(out))
+    res = checks.run_lvs(out, build.cdl_path("budl_qmux_1"), "budl_qmux_1", tmp_path / "lvs")
+    assert not res.match
+
+
+def test_swapped_inputs_of_an_asymmetric_cell_are_caught(tmp_path):
+    """Swap the Ci1 and In1 labels of the D3L qmux: Ci1 drives a pMOS, In1 does not."""
+    tech = techmod.load()
+    layout, cell = _built("budl_d3lqmux_1")
+    text = _layer(layout, tech, "Metal1.text")
+    swap = {"Ci1": "In1", "In1": "Ci1"}
+    for shape in list(cell.shapes(text).each()):
+        if shape.is_text() and shape.text_string in swap:
+            t = shape.text
+            t.string = swap[t.string]
+            shape.text = t
+    out = tmp_path / "budl_d3lqmux_1.gds"
+    layout.write(str(out))
+    res = checks.run_lvs(out, build.cdl_path("budl_d3lqmux_1"), "budl_d3lqmux_1", tmp_path / "lvs")
+    assert not res.match
+
+
+def test_no_budl_cell_equals_a_kit_cell():
+    for n in build.cell_names():
+        assert checks.xor_against_kit(GDS / f"{n}.gds", n) == [], n

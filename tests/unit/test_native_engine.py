@@ -1,0 +1,61 @@
+"""The native engine on small cells: placement, routing, frame; no kit checks here."""
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from budl import netlist, place, template
+from budl import tech as techmod
+from budl.engines import native
+
+CASES = Path(__file__).resolve().parent.parent / "cases" / "netlists"
+
+
+@pytest.fixture(scope="module")
+def tech():
+    return techmod.load()
+
+
+def test_tech_has_no_typed_rules(tech, tmp_path):
+    """A doctored rule table changes what the engines use."""
+    import json
+    table = json.loads(Path(tech.rule_table).read_text())
+    table["drc_rules"]["M1_b"] = 0.12
+    doctored = tmp_path / "rules.json"
+    doctored.write_text(json.dumps(table))
+    assert techmod.load(doctored).rule("M1.b") == 0.12
+    assert tech.rule("M1.b") == 0.18
+
+
+def test_dump_names_every_rule(tech):
+    dump = tech.dump()
+    for rule in ("M1.b", "Cnt.f", "Gat.b", "pSD.c", "NW.c"):
+        assert f"\n{rule} " in dump
+
+
+def test_inverter_shares_nothing_and_fits_three_sites(tech, tmp_path):
+    cell = netlist.read(CASES / "good_inv.cdl")
+    result = native.synthesize(cell, tech, tmp_path / "t_inv.gds", log=lambda *_: None)
+    assert result.width_sites <= 3
+    layout = db.Layout()
+    layout.read(str(tmp_path / "t_inv.gds"))
+    top = layout.cell("t_inv")
+    labels = {s.text_string for s in top.shapes(layout.layer(*tech.layer("Metal1.text"))).each() if s.is_text()}
+    assert labels == {"A", "Y", "VDD", "VSS"}
+    assert not list(tmp_path.glob("*.tmp.gds")), "a temporary file was left behind"
+
+
+def test_placement_shares_diffusion_of_series_stacks(tech):
+    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_qmux_1" / "budl_qmux_1.cdl")
+    f = template.frame(tech)
+    best = place.place(cell, tech, {"n": f.n_top - f.n_bottom, "p": f.p_top - f.p_bottom})[0]
+    # Four AOI gates plus the inverter: no more than one diffusion break per row.
+    assert len(best.columns) == 5
+    assert best.width <= 8 * f.site
+
+
+def test_frame_matches_the_kit_edges(tech):
+    f = template.frame(tech)
+    assert f.height == tech.template["cell_height"]
+    assert f.n_top <= f.nwell_bottom - tech.rule("NW.d") + 1e-9
+    assert f.p_bottom >= f.nwell_bottom + tech.rule("NW.c") - 1e-9

@@ -1,0 +1,39 @@
+"""The CDL reader: good cells read, bad ones fail with file and line."""
+from pathlib import Path
+
+import pytest
+
+from budl import netlist
+
+CASES = Path(__file__).resolve().parent.parent / "cases" / "netlists"
+CELLS = Path(__file__).resolve().parents[2] / "cells"
+
+
+@pytest.mark.parametrize("cdl", sorted(CELLS.glob("*/*.cdl")), ids=lambda p: p.stem)
+def test_every_library_cell_reads(cdl):
+    cell = netlist.read(cdl)
+    assert cell.name == cdl.stem
+    assert cell.outputs and cell.inputs
+
+
+@pytest.mark.parametrize("case, line, words", [
+    ("bad_model.cdl", 3, "unknown device model 'sg13_hv_nmos'"),
+    ("bad_width.cdl", 3, "below the kit minimum"),
+    ("bad_length.cdl", 3, "length 0.100u is below the kit minimum"),
+    ("bad_card.cdl", 3, "M card needs drain gate source bulk model"),
+    ("bad_floating_gate.cdl", 3, "gate of MN0 is floating"),
+    ("bad_dangling_net.cdl", 3, "net stray of MN0 connects nothing else"),
+    ("bad_resistor.cdl", 3, "only M device cards are allowed"),
+    ("bad_no_ends.cdl", 1, "has no .ENDS"),
+])
+def test_bad_netlist_names_file_and_line(case, line, words):
+    with pytest.raises(netlist.NetlistError) as err:
+        netlist.read(CASES / case)
+    assert f"{case}:{line}:" in str(err.value)
+    assert words in str(err.value)
+
+
+def test_folded_widths_add_up():
+    cell = netlist.read(CELLS / "budl_qmux_4" / "budl_qmux_4.cdl")
+    inverter_n = next(d for d in cell.devices if d.name == "MN4")
+    assert inverter_n.fingers == 4 and abs(inverter_n.w - 2.96) < 1e-9
