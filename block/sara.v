@@ -9,16 +9,18 @@
 //   SARA_D3LIN      right stage as SARA_D3L; the four left stages are
 //                   budl_d3lqmuxin_1, precharged by In1 = In2 = 0 (the wave of
 //                   zeros from the right stage), so their Ci need no interface
-//   SARA_DOMINO     budl_dominoqmux_1 in every stage, clocked by the phase
+//   SARA_DOMINO     budl_dominoqmux_1 in every stage, clocked by dyn_clk
 //
 // Wiring and control decode: budl/shifter_model.py (the reference model).
 // Registers: module sara_dff, from a separate file (block/sara_regs_kit.v
 // holds the kit's flip-flop), so that another flip-flop drops in by file.
 //
-// Timing of the dynamic versions: the registers capture on the rising edge
-// of clk; clk high is the precharge phase (new inputs settle while every
-// qmux is held low), clk low the evaluation, and the output registers capture
-// at the end of it.  The phase signal is therefore ~clk.
+// Timing of the dynamic versions: dyn_clk is the array's own clock, as the
+// paper's D3L_CLK and Domino_CLK (its Fig. 9): 0 precharges, 1 evaluates.
+// The registers capture on the rising edge of clk; the array precharges
+// after that edge, while the new inputs settle, and evaluates up to the
+// next one, where the output registers capture its result; precharge starts
+// only after the capture (hold).  The static version has no dyn_clk.
 
 `ifdef SARA_D3L
   `define SARA_DYNAMIC
@@ -33,8 +35,17 @@
   `define SARA_STATIC_QMUX sara_qmux
 `endif
 
-module sara_block (clk, rst_n, data_in, ctrl_in, data_out);
+module sara_block (clk, rst_n, data_in, ctrl_in, data_out
+`ifdef SARA_DYNAMIC
+  , dyn_clk
+`endif
+  );
   input clk, rst_n;
+`ifdef SARA_DYNAMIC
+  input dyn_clk;
+`else
+  wire dyn_clk = 1'b0;  // the static array has no phases
+`endif
   input [15:0] data_in;
   input [5:0] ctrl_in;
   output [15:0] data_out;
@@ -59,7 +70,7 @@ module sara_block (clk, rst_n, data_in, ctrl_in, data_out);
 
   sara_control control (.ctrl(ctrl), .right_ci1(right_ci1), .right_ci2(right_ci2),
                         .left_ci1(left_ci1), .left_ci2(left_ci2));
-  sara_array array (.clk(clk), .data(data), .right_ci1(right_ci1), .right_ci2(right_ci2),
+  sara_array array (.dyn_clk(dyn_clk), .data(data), .right_ci1(right_ci1), .right_ci2(right_ci2),
                     .left_ci1(left_ci1), .left_ci2(left_ci2), .result(result));
 endmodule
 
@@ -89,8 +100,8 @@ endmodule
 
 // The 80 qmux cells.  Right stage cell q: In1 = bit q, In2 = bit q+1.
 // Left stage k cell j: In1 = bit j, In2 = bit j - 2^k (both mod 16).
-module sara_array (clk, data, right_ci1, right_ci2, left_ci1, left_ci2, result);
-  input clk;
+module sara_array (dyn_clk, data, right_ci1, right_ci2, left_ci1, left_ci2, result);
+  input dyn_clk;  // 0: precharge, 1: evaluate (unused by the static array)
   input [15:0] data, right_ci1, right_ci2;
   input [3:0] left_ci1, left_ci2;
   output [15:0] result;
@@ -98,19 +109,15 @@ module sara_array (clk, data, right_ci1, right_ci2, left_ci1, left_ci2, result);
   wire [16 * 5 - 1:0] word;  // stage k, bit j: word[16 * k + j]
   assign result = word[16 * 5 - 1:16 * 4];
 
-`ifdef SARA_DYNAMIC
-  wire phase = ~clk;  // 1: evaluate
-`endif
-
   genvar q, k, j;
   generate
     for (q = 0; q < 16; q = q + 1) begin : right_stage
 `ifdef SARA_DOMINO
       budl_dominoqmux_1 m (.F(word[q]), .Ci1(right_ci1[q]), .In1(data[q]),
-                           .Ci2(right_ci2[q]), .In2(data[(q + 1) % 16]), .CLK(phase));
+                           .Ci2(right_ci2[q]), .In2(data[(q + 1) % 16]), .CLK(dyn_clk));
 `elsif SARA_DYNAMIC
       wire ci1, ci2;
-      budl_d3lif_1 g (.Ci1o(ci1), .Ci2o(ci2), .Ci1(right_ci1[q]), .Ci2(right_ci2[q]), .CLK(phase));
+      budl_d3lif_1 g (.Ci1o(ci1), .Ci2o(ci2), .Ci1(right_ci1[q]), .Ci2(right_ci2[q]), .CLK(dyn_clk));
       budl_d3lqmux_1 m (.F(word[q]), .Ci1(ci1), .In1(data[q]), .Ci2(ci2), .In2(data[(q + 1) % 16]));
 `else
       `SARA_STATIC_QMUX m (.F(word[q]), .Ci1(right_ci1[q]), .In1(data[q]),
@@ -120,7 +127,7 @@ module sara_array (clk, data, right_ci1, right_ci2, left_ci1, left_ci2, result);
     for (k = 0; k < 4; k = k + 1) begin : left_stage
 `ifdef SARA_D3L
       wire ci1, ci2;
-      budl_d3lif_1 g (.Ci1o(ci1), .Ci2o(ci2), .Ci1(left_ci1[k]), .Ci2(left_ci2[k]), .CLK(phase));
+      budl_d3lif_1 g (.Ci1o(ci1), .Ci2o(ci2), .Ci1(left_ci1[k]), .Ci2(left_ci2[k]), .CLK(dyn_clk));
 `else
       wire ci1 = left_ci1[k];
       wire ci2 = left_ci2[k];
@@ -128,7 +135,7 @@ module sara_array (clk, data, right_ci1, right_ci2, left_ci1, left_ci2, result);
       for (j = 0; j < 16; j = j + 1) begin : bits
 `ifdef SARA_DOMINO
         budl_dominoqmux_1 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(word[16 * k + j]),
-                             .Ci2(ci2), .In2(word[16 * k + (j + 16 - (1 << k)) % 16]), .CLK(phase));
+                             .Ci2(ci2), .In2(word[16 * k + (j + 16 - (1 << k)) % 16]), .CLK(dyn_clk));
 `elsif SARA_D3L
         budl_d3lqmux_1 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(word[16 * k + j]),
                           .Ci2(ci2), .In2(word[16 * k + (j + 16 - (1 << k)) % 16]));

@@ -4,11 +4,12 @@
 //
 //   vvp sim +vectors=PATH
 //
-// Each clock cycle: the input registers capture a vector at the rising edge;
-// clk high is the precharge phase of the dynamic versions, clk low the
-// evaluation, and the output registers capture the result at the next rising
-// edge, the end of evaluation.  The output is checked a quarter period after
-// that edge.  Prints "SARA PASS <n> vectors" or "SARA FAIL <m> of <n>".
+// Each clock cycle: the input registers capture a vector at the rising edge
+// of clk.  The dynamic versions (compiled with their SARA_* define) get
+// dyn_clk: precharge (0) from 1/8 period after that edge, evaluation (1)
+// from the falling edge of clk until 1/8 period after the next rising edge,
+// where the output registers capture the result.  The output is checked a
+// quarter period after that edge.  Prints "SARA PASS <n> vectors" or "SARA FAIL <m> of <n>".
 `timescale 1ns/10ps
 
 module sara_tb;
@@ -26,9 +27,24 @@ module sara_tb;
   reg [8 * 512 - 1:0] path;
   reg [8 * 256 - 1:0] line;
 
-  sara_block dut (.clk(clk), .rst_n(rst_n), .data_in(data_in), .ctrl_in(ctrl_in), .data_out(data_out));
-
   always #(PERIOD / 2) clk = ~clk;
+
+`ifdef SARA_D3L
+  `define SARA_DYNAMIC
+`elsif SARA_D3LIN
+  `define SARA_DYNAMIC
+`elsif SARA_DOMINO
+  `define SARA_DYNAMIC
+`endif
+`ifdef SARA_DYNAMIC
+  reg dyn_clk = 1'b0;
+  always @(negedge clk) dyn_clk <= 1'b1;
+  always @(posedge clk) dyn_clk <= #(PERIOD / 8) 1'b0;
+  sara_block dut (.clk(clk), .rst_n(rst_n), .data_in(data_in), .ctrl_in(ctrl_in), .data_out(data_out),
+                  .dyn_clk(dyn_clk));
+`else
+  sara_block dut (.clk(clk), .rst_n(rst_n), .data_in(data_in), .ctrl_in(ctrl_in), .data_out(data_out));
+`endif
 
   task read_vectors;
     begin

@@ -16,6 +16,7 @@ displaces go back in the queue, up to a limit of retries per net.
 """
 from __future__ import annotations
 
+import bisect
 import heapq
 import itertools
 from dataclasses import dataclass, field
@@ -138,6 +139,7 @@ class Router:
     COST = {POLY: 3.0, M1: 1.0, M2: 4.0}
     CUT_COST = {CONT: 1.5, VIA1: 6.0}
     RETRIES = 4
+    REACH = 0.6  # um: no step shape reaches further than this from its nodes, spacing included
     PIN_COST = 2.0
     RIP_COST = 25.0
 
@@ -146,7 +148,11 @@ class Router:
         self.xs, self.ys = xs, ys
         # Fixed geometry is a hard obstacle; routed geometry can be negotiated.
         self.fixed = {POLY: ShapeSet(), M1: ShapeSet(), M2: ShapeSet(), CONT: ShapeSet(), VIA1: ShapeSet()}
-        self.routed_shapes = {POLY: ShapeSet(), M1: ShapeSet(), M2: ShapeSet(), CONT: ShapeSet(), VIA1: ShapeSet()}
+        # Routed geometry is kept as marks: step -> {(net, is_cut): count} of
+        # the routed shapes that step would crowd.
+        self.marks: dict = {}
+        self._shape_cache: dict = {}
+        self._index = None
         self.activ = ShapeSet()
         self.allow_metal2 = False
         self.steps: dict = {}      # net -> list of steps
@@ -180,6 +186,12 @@ class Router:
 
     def _shapes(self, step):
         """(layer or cut, rect) drawn by a step."""
+        shapes = self._shape_cache.get(step)
+        if shapes is None:
+            shapes = self._shape_cache[step] = self._make_shapes(step)
+        return shapes
+
+    def _make_shapes(self, step):
         if step[0] == "pin":
             _, i, j = step
             return [(M1, _rect(self.xs[i], self.ys[j], *self.pin_half))]
@@ -218,17 +230,52 @@ class Router:
         return True
 
     def _conflicts(self, net, step) -> set:
-        """Other nets whose routed shapes this step would come too close to."""
-        found = set()
+        """Other nets whose routed shapes this step would come too close to
+        (and this net's own cuts, which keep their spacing too)."""
+        marks = self.marks.get(step)
+        if not marks:
+            return set()
+        return {n for (n, is_cut), count in marks.items() if count and (n != net or is_cut)}
+
+    def _build_index(self):
+        """Every step of the grid, its shapes grouped by layer, for the
+        spacing queries of _mark."""
+        by_key: dict = {}
+        for i in range(len(self.xs)):
+            for j in range(len(self.ys)):
+                steps = [("cut", CONT, i, j), ("cut", VIA1, i, j), ("pin", i, j)]
+                for layer in (POLY, M1, M2):
+                    if i + 1 < len(self.xs):
+                        steps.append(("edge", layer, (i, j), (i + 1, j)))
+                    if j + 1 < len(self.ys):
+                        steps.append(("edge", layer, (i, j), (i, j + 1)))
+                for step in steps:
+                    for key, rect in self._shapes(step):
+                        rects, owners = by_key.setdefault(key, ([], []))
+                        rects.append(rect)
+                        owners.append(step)
+        self._index = {k: (np.array(r), o) for k, (r, o) in by_key.items()}
+
+    def _mark(self, net, step, sign):
+        """Record (or forget) which steps the shapes of `step` now crowd."""
+        if self._index is None:
+            self._build_index()
         for key, rect in self._shapes(step):
+            rects, owners = self._index[key]
             space = self._space(key)
-            near = self.routed_shapes[key].near(rect, space)
-            if key in (CONT, VIA1):
-                found |= {n for r, n in zip(self.routed_shapes[key].rects, self.routed_shapes[key].nets)
-                          if n in near and r != rect and _overlap_or_close(r, rect, space)}
-            else:
-                found |= near - {net}
-        return found
+            is_cut = key in (CONT, VIA1)
+            dx = np.maximum(0.0, np.maximum(rects[:, 0] - rect[2], rect[0] - rects[:, 2]))
+            dy = np.maximum(0.0, np.maximum(rects[:, 1] - rect[3], rect[1] - rects[:, 3]))
+            close = np.hypot(dx, dy) < space - 1e-6
+            if is_cut:
+                # A cut does not crowd the very same cut.
+                close &= ~np.all(rects == np.array(rect), axis=1)
+            for k in np.flatnonzero(close):
+                other = owners[k]
+                if other == step:
+                    continue
+                counts = self.marks.setdefault(other, {})
+                counts[(net, is_cut)] = counts.get((net, is_cut), 0) + sign
 
     # -- search -----------------------------------------------------------
     def _neighbours(self, node):
@@ -239,7 +286,9 @@ class Router:
             ni, nj = i + di, j + dj
             if 0 <= ni < len(self.xs) and 0 <= nj < len(self.ys):
                 dist = abs(self.xs[ni] - self.xs[i]) + abs(self.ys[nj] - self.ys[j])
-                yield (layer, ni, nj), dist * self.COST[layer], ("edge", layer, (i, j), (ni, nj))
+                # Steps are canonical (lower node first) so they key the caches.
+                ends = ((i, j), (ni, nj)) if (i, j) < (ni, nj) else ((ni, nj), (i, j))
+                yield (layer, ni, nj), dist * self.COST[layer], ("edge", layer) + ends
         if layer == POLY:
             yield (M1, i, j), self.CUT_COST[CONT], ("cut", CONT, i, j)
         elif layer == M1:
@@ -268,10 +317,9 @@ class Router:
                     steps.append(step)
                 return steps
             for nb, c, step in self._neighbours(node):
-                key = _canonical(step)
-                if (net, key) not in hard:
-                    hard[(net, key)] = self._hard_ok(net, step)
-                if not hard[(net, key)]:
+                if (net, step) not in hard:
+                    hard[(net, step)] = self._hard_ok(net, step)
+                if not hard[(net, step)]:
                     continue
                 extra = 0.0
                 clash = self._conflicts(net, step)
@@ -288,14 +336,12 @@ class Router:
 
     def _add_steps(self, net, steps):
         for step in steps:
-            for key, rect in self._shapes(step):
-                self.routed_shapes[key].add(rect, net)
+            self._mark(net, step, +1)
         self.steps.setdefault(net, []).extend(steps)
 
     def _rip_up(self, net):
-        for shapes in self.routed_shapes.values():
-            shapes.remove_net(net)
-        self.steps.pop(net, None)
+        for step in self.steps.pop(net, []):
+            self._mark(net, step, -1)
 
     def _route_net(self, req: NetRequest, penalty: float | None) -> set:
         terminals = [set(t.nodes) for t in req.terminals if t.nodes]
@@ -360,10 +406,9 @@ class Router:
         for net, steps in self.steps.items():
             seen = set()
             for step in steps:
-                key = _canonical(step)
-                if key in seen:
+                if step in seen:
                     continue
-                seen.add(key)
+                seen.add(step)
                 if step[0] == "pin":
                     out.pins[net] = self._shapes(step)[0][1]
                 for k, rect in self._shapes(step):
@@ -381,14 +426,6 @@ def _overlap_or_close(a, b, space):
     dx = max(0.0, b[0] - a[2], a[0] - b[2])
     dy = max(0.0, b[1] - a[3], a[1] - b[3])
     return (dx * dx + dy * dy) ** 0.5 < space - 1e-6
-
-
-def _canonical(step):
-    if step[0] == "edge":
-        _, layer, a, b = step
-        return ("edge", layer) + tuple(sorted((a, b)))
-    return step
-
 
 
 def _nodes(steps):

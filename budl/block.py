@@ -1,0 +1,198 @@
+"""The SARA block flow (issue 6): reference model, Yosys with and without
+Budl's cells, OpenSTA, Icarus at every level, ORFS and the kit's sign-off.
+
+  python -m budl.block [--no-orfs] [--orfs-styles static d3l ...]
+                       [--budl-lib 'lib/budl_{corner}.lib'] [--budl-lef lef/budl.lef]
+                       [--budl-gds 'build/gds/{cell}.gds'] [--registers FILE]
+
+Budl's views are paths, not assumptions: a step that needs a Budl file that
+is missing is skipped with a message naming it.  Writes reports/block.md
+(or --report) and ends with a short table; exit 1 if a check failed.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import time
+from pathlib import Path
+
+from budl import block_orfs as orfs
+from budl import block_synth as synth
+from budl import shifter_model
+
+KEEP = {True: "qmux hierarchy kept", False: "flattened"}
+
+
+def check_vectors() -> None:
+    if shifter_model.read(synth.VECTORS) != shifter_model.vectors():
+        raise synth.BlockError(f"{synth.VECTORS}:1: differs from budl.shifter_model; "
+                               "rerun python -m budl.shifter_model")
+
+
+def rtl_simulations() -> dict[str, str]:
+    out = {}
+    for style, defines in synth.STYLES.items():
+        sim = synth.simulate([*synth.SOURCES, synth.REGISTERS], synth.BUILD / "sim" / f"rtl_{style}", defines)
+        out[style] = sim.summary
+        print(f"[block] RTL {style}: {sim.summary}", flush=True)
+    return out
+
+
+def static_mappings(libs: synth.Libraries, registers: Path) -> list[synth.Mapping]:
+    libsets = [False] + ([True] if "budl_qmux_1" in libs.budl_cells() else [])
+    if len(libsets) == 1:
+        print("[block] skipping Yosys with Budl's cells: no Liberty with budl_qmux_1 "
+              f"({', '.join(map(str, libs.budl.values())) or 'none found'})", flush=True)
+    mappings = []
+    for with_budl in libsets:
+        for keep in (False, True):
+            m = synth.synthesize("static", libs, with_budl, keep, registers=registers)
+            synth.time_mapping(m, libs)
+            sim = synth.simulate([m.netlist], synth.BUILD / "sim" / m.name)
+            m.notes.append(sim.summary)
+            print(f"[block] Yosys {m.name}: {m.cell_count} cells, {m.area:.0f} um2, worst slack "
+                  + ", ".join(f"{c} {s:+.3f} ns" for c, s in m.slack.items()) + f"; {sim.summary}", flush=True)
+            mappings.append(m)
+    return mappings
+
+
+def dynamic_mappings(libs: synth.Libraries, registers: Path) -> dict[str, str]:
+    """The dynamic versions after Yosys (Budl cells as instantiated; control logic mapped)."""
+    out = {}
+    for style in ("d3l", "d3lin", "domino"):
+        m = synth.synthesize(style, libs, True, False, registers=registers)
+        sim = synth.simulate([m.netlist], synth.BUILD / "sim" / m.name, synth.STYLES[style])
+        out[style] = f"{sim.summary} ({', '.join(f'{n} {c}' for c, n in sorted(m.qmux_cells.items()))})"
+        print(f"[block] Yosys {style}: {out[style]}", flush=True)
+    return out
+
+
+def better(mappings: list[synth.Mapping], with_budl: bool) -> synth.Mapping | None:
+    """Of the flat and kept-hierarchy mappings, the smaller; slack breaks a tie."""
+    own = [m for m in mappings if m.with_budl == with_budl]
+    return min(own, key=lambda m: (round(m.area, 1), -m.slack[synth.CORNERS[1]])) if own else None
+
+
+def orfs_runs(styles: list[str], views: orfs.BudlViews, registers: Path) -> list[orfs.OrfsRun]:
+    runs = []
+    plan = [(s, "kit") for s in styles if s == "static"] + [(s, "budl") for s in styles]
+    for style, libset in plan:
+        missing = views.missing(orfs.cells_of(style, libset))
+        if missing:
+            print(f"[block] skipping ORFS {style} with {libset}: missing {'; '.join(missing)}", flush=True)
+            continue
+        runs.append(orfs.run_flow(style, libset, views, registers))
+    return runs
+
+
+# ------------------------------------------------------------------ report
+
+def _slack(value: float | None) -> str:
+    return "-" if value is None else f"{value:+.3f}"
+
+
+def synthesis_table(mappings: list[synth.Mapping]) -> list[str]:
+    lines = ["| mapping | cells | area um2 | slack typ ns | slack slow ns | Budl cells | Icarus |",
+             "|---|---|---|---|---|---|---|"]
+    for m in mappings:
+        budl = ", ".join(f"{n} {c}" for c, n in sorted(m.qmux_cells.items())) or "-"
+        lines.append(f"| {'kit+budl' if m.with_budl else 'kit'}, {KEEP[m.keep_qmux]} | {m.cell_count} | "
+                     f"{m.area:.1f} | {_slack(m.slack.get(synth.CORNERS[0]))} | "
+                     f"{_slack(m.slack.get(synth.CORNERS[1]))} | {budl} | {m.notes[-1]} |")
+    return lines
+
+
+def orfs_table(runs: list[orfs.OrfsRun]) -> list[str]:
+    lines = ["| run | instances | cell area um2 | util % | slack typ ns | DRC | LVS | routed Icarus | "
+             "ORFS s | DRC s | LVS s | sim s |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in runs:
+        secs = " | ".join(f"{r.seconds[k]:.0f}" if k in r.seconds else "-" for k in ("orfs", "drc", "lvs", "simulation"))
+        lvs = "-" if r.lvs_match is None else ("match" if r.lvs_match else "MISMATCH")
+        lines.append(f"| {r.name} | {r.instances or '-'} | {r.area or '-'} | {r.utilization or '-'} | "
+                     f"{_slack(r.slack)} | {'-' if r.drc_errors is None else r.drc_errors} | {lvs} | "
+                     f"{r.simulation or r.problem.splitlines()[0][:60]} | {secs} |")
+    return lines
+
+
+def verdict(mappings: list[synth.Mapping]) -> list[str]:
+    kit, both = better(mappings, False), better(mappings, True)
+    if not kit or not both:
+        return ["Budl's Liberty was not available: the combined library was not mapped."]
+    slow = synth.CORNERS[1]
+    area = (both.area - kit.area) / kit.area * 100
+    return [f"Best of each: kit alone {KEEP[kit.keep_qmux]} ({kit.area:.1f} um2, slow slack "
+            f"{_slack(kit.slack[slow])} ns); kit+budl {KEEP[both.keep_qmux]} ({both.area:.1f} um2, slow slack "
+            f"{_slack(both.slack[slow])} ns): area {area:+.1f} %, slow slack "
+            f"{both.slack[slow] - kit.slack[slow]:+.3f} ns. "
+            + ("The combined library wins on area or slack." if both.area < kit.area or both.slack[slow] > kit.slack[slow]
+               else "The combined library wins on neither area nor slack.")]
+
+
+def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs, total: float) -> None:
+    lines = ["# SARA block: Yosys, OpenSTA, ORFS and sign-off",
+             "",
+             "Generated by `python -m budl.block` (`make block`). Block: 16-bit shift/rotate array "
+             "(budl/shifter_model.py, block/sara.v), 80 qmux, static control logic, 38 kit flip-flops "
+             f"(block/sara_regs_kit.v). Constraints block/sara.sdc: {synth.clock_period_ns():.1f} ns clock, "
+             "20 % input/output delay, 10 fF load, sg13g2_buf_1 driving; kit Liberty "
+             + ", ".join(synth.CORNERS) + "; Budl Liberty: "
+             + (", ".join(str(p) for p in libs.budl.values()) or "none") + ".",
+             "",
+             "## Yosys + OpenSTA (static version, no placement)",
+             "", *synthesis_table(mappings), "", *verdict(mappings), "",
+             f"RTL in Icarus: " + "; ".join(f"{s} {v}" for s, v in rtl.items()) + ".",
+             "Dynamic versions after Yosys: " + "; ".join(f"{s} {v}" for s, v in dynamic.items()) + ".",
+             ""]
+    if runs:
+        cores = len(os.sched_getaffinity(0))
+        lines += ["## ORFS (ihp-sg13g2) and the kit's sign-off of the final GDS", "",
+                  *orfs_table(runs), "",
+                  f"DRC: run_drc.py --no_density; LVS: run_lvs.py --run_mode=deep against write_cdl's netlist "
+                  f"with the kit's and Budl's CDL (judged by log and .lvsdb). Times on {cores} core(s).", ""]
+        for r in runs:
+            if r.lvs_reasons:
+                lines.append(f"- {r.name} LVS: " + "; ".join(r.lvs_reasons[:5]))
+            if r.problem:
+                lines.append(f"- {r.name}: " + r.problem.splitlines()[0])
+    lines += [f"Whole flow: {total / 60:.1f} min.", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m budl.block", description=__doc__.splitlines()[0])
+    ap.add_argument("--budl-lib", default=str(synth.ROOT / "lib" / "budl_{corner}.lib"))
+    ap.add_argument("--budl-lef", default=str(synth.ROOT / "lef" / "budl.lef"))
+    ap.add_argument("--budl-gds", default=str(synth.ROOT / "build" / "gds" / "{cell}.gds"))
+    ap.add_argument("--registers", type=Path, default=synth.REGISTERS, help="file defining module sara_dff")
+    ap.add_argument("--no-orfs", action="store_true")
+    ap.add_argument("--orfs-styles", nargs="*", default=list(synth.STYLES), choices=list(synth.STYLES))
+    ap.add_argument("--report", type=Path, default=synth.ROOT / "reports" / "block.md")
+    args = ap.parse_args(argv)
+    start = time.monotonic()
+    libs = synth.Libraries.find(args.budl_lib)
+    try:
+        check_vectors()
+        print(f"[block] vectors: {synth.VECTORS} matches the reference model", flush=True)
+        rtl = rtl_simulations()
+        mappings = static_mappings(libs, args.registers)
+        dynamic = dynamic_mappings(libs, args.registers)
+    except synth.BlockError as exc:
+        print(f"error: {exc}")
+        return 1
+    views = orfs.BudlViews.find(args.budl_lef, args.budl_gds, args.budl_lib)
+    runs = [] if args.no_orfs else orfs_runs(args.orfs_styles, views, args.registers)
+    total = time.monotonic() - start
+    write_report(args.report, libs, mappings, dynamic, rtl, runs, total)
+    print("\n".join(synthesis_table(mappings)))
+    print("\n".join(verdict(mappings)))
+    if runs:
+        print("\n".join(orfs_table(runs)))
+    print(f"[block] report {args.report}; {total / 60:.1f} min")
+    sims = list(rtl.values()) + [m.notes[-1] for m in mappings] + list(dynamic.values())
+    failed = [s for s in sims if not s.startswith("SARA PASS")] + [r.name for r in runs if not r.ok]
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

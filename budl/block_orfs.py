@@ -1,0 +1,223 @@
+"""The SARA block through OpenROAD-flow-scripts (block/orfs/config.mk) and
+the kit's sign-off on the merged final GDS.
+
+One run is a version (static, d3l, d3lin, domino) with a library set (kit or
+kit+budl): ORFS to the final GDS, the routed netlist's CDL (OpenROAD's
+write_cdl with the kit's CDL and Budl's), the kit's run_drc.py --no_density
+and run_lvs.py --run_mode=deep (its exit code says nothing: the verdict
+comes from its log and .lvsdb), and the routed netlist in Icarus against the
+reference model.  Every output is under build/block/; each step is timed.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from budl import block_synth as synth
+from budl import checks
+from budl import tech as techmod
+
+CONFIG = synth.BLOCK / "orfs" / "config.mk"
+WORK = synth.BUILD / "orfs"
+PLATFORM = "ihp-sg13g2"
+
+
+@dataclass
+class BudlViews:
+    """Budl's files the flow adds to the kit's; any may be missing."""
+    lef: Path
+    gds: dict[str, Path]
+    liberty: dict[str, Path]   # corner -> file
+    cdl: list[Path]
+
+    @classmethod
+    def find(cls, lef: str, gds: str, liberty: str) -> "BudlViews":
+        root = synth.ROOT
+        library_cdl = root / "cdl" / "budl.cdl"
+        cdl = [library_cdl] if library_cdl.is_file() else \
+            [root / "cells" / c / f"{c}.cdl" for c in synth.BUDL_CELLS]
+        return cls(Path(lef), {c: Path(gds.format(cell=c)) for c in synth.BUDL_CELLS},
+                   {corner: Path(liberty.format(corner=corner)) for corner in synth.CORNERS}, cdl)
+
+    def missing(self, cells: list[str]) -> list[str]:
+        """What a run placing these cells lacks (files, and cells absent from the Liberty/LEF)."""
+        out = [str(p) for p in [self.lef, *self.liberty.values()] if not p.is_file()]
+        out += [str(self.gds[c]) for c in cells if not self.gds[c].is_file()]
+        if self.lef.is_file():
+            text = self.lef.read_text()
+            out += [f"{c} in {self.lef}" for c in cells if not re.search(rf"^MACRO {c}\s*$", text, re.M)]
+        for lib in self.liberty.values():
+            if lib.is_file():
+                text = lib.read_text()
+                out += [f"{c} in {lib}" for c in cells if not re.search(rf"cell\s*\(\s*\"?{c}\b", text)]
+        return out
+
+
+def cells_of(style: str, libset: str) -> list[str]:
+    """The Budl cells a run places (the static one with Budl may use any static qmux)."""
+    return {("static", "kit"): [],
+            ("static", "budl"): ["budl_qmux_1"],
+            ("d3l", "budl"): ["budl_d3lqmux_1", "budl_d3lif_1"],
+            ("d3lin", "budl"): ["budl_d3lqmux_1", "budl_d3lqmuxin_1", "budl_d3lif_1"],
+            ("domino", "budl"): ["budl_dominoqmux_1"]}[(style, libset)]
+
+
+@dataclass
+class OrfsRun:
+    style: str
+    libset: str
+    seconds: dict[str, float] = field(default_factory=dict)   # step -> wall time
+    area: float | None = None          # um2, OpenROAD's design area (standard cells)
+    utilization: float | None = None
+    instances: int | None = None
+    slack: float | None = None         # ns, worst setup slack at the finish (typ)
+    drc_errors: int | None = None
+    lvs_match: bool | None = None
+    lvs_reasons: list[str] = field(default_factory=list)
+    simulation: str = ""
+    problem: str = ""
+
+    @property
+    def name(self) -> str:
+        return f"sara_{self.style}_{self.libset}"
+
+    @property
+    def results(self) -> Path:
+        return WORK / "results" / PLATFORM / self.name / "base"
+
+    @property
+    def ok(self) -> bool:
+        return (not self.problem and self.drc_errors == 0 and bool(self.lvs_match)
+                and self.simulation.startswith("SARA PASS"))
+
+
+PLATFORM_DIR = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / PLATFORM
+PROBE_PLACEMENTS = 14  # 7 site offsets cover the 0.48 um site against the 0.42 um Metal2 pitch; x2 flips
+
+
+def pin_access_problems(lef: Path, cells: list[str], work: Path) -> list[str]:
+    """OpenROAD's pin access (the router's first step) on each cell at every
+    site offset against the routing tracks, flipped and not: 'cell/pin' for each
+    pin it finds no access point on.  A minute of ORFS fails the same way later."""
+    work.mkdir(parents=True, exist_ok=True)
+    verilog, insts = ["module probe ();"], []
+    for c in cells:
+        pins = [p for p in synth.read_cdl(synth.ROOT / "cells" / c / f"{c}.cdl", c).ports if p not in ("VDD", "VSS")]
+        for k in range(PROBE_PLACEMENTS):
+            nets = [f"n_{c}_{k}_{p}" for p in pins]
+            verilog += [f"  wire {', '.join(nets)};",
+                        f"  {c} {c}_{k} ({', '.join(f'.{p}({n})' for p, n in zip(pins, nets))});"]
+            insts.append((f"{c}_{k}", k, len(insts) // PROBE_PLACEMENTS))
+    (work / "probe.v").write_text("\n".join(verilog + ["endmodule"]) + "\n")
+    rows = len(cells)
+    tcl = [f"read_lef {PLATFORM_DIR / 'lef' / 'sg13g2_tech.lef'}", f"read_lef {PLATFORM_DIR / 'lef' / 'sg13g2_stdcell.lef'}",
+           f"read_lef {lef.resolve()}", f"read_verilog {work / 'probe.v'}", "link_design probe",
+           f"initialize_floorplan -die_area {{0 0 {PROBE_PLACEMENTS * 8} {rows * 3.78}}} "
+           f"-core_area {{0 0 {PROBE_PLACEMENTS * 8} {rows * 3.78}}} -site CoreSite",
+           f"source {PLATFORM_DIR / 'make_tracks.tcl'}"]
+    for name, k, row in insts:
+        flips = ("R0", "MY") if row % 2 == 0 else ("MX", "R180")
+        tcl.append(f"place_inst -name {name} -location {{{(k * 16 + k % 7) * 0.48:.2f} {row * 3.78:.2f}}} "
+                   f"-orientation {flips[k * 2 // PROBE_PLACEMENTS]} -status FIRM")
+    tcl.append("pin_access")
+    (work / "probe.tcl").write_text("\n".join(tcl) + "\n")
+    proc = subprocess.run(["openroad", "-no_splash", "-exit", str(work / "probe.tcl")],
+                          capture_output=True, text=True, cwd=work)
+    (work / "probe.log").write_text(proc.stdout + proc.stderr)
+    found = re.findall(r"No access point for (\w+)_\d+/(\w+) ", proc.stdout + proc.stderr)
+    if proc.returncode != 0 and not found:
+        raise synth.BlockError(f"pin access probe failed, log {work / 'probe.log'}")
+    return sorted({f"{cell}/{pin}" for cell, pin in found})
+
+
+def make_vars(run: OrfsRun, views: BudlViews, cdl: Path, registers: Path) -> list[str]:
+    cores = len(os.sched_getaffinity(0))
+    out = [f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", f"SARA_STYLE={run.style}",
+           f"SARA_LIBSET={run.libset}", f"NUM_CORES={cores}", f"CDL_FILE={cdl}", f"SARA_REGISTERS={registers}"]
+    if run.libset == "budl":
+        out += [f"BUDL_LEF={views.lef}", f"BUDL_GDS={' '.join(str(p) for p in views.gds.values() if p.is_file())}",
+                f"BUDL_TYP_LIB={views.liberty[synth.CORNERS[0]]}", f"BUDL_SLOW_LIB={views.liberty[synth.CORNERS[1]]}"]
+    return out
+
+
+def cell_cdl(budl_cdl: list[Path], out: Path) -> Path:
+    """The kit's CDL and Budl's in one file: write_cdl's masters and LVS's subcircuits."""
+    kit = techmod.kit_path(*checks.KIT_CDL)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(p.read_text() for p in [kit, *budl_cdl]) + "\n")
+    return out
+
+
+def clean(run: OrfsRun) -> None:
+    """A run starts from nothing, so that its time is the whole flow's."""
+    for kind in ("results", "logs", "reports", "objects"):
+        shutil.rmtree(WORK / kind / PLATFORM / run.name, ignore_errors=True)
+
+
+def _timed(run: OrfsRun, step: str, action):
+    print(f"[block] {run.name}: {step} ...", flush=True)
+    start = time.monotonic()
+    try:
+        return action()
+    finally:
+        run.seconds[step] = time.monotonic() - start
+        print(f"[block] {run.name}: {step} done in {run.seconds[step]:.0f} s", flush=True)
+
+
+def read_finish(run: OrfsRun) -> None:
+    """Area, utilisation and worst slack from the flow's own reports."""
+    log = WORK / "logs" / PLATFORM / run.name / "base" / "6_report.log"
+    report = WORK / "reports" / PLATFORM / run.name / "base" / "6_finish.rpt"
+    m = re.search(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", log.read_text())
+    if m:
+        run.area, run.utilization = float(m.group(1)), float(m.group(2))
+    m = re.search(r"worst slack max (-?[0-9.]+)", report.read_text())
+    if m:
+        run.slack = float(m.group(1))
+    run.instances = len(re.findall(r"^\s*(?:sg13g2|budl)_\w+\s+\S+\s*\(", (run.results / "6_final.v").read_text(), re.M))
+
+
+def lvs(gds: Path, cdl: Path, run_dir: Path) -> checks.LvsResult:
+    """The kit's LVS in deep mode (flat mode merges the cells' pin labels into top nets)."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cmd = [checks.kit_python(), str(techmod.kit_path(*checks.RUN_LVS)), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={synth.TOP}", "--run_mode=deep", f"--run_dir={run_dir}"]
+    log = run_dir / "lvs.log"
+    _, seconds = checks.run_tool(cmd, log, f"LVS of {synth.TOP}")
+    lvsdb = run_dir / f"{gds.stem}.lvsdb"
+    reasons = checks.xref_reasons(lvsdb) if lvsdb.is_file() else [f"{log}: LVS wrote no {lvsdb.name}"]
+    match, reasons = checks.judge_lvs(log.read_text(errors="replace"), reasons, str(log))
+    return checks.LvsResult(match=match, reasons=reasons, log=log, lvsdb=lvsdb, seconds=seconds)
+
+
+def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.REGISTERS) -> OrfsRun:
+    run = OrfsRun(style, libset)
+    signoff = synth.BUILD / "signoff" / run.name
+    clean(run)
+    cdl = cell_cdl(views.cdl if libset == "budl" else [], signoff / "cells.cdl")
+    make = ["make", "-f", str(Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "Makefile"),
+            *make_vars(run, views, cdl, registers)]
+    try:
+        _timed(run, "orfs", lambda: synth.run(make + ["finish"], signoff / "orfs.log", f"ORFS {run.name}"))
+        final_cdl = run.results / "6_final.cdl"
+        _timed(run, "cdl", lambda: synth.run(make + [str(final_cdl)], signoff / "cdl.log", "write_cdl"))
+        read_finish(run)
+        gds = run.results / "6_final.gds"
+        drc = _timed(run, "drc", lambda: checks.run_drc(gds, synth.TOP, signoff / "drc"))
+        run.drc_errors = drc.total
+        reference = signoff / f"{synth.TOP}.cdl"
+        reference.write_text(final_cdl.read_text() + "\n" + cdl.read_text())
+        result = _timed(run, "lvs", lambda: lvs(gds, reference, signoff / "lvs"))
+        run.lvs_match, run.lvs_reasons = result.match, result.reasons[:10]
+        sim = _timed(run, "simulation", lambda: synth.simulate([run.results / "6_final.v"], signoff / "sim",
+                                                             synth.STYLES[style]))
+        run.simulation = sim.summary
+    except (synth.BlockError, checks.CheckError) as exc:
+        run.problem = str(exc)
+        print(f"error: {run.name}: {exc}", flush=True)
+    return run
