@@ -25,6 +25,8 @@ from budl import tech as techmod
 CONFIG = synth.BLOCK / "orfs" / "config.mk"
 WORK = synth.BUILD / "orfs"
 PLATFORM = "ihp-sg13g2"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PLATFORM_DIR = FLOW_HOME / "platforms" / PLATFORM
 
 
 @dataclass
@@ -36,31 +38,30 @@ class BudlViews:
     cdl: list[Path]
 
     @classmethod
-    def find(cls, lef: str, gds: str, liberty: str) -> "BudlViews":
+    def find(cls, lef: str, gds: str, liberty: str, registers: Path = synth.REGISTERS) -> "BudlViews":
         root = synth.ROOT
+        cells = synth.block_cells(registers)
         library_cdl = root / "cdl" / "budl.cdl"
-        cdl = [library_cdl] if library_cdl.is_file() else \
-            [root / "cells" / c / f"{c}.cdl" for c in synth.BUDL_CELLS]
-        return cls(Path(lef), {c: Path(gds.format(cell=c)) for c in synth.BUDL_CELLS},
+        cdl = [library_cdl] if library_cdl.is_file() else [root / "cells" / c / f"{c}.cdl" for c in cells]
+        return cls(Path(lef), {c: Path(gds.format(cell=c)) for c in cells},
                    {corner: Path(liberty.format(corner=corner)) for corner in synth.CORNERS}, cdl)
 
     def missing(self, cells: list[str]) -> list[str]:
-        """What a run placing these cells lacks (files, and cells absent from the Liberty/LEF)."""
+        """What a run placing these cells lacks: files, or cells absent from the LEF or a Liberty."""
         out = [str(p) for p in [self.lef, *self.liberty.values()] if not p.is_file()]
         out += [str(self.gds[c]) for c in cells if not self.gds[c].is_file()]
-        if self.lef.is_file():
-            text = self.lef.read_text()
-            out += [f"{c} in {self.lef}" for c in cells if not re.search(rf"^MACRO {c}\s*$", text, re.M)]
-        for lib in self.liberty.values():
-            if lib.is_file():
-                text = lib.read_text()
-                out += [f"{c} in {lib}" for c in cells if not re.search(rf"cell\s*\(\s*\"?{c}\b", text)]
+        for path, pattern in [(self.lef, r"^MACRO {}\s*$")] + [(p, r"cell\s*\(\s*\"?{}\b") for p in self.liberty.values()]:
+            if path.is_file():
+                text = path.read_text()
+                absent = [c for c in cells if not re.search(pattern.format(c), text, re.M)]
+                out += [f"{', '.join(absent)} in {path}"] if absent else []
         return out
 
 
-def cells_of(style: str, libset: str) -> list[str]:
-    """The Budl cells a run places (the static one with Budl may use any static qmux)."""
-    return {("static", "kit"): [],
+def cells_of(style: str, libset: str, registers: Path = synth.REGISTERS) -> list[str]:
+    """The Budl cells a run places: its array's, and the registers' if they are Budl's."""
+    in_registers = [c for c in synth.block_cells(registers) if c not in synth.BUDL_CELLS]
+    return in_registers + {("static", "kit"): [],
             ("static", "budl"): ["budl_qmux_1"],
             ("d3l", "budl"): ["budl_d3lqmux_1", "budl_d3lif_1"],
             ("d3lin", "budl"): ["budl_d3lqmux_1", "budl_d3lqmuxin_1", "budl_d3lif_1"],
@@ -96,7 +97,6 @@ class OrfsRun:
                 and self.simulation.startswith("SARA PASS"))
 
 
-PLATFORM_DIR = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / PLATFORM
 PROBE_PLACEMENTS = 14  # 7 site offsets cover the 0.48 um site against the 0.42 um Metal2 pitch; x2 flips
 
 
@@ -200,7 +200,7 @@ def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.
     signoff = synth.BUILD / "signoff" / run.name
     clean(run)
     cdl = cell_cdl(views.cdl if libset == "budl" else [], signoff / "cells.cdl")
-    make = ["make", "-f", str(Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "Makefile"),
+    make = ["make", "-f", str(FLOW_HOME / "Makefile"),
             *make_vars(run, views, cdl, registers)]
     try:
         _timed(run, "orfs", lambda: synth.run(make + ["finish"], signoff / "orfs.log", f"ORFS {run.name}"))
@@ -215,7 +215,7 @@ def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.
         result = _timed(run, "lvs", lambda: lvs(gds, reference, signoff / "lvs"))
         run.lvs_match, run.lvs_reasons = result.match, result.reasons[:10]
         sim = _timed(run, "simulation", lambda: synth.simulate([run.results / "6_final.v"], signoff / "sim",
-                                                             synth.STYLES[style]))
+                                                             synth.STYLES[style], registers=registers))
         run.simulation = sim.summary
     except (synth.BlockError, checks.CheckError) as exc:
         run.problem = str(exc)

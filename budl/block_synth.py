@@ -83,13 +83,19 @@ class Libraries:
         return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", self.budl[corner].read_text(), re.M))
 
 
-def budl_models(out_dir: Path = BUILD) -> Path:
+def block_cells(registers: Path = REGISTERS) -> list[str]:
+    """Budl cells the block may hold: the arrays' and those the register file instantiates."""
+    in_registers = re.findall(r"^\s*(budl_\w+)\s", registers.read_text(), re.M)
+    return list(BUDL_CELLS) + sorted(set(in_registers) - set(BUDL_CELLS))
+
+
+def budl_models(registers: Path = REGISTERS, out_dir: Path = BUILD) -> Path:
     """verilog/budl.v if the views were written, else models of the block's
     Budl cells generated from their CDLs into build/."""
     shipped = ROOT / "verilog" / "budl.v"
     if shipped.is_file():
         return shipped
-    return cell_models(list(BUDL_CELLS), out_dir / "budl.v")
+    return cell_models(block_cells(registers), out_dir / "budl.v")
 
 
 def cell_models(cells: list[str], out: Path) -> Path:
@@ -142,11 +148,12 @@ def yosys_script(style: str, libs: Libraries, with_budl: bool, keep_qmux: bool,
     liberty = libs.files(typ, with_budl)
     defines = " ".join(f"-D{d}" for d in STYLES[style])
     lines = [f"read_liberty -lib {lib}" for lib in liberty]
-    if style != "static" or with_budl:
-        missing = sorted(set(BUDL_CELLS) - libs.budl_cells(typ))
-        if missing:
-            # Cells without Liberty: black boxes from their Verilog models.
-            lines.append(f"read_verilog -lib {cell_models(missing, netlist.parent / 'budl_blackboxes.v')}")
+    needed = block_cells(registers) if style != "static" or with_budl else \
+        [c for c in block_cells(registers) if c not in BUDL_CELLS]
+    missing = sorted(set(needed) - libs.budl_cells(typ))
+    if missing:
+        # Cells without Liberty: black boxes from their Verilog models.
+        lines.append(f"read_verilog -lib {cell_models(missing, netlist.parent / 'budl_blackboxes.v')}")
     lines.append(f"read_verilog {defines} {' '.join(str(s) for s in SOURCES)} {registers}")
     lines.append(f"hierarchy -check -top {TOP}")
     if keep_qmux:
@@ -266,12 +273,12 @@ class Simulation:
 
 
 def simulate(netlist_or_rtl: list[Path], work: Path, defines: tuple[str, ...] = (),
-             vectors: Path = VECTORS) -> Simulation:
+             vectors: Path = VECTORS, registers: Path = REGISTERS) -> Simulation:
     """Icarus on the block (gate level: the netlist; RTL: sources) with the kit's
     and Budl's cell models; the testbench compares with the model's vectors."""
     work.mkdir(parents=True, exist_ok=True)
     exe, log = work / "sara_tb.vvp", work / "icarus.log"
-    sources = [TESTBENCH, *netlist_or_rtl, *kit_models(), budl_models()]
+    sources = [TESTBENCH, *netlist_or_rtl, *kit_models(), budl_models(registers)]
     run(["iverilog", "-gspecify", "-o", str(exe), "-s", "sara_tb", *[f"-D{d}" for d in defines],
          *map(str, sources)], work / "iverilog.log", "iverilog")
     out = run(["vvp", "-n", str(exe), f"+vectors={vectors}"], log, "vvp")

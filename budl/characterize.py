@@ -2,7 +2,7 @@
 
     spec = budl_cell_spec("cells/budl_qmux_1/budl_qmux_1.cdl")      # or kit_cell_spec("sg13g2_inv_1")
     cells = characterize([spec], "typ")                              # -> [liberty.CellData]
-    liberty.write(path, header("typ"), cells)
+    write_library(path, "typ", cells)
 
 Everything the tables are measured against comes from the kit's Liberty at
 the same corner, read at run time: the index grids (7 slews x 7 loads), the
@@ -27,6 +27,12 @@ the edge until the input crosses its delay threshold, over that voltage
 step (rise and fall, averaged over every state, slew and load; the range is
 their spread).  Internal power: see `internal_energy`.  Leakage counts the
 sources that hold inputs high as well as VDD (gate leakage flows from them).
+
+Dynamic cells (a *.PRECHARGE line in the CDL, CellSpec.precharge) go
+through the same path: budl.characterize_dynamic plans their evaluation and
+precharge arcs (ArcJobs that start precharged) and leakage, and collects
+them into liberty_dynamic.DynamicCellData; `write_library` writes static
+and dynamic cells into one file.
 
 Extension point: a cell's measurements are `Job`s (anything with .label and
 .run() -> dict, picklable) planned by `plan_combinational`; a sequential

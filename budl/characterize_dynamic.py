@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from budl import dynamic, liberty, liberty_dynamic
+from budl import dynamic, liberty_dynamic
 from budl.characterize import (GROUND, START_EDGE_NS, START_NS, SUPPLY, ArcJob, CellSpec, CharacterizeError,
                                Conditions, Shape, _pwl, _run_dir, _sdf_cond, _when, add_input_charges,
                                input_pins, internal_energy, table_arrays)

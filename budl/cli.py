@@ -138,7 +138,7 @@ def _cmd_extract(args) -> int:
 
 
 def _cmd_lib(args) -> int:
-    from budl import characterize, liberty
+    from budl import characterize
     names = _built(args.cells)
     tech = techmod.load()
     specs = []
@@ -152,8 +152,8 @@ def _cmd_lib(args) -> int:
     for corner in characterize.CORNERS:
         start = time.time()
         cells = characterize.characterize(specs, corner, args.jobs)
-        out = liberty.write(out_dir / f"{characterize.conditions(corner).library}.lib",
-                            characterize.header(corner), cells)
+        out = characterize.write_library(out_dir / f"{characterize.conditions(corner).library}.lib",
+                                         corner, cells)
         print(f"{corner}: wrote {out} ({time.time() - start:.0f} s)", flush=True)
     return 0
 

@@ -23,11 +23,13 @@ Criteria (one each, stated in docs/flipflops.md):
 - asynchronous pulse width: the output reaches the forced level within
   10 % of its nominal delay and keeps it after the release.
 
-Search: each round simulates ROUND_POINTS instances at once, spread over
-the bracket [last fail, first pass]; rounds repeat until the bracket is
-narrower than TOLERANCE_NS; the table holds the passing end.  Every job is
-one ngspice process per round; jobs run on all cores (budl.characterize's
-pool, with progress).
+Search: bisection sharpened by regula falsi (Illinois) on a continuous
+margin (the output's distance from 50 % at the nominal delay plus 10 %),
+one single-instance ngspice run per step, until the bracket [fail, pass] is
+narrower than TOLERANCE_NS; the table holds the passing end.  One instance
+per run is the cheapest in CPU (the PSP models' cost grows with the
+instances; start-up is 0.3 s), and the pool of all jobs keeps every core
+busy (budl.characterize's pool, with progress).
 """
 from __future__ import annotations
 
@@ -50,10 +52,11 @@ KIT_CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 KIT_MPW_TEMPLATE = "mpw_CONSTRAINT_4x4"
 DELAY_FACTOR = 1.10        # pass: delay within 10 % of nominal
 DEVIATION = 0.10           # removal pass: output within 10 % of the supply of its forced level
-ROUND_POINTS = 8
-TOLERANCE_NS = 0.002
-SETTLE_NS = 1.5            # quiet time after the slowest edge's tail
-ENERGY_WINDOW = (0.25, 0.5)  # energy of an edge: from this fraction of a spacing before it to this after
+TOLERANCE_NS = 0.003
+MAX_RUNS = 40
+SETTLE_NS = 1.0            # quiet time after the slowest edge's tail
+ENERGY_WINDOW = (0.25, 0.6)  # energy of an edge: from this fraction of a spacing before it to this after
+OUTPUT_SETTLE_NS = 6.0     # added to the spacing of delay runs: the largest load's output edge
 TMAX_MIN_NS, TMAX_MAX_NS = 0.002, 0.02
 SAMPLE_BEFORE_END_NS = 0.01  # a `find ... at=` exactly at the stop time finds nothing
 CAP_SLEW_INDEX = 1         # input capacitance at the grid's second slew (0.0966 ns in the kit's grid)
@@ -178,10 +181,11 @@ class ConstraintJob:
                 f" clock {self.clock_slew:g}")
 
     # The stimulus: the clock makes an active edge at T1 (loads the first state),
-    # returns at T2 and makes the measured active edge at T3; the end is at T4.
+    # returns at T2 and makes the measured active edge at T3; the run stops at `stop`.
     def times(self) -> tuple[float, float, float, float, float]:
+        """(spacing, T1, T2, T3, stop) in ns."""
         g = spacing(self.cond, self.shapes, self.pin_slew, self.clock_slew)
-        return g, g, 2 * g, 3 * g, 4.5 * g
+        return g, g / 2, 1.5 * g, 2.5 * g, 3.5 * g
 
     def bracket(self) -> tuple[float, float]:
         g = self.times()[0]
@@ -259,8 +263,13 @@ class ConstraintJob:
                     tmax(self.cond, self.pin_slew, self.clock_slew))
         return simulate(text, self.run_dir, self.cond.mos, name="nominal")["dnom"] * 1e9
 
-    def passes(self, taus: list[float], nominal: float, round_no: int) -> list[bool]:
-        _, _, _, t3, stop = self.times()
+    def margins(self, taus: list[float], nominal: float, run_no: int) -> list[float]:
+        """Per tau, how well the test passes (V): >= 0 passes.  For a switching output the
+        distance of its level from the 50 % point, towards the expected side, at the nominal
+        delay plus 10 % (continuous in tau near the limit, which the search uses), or minus
+        half the supply when its final level is wrong; for removal the allowed deviation
+        minus the largest one."""
+        g, _, _, t3, stop = self.times()
         end = stop - SAMPLE_BEFORE_END_NS
         v = self.cond.voltage
         instances, measures, levels = [], [], []
@@ -271,39 +280,49 @@ class ConstraintJob:
             y = f"v({node(out, k)})"
             measures += [f".measure tran a{k} find {y} at={t3 + DELAY_FACTOR * nominal:.6g}n",
                          f".measure tran e{k} find {y} at={end:.6g}n",
-                         f".measure tran hi{k} max {y} from={t3 - self.times()[0] / 4:.6g}n to={end:.6g}n",
-                         f".measure tran lo{k} min {y} from={t3 - self.times()[0] / 4:.6g}n to={end:.6g}n"]
+                         f".measure tran hi{k} max {y} from={t3 - g / 4:.6g}n to={end:.6g}n",
+                         f".measure tran lo{k} min {y} from={t3 - g / 4:.6g}n to={end:.6g}n"]
         text = deck(self.spec, self.cond, self.shapes, instances, stop, measures,
                     tmax(self.cond, self.pin_slew, self.clock_slew))
-        m = simulate(text, self.run_dir, self.cond.mos, name=f"round{round_no}")
+        m = simulate(text, self.run_dir, self.cond.mos, name=f"run{run_no}")
         result = []
         for k, level in enumerate(levels):
             rail = level * v
             if self.kind == "removal":
-                worst = max(abs(m[f"hi{k}"] - rail), abs(m[f"lo{k}"] - rail))
-                result.append(worst <= DEVIATION * v)
+                result.append(DEVIATION * v - max(abs(m[f"hi{k}"] - rail), abs(m[f"lo{k}"] - rail)))
+            elif abs(m[f"e{k}"] - rail) > DEVIATION * v:
+                result.append(-v / 2)
             else:
-                arrived = (m[f"a{k}"] > v / 2) == bool(level)
-                result.append(arrived and abs(m[f"e{k}"] - rail) <= DEVIATION * v)
+                result.append((m[f"a{k}"] - v / 2) * (1 if level else -1))
         return result
 
     def run(self) -> dict[str, float]:
+        """Regula falsi (Illinois) on the margin, bracketed: the limit is where it crosses zero."""
         nominal = self.nominal_delay()
         lo, hi = self.bracket()
-        taus = list(np.linspace(lo, hi, ROUND_POINTS))
-        ok = self.passes(taus, nominal, 0)
-        if ok[0] or not ok[-1]:
+        f_lo, f_hi = self.margins([lo, hi], nominal, 0)
+        if f_lo >= 0 or f_hi < 0:
             raise CharacterizeError(f"{self.run_dir}: the search bracket [{lo:g}, {hi:g}] ns does not hold the "
-                                    f"limit (passes at the ends: {ok[0]}, {ok[-1]})")
-        round_no = 0
-        while True:
-            first = min(i for i, p in enumerate(ok) if all(ok[i:]))  # the smallest tau above which all pass
-            lo, hi = taus[first - 1], taus[first]
-            if hi - lo <= TOLERANCE_NS:
-                return {"value": hi, "nominal": nominal}
-            round_no += 1
-            inner = list(np.linspace(lo, hi, ROUND_POINTS + 2)[1:-1])
-            taus, ok = [lo] + inner + [hi], [False] + self.passes(inner, nominal, round_no) + [True]
+                                    f"limit (margins at the ends {f_lo:.3g}, {f_hi:.3g} V)")
+        side, runs = 0, 1
+        while hi - lo > TOLERANCE_NS:
+            tau = hi - f_hi * (hi - lo) / (f_hi - f_lo)
+            # keep every step inside the bracket by a little, so that it always shrinks
+            tau = min(max(tau, lo + 0.02 * (hi - lo)), hi - 0.02 * (hi - lo))
+            (f,) = self.margins([tau], nominal, runs)
+            runs += 1
+            if f >= 0:
+                hi, f_hi = tau, f
+                f_lo = f_lo / 2 if side == 1 else f_lo
+                side = 1
+            else:
+                lo, f_lo = tau, f
+                f_hi = f_hi / 2 if side == -1 else f_hi
+                side = -1
+            if runs > MAX_RUNS:
+                raise CharacterizeError(f"{self.run_dir}: no convergence in {MAX_RUNS} runs "
+                                        f"(bracket [{lo:g}, {hi:g}] ns)")
+        return {"value": hi, "nominal": nominal, "runs": runs}
 
 
 @dataclass(frozen=True)
@@ -330,7 +349,7 @@ class OutputJob:
     def plan(self) -> tuple[dict[str, Wave], list[tuple[float, bool, int]], float, float]:
         """(input waves, measured edges as (time, trigger rising, state after), spacing, end)."""
         ff = flipflop(self.cdl)
-        g = spacing(self.cond, self.shapes, self.slew, ch.conditions(self.cond.corner).slews[1])
+        g = spacing(self.cond, self.shapes, self.slew, self.cond.slews[1]) + OUTPUT_SETTLE_NS
         clk, before = ff.clock, int(ff.falling_edge)
         waves = {p: Wave(v) for p, v in ff.async_inactive().items()}
         data_slew = self.cond.slews[1]

@@ -1,21 +1,23 @@
 """LibreCell's lclayout as a Budl layout engine.
 
 lclayout (PyPI `lclayout`, pinned in requirements.txt) places the devices in
-two rows with one uniform gate pitch and routes them on poly and Metal1.  It
-knows nothing of the kit, so this module
+two rows with one uniform gate pitch and routes them on poly, Metal1 and
+Metal2.  It knows nothing of the kit, so this module
   1. writes lclayout's technology file (a Python module) from budl.tech and
      budl.template.frame: every number in it is a kit rule, a kit layer or a
      frame edge, converted to database units here;
   2. rewrites the cell's netlist for it (lclayout takes the device type from
      the first letter of the model name, and 'sg13_lv_nmos' starts with 's');
-  3. runs it in a subprocess with a timeout and a fixed PYTHONHASHSEED (its
-     placer iterates over sets, so the seed makes runs repeatable);
+  3. runs it in a subprocess with a timeout, made repeatable (see
+     _run_lclayout);
   4. puts the result into the Budl frame with klayout.db: lclayout's wells,
-     implants and pins are not written at all; the frame (rails, ties under
+     implants, taps and pins are not taken over; the frame (rails, ties under
      the rails, NWell, pSD, prBoundary) is drawn by budl.template.draw, the
-     width rounded up to whole sites, and the pins are put on Metal1.pin with
-     Metal1.text labels where the kit's LVS looks for them.
-lclayout writes no folding: a device wider than its row's band is an error.
+     width rounded up to whole sites; Metal1 pads below M1.d are grown where
+     M1.b allows; the spacings its router owns are checked; the pins go on
+     Metal1.pin with Metal1.text labels where the kit's LVS looks for them.
+lclayout cannot fold: a finger wider than its row's band is an error, as is
+any rule it cannot meet.  The build's kit DRC and LVS judge the result.
 """
 from __future__ import annotations
 
@@ -39,6 +41,10 @@ NAME = "lclayout"
 TIMEOUT_S = 300
 HASH_SEED = "1"
 ROUTE_MAX_ITER = 400
+# lclayout's SMT placer keeps facing n and p gates on the same net, so no
+# gate net has to cross the narrow gap between the rows; its Euler placer
+# packs tighter but leaves crossings its router cannot make in this frame.
+PLACER = "smt"
 
 # lclayout's own layer names (lclayout.layout.layers) and the kit layer each
 # one is written to.  Wells, implants, tap markers, lclayout's pin shapes and
@@ -47,8 +53,7 @@ OUTPUT_LAYERS = {
     "l_ndiffusion": "Activ", "l_pdiffusion": "Activ", "l_poly": "GatPoly",
     "l_ndiff_contact": "Cont", "l_pdiff_contact": "Cont", "l_poly_contact": "Cont",
     "l_metal1": "Metal1", "l_metal1_label": "Metal1.text",
-    "l_via1": "Via1", "l_metal2": "Metal2", "l_metal2_label": "Metal2.text",
-    "l_abutment_box": "prBoundary.boundary",
+    "l_via1": "Via1", "l_metal2": "Metal2", "l_abutment_box": "prBoundary.boundary",
 }
 # Of those, what is copied into the Budl cell as drawn (labels, boundary and
 # rails are redrawn by the frame and the pin step).
@@ -132,7 +137,8 @@ def track_ys(cell: Cell, tech: Tech) -> list[float]:
     gap_low = n_top + r("Cnt.e") + r("Cnt.a") / 2
     gap_high = p_bottom - r("Cnt.e") - r("Cnt.a") / 2
     if gap_high < gap_low:
-        raise ValueError(f"no room to contact a gate between the rows ({gap_low:.3f}..{gap_high:.3f} um)")
+        raise EngineError(cell.name, NAME, f"Cnt.e: no room to contact a gate between the rows "
+                          f"({gap_low:.3f}..{gap_high:.3f} um)")
     rows |= {gap_low, (gap_low + gap_high) / 2, gap_high}
     return sorted({round(round(v / grid) * grid, 4) for v in rows})
 
@@ -163,6 +169,15 @@ def tech_values(cell: Cell, tech: Tech) -> dict[str, object]:
         ("l_poly_contact", "l_pdiffusion"): u(r("Cnt.e")),
         # lclayout's own wells are discarded; it only needs the entry to exist.
         ("l_nwell", "l_pwell"): 0,
+        # Keep wires off the cell edges: half the spacing on every side, as a
+        # neighbour in the row or in the mirrored row keeps the other half,
+        # and poly off the frame's tie Activ under the rails (Gat.d).
+        # Metal1 has no such entry: its rows along the rails must stay open
+        # for the supply nets, and its first column is half a gate pitch in.
+        ("l_metal2", "l_border_horizontal"): u(r("M2.b") / 2),
+        ("l_metal2", "l_border_vertical"): u(r("M2.b") / 2),
+        ("l_poly", "l_border_horizontal"): u(r("Gat.b") / 2),
+        ("l_poly", "l_border_vertical"): u(f.tie_half + r("Gat.d")),
     }
     for i, a in enumerate(contact_layers):
         for b in contact_layers[i:]:
@@ -298,12 +313,13 @@ def _run_lclayout(cell: Cell, tech: Tech, work: Path) -> Path:
     # lclayout's router keeps sets of nodes such as (None, (layer, xy)), and
     # hash(None) follows the address of None: PYTHONHASHSEED alone does not
     # make its runs repeatable, a fixed address layout (setarch -R) does.
-    # Its own LVS knows no kit devices; the kit's LVS judges the result.
+    # Its own LVS stays on: it catches a net its router joined only through
+    # the virtual pin node, which leaves the net split in the layout.
     cmd = ["setarch", platform.machine(), "-R",
            sys.executable, "-c", "import sys; from lclayout.standalone import main; sys.exit(main())",
            "--tech", str(tech_file), "--netlist", str(netlist), "--cell", cell.name,
            "--output-dir", str(work), "--log", str(log),
-           "--route-max-iter", str(ROUTE_MAX_ITER), "--ignore-lvs"]
+           "--route-max-iter", str(ROUTE_MAX_ITER), "--placer", PLACER]
     env = dict(os.environ, PYTHONHASHSEED=HASH_SEED)
     try:
         proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
@@ -362,9 +378,77 @@ def _into_frame(raw_gds: Path, cell: Cell, tech: Tech, out_gds: Path) -> int:
         top.shapes(out.layer(*tech.layer(name))).insert(region.transformed(move))
 
     template.draw(top, tech, width)
+    _meet_metal1_area(top, tech, width, cell)
+    _check_spacing(top, tech, cell)
     _draw_pins(top, tech, cell, {n: move * p for n, p in labels.items()}, width)
     out.write(str(out_gds))
     return sites
+
+
+def _at(box: db.Box, tech: Tech) -> str:
+    c = box.center()
+    return f"({c.x * tech.dbu:.3f}, {c.y * tech.dbu:.3f}) um"
+
+
+def _ceil_div(a: int, b: int) -> int:
+    return -(-a // b)
+
+
+def _ceil_to(value: int, step: int) -> int:
+    return _ceil_div(value, step) * step
+
+
+def _meet_metal1_area(top: db.Cell, tech: Tech, width: float, cell: Cell) -> None:
+    """Grow Metal1 islands below M1.d (lclayout leaves bare contact pads)
+    on one side, where the growth keeps M1.b from all other Metal1 and half
+    of M1.b from the cell's sides, for the neighbour in the row."""
+    layout = top.layout()
+    r, u = tech.rule, _Units(tech)
+    metal1_shapes = top.shapes(layout.layer(*tech.layer("Metal1")))
+    metal1 = db.Region(metal1_shapes).merged()
+    min_area, space, grid = u.area(r("M1.d")), u(r("M1.b")), u(r("grid"))
+    half, height = _ceil_div(space, 2), u(template.frame(tech).height)
+    room = db.Region(db.Box(half, -height, u(width) - half, 2 * height))
+    for island in list(metal1.each()):
+        if island.area() >= min_area:
+            continue
+        others = metal1 - db.Region(island)
+        box = island.bbox()
+        missing = min_area - island.area()
+        dy = _ceil_to(_ceil_div(missing, box.width()), grid)
+        dx = _ceil_to(_ceil_div(missing, box.height()), grid)
+        candidates = [db.Box(box.left, box.top, box.right, box.top + dy),
+                      db.Box(box.left, box.bottom - dy, box.right, box.bottom),
+                      db.Box(box.right, box.bottom, box.right + dx, box.top),
+                      db.Box(box.left - dx, box.bottom, box.left, box.top)]
+        for grow in candidates:
+            grown = db.Region(grow)
+            if (grown - room).is_empty() and (grown & others.sized(space)).is_empty():
+                metal1_shapes.insert(grow)
+                metal1 = (metal1 + grown).merged()
+                break
+        else:
+            raise EngineError(cell.name, NAME, f"M1.d: the Metal1 island at {_at(box, tech)} "
+                              f"({island.area() * tech.dbu ** 2:.4f} um2) cannot grow to {r('M1.d')} um2 "
+                              "without breaking M1.b")
+
+
+# Spacing rules that lclayout's router is responsible for.  Its conflict
+# search only looks at routing layers, so it can set a contact's Metal1 pad
+# diagonally too close to a Via1 pad: such a cell is refused here by name
+# (the build then keeps the other engine's layout), not patched.
+ROUTED_SPACINGS = (("Metal1", "M1.b"), ("Metal2", "M2.b"), ("GatPoly", "Gat.b"), ("Cont", "Cnt.b"))
+
+
+def _check_spacing(top: db.Cell, tech: Tech, cell: Cell) -> None:
+    layout = top.layout()
+    u = _Units(tech)
+    for layer, rule in ROUTED_SPACINGS:
+        region = db.Region(top.shapes(layout.layer(*tech.layer(layer)))).merged()
+        errors = region.space_check(u(tech.rule(rule)), False, db.Metrics.Euclidian)
+        if not errors.is_empty():
+            raise EngineError(cell.name, NAME, f"{rule}: lclayout left {errors.count()} {layer} spacing "
+                              f"violation(s), first near {_at(next(errors.each()).bbox(), tech)}")
 
 
 def _draw_pins(top: db.Cell, tech: Tech, cell: Cell, labels: dict[str, db.Point], width: float) -> None:

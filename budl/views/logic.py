@@ -1,5 +1,7 @@
-"""What a combinational cell does, for the views: its CDL functions parsed
-(budl.boolexpr), their truth table, timing arcs and Verilog text.
+"""What a cell does, for the views: its CDL functions parsed (budl.boolexpr),
+their truth table, timing arcs and Verilog text; for a dynamic cell also
+its output in every state (low while precharging) and its evaluation and
+precharge arcs.
 
 The Verilog writer, the datasheet and the Liberty writer share these, so
 that the views cannot disagree on what a cell does or on which side-input
