@@ -258,7 +258,7 @@ def xref_reasons(lvsdb: str | Path) -> list[str]:
         for pair in xref.each_net_pair(cp):
             if pair.status() != ok:
                 lay, sch = (n.name if n else "-" for n in (pair.first(), pair.second()))
-                reasons.append(f"{circuit}: net layout {lay} / schematic {sch}: {pair.status()} {pair.msg()}".rstrip())
+                reasons.append(f"{circuit}: net layout {lay} / schematic {sch}: {pair.status()}")
         for pair in xref.each_device_pair(cp):
             if pair.status() != ok:
                 lay, sch = (d.expanded_name() if d else "-" for d in (pair.first(), pair.second()))

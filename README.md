@@ -1,0 +1,82 @@
+# Budl
+
+A standard-cell library for the IHP SG13G2 open 130 nm kit, and the generator that builds it
+from hand-written transistor netlists (CDL): layout, LEF, Liberty (typ and slow), Verilog,
+CDL and a datasheet per cell.  The cells are the qmux of Rafati et al. (F = Ci1·In1 + Ci2·In2)
+in static, data-driven dynamic (D3L) and Domino form, the D3L control interface, and the
+flip-flops that bound a D3L shift/rotate array.
+
+## Two commands
+
+```sh
+make          # set up the venv, build every cell, sign it off, write the views and Liberty
+make test     # fast unit tests, then the sign-off run (rebuilds the cells, kit DRC/LVS, faults)
+```
+
+The machine must have the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), `$PYTHON_EXE`
+(the Python whose KLayout runs the kit's `run_drc.py` / `run_lvs.py`, default
+`/opt/eda/bin/python3`), and Magic, ngspice, Icarus, Yosys, OpenSTA and OpenROAD on `PATH`.
+Python 3.11 packages are pinned in `requirements.txt` and installed into `.venv` by `make`.
+`.ci/run` runs `make test` on a clean clone.
+
+Other targets: `make cells` (layouts, with DRC and LVS of every candidate), `make drc`
+(every built cell, and an abutment array: each cell between shipped cells in a row and a
+mirrored row), `make lvs`, `make xor` (no cell equals a shipped cell), `make lib`
+(Magic extraction, then characterisation at tt 1.20 V 25 C and ss 1.08 V 125 C),
+`make views` (LEF, Verilog, CDL, datasheets), `make block` (the shift/rotate block),
+`make unit`, `make signoff`.
+
+## What is where
+
+| path | what |
+|---|---|
+| `cells/<cell>/<cell>.cdl` | the hand-written netlist: the LVS reference and the source of everything else (`*.PININFO`, `*.FUNCTION`, `*.PRECHARGE`, `*.FF` lines) |
+| `cells/<cell>/<cell>.lef`, `lef/budl.lef` | LEF written from the layout |
+| `lib/budl_typ_1p20V_25C.lib`, `lib/budl_slow_1p08V_125C.lib` | Liberty from the extracted layouts |
+| `verilog/budl.v`, `cdl/budl.cdl` | models with specify blocks; all CDL in one file |
+| `reports/` | short committed reports: `cells.md`, `characterizer_validation.md`, `d3l_vs_domino.md`, `block.md` |
+| `build/` | everything rebuilt: GDS, DRC/LVS runs, extraction, datasheets, plots (not committed) |
+
+The package `budl/` has one job per module:
+
+| module | job |
+|---|---|
+| `tech.py` | the technology: every rule value read from the kit's rule table (`sg13g2_tech_default.json`), or, for the few values the maximal deck hard-codes, from the deck's own rule messages; layers from the kit's `sg13g2.lyp`; `budl tech --dump` lists each value with its rule name |
+| `template.py` | the frame: 3.78 um rows, 0.48 um sites, rails, ties under the rails, NWell and pSD edges measured on the kit's inv_1 so that cells abut |
+| `netlist.py` | CDL reader; every error names file and line |
+| `place.py` | folding and beam-search placement of the pMOS and nMOS rows (diffusion sharing) |
+| `route.py` | grid router on GatPoly, Metal1 and, only when a cell cannot be finished otherwise, Metal2; rip-up and reroute; pins as router terminals |
+| `engines/native.py`, `engines/lclayout_engine.py` | the two layout engines behind one interface |
+| `build.py` | both engines per cell, kit DRC and LVS of each result, the smallest clean one kept |
+| `checks.py`, `extract.py` | kit DRC/LVS, abutment arrays, XOR against the kit, Magic (or klayout-pex) extraction |
+| `spice.py`, `characterize.py`, `characterize_dynamic.py`, `sequential.py` | ngspice runner and NLDM characterisation |
+| `liberty.py`, `liberty_dynamic.py`, `views/` | Liberty, LEF, Verilog, CDL, datasheet writers |
+| `dynamic.py`, `d3l_measure.py`, `d3l_report.py` | the dynamic cells' pass marks and the D3L-versus-Domino measurements |
+
+## Choices, and where a named package was not served
+
+- **LibreCell lclayout**: the issue names 0.0.18, which PyPI does not serve; the nearest served
+  version is used (see `requirements-lclayout.txt`), in its own venv, with klayout 0.29.12
+  (lclayout crashes with klayout 0.30).  Its results go through the same DRC and LVS; the build
+  keeps the smaller clean layout of the two engines and says which in `reports/cells.md`.
+- **Extraction**: Magic is the default (0.4 s per cell, the kit's own magicrc, output devices as
+  `sg13_lv_nmos/pmos`).  klayout-pex 0.6 (`--2.5D`, Python 3.12 venv in `build/kpex-venv`,
+  `requirements-kpex.txt`) is selectable with `budl extract --engine kpex`; its Magic mode refuses
+  the Magic 8.3.629 on this machine.
+- **Liberty reproduction**: the characteriser reproduces the kit's own a22oi_1 and inv_1 tables
+  (see `reports/characterizer_validation.md`); the input edge is an inverter-shaped ramp scaled to
+  the table's 20-80 % slew.
+- **Metal2 inside cells**: the native router tries Metal1 only first, on the cheapest placements,
+  and allows Metal2 only when no Metal1-only route is found; `reports/cells.md` lists which cells
+  use it.
+
+## Checks and planted faults
+
+Every check can fail, and a planted fault proves it does (`tests/signoff/`):
+a rule table with Metal1 spacing below the kit's value regenerates a cell that the kit DRC
+rejects; a removed gate contact, a cut inner node and swapped inputs of an asymmetric cell are
+rejected by the kit LVS; a moved LEF pin is caught by the LEF-versus-layout check; a halved
+Liberty delay by re-simulation; a missing keeper by the dynamic hold mark; a shorted precharge
+transistor by the crowbar mark.  DRC errors are counted from the `.lyrdb`, never from a log;
+LVS is judged by the log and the `.lvsdb` cross-reference, because `run_lvs.py` exits 0 on a
+mismatch.
