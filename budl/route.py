@@ -193,8 +193,12 @@ class Router:
 
     def _make_shapes(self, step):
         if step[0] == "pin":
+            # The pin pad, and room on Metal2 above it for the block
+            # router's Via1 pad: no Metal2 of the cell may crowd a pin.
             _, i, j = step
-            return [(M1, _rect(self.xs[i], self.ys[j], *self.pin_half))]
+            pw, ph = self.rules.pad[(VIA1, M2)]
+            return [(M1, _rect(self.xs[i], self.ys[j], *self.pin_half)),
+                    (M2, _rect(self.xs[i], self.ys[j], pw / 2, ph / 2))]
         if step[0] == "edge":
             _, layer, a, b = step
             return [(layer, self._edge_rect(layer, a, b))]
@@ -409,9 +413,11 @@ class Router:
                 if step in seen:
                     continue
                 seen.add(step)
+                shapes = self._shapes(step)
                 if step[0] == "pin":
-                    out.pins[net] = self._shapes(step)[0][1]
-                for k, rect in self._shapes(step):
+                    out.pins[net] = shapes[0][1]
+                    shapes = shapes[:1]  # the Metal2 room stays empty
+                for k, rect in shapes:
                     if k in (CONT, VIA1):
                         x, y = (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
                         out.cuts.setdefault(net, []).append((k, x, y))
