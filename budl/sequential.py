@@ -408,10 +408,17 @@ class OutputJob:
         return m
 
 
+def quiet_inputs(ff: ffspec.FlipFlop, clock: int) -> dict[str, int]:
+    """Asynchronous pins off, data loading 0, the clock at `clock`."""
+    return {**ff.async_inactive(), **load_assignment(ff, 0), ff.clock: clock}
+
+
 @dataclass(frozen=True)
-class InputJob:
-    """Input capacitance of every input (one instance each, rising then falling edge at
-    one slew, the others still) and leakage in four states (one instance each)."""
+class CapacitanceJob:
+    """Input capacitance: each input rises then falls at one slew while the others are
+    still, in both clock levels (the clock pin itself once): one instance each.
+    The charge the pin's source delivers up to the input threshold, over that step
+    (as budl.characterize does for combinational cells)."""
     cdl: str
     spec: ch.CellSpec
     cond: Conditions
@@ -420,44 +427,122 @@ class InputJob:
 
     @property
     def label(self) -> str:
-        return f"{self.spec.name} input capacitance and leakage"
+        return f"{self.spec.name} input capacitance"
 
-    def leakage_states(self) -> list[tuple[int, int]]:
-        return [(clock, iq) for clock in (0, 1) for iq in (0, 1)]
+    def cases(self) -> list[tuple[str, int]]:
+        """(pin, clock level) of each instance."""
+        ff = flipflop(self.cdl)
+        return [(p, clock) for p in ff.inputs for clock in ((0,) if p == ff.clock else (0, 1))]
 
     def run(self) -> dict[str, float]:
-        ff, c, v = flipflop(self.cdl), self.cond, self.cond.voltage
+        ff, c = flipflop(self.cdl), self.cond
         slew = c.slews[CAP_SLEW_INDEX]
         g = spacing(c, self.shapes, slew)
-        before = int(ff.falling_edge)
-        quiet = {**ff.async_inactive(), **load_assignment(ff, 0), ff.clock: before}
         instances, lines = [], []
-        for k, pin in enumerate(ff.inputs):
-            waves = {p: Wave(level) for p, level in quiet.items()}
-            first = quiet[pin]
+        for k, (pin, clock) in enumerate(self.cases()):
+            waves = {p: Wave(level) for p, level in quiet_inputs(ff, clock).items()}
+            first = waves[pin].initial
             waves[pin] = Wave(first, [Edge(g, not first, slew), Edge(2 * g, bool(first), slew)])
             instances.append(Instance(waves))
-            for e, (t, rising) in enumerate(((g, not first), (2 * g, bool(first))), 1):
+            for t in (g, 2 * g):
+                rising = waves[pin].level_at(t) == 1
                 shape = self.shapes[0] if rising else self.shapes[1]
                 start = t + shape.u[0] * slew * c.pct("slew_derate_from_library")
-                lines.append(f".measure tran q{e}_{k} integ i(v{node(pin, k)}) from={start:.6g}n to={t:.6g}n")
-        base = len(instances)
-        for j, (clock, iq) in enumerate(self.leakage_states()):
-            k = base + j
-            waves = {p: Wave(level) for p, level in {**ff.async_inactive(), **load_assignment(ff, iq)}.items()}
-            # load iq with one active edge, then park the clock at `clock`
-            active_after = 1 - before
-            edges = [Edge(g, bool(active_after), slew)]
-            if clock != active_after:
-                edges.append(Edge(2 * g, bool(clock), slew))
-            waves[ff.clock] = Wave(before, edges)
-            instances.append(Instance(waves))
-            high = [p for p in ff.inputs if waves[p].level_at(4 * g)]
-            lines.append(f".measure tran i_{k} find i(vdd_{k}) at={4 * g:.6g}n")
-            lines += [f".measure tran i{p.lower()}_{k} find i(v{node(p, k)}) at={4 * g:.6g}n" for p in high]
-        text = deck(self.spec, c, self.shapes, instances, 4 * g, lines, tmax(c, slew),
-                    options=".option abstol=1e-16 gmin=1e-18")
-        return simulate(text, self.run_dir, c.mos, name="inputs")
+                edge = "rise" if rising else "fall"
+                lines.append(f".measure tran q{edge}_{k} integ i(v{node(pin, k)}) from={start:.6g}n to={t:.6g}n")
+        text = deck(self.spec, c, self.shapes, instances, 3 * g, lines, tmax(c, slew))
+        return simulate(text, self.run_dir, c.mos, name="capacitance")
+
+    def pins(self, m: dict[str, float]) -> list[liberty.InputPin]:
+        c, v = self.cond, self.cond.voltage
+        step = {"rise": c.pct("input_threshold_pct_rise") * v, "fall": (1 - c.pct("input_threshold_pct_fall")) * v}
+        caps: dict[str, dict[str, list[float]]] = {}
+        for k, (pin, _) in enumerate(self.cases()):
+            # ngspice's source current is positive into its + node: a charging pin draws negative current.
+            for edge, sign in (("rise", -1), ("fall", 1)):
+                caps.setdefault(pin, {}).setdefault(edge, []).append(sign * m[f"q{edge}_{k}"] / step[edge] * 1e12)
+        return [liberty.InputPin(p, float(np.mean(e["rise"])), float(np.mean(e["fall"])),
+                                 (min(e["rise"]), max(e["rise"])), (min(e["fall"]), max(e["fall"])))
+                for p, e in caps.items()]
+
+
+def internal_nets(subckt: str, ports: tuple[str, ...]) -> list[str]:
+    """Every net of an ngspice .subckt text that is no port (device terminals only)."""
+    nets: list[str] = []
+    for line in subckt.splitlines():
+        words = [w for w in line.split() if "=" not in w]
+        if not words or words[0][0].lower() not in "xcrm":
+            continue
+        ends = {"c": 3, "r": 3}.get(words[0][0].lower(), len(words) - 1)
+        nets += [w for w in words[1:ends] if w not in nets and w not in ports and w != "0"]
+    return nets
+
+
+@dataclass(frozen=True)
+class LeakageJob:
+    """Static power in four states (clock level x stored value), one instance each.
+
+    Some internal nodes of a flip-flop settle over microseconds after the
+    edges that set the state (measured: the supply current still falls from
+    5 nA to 0.34 nA between 7 ns and 1 us).  So a first run sets the states
+    and records every net; a second starts from the DC solution found near
+    those levels (.nodeset) with the inputs still, and reads the currents.
+    VDD and the sources holding inputs high count (gate leakage flows from them)."""
+    cdl: str
+    spec: ch.CellSpec
+    cond: Conditions
+    shapes: tuple[Shape, Shape]
+    run_dir: str
+
+    @property
+    def label(self) -> str:
+        return f"{self.spec.name} leakage"
+
+    def states(self) -> list[tuple[int, int]]:
+        return [(clock, iq) for clock in (0, 1) for iq in (0, 1)]
+
+    def inputs(self, clock: int, iq: int) -> dict[str, int]:
+        ff = flipflop(self.cdl)
+        levels = {**quiet_inputs(ff, clock), **load_assignment(ff, iq)}
+        return {p: levels[p] for p in ff.inputs}
+
+    def run(self) -> dict[str, float]:
+        ff, c = flipflop(self.cdl), self.cond
+        slew = c.slews[CAP_SLEW_INDEX]
+        g = spacing(c, self.shapes, slew)
+        before, after = int(ff.falling_edge), 1 - int(ff.falling_edge)
+        nets = internal_nets(self.spec.subckt, self.spec.ports)
+        setting, still, probes = [], [], []
+        for k, (clock, iq) in enumerate(self.states()):
+            levels = self.inputs(clock, iq)
+            waves = {p: Wave(v) for p, v in levels.items()}
+            edges = [Edge(g, bool(after), slew)] + ([Edge(2 * g, bool(clock), slew)] if clock != after else [])
+            waves[ff.clock] = Wave(before, edges)   # one active edge loads iq, then the clock parks
+            setting.append(Instance(waves))
+            still.append(Instance({p: Wave(v) for p, v in levels.items()}))
+            probes += [(k, n) for n in nets]
+        measures = [f".measure tran n{i} find v(x_{k}.{n}) at={3.9 * g:.6g}n" for i, (k, n) in enumerate(probes)]
+        m = simulate(deck(self.spec, c, self.shapes, setting, 4 * g, measures, tmax(c, slew)),
+                     self.run_dir, c.mos, name="leakage_set")
+        # Leakage is tens of pA: tighten the absolute current tolerance and gmin well below it.
+        options = [".option abstol=1e-16 gmin=1e-18"]
+        options += [f".nodeset v(x_{k}.{n})={m[f'n{i}']:.6g}" for i, (k, n) in enumerate(probes)]
+        lines = []
+        for k, (clock, iq) in enumerate(self.states()):
+            lines.append(f".measure tran i_{k} find i(vdd_{k}) at=1n")
+            lines += [f".measure tran i{p.lower()}_{k} find i(v{node(p, k)}) at=1n"
+                      for p, v in self.inputs(clock, iq).items() if v]
+        text = deck(self.spec, c, self.shapes, still, 1.0, lines, 0.1, options="\n".join(options))
+        return simulate(text, self.run_dir, c.mos, name="leakage")
+
+    def values(self, m: dict[str, float]) -> list[tuple[str, float]]:
+        ff, v = flipflop(self.cdl), self.cond.voltage
+        out = []
+        for k, (clock, iq) in enumerate(self.states()):
+            levels = self.inputs(clock, iq)
+            current = m[f"i_{k}"] + sum(m[f"i{p.lower()}_{k}"] for p, x in levels.items() if x)
+            out.append((_when(ff, levels, iq), -current * v * 1e12))
+        return out
 
 
 # ------------------------------------------------------------------ planning
@@ -469,7 +554,8 @@ def _dir(root: Path, cond: Conditions, name: str, *parts) -> str:
 def plan(cdl: str, spec: ch.CellSpec, cond: Conditions, shapes, root: Path, grid: seqliberty.Templates) -> list:
     ff = flipflop(cdl)
     args = (cdl, spec, cond, shapes)
-    jobs: list = [InputJob(*args, _dir(root, cond, spec.name, "inputs"))]
+    jobs: list = [CapacitanceJob(*args, _dir(root, cond, spec.name, "capacitance")),
+                  LeakageJob(*args, _dir(root, cond, spec.name, "leakage"))]
     for trigger in [ff.clock] + ff.async_pins:
         jobs += [OutputJob(*args, trigger, s, cond.loads, _dir(root, cond, spec.name, trigger, f"s{i}"))
                  for i, s in enumerate(cond.slews)]
@@ -507,25 +593,6 @@ def _when(ff: ffspec.FlipFlop, inputs: dict[str, int], iq: int) -> str:
     return "&".join(p if v else f"!{p}" for p, v in list(inputs.items()) + list(outs.items()))
 
 
-def _capacitances(ff, job: InputJob, m: dict, cond: Conditions) -> list[liberty.InputPin]:
-    v = cond.voltage
-    pins = []
-    for k, pin in enumerate(ff.inputs):
-        first = job_quiet_level(ff, pin)
-        # edge 1 goes away from `first`; charge into the pin is -i(v) (current into the source's + node).
-        step_rise = cond.pct("input_threshold_pct_rise") * v
-        step_fall = (1 - cond.pct("input_threshold_pct_fall")) * v
-        q_rise, q_fall = (m[f"q1_{k}"], m[f"q2_{k}"]) if first == 0 else (m[f"q2_{k}"], m[f"q1_{k}"])
-        rise, fall = -q_rise / step_rise * 1e12, q_fall / step_fall * 1e12
-        pins.append(liberty.InputPin(pin, rise, fall, (rise, rise), (fall, fall)))
-    return pins
-
-
-def job_quiet_level(ff: ffspec.FlipFlop, pin: str) -> int:
-    quiet = {**ff.async_inactive(), **load_assignment(ff, 0), ff.clock: int(ff.falling_edge)}
-    return quiet[pin]
-
-
 def collect(cdl: str, spec: ch.CellSpec, cond: Conditions, grid: seqliberty.Templates, jobs: list,
             results: dict) -> seqliberty.FFCellData:
     ff = flipflop(cdl)
@@ -537,15 +604,10 @@ def collect(cdl: str, spec: ch.CellSpec, cond: Conditions, grid: seqliberty.Temp
     constraints: dict[tuple, dict[tuple[float, float], float]] = {}
     for job in jobs:
         m = results[job]
-        if isinstance(job, InputJob):
-            pins = _capacitances(ff, job, m, cond)
-            base = len(ff.inputs)
-            for j, (clock, iq) in enumerate(job.leakage_states()):
-                k = base + j
-                inputs = {**ff.async_inactive(), **load_assignment(ff, iq), ff.clock: clock}
-                inputs = {p: inputs[p] for p in ff.inputs}
-                current = m[f"i_{k}"] + sum(m[f"i{p.lower()}_{k}"] for p in ff.inputs if inputs[p])
-                leakage.append((_when(ff, inputs, iq), -current * v * 1e12))
+        if isinstance(job, CapacitanceJob):
+            pins = job.pins(m)
+        elif isinstance(job, LeakageJob):
+            leakage = job.values(m)
         elif isinstance(job, OutputJob):
             _, edges, _, _ = job.plan()
             for k, (out, load) in enumerate((o, l) for o in ff.outputs for l in job.loads):

@@ -38,7 +38,7 @@ from budl.netlist import SUPPLIES, Cell
 from budl.tech import Tech
 
 NAME = "lclayout"
-TIMEOUT_S = 300
+TIMEOUT_S = 120  # qmux_1 takes 7 s; what has not routed in 2 minutes has not routed in 5 either
 HASH_SEED = "1"
 ROUTE_MAX_ITER = 400
 # lclayout's SMT placer keeps facing n and p gates on the same net, so no

@@ -24,7 +24,7 @@ from budl.route import CONT, M1, M2, POLY, VIA1, LAYER_NAMES, NetRequest, Router
 from budl.tech import Tech
 
 NAME = "native"
-ORDERS_PER_PLACEMENT = 3
+ORDERS_PER_PLACEMENT = 6
 M1_ONLY_PLACEMENTS = 3
 
 
@@ -244,15 +244,26 @@ def _orders(requests: list[NetRequest], xs, count: int, seed: int = 1):
         yield order
 
 
-def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool):
+def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool, log=print):
+    """The drawn cell of the first net order that routes and passes
+    self_check, or None."""
     xs, ys = _grid(geo, tech)
     requests = _requests(geo, cell, xs, ys)
     for order in _orders(requests, xs, ORDERS_PER_PLACEMENT):
         router = _router(geo, tech, xs, ys)
         try:
-            return router.route(order, allow_metal2=allow_m2)
+            routed = router.route(order, allow_metal2=allow_m2)
         except RoutingError:
             continue
+        layout = db.Layout()
+        layout.dbu = tech.rules["grid"] / 5
+        top = layout.create_cell(cell.name)
+        draw(geo, routed, cell, tech, top)
+        problems = self_check(top, tech)
+        if problems:
+            log(f"  {cell.name}: a route drawn with {', '.join(problems)}; trying another net order")
+            continue
+        return layout, routed
     return None
 
 
@@ -292,10 +303,17 @@ def draw(geo: Geometry, routed, cell: Cell, tech: Tech, top: db.Cell) -> None:
     space = {POLY: r("Gat.b"), M1: r("M1.b"), M2: r("M2.b")}
     for lyr, nets in metal.items():
         d = int(round(space[lyr] / 2 / layout.dbu))
-        for net, rects in nets.items():
-            # Close the notches that same-net shapes leave between them.
-            reg = region(rects).sized(d).sized(-d)
-            top.shapes(layer(LAYER_NAMES[lyr])).insert(reg)
+        drawn = {net: region(rects) for net, rects in nets.items()}
+        for net, reg in drawn.items():
+            # Close the notches that same-net shapes leave between them, but
+            # never with fill that would crowd another net.
+            others = db.Region()
+            for other, oreg in drawn.items():
+                if other != net:
+                    others += oreg
+            fill = reg.sized(d, d, 5).sized(-d, -d, 5) - reg  # square corners fill diagonal gaps too
+            fill -= others.sized(2 * d)
+            top.shapes(layer(LAYER_NAMES[lyr])).insert((reg + fill).merged())
     pin, text = layer("Metal1.pin"), layer("Metal1.text")
     f = geo.frame
     for net, y in (("VSS", 0.0), ("VDD", f.height)):
@@ -304,6 +322,26 @@ def draw(geo: Geometry, routed, cell: Cell, tech: Tech, top: db.Cell) -> None:
     for net, (x1, y1, x2, y2) in routed.pins.items():
         top.shapes(pin).insert(db.DBox(x1, y1, x2, y2))
         top.shapes(text).insert(db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def self_check(top: db.Cell, tech: Tech) -> list[str]:
+    """Spacing and area on the routing layers, merged over all nets: the
+    router keeps nets apart, but two pieces of one net that are not joined on
+    a layer must keep their spacing too.  The kit DRC remains the sign-off."""
+    layout = top.layout()
+    r = tech.rule
+    found = []
+    for name, space, area in (("Metal1", "M1.b", "M1.d"), ("Metal2", "M2.b", "M2.d"), ("GatPoly", "Gat.b", "Gat.e")):
+        reg = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
+        if reg.is_empty():
+            continue
+        gaps = reg.space_check(int(round(r(space) / layout.dbu)))
+        if gaps.count():
+            found.append(f"{gaps.count()} x {space}")
+        small = reg.with_area(0, int(round(r(area) / layout.dbu ** 2)), False)
+        if small.count():
+            found.append(f"{small.count()} x {area}")
+    return found
 
 
 def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print) -> LayoutResult:
@@ -320,15 +358,12 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print) -> LayoutResult
         placement = placements[k]
         sites = int(-(-round(placement.width, 3) // f.site))
         geo = Geometry(placement, tech, round(sites * f.site, 3), free_track)
-        routed = route_placement(geo, cell, tech, allow_m2)
-        if routed is None:
+        found = route_placement(geo, cell, tech, allow_m2, log)
+        if found is None:
             log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites, "
                 f"{'Metal2 allowed' if allow_m2 else 'Metal1 only'}) does not route")
             continue
-        layout = db.Layout()
-        layout.dbu = tech.rules["grid"] / 5
-        top = layout.create_cell(cell.name)
-        draw(geo, routed, cell, tech, top)
+        layout, routed = found
         out_gds = Path(out_gds)
         out_gds.parent.mkdir(parents=True, exist_ok=True)
         tmp = out_gds.with_suffix(".tmp.gds")

@@ -68,10 +68,11 @@ def _lookup(lib: liberty.Group, table: liberty.Group, slew: float, load: float, 
     return float(np.interp(slew, indexes[0], along_load))
 
 
-def _default_arc(groups: list[liberty.Group], related: str) -> liberty.Group | None:
-    """The arc without `when` (the default one), else the first conditional one."""
+def _arcs_in_order(groups: list[liberty.Group], related: str) -> list[liberty.Group]:
+    """The arcs of one related pin, those without `when` (the default ones) first.
+    A dynamic cell splits one pin's arcs over a rise group and a fall group."""
     mine = [g for g in groups if g.attrs.get("related_pin") == related]
-    return next((g for g in mine if "when" not in g.attrs), mine[0] if mine else None)
+    return [g for g in mine if "when" not in g.attrs] + [g for g in mine if "when" in g.attrs]
 
 
 def corner_numbers(lib_path: str | Path, cell_name: str, points: list[tuple[float, float]],
@@ -90,11 +91,11 @@ def corner_numbers(lib_path: str | Path, cell_name: str, points: list[tuple[floa
     for out in (p for p in pins if p.attrs.get("direction") == "output"):
         related = dict.fromkeys(g.attrs.get("related_pin", "") for g in out.all("timing"))
         for rel in related:
-            timing = _default_arc(out.all("timing"), rel)
-            power = _default_arc(out.all("internal_power"), rel)
+            timing = _arcs_in_order(out.all("timing"), rel)
+            power = _arcs_in_order(out.all("internal_power"), rel)
             for slew, load in points:
-                def value(group, kind):
-                    tab = next((t for t in group.groups if t.kind == kind), None) if group else None
+                def value(groups, kind):
+                    tab = next((t for g in groups for t in g.groups if t.kind == kind), None)
                     return _lookup(lib, tab, slew, load, where) if tab is not None else float("nan")
                 arcs.append(ArcPoint(rel, out.name, slew, load,
                                      *(value(timing, k) for k in liberty.TIMING_TABLES),

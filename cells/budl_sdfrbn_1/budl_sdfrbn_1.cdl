@@ -10,10 +10,10 @@
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
 * clock phases
-MN0 cn CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MP0 cn CLK VDD VDD sg13_lv_pmos w=0.64u l=0.13u
-MN1 c1 cn VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MP1 c1 cn VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 * scan mux: x = SCE ? SCD : D
 MN2 sceb SCE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP2 sceb SCE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
@@ -24,9 +24,9 @@ MP4 x sceb SCD VDD sg13_lv_pmos w=0.42u l=0.13u
 * master: open while CLK is high
 MN5 m1 c1 x VSS sg13_lv_nmos w=0.42u l=0.13u
 MP5 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
-MN6 m2 m1 na VSS sg13_lv_nmos w=0.64u l=0.13u
-MN7 na RESET_B VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MP6 m2 m1 VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MN6 m2 m1 na VSS sg13_lv_nmos w=0.84u l=0.13u
+MN7 na RESET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP6 m2 m1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MP7 m2 RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MN8 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
 MN9 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
@@ -34,9 +34,9 @@ MP8 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
 MP9 pb m2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 * slave: open while CLK is low
 MN10 s1 cn m2 VSS sg13_lv_nmos w=0.64u l=0.13u
-MP10 s1 c1 m2 VDD sg13_lv_pmos w=0.64u l=0.13u
-MN11 s2 s1 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MP11 s2 s1 VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MP10 s1 c1 m2 VDD sg13_lv_pmos w=1.12u l=0.13u
+MN11 s2 s1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP11 s2 s1 VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 MN12 s1 c1 nc VSS sg13_lv_nmos w=0.42u l=0.13u
 MN13 nc s2 nd VSS sg13_lv_nmos w=0.42u l=0.13u
 MN14 nd RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
@@ -44,8 +44,8 @@ MP12 s1 cn pc VDD sg13_lv_pmos w=0.42u l=0.13u
 MP13 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 * outputs
-MN15 Q s1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN15 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP15 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MN16 Q_N s2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MP16 Q_N s2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN16 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP16 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 .ENDS

@@ -1,0 +1,51 @@
+* budl_edfrbn_1: enable flip-flop, falling-edge clock, asynchronous active-low reset, Q and Q_N,
+* drive x1.  When CLK falls it loads D if DE=1 and keeps its state if DE=0; RESET_B=0 clears
+* Q at once.  Structure (34 devices): clock inverters cn=!CLK, c1=!cn; enable mux of two
+* transmission gates choosing D or the slave's s2 (the stored value); master latch open while
+* CLK is high (TG into m1, m2=NAND(m1,RESET_B), clocked-inverter feedback); slave latch open
+* while CLK is low (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
+.SUBCKT budl_edfrbn_1 Q Q_N CLK D DE RESET_B VDD VSS
+*.PININFO CLK:I D:I DE:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
+*.FF IQ IQN clocked_on=!CLK next_state=(DE&D)|(!DE&IQ) clear=!RESET_B
+*.FUNCTION Q = IQ
+*.FUNCTION Q_N = IQN
+* clock phases
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+* enable mux: x = DE ? D : s2 (s2 carries the stored value IQ)
+MN2 deb DE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP2 deb DE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN3 x DE D VSS sg13_lv_nmos w=0.42u l=0.13u
+MP3 x deb D VDD sg13_lv_pmos w=0.42u l=0.13u
+MN4 x deb s2 VSS sg13_lv_nmos w=0.42u l=0.13u
+MP4 x DE s2 VDD sg13_lv_pmos w=0.42u l=0.13u
+* master: open while CLK is high
+MN5 m1 c1 x VSS sg13_lv_nmos w=0.42u l=0.13u
+MP5 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
+MN6 m2 m1 na VSS sg13_lv_nmos w=0.84u l=0.13u
+MN7 na RESET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP6 m2 m1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP7 m2 RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN8 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
+MN9 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP8 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
+MP9 pb m2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* slave: open while CLK is low
+MN10 s1 cn m2 VSS sg13_lv_nmos w=0.64u l=0.13u
+MP10 s1 c1 m2 VDD sg13_lv_pmos w=1.12u l=0.13u
+MN11 s2 s1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP11 s2 s1 VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN12 s1 c1 nc VSS sg13_lv_nmos w=0.42u l=0.13u
+MN13 nc s2 nd VSS sg13_lv_nmos w=0.42u l=0.13u
+MN14 nd RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP12 s1 cn pc VDD sg13_lv_pmos w=0.42u l=0.13u
+MP13 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* outputs
+MN15 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP15 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN16 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP16 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+.ENDS
