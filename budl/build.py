@@ -51,7 +51,17 @@ class CellBuild:
 
 
 def cell_names(root: Path = ROOT) -> list[str]:
-    return sorted(p.name for p in (root / "cells").iterdir() if (p / f"{p.name}.cdl").is_file())
+    """The library's cells, as cells/library.txt lists them."""
+    listing = root / "cells" / "library.txt"
+    names = []
+    for no, line in enumerate(listing.read_text().splitlines(), 1):
+        name = line.split("#", 1)[0].strip()
+        if not name:
+            continue
+        if not (root / "cells" / name / f"{name}.cdl").is_file():
+            raise FileNotFoundError(f"{listing}:{no}: no cells/{name}/{name}.cdl")
+        names.append(name)
+    return names
 
 
 def cdl_path(cell: str, root: Path = ROOT) -> Path:

@@ -16,7 +16,6 @@ waveforms, sample times and the outputs budl.ffspec.Behaviour expects, and
 """
 from __future__ import annotations
 
-import random
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -159,48 +158,35 @@ def functional_steps(ff: ffspec.FlipFlop, steps: list[dict[str, int]], step_ns: 
 
 def run_functional(ff: ffspec.FlipFlop, spec: CellSpec, cond: Conditions, shapes: tuple[Shape, Shape],
                    run: Functional, run_dir: str | Path, name: str = "functional") -> list[str]:
-    """Simulate one functional program; return the mismatches (empty when all samples agree)."""
-    measures = [f".measure tran s{j}_{o} find v({node(out, 0)}) at={t:.6g}n"
-                for j, t in enumerate(run.samples) for o, out in enumerate(spec.outputs)]
+    """Simulate one functional program; return the mismatches (empty when all agree).
+
+    Each output must be at the expected rail at every sample and, between two
+    samples that expect the same level, must not leave that rail on the way
+    (a glitch, e.g. at a clock edge while a set or reset holds the state)."""
+    measures = []
+    for j, t in enumerate(run.samples):
+        for o, out in enumerate(spec.outputs):
+            y = f"v({node(out, 0)})"
+            measures.append(f".measure tran s{j}_{o} find {y} at={t:.6g}n")
+            if j:
+                span = f"from={run.samples[j - 1]:.6g}n to={t:.6g}n"
+                measures += [f".measure tran hi{j}_{o} max {y} {span}", f".measure tran lo{j}_{o} min {y} {span}"]
     text = deck(spec, cond, shapes, [run.instance], run.samples[-1] + SAMPLE_BEFORE_NS, measures)
     m = simulate(text, run_dir, cond.mos, name=name)
     v = cond.voltage
     errors = []
     for j, (t, want) in enumerate(zip(run.samples, run.expected)):
+        state = " ".join(f"{p}={run.states[j][p]}" for p in ff.inputs)
         for o, out in enumerate(spec.outputs):
             got = m[f"s{j}_{o}"]
             level = 1 if got > (1 - LOGIC_MARGIN) * v else 0 if got < LOGIC_MARGIN * v else None
             if want[out] is not None and level != want[out]:
-                state = " ".join(f"{p}={run.states[j][p]}" for p in ff.inputs)
                 errors.append(f"{spec.name}: {out} = {got:.3f} V at {t:.3f} ns, expected {want[out]} "
                               f"(step {j}: {state})")
+            elif j and want[out] is not None and run.expected[j - 1][out] == want[out]:
+                worst = m[f"lo{j}_{o}"] if want[out] else m[f"hi{j}_{o}"]
+                if abs(worst - want[out] * v) > LOGIC_MARGIN * v:
+                    errors.append(f"{spec.name}: {out} glitches to {worst:.3f} V between {run.samples[j - 1]:.3f} "
+                                  f"and {t:.3f} ns while it should stay {want[out]} (step {j}: {state})")
     return errors
 
-
-def random_steps(ff: ffspec.FlipFlop, cycles: int, seed: int, async_rate: float = 0.3) -> list[dict[str, int]]:
-    """Input states for a functional run: each cycle changes the data pins while the
-    clock waits before its active edge, makes the active edge, returns the clock;
-    asynchronous pins toggle at random in either clock phase (so they are
-    asserted, released and held across edges in both phases)."""
-    rng = random.Random(seed)
-    clock = ff.clock
-    before = 1 if ff.falling_edge else 0   # the level that precedes the active edge
-    state = {p: 0 for p in ff.inputs}
-    state.update(ff.async_inactive())
-    state[clock] = before
-    steps = [dict(state)]
-
-    def step(**changes):
-        state.update(changes)
-        steps.append(dict(state))
-
-    for _ in range(cycles):
-        step(**{p: rng.randint(0, 1) for p in ff.data_pins})
-        step(**{clock: 1 - before})
-        for level in (before, None):
-            if ff.async_pins and rng.random() < async_rate:
-                pin = rng.choice(ff.async_pins)
-                step(**{pin: 1 - state[pin]})
-            if level is not None:
-                step(**{clock: level})
-    return steps

@@ -22,6 +22,7 @@ evaluated with the inputs just before the edge, when clocked_on rises.
 """
 from __future__ import annotations
 
+import random
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -224,10 +225,10 @@ class Behaviour:
             changed = [p for p in ff.data_pins if inputs[p] != self.inputs[p]]
             if changed:
                 raise FFError(f"{ff.name}: {', '.join(changed)} change together with the clock edge")
-            if self.iq is None and ff.iq in ff.next_state.inputs:
-                self.iq = None  # loading from an unknown state stays unknown
-            else:
-                self.iq = ff.next_state.eval({**self.inputs, ff.iq: self.iq or 0, ff.iqn: 1 - (self.iq or 0)})
+            # From an unknown state the result is known only where next_state does not depend on it.
+            olds = (0, 1) if self.iq is None else (self.iq,)
+            loads = {ff.next_state.eval({**self.inputs, ff.iq: q, ff.iqn: 1 - q}) for q in olds}
+            self.iq = loads.pop() if len(loads) == 1 else None
             self.iqn = None if self.iq is None else 1 - self.iq
         self.inputs = dict(inputs)
         return self.outputs()
@@ -243,3 +244,32 @@ class Behaviour:
 
 def _both_value(code: str, old: int | None) -> int | None:
     return {"L": 0, "H": 1, "N": old, "T": None if old is None else 1 - old, "X": None}[code]
+
+
+def random_steps(ff: FlipFlop, cycles: int, seed: int, async_rate: float = 0.3) -> list[dict[str, int]]:
+    """Input states for a functional run: each cycle changes the data pins while the
+    clock waits before its active edge, makes the active edge, returns the clock;
+    asynchronous pins toggle at random in either clock phase (so they are
+    asserted, released and held across edges in both phases)."""
+    rng = random.Random(seed)
+    clock = ff.clock
+    before = 1 if ff.falling_edge else 0   # the level that precedes the active edge
+    state = {p: 0 for p in ff.inputs}
+    state.update(ff.async_inactive())
+    state[clock] = before
+    steps = [dict(state)]
+
+    def step(**changes):
+        state.update(changes)
+        steps.append(dict(state))
+
+    for _ in range(cycles):
+        step(**{p: rng.randint(0, 1) for p in ff.data_pins})
+        step(**{clock: 1 - before})
+        for level in (before, None):
+            if ff.async_pins and rng.random() < async_rate:
+                pin = rng.choice(ff.async_pins)
+                step(**{pin: 1 - state[pin]})
+            if level is not None:
+                step(**{clock: level})
+    return steps

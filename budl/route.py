@@ -136,8 +136,8 @@ class RoutingError(Exception):
 
 
 class Router:
-    COST = {POLY: 3.0, M1: 1.0, M2: 4.0}
-    CUT_COST = {CONT: 1.5, VIA1: 6.0}
+    COST = {POLY: 3.0, M1: 1.0, M2: 8.0}
+    CUT_COST = {CONT: 1.5, VIA1: 12.0}
     RETRIES = 4
     REACH = 0.6  # um: no step shape reaches further than this from its nodes, spacing included
     PIN_COST = 2.0

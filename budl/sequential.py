@@ -18,8 +18,10 @@ Criteria (one each, stated in docs/flipflops.md):
 - setup, hold, recovery, clock pulse widths: the output reaches its new
   value no later than 10 % after its nominal delay (the delay with the
   constrained event far from the edge), and holds it to the end;
-- removal: the output stays within 10 % of the supply of its cleared or
-  preset level through and after the edge;
+- removal, and setup or hold of a pin whose level to be loaded is the
+  state itself (an enable turning off before the edge or on after it): the
+  output stays within 10 % of the supply of its level through and after
+  the edge (the other timing would have moved it);
 - asynchronous pulse width: the output reaches the forced level within
   10 % of its nominal delay and keeps it after the release.
 
@@ -51,9 +53,10 @@ from budl.spice import SimulationError, simulate
 KIT_CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 KIT_MPW_TEMPLATE = "mpw_CONSTRAINT_4x4"
 DELAY_FACTOR = 1.10        # pass: delay within 10 % of nominal
-DEVIATION = 0.10           # removal pass: output within 10 % of the supply of its forced level
+DEVIATION = 0.10           # `holds_output` pass: output within 10 % of the supply of its level
 TOLERANCE_NS = 0.003
 MAX_RUNS = 40
+FIRST_BRACKET_NS, FIRST_BRACKET_PER_SLEW = 0.4, 0.8  # first search bracket: +-(a + b * (sum of the two slews))
 SETTLE_NS = 1.0            # quiet time after the slowest edge's tail
 ENERGY_WINDOW = (0.25, 0.6)  # energy of an edge: from this fraction of a spacing before it to this after
 OUTPUT_SETTLE_NS = 6.0     # added to the spacing of delay runs: the largest load's output edge
@@ -117,26 +120,34 @@ def output_level(ff: ffspec.FlipFlop, out: str, iq: int) -> int:
 
 @dataclass(frozen=True)
 class DataCase:
-    """How a data pin is tested: the other data pins, the state before the edge and the state after it."""
+    """How a data pin is tested: the other data pins, the state before the edge and the
+    state the edge must load.  `steady`: the level to be loaded is the state itself (an
+    enable falling before the edge, or rising after it): the output must then stay put,
+    where the other level would have moved it."""
     side: tuple[tuple[str, int], ...]
     iq0: int
     expected: int
+    steady: bool = False
 
 
 def data_case(ff: ffspec.FlipFlop, pin: str, rising: bool, kind: str) -> DataCase:
-    """Setup: the new level changes what is loaded and the old one would not change the state.
-    Hold: the other way round (the old level must be loaded)."""
+    """Setup: the pin's new level must be loaded; hold: its old level.  Preferred is a state
+    where the level to be loaded changes the state and the other does not (the output
+    moves when the constraint is met); else one where the other level would move it."""
     new, old = int(rising), 1 - int(rising)
     others = [p for p in ff.data_pins if p != pin]
+    cases = []
     for levels in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, levels))
         for iq0 in (0, 1):
             state = {**side, ff.iq: iq0, ff.iqn: 1 - iq0}
             after_new = ff.next_state.eval({**state, pin: new})
             after_old = ff.next_state.eval({**state, pin: old})
-            captured, other = (after_new, after_old) if kind == "setup" else (after_old, after_new)
-            if captured != iq0 and other == iq0:
-                return DataCase(tuple(side.items()), iq0, captured)
+            wanted, other = (after_new, after_old) if kind == "setup" else (after_old, after_new)
+            if wanted != other:
+                cases.append(DataCase(tuple(side.items()), iq0, wanted, steady=wanted == iq0))
+    for case in sorted(cases, key=lambda c: c.steady):
+        return case
     raise CharacterizeError(f"{ff.where}: no state of {ff.name} in which {pin} {kind} can be seen")
 
 
@@ -187,9 +198,15 @@ class ConstraintJob:
         g = spacing(self.cond, self.shapes, self.pin_slew, self.clock_slew)
         return g, g / 2, 1.5 * g, 2.5 * g, 3.5 * g
 
-    def bracket(self) -> tuple[float, float]:
+    def bracket(self, wide: bool = False) -> tuple[float, float]:
+        """Where the limit is searched: a first guess that grows with the slews (measured
+        limits lie well inside it), or, `wide`, all the room the stimulus leaves."""
         g = self.times()[0]
-        return (0.0, g / 2) if self.kind.startswith("pulse") else (-g / 2, g / 2)
+        half = g / 2
+        if not wide:
+            derate = self.cond.pct("slew_derate_from_library")
+            half = min(half, FIRST_BRACKET_NS + FIRST_BRACKET_PER_SLEW * (self.pin_slew + self.clock_slew) * derate)
+        return (0.0, half) if self.kind.startswith("pulse") else (-half, half)
 
     def instance(self, tau: float) -> tuple[Instance, str, int]:
         """The stimulus at constraint value tau; (instance, observed output, its level when passing)."""
@@ -240,6 +257,12 @@ class ConstraintJob:
         out = observed_output(ff)
         return Instance(waves, {}), out, output_level(ff, out, expected)
 
+    def holds_output(self) -> bool:
+        """Whether passing means the output stays put (else: it moves in time)."""
+        if self.kind in ("setup", "hold"):
+            return data_case(flipflop(self.cdl), self.pin, self.rising, self.kind).steady
+        return self.kind == "removal"
+
     def trigger(self) -> tuple[str, bool]:
         """The pin and edge direction that start the measured output change."""
         ff = flipflop(self.cdl)
@@ -249,9 +272,9 @@ class ConstraintJob:
 
     def nominal_delay(self) -> float:
         """Delay (ns) from the trigger's 50 % point to the output's, the constrained event far away."""
-        if self.kind == "removal":
+        if self.holds_output():
             return 0.0
-        inst, out, level = self.instance(self.bracket()[1])
+        inst, out, level = self.instance(self.bracket(wide=True)[1])
         t3 = self.times()[3]
         g = self.times()[0]
         pin, rising = self.trigger()
@@ -288,7 +311,7 @@ class ConstraintJob:
         result = []
         for k, level in enumerate(levels):
             rail = level * v
-            if self.kind == "removal":
+            if self.holds_output():
                 result.append(DEVIATION * v - max(abs(m[f"hi{k}"] - rail), abs(m[f"lo{k}"] - rail)))
             elif abs(m[f"e{k}"] - rail) > DEVIATION * v:
                 result.append(-v / 2)
@@ -301,6 +324,9 @@ class ConstraintJob:
         nominal = self.nominal_delay()
         lo, hi = self.bracket()
         f_lo, f_hi = self.margins([lo, hi], nominal, 0)
+        if (f_lo >= 0 or f_hi < 0) and self.bracket(wide=True) != (lo, hi):
+            lo, hi = self.bracket(wide=True)
+            f_lo, f_hi = self.margins([lo, hi], nominal, 0)
         if f_lo >= 0 or f_hi < 0:
             raise CharacterizeError(f"{self.run_dir}: the search bracket [{lo:g}, {hi:g}] ns does not hold the "
                                     f"limit (margins at the ends {f_lo:.3g}, {f_hi:.3g} V)")

@@ -341,6 +341,11 @@ def self_check(top: db.Cell, tech: Tech) -> list[str]:
         small = reg.with_area(0, int(round(r(area) / layout.dbu ** 2)), False)
         if small.count():
             found.append(f"{small.count()} x {area}")
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("GatPoly"))))
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
+    near = (poly - activ).separation_check(activ, int(round(r("Gat.d") / layout.dbu))).with_distance(1, None, False)
+    if near.count():
+        found.append(f"{near.count()} x Gat.d")
     return found
 
 

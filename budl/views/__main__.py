@@ -11,7 +11,7 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
-from budl import liberty
+from budl import build, liberty
 from budl import tech as techmod
 from budl.views import cdl, datasheet, lef, verilog
 
@@ -44,7 +44,8 @@ def main(argv: list[str] | None = None) -> int:
     root = Path(args.root)
     points = [tuple(p) for p in args.point or [(0.0966, 0.0234)]]
     tech = techmod.load()
-    cells = cdl.read_cells(root / "cells")
+    listed = set(build.cell_names(root))
+    cells = [c for c in cdl.read_cells(root / "cells") if c.name in listed]
     entries = []
     for cell in cells:
         gds = Path(args.gds.format(cell=cell.name))
@@ -55,7 +56,7 @@ def main(argv: list[str] | None = None) -> int:
         entries.append((cell, gds))
     for out, text in ((root / "lef" / "budl.lef", lef.library_lef(entries, tech)),
                       (root / "verilog" / "budl.v", verilog.library(cells)),
-                      (root / "cdl" / "budl.cdl", cdl.library(root / "cells"))):
+                      (root / "cdl" / "budl.cdl", cdl.library(root / "cells", sorted(listed)))):
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
         print(f"[views] wrote {out}", flush=True)

@@ -24,10 +24,13 @@ def read_cells(cells_dir: str | Path) -> list[netlist.Cell]:
     return [netlist.read(path, path.stem) for path in cell_files(cells_dir)]
 
 
-def library(cells_dir: str | Path) -> str:
+def library(cells_dir: str | Path, names: list[str] | None = None) -> str:
+    """All cells' CDL in one file (only `names`, when given)."""
     parts = ["* Budl standard cells: the hand-written CDL of every cell (LVS reference).",
              "* Gathered by budl.views.cdl from cells/<cell>/<cell>.cdl; edit those, not this file.", ""]
     for path in cell_files(cells_dir):
+        if names is not None and path.stem not in names:
+            continue
         netlist.read(path, path.stem)
         parts += [f"* from cells/{path.parent.name}/{path.name}", path.read_text().strip(), ""]
     return "\n".join(parts)

@@ -51,6 +51,21 @@ class LayoutPins:
     layers: dict[str, db.Region] = field(default_factory=dict)  # OBS_LAYERS, merged
     source: str = ""
 
+    def port_layers(self, label: str) -> dict[str, db.Region]:
+        """All metal of a pin's net, per layer: its Metal1, and the Via1 and
+        Metal2 (and further Metal1) it reaches through Via1.  All of it goes
+        into the PORT, so that the block router may land on any of it and
+        never sees the pin's own metal as an obstruction."""
+        m1, via, m2 = self.nets[label], self.layers["Via1"], self.layers["Metal2"]
+        while True:
+            cuts = via.interacting(m1)
+            upper = m2.interacting(cuts)
+            grown = m1 + self.metal1.interacting(via.interacting(upper))
+            if (grown.merged() - m1).is_empty():
+                return {"Metal1": m1, "Via1": via.interacting(upper) if not upper.is_empty() else cuts,
+                        "Metal2": upper}
+            m1 = grown.merged()
+
 
 def _region(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> db.Region:
     return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
@@ -179,13 +194,18 @@ def macro(pins: LayoutPins, cell: netlist.Cell, tech: techmod.Tech | None = None
             lines.append("    SHAPE ABUTMENT ;")
         if port in areas and areas[port] > 0:
             lines += ["    ANTENNAMODEL OXIDE1 ;", f"    ANTENNAGATEAREA {areas[port]:g} LAYER Metal1 ;"]
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [_rect_line(r, dbu, "        ") for r in rectangles(pins.nets[port], where)]
+        lines.append("    PORT")
+        for layer, region in pins.port_layers(port).items():
+            if not region.is_empty():
+                lines.append(f"      LAYER {layer} ;")
+                lines += [_rect_line(r, dbu, "        ") for r in rectangles(region, where)]
         lines += ["    END", f"  END {port}"]
-    port_metal = db.Region()
-    for net in pins.nets.values():
-        port_metal += net
-    obs = {"Metal1": pins.metal1 - port_metal, "Via1": pins.layers["Via1"], "Metal2": pins.layers["Metal2"]}
+    in_ports = {"Metal1": db.Region(), "Via1": db.Region(), "Metal2": db.Region()}
+    for port in pins.nets:
+        for layer, region in pins.port_layers(port).items():
+            in_ports[layer] += region
+    obs = {"Metal1": pins.metal1 - in_ports["Metal1"], "Via1": pins.layers["Via1"] - in_ports["Via1"],
+           "Metal2": pins.layers["Metal2"] - in_ports["Metal2"]}
     if any(not r.is_empty() for r in obs.values()):
         lines.append("  OBS")
         for layer, region in obs.items():
@@ -335,14 +355,15 @@ def _check_macro(lef, mac: LefMacro, pins: LayoutPins) -> list[str]:
             continue
         if not pin.rects:
             errors.append(f"{lef}:{pin.line}: PIN {pin.name} has no PORT rectangle")
+        drawn = pins.port_layers(pin.name)
         for r in pin.rects:
-            if r.layer != "Metal1":
-                errors.append(f"{lef}:{r.line}: PIN {pin.name} rectangle on {r.layer}: only Metal1 pins are checked")
+            if r.layer not in drawn:
+                errors.append(f"{lef}:{r.line}: PIN {pin.name} rectangle on {r.layer}, which no pin uses")
                 continue
-            off = db.Region(_dbu_box(r, dbu)) - pins.nets[pin.name]
+            off = db.Region(_dbu_box(r, dbu)) - drawn[r.layer]
             if not off.is_empty():
                 errors.append(f"{lef}:{r.line}: PIN {pin.name} RECT {' '.join(f'{v:g}' for v in r.box)} "
-                              f"is off the layout's {pin.name} Metal1 by {off.area() * dbu * dbu:.4f} um2")
+                              f"is off the layout's {pin.name} {r.layer} by {off.area() * dbu * dbu:.4f} um2")
     for r in mac.obs:
         drawn = pins.layers.get(r.layer)
         if drawn is None or not (db.Region(_dbu_box(r, dbu)) - drawn).is_empty():

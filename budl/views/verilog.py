@@ -27,7 +27,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from budl import netlist
+from budl import ffspec, netlist
 from budl.views import logic
 
 TIMESCALE = "`timescale 1ns/1ps"
@@ -78,6 +78,8 @@ def specify_block(paths: list[str], checks: list[str] = ()) -> list[str]:
 
 
 def module(cell: netlist.Cell) -> str:
+    if ffspec.is_flipflop(cell.path):
+        return flipflop_module(ffspec.from_cdl(cell.path))
     functions = logic.output_functions(cell)
     ports = logic_ports(cell)
     lines = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
@@ -143,7 +145,11 @@ def simulate(cell: netlist.Cell, model: str) -> dict[tuple[int, ...], dict[str, 
 
 def mismatches(cell: netlist.Cell, model: str) -> list[str]:
     """Icarus against the Python evaluation of the CDL's functions (a dynamic
-    cell's output low while it precharges), every input state."""
+    cell's output low while it precharges), every input state; for a flip-flop,
+    against budl.ffspec.Behaviour along a random sequence of its inputs."""
+    if ffspec.is_flipflop(cell.path):
+        ff = ffspec.from_cdl(cell.path)
+        return sequential_mismatches(ff, model, ffspec.random_steps(ff, SEQUENCE_CYCLES, SEQUENCE_SEED))
     sim = simulate(cell, model)
     errors = []
     for state, want in logic.truth_table(logic.output_functions(cell), cell.inputs):
@@ -155,4 +161,114 @@ def mismatches(cell: netlist.Cell, model: str) -> list[str]:
         for out, value in want.items():
             if got[out] != str(value):
                 errors.append(f"{cell.name}: {out} is {got[out]} in Icarus, {value} by the function, at {state}")
+    return errors
+
+
+# ------------------------------------------------------------------ flip-flops
+
+SEQUENCE_CYCLES, SEQUENCE_SEED = 200, 1
+STEP_NS = 10          # testbench: one input state every STEP_NS, outputs read STEP_NS - 1 later
+
+
+def _edge(ff: ffspec.FlipFlop) -> str:
+    return "negedge" if ff.falling_edge else "posedge"
+
+
+def flipflop_module(ff: ffspec.FlipFlop) -> str:
+    ports = [p for p in ff.ports if p in ff.inputs or p in ff.outputs]
+    clk, edge = ff.clock, _edge(ff)
+    clear = logic.verilog(ff.clear) if ff.clear is not None else "1'b0"
+    preset = logic.verilog(ff.preset) if ff.preset is not None else "1'b0"
+    both = {"L": "1'b0", "H": "1'b1", "N": None, "T": None, "X": "1'bx"}
+    lines = ["`celldefine", f"module {ff.name} ({', '.join(ports)});",
+             f"  input {', '.join(ff.inputs)};", f"  output {', '.join(ff.outputs)};",
+             f"  reg {ff.iq}, {ff.iqn};", "  reg notifier;",
+             f"  wire next_state = {logic.verilog(ff.next_state)};",
+             f"  wire clear = {clear};", f"  wire preset = {preset};",
+             "  wire async_off = !clear && !preset;  // timing checks apply only then",
+             f"  always @({edge} {clk})",
+             f"    if (async_off) begin {ff.iq} <= next_state; {ff.iqn} <= !next_state; end",
+             "  always @*"]
+    if ff.both_active is not None:
+        v1, v2 = (both[v] for v in ff.both_active)
+        if v1 is None or v2 is None:
+            raise ffspec.FFError(f"{ff.where}: clear_preset_var {ff.both_active} is not modelled (use L, H or X)")
+        lines.append(f"    if (clear && preset) begin {ff.iq} <= {v1}; {ff.iqn} <= {v2}; end")
+        lines.append("    else if (clear)" + f" begin {ff.iq} <= 1'b0; {ff.iqn} <= 1'b1; end")
+    else:
+        lines.append("    if (clear)" + f" begin {ff.iq} <= 1'b0; {ff.iqn} <= 1'b1; end")
+    lines += [f"    else if (preset) begin {ff.iq} <= 1'b1; {ff.iqn} <= 1'b0; end",
+              f"  always @(notifier) begin {ff.iq} <= 1'bx; {ff.iqn} <= 1'bx; end"]
+    lines += [f"  assign {out} = {logic.verilog(f)};" for out, f in ff.outputs.items()]
+    lines += specify_block(flipflop_paths(ff), flipflop_checks(ff))
+    lines += ["endmodule", "`endcelldefine"]
+    return "\n".join(lines) + "\n"
+
+
+def flipflop_paths(ff: ffspec.FlipFlop) -> list[str]:
+    out = []
+    for o, f in ff.outputs.items():
+        polarity = "+" if ff.iq in f.inputs else "-"
+        out.append(f"({_edge(ff)} {ff.clock} => ({o} {polarity}: next_state)) = (0.0, 0.0);")
+        out += [f"({pin} => {o}) = (0.0, 0.0);" for pin in ff.async_pins]
+    return out
+
+
+def flipflop_checks(ff: ffspec.FlipFlop) -> list[str]:
+    clk = f"{_edge(ff)} {ff.clock}"
+    active_level = "negedge" if ff.falling_edge else "posedge"   # the edge that starts the active level
+    idle_level = "posedge" if ff.falling_edge else "negedge"
+    lines = [f"$setuphold({clk} &&& async_off, {e} {pin}, 0.0, 0.0, notifier);"
+             for pin in ff.data_pins for e in ("posedge", "negedge")]
+    inactive = ff.async_inactive()
+    for pin in ff.async_pins:
+        release, assert_ = ("posedge", "negedge") if inactive[pin] else ("negedge", "posedge")
+        lines += [f"$recrem({release} {pin}, {clk}, 0.0, 0.0, notifier);",
+                  f"$width({assert_} {pin}, 0.0, 0, notifier);"]
+    lines += [f"$width({idle_level} {ff.clock} &&& async_off, 0.0, 0, notifier);",
+              f"$width({active_level} {ff.clock} &&& async_off, 0.0, 0, notifier);"]
+    return lines
+
+
+def sequential_testbench(ff: ffspec.FlipFlop, steps: list[dict[str, int]]) -> str:
+    """Apply one state every STEP_NS; print the outputs just before the next one."""
+    lines = ["module tb;"] + [f"  reg {p};" for p in ff.inputs] + [f"  wire {o};" for o in ff.outputs]
+    conns = [f".{p}({p})" for p in ff.ports if p in ff.inputs or p in ff.outputs]
+    lines += [f"  {ff.name} dut ({', '.join(conns)});", "  initial begin"]
+    for i, state in enumerate(steps):
+        changes = [f"{p} = 1'b{v};" for p, v in state.items() if i == 0 or steps[i - 1][p] != v]
+        lines.append(f"    {' '.join(changes)} #{STEP_NS - 1};")
+        lines.append(f'    $display("{i} ' + "%b" * len(ff.outputs) + f'", {", ".join(ff.outputs)}); #1;')
+    lines += ["    $finish;", "  end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def run_icarus(model: str, testbench_text: str, what: str) -> str:
+    with tempfile.TemporaryDirectory(prefix="budl_iverilog_") as tmp:
+        src, tb, exe = Path(tmp, "model.v"), Path(tmp, "tb.v"), Path(tmp, "sim.vvp")
+        src.write_text(model)
+        tb.write_text(testbench_text)
+        for cmd in (["iverilog", "-gspecify", "-o", str(exe), str(src), str(tb)], ["vvp", "-n", str(exe)]):
+            run = subprocess.run(cmd, capture_output=True, text=True)
+            if run.returncode != 0:
+                raise RuntimeError(f"{cmd[0]} failed on the model of {what}:\n{run.stdout}{run.stderr}")
+    return run.stdout
+
+
+def sequential_mismatches(ff: ffspec.FlipFlop, model: str, steps: list[dict[str, int]]) -> list[str]:
+    """Icarus against budl.ffspec.Behaviour at every step (unknown expected values are not compared)."""
+    text = run_icarus(model, sequential_testbench(ff, steps), ff.name)
+    printed = dict(line.split() for line in text.splitlines() if len(line.split()) == 2 and line.split()[0].isdigit())
+    behaviour = ffspec.Behaviour(ff)
+    errors = []
+    for i, state in enumerate(steps):
+        want = behaviour.apply(state)
+        got = printed.get(str(i))
+        if got is None:
+            errors.append(f"{ff.name}: Icarus printed nothing at step {i}")
+            continue
+        for (out, value), bit in zip(want.items(), got):
+            if value is not None and bit != str(value):
+                errors.append(f"{ff.name}: {out} is {bit} in Icarus, {value} by the function at step {i} "
+                              f"({' '.join(f'{p}={v}' for p, v in state.items())})")
     return errors

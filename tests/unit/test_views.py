@@ -379,6 +379,7 @@ def test_main_writes_every_view(tech, tmp_path):
     from budl.views.__main__ import main
     (tmp_path / "cells" / "tbuf_1").mkdir(parents=True)
     (tmp_path / "cells" / "tbuf_1" / "tbuf_1.cdl").write_text(TEST_CDL)
+    (tmp_path / "cells" / "library.txt").write_text("tbuf_1\n")
     frame_layout(tech).write(str(tmp_path / "tbuf_1.gds"))
     (tmp_path / "lib").mkdir()
     (tmp_path / "lib" / "budl_typ_1p20V_25C.lib").write_text(TINY_LIB)

@@ -1,0 +1,171 @@
+# Flip-flops: the registers around the D3L array
+
+Seven flip-flops bound a D3L or Domino array: they launch data into it and
+capture its results. All seven capture on the **falling** clock edge.
+
+## Why the falling edge
+
+The array precharges while the clock is low and evaluates while it is high.
+Its result is valid at the end of the evaluation phase, which is the clock's
+falling edge, and its inputs must be stable through the evaluation phase,
+which starts at the rising edge. A register clocked on the falling edge does
+both jobs with the array's own clock: the output registers capture at the
+end of evaluation, the input registers launch during precharge, half a cycle
+before the inputs are needed.
+
+The kit ships only rising-edge flip-flops (every `ff` group in its Liberty
+has `clocked_on : "CLK"`), and users of the kit have asked for a
+falling-edge one. With the kit's cells a designer needs an inverted clock
+for every register group: an extra cell, an extra clock net, and skew
+between the two clocks that eats into the half cycle. A falling-edge flop
+has none of that.
+
+Because the kit has no falling-edge flip-flop, no budl flip-flop duplicates
+a shipped cell; the build checks this (below) rather than relying on it.
+
+## The cells
+
+| cell | function (`*.FF` line of its CDL) | devices | nearest shipped cell (devices, sites) |
+|---|---|---|---|
+| budl_sdfrbn_1 | scan, reset: `clocked_on=!CLK next_state=(SCE&SCD)\|(!SCE&D) clear=!RESET_B` | 34 | sg13g2_sdfrbp_1 (46, 38) |
+| budl_sdfrbn_2 | as budl_sdfrbn_1, drive x2 | 34 | sg13g2_sdfrbp_2 (46, 40) |
+| budl_sdfsbn_1 | scan, set: `... preset=!SET_B` | 36 | sg13g2_sdfrbp_1 (46, 38) |
+| budl_sdfbbn_1 | scan, set and reset: `... clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L` | 40 | sg13g2_sdfbbp_1 (48, 35) |
+| budl_edfrbn_1 | enable, reset: `clocked_on=!CLK next_state=(DE&D)\|(!DE&IQ) clear=!RESET_B` | 34 | sg13g2_sdfrbp_1 (46, 38) |
+| budl_edfrbn_2 | as budl_edfrbn_1, drive x2 | 34 | sg13g2_sdfrbp_2 (46, 40) |
+| budl_sedfrbn_1 | scan and enable, reset: `next_state=(SCE&SCD)\|(!SCE&((DE&D)\|(!DE&IQ)))` | 40 | sg13g2_sdfrbp_1 (46, 38) |
+
+All have outputs Q (`IQ`) and Q_N (`IQN`); pin names follow the kit (CLK,
+D, SCD, SCE, RESET_B, SET_B; DE is the data enable). Names follow the kit's
+scheme with `n` for the negative (falling) clock edge where the kit's cells
+end in `p`. "Nearest shipped cell" is the kit's flip-flop with as many
+functions (a two-input next-state choice and the same asynchronous
+controls); an enable flip-flop is a scan flip-flop whose second data input
+is its own state, so the scan flip-flop is its comparison. The sites are
+the kit's areas divided by one site (0.48 um x 3.78 um).
+
+### Circuit
+
+One structure serves all seven (see each CDL's header):
+
+- two clock inverters, `cn = !CLK` and `c1 = !cn`;
+- the next-state choice as transmission gates before the master: scan mux
+  (D or SCD), enable mux (D or the slave's `s2`, which carries the state),
+  or both in series;
+- master latch, open while CLK is high: transmission gate into `m1`, a
+  NAND / NOR / OAI21 gate to `m2` that also takes the asynchronous
+  controls, and a clocked-inverter feedback;
+- slave latch, open while CLK is low: transmission gate `m2 -> s1`,
+  `s2 = !s1` (a NAND with SET_B in the set cells), clocked feedback into
+  `s1` (a clocked NAND with RESET_B in the reset cells);
+- Q = !s1, one stage after the slave (the fast output); Q_N = !s2, two
+  stages.
+
+Set and reset act on `m2` in both clock phases and on the slave's feedback.
+A first design forced the master of the set flip-flop only through its
+feedback: each falling clock edge while SET_B was low let the slave copy
+the master's unforced `m2` for a moment, and Q dipped to 0.06-0.3 V. The
+characteriser's removal search found it; the functional test now checks
+every output for glitches between samples, and catches that design.
+
+## The build-time check against shipped cells
+
+`python -m budl.ffcheck` (budl/ffcheck.py) reads the kit's typ Liberty at
+run time and compares every budl flip-flop with every kit cell that has an
+`ff` group: clocked_on, next_state, clear, preset, clear_preset_var1/2 and
+the output functions must be the same boolean functions under some
+matching of the pins. Pins are matched by role (the functions a pin appears
+in), every matching within the roles is tried, outputs are matched too,
+and the state may be described inverted, so renaming pins or writing IQ
+and IQN the other way round does not hide a duplicate. A duplicate fails
+the command (exit code 1), naming both cells and the pin matching:
+
+    error: tests/cases/flipflops/dup_sdfrbp.cdl:8: dup_sdfrbp duplicates the shipped sg13g2_sdfrbp_1 (...lib:29334):
+    the same flip-flop with pins RN->RESET_B, DI->D, TI->SCD, TE->SCE, CK->CLK, QO->Q, QB->Q_N
+
+`tests/cases/flipflops/dup_sdfrbp.cdl` is a real netlist (budl_sdfrbn_1
+with its clock phases exchanged, so rising-edge, under other pin names);
+the unit tests check that it and its inverted-state description are
+refused, and that every budl flip-flop passes.
+
+## Characterisation
+
+`python -m budl.sequential CDL... [--netlist CELL=EXTRACTED] --corner typ --corner slow`
+(budl/sequential.py) writes `budl_ff_<corner>.lib` with, per cell:
+
+- clock-to-output arcs (timing_type falling_edge) and clear/preset arcs,
+  cell_rise/fall and transitions on the kit's 7 x 7 slew x load grid,
+  internal power of the clock arcs;
+- setup_falling and hold_falling of every next-state input (both edges),
+  recovery_falling and removal_falling of every asynchronous pin, on the
+  kit's 4 x 4 constraint grid (constrained pin slew x clock slew, the
+  kit's CONSTRAINT_4x4 indexes, read from its Liberty);
+- min_pulse_width of both clock levels and of each asynchronous pin's
+  active level (the kit's mpw grid), the worse of the two clock levels for
+  the asynchronous pins;
+- input capacitance (both clock levels), leakage in four states.
+
+Criteria: setup, hold, recovery and clock pulse width are the smallest
+times at which the output still reaches its new value no later than 10 %
+after its nominal clock-to-output delay (the delay with the constrained
+event far away) and keeps it. Removal, and setup or hold of an enable
+turning off before the edge or on after it, are the smallest times at which
+the output stays within 10 % of the supply of its old level (the other
+timing would have moved it). The asynchronous pulse width is the shortest
+active pulse after which the output reaches its forced level within 10 %
+of its nominal delay and keeps it. Each limit is found by bisection
+sharpened by regula falsi on a continuous margin, to 3 ps, one ngspice run
+per step; all jobs of all cells run on all cores with progress. Delays
+between 50 % points, slews 20-80 %, inputs shaped as budl.characterize's
+pre-driver, as for the combinational cells.
+
+## Verilog models
+
+`budl.views.verilog` writes each flip-flop's model from its `*.FF` line:
+an edge-triggered block loading next_state, a level-sensitive block for
+clear and preset (so that releasing one while the other holds is
+modelled), clock-to-output and clear/preset paths, `$setuphold` for every
+next-state input, `$recrem` for every asynchronous pin and `$width` for
+both clock levels and each asynchronous pin, conditioned on the
+asynchronous pins being off, all toggling a notifier that makes the state
+unknown. Icarus Verilog parses the timing checks but does not evaluate
+them ("Timing checks are not supported"); they act in simulators that do,
+with SDF. The tests compare each model in Icarus with the function along a
+random sequence of 200 cycles.
+
+## Yosys
+
+`dfflibmap` cannot use these cells: every one has a scan or an enable
+input, and dfflibmap only maps cells whose next_state is a single pin.
+`lib/budl_ff_map.v` is a techmap for the four falling-edge cell types that
+`dfflegalize` is told to produce:
+
+    synth -top top -flatten
+    # budl's falling-edge flip-flops: make every falling-edge FF one of four types ...
+    dfflegalize -cell $_DFF_NN0_ x -cell $_DFFE_NN0P_ x -cell $_DFF_NN1_ x -cell $_DFFSR_NNN_ x \
+        t:$_DFF_N* t:$_DFFE_N* t:$_DFFSR_N* t:$_DFFSRE_N*
+    # ... and map them onto budl cells
+    techmap -map lib/budl_ff_map.v
+    # rising-edge flip-flops and logic: the kit's cells as usual
+    dfflibmap -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+    abc -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+The selection (`t:$_DFF_N*` ...) keeps dfflegalize off rising-edge flops,
+which it would otherwise turn into falling-edge ones with a clock inverter.
+dfflegalize adds inverters for active-high resets and enables, turns a
+plain flop into one with its reset tied off, and unmaps an enable that no
+budl cell has (enable with set) into a multiplexer. The map gives:
+
+| Yosys cell | budl cell |
+|---|---|
+| `$_DFF_NN0_` (falling clock, active-low reset to 0) | budl_sdfrbn_1, SCE and SCD tied low |
+| `$_DFFE_NN0P_` (the same with an active-high enable) | budl_edfrbn_1 |
+| `$_DFF_NN1_` (active-low set) | budl_sdfsbn_1, scan tied off |
+| `$_DFFSR_NNN_` (active-low set and reset; reset wins) | budl_sdfbbn_1, scan tied off |
+
+Scan cells in their scan role (and budl_sedfrbn_1, whose scan and enable
+are both used) come from a DFT tool or explicit instantiation. Run Yosys
+with `TMPDIR=/tmp` (abc hangs with a long TMPDIR on this machine).
+`tests/unit/test_flipflop_views.py` maps a design with two enable
+flip-flops with reset on the falling edge and checks the mapped netlist
+against the RTL in Icarus.
