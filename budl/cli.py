@@ -144,7 +144,8 @@ def _cmd_lib(args) -> int:
     specs = []
     for k, n in enumerate(names, 1):
         ex = extract.extract(BUILD / "gds" / f"{n}.gds", n, BUILD / "extract" / n)
-        width = checks.boundary(checks.read_layout(BUILD / "gds" / f"{n}.gds").cell(n)).width()
+        layout = checks.read_layout(BUILD / "gds" / f"{n}.gds")
+        width = checks.boundary(layout.cell(n)).width()
         area = round(width * tech.template["cell_height"], 4)
         print(f"[{k}/{len(names)}] extracted {n} ({ex.seconds:.1f} s, {area} um2)", flush=True)
         specs.append(characterize.budl_cell_spec(build.cdl_path(n), ex.spice, area))

@@ -1,0 +1,138 @@
+"""Sign-off on the extracted cells (issue 3 and 4): logic at tt and ss
+against the Verilog function, the dynamic pass marks, the committed views
+against regenerated ones, one table point per cell re-simulated, OpenSTA
+reading both Liberty files.  Needs `make cells` (the sign-off tier runs it)."""
+import itertools
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from budl import build, characterize, dynamic, extract, liberty, netlist, spice
+from budl import tech as techmod
+from budl.views import lef as lefview
+from budl.views import logic
+
+ROOT = Path(__file__).resolve().parents[2]
+GDS = ROOT / "build" / "gds"
+LIBS = {"typ": ROOT / "lib" / "budl_typ_1p20V_25C.lib", "slow": ROOT / "lib" / "budl_slow_1p08V_125C.lib"}
+MOS = {"typ": "tt", "slow": "ss"}
+CELLS = build.cell_names()
+DYNAMIC = [c for c in CELLS if netlist.read(build.cdl_path(c)).precharge]
+STATIC = [c for c in CELLS if c not in DYNAMIC]
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    out = {}
+    run = tmp_path_factory.mktemp("extract")
+    for c in CELLS:
+        gds = GDS / f"{c}.gds"
+        if not gds.is_file():
+            pytest.fail(f"{gds} missing: run make cells first")
+        out[c] = extract.extract(gds, c, run / c).spice
+    return out
+
+
+def _logic_deck(cell: netlist.Cell, subckt: str, vdd: float, step: float = 2e-9):
+    """Every input combination in turn; F sampled at the end of each step."""
+    combos = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    ports = spice.subckt_ports(subckt, cell.name, cell.name)
+    lines = [spice.cdl_to_ngspice(subckt, cell.name, cell.name), f"Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
+    for k, pin in enumerate(cell.inputs):
+        pts = []
+        for n, combo in enumerate(combos):
+            v = combo[k] * vdd
+            pts += [f"{n * step + 50e-12:.4g} {v}", f"{(n + 1) * step:.4g} {v}"]
+        lines.append(f"V{pin} {pin} 0 PWL(0 {combos[0][k] * vdd} {' '.join(pts)})")
+    for out in cell.outputs:
+        lines.append(f"C{out} {out} 0 5f")
+    lines.append(f"X1 {' '.join(ports)} {cell.name}")
+    lines.append(f".tran 10p {len(combos) * step:.4g} 0 20p")
+    measures = []
+    for out in cell.outputs:
+        for n in range(len(combos)):
+            name = f"v_{out}_{n}".lower()  # ngspice reports measures in lower case
+            lines.append(f".measure tran {name} FIND v({out}) AT={(n + 1) * step - 1e-10:.4g}")
+            measures.append((out, n, name))
+    return "\n".join(lines) + "\n.end\n", combos, measures
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("name", STATIC)
+def test_extracted_static_cell_follows_its_function(name, corner, extracted, tmp_path):
+    cell = netlist.read(build.cdl_path(name))
+    vdd = characterize.conditions(corner).voltage
+    functions = logic.cell_functions(cell)
+    deck, combos, measures = _logic_deck(cell, Path(extracted[name]).read_text(), vdd)
+    got = spice.simulate(deck, tmp_path, MOS[corner], name)
+    for out, n, key in measures:
+        want = functions[out].eval(dict(zip(cell.inputs, combos[n])))
+        level = got[key] / vdd
+        assert abs(level - want) < 0.02, f"{name} {out} at {dict(zip(cell.inputs, combos[n]))}: {got[key]:.3f} V"
+
+
+@pytest.mark.parametrize("corner", sorted(dynamic.CORNERS))
+@pytest.mark.parametrize("name", DYNAMIC)
+def test_extracted_dynamic_marks(name, corner, extracted, tmp_path):
+    for mark in (dynamic.full_rail_mark, dynamic.keeper_hold_mark, dynamic.crowbar_mark):
+        result = mark(extracted[name], corner, tmp_path / mark.__name__, cell=name)
+        assert result.passed, str(result)
+
+
+def test_committed_lef_equals_regenerated(tmp_path):
+    import klayout.db as db
+    tech = techmod.load()
+    merged = db.Layout()
+    for c in CELLS:
+        merged.read(str(GDS / f"{c}.gds"))
+    merged.write(str(tmp_path / "all.gds"))
+    for c in CELLS:
+        cell = netlist.read(build.cdl_path(c))
+        committed = (ROOT / "cells" / c / f"{c}.lef").read_text()
+        assert committed == lefview.cell_lef(cell, GDS / f"{c}.gds", tech), \
+            f"{c}: the committed LEF differs from the one written from the rebuilt layout"
+    assert lefview.check(ROOT / "lef" / "budl.lef", tmp_path / "all.gds", tech, CELLS) == []
+
+
+def _state(when: str) -> dict[str, int]:
+    return {t.lstrip("!"): 0 if t.startswith("!") else 1 for t in re.split(r"\s*&\s*", when.strip("()\" ")) if t}
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("name", CELLS)
+def test_one_arc_per_cell_resimulated_within_10_percent(name, corner, extracted, tmp_path):
+    """The committed table point at the middle of the grid, re-simulated on
+    the rebuilt, re-extracted cell (so a doctored table or a changed layout fails)."""
+    lib = liberty.read(LIBS[corner])
+    cell = lib.get("cell", name)
+    assert cell is not None, f"{LIBS[corner]} has no {name}"
+    out = next(p for p in cell.all("pin") if p.attrs.get("direction") == "output")
+    timing = next(g for g in out.all("timing") if "when" in g.attrs)
+    table = next(t for t in timing.groups if t.kind in ("cell_rise", "cell_fall"))
+    # Budl's tables carry their own axes: index_1 slews, index_2 loads.
+    slews, loads, values = liberty.index(table, 1), liberty.index(table, 2), liberty.table_values(table)
+    i, j = len(slews) // 2, len(loads) // 2
+    spec = characterize.budl_cell_spec(build.cdl_path(name), extracted[name])
+    got = characterize.simulate_point(spec, corner, timing.attrs["related_pin"], out.name,
+                                      _state(timing.attrs["when"]), slews[i], loads[j], tmp_path)
+    want = values[i][j]
+    assert abs(got[table.kind] - want) <= 0.10 * want, f"{name} {table.kind}: {got[table.kind]:.4f} vs {want:.4f} ns"
+
+
+def test_opensta_times_a_netlist_of_the_cells(tmp_path):
+    verilog = tmp_path / "two.v"
+    verilog.write_text("module two (a, b, c, d, y);\n input a, b, c, d;\n output y;\n wire f;\n"
+                       " budl_qmux_1 u1 (.Ci1(a), .In1(b), .Ci2(c), .In2(d), .F(f));\n"
+                       " budl_qmux_4 u2 (.Ci1(a), .In1(f), .Ci2(c), .In2(d), .F(y));\nendmodule\n")
+    for corner, lib in LIBS.items():
+        script = tmp_path / f"{corner}.tcl"
+        script.write_text(f"read_liberty {lib}\nread_verilog {verilog}\nlink_design two\n"
+                          "set_input_delay 0 [all_inputs]\nset_output_delay 0 [all_outputs]\n"
+                          "set_load 0.01 [all_outputs]\nreport_checks -unconstrained -path_delay max\nexit\n")
+        run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+        report = run.stdout + run.stderr
+        assert run.returncode == 0, report
+        assert "budl_qmux_4" in report and "data arrival time" in report, report
+        assert "Error" not in report, report
