@@ -14,10 +14,12 @@ CELLS_GDS := build/cells.json
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
+export PYTHONHASHSEED := 0
 
 .PHONY: all setup tech cells drc lvs xor extract lib views block unit signoff test clean
 
 all: cells drc lvs xor lib views
+	@cat reports/cells.md
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt

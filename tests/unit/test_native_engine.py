@@ -59,3 +59,28 @@ def test_frame_matches_the_kit_edges(tech):
     assert f.height == tech.template["cell_height"]
     assert f.n_top <= f.nwell_bottom - tech.rule("NW.d") + 1e-9
     assert f.p_bottom >= f.nwell_bottom + tech.rule("NW.c") - 1e-9
+
+
+def test_synth_command_refuses_bad_input_and_leaves_nothing(tmp_path):
+    import subprocess
+    import sys
+    root = Path(__file__).resolve().parents[2]
+    out = tmp_path / "out" / "t_bad.gds"
+    run = subprocess.run([sys.executable, "-m", "budl", "synth", str(CASES / "bad_model.cdl"), "-o", str(out)],
+                         capture_output=True, text=True, cwd=root, env={**__import__("os").environ, "PYTHONPATH": str(root)})
+    assert run.returncode == 2
+    assert "bad_model.cdl:3:" in run.stderr and "sg13_hv_nmos" in run.stderr
+    assert not out.parent.exists()
+
+
+def test_synth_command_writes_gds_and_lef(tmp_path):
+    import os
+    import subprocess
+    import sys
+    root = Path(__file__).resolve().parents[2]
+    out = tmp_path / "t_inv.gds"
+    run = subprocess.run([sys.executable, "-m", "budl", "synth", str(CASES / "good_inv.cdl"), "-o", str(out)],
+                         capture_output=True, text=True, cwd=root, env={**os.environ, "PYTHONPATH": str(root)})
+    assert run.returncode == 0, run.stderr
+    assert out.is_file() and out.with_suffix(".lef").is_file()
+    assert "MACRO t_inv" in out.with_suffix(".lef").read_text()
