@@ -19,14 +19,13 @@ that takes).
 """
 from __future__ import annotations
 
-import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from budl import dynamic, liberty_dynamic
-from budl.characterize import (GROUND, START_EDGE_NS, START_NS, SUPPLY, ArcJob, CellSpec, CharacterizeError,
+from budl.characterize import (GROUND, LeakageJob, START_EDGE_NS, START_NS, SUPPLY, ArcJob, CellSpec, CharacterizeError,
                                Conditions, Shape, _pwl, _run_dir, _sdf_cond, _when, add_input_charges,
                                input_pins, internal_energy, table_arrays)
 from budl.spice import simulate
@@ -67,20 +66,10 @@ def plan_dynamic(spec: CellSpec, cond: Conditions, shapes: tuple[Shape, Shape], 
 
 
 @dataclass(frozen=True)
-class DynamicLeakageJob:
+class DynamicLeakageJob(LeakageJob):
     """Static power of every input state, each reached from the precharge
     state (one instance per state).  VDD and the sources holding inputs high
     both count, as for static cells."""
-    spec: CellSpec
-    cond: Conditions
-    run_dir: str
-
-    @property
-    def label(self) -> str:
-        return f"{self.spec.name} leakage"
-
-    def states(self) -> list[dict[str, int]]:
-        return [dict(zip(self.spec.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.spec.inputs))]
 
     def run(self) -> dict[str, float]:
         c, spec = self.cond, self.spec

@@ -61,6 +61,10 @@ SETTLE_NS = 1.0            # quiet time after the slowest edge's tail
 ENERGY_WINDOW = (0.25, 0.6)  # energy of an edge: from this fraction of a spacing before it to this after
 OUTPUT_SETTLE_NS = 6.0     # added to the spacing of delay runs: the largest load's output edge
 TMAX_MIN_NS, TMAX_MAX_NS = 0.002, 0.02
+# Constraint runs: measured on budl_sdfrbn_1 (setup, hold, pulse width at the smallest slews,
+# setup at 1.263 ns clock slew), a 10 ps maximum step moves the limits by at most 1 ps against
+# 2 ps steps and runs 2-4x faster; the PWL breakpoints still resolve the fast edges.
+CONSTRAINT_TMAX_NS = 0.01
 SAMPLE_BEFORE_END_NS = 0.01  # a `find ... at=` exactly at the stop time finds nothing
 CAP_SLEW_INDEX = 1         # input capacitance at the grid's second slew (0.0966 ns in the kit's grid)
 
@@ -92,6 +96,7 @@ def spacing(cond: Conditions, shapes: tuple[Shape, Shape], *slews: float) -> flo
 
 
 def tmax(cond: Conditions, *slews: float) -> float:
+    """.tran maximum step of delay runs: as budl.characterize's (a tenth of the fastest slew)."""
     return min(max(min(slews) * cond.pct("slew_derate_from_library") / 10, TMAX_MIN_NS), TMAX_MAX_NS)
 
 
@@ -166,7 +171,7 @@ KINDS = ("setup", "hold", "recovery", "removal", "pulse_clock_before", "pulse_cl
 
 @dataclass(frozen=True)
 class ConstraintJob:
-    """One constraint table point, found by bisection in one job.
+    """One constraint table point, searched for in one job (see run()).
 
     kind: setup | hold (pin a data pin, `rising` its edge), recovery | removal
     (pin asynchronous, its release), pulse_clock_before (the clock level that
@@ -282,16 +287,15 @@ class ConstraintJob:
         measure = (f".measure tran dnom trig v({node(pin, 0)}) val={v / 2:.6g} td={t3 - g / 4:.6g}n "
                    f"{'rise' if rising else 'fall'}=1 targ v({node(out, 0)}) val={v / 2:.6g} td={t3 - g / 4:.6g}n "
                    f"{'rise' if level else 'fall'}=1")
-        text = deck(self.spec, self.cond, self.shapes, [inst], self.times()[4], [measure],
-                    tmax(self.cond, self.pin_slew, self.clock_slew))
+        text = deck(self.spec, self.cond, self.shapes, [inst], self.times()[4], [measure], CONSTRAINT_TMAX_NS)
         return simulate(text, self.run_dir, self.cond.mos, name="nominal")["dnom"] * 1e9
 
     def margins(self, taus: list[float], nominal: float, run_no: int) -> list[float]:
         """Per tau, how well the test passes (V): >= 0 passes.  For a switching output the
         distance of its level from the 50 % point, towards the expected side, at the nominal
         delay plus 10 % (continuous in tau near the limit, which the search uses), or minus
-        half the supply when its final level is wrong; for removal the allowed deviation
-        minus the largest one."""
+        half the supply when its final level is wrong; when passing means holding
+        (holds_output), the allowed deviation minus the largest one."""
         g, _, _, t3, stop = self.times()
         end = stop - SAMPLE_BEFORE_END_NS
         v = self.cond.voltage
@@ -305,8 +309,7 @@ class ConstraintJob:
                          f".measure tran e{k} find {y} at={end:.6g}n",
                          f".measure tran hi{k} max {y} from={t3 - g / 4:.6g}n to={end:.6g}n",
                          f".measure tran lo{k} min {y} from={t3 - g / 4:.6g}n to={end:.6g}n"]
-        text = deck(self.spec, self.cond, self.shapes, instances, stop, measures,
-                    tmax(self.cond, self.pin_slew, self.clock_slew))
+        text = deck(self.spec, self.cond, self.shapes, instances, stop, measures, CONSTRAINT_TMAX_NS)
         m = simulate(text, self.run_dir, self.cond.mos, name=f"run{run_no}")
         result = []
         for k, level in enumerate(levels):

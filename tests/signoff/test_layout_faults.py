@@ -27,6 +27,13 @@ def _layer(layout, tech, name):
     return layout.layer(*tech.layer(name))
 
 
+def _lvs_matches(layout, cell, tmp_path):
+    """The kit LVS of a damaged copy against the cell's hand CDL."""
+    out = tmp_path / f"{cell}.gds"
+    layout.write(str(out))
+    return checks.run_lvs(out, build.cdl_path(cell), cell, tmp_path / "lvs").match
+
+
 def test_built_cells_are_clean():
     """The clean baseline the faults below are measured against."""
     names = build.cell_names()
@@ -61,10 +68,7 @@ def test_removed_gate_contacts_are_caught(tmp_path):
     remaining = db.Region(cell.shapes(cont)) - on_poly
     cell.shapes(cont).clear()
     cell.shapes(cont).insert(remaining)
-    out = tmp_path / "budl_qmux_1.gds"
-    layout.write(str(out))
-    res = checks.run_lvs(out, build.cdl_path("budl_qmux_1"), "budl_qmux_1", tmp_path / "lvs")
-    assert not res.match
+    assert not _lvs_matches(layout, "budl_qmux_1", tmp_path)
 
 
 def test_cut_inner_node_is_caught(tmp_path):
@@ -83,10 +87,7 @@ def test_cut_inner_node_is_caught(tmp_path):
         slit = db.Box(box.left - 10, box.center().y - gap // 2, box.right + 10, box.center().y + gap // 2)
     cell.shapes(m1).clear()
     cell.shapes(m1).insert(metal - db.Region(slit))
-    out = tmp_path / "budl_qmux_1.gds"
-    layout.write(str(out))
-    res = checks.run_lvs(out, build.cdl_path("budl_qmux_1"), "budl_qmux_1", tmp_path / "lvs")
-    assert not res.match
+    assert not _lvs_matches(layout, "budl_qmux_1", tmp_path)
 
 
 def test_swapped_inputs_of_an_asymmetric_cell_are_caught(tmp_path):
@@ -100,10 +101,7 @@ def test_swapped_inputs_of_an_asymmetric_cell_are_caught(tmp_path):
             t = shape.text
             t.string = swap[t.string]
             shape.text = t
-    out = tmp_path / "budl_d3lqmux_1.gds"
-    layout.write(str(out))
-    res = checks.run_lvs(out, build.cdl_path("budl_d3lqmux_1"), "budl_d3lqmux_1", tmp_path / "lvs")
-    assert not res.match
+    assert not _lvs_matches(layout, "budl_d3lqmux_1", tmp_path)
 
 
 def test_no_budl_cell_equals_a_kit_cell():
