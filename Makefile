@@ -61,7 +61,7 @@ unit: setup
 # The sign-off tier rebuilds every cell from source, then runs the kit's checks on the result.
 signoff: setup
 	$(MAKE) cells drc lvs xor
-	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests/signoff
+	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q -n $(JOBS) tests/signoff
 
 test: unit signoff
 

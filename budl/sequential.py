@@ -26,7 +26,8 @@ Criteria (one each, stated in docs/flipflops.md):
   10 % of its nominal delay and keeps it after the release.
 
 Search: bisection sharpened by regula falsi (Illinois) on a continuous
-margin (the output's distance from 50 % at the nominal delay plus 10 %),
+margin (the output's distance from 50 % at the nominal delay plus 10 %;
+plain bisection where passing means the output stays put),
 one single-instance ngspice run per step, until the bracket [fail, pass] is
 narrower than TOLERANCE_NS; the table holds the passing end.  One instance
 per run is the cheapest in CPU (the PSP models' cost grows with the
@@ -56,6 +57,7 @@ DELAY_FACTOR = 1.10        # pass: delay within 10 % of nominal
 DEVIATION = 0.10           # `holds_output` pass: output within 10 % of the supply of its level
 TOLERANCE_NS = 0.003
 MAX_RUNS = 40
+SECANT_GUARD = 0.1  # a regula falsi step lands at least this fraction of the bracket from either end
 FIRST_BRACKET_NS, FIRST_BRACKET_PER_SLEW = 0.4, 0.8  # first search bracket: +-(a + b * (sum of the two slews))
 SETTLE_NS = 1.0            # quiet time after the slowest edge's tail
 ENERGY_WINDOW = (0.25, 0.6)  # energy of an edge: from this fraction of a spacing before it to this after
@@ -334,10 +336,16 @@ class ConstraintJob:
             raise CharacterizeError(f"{self.run_dir}: the search bracket [{lo:g}, {hi:g}] ns does not hold the "
                                     f"limit (margins at the ends {f_lo:.3g}, {f_hi:.3g} V)")
         side, runs = 0, 1
+        steady = self.holds_output()
         while hi - lo > TOLERANCE_NS:
-            tau = hi - f_hi * (hi - lo) / (f_hi - f_lo)
-            # keep every step inside the bracket by a little, so that it always shrinks
-            tau = min(max(tau, lo + 0.02 * (hi - lo)), hi - 0.02 * (hi - lo))
+            if steady:
+                # The margin is flat on the passing side (the output does not move at all):
+                # a secant would creep in from that end, so bisect.
+                tau = (lo + hi) / 2
+            else:
+                tau = hi - f_hi * (hi - lo) / (f_hi - f_lo)
+                # keep every step well inside the bracket, so that it always shrinks
+                tau = min(max(tau, lo + SECANT_GUARD * (hi - lo)), hi - SECANT_GUARD * (hi - lo))
             (f,) = self.margins([tau], nominal, runs)
             runs += 1
             if f >= 0:
