@@ -136,3 +136,20 @@ def test_opensta_times_a_netlist_of_the_cells(tmp_path):
         assert run.returncode == 0, report
         assert "budl_qmux_4" in report and "data arrival time" in report, report
         assert "Error" not in report, report
+
+
+def test_committed_liberty_equals_regenerated_for_the_static_qmux(extracted, tmp_path):
+    """The whole typ table set of budl_qmux_1, regenerated from the rebuilt,
+    re-extracted layout, against the committed file.  ngspice is repeatable
+    here, but the layout is rebuilt, so numbers are compared to the Liberty
+    module's stated tolerance (2 %, with absolute floors), not bytes.  The
+    other cells are covered point by point above: regenerating all of them
+    takes longer than CI allows on two cores."""
+    name = "budl_qmux_1"
+    committed = liberty.read(LIBS["typ"])
+    area = float(committed.get("cell", name).attrs["area"])
+    spec = characterize.budl_cell_spec(build.cdl_path(name), extracted[name], area)
+    cells = characterize.characterize([spec], "typ", run_root=tmp_path, quiet=True)
+    fresh = characterize.write_library(tmp_path / "fresh.lib", "typ", cells)
+    ours = {k: v for k, v in liberty.numbers(committed).items() if k[0] == name}
+    assert liberty.compare(ours, liberty.numbers(liberty.read(fresh))) == []
