@@ -24,7 +24,10 @@ Other targets: `make cells` (layouts, with DRC and LVS of every candidate), `mak
 mirrored row), `make lvs`, `make xor` (no cell equals a shipped cell), `make lib`
 (Magic extraction, then characterisation at tt 1.20 V 25 C and ss 1.08 V 125 C),
 `make views` (LEF, Verilog, CDL, datasheets), `make block` (the shift/rotate block),
-`make unit`, `make signoff`.
+`make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist).
+
+Cells are listed in `cells/library.txt`; a CDL in `cells/` that is not listed there is work in
+progress (the flip-flops: their netlists, models and checks exist, their layouts do not route yet).
 
 ## What is where
 
@@ -55,10 +58,13 @@ The package `budl/` has one job per module:
 
 ## Choices, and where a named package was not served
 
-- **LibreCell lclayout**: the issue names 0.0.18, which PyPI does not serve; the nearest served
-  version is used (see `requirements-lclayout.txt`), in its own venv, with klayout 0.29.12
-  (lclayout crashes with klayout 0.30).  Its results go through the same DRC and LVS; the build
-  keeps the smaller clean layout of the two engines and says which in `reports/cells.md`.
+- **LibreCell lclayout**: PyPI serves it as `lclayout` (0.0.18, pinned in `requirements.txt`);
+  the `librecell-layout` name is an empty shim (0.0.23) or does not build (0.0.16).  The venv
+  keeps klayout 0.29.12 because lclayout crashes with klayout 0.30.  lclayout runs with its SMT
+  placer, a fixed hash seed and address randomisation off (`setarch -R`), for repeatable results.
+  Its results go through the same DRC and LVS; the build keeps the smaller clean layout of the two
+  engines and says which in `reports/cells.md`.  Today it finishes the static qmux x1 and x2
+  (8 and 9 sites, clean) and fails on the rest, so the native engine carries the library.
 - **Extraction**: Magic is the default (0.4 s per cell, the kit's own magicrc, output devices as
   `sg13_lv_nmos/pmos`).  klayout-pex 0.6 (`--2.5D`, Python 3.12 venv in `build/kpex-venv`,
   `requirements-kpex.txt`) is selectable with `budl extract --engine kpex`; its Magic mode refuses
