@@ -138,7 +138,9 @@ def table(results: list[CellBuild]) -> str:
         for e in ENGINES:
             c = next((c for c in r.candidates if c.engine == e.NAME), None)
             if c is None or c.sites is None:
-                cols.append(f"failed: {c.problem[:60] if c else ''}")
+                # A tool's own "ERROR:" text says more than its log prefix.
+                why = c.problem.split("ERROR:")[-1].strip() if c else ""
+                cols.append(f"failed: {why[:70]}")
             else:
                 lvs = "match" if c.lvs_match else "MISMATCH"
                 cols.append(f"{c.sites} / {c.drc_errors} / {lvs} / {c.seconds}")
