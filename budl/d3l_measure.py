@@ -88,7 +88,8 @@ def chain_netlist(style: str, qmux: Subckt, interface: Subckt, stages: int) -> l
     return lines
 
 
-def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None = None) -> str:
+def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None = None,
+             method: str = "gear") -> str:
     c = dynamic.CORNERS[run.corner]
     period, last = 1 / run.frequency, f"f{run.stages}"
     half = period / 2
@@ -97,9 +98,7 @@ def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None =
     v = c.vdd
     lines = [
         f".temp {c.temp}",
-        # Trapezoidal integration stalled ("timestep too small") in the kit buffer at a clock
-        # edge of a 1 MHz chain run; Gear converges there and is faster on these long runs.
-        ".option method=gear",
+        f".option method={method}",
         f".include {kit_path(*KIT_SPICE)}",
         qmux.text.rstrip(), interface.text.rstrip(),
         *chain_netlist(run.style, qmux, interface, run.stages),
@@ -119,13 +118,25 @@ def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None =
     return "\n".join(lines) + "\n"
 
 
-def simulate(run: Run, run_dir: Path, qmux_file: Path | None = None, interface_file: Path | None = None,
+def simulate(run: Run, run_dir: Path, netlists: dict[str, Path] | None = None,
              wave_file: Path | None = None) -> dict[str, float]:
-    """Power per supply (W), total, and the times (s) of one run."""
+    """Power per supply (W), total, and the times (s) of one run.  netlists maps a
+    cell name to the subcircuit file to simulate (extracted, say); a cell not
+    in it is taken from its hand CDL."""
+    netlists = netlists or {}
     cell = STYLES[run.style]
-    qmux = Subckt.load(Path(qmux_file or dynamic.hand_cdl(cell)), cell)
-    interface = Subckt.load(Path(interface_file or dynamic.hand_cdl(INTERFACE)), INTERFACE)
-    m = spice.simulate(run_deck(run, qmux, interface, wave_file), run_dir, run.corner, name=run.tag)
+    qmux = Subckt.load(Path(netlists.get(cell, dynamic.hand_cdl(cell))), cell)
+    interface = Subckt.load(Path(netlists.get(INTERFACE, dynamic.hand_cdl(INTERFACE))), INTERFACE)
+    # Gear is faster on these long runs, but either integration method can stall ("timestep
+    # too small") at a clock edge inside the kit buffer: seen with trapezoidal on a 1 MHz
+    # schematic chain and with Gear on a 5 MHz extracted one.  The other method then converges.
+    try:
+        m = spice.simulate(run_deck(run, qmux, interface, wave_file), run_dir, run.corner, name=run.tag)
+    except spice.SimulationError as exc:
+        if "Timestep too small" not in str(exc):
+            raise
+        m = spice.simulate(run_deck(run, qmux, interface, wave_file, method="trap"), run_dir, run.corner,
+                           name=run.tag)
     window, v = 2 / run.frequency, dynamic.CORNERS[run.corner].vdd
     out = {f"P_{s}": -m[f"q_{s}"] * v / window for s in SUPPLIES}
     out["P_total"] = sum(out[f"P_{s}"] for s in SUPPLIES)
@@ -145,11 +156,12 @@ def plan(stages_list=(1, 5)) -> list[Run]:
     return runs
 
 
-def measure_all(run_dir: Path, runs: list[Run], jobs: int) -> dict[Run, dict[str, float]]:
+def measure_all(run_dir: Path, runs: list[Run], jobs: int,
+                netlists: dict[str, Path] | None = None) -> dict[Run, dict[str, float]]:
     """Run every simulation, printing progress (one ngspice per job)."""
     results: dict[Run, dict[str, float]] = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, r, run_dir / r.tag): r for r in runs}
+        futures = {pool.submit(simulate, r, run_dir / r.tag, netlists): r for r in runs}
         for n, (fut, r) in enumerate(futures.items(), 1):
             results[r] = fut.result()
             print(f"[{n}/{len(runs)}] {r.tag}", flush=True)

@@ -1,10 +1,11 @@
 """Write reports/d3l_vs_domino.md and build/d3l_waveforms.png (issue 4).
 
-    python -m budl.d3l_report [--jobs N] [--stages 1 5]
+    python -m budl.d3l_report [--jobs N] [--stages 1 5] [--netlists extracted|schematic]
 
 Runs the pass marks (with the planted faults, to show what they measure) and
-the measurements of budl.d3l_measure on the hand CDL netlists, then sets the
-numbers beside the paper's Tables I, III and IV (Rafati et al., 0.6 um, 5 V).
+the measurements of budl.d3l_measure, by default on the cells extracted by
+Magic from build/gds (make cells first), then sets the numbers beside the
+paper's Tables I, III and IV (Rafati et al., 0.6 um, 5 V).
 """
 from __future__ import annotations
 
@@ -13,10 +14,14 @@ import os
 from pathlib import Path
 
 from budl import d3l_measure as dm
-from budl import dynamic
-from budl.dynamic_faults import keeper_cut, precharge_pmos_shorted
+from budl import dynamic, extract
+from budl.dynamic_faults import keeper_cut, keeper_open_in_layout, precharge_pmos_shorted
 
 ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds"
+CELLS = sorted({*dm.STYLES.values(), dm.INTERFACE, *dynamic.PRECHARGE_INPUTS})
+SOURCE = {"extracted": "the cells extracted by Magic (with coupling capacitance) from their layouts in build/gds",
+          "schematic": "the hand CDL netlists (schematic: no wiring parasitics)"}
 HOLD_WORST = "Ci1=1 In1=0 Ci2=0 In2=1"   # the issue's worst case for the Ci-pair cell
 
 # Rafati et al., IEEE TCAS-I 2006: Table III (ps, post-layout, 5-stage SARA),
@@ -31,13 +36,23 @@ PAPER_POWER = {  # word -> style -> mW at 1, 5, 10, 15 MHz
 PAPER_TABLE_I = {0: (0.67, 1.08), 1: (3.37, 3.65)}  # (D3L, Domino total) mW
 
 
-def marks_section(run_dir: Path) -> list[str]:
-    out = ["## Pass marks on the schematic netlists", "",
+def netlists_of(kind: str, run_dir: Path) -> dict[str, Path]:
+    """Subcircuit file per cell: the hand CDL, or a fresh Magic extraction of the built layout."""
+    if kind == "schematic":
+        return {c: dynamic.hand_cdl(c) for c in CELLS}
+    missing = [str(GDS / f"{c}.gds") for c in CELLS if not (GDS / f"{c}.gds").is_file()]
+    if missing:
+        raise SystemExit(f"d3l_report: no layout {', '.join(missing)}: run make cells first")
+    return {c: extract.extract(GDS / f"{c}.gds", c, run_dir / "extract" / c).spice for c in CELLS}
+
+
+def marks_section(run_dir: Path, netlists: dict[str, Path], kind: str) -> list[str]:
+    out = [f"## Pass marks on the {kind} netlists", "",
            "| cell | corner | full rail: min q precharged (V) / worst F error (mV) | keeper hold: q droop / off VDD after 10 ns / F max (mV) | crowbar: worst IDD / leakage |",
            "|---|---|---|---|---|"]
     for cell in sorted(dynamic.PRECHARGE_INPUTS):
         for corner in dynamic.CORNERS:
-            path, rd = dynamic.hand_cdl(cell), run_dir / "marks" / cell
+            path, rd = netlists[cell], run_dir / "marks" / cell
             rail = dynamic.full_rail_mark(path, corner, rd)
             hold = dynamic.keeper_hold_mark(path, corner, rd)
             bar = dynamic.crowbar_mark(path, corner, rd)
@@ -54,11 +69,18 @@ def marks_section(run_dir: Path) -> list[str]:
             "(through the Ci1 pMOS's gate overlap into s, which stays joined to q).",
             "", "| netlist | corner | max droop below VDD (mV) | max abs(q - VDD) after 10 ns (mV) | q - VDD at 1 us (mV) | mark |",
             "|---|---|---|---|---|---|"]
+    cut_layout = keeper_open_in_layout(GDS / "budl_d3lqmux_1.gds", "budl_d3lqmux_1",
+                                       run_dir / "faults" / "layout" / "budl_d3lqmux_1.gds") if kind == "extracted" else None
     for corner in dynamic.CORNERS:
         base = dynamic.hand_cdl("budl_d3lqmux_1")
-        cut = keeper_cut(base, run_dir / "faults" / corner)
-        for label, path in (("with keeper", base), ("keeper feedback cut", cut)):
-            r = dynamic.keeper_hold_mark(path, corner, run_dir / "faults" / corner)
+        variants = [("schematic, with keeper", base),
+                    ("schematic, keeper gate tied to VDD", keeper_cut(base, run_dir / "faults" / corner))]
+        if cut_layout:
+            variants += [("extracted, with keeper", netlists["budl_d3lqmux_1"]),
+                         ("extracted, keeper diffusion contact cut in the layout",
+                          extract.extract(cut_layout, "budl_d3lqmux_1", run_dir / "faults" / "layout" / "extract").spice)]
+        for label, path in variants:
+            r = dynamic.keeper_hold_mark(path, corner, run_dir / "faults" / corner / label.replace(" ", "_").replace(",", ""))
             s = r.per_state[HOLD_WORST]
             out.append(f"| {label} | {corner} | {s['q_droop_mV']:.2f} | {s['q_offset_after_settle_mV']:.1f} | "
                        f"{s['q_end_minus_vdd_mV']:+.1f} | {'pass' if r.passed else 'FAIL'} |")
@@ -66,7 +88,7 @@ def marks_section(run_dir: Path) -> list[str]:
             "| shorted pMOS gate | corner | worst IDD / leakage | mark |", "|---|---|---|---|"]
     for corner in dynamic.CORNERS:
         for gate in ("Ci1", "Ci2"):
-            bad = precharge_pmos_shorted(dynamic.hand_cdl("budl_d3lqmux_1"), run_dir / "faults" / f"{corner}_{gate}", gate)
+            bad = precharge_pmos_shorted(netlists["budl_d3lqmux_1"], run_dir / "faults" / f"{corner}_{gate}", gate)
             r = dynamic.crowbar_mark(bad, corner, run_dir / "faults" / f"{corner}_{gate}")
             out.append(f"| {gate} | {corner} | {r.numbers['worst_ratio']:.3g} | {'pass' if r.passed else 'FAIL'} |")
     return out
@@ -122,7 +144,7 @@ def power_section(res: dict, stages_list) -> list[str]:
     return out
 
 
-def plot(run_dir: Path, png: Path) -> None:
+def plot(run_dir: Path, png: Path, netlists: dict[str, Path]) -> None:
     """Evaluation and precharge edges of cycle 2, one row per style."""
     import matplotlib
     matplotlib.use("Agg")
@@ -134,13 +156,13 @@ def plot(run_dir: Path, png: Path) -> None:
     for row, style in zip(axes, dm.STYLES):
         run = dm.Run(style, 5, "tt", 1, (1, 0), dm.TIMING_FREQUENCY)
         wave = run_dir / "waves" / f"{style}.txt"
-        dm.simulate(run, run_dir / "waves" / style, wave_file=wave)
+        dm.simulate(run, run_dir / "waves" / style, netlists, wave_file=wave)
         data = np.loadtxt(wave)
         t = data[:, 0] * 1e9
         for ax, (phase, edge) in zip(row, windows):
             for col, label in zip((1, 3, 5, 7), ("buffered clock", "q stage 1", "F stage 1", "F stage 5")):
                 ax.plot(t, data[:, col], label=label)
-            ax.set_xlim(edge * 1e9 - 0.2, edge * 1e9 + 1.2)
+            ax.set_xlim(edge * 1e9 - 0.2, edge * 1e9 + 1.8)
             ax.set_title(f"{dm.STYLES[style]}: {phase}", fontsize=9)
             ax.set_ylabel("V")
         row[1].legend(loc="center right", fontsize=7)
@@ -157,16 +179,18 @@ def main(argv=None) -> None:
     ap.add_argument("--stages", type=int, nargs="+", default=[1, 5])
     ap.add_argument("--report", type=Path, default=ROOT / "reports" / "d3l_vs_domino.md")
     ap.add_argument("--run-dir", type=Path, default=ROOT / "build" / "d3l")
+    ap.add_argument("--netlists", choices=sorted(SOURCE), default="extracted")
     args = ap.parse_args(argv)
-    res = dm.measure_all(args.run_dir / "runs", dm.plan(args.stages), args.jobs)
+    netlists = netlists_of(args.netlists, args.run_dir)
+    res = dm.measure_all(args.run_dir / "runs", dm.plan(args.stages), args.jobs, netlists)
     lines = [line for line in args.report.read_text().split("<!-- generated -->")[0].splitlines()] \
         if args.report.exists() else ["# D3L against Domino in SG13G2", ""]
     lines += ["<!-- generated -->", "",
-              "Generated by `python -m budl.d3l_report` on the hand CDL netlists (schematic: no wiring parasitics).", ""]
+              f"Generated by `python -m budl.d3l_report --netlists {args.netlists}` on {SOURCE[args.netlists]}.", ""]
     lines += timing_section(res, args.stages) + [""] + power_section(res, args.stages)
-    lines += marks_section(args.run_dir)
+    lines += marks_section(args.run_dir, netlists, args.netlists)
     args.report.write_text("\n".join(lines) + "\n")
-    plot(args.run_dir, ROOT / "build" / "d3l_waveforms.png")
+    plot(args.run_dir, ROOT / "build" / "d3l_waveforms.png", netlists)
     print(f"wrote {args.report} and build/d3l_waveforms.png")
 
 

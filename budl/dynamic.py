@@ -141,6 +141,18 @@ def mos_devices(subckt_text: str) -> list[tuple[str, str, str, str, str]]:
     return out
 
 
+def keeper_device(cell: netlist.Cell) -> netlist.Device:
+    """The keeper of a hand CDL: the pMOS gated by the output between VDD and q."""
+    output = cell.outputs[0]
+    inverter = [d for d in cell.devices if d.kind == "n" and d.g != output and {d.d, d.s} == {output, "VSS"}]
+    q = inverter[0].g if len(inverter) == 1 else None
+    keepers = [d for d in cell.devices if d.kind == "p" and d.g == output and {d.d, d.s} == {q, "VDD"}]
+    if len(keepers) != 1:
+        raise spice.SimulationError(f"{cell.path}:{cell.line}: expected one keeper pMOS (gate {output}, "
+                                    f"between VDD and q), found {len(keepers)}")
+    return keepers[0]
+
+
 def find_q(subckt_text: str, output: str, where: str) -> str:
     """Gate net of the nMOS joining the output to VSS (the output inverter)."""
     gates = {g for _, d, g, s, model in mos_devices(subckt_text)

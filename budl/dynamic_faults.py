@@ -9,7 +9,10 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from budl import dynamic, spice
+import klayout.db as db
+
+from budl import dynamic, netlist, spice
+from budl import tech as techmod
 
 
 def _mos_cards(lines: list[str]) -> list[tuple[int, list[str]]]:
@@ -48,3 +51,54 @@ def precharge_pmos_shorted(subckt_file: Path, out_dir: Path, gate: str) -> Path:
     ends = next(i for i, ln in enumerate(lines) if re.match(r"\s*\.ends", ln, re.I))
     lines.insert(ends, f"RSHORT {hits[0][1]} {hits[0][3]} 1")
     return _write(Path(out_dir), Path(subckt_file).name, lines)
+
+
+def keeper_open_in_layout(gds: Path, cell_name: str, out_gds: Path) -> Path:
+    """Copy of a built dynamic cell with its keeper loop cut in the layout.
+
+    The cut is made at the keeper's own diffusion: the contacts of its
+    source or drain piece that no other transistor shares are deleted.  A cut
+    in the gate wiring would leave a floating gate, whose voltage no
+    simulator can tell (ngspice's gmin pulls it to 0 V and turns the keeper
+    fully on, the opposite of the fault); an open diffusion leaves a
+    junction-tied node, so the re-extracted keeper can no longer feed q.
+    """
+    hand = netlist.read(dynamic.hand_cdl(cell_name), cell_name)
+    keeper = dynamic.keeper_device(hand)
+    tech = techmod.load()
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise spice.SimulationError(f"{gds}: no cell {cell_name}")
+
+    def region(name: str) -> db.Region:
+        return db.Region(cell.shapes(layout.layer(*tech.layer(name))))
+
+    activ, poly, nwell = region("Activ"), region("GatPoly"), region("NWell")
+    channels = (activ & poly & nwell).merged()
+    dbu = layout.dbu
+    # The engine draws vertical gates: a channel's height is the device width.
+    mine = [ch for ch in channels.each()
+            if abs(ch.bbox().height() * dbu - keeper.w) < 1e-3 and abs(ch.bbox().width() * dbu - keeper.l) < 1e-3]
+    if len(mine) != 1:
+        raise spice.SimulationError(f"{gds}: expected one {keeper.w}u/{keeper.l}u keeper channel in {cell_name}, "
+                                    f"found {len(mine)}")
+    channel = db.Region(mine[0])
+    pieces = (activ - poly).merged()
+    touching = [db.Region(p) for p in (activ - poly).merged().each()
+                if not db.Region(p).interacting(channel.sized(1)).is_empty()]
+    own = [piece for piece in touching if channels.interacting(piece.sized(1)).count() == 1]
+    cont_layer = layout.layer(*tech.layer("Cont"))
+    conts = db.Region(cell.shapes(cont_layer))
+    cut = [piece for piece in own if not conts.interacting(piece).is_empty()]
+    if not cut:
+        raise spice.SimulationError(f"{gds}: the keeper of {cell_name} shares both diffusion pieces with other "
+                                    "transistors; no contact can be cut without cutting them too")
+    kept = conts - conts.interacting(cut[0])
+    cell.shapes(cont_layer).clear()
+    cell.shapes(cont_layer).insert(kept)
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out_gds))
+    return out_gds

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from budl import build, characterize, dynamic, extract, liberty, netlist, spice
+from budl.dynamic_faults import keeper_open_in_layout
 from budl import tech as techmod
 from budl.views import lef as lefview
 from budl.views import logic
@@ -79,6 +80,19 @@ def test_extracted_dynamic_marks(name, corner, extracted, tmp_path):
     for mark in (dynamic.full_rail_mark, dynamic.keeper_hold_mark, dynamic.crowbar_mark):
         result = mark(extracted[name], corner, tmp_path / mark.__name__, cell=name)
         assert result.passed, str(result)
+
+
+@pytest.mark.parametrize("corner", sorted(dynamic.CORNERS))
+def test_keeper_cut_in_the_layout_fails_hold(corner, tmp_path):
+    """Issue 4's planted fault: the keeper loop of the Ci-pair D3L qmux cut in its
+    layout, the copy re-extracted; the hold mark must fail on it."""
+    cell = "budl_d3lqmux_1"
+    cut = keeper_open_in_layout(GDS / f"{cell}.gds", cell, tmp_path / f"{cell}.gds")
+    spice = extract.extract(cut, cell, tmp_path / "extract").spice
+    assert len(dynamic.mos_devices(spice.read_text())) == len(netlist.read(build.cdl_path(cell)).devices)
+    result = dynamic.keeper_hold_mark(spice, corner, tmp_path, cell=cell)
+    print(result)
+    assert not result.passed, f"keeper cut in the layout not caught:\n{result}"
 
 
 def test_committed_lef_equals_regenerated(tmp_path):

@@ -61,8 +61,7 @@ def by_gate(cell, kind, gate):
 
 
 def keepers(cell):
-    q = dynamic.find_q(dynamic.load_cell(dynamic.hand_cdl(cell.name)).subckt_text, "F", cell.name)
-    return [d for d in by_gate(cell, "p", "F") if {d.d, d.s} == {q, "VDD"}]
+    return [dynamic.keeper_device(cell)]
 
 
 @pytest.mark.parametrize("cell", ALL_CELLS)
@@ -130,3 +129,11 @@ def test_qmux_logic_over_precharge_evaluate_cycles(cell):
         state, crowbar = settle(c, levels, state, keepers(c))
         assert not crowbar, f"{cell}: pull-up and pull-down both conduct at {levels}: {crowbar}"
         assert state["F"] == dut.output_value(levels), f"{cell}: F wrong at {levels}"
+
+
+def test_a_cell_without_keeper_is_named_with_file_and_line(tmp_path):
+    src = dynamic.hand_cdl("budl_d3lqmux_1").read_text()
+    no_keeper = tmp_path / "budl_d3lqmux_1.cdl"
+    no_keeper.write_text("\n".join(ln for ln in src.splitlines() if not ln.startswith("MPK")) + "\n")
+    with pytest.raises(Exception, match=r"budl_d3lqmux_1\.cdl:\d+: expected one keeper pMOS"):
+        dynamic.keeper_device(netlist.read(no_keeper))
