@@ -16,7 +16,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 export PYTHONHASHSEED := 0
 
-.PHONY: all setup tech cells drc lvs xor extract lib views block unit signoff test clean
+.PHONY: all setup tech cells drc lvs xor extract lib views block d3l unit signoff test clean
 
 all: cells drc lvs xor lib views
 	@cat reports/cells.md
@@ -54,6 +54,10 @@ views: setup
 
 block: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m budl.block
+
+# D3L against Domino on the extracted cells: reports/d3l_vs_domino.md, build/d3l_waveforms.png
+d3l: setup
+	PYTHONPATH=$(CURDIR) $(PY) -m budl.d3l_report --jobs $(JOBS)
 
 unit: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests/unit

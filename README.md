@@ -24,6 +24,7 @@ Other targets: `make cells` (layouts, with DRC and LVS of every candidate), `mak
 mirrored row), `make lvs`, `make xor` (no cell equals a shipped cell), `make lib`
 (Magic extraction, then characterisation at tt 1.20 V 25 C and ss 1.08 V 125 C),
 `make views` (LEF, Verilog, CDL, datasheets), `make block` (the shift/rotate block),
+`make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
 `make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist).
 
 Cells are listed in `cells/library.txt`; a CDL in `cells/` that is not listed there is work in
@@ -82,7 +83,8 @@ Every check can fail, and a planted fault proves it does (`tests/signoff/`):
 a rule table with Metal1 spacing below the kit's value regenerates a cell that the kit DRC
 rejects; a removed gate contact, a cut inner node and swapped inputs of an asymmetric cell are
 rejected by the kit LVS; a moved LEF pin is caught by the LEF-versus-layout check; a halved
-Liberty delay by re-simulation; a missing keeper by the dynamic hold mark; a shorted precharge
+Liberty delay by re-simulation; a missing keeper by the dynamic hold mark, both in the netlist and
+as a keeper loop cut in the layout and re-extracted; a shorted precharge
 transistor by the crowbar mark.  DRC errors are counted from the `.lyrdb`, never from a log;
 LVS is judged by the log and the `.lvsdb` cross-reference, because `run_lvs.py` exits 0 on a
 mismatch.
