@@ -144,7 +144,23 @@ def _table(head: list[str], rows: list[list[str]]) -> list[str]:
 
 
 def _fmt(v: float, scale: float, digits: int = 1) -> str:
-    return f"{v * scale:.{digits}f}"
+    """A table number; "-" for an arc the cell does not have (NaN), such as the
+    falling arc of a dynamic cell's evaluating input."""
+    return "-" if np.isnan(v) else f"{v * scale:.{digits}f}"
+
+
+def dynamic_lines(cell: netlist.Cell) -> list[str]:
+    """How a dynamic cell is used: its precharge condition and the input rule it relies on."""
+    held = ", ".join(f"{p} = {v}" for p, v in cell.precharge.items())
+    others = [p for p in cell.inputs if p not in cell.precharge]
+    return ["## Dynamic operation", "",
+            f"Precharges while {held}: the dynamic node is pulled high and every output is 0.  "
+            f"The cell evaluates when one of {', '.join(cell.precharge)} rises; the truth table holds in "
+            f"evaluation.  {', '.join(others)} may rise while the cell evaluates but must not fall "
+            "(the Domino condition: a discharged node is not restored until the next precharge).  A keeper holds the node high in an evaluation that does not "
+            "discharge it.  Liberty: evaluation arcs (input rising to output rising) and precharge arcs "
+            "(precharging input falling to output falling); the Verilog model drives the output low "
+            "while the cell precharges.", ""]
 
 
 def comparison_line(name: str, width: float, site: float, shipped: list[str]) -> str:
@@ -186,7 +202,8 @@ def page(cell: netlist.Cell, gds: str | Path, png_name: str, corners: list[Corne
     rows = [[str(s[i]) for i in cell.inputs] + [str(o[k]) for k in cell.outputs]
             for s, o in logic.truth_table(functions, cell.inputs)]
     lines += _table(cell.inputs + cell.outputs, rows)
-    lines += ["", "## Layout", "", f"![{cell.name} layout]({png_name})", "",
+    lines += [""] + (dynamic_lines(cell) if cell.precharge else [])
+    lines += ["## Layout", "", f"![{cell.name} layout]({png_name})", "",
               f"Size: {width:g} x {height:g} um = {round(width / site)} sites, {width * height:.3f} um^2.", ""]
     if shipped:
         lines += ["## Nearest shipped cells", "", comparison_line(cell.name, width, site, list(shipped)), ""]

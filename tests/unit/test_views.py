@@ -311,6 +311,19 @@ def test_datasheet_page(tech, tcell, tmp_path):
     assert "| A | 2.10 | 2.00 |" in text
     assert "| typ 1.20 V 25 C | A->Y | 96.6 | 10.0 | 30.0 | 25.0 | 50.0 | 40.0 | 1.20 | 1.00 |" in text
     assert "typ 1.20 V 25 C 0.5 nW" in text
+    assert "Dynamic operation" not in text
+
+
+def test_datasheet_of_a_dynamic_cell_states_precharge_and_missing_arcs(tech, tcell, tmp_path):
+    gds = tmp_path / "tbuf_1.gds"
+    frame_layout(tech).write(str(gds))
+    tcell.precharge = {"A": 0}
+    nan = float("nan")
+    arc = datasheet.ArcPoint("A", "Y", 0.0966, 0.01, 0.030, nan, 0.05, nan, 0.0012, nan)
+    text = datasheet.page(tcell, gds, "tbuf_1.png", [datasheet.CornerNumbers("typ", {"A": 0.002}, [arc])], tech=tech)
+    assert "## Dynamic operation" in text and "Precharges while A = 0" in text
+    assert "| typ | A->Y | 96.6 | 10.0 | 30.0 | - | 50.0 | - | 1.20 | - |" in text
+    assert "nan" not in text
 
 
 TINY_LIB = """\
