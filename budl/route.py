@@ -19,6 +19,7 @@ from __future__ import annotations
 import bisect
 import heapq
 import itertools
+import time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -152,6 +153,7 @@ class Router:
         # the routed shapes that step would crowd.
         self.marks: dict = {}
         self._shape_cache: dict = {}
+        self._crowd_cache: dict = {}
         self._index = None
         self.activ = ShapeSet()
         self.allow_metal2 = False
@@ -260,10 +262,16 @@ class Router:
                         owners.append(step)
         self._index = {k: (np.array(r), o) for k, (r, o) in by_key.items()}
 
-    def _mark(self, net, step, sign):
-        """Record (or forget) which steps the shapes of `step` now crowd."""
+    def _crowded(self, step) -> list:
+        """(other step, is_cut) for every step whose shapes the shapes of
+        `step` come too close to.  It depends on the grid alone, so it is
+        worked out once per step however often the step is laid and ripped."""
+        found = self._crowd_cache.get(step)
+        if found is not None:
+            return found
         if self._index is None:
             self._build_index()
+        found = []
         for key, rect in self._shapes(step):
             rects, owners = self._index[key]
             space = self._space(key)
@@ -274,12 +282,15 @@ class Router:
             if is_cut:
                 # A cut does not crowd the very same cut.
                 close &= ~np.all(rects == np.array(rect), axis=1)
-            for k in np.flatnonzero(close):
-                other = owners[k]
-                if other == step:
-                    continue
-                counts = self.marks.setdefault(other, {})
-                counts[(net, is_cut)] = counts.get((net, is_cut), 0) + sign
+            found += [(owners[k], is_cut) for k in np.flatnonzero(close) if owners[k] != step]
+        self._crowd_cache[step] = found
+        return found
+
+    def _mark(self, net, step, sign):
+        """Record (or forget) which steps the shapes of `step` now crowd."""
+        for other, is_cut in self._crowded(step):
+            counts = self.marks.setdefault(other, {})
+            counts[(net, is_cut)] = counts.get((net, is_cut), 0) + sign
 
     # -- search -----------------------------------------------------------
     def _neighbours(self, node):
@@ -379,12 +390,16 @@ class Router:
             tree |= reached
         return tree
 
-    def route(self, requests: list[NetRequest], allow_metal2: bool = False) -> Routed:
+    def route(self, requests: list[NetRequest], allow_metal2: bool = False, deadline: float | None = None) -> Routed:
+        """Route every net; RoutingError when one cannot be finished, or
+        when time.monotonic() passes `deadline`."""
         self.allow_metal2 = allow_metal2
         by_name = {r.name: r for r in requests}
         queue = [r.name for r in requests]
         tries: dict = {}
         while queue:
+            if deadline is not None and time.monotonic() > deadline:
+                raise RoutingError("out of time")
             name = queue.pop(0)
             req = by_name[name]
             try:

@@ -26,6 +26,9 @@ from budl.tech import Tech
 NAME = "native"
 ORDERS_PER_PLACEMENT = 6
 M1_ONLY_PLACEMENTS = 3
+# The whole library is built and signed off in CI on two cores within an
+# hour, so the search for a routable placement of one cell stops here.
+SEARCH_SECONDS = 300.0
 
 
 @dataclass
@@ -244,15 +247,16 @@ def _orders(requests: list[NetRequest], xs, count: int, seed: int = 1):
         yield order
 
 
-def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool, log=print):
+def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool, log=print,
+                    deadline: float | None = None):
     """The drawn cell of the first net order that routes and passes
-    self_check, or None."""
+    self_check, or None (also when time.monotonic() passes `deadline`)."""
     xs, ys = _grid(geo, tech)
     requests = _requests(geo, cell, xs, ys)
     for order in _orders(requests, xs, ORDERS_PER_PLACEMENT):
         router = _router(geo, tech, xs, ys)
         try:
-            routed = router.route(order, allow_metal2=allow_m2)
+            routed = router.route(order, allow_metal2=allow_m2, deadline=deadline)
         except RoutingError:
             continue
         layout = db.Layout()
@@ -349,8 +353,10 @@ def self_check(top: db.Cell, tech: Tech) -> list[str]:
     return found
 
 
-def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print) -> LayoutResult:
+def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
+               budget: float = SEARCH_SECONDS) -> LayoutResult:
     start = time.time()
+    deadline = time.monotonic() + budget
     f = template.frame(tech)
     band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
     placements = place(cell, tech, band)
@@ -360,10 +366,12 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print) -> LayoutResult
     attempts = [(k, ft, False) for k in range(min(M1_ONLY_PLACEMENTS, len(placements))) for ft in (False, True)]
     attempts += [(k, ft, True) for k in range(len(placements)) for ft in (False, True)]
     for k, free_track, allow_m2 in attempts:
+        if time.monotonic() > deadline:
+            raise EngineError(cell.name, NAME, f"no placement routed within {budget:.0f} s")
         placement = placements[k]
         sites = int(-(-round(placement.width, 3) // f.site))
         geo = Geometry(placement, tech, round(sites * f.site, 3), free_track)
-        found = route_placement(geo, cell, tech, allow_m2, log)
+        found = route_placement(geo, cell, tech, allow_m2, log, deadline)
         if found is None:
             log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites, "
                 f"{'Metal2 allowed' if allow_m2 else 'Metal1 only'}) does not route")

@@ -84,3 +84,11 @@ def test_synth_command_writes_gds_and_lef(tmp_path):
     assert run.returncode == 0, run.stderr
     assert out.is_file() and out.with_suffix(".lef").is_file()
     assert "MACRO t_inv" in out.with_suffix(".lef").read_text()
+
+
+def test_search_stops_at_its_time_budget(tech, tmp_path):
+    from budl.engines import EngineError
+    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_qmux_1" / "budl_qmux_1.cdl")
+    with pytest.raises(EngineError, match="within 0 s"):
+        native.synthesize(cell, tech, tmp_path / "q.gds", log=lambda *_: None, budget=0.0)
+    assert not (tmp_path / "q.gds").exists()

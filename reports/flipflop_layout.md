@@ -1,0 +1,44 @@
+# Flip-flop layouts: where the native engine stands
+
+Not yet routed: the seven flip-flops are still out of `cells/library.txt`.  Measured on
+budl_edfrbn_1 (34 devices), one core.
+
+## Placement (tried, not landed)
+- Wire length is now charged column by column for every net that is still open, rather than
+  when a net closes.  Best placement: 27 sites with 11 nets crossing the middle before, 24-25
+  sites with at most 8 now (`tests/unit/test_native_engine.py`).  Both are under the kit's
+  dfrbp_1 (29) and sdfrbp_1 (38).
+- Two placements could never be drawn or routed, and the placer now avoids both:
+  - A narrow finger sharing a contacted diffusion with a wider one: its poly end cap sat
+    0.04 um from the wider Activ (Gat.d 0.07).  `Spacing.shared_gap` moves the contact.
+  - A lone gate between two channel-crossing poly lines at the Gat.b pitch had no room for a
+    contact pad.  `_escape_floor` leaves one side `pad_clear` wide.
+- Placement takes 7-9 s for a 34-device cell.
+- Not landed: with these placement rules d3lqmux_2 came out at 9 sites instead of 8 under the
+  old router.  Next, turn them on only for cells the size of the flip-flops, then check that
+  the eight cells keep their sizes.
+
+## Routing (tried, not landed)
+- The rip-up router (4 retries per net) gives up after about 40 s per net order.  That is
+  6 orders x 2 track modes x up to 12 placements: far over any CI budget.  The engine now stops
+  at `SEARCH_SECONDS` (300 s) per cell (landed).  The router also keeps, per grid step, the list of
+  steps it crowds; these marks are the same as before and cost 2-3x less time (landed).
+- Also tried: negotiated congestion (PathFinder: a rising present cost and a history cost, up to
+  40 rounds), Metal2 at 1.5x Metal1, and pads turned to their layer's direction (Via1-on-Metal2
+  0.29 x 0.20 instead of 0.29 x 0.50).
+  - On edfrbn_1 the conflicts settle at 9-13 nets and do not fall however long it runs, with
+    either 25 sites or 26 sites (the placement spread so that every gate has room for a pad).
+  - On the small cells the same router lost a site on d3lif_1 (10 instead of 9), so it was
+    not kept.
+- What the pictures show: Metal2 runs over the bands, but the Via1 pads and the vertical Metal1
+  stubs leave too few free rows.  Much of the conflict is at gate contacts, where a gate's only
+  pad position crowds a neighbour's output stub (an inverter's output crossing its own input's
+  poly line in the channel).
+
+## Next
+1. Reserve Metal2 rows on a fixed pitch (0.41 um) instead of the 0.05 um Metal1 half-pitch rows
+   the grid uses now.
+2. Let a gate contact move sideways onto the poly over a diffusion break, so that it stops
+   fighting the output stub.
+3. Detect a net that crowds its own cuts inside one path.  The search sees only cuts already
+   laid, so such a net stays in conflict forever.
