@@ -42,3 +42,36 @@ budl_edfrbn_1 (34 devices), one core.
    fighting the output stub.
 3. Detect a net that crowds its own cuts inside one path.  The search sees only cuts already
    laid, so such a net stays in conflict forever.
+## Composition (tried in session 2, not landed: the code produced no cell)
+`budl/engines/compose.py` splits a cell into stages from its netlist (channel-connected
+components; an oversized one cut at the source/drain net that balances it best; then pairs
+merged while a stage has at most 10 devices, first where a net closes inside one stage),
+orders the stages (all orders up to 7 stages, fewest overlapping crossing nets first), gives
+each crossing net one Metal2 track (a row on the 0.41 um M2 pitch, centred on the channel),
+and lays out each stage with the native engine.  Each stage is routed with the tracks over it
+as fixed Metal2 (`native.synthesize(..., tracks=)`): a net that crosses joins its own track
+with one Via1 (the router's Via1 is then allowed on track rows only, its Metal2 pad the
+track's width), and the composed cell keeps each track from its first Via1 to its last.
+
+Result: no flip-flop composes.  Measured on budl_edfrbn_1 (limit 10: 4 stages of 8, 8, 10
+and 8 devices, 8 crossing nets, up to 7 over one stage):
+- With the tracks on every row between the rails, no stage routes on Metal1 (12
+  placements each, 36-120 s per stage); even a 2-device output inverter fails when its
+  input's track is in the pMOS band.  A net that a stage reaches only through gates
+  (cn, c1, m1, m2, s1, s2, RESET_B: seven of the eight) needs its Via1 beside a gate, and
+  the only room for a Via1 pad (0.29 x 0.31 Metal1) is the channel between the widest
+  nMOS and pMOS stubs: one row (1.75 um) next to a 0.84/1.12 um device, three next to
+  0.42 um devices.  The stub rows of the bands take a Via1 only on a stub of the same net.
+- `gate_rows` now states that limit and the engine refuses at once ("8 crossing nets do
+  not fit on 6 Metal2 tracks"), for every flip-flop at stage limits 8, 10 and 12.
+- Where the rows do fit (budl_d3lif_1 split in two stages, 2 tracks), the first stage
+  still does not route: the Via1 pad in the middle of the channel takes the Metal1 that
+  the stage's own nets need there (a1, Ci1 fail after rip-up).
+
+So Metal2 runs along the cell do not add capacity to this frame: every crossing costs a
+Via1 pad in the same channel that carries the Metal1.  What would: (1) stages whose crossing
+nets are drains (stubs) in every stage, i.e. a split at diffusion nets rather than gate
+nets (a latch's feedback inverter in the stage that its output feeds); (2) Via1 on the
+gate's own poly column above a diffusion break, where no stub is within M1.b; (3) a second
+channel (a double-height flip-flop, as some libraries do), which the frame does not offer
+today.
