@@ -42,13 +42,16 @@ from budl import netlist, spice
 
 CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
 
-# Inputs that are all low while a cell precharges (Rafati et al. Figs. 6-8).
-PRECHARGE_INPUTS = {
-    "budl_d3lqmux_1": ("Ci1", "Ci2"),
-    "budl_d3lqmux_2": ("Ci1", "Ci2"),
-    "budl_d3lqmuxin_1": ("In1", "In2"),
-    "budl_dominoqmux_1": ("CLK",),
-}
+
+
+def _precharge_inputs() -> dict[str, tuple[str, ...]]:
+    """Inputs that are all low while a cell precharges (Rafati et al. Figs. 6-8),
+    from the *.PRECHARGE line of every hand CDL under cells/ that has one."""
+    cells = (netlist.read(path) for path in sorted(CELLS_DIR.glob("*/*.cdl")))
+    return {c.name: tuple(c.precharge) for c in cells if c.precharge}
+
+
+PRECHARGE_INPUTS = _precharge_inputs()
 
 FULL_RAIL = 0.02
 HOLD_DROOP = 0.05

@@ -545,6 +545,142 @@ MACRO budl_d3lqmuxin_1
   END
 END budl_d3lqmuxin_1
 
+MACRO budl_d3lqmuxin_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN budl_d3lqmuxin_2 0 0 ;
+  SIZE 3.84 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.505 0.5 1.665 1.08 ;
+        RECT 1.505 1.08 1.92 1.24 ;
+        RECT 1.505 2.2 1.92 2.36 ;
+        RECT 1.505 2.36 1.665 3.28 ;
+        RECT 1.71 1.625 1.97 1.76 ;
+        RECT 1.71 1.76 2.51 1.92 ;
+        RECT 1.71 1.92 1.97 1.975 ;
+        RECT 1.76 1.24 1.92 1.625 ;
+        RECT 1.76 1.975 1.92 2.2 ;
+        RECT 2.25 1.705 2.51 1.76 ;
+        RECT 2.25 1.92 2.51 1.975 ;
+    END
+  END F
+  PIN Ci1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.125 1.425 0.385 1.775 ;
+    END
+  END Ci1
+  PIN In1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.69 1.665 0.95 2.015 ;
+    END
+  END In1
+  PIN Ci2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.355 1.425 3.615 1.775 ;
+    END
+  END Ci2
+  PIN In2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.79 1.665 3.05 2.015 ;
+    END
+  END In2
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 3.84 4 ;
+        RECT 0.995 2.2 1.155 3.56 ;
+        RECT 2.015 3.02 2.175 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+        RECT 0.995 0.22 1.155 1.2 ;
+        RECT 2.3 0.22 2.46 1.2 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.5 0.335 0.66 ;
+      RECT 0.175 0.66 0.71 0.98 ;
+      RECT 0.175 0.98 0.335 1.2 ;
+      RECT 0.42 3.04 0.71 3.36 ;
+      RECT 0.485 2.2 0.645 3.04 ;
+      RECT 1.185 1.44 1.475 1.76 ;
+      RECT 2.235 2.32 2.525 2.57 ;
+      RECT 2.235 2.57 2.745 2.64 ;
+      RECT 2.3 2.64 2.745 2.73 ;
+      RECT 2.585 2.73 2.745 3.28 ;
+      RECT 2.775 0.91 3.065 0.99 ;
+      RECT 2.775 0.99 3.565 1.15 ;
+      RECT 2.775 1.15 3.065 1.23 ;
+      RECT 3.03 3.04 3.32 3.36 ;
+      RECT 3.095 2.2 3.255 3.04 ;
+      RECT 3.405 0.5 3.565 0.99 ;
+      RECT 3.405 1.15 3.565 1.2 ;
+    LAYER Via1 ;
+      RECT 0.47 0.725 0.66 0.915 ;
+      RECT 0.47 3.105 0.66 3.295 ;
+      RECT 1.235 1.505 1.425 1.695 ;
+      RECT 2.285 2.385 2.475 2.575 ;
+      RECT 2.825 0.975 3.015 1.165 ;
+      RECT 3.08 3.105 3.27 3.295 ;
+    LAYER Metal2 ;
+      RECT 0.42 0.57 0.71 0.89 ;
+      RECT 0.42 0.89 0.92 1.06 ;
+      RECT 0.42 1.06 3.065 1.07 ;
+      RECT 0.42 2.95 0.71 3.1 ;
+      RECT 0.42 3.1 3.32 3.3 ;
+      RECT 0.42 3.3 0.71 3.45 ;
+      RECT 0.465 1.07 3.065 1.09 ;
+      RECT 0.72 1.09 3.065 1.17 ;
+      RECT 0.72 1.17 1.475 1.26 ;
+      RECT 1.185 1.26 1.475 1.85 ;
+      RECT 1.23 0.97 3.065 1.06 ;
+      RECT 1.23 1.85 1.43 2.38 ;
+      RECT 1.23 2.38 2.525 2.58 ;
+      RECT 2.235 2.23 2.525 2.38 ;
+      RECT 2.235 2.58 2.525 2.73 ;
+      RECT 2.775 0.82 3.065 0.97 ;
+      RECT 2.775 1.17 3.065 1.32 ;
+      RECT 3.03 2.95 3.32 3.1 ;
+      RECT 3.03 3.3 3.32 3.45 ;
+  END
+END budl_d3lqmuxin_2
+
 MACRO budl_dominoqmux_1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -702,6 +838,164 @@ MACRO budl_dominoqmux_1
       RECT 3.025 0.57 3.315 0.72 ;
   END
 END budl_dominoqmux_1
+
+MACRO budl_dominoqmux_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN budl_dominoqmux_2 0 0 ;
+  SIZE 4.32 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.62 2.32 0.91 2.64 ;
+        RECT 0.635 0.455 0.895 0.805 ;
+        RECT 0.685 0.805 0.845 2.32 ;
+        RECT 0.685 2.64 0.845 3.28 ;
+        RECT 1.925 2.32 2.215 2.555 ;
+        RECT 1.925 2.555 2.425 2.64 ;
+        RECT 1.99 2.64 2.425 2.77 ;
+        RECT 2.165 2.77 2.425 2.825 ;
+      LAYER Via1 ;
+        RECT 0.67 2.385 0.86 2.575 ;
+        RECT 1.975 2.385 2.165 2.575 ;
+      LAYER Metal2 ;
+        RECT 0.62 2.23 0.91 2.38 ;
+        RECT 0.62 2.38 2.215 2.58 ;
+        RECT 0.62 2.58 0.91 2.73 ;
+        RECT 1.925 2.23 2.215 2.38 ;
+        RECT 1.925 2.58 2.215 2.73 ;
+    END
+  END F
+  PIN Ci1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.42 1.665 2.68 1.935 ;
+        RECT 2.47 1.935 2.63 2.2 ;
+        RECT 2.47 2.2 2.94 2.345 ;
+        RECT 2.47 2.345 2.99 2.36 ;
+        RECT 2.73 2.36 2.99 2.695 ;
+    END
+  END Ci1
+  PIN In1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.94 1.495 2.2 1.845 ;
+    END
+  END In1
+  PIN Ci2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.02 2.195 4.28 2.695 ;
+    END
+  END Ci2
+  PIN In2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.02 1.465 4.28 1.975 ;
+    END
+  END In2
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.4 1.625 1.66 1.975 ;
+    END
+  END CLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 4.32 4 ;
+        RECT 0.175 2.2 0.335 3.56 ;
+        RECT 1.195 2.2 1.355 3.56 ;
+        RECT 2.275 3.02 2.435 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0.175 0.22 0.335 1.2 ;
+        RECT 1.195 0.22 1.355 1.2 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.11 1.68 0.4 2 ;
+      RECT 1.64 0.42 1.93 0.74 ;
+      RECT 1.64 3.04 1.93 3.36 ;
+      RECT 1.705 0.74 1.865 1.2 ;
+      RECT 1.705 3.02 1.865 3.04 ;
+      RECT 2.215 0.5 2.375 0.91 ;
+      RECT 2.215 0.91 2.695 1.2 ;
+      RECT 2.405 1.2 2.695 1.23 ;
+      RECT 2.97 0.42 3.26 0.74 ;
+      RECT 3.035 0.74 3.195 1.2 ;
+      RECT 3.225 3.04 3.76 3.28 ;
+      RECT 3.225 3.28 3.515 3.36 ;
+      RECT 3.535 1 4.015 1.24 ;
+      RECT 3.535 1.24 3.825 1.32 ;
+      RECT 3.6 1.32 3.76 3.04 ;
+      RECT 3.855 0.5 4.015 1 ;
+    LAYER Via1 ;
+      RECT 0.16 1.745 0.35 1.935 ;
+      RECT 1.69 0.485 1.88 0.675 ;
+      RECT 1.69 3.105 1.88 3.295 ;
+      RECT 2.455 0.975 2.645 1.165 ;
+      RECT 3.02 0.485 3.21 0.675 ;
+      RECT 3.275 3.105 3.465 3.295 ;
+      RECT 3.585 1.065 3.775 1.255 ;
+    LAYER Metal2 ;
+      RECT 0.11 1.59 0.4 2.09 ;
+      RECT 0.155 2.09 0.355 3.05 ;
+      RECT 0.155 3.05 1.93 3.1 ;
+      RECT 0.155 3.1 3.515 3.25 ;
+      RECT 1.64 0.33 1.93 0.38 ;
+      RECT 1.64 0.38 3.26 0.58 ;
+      RECT 1.64 0.58 2.17 0.68 ;
+      RECT 1.64 0.68 1.93 0.83 ;
+      RECT 1.64 2.95 1.93 3.05 ;
+      RECT 1.64 3.25 3.515 3.3 ;
+      RECT 1.64 3.3 1.93 3.45 ;
+      RECT 2.405 0.82 2.695 1.06 ;
+      RECT 2.405 1.06 3.825 1.26 ;
+      RECT 2.405 1.26 2.695 1.32 ;
+      RECT 2.97 0.33 3.26 0.38 ;
+      RECT 2.97 0.58 3.26 0.83 ;
+      RECT 3.225 2.95 3.515 3.1 ;
+      RECT 3.225 3.3 3.515 3.45 ;
+      RECT 3.535 0.91 3.825 1.06 ;
+      RECT 3.535 1.26 3.825 1.41 ;
+  END
+END budl_dominoqmux_2
 
 MACRO budl_qmux_1
   CLASS CORE ;

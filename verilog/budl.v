@@ -120,7 +120,81 @@ endmodule
 `endcelldefine
 
 `celldefine
+module budl_d3lqmuxin_2 (F, Ci1, In1, Ci2, In2);
+  input Ci1, In1, Ci2, In2;
+  output F;
+  assign F = (Ci1 & In1) | (Ci2 & In2);
+  specify
+    if (In1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b0) (posedge Ci1 => (F +: Ci1)) = (0.0, 0.0);
+    if (In1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b1) (posedge Ci1 => (F +: Ci1)) = (0.0, 0.0);
+    if (In1 == 1'b1 && Ci2 == 1'b1 && In2 == 1'b0) (posedge Ci1 => (F +: Ci1)) = (0.0, 0.0);
+    (posedge Ci1 => (F +: Ci1)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b0) (posedge In1 => (F +: In1)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b1) (posedge In1 => (F +: In1)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && Ci2 == 1'b1 && In2 == 1'b0) (posedge In1 => (F +: In1)) = (0.0, 0.0);
+    (posedge In1 => (F +: In1)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b0) (negedge In1 => (F +: In1)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && Ci2 == 1'b1 && In2 == 1'b0) (negedge In1 => (F +: In1)) = (0.0, 0.0);
+    (negedge In1 => (F +: In1)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b0 && In2 == 1'b1) (posedge Ci2 => (F +: Ci2)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b1 && In2 == 1'b1) (posedge Ci2 => (F +: Ci2)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b0 && In2 == 1'b1) (posedge Ci2 => (F +: Ci2)) = (0.0, 0.0);
+    (posedge Ci2 => (F +: Ci2)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b0 && Ci2 == 1'b1) (posedge In2 => (F +: In2)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b1 && Ci2 == 1'b1) (posedge In2 => (F +: In2)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b0 && Ci2 == 1'b1) (posedge In2 => (F +: In2)) = (0.0, 0.0);
+    (posedge In2 => (F +: In2)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b0 && Ci2 == 1'b1) (negedge In2 => (F +: In2)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b0 && Ci2 == 1'b1) (negedge In2 => (F +: In2)) = (0.0, 0.0);
+    (negedge In2 => (F +: In2)) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module budl_dominoqmux_1 (F, Ci1, In1, Ci2, In2, CLK);
+  input Ci1, In1, Ci2, In2, CLK;
+  output F;
+  assign F = CLK & ((Ci1 & In1) | (Ci2 & In2));
+  specify
+    if (In1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b0 && CLK == 1'b1) (posedge Ci1 => (F +: Ci1)) = (0.0, 0.0);
+    if (In1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b1 && CLK == 1'b1) (posedge Ci1 => (F +: Ci1)) = (0.0, 0.0);
+    if (In1 == 1'b1 && Ci2 == 1'b1 && In2 == 1'b0 && CLK == 1'b1) (posedge Ci1 => (F +: Ci1)) = (0.0, 0.0);
+    (posedge Ci1 => (F +: Ci1)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b0 && CLK == 1'b1) (posedge In1 => (F +: In1)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b1 && CLK == 1'b1) (posedge In1 => (F +: In1)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && Ci2 == 1'b1 && In2 == 1'b0 && CLK == 1'b1) (posedge In1 => (F +: In1)) = (0.0, 0.0);
+    (posedge In1 => (F +: In1)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b0 && In2 == 1'b1 && CLK == 1'b1) (posedge Ci2 => (F +: Ci2)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b1 && In2 == 1'b1 && CLK == 1'b1) (posedge Ci2 => (F +: Ci2)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b0 && In2 == 1'b1 && CLK == 1'b1) (posedge Ci2 => (F +: Ci2)) = (0.0, 0.0);
+    (posedge Ci2 => (F +: Ci2)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b0 && Ci2 == 1'b1 && CLK == 1'b1) (posedge In2 => (F +: In2)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b1 && Ci2 == 1'b1 && CLK == 1'b1) (posedge In2 => (F +: In2)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b0 && Ci2 == 1'b1 && CLK == 1'b1) (posedge In2 => (F +: In2)) = (0.0, 0.0);
+    (posedge In2 => (F +: In2)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b0 && Ci2 == 1'b1 && In2 == 1'b1) (posedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b1 && Ci2 == 1'b1 && In2 == 1'b1) (posedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b0 && Ci2 == 1'b1 && In2 == 1'b1) (posedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b0) (posedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b1) (posedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b1 && Ci2 == 1'b1 && In2 == 1'b0) (posedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b1 && Ci2 == 1'b1 && In2 == 1'b1) (posedge CLK => (F +: CLK)) = (0.0, 0.0);
+    (posedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b0 && Ci2 == 1'b1 && In2 == 1'b1) (negedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b0 && In1 == 1'b1 && Ci2 == 1'b1 && In2 == 1'b1) (negedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b0 && Ci2 == 1'b1 && In2 == 1'b1) (negedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b0) (negedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b1 && Ci2 == 1'b0 && In2 == 1'b1) (negedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b1 && Ci2 == 1'b1 && In2 == 1'b0) (negedge CLK => (F +: CLK)) = (0.0, 0.0);
+    if (Ci1 == 1'b1 && In1 == 1'b1 && Ci2 == 1'b1 && In2 == 1'b1) (negedge CLK => (F +: CLK)) = (0.0, 0.0);
+    (negedge CLK => (F +: CLK)) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module budl_dominoqmux_2 (F, Ci1, In1, Ci2, In2, CLK);
   input Ci1, In1, Ci2, In2, CLK;
   output F;
   assign F = CLK & ((Ci1 & In1) | (Ci2 & In2));

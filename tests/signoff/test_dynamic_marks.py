@@ -10,8 +10,8 @@ from budl import dynamic
 from budl.dynamic_faults import keeper_cut, precharge_pmos_shorted
 
 DYNAMIC_CELLS = sorted(dynamic.PRECHARGE_INPUTS)
-# The D3L cells precharge through two series pMOS; Domino has a single one.
-SERIES_PRECHARGE_CELLS = ["budl_d3lqmux_1", "budl_d3lqmux_2", "budl_d3lqmuxin_1"]
+# The D3L cells precharge through two series pMOS, one per precharging input; Domino has one.
+SERIES_PRECHARGE_CELLS = [c for c, inputs in sorted(dynamic.PRECHARGE_INPUTS.items()) if len(inputs) == 2]
 CORNERS = sorted(dynamic.CORNERS)
 
 

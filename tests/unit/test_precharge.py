@@ -18,7 +18,8 @@ from budl.views import logic, verilog
 
 REPO = Path(__file__).resolve().parents[2]
 PRECHARGE = {"budl_d3lqmux_1": {"Ci1": 0, "Ci2": 0}, "budl_d3lqmux_2": {"Ci1": 0, "Ci2": 0},
-             "budl_d3lqmuxin_1": {"In1": 0, "In2": 0}, "budl_dominoqmux_1": {"CLK": 0}}
+             "budl_d3lqmuxin_1": {"In1": 0, "In2": 0}, "budl_d3lqmuxin_2": {"In1": 0, "In2": 0},
+             "budl_dominoqmux_1": {"CLK": 0}, "budl_dominoqmux_2": {"CLK": 0}}
 STATIC = ["budl_qmux_1", "budl_qmux_2", "budl_qmux_4", "budl_d3lif_1"]
 
 CDL = """\
