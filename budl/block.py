@@ -120,13 +120,14 @@ def synthesis_table(mappings: list[synth.Mapping]) -> list[str]:
 
 
 def orfs_table(runs: list[orfs.OrfsRun]) -> list[str]:
-    lines = ["| run | instances | cell area um2 | util % | slack typ ns | DRC | LVS | routed Icarus | "
-             "ORFS s | DRC s | LVS s | sim s |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| run | instances | cell area um2 | util % | slack typ ns (ORFS) | STA+SPEF typ / slow ns | DRC | LVS | "
+             "routed Icarus | ORFS s | DRC s | LVS s | sim s |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in runs:
         secs = " | ".join(f"{r.seconds[k]:.0f}" if k in r.seconds else "-" for k in ("orfs", "drc", "lvs", "simulation"))
         lvs = "-" if r.lvs_match is None else ("match" if r.lvs_match else "MISMATCH")
         lines.append(f"| {r.name} | {r.instances or '-'} | {r.area or '-'} | {r.utilization or '-'} | "
-                     f"{_slack(r.slack)} | {'-' if r.drc_errors is None else r.drc_errors} | {lvs} | "
+                     f"{_slack(r.slack)} | {' / '.join(_slack(r.sta_slack.get(c)) for c in synth.CORNERS)} | "
+                     f"{'-' if r.drc_errors is None else r.drc_errors} | {lvs} | "
                      f"{r.simulation or r.problem.splitlines()[0][:60]} | {secs} |")
     return lines
 
@@ -162,12 +163,11 @@ def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs
              "Dynamic versions after Yosys: " + "; ".join(f"{s} {v}" for s, v in dynamic.items()) + ".",
              ""]
     if runs or skipped:
-        cores = len(os.sched_getaffinity(0))
         lines += ["## ORFS (ihp-sg13g2) and the kit's sign-off of the final GDS", "",
                   *orfs_table(runs), "",
                   "ORFS maps the static version with the qmux hierarchy kept (SYNTH_KEEP_MODULES). "
                   f"DRC: run_drc.py --no_density; LVS: run_lvs.py --run_mode=deep against write_cdl's netlist "
-                  f"with the kit's and Budl's CDL (judged by log and .lvsdb). Times on {cores} core(s).", ""]
+                  f"with the kit's and Budl's CDL (judged by log and .lvsdb). Times on {orfs.cores()} core(s).", ""]
         for r in runs:
             if r.lvs_reasons:
                 lines.append(f"- {r.name} LVS: " + "; ".join(r.lvs_reasons[:5]))

@@ -76,7 +76,8 @@ class OrfsRun:
     area: float | None = None          # um2, OpenROAD's design area (standard cells)
     utilization: float | None = None
     instances: int | None = None
-    slack: float | None = None         # ns, worst setup slack at the finish (typ)
+    slack: float | None = None         # ns, worst setup slack at the finish (typ, the flow's report)
+    sta_slack: dict[str, float] = field(default_factory=dict)  # corner -> OpenSTA on the routed netlist and SPEF
     drc_errors: int | None = None
     lvs_match: bool | None = None
     lvs_reasons: list[str] = field(default_factory=list)
@@ -135,13 +136,19 @@ def pin_access_problems(lef: Path, cells: list[str], work: Path) -> list[str]:
     return sorted({f"{cell}/{pin}" for cell, pin in found})
 
 
+def cores() -> int:
+    """NUM_CORES from the environment (a shared machine), else every core this process may use."""
+    return int(os.environ.get("NUM_CORES") or len(os.sched_getaffinity(0)))
+
+
 def make_vars(run: OrfsRun, views: BudlViews, cdl: Path, registers: Path) -> list[str]:
-    cores = len(os.sched_getaffinity(0))
     out = [f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", f"SARA_STYLE={run.style}",
-           f"SARA_LIBSET={run.libset}", f"NUM_CORES={cores}", f"CDL_FILE={cdl}", f"SARA_REGISTERS={registers}"]
+           f"SARA_LIBSET={run.libset}", f"NUM_CORES={cores()}", f"CDL_FILE={cdl}", f"SARA_REGISTERS={registers}"]
     if run.libset == "budl":
-        out += [f"BUDL_LEF={views.lef}", f"BUDL_GDS={' '.join(str(p) for p in views.gds.values() if p.is_file())}",
-                f"BUDL_TYP_LIB={views.liberty[synth.CORNERS[0]]}", f"BUDL_SLOW_LIB={views.liberty[synth.CORNERS[1]]}"]
+        out += [f"BUDL_LEF={views.lef.resolve()}",
+                f"BUDL_GDS={' '.join(str(p.resolve()) for p in views.gds.values() if p.is_file())}",
+                f"BUDL_TYP_LIB={views.liberty[synth.CORNERS[0]].resolve()}",
+                f"BUDL_SLOW_LIB={views.liberty[synth.CORNERS[1]].resolve()}"]
     return out
 
 
@@ -182,6 +189,15 @@ def read_finish(run: OrfsRun) -> None:
     run.instances = len(re.findall(r"^\s*(?:sg13g2|budl)_\w+\s+\S+\s*\(", (run.results / "6_final.v").read_text(), re.M))
 
 
+def routed_slack(run: OrfsRun, views: BudlViews, work: Path) -> None:
+    """Worst setup slack of the routed netlist with its OpenRCX SPEF, typ and slow, in OpenSTA
+    (block/sara.sdc, ideal clock), Budl's Liberty beside the kit's for a run with Budl's cells."""
+    for corner in synth.CORNERS:
+        liberty = [synth.kit_lib(corner)] + ([views.liberty[corner]] if run.libset == "budl" else [])
+        run.sta_slack[corner] = synth.worst_slack(run.results / "6_final.v", liberty, work, f"routed_{corner}",
+                                                  spef=run.results / "6_final.spef")
+
+
 def lvs(gds: Path, cdl: Path, run_dir: Path) -> checks.LvsResult:
     """The kit's LVS in deep mode (flat mode merges the cells' pin labels into top nets)."""
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -207,6 +223,7 @@ def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.
         final_cdl = run.results / "6_final.cdl"
         _timed(run, "cdl", lambda: synth.run(make + [str(final_cdl)], signoff / "cdl.log", "write_cdl"))
         read_finish(run)
+        _timed(run, "sta", lambda: routed_slack(run, views, signoff))
         gds = run.results / "6_final.gds"
         drc = _timed(run, "drc", lambda: checks.run_drc(gds, synth.TOP, signoff / "drc"))
         run.drc_errors = drc.total

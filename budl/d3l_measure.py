@@ -88,35 +88,50 @@ def chain_netlist(style: str, qmux: Subckt, interface: Subckt, stages: int) -> l
     return lines
 
 
-def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None = None) -> str:
-    c = dynamic.CORNERS[run.corner]
-    period, last = 1 / run.frequency, f"f{run.stages}"
-    half = period / 2
-    # Cycle 1 warms up; cycles 2 and 3 are measured.
-    tstop = 3 * period
-    v = c.vdd
-    lines = [
+def clocked_deck(corner: str, frequency: float, clock: str, body: list[str], supplies: tuple[str, ...],
+                 measures: list[str] = (), control: list[str] = ()) -> str:
+    """A deck of three clock cycles: 0 (precharge) in the first half of each, 1
+    (evaluate) in the second; cycle 1 warms up, cycles 2 and 3 are measured.
+    One source per supply (vdd_<name>) and a charge measure on each."""
+    c = dynamic.CORNERS[corner]
+    period = 1 / frequency
+    half, v = period / 2, c.vdd
+    return "\n".join([
         f".temp {c.temp}",
         # Trapezoidal integration stalled ("timestep too small") in the kit buffer at a clock
         # edge of a 1 MHz chain run; Gear converges there and is faster on these long runs.
         ".option method=gear",
         f".include {kit_path(*KIT_SPICE)}",
-        qmux.text.rstrip(), interface.text.rstrip(),
-        *chain_netlist(run.style, qmux, interface, run.stages),
-        *(f"VVDD_{s} vdd_{s} 0 {v}" for s in SUPPLIES),
-        f"VIn1 In1 0 {run.word * v}", f"VIn2 In2 0 {run.word * v}",
-        f"VCi1 Ci1 0 {run.select[0] * v}", f"VCi2 Ci2 0 {run.select[1] * v}",
-        f"VCLK clk 0 PULSE(0 {v} {half:.12g} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.12g} {period:.12g})",
-        f".tran 10p {tstop:.12g} 0 {min(1e-9, period / 200):.3g}",
-        *(f".meas tran q_{s} integ i(VVDD_{s}) from={period:.12g} to={tstop:.12g}" for s in SUPPLIES),
-    ]
+        *body,
+        *(f"VVDD_{s} vdd_{s} 0 {v}" for s in supplies),
+        f"VCLK {clock} 0 PULSE(0 {v} {half:.12g} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.12g} {period:.12g})",
+        f".tran 10p {3 * period:.12g} 0 {min(1e-9, period / 200):.3g}",
+        *(f".meas tran q_{s} integ i(VVDD_{s}) from={period:.12g} to={3 * period:.12g}" for s in supplies),
+        *measures, *control]) + "\n"
+
+
+def powers(measured: dict[str, float], corner: str, frequency: float, supplies: tuple[str, ...]) -> dict[str, float]:
+    """Average power (W) per supply over the two measured cycles, and P_total."""
+    window, v = 2 / frequency, dynamic.CORNERS[corner].vdd
+    out = {f"P_{s}": -measured[f"q_{s}"] * v / window for s in supplies}
+    out["P_total"] = sum(out[f"P_{s}"] for s in supplies)
+    return out
+
+
+def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None = None) -> str:
+    v, last = dynamic.CORNERS[run.corner].vdd, f"f{run.stages}"
+    body = [qmux.text.rstrip(), interface.text.rstrip(), *chain_netlist(run.style, qmux, interface, run.stages),
+            f"VIn1 In1 0 {run.word * v}", f"VIn2 In2 0 {run.word * v}",
+            f"VCi1 Ci1 0 {run.select[0] * v}", f"VCi2 Ci2 0 {run.select[1] * v}"]
+    measures = []
     if run.word:
-        lines += [f".meas tran t_eval trig v(clkb) val={v / 2} rise=2 targ v({last}) val={v / 2} rise=2",
-                  f".meas tran t_pre trig v(clkb) val={v / 2} fall=2 targ v({last}) val={v / 2} fall=2"]
+        measures = [f".meas tran t_eval trig v(clkb) val={v / 2} rise=2 targ v({last}) val={v / 2} rise=2",
+                    f".meas tran t_pre trig v(clkb) val={v / 2} fall=2 targ v({last}) val={v / 2} fall=2"]
+    control = []
     if wave_file:
         q = dynamic.find_q(qmux.text, "F", qmux.name)
-        lines += [".control", "run", f"wrdata {wave_file} v(clkb) v(xq1.{q}) v(f1) v({last})", ".endc"]
-    return "\n".join(lines) + "\n"
+        control = [".control", "run", f"wrdata {wave_file} v(clkb) v(xq1.{q}) v(f1) v({last})", ".endc"]
+    return clocked_deck(run.corner, run.frequency, "clk", body, SUPPLIES, measures, control)
 
 
 def simulate(run: Run, run_dir: Path, qmux_file: Path | None = None, interface_file: Path | None = None,
@@ -126,9 +141,7 @@ def simulate(run: Run, run_dir: Path, qmux_file: Path | None = None, interface_f
     qmux = Subckt.load(Path(qmux_file or dynamic.hand_cdl(cell)), cell)
     interface = Subckt.load(Path(interface_file or dynamic.hand_cdl(INTERFACE)), INTERFACE)
     m = spice.simulate(run_deck(run, qmux, interface, wave_file), run_dir, run.corner, name=run.tag)
-    window, v = 2 / run.frequency, dynamic.CORNERS[run.corner].vdd
-    out = {f"P_{s}": -m[f"q_{s}"] * v / window for s in SUPPLIES}
-    out["P_total"] = sum(out[f"P_{s}"] for s in SUPPLIES)
+    out = powers(m, run.corner, run.frequency, SUPPLIES)
     out.update({k: m[k] for k in ("t_eval", "t_pre") if k in m})
     return out
 

@@ -1,0 +1,328 @@
+"""D3L against Domino in the routed SARA block (issue 6): the whole array as
+placed and routed, in ngspice.
+
+The routed netlist (6_final.v) becomes a deck: Budl's cells as Magic
+extracted them (build/extract), the kit's cells from its schematic netlist,
+and on every routed net its OpenRCX capacitance from 6_final.spef, lumped
+to ground (wire resistance left out).  The flip-flops are cut out: their Q
+nets are held by sources (the data word and the control word, as the
+registers would hold them), their D nets load the array by the flip-flop's
+Liberty input capacitance.  Ports: dyn_clk gets the clock of
+budl.d3l_measure.clocked_deck, the other inputs are held (clk 0, rst_n 1).
+
+Every instance sits on one of four supplies, so the power splits as in the
+paper's Table I: the qmux cells, the D3L interface cells, the clock network
+(buffers and inverters that ORFS put on dyn_clk) and the static logic (the
+control decode, ties, buffers).  Times: dyn_clk rising (50 %) to the last of
+the 16 results rising (evaluation, all-1 word), dyn_clk falling to the last
+result falling (precharge): the 5-stage path through the block, including
+the block's own clock network and interface cells.
+
+    python -m budl.block_dynamic [--runs build/block/orfs/results/ihp-sg13g2] [--jobs 3]
+"""
+from __future__ import annotations
+
+import argparse
+import random
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from budl import block_synth as synth
+from budl import d3l_measure as dm
+from budl import dynamic, spice
+from budl import shifter_model
+from budl.tech import kit_path
+
+SUPPLIES = ("cell", "interface", "clock", "logic")
+STYLES = ("d3l", "domino")
+CLOCK_PORT = "dyn_clk"
+HELD_HIGH = ("rst_n",)
+# Control words (budl.shifter_model): every qmux selects In1 (Ci1=1, Ci2=0: the right-shift
+# case of the cells, node s discharging with q), or every qmux selects In2 (the reverse).
+CONTROLS = {"right shift Ci=10": 0b100000, "reverse Ci=01": 0b110010}
+RANDOM_WORD = random.Random(6).getrandbits(16)
+WORDS = {"0000": 0x0000, "FFFF": 0xFFFF, f"{RANDOM_WORD:04X} (random)": RANDOM_WORD}
+TIMING_WORD = "FFFF"
+
+
+class BlockSpiceError(Exception):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict[str, str]
+
+
+def _net(name: str) -> str:
+    """A routed net's name as the netlist and the SPEF both spell it, without escapes."""
+    return name.strip().lstrip("\\").replace("\\", "").strip()
+
+
+def read_routed(verilog: Path) -> tuple[list[Instance], dict[str, str]]:
+    """Instances of the routed netlist, and its assigns (net -> net it equals)."""
+    text = re.sub(r"//.*", "", verilog.read_text())
+    body = text[text.index(f"module {synth.TOP}"):]
+    insts = []
+    for m in re.finditer(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", body, re.M | re.S):
+        if m.group(1) in ("module", "input", "output", "wire", "inout", "assign"):
+            continue
+        pins = {p: _net(n) for p, n in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", m.group(3))}
+        insts.append(Instance(_net(m.group(2)), m.group(1), {p: n for p, n in pins.items() if n}))
+    assigns = {_net(a): _net(b) for a, b in re.findall(r"^\s*assign\s+(\S+)\s*=\s*(\S+)\s*;", body, re.M)}
+    if not insts:
+        raise BlockSpiceError(f"{verilog}: no instances in module {synth.TOP}")
+    return insts, assigns
+
+
+def read_spef_caps(spef: Path) -> dict[str, float]:
+    """Net -> total capacitance (F) from a SPEF's *D_NET lines."""
+    text = spef.read_text()
+    unit = re.search(r"^\*C_UNIT\s+([0-9.]+)\s+(\w+)", text, re.M)
+    scale = float(unit.group(1)) * {"PF": 1e-12, "FF": 1e-15}[unit.group(2).upper()] if unit else 1e-12
+    names = {k: _net(v) for k, v in re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, re.M)}
+    return {_net(names.get(n, n)): float(c) * scale for n, c in re.findall(r"^\*D_NET\s+(\S+)\s+([0-9.eE+-]+)", text, re.M)}
+
+
+def liberty_pin_cap(liberty: Path, cell: str, pin: str) -> float:
+    """A pin's capacitance (F) from a Liberty (pF) file."""
+    text = liberty.read_text()
+    start = re.search(rf"cell\s*\(\s*\"?{cell}\"?\s*\)", text)
+    block = text[start.end():] if start else ""
+    m = re.search(rf"pin\s*\(\s*\"?{pin}\"?\s*\)\s*\{{[^}}]*?\bcapacitance\s*:\s*([0-9.eE+-]+)", block)
+    if not m:
+        raise BlockSpiceError(f"{liberty}: no capacitance of {cell}/{pin}")
+    return float(m.group(1)) * 1e-12
+
+
+@dataclass
+class Block:
+    """The routed block ready for ngspice: instance lines and the nets to measure."""
+    style: str
+    lines: list[str]
+    held: dict[str, tuple[str, int]]   # net -> ("data"|"ctrl"|"port", bit) held by a source
+    results: list[str]                 # the 16 result nets (output registers' D)
+    notes: list[str]
+
+
+def subckts(cells: set[str], extract_dir: Path) -> tuple[list[str], dict[str, list[str]]]:
+    """Subcircuit text (Budl's extracted cells; the kit's come from its include) and port orders."""
+    kit_text = kit_path(*dm.KIT_SPICE).read_text()
+    text, ports = [], {}
+    for cell in sorted(cells):
+        if cell.startswith("budl_"):
+            path = extract_dir / cell / f"{cell}.spice"
+            if not path.is_file():
+                raise BlockSpiceError(f"{path}: missing; run python -m budl extract")
+            sub = dm.Subckt.load(path, cell)
+            text.append(sub.text.rstrip())
+            ports[cell] = sub.ports
+        elif re.search(rf"^\.subckt\s+{cell}\s", kit_text, re.M | re.I):
+            ports[cell] = spice.subckt_ports(kit_text, cell, str(kit_path(*dm.KIT_SPICE)))
+    return text, ports
+
+
+def supply_of(inst: Instance, clock_insts: set[str]) -> str:
+    if "qmux" in inst.cell:
+        return "cell"
+    if inst.cell == dm.INTERFACE:
+        return "interface"
+    return "clock" if inst.name in clock_insts else "logic"
+
+
+def clock_network(insts: list[Instance], net_of) -> set[str]:
+    """Buffers and inverters driven, through each other, from the dyn_clk port."""
+    nets, found = {CLOCK_PORT}, set()
+    grew = True
+    while grew:
+        grew = False
+        for i in insts:
+            if i.name in found or not re.match(r"sg13g2_(buf|inv|clkbuf|clkinv)", i.cell):
+                continue
+            if net_of(i.pins.get("A", "")) in nets:
+                found.add(i.name)
+                nets.update(net_of(n) for p, n in i.pins.items() if p in ("X", "Y"))
+                grew = True
+    return found
+
+
+def build(style: str, results: Path, extract_dir: Path = synth.ROOT / "build" / "extract") -> Block:
+    insts, assigns = read_routed(results / "6_final.v")
+    caps = read_spef_caps(results / "6_final.spef")
+    ids: dict[str, str] = {}
+
+    def net_of(name: str) -> str:
+        name = assigns.get(name, name)
+        if name in ("1'b0", "1'h0"):
+            return "0"
+        if name in ("1'b1", "1'h1"):
+            return "vdd_logic"
+        return ids.setdefault(name, f"n{len(ids)}")
+
+    flops = [i for i in insts if "df" in i.cell]
+    others = [i for i in insts if "df" not in i.cell]
+    text, ports = subckts({i.cell for i in others}, extract_dir)
+    skipped = sorted({i.cell for i in others if i.cell not in ports and set(i.pins) - {"VDD", "VSS"}})
+    if skipped:
+        raise BlockSpiceError(f"no netlist of {', '.join(skipped)} (kit spice or build/extract)")
+    held, result_nets, lines = {}, [], list(text)
+    d_cap = {}
+    for f in flops:
+        m = re.search(r"(data|ctrl|out)_reg\[(\d+)\]", f.name)
+        if not m:
+            raise BlockSpiceError(f"flip-flop {f.name} is none of data_reg, ctrl_reg, out_reg")
+        q, d = f.pins.get("Q"), f.pins.get("D")
+        if m.group(1) == "out":
+            result_nets.append((int(m.group(2)), net_of(d)))
+        else:
+            held[net_of(q)] = (m.group(1), int(m.group(2)))
+        if f.cell not in d_cap:
+            d_cap[f.cell] = liberty_pin_cap(synth.kit_lib(synth.CORNERS[0]), f.cell, "D")
+        lines.append(f"CD_{len(lines)} {net_of(d)} 0 {d_cap[f.cell]:.4g}")
+    if len(result_nets) != 16 or len(held) != 22:
+        raise BlockSpiceError(f"{results}: found {len(result_nets)} output and {len(held)} input registers, not 16 and 22")
+    clock_insts = clock_network(others, net_of)
+    count = {s: 0 for s in SUPPLIES}
+    for i in others:
+        if i.cell not in ports:
+            continue  # fill and tap cells: no devices on a signal
+        supply = supply_of(i, clock_insts)
+        count[supply] += 1
+        nets = {p: net_of(n) for p, n in i.pins.items()}
+        nets.update(VDD=f"vdd_{supply}", VSS="VSS")
+        if "VPWR" in ports[i.cell] or "VGND" in ports[i.cell]:
+            nets.update(VPWR=f"vdd_{supply}", VGND="VSS")
+        lines.append(dynamic.instance_line(f"X{len(lines)}", i.cell, ports[i.cell], nets))
+    missing_caps = 0
+    for name, node in ids.items():
+        if name in caps:
+            lines.append(f"CW_{node} {node} 0 {caps[name]:.4g}")
+        else:
+            missing_caps += 1
+    for port in ("clk", *HELD_HIGH, *(f"data_in[{b}]" for b in range(16)), *(f"ctrl_in[{b}]" for b in range(6))):
+        if port in ids:
+            held[net_of(port)] = ("port", int(port in HELD_HIGH))
+    lines.append(f"VDYN {net_of(CLOCK_PORT)} clock_src 0")  # the port as a named node of the pulse source
+    notes = [f"{n} {s}" for s, n in count.items()] + [f"{len(ids)} nets, {len(ids) - missing_caps} with SPEF capacitance"]
+    return Block(style, lines, held, [n for _, n in sorted(result_nets)], notes)
+
+
+@dataclass(frozen=True)
+class Case:
+    style: str
+    word: str
+    control: str
+    frequency: float
+
+    @property
+    def tag(self) -> str:
+        return f"{self.style}_w{WORDS[self.word]:04x}_c{CONTROLS[self.control]:02x}_{self.frequency / 1e6:g}MHz"
+
+    @property
+    def timed(self) -> bool:
+        return self.word == TIMING_WORD and self.frequency == dm.TIMING_FREQUENCY
+
+
+def deck(block: Block, case: Case, corner: str = "tt") -> str:
+    v = dynamic.CORNERS[corner].vdd
+    word, control = WORDS[case.word], CONTROLS[case.control]
+    sources = []
+    for k, (net, (kind, bit)) in enumerate(sorted(block.held.items())):
+        value = {"data": word >> bit & 1, "ctrl": control >> bit & 1, "port": bit}[kind]
+        sources.append(f"VH{k} {net} 0 {value * v}")
+    measures = []
+    if case.timed:
+        for b, net in enumerate(block.results):
+            measures += [f".meas tran t_eval_{b} trig v(clock_src) val={v / 2} rise=2 targ v({net}) val={v / 2} rise=2",
+                         f".meas tran t_pre_{b} trig v(clock_src) val={v / 2} fall=2 targ v({net}) val={v / 2} fall=2"]
+    return dm.clocked_deck(corner, case.frequency, "clock_src", block.lines + sources, SUPPLIES, measures)
+
+
+def simulate(block: Block, case: Case, run_dir: Path) -> dict[str, float]:
+    m = spice.simulate(deck(block, case), run_dir, "tt", name=case.tag, timeout=3600)
+    out = dm.powers(m, "tt", case.frequency, SUPPLIES)
+    if case.timed:
+        out["t_eval"] = max(m[f"t_eval_{b}"] for b in range(16))
+        out["t_pre"] = max(m[f"t_pre_{b}"] for b in range(16))
+    return out
+
+
+def plan(styles=STYLES, frequencies=dm.FREQUENCIES) -> list[Case]:
+    right, reverse = CONTROLS
+    cases = [Case(s, w, right, f) for s in styles for w in WORDS for f in frequencies]
+    return cases + [Case(s, TIMING_WORD, reverse, dm.TIMING_FREQUENCY) for s in styles]
+
+
+def check_words() -> None:
+    """Both control words give an all-1 result from the all-1 word (every result rises)."""
+    for control in CONTROLS.values():
+        if shifter_model.shift(0xFFFF, control) != 0xFFFF:
+            raise BlockSpiceError(f"control {control:#x} does not pass the all-1 word")
+
+
+def measure(blocks: dict[str, Block], cases: list[Case], run_dir: Path, jobs: int) -> dict[Case, dict[str, float]]:
+    check_words()
+    out = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(simulate, blocks[c.style], c, run_dir / c.tag): c for c in cases}
+        for n, (fut, c) in enumerate(futures.items(), 1):
+            out[c] = fut.result()
+            print(f"[block-spice {n}/{len(cases)}] {c.tag}: {out[c]['P_total'] * 1e6:.2f} uW", flush=True)
+    return out
+
+
+def report(res: dict[Case, dict[str, float]], blocks: dict[str, Block]) -> list[str]:
+    from budl.d3l_report import PAPER_POWER, PAPER_TIMES, _ratio
+    right, reverse = CONTROLS
+    lines = ["## D3L against Domino in the routed block (ngspice, tt 25 C, 1.2 V)", "",
+             "Whole routed array (" + "; ".join(f"{s}: {', '.join(b.notes)}" for s, b in blocks.items())
+             + "), Magic-extracted Budl cells, kit cells from its schematic netlist, OpenRCX net capacitance. "
+             "Times from the dyn_clk port to the last of the 16 results (5 qmux stages), all-1 word, 10 MHz. "
+             "Paper: Rafati et al. Table III (5-stage SARA, ps) and Table IV (whole SARA, mW), 0.6 um, 5 V.", "",
+             "| case | D3L pre / eval (ps) | Domino pre / eval (ps) | D3L/Domino pre | eval | paper pre | paper eval |",
+             "|---|---|---|---|---|---|---|"]
+    paper = [PAPER_TIMES["d3l"][k] / PAPER_TIMES["domino"][k] for k in (0, 1)]
+    for control in CONTROLS:
+        d, o = (res[Case(s, TIMING_WORD, control, dm.TIMING_FREQUENCY)] for s in STYLES)
+        lines.append(f"| {control} | {d['t_pre'] * 1e12:.0f} / {d['t_eval'] * 1e12:.0f} | "
+                     f"{o['t_pre'] * 1e12:.0f} / {o['t_eval'] * 1e12:.0f} | {_ratio(d['t_pre'], o['t_pre'])} | "
+                     f"{_ratio(d['t_eval'], o['t_eval'])} | {paper[0]:.2f} | {paper[1]:.2f} |")
+    lines += ["", "Average power, right-shift control word; total and split cells / interface / clock / logic (uW).", "",
+              "| word | f MHz | D3L total | Domino total | D3L/Domino | paper D3L/Domino | D3L split | Domino split |",
+              "|---|---|---|---|---|---|---|---|"]
+    for word in WORDS:
+        for i, f in enumerate(dm.FREQUENCIES):
+            d, o = (res[Case(s, word, right, f)] for s in STYLES)
+            p = PAPER_POWER.get({"0000": 0, "FFFF": 1}.get(word, -1))
+            split = [" / ".join(f"{r[f'P_{s}'] * 1e6:.2f}" for s in SUPPLIES) for r in (d, o)]
+            lines.append(f"| {word} | {f / 1e6:g} | {d['P_total'] * 1e6:.2f} | {o['P_total'] * 1e6:.2f} | "
+                         f"{_ratio(d['P_total'], o['P_total'])} | {_ratio(p['d3l'][i], p['domino'][i]) if p else '-'} | "
+                         f"{split[0]} | {split[1]} |")
+    rev = [res[Case(s, TIMING_WORD, reverse, dm.TIMING_FREQUENCY)]["P_total"] for s in STYLES]
+    lines += ["", f"Reverse control (Ci=01), FFFF, 10 MHz: D3L {rev[0] * 1e6:.2f} uW, Domino {rev[1] * 1e6:.2f} uW "
+              f"(D3L/Domino {_ratio(*rev)}).", ""]
+    return lines
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--runs", type=Path, default=synth.BUILD / "orfs" / "results" / "ihp-sg13g2")
+    ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--frequencies", type=float, nargs="+", default=list(dm.FREQUENCIES))
+    ap.add_argument("--run-dir", type=Path, default=synth.BUILD / "spice")
+    ap.add_argument("--out", type=Path, default=synth.BUILD / "block_dynamic.md")
+    args = ap.parse_args(argv)
+    blocks = {s: build(s, args.runs / f"sara_{s}_budl" / "base") for s in STYLES}
+    res = measure(blocks, plan(STYLES, tuple(args.frequencies)), args.run_dir, args.jobs)
+    text = report(res, blocks)
+    args.out.write_text("\n".join(text) + "\n")
+    print("\n".join(text))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
