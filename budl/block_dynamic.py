@@ -45,6 +45,7 @@ CONTROLS = {"right shift Ci=10": 0b100000, "reverse Ci=01": 0b110010}
 RANDOM_WORD = random.Random(6).getrandbits(16)
 WORDS = {"0000": 0x0000, "FFFF": 0xFFFF, f"{RANDOM_WORD:04X} (random)": RANDOM_WORD}
 TIMING_WORD = "FFFF"
+BUDL_TYP_LIB = synth.ROOT / "lib" / f"budl_{synth.CORNERS[0]}.lib"  # Budl's flip-flops, when the registers are Budl's
 
 
 class BlockSpiceError(Exception):
@@ -88,15 +89,16 @@ def read_spef_caps(spef: Path) -> dict[str, float]:
     return {_net(names.get(n, n)): float(c) * scale for n, c in re.findall(r"^\*D_NET\s+(\S+)\s+([0-9.eE+-]+)", text, re.M)}
 
 
-def liberty_pin_cap(liberty: Path, cell: str, pin: str) -> float:
-    """A pin's capacitance (F) from a Liberty (pF) file."""
-    text = liberty.read_text()
-    start = re.search(rf"cell\s*\(\s*\"?{cell}\"?\s*\)", text)
-    block = text[start.end():] if start else ""
-    m = re.search(rf"pin\s*\(\s*\"?{pin}\"?\s*\)\s*\{{[^}}]*?\bcapacitance\s*:\s*([0-9.eE+-]+)", block)
-    if not m:
-        raise BlockSpiceError(f"{liberty}: no capacitance of {cell}/{pin}")
-    return float(m.group(1)) * 1e-12
+def liberty_pin_cap(liberty: list[Path], cell: str, pin: str) -> float:
+    """A pin's capacitance (F) from the first Liberty (pF) file that has the cell."""
+    for path in liberty:
+        text = path.read_text() if path.is_file() else ""
+        start = re.search(rf"cell\s*\(\s*\"?{cell}\"?\s*\)", text)
+        m = re.search(rf"pin\s*\(\s*\"?{pin}\"?\s*\)\s*\{{[^}}]*?\bcapacitance\s*:\s*([0-9.eE+-]+)",
+                      text[start.end():]) if start else None
+        if m:
+            return float(m.group(1)) * 1e-12
+    raise BlockSpiceError(f"no capacitance of {cell}/{pin} in {', '.join(map(str, liberty))}")
 
 
 @dataclass
@@ -181,7 +183,7 @@ def build(style: str, results: Path, extract_dir: Path = synth.ROOT / "build" / 
         else:
             held[net_of(q)] = (m.group(1), int(m.group(2)))
         if f.cell not in d_cap:
-            d_cap[f.cell] = liberty_pin_cap(synth.kit_lib(synth.CORNERS[0]), f.cell, "D")
+            d_cap[f.cell] = liberty_pin_cap([synth.kit_lib(synth.CORNERS[0]), BUDL_TYP_LIB], f.cell, "D")
         lines.append(f"CD_{len(lines)} {net_of(d)} 0 {d_cap[f.cell]:.4g}")
     if len(result_nets) != 16 or len(held) != 22:
         raise BlockSpiceError(f"{results}: found {len(result_nets)} output and {len(held)} input registers, not 16 and 22")

@@ -211,15 +211,33 @@ def lvs(gds: Path, cdl: Path, run_dir: Path) -> checks.LvsResult:
     return checks.LvsResult(match=match, reasons=reasons, log=log, lvsdb=lvsdb, seconds=seconds)
 
 
-def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.REGISTERS) -> OrfsRun:
+def flow_seconds(run: OrfsRun) -> float:
+    """Wall time of the flow's steps, from their own logs ('Elapsed time: [h:]m:s')."""
+    total = 0.0
+    for log in (WORK / "logs" / PLATFORM / run.name / "base").glob("*.log"):
+        for m in re.finditer(r"Elapsed time: (?:(\d+):)?(\d+):([0-9.]+)", log.read_text(errors="replace")):
+            total += int(m.group(1) or 0) * 3600 + int(m.group(2)) * 60 + float(m.group(3))
+    return total
+
+
+def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.REGISTERS,
+             reuse: bool = False) -> OrfsRun:
+    """One run from nothing; with reuse, the sign-off of a finished run's results
+    (the ORFS time then comes from the flow's logs)."""
     run = OrfsRun(style, libset)
     signoff = synth.BUILD / "signoff" / run.name
-    clean(run)
+    reuse = reuse and (run.results / "6_final.gds").is_file()
+    if not reuse:
+        clean(run)
     cdl = cell_cdl(views.cdl if libset == "budl" else [], signoff / "cells.cdl")
     make = ["make", "-f", str(FLOW_HOME / "Makefile"),
             *make_vars(run, views, cdl, registers)]
     try:
-        _timed(run, "orfs", lambda: synth.run(make + ["finish"], signoff / "orfs.log", f"ORFS {run.name}"))
+        if reuse:
+            run.seconds["orfs"] = flow_seconds(run)
+            print(f"[block] {run.name}: reusing {run.results} (ORFS {run.seconds['orfs']:.0f} s by its logs)", flush=True)
+        else:
+            _timed(run, "orfs", lambda: synth.run(make + ["finish"], signoff / "orfs.log", f"ORFS {run.name}"))
         final_cdl = run.results / "6_final.cdl"
         _timed(run, "cdl", lambda: synth.run(make + [str(final_cdl)], signoff / "cdl.log", "write_cdl"))
         read_finish(run)

@@ -67,13 +67,14 @@ endif
 
 export DIE_AREA = 0 0 150 150
 export CORE_AREA = 20 20 130 130
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY ?= 0.6
 # Budl's cells carry Metal2 inside (LEF OBS) over most of their width, so their
 # Metal1 pins escape only between neighbours: a free site on each side of every
 # cell gives the detailed router that room (without it, 300+ Metal2 spacing and
 # short violations around the qmux obstructions did not converge).
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT ?= 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT ?= 1
+export FASTROUTE_TCL ?= $(BLOCK_DIR)/orfs/fastroute.tcl
 # Decap cells break the kit's M1.b; fill with fill cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export CDL_FILE ?= $(BUDL_ROOT)/build/block/cdl/sara_cells.cdl
