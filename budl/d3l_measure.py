@@ -89,7 +89,7 @@ def chain_netlist(style: str, qmux: Subckt, interface: Subckt, stages: int) -> l
 
 
 def clocked_deck(corner: str, frequency: float, clock: str, body: list[str], supplies: tuple[str, ...],
-                 measures: list[str] = (), control: list[str] = ()) -> str:
+                 measures: list[str] = (), control: list[str] = (), method: str = "gear") -> str:
     """A deck of three clock cycles: 0 (precharge) in the first half of each, 1
     (evaluate) in the second; cycle 1 warms up, cycles 2 and 3 are measured.
     One source per supply (vdd_<name>) and a charge measure on each."""
@@ -99,8 +99,9 @@ def clocked_deck(corner: str, frequency: float, clock: str, body: list[str], sup
     return "\n".join([
         f".temp {c.temp}",
         # Trapezoidal integration stalled ("timestep too small") in the kit buffer at a clock
-        # edge of a 1 MHz chain run; Gear converges there and is faster on these long runs.
-        ".option method=gear",
+        # edge of a 1 MHz chain run; Gear converges there and is faster on these long runs
+        # (and where Gear stalls, as on an extracted Domino chain at 5 MHz, trapezoidal does not).
+        f".option method={method}",
         f".include {kit_path(*KIT_SPICE)}",
         *body,
         *(f"VVDD_{s} vdd_{s} 0 {v}" for s in supplies),
@@ -118,7 +119,20 @@ def powers(measured: dict[str, float], corner: str, frequency: float, supplies: 
     return out
 
 
-def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None = None) -> str:
+def simulate_either(deck_of, run_dir: Path, corner: str, name: str, timeout: float = 600.0) -> dict[str, float]:
+    """spice.simulate of deck_of(method) with Gear integration, again with trapezoidal
+    if Gear's step collapses."""
+    try:
+        return spice.simulate(deck_of("gear"), run_dir, corner, name=name, timeout=timeout)
+    except spice.SimulationError as exc:
+        if "Timestep too small" not in str(exc):
+            raise
+        print(f"{name}: Gear integration stalled, trapezoidal instead", flush=True)
+        return spice.simulate(deck_of("trap"), run_dir, corner, name=name, timeout=timeout)
+
+
+def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None = None,
+             method: str = "gear") -> str:
     v, last = dynamic.CORNERS[run.corner].vdd, f"f{run.stages}"
     body = [qmux.text.rstrip(), interface.text.rstrip(), *chain_netlist(run.style, qmux, interface, run.stages),
             f"VIn1 In1 0 {run.word * v}", f"VIn2 In2 0 {run.word * v}",
@@ -131,7 +145,7 @@ def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None =
     if wave_file:
         q = dynamic.find_q(qmux.text, "F", qmux.name)
         control = [".control", "run", f"wrdata {wave_file} v(clkb) v(xq1.{q}) v(f1) v({last})", ".endc"]
-    return clocked_deck(run.corner, run.frequency, "clk", body, SUPPLIES, measures, control)
+    return clocked_deck(run.corner, run.frequency, "clk", body, SUPPLIES, measures, control, method)
 
 
 def simulate(run: Run, run_dir: Path, qmux_file: Path | None = None, interface_file: Path | None = None,
@@ -140,7 +154,7 @@ def simulate(run: Run, run_dir: Path, qmux_file: Path | None = None, interface_f
     cell = STYLES[run.style]
     qmux = Subckt.load(Path(qmux_file or dynamic.hand_cdl(cell)), cell)
     interface = Subckt.load(Path(interface_file or dynamic.hand_cdl(INTERFACE)), INTERFACE)
-    m = spice.simulate(run_deck(run, qmux, interface, wave_file), run_dir, run.corner, name=run.tag)
+    m = simulate_either(lambda method: run_deck(run, qmux, interface, wave_file, method), run_dir, run.corner, run.tag)
     out = powers(m, run.corner, run.frequency, SUPPLIES)
     out.update({k: m[k] for k in ("t_eval", "t_pre") if k in m})
     return out
@@ -158,11 +172,16 @@ def plan(stages_list=(1, 5)) -> list[Run]:
     return runs
 
 
-def measure_all(run_dir: Path, runs: list[Run], jobs: int) -> dict[Run, dict[str, float]]:
-    """Run every simulation, printing progress (one ngspice per job)."""
+def measure_all(run_dir: Path, runs: list[Run], jobs: int, extracted: Path | None = None) -> dict[Run, dict[str, float]]:
+    """Run every simulation, printing progress (one ngspice per job).  extracted:
+    a folder of <cell>/<cell>.spice (Magic's, build/extract) used instead of the hand CDLs."""
+    def spice_of(cell: str) -> Path | None:
+        return extracted / cell / f"{cell}.spice" if extracted else None
+
     results: dict[Run, dict[str, float]] = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, r, run_dir / r.tag): r for r in runs}
+        futures = {pool.submit(simulate, r, run_dir / r.tag, spice_of(STYLES[r.style]), spice_of(INTERFACE)): r
+                   for r in runs}
         for n, (fut, r) in enumerate(futures.items(), 1):
             results[r] = fut.result()
             print(f"[{n}/{len(runs)}] {r.tag}", flush=True)
