@@ -74,7 +74,6 @@ export PLACE_DENSITY ?= 0.6
 # short violations around the qmux obstructions did not converge).
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT ?= 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT ?= 1
-export FASTROUTE_TCL ?= $(BLOCK_DIR)/orfs/fastroute.tcl
 # Decap cells break the kit's M1.b; fill with fill cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export CDL_FILE ?= $(BUDL_ROOT)/build/block/cdl/sara_cells.cdl

@@ -1,0 +1,28 @@
+"""The routed-netlist and SPEF readers of budl.block_dynamic on small texts."""
+from budl import block_dynamic as bd
+
+
+def test_read_routed_escaped_names_and_assigns(tmp_path):
+    v = tmp_path / "b.v"
+    v.write_text("module sara_block (dyn_clk);\n input dyn_clk;\n wire \\array.word[3] ;\n"
+                 " sg13g2_buf_1 \\array.g[0].b  (.A(dyn_clk),\n    .X(\\array.word[3] ));\n"
+                 " sg13g2_fill_1 FILLER_0 ();\n assign a = \\array.word[3] ;\nendmodule\n")
+    insts, assigns = bd.read_routed(v)
+    buf = next(i for i in insts if i.cell == "sg13g2_buf_1")
+    assert buf.name == "array.g[0].b" and buf.pins == {"A": "dyn_clk", "X": "array.word[3]"}
+    assert assigns == {"a": "array.word[3]"}
+
+
+def test_spef_caps_through_the_name_map(tmp_path):
+    s = tmp_path / "b.spef"
+    s.write_text("*C_UNIT 1 FF\n*NAME_MAP\n*1 array.word\\[3\\]\n*2 dyn_clk\n"
+                 "*D_NET *1 2.5\n*CONN\n*END\n*D_NET *2 10\n*END\n")
+    caps = bd.read_spef_caps(s)
+    assert abs(caps["array.word[3]"] - 2.5e-15) < 1e-20 and abs(caps["dyn_clk"] - 10e-15) < 1e-20
+
+
+def test_liberty_pin_cap_first_file_with_the_cell(tmp_path):
+    a, b = tmp_path / "a.lib", tmp_path / "b.lib"
+    a.write_text('cell ("x") { pin ("D") { direction : input; capacitance : 0.002; } }')
+    b.write_text('cell ("y") { pin (D) { capacitance : 0.005; } }')
+    assert abs(bd.liberty_pin_cap([a, b], "y", "D") - 5e-15) < 1e-20

@@ -23,7 +23,10 @@ Other targets: `make cells` (layouts, with DRC and LVS of every candidate), `mak
 (every built cell, and an abutment array: each cell between shipped cells in a row and a
 mirrored row), `make lvs`, `make xor` (no cell equals a shipped cell), `make lib`
 (Magic extraction, then characterisation at tt 1.20 V 25 C and ss 1.08 V 125 C),
-`make views` (LEF, Verilog, CDL, datasheets), `make block` (the shift/rotate block),
+`make views` (LEF, Verilog, CDL, datasheets), `make block` (the shift/rotate block: Yosys and
+OpenSTA, ORFS with the kit's DRC/LVS of the final GDS, routed simulation, D3L against Domino in
+ngspice; `NUM_CORES` caps the cores, `python -m budl.block --help` for `--registers`,
+`--reuse-orfs`, `--global-route-only`),
 `make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist).
 
 Cells are listed in `cells/library.txt`; a CDL in `cells/` that is not listed there is work in
@@ -55,6 +58,7 @@ The package `budl/` has one job per module:
 | `spice.py`, `characterize.py`, `characterize_dynamic.py`, `sequential.py` | ngspice runner and NLDM characterisation |
 | `liberty.py`, `liberty_dynamic.py`, `views/` | Liberty, LEF, Verilog, CDL, datasheet writers |
 | `dynamic.py`, `d3l_measure.py`, `d3l_report.py` | the dynamic cells' pass marks and the D3L-versus-Domino measurements |
+| `block.py`, `block_synth.py`, `block_orfs.py`, `block_dynamic.py`, `block/` | the SARA block (issue 6): Yosys/OpenSTA/Icarus, ORFS and the kit's sign-off, the routed array in ngspice |
 
 ## Choices, and where a named package was not served
 
