@@ -180,13 +180,16 @@ def build(style: str, results: Path, extract_dir: Path = synth.ROOT / "build" / 
         q, d = f.pins.get("Q"), f.pins.get("D")
         if m.group(1) == "out":
             result_nets.append((int(m.group(2)), net_of(d)))
+            if q:  # the output buffers' inputs: held, not floating
+                held[net_of(q)] = ("port", 0)
         else:
             held[net_of(q)] = (m.group(1), int(m.group(2)))
         if f.cell not in d_cap:
             d_cap[f.cell] = liberty_pin_cap([synth.kit_lib(synth.CORNERS[0]), BUDL_TYP_LIB], f.cell, "D")
         lines.append(f"CD_{len(lines)} {net_of(d)} 0 {d_cap[f.cell]:.4g}")
-    if len(result_nets) != 16 or len(held) != 22:
-        raise BlockSpiceError(f"{results}: found {len(result_nets)} output and {len(held)} input registers, not 16 and 22")
+    inputs = sum(1 for kind, _ in held.values() if kind != "port")
+    if len(result_nets) != 16 or inputs != 22:
+        raise BlockSpiceError(f"{results}: found {len(result_nets)} output and {inputs} input registers, not 16 and 22")
     clock_insts = clock_network(others, net_of)
     count = {s: 0 for s in SUPPLIES}
     for i in others:
@@ -196,6 +199,7 @@ def build(style: str, results: Path, extract_dir: Path = synth.ROOT / "build" / 
         count[supply] += 1
         nets = {p: net_of(n) for p, n in i.pins.items()}
         nets.update(VDD=f"vdd_{supply}", VSS="VSS")
+        nets.update({p: f"nc_{len(lines)}_{p}" for p in ports[i.cell] if p not in nets})  # unconnected outputs
         if "VPWR" in ports[i.cell] or "VGND" in ports[i.cell]:
             nets.update(VPWR=f"vdd_{supply}", VGND="VSS")
         lines.append(dynamic.instance_line(f"X{len(lines)}", i.cell, ports[i.cell], nets))
