@@ -153,7 +153,7 @@ def verdict(mappings: list[synth.Mapping]) -> list[str]:
 def dynamic_comparison(runs: list[orfs.OrfsRun], jobs: int) -> list[str]:
     """D3L against Domino on the routed blocks (budl.block_dynamic) if both signed off; else on
     5-stage chains of the Magic-extracted cells (build/extract, budl.d3l_measure)."""
-    done = {r.style: r for r in runs if r.ok}
+    done = {r.style: r for r in runs if r.ok and r.stage == "final"}
     start = time.monotonic()
     if all(s in done for s in block_dynamic.STYLES):
         blocks = {s: block_dynamic.build(s, done[s].results) for s in block_dynamic.STYLES}
