@@ -16,11 +16,13 @@ import os
 import time
 from pathlib import Path
 
+from budl import block_dynamic
 from budl import block_orfs as orfs
 from budl import block_synth as synth
 from budl import shifter_model
 
 KEEP = {True: "qmux hierarchy kept", False: "flattened"}
+GENERATED = "<!-- generated: python -m budl.block writes below this line, and keeps what is above -->"
 
 
 def check_vectors() -> None:
@@ -75,7 +77,8 @@ def better(mappings: list[synth.Mapping], with_budl: bool) -> synth.Mapping | No
     return min(own, key=lambda m: (round(m.area, 1), -m.slack[synth.CORNERS[1]])) if own else None
 
 
-def orfs_runs(styles: list[str], views: orfs.BudlViews, registers: Path) -> tuple[list[orfs.OrfsRun], list[str]]:
+def orfs_runs(styles: list[str], views: orfs.BudlViews, registers: Path,
+              reuse: bool = False, grt_only: tuple[str, ...] = ()) -> tuple[list[orfs.OrfsRun], list[str]]:
     """The runs made, and why the others were skipped."""
     runs, skipped = [], []
     plan = [(s, "kit") for s in styles if s == "static"] + [(s, "budl") for s in styles]
@@ -93,7 +96,7 @@ def orfs_runs(styles: list[str], views: orfs.BudlViews, registers: Path) -> tupl
                   f"{', '.join(blocked)} ({views.lef})", flush=True)
             skipped.append(f"{style} with {libset}: no pin access on {', '.join(blocked)}")
             continue
-        runs.append(orfs.run_flow(style, libset, views, regs))
+        runs.append(orfs.run_flow(style, libset, views, regs, reuse, libset == "budl" and style in grt_only))
     return runs, skipped
 
 
@@ -120,13 +123,15 @@ def synthesis_table(mappings: list[synth.Mapping]) -> list[str]:
 
 
 def orfs_table(runs: list[orfs.OrfsRun]) -> list[str]:
-    lines = ["| run | instances | cell area um2 | util % | slack typ ns | DRC | LVS | routed Icarus | "
-             "ORFS s | DRC s | LVS s | sim s |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| run | instances | cell area um2 | util % | slack typ ns (ORFS) | STA+SPEF typ / slow ns | DRC | LVS | "
+             "routed Icarus | ORFS s | DRC s | LVS s | sim s |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in runs:
         secs = " | ".join(f"{r.seconds[k]:.0f}" if k in r.seconds else "-" for k in ("orfs", "drc", "lvs", "simulation"))
         lvs = "-" if r.lvs_match is None else ("match" if r.lvs_match else "MISMATCH")
-        lines.append(f"| {r.name} | {r.instances or '-'} | {r.area or '-'} | {r.utilization or '-'} | "
-                     f"{_slack(r.slack)} | {'-' if r.drc_errors is None else r.drc_errors} | {lvs} | "
+        name = r.name + (" (to global route)" if r.stage != "final" else "")
+        lines.append(f"| {name} | {r.instances or '-'} | {r.area or '-'} | {r.utilization or '-'} | "
+                     f"{_slack(r.slack)} | {' / '.join(_slack(r.sta_slack.get(c)) for c in synth.CORNERS)} | "
+                     f"{'-' if r.drc_errors is None else r.drc_errors} | {lvs} | "
                      f"{r.simulation or r.problem.splitlines()[0][:60]} | {secs} |")
     return lines
 
@@ -145,12 +150,38 @@ def verdict(mappings: list[synth.Mapping]) -> list[str]:
                else "The combined library wins on neither area nor slack.")]
 
 
-def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs, skipped, total: float) -> None:
-    lines = ["# SARA block: Yosys, OpenSTA, ORFS and sign-off",
+def dynamic_comparison(runs: list[orfs.OrfsRun], jobs: int) -> list[str]:
+    """D3L against Domino on the routed blocks (budl.block_dynamic) if both signed off; else on
+    5-stage chains of the Magic-extracted cells (build/extract, budl.d3l_measure)."""
+    done = {r.style: r for r in runs if r.ok and r.stage == "final"}
+    start = time.monotonic()
+    if all(s in done for s in block_dynamic.STYLES):
+        blocks = {s: block_dynamic.build(s, done[s].results) for s in block_dynamic.STYLES}
+        res = block_dynamic.measure(blocks, block_dynamic.plan(), synth.BUILD / "spice", jobs)
+        lines = block_dynamic.report(res, blocks)
+    else:
+        from budl import d3l_measure as dm, d3l_report
+        chains = synth.BUILD / "chain_extracted"
+        res = dm.measure_all(chains, dm.plan((5,)), jobs, d3l_report.netlists_of("extracted", chains))
+        lines = [f"## D3L against Domino: 5-stage chains of the Magic-extracted cells", "",
+                 f"Not on the routed block: that needs signed-off {' and '.join(block_dynamic.STYLES)} runs "
+                 f"(signed off: {', '.join(sorted(done)) or 'none'}).  Instead the chains of budl.d3l_measure "
+                 "(one interface cell per stage, kit clock buffer, 10 fF) on Magic extractions of build/gds; "
+                 "no random word there (In1 = In2 = the word).", "",
+                 *d3l_report.timing_section(res, [5]), "", *d3l_report.power_section(res, [5])]
+    return lines + [f"ngspice: {len(res)} runs in {(time.monotonic() - start) / 60:.1f} min on {jobs} job(s).", ""]
+
+
+def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs, skipped, total: float,
+                 comparison: list[str], registers: Path) -> None:
+    kept = path.read_text().split(GENERATED)[0].rstrip().splitlines() if path.is_file() and GENERATED in path.read_text() \
+        else ["# SARA block: Yosys, OpenSTA, ORFS and sign-off"]
+    lines = [*kept, "", GENERATED,
              "",
              "Generated by `python -m budl.block` (`make block`). Block: 16-bit shift/rotate array "
-             "(budl/shifter_model.py, block/sara.v), 80 qmux, static control logic, 38 kit flip-flops "
-             f"(block/sara_regs_kit.v). Constraints block/sara.sdc: {synth.clock_period_ns():.1f} ns clock, "
+             "(budl/shifter_model.py, block/sara.v), 80 qmux, static control logic, 38 registers "
+             f"(module sara_dff from {_relative(registers)}; `--registers FILE` swaps in another flip-flop, "
+             f"e.g. Budl's falling-edge ones). Constraints block/sara.sdc: {synth.clock_period_ns():.1f} ns clock, "
              "20 % input/output delay, 10 fF load, sg13g2_buf_1 driving; kit Liberty "
              + ", ".join(synth.CORNERS) + "; Budl Liberty: "
              + (", ".join(_relative(p) for p in libs.budl.values()) or "none") + ".",
@@ -162,19 +193,18 @@ def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs
              "Dynamic versions after Yosys: " + "; ".join(f"{s} {v}" for s, v in dynamic.items()) + ".",
              ""]
     if runs or skipped:
-        cores = len(os.sched_getaffinity(0))
         lines += ["## ORFS (ihp-sg13g2) and the kit's sign-off of the final GDS", "",
                   *orfs_table(runs), "",
                   "ORFS maps the static version with the qmux hierarchy kept (SYNTH_KEEP_MODULES). "
                   f"DRC: run_drc.py --no_density; LVS: run_lvs.py --run_mode=deep against write_cdl's netlist "
-                  f"with the kit's and Budl's CDL (judged by log and .lvsdb). Times on {cores} core(s).", ""]
+                  f"with the kit's and Budl's CDL (judged by log and .lvsdb). Times on {orfs.cores()} core(s).", ""]
         for r in runs:
             if r.lvs_reasons:
                 lines.append(f"- {r.name} LVS: " + "; ".join(r.lvs_reasons[:5]))
             if r.problem:
                 lines.append(f"- {r.name}: " + r.problem.splitlines()[0])
         lines += [f"- skipped {s}" for s in skipped] + [""]
-    lines += [f"Whole flow: {total / 60:.1f} min.", ""]
+    lines += comparison + [f"Whole flow: {total / 60:.1f} min.", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
 
@@ -186,7 +216,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--budl-gds", default=str(synth.ROOT / "build" / "gds" / "{cell}.gds"))
     ap.add_argument("--registers", type=Path, default=synth.REGISTERS, help="file defining module sara_dff")
     ap.add_argument("--no-orfs", action="store_true")
-    ap.add_argument("--orfs-styles", nargs="*", default=list(synth.STYLES), choices=list(synth.STYLES))
+    ap.add_argument("--reuse-orfs", action="store_true",
+                    help="sign off the final GDS of earlier ORFS runs where there is one instead of rerunning ORFS")
+    ap.add_argument("--orfs-styles", nargs="*", default=["static", "d3l", "domino"], choices=list(synth.STYLES))
+    ap.add_argument("--global-route-only", nargs="*", default=[], choices=list(synth.STYLES),
+                    help="versions whose run with Budl's cells stops at global route (no GDS to sign off)")
+    ap.add_argument("--no-spice", action="store_true", help="skip D3L against Domino on the routed blocks")
+    ap.add_argument("--spice-jobs", type=int, default=orfs.cores())
     ap.add_argument("--report", type=Path, default=synth.ROOT / "reports" / "block.md")
     args = ap.parse_args(argv)
     start = time.monotonic()
@@ -201,9 +237,11 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {exc}")
         return 1
     views = orfs.BudlViews.find(args.budl_lef, args.budl_gds, args.budl_lib, args.registers)
-    runs, skipped = ([], []) if args.no_orfs else orfs_runs(args.orfs_styles, views, args.registers)
+    runs, skipped = ([], []) if args.no_orfs else orfs_runs(args.orfs_styles, views, args.registers, args.reuse_orfs,
+                                                                   tuple(args.global_route_only))
+    comparison = [] if args.no_spice else dynamic_comparison(runs, args.spice_jobs)
     total = time.monotonic() - start
-    write_report(args.report, libs, mappings, dynamic, rtl, runs, skipped, total)
+    write_report(args.report, libs, mappings, dynamic, rtl, runs, skipped, total, comparison, args.registers)
     print("\n".join(synthesis_table(mappings)))
     print("\n".join(verdict(mappings)))
     if runs:

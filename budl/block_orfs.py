@@ -76,12 +76,14 @@ class OrfsRun:
     area: float | None = None          # um2, OpenROAD's design area (standard cells)
     utilization: float | None = None
     instances: int | None = None
-    slack: float | None = None         # ns, worst setup slack at the finish (typ)
+    slack: float | None = None         # ns, worst setup slack at the finish (typ, the flow's report)
+    sta_slack: dict[str, float] = field(default_factory=dict)  # corner -> OpenSTA on the routed netlist and SPEF
     drc_errors: int | None = None
     lvs_match: bool | None = None
     lvs_reasons: list[str] = field(default_factory=list)
     simulation: str = ""
     problem: str = ""
+    stage: str = "final"               # or "global route": ORFS stopped there, nothing to sign off
 
     @property
     def name(self) -> str:
@@ -93,8 +95,8 @@ class OrfsRun:
 
     @property
     def ok(self) -> bool:
-        return (not self.problem and self.drc_errors == 0 and bool(self.lvs_match)
-                and self.simulation.startswith("SARA PASS"))
+        signed_off = self.stage != "final" or (self.drc_errors == 0 and bool(self.lvs_match))
+        return not self.problem and signed_off and self.simulation.startswith("SARA PASS")
 
 
 PROBE_PLACEMENTS = 14  # 7 site offsets cover the 0.48 um site against the 0.42 um Metal2 pitch; x2 flips
@@ -135,13 +137,19 @@ def pin_access_problems(lef: Path, cells: list[str], work: Path) -> list[str]:
     return sorted({f"{cell}/{pin}" for cell, pin in found})
 
 
+def cores() -> int:
+    """NUM_CORES from the environment (a shared machine), else every core this process may use."""
+    return int(os.environ.get("NUM_CORES") or len(os.sched_getaffinity(0)))
+
+
 def make_vars(run: OrfsRun, views: BudlViews, cdl: Path, registers: Path) -> list[str]:
-    cores = len(os.sched_getaffinity(0))
     out = [f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", f"SARA_STYLE={run.style}",
-           f"SARA_LIBSET={run.libset}", f"NUM_CORES={cores}", f"CDL_FILE={cdl}", f"SARA_REGISTERS={registers}"]
+           f"SARA_LIBSET={run.libset}", f"NUM_CORES={cores()}", f"CDL_FILE={cdl}", f"SARA_REGISTERS={registers}"]
     if run.libset == "budl":
-        out += [f"BUDL_LEF={views.lef}", f"BUDL_GDS={' '.join(str(p) for p in views.gds.values() if p.is_file())}",
-                f"BUDL_TYP_LIB={views.liberty[synth.CORNERS[0]]}", f"BUDL_SLOW_LIB={views.liberty[synth.CORNERS[1]]}"]
+        out += [f"BUDL_LEF={views.lef.resolve()}",
+                f"BUDL_GDS={' '.join(str(p.resolve()) for p in views.gds.values() if p.is_file())}",
+                f"BUDL_TYP_LIB={views.liberty[synth.CORNERS[0]].resolve()}",
+                f"BUDL_SLOW_LIB={views.liberty[synth.CORNERS[1]].resolve()}"]
     return out
 
 
@@ -182,6 +190,15 @@ def read_finish(run: OrfsRun) -> None:
     run.instances = len(re.findall(r"^\s*(?:sg13g2|budl)_\w+\s+\S+\s*\(", (run.results / "6_final.v").read_text(), re.M))
 
 
+def routed_slack(run: OrfsRun, views: BudlViews, work: Path) -> None:
+    """Worst setup slack of the routed netlist with its OpenRCX SPEF, typ and slow, in OpenSTA
+    (block/sara.sdc, ideal clock), Budl's Liberty beside the kit's for a run with Budl's cells."""
+    for corner in synth.CORNERS:
+        liberty = [synth.kit_lib(corner)] + ([views.liberty[corner]] if run.libset == "budl" else [])
+        run.sta_slack[corner] = synth.worst_slack(run.results / "6_final.v", liberty, work, f"routed_{corner}",
+                                                  spef=run.results / "6_final.spef")
+
+
 def lvs(gds: Path, cdl: Path, run_dir: Path) -> checks.LvsResult:
     """The kit's LVS in deep mode (flat mode merges the cells' pin labels into top nets)."""
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -195,18 +212,58 @@ def lvs(gds: Path, cdl: Path, run_dir: Path) -> checks.LvsResult:
     return checks.LvsResult(match=match, reasons=reasons, log=log, lvsdb=lvsdb, seconds=seconds)
 
 
-def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.REGISTERS) -> OrfsRun:
-    run = OrfsRun(style, libset)
+def flow_seconds(run: OrfsRun) -> float:
+    """Wall time of the flow's steps, from their own logs ('Elapsed time: [h:]m:s')."""
+    total = 0.0
+    for log in (WORK / "logs" / PLATFORM / run.name / "base").glob("*.log"):
+        for m in re.finditer(r"Elapsed time: (?:(\d+):)?(\d+):([0-9.]+)", log.read_text(errors="replace")):
+            total += int(m.group(1) or 0) * 3600 + int(m.group(2)) * 60 + float(m.group(3))
+    return total
+
+
+def global_routed(run: OrfsRun, make: list[str], signoff: Path, registers: Path, reuse: bool) -> None:
+    """ORFS to global route only: the netlist of 5_1_grt.odb (after placement, resizing and
+    clock tree) in Icarus.  No GDS, so no DRC or LVS."""
+    if reuse:
+        run.seconds["orfs"] = flow_seconds(run)
+    else:
+        _timed(run, "orfs", lambda: synth.run(make + ["grt"], signoff / "orfs.log", f"ORFS {run.name} to global route"))
+    netlist = signoff / "5_1_grt.v"
+    script = signoff / "write_grt_verilog.tcl"
+    script.write_text(f"read_db {run.results / '5_1_grt.odb'}\nwrite_verilog {netlist}\n")
+    synth.run(["openroad", "-no_splash", "-exit", str(script)], signoff / "write_grt_verilog.log", "write_verilog")
+    run.instances = len(re.findall(r"^\s*(?:sg13g2|budl)_\w+\s+\S+\s*\(", netlist.read_text(), re.M))
+    sim = _timed(run, "simulation", lambda: synth.simulate([netlist], signoff / "sim", synth.STYLES[run.style],
+                                                         registers=registers))
+    run.simulation = sim.summary
+
+
+def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.REGISTERS,
+             reuse: bool = False, stop_at_global_route: bool = False) -> OrfsRun:
+    """One run from nothing to the kit's sign-off of the final GDS; with reuse, the
+    sign-off of a finished run's results (the ORFS time then comes from the flow's
+    logs); with stop_at_global_route, only global_routed()."""
+    run = OrfsRun(style, libset, stage="global route" if stop_at_global_route else "final")
     signoff = synth.BUILD / "signoff" / run.name
-    clean(run)
+    reuse = reuse and (run.results / ("5_1_grt.odb" if stop_at_global_route else "6_final.gds")).is_file()
+    if not reuse:
+        clean(run)
     cdl = cell_cdl(views.cdl if libset == "budl" else [], signoff / "cells.cdl")
     make = ["make", "-f", str(FLOW_HOME / "Makefile"),
             *make_vars(run, views, cdl, registers)]
     try:
-        _timed(run, "orfs", lambda: synth.run(make + ["finish"], signoff / "orfs.log", f"ORFS {run.name}"))
+        if stop_at_global_route:
+            global_routed(run, make, signoff, registers, reuse)
+            return run
+        if reuse:
+            run.seconds["orfs"] = flow_seconds(run)
+            print(f"[block] {run.name}: reusing {run.results} (ORFS {run.seconds['orfs']:.0f} s by its logs)", flush=True)
+        else:
+            _timed(run, "orfs", lambda: synth.run(make + ["finish"], signoff / "orfs.log", f"ORFS {run.name}"))
         final_cdl = run.results / "6_final.cdl"
         _timed(run, "cdl", lambda: synth.run(make + [str(final_cdl)], signoff / "cdl.log", "write_cdl"))
         read_finish(run)
+        _timed(run, "sta", lambda: routed_slack(run, views, signoff))
         gds = run.results / "6_final.gds"
         drc = _timed(run, "drc", lambda: checks.run_drc(gds, synth.TOP, signoff / "drc"))
         run.drc_errors = drc.total

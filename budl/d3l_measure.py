@@ -88,34 +88,64 @@ def chain_netlist(style: str, qmux: Subckt, interface: Subckt, stages: int) -> l
     return lines
 
 
-def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None = None,
-             method: str = "gear") -> str:
-    c = dynamic.CORNERS[run.corner]
-    period, last = 1 / run.frequency, f"f{run.stages}"
-    half = period / 2
-    # Cycle 1 warms up; cycles 2 and 3 are measured.
-    tstop = 3 * period
-    v = c.vdd
-    lines = [
+def clocked_deck(corner: str, frequency: float, clock: str, body: list[str], supplies: tuple[str, ...],
+                 measures: list[str] = (), control: list[str] = (), method: str = "gear") -> str:
+    """A deck of three clock cycles: 0 (precharge) in the first half of each, 1
+    (evaluate) in the second; cycle 1 warms up, cycles 2 and 3 are measured.
+    One source per supply (vdd_<name>) and a charge measure on each."""
+    c = dynamic.CORNERS[corner]
+    period = 1 / frequency
+    half, v = period / 2, c.vdd
+    return "\n".join([
         f".temp {c.temp}",
+        # Trapezoidal integration stalled ("timestep too small") in the kit buffer at a clock
+        # edge of a 1 MHz chain run; Gear converges there and is faster on these long runs
+        # (and where Gear stalls, as on an extracted Domino chain at 5 MHz, trapezoidal does not).
         f".option method={method}",
         f".include {kit_path(*KIT_SPICE)}",
-        qmux.text.rstrip(), interface.text.rstrip(),
-        *chain_netlist(run.style, qmux, interface, run.stages),
-        *(f"VVDD_{s} vdd_{s} 0 {v}" for s in SUPPLIES),
-        f"VIn1 In1 0 {run.word * v}", f"VIn2 In2 0 {run.word * v}",
-        f"VCi1 Ci1 0 {run.select[0] * v}", f"VCi2 Ci2 0 {run.select[1] * v}",
-        f"VCLK clk 0 PULSE(0 {v} {half:.12g} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.12g} {period:.12g})",
-        f".tran 10p {tstop:.12g} 0 {min(1e-9, period / 200):.3g}",
-        *(f".meas tran q_{s} integ i(VVDD_{s}) from={period:.12g} to={tstop:.12g}" for s in SUPPLIES),
-    ]
+        *body,
+        *(f"VVDD_{s} vdd_{s} 0 {v}" for s in supplies),
+        f"VCLK {clock} 0 PULSE(0 {v} {half:.12g} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.12g} {period:.12g})",
+        f".tran 10p {3 * period:.12g} 0 {min(1e-9, period / 200):.3g}",
+        *(f".meas tran q_{s} integ i(VVDD_{s}) from={period:.12g} to={3 * period:.12g}" for s in supplies),
+        *measures, *control]) + "\n"
+
+
+def powers(measured: dict[str, float], corner: str, frequency: float, supplies: tuple[str, ...]) -> dict[str, float]:
+    """Average power (W) per supply over the two measured cycles, and P_total."""
+    window, v = 2 / frequency, dynamic.CORNERS[corner].vdd
+    out = {f"P_{s}": -measured[f"q_{s}"] * v / window for s in supplies}
+    out["P_total"] = sum(out[f"P_{s}"] for s in supplies)
+    return out
+
+
+def simulate_either(deck_of, run_dir: Path, corner: str, name: str, timeout: float = 600.0) -> dict[str, float]:
+    """spice.simulate of deck_of(method) with Gear integration, again with trapezoidal
+    if Gear's step collapses."""
+    try:
+        return spice.simulate(deck_of("gear"), run_dir, corner, name=name, timeout=timeout)
+    except spice.SimulationError as exc:
+        if "Timestep too small" not in str(exc):
+            raise
+        print(f"{name}: Gear integration stalled, trapezoidal instead", flush=True)
+        return spice.simulate(deck_of("trap"), run_dir, corner, name=name, timeout=timeout)
+
+
+def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None = None,
+             method: str = "gear") -> str:
+    v, last = dynamic.CORNERS[run.corner].vdd, f"f{run.stages}"
+    body = [qmux.text.rstrip(), interface.text.rstrip(), *chain_netlist(run.style, qmux, interface, run.stages),
+            f"VIn1 In1 0 {run.word * v}", f"VIn2 In2 0 {run.word * v}",
+            f"VCi1 Ci1 0 {run.select[0] * v}", f"VCi2 Ci2 0 {run.select[1] * v}"]
+    measures = []
     if run.word:
-        lines += [f".meas tran t_eval trig v(clkb) val={v / 2} rise=2 targ v({last}) val={v / 2} rise=2",
-                  f".meas tran t_pre trig v(clkb) val={v / 2} fall=2 targ v({last}) val={v / 2} fall=2"]
+        measures = [f".meas tran t_eval trig v(clkb) val={v / 2} rise=2 targ v({last}) val={v / 2} rise=2",
+                    f".meas tran t_pre trig v(clkb) val={v / 2} fall=2 targ v({last}) val={v / 2} fall=2"]
+    control = []
     if wave_file:
         q = dynamic.find_q(qmux.text, "F", qmux.name)
-        lines += [".control", "run", f"wrdata {wave_file} v(clkb) v(xq1.{q}) v(f1) v({last})", ".endc"]
-    return "\n".join(lines) + "\n"
+        control = [".control", "run", f"wrdata {wave_file} v(clkb) v(xq1.{q}) v(f1) v({last})", ".endc"]
+    return clocked_deck(run.corner, run.frequency, "clk", body, SUPPLIES, measures, control, method)
 
 
 def simulate(run: Run, run_dir: Path, netlists: dict[str, Path] | None = None,
@@ -127,19 +157,8 @@ def simulate(run: Run, run_dir: Path, netlists: dict[str, Path] | None = None,
     cell = STYLES[run.style]
     qmux = Subckt.load(Path(netlists.get(cell, dynamic.hand_cdl(cell))), cell)
     interface = Subckt.load(Path(netlists.get(INTERFACE, dynamic.hand_cdl(INTERFACE))), INTERFACE)
-    # Gear is faster on these long runs, but either integration method can stall ("timestep
-    # too small") at a clock edge inside the kit buffer: seen with trapezoidal on a 1 MHz
-    # schematic chain and with Gear on a 5 MHz extracted one.  The other method then converges.
-    try:
-        m = spice.simulate(run_deck(run, qmux, interface, wave_file), run_dir, run.corner, name=run.tag)
-    except spice.SimulationError as exc:
-        if "Timestep too small" not in str(exc):
-            raise
-        m = spice.simulate(run_deck(run, qmux, interface, wave_file, method="trap"), run_dir, run.corner,
-                           name=run.tag)
-    window, v = 2 / run.frequency, dynamic.CORNERS[run.corner].vdd
-    out = {f"P_{s}": -m[f"q_{s}"] * v / window for s in SUPPLIES}
-    out["P_total"] = sum(out[f"P_{s}"] for s in SUPPLIES)
+    m = simulate_either(lambda method: run_deck(run, qmux, interface, wave_file, method), run_dir, run.corner, run.tag)
+    out = powers(m, run.corner, run.frequency, SUPPLIES)
     out.update({k: m[k] for k in ("t_eval", "t_pre") if k in m})
     return out
 
@@ -158,7 +177,7 @@ def plan(stages_list=(1, 5)) -> list[Run]:
 
 def measure_all(run_dir: Path, runs: list[Run], jobs: int,
                 netlists: dict[str, Path] | None = None) -> dict[Run, dict[str, float]]:
-    """Run every simulation, printing progress (one ngspice per job)."""
+    """Run every simulation, printing progress (one ngspice per job); netlists as for simulate."""
     results: dict[Run, dict[str, float]] = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(simulate, r, run_dir / r.tag, netlists): r for r in runs}
