@@ -32,7 +32,7 @@ ORFS maps the static version with the qmux hierarchy kept (SYNTH_KEEP_MODULES). 
 
 ## D3L against Domino: 5-stage chains of the Magic-extracted cells
 
-Not on the routed block: that needs signed-off d3l and domino runs (signed off: static).  Instead the chains of budl.d3l_measure (one interface cell per stage, kit clock buffer, 10 fF) on build/extract's netlists; no random word there (In1 = In2 = the word).
+Not on the routed block: that needs signed-off d3l and domino runs (signed off: static).  Instead the chains of budl.d3l_measure (one interface cell per stage, kit clock buffer, 10 fF) on Magic extractions of build/gds; no random word there (In1 = In2 = the word).
 
 ## Speed (Table III)
 
