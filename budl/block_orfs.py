@@ -187,7 +187,12 @@ def read_finish(run: OrfsRun) -> None:
     m = re.search(r"worst slack max (-?[0-9.]+)", report.read_text())
     if m:
         run.slack = float(m.group(1))
-    run.instances = len(re.findall(r"^\s*(?:sg13g2|budl)_\w+\s+\S+\s*\(", (run.results / "6_final.v").read_text(), re.M))
+    run.instances = count_instances(run.results / "6_final.v")
+
+
+def count_instances(verilog: Path) -> int:
+    """Cell instances (kit and Budl) in a netlist written by OpenROAD."""
+    return len(re.findall(r"^\s*(?:sg13g2|budl)_\w+\s+\S+\s*\(", verilog.read_text(), re.M))
 
 
 def routed_slack(run: OrfsRun, views: BudlViews, work: Path) -> None:
@@ -232,7 +237,7 @@ def global_routed(run: OrfsRun, make: list[str], signoff: Path, registers: Path,
     script = signoff / "write_grt_verilog.tcl"
     script.write_text(f"read_db {run.results / '5_1_grt.odb'}\nwrite_verilog {netlist}\n")
     synth.run(["openroad", "-no_splash", "-exit", str(script)], signoff / "write_grt_verilog.log", "write_verilog")
-    run.instances = len(re.findall(r"^\s*(?:sg13g2|budl)_\w+\s+\S+\s*\(", netlist.read_text(), re.M))
+    run.instances = count_instances(netlist)
     sim = _timed(run, "simulation", lambda: synth.simulate([netlist], signoff / "sim", synth.STYLES[run.style],
                                                          registers=registers))
     run.simulation = sim.summary

@@ -43,7 +43,6 @@ from budl import netlist, spice
 CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
 
 
-
 def _precharge_inputs() -> dict[str, tuple[str, ...]]:
     """Inputs that are all low while a cell precharges (Rafati et al. Figs. 6-8),
     from the *.PRECHARGE line of every hand CDL under cells/ that has one."""

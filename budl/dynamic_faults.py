@@ -85,7 +85,6 @@ def keeper_open_in_layout(gds: Path, cell_name: str, out_gds: Path) -> Path:
         raise spice.SimulationError(f"{gds}: expected one {keeper.w}u/{keeper.l}u keeper channel in {cell_name}, "
                                     f"found {len(mine)}")
     channel = db.Region(mine[0])
-    pieces = (activ - poly).merged()
     touching = [db.Region(p) for p in (activ - poly).merged().each()
                 if not db.Region(p).interacting(channel.sized(1)).is_empty()]
     own = [piece for piece in touching if channels.interacting(piece.sized(1)).count() == 1]

@@ -157,8 +157,8 @@ def dynamic_lines(cell: netlist.Cell) -> list[str]:
             f"Precharges while {held}: the dynamic node is pulled high and every output is 0.  "
             f"The cell evaluates when one of {', '.join(cell.precharge)} rises; the truth table holds in "
             f"evaluation.  {', '.join(others)} may rise while the cell evaluates but must not fall "
-            "(the Domino condition: a discharged node is not restored until the next precharge).  A keeper holds the node high in an evaluation that does not "
-            "discharge it.  Liberty: evaluation arcs (input rising to output rising) and precharge arcs "
+            "(the Domino condition: a discharged node is not restored until the next precharge).  "
+            "A keeper holds the node high in an evaluation that does not discharge it.  Liberty: evaluation arcs (input rising to output rising) and precharge arcs "
             "(precharging input falling to output falling); the Verilog model drives the output low "
             "while the cell precharges.", ""]
 

@@ -12,7 +12,6 @@ import pytest
 from budl import dynamic, netlist
 
 QMUX_CELLS = sorted(dynamic.PRECHARGE_INPUTS)
-QMUX_CELLS_PRECHARGE = sorted(dynamic.PRECHARGE_INPUTS.items())
 ALL_CELLS = QMUX_CELLS + ["budl_d3lif_1"]
 
 
@@ -87,7 +86,7 @@ def test_qmux_is_small_dynamic_with_keeper_and_inverter(cell):
     assert keeper[0].w / keeper[0].l < weakest_branch / 2, "keeper must be weak against one branch"
 
 
-@pytest.mark.parametrize("cell", [c for c, inputs in QMUX_CELLS_PRECHARGE if len(inputs) == 2])
+@pytest.mark.parametrize("cell", [c for c in QMUX_CELLS if len(dynamic.PRECHARGE_INPUTS[c]) == 2])
 def test_d3l_series_precharge_and_no_footer(cell):
     c = read(cell)
     first, second = dynamic.PRECHARGE_INPUTS[cell]

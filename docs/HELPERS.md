@@ -7,7 +7,7 @@ House rules (never broken):
 - Never copy, rename or trace a kit cell or any kit file into the repo; use kit files where they lie (read them at run time; make run-time copies outside the repo, under build/ or /tmp).
 - Never waive a DRC/LVS rule, add an exclusion or loosen a check to make something pass.
 - Never commit GDS, waveforms, raw files, extraction output. Do NOT run git commit yourself: the lead commits.
-- Never compile with -march=native.
+- Never compile for the native CPU (gcc's native-architecture flag): gcc 12 miscompiles under it on some hosts.
 - Python 3.11 venv at /work/main/.venv (klayout 0.29.12, numpy, matplotlib, pytest). If you need another package, add it pinned to requirements.txt and tell the lead in your final message.
 - Code: small modules, names say what a thing is, comments say why, no dead code, no copy-paste. Errors name the file and line. Long runs print progress.
 - Tests: fast unit tests under tests/unit/ (pytest), slower sign-off tests under tests/signoff/. Project-written test inputs in tests/cases/.
