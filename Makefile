@@ -52,9 +52,8 @@ lib: setup
 views: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m budl.views --gds 'build/gds/{cell}.gds' --shipped sg13g2_a22oi_1 sg13g2_inv_1
 
-# Budl's versions stop at global route until the cells' Metal2 lets them route (reports/block.md);
-# make block BLOCK_ARGS= routes them to the end.
-BLOCK_ARGS ?= --global-route-only static d3l domino
+# Every version to the final GDS, signed off; D3L against Domino on the routed arrays.
+BLOCK_ARGS ?=
 block: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m budl.block $(BLOCK_ARGS)
 

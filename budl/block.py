@@ -78,7 +78,7 @@ def better(mappings: list[synth.Mapping], with_budl: bool) -> synth.Mapping | No
 
 
 def orfs_runs(styles: list[str], views: orfs.BudlViews, registers: Path,
-              reuse: bool = False, grt_only: tuple[str, ...] = ()) -> tuple[list[orfs.OrfsRun], list[str]]:
+              reuse: bool = False) -> tuple[list[orfs.OrfsRun], list[str]]:
     """The runs made, and why the others were skipped."""
     runs, skipped = [], []
     plan = [(s, "kit") for s in styles if s == "static"] + [(s, "budl") for s in styles]
@@ -96,7 +96,7 @@ def orfs_runs(styles: list[str], views: orfs.BudlViews, registers: Path,
                   f"{', '.join(blocked)} ({views.lef})", flush=True)
             skipped.append(f"{style} with {libset}: no pin access on {', '.join(blocked)}")
             continue
-        runs.append(orfs.run_flow(style, libset, views, regs, reuse, libset == "budl" and style in grt_only))
+        runs.append(orfs.run_flow(style, libset, views, regs, reuse))
     return runs, skipped
 
 
@@ -128,8 +128,7 @@ def orfs_table(runs: list[orfs.OrfsRun]) -> list[str]:
     for r in runs:
         secs = " | ".join(f"{r.seconds[k]:.0f}" if k in r.seconds else "-" for k in ("orfs", "drc", "lvs", "simulation"))
         lvs = "-" if r.lvs_match is None else ("match" if r.lvs_match else "MISMATCH")
-        name = r.name + (" (to global route)" if r.stage != "final" else "")
-        lines.append(f"| {name} | {r.instances or '-'} | {r.area or '-'} | {r.utilization or '-'} | "
+        lines.append(f"| {r.name} | {r.instances or '-'} | {r.area or '-'} | {r.utilization or '-'} | "
                      f"{_slack(r.slack)} | {' / '.join(_slack(r.sta_slack.get(c)) for c in synth.CORNERS)} | "
                      f"{'-' if r.drc_errors is None else r.drc_errors} | {lvs} | "
                      f"{r.simulation or r.problem.splitlines()[0][:60]} | {secs} |")
@@ -153,7 +152,7 @@ def verdict(mappings: list[synth.Mapping]) -> list[str]:
 def dynamic_comparison(runs: list[orfs.OrfsRun], jobs: int) -> list[str]:
     """D3L against Domino on the routed blocks (budl.block_dynamic) if both signed off; else on
     5-stage chains of the Magic-extracted cells (build/extract, budl.d3l_measure)."""
-    done = {r.style: r for r in runs if r.ok and r.stage == "final"}
+    done = {r.style: r for r in runs if r.ok}
     start = time.monotonic()
     if all(s in done for s in block_dynamic.STYLES):
         blocks = {s: block_dynamic.build(s, done[s].results) for s in block_dynamic.STYLES}
@@ -219,8 +218,6 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--reuse-orfs", action="store_true",
                     help="sign off the final GDS of earlier ORFS runs where there is one instead of rerunning ORFS")
     ap.add_argument("--orfs-styles", nargs="*", default=["static", "d3l", "domino"], choices=list(synth.STYLES))
-    ap.add_argument("--global-route-only", nargs="*", default=[], choices=list(synth.STYLES),
-                    help="versions whose run with Budl's cells stops at global route (no GDS to sign off)")
     ap.add_argument("--no-spice", action="store_true", help="skip D3L against Domino on the routed blocks")
     ap.add_argument("--spice-jobs", type=int, default=orfs.cores())
     ap.add_argument("--report", type=Path, default=synth.ROOT / "reports" / "block.md")
@@ -237,8 +234,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {exc}")
         return 1
     views = orfs.BudlViews.find(args.budl_lef, args.budl_gds, args.budl_lib, args.registers)
-    runs, skipped = ([], []) if args.no_orfs else orfs_runs(args.orfs_styles, views, args.registers, args.reuse_orfs,
-                                                                   tuple(args.global_route_only))
+    runs, skipped = ([], []) if args.no_orfs else orfs_runs(args.orfs_styles, views, args.registers, args.reuse_orfs)
     comparison = [] if args.no_spice else dynamic_comparison(runs, args.spice_jobs)
     total = time.monotonic() - start
     write_report(args.report, libs, mappings, dynamic, rtl, runs, skipped, total, comparison, args.registers)

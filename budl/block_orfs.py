@@ -83,7 +83,6 @@ class OrfsRun:
     lvs_reasons: list[str] = field(default_factory=list)
     simulation: str = ""
     problem: str = ""
-    stage: str = "final"               # or "global route": ORFS stopped there, nothing to sign off
 
     @property
     def name(self) -> str:
@@ -95,7 +94,7 @@ class OrfsRun:
 
     @property
     def ok(self) -> bool:
-        signed_off = self.stage != "final" or (self.drc_errors == 0 and bool(self.lvs_match))
+        signed_off = self.drc_errors == 0 and bool(self.lvs_match)
         return not self.problem and signed_off and self.simulation.startswith("SARA PASS")
 
 
@@ -226,40 +225,20 @@ def flow_seconds(run: OrfsRun) -> float:
     return total
 
 
-def global_routed(run: OrfsRun, make: list[str], signoff: Path, registers: Path, reuse: bool) -> None:
-    """ORFS to global route only: the netlist of 5_1_grt.odb (after placement, resizing and
-    clock tree) in Icarus.  No GDS, so no DRC or LVS."""
-    if reuse:
-        run.seconds["orfs"] = flow_seconds(run)
-    else:
-        _timed(run, "orfs", lambda: synth.run(make + ["grt"], signoff / "orfs.log", f"ORFS {run.name} to global route"))
-    netlist = signoff / "5_1_grt.v"
-    script = signoff / "write_grt_verilog.tcl"
-    script.write_text(f"read_db {run.results / '5_1_grt.odb'}\nwrite_verilog {netlist}\n")
-    synth.run(["openroad", "-no_splash", "-exit", str(script)], signoff / "write_grt_verilog.log", "write_verilog")
-    run.instances = count_instances(netlist)
-    sim = _timed(run, "simulation", lambda: synth.simulate([netlist], signoff / "sim", synth.STYLES[run.style],
-                                                         registers=registers))
-    run.simulation = sim.summary
-
-
 def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.REGISTERS,
-             reuse: bool = False, stop_at_global_route: bool = False) -> OrfsRun:
+             reuse: bool = False) -> OrfsRun:
     """One run from nothing to the kit's sign-off of the final GDS; with reuse, the
     sign-off of a finished run's results (the ORFS time then comes from the flow's
-    logs); with stop_at_global_route, only global_routed()."""
-    run = OrfsRun(style, libset, stage="global route" if stop_at_global_route else "final")
+    logs)."""
+    run = OrfsRun(style, libset)
     signoff = synth.BUILD / "signoff" / run.name
-    reuse = reuse and (run.results / ("5_1_grt.odb" if stop_at_global_route else "6_final.gds")).is_file()
+    reuse = reuse and (run.results / "6_final.gds").is_file()
     if not reuse:
         clean(run)
     cdl = cell_cdl(views.cdl if libset == "budl" else [], signoff / "cells.cdl")
     make = ["make", "-f", str(FLOW_HOME / "Makefile"),
             *make_vars(run, views, cdl, registers)]
     try:
-        if stop_at_global_route:
-            global_routed(run, make, signoff, registers, reuse)
-            return run
         if reuse:
             run.seconds["orfs"] = flow_seconds(run)
             print(f"[block] {run.name}: reusing {run.results} (ORFS {run.seconds['orfs']:.0f} s by its logs)", flush=True)

@@ -27,9 +27,13 @@ import numpy as np
 from budl.tech import Tech
 
 POLY, M1, M2 = 0, 1, 2
+# Diffusion nodes: where a contact may land on a source/drain.  They are not
+# a routing layer (no wires run in Activ), only the lower end of a DIFF_CONT.
+ACTIV = 3
 LAYER_NAMES = {POLY: "GatPoly", M1: "Metal1", M2: "Metal2"}
 CONT, VIA1 = "Cont", "Via1"
-CUT_LAYERS = {CONT: (POLY, M1), VIA1: (M1, M2)}
+DIFF_CONT = "DiffCont"   # a Cont from a source/drain to Metal1, drawn on Cont
+CUT_LAYERS = {CONT: (POLY, M1), VIA1: (M1, M2), DIFF_CONT: (ACTIV, M1)}
 PIN_NODE = ("pin", -1, -1)  # the virtual node every pin pad leads to
 
 
@@ -60,6 +64,7 @@ class Rules:
             # via between two wires on the other layer may stand alone.
             pad={(CONT, POLY): _pad(cont + 2 * r("Cnt.d")),
                  (CONT, M1): _pad(cont + 2 * r("M1.c1")),
+                 (DIFF_CONT, M1): _pad(cont + 2 * r("M1.c1")),
                  (VIA1, M1): _pad(via + 2 * r("V1.c1"), r("M1.d")),
                  (VIA1, M2): _pad(via + 2 * r("M2.c1"), r("M2.d"))},
             poly_to_activ=r("Gat.d"),
@@ -133,12 +138,17 @@ class Routed:
 
 
 class RoutingError(Exception):
-    pass
+    """hotspots: x (um) of every place where nets had to be ripped up, so
+    that a caller may widen the cell where the routing is crowded."""
+
+    def __init__(self, message: str, hotspots: list | None = None):
+        super().__init__(message)
+        self.hotspots = hotspots or []
 
 
 class Router:
     COST = {POLY: 3.0, M1: 1.0, M2: 8.0}
-    CUT_COST = {CONT: 1.5, VIA1: 12.0}
+    CUT_COST = {CONT: 1.5, VIA1: 12.0, DIFF_CONT: 1.0}
     RETRIES = 4
     REACH = 0.6  # um: no step shape reaches further than this from its nodes, spacing included
     PIN_COST = 2.0
@@ -160,6 +170,7 @@ class Router:
         self.steps: dict = {}      # net -> list of steps
         self.hard: dict = {}       # step -> legal against the fixed geometry
         self.needs_pin = False
+        self.diff_nodes: dict = {}  # (i, j) -> net of the diffusion a contact there lands on
         r = self.rules
         # A pin is a Metal1 pad that a block router can land a Via1 on: V1.c
         # enclosure across, the V1.c1 endcap along, and M1.d of area.
@@ -174,6 +185,9 @@ class Router:
     def add_fixed_cut(self, cut: str, x: float, y: float, net: str) -> None:
         a = self.rules.cut[cut] / 2
         self.fixed[cut].add(_rect(x, y, a, a), net)
+
+    def add_diffusion_node(self, i: int, j: int, net: str) -> None:
+        self.diff_nodes[(i, j)] = net
 
     def add_activ(self, rect: tuple) -> None:
         self.activ.add(tuple(round(v, 4) for v in rect), None)
@@ -206,6 +220,10 @@ class Router:
             return [(layer, self._edge_rect(layer, a, b))]
         _, cut, i, j = step
         x, y = self.xs[i], self.ys[j]
+        if cut == DIFF_CONT:
+            a = self.rules.cut[CONT] / 2
+            pw, ph = self.rules.pad[(DIFF_CONT, M1)]
+            return [(CONT, _rect(x, y, a, a)), (M1, _rect(x, y, pw / 2, ph / 2))]
         a = self.rules.cut[cut] / 2
         out = [(cut, _rect(x, y, a, a))]
         for layer in CUT_LAYERS[cut]:
@@ -226,7 +244,7 @@ class Router:
                 if any(r != rect for r, n in zip(self.fixed[key].rects, self.fixed[key].nets)
                        if n in near and _overlap_or_close(r, rect, space)):
                     return False
-                if key == CONT:
+                if key == CONT and step[1] != DIFF_CONT:
                     if self.activ.near(rect, self.rules.cont_to_activ):
                         return False
             elif near - {net}:
@@ -250,6 +268,8 @@ class Router:
         for i in range(len(self.xs)):
             for j in range(len(self.ys)):
                 steps = [("cut", CONT, i, j), ("cut", VIA1, i, j), ("pin", i, j)]
+                if (i, j) in self.diff_nodes:
+                    steps.append(("cut", DIFF_CONT, i, j))
                 for layer in (POLY, M1, M2):
                     if i + 1 < len(self.xs):
                         steps.append(("edge", layer, (i, j), (i + 1, j)))
@@ -293,8 +313,11 @@ class Router:
             counts[(net, is_cut)] = counts.get((net, is_cut), 0) + sign
 
     # -- search -----------------------------------------------------------
-    def _neighbours(self, node):
+    def _neighbours(self, net, node):
         layer, i, j = node
+        if layer == ACTIV:
+            yield (M1, i, j), self.CUT_COST[DIFF_CONT], ("cut", DIFF_CONT, i, j)
+            return
         if layer == M1 and self.needs_pin:
             yield PIN_NODE, self.PIN_COST, ("pin", i, j)
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
@@ -308,6 +331,8 @@ class Router:
             yield (M1, i, j), self.CUT_COST[CONT], ("cut", CONT, i, j)
         elif layer == M1:
             yield (POLY, i, j), self.CUT_COST[CONT], ("cut", CONT, i, j)
+            if self.diff_nodes.get((i, j)) == net:
+                yield (ACTIV, i, j), self.CUT_COST[DIFF_CONT], ("cut", DIFF_CONT, i, j)
             if self.allow_metal2:
                 yield (M2, i, j), self.CUT_COST[VIA1], ("cut", VIA1, i, j)
         else:
@@ -331,7 +356,7 @@ class Router:
                     node, step = back[node]
                     steps.append(step)
                 return steps
-            for nb, c, step in self._neighbours(node):
+            for nb, c, step in self._neighbours(net, node):
                 if (net, step) not in hard:
                     hard[(net, step)] = self._hard_ok(net, step)
                 if not hard[(net, step)]:
@@ -397,6 +422,7 @@ class Router:
         by_name = {r.name: r for r in requests}
         queue = [r.name for r in requests]
         tries: dict = {}
+        hotspots: list = []
         while queue:
             if deadline is not None and time.monotonic() > deadline:
                 raise RoutingError("out of time")
@@ -409,16 +435,24 @@ class Router:
                 self._rip_up(name)
             tries[name] = tries.get(name, 0) + 1
             if tries[name] > self.RETRIES:
-                raise RoutingError(f"net {name}: no path after {self.RETRIES} rip-ups")
+                raise RoutingError(f"net {name}: no path after {self.RETRIES} rip-ups", hotspots)
             self._route_net(req, self.RIP_COST)
             victims = set()
             for step in self.steps.get(name, []):
-                victims |= self._conflicts(name, step)
+                clash = self._conflicts(name, step)
+                if clash:
+                    victims |= clash
+                    hotspots.append(self._step_x(step))
             for victim in sorted(victims):
                 self._rip_up(victim)
                 if victim not in queue:
                     queue.append(victim)
         return self._result()
+
+    def _step_x(self, step) -> float:
+        if step[0] == "edge":
+            return (self.xs[step[2][0]] + self.xs[step[3][0]]) / 2
+        return self.xs[step[-2]]
 
     def _result(self) -> Routed:
         out = Routed()

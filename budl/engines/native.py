@@ -11,7 +11,8 @@ from __future__ import annotations
 
 import random
 import time
-from dataclasses import dataclass
+from collections import Counter
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -19,13 +20,19 @@ import klayout.db as db
 from budl import template
 from budl.engines import EngineError, LayoutResult
 from budl.netlist import Cell, SUPPLIES
-from budl.place import Finger, Placement, Spacing, place
-from budl.route import CONT, M1, M2, POLY, VIA1, LAYER_NAMES, NetRequest, Router, RoutingError, Terminal
+from budl.place import Column, Finger, Placement, Spacing, place
+from budl.route import ACTIV, CONT, M1, M2, POLY, VIA1, LAYER_NAMES, NetRequest, Router, RoutingError, Terminal
 from budl.tech import Tech
 
 NAME = "native"
 ORDERS_PER_PLACEMENT = 6
-M1_ONLY_PLACEMENTS = 3
+# Metal1-only attempts: the cheapest placements, each opened up by at most
+# MAX_OPENINGS sites.
+M1_PLACEMENTS = 4
+MAX_OPENINGS = 3
+# Supply stubs are tried short first (one contact, as the kit's small cells
+# have), then filling their diffusion.
+SUPPLY_CONTACTS = (1, None)
 # The whole library is built and signed off in CI on two cores within an
 # hour, so the search for a routable placement of one cell stops here.
 SEARCH_SECONDS = 300.0
@@ -33,21 +40,30 @@ SEARCH_SECONDS = 300.0
 
 @dataclass
 class Stub:
-    """A contacted diffusion: its contacts and the Metal1 strip over them."""
+    """A contacted diffusion.  A supply diffusion is drawn here: its
+    contacts and the Metal1 strip down to the rail.  Any other diffusion is
+    flexible: the router lands its contact at one of `ys`, so that Metal1
+    may pass over the rest of the diffusion as it does in the kit's cells."""
     net: str
     kind: str
     x: float
     ys: list
-    rect: tuple   # Metal1
+    rect: tuple   # Metal1 of a supply stub
+
+    @property
+    def flexible(self) -> bool:
+        return self.net not in SUPPLIES
 
 
 class Geometry:
     """Devices of one placement turned into rectangles (in um)."""
 
-    def __init__(self, placement: Placement, tech: Tech, width: float, free_track: bool = False):
-        """free_track keeps the channel-side edge of each Activ free of
-        contacts, so that one Metal1 track runs along it over the gates."""
-        self.tech, self.p, self.width, self.free_track = tech, placement, width, free_track
+    def __init__(self, placement: Placement, tech: Tech, width: float, supply_contacts: int | None = None):
+        """supply_contacts caps the contacts of a supply diffusion, counted
+        from the rail: a short stub leaves the rest of the diffusion to
+        Metal1 that passes over it.  None fills the diffusion."""
+        self.tech, self.p, self.width = tech, placement, width
+        self.supply_contacts = supply_contacts
         self.frame = template.frame(tech)
         r = tech.rule
         self.sp = Spacing(tech)
@@ -84,14 +100,12 @@ class Geometry:
                 ext = r("Gat.c")
                 self.poly.append(((x - fin.l / 2, lo - ext, x + fin.l / 2, hi + ext), fin.gate))
                 self.gate_ends.append((x, hi + ext if kind == "n" else lo - ext, fin.gate))
-                if free_track:
-                    self.contact_rows.add(round((hi if kind == "n" else lo) / 0.005) * 0.005)
                 to_row = r("Cnt.e") + r("Cnt.a") / 2
                 self.contact_rows.add(round((hi + to_row if kind == "n" else lo - to_row) / 0.005) * 0.005)
                 if not left:
                     self._stub(kind, fin.left, self.sp.contact_x(x, fin, -1), fin.w)
                 if k in stub_x:
-                    self._stub(kind, fin.right, stub_x[k], min(fin.w, right[1].w))
+                    self._stub(kind, fin.right, stub_x[k], max(fin.w, right[1].w))
                 if not right:
                     self._stub(kind, fin.right, self.sp.contact_x(x, fin, +1), fin.w)
 
@@ -132,15 +146,15 @@ class Geometry:
         reach = a / 2 + r("Cnt.c")
         self.activ.append((x - reach, lo, x + reach, hi))
         first, last = lo + r("Cnt.c") + a / 2, hi - r("Cnt.c") - a / 2
-        if self.free_track:
-            # Track centred on the Activ edge; contacts keep M1.b from it.
-            keep_out = r("M1.a") / 2 + r("M1.b") + r("M1.c1") + a / 2
-            if kind == "n":
-                last = max(first, min(last, hi - keep_out))
-            else:
-                first = min(last, max(first, lo + keep_out))
         n = max(1, int((last - first) / pitch + 1e-9) + 1)
-        if n == 1:
+        if net in SUPPLIES and self.supply_contacts and n > self.supply_contacts:
+            # A short stub: its contacts at the pitch, from the rail's end.
+            n = self.supply_contacts
+            if net == "VSS":
+                ys = [round(first + k * pitch, 3) for k in range(n)]
+            else:
+                ys = [round(last - k * pitch, 3) for k in reversed(range(n))]
+        elif n == 1:
             ys = [round((first + last) / 2, 3)]
         else:
             step = (last - first) / (n - 1)
@@ -208,22 +222,30 @@ def _router(geo: Geometry, tech: Tech, xs, ys) -> Router:
         router.add_activ(rect)
     for rect, net in geo.poly:
         router.add_fixed(POLY, rect, net)
+    xi = {x: i for i, x in enumerate(xs)}
     for s in geo.stubs:
+        if s.flexible:
+            for j in _contact_rows(s, ys):
+                router.add_diffusion_node(xi[s.x], j, s.net)
+            continue
         router.add_fixed(M1, s.rect, s.net)
         for y in s.ys:
             router.add_fixed_cut(CONT, s.x, y, s.net)
     return router
 
 
+def _contact_rows(stub: Stub, ys) -> list[int]:
+    """Grid rows where a contact fits on a flexible diffusion."""
+    return [j for j, y in enumerate(ys) if stub.ys[0] - 1e-9 <= y <= stub.ys[-1] + 1e-9]
+
+
 def _requests(geo: Geometry, cell: Cell, xs, ys) -> list[NetRequest]:
     xi = {x: i for i, x in enumerate(xs)}
-    yi = {y: j for j, y in enumerate(ys)}
     terms: dict[str, list[Terminal]] = {}
     for s in geo.stubs:
         if s.net in SUPPLIES:
             continue
-        i = xi[s.x]
-        nodes = [(M1, i, j) for j, y in enumerate(ys) if s.rect[1] + 0.08 - 1e-9 <= y <= s.rect[3] - 0.08 + 1e-9]
+        nodes = [(ACTIV, xi[s.x], j) for j in _contact_rows(s, ys)]
         terms.setdefault(s.net, []).append(Terminal(nodes))
     for net, x, lo, hi in geo.gate_terminals:
         nodes = [(POLY, xi[round(x, 4)], j) for j, y in enumerate(ys) if lo - 1e-9 <= y <= hi + 1e-9]
@@ -250,14 +272,17 @@ def _orders(requests: list[NetRequest], xs, count: int, seed: int = 1):
 def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool, log=print,
                     deadline: float | None = None):
     """The drawn cell of the first net order that routes and passes
-    self_check, or None (also when time.monotonic() passes `deadline`)."""
+    self_check.  RoutingError, with the hotspots of every order tried, when
+    none does (also when time.monotonic() passes `deadline`)."""
     xs, ys = _grid(geo, tech)
     requests = _requests(geo, cell, xs, ys)
+    hotspots = []
     for order in _orders(requests, xs, ORDERS_PER_PLACEMENT):
         router = _router(geo, tech, xs, ys)
         try:
             routed = router.route(order, allow_metal2=allow_m2, deadline=deadline)
-        except RoutingError:
+        except RoutingError as e:
+            hotspots += e.hotspots
             continue
         layout = db.Layout()
         layout.dbu = tech.rules["grid"] / 5
@@ -268,7 +293,20 @@ def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool, log=p
             log(f"  {cell.name}: a route drawn with {', '.join(problems)}; trying another net order")
             continue
         return layout, routed
-    return None
+    raise RoutingError("no net order routes", hotspots)
+
+
+def widen(placement: Placement, hotspots: list, gap: float) -> Placement:
+    """The placement with `gap` um more between the two neighbouring columns
+    nearest the most crowded place, so that wires can pass there."""
+    xs = [c.x for c in placement.columns]
+    bounds = [(a + b) / 2 for a, b in zip(xs, xs[1:])]
+    if not bounds or not hotspots:
+        raise RoutingError("nowhere to widen")
+    votes = Counter(min(range(len(bounds)), key=lambda k: abs(bounds[k] - x)) for x in hotspots)
+    at = bounds[votes.most_common(1)[0][0]]
+    columns = [Column(c.p, c.n, round(c.x + gap, 4) if c.x > at else c.x) for c in placement.columns]
+    return replace(placement, columns=columns, width=placement.width + gap)
 
 
 def draw(geo: Geometry, routed, cell: Cell, tech: Tech, top: db.Cell) -> None:
@@ -287,13 +325,14 @@ def draw(geo: Geometry, routed, cell: Cell, tech: Tech, top: db.Cell) -> None:
 
     top.shapes(layer("Activ")).insert(region(geo.activ))
     cut = r("Cnt.a") / 2
-    conts = [(s.x - cut, y - cut, s.x + cut, y + cut) for s in geo.stubs for y in s.ys]
+    conts = [(s.x - cut, y - cut, s.x + cut, y + cut) for s in geo.stubs if not s.flexible for y in s.ys]
     vias = []
     metal = {POLY: {}, M1: {}, M2: {}}
     for rect, net in geo.poly:
         metal[POLY].setdefault(net, []).append(rect)
     for s in geo.stubs:
-        metal[M1].setdefault(s.net, []).append(s.rect)
+        if not s.flexible:
+            metal[M1].setdefault(s.net, []).append(s.rect)
     for net, wires in routed.wires.items():
         for lyr, rect in wires:
             metal[lyr].setdefault(net, []).append(rect)
@@ -362,27 +401,43 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
     placements = place(cell, tech, band)
     if not placements:
         raise EngineError(cell.name, NAME, "no placement found")
-    # Metal1 only on the cheapest placements first; Metal2 only if none routes.
-    attempts = [(k, ft, False) for k in range(min(M1_ONLY_PLACEMENTS, len(placements))) for ft in (False, True)]
-    attempts += [(k, ft, True) for k in range(len(placements)) for ft in (False, True)]
-    for k, free_track, allow_m2 in attempts:
-        if time.monotonic() > deadline:
-            raise EngineError(cell.name, NAME, f"no placement routed within {budget:.0f} s")
+    # Metal1 only first, as the kit's cells are (a block router needs
+    # Metal2 free): each placement, then that placement opened up one site
+    # at a time where its routing was crowded.  Metal2 only if none routes.
+    attempts = [(k, False) for k in range(min(M1_PLACEMENTS, len(placements)))]
+    attempts += [(k, True) for k in range(len(placements))]
+    for k, allow_m2 in attempts:
         placement = placements[k]
-        sites = int(-(-round(placement.width, 3) // f.site))
-        geo = Geometry(placement, tech, round(sites * f.site, 3), free_track)
-        found = route_placement(geo, cell, tech, allow_m2, log, deadline)
-        if found is None:
+        for opened in range(MAX_OPENINGS + 1 if not allow_m2 else 1):
+            hotspots = []
+            sites = int(-(-round(placement.width, 3) // f.site))
+            for supply_contacts in SUPPLY_CONTACTS:
+                if time.monotonic() > deadline:
+                    raise EngineError(cell.name, NAME, f"no placement routed within {budget:.0f} s")
+                geo = Geometry(placement, tech, round(sites * f.site, 3), supply_contacts)
+                try:
+                    layout, routed = route_placement(geo, cell, tech, allow_m2, log, deadline)
+                except RoutingError as e:
+                    hotspots += e.hotspots
+                    continue
+                _write(layout, out_gds)
+                if routed.metal2_nets:
+                    log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
+                return LayoutResult(cell.name, NAME, Path(out_gds), sites, time.time() - start)
             log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites, "
                 f"{'Metal2 allowed' if allow_m2 else 'Metal1 only'}) does not route")
-            continue
-        layout, routed = found
-        out_gds = Path(out_gds)
-        out_gds.parent.mkdir(parents=True, exist_ok=True)
-        tmp = out_gds.with_suffix(".tmp.gds")
-        layout.write(str(tmp))
-        tmp.replace(out_gds)
-        if routed.metal2_nets:
-            log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
-        return LayoutResult(cell.name, NAME, out_gds, sites, time.time() - start)
+            if opened < MAX_OPENINGS and not allow_m2:
+                try:
+                    placement = widen(placement, hotspots, f.site)
+                except RoutingError:
+                    break
     raise EngineError(cell.name, NAME, f"none of {len(placements)} placements routes, even with Metal2")
+
+
+def _write(layout: db.Layout, out_gds: Path) -> None:
+    """Write through a temporary file, so that no half-written GDS is left."""
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out_gds.with_suffix(".tmp.gds")
+    layout.write(str(tmp))
+    tmp.replace(out_gds)

@@ -14,17 +14,16 @@ MACRO budl_d3lqmux_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.105 2.555 2.365 2.61 ;
-        RECT 2.105 2.61 2.825 2.77 ;
-        RECT 2.105 2.77 2.365 2.825 ;
-        RECT 2.615 1.965 3.08 2.04 ;
-        RECT 2.615 2.04 2.875 2.315 ;
-        RECT 2.665 1.88 3.335 1.92 ;
-        RECT 2.665 1.92 3.08 1.965 ;
-        RECT 2.665 2.315 2.825 2.61 ;
-        RECT 2.665 2.77 2.825 3.28 ;
-        RECT 2.92 1.76 3.335 1.88 ;
-        RECT 3.175 0.5 3.335 1.76 ;
+        RECT 2.3 1.825 2.56 1.88 ;
+        RECT 2.3 1.88 3.75 2.04 ;
+        RECT 2.3 2.04 2.56 2.095 ;
+        RECT 3.265 0.855 3.525 0.985 ;
+        RECT 3.265 0.985 3.8 1.125 ;
+        RECT 3.265 2.04 3.75 2.41 ;
+        RECT 3.265 2.41 3.525 2.465 ;
+        RECT 3.315 1.125 3.8 1.15 ;
+        RECT 3.54 1.15 3.8 1.335 ;
+        RECT 3.59 1.335 3.75 1.88 ;
     END
   END F
   PIN Ci1
@@ -34,7 +33,7 @@ MACRO budl_d3lqmux_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.2 1.625 1.46 1.975 ;
+        RECT 0.69 1.665 0.95 2.015 ;
     END
   END Ci1
   PIN In1
@@ -44,7 +43,7 @@ MACRO budl_d3lqmux_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.765 1.425 2.025 1.775 ;
+        RECT 0.125 1.425 0.385 1.775 ;
     END
   END In1
   PIN Ci2
@@ -54,7 +53,7 @@ MACRO budl_d3lqmux_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 1.665 0.95 2.015 ;
+        RECT 1.2 1.625 1.46 1.975 ;
     END
   END Ci2
   PIN In2
@@ -64,7 +63,7 @@ MACRO budl_d3lqmux_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.125 1.425 0.385 1.775 ;
+        RECT 2.3 0.815 2.56 1.205 ;
     END
   END In2
   PIN VDD
@@ -74,8 +73,8 @@ MACRO budl_d3lqmux_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 3.84 4 ;
-        RECT 1.56 3.02 1.72 3.56 ;
-        RECT 3.175 2.2 3.335 3.56 ;
+        RECT 0.485 3.02 0.645 3.56 ;
+        RECT 2.705 3.02 2.865 3.56 ;
     END
   END VDD
   PIN VSS
@@ -85,48 +84,23 @@ MACRO budl_d3lqmux_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 3.84 0.22 ;
-        RECT 0.995 0.22 1.155 1.2 ;
-        RECT 2.665 0.22 2.825 1.2 ;
+        RECT 0.995 0.22 1.155 0.76 ;
+        RECT 2.805 0.22 2.965 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.5 0.71 0.74 ;
-      RECT 0.175 0.74 0.335 1.2 ;
-      RECT 0.42 0.42 0.71 0.5 ;
-      RECT 0.485 2.2 2.365 2.275 ;
-      RECT 0.485 2.275 1.975 2.36 ;
-      RECT 0.485 2.36 0.645 3.28 ;
-      RECT 1.495 0.42 1.785 0.5 ;
-      RECT 1.495 0.5 1.975 0.74 ;
-      RECT 1.495 2.36 1.785 2.81 ;
-      RECT 1.815 0.74 1.975 1.2 ;
-      RECT 1.815 2.1 2.365 2.2 ;
-      RECT 2.09 3.04 2.38 3.36 ;
-      RECT 2.105 2.005 2.365 2.1 ;
-      RECT 2.155 3.02 2.315 3.04 ;
-      RECT 3.525 0.42 3.815 0.74 ;
-      RECT 3.54 1.265 3.8 1.535 ;
-      RECT 3.59 0.74 3.75 1.265 ;
-    LAYER Via1 ;
-      RECT 0.47 0.485 0.66 0.675 ;
-      RECT 1.545 0.485 1.735 0.675 ;
-      RECT 1.545 2.555 1.735 2.745 ;
-      RECT 2.14 3.105 2.33 3.295 ;
-      RECT 3.575 0.485 3.765 0.675 ;
-    LAYER Metal2 ;
-      RECT 0.42 0.33 0.71 0.48 ;
-      RECT 0.42 0.48 3.815 0.68 ;
-      RECT 0.42 0.68 0.71 0.83 ;
-      RECT 1.495 0.33 1.785 0.48 ;
-      RECT 1.495 0.68 1.785 0.83 ;
-      RECT 1.495 2.4 1.785 2.9 ;
-      RECT 1.54 2.9 1.785 3.1 ;
-      RECT 1.54 3.1 2.38 3.3 ;
-      RECT 2.09 2.95 2.38 3.1 ;
-      RECT 2.09 3.3 2.38 3.45 ;
-      RECT 3.525 0.33 3.815 0.48 ;
-      RECT 3.525 0.68 3.815 0.83 ;
+      RECT 0.125 0.935 0.385 0.99 ;
+      RECT 0.125 0.99 2.025 1.15 ;
+      RECT 0.125 1.15 0.385 1.205 ;
+      RECT 1.75 2.195 2.01 2.465 ;
+      RECT 1.765 0.935 2.025 0.99 ;
+      RECT 1.765 1.15 2.025 1.205 ;
+      RECT 1.8 1.205 1.96 1.42 ;
+      RECT 1.8 1.42 3.27 1.58 ;
+      RECT 1.8 1.58 1.96 2.195 ;
+      RECT 3.01 1.365 3.27 1.42 ;
+      RECT 3.01 1.58 3.27 1.635 ;
   END
 END budl_d3lqmux_1
 

@@ -6,7 +6,7 @@ MACRO budl_dominoqmux_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN budl_dominoqmux_1 0 0 ;
-  SIZE 3.84 BY 3.78 ;
+  SIZE 4.8 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN F
@@ -14,28 +14,16 @@ MACRO budl_dominoqmux_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.11 0.91 0.4 1.23 ;
-        RECT 0.11 1.98 0.4 2.3 ;
-        RECT 0.125 2.3 0.385 2.505 ;
-        RECT 0.175 0.5 0.335 0.91 ;
-        RECT 0.175 2.505 0.335 3.28 ;
-        RECT 1.655 2.555 1.915 2.61 ;
-        RECT 1.655 2.61 2.43 2.77 ;
-        RECT 1.655 2.77 1.915 2.825 ;
-        RECT 2.205 2.99 2.495 3.31 ;
-        RECT 2.27 2.77 2.43 2.99 ;
-      LAYER Via1 ;
-        RECT 0.16 0.975 0.35 1.165 ;
-        RECT 0.16 2.045 0.35 2.235 ;
-        RECT 2.255 3.055 2.445 3.245 ;
-      LAYER Metal2 ;
-        RECT 0.11 0.82 0.4 1.32 ;
-        RECT 0.11 1.89 0.4 2.39 ;
-        RECT 0.155 1.32 0.355 1.89 ;
-        RECT 0.155 2.39 0.355 3.05 ;
-        RECT 0.155 3.05 2.495 3.25 ;
-        RECT 2.205 2.9 2.495 3.05 ;
-        RECT 2.205 3.25 2.495 3.4 ;
+        RECT 0.125 0.935 0.385 1.575 ;
+        RECT 0.125 2.195 0.385 2.25 ;
+        RECT 0.125 2.25 1.69 2.41 ;
+        RECT 0.125 2.41 0.385 2.465 ;
+        RECT 0.175 1.575 0.335 2.195 ;
+        RECT 1.53 2.41 1.69 2.66 ;
+        RECT 1.53 2.66 3.72 2.82 ;
+        RECT 3.225 2.61 3.72 2.66 ;
+        RECT 3.46 2.555 3.72 2.61 ;
+        RECT 3.46 2.82 3.72 2.825 ;
     END
   END F
   PIN Ci1
@@ -45,7 +33,7 @@ MACRO budl_dominoqmux_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.22 1.625 2.48 1.975 ;
+        RECT 2.36 1.325 2.62 1.675 ;
     END
   END Ci1
   PIN In1
@@ -55,7 +43,7 @@ MACRO budl_dominoqmux_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.73 2.195 2.99 2.695 ;
+        RECT 3.15 1.325 3.41 1.675 ;
     END
   END In1
   PIN Ci2
@@ -65,7 +53,7 @@ MACRO budl_dominoqmux_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.73 1.625 2.99 1.975 ;
+        RECT 4.335 1.325 4.595 1.675 ;
     END
   END Ci2
   PIN In2
@@ -75,7 +63,7 @@ MACRO budl_dominoqmux_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.295 1.425 3.555 1.775 ;
+        RECT 2.755 3.015 3.015 3.375 ;
     END
   END In2
   PIN CLK
@@ -85,11 +73,7 @@ MACRO budl_dominoqmux_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.145 1.705 1.405 1.92 ;
-        RECT 1.145 1.92 1.865 1.965 ;
-        RECT 1.145 1.965 1.915 1.975 ;
-        RECT 1.195 1.975 1.915 2.08 ;
-        RECT 1.655 2.08 1.915 2.315 ;
+        RECT 1.85 1.225 2.11 1.635 ;
     END
   END CLK
   PIN VDD
@@ -98,9 +82,9 @@ MACRO budl_dominoqmux_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 3.84 4 ;
-        RECT 0.685 2.2 0.845 3.56 ;
-        RECT 1.765 3.02 1.925 3.56 ;
+        RECT 0 3.56 4.8 4 ;
+        RECT 1.165 3.02 1.325 3.56 ;
+        RECT 3.225 3.02 3.385 3.56 ;
     END
   END VDD
   PIN VSS
@@ -109,54 +93,36 @@ MACRO budl_dominoqmux_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.84 0.22 ;
-        RECT 0.685 0.22 0.845 1.2 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 1.165 0.22 1.325 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.38 1.465 0.91 1.735 ;
-      RECT 0.62 1.44 0.91 1.465 ;
-      RECT 0.62 1.735 0.91 1.76 ;
-      RECT 1.13 0.42 1.42 0.74 ;
-      RECT 1.13 2.32 1.42 2.64 ;
-      RECT 1.195 0.74 1.355 1.2 ;
-      RECT 1.195 2.64 1.355 3.28 ;
-      RECT 1.64 1.24 1.93 1.56 ;
-      RECT 1.705 0.5 1.865 1.24 ;
-      RECT 2.205 0.42 2.495 0.5 ;
-      RECT 2.205 0.5 2.685 0.74 ;
-      RECT 2.525 0.74 2.685 1.2 ;
-      RECT 3.025 0.66 3.505 0.98 ;
-      RECT 3.345 0.5 3.505 0.66 ;
-      RECT 3.345 0.98 3.505 1.2 ;
-    LAYER Via1 ;
-      RECT 0.67 1.505 0.86 1.695 ;
-      RECT 1.18 0.485 1.37 0.675 ;
-      RECT 1.18 2.385 1.37 2.575 ;
-      RECT 1.69 1.305 1.88 1.495 ;
-      RECT 2.255 0.485 2.445 0.675 ;
-      RECT 3.075 0.725 3.265 0.915 ;
-    LAYER Metal2 ;
-      RECT 0.62 1.35 0.91 1.5 ;
-      RECT 0.62 1.5 1.93 1.6 ;
-      RECT 0.62 1.6 1.375 1.7 ;
-      RECT 0.62 1.7 0.91 1.85 ;
-      RECT 1.13 0.33 1.42 0.48 ;
-      RECT 1.13 0.48 2.495 0.68 ;
-      RECT 1.13 0.68 1.42 0.83 ;
-      RECT 1.13 2.23 1.42 2.73 ;
-      RECT 1.175 1.4 1.945 1.5 ;
-      RECT 1.175 1.7 1.375 2.23 ;
-      RECT 1.64 1.15 2.96 1.26 ;
-      RECT 1.64 1.26 1.945 1.4 ;
-      RECT 1.64 1.6 1.93 1.65 ;
-      RECT 1.745 1.06 3.315 1.07 ;
-      RECT 1.745 1.07 2.96 1.15 ;
-      RECT 2.205 0.33 2.495 0.48 ;
-      RECT 2.205 0.68 2.495 0.83 ;
-      RECT 2.76 0.72 3.315 1.06 ;
-      RECT 3.025 0.57 3.315 0.72 ;
+      RECT 0.75 1.705 1.01 1.76 ;
+      RECT 0.75 1.76 1.69 1.88 ;
+      RECT 0.75 1.88 2.315 1.92 ;
+      RECT 0.75 1.92 1.01 1.975 ;
+      RECT 1.53 1.92 2.315 2.04 ;
+      RECT 2.105 0.495 2.365 0.5 ;
+      RECT 2.105 0.5 4.595 0.66 ;
+      RECT 2.105 0.66 2.365 0.765 ;
+      RECT 2.105 2.04 2.315 2.1 ;
+      RECT 2.105 2.1 3.98 2.2 ;
+      RECT 2.105 2.2 4.29 2.26 ;
+      RECT 2.105 2.26 2.57 2.41 ;
+      RECT 2.105 2.41 2.365 2.465 ;
+      RECT 2.805 0.91 3.72 1.07 ;
+      RECT 2.805 1.07 2.965 2.1 ;
+      RECT 3.46 0.855 3.72 0.91 ;
+      RECT 3.46 1.07 3.72 1.125 ;
+      RECT 3.745 3.015 4.29 3.23 ;
+      RECT 3.745 3.23 4.005 3.285 ;
+      RECT 3.82 2.26 4.29 2.36 ;
+      RECT 4.13 0.66 4.595 0.71 ;
+      RECT 4.13 2.36 4.29 3.015 ;
+      RECT 4.335 0.495 4.595 0.5 ;
+      RECT 4.335 0.71 4.595 0.765 ;
   END
 END budl_dominoqmux_1
 

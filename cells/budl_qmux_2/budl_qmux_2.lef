@@ -14,9 +14,9 @@ MACRO budl_qmux_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.185 0.745 3.445 1.095 ;
-        RECT 3.235 0.5 3.395 0.745 ;
-        RECT 3.235 1.095 3.395 3.28 ;
+        RECT 3.185 0.935 3.445 1.575 ;
+        RECT 3.185 2.195 3.445 2.465 ;
+        RECT 3.235 1.575 3.395 2.195 ;
     END
   END F
   PIN Ci1
@@ -46,7 +46,7 @@ MACRO budl_qmux_2
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.91 1.325 2.17 1.675 ;
+        RECT 1.91 1.625 2.17 1.975 ;
     END
   END Ci2
   PIN In2
@@ -56,7 +56,7 @@ MACRO budl_qmux_2
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.4 1.625 1.66 1.975 ;
+        RECT 1.4 1.325 1.66 1.675 ;
     END
   END In2
   PIN VDD
@@ -66,9 +66,9 @@ MACRO budl_qmux_2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 4.32 4 ;
-        RECT 0.685 2.2 0.845 3.56 ;
-        RECT 2.725 2.2 2.885 3.56 ;
-        RECT 3.745 2.2 3.905 3.56 ;
+        RECT 0.685 3.02 0.845 3.56 ;
+        RECT 2.725 3.02 2.885 3.56 ;
+        RECT 3.745 3.02 3.905 3.56 ;
     END
   END VDD
   PIN VSS
@@ -78,54 +78,32 @@ MACRO budl_qmux_2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.32 0.22 ;
-        RECT 0.175 0.22 0.335 1.2 ;
-        RECT 2.47 0.22 2.63 1.2 ;
-        RECT 3.745 0.22 3.905 1.2 ;
+        RECT 0.175 0.22 0.335 0.76 ;
+        RECT 2.47 0.22 2.63 0.76 ;
+        RECT 3.745 0.22 3.905 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.11 3.04 0.4 3.36 ;
-      RECT 0.175 2.2 0.335 3.04 ;
-      RECT 1.13 3.04 1.42 3.36 ;
-      RECT 1.195 0.5 1.355 0.67 ;
-      RECT 1.195 0.67 2.185 0.83 ;
-      RECT 1.195 0.83 1.355 1.2 ;
-      RECT 1.195 2.2 1.355 3.04 ;
-      RECT 1.64 2.36 1.93 2.68 ;
-      RECT 1.705 2.2 1.865 2.36 ;
-      RECT 1.705 2.68 1.865 3.28 ;
-      RECT 1.895 0.59 2.185 0.67 ;
-      RECT 1.895 0.83 2.185 0.91 ;
-      RECT 2.15 3.04 2.44 3.36 ;
-      RECT 2.215 2.2 2.375 3.04 ;
-      RECT 2.405 1.44 2.695 1.465 ;
-      RECT 2.405 1.465 2.935 1.735 ;
-      RECT 2.405 1.735 2.695 1.76 ;
-    LAYER Via1 ;
-      RECT 0.16 3.105 0.35 3.295 ;
-      RECT 1.18 3.105 1.37 3.295 ;
-      RECT 1.69 2.425 1.88 2.615 ;
-      RECT 1.945 0.655 2.135 0.845 ;
-      RECT 2.2 3.105 2.39 3.295 ;
-      RECT 2.455 1.505 2.645 1.695 ;
-    LAYER Metal2 ;
-      RECT 0.11 2.95 0.4 3.1 ;
-      RECT 0.11 3.1 2.44 3.3 ;
-      RECT 0.11 3.3 0.4 3.45 ;
-      RECT 1.13 2.95 1.42 3.1 ;
-      RECT 1.13 3.3 1.42 3.45 ;
-      RECT 1.64 2.27 1.93 2.42 ;
-      RECT 1.64 2.42 2.65 2.62 ;
-      RECT 1.64 2.62 1.93 2.77 ;
-      RECT 1.895 0.5 2.185 0.82 ;
-      RECT 1.895 0.82 2.65 1 ;
-      RECT 1.94 1 2.65 1.02 ;
-      RECT 2.15 2.95 2.44 3.1 ;
-      RECT 2.15 3.3 2.44 3.45 ;
-      RECT 2.405 1.35 2.695 1.85 ;
-      RECT 2.45 1.02 2.65 1.35 ;
-      RECT 2.45 1.85 2.65 2.42 ;
+      RECT 0.125 2.195 0.385 2.25 ;
+      RECT 0.125 2.25 2.425 2.41 ;
+      RECT 0.125 2.41 0.385 2.465 ;
+      RECT 1.145 0.855 1.405 0.91 ;
+      RECT 1.145 0.91 1.865 0.99 ;
+      RECT 1.145 0.99 2.63 1.07 ;
+      RECT 1.145 1.07 1.405 1.125 ;
+      RECT 1.145 2.195 1.405 2.25 ;
+      RECT 1.145 2.41 1.405 2.465 ;
+      RECT 1.655 2.605 1.915 2.66 ;
+      RECT 1.655 2.66 2.885 2.82 ;
+      RECT 1.655 2.82 1.915 2.875 ;
+      RECT 1.705 1.07 2.63 1.15 ;
+      RECT 2.165 2.195 2.425 2.25 ;
+      RECT 2.165 2.41 2.425 2.465 ;
+      RECT 2.47 1.15 2.63 1.365 ;
+      RECT 2.47 1.365 2.935 1.58 ;
+      RECT 2.675 1.58 2.935 1.635 ;
+      RECT 2.725 1.635 2.885 2.66 ;
   END
 END budl_qmux_2
 

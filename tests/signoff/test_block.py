@@ -4,7 +4,7 @@ simulates correctly in Icarus against the reference model's vectors, and
 the same testbench fails a netlist of a wrong shifter.  Then ORFS: the
 kit-only block to the final GDS, signed off by the kit's DRC and LVS and
 simulated, each check shown to fail on a planted fault; the static, D3L and
-Domino versions with Budl's cells to global route, simulated."""
+Domino versions with Budl's cells the same way to the final GDS."""
 from __future__ import annotations
 
 import re
@@ -55,9 +55,6 @@ def test_testbench_catches_a_wrong_shifter(tmp_path):
 
 # ------------------------------------------------------------------ ORFS and the kit's sign-off
 
-# The full route of a block with Budl's cells takes ORFS's detailed router far beyond CI's
-# budget (reports/block.md: Budl's Metal2 inside the cells), so CI takes those runs to global
-# route and signs off the kit-only block completely; `make block` routes and signs off all.
 BUDL_RUNS = ["static", "d3l", "domino"]
 VIEWS = orfs.BudlViews.find(str(synth.ROOT / "lef" / "budl.lef"), str(synth.ROOT / "build" / "gds" / "{cell}.gds"),
                             str(synth.ROOT / "lib" / "budl_{corner}.lib"))
@@ -125,15 +122,19 @@ def test_routed_kit_block_signs_off(tmp_path):
 
 
 @pytest.mark.parametrize("style", BUDL_RUNS)
-def test_budl_block_to_global_route(tmp_path, style):
-    """A version with Budl's cells placed, clock-tree-synthesised and globally routed by ORFS
-    (pin access included); its netlist passes Icarus, and fails with one wrong connection."""
+def test_budl_block_signs_off(tmp_path, style):
+    """A version with Budl's cells through ORFS to the final GDS: the kit's DRC with zero
+    errors, LVS against the routed netlist with Budl's CDL, the routed netlist in Icarus;
+    and Icarus fails it with one wrong connection.  (The planted DRC and LVS faults of the
+    kit-only block prove those checks; this one proves the testbench on Budl's netlist.)"""
     missing = VIEWS.missing(orfs.cells_of(style, "budl"))
     assert not missing, f"Budl views missing: {missing}"
-    run = orfs.run_flow(style, "budl", VIEWS, stop_at_global_route=True)
+    run = orfs.run_flow(style, "budl", VIEWS)
     print(f"{run.name}: {run.seconds}")
     assert not run.problem, run.problem
+    assert run.drc_errors == 0, f"{run.name}: {run.drc_errors} DRC errors"
+    assert run.lvs_match, f"{run.name}: {run.lvs_reasons}"
     assert run.simulation.startswith("SARA PASS"), run.simulation
-    netlist = synth.BUILD / "signoff" / run.name / "5_1_grt.v"
-    sim = synth.simulate([wrong_connection(netlist, tmp_path / "wrong.v")], tmp_path / "sim", synth.STYLES[style])
+    sim = synth.simulate([wrong_connection(run.results / "6_final.v", tmp_path / "wrong.v")], tmp_path / "sim",
+                         synth.STYLES[style])
     assert sim.summary.startswith("SARA FAIL"), f"a wrong connection passed Icarus: {sim.summary}"

@@ -92,3 +92,30 @@ def test_search_stops_at_its_time_budget(tech, tmp_path):
     with pytest.raises(EngineError, match="within 0 s"):
         native.synthesize(cell, tech, tmp_path / "q.gds", log=lambda *_: None, budget=0.0)
     assert not (tmp_path / "q.gds").exists()
+
+
+def test_qmux_routes_on_metal1_alone(tech, tmp_path):
+    """A block router needs the cell's Metal2 free: the static qmux is drawn
+    with no Metal2 or Via1 at all, its source/drain contacts placed by the
+    router so that Metal1 passes over the diffusion."""
+    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_qmux_1" / "budl_qmux_1.cdl")
+    result = native.synthesize(cell, tech, tmp_path / "q.gds", log=lambda *_: None)
+    assert result.width_sites <= 8
+    layout = db.Layout()
+    layout.read(str(tmp_path / "q.gds"))
+    top = layout.cell("budl_qmux_1")
+    for name in ("Metal2", "Via1"):
+        assert top.bbox_per_layer(layout.layer(*tech.layer(name))).empty(), name
+
+
+def test_widen_opens_the_crowded_gap(tech):
+    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_qmux_1" / "budl_qmux_1.cdl")
+    f = template.frame(tech)
+    best = place.place(cell, tech, {"n": f.n_top - f.n_bottom, "p": f.p_top - f.p_bottom})[0]
+    xs = [c.x for c in best.columns]
+    crowded = (xs[1] + xs[2]) / 2
+    wider = native.widen(best, [crowded, crowded, xs[-1]], f.site)
+    assert [c.x for c in wider.columns] == xs[:2] + [round(x + f.site, 4) for x in xs[2:]]
+    assert wider.width == pytest.approx(best.width + f.site)
+    with pytest.raises(native.RoutingError):
+        native.widen(best, [], f.site)

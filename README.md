@@ -52,7 +52,7 @@ The package `budl/` has one job per module:
 | `template.py` | the frame: 3.78 um rows, 0.48 um sites, rails, ties under the rails, NWell and pSD edges measured on the kit's inv_1 so that cells abut |
 | `netlist.py` | CDL reader; every error names file and line |
 | `place.py` | folding and beam-search placement of the pMOS and nMOS rows (diffusion sharing) |
-| `route.py` | grid router on GatPoly, Metal1 and, only when a cell cannot be finished otherwise, Metal2; rip-up and reroute; pins as router terminals |
+| `route.py` | grid router on GatPoly and Metal1 (Metal2 only as a last resort); source/drain contacts placed by the router; rip-up and reroute; pins as router terminals |
 | `engines/native.py`, `engines/lclayout_engine.py` | the two layout engines behind one interface |
 | `build.py` | both engines per cell, kit DRC and LVS of each result, the smallest clean one kept |
 | `checks.py`, `extract.py` | kit DRC/LVS, abutment arrays, XOR against the kit, Magic (or klayout-pex) extraction |
@@ -77,9 +77,14 @@ The package `budl/` has one job per module:
 - **Liberty reproduction**: the characteriser reproduces the kit's own a22oi_1 and inv_1 tables
   (see `reports/characterizer_validation.md`); the input edge is an inverter-shaped ramp scaled to
   the table's 20-80 % slew.
-- **Metal2 inside cells**: the native router tries Metal1 only first, on the cheapest placements,
-  and allows Metal2 only when no Metal1-only route is found; `reports/cells.md` lists which cells
-  use it.
+- **Metal1 only inside cells**: OpenROAD's detailed router did not converge around cells with
+  horizontal Metal2 inside them (Metal2 is the platform's first vertical layer), so the native
+  router draws every cell of the library on GatPoly and Metal1 alone, as the kit's cells are:
+  the contact on a signal source/drain is placed by the router (any row of the diffusion, so
+  Metal1 passes over the rest of it), supply stubs are tried with one contact at the rail's end
+  first, and a placement that does not route is opened up one site at a time between the
+  columns where rip-ups clustered (at most 3).  Metal2 remains a last resort, reported in
+  `reports/cells.md`; no library cell uses it today.
 
 ## Checks and planted faults
 
