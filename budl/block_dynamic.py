@@ -8,12 +8,16 @@ to ground (wire resistance left out).  The flip-flops are cut out: their Q
 nets are held by sources (the data word and the control word, as the
 registers would hold them), their D nets load the array by the flip-flop's
 Liberty input capacitance.  Ports: dyn_clk gets the clock of
-budl.d3l_measure.clocked_deck, the other inputs are held (clk 0, rst_n 1).
+budl.d3l_measure.clocked_deck through one kit buffer (CLOCK_DRIVER, on the
+clock supply), the other inputs are held (clk 0, rst_n 1).  The buffer is what
+the paper's Table I counts as Domino's clock power: an ideal source on the
+port would hide the charge of Domino's 80 clock pins and leave D3L paying
+for its interface cells alone.
 
 Every instance sits on one of four supplies, so the power splits as in the
 paper's Table I: the qmux cells, the D3L interface cells, the clock network
-(buffers and inverters that ORFS put on dyn_clk) and the static logic (the
-control decode, ties, buffers).  Times: dyn_clk rising (50 %) to the last of
+(the driver and any buffers that ORFS put on dyn_clk) and the static logic (the
+control decode, ties, buffers).  Times: the driver's input rising (50 %) to the last of
 the 16 results rising (evaluation, all-1 word), dyn_clk falling to the last
 result falling (precharge): the 5-stage path through the block, including
 the block's own clock network and interface cells.
@@ -38,6 +42,7 @@ from budl.tech import kit_path
 SUPPLIES = ("cell", "interface", "clock", "logic")
 STYLES = ("d3l", "domino")
 CLOCK_PORT = "dyn_clk"
+CLOCK_DRIVER = "sg13g2_buf_16"   # the kit's largest buffer, for Domino's 80 clock pins
 HELD_HIGH = ("rst_n",)
 # Control words (budl.shifter_model): every qmux selects In1 (Ci1=1, Ci2=0: the right-shift
 # case of the cells, node s discharging with q), or every qmux selects In2 (the reverse).
@@ -138,7 +143,7 @@ def supply_of(inst: Instance, clock_insts: set[str]) -> str:
 
 def clock_network(insts: list[Instance], net_of) -> set[str]:
     """Buffers and inverters driven, through each other, from the dyn_clk port."""
-    nets, found = {CLOCK_PORT}, set()
+    nets, found = {net_of(CLOCK_PORT)}, set()
     grew = True
     while grew:
         grew = False
@@ -167,7 +172,7 @@ def build(style: str, results: Path, extract_dir: Path = synth.ROOT / "build" / 
 
     flops = [i for i in insts if "df" in i.cell]
     others = [i for i in insts if "df" not in i.cell]
-    text, ports = subckts({i.cell for i in others}, extract_dir)
+    text, ports = subckts({i.cell for i in others} | {CLOCK_DRIVER}, extract_dir)
     skipped = sorted({i.cell for i in others if i.cell not in ports and set(i.pins) - {"VDD", "VSS"}})
     if skipped:
         raise BlockSpiceError(f"no netlist of {', '.join(skipped)} (kit spice or build/extract)")
@@ -212,7 +217,9 @@ def build(style: str, results: Path, extract_dir: Path = synth.ROOT / "build" / 
     for port in ("clk", *HELD_HIGH, *(f"data_in[{b}]" for b in range(16)), *(f"ctrl_in[{b}]" for b in range(6))):
         if port in ids:
             held[net_of(port)] = ("port", int(port in HELD_HIGH))
-    lines.append(f"VDYN {net_of(CLOCK_PORT)} clock_src 0")  # the port as a named node of the pulse source
+    lines.append(dynamic.instance_line("XDYN", CLOCK_DRIVER, ports[CLOCK_DRIVER],
+                                       {"A": "clock_src", "X": net_of(CLOCK_PORT), "VDD": "vdd_clock", "VSS": "VSS"}))
+    count["clock"] += 1
     notes = [f"{n} {s}" for s, n in count.items()] + [f"{len(ids)} nets, {len(ids) - missing_caps} with SPEF capacitance"]
     return Block(style, lines, held, [n for _, n in sorted(result_nets)], notes)
 
@@ -287,7 +294,8 @@ def report(res: dict[Case, dict[str, float]], blocks: dict[str, Block]) -> list[
     lines = ["## D3L against Domino in the routed block (ngspice, tt 25 C, 1.2 V)", "",
              "Whole routed array (" + "; ".join(f"{s}: {', '.join(b.notes)}" for s, b in blocks.items())
              + "), Magic-extracted Budl cells, kit cells from its schematic netlist, OpenRCX net capacitance. "
-             "Times from the dyn_clk port to the last of the 16 results (5 qmux stages), all-1 word, 10 MHz. "
+             f"dyn_clk driven by one {CLOCK_DRIVER} (counted as clock). "
+             "Times from the driver's input to the last of the 16 results (5 qmux stages), all-1 word, 10 MHz. "
              "Paper: Rafati et al. Table III (5-stage SARA, ps) and Table IV (whole SARA, mW), 0.6 um, 5 V.", "",
              "| case | D3L pre / eval (ps) | Domino pre / eval (ps) | D3L/Domino pre | eval | paper pre | paper eval |",
              "|---|---|---|---|---|---|---|"]

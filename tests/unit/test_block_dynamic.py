@@ -26,3 +26,16 @@ def test_liberty_pin_cap_first_file_with_the_cell(tmp_path):
     a.write_text('cell ("x") { pin ("D") { direction : input; capacitance : 0.002; } }')
     b.write_text('cell ("y") { pin (D) { capacitance : 0.005; } }')
     assert abs(bd.liberty_pin_cap([a, b], "y", "D") - 5e-15) < 1e-20
+
+
+def test_clock_network_follows_buffers_from_the_port():
+    """The port's net is looked up as the deck names it, like every other net."""
+    ids = {}
+
+    def net_of(name):
+        return ids.setdefault(name, f"n{len(ids)}")
+
+    insts = [bd.Instance("input23", "sg13g2_buf_1", {"A": "dyn_clk", "X": "net23"}),
+             bd.Instance("tree", "sg13g2_buf_8", {"A": "net23", "X": "net153"}),
+             bd.Instance("decode", "sg13g2_buf_1", {"A": "ctrl", "X": "sel"})]
+    assert bd.clock_network(insts, net_of) == {"input23", "tree"}

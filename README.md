@@ -26,7 +26,7 @@ mirrored row), `make lvs`, `make xor` (no cell equals a shipped cell), `make lib
 `make views` (LEF, Verilog, CDL, datasheets), `make block` (the shift/rotate block: Yosys and
 OpenSTA, ORFS with the kit's DRC/LVS of the final GDS, routed simulation, D3L against Domino in
 ngspice; `NUM_CORES` caps the cores, `python -m budl.block --help` for `--registers`,
-`--reuse-orfs`, `--global-route-only`),
+`--reuse-orfs`; every version, kit-only and with Budl's cells, is routed to the final GDS),
 `make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
 `make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist).
 
