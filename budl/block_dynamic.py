@@ -240,7 +240,7 @@ class Case:
         return self.word == TIMING_WORD and self.frequency == dm.TIMING_FREQUENCY
 
 
-def deck(block: Block, case: Case, corner: str = "tt", method: str = "gear") -> str:
+def deck(block: Block, case: Case, corner: str = "tt", integration: str = dm.INTEGRATIONS[0]) -> str:
     v = dynamic.CORNERS[corner].vdd
     word, control = WORDS[case.word], CONTROLS[case.control]
     sources = []
@@ -252,11 +252,11 @@ def deck(block: Block, case: Case, corner: str = "tt", method: str = "gear") -> 
         for b, net in enumerate(block.results):
             measures += [f".meas tran t_eval_{b} trig v(clock_src) val={v / 2} rise=2 targ v({net}) val={v / 2} rise=2",
                          f".meas tran t_pre_{b} trig v(clock_src) val={v / 2} fall=2 targ v({net}) val={v / 2} fall=2"]
-    return dm.clocked_deck(corner, case.frequency, "clock_src", block.lines + sources, SUPPLIES, measures, method=method)
+    return dm.clocked_deck(corner, case.frequency, "clock_src", block.lines + sources, SUPPLIES, measures, integration=integration)
 
 
 def simulate(block: Block, case: Case, run_dir: Path) -> dict[str, float]:
-    m = dm.simulate_either(lambda method: deck(block, case, method=method), run_dir, "tt", case.tag, timeout=3600)
+    m = dm.simulate_either(lambda integration: deck(block, case, integration=integration), run_dir, "tt", case.tag, timeout=3600)
     out = dm.powers(m, "tt", case.frequency, SUPPLIES)
     if case.timed:
         out["t_eval"] = max(m[f"t_eval_{b}"] for b in range(16))

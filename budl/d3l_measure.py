@@ -27,6 +27,11 @@ from budl.tech import kit_path
 
 KIT_SPICE = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 CLOCK_BUFFER = "sg13g2_buf_1"
+# ngspice .option settings, tried in turn while the time step collapses ("Timestep too
+# small"): Gear is faster on these long runs; trapezoidal got through where Gear stalled on
+# an extracted Domino chain at 5 MHz; and at one clock edge of the Metal1-only D3L chain
+# (kit buffer, 1 MHz) both stalled until the relative tolerance was tightened tenfold.
+INTEGRATIONS = ("method=gear", "method=trap", "method=gear reltol=1e-4")
 INTERFACE = "budl_d3lif_1"
 STYLES = {"d3l": "budl_d3lqmux_1", "d3lin": "budl_d3lqmuxin_1", "domino": "budl_dominoqmux_1"}
 FREQUENCIES = (1e6, 5e6, 10e6, 15e6)
@@ -89,7 +94,7 @@ def chain_netlist(style: str, qmux: Subckt, interface: Subckt, stages: int) -> l
 
 
 def clocked_deck(corner: str, frequency: float, clock: str, body: list[str], supplies: tuple[str, ...],
-                 measures: list[str] = (), control: list[str] = (), method: str = "gear") -> str:
+                 measures: list[str] = (), control: list[str] = (), integration: str = INTEGRATIONS[0]) -> str:
     """A deck of three clock cycles: 0 (precharge) in the first half of each, 1
     (evaluate) in the second; cycle 1 warms up, cycles 2 and 3 are measured.
     One source per supply (vdd_<name>) and a charge measure on each."""
@@ -98,10 +103,7 @@ def clocked_deck(corner: str, frequency: float, clock: str, body: list[str], sup
     half, v = period / 2, c.vdd
     return "\n".join([
         f".temp {c.temp}",
-        # Trapezoidal integration stalled ("timestep too small") in the kit buffer at a clock
-        # edge of a 1 MHz chain run; Gear converges there and is faster on these long runs
-        # (and where Gear stalls, as on an extracted Domino chain at 5 MHz, trapezoidal does not).
-        f".option method={method}",
+        f".option {integration}",  # one of INTEGRATIONS
         f".include {kit_path(*KIT_SPICE)}",
         *body,
         *(f"VVDD_{s} vdd_{s} 0 {v}" for s in supplies),
@@ -120,19 +122,18 @@ def powers(measured: dict[str, float], corner: str, frequency: float, supplies: 
 
 
 def simulate_either(deck_of, run_dir: Path, corner: str, name: str, timeout: float = 600.0) -> dict[str, float]:
-    """spice.simulate of deck_of(method) with Gear integration, again with trapezoidal
-    if Gear's step collapses."""
-    try:
-        return spice.simulate(deck_of("gear"), run_dir, corner, name=name, timeout=timeout)
-    except spice.SimulationError as exc:
-        if "Timestep too small" not in str(exc):
-            raise
-        print(f"{name}: Gear integration stalled, trapezoidal instead", flush=True)
-        return spice.simulate(deck_of("trap"), run_dir, corner, name=name, timeout=timeout)
+    """spice.simulate of deck_of(integration) for each of INTEGRATIONS until one finishes."""
+    for k, integration in enumerate(INTEGRATIONS):
+        try:
+            return spice.simulate(deck_of(integration), run_dir, corner, name=name, timeout=timeout)
+        except spice.SimulationError as exc:
+            if "Timestep too small" not in str(exc) or k + 1 == len(INTEGRATIONS):
+                raise
+            print(f"{name}: time step collapsed with {integration}; {INTEGRATIONS[k + 1]} instead", flush=True)
 
 
 def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None = None,
-             method: str = "gear") -> str:
+             integration: str = INTEGRATIONS[0]) -> str:
     v, last = dynamic.CORNERS[run.corner].vdd, f"f{run.stages}"
     body = [qmux.text.rstrip(), interface.text.rstrip(), *chain_netlist(run.style, qmux, interface, run.stages),
             f"VIn1 In1 0 {run.word * v}", f"VIn2 In2 0 {run.word * v}",
@@ -145,7 +146,7 @@ def run_deck(run: Run, qmux: Subckt, interface: Subckt, wave_file: Path | None =
     if wave_file:
         q = dynamic.find_q(qmux.text, "F", qmux.name)
         control = [".control", "run", f"wrdata {wave_file} v(clkb) v(xq1.{q}) v(f1) v({last})", ".endc"]
-    return clocked_deck(run.corner, run.frequency, "clk", body, SUPPLIES, measures, control, method)
+    return clocked_deck(run.corner, run.frequency, "clk", body, SUPPLIES, measures, control, integration)
 
 
 def simulate(run: Run, run_dir: Path, netlists: dict[str, Path] | None = None,
@@ -157,7 +158,7 @@ def simulate(run: Run, run_dir: Path, netlists: dict[str, Path] | None = None,
     cell = STYLES[run.style]
     qmux = Subckt.load(Path(netlists.get(cell, dynamic.hand_cdl(cell))), cell)
     interface = Subckt.load(Path(netlists.get(INTERFACE, dynamic.hand_cdl(INTERFACE))), INTERFACE)
-    m = simulate_either(lambda method: run_deck(run, qmux, interface, wave_file, method), run_dir, run.corner, run.tag)
+    m = simulate_either(lambda integration: run_deck(run, qmux, interface, wave_file, integration), run_dir, run.corner, run.tag)
     out = powers(m, run.corner, run.frequency, SUPPLIES)
     out.update({k: m[k] for k in ("t_eval", "t_pre") if k in m})
     return out

@@ -14,6 +14,10 @@ import klayout.db as db
 from budl import dynamic, netlist, spice
 from budl import tech as techmod
 
+# Width of the Activ slit that opens the keeper: narrower than the gate-to-contact
+# spacing, so that it cuts only the keeper's own finger.
+KEEPER_SLIT = 0.05
+
 
 def _mos_cards(lines: list[str]) -> list[tuple[int, list[str]]]:
     """(line index, words) of the kit MOS cards; terminals and model sit on the first line."""
@@ -56,12 +60,14 @@ def precharge_pmos_shorted(subckt_file: Path, out_dir: Path, gate: str) -> Path:
 def keeper_open_in_layout(gds: Path, cell_name: str, out_gds: Path) -> Path:
     """Copy of a built dynamic cell with its keeper loop cut in the layout.
 
-    The cut is made at the keeper's own diffusion: the contacts of its
-    source or drain piece that no other transistor shares are deleted.  A cut
-    in the gate wiring would leave a floating gate, whose voltage no
-    simulator can tell (ngspice's gmin pulls it to 0 V and turns the keeper
-    fully on, the opposite of the fault); an open diffusion leaves a
-    junction-tied node, so the re-extracted keeper can no longer feed q.
+    The cut is made in the keeper's own diffusion: a slit of Activ
+    (KEEPER_SLIT) right beside its gate, across the whole finger, so that the
+    keeper's channel no longer reaches the diffusion (and contact) it shares
+    with its neighbour.  A cut in the gate wiring would leave a floating
+    gate, whose voltage no simulator can tell (ngspice's gmin pulls it to
+    0 V and turns the keeper fully on, the opposite of the fault); an open
+    diffusion leaves a junction-tied node, so the re-extracted keeper can no
+    longer feed q.
     """
     hand = netlist.read(dynamic.hand_cdl(cell_name), cell_name)
     keeper = dynamic.keeper_device(hand)
@@ -84,19 +90,16 @@ def keeper_open_in_layout(gds: Path, cell_name: str, out_gds: Path) -> Path:
     if len(mine) != 1:
         raise spice.SimulationError(f"{gds}: expected one {keeper.w}u/{keeper.l}u keeper channel in {cell_name}, "
                                     f"found {len(mine)}")
-    channel = db.Region(mine[0])
-    touching = [db.Region(p) for p in (activ - poly).merged().each()
-                if not db.Region(p).interacting(channel.sized(1)).is_empty()]
-    own = [piece for piece in touching if channels.interacting(piece.sized(1)).count() == 1]
-    cont_layer = layout.layer(*tech.layer("Cont"))
-    conts = db.Region(cell.shapes(cont_layer))
-    cut = [piece for piece in own if not conts.interacting(piece).is_empty()]
-    if not cut:
-        raise spice.SimulationError(f"{gds}: the keeper of {cell_name} shares both diffusion pieces with other "
-                                    "transistors; no contact can be cut without cutting them too")
-    kept = conts - conts.interacting(cut[0])
-    cell.shapes(cont_layer).clear()
-    cell.shapes(cont_layer).insert(kept)
+    gate = mine[0].bbox()
+    right = db.Region(db.Box(gate.right, gate.bottom, gate.right + 1, gate.top))
+    piece = [db.Region(p) for p in (activ - poly).merged().each() if not db.Region(p).interacting(right).is_empty()]
+    if len(piece) != 1:
+        raise spice.SimulationError(f"{gds}: no diffusion to the right of the keeper's gate in {cell_name}")
+    slit = piece[0] & db.Region(db.Box(gate.right, 0, gate.right + int(round(KEEPER_SLIT / dbu)), cell.bbox().top))
+    activ_layer = layout.layer(*tech.layer("Activ"))
+    kept = db.Region(cell.shapes(activ_layer)) - slit
+    cell.shapes(activ_layer).clear()
+    cell.shapes(activ_layer).insert(kept)
     out_gds = Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_gds))
