@@ -75,3 +75,28 @@ nets (a latch's feedback inverter in the stage that its output feeds); (2) Via1 
 gate's own poly column above a diffusion break, where no stub is within M1.b; (3) a second
 channel (a double-height flip-flop, as some libraries do), which the frame does not offer
 today.
+
+## Session 3: Metal1-only engine, and an experiment on branch `ff2` (not landed)
+The engine now draws every library cell on GatPoly and Metal1 alone (router-placed source/drain
+contacts, short supply stubs, placements opened where rip-ups cluster; README, "Metal1 only
+inside cells").  The flip-flops still fail within SEARCH_SECONDS: edfrbn_1 and sdfrbn_1 start
+at 27 sites, sdfsbn_1 and edfrbn_2 at 28, and none routes opened up to 30.
+Branch `ff2` (commits 719f109..673af53) tried, on top of that, without producing a cell:
+- placement charged for the nets open across each column beyond 5 (edfrbn_1: at most 5 open,
+  15 routed nets, 26-27 sites, where width-only placement left 12 open across one gap against
+  about 9 Metal1 rows);
+- a pad column 0.085 um off lone gates pressed against a neighbour's poly, and Activ abutting
+  a narrow gate's poly so that the poly can leave the diffusion (three gates of edfrbn_1 had
+  been unreachable);
+- GatPoly tracks beside the rails, as the kit's flip-flops use (narrow diffusions set back
+  0.23 um from the rail); one net per stretch of track;
+- negotiated congestion (PathFinder, 30 rounds): edfrbn_1's contested steps fall from 930 to
+  490 at 27 sites, 258 at 35 sites and 157 (10 nets) at 43 sites, never to 0.  What remains:
+  the two clock nets' lone gates interleave on both rows and cross each other in poly in the
+  channel, and the output stages' shared n/p drains stand Metal1 walls across it.
+- M1.e (0.22 um beside a line wider than 0.3 um over 1 um) was hit once by a negotiated route
+  of dominoqmux_1 at 9 sites; the kit DRC caught it (the build keeps only clean layouts).
+
+Next: columns pairing a transmission gate's pMOS and nMOS (different gate nets, as the kit's
+flip-flops do); one rail track per clock net chosen by the placer; output stages at the cell's
+ends so that no net crosses their walls.
