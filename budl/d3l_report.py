@@ -77,7 +77,7 @@ def marks_section(run_dir: Path, netlists: dict[str, Path], kind: str) -> list[s
                     ("schematic, keeper gate tied to VDD", keeper_cut(base, run_dir / "faults" / corner))]
         if cut_layout:
             variants += [("extracted, with keeper", netlists["budl_d3lqmux_1"]),
-                         ("extracted, keeper diffusion contact cut in the layout",
+                         ("extracted, keeper diffusion slit in the layout",
                           extract.extract(cut_layout, "budl_d3lqmux_1", run_dir / "faults" / "layout" / "extract").spice)]
         for label, path in variants:
             r = dynamic.keeper_hold_mark(path, corner, run_dir / "faults" / corner / label.replace(" ", "_").replace(",", ""))

@@ -59,8 +59,9 @@ Choices and why:
   VDD to VSS.
 - **Planted faults** (tests/signoff/test_dynamic_marks.py, copies written into the test's run folder):
   keeper gate tied to VDD fails the hold mark for all four qmux cells; the keeper loop of
-  budl_d3lqmux_1 cut in its layout (the contact of the keeper's own drain diffusion deleted, the copy
-  re-extracted by Magic; tests/signoff/test_extracted.py) fails it at tt and ss.  The cut is made in
+  budl_d3lqmux_1 cut in its layout (a 0.05 um slit in the Activ beside the keeper's gate, since both
+  its diffusions are shared in the Metal1-only layout; the copy re-extracted by Magic;
+  tests/signoff/test_extracted.py) fails it at tt and ss.  The cut is made in
   the diffusion, not the gate wiring, because a cut gate floats and ngspice's gmin then holds it at 0 V,
   a keeper stuck on rather than open; each series precharge pMOS
   shorted (1 ohm) fails the crowbar mark for the three D3L cells, by a factor 1e5-1e6.
@@ -75,11 +76,12 @@ Choices and why:
 - The paper's power advantage for D3L at 0000 comes from the Domino clock network.  Per cell here,
   Domino's clock power is 1.2-1.4x D3L's, but D3L's interface costs 1.1x Domino's (each Ci drives a
   pMOS and an nMOS instead of one nMOS).
-- Speed follows the paper's direction.  Over the 5-stage chain D3L evaluates 19-23 % faster than Domino
-  (paper: 23 %): two series nMOS against three (one stage alone: 5-10 %).  It precharges 1.4-2x slower
+- Speed follows the paper's direction.  Over the 5-stage chain D3L evaluates 17-30 % faster than Domino
+  (paper: 23 %): two series nMOS against three (one stage alone: 10-14 %).  It precharges 1.4-2x slower
   (paper 1.38x), because its precharge passes through the interface gate and then a series pMOS pair.
-  The right shift (s discharging with q) is 54 ps slower than the reverse over the 5-stage chain at tt
-  and 69 ps at ss (paper: 80 ps).
+  The right shift (s discharging with q) is 47 ps slower than the reverse over the 5-stage chain at tt
+  and 131 ps at ss (paper: 80 ps).  (Cells as drawn Metal1-only since session 3; the earlier layouts
+  gave 19-23 %, 54 ps and 69 ps.)
 - The In-precharged D3L (Fig. 8) shows the paper's conditional evaluation: at 0000 nothing in the
   chain moves except the first interface.  Its precharge ripples through the chain (the precharge
   wave of Section IV-D).
@@ -94,14 +96,14 @@ Buffered clock to the last output, all-1 word, 10 fF on the last output.  Paper:
 
 | chain | corner | case | D3L pre / eval (ps) | D3L-In pre / eval (ps) | Domino pre / eval (ps) | D3L/Domino pre | D3L/Domino eval | paper D3L/Domino pre | paper eval |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | tt | right shift Ci=10 | 263 / 267 | 252 / 264 | 129 / 286 | 2.04 | 0.94 | 1.38 | 0.77 |
-| 1 | tt | reverse Ci=01 | 257 / 255 | 254 / 263 | 129 / 284 | 1.99 | 0.90 | 1.38 | 0.77 |
-| 1 | ss | right shift Ci=10 | 415 / 433 | 395 / 426 | 200 / 457 | 2.08 | 0.95 | 1.38 | 0.77 |
-| 1 | ss | reverse Ci=01 | 403 / 412 | 395 / 424 | 200 / 454 | 2.01 | 0.91 | 1.38 | 0.77 |
-| 5 | tt | right shift Ci=10 | 307 / 826 | 920 / 860 | 195 / 1013 | 1.57 | 0.81 | 1.38 | 0.77 |
-| 5 | tt | reverse Ci=01 | 294 / 772 | 924 / 860 | 195 / 1009 | 1.50 | 0.77 | 1.38 | 0.77 |
-| 5 | ss | right shift Ci=10 | 476 / 1326 | 1433 / 1432 | 322 / 1705 | 1.48 | 0.78 | 1.38 | 0.77 |
-| 5 | ss | reverse Ci=01 | 465 / 1257 | 1428 / 1441 | 322 / 1591 | 1.44 | 0.79 | 1.38 | 0.77 |
+| 1 | tt | right shift Ci=10 | 249 / 252 | 237 / 251 | 129 / 284 | 1.93 | 0.89 | 1.38 | 0.77 |
+| 1 | tt | reverse Ci=01 | 243 / 242 | 239 / 252 | 128 / 282 | 1.90 | 0.86 | 1.38 | 0.77 |
+| 1 | ss | right shift Ci=10 | 391 / 407 | 372 / 402 | 199 / 453 | 1.96 | 0.90 | 1.38 | 0.77 |
+| 1 | ss | reverse Ci=01 | 389 / 388 | 371 / 403 | 199 / 452 | 1.96 | 0.86 | 1.38 | 0.77 |
+| 5 | tt | right shift Ci=10 | 287 / 754 | 821 / 789 | 189 / 908 | 1.52 | 0.83 | 1.38 | 0.77 |
+| 5 | tt | reverse Ci=01 | 280 / 707 | 827 / 792 | 194 / 1006 | 1.44 | 0.70 | 1.38 | 0.77 |
+| 5 | ss | right shift Ci=10 | 460 / 1235 | 1303 / 1317 | 304 / 1497 | 1.51 | 0.82 | 1.38 | 0.77 |
+| 5 | ss | reverse Ci=01 | 441 / 1104 | 1309 / 1319 | 307 / 1549 | 1.44 | 0.71 | 1.38 | 0.77 |
 
 ## Power (Tables I and IV)
 
@@ -112,26 +114,26 @@ Average power at tt 25 C, 1.2 V over two clock cycles, right-shift select (Ci1=1
 | word | f (MHz) | D3L total (uW) | D3L-In total | Domino total | D3L cells / if / clk | Domino cells / if / clk | D3L/Domino | D3L-In/Domino | paper D3L/Domino |
 |---|---|---|---|---|---|---|---|---|---|
 | 0000 | 1 | 0.046 | 0.019 | 0.049 | 0.001 / 0.025 / 0.021 | 0.001 / 0.022 / 0.025 | 0.95 | 0.40 | 0.64 |
-| 0000 | 5 | 0.228 | 0.094 | 0.240 | 0.002 / 0.124 / 0.102 | 0.006 / 0.109 / 0.125 | 0.95 | 0.39 | 0.65 |
-| 0000 | 10 | 0.455 | 0.186 | 0.477 | 0.004 / 0.247 / 0.204 | 0.011 / 0.217 / 0.249 | 0.95 | 0.39 | 0.65 |
-| 0000 | 15 | 0.684 | 0.277 | 0.718 | 0.005 / 0.371 / 0.307 | 0.016 / 0.327 / 0.375 | 0.95 | 0.39 | 0.65 |
-| 1111 | 1 | 0.093 | 0.110 | 0.095 | 0.045 / 0.027 / 0.021 | 0.045 / 0.024 / 0.026 | 0.98 | 1.16 | 0.81 |
-| 1111 | 5 | 0.460 | 0.548 | 0.471 | 0.224 / 0.133 / 0.102 | 0.224 / 0.116 / 0.131 | 0.98 | 1.16 | 0.82 |
-| 1111 | 10 | 0.917 | 1.093 | 0.940 | 0.447 / 0.265 / 0.204 | 0.447 / 0.232 / 0.261 | 0.98 | 1.16 | 0.82 |
-| 1111 | 15 | 1.378 | 1.639 | 1.413 | 0.670 / 0.398 / 0.309 | 0.670 / 0.349 / 0.394 | 0.98 | 1.16 | 0.82 |
+| 0000 | 5 | 0.228 | 0.094 | 0.239 | 0.002 / 0.122 / 0.104 | 0.006 / 0.108 / 0.125 | 0.95 | 0.39 | 0.65 |
+| 0000 | 10 | 0.455 | 0.188 | 0.476 | 0.004 / 0.243 / 0.208 | 0.011 / 0.215 / 0.250 | 0.96 | 0.39 | 0.65 |
+| 0000 | 15 | 0.683 | 0.280 | 0.718 | 0.005 / 0.363 / 0.315 | 0.016 / 0.325 / 0.377 | 0.95 | 0.39 | 0.65 |
+| 1111 | 1 | 0.089 | 0.108 | 0.094 | 0.042 / 0.027 / 0.021 | 0.045 / 0.023 / 0.026 | 0.95 | 1.14 | 0.81 |
+| 1111 | 5 | 0.443 | 0.535 | 0.469 | 0.208 / 0.131 / 0.104 | 0.222 / 0.115 / 0.131 | 0.95 | 1.14 | 0.82 |
+| 1111 | 10 | 0.883 | 1.068 | 0.935 | 0.414 / 0.260 / 0.209 | 0.444 / 0.230 / 0.261 | 0.94 | 1.14 | 0.82 |
+| 1111 | 15 | 1.329 | 1.597 | 1.405 | 0.620 / 0.392 / 0.317 | 0.666 / 0.346 / 0.393 | 0.95 | 1.14 | 0.82 |
 
 ### 5-stage chain
 
 | word | f (MHz) | D3L total (uW) | D3L-In total | Domino total | D3L cells / if / clk | Domino cells / if / clk | D3L/Domino | D3L-In/Domino | paper D3L/Domino |
 |---|---|---|---|---|---|---|---|---|---|
-| 0000 | 1 | 0.200 | 0.020 | 0.214 | 0.002 / 0.131 / 0.067 | 0.006 / 0.118 / 0.089 | 0.93 | 0.09 | 0.64 |
-| 0000 | 5 | 0.983 | 0.094 | 1.047 | 0.005 / 0.647 / 0.331 | 0.025 / 0.578 / 0.444 | 0.94 | 0.09 | 0.65 |
-| 0000 | 10 | 1.956 | 0.186 | 2.081 | 0.007 / 1.289 / 0.660 | 0.045 / 1.149 / 0.886 | 0.94 | 0.09 | 0.65 |
-| 0000 | 15 | 2.897 | 0.277 | 3.131 | 0.014 / 1.895 / 0.988 | 0.064 / 1.738 / 1.329 | 0.93 | 0.09 | 0.65 |
-| 1111 | 1 | 0.388 | 0.259 | 0.388 | 0.183 / 0.138 / 0.068 | 0.180 / 0.112 / 0.096 | 1.00 | 0.67 | 0.81 |
-| 1111 | 5 | 1.924 | 1.284 | 1.928 | 0.911 / 0.677 / 0.335 | 0.898 / 0.537 / 0.493 | 1.00 | 0.67 | 0.82 |
-| 1111 | 10 | 3.821 | 2.560 | 3.819 | 1.806 / 1.346 / 0.670 | 1.791 / 1.044 / 0.984 | 1.00 | 0.67 | 0.82 |
-| 1111 | 15 | 5.744 | 3.838 | 5.721 | 2.745 / 1.995 / 1.003 | 2.691 / 1.550 / 1.480 | 1.00 | 0.67 | 0.82 |
+| 0000 | 1 | 0.191 | 0.020 | 0.212 | 0.002 / 0.119 / 0.071 | 0.006 / 0.116 / 0.090 | 0.90 | 0.09 | 0.64 |
+| 0000 | 5 | 0.940 | 0.095 | 1.040 | 0.005 / 0.583 / 0.352 | 0.025 / 0.569 / 0.446 | 0.90 | 0.09 | 0.65 |
+| 0000 | 10 | 1.876 | 0.188 | 2.066 | 0.008 / 1.165 / 0.702 | 0.045 / 1.131 / 0.890 | 0.91 | 0.09 | 0.65 |
+| 0000 | 15 | 2.807 | 0.280 | 3.133 | 0.011 / 1.744 / 1.051 | 0.064 / 1.735 / 1.335 | 0.90 | 0.09 | 0.65 |
+| 1111 | 1 | 0.372 | 0.243 | 0.385 | 0.168 / 0.135 / 0.070 | 0.177 / 0.111 / 0.096 | 0.97 | 0.63 | 0.81 |
+| 1111 | 5 | 1.831 | 1.203 | 1.903 | 0.821 / 0.664 / 0.346 | 0.880 / 0.545 / 0.478 | 0.96 | 0.63 | 0.82 |
+| 1111 | 10 | 3.644 | 2.388 | 3.796 | 1.630 / 1.324 / 0.690 | 1.755 / 1.086 / 0.955 | 0.96 | 0.63 | 0.82 |
+| 1111 | 15 | 5.288 | 3.571 | 5.676 | 2.421 / 1.800 / 1.067 | 2.612 / 1.635 / 1.429 | 0.93 | 0.63 | 0.82 |
 
 Paper Table I (10 MHz, mW, total with clock buffers): D3L/Domino = 0.62 for input 0000, 0.92 for FFFF.
 
@@ -139,14 +141,18 @@ Paper Table I (10 MHz, mW, total with clock buffers): D3L/Domino = 0.62 for inpu
 
 | cell | corner | full rail: min q precharged (V) / worst F error (mV) | keeper hold: q droop / off VDD after 10 ns / F max (mV) | crowbar: worst IDD / leakage |
 |---|---|---|---|---|
-| budl_d3lqmux_1 | tt | 1.2000 / 0.00 pass | 0.53 / 0.11 / 4.57 pass | 1.00 pass |
-| budl_d3lqmux_1 | ss | 1.0800 / 0.00 pass | 0.64 / 0.05 / 6.06 pass | 1.03 pass |
-| budl_d3lqmux_2 | tt | 1.2000 / 0.00 pass | 0.40 / 0.03 / 4.59 pass | 1.01 pass |
-| budl_d3lqmux_2 | ss | 1.0800 / 0.00 pass | 0.39 / 0.05 / 5.31 pass | 1.02 pass |
-| budl_d3lqmuxin_1 | tt | 1.2000 / 0.00 pass | 0.53 / 0.11 / 4.56 pass | 1.00 pass |
-| budl_d3lqmuxin_1 | ss | 1.0800 / 0.00 pass | 0.64 / 0.05 / 6.07 pass | 1.03 pass |
-| budl_dominoqmux_1 | tt | 1.2000 / 0.00 pass | 0.76 / 0.08 / 4.07 pass | 1.04 pass |
-| budl_dominoqmux_1 | ss | 1.0800 / 0.00 pass | 0.70 / 0.08 / 5.53 pass | 1.02 pass |
+| budl_d3lqmux_1 | tt | 1.2000 / 0.00 pass | 0.68 / 0.12 / 4.23 pass | 1.00 pass |
+| budl_d3lqmux_1 | ss | 1.0800 / 0.00 pass | 0.48 / 0.06 / 5.44 pass | 1.03 pass |
+| budl_d3lqmux_2 | tt | 1.2000 / 0.00 pass | 0.42 / 0.10 / 3.98 pass | 1.02 pass |
+| budl_d3lqmux_2 | ss | 1.0800 / 0.00 pass | 0.33 / 0.04 / 4.58 pass | 1.02 pass |
+| budl_d3lqmuxin_1 | tt | 1.2000 / 0.00 pass | 0.68 / 0.12 / 4.22 pass | 1.00 pass |
+| budl_d3lqmuxin_1 | ss | 1.0800 / 0.00 pass | 0.48 / 0.06 / 5.45 pass | 1.03 pass |
+| budl_d3lqmuxin_2 | tt | 1.2000 / 0.00 pass | 0.42 / 0.10 / 3.97 pass | 1.02 pass |
+| budl_d3lqmuxin_2 | ss | 1.0800 / 0.00 pass | 0.33 / 0.04 / 4.57 pass | 1.02 pass |
+| budl_dominoqmux_1 | tt | 1.2000 / 0.00 pass | 0.68 / 0.07 / 2.94 pass | 1.04 pass |
+| budl_dominoqmux_1 | ss | 1.0800 / 0.00 pass | 0.60 / 0.08 / 4.16 pass | 1.02 pass |
+| budl_dominoqmux_2 | tt | 1.2000 / 0.00 pass | 0.24 / 0.03 / 2.41 pass | 1.02 pass |
+| budl_dominoqmux_2 | ss | 1.0800 / 0.00 pass | 0.44 / 0.07 / 3.27 pass | 1.01 pass |
 
 ### Keeper hold with and without the keeper (budl_d3lqmux_1, state Ci1=1 In1=0 Ci2=0 In2=1)
 
@@ -156,12 +162,12 @@ q is watched for 1 us after Ci1 rises.  Droop is measured over the whole microse
 |---|---|---|---|---|---|
 | schematic, with keeper | tt | 0.15 | 0.1 | -0.0 | pass |
 | schematic, keeper gate tied to VDD | tt | 0.09 | 79.0 | +40.6 | FAIL |
-| extracted, with keeper | tt | 0.29 | 0.1 | -0.0 | pass |
-| extracted, keeper diffusion contact cut in the layout | tt | 0.01 | 73.7 | +46.3 | FAIL |
+| extracted, with keeper | tt | 0.17 | 0.1 | -0.0 | pass |
+| extracted, keeper diffusion slit in the layout | tt | 0.02 | 67.3 | +42.0 | FAIL |
 | schematic, with keeper | ss | 0.53 | 0.1 | -0.0 | pass |
 | schematic, keeper gate tied to VDD | ss | 0.03 | 68.6 | +0.1 | FAIL |
-| extracted, with keeper | ss | 0.18 | 0.0 | -0.0 | pass |
-| extracted, keeper diffusion contact cut in the layout | ss | 0.06 | 64.9 | +9.4 | FAIL |
+| extracted, with keeper | ss | 0.43 | 0.1 | -0.0 | pass |
+| extracted, keeper diffusion slit in the layout | ss | 0.06 | 57.8 | +8.0 | FAIL |
 
 ### Crowbar with a shorted series precharge pMOS (budl_d3lqmux_1)
 
