@@ -325,6 +325,22 @@ def boundary(cell: db.Cell, where: str | Path = "layout") -> db.DBox:
     return box
 
 
+# Layers a block router owns above a cell: OpenROAD's router on ihp-sg13g2 did not converge
+# around cells with Metal2 inside (reports/block.md), so cells stop at Metal1, as the kit's do.
+BLOCK_LAYERS = ("Via1", "Metal2")
+
+
+def block_layers_used(cell: db.Cell) -> list[str]:
+    """The BLOCK_LAYERS that a cell draws on."""
+    layout = cell.layout()
+    used = []
+    for name in BLOCK_LAYERS:
+        index = layout.find_layer(*_tech().layer(name))
+        if index is not None and not cell.bbox_per_layer(index).empty():
+            used.append(name)
+    return used
+
+
 def _check_frame(cell: db.Cell, where: str | Path) -> db.DBox:
     box, site, height = boundary(cell, where), _tech().template["site_width"], _tech().template["cell_height"]
     grid = _tech().rule("grid")

@@ -9,6 +9,8 @@ that routes wins, and Metal2 is allowed only when no order routes without it.
 """
 from __future__ import annotations
 
+import heapq
+import math
 import random
 import time
 from collections import Counter
@@ -28,7 +30,7 @@ NAME = "native"
 ORDERS_PER_PLACEMENT = 6
 # Metal1-only attempts: the cheapest placements, each opened up by at most
 # MAX_OPENINGS sites.
-M1_PLACEMENTS = 4
+M1_PLACEMENTS = 6
 MAX_OPENINGS = 3
 # Supply stubs are tried short first (one contact, as the kit's small cells
 # have), then filling their diffusion.
@@ -402,35 +404,40 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
     if not placements:
         raise EngineError(cell.name, NAME, "no placement found")
     # Metal1 only first, as the kit's cells are (a block router needs
-    # Metal2 free): each placement, then that placement opened up one site
-    # at a time where its routing was crowded.  Metal2 only if none routes.
-    attempts = [(k, False) for k in range(min(M1_PLACEMENTS, len(placements)))]
-    attempts += [(k, True) for k in range(len(placements))]
-    for k, allow_m2 in attempts:
-        placement = placements[k]
-        for opened in range(MAX_OPENINGS + 1 if not allow_m2 else 1):
-            hotspots = []
-            sites = int(-(-round(placement.width, 3) // f.site))
-            for supply_contacts in SUPPLY_CONTACTS:
-                if time.monotonic() > deadline:
-                    raise EngineError(cell.name, NAME, f"no placement routed within {budget:.0f} s")
-                geo = Geometry(placement, tech, round(sites * f.site, 3), supply_contacts)
-                try:
-                    layout, routed = route_placement(geo, cell, tech, allow_m2, log, deadline)
-                except RoutingError as e:
-                    hotspots += e.hotspots
-                    continue
-                _write(layout, out_gds)
-                if routed.metal2_nets:
-                    log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
-                return LayoutResult(cell.name, NAME, Path(out_gds), sites, time.time() - start)
-            log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites, "
-                f"{'Metal2 allowed' if allow_m2 else 'Metal1 only'}) does not route")
-            if opened < MAX_OPENINGS and not allow_m2:
-                try:
-                    placement = widen(placement, hotspots, f.site)
-                except RoutingError:
-                    break
+    # Metal2 free): the cheapest placements, each opened up one site at a
+    # time where its routing was crowded, narrowest candidate first.  Metal2
+    # only if none routes.
+    def sites_of(placement):
+        return int(-(-round(placement.width, 3) // f.site))
+
+    queue = [(sites_of(p), k, 0, p, False) for k, p in enumerate(placements[:M1_PLACEMENTS])]
+    queue += [(math.inf, k, 0, p, True) for k, p in enumerate(placements)]
+    heapq.heapify(queue)
+    while queue:
+        _, k, opened, placement, allow_m2 = heapq.heappop(queue)
+        sites = sites_of(placement)
+        hotspots = []
+        for supply_contacts in SUPPLY_CONTACTS:
+            if time.monotonic() > deadline:
+                raise EngineError(cell.name, NAME, f"no placement routed within {budget:.0f} s")
+            geo = Geometry(placement, tech, round(sites * f.site, 3), supply_contacts)
+            try:
+                layout, routed = route_placement(geo, cell, tech, allow_m2, log, deadline)
+            except RoutingError as e:
+                hotspots += e.hotspots
+                continue
+            _write(layout, out_gds)
+            if routed.metal2_nets:
+                log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
+            return LayoutResult(cell.name, NAME, Path(out_gds), sites, time.time() - start)
+        log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites, "
+            f"{'Metal2 allowed' if allow_m2 else 'Metal1 only'}) does not route")
+        if opened < MAX_OPENINGS and not allow_m2:
+            try:
+                wider = widen(placement, hotspots, f.site)
+            except RoutingError:
+                continue
+            heapq.heappush(queue, (sites_of(wider), k, opened + 1, wider, False))
     raise EngineError(cell.name, NAME, f"none of {len(placements)} placements routes, even with Metal2")
 
 

@@ -42,6 +42,17 @@ def test_built_cells_are_clean():
         assert res.match, f"{n}: {res.reasons}"
 
 
+def test_cells_leave_metal2_to_the_block_router():
+    """No library cell draws Via1 or Metal2; a copy with one Metal2 box is caught."""
+    tech = techmod.load()
+    for name in build.cell_names():
+        _, cell = _built(name)
+        assert checks.block_layers_used(cell) == [], name
+    layout, cell = _built("budl_qmux_1")
+    cell.shapes(_layer(layout, tech, "Metal2")).insert(db.DBox(0.5, 1.0, 0.7, 1.5))
+    assert checks.block_layers_used(cell) == ["Metal2"]
+
+
 def test_metal1_spacing_below_the_rule_is_caught(tmp_path):
     """Regenerate with a rule table whose M1.b is below the kit's: the kit DRC must complain."""
     tech = techmod.load()

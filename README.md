@@ -83,7 +83,8 @@ The package `budl/` has one job per module:
   the contact on a signal source/drain is placed by the router (any row of the diffusion, so
   Metal1 passes over the rest of it), supply stubs are tried with one contact at the rail's end
   first, and a placement that does not route is opened up one site at a time between the
-  columns where rip-ups clustered (at most 3).  Metal2 remains a last resort, reported in
+  columns where rip-ups clustered (at most 3), the narrowest candidate of the six cheapest
+  placements tried first.  Metal2 remains a last resort, reported in
   `reports/cells.md`; no library cell uses it today.
 
 ## Checks and planted faults
@@ -91,7 +92,8 @@ The package `budl/` has one job per module:
 Every check can fail, and a planted fault proves it does (`tests/signoff/`):
 a rule table with Metal1 spacing below the kit's value regenerates a cell that the kit DRC
 rejects; a removed gate contact, a cut inner node and swapped inputs of an asymmetric cell are
-rejected by the kit LVS; a moved LEF pin is caught by the LEF-versus-layout check; a halved
+rejected by the kit LVS; a Metal2 box added to a cell is caught by the check that every library
+cell leaves Via1 and Metal2 to the block router; a moved LEF pin is caught by the LEF-versus-layout check; a halved
 Liberty delay by re-simulation; a missing keeper by the dynamic hold mark, both in the netlist and
 as a keeper loop cut in the layout and re-extracted; a shorted precharge
 transistor by the crowbar mark.  DRC errors are counted from the `.lyrdb`, never from a log;
