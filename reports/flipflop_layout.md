@@ -97,6 +97,15 @@ Branch `ff2` (commits 719f109..673af53) tried, on top of that, without producing
 - M1.e (0.22 um beside a line wider than 0.3 um over 1 um) was hit once by a negotiated route
   of dominoqmux_1 at 9 sites; the kit DRC caught it (the build keeps only clean layouts).
 
-Next: columns pairing a transmission gate's pMOS and nMOS (different gate nets, as the kit's
-flip-flops do); one rail track per clock net chosen by the placer; output stages at the cell's
-ends so that no net crosses their walls.
+A second pass on `ff2` (bec7995, db869db) added columns pairing a pMOS and an nMOS with
+different gate nets that share a drain (the poly split in the channel, each gate contacted on
+its own side; 5 such columns on edfrbn_1, 6 on sdfrbn_1) and charged open nets beyond 3 instead
+of 5: edfrbn_1's contested steps fell to 339 at 28 sites and 112-119 at 42-46 sites, sdfrbn_1
+to 253 at 27 and 147 at 35, but not to 0.  A placer charge for one rail track per clock net
+made no difference and was dropped.  LibreCell's lclayout (branch `lcff`, 89b1335) fares no
+better: its SMT placer does not finish a flip-flop in 20 minutes, and with a column placer of
+Budl's its router stays at 100-300 collisions.
+Where it stands: at 39-46 sites the remaining conflicts are pairs of nets on the same Metal1
+row beside free rows, so the limit has moved from room to the router's grid (an opened gap adds
+only one column where nets can change rows).  Next: more grid columns in opened gaps, then the
+width search again.
