@@ -217,7 +217,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--no-orfs", action="store_true")
     ap.add_argument("--reuse-orfs", action="store_true",
                     help="sign off the final GDS of earlier ORFS runs where there is one instead of rerunning ORFS")
-    ap.add_argument("--orfs-styles", nargs="*", default=["static", "d3l", "domino"], choices=list(synth.STYLES))
+    ap.add_argument("--orfs-styles", nargs="*", default=list(synth.STYLES), choices=list(synth.STYLES))
     ap.add_argument("--no-spice", action="store_true", help="skip D3L against Domino on the routed blocks")
     ap.add_argument("--spice-jobs", type=int, default=orfs.cores())
     ap.add_argument("--report", type=Path, default=synth.ROOT / "reports" / "block.md")

@@ -9,6 +9,9 @@ against the shapes of the other nets, with the Euclidean distance that the
 kit's deck measures.  Same-net shapes may touch; notches they leave are
 filled when the layout is drawn.
 
+A source/drain is a terminal of diffusion nodes (ACTIV): the router lands its
+contact (DIFF_CONT) on whichever row of the diffusion suits the route.
+
 Nets are routed one after another with rip-up and reroute: fixed geometry
 (devices, rails, contact stubs) is a hard obstacle; a net that finds no free
 path may run through other nets' wires at a high price, and the nets it
@@ -16,7 +19,6 @@ displaces go back in the queue, up to a limit of retries per net.
 """
 from __future__ import annotations
 
-import bisect
 import heapq
 import itertools
 import time

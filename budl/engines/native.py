@@ -4,8 +4,11 @@ with klayout.db into the Budl frame.
 The two device rows sit against the rails (nMOS Activ from the band's bottom,
 pMOS Activ down from the band's top) so that supply contacts drop straight
 into the rails and the channel between the rows is left to the gates and the
-router.  Each placement candidate is tried with several net orders; the first
-that routes wins, and Metal2 is allowed only when no order routes without it.
+router.  Source/drain contacts of signal nets are placed by the router, so
+that Metal1 crosses the diffusions as in the kit's cells.  Each placement
+candidate is tried with several net orders; the first that routes wins, and
+Metal2 (which a block router needs free) is allowed only when no placement
+routes without it.
 """
 from __future__ import annotations
 
@@ -22,8 +25,8 @@ import klayout.db as db
 from budl import template
 from budl.engines import EngineError, LayoutResult
 from budl.netlist import Cell, SUPPLIES
-from budl.place import Column, Finger, Placement, Spacing, place
-from budl.route import ACTIV, CONT, M1, M2, POLY, VIA1, LAYER_NAMES, NetRequest, Router, RoutingError, Terminal
+from budl.place import Column, Placement, Spacing, place
+from budl.route import ACTIV, CONT, M1, M2, POLY, LAYER_NAMES, NetRequest, Router, RoutingError, Terminal
 from budl.tech import Tech
 
 NAME = "native"

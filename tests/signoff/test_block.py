@@ -3,8 +3,8 @@ the shipped library (and onto shipped + Budl when Budl's Liberty exists)
 simulates correctly in Icarus against the reference model's vectors, and
 the same testbench fails a netlist of a wrong shifter.  Then ORFS: the
 kit-only block to the final GDS, signed off by the kit's DRC and LVS and
-simulated, each check shown to fail on a planted fault; the static, D3L and
-Domino versions with Budl's cells the same way to the final GDS."""
+simulated, each check shown to fail on a planted fault; every version with
+Budl's cells (static, D3L, In-pair D3L, Domino) the same way to the final GDS."""
 from __future__ import annotations
 
 import re
@@ -55,7 +55,7 @@ def test_testbench_catches_a_wrong_shifter(tmp_path):
 
 # ------------------------------------------------------------------ ORFS and the kit's sign-off
 
-BUDL_RUNS = ["static", "d3l", "domino"]
+BUDL_RUNS = list(synth.STYLES)
 VIEWS = orfs.BudlViews.find(str(synth.ROOT / "lef" / "budl.lef"), str(synth.ROOT / "build" / "gds" / "{cell}.gds"),
                             str(synth.ROOT / "lib" / "budl_{corner}.lib"))
 

@@ -15,9 +15,9 @@ Reading it (session 3, Metal1-only cells):
   clock pins, through the same sg13g2_buf_16 and ORFS's buffers) saves.  Each left stage has
   one interface cell for its 16 qmux, as in the paper, but the right stage needs one per bit
   (its controls differ per bit, for the zero fill), 16 of the 20.
+- The In-pair D3L version (budl_d3lqmuxin_1 in the four left stages) routes and signs off too.
 - Not yet in the block: the registers are the kit's flip-flops (Budl's have no layout yet,
-  reports/flipflop_layout.md), and the x2/x4 drives and the In-pair D3L qmux are not used by
-  these three versions.
+  reports/flipflop_layout.md), and the resizer picks none of the x2/x4 drives.
 
 <!-- generated: python -m budl.block writes below this line, and keeps what is above -->
 
