@@ -41,10 +41,11 @@ Dynamic versions after Yosys: d3l SARA PASS 384 vectors (20 budl_d3lif_1, 80 bud
 
 | run | instances | cell area um2 | util % | slack typ ns (ORFS) | STA+SPEF typ / slow ns | DRC | LVS | routed Icarus | ORFS s | DRC s | LVS s | sim s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sara_static_kit | 335 | 4287.0 | 37.0 | +0.450 | +0.389 / -0.529 | 0 | match | SARA PASS 384 vectors | 103 | 66 | 10 | 0 |
-| sara_static_budl | 257 | 4157.0 | 36.0 | +0.480 | +0.461 / -0.421 | 0 | match | SARA PASS 384 vectors | 134 | 53 | 7 | 0 |
-| sara_d3l_budl | 276 | 4549.0 | 39.0 | +0.210 | -0.029 / -0.973 | 0 | match | SARA PASS 384 vectors | 122 | 66 | 10 | 1 |
-| sara_domino_budl | 271 | 4442.0 | 38.0 | +0.300 | +0.153 / -0.736 | 0 | match | SARA PASS 384 vectors | 159 | 71 | 10 | 1 |
+| sara_static_kit | 335 | 4287.0 | 37.0 | +0.450 | +0.389 / -0.529 | 0 | match | SARA PASS 384 vectors | 76 | 75 | 11 | 0 |
+| sara_static_budl | 257 | 4157.0 | 36.0 | +0.480 | +0.461 / -0.421 | 0 | match | SARA PASS 384 vectors | 105 | 70 | 11 | 0 |
+| sara_d3l_budl | 276 | 4549.0 | 39.0 | +0.210 | -0.029 / -0.973 | 0 | match | SARA PASS 384 vectors | 96 | 71 | 11 | 1 |
+| sara_d3lin_budl | 280 | 4538.0 | 39.0 | +0.310 | +0.175 / -0.695 | 0 | match | SARA PASS 384 vectors | 126 | 72 | 9 | 1 |
+| sara_domino_budl | 271 | 4442.0 | 38.0 | +0.300 | +0.153 / -0.736 | 0 | match | SARA PASS 384 vectors | 129 | 70 | 11 | 1 |
 
 ORFS maps the static version with the qmux hierarchy kept (SYNTH_KEEP_MODULES). DRC: run_drc.py --no_density; LVS: run_lvs.py --run_mode=deep against write_cdl's netlist with the kit's and Budl's CDL (judged by log and .lvsdb). Times on 4 core(s).
 
@@ -77,6 +78,6 @@ Average power, right-shift control word; total and split cells / interface / clo
 
 Reverse control (Ci=01), FFFF, 10 MHz: D3L 41.42 uW, Domino 39.56 uW (D3L/Domino 1.05).
 
-ngspice: 26 runs in 4.8 min on 4 job(s).
+ngspice: 26 runs in 6.3 min on 4 job(s).
 
-Whole flow: 19.2 min.
+Whole flow: 14.6 min.
