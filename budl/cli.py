@@ -138,23 +138,33 @@ def _cmd_extract(args) -> int:
 
 
 def _cmd_lib(args) -> int:
-    from budl import characterize
+    """Liberty at every corner from the extracted cells: combinational and
+    dynamic cells by budl.characterize, flip-flops by budl.sequential, in one
+    file per corner."""
+    from budl import characterize, ffspec, seqliberty, sequential
     names = _built(args.cells)
     tech = techmod.load()
-    specs = []
+    specs, ff_cdls, ff_netlists, areas = [], [], {}, {}
     for k, n in enumerate(names, 1):
         ex = extract.extract(BUILD / "gds" / f"{n}.gds", n, BUILD / "extract" / n)
         layout = checks.read_layout(BUILD / "gds" / f"{n}.gds")
         width = checks.boundary(layout.cell(n)).width()
-        area = round(width * tech.template["cell_height"], 4)
-        print(f"[{k}/{len(names)}] extracted {n} ({ex.seconds:.1f} s, {area} um2)", flush=True)
-        specs.append(characterize.budl_cell_spec(build.cdl_path(n), ex.spice, area))
+        areas[n] = round(width * tech.template["cell_height"], 4)
+        print(f"[{k}/{len(names)}] extracted {n} ({ex.seconds:.1f} s, {areas[n]} um2)", flush=True)
+        if ffspec.is_flipflop(build.cdl_path(n)):
+            ff_cdls.append(str(build.cdl_path(n)))
+            ff_netlists[n] = str(ex.spice)
+        else:
+            specs.append(characterize.budl_cell_spec(build.cdl_path(n), ex.spice, areas[n]))
     out_dir = build.ROOT / "lib"
     for corner in characterize.CORNERS:
         start = time.time()
         cells = characterize.characterize(specs, corner, args.jobs)
         out = characterize.write_library(out_dir / f"{characterize.conditions(corner).library}.lib",
                                          corner, cells)
+        if ff_cdls:
+            ffs = sequential.characterize(ff_cdls, corner, args.jobs, netlists=ff_netlists, areas=areas)
+            seqliberty.add_flipflops(out, sequential.templates(corner), characterize.header(corner), ffs)
         print(f"{corner}: wrote {out} ({time.time() - start:.0f} s)", flush=True)
     return 0
 

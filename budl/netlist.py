@@ -8,6 +8,12 @@ A dynamic cell states when it precharges with one comment line, e.g.
 `*.PRECHARGE Ci1=0 Ci2=0`: the cell precharges (its output is forced to the
 precharged value) while every listed input has its listed level.  It becomes
 `Cell.precharge` ({input: level}; empty for a static cell).
+
+A flip-flop-sized cell may say how many sites its layout is spread by
+before routing, `*.SPREAD 8` (Cell.spread): the native engine tries that
+first (budl.engines.native.LARGE_SPREAD lists what it tries next).  It is the
+measured result of the engine's own search, kept so that a build does not
+repeat the search.
 """
 from __future__ import annotations
 
@@ -53,6 +59,7 @@ class Cell:
     line: int
     functions: dict[str, str] = field(default_factory=dict)
     precharge: dict[str, int] = field(default_factory=dict)  # input -> level while precharging
+    spread: int | None = None  # sites the native engine spreads a large cell by first
 
     @property
     def inputs(self) -> list[str]:
@@ -124,6 +131,14 @@ def read(path: str | Path, cell: str | None = None, min_w: float = 0.15, min_l: 
                 raise NetlistError(f"{where}: second *.PRECHARGE line (the first is line {precharge_line})")
             current.precharge = _precharge(text.split()[1:], current, where)
             precharge_line = no
+            continue
+        if upper.startswith("*.SPREAD"):
+            if current is None:
+                raise NetlistError(f"{where}: *.SPREAD outside a .SUBCKT")
+            words = text.split()
+            if len(words) != 2 or not words[1].isdigit():
+                raise NetlistError(f"{where}: *.SPREAD takes one whole number of sites, not '{text}'")
+            current.spread = int(words[1])
             continue
         if text.startswith("*"):
             fm = re.match(r"\*\.FUNCTION\s+(\w+)\s*=\s*(.+)", text, re.I)

@@ -173,6 +173,8 @@ class Router:
         self.hard: dict = {}       # step -> legal against the fixed geometry
         self.needs_pin = False
         self.diff_nodes: dict = {}  # (i, j) -> net of the diffusion a contact there lands on
+        # Extra cost of steps that stayed contested (negotiated congestion).
+        self.history: dict = {}
         r = self.rules
         # A pin is a Metal1 pad that a block router can land a Via1 on: V1.c
         # enclosure across, the V1.c1 endcap along, and M1.d of area.
@@ -363,7 +365,7 @@ class Router:
                     hard[(net, step)] = self._hard_ok(net, step)
                 if not hard[(net, step)]:
                     continue
-                extra = 0.0
+                extra = self.history.get(step, 0.0)
                 clash = self._conflicts(net, step)
                 if clash:
                     if penalty is None:

@@ -13,6 +13,7 @@ template on the kit's grid.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -157,3 +158,33 @@ def library_text(header: liberty.Header, templates: Templates, combinational: li
         lines += cell_lines
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+def add_flipflops(path: str | Path, templates: Templates, header: liberty.Header,
+                  flipflops: list[FFCellData]) -> Path:
+    """Add flip-flops, and the constraint templates they use, to a Liberty
+    file written by budl.characterize (its cells stay as they are): the
+    templates before the first cell, the flip-flops among the cells in name
+    order.  Written through a temporary file."""
+    path = Path(path)
+    lines = path.read_text().rstrip("\n").split("\n")
+    if lines[-1] != "}":
+        raise liberty.LibertyError(f"{path}: does not end with the library's closing brace")
+    body = lines[:-1]
+    first = next((k for k, line in enumerate(body) if line.startswith("  cell (")), len(body))
+    cells: list = []
+    k = first
+    while k < len(body):
+        end = k + 1
+        while end < len(body) and not body[end].startswith("  cell ("):
+            end += 1
+        cells.append((body[k].split("(")[1].split(")")[0], body[k:end]))
+        k = end
+    cells += [(c.name, _cell(c, header, templates)) for c in flipflops]
+    out = body[:first] + templates.lines()
+    for _, cell_lines in sorted(cells, key=lambda c: c[0]):
+        out += cell_lines
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text("\n".join(out + ["}"]) + "\n")
+    tmp.replace(path)
+    return path

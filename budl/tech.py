@@ -50,7 +50,7 @@ USED_RULES = [
     "Act.a", "Act.b", "Act.c", "Act.d",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
-    "M1.a", "M1.b", "M1.c1", "M1.d",
+    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.e_w", "M1.e_cr",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
     "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j", "pSD.k",

@@ -146,6 +146,112 @@ MN4 F q VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
 MP4 F q VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
 .ENDS
 
+* from cells/budl_edfrbn_1/budl_edfrbn_1.cdl
+* budl_edfrbn_1: enable flip-flop, falling-edge clock, asynchronous active-low reset, Q and Q_N,
+* drive x1.  When CLK falls it loads D if DE=1 and keeps its state if DE=0; RESET_B=0 clears
+* Q at once.  Structure (34 devices): clock inverters cn=!CLK, c1=!cn; enable mux of two
+* transmission gates choosing D or the slave's s2 (the stored value); master latch open while
+* CLK is high (TG into m1, m2=NAND(m1,RESET_B), clocked-inverter feedback); slave latch open
+* while CLK is low (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
+.SUBCKT budl_edfrbn_1 Q Q_N CLK D DE RESET_B VDD VSS
+*.PININFO CLK:I D:I DE:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
+*.SPREAD 6
+*.FF IQ IQN clocked_on=!CLK next_state=(DE&D)|(!DE&IQ) clear=!RESET_B
+*.FUNCTION Q = IQ
+*.FUNCTION Q_N = IQN
+* clock phases
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+* enable mux: x = DE ? D : s2 (s2 carries the stored value IQ)
+MN2 deb DE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP2 deb DE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN3 x DE D VSS sg13_lv_nmos w=0.42u l=0.13u
+MP3 x deb D VDD sg13_lv_pmos w=0.42u l=0.13u
+MN4 x deb s2 VSS sg13_lv_nmos w=0.42u l=0.13u
+MP4 x DE s2 VDD sg13_lv_pmos w=0.42u l=0.13u
+* master: open while CLK is high
+MN5 m1 c1 x VSS sg13_lv_nmos w=0.42u l=0.13u
+MP5 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
+MN6 m2 m1 na VSS sg13_lv_nmos w=0.84u l=0.13u
+MN7 na RESET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP6 m2 m1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP7 m2 RESET_B VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MN8 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
+MN9 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP8 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
+MP9 pb m2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* slave: open while CLK is low
+MN10 s1 cn m2 VSS sg13_lv_nmos w=0.64u l=0.13u
+MP10 s1 c1 m2 VDD sg13_lv_pmos w=1.12u l=0.13u
+MN11 s2 s1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP11 s2 s1 VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN12 s1 c1 nc VSS sg13_lv_nmos w=0.42u l=0.13u
+MN13 nc s2 nd VSS sg13_lv_nmos w=0.42u l=0.13u
+MN14 nd RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP12 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
+MP13 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+* outputs
+MN15 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP15 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN16 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP16 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+.ENDS
+
+* from cells/budl_edfrbn_2/budl_edfrbn_2.cdl
+* budl_edfrbn_2: enable flip-flop, falling-edge clock, asynchronous active-low reset, Q and Q_N,
+* drive x2.  When CLK falls it loads D if DE=1 and keeps its state if DE=0; RESET_B=0 clears
+* Q at once.  The circuit of budl_edfrbn_1 (34 devices) with output inverters of twice the
+* width (two fingers each) and a stronger slave gate and s2 inverter to drive them.
+.SUBCKT budl_edfrbn_2 Q Q_N CLK D DE RESET_B VDD VSS
+*.PININFO CLK:I D:I DE:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
+*.SPREAD 14
+*.FF IQ IQN clocked_on=!CLK next_state=(DE&D)|(!DE&IQ) clear=!RESET_B
+*.FUNCTION Q = IQ
+*.FUNCTION Q_N = IQN
+* clock phases
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+* enable mux: x = DE ? D : s2 (s2 carries the stored value IQ)
+MN2 deb DE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP2 deb DE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN3 x DE D VSS sg13_lv_nmos w=0.42u l=0.13u
+MP3 x deb D VDD sg13_lv_pmos w=0.42u l=0.13u
+MN4 x deb s2 VSS sg13_lv_nmos w=0.42u l=0.13u
+MP4 x DE s2 VDD sg13_lv_pmos w=0.42u l=0.13u
+* master: open while CLK is high
+MN5 m1 c1 x VSS sg13_lv_nmos w=0.42u l=0.13u
+MP5 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
+MN6 m2 m1 na VSS sg13_lv_nmos w=0.84u l=0.13u
+MN7 na RESET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP6 m2 m1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP7 m2 RESET_B VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MN8 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
+MN9 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP8 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
+MP9 pb m2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* slave: open while CLK is low
+MN10 s1 cn m2 VSS sg13_lv_nmos w=0.84u l=0.13u
+MP10 s1 c1 m2 VDD sg13_lv_pmos w=1.2u l=0.13u
+MN11 s2 s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP11 s2 s1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+MN12 s1 c1 nc VSS sg13_lv_nmos w=0.42u l=0.13u
+MN13 nc s2 nd VSS sg13_lv_nmos w=0.42u l=0.13u
+MN14 nd RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP12 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
+MP13 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+* outputs
+MN15 Q s1 VSS VSS sg13_lv_nmos w=1.68u l=0.13u ng=2
+MP15 Q s1 VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
+MN16 Q_N s2 VSS VSS sg13_lv_nmos w=1.68u l=0.13u ng=2
+MP16 Q_N s2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
+.ENDS
+
 * from cells/budl_qmux_1/budl_qmux_1.cdl
 * budl_qmux_1: static qmux, F = Ci1*In1 + Ci2*In2 (non-inverting AO22), drive x1.
 * AOI22 stage into an output inverter. Device sizes as the kit's a22oi_1/inv_1.
@@ -198,4 +304,297 @@ MP2 fb Ci2 p1 VDD sg13_lv_pmos w=1.24u l=0.13u
 MP3 fb In2 p1 VDD sg13_lv_pmos w=1.24u l=0.13u
 MN4 F fb VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4
 MP4 F fb VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4
+.ENDS
+
+* from cells/budl_sdfbbn_1/budl_sdfbbn_1.cdl
+* budl_sdfbbn_1: scan flip-flop, falling-edge clock, asynchronous active-low set and reset,
+* Q and Q_N, drive x1.  Captures D (SCE=0) or SCD (SCE=1) when CLK falls; RESET_B=0 clears
+* and SET_B=0 sets at once; with both low, Q=0 and Q_N=0 (clear_preset_var1/2 = L, L).
+* Structure (40 devices): clock inverters cn=!CLK, c1=!cn; set=!SET_B; scan mux of two
+* transmission gates; master latch open while CLK is high (TG into m1,
+* m2=OAI21(m1|set, RESET_B) = !(RESET_B & (m1|set)), clocked-inverter feedback); slave latch
+* open while CLK is low (TG m2->s1, s2=NAND(s1,SET_B), clocked NAND(s2,RESET_B) feedback);
+* Q=!s1 (one stage from the slave), Q_N=!s2.
+* Set and reset both act on m2 in both clock phases, so that the slave never copies an
+* unforced master at a clock edge.
+.SUBCKT budl_sdfbbn_1 Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS
+*.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I SET_B:I Q:O Q_N:O VDD:B VSS:B
+*.SPREAD 6
+*.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L
+*.FUNCTION Q = IQ
+*.FUNCTION Q_N = IQN
+* clock phases and set
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN2 set SET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP2 set SET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* scan mux: x = SCE ? SCD : D
+MN3 sceb SCE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP3 sceb SCE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN4 x sceb D VSS sg13_lv_nmos w=0.42u l=0.13u
+MP4 x SCE D VDD sg13_lv_pmos w=0.42u l=0.13u
+MN5 x SCE SCD VSS sg13_lv_nmos w=0.42u l=0.13u
+MP5 x sceb SCD VDD sg13_lv_pmos w=0.42u l=0.13u
+* master: open while CLK is high
+MN6 m1 c1 x VSS sg13_lv_nmos w=0.42u l=0.13u
+MP6 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
+MN7 m2 m1 na VSS sg13_lv_nmos w=0.84u l=0.13u
+MN8 m2 set na VSS sg13_lv_nmos w=0.42u l=0.13u
+MN9 na RESET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP7 m2 m1 pa VDD sg13_lv_pmos w=1.2u l=0.13u
+MP8 pa set VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+MP9 m2 RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN10 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
+MN11 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP10 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
+MP11 pb m2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* slave: open while CLK is low
+MN12 s1 cn m2 VSS sg13_lv_nmos w=0.64u l=0.13u
+MP12 s1 c1 m2 VDD sg13_lv_pmos w=1.12u l=0.13u
+MN13 s2 s1 nd VSS sg13_lv_nmos w=0.84u l=0.13u
+MN14 nd SET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP13 s2 s1 VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MP14 s2 SET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN15 s1 c1 ne VSS sg13_lv_nmos w=0.42u l=0.13u
+MN16 ne s2 nf VSS sg13_lv_nmos w=0.42u l=0.13u
+MN17 nf RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP15 s1 cn pe VDD sg13_lv_pmos w=0.42u l=0.13u
+MP16 pe s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP17 pe RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* outputs
+MN18 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP18 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN19 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP19 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+.ENDS
+
+* from cells/budl_sdfrbn_1/budl_sdfrbn_1.cdl
+* budl_sdfrbn_1: scan flip-flop, falling-edge clock, asynchronous active-low reset, Q and Q_N, drive x1.
+* Captures D (SCE=0) or SCD (SCE=1) when CLK falls; RESET_B=0 clears Q at once.
+* Structure (34 devices): clock inverters cn=!CLK, c1=!cn; scan mux of two transmission gates;
+* master latch open while CLK is high (TG into m1, m2=NAND(m1,RESET_B), clocked-inverter
+* feedback); slave latch open while CLK is low (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B)
+* feedback); Q=!s1 (one stage from the slave), Q_N=!s2.
+.SUBCKT budl_sdfrbn_1 Q Q_N CLK D RESET_B SCD SCE VDD VSS
+*.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
+*.SPREAD 8
+*.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) clear=!RESET_B
+*.FUNCTION Q = IQ
+*.FUNCTION Q_N = IQN
+* clock phases
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+* scan mux: x = SCE ? SCD : D
+MN2 sceb SCE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP2 sceb SCE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN3 x sceb D VSS sg13_lv_nmos w=0.42u l=0.13u
+MP3 x SCE D VDD sg13_lv_pmos w=0.42u l=0.13u
+MN4 x SCE SCD VSS sg13_lv_nmos w=0.42u l=0.13u
+MP4 x sceb SCD VDD sg13_lv_pmos w=0.42u l=0.13u
+* master: open while CLK is high
+MN5 m1 c1 x VSS sg13_lv_nmos w=0.42u l=0.13u
+MP5 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
+MN6 m2 m1 na VSS sg13_lv_nmos w=0.84u l=0.13u
+MN7 na RESET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP6 m2 m1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP7 m2 RESET_B VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MN8 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
+MN9 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP8 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
+MP9 pb m2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* slave: open while CLK is low
+MN10 s1 cn m2 VSS sg13_lv_nmos w=0.64u l=0.13u
+MP10 s1 c1 m2 VDD sg13_lv_pmos w=1.12u l=0.13u
+MN11 s2 s1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP11 s2 s1 VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN12 s1 c1 nc VSS sg13_lv_nmos w=0.42u l=0.13u
+MN13 nc s2 nd VSS sg13_lv_nmos w=0.42u l=0.13u
+MN14 nd RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP12 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
+MP13 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+* outputs
+MN15 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP15 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN16 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP16 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+.ENDS
+
+* from cells/budl_sdfrbn_2/budl_sdfrbn_2.cdl
+* budl_sdfrbn_2: scan flip-flop, falling-edge clock, asynchronous active-low reset, Q and Q_N, drive x2.
+* Captures D (SCE=0) or SCD (SCE=1) when CLK falls; RESET_B=0 clears Q at once.
+* The circuit of budl_sdfrbn_1 (34 devices) with output inverters of twice the width (two
+* fingers each) and a stronger slave gate and s2 inverter to drive them: clock inverters
+* cn=!CLK, c1=!cn; scan mux of two transmission gates; master latch open while CLK is high
+* (TG into m1, m2=NAND(m1,RESET_B), clocked-inverter feedback); slave latch open while CLK is
+* low (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
+.SUBCKT budl_sdfrbn_2 Q Q_N CLK D RESET_B SCD SCE VDD VSS
+*.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
+*.SPREAD 12
+*.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) clear=!RESET_B
+*.FUNCTION Q = IQ
+*.FUNCTION Q_N = IQN
+* clock phases
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+* scan mux: x = SCE ? SCD : D
+MN2 sceb SCE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP2 sceb SCE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN3 x sceb D VSS sg13_lv_nmos w=0.42u l=0.13u
+MP3 x SCE D VDD sg13_lv_pmos w=0.42u l=0.13u
+MN4 x SCE SCD VSS sg13_lv_nmos w=0.42u l=0.13u
+MP4 x sceb SCD VDD sg13_lv_pmos w=0.42u l=0.13u
+* master: open while CLK is high
+MN5 m1 c1 x VSS sg13_lv_nmos w=0.42u l=0.13u
+MP5 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
+MN6 m2 m1 na VSS sg13_lv_nmos w=0.84u l=0.13u
+MN7 na RESET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP6 m2 m1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP7 m2 RESET_B VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MN8 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
+MN9 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP8 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
+MP9 pb m2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* slave: open while CLK is low
+MN10 s1 cn m2 VSS sg13_lv_nmos w=0.84u l=0.13u
+MP10 s1 c1 m2 VDD sg13_lv_pmos w=1.2u l=0.13u
+MN11 s2 s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP11 s2 s1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+MN12 s1 c1 nc VSS sg13_lv_nmos w=0.42u l=0.13u
+MN13 nc s2 nd VSS sg13_lv_nmos w=0.42u l=0.13u
+MN14 nd RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP12 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
+MP13 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+* outputs
+MN15 Q s1 VSS VSS sg13_lv_nmos w=1.68u l=0.13u ng=2
+MP15 Q s1 VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
+MN16 Q_N s2 VSS VSS sg13_lv_nmos w=1.68u l=0.13u ng=2
+MP16 Q_N s2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
+.ENDS
+
+* from cells/budl_sdfsbn_1/budl_sdfsbn_1.cdl
+* budl_sdfsbn_1: scan flip-flop, falling-edge clock, asynchronous active-low set, Q and Q_N, drive x1.
+* Captures D (SCE=0) or SCD (SCE=1) when CLK falls; SET_B=0 sets Q at once.
+* Structure (36 devices): clock inverters cn=!CLK, c1=!cn; set=!SET_B; scan mux of two
+* transmission gates; master latch open while CLK is high (TG into m1, m2=NOR(m1,set), clocked-
+* inverter feedback); slave latch open while CLK is low (TG m2->s1, s2=NAND(s1,SET_B),
+* clocked-inverter feedback); Q=!s1 (one stage from the slave), Q_N=!s2.
+* The set acts on m2 in both clock phases: forcing the master only through its feedback would
+* let the slave copy the unforced m2 for a moment at each falling edge (a glitch on Q).
+.SUBCKT budl_sdfsbn_1 Q Q_N CLK D SCD SCE SET_B VDD VSS
+*.PININFO CLK:I D:I SCD:I SCE:I SET_B:I Q:O Q_N:O VDD:B VSS:B
+*.SPREAD 8
+*.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) preset=!SET_B
+*.FUNCTION Q = IQ
+*.FUNCTION Q_N = IQN
+* clock phases and set
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN2 set SET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP2 set SET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* scan mux: x = SCE ? SCD : D
+MN3 sceb SCE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP3 sceb SCE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN4 x sceb D VSS sg13_lv_nmos w=0.42u l=0.13u
+MP4 x SCE D VDD sg13_lv_pmos w=0.42u l=0.13u
+MN5 x SCE SCD VSS sg13_lv_nmos w=0.42u l=0.13u
+MP5 x sceb SCD VDD sg13_lv_pmos w=0.42u l=0.13u
+* master: open while CLK is high
+MN6 m1 c1 x VSS sg13_lv_nmos w=0.42u l=0.13u
+MP6 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
+MN7 m2 m1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN8 m2 set VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP7 m2 m1 pa VDD sg13_lv_pmos w=1.2u l=0.13u
+MP8 pa set VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+MN9 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
+MN10 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP9 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
+MP10 pb m2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* slave: open while CLK is low
+MN11 s1 cn m2 VSS sg13_lv_nmos w=0.64u l=0.13u
+MP11 s1 c1 m2 VDD sg13_lv_pmos w=1.12u l=0.13u
+MN12 s2 s1 nc VSS sg13_lv_nmos w=0.84u l=0.13u
+MN13 nc SET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP12 s2 s1 VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MP13 s2 SET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN14 s1 c1 nd VSS sg13_lv_nmos w=0.42u l=0.13u
+MN15 nd s2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP14 s1 cn pd VDD sg13_lv_pmos w=0.42u l=0.13u
+MP15 pd s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* outputs
+MN16 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP16 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN17 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP17 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+.ENDS
+
+* from cells/budl_sedfrbn_1/budl_sedfrbn_1.cdl
+* budl_sedfrbn_1: scan and enable flip-flop, falling-edge clock, asynchronous active-low reset,
+* Q and Q_N, drive x1.  When CLK falls it loads SCD if SCE=1, else D if DE=1, else keeps its
+* state; RESET_B=0 clears Q at once.  Structure (40 devices): clock inverters cn=!CLK,
+* c1=!cn; enable mux (two transmission gates: D or the stored value s2) into y, scan mux (two
+* transmission gates: y or SCD) into x; master latch open while CLK is high (TG into m1,
+* m2=NAND(m1,RESET_B), clocked-inverter feedback); slave latch open while CLK is low
+* (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
+.SUBCKT budl_sedfrbn_1 Q Q_N CLK D DE RESET_B SCD SCE VDD VSS
+*.PININFO CLK:I D:I DE:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
+*.SPREAD 18
+*.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&((DE&D)|(!DE&IQ))) clear=!RESET_B
+*.FUNCTION Q = IQ
+*.FUNCTION Q_N = IQN
+* clock phases
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+* enable mux: y = DE ? D : s2 (s2 carries the stored value IQ)
+MN2 deb DE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP2 deb DE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN3 y DE D VSS sg13_lv_nmos w=0.42u l=0.13u
+MP3 y deb D VDD sg13_lv_pmos w=0.42u l=0.13u
+MN4 y deb s2 VSS sg13_lv_nmos w=0.42u l=0.13u
+MP4 y DE s2 VDD sg13_lv_pmos w=0.42u l=0.13u
+* scan mux: x = SCE ? SCD : y
+MN5 sceb SCE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP5 sceb SCE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN6 x sceb y VSS sg13_lv_nmos w=0.42u l=0.13u
+MP6 x SCE y VDD sg13_lv_pmos w=0.42u l=0.13u
+MN7 x SCE SCD VSS sg13_lv_nmos w=0.42u l=0.13u
+MP7 x sceb SCD VDD sg13_lv_pmos w=0.42u l=0.13u
+* master: open while CLK is high
+MN8 m1 c1 x VSS sg13_lv_nmos w=0.42u l=0.13u
+MP8 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
+MN9 m2 m1 na VSS sg13_lv_nmos w=0.84u l=0.13u
+MN10 na RESET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP9 m2 m1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP10 m2 RESET_B VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MN11 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
+MN12 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP11 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
+MP12 pb m2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* slave: open while CLK is low
+MN13 s1 cn m2 VSS sg13_lv_nmos w=0.64u l=0.13u
+MP13 s1 c1 m2 VDD sg13_lv_pmos w=1.12u l=0.13u
+MN14 s2 s1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP14 s2 s1 VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+MN15 s1 c1 nc VSS sg13_lv_nmos w=0.42u l=0.13u
+MN16 nc s2 nd VSS sg13_lv_nmos w=0.42u l=0.13u
+MN17 nd RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP15 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
+MP16 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP17 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+* outputs
+MN18 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP18 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN19 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MP19 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 .ENDS

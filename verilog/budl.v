@@ -236,6 +236,76 @@ endmodule
 `endcelldefine
 
 `celldefine
+module budl_edfrbn_1 (Q, Q_N, CLK, D, DE, RESET_B);
+  input CLK, D, DE, RESET_B;
+  output Q, Q_N;
+  reg IQ, IQN;
+  reg notifier;
+  wire next_state = (DE & D) | (~DE & IQ);
+  wire clear = ~RESET_B;
+  wire preset = 1'b0;
+  wire async_off = !clear && !preset;  // timing checks apply only then
+  always @(negedge CLK)
+    if (async_off) begin IQ <= next_state; IQN <= !next_state; end
+  always @*
+    if (clear) begin IQ <= 1'b0; IQN <= 1'b1; end
+    else if (preset) begin IQ <= 1'b1; IQN <= 1'b0; end
+  always @(notifier) begin IQ <= 1'bx; IQN <= 1'bx; end
+  assign Q = IQ;
+  assign Q_N = IQN;
+  specify
+    (negedge CLK => (Q +: next_state)) = (0.0, 0.0);
+    (RESET_B => Q) = (0.0, 0.0);
+    (negedge CLK => (Q_N -: next_state)) = (0.0, 0.0);
+    (RESET_B => Q_N) = (0.0, 0.0);
+    $setuphold(negedge CLK &&& async_off, posedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge DE, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge DE, 0.0, 0.0, notifier);
+    $recrem(posedge RESET_B, negedge CLK, 0.0, 0.0, notifier);
+    $width(negedge RESET_B, 0.0, 0, notifier);
+    $width(posedge CLK &&& async_off, 0.0, 0, notifier);
+    $width(negedge CLK &&& async_off, 0.0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module budl_edfrbn_2 (Q, Q_N, CLK, D, DE, RESET_B);
+  input CLK, D, DE, RESET_B;
+  output Q, Q_N;
+  reg IQ, IQN;
+  reg notifier;
+  wire next_state = (DE & D) | (~DE & IQ);
+  wire clear = ~RESET_B;
+  wire preset = 1'b0;
+  wire async_off = !clear && !preset;  // timing checks apply only then
+  always @(negedge CLK)
+    if (async_off) begin IQ <= next_state; IQN <= !next_state; end
+  always @*
+    if (clear) begin IQ <= 1'b0; IQN <= 1'b1; end
+    else if (preset) begin IQ <= 1'b1; IQN <= 1'b0; end
+  always @(notifier) begin IQ <= 1'bx; IQN <= 1'bx; end
+  assign Q = IQ;
+  assign Q_N = IQN;
+  specify
+    (negedge CLK => (Q +: next_state)) = (0.0, 0.0);
+    (RESET_B => Q) = (0.0, 0.0);
+    (negedge CLK => (Q_N -: next_state)) = (0.0, 0.0);
+    (RESET_B => Q_N) = (0.0, 0.0);
+    $setuphold(negedge CLK &&& async_off, posedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge DE, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge DE, 0.0, 0.0, notifier);
+    $recrem(posedge RESET_B, negedge CLK, 0.0, 0.0, notifier);
+    $width(negedge RESET_B, 0.0, 0, notifier);
+    $width(posedge CLK &&& async_off, 0.0, 0, notifier);
+    $width(negedge CLK &&& async_off, 0.0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module budl_qmux_1 (F, Ci1, In1, Ci2, In2);
   input Ci1, In1, Ci2, In2;
   output F;
@@ -309,6 +379,198 @@ module budl_qmux_4 (F, Ci1, In1, Ci2, In2);
     if (Ci1 == 1'b0 && In1 == 1'b1 && Ci2 == 1'b1) (In2 => F) = (0.0, 0.0);
     if (Ci1 == 1'b1 && In1 == 1'b0 && Ci2 == 1'b1) (In2 => F) = (0.0, 0.0);
     ifnone (In2 => F) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module budl_sdfbbn_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE, SET_B);
+  input CLK, D, RESET_B, SCD, SCE, SET_B;
+  output Q, Q_N;
+  reg IQ, IQN;
+  reg notifier;
+  wire next_state = (SCE & SCD) | (~SCE & D);
+  wire clear = ~RESET_B;
+  wire preset = ~SET_B;
+  wire async_off = !clear && !preset;  // timing checks apply only then
+  always @(negedge CLK)
+    if (async_off) begin IQ <= next_state; IQN <= !next_state; end
+  always @*
+    if (clear && preset) begin IQ <= 1'b0; IQN <= 1'b0; end
+    else if (clear) begin IQ <= 1'b0; IQN <= 1'b1; end
+    else if (preset) begin IQ <= 1'b1; IQN <= 1'b0; end
+  always @(notifier) begin IQ <= 1'bx; IQN <= 1'bx; end
+  assign Q = IQ;
+  assign Q_N = IQN;
+  specify
+    (negedge CLK => (Q +: next_state)) = (0.0, 0.0);
+    (RESET_B => Q) = (0.0, 0.0);
+    (SET_B => Q) = (0.0, 0.0);
+    (negedge CLK => (Q_N -: next_state)) = (0.0, 0.0);
+    (RESET_B => Q_N) = (0.0, 0.0);
+    (SET_B => Q_N) = (0.0, 0.0);
+    $setuphold(negedge CLK &&& async_off, posedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge SCD, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge SCD, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge SCE, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge SCE, 0.0, 0.0, notifier);
+    $recrem(posedge RESET_B, negedge CLK, 0.0, 0.0, notifier);
+    $width(negedge RESET_B, 0.0, 0, notifier);
+    $recrem(posedge SET_B, negedge CLK, 0.0, 0.0, notifier);
+    $width(negedge SET_B, 0.0, 0, notifier);
+    $width(posedge CLK &&& async_off, 0.0, 0, notifier);
+    $width(negedge CLK &&& async_off, 0.0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module budl_sdfrbn_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
+  input CLK, D, RESET_B, SCD, SCE;
+  output Q, Q_N;
+  reg IQ, IQN;
+  reg notifier;
+  wire next_state = (SCE & SCD) | (~SCE & D);
+  wire clear = ~RESET_B;
+  wire preset = 1'b0;
+  wire async_off = !clear && !preset;  // timing checks apply only then
+  always @(negedge CLK)
+    if (async_off) begin IQ <= next_state; IQN <= !next_state; end
+  always @*
+    if (clear) begin IQ <= 1'b0; IQN <= 1'b1; end
+    else if (preset) begin IQ <= 1'b1; IQN <= 1'b0; end
+  always @(notifier) begin IQ <= 1'bx; IQN <= 1'bx; end
+  assign Q = IQ;
+  assign Q_N = IQN;
+  specify
+    (negedge CLK => (Q +: next_state)) = (0.0, 0.0);
+    (RESET_B => Q) = (0.0, 0.0);
+    (negedge CLK => (Q_N -: next_state)) = (0.0, 0.0);
+    (RESET_B => Q_N) = (0.0, 0.0);
+    $setuphold(negedge CLK &&& async_off, posedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge SCD, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge SCD, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge SCE, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge SCE, 0.0, 0.0, notifier);
+    $recrem(posedge RESET_B, negedge CLK, 0.0, 0.0, notifier);
+    $width(negedge RESET_B, 0.0, 0, notifier);
+    $width(posedge CLK &&& async_off, 0.0, 0, notifier);
+    $width(negedge CLK &&& async_off, 0.0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module budl_sdfrbn_2 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
+  input CLK, D, RESET_B, SCD, SCE;
+  output Q, Q_N;
+  reg IQ, IQN;
+  reg notifier;
+  wire next_state = (SCE & SCD) | (~SCE & D);
+  wire clear = ~RESET_B;
+  wire preset = 1'b0;
+  wire async_off = !clear && !preset;  // timing checks apply only then
+  always @(negedge CLK)
+    if (async_off) begin IQ <= next_state; IQN <= !next_state; end
+  always @*
+    if (clear) begin IQ <= 1'b0; IQN <= 1'b1; end
+    else if (preset) begin IQ <= 1'b1; IQN <= 1'b0; end
+  always @(notifier) begin IQ <= 1'bx; IQN <= 1'bx; end
+  assign Q = IQ;
+  assign Q_N = IQN;
+  specify
+    (negedge CLK => (Q +: next_state)) = (0.0, 0.0);
+    (RESET_B => Q) = (0.0, 0.0);
+    (negedge CLK => (Q_N -: next_state)) = (0.0, 0.0);
+    (RESET_B => Q_N) = (0.0, 0.0);
+    $setuphold(negedge CLK &&& async_off, posedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge SCD, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge SCD, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge SCE, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge SCE, 0.0, 0.0, notifier);
+    $recrem(posedge RESET_B, negedge CLK, 0.0, 0.0, notifier);
+    $width(negedge RESET_B, 0.0, 0, notifier);
+    $width(posedge CLK &&& async_off, 0.0, 0, notifier);
+    $width(negedge CLK &&& async_off, 0.0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module budl_sdfsbn_1 (Q, Q_N, CLK, D, SCD, SCE, SET_B);
+  input CLK, D, SCD, SCE, SET_B;
+  output Q, Q_N;
+  reg IQ, IQN;
+  reg notifier;
+  wire next_state = (SCE & SCD) | (~SCE & D);
+  wire clear = 1'b0;
+  wire preset = ~SET_B;
+  wire async_off = !clear && !preset;  // timing checks apply only then
+  always @(negedge CLK)
+    if (async_off) begin IQ <= next_state; IQN <= !next_state; end
+  always @*
+    if (clear) begin IQ <= 1'b0; IQN <= 1'b1; end
+    else if (preset) begin IQ <= 1'b1; IQN <= 1'b0; end
+  always @(notifier) begin IQ <= 1'bx; IQN <= 1'bx; end
+  assign Q = IQ;
+  assign Q_N = IQN;
+  specify
+    (negedge CLK => (Q +: next_state)) = (0.0, 0.0);
+    (SET_B => Q) = (0.0, 0.0);
+    (negedge CLK => (Q_N -: next_state)) = (0.0, 0.0);
+    (SET_B => Q_N) = (0.0, 0.0);
+    $setuphold(negedge CLK &&& async_off, posedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge SCD, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge SCD, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge SCE, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge SCE, 0.0, 0.0, notifier);
+    $recrem(posedge SET_B, negedge CLK, 0.0, 0.0, notifier);
+    $width(negedge SET_B, 0.0, 0, notifier);
+    $width(posedge CLK &&& async_off, 0.0, 0, notifier);
+    $width(negedge CLK &&& async_off, 0.0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module budl_sedfrbn_1 (Q, Q_N, CLK, D, DE, RESET_B, SCD, SCE);
+  input CLK, D, DE, RESET_B, SCD, SCE;
+  output Q, Q_N;
+  reg IQ, IQN;
+  reg notifier;
+  wire next_state = (SCE & SCD) | (~SCE & ((DE & D) | (~DE & IQ)));
+  wire clear = ~RESET_B;
+  wire preset = 1'b0;
+  wire async_off = !clear && !preset;  // timing checks apply only then
+  always @(negedge CLK)
+    if (async_off) begin IQ <= next_state; IQN <= !next_state; end
+  always @*
+    if (clear) begin IQ <= 1'b0; IQN <= 1'b1; end
+    else if (preset) begin IQ <= 1'b1; IQN <= 1'b0; end
+  always @(notifier) begin IQ <= 1'bx; IQN <= 1'bx; end
+  assign Q = IQ;
+  assign Q_N = IQN;
+  specify
+    (negedge CLK => (Q +: next_state)) = (0.0, 0.0);
+    (RESET_B => Q) = (0.0, 0.0);
+    (negedge CLK => (Q_N -: next_state)) = (0.0, 0.0);
+    (RESET_B => Q_N) = (0.0, 0.0);
+    $setuphold(negedge CLK &&& async_off, posedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge D, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge DE, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge DE, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge SCD, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge SCD, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, posedge SCE, 0.0, 0.0, notifier);
+    $setuphold(negedge CLK &&& async_off, negedge SCE, 0.0, 0.0, notifier);
+    $recrem(posedge RESET_B, negedge CLK, 0.0, 0.0, notifier);
+    $width(negedge RESET_B, 0.0, 0, notifier);
+    $width(posedge CLK &&& async_off, 0.0, 0, notifier);
+    $width(negedge CLK &&& async_off, 0.0, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -38,6 +38,7 @@ from budl.netlist import SUPPLIES, Cell
 from budl.tech import Tech
 
 NAME = "lclayout"
+MAX_DEVICES = 24
 TIMEOUT_S = 120  # qmux_1 takes 7 s; what has not routed in 2 minutes has not routed in 5 either
 HASH_SEED = "1"
 ROUTE_MAX_ITER = 400
@@ -292,7 +293,13 @@ def lclayout_netlist(cell: Cell) -> str:
 
 
 def _check_fits(cell: Cell, tech: Tech) -> None:
-    """lclayout cannot fold: each finger must fit its row's band of the frame."""
+    """lclayout cannot fold: each finger must fit its row's band of the
+    frame.  Nor does it lay out a flip-flop: its SMT placer did not finish
+    one in 20 minutes (reports/flipflop_layout.md), so cells of MAX_DEVICES
+    or more are refused at once instead of timing out."""
+    if len(cell.devices) >= MAX_DEVICES:
+        raise EngineError(cell.name, NAME, f"{cell.path}: {len(cell.devices)} devices; lclayout's placer "
+                                           f"does not finish {MAX_DEVICES} or more")
     f = template.frame(tech)
     offset = row_offset(tech)
     room = {"n": f.n_top - offset, "p": (f.height - offset) - f.p_bottom}

@@ -26,6 +26,7 @@ from budl import template
 from budl.engines import EngineError, LayoutResult
 from budl.netlist import Cell, SUPPLIES
 from budl.place import Column, Placement, Spacing, place
+from budl.pool_route import PoolRouter
 from budl.route import ACTIV, CONT, M1, M2, POLY, LAYER_NAMES, NetRequest, Router, RoutingError, Terminal
 from budl.tech import Tech
 
@@ -41,6 +42,14 @@ SUPPLY_CONTACTS = (1, None)
 # The whole library is built and signed off in CI on two cores within an
 # hour, so the search for a routable placement of one cell stops here.
 SEARCH_SECONDS = 300.0
+# Flip-flop-sized cells (budl.pool_route): placed for track demand, with
+# lone gates dear (a pMOS and an nMOS of one gate share a column) and a
+# transmission gate's two devices in one column of split gates; then spread
+# by this many sites in turn, on a finer grid.
+LARGE_CELL = 24
+LARGE_PLACEMENT = dict(free_tracks=3, pad_room=True, split_cost=0.4, single_cost=2.0)
+LARGE_SPREAD = (8, 12, 16, 20)
+LARGE_COLUMN_GAP = 0.3
 
 
 @dataclass
@@ -175,7 +184,10 @@ class Geometry:
         self.stubs.append(Stub(net, kind, round(x, 4), ys, (x - half, y1, x + half, y2)))
 
 
-def _grid(geo: Geometry, tech: Tech) -> tuple[list, list]:
+def _grid(geo: Geometry, tech: Tech, column_gap: float | None = None) -> tuple[list, list]:
+    """Grid columns at the placed columns and stubs, and between two more
+    than 0.45 um apart their midpoint, or (column_gap) as many as keep them
+    at most column_gap apart; rows as described below."""
     r = tech.rule
     f = geo.frame
     edge = r("M1.b") / 2 + r("M1.a") / 2
@@ -184,8 +196,14 @@ def _grid(geo: Geometry, tech: Tech) -> tuple[list, list]:
     filled = []
     for a, b in zip(xs, xs[1:]):
         filled.append(a)
-        if b - a > 0.45:
-            filled.append(round((a + b) / 2 / 0.005) * 0.005)
+        if column_gap is None:
+            if b - a > 0.45:
+                filled.append(round((a + b) / 2 / 0.005) * 0.005)
+            continue
+        # Columns between placed columns, at most column_gap apart.
+        extra = math.ceil((b - a) / column_gap - 1e-9) - 1
+        for k in range(1, extra + 1):
+            filled.append(round((a + (b - a) * k / (extra + 1)) / 0.005) * 0.005)
     filled.append(xs[-1])
     for extra in (edge, geo.width - edge):
         if all(abs(extra - x) > 0.2 for x in filled):
@@ -289,16 +307,21 @@ def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool, log=p
         except RoutingError as e:
             hotspots += e.hotspots
             continue
-        layout = db.Layout()
-        layout.dbu = tech.rules["grid"] / 5
-        top = layout.create_cell(cell.name)
-        draw(geo, routed, cell, tech, top)
-        problems = self_check(top, tech)
+        layout, problems = _drawn(geo, routed, cell, tech)
         if problems:
             log(f"  {cell.name}: a route drawn with {', '.join(problems)}; trying another net order")
             continue
         return layout, routed
     raise RoutingError("no net order routes", hotspots)
+
+
+def _drawn(geo: Geometry, routed, cell: Cell, tech: Tech) -> tuple[db.Layout, list[str]]:
+    """The routed placement drawn, and what self_check finds in it."""
+    layout = db.Layout()
+    layout.dbu = tech.rules["grid"] / 5
+    top = layout.create_cell(cell.name)
+    draw(geo, routed, cell, tech, top)
+    return layout, self_check(top, tech)
 
 
 def widen(placement: Placement, hotspots: list, gap: float) -> Placement:
@@ -373,22 +396,36 @@ def draw(geo: Geometry, routed, cell: Cell, tech: Tech, top: db.Cell) -> None:
 
 
 def self_check(top: db.Cell, tech: Tech) -> list[str]:
-    """Spacing and area on the routing layers, merged over all nets: the
+    """Width, spacing and area on the routing layers, merged over all nets: the
     router keeps nets apart, but two pieces of one net that are not joined on
     a layer must keep their spacing too.  The kit DRC remains the sign-off."""
     layout = top.layout()
     r = tech.rule
     found = []
-    for name, space, area in (("Metal1", "M1.b", "M1.d"), ("Metal2", "M2.b", "M2.d"), ("GatPoly", "Gat.b", "Gat.e")):
+    for name, width, space, area in (("Metal1", "M1.a", "M1.b", "M1.d"), ("Metal2", "M2.a", "M2.b", "M2.d"),
+                                     ("GatPoly", "Gat.a", "Gat.b", "Gat.e")):
         reg = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
         if reg.is_empty():
             continue
+        narrow = reg.width_check(int(round(r(width) / layout.dbu)))
+        if narrow.count():
+            found.append(f"{narrow.count()} x {width}")
         gaps = reg.space_check(int(round(r(space) / layout.dbu)))
         if gaps.count():
             found.append(f"{gaps.count()} x {space}")
         small = reg.with_area(0, int(round(r(area) / layout.dbu ** 2)), False)
         if small.count():
             found.append(f"{small.count()} x {area}")
+    # M1.e: a line beside a wide one (wider than M1.e_w) along a parallel
+    # run longer than M1.e_cr keeps the wider spacing, measured as the kit's
+    # deck does.
+    metal1 = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("Metal1")))).merged()
+    half = int(round(r("M1.e_w") / 2 / layout.dbu))
+    wide = metal1.sized(-half).sized(half)
+    near_wide = metal1.separation_check(wide, int(round(r("M1.e") / layout.dbu)), metrics=db.Metrics.Projection,
+                                        min_projection=int(round((r("M1.e_cr") + 0.001) / layout.dbu)))
+    if near_wide.count():
+        found.append(f"{near_wide.count()} x M1.e")
     poly = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("GatPoly"))))
     activ = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
     near = (poly - activ).separation_check(activ, int(round(r("Gat.d") / layout.dbu))).with_distance(1, None, False)
@@ -399,6 +436,8 @@ def self_check(top: db.Cell, tech: Tech) -> list[str]:
 
 def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
                budget: float = SEARCH_SECONDS) -> LayoutResult:
+    if len(cell.devices) >= LARGE_CELL:
+        return _synthesize_large(cell, tech, out_gds, log)
     start = time.time()
     deadline = time.monotonic() + budget
     f = template.frame(tech)
@@ -442,6 +481,54 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
                 continue
             heapq.heappush(queue, (sites_of(wider), k, opened + 1, wider, False))
     raise EngineError(cell.name, NAME, f"none of {len(placements)} placements routes, even with Metal2")
+
+
+def spread(placement: Placement, gap: float) -> Placement:
+    """The placement with `gap` um more width, shared evenly between its
+    columns (on the 0.01 um grid), so that every column gets room for
+    wires beside it."""
+    n = len(placement.columns)
+    columns = [Column(c.p, c.n, round((c.x + gap * (k + 0.5) / n) / 0.01) * 0.01)
+               for k, c in enumerate(placement.columns)]
+    return replace(placement, columns=columns, width=placement.width + gap)
+
+
+def _synthesize_large(cell: Cell, tech: Tech, out_gds: Path, log=print) -> LayoutResult:
+    """A flip-flop-sized cell: placed for track demand (budl.place), spread
+    by the cell's *.SPREAD sites, then by LARGE_SPREAD sites in turn, routed by budl.pool_route on a grid with
+    a column at least every LARGE_COLUMN_GAP um.  Metal2 is allowed from the
+    start: no flip-flop has routed on Metal1 alone (reports/flipflop_layout.md)."""
+    start = time.time()
+    f = template.frame(tech)
+    band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
+    placements = place(cell, tech, band, **LARGE_PLACEMENT)
+    if not placements:
+        raise EngineError(cell.name, NAME, "no placement found")
+    base = placements[0]
+    tried = []
+    spreads = ([cell.spread] if cell.spread is not None else []) + [s for s in LARGE_SPREAD if s != cell.spread]
+    for extra in spreads:
+        placement = spread(base, extra * f.site)
+        sites = int(-(-round(placement.width, 3) // f.site))
+        geo = Geometry(placement, tech, round(sites * f.site, 3), supply_contacts=1)
+        xs, ys = _grid(geo, tech, LARGE_COLUMN_GAP)
+        router = _router(geo, tech, xs, ys)
+        router.allow_metal2 = True
+        log(f"  {cell.name}: {sites} sites, routing {len(geo.p.columns)} columns")
+        try:
+            routed = PoolRouter(router, _requests(geo, cell, xs, ys)).solve(log=log)
+        except RoutingError as e:
+            tried.append(f"{sites} sites: {e}")
+            continue
+        layout, problems = _drawn(geo, routed, cell, tech)
+        if problems:
+            tried.append(f"{sites} sites: drawn with {', '.join(problems)}")
+            continue
+        _write(layout, out_gds)
+        if routed.metal2_nets:
+            log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
+        return LayoutResult(cell.name, NAME, Path(out_gds), sites, time.time() - start)
+    raise EngineError(cell.name, NAME, "; ".join(tried))
 
 
 def _write(layout: db.Layout, out_gds: Path) -> None:

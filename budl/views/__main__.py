@@ -11,7 +11,7 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
-from budl import build, liberty
+from budl import build, ffspec, liberty
 from budl import tech as techmod
 from budl.views import cdl, datasheet, lef, verilog
 
@@ -30,6 +30,17 @@ def numbers(root: Path, cell: str, shipped: list[str], points) -> tuple[list, li
         kit_lib = techmod.kit_path(*KIT_LIB_DIR, f"sg13g2_stdcell_{corner}.lib")
         kit += [datasheet.corner_numbers(kit_lib, name, points, f"{name} {corner}") for name in shipped]
     return own, kit
+
+
+def nearest_flipflop(cell) -> list[str]:
+    """The shipped flip-flop a Budl flip-flop is measured against (issue 5):
+    sg13g2_sdfbbp_1 for one with set and reset, sg13g2_sdfrbp_1 for the
+    others (a scan or enable mux and one asynchronous pin); [] for a cell
+    that is no flip-flop."""
+    if not ffspec.is_flipflop(cell.path):
+        return []
+    ff = ffspec.from_cdl(cell.path)
+    return ["sg13g2_sdfbbp_1" if ff.clear is not None and ff.preset is not None else "sg13g2_sdfrbp_1"]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -51,8 +62,9 @@ def main(argv: list[str] | None = None) -> int:
         gds = Path(args.gds.format(cell=cell.name))
         print(f"[views] {cell.name}: LEF from {gds}", flush=True)
         (cell.path.parent / f"{cell.name}.lef").write_text(lef.cell_lef(cell, gds, tech))
-        own, kit = numbers(root, cell.name, args.shipped, points)
-        datasheet.write(cell, gds, root / args.datasheet_dir, own, args.shipped, kit, tech)
+        shipped = nearest_flipflop(cell) or args.shipped
+        own, kit = numbers(root, cell.name, shipped, points)
+        datasheet.write(cell, gds, root / args.datasheet_dir, own, shipped, kit, tech)
         entries.append((cell, gds))
     for out, text in ((root / "lef" / "budl.lef", lef.library_lef(entries, tech)),
                       (root / "verilog" / "budl.v", verilog.library(cells)),

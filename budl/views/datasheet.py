@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.lay as lay
 import numpy as np
 
-from budl import liberty, netlist
+from budl import ffspec, liberty, netlist
 from budl import tech as techmod
 from budl.views import lef, logic
 
@@ -183,6 +183,23 @@ ARC_HEAD = ["corner", "arc", "slew ps", "load fF", "rise ps", "fall ps", "rise t
             "rise E fJ", "fall E fJ"]
 
 
+def flipflop_lines(ff: ffspec.FlipFlop, cell: netlist.Cell) -> list[str]:
+    """A flip-flop's function as its Liberty ff group states it, and why it
+    captures on the falling edge."""
+    lines = [f"Flip-flop, state {ff.iq} / {ff.iqn}:", ""]
+    lines += [f"- {key}: `{value}`" for key, value in ff.liberty_attrs()]
+    lines += [f"- {out}: `{expr}`" for out, expr in ff.outputs.items()]
+    lines += ["", f"Ports (CDL order): {', '.join(f'{p} ({cell.directions[p]})' for p in cell.ports)}.", ""]
+    if ff.falling_edge:
+        lines += ["It captures on the falling edge of "
+                  f"{ff.clock}: a D3L or Domino array evaluates while the clock is high, so the "
+                  "registers behind it take the result at the end of evaluation, and those in front "
+                  "launch new data as the array starts to precharge.  The kit has no falling-edge "
+                  "flip-flop; a build-time check (budl.ffcheck) refuses a Budl flip-flop equal in "
+                  "function to a shipped one.  See docs/flipflops.md.", ""]
+    return lines
+
+
 def page(cell: netlist.Cell, gds: str | Path, png_name: str, corners: list[CornerNumbers] = (),
          shipped: list[str] = (), shipped_corners: list[CornerNumbers] = (),
          tech: techmod.Tech | None = None) -> str:
@@ -191,18 +208,21 @@ def page(cell: netlist.Cell, gds: str | Path, png_name: str, corners: list[Corne
     shown under the cell's own."""
     tech = tech or techmod.load()
     pins = lef.read_layout(gds, cell.name, tech)
-    functions = logic.cell_functions(cell)
     site = tech.template["site_width"]
     width = pins.boundary.width() * pins.dbu
     height = pins.boundary.height() * pins.dbu
     lines = [f"# {cell.name}", "", "## Function", ""]
-    lines += [f"`{out} = {logic.verilog(expr)}`  " for out, expr in functions.items()]
-    lines += ["", f"Ports (CDL order): {', '.join(f'{p} ({cell.directions[p]})' for p in cell.ports)}.", "",
-              "## Truth table", ""]
-    rows = [[str(s[i]) for i in cell.inputs] + [str(o[k]) for k in cell.outputs]
-            for s, o in logic.truth_table(functions, cell.inputs)]
-    lines += _table(cell.inputs + cell.outputs, rows)
-    lines += [""] + (dynamic_lines(cell) if cell.precharge else [])
+    if ffspec.is_flipflop(cell.path):
+        lines += flipflop_lines(ffspec.from_cdl(cell.path), cell)
+    else:
+        functions = logic.cell_functions(cell)
+        lines += [f"`{out} = {logic.verilog(expr)}`  " for out, expr in functions.items()]
+        lines += ["", f"Ports (CDL order): {', '.join(f'{p} ({cell.directions[p]})' for p in cell.ports)}.", "",
+                  "## Truth table", ""]
+        rows = [[str(s[i]) for i in cell.inputs] + [str(o[k]) for k in cell.outputs]
+                for s, o in logic.truth_table(functions, cell.inputs)]
+        lines += _table(cell.inputs + cell.outputs, rows)
+        lines += [""] + (dynamic_lines(cell) if cell.precharge else [])
     lines += ["## Layout", "", f"![{cell.name} layout]({png_name})", "",
               f"Size: {width:g} x {height:g} um = {round(width / site)} sites, {width * height:.3f} um^2.", ""]
     if shipped:

@@ -6,6 +6,7 @@
 * while CLK is low (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
 .SUBCKT budl_edfrbn_1 Q Q_N CLK D DE RESET_B VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
+*.SPREAD 6
 *.FF IQ IQN clocked_on=!CLK next_state=(DE&D)|(!DE&IQ) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
@@ -27,7 +28,7 @@ MP5 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
 MN6 m2 m1 na VSS sg13_lv_nmos w=0.84u l=0.13u
 MN7 na RESET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP6 m2 m1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP7 m2 RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP7 m2 RESET_B VDD VDD sg13_lv_pmos w=0.64u l=0.13u
 MN8 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
 MN9 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP8 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
@@ -40,9 +41,9 @@ MP11 s2 s1 VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 MN12 s1 c1 nc VSS sg13_lv_nmos w=0.42u l=0.13u
 MN13 nc s2 nd VSS sg13_lv_nmos w=0.42u l=0.13u
 MN14 nd RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MP12 s1 cn pc VDD sg13_lv_pmos w=0.42u l=0.13u
+MP12 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
 MP13 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 * outputs
 MN15 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP15 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u

@@ -7,6 +7,7 @@
 * (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
 .SUBCKT budl_sedfrbn_1 Q Q_N CLK D DE RESET_B SCD SCE VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
+*.SPREAD 18
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&((DE&D)|(!DE&IQ))) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
@@ -35,7 +36,7 @@ MP8 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
 MN9 m2 m1 na VSS sg13_lv_nmos w=0.84u l=0.13u
 MN10 na RESET_B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP9 m2 m1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP10 m2 RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP10 m2 RESET_B VDD VDD sg13_lv_pmos w=0.64u l=0.13u
 MN11 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
 MN12 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP11 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
@@ -48,9 +49,9 @@ MP14 s2 s1 VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 MN15 s1 c1 nc VSS sg13_lv_nmos w=0.42u l=0.13u
 MN16 nc s2 nd VSS sg13_lv_nmos w=0.42u l=0.13u
 MN17 nd RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MP15 s1 cn pc VDD sg13_lv_pmos w=0.42u l=0.13u
+MP15 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
 MP16 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-MP17 pc RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP17 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 * outputs
 MN18 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP18 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from budl import build, characterize, dynamic, extract, liberty, netlist, spice
+from budl import build, characterize, dynamic, extract, ffspec, liberty, netlist, spice
 from budl.dynamic_faults import keeper_open_in_layout
 from budl import tech as techmod
 from budl.views import lef as lefview
@@ -20,8 +20,18 @@ GDS = ROOT / "build" / "gds"
 LIBS = {"typ": ROOT / "lib" / "budl_typ_1p20V_25C.lib", "slow": ROOT / "lib" / "budl_slow_1p08V_125C.lib"}
 MOS = {"typ": "tt", "slow": "ss"}
 CELLS = build.cell_names()
+FLIPFLOPS = [c for c in CELLS if ffspec.is_flipflop(build.cdl_path(c))]
 DYNAMIC = [c for c in CELLS if netlist.read(build.cdl_path(c)).precharge]
-STATIC = [c for c in CELLS if c not in DYNAMIC]
+STATIC = [c for c in CELLS if c not in DYNAMIC + FLIPFLOPS]
+# Cells whose Liberty is committed: the flip-flops' is not yet (issue 5).
+CHARACTERISED = [c for c in CELLS if c not in FLIPFLOPS]
+
+
+# The schematic sign-off's sequence (tests/signoff/test_flipflops.py), with
+# steps twice as long at ss 1.08 V 125 C, where reset to Q_N alone takes
+# over 0.5 ns in the schematic too.
+FF_CYCLES, FF_SEED, FF_SLEW_NS = 40, 1, 0.1
+FF_STEP_NS = {"typ": 0.5, "slow": 1.0}
 
 
 @pytest.fixture(scope="module")
@@ -115,7 +125,22 @@ def _state(when: str) -> dict[str, int]:
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", FLIPFLOPS)
+def test_extracted_flipflop_works_in_every_mode(name, corner, extracted, tmp_path):
+    """The extracted flip-flop through the schematic sign-off's sequence (capture on
+    the falling edge, scan shift, enable hold, set/reset in both clock phases)."""
+    from budl import ffsim
+    path = build.cdl_path(name)
+    ff = ffspec.from_cdl(path)
+    cond = characterize.conditions(corner)
+    shapes = characterize.predriver_shapes(corner, str(tmp_path))
+    run = ffsim.functional_steps(ff, ffspec.random_steps(ff, FF_CYCLES, FF_SEED), FF_STEP_NS[corner], FF_SLEW_NS)
+    spec = ffsim.cell_spec(ff, path, extracted[name])
+    assert ffsim.run_functional(ff, spec, cond, shapes, run, tmp_path / name) == []
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("name", CHARACTERISED)
 def test_one_arc_per_cell_resimulated_within_10_percent(name, corner, extracted, tmp_path):
     """The committed table point at the middle of the grid, re-simulated on
     the rebuilt, re-extracted cell (so a doctored table or a changed layout fails)."""

@@ -43,9 +43,12 @@ def test_built_cells_are_clean():
 
 
 def test_cells_leave_metal2_to_the_block_router():
-    """No library cell draws Via1 or Metal2; a copy with one Metal2 box is caught."""
+    """No library cell below flip-flop size draws Via1 or Metal2 (flip-flops
+    may, and their LEF says where); a copy with one Metal2 box is caught."""
     tech = techmod.load()
     for name in build.cell_names():
+        if len(netlist.read(build.cdl_path(name)).devices) >= native.LARGE_CELL:
+            continue
         _, cell = _built(name)
         assert checks.block_layers_used(cell) == [], name
     layout, cell = _built("budl_qmux_1")

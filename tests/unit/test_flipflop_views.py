@@ -215,3 +215,25 @@ def test_enable_turning_off_is_tested_by_the_output_staying():
     case = sequential.data_case(ff, "DE", False, "setup")               # DE falls: the state must stay
     assert case.steady and dict(case.side)["D"] != case.iq0
     assert sequential.load_assignment(ff, 1) == {"D": 1, "DE": 1}
+
+
+def test_flipflops_join_a_characterised_library(tmp_path):
+    """seqliberty.add_flipflops puts a flip-flop among the cells of the
+    committed typ Liberty, in name order, with its templates; nothing else
+    changes, and a file without the closing brace is refused."""
+    from budl import characterize
+    committed = REPO / "lib" / "budl_typ_1p20V_25C.lib"
+    lib_file = tmp_path / "typ.lib"
+    lib_file.write_text(committed.read_text())
+    seqliberty.add_flipflops(lib_file, sequential.templates("typ"), characterize.header("typ"), [_cell_data()])
+    lib = liberty.parse(lib_file.read_text(), str(lib_file))
+    names = [c.args[0] for c in lib.all("cell")]
+    assert names == sorted(names) and "budl_sdfrbn_1" in names and "budl_qmux_1" in names
+    assert lib.get("lu_table_template", seqliberty.CONSTRAINT_TEMPLATE) is not None
+    before = liberty.numbers(liberty.parse(committed.read_text(), str(committed)))
+    after = liberty.numbers(lib)
+    assert all(np.array_equal(after[k], v) for k, v in before.items())
+    broken = tmp_path / "broken.lib"
+    broken.write_text(committed.read_text().rstrip().rstrip("}"))
+    with pytest.raises(liberty.LibertyError):
+        seqliberty.add_flipflops(broken, sequential.templates("typ"), characterize.header("typ"), [])

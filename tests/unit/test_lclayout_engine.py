@@ -124,6 +124,12 @@ def test_too_wide_finger_is_refused(tech):
         lc._check_fits(cell, tech)
 
 
+def test_flipflop_is_refused_at_once(tech):
+    ff = budl.netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
+    with pytest.raises(EngineError, match="does not finish"):
+        lc._check_fits(ff, tech)
+
+
 def _cell_with_metal1(tech, boxes):
     """A cell with Metal1 boxes (um); the layout is returned too, as a
     klayout Cell dies with its Layout."""

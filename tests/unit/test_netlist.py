@@ -25,6 +25,7 @@ def test_every_library_cell_reads(cdl):
     ("bad_dangling_net.cdl", 3, "net stray of MN0 connects nothing else"),
     ("bad_resistor.cdl", 3, "only M device cards are allowed"),
     ("bad_no_ends.cdl", 1, "has no .ENDS"),
+    ("bad_spread.cdl", 3, "*.SPREAD takes one whole number of sites"),
 ])
 def test_bad_netlist_names_file_and_line(case, line, words):
     with pytest.raises(netlist.NetlistError) as err:
@@ -37,3 +38,9 @@ def test_folded_widths_add_up():
     cell = netlist.read(CELLS / "budl_qmux_4" / "budl_qmux_4.cdl")
     inverter_n = next(d for d in cell.devices if d.name == "MN4")
     assert inverter_n.fingers == 4 and abs(inverter_n.w - 2.96) < 1e-9
+
+
+def test_spread_hint_is_read():
+    cell = netlist.read(CELLS / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
+    assert cell.spread == 8
+    assert netlist.read(CASES / "good_inv.cdl").spread is None

@@ -1,0 +1,75 @@
+"""budl.pool_route, the router of flip-flop-sized cells, on budl_qmux_1 (small
+enough to run in a second): it routes without clashes, finds clashes when
+they are there, and its CP-SAT choice avoids them when the pool allows."""
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from budl import netlist, template
+from budl import tech as techmod
+from budl.engines import native
+from budl.place import place
+from budl.pool_route import PoolRouter
+from budl.route import M1, RoutingError
+
+QMUX = Path(__file__).resolve().parents[2] / "cells" / "budl_qmux_1" / "budl_qmux_1.cdl"
+
+
+@pytest.fixture(scope="module")
+def setup():
+    tech = techmod.load()
+    cell = netlist.read(QMUX)
+    f = template.frame(tech)
+    placement = place(cell, tech, {"n": f.n_top - f.n_bottom, "p": f.p_top - f.p_bottom})[0]
+    sites = int(-(-round(placement.width, 3) // f.site))
+    geo = native.Geometry(placement, tech, round(sites * f.site, 3), 1)
+    xs, ys = native._grid(geo, tech, native.LARGE_COLUMN_GAP)
+    return tech, cell, geo, xs, ys
+
+
+def _pool_router(setup):
+    tech, cell, geo, xs, ys = setup
+    return PoolRouter(native._router(geo, tech, xs, ys), native._requests(geo, cell, xs, ys))
+
+
+def test_routes_qmux_on_metal1_without_clashes(setup):
+    tech, cell, geo, _, _ = setup
+    pr = _pool_router(setup)
+    routed = pr.solve(log=lambda *_: None)
+    assert pr._clashes() == []
+    assert not routed.metal2_nets
+    layout = db.Layout()
+    layout.dbu = tech.rules["grid"] / 5
+    top = layout.create_cell(cell.name)
+    native.draw(geo, routed, cell, tech, top)
+    assert native.self_check(top, tech) == []
+
+
+def test_two_nets_on_one_step_clash(setup):
+    pr = _pool_router(setup)
+    step = ("edge", M1, (1, 3), (2, 3))
+    pr.r._add_steps("a", [step])
+    pr.r._add_steps("b", [step])
+    assert ("a", "b", step) in pr._clashes()
+
+
+def test_choice_over_the_pool_avoids_a_clash(setup):
+    """Net a has a route on b's step and one far away: CP-SAT takes the far one."""
+    pr = _pool_router(setup)
+    near = (("edge", M1, (1, 3), (2, 3)),)
+    far = (("edge", M1, (len(pr.r.xs) - 3, 3), (len(pr.r.xs) - 2, 3)),)
+    pool = {"a": {near: 1.0, far: 5.0}, "b": {near: 1.0}}
+    chosen = pr._select(pool, 1, {"a": near, "b": near})
+    assert chosen == {"a": far, "b": near}
+
+
+def test_unroutable_net_is_refused(setup):
+    """A net whose only terminal is walled in by fixed Metal1 has no route."""
+    tech, cell, geo, xs, ys = setup
+    pr = _pool_router(setup)
+    for x in xs:
+        for y in ys:
+            pr.r.add_fixed(M1, (x - 0.1, y - 0.1, x + 0.1, y + 0.1), None)
+    with pytest.raises(RoutingError):
+        pr.solve(seconds=30, log=lambda *_: None)

@@ -31,13 +31,14 @@ ngspice; `NUM_CORES` caps the cores, `python -m budl.block --help` for `--regist
 `make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist).
 
 Cells are listed in `cells/library.txt`; a CDL in `cells/` that is not listed there is work in
-progress (the flip-flops: their netlists, models and checks exist, their layouts do not route yet).
+progress.  The seven flip-flops are built, DRC- and LVS-clean and simulated after extraction;
+their Liberty is not characterised yet (issue 5).
 
 ## What is where
 
 | path | what |
 |---|---|
-| `cells/<cell>/<cell>.cdl` | the hand-written netlist: the LVS reference and the source of everything else (`*.PININFO`, `*.FUNCTION`, `*.PRECHARGE`, `*.FF` lines) |
+| `cells/<cell>/<cell>.cdl` | the hand-written netlist: the LVS reference and the source of everything else (`*.PININFO`, `*.FUNCTION`, `*.PRECHARGE`, `*.FF` lines; `*.SPREAD`, the sites a flip-flop's layout is spread by first, as measured) |
 | `cells/<cell>/<cell>.lef`, `lef/budl.lef` | LEF written from the layout |
 | `lib/budl_typ_1p20V_25C.lib`, `lib/budl_slow_1p08V_125C.lib` | Liberty from the extracted layouts |
 | `verilog/budl.v`, `cdl/budl.cdl` | models with specify blocks; all CDL in one file |
@@ -53,6 +54,7 @@ The package `budl/` has one job per module:
 | `netlist.py` | CDL reader; every error names file and line |
 | `place.py` | folding and beam-search placement of the pMOS and nMOS rows (diffusion sharing) |
 | `route.py` | grid router on GatPoly and Metal1 (Metal2 only as a last resort); source/drain contacts placed by the router; rip-up and reroute; pins as router terminals |
+| `pool_route.py` | the router of flip-flop-sized cells: negotiated congestion over a pool of whole routes, the choice from the pool made by CP-SAT |
 | `engines/native.py`, `engines/lclayout_engine.py` | the two layout engines behind one interface |
 | `build.py` | both engines per cell, kit DRC and LVS of each result, the smallest clean one kept |
 | `checks.py`, `extract.py` | kit DRC/LVS, abutment arrays, XOR against the kit, Magic (or klayout-pex) extraction |
@@ -85,7 +87,14 @@ The package `budl/` has one job per module:
   first, and a placement that does not route is opened up one site at a time between the
   columns where rip-ups clustered (at most 3), the narrowest candidate of the six cheapest
   placements tried first.  Metal2 remains a last resort, reported in
-  `reports/cells.md`; no library cell uses it today.
+  `reports/cells.md`; no cell below flip-flop size uses it.
+- **Flip-flops** (24 devices or more) take another path (`native._synthesize_large`): placed for
+  track demand, with a transmission gate's pMOS and nMOS in one column of split gates, spread
+  evenly by a few sites, and routed by `budl.pool_route`: PathFinder-style negotiation, whose
+  every route joins a pool from which OR-Tools' CP-SAT (`ortools` 9.12, PyPI) picks one route per
+  net with no two nets too close.  Rip-up routing alone never finished a flip-flop on Metal1
+  (`reports/flipflop_layout.md`); this path uses Metal2 from the start, for 6 to 12 nets of a
+  flip-flop, declared as OBS in its LEF.  lclayout refuses cells of 24 devices or more at once.
 
 ## Checks and planted faults
 
@@ -93,7 +102,7 @@ Every check can fail, and a planted fault proves it does (`tests/signoff/`):
 a rule table with Metal1 spacing below the kit's value regenerates a cell that the kit DRC
 rejects; a removed gate contact, a cut inner node and swapped inputs of an asymmetric cell are
 rejected by the kit LVS; a Metal2 box added to a cell is caught by the check that every library
-cell leaves Via1 and Metal2 to the block router; a moved LEF pin is caught by the LEF-versus-layout check; a halved
+cell below flip-flop size leaves Via1 and Metal2 to the block router; a moved LEF pin is caught by the LEF-versus-layout check; a halved
 Liberty delay by re-simulation; a missing keeper by the dynamic hold mark, both in the netlist and
 as a keeper loop cut in the layout and re-extracted; a shorted precharge
 transistor by the crowbar mark.  DRC errors are counted from the `.lyrdb`, never from a log;

@@ -1,7 +1,65 @@
 # Flip-flop layouts: where the native engine stands
 
-Not yet routed: the seven flip-flops are still out of `cells/library.txt`.  Measured on
-budl_edfrbn_1 (34 devices), one core.
+## Session 4: all seven route, DRC-clean and LVS-matched
+The flip-flops are in `cells/library.txt`.  What made the difference (`native._synthesize_large`,
+`budl/pool_route.py`):
+
+- **Placement** from branch `ff2` (`budl/place.py`): charged for the nets open across each column
+  (track demand), a transmission gate's pMOS and nMOS in one column of split gates.  Lone gates
+  now cost 2.0 instead of 0.8.  On edfrbn_1 this takes the placement from 12 lone gates to none
+  (6 split columns), 27 sites before spreading, at most 7 nets open across any column (width-only
+  placement: 12).
+- **Spreading**: the extra sites are shared evenly between all columns, not opened at one place.
+  The routing grid gets a column at least every 0.3 um.
+- **Routing**: the router keeps a pool of whole routes per net:
+  - trunk-and-branch routes;
+  - maze routes alone;
+  - every reroute of PathFinder-style negotiation (a rising price for crossing, a history cost);
+  - the reroutes of each still-clashing pair, together, in both orders.
+  Every 8 sweeps, CP-SAT (OR-Tools) picks one route per net from the pool, with the fewest
+  clashing pairs.  Sequential negotiation alone (branch `ff2`) stayed at 2-15 clashing pairs;
+  with the choice over the pool it reaches 0.
+- **Metal2** is allowed from the start.  Metal1 alone still stalls: 9-15 clashing pairs at 27-40
+  sites on edfrbn_1.
+- **lclayout** refuses cells of 24 devices or more at once; it never finished one.
+- **Self-check**: `self_check` now also checks Metal1/Metal2/GatPoly width and M1.e.  One
+  sedfrbn_1 route was drawn with an M1.e error, and the kit DRC caught it.
+- **`*.SPREAD n`** in a flip-flop's CDL records the spread that the engine's search found, so that
+  a build routes once.  Without the line, the engine tries LARGE_SPREAD = 8, 12, 16, 20 sites in turn.
+
+| cell | devices | spread | sites | kit cell (sites) | Metal2 nets | DRC | LVS | layout s (7 jobs) |
+|---|---|---|---|---|---|---|---|---|
+| budl_sdfrbn_1 | 34 | 8 | 36 | sg13g2_sdfrbp_1 (38) | 8 | 0 | match | 99 |
+| budl_sdfrbn_2 | 34 | 12 | 42 | sg13g2_sdfrbp_2 (40) | 6 | 0 | match | 68 |
+| budl_sdfsbn_1 | 36 | 8 | 35 | sg13g2_sdfrbp_1 (38) | 9 | 0 | match | 56 |
+| budl_sdfbbn_1 | 40 | 6 | 38 | sg13g2_sdfbbp_1 (35) | 12 | 0 | match | 235 |
+| budl_edfrbn_1 | 34 | 6 | 33 | sg13g2_sdfrbp_1 (38) | 7 | 0 | match | 141 |
+| budl_edfrbn_2 | 34 | 14 | 42 | sg13g2_sdfrbp_2 (40) | 7 | 0 | match | 174 |
+| budl_sedfrbn_1 | 40 | 18 | 50 | sg13g2_sdfrbp_1 (38) | 8 | 0 | match | 64 |
+
+Clock-to-Q of budl_sdfrbn_1 after extraction, against sg13g2_sdfrbp_1 (typ, CLK slew 0.0966 ns,
+the kit's seven loads):
+- rise: 0.210-1.069 ns against 0.228-1.059 ns; 8 % faster at the smallest load, up to 5 %
+  slower at the others;
+- fall: 0.232-0.848 ns against 0.210-0.873 ns; 3 % faster at the largest load, up to 17 %
+  slower at the others (0.306 against 0.262 ns at 0.0234 pF).
+
+So the target is missed after extraction; the schematic meets it (`tests/signoff/test_flipflops.py`).
+Next: wider clock inverters and slave transmission gate, and clock nets kept off long poly runs.
+
+Every mode is simulated on the extracted flip-flops (`tests/signoff/test_extracted.py`, 40
+random cycles): at tt with 0.5 ns steps, as in the schematic sign-off, and at ss with 1.0 ns
+steps.  At ss, reset to Q_N takes over 0.5 ns in the schematic too.
+
+After extraction, four flip-flops first failed at tt: edfrbn_1/_2, sdfrbn_2 and sedfrbn_1.
+- Q_N was still at 0 to 0.85 V 0.48 ns after RESET_B fell while CLK was high.
+- The slave's reset pulls s1 up through two 0.42 um pMOS in series (the clocked NAND), and
+  the extracted wiring loads s1.
+- Those two pMOS are now 0.84 um and the master's reset pMOS 0.64 um, in every flip-flop
+  with reset.
+- All pass at 0.5 ns steps since.
+
+## Before session 4
 
 ## Placement (tried, not landed)
 - Wire length is now charged column by column for every net that is still open, rather than
