@@ -31,7 +31,9 @@ tech: setup
 	$(BUDL) tech --dump > build/tech.txt 2>&1 || (cat build/tech.txt; false)
 	@tail -n 8 build/tech.txt
 
+# No flip-flop may duplicate a shipped one (function against the kit's Liberty): checked before any layout.
 cells: setup
+	PYTHONPATH=$(CURDIR) $(PY) -m budl.ffcheck
 	$(BUDL) cells -j $(JOBS)
 
 drc: setup

@@ -13,14 +13,17 @@
 //
 // Wiring and control decode: budl/shifter_model.py (the reference model).
 // Registers: module sara_dff, from a separate file (block/sara_regs_kit.v
-// holds the kit's flip-flop), so that another flip-flop drops in by file.
+// holds the kit's flip-flop, block/sara_regs_budl.v Budl's seven), so that
+// another flip-flop drops in by file.
 //
 // Timing of the dynamic versions: dyn_clk is the array's own clock, as the
 // paper's D3L_CLK and Domino_CLK (its Fig. 9): 0 precharges, 1 evaluates.
-// The registers capture on the rising edge of clk; the array precharges
-// after that edge, while the new inputs settle, and evaluates up to the
-// next one, where the output registers capture its result; precharge starts
-// only after the capture (hold).  The static version has no dyn_clk.
+// The registers capture on one edge of clk (the kit's: rising; Budl's:
+// falling); the array precharges after that edge, while the new inputs
+// settle, and evaluates up to the next one, where the output registers
+// capture its result; precharge starts only after the capture (hold).  With
+// Budl's falling-edge registers dyn_clk is clk itself, delayed for hold.
+// The static version has no dyn_clk.
 
 `ifdef SARA_D3L
   `define SARA_DYNAMIC
@@ -58,13 +61,13 @@ module sara_block (clk, rst_n, data_in, ctrl_in, data_out
   genvar i;
   generate
     for (i = 0; i < 16; i = i + 1) begin : data_reg
-      sara_dff r (.clk(clk), .rst_n(rst_n), .d(data_in[i]), .q(data[i]));
+      sara_dff #(.INDEX(i)) r (.clk(clk), .rst_n(rst_n), .d(data_in[i]), .q(data[i]));
     end
     for (i = 0; i < 6; i = i + 1) begin : ctrl_reg
-      sara_dff r (.clk(clk), .rst_n(rst_n), .d(ctrl_in[i]), .q(ctrl[i]));
+      sara_dff #(.INDEX(16 + i)) r (.clk(clk), .rst_n(rst_n), .d(ctrl_in[i]), .q(ctrl[i]));
     end
     for (i = 0; i < 16; i = i + 1) begin : out_reg
-      sara_dff r (.clk(clk), .rst_n(rst_n), .d(result[i]), .q(data_out[i]));
+      sara_dff #(.INDEX(22 + i)) r (.clk(clk), .rst_n(rst_n), .d(result[i]), .q(data_out[i]));
     end
   endgenerate
 

@@ -4,12 +4,13 @@
 //
 //   vvp sim +vectors=PATH
 //
-// Each clock cycle: the input registers capture a vector at the rising edge
-// of clk.  The dynamic versions (compiled with their SARA_* define) get
-// dyn_clk: precharge (0) from 1/8 period after that edge, evaluation (1)
-// from the falling edge of clk until 1/8 period after the next rising edge,
-// where the output registers capture the result.  The output is checked a
-// quarter period after that edge.  Prints "SARA PASS <n> vectors" or "SARA FAIL <m> of <n>".
+// Each clock cycle: the input registers capture a vector at the capture
+// edge of clk: rising, or falling when compiled with SARA_FALLING_EDGE
+// (budl.block_synth defines it for falling-edge registers).  The dynamic
+// versions (compiled with their SARA_* define) get dyn_clk: precharge (0)
+// from 1/8 period after that edge, evaluation (1) from the opposite edge
+// until 1/8 period after the next capture edge, where the output registers
+// capture the result.  The output is checked a quarter period after that edge.  Prints "SARA PASS <n> vectors" or "SARA FAIL <m> of <n>".
 `timescale 1ns/10ps
 
 module sara_tb;
@@ -36,10 +37,17 @@ module sara_tb;
 `elsif SARA_DOMINO
   `define SARA_DYNAMIC
 `endif
+`ifdef SARA_FALLING_EDGE
+  `define SARA_CAPTURE negedge
+  `define SARA_LAUNCH posedge
+`else
+  `define SARA_CAPTURE posedge
+  `define SARA_LAUNCH negedge
+`endif
 `ifdef SARA_DYNAMIC
   reg dyn_clk = 1'b0;
-  always @(negedge clk) dyn_clk <= 1'b1;
-  always @(posedge clk) dyn_clk <= #(PERIOD / 8) 1'b0;
+  always @(`SARA_LAUNCH clk) dyn_clk <= 1'b1;
+  always @(`SARA_CAPTURE clk) dyn_clk <= #(PERIOD / 8) 1'b0;
   sara_block dut (.clk(clk), .rst_n(rst_n), .data_in(data_in), .ctrl_in(ctrl_in), .data_out(data_out),
                   .dyn_clk(dyn_clk));
 `else
@@ -70,14 +78,14 @@ module sara_tb;
   initial begin
     read_vectors;
     failures = 0;
-    // Reset over two rising edges, inputs changing only mid-precharge.
+    // Reset over two capture edges, inputs changing only mid-precharge.
     #(PERIOD * 2 + PERIOD / 4) rst_n = 1'b1;
     for (i = 0; i < n + 1; i = i + 1) begin
       if (i < n) begin
         ctrl_in = control[i][5:0];
         data_in = data[i];
       end
-      @(posedge clk);  // vector i into the input registers; vector i-1 out
+      @(`SARA_CAPTURE clk);  // vector i into the input registers; vector i-1 out
       #(PERIOD / 4);
       if (i > 0 && data_out !== expected[i - 1]) begin
         failures = failures + 1;

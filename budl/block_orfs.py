@@ -38,9 +38,10 @@ class BudlViews:
     cdl: list[Path]
 
     @classmethod
-    def find(cls, lef: str, gds: str, liberty: str, registers: Path = synth.REGISTERS) -> "BudlViews":
+    def find(cls, lef: str, gds: str, liberty: str, *registers: Path) -> "BudlViews":
+        """registers: the register files of the runs (their Budl cells are looked up too)."""
         root = synth.ROOT
-        cells = synth.block_cells(registers)
+        cells = list(dict.fromkeys(c for r in registers or (synth.REGISTERS,) for c in synth.block_cells(r)))
         library_cdl = root / "cdl" / "budl.cdl"
         cdl = [library_cdl] if library_cdl.is_file() else [root / "cells" / c / f"{c}.cdl" for c in cells]
         return cls(Path(lef), {c: Path(gds.format(cell=c)) for c in cells},

@@ -2,7 +2,7 @@
 Icarus check against the reference model (budl.shifter_model).
 
 Sources are block/sara.v (one source, the version chosen by a define),
-block/sara_regs_kit.v (the registers) and block/sara.sdc (the constraints,
+block/sara_regs_kit.v or block/sara_regs_budl.v (the registers) and block/sara.sdc (the constraints,
 shared with ORFS).  Kit files are read where they lie; every output goes
 under build/block/.
 """
@@ -15,6 +15,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from budl import ffspec
 from budl.netlist import read as read_cdl
 from budl import tech as techmod
 from budl.views import verilog
@@ -25,6 +26,7 @@ BUILD = ROOT / "build" / "block"
 TOP = "sara_block"
 SOURCES = (BLOCK / "sara.v",)
 REGISTERS = BLOCK / "sara_regs_kit.v"
+BUDL_REGISTERS = BLOCK / "sara_regs_budl.v"   # the D3L version's registers: Budl's seven flip-flops among them
 SDC = BLOCK / "sara.sdc"
 TESTBENCH = BLOCK / "sara_tb.v"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -89,6 +91,39 @@ def block_cells(registers: Path = REGISTERS) -> list[str]:
     return list(BUDL_CELLS) + sorted(set(in_registers) - set(BUDL_CELLS))
 
 
+@dataclass(frozen=True)
+class Registers:
+    """The register files: the static version's with Budl's cells (the kit-only
+    mapping always has the kit's flip-flops) and the D3L version's; the In-pair
+    D3L and Domino versions keep the kit's.  BUDL_REGISTERS (Budl's falling-edge
+    registers) is the D3L version's in the gate-level checks; the routed D3L
+    block takes it with `--d3l-registers` (routed DRC-clean and simulated; its
+    LVS cross-reference still flags the open Q_N pins, reports/block.md)."""
+    static: Path = REGISTERS
+    d3l: Path = REGISTERS
+
+    def of(self, style: str, with_budl: bool = True) -> Path:
+        if style == "d3l":
+            return self.d3l
+        return self.static if style == "static" and with_budl else REGISTERS
+
+
+def cell_cdl(cell: str) -> Path:
+    return ROOT / "cells" / cell / f"{cell}.cdl"
+
+
+def register_defines(registers: Path = REGISTERS, cdl_of=cell_cdl) -> tuple[str, ...]:
+    """The testbench's define for the registers' capture edge, read from the
+    *.FF lines of the Budl flip-flops the register file instantiates (the kit's
+    are rising-edge)."""
+    cells = [c for c in block_cells(registers) if c not in BUDL_CELLS]
+    falling = {c: ffspec.from_cdl(cdl_of(c)).falling_edge for c in cells}
+    if len(set(falling.values())) > 1:
+        raise BlockError(f"{registers}:1: registers capture on both clock edges: "
+                         + ", ".join(f"{c} {'falling' if f else 'rising'}" for c, f in sorted(falling.items())))
+    return ("SARA_FALLING_EDGE",) if any(falling.values()) else ()
+
+
 def budl_models(registers: Path = REGISTERS, out_dir: Path = BUILD) -> Path:
     """verilog/budl.v if the views were written, else models of the block's
     Budl cells generated from their CDLs into build/."""
@@ -100,7 +135,7 @@ def budl_models(registers: Path = REGISTERS, out_dir: Path = BUILD) -> Path:
 
 def cell_models(cells: list[str], out: Path) -> Path:
     """Verilog models of the named Budl cells alone (Yosys reads them as black boxes)."""
-    chosen = [read_cdl(ROOT / "cells" / c / f"{c}.cdl", c) for c in cells]
+    chosen = [read_cdl(cell_cdl(c), c) for c in cells]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(verilog.library(chosen))
     return out
@@ -279,6 +314,7 @@ def simulate(netlist_or_rtl: list[Path], work: Path, defines: tuple[str, ...] = 
     work.mkdir(parents=True, exist_ok=True)
     exe, log = work / "sara_tb.vvp", work / "icarus.log"
     sources = [TESTBENCH, *netlist_or_rtl, *kit_models(), budl_models(registers)]
+    defines = (*defines, *register_defines(registers))
     run(["iverilog", "-gspecify", "-o", str(exe), "-s", "sara_tb", *[f"-D{d}" for d in defines],
          *map(str, sources)], work / "iverilog.log", "iverilog")
     out = run(["vvp", "-n", str(exe), f"+vectors={vectors}"], log, "vvp")

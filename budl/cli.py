@@ -8,6 +8,7 @@
   budl xor                                 no built cell equals a shipped cell
   budl extract [CELL...]                   Magic extraction of the built cells
   budl lib [CELL...]                       extract, characterise at typ and slow, write lib/
+                                           (named cells replace theirs in lib/)
 """
 from __future__ import annotations
 
@@ -140,7 +141,8 @@ def _cmd_extract(args) -> int:
 def _cmd_lib(args) -> int:
     """Liberty at every corner from the extracted cells: combinational and
     dynamic cells by budl.characterize, flip-flops by budl.sequential, in one
-    file per corner."""
+    file per corner.  Named cells are characterised alone and replace their
+    entries in the existing files; the other cells stay as they are."""
     from budl import characterize, ffspec, seqliberty, sequential
     names = _built(args.cells)
     tech = techmod.load()
@@ -157,16 +159,28 @@ def _cmd_lib(args) -> int:
         else:
             specs.append(characterize.budl_cell_spec(build.cdl_path(n), ex.spice, areas[n]))
     out_dir = build.ROOT / "lib"
-    for corner in characterize.CORNERS:
+    for corner in args.corner or list(characterize.CORNERS):
         start = time.time()
-        cells = characterize.characterize(specs, corner, args.jobs)
-        out = characterize.write_library(out_dir / f"{characterize.conditions(corner).library}.lib",
-                                         corner, cells)
+        library = out_dir / f"{characterize.conditions(corner).library}.lib"
+        partial = bool(args.cells or args.corner) and library.is_file()
+        out = BUILD / "lib" / library.name if partial else library
+        out.parent.mkdir(parents=True, exist_ok=True)
+        cells = characterize.characterize(specs, corner, args.jobs) if specs else []
+        characterize.write_library(out, corner, cells)
         if ff_cdls:
             ffs = sequential.characterize(ff_cdls, corner, args.jobs, netlists=ff_netlists, areas=areas)
             seqliberty.add_flipflops(out, sequential.templates(corner), characterize.header(corner), ffs)
-        print(f"{corner}: wrote {out} ({time.time() - start:.0f} s)", flush=True)
+        if partial:
+            templates = sequential.templates(corner).lines() if ff_cdls else []
+            seqliberty.merge(library, seqliberty.cells_in(out), templates)
+        print(f"{corner}: wrote {library}{' (' + ', '.join(names) + ' replaced)' if partial else ''} "
+              f"({time.time() - start:.0f} s)", flush=True)
     return 0
+
+
+def characterize_corners() -> tuple[str, ...]:
+    from budl import characterize
+    return tuple(characterize.CORNERS)
 
 
 def main(argv: list[str] | None = None) -> None:
@@ -198,6 +212,8 @@ def main(argv: list[str] | None = None) -> None:
     p = sub.add_parser("lib")
     p.add_argument("cells", nargs="*")
     p.add_argument("-j", "--jobs", type=int, default=build.default_jobs())
+    p.add_argument("--corner", action="append", choices=sorted(characterize_corners()),
+                   help="this corner only (repeatable; default: every corner)")
     p.set_defaults(func=_cmd_lib)
     args = ap.parse_args(argv)
     try:

@@ -124,7 +124,9 @@ def deck(spec: CellSpec, cond: Conditions, shapes: tuple[Shape, Shape], instance
             lines.append(f"v{node(pin, k)} {node(pin, k)} 0 {pwl(wave, shapes, cond)}")
         for out, load in inst.loads.items():
             lines.append(f"cl_{node(out, k)} {node(out, k)} 0 {load:.6g}p")
-    lines.append(f".tran 1p {stop_ns:.6g}n 0 {tmax_ns:.3g}n")
+    # Print step = maximum step: a 1 ps print step made a 50 ns clock-to-output run of an
+    # extracted flip-flop 7.6 times slower, with every measure the same to the last digit.
+    lines.append(f".tran {tmax_ns:.3g}n {stop_ns:.6g}n 0 {tmax_ns:.3g}n")
     return "\n".join(lines + measures) + "\n"
 
 

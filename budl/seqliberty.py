@@ -20,24 +20,28 @@ import numpy as np
 from budl import liberty
 from budl.liberty import _cell_lines, _header_lines, _num, _row
 
-CONSTRAINT_TEMPLATE = "budl_constraint_4x4"
-MPW_TEMPLATE = "budl_mpw_4x4"
-
-
 @dataclass(frozen=True)
 class Templates:
     constrained: tuple[float, ...]   # index_1 of constraint tables: constrained pin slew (ns)
     related: tuple[float, ...]       # index_2: related (clock) pin slew
     pulse: tuple[float, ...]         # index_1 of min_pulse_width tables: the pulsed pin's slew
 
+    @property
+    def constraint_name(self) -> str:
+        return f"budl_constraint_{len(self.constrained)}x{len(self.related)}"
+
+    @property
+    def mpw_name(self) -> str:
+        return f"budl_mpw_{len(self.pulse)}"
+
     def lines(self) -> list[str]:
-        return [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+        return [f"  lu_table_template ({self.constraint_name}) {{",
                 "    variable_1 : constrained_pin_transition;",
                 "    variable_2 : related_pin_transition;",
                 f'    index_1 ("{_row(self.constrained)}");',
                 f'    index_2 ("{_row(self.related)}");',
                 "  }",
-                f"  lu_table_template ({MPW_TEMPLATE}) {{",
+                f"  lu_table_template ({self.mpw_name}) {{",
                 "    variable_1 : constrained_pin_transition;",
                 f'    index_1 ("{_row(self.pulse)}");',
                 "  }"]
@@ -139,7 +143,7 @@ def _cell(c: FFCellData, h: liberty.Header, t: Templates) -> list[str]:
             out += ["      timing () {", f'        related_pin : "{con.related_pin}";',
                     f"        timing_type : {con.timing_type};"]
             pulse = con.timing_type == "min_pulse_width"
-            template, index = (MPW_TEMPLATE, [t.pulse]) if pulse else (CONSTRAINT_TEMPLATE, [t.constrained, t.related])
+            template, index = (t.mpw_name, [t.pulse]) if pulse else (t.constraint_name, [t.constrained, t.related])
             for kind in ("rise_constraint", "fall_constraint"):
                 if kind in con.tables:
                     out += _table(kind, template, index, con.tables[kind], "        ")
@@ -160,13 +164,8 @@ def library_text(header: liberty.Header, templates: Templates, combinational: li
     return "\n".join(lines) + "\n"
 
 
-def add_flipflops(path: str | Path, templates: Templates, header: liberty.Header,
-                  flipflops: list[FFCellData]) -> Path:
-    """Add flip-flops, and the constraint templates they use, to a Liberty
-    file written by budl.characterize (its cells stay as they are): the
-    templates before the first cell, the flip-flops among the cells in name
-    order.  Written through a temporary file."""
-    path = Path(path)
+def _split(path: Path) -> tuple[list[str], list[tuple[str, list[str]]]]:
+    """A Liberty file written by Budl: the lines before its first cell, and (name, lines) of each cell."""
     lines = path.read_text().rstrip("\n").split("\n")
     if lines[-1] != "}":
         raise liberty.LibertyError(f"{path}: does not end with the library's closing brace")
@@ -180,11 +179,35 @@ def add_flipflops(path: str | Path, templates: Templates, header: liberty.Header
             end += 1
         cells.append((body[k].split("(")[1].split(")")[0], body[k:end]))
         k = end
-    cells += [(c.name, _cell(c, header, templates)) for c in flipflops]
-    out = body[:first] + templates.lines()
+    return body[:first], cells
+
+
+def cells_in(path: str | Path) -> list[tuple[str, list[str]]]:
+    return _split(Path(path))[1]
+
+
+def merge(path: str | Path, new_cells: list[tuple[str, list[str]]], template_lines: list[str]) -> Path:
+    """Put cells (name, Liberty lines) into a Liberty file written by Budl, in
+    name order, replacing any cell of the same name; the other cells stay as
+    they are, the templates go before the first cell (once).  Written through
+    a temporary file."""
+    path = Path(path)
+    head, cells = _split(path)
+    replaced = {name for name, _ in new_cells}
+    cells = [c for c in cells if c[0] not in replaced] + list(new_cells)
+    if "\n".join(template_lines) in "\n".join(head):
+        template_lines = []
+    out = head + template_lines
     for _, cell_lines in sorted(cells, key=lambda c: c[0]):
         out += cell_lines
     tmp = path.with_suffix(".tmp")
     tmp.write_text("\n".join(out + ["}"]) + "\n")
     tmp.replace(path)
     return path
+
+
+def add_flipflops(path: str | Path, templates: Templates, header: liberty.Header,
+                  flipflops: list[FFCellData]) -> Path:
+    """Add flip-flops, and the constraint templates they use, to a Liberty
+    file written by budl.characterize (budl.seqliberty.merge)."""
+    return merge(path, [(c.name, _cell(c, header, templates)) for c in flipflops], templates.lines())

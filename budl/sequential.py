@@ -8,10 +8,10 @@ What is measured, per cell and corner (typ: tt 1.20 V 25 C, slow: ss 1.08 V 125 
   load grid, in one representative sensitising state (the first data
   assignment, in port order, that loads the state);
 - setup and hold of every data pin (both edges), recovery and removal of
-  every asynchronous pin, on the kit's 4 x 4 constraint grid (constrained
-  pin slew x clock slew);
+  every asynchronous pin, on the GRID_POINTS of the kit's 4 x 4 constraint
+  grid (constrained pin slew x clock slew);
 - minimum pulse width of both clock levels and of each asynchronous pin's
-  active level, on the kit's 4-point grid (the pulsed pin's slew);
+  active level, on the same points of the kit's pulse-width grid;
 - input capacitance, leakage in four states (clock level x stored value).
 
 Criteria (one each, stated in docs/flipflops.md):
@@ -53,6 +53,14 @@ from budl.spice import SimulationError, simulate
 
 KIT_CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 KIT_MPW_TEMPLATE = "mpw_CONSTRAINT_4x4"
+# Constraint and pulse-width tables are measured at the kit grid's first two
+# index values (0.0186 and 0.516 ns: 2 x 2, 2), not on its whole 4 x 4 grid.
+# A point is a bisection of 9 to 14 ngspice runs on an extracted flip-flop:
+# about 15 s at these slews, 85 s at the kit's 2.5 ns, whose runs span 67 ns.
+# The whole grid for seven flip-flops at two corners is about 30 CPU-hours on
+# this machine, these points about 6.  Clock and data slews beyond 0.516 ns
+# are extrapolated by STA (docs/flipflops.md).
+GRID_POINTS = (0, 1)
 DELAY_FACTOR = 1.10        # pass: delay within 10 % of nominal
 DEVIATION = 0.10           # `holds_output` pass: output within 10 % of the supply of its level
 TOLERANCE_NS = 0.003
@@ -61,8 +69,16 @@ SECANT_GUARD = 0.1  # a regula falsi step lands at least this fraction of the br
 FIRST_BRACKET_NS, FIRST_BRACKET_PER_SLEW = 0.4, 0.8  # first search bracket: +-(a + b * (sum of the two slews))
 SETTLE_NS = 1.0            # quiet time after the slowest edge's tail
 ENERGY_WINDOW = (0.25, 0.6)  # energy of an edge: from this fraction of a spacing before it to this after
-OUTPUT_SETTLE_NS = 6.0     # added to the spacing of delay runs: the largest load's output edge
+# Added to the spacing of delay runs: the largest load's output edge.  6 ns left
+# budl_sdfrbn_1's Q at 97.9 % of the supply with 0.3 pF at ss (settled means 98 %).
+OUTPUT_SETTLE_NS = 8.0
 TMAX_MIN_NS, TMAX_MAX_NS = 0.002, 0.02
+# Clock-to-output runs span 5 edges of 9 ns or more: at the smallest slew (18.6 ps,
+# a 2 ps step) one took 471 s.  Measured on budl_sdfrbn_1 (typ, 14 outputs x loads),
+# a 10 ps step gives every delay within 0.05 %, every slew within 1.7 ps and every
+# edge's charge within 0.16 % of the 2 ps run, in a fifth of the time: the input's
+# PWL breakpoints and the truncation error still set the steps along the edges.
+OUTPUT_TMAX_MIN_NS = 0.01
 # Constraint runs: measured on budl_sdfrbn_1 (setup, hold, pulse width at the smallest slews,
 # setup at 1.263 ns clock slew), a 10 ps maximum step moves the limits by at most 1 ps against
 # 2 ps steps and runs 2-4x faster; the PWL breakpoints still resolve the fast edges.
@@ -82,8 +98,10 @@ def templates(corner: str) -> seqliberty.Templates:
     mpw = lib.get("lu_table_template", KIT_MPW_TEMPLATE)
     if grid is None or mpw is None:
         raise CharacterizeError(f"{where}: no {KIT_CONSTRAINT_TEMPLATE} or {KIT_MPW_TEMPLATE} template")
-    return seqliberty.Templates(tuple(liberty.index(grid, 1)), tuple(liberty.index(grid, 2)),
-                                tuple(liberty.index(mpw, 1)))
+    def pick(values: list[float]) -> tuple[float, ...]:
+        return tuple(values[k] for k in GRID_POINTS)
+    return seqliberty.Templates(pick(liberty.index(grid, 1)), pick(liberty.index(grid, 2)),
+                                pick(liberty.index(mpw, 1)))
 
 
 @lru_cache(maxsize=None)
@@ -431,7 +449,7 @@ class OutputJob:
                           f".measure tran qdd{e}_{k} integ i(vdd_{k}) from={start:.6g}n to={stop:.6g}n",
                           f".measure tran qss{e}_{k} integ i(vss_{k}) from={start:.6g}n to={stop:.6g}n",
                           f".measure tran v{e}_{k} find v({y}) at={stop:.6g}n"]
-        return deck(self.spec, c, self.shapes, instances, end, lines, tmax(c, self.slew))
+        return deck(self.spec, c, self.shapes, instances, end, lines, max(tmax(c, self.slew), OUTPUT_TMAX_MIN_NS))
 
     def run(self) -> dict[str, float]:
         m = simulate(self.deck(), self.run_dir, self.cond.mos, name="outputs")

@@ -38,11 +38,23 @@ class ArcPoint:
 
 
 @dataclass
+class ConstraintPoint:
+    """A flip-flop's timing check at its table's first point (the smallest slews)."""
+    pin: str
+    check: str              # setup_falling, hold_rising, recovery_*, removal_*, min_pulse_width
+    rise: float             # ns; nan where the table is absent
+    fall: float
+
+
+@dataclass
 class CornerNumbers:
     corner: str                              # e.g. "typ 1.20 V 25 C"
     pin_caps: dict[str, float]               # pF
     arcs: list[ArcPoint] = field(default_factory=list)
     leakage: float | None = None             # nW, mean over the input states
+    constraints: list[ConstraintPoint] = field(default_factory=list)
+
+CHECKS = ("setup", "hold", "recovery", "removal", "min_pulse_width")
 
 
 LEAKAGE_UNITS_NW = {"1pW": 1e-3, "1nW": 1.0, "1uW": 1e3}
@@ -50,7 +62,10 @@ LOAD_VARIABLE = "total_output_net_capacitance"
 
 
 def _lookup(lib: liberty.Group, table: liberty.Group, slew: float, load: float, where: str) -> float:
-    """Bilinear interpolation of a 2-D table at (input slew, output load)."""
+    """Bilinear interpolation of a 2-D table at (input slew, output load); a
+    scalar table (Liberty's built-in `scalar` template) is its one value."""
+    if table.name == "scalar":
+        return float(liberty.table_values(table, where).flat[0])
     template = lib.get("lu_table_template", table.name) or lib.get("power_lut_template", table.name)
     indexes = []
     for n in (1, 2):
@@ -100,6 +115,14 @@ def corner_numbers(lib_path: str | Path, cell_name: str, points: list[tuple[floa
                 arcs.append(ArcPoint(rel, out.name, slew, load,
                                      *(value(timing, k) for k in liberty.TIMING_TABLES),
                                      *(value(power, k) for k in liberty.POWER_TABLES)))
+    constraints = []
+    for pin in (p for p in pins if p.attrs.get("direction") == "input"):
+        for g in pin.all("timing"):
+            check = g.attrs.get("timing_type", "")
+            if check.startswith(CHECKS):
+                first = {t.kind: float(liberty.table_values(t, where).flat[0]) for t in g.groups}
+                constraints.append(ConstraintPoint(pin.name, check, first.get("rise_constraint", float("nan")),
+                                                   first.get("fall_constraint", float("nan"))))
     unit = lib.attrs.get("leakage_power_unit", "1pW")
     if unit not in LEAKAGE_UNITS_NW:
         raise liberty.LibertyError(f"{where}: leakage_power_unit {unit} is not one of {', '.join(LEAKAGE_UNITS_NW)}")
@@ -109,7 +132,7 @@ def corner_numbers(lib_path: str | Path, cell_name: str, points: list[tuple[floa
         states = [float(g.attrs["value"]) for g in cell.all("leakage_power")]
         leak = float(np.mean(states)) if states else None
     return CornerNumbers(label or Path(lib_path).stem, caps, arcs,
-                         None if leak is None else leak * LEAKAGE_UNITS_NW[unit])
+                         None if leak is None else leak * LEAKAGE_UNITS_NW[unit], constraints)
 
 
 def render_png(gds: str | Path, cell_name: str, out: str | Path) -> Path:
@@ -236,6 +259,14 @@ def page(cell: netlist.Cell, gds: str | Path, png_name: str, corners: list[Corne
         rows = [r for c in corners for r in _arc_rows(c, c.corner)]
         rows += [r for c in shipped_corners for r in _arc_rows(c, c.corner)]
         lines += _table(ARC_HEAD, rows)
+        checks = [(c.corner, k) for c in list(corners) + list(shipped_corners) for k in c.constraints]
+        if checks:
+            lines += ["", "## Timing checks", "",
+                      "At each table's first point (the kit grid's smallest slews, constrained pin and clock); "
+                      "Budl's flip-flops check against the falling clock edge, the kit's against the rising one.", ""]
+            lines += _table(["corner", "pin", "check", "rise ps", "fall ps"],
+                            [[corner, k.pin, k.check, _fmt(k.rise, 1e3, 0), _fmt(k.fall, 1e3, 0)]
+                             for corner, k in checks])
         leak = [c for c in corners if c.leakage is not None]
         if leak:
             lines += ["", "Leakage (mean over input states): " +

@@ -4,7 +4,8 @@ simulates correctly in Icarus against the reference model's vectors, and
 the same testbench fails a netlist of a wrong shifter.  Then ORFS: the
 kit-only block to the final GDS, signed off by the kit's DRC and LVS and
 simulated, each check shown to fail on a planted fault; every version with
-Budl's cells (static, D3L, In-pair D3L, Domino) the same way to the final GDS."""
+Budl's cells (static, D3L, In-pair D3L, Domino) the same way to the final GDS,
+with the kit's registers (Budl's flip-flops in the routed block: reports/block.md)."""
 from __future__ import annotations
 
 import re
@@ -18,6 +19,7 @@ from budl import checks
 from budl import shifter_model
 
 LIBS = synth.Libraries.find(str(synth.ROOT / "lib" / "budl_{corner}.lib"))
+REGISTERS = synth.Registers()
 
 
 def test_vectors_are_the_models():
@@ -37,8 +39,13 @@ def test_static_gate_level_matches_model(tmp_path, with_budl, keep_qmux):
 
 @pytest.mark.parametrize("style", ["d3l", "d3lin", "domino"])
 def test_dynamic_gate_level_matches_model(tmp_path, style):
-    mapping = synth.synthesize(style, LIBS, True, False, out_dir=tmp_path / "synth")
-    sim = synth.simulate([mapping.netlist], tmp_path / "sim", synth.STYLES[style])
+    """The dynamic versions, the D3L one with Budl's falling-edge registers (all seven
+    flip-flops among them); every register cell is mapped."""
+    regs = synth.Registers(d3l=synth.BUDL_REGISTERS).of(style)
+    mapping = synth.synthesize(style, LIBS, True, False, out_dir=tmp_path / "synth", registers=regs)
+    assert set(synth.block_cells(regs)) - set(synth.BUDL_CELLS) <= set(mapping.cells), \
+        f"{style}: not every register cell of {regs} was mapped: {sorted(mapping.cells)}"
+    sim = synth.simulate([mapping.netlist], tmp_path / "sim", synth.STYLES[style], registers=regs)
     assert sim.passed, f"{sim.summary} (log {sim.log})"
 
 
@@ -57,7 +64,7 @@ def test_testbench_catches_a_wrong_shifter(tmp_path):
 
 BUDL_RUNS = list(synth.STYLES)
 VIEWS = orfs.BudlViews.find(str(synth.ROOT / "lef" / "budl.lef"), str(synth.ROOT / "build" / "gds" / "{cell}.gds"),
-                            str(synth.ROOT / "lib" / "budl_{corner}.lib"))
+                            str(synth.ROOT / "lib" / "budl_{corner}.lib"), REGISTERS.static, REGISTERS.d3l)
 
 
 def wrong_connection(netlist: Path, out: Path) -> Path:
@@ -127,14 +134,15 @@ def test_budl_block_signs_off(tmp_path, style):
     errors, LVS against the routed netlist with Budl's CDL, the routed netlist in Icarus;
     and Icarus fails it with one wrong connection.  (The planted DRC and LVS faults of the
     kit-only block prove those checks; this one proves the testbench on Budl's netlist.)"""
-    missing = VIEWS.missing(orfs.cells_of(style, "budl"))
+    regs = REGISTERS.of(style)
+    missing = VIEWS.missing(orfs.cells_of(style, "budl", regs))
     assert not missing, f"Budl views missing: {missing}"
-    run = orfs.run_flow(style, "budl", VIEWS)
+    run = orfs.run_flow(style, "budl", VIEWS, regs)
     print(f"{run.name}: {run.seconds}")
     assert not run.problem, run.problem
     assert run.drc_errors == 0, f"{run.name}: {run.drc_errors} DRC errors"
     assert run.lvs_match, f"{run.name}: {run.lvs_reasons}"
     assert run.simulation.startswith("SARA PASS"), run.simulation
     sim = synth.simulate([wrong_connection(run.results / "6_final.v", tmp_path / "wrong.v")], tmp_path / "sim",
-                         synth.STYLES[style])
+                         synth.STYLES[style], registers=regs)
     assert sim.summary.startswith("SARA FAIL"), f"a wrong connection passed Icarus: {sim.summary}"

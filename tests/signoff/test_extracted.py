@@ -23,7 +23,7 @@ CELLS = build.cell_names()
 FLIPFLOPS = [c for c in CELLS if ffspec.is_flipflop(build.cdl_path(c))]
 DYNAMIC = [c for c in CELLS if netlist.read(build.cdl_path(c)).precharge]
 STATIC = [c for c in CELLS if c not in DYNAMIC + FLIPFLOPS]
-# Cells whose Liberty is committed: the flip-flops' is not yet (issue 5).
+# Cells whose Liberty tables are checked by one re-simulated point of a combinational arc.
 CHARACTERISED = [c for c in CELLS if c not in FLIPFLOPS]
 
 
@@ -124,8 +124,14 @@ def _state(when: str) -> dict[str, int]:
     return {t.lstrip("!"): 0 if t.startswith("!") else 1 for t in re.split(r"\s*&\s*", when.strip("()\" ")) if t}
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-@pytest.mark.parametrize("name", FLIPFLOPS)
+# At ss the sequence runs twice as long: every flip-flop at tt, and at ss the two
+# that hold every function between them (set with reset; scan with enable), so that
+# the sign-off fits CI's 60 minutes on two cores (all seven at ss: about 16 CPU-minutes).
+FF_CORNERS = [(n, "typ") for n in FLIPFLOPS] + [(n, "slow") for n in FLIPFLOPS
+                                                 if n in ("budl_sdfbbn_1", "budl_sedfrbn_1")]
+
+
+@pytest.mark.parametrize("name,corner", FF_CORNERS)
 def test_extracted_flipflop_works_in_every_mode(name, corner, extracted, tmp_path):
     """The extracted flip-flop through the schematic sign-off's sequence (capture on
     the falling edge, scan shift, enable hold, set/reset in both clock phases)."""
@@ -158,6 +164,85 @@ def test_one_arc_per_cell_resimulated_within_10_percent(name, corner, extracted,
                                       _state(timing.attrs["when"]), slews[i], loads[j], tmp_path)
     want = values[i][j]
     assert abs(got[table.kind] - want) <= 0.10 * want, f"{name} {table.kind}: {got[table.kind]:.4f} vs {want:.4f} ns"
+
+
+def _sub(group, kind: str):
+    """The first subgroup of a kind (tables are named after their template, not looked up by name)."""
+    return next((g for g in group.groups if g.kind == kind), None)
+
+
+def _ff_timing(lib, name: str, pin: str, timing_type: str):
+    cell = lib.get("cell", name)
+    assert cell is not None, f"no {name} in the committed Liberty"
+    group = cell.get("pin", pin)
+    assert group is not None, f"{name}: no pin {pin} in the committed Liberty"
+    found = [g for g in group.all("timing") if g.attrs.get("timing_type") == timing_type]
+    assert found, f"{name}/{pin}: no {timing_type} timing in the committed Liberty"
+    return found[0]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("name", FLIPFLOPS)
+def test_flipflop_liberty_resimulated_within_10_percent(name, corner, extracted, tmp_path):
+    """Two committed numbers of each flip-flop, re-simulated on the rebuilt,
+    re-extracted cell: Q's clock-to-output delay (rise and fall) at the middle
+    slew and load, and D's rising setup at the constraint grid's first point
+    (within 10 %, or the search tolerance plus 10 ps for a setup near zero)."""
+    from budl import ffsim, sequential
+    lib = liberty.read(LIBS[corner])
+    cdl = str(build.cdl_path(name))
+    ff = sequential.flipflop(cdl)
+    cond = characterize.conditions(corner)
+    shapes = characterize.predriver_shapes(corner, str(tmp_path))
+    spec = ffsim.cell_spec(ff, cdl, extracted[name])
+    edge = sequential.edge_word(ff)
+
+    arc = _ff_timing(lib, name, "Q", f"{edge}_edge")
+    slews, loads = liberty.index(_sub(arc, "cell_rise"), 1), liberty.index(_sub(arc, "cell_rise"), 2)
+    i, j = len(slews) // 2, len(loads) // 2
+    job = sequential.OutputJob(cdl, spec, cond, shapes, ff.clock, slews[i], (loads[j],), str(tmp_path / "ckq"))
+    m = job.run()
+    _, edges, _, _ = job.plan()
+    for e, (_, _, state) in enumerate(edges, 1):
+        kind = "cell_rise" if sequential.output_level(ff, "Q", state) else "cell_fall"
+        want, got = liberty.table_values(_sub(arc, kind))[i][j], m[f"d{e}_0"] * 1e9   # Q's instance comes first
+        assert abs(got - want) <= 0.10 * want, f"{name} {kind}: {got:.4f} vs committed {want:.4f} ns"
+        assert abs(got - want / 2) > 0.10 * want / 2, "a halved committed delay would pass"  # planted fault
+
+    setup = _sub(_ff_timing(lib, name, "D", f"setup_{edge}"), "rise_constraint")
+    pin_slews, clock_slews = liberty.index(setup, 1), liberty.index(setup, 2)
+    job = sequential.ConstraintJob(cdl, spec, cond, shapes, "setup", "D", True, pin_slews[0], clock_slews[0],
+                                   str(tmp_path / "setup"))
+    want, got = liberty.table_values(setup)[0][0], job.run()["value"]
+    allowed = max(0.10 * abs(want), sequential.TOLERANCE_NS + 0.010)
+    assert abs(got - want) <= allowed, f"{name} setup D rise: {got:.4f} vs committed {want:.4f} ns"
+    assert abs(got - (want - 0.05)) > allowed, "a setup 50 ps too short would pass"  # planted fault
+
+
+def test_flipflop_liberty_has_every_constraint():
+    """Both committed Liberty files: each flip-flop's ff group, a clock-to-output arc of
+    each output on the active edge, setup and hold of every next-state input (rise and
+    fall), recovery and removal of every asynchronous pin, minimum pulse widths."""
+    from budl import sequential
+    for corner, path in LIBS.items():
+        lib = liberty.read(path)
+        for name in FLIPFLOPS:
+            ff = sequential.flipflop(str(build.cdl_path(name)))
+            edge = sequential.edge_word(ff)
+            cell = lib.get("cell", name)
+            assert cell is not None and cell.all("ff"), f"{path}: no ff group in {name}"
+            for out in ff.outputs:
+                assert _sub(_ff_timing(lib, name, out, f"{edge}_edge"), "cell_fall") is not None
+            for pin in ff.data_pins:
+                for kind in ("setup", "hold"):
+                    t = _ff_timing(lib, name, pin, f"{kind}_{edge}")
+                    assert _sub(t, "rise_constraint") is not None and _sub(t, "fall_constraint") is not None, \
+                        f"{path}: {name}/{pin} {kind}"
+            for pin in ff.async_pins:
+                for kind in ("recovery", "removal"):
+                    _ff_timing(lib, name, pin, f"{kind}_{edge}")
+                _ff_timing(lib, name, pin, "min_pulse_width")
+            _ff_timing(lib, name, ff.clock, "min_pulse_width")
 
 
 def test_opensta_times_a_netlist_of_the_cells(tmp_path):

@@ -5,7 +5,8 @@
   phases and held across clock edges (and, for the set-reset cell, both at once);
   outputs at the rails at every sample and without glitches between samples
   that expect the same level;
-- planted fault: D and SCD swapped in the scan-enable flip-flop must fail;
+- planted fault: D and SCD swapped in the scan-enable flip-flop must fail, in
+  ngspice and in the kit's LVS of the built layout;
 - the characteriser's criterion on one setup and one hold point, and the
   clock-to-Q target against the kit's sg13g2_sdfrbp_1 at the same load.
 """
@@ -68,11 +69,23 @@ def required(ff: ffspec.FlipFlop) -> set[str]:
 
 
 @pytest.mark.parametrize("path", FLIPFLOPS, ids=lambda p: p.stem)
+def test_the_sequence_covers_every_mode(path):
+    """The random sequence that this test and the extracted sign-off
+    (tests/signoff/test_extracted.py) simulate exercises every mode of each cell."""
+    ff = ffspec.from_cdl(path)
+    steps = ffspec.random_steps(ff, CYCLES, SEED)
+    assert required(ff) <= coverage(ff, steps), f"the sequence misses {required(ff) - coverage(ff, steps)}"
+
+
+# In ngspice from the hand CDL: the two cells that hold every function between them (set
+# with reset; scan with enable).  Every cell runs the same sequence after extraction, which
+# is the sign-off; the schematic runs of all seven cost CI's two cores about 3 minutes more.
+@pytest.mark.parametrize("path", [p for p in FLIPFLOPS if p.stem in ("budl_sdfbbn_1", "budl_sedfrbn_1")],
+                         ids=lambda p: p.stem)
 def test_every_mode_in_ngspice(path, typ):
     cond, shapes, root = typ
     ff = ffspec.from_cdl(path)
     steps = ffspec.random_steps(ff, CYCLES, SEED)
-    assert required(ff) <= coverage(ff, steps), f"the sequence misses {required(ff) - coverage(ff, steps)}"
     run = ffsim.functional_steps(ff, steps, STEP_NS, SLEW_NS)
     assert ffsim.run_functional(ff, ffsim.cell_spec(ff, path), cond, shapes, run, root / ff.name) == []
 
@@ -96,6 +109,20 @@ def test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail(tmp_path, typ):
     run = ffsim.functional_steps(ff, ffspec.random_steps(ff, CYCLES, SEED), STEP_NS, SLEW_NS)
     errors = ffsim.run_functional(ff, ffsim.cell_spec(ff, bad), cond, shapes, run, root / "swapped")
     assert errors and all("budl_sedfrbn_1: Q" in e or "budl_sedfrbn_1: Q_N" in e for e in errors)
+
+
+def test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs(tmp_path):
+    """The built layout of budl_sedfrbn_1 against its hand CDL with D and SCD
+    swapped on the devices: the kit's LVS must refuse it (and accept the CDL)."""
+    from budl import checks
+    gds = REPO / "build" / "gds" / "budl_sedfrbn_1.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} missing: run make cells first")
+    good = REPO / "cells" / "budl_sedfrbn_1" / "budl_sedfrbn_1.cdl"
+    bad = tmp_path / good.name
+    bad.write_text(_swap_d_and_scd(good.read_text()))
+    assert checks.run_lvs(gds, good, "budl_sedfrbn_1", tmp_path / "good").match
+    assert not checks.run_lvs(gds, bad, "budl_sedfrbn_1", tmp_path / "swapped").match
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])

@@ -6,6 +6,8 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
+import pytest
+
 from budl import block, block_orfs, block_synth
 
 
@@ -70,3 +72,36 @@ def test_missing_views_name_files_and_cells(tmp_path):
     assert any(m.startswith("budl_d3lqmux_1 in") and m.endswith("budl.lef") for m in missing)
     assert block_orfs.cells_of("static", "kit") == []
     assert "budl_d3lif_1" in block_orfs.cells_of("d3l", "budl")
+
+
+def test_registers_choose_the_testbench_edge(tmp_path):
+    """The kit's registers capture on the rising edge, Budl's on the falling one;
+    a register file mixing both is refused, naming the file."""
+    assert block_synth.register_defines(block_synth.REGISTERS) == ()
+    assert block_synth.register_defines(block_synth.BUDL_REGISTERS) == ("SARA_FALLING_EDGE",)
+    regs = block_synth.Registers(d3l=block_synth.BUDL_REGISTERS)
+    assert regs.of("static", False) == regs.of("static") == regs.of("domino") == block_synth.REGISTERS
+    assert regs.of("d3l") == block_synth.BUDL_REGISTERS
+    # The D3L version's registers hold every one of Budl's flip-flops.
+    from budl import build, ffspec
+    flipflops = {c for c in build.cell_names() if ffspec.is_flipflop(build.cdl_path(c))}
+    assert flipflops and flipflops <= set(block_synth.block_cells(block_synth.BUDL_REGISTERS))
+    # budl_sdfrbn_1 with its clock phases exchanged: a rising-edge flip-flop.
+    rising = Path(__file__).resolve().parents[1] / "cases" / "flipflops" / "dup_sdfrbp.cdl"
+    mixed = tmp_path / "mixed.v"
+    mixed.write_text("module sara_dff (c, d, q);\n  input c, d;\n  output q;\n"
+                     "  budl_sdfrbn_1 a (.CLK(c), .D(d), .Q(q));\n  budl_dup_sdfrbp b (.CK(c), .DI(d));\nendmodule\n")
+    cdl_of = lambda c: rising if c == "budl_dup_sdfrbp" else block_synth.cell_cdl(c)
+    with pytest.raises(block_synth.BlockError, match=r"mixed.v:1: .*budl_dup_sdfrbp rising, budl_sdfrbn_1 falling"):
+        block_synth.register_defines(mixed, cdl_of)
+
+
+def test_falling_edge_registers_pass_only_with_their_testbench_timing(tmp_path):
+    """RTL with Budl's registers in Icarus: the testbench timed to the falling edge
+    passes; timed to the kit's rising edge (the define left out) it fails."""
+    regs = block_synth.BUDL_REGISTERS
+    sources = [*block_synth.SOURCES, regs]
+    good = block_synth.simulate(sources, tmp_path / "good", ("SARA_D3L",), registers=regs)
+    assert good.passed, good.summary
+    wrong = block_synth.simulate(sources, tmp_path / "wrong", ("SARA_D3L",), registers=block_synth.REGISTERS)
+    assert wrong.summary.startswith("SARA FAIL"), wrong.summary

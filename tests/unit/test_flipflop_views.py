@@ -147,13 +147,17 @@ endmodule
 def test_constraint_templates_come_from_the_kit():
     t = sequential.templates("typ")
     assert t.constrained == t.related == t.pulse
-    assert len(t.constrained) == 4 and t.constrained[0] == pytest.approx(0.0186)
+    # the kit grid's first two points (sequential.GRID_POINTS)
+    assert len(t.constrained) == len(sequential.GRID_POINTS) and t.constrained[0] == pytest.approx(0.0186)
+    assert t.constrained[-1] == pytest.approx(0.51636)
+    assert t.constraint_name == "budl_constraint_2x2" and t.mpw_name == "budl_mpw_2"
 
 
 def _cell_data() -> seqliberty.FFCellData:
     ff = _ff("budl_sdfrbn_1")
     grid = np.arange(49.0).reshape(7, 7) / 100
-    con = np.arange(16.0).reshape(4, 4) / 100
+    n = len(sequential.GRID_POINTS)
+    con = np.arange(float(n * n)).reshape(n, n) / 100
     pin = liberty.InputPin
     inputs = [seqliberty.FFInput(pin("CLK", 0.002, 0.002, (0.002, 0.002), (0.002, 0.002)), True,
                                  [seqliberty.Constraint("CLK", "min_pulse_width",
@@ -183,11 +187,12 @@ def test_liberty_writer_reads_back():
     kinds = {t.attrs["timing_type"] for t in d.all("timing")}
     assert kinds == {"setup_falling", "hold_falling"}
     setup = next(t for t in d.all("timing") if t.attrs["timing_type"] == "setup_falling")
-    assert liberty.table_values(setup.all("rise_constraint")[0]).shape == (4, 4)
+    n = len(sequential.GRID_POINTS)
+    assert liberty.table_values(setup.all("rise_constraint")[0]).shape == (n, n)
     assert cell.get("pin", "CLK").attrs["clock"] == "true"
     q = cell.get("pin", "Q")
     assert {t.attrs["timing_type"] for t in q.all("timing")} == {"falling_edge", "clear"}
-    assert lib.get("lu_table_template", seqliberty.CONSTRAINT_TEMPLATE) is not None
+    assert lib.get("lu_table_template", sequential.templates("typ").constraint_name) is not None
     nums = liberty.numbers(lib)
     assert nums[("budl_sdfrbn_1", "Q", "CLK", "", "cell_rise")].shape == (7, 7)
 
@@ -229,10 +234,15 @@ def test_flipflops_join_a_characterised_library(tmp_path):
     lib = liberty.parse(lib_file.read_text(), str(lib_file))
     names = [c.args[0] for c in lib.all("cell")]
     assert names == sorted(names) and "budl_sdfrbn_1" in names and "budl_qmux_1" in names
-    assert lib.get("lu_table_template", seqliberty.CONSTRAINT_TEMPLATE) is not None
+    assert lib.get("lu_table_template", sequential.templates("typ").constraint_name) is not None
     before = liberty.numbers(liberty.parse(committed.read_text(), str(committed)))
     after = liberty.numbers(lib)
-    assert all(np.array_equal(after[k], v) for k, v in before.items())
+    assert all(np.array_equal(after[k], v) for k, v in before.items() if k[0] != "budl_sdfrbn_1")
+    # Adding it again replaces it: one cell of the name, one set of templates.
+    seqliberty.add_flipflops(lib_file, sequential.templates("typ"), characterize.header("typ"), [_cell_data()])
+    again = liberty.parse(lib_file.read_text(), str(lib_file))
+    assert [c.args[0] for c in again.all("cell")] == names
+    assert len(again.all("lu_table_template")) == len(lib.all("lu_table_template"))
     broken = tmp_path / "broken.lib"
     broken.write_text(committed.read_text().rstrip().rstrip("}"))
     with pytest.raises(liberty.LibertyError):

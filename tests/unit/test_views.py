@@ -382,6 +382,19 @@ def test_corner_numbers_of_kit_cell():
     assert set(c.pin_caps) == {"A1", "A2", "B1", "B2"}
 
 
+def test_corner_numbers_of_a_kit_flipflop_carry_its_checks():
+    """sg13g2_sdfrbp_1: its timing checks at the first table point, its scalar
+    internal-power tables read as their one value, and the datasheet lists them."""
+    lib = techmod.kit_path("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+    c = datasheet.corner_numbers(lib, "sg13g2_sdfrbp_1", [(0.0966, 0.0234)], "kit")
+    checks = {(k.pin, k.check): k for k in c.constraints}
+    assert {("D", "setup_rising"), ("D", "hold_rising"), ("RESET_B", "recovery_rising"),
+            ("RESET_B", "removal_rising"), ("CLK", "min_pulse_width")} <= set(checks)
+    assert checks[("D", "setup_rising")].rise == pytest.approx(0.19317)
+    reset = next(a for a in c.arcs if a.related_pin == "RESET_B" and a.pin == "Q")
+    assert reset.rise_power == 0.0
+
+
 def test_kit_widths_read_at_run_time():
     assert datasheet.kit_widths(["sg13g2_a22oi_1", "sg13g2_inv_1"]) == {"sg13g2_a22oi_1": 2.88, "sg13g2_inv_1": 1.44}
 

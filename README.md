@@ -26,13 +26,19 @@ mirrored row), `make lvs`, `make xor` (no cell equals a shipped cell), `make lib
 `make views` (LEF, Verilog, CDL, datasheets), `make block` (the shift/rotate block: Yosys and
 OpenSTA, ORFS with the kit's DRC/LVS of the final GDS, routed simulation, D3L against Domino in
 ngspice; `NUM_CORES` caps the cores, `python -m budl.block --help` for `--registers`,
-`--reuse-orfs`; every version, kit-only and with Budl's cells, is routed to the final GDS),
+`--d3l-registers`, `--reuse-orfs`; every version, kit-only and with Budl's cells, is routed to
+the final GDS; `block/sara_regs_budl.v` holds falling-edge registers with one of each of Budl's
+seven flip-flops, which the gate-level checks use for the D3L version),
 `make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
 `make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist).
 
 Cells are listed in `cells/library.txt`; a CDL in `cells/` that is not listed there is work in
-progress.  The seven flip-flops are built, DRC- and LVS-clean and simulated after extraction;
-their Liberty is not characterised yet (issue 5).
+progress.  The seven flip-flops (falling-edge scan, set/reset and enable flip-flops that bound
+the D3L array, `docs/flipflops.md`) are built, DRC- and LVS-clean, simulated after extraction
+and characterised at typ and slow with setup, hold, recovery, removal and pulse-width tables.
+`make cells` first refuses any flip-flop equal in function to a shipped one (`budl.ffcheck`).
+`budl lib CELL...` re-characterises the named cells alone and replaces their entries in `lib/`.
+`lib/budl_ff_map.v` maps Yosys's falling-edge flip-flops onto them (`docs/flipflops.md`).
 
 ## What is where
 
@@ -41,6 +47,7 @@ their Liberty is not characterised yet (issue 5).
 | `cells/<cell>/<cell>.cdl` | the hand-written netlist: the LVS reference and the source of everything else (`*.PININFO`, `*.FUNCTION`, `*.PRECHARGE`, `*.FF` lines; `*.SPREAD`, the sites a flip-flop's layout is spread by first, as measured) |
 | `cells/<cell>/<cell>.lef`, `lef/budl.lef` | LEF written from the layout |
 | `lib/budl_typ_1p20V_25C.lib`, `lib/budl_slow_1p08V_125C.lib` | Liberty from the extracted layouts |
+| `lib/budl_ff_map.v` | Yosys techmap of falling-edge flip-flops onto Budl's |
 | `verilog/budl.v`, `cdl/budl.cdl` | models with specify blocks; all CDL in one file |
 | `reports/` | short committed reports: `cells.md`, `characterizer_validation.md`, `d3l_vs_domino.md`, `block.md` |
 | `build/` | everything rebuilt: GDS, DRC/LVS runs, extraction, datasheets, plots (not committed) |

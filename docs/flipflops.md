@@ -97,12 +97,13 @@ refused, and that every budl flip-flop passes.
   cell_rise/fall and transitions on the kit's 7 x 7 slew x load grid,
   internal power of the clock arcs;
 - setup_falling and hold_falling of every next-state input (both edges),
-  recovery_falling and removal_falling of every asynchronous pin, on the
-  kit's 4 x 4 constraint grid (constrained pin slew x clock slew, the
-  kit's CONSTRAINT_4x4 indexes, read from its Liberty);
+  recovery_falling and removal_falling of every asynchronous pin, on a
+  2 x 2 grid: the first two index values of the kit's CONSTRAINT_4x4
+  (constrained pin slew x clock slew, 0.0186 and 0.51636 ns, read from its
+  Liberty); beyond 0.516 ns STA extrapolates;
 - min_pulse_width of both clock levels and of each asynchronous pin's
-  active level (the kit's mpw grid), the worse of the two clock levels for
-  the asynchronous pins;
+  active level (the same two points of the kit's mpw grid), the worse of the
+  two clock levels for the asynchronous pins;
 - input capacitance (both clock levels), leakage in four states.
 
 Criteria: setup, hold, recovery and clock pulse width are the smallest
@@ -115,7 +116,27 @@ timing would have moved it). The asynchronous pulse width is the shortest
 active pulse after which the output reaches its forced level within 10 %
 of its nominal delay and keeps it. Each limit is found by bisection
 sharpened by regula falsi on a continuous margin, to 3 ps, one ngspice run
-per step; all jobs of all cells run on all cores with progress. Delays
+per step; all jobs of all cells run on all cores with progress.
+
+Why 2 x 2 and not the kit's 4 x 4: one constraint point takes 9 to 14
+ngspice runs on an extracted flip-flop, about 15 s at the two smaller
+slews and 85 s at the kit's largest (2.5 ns, whose runs span 67 ns); the
+seven flip-flops have 1,656 constraint points per corner on the full grid,
+about 30 CPU-hours for both corners, against about 6 for these points
+(`sequential.GRID_POINTS`; measured on this machine).  Clock trees keep
+clock slews well under 0.5 ns, so the measured points cover the use; the
+other points are a matter of compute time, not of method: set GRID_POINTS
+to (0, 1, 2, 3) for the kit's grid.
+
+Clock-to-output runs take a maximum time step of at least 10 ps
+(`sequential.OUTPUT_TMAX_MIN_NS`): against the 2 ps of the smallest slew's
+tenth, every delay of budl_sdfrbn_1 moved by at most 0.05 %, every slew by
+at most 1.7 ps, in a fifth of the time.  Each output edge is followed by
+8 ns (`OUTPUT_SETTLE_NS`): 6 ns left Q at 97.9 % of the supply with 0.3 pF at
+ss, short of the 98 % that counts as settled.
+
+`budl lib CELL... [--corner typ|slow]` characterises the named cells alone and puts them into
+the committed Liberty files in place of their old entries. Delays
 between 50 % points, slews 20-80 %, inputs shaped as budl.characterize's
 pre-driver, as for the combinational cells.
 

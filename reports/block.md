@@ -16,8 +16,22 @@ Reading it (session 3, Metal1-only cells):
   one interface cell for its 16 qmux, as in the paper, but the right stage needs one per bit
   (its controls differ per bit, for the zero fill), 16 of the 20.
 - The In-pair D3L version (budl_d3lqmuxin_1 in the four left stages) routes and signs off too.
-- Not yet in the block: the registers are the kit's flip-flops (Budl's have no layout yet,
-  reports/flipflop_layout.md), and the resizer picks none of the x2/x4 drives.
+- Not yet in the block: the registers are the kit's flip-flops, and the resizer picks none of the
+  x2/x4 drives.
+
+Session 5, Budl's flip-flops in the routed D3L block (a trial run, not the generated tables below):
+`block/sara_regs_budl.v` captures on the falling edge, with one of each of Budl's seven flip-flops
+(registers 0, 6, 12, 18, 24, 30, 36) and the kit's dfrbpq_1 on the inverted clock for the other 31.
+With Liberty stand-ins for the flip-flops (real LEF and GDS, dummy numbers, to learn whether it
+routes while the characterisation ran), ORFS took the D3L version to the final GDS:
+- kit DRC (`run_drc.py --no_density`): 0 errors; routed netlist in Icarus: SARA PASS 384 vectors;
+- kit LVS: the log says the netlists match, Budl's cross-reference check refuses it: each Budl
+  flip-flop's Q_N is open in the block, so the layout has no pin for it.  Next: let the check
+  accept a port that is open at every instance (an attempt at that through the xref's circuit
+  references ran out of memory), then make the D3L run use these registers by default;
+- cost: OpenROAD's pin access on Budl's flip-flops (Metal2 inside) took 7.5 CPU-minutes in global
+  route with all 38 registers Budl's, 3.4 with the seven, and about as much again in detailed
+  route; all 38 in every dynamic version would not fit CI's 60 minutes on two cores.
 
 <!-- generated: python -m budl.block writes below this line, and keeps what is above -->
 

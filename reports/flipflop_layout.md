@@ -1,5 +1,23 @@
 # Flip-flop layouts: where the native engine stands
 
+## Session 5: against the targets (unchanged layouts)
+Sizes against the nearest shipped flip-flop with as many functions (issue 5's target):
+
+| cell | sites | shipped cell (sites) | target met |
+|---|---|---|---|
+| budl_sdfrbn_1 | 36 | sg13g2_sdfrbp_1 (38) | yes |
+| budl_sdfsbn_1 | 35 | sg13g2_sdfrbp_1 (38) | yes |
+| budl_edfrbn_1 | 33 | sg13g2_sdfrbp_1 (38) | yes |
+| budl_sdfrbn_2 | 42 | sg13g2_sdfrbp_2 (40) | no, +2 |
+| budl_edfrbn_2 | 42 | sg13g2_sdfrbp_2 (40) | no, +2 |
+| budl_sdfbbn_1 | 38 | sg13g2_sdfbbp_1 (35) | no, +3 |
+| budl_sedfrbn_1 | 50 | sg13g2_sdfrbp_1 (38) | no, +12 |
+
+The four misses are the spread the router needed (`*.SPREAD` 12, 14, 6, 18), not the placement:
+their placements before spreading are 30, 28, 32 and 32 sites.  Next: smaller spreads per cell
+(a search over `*.SPREAD` below the recorded one), and the clock-to-output sizing (wider clock
+inverters and slave transmission gate) that the extracted budl_sdfrbn_1 needs (below).
+
 ## Session 4: all seven route, DRC-clean and LVS-matched
 The flip-flops are in `cells/library.txt`.  What made the difference (`native._synthesize_large`,
 `budl/pool_route.py`):
