@@ -18,6 +18,31 @@ their placements before spreading are 30, 28, 32 and 32 sites.  Next: smaller sp
 (a search over `*.SPREAD` below the recorded one), and the clock-to-output sizing (wider clock
 inverters and slave transmission gate) that the extracted budl_sdfrbn_1 needs (below).
 
+### Clock-to-Q after extraction: cause and a fix for budl_sdfrbn_1 (measured, not landed)
+- Cause: Magic's wiring capacitance, not the diffusions.  Without it the extracted cell gives the
+  schematic's delays back; without only the extracted ad/as/pd/ps nothing changes.
+- The nets that cost the most, rise/fall at 0.0234 pF: cn −29/−30 ps, s1 −24/−21 ps, c1
+  −7/−24 ps.  Their wiring is cn 3.07 fF (0.68 fF of it coupled to c1, which switches the other
+  way), c1 3.09 fF, s1 2.02 fF.
+- Fall suffers most.  s1 can rise only once c1 is low (MN12, gated by c1, holds s1 low), and at
+  the falling clock edge only MP0, pulling cn up, does the work.
+- Upsizing 8 devices without extra fingers still gave 267 ps fall against the kit's 262.
+- The fix, three CDL lines:
+
+  | device | before | after |
+  |---|---|---|
+  | MP0 | `w=0.94u` | `w=2.48u ng=2` |
+  | MN0 | `w=0.64u` | `w=0.64u ng=2` (keeps the column paired) |
+  | MN1 | `w=0.64u` | `w=0.96u` |
+
+- Result: 37 sites (was 36), kit DRC 0, LVS match.  Extracted clock-to-Q at typ, 0.0966 ns clock
+  slew, is faster than sg13g2_sdfrbp_1 at all seven loads:
+  - rise: 3.5–28.5 % faster (0.253 against 0.287 ns at 0.0234 pF);
+  - fall: 3.8–16.6 % faster (0.249 against 0.262 ns).
+- The schematic and extracted every-mode tests pass with it.  Not applied: the committed Liberty
+  was characterised on the current layouts, and the other six flip-flops share these three lines
+  but have not been rebuilt with them.
+
 ## Session 4: all seven route, DRC-clean and LVS-matched
 The flip-flops are in `cells/library.txt`.  What made the difference (`native._synthesize_large`,
 `budl/pool_route.py`):
