@@ -18,6 +18,20 @@ their placements before spreading are 30, 28, 32 and 32 sites.  Next: smaller sp
 (a search over `*.SPREAD` below the recorded one), and the clock-to-output sizing (wider clock
 inverters and slave transmission gate) that the extracted budl_sdfrbn_1 needs (below).
 
+### Smaller spreads (measured, not landed)
+A search over `*.SPREAD` below the recorded values; every kept layout is kit DRC 0 and LVS match:
+
+| cell | recorded spread (sites) | best clean spread (sites) | target | what failed below it |
+|---|---|---|---|---|
+| budl_sdfrbn_2 | 12 (42) | 11 (41) | 40 | 10 and 8 route, but one Metal1 neck under M1.a (two diagonal contacts of one net near x 8.8, y 1.2-1.6 um); 9: c1/cn clash |
+| budl_edfrbn_2 | 14 (42) | 13 (41) | 40 | 8-12: clashes (s2/x, c1/cn) |
+| budl_sdfbbn_1 | 6 (38) | 6 (38) | 35 | 3-5: c1/cn clash; 2: no route for c1 |
+| budl_sedfrbn_1 | 18 (50) | 9 (41) | 38 | 4-8: clashes |
+
+Not applied: the committed LEF and Liberty are of the current layouts.  Next: square the Metal1
+notch in the drawing step (sdfrbn_2 at 40 sites), and widen only where the router reports clashes
+(as `native.widen` does for small cells) instead of spreading evenly.
+
 ### Clock-to-Q after extraction: cause and a fix for budl_sdfrbn_1 (measured, not landed)
 - Cause: Magic's wiring capacitance, not the diffusions.  Without it the extracted cell gives the
   schematic's delays back; without only the extracted ad/as/pd/ps nothing changes.
