@@ -144,6 +144,9 @@ def _cmd_lib(args) -> int:
     file per corner.  Named cells are characterised alone and replace their
     entries in the existing files; the other cells stay as they are."""
     from budl import characterize, ffspec, seqliberty, sequential
+    unknown = sorted(set(args.corner or ()) - set(characterize.CORNERS))
+    if unknown:
+        raise SystemExit(f"error: unknown corner {', '.join(unknown)} (corners: {', '.join(characterize.CORNERS)})")
     names = _built(args.cells)
     tech = techmod.load()
     specs, ff_cdls, ff_netlists, areas = [], [], {}, {}
@@ -178,11 +181,6 @@ def _cmd_lib(args) -> int:
     return 0
 
 
-def characterize_corners() -> tuple[str, ...]:
-    from budl import characterize
-    return tuple(characterize.CORNERS)
-
-
 def main(argv: list[str] | None = None) -> None:
     ap = argparse.ArgumentParser(prog="budl", description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="command", required=True)
@@ -212,8 +210,7 @@ def main(argv: list[str] | None = None) -> None:
     p = sub.add_parser("lib")
     p.add_argument("cells", nargs="*")
     p.add_argument("-j", "--jobs", type=int, default=build.default_jobs())
-    p.add_argument("--corner", action="append", choices=sorted(characterize_corners()),
-                   help="this corner only (repeatable; default: every corner)")
+    p.add_argument("--corner", action="append", help="typ or slow: this corner only (repeatable; default: every corner)")
     p.set_defaults(func=_cmd_lib)
     args = ap.parse_args(argv)
     try:

@@ -54,7 +54,8 @@ class CornerNumbers:
     leakage: float | None = None             # nW, mean over the input states
     constraints: list[ConstraintPoint] = field(default_factory=list)
 
-CHECKS = ("setup", "hold", "recovery", "removal", "min_pulse_width")
+
+CHECKS = ("setup", "hold", "recovery", "removal", "min_pulse_width")   # timing_type prefixes of timing checks
 
 
 LEAKAGE_UNITS_NW = {"1pW": 1e-3, "1nW": 1.0, "1uW": 1e3}

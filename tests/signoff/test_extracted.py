@@ -166,11 +166,6 @@ def test_one_arc_per_cell_resimulated_within_10_percent(name, corner, extracted,
     assert abs(got[table.kind] - want) <= 0.10 * want, f"{name} {table.kind}: {got[table.kind]:.4f} vs {want:.4f} ns"
 
 
-def _sub(group, kind: str):
-    """The first subgroup of a kind (tables are named after their template, not looked up by name)."""
-    return next((g for g in group.groups if g.kind == kind), None)
-
-
 def _ff_timing(lib, name: str, pin: str, timing_type: str):
     cell = lib.get("cell", name)
     assert cell is not None, f"no {name} in the committed Liberty"
@@ -198,18 +193,18 @@ def test_flipflop_liberty_resimulated_within_10_percent(name, corner, extracted,
     edge = sequential.edge_word(ff)
 
     arc = _ff_timing(lib, name, "Q", f"{edge}_edge")
-    slews, loads = liberty.index(_sub(arc, "cell_rise"), 1), liberty.index(_sub(arc, "cell_rise"), 2)
+    slews, loads = liberty.index(arc.all("cell_rise")[0], 1), liberty.index(arc.all("cell_rise")[0], 2)
     i, j = len(slews) // 2, len(loads) // 2
     job = sequential.OutputJob(cdl, spec, cond, shapes, ff.clock, slews[i], (loads[j],), str(tmp_path / "ckq"))
     m = job.run()
     _, edges, _, _ = job.plan()
     for e, (_, _, state) in enumerate(edges, 1):
         kind = "cell_rise" if sequential.output_level(ff, "Q", state) else "cell_fall"
-        want, got = liberty.table_values(_sub(arc, kind))[i][j], m[f"d{e}_0"] * 1e9   # Q's instance comes first
+        want, got = liberty.table_values(arc.all(kind)[0])[i][j], m[f"d{e}_0"] * 1e9   # Q's instance comes first
         assert abs(got - want) <= 0.10 * want, f"{name} {kind}: {got:.4f} vs committed {want:.4f} ns"
         assert abs(got - want / 2) > 0.10 * want / 2, "a halved committed delay would pass"  # planted fault
 
-    setup = _sub(_ff_timing(lib, name, "D", f"setup_{edge}"), "rise_constraint")
+    setup = _ff_timing(lib, name, "D", f"setup_{edge}").all("rise_constraint")[0]
     pin_slews, clock_slews = liberty.index(setup, 1), liberty.index(setup, 2)
     job = sequential.ConstraintJob(cdl, spec, cond, shapes, "setup", "D", True, pin_slews[0], clock_slews[0],
                                    str(tmp_path / "setup"))
@@ -232,11 +227,11 @@ def test_flipflop_liberty_has_every_constraint():
             cell = lib.get("cell", name)
             assert cell is not None and cell.all("ff"), f"{path}: no ff group in {name}"
             for out in ff.outputs:
-                assert _sub(_ff_timing(lib, name, out, f"{edge}_edge"), "cell_fall") is not None
+                assert _ff_timing(lib, name, out, f"{edge}_edge").all("cell_fall")
             for pin in ff.data_pins:
                 for kind in ("setup", "hold"):
                     t = _ff_timing(lib, name, pin, f"{kind}_{edge}")
-                    assert _sub(t, "rise_constraint") is not None and _sub(t, "fall_constraint") is not None, \
+                    assert t.all("rise_constraint") and t.all("fall_constraint"), \
                         f"{path}: {name}/{pin} {kind}"
             for pin in ff.async_pins:
                 for kind in ("recovery", "removal"):
