@@ -1,6 +1,7 @@
 # Budl: standard cells for IHP SG13G2, generated from hand-written CDL.
 #   make          set up, build every cell (both engines, DRC, LVS), views, Liberty
 #   make test     fast unit tests, then the sign-off run (DRC, LVS, XOR, simulation, planted faults)
+#   make unmet    the rows of targets.toml that this checkout's runs do not meet (printed last by CI)
 # Needs PDK_ROOT (the kit), PYTHON_EXE (the python of the kit's KLayout decks), magic, ngspice,
 # iverilog, yosys, sta, openroad on PATH (all on the machine; nothing of theirs is copied here).
 
@@ -9,14 +10,16 @@ VENV      := .venv
 PY        := $(VENV)/bin/python
 BUDL      := PYTHONPATH=$(CURDIR) $(PY) -m budl
 JOBS      ?= $(shell nproc)
-CELLS_GDS := build/cells.json
+JUNIT     := build/junit
+# Each step of `make test` runs as a timed stage (build/stages.jsonl; `make stages` tabulates them).
+STAGE     := PYTHONPATH=$(CURDIR) $(PYTHON) -m budl.stages run
 
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 export PYTHONHASHSEED := 0
 
-.PHONY: all setup tech cells drc lvs xor extract lib views block d3l unit signoff test clean
+.PHONY: all setup tech cells drc lvs xor extract lib views block d3l unit signoff test stages unmet release clean
 
 all: cells drc lvs xor lib views
 	@cat reports/cells.md
@@ -24,7 +27,7 @@ all: cells drc lvs xor lib views
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -r requirements.txt
+	$(STAGE) setup -- $(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
 tech: setup
@@ -33,17 +36,17 @@ tech: setup
 
 # No flip-flop may duplicate a shipped one (function against the kit's Liberty): checked before any layout.
 cells: setup
-	PYTHONPATH=$(CURDIR) $(PY) -m budl.ffcheck
-	$(BUDL) cells -j $(JOBS)
+	$(STAGE) ffcheck -- $(PY) -m budl.ffcheck
+	$(STAGE) cells -- $(PY) -m budl cells -j $(JOBS)
 
 drc: setup
-	$(BUDL) drc
+	$(STAGE) drc -- $(PY) -m budl drc
 
 lvs: setup
-	$(BUDL) lvs
+	$(STAGE) lvs -- $(PY) -m budl lvs
 
 xor: setup
-	$(BUDL) xor
+	$(STAGE) xor -- $(PY) -m budl xor
 
 extract: setup
 	$(BUDL) extract
@@ -64,14 +67,27 @@ d3l: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m budl.d3l_report --jobs $(JOBS)
 
 unit: setup
-	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests/unit
+	$(STAGE) unit -- $(PY) -m pytest -q tests/unit --junitxml=$(JUNIT)/unit.xml
 
 # The sign-off tier rebuilds every cell from source, then runs the kit's checks on the result.
 signoff: setup
 	$(MAKE) cells drc lvs xor
-	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q -n $(JOBS) tests/signoff
+	$(STAGE) signoff -- $(PY) -m pytest -q -n $(JOBS) tests/signoff --junitxml=$(JUNIT)/signoff.xml
 
 test: unit signoff
+
+# The latest run's stages with their times, and the sign-off groups.
+stages:
+	@PYTHONPATH=$(CURDIR) $(PYTHON) -m budl.stages table
+
+# Not a gate: the honest record of what is not yet met (targets.toml, evidence from build/).
+unmet: setup
+	@PYTHONPATH=$(CURDIR) $(PY) -m budl.unmet
+
+# lef/, lib/, verilog/, cdl/, the GDS and datasheets as build/release/budl-<version>.tar.gz,
+# refused while the unmet list holds a row.
+release: setup
+	PYTHONPATH=$(CURDIR) $(PY) -m budl.release
 
 clean:
 	rm -rf build

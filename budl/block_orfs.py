@@ -15,11 +15,11 @@ import re
 import shutil
 import subprocess
 import time
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from budl import block_synth as synth
-from budl import checks
+from budl import checks, figures
 from budl import tech as techmod
 
 CONFIG = synth.BLOCK / "orfs" / "config.mk"
@@ -262,4 +262,7 @@ def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.
     except (synth.BlockError, checks.CheckError) as exc:
         run.problem = str(exc)
         print(f"error: {run.name}: {exc}", flush=True)
+    routed = run.results / "6_final.v"
+    figures.record("routed", run.name, {**asdict(run), "ok": run.ok, "slow_slack": run.sta_slack.get(synth.CORNERS[1]),
+                                        "cells": figures.routed_cells(routed) if routed.is_file() else {}})
     return run

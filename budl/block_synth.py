@@ -15,7 +15,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from budl import ffspec
+from budl import ffspec, figures
 from budl.netlist import read as read_cdl
 from budl import tech as techmod
 from budl.views import verilog
@@ -290,9 +290,13 @@ def worst_slack(netlist: Path, liberty: list[Path], work: Path, tag: str, spef: 
 
 
 def time_mapping(mapping: Mapping, libs: Libraries) -> None:
+    """Worst setup slack at every corner, recorded with the area for the unmet list (budl.figures)."""
     for corner in CORNERS:
         liberty = libs.files(corner, mapping.with_budl or mapping.style != "static")
         mapping.slack[corner] = worst_slack(mapping.netlist, liberty, mapping.netlist.parent, corner)
+    figures.record("synth", mapping.name, {"name": mapping.name, "style": mapping.style, "with_budl": mapping.with_budl,
+                                           "keep_qmux": mapping.keep_qmux, "area": mapping.area,
+                                           "cells": mapping.cell_count, "slow_slack": mapping.slack[CORNERS[1]]})
 
 
 # ------------------------------------------------------------------ Icarus

@@ -54,7 +54,7 @@ from pathlib import Path
 
 import numpy as np
 
-from budl import boolexpr, liberty, liberty_dynamic, netlist
+from budl import boolexpr, figures, liberty, liberty_dynamic, netlist
 from budl.spice import SimulationError, cdl_to_ngspice, simulate, subckt_ports
 from budl.tech import kit_path
 
@@ -757,6 +757,9 @@ def validate(workers: int | None = None, report: str | Path | None = None,
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(text)
+    median, worst, _, points, _ = _stats(errors["delay"])
+    figures.record("validation", "characterizer", {"cells": list(VALIDATION_CELLS), "points": points,
+                                                   "delay_median_pct": median, "delay_worst_pct": worst})
     return errors
 
 

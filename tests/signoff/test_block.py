@@ -33,6 +33,7 @@ def test_static_gate_level_matches_model(tmp_path, with_budl, keep_qmux):
         pytest.skip("no Budl Liberty with budl_qmux_1 under lib/ yet")
     mapping = synth.synthesize("static", LIBS, with_budl, keep_qmux, out_dir=tmp_path / "synth")
     assert mapping.cell_count > 80
+    synth.time_mapping(mapping, LIBS)   # records area and slack for the unmet list (P3)
     sim = synth.simulate([mapping.netlist], tmp_path / "sim")
     assert sim.passed, f"{sim.summary} (log {sim.log})"
 

@@ -1,0 +1,229 @@
+"""The measured figures the unmet list (budl.unmet) compares with targets.
+
+A figure is named `kind:arg:arg`, e.g. `sites:budl_qmux_1` or
+`clk_to_q_ratio:budl_sdfrbn_1:sg13g2_sdfrbp_1`.  Each kind reads what the
+flow wrote in this checkout (build/cells.json, the built GDS, lib/, the JSON
+the flow's steps record under build/figures/, build/stages.jsonl) and gives
+a value, or no value and the reason there is none.  Nothing here is typed
+in: a figure exists only when the step that measures it has run.
+"""
+from __future__ import annotations
+
+import json
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from budl import stages
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURES = ROOT / "build" / "figures"
+SIGNOFF_CORE_LIMIT = 2    # the CI-time target is for a 2-core machine
+
+
+@dataclass
+class Figure:
+    value: float | None
+    note: str = ""        # where the value came from, or why there is none
+
+
+class FigureError(Exception):
+    pass
+
+
+def record(kind: str, name: str, data: dict, root: Path = ROOT) -> Path:
+    """Write one measurement as build/figures/<kind>/<name>.json (through a
+    temporary file, so a reader never sees half of it)."""
+    out = root / "build" / "figures" / kind / f"{name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    tmp.replace(out)
+    return out
+
+
+def _recorded(kind: str, root: Path) -> dict[str, dict]:
+    folder = root / "build" / "figures" / kind
+    return {p.stem: json.loads(p.read_text()) for p in sorted(folder.glob("*.json"))}
+
+
+def _library(root: Path) -> list[str]:
+    from budl import build
+    return build.cell_names(root)
+
+
+def _built(root: Path) -> dict[str, dict]:
+    path = root / "build" / "cells.json"
+    if not path.is_file():
+        return {}
+    return {c["cell"]: c for c in json.loads(path.read_text())}
+
+
+def sites(root: Path, cell: str) -> Figure:
+    built = _built(root).get(cell)
+    if built is None:
+        return Figure(None, f"{cell} not in build/cells.json (make cells)")
+    if built["sites"] is None:
+        return Figure(None, f"{cell}: no clean layout in build/cells.json")
+    return Figure(built["sites"], "build/cells.json")
+
+
+def clean(root: Path, cell: str) -> Figure:
+    """1 when the build kept a layout of the cell that the kit's DRC and LVS passed, else 0."""
+    built = _built(root).get(cell)
+    if built is None:
+        return Figure(None, f"{cell} not in build/cells.json (make cells)")
+    return Figure(1.0 if built["chosen"] else 0.0, "build/cells.json")
+
+
+def liberty_missing(root: Path, corner: str) -> Figure:
+    """How many library cells the Liberty file of `corner` lacks."""
+    from budl import liberty
+    path = root / "lib" / f"budl_{corner}.lib"
+    if not path.is_file():
+        return Figure(None, f"no {path.relative_to(root)}")
+    lib = liberty.read(path)
+    missing = [c for c in _library(root) if lib.get("cell", c) is None]
+    return Figure(float(len(missing)), f"{path.relative_to(root)}" + (f": lacks {', '.join(missing)}" if missing else ""))
+
+
+def clk_to_q_ratio(root: Path, cell: str, kit_cell: str, corner: str = "typ_1p20V_25C") -> Figure:
+    """The largest ratio of the cell's clock-to-Q delay (Q, from the extracted
+    layout, lib/) to the kit cell's (the kit's Liberty of the same corner),
+    over both output edges and every point of the kit's table whose load
+    lies inside the cell's own table (linear in load between its points, as
+    a timer reads it); the note says how many kit points that was."""
+    import numpy as np
+    from budl import liberty
+    from budl import tech as techmod
+    path = root / "lib" / f"budl_{corner}.lib"
+    if not path.is_file():
+        return Figure(None, f"no {path.relative_to(root)}")
+    ours = liberty.read(path).get("cell", cell)
+    if ours is None:
+        return Figure(None, f"{cell} not in {path.relative_to(root)}")
+    kit_lib = techmod.kit_path("libs.ref", "sg13g2_stdcell", "lib", f"sg13g2_stdcell_{corner}.lib")
+    kit = liberty.read(kit_lib).get("cell", kit_cell)
+    if kit is None:
+        raise FigureError(f"{kit_lib}: no cell {kit_cell}")
+
+    def tables(group, edge):
+        pin = group.get("pin", "Q")
+        arc = next(t for t in pin.all("timing") if t.attrs.get("timing_type") == edge and "when" not in t.attrs)
+        return {g.kind: g for g in arc.groups if g.kind in ("cell_rise", "cell_fall")}
+
+    mine, theirs = tables(ours, "falling_edge"), tables(kit, "rising_edge")
+    worst, where, compared, points = 0.0, "", 0, 0
+    for kind in ("cell_rise", "cell_fall"):
+        if liberty.index(mine[kind], 1) != liberty.index(theirs[kind], 1):
+            raise FigureError(f"{path}: {cell} Q {kind} has other clock slews than {kit_cell}'s")
+        loads, kit_loads = liberty.index(mine[kind], 2), np.array(liberty.index(theirs[kind], 2))
+        inside = kit_loads <= loads[-1] + 1e-12
+        ours_at_kit = np.array([np.interp(kit_loads[inside], loads, row) for row in liberty.table_values(mine[kind])])
+        ratio = ours_at_kit / liberty.table_values(theirs[kind])[:, inside]
+        compared, points = compared + ratio.size, points + inside.size * ratio.shape[0]
+        if ratio.max() > worst:
+            worst, where = float(ratio.max()), kind
+    return Figure(round(worst, 4), f"{path.relative_to(root)} against {kit_cell} at {compared} of its {points} "
+                                   f"points, worst in {where}")
+
+
+def metal2_cells(root: Path) -> Figure:
+    """How many library cells draw Via1 or Metal2 (the block router's layers)."""
+    from budl import checks
+    users = []
+    for cell in _library(root):
+        gds = root / "build" / "gds" / f"{cell}.gds"
+        if not gds.is_file():
+            return Figure(None, f"{cell} not built (make cells)")
+        layout = checks.read_layout(gds)
+        if checks.block_layers_used(layout.cell(cell)):
+            users.append(cell)
+    return Figure(float(len(users)), ", ".join(users) or "none")
+
+
+def validation(root: Path, quantity: str) -> Figure:
+    """The characteriser against the kit's own Liberty (budl.characterize.validate):
+    delay_median_pct or delay_worst_pct, absolute relative error."""
+    data = _recorded("validation", root).get("characterizer")
+    if data is None:
+        return Figure(None, "the characteriser's validation did not run")
+    return Figure(round(data[quantity], 3), f"{data['points']} delay points of {', '.join(data['cells'])}")
+
+
+def _gain(kit: dict, both: dict, quantity: str) -> float:
+    """Budl's gain over the kit alone: area saved (% of the kit's) or slow-corner slack gained (ns)."""
+    if quantity == "area_saving_pct":
+        return round((kit["area"] - both["area"]) / kit["area"] * 100, 3)
+    return round(both["slow_slack"] - kit["slow_slack"], 4)
+
+
+def synth(root: Path, quantity: str) -> Figure:
+    """Yosys and OpenSTA before placement: the better mapping (flat or kept
+    hierarchy) of the kit alone against the better one of kit + Budl."""
+    maps = [m for m in _recorded("synth", root).values() if m["style"] == "static"]
+    best = {}
+    for with_budl in (False, True):
+        own = [m for m in maps if m["with_budl"] == with_budl]
+        if not own:
+            return Figure(None, f"no Yosys mapping {'with' if with_budl else 'without'} Budl's cells recorded")
+        best[with_budl] = min(own, key=lambda m: (round(m["area"], 1), -m["slow_slack"]))
+    return Figure(_gain(best[False], best[True], quantity),
+                  f"{best[False]['name']} against {best[True]['name']}")
+
+
+def routed(root: Path, quantity: str) -> Figure:
+    """The static block routed to the final GDS and signed off: kit alone
+    against kit + Budl (area_saving_pct, slow_slack_gain_ns), or how many
+    library cells no signed-off routed block uses (library_cells_unused)."""
+    runs = _recorded("routed", root)
+    if quantity == "library_cells_unused":
+        used = {c for r in runs.values() if r["ok"] for c in r["cells"]}
+        if not runs:
+            return Figure(None, "no routed block recorded")
+        unused = [c for c in _library(root) if c not in used]
+        return Figure(float(len(unused)), ", ".join(unused) or "every cell routed")
+    pair = [runs.get("sara_static_kit"), runs.get("sara_static_budl")]
+    for run, name in zip(pair, ("sara_static_kit", "sara_static_budl")):
+        if run is None or not run["ok"]:
+            return Figure(None, f"{name} not routed and signed off")
+    return Figure(_gain(pair[0], pair[1], quantity), "sara_static_kit against sara_static_budl (STA with SPEF)")
+
+
+def ci_minutes(root: Path) -> Figure:
+    """The wall time in minutes of the whole CI run (.ci/run records it as
+    the stage stages.WHOLE_RUN), when it passed on at most SIGNOFF_CORE_LIMIT
+    cores: a run that stopped early or had more cores measures nothing."""
+    whole = next((s for s in stages.read(root / "build" / "stages.jsonl") if s.name == stages.WHOLE_RUN), None)
+    if whole is None:
+        return Figure(None, f"no whole CI run recorded (stage {stages.WHOLE_RUN!r} of build/stages.jsonl, .ci/run)")
+    if whole.status != 0:
+        return Figure(None, f"the CI run failed (exit {whole.status})")
+    if whole.cores > SIGNOFF_CORE_LIMIT:
+        return Figure(None, f"the CI run had {whole.cores} cores, the target is for {SIGNOFF_CORE_LIMIT}")
+    return Figure(round(whole.seconds / 60, 1), f"on {whole.cores} cores")
+
+
+KINDS = {"sites": sites, "clean": clean, "liberty_missing": liberty_missing, "clk_to_q_ratio": clk_to_q_ratio,
+         "metal2_cells": metal2_cells, "validation": validation, "synth": synth, "routed": routed,
+         "ci_minutes": ci_minutes}
+
+
+def known(name: str) -> bool:
+    return name.split(":", 1)[0] in KINDS
+
+
+def measure(name: str, root: Path = ROOT) -> Figure:
+    kind, *args = name.split(":")
+    if kind not in KINDS:
+        raise FigureError(f"unknown figure kind {kind!r} in {name!r} (kinds: {', '.join(KINDS)})")
+    return KINDS[kind](root, *args)
+
+
+def routed_cells(verilog: Path) -> dict[str, int]:
+    """Budl cell type -> instances in a routed netlist."""
+    counts: dict[str, int] = {}
+    for m in re.finditer(r"^\s*(budl_\w+)\s+\S+\s*\(", verilog.read_text(), re.M):
+        counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+    return counts
+

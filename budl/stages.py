@@ -1,0 +1,146 @@
+"""The stages of a test run, timed: which ran, how long each took, on how
+many cores, and whether it passed.
+
+`make test` runs each stage through `python -m budl.stages run NAME -- CMD`,
+which appends one JSON line to build/stages.jsonl and exits as CMD did;
+`python -m budl.stages table` prints the stages of the latest run with the
+sign-off groups (the test files of tests/signoff, from pytest's JUnit XML)
+below them.  The record is also the evidence of the unmet list's CI-time
+row (budl.figures).  Standard library only: .ci/run records its set-up
+stage before the project's venv exists.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "build" / "stages.jsonl"
+JUNIT = ROOT / "build" / "junit"
+# .ci/run records its whole run (installs and `make test`) as this stage, around the others.
+WHOLE_RUN = "ci"
+
+
+@dataclass
+class Stage:
+    name: str
+    seconds: float
+    status: int          # the command's exit code
+    cores: int           # CPUs the run was allowed to use
+    started: float       # epoch seconds
+
+
+def cores() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def run(name: str, command: list[str], record: Path = RECORD) -> int:
+    """Run `command`, append its stage to `record`, return its exit code."""
+    if not command:
+        raise SystemExit(f"budl.stages: stage {name}: no command given")
+    started = time.time()
+    print(f"== stage {name}: {' '.join(command)}", flush=True)
+    status = subprocess.call(command)
+    stage = Stage(name, round(time.time() - started, 1), status, cores(), round(started, 1))
+    record.parent.mkdir(parents=True, exist_ok=True)
+    with record.open("a") as out:
+        out.write(json.dumps(asdict(stage)) + "\n")
+    print(f"== stage {name}: {'passed' if status == 0 else f'FAILED (exit {status})'} in {stage.seconds:.0f} s",
+          flush=True)
+    return status
+
+
+def read(record: Path = RECORD) -> list[Stage]:
+    """The stages of the latest run: for each name its last record, in the
+    order the names first appear.  A line that is not a stage names the file
+    and line."""
+    if not record.is_file():
+        return []
+    latest: dict[str, Stage] = {}
+    for no, line in enumerate(record.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            latest[json.loads(line)["name"]] = Stage(**json.loads(line))
+        except (ValueError, TypeError, KeyError) as exc:
+            raise ValueError(f"{record}:{no}: not a stage record ({exc})") from None
+    return list(latest.values())
+
+
+def junit_cases(junit_dir: Path = JUNIT) -> list[tuple[str, str, float]]:
+    """(node id, outcome, seconds) of every test case in the JUnit XML files
+    of `junit_dir`; outcome is passed, failed, error or skipped."""
+    cases = []
+    for path in sorted(junit_dir.glob("*.xml")):
+        try:
+            tree = ET.parse(path)
+        except ET.ParseError as exc:
+            raise ValueError(f"{path}: not JUnit XML ({exc})") from None
+        for case in tree.iter("testcase"):
+            module = case.get("classname", "").replace(".", "/")
+            outcome = "passed"
+            for child in case:
+                if child.tag in ("failure", "error", "skipped"):
+                    outcome = "failed" if child.tag == "failure" else child.tag
+            cases.append((f"{module}.py::{case.get('name')}", outcome, float(case.get("time") or 0.0)))
+    return cases
+
+
+def groups(cases: list[tuple[str, str, float]], folder: str = "tests/signoff/") -> dict[str, tuple[int, float]]:
+    """Test file -> (test count, summed test seconds) for the files in `folder`."""
+    out: dict[str, tuple[int, float]] = {}
+    for node, _, seconds in cases:
+        path = node.split("::", 1)[0]
+        if path.startswith(folder):
+            n, s = out.get(path, (0, 0.0))
+            out[path] = (n + 1, s + seconds)
+    return out
+
+
+def table(stages: list[Stage], cases: list[tuple[str, str, float]]) -> str:
+    def result(s):
+        return "passed" if s.status == 0 else f"FAILED ({s.status})"
+
+    lines = ["| stage | result | minutes | cores |", "|---|---|---|---|"]
+    for s in stages:
+        if s.name != WHOLE_RUN:
+            lines.append(f"| {s.name} | {result(s)} | {s.seconds / 60:.1f} | {s.cores} |")
+    whole = next((s for s in stages if s.name == WHOLE_RUN), None)
+    if whole:
+        lines.append(f"| **whole run** | {result(whole)} | **{whole.seconds / 60:.1f}** | {whole.cores} |")
+    else:
+        lines.append(f"| **all stages** | | **{sum(s.seconds for s in stages) / 60:.1f}** | |")
+    by_file = groups(cases)
+    if by_file:
+        lines += ["", "Sign-off groups (tests run in parallel: the sum of each file's test times, "
+                      "not wall time):", "", "| group | tests | test minutes |", "|---|---|---|"]
+        for path, (n, seconds) in sorted(by_file.items(), key=lambda kv: -kv[1][1]):
+            lines.append(f"| {path} | {n} | {seconds / 60:.1f} |")
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    ap = argparse.ArgumentParser(prog="python -m budl.stages", description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="command", required=True)
+    p = sub.add_parser("run", help="run a command as a timed stage: run NAME -- CMD...")
+    p.add_argument("name")
+    p.add_argument("cmd", nargs=argparse.REMAINDER)
+    sub.add_parser("table", help="the latest run's stages and sign-off groups")
+    args = ap.parse_args(argv)
+    if args.command == "run":
+        cmd = args.cmd[1:] if args.cmd[:1] == ["--"] else args.cmd
+        return run(args.name, cmd)
+    print(table(read(), junit_cases()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

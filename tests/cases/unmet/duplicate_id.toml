@@ -1,0 +1,7 @@
+[[row]]
+id = "A1"
+what = "first"
+
+[[row]]
+id = "A1"
+what = "again"

@@ -13,6 +13,19 @@ make          # set up the venv, build every cell, sign it off, write the views 
 make test     # fast unit tests, then the sign-off run (rebuilds the cells, kit DRC/LVS, faults)
 ```
 
+`.ci/run` ends with a table of the test run's stages and their times (`make stages`), then the
+unmet list (`make unmet`): every row of `targets.toml` that this run's evidence does not meet.
+`targets.toml` has a row for every id of the brief and for every figure an issue set (cell widths,
+clock-to-Q against the kit, the characteriser's error against the kit, the routed block against the
+kit alone, CI's time on two cores), each with the evidence that meets it: tests that must have run
+and passed (pytest's JUnit XML under `build/junit/`), stages of `make test` that must have passed
+(`build/stages.jsonl`), and figures measured by the flow (`budl/figures.py`: sites from
+`build/cells.json`, clock-to-Q from `lib/`, the JSON the flow's steps record under
+`build/figures/`) with their thresholds.  A row leaves the list only by evidence; the thresholds are
+held as stated by `tests/unit/test_unmet.py`.  The list is a record, not a gate: `make release`
+(lef/, lib/, verilog/, cdl/, the GDS and datasheets as `build/release/budl-<version>.tar.gz`)
+refuses, naming the rows, while it holds any.
+
 The machine must have the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), `$PYTHON_EXE`
 (the Python whose KLayout runs the kit's `run_drc.py` / `run_lvs.py`, default
 `/opt/eda/bin/python3`), and Magic, ngspice, Icarus, Yosys, OpenSTA and OpenROAD on `PATH`.
@@ -69,6 +82,7 @@ The package `budl/` has one job per module:
 | `liberty.py`, `liberty_dynamic.py`, `views/` | Liberty, LEF, Verilog, CDL, datasheet writers |
 | `dynamic.py`, `d3l_measure.py`, `d3l_report.py` | the dynamic cells' pass marks and the D3L-versus-Domino measurements |
 | `block.py`, `block_synth.py`, `block_orfs.py`, `block_dynamic.py`, `block/` | the SARA block (issue 6): Yosys/OpenSTA/Icarus, ORFS and the kit's sign-off, the routed array in ngspice |
+| `stages.py`, `figures.py`, `unmet.py`, `release.py` | the timed stages of `make test`, the measured figures, the unmet list against `targets.toml`, `make release` |
 
 ## Choices, and where a named package was not served
 
