@@ -7,6 +7,11 @@
 PYTHON    ?= python3.11
 VENV      := .venv
 PY        := $(VENV)/bin/python
+# klayout-pex needs Python 3.12: a python3.12 on PATH, else pyenv's newest 3.12 (its shim needs no HOME).
+KPEX_PYTHON ?= $(shell PYENV_VERSION=3.12 python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null)
+KPEX_VENV := build/kpex-venv
+# No pip cache: it would go into HOME, and CI runs with an empty one.
+PIP_INSTALL := bin/pip install --quiet --no-cache-dir --disable-pip-version-check
 BUDL      := PYTHONPATH=$(CURDIR) $(PY) -m budl
 JOBS      ?= $(shell nproc)
 CELLS_GDS := build/cells.json
@@ -16,7 +21,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 export PYTHONHASHSEED := 0
 
-.PHONY: all setup tech cells drc lvs xor extract lib views block d3l unit signoff test clean
+.PHONY: all setup kpex tech cells drc lvs xor extract lib views block d3l unit signoff test clean
 
 all: cells drc lvs xor lib views
 	@cat reports/cells.md
@@ -24,7 +29,16 @@ all: cells drc lvs xor lib views
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -r requirements.txt
+	$(VENV)/$(PIP_INSTALL) -r requirements.txt
+	touch $@
+
+# klayout-pex in a venv of its own (build/kpex-venv): the sign-off tests extract a kit cell with it.
+kpex: $(KPEX_VENV)/.done
+$(KPEX_VENV)/.done: requirements-kpex.txt
+	@test -n "$(KPEX_PYTHON)" || { echo "make kpex: no Python 3.12 (no python3.12 on PATH, no pyenv 3.12); set KPEX_PYTHON=/path/to/python3.12" >&2; exit 1; }
+	rm -rf $(KPEX_VENV)
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/$(PIP_INSTALL) -r requirements-kpex.txt
 	touch $@
 
 tech: setup
@@ -67,7 +81,7 @@ unit: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests/unit
 
 # The sign-off tier rebuilds every cell from source, then runs the kit's checks on the result.
-signoff: setup
+signoff: setup kpex
 	$(MAKE) cells drc lvs xor
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q -n $(JOBS) tests/signoff
 

@@ -4,7 +4,8 @@ Magic is the default engine: it runs in under half a second with the kit's
 own magicrc, and its coupling-capacitance netlist of the kit's a22oi_1
 reproduces the kit Liberty's delays within a few percent.  klayout-pex
 (kpex --2.5D) is selectable as a cross-check, but it needs its own Python
-3.12 environment and takes about 5 s a cell.
+3.12 environment (`make kpex`, which the sign-off tier runs) and takes about
+5 s a cell.
 """
 from __future__ import annotations
 
@@ -19,8 +20,7 @@ from budl.checks import MAGICRC, find_cell, log_tail, read_layout, run_tool
 ENGINES = ("magic", "kpex")
 # Where the project's setup puts klayout-pex (a Python 3.12 venv).
 KPEX_VENV = Path(__file__).resolve().parents[1] / "build" / "kpex-venv"
-KPEX_INSTALL = ("/root/.pyenv/versions/3.12.1/bin/python -m venv build/kpex-venv && "
-                "build/kpex-venv/bin/pip install -r requirements-kpex.txt")
+KPEX_INSTALL = "make kpex (a Python 3.12 venv from requirements-kpex.txt)"
 
 
 class ExtractError(Exception):

@@ -1,10 +1,9 @@
-"""Slow tests: the kit's DRC and LVS decks and Magic, run through budl.checks
+"""Slow tests: the kit's DRC and LVS decks, Magic and klayout-pex, run through budl.checks
 and budl.extract on kit cells (read from the kit at run time) and on faulty
 run-time copies of them.  Each check is shown to pass and to fail."""
 import re
 
 import klayout.db as db
-import pytest
 
 from budl import checks, extract
 from budl import tech as techmod
@@ -134,12 +133,44 @@ def test_magic_extraction_of_a_kit_cell(tmp_path):
     assert re.search(r"^C\d+ ", text, re.M), "no parasitic capacitance extracted"
 
 
-def test_kpex_extraction_or_a_clear_error(tmp_path):
-    try:
-        extract.kpex_exe()
-    except extract.ExtractError as error:
-        assert "not installed" in str(error) and "pip install" in str(error)
-        pytest.skip(str(error))
-    result = extract.extract(KIT_GDS, CELL, tmp_path, engine="kpex")
-    print(f"kpex extraction: {result.seconds:.2f} s")
-    assert sorted(result.ports) == sorted(["Y", "A1", "A2", "B1", "B2", "VDD", "VSS"])
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def _spice_value(text: str) -> float:
+    number, suffix = re.fullmatch(r"([-+\d.e]+)([fpnum]?)", text.lower()).groups()
+    return float(number) * SPICE_SCALE[suffix]
+
+
+def _extracted(spice) -> tuple[list[tuple[str, float, float]], dict[str, float]]:
+    """(model, w um, l um) of each transistor, sorted, and the capacitance in fF on each net."""
+    lines = []
+    for line in spice.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, caps = [], {}
+    for words in (line.split() for line in lines):
+        if len(words) > 5 and words[0][0] in "Xx" and words[5].startswith("sg13_lv_"):
+            params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+            w, l = (round(_spice_value(params[k]) * 1e6, 3) for k in ("w", "l"))
+            devices.append((words[5], w, l))
+        elif len(words) >= 4 and words[0][0] in "Cc":
+            for net in words[1:3]:
+                caps[net] = caps.get(net, 0.0) + _spice_value(words[3]) * 1e15
+    return sorted(devices), caps
+
+
+def test_kpex_extraction(tmp_path):
+    """klayout-pex 2.5D (build/kpex-venv, `make kpex`) against Magic on the same kit cell:
+    the same transistors, capacitance on every port, and the output's total within a
+    factor of two of Magic's (measured: 0.49 fF against 0.79 fF)."""
+    kpex = extract.extract(KIT_GDS, CELL, tmp_path / "kpex", engine="kpex")
+    print(f"kpex extraction: {kpex.seconds:.2f} s")
+    magic = extract.extract(KIT_GDS, CELL, tmp_path / "magic")
+    assert sorted(kpex.ports) == sorted(["Y", "A1", "A2", "B1", "B2", "VDD", "VSS"])
+    kpex_devices, kpex_caps = _extracted(kpex.spice)
+    magic_devices, magic_caps = _extracted(magic.spice)
+    assert len(kpex_devices) == 8 and kpex_devices == magic_devices, (kpex_devices, magic_devices)
+    assert all(kpex_caps.get(port, 0.0) > 0 for port in kpex.ports), kpex_caps
+    assert 0.5 < kpex_caps["Y"] / magic_caps["Y"] < 2, (kpex_caps["Y"], magic_caps["Y"])

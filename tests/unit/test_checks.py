@@ -41,6 +41,17 @@ def test_unknown_extraction_engine_is_refused(tmp_path):
         extract.extract(tmp_path / "x.gds", "x", tmp_path, engine="calibre")
 
 
+def test_missing_kpex_is_a_clear_error(kit_copy, tmp_path, monkeypatch):
+    """Where klayout-pex is nowhere (its venv, $BUDL_KPEX, PATH), the error says how to install it."""
+    monkeypatch.delenv("BUDL_KPEX", raising=False)
+    monkeypatch.setattr(extract, "KPEX_VENV", tmp_path / "no-kpex-venv")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    gds = kit_copy("sg13g2_inv_1", "sg13g2_inv_1")
+    with pytest.raises(extract.ExtractError, match="klayout-pex is not installed") as error:
+        extract.extract(gds, "sg13g2_inv_1", tmp_path / "kpex", engine="kpex")
+    assert "make kpex" in str(error.value)
+
+
 def test_xor_finds_a_renamed_kit_cell(kit_copy):
     gds = kit_copy("sg13g2_nand2_1", "budl_nand2_1")
     assert checks.xor_against_kit(gds, "budl_nand2_1") == ["sg13g2_nand2_1"]
