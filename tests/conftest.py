@@ -1,11 +1,38 @@
 """Shared fixtures.  Kit cells serve as test subjects: they are read from the
 kit's GDS at run time and copied only into the test's tmp_path, never into
-the repo."""
+the repo.
+
+No test is skipped (tests/unit/test_no_skips.py): a test that runs a program
+says so with @pytest.mark.tools("iverilog", ...) and fails, naming the
+program, where it is missing."""
+import shutil
 from pathlib import Path
 
 import pytest
 
 from budl import checks
+
+# The programs tests run, by the package they come from.
+TOOLS = {"iverilog": "Icarus Verilog", "vvp": "Icarus Verilog", "yosys": "Yosys", "sta": "OpenSTA"}
+HOW_CI_GETS_TOOLS = ("CI does not install EDA tools: the machine kind has them preinstalled (under /opt, "
+                     "on PATH through /usr/local/bin), and .ci/run stops at its start when one is missing")
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "tools(*programs): the test runs these programs and fails, naming them, "
+                                       "where one is not on PATH")
+
+
+def pytest_runtest_setup(item):
+    for marker in item.iter_markers("tools"):
+        unknown = [p for p in marker.args if p not in TOOLS]
+        if unknown:
+            pytest.fail(f"{item.nodeid}: tools mark names {', '.join(unknown)}, not in TOOLS of {__file__}",
+                        pytrace=False)
+        missing = [f"{p} ({TOOLS[p]})" for p in marker.args if not shutil.which(p)]
+        if missing:
+            pytest.fail(f"{item.nodeid} needs {', '.join(missing)}, not on PATH. {HOW_CI_GETS_TOOLS}.",
+                        pytrace=False)
 
 
 @pytest.fixture

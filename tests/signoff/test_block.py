@@ -29,8 +29,9 @@ def test_vectors_are_the_models():
 @pytest.mark.parametrize("with_budl", [False, True], ids=["kit", "kit+budl"])
 @pytest.mark.parametrize("keep_qmux", [False, True], ids=["flat", "hier"])
 def test_static_gate_level_matches_model(tmp_path, with_budl, keep_qmux):
-    if with_budl and "budl_qmux_1" not in LIBS.budl_cells():
-        pytest.skip("no Budl Liberty with budl_qmux_1 under lib/ yet")
+    if with_budl:
+        assert "budl_qmux_1" in LIBS.budl_cells(), \
+            f"no Budl Liberty with budl_qmux_1 at {synth.CORNERS[0]} under {synth.ROOT / 'lib'} (make lib writes it)"
     mapping = synth.synthesize("static", LIBS, with_budl, keep_qmux, out_dir=tmp_path / "synth")
     assert mapping.cell_count > 80
     sim = synth.simulate([mapping.netlist], tmp_path / "sim")

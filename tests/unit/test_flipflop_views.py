@@ -2,7 +2,6 @@
 Yosys mapping onto budl flip-flops, and the sequential Liberty writer."""
 from __future__ import annotations
 
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -14,9 +13,6 @@ from budl.views import verilog
 
 REPO = Path(__file__).resolve().parents[2]
 FLIPFLOPS = ffcheck.repo_flipflops(REPO / "cells")
-needs_icarus = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")),
-                                  reason="Icarus Verilog is not installed")
-needs_yosys = pytest.mark.skipif(not shutil.which("yosys"), reason="Yosys is not installed")
 
 
 def _ff(name: str) -> ffspec.FlipFlop:
@@ -37,7 +33,7 @@ def test_model_has_timing_checks_and_paths():
         assert line in text
 
 
-@needs_icarus
+@pytest.mark.tools("iverilog", "vvp")
 @pytest.mark.parametrize("path", FLIPFLOPS, ids=lambda p: p.stem)
 def test_model_follows_the_function_in_icarus(path):
     ff = ffspec.from_cdl(path)
@@ -45,7 +41,7 @@ def test_model_follows_the_function_in_icarus(path):
     assert verilog.sequential_mismatches(ff, model, ffspec.random_steps(ff, 200, 7)) == []
 
 
-@needs_icarus
+@pytest.mark.tools("iverilog", "vvp")
 @pytest.mark.parametrize("damage", [
     ("always @(negedge CLK)", "always @(posedge CLK)"),                       # wrong edge
     ("wire next_state = (SCE & SCD) | (~SCE & ((DE & D) | (~DE & IQ)));",     # D and SCD swapped
@@ -62,7 +58,7 @@ def test_icarus_check_catches_a_damaged_model(damage):
     assert verilog.sequential_mismatches(ff, model.replace(old, new), ffspec.random_steps(ff, 200, 7))
 
 
-@needs_icarus
+@pytest.mark.tools("iverilog", "vvp")
 def test_notifier_makes_the_state_unknown():
     """Icarus parses $setuphold, $recrem and $width but does not evaluate them (it warns
     "Timing checks are not supported"); simulators that do (and SDF back-annotation) toggle
@@ -104,8 +100,7 @@ write_verilog -noattr {out}
 """
 
 
-@needs_yosys
-@needs_icarus
+@pytest.mark.tools("yosys", "iverilog", "vvp")
 def test_yosys_maps_an_enable_flipflop_with_reset_on_the_falling_edge(tmp_path):
     design, out = tmp_path / "top.v", tmp_path / "mapped.v"
     design.write_text(YOSYS_DESIGN)

@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import itertools
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -257,7 +256,7 @@ def test_static_only_library_is_written_as_before():
     assert liberty_dynamic.text(_header(), [_static_cell()]) == liberty.text(_header(), [_static_cell()])
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA is not installed")
+@pytest.mark.tools("sta")
 def test_opensta_reads_dynamic_liberty_and_times_only_real_arcs(tmp_path):
     liberty_dynamic.write(tmp_path / "t.lib", _header(), [_dynamic_cell()])
     (tmp_path / "t.v").write_text("module top (a, b, y);\n  input a, b;\n  output y;\n"
@@ -277,10 +276,6 @@ def test_opensta_reads_dynamic_liberty_and_times_only_real_arcs(tmp_path):
 
 # ---- Verilog ----
 
-needs_icarus = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")),
-                                  reason="Icarus Verilog is not installed")
-
-
 def _paths(text: str) -> set[tuple[str, str]]:
     return set(re.findall(r"\((posedge|negedge) (\w+) => \(F \+: \w+\)\)", text))
 
@@ -299,14 +294,14 @@ def test_dynamic_model_has_paths_only_for_real_arcs(name, precharge_pins):
     assert conditional == len(got) + len([a for a in got if a.precharges])
 
 
-@needs_icarus
+@pytest.mark.tools("iverilog", "vvp")
 @pytest.mark.parametrize("name", sorted(PRECHARGE))
 def test_dynamic_model_in_icarus(name):
     c = cell(name)
     assert verilog.mismatches(c, verilog.cell_file(c)) == []
 
 
-@needs_icarus
+@pytest.mark.tools("iverilog", "vvp")
 def test_dynamic_model_precharges_in_a_cycle(tmp_path):
     """Domino: evaluate to 1, then CLK low forces F low although the function is still 1."""
     c = cell("budl_dominoqmux_1")

@@ -7,7 +7,6 @@ kit at run time; nothing of the kit is written into the repository.
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -221,10 +220,6 @@ def test_library_lef(tech, tcell):
 
 # ---- Verilog ----
 
-needs_icarus = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")),
-                                  reason="Icarus Verilog is not installed")
-
-
 def test_qmux_model_text():
     cell = netlist.read(QMUX_CDL)
     text = verilog.module(cell)
@@ -236,7 +231,7 @@ def test_qmux_model_text():
     assert "VDD" not in text
 
 
-@needs_icarus
+@pytest.mark.tools("iverilog", "vvp")
 @pytest.mark.parametrize("function", ["(Ci1&In1)|(Ci2&In2)", "Ci1^In1^!Ci2", "!(Ci1|In1)&(Ci2+In2')", "Ci1 In1 + !Ci2"])
 def test_model_matches_function_in_icarus(tmp_path, function):
     text = QMUX_CDL.read_text().replace("*.FUNCTION F = (Ci1&In1)|(Ci2&In2)", f"*.FUNCTION F = {function}")
@@ -244,14 +239,14 @@ def test_model_matches_function_in_icarus(tmp_path, function):
     assert verilog.mismatches(cell, verilog.library([cell])) == []
 
 
-@needs_icarus
+@pytest.mark.tools("iverilog", "vvp")
 @pytest.mark.parametrize("cdl_path", sorted((REPO / "cells").glob("*/*.cdl")), ids=lambda p: p.stem)
 def test_every_repo_cell_model_in_icarus(cdl_path):
     cell = netlist.read(cdl_path)
     assert verilog.mismatches(cell, verilog.cell_file(cell)) == []
 
 
-@needs_icarus
+@pytest.mark.tools("iverilog", "vvp")
 def test_icarus_check_catches_wrong_model():
     """Planted fault: a model whose AND became OR must be reported."""
     cell = netlist.read(QMUX_CDL)
@@ -260,7 +255,7 @@ def test_icarus_check_catches_wrong_model():
     assert errors and all("budl_qmux_1: F is" in e for e in errors)
 
 
-@needs_icarus
+@pytest.mark.tools("iverilog", "vvp")
 def test_icarus_reports_broken_model():
     cell = netlist.read(QMUX_CDL)
     with pytest.raises(RuntimeError, match="iverilog failed"):
