@@ -20,6 +20,11 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 export PYTHONHASHSEED := 0
+# What tools would write into HOME goes under build/ (CI runs with an empty HOME): Matplotlib's
+# config and font cache, KLayout's home (ORFS's `klayout -zz` makes one), Yosys's command history.
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export KLAYOUT_HOME := $(CURDIR)/build/klayout
+export XDG_STATE_HOME := $(CURDIR)/build/state
 
 .PHONY: all setup kpex tech cells drc lvs xor extract lib views block d3l unit signoff test clean
 

@@ -128,7 +128,7 @@ def pin_access_problems(lef: Path, cells: list[str], work: Path) -> list[str]:
                    f"-orientation {flips[k * 2 // PROBE_PLACEMENTS]} -status FIRM")
     tcl.append("pin_access")
     (work / "probe.tcl").write_text("\n".join(tcl) + "\n")
-    proc = subprocess.run(["openroad", "-no_splash", "-exit", str(work / "probe.tcl")],
+    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / "probe.tcl")],
                           capture_output=True, text=True, cwd=work)
     (work / "probe.log").write_text(proc.stdout + proc.stderr)
     found = re.findall(r"No access point for (\w+)_\d+/(\w+) ", proc.stdout + proc.stderr)

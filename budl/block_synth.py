@@ -282,7 +282,7 @@ def sta_script(netlist: Path, liberty: list[Path], sdc: Path = SDC, spef: Path |
 def worst_slack(netlist: Path, liberty: list[Path], work: Path, tag: str, spef: Path | None = None) -> float:
     script = work / f"sta_{tag}.tcl"
     script.write_text(sta_script(netlist, liberty, spef=spef))
-    out = run(["sta", "-no_splash", "-exit", str(script)], work / f"sta_{tag}.log", f"OpenSTA {tag}")
+    out = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], work / f"sta_{tag}.log", f"OpenSTA {tag}")
     m = re.search(r"worst slack max (-?[0-9.]+)", out)
     if not m:
         raise BlockError(f"OpenSTA printed no worst slack, log {work / f'sta_{tag}.log'}")

@@ -250,7 +250,7 @@ def test_opensta_times_a_netlist_of_the_cells(tmp_path):
         script.write_text(f"read_liberty {lib}\nread_verilog {verilog}\nlink_design two\n"
                           "set_input_delay 0 [all_inputs]\nset_output_delay 0 [all_outputs]\n"
                           "set_load 0.01 [all_outputs]\nreport_checks -unconstrained -path_delay max\nexit\n")
-        run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+        run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
         report = run.stdout + run.stderr
         assert run.returncode == 0, report
         assert "budl_qmux_4" in report and "data arrival time" in report, report
