@@ -17,7 +17,11 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), `$
 (the Python whose KLayout runs the kit's `run_drc.py` / `run_lvs.py`, default
 `/opt/eda/bin/python3`), and Magic, ngspice, Icarus, Yosys, OpenSTA and OpenROAD on `PATH`.
 Python 3.11 packages are pinned in `requirements.txt` and installed into `.venv` by `make`.
-`.ci/run` runs `make test` on a clean clone.
+`.ci/run` installs the Debian packages it needs (`make`, `time`, `libexpat1`), stops at once if a preinstalled
+tool, the kit or ORFS is missing, and runs `make test` on a clean clone; it needs no HOME (pip
+keeps no cache; Matplotlib, KLayout and Yosys keep their files under `build/`).
+No test is skipped: a test that needs a missing tool fails, naming it (`tests/unit/test_no_skips.py`
+keeps it so).
 
 Other targets: `make cells` (layouts, with DRC and LVS of every candidate), `make drc`
 (every built cell, and an abutment array: each cell between shipped cells in a row and a
@@ -30,7 +34,9 @@ ngspice; `NUM_CORES` caps the cores, `python -m budl.block --help` for `--regist
 the final GDS; `block/sara_regs_budl.v` holds falling-edge registers with one of each of Budl's
 seven flip-flops, which the gate-level checks use for the D3L version),
 `make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
-`make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist).
+`make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist), `make kpex`
+(klayout-pex in `build/kpex-venv`, made with `python3.12` or pyenv's 3.12, `KPEX_PYTHON=` to choose
+another; the sign-off tier installs it).
 
 Cells are listed in `cells/library.txt`; a CDL in `cells/` that is not listed there is work in
 progress.  The seven flip-flops (falling-edge scan, set/reset and enable flip-flops that bound
@@ -81,8 +87,9 @@ The package `budl/` has one job per module:
   (8 and 9 sites, clean) and fails on the rest, so the native engine carries the library.
 - **Extraction**: Magic is the default (0.4 s per cell, the kit's own magicrc, output devices as
   `sg13_lv_nmos/pmos`).  klayout-pex 0.6 (`--2.5D`, Python 3.12 venv in `build/kpex-venv`,
-  `requirements-kpex.txt`) is selectable with `budl extract --engine kpex`; its Magic mode refuses
-  the Magic 8.3.629 on this machine.
+  `requirements-kpex.txt`, installed by `make kpex`) is selectable with `budl extract --engine kpex`;
+  the sign-off tests run it on a kit cell against Magic.  Its Magic mode refuses the Magic 8.3.629
+  on this machine.
 - **Liberty reproduction**: the characteriser reproduces the kit's own a22oi_1 and inv_1 tables
   (see `reports/characterizer_validation.md`); the input edge is an inverter-shaped ramp scaled to
   the table's 20-80 % slew.
