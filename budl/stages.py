@@ -48,13 +48,19 @@ def run(name: str, command: list[str], record: Path = RECORD) -> int:
     started = time.time()
     print(f"== stage {name}: {' '.join(command)}", flush=True)
     status = subprocess.call(command)
+    stage = append(name, started, status, record)
+    print(f"== stage {name}: {'passed' if status == 0 else f'FAILED (exit {status})'} in {stage.seconds:.0f} s",
+          flush=True)
+    return status
+
+
+def append(name: str, started: float, status: int, record: Path = RECORD) -> Stage:
+    """Record a stage that started at `started` (epoch seconds) and ends now."""
     stage = Stage(name, round(time.time() - started, 1), status, cores(), round(started, 1))
     record.parent.mkdir(parents=True, exist_ok=True)
     with record.open("a") as out:
         out.write(json.dumps(asdict(stage)) + "\n")
-    print(f"== stage {name}: {'passed' if status == 0 else f'FAILED (exit {status})'} in {stage.seconds:.0f} s",
-          flush=True)
-    return status
+    return stage
 
 
 def read(record: Path = RECORD) -> list[Stage]:
@@ -133,11 +139,18 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("run", help="run a command as a timed stage: run NAME -- CMD...")
     p.add_argument("name")
     p.add_argument("cmd", nargs=argparse.REMAINDER)
+    p = sub.add_parser("record", help="record a stage that ran outside: record NAME --started EPOCH --status N")
+    p.add_argument("name")
+    p.add_argument("--started", type=float, required=True, help="when it started, in epoch seconds")
+    p.add_argument("--status", type=int, required=True, help="its exit code")
     sub.add_parser("table", help="the latest run's stages and sign-off groups")
     args = ap.parse_args(argv)
     if args.command == "run":
         cmd = args.cmd[1:] if args.cmd[:1] == ["--"] else args.cmd
         return run(args.name, cmd)
+    if args.command == "record":
+        append(args.name, args.started, args.status)
+        return 0
     print(table(read(), junit_cases()))
     return 0
 
