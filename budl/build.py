@@ -5,6 +5,10 @@ Cells run in parallel (one process per cell); inside a cell the steps are
 sequential.  Each candidate is written under build/gds/<engine>/ and the
 chosen one is copied to build/gds/<cell>.gds only once it is clean, so a
 failed build leaves no half-made library GDS behind.
+
+The clock is read here for the report only: the engines decide by counts,
+so the same cells come out whatever the number of processes or the load.
+An engine that runs past its hang guard (EngineHang) fails its cell.
 """
 from __future__ import annotations
 
@@ -19,7 +23,7 @@ from pathlib import Path
 
 from budl import checks, netlist
 from budl import tech as techmod
-from budl.engines import EngineError, lclayout_engine, native
+from budl.engines import EngineError, EngineHang, lclayout_engine, native
 
 ENGINES = (native, lclayout_engine)
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,12 +75,13 @@ def cdl_path(cell: str, root: Path = ROOT) -> Path:
 def _try_engine(engine, cell: netlist.Cell, tech, build: Path) -> Candidate:
     cand = Candidate(engine.NAME)
     gds = build / "gds" / engine.NAME / f"{cell.name}.gds"
+    start = time.monotonic()
     try:
         result = engine.synthesize(cell, tech, gds)
     except EngineError as exc:
         cand.problem = exc.reason
         return cand
-    cand.sites, cand.seconds = result.width_sites, round(result.seconds, 2)
+    cand.sites, cand.seconds = result.width_sites, round(time.monotonic() - start, 2)
     drc = checks.run_drc(gds, cell.name, build / "drc" / engine.NAME / cell.name)
     cand.drc_errors, cand.drc_rules = drc.total, dict(drc.counts)
     lvs = checks.run_lvs(gds, cell.path, cell.name, build / "lvs" / engine.NAME / cell.name)
@@ -118,6 +123,8 @@ def build_cells(names: list[str], build: Path, jobs: int, root: Path = ROOT) -> 
             name = futures[fut]
             try:
                 res = fut.result()
+            except EngineHang as exc:
+                res = CellBuild(name, [Candidate(exc.engine, problem=exc.reason)])
             except Exception as exc:  # a crash in one cell must not hide the others
                 traceback.print_exc()
                 res = CellBuild(name, [Candidate("?", problem=f"crashed: {exc}")])

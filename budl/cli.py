@@ -19,7 +19,7 @@ from pathlib import Path
 
 from budl import build, checks, extract, netlist
 from budl import tech as techmod
-from budl.engines import EngineError, lclayout_engine, native
+from budl.engines import EngineError, EngineHang, lclayout_engine, native
 
 BUILD = build.ROOT / "build"
 
@@ -39,12 +39,14 @@ def _cmd_synth(args) -> int:
     cell = netlist.read(args.netlist, args.cell)
     engine = {"native": native, "lclayout": lclayout_engine}[args.engine]
     out = Path(args.output)
+    start = time.monotonic()
     result = engine.synthesize(cell, tech, out)
+    seconds = time.monotonic() - start
     lef_path = out.with_suffix(".lef")
     tmp = lef_path.with_suffix(".lef.tmp")
     tmp.write_text(lef.cell_lef(cell, out, tech))
     tmp.replace(lef_path)
-    print(f"{cell.name}: {result.engine} engine, {result.width_sites} sites, {result.seconds:.1f} s -> {out}, {lef_path}")
+    print(f"{cell.name}: {result.engine} engine, {result.width_sites} sites, {seconds:.1f} s -> {out}, {lef_path}")
     return 0
 
 
@@ -215,7 +217,7 @@ def main(argv: list[str] | None = None) -> None:
     args = ap.parse_args(argv)
     try:
         sys.exit(args.func(args))
-    except (netlist.NetlistError, techmod.TechError, EngineError, checks.CheckError,
+    except (netlist.NetlistError, techmod.TechError, EngineError, EngineHang, checks.CheckError,
             extract.ExtractError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         sys.exit(2)

@@ -17,13 +17,16 @@ Every SELECT_EVERY sweeps CP-SAT picks one route per net from the whole pool
 with the fewest clashing pairs: it finds combinations that rerouting one net
 at a time never reaches.  Steps are the maze router's (budl.route), so legality
 against the fixed geometry and spacing between nets are its checks.
+
+Nothing here reads the clock: the negotiation runs SWEEPS sweeps at most,
+and CP-SAT is held to a deterministic work limit with one worker and a fixed
+seed, so that a flip-flop comes out the same on any machine, however loaded.
 """
 from __future__ import annotations
 
 import heapq
 import itertools
 import random
-import time
 
 from ortools.sat.python import cp_model
 
@@ -34,10 +37,13 @@ MAX_COMBOS = 16               # landing combinations tried per trunk
 PER_ROW = 4                   # trunk routes kept per row and net
 TRUNK_GAP = 0.1               # um between rows that may carry a trunk
 PIN_SITES = 3                 # trunk nodes tried for a port's pin
-SOLVE_SECONDS = 900.0
-SWEEPS = 30
+SWEEPS = 30                   # the negotiation's only bound (no clock)
 SELECT_EVERY = 8              # every so many sweeps, CP-SAT chooses over the pool
 SELECT_WORK = 20.0            # CP-SAT's deterministic time per choice
+# CP-SAT with several workers races them against each other in wall time,
+# so its answer would follow the machine's load: one worker, seeded.
+SELECT_WORKERS = 1
+SELECT_SEED = 1               # CP-SAT's default, kept so that the cells stay as they were
 PRESENT_GROWTH = 0.3          # crossing price: RIP_COST x (1 + sweep x this)
 HISTORY_COST = 0.5            # added per sweep to each step that stayed contested
 CLASH_WEIGHT = 1_000_000      # a clashing pair outweighs any wire length
@@ -49,6 +55,7 @@ class PoolRouter:
         self.requests = requests
         self._branch_cache: dict = {}
         self._by_name = {q.name: q for q in requests}
+        self.sweeps = 0               # sweeps the last solve ran
 
     # -- branches ------------------------------------------------------------
     def _legal(self, net, step) -> bool:
@@ -223,7 +230,7 @@ class PoolRouter:
         return [(cost + self.r.PIN_COST, steps + [("pin",) + n]) for n in dict.fromkeys(pick)]
 
     # -- the plan ------------------------------------------------------------
-    def solve(self, seconds: float = SOLVE_SECONDS, workers: int = 1, log=None) -> Routed:
+    def solve(self, log=None) -> Routed:
         """One route per net, no two nets crowding each other.
 
         Negotiated congestion (PathFinder): sweep over the nets, rerouting
@@ -233,8 +240,8 @@ class PoolRouter:
         clash is rerouted together, in both orders.  Every route found joins
         a pool, which starts with the trunk-and-branch routes; every
         SELECT_EVERY sweeps CP-SAT remakes the choice over the whole pool,
-        which finds combinations that rerouting one net at a time does not."""
-        deadline = time.monotonic() + seconds
+        which finds combinations that rerouting one net at a time does not.
+        RoutingError when SWEEPS sweeps end with clashes left."""
         r = self.r
         pool: dict = {}
         r.marks, r.steps = {}, {}
@@ -250,10 +257,8 @@ class PoolRouter:
         self._lay(current)
         hotspots = []
         for sweep in range(SWEEPS):
-            if time.monotonic() > deadline:
-                break
             if sweep % SELECT_EVERY == SELECT_EVERY - 1:
-                current = self._select(pool, workers, current)
+                current = self._select(pool, current)
                 self._lay(current)
                 how = "choice over the pool"
             else:
@@ -282,6 +287,7 @@ class PoolRouter:
                 pairs = sorted({(a, b) for a, b, _ in clashes})
                 log(f"    {how} {sweep}: {sum(len(v) for v in pool.values())} routes in the pool, "
                     f"{len(pairs)} pairs of nets clash: {' '.join(a + '/' + b for a, b in pairs[:10])}")
+            self.sweeps = sweep + 1
             if not clashes:
                 return r._result()
             for a, b, step in clashes:
@@ -333,7 +339,7 @@ class PoolRouter:
                 cost += r.PIN_COST
         return cost
 
-    def _select(self, pool: dict, workers: int, hint: dict) -> dict:
+    def _select(self, pool: dict, hint: dict) -> dict:
         """CP-SAT: one route per net from the pool, fewest clashing pairs of
         nets, then least cost; `hint` (the current routes) to start from."""
         model = cp_model.CpModel()
@@ -382,9 +388,11 @@ class PoolRouter:
         model.Minimize(CLASH_WEIGHT * sum(clash.values())
                        + sum(int(round(cost * 100)) * v for vs in choice.values() for v, _, cost in vs))
         solver = cp_model.CpSolver()
-        # Deterministic time, so that a cell comes out the same on any machine.
+        # Deterministic time, one worker, a fixed seed and no wall-clock
+        # limit, so that a cell comes out the same on any machine.
         solver.parameters.max_deterministic_time = SELECT_WORK
-        solver.parameters.num_workers = workers
+        solver.parameters.num_workers = SELECT_WORKERS
+        solver.parameters.random_seed = SELECT_SEED
         status = solver.Solve(model)
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             raise RoutingError(f"route choice: {solver.StatusName(status)}", [])

@@ -15,13 +15,14 @@ contact (DIFF_CONT) on whichever row of the diffusion suits the route.
 Nets are routed one after another with rip-up and reroute: fixed geometry
 (devices, rails, contact stubs) is a hard obstacle; a net that finds no free
 path may run through other nets' wires at a high price, and the nets it
-displaces go back in the queue, up to a limit of retries per net.
+displaces go back in the queue, up to a limit of retries per net.  That
+limit bounds the search (every rip-up counts against the net that failed):
+no clock decides when it ends.
 """
 from __future__ import annotations
 
 import heapq
 import itertools
-import time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -419,17 +420,15 @@ class Router:
             tree |= reached
         return tree
 
-    def route(self, requests: list[NetRequest], allow_metal2: bool = False, deadline: float | None = None) -> Routed:
-        """Route every net; RoutingError when one cannot be finished, or
-        when time.monotonic() passes `deadline`."""
+    def route(self, requests: list[NetRequest], allow_metal2: bool = False) -> Routed:
+        """Route every net; RoutingError when one cannot be finished within
+        RETRIES rip-ups."""
         self.allow_metal2 = allow_metal2
         by_name = {r.name: r for r in requests}
         queue = [r.name for r in requests]
         tries: dict = {}
         hotspots: list = []
         while queue:
-            if deadline is not None and time.monotonic() > deadline:
-                raise RoutingError("out of time")
             name = queue.pop(0)
             req = by_name[name]
             try:

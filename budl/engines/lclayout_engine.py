@@ -8,8 +8,8 @@ Metal2.  It knows nothing of the kit, so this module
      frame edge, converted to database units here;
   2. rewrites the cell's netlist for it (lclayout takes the device type from
      the first letter of the model name, and 'sg13_lv_nmos' starts with 's');
-  3. runs it in a subprocess with a timeout, made repeatable (see
-     _run_lclayout);
+  3. runs it in a subprocess, made repeatable (see _run_lclayout), under a
+     hang guard that fails the cell's build (never a time budget);
   4. puts the result into the Budl frame with klayout.db: lclayout's wells,
      implants, taps and pins are not taken over; the frame (rails, ties under
      the rails, NWell, pSD, prBoundary) is drawn by budl.template.draw, the
@@ -27,19 +27,24 @@ import platform
 import subprocess
 import sys
 import tempfile
-import time
 from pathlib import Path
 
 import klayout.db as db
 
 from budl import template
-from budl.engines import EngineError, LayoutResult
+from budl.engines import EngineError, EngineHang, LayoutResult
 from budl.netlist import SUPPLIES, Cell
 from budl.tech import Tech
 
 NAME = "lclayout"
 MAX_DEVICES = 24
-TIMEOUT_S = 120  # qmux_1 takes 7 s; what has not routed in 2 minutes has not routed in 5 either
+# A guard against a hang, not a budget: a run past it fails the cell's build
+# (EngineHang) instead of losing to the other engine, so that no result
+# depends on the machine's speed.  lclayout's longest run on the library's
+# cells is 16 s (budl_d3lif_1, on one core shared with a 3-process build;
+# qmux_1 7 s): 600 s is over 35 times that, more than a loaded 2-core machine
+# needs, and short enough that a hang fails CI's hour with this error.
+HANG_GUARD_S = 600
 HASH_SEED = "1"
 ROUTE_MAX_ITER = 400
 # lclayout's SMT placer keeps facing n and p gates on the same net, so no
@@ -329,9 +334,9 @@ def _run_lclayout(cell: Cell, tech: Tech, work: Path) -> Path:
            "--route-max-iter", str(ROUTE_MAX_ITER), "--placer", PLACER]
     env = dict(os.environ, PYTHONHASHSEED=HASH_SEED)
     try:
-        proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
+        proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired:
-        raise EngineError(cell.name, NAME, f"lclayout did not finish within {TIMEOUT_S} s") from None
+        raise EngineHang(cell.name, NAME, HANG_GUARD_S, "HANG_GUARD_S in budl/engines/lclayout_engine.py") from None
     gds = work / f"{cell.name}.gds"
     if proc.returncode != 0 or not gds.is_file():
         errors = [l for l in (log.read_text() if log.is_file() else "").splitlines() if "ERROR" in l]
@@ -484,12 +489,10 @@ def _draw_pins(top: db.Cell, tech: Tech, cell: Cell, labels: dict[str, db.Point]
 
 
 def synthesize(cell: Cell, tech: Tech, out_gds: Path) -> LayoutResult:
-    start = time.monotonic()
     _check_fits(cell, tech)
     out_gds = Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f"budl_lclayout_{cell.name}_") as tmp:
         raw = _run_lclayout(cell, tech, Path(tmp))
         sites = _into_frame(raw, cell, tech, out_gds)
-    return LayoutResult(cell=cell.name, engine=NAME, gds=out_gds, width_sites=sites,
-                        seconds=round(time.monotonic() - start, 2))
+    return LayoutResult(cell=cell.name, engine=NAME, gds=out_gds, width_sites=sites)

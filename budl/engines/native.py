@@ -15,7 +15,6 @@ from __future__ import annotations
 import heapq
 import math
 import random
-import time
 from collections import Counter
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -26,7 +25,7 @@ from budl import template
 from budl.engines import EngineError, LayoutResult
 from budl.netlist import Cell, SUPPLIES
 from budl.place import Column, Placement, Spacing, place
-from budl.pool_route import PoolRouter
+from budl.pool_route import SWEEPS, PoolRouter
 from budl.route import ACTIV, CONT, M1, M2, POLY, LAYER_NAMES, NetRequest, Router, RoutingError, Terminal
 from budl.tech import Tech
 
@@ -39,9 +38,15 @@ MAX_OPENINGS = 3
 # Supply stubs are tried short first (one contact, as the kit's small cells
 # have), then filling their diffusion.
 SUPPLY_CONTACTS = (1, None)
-# The whole library is built and signed off in CI on two cores within an
-# hour, so the search for a routable placement of one cell stops here.
-SEARCH_SECONDS = 300.0
+# The search for a routable placement of one cell stops after this many
+# placement tries (each with every supply stub and net order): a count, not
+# a time, so that a cell comes out the same on any machine, and a cell that
+# routes nowhere fails in bounded work.  Measured: the library's cells route
+# on try 1 (qmux), 5 (d3lqmux, d3lqmuxin, dominoqmux_2), 12 (dominoqmux_1)
+# and 14 (d3lif_1, at 9 sites opened twice to 11).  28 is twice the most,
+# and lets the whole Metal1-only stage run (M1_PLACEMENTS x (1 + MAX_OPENINGS)
+# = 24 tries) and then the four cheapest placements with Metal2.
+MAX_PLACEMENT_TRIES = 28
 # Flip-flop-sized cells (budl.pool_route): placed for track demand, with
 # lone gates dear (a pMOS and an nMOS of one gate share a column) and a
 # transmission gate's two devices in one column of split gates; then spread
@@ -292,18 +297,17 @@ def _orders(requests: list[NetRequest], xs, count: int, seed: int = 1):
         yield order
 
 
-def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool, log=print,
-                    deadline: float | None = None):
+def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool, log=print):
     """The drawn cell of the first net order that routes and passes
     self_check.  RoutingError, with the hotspots of every order tried, when
-    none does (also when time.monotonic() passes `deadline`)."""
+    none does."""
     xs, ys = _grid(geo, tech)
     requests = _requests(geo, cell, xs, ys)
     hotspots = []
     for order in _orders(requests, xs, ORDERS_PER_PLACEMENT):
         router = _router(geo, tech, xs, ys)
         try:
-            routed = router.route(order, allow_metal2=allow_m2, deadline=deadline)
+            routed = router.route(order, allow_metal2=allow_m2)
         except RoutingError as e:
             hotspots += e.hotspots
             continue
@@ -435,11 +439,9 @@ def self_check(top: db.Cell, tech: Tech) -> list[str]:
 
 
 def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
-               budget: float = SEARCH_SECONDS) -> LayoutResult:
+               max_tries: int = MAX_PLACEMENT_TRIES) -> LayoutResult:
     if len(cell.devices) >= LARGE_CELL:
         return _synthesize_large(cell, tech, out_gds, log)
-    start = time.time()
-    deadline = time.monotonic() + budget
     f = template.frame(tech)
     band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
     placements = place(cell, tech, band)
@@ -455,23 +457,28 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
     queue = [(sites_of(p), k, 0, p, False) for k, p in enumerate(placements[:M1_PLACEMENTS])]
     queue += [(math.inf, k, 0, p, True) for k, p in enumerate(placements)]
     heapq.heapify(queue)
+    tries = 0
     while queue:
+        if tries == max_tries:
+            raise EngineError(cell.name, NAME, f"no placement routed in {max_tries} placement tries "
+                                               "(MAX_PLACEMENT_TRIES)")
+        tries += 1
         _, k, opened, placement, allow_m2 = heapq.heappop(queue)
         sites = sites_of(placement)
         hotspots = []
         for supply_contacts in SUPPLY_CONTACTS:
-            if time.monotonic() > deadline:
-                raise EngineError(cell.name, NAME, f"no placement routed within {budget:.0f} s")
             geo = Geometry(placement, tech, round(sites * f.site, 3), supply_contacts)
             try:
-                layout, routed = route_placement(geo, cell, tech, allow_m2, log, deadline)
+                layout, routed = route_placement(geo, cell, tech, allow_m2, log)
             except RoutingError as e:
                 hotspots += e.hotspots
                 continue
             _write(layout, out_gds)
+            log(f"  {cell.name}: routed on placement try {tries} of at most {max_tries} "
+                f"(placement {k + 1}, {opened} openings, {sites} sites)")
             if routed.metal2_nets:
                 log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
-            return LayoutResult(cell.name, NAME, Path(out_gds), sites, time.time() - start)
+            return LayoutResult(cell.name, NAME, Path(out_gds), sites)
         log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites, "
             f"{'Metal2 allowed' if allow_m2 else 'Metal1 only'}) does not route")
         if opened < MAX_OPENINGS and not allow_m2:
@@ -498,7 +505,6 @@ def _synthesize_large(cell: Cell, tech: Tech, out_gds: Path, log=print) -> Layou
     by the cell's *.SPREAD sites, then by LARGE_SPREAD sites in turn, routed by budl.pool_route on a grid with
     a column at least every LARGE_COLUMN_GAP um.  Metal2 is allowed from the
     start: no flip-flop has routed on Metal1 alone (reports/flipflop_layout.md)."""
-    start = time.time()
     f = template.frame(tech)
     band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
     placements = place(cell, tech, band, **LARGE_PLACEMENT)
@@ -515,8 +521,9 @@ def _synthesize_large(cell: Cell, tech: Tech, out_gds: Path, log=print) -> Layou
         router = _router(geo, tech, xs, ys)
         router.allow_metal2 = True
         log(f"  {cell.name}: {sites} sites, routing {len(geo.p.columns)} columns")
+        pool_router = PoolRouter(router, _requests(geo, cell, xs, ys))
         try:
-            routed = PoolRouter(router, _requests(geo, cell, xs, ys)).solve(log=log)
+            routed = pool_router.solve(log=log)
         except RoutingError as e:
             tried.append(f"{sites} sites: {e}")
             continue
@@ -525,9 +532,11 @@ def _synthesize_large(cell: Cell, tech: Tech, out_gds: Path, log=print) -> Layou
             tried.append(f"{sites} sites: drawn with {', '.join(problems)}")
             continue
         _write(layout, out_gds)
+        log(f"  {cell.name}: routed at {sites} sites (spread {extra}) after {pool_router.sweeps} of "
+            f"at most {SWEEPS} sweeps")
         if routed.metal2_nets:
             log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
-        return LayoutResult(cell.name, NAME, Path(out_gds), sites, time.time() - start)
+        return LayoutResult(cell.name, NAME, Path(out_gds), sites)
     raise EngineError(cell.name, NAME, "; ".join(tried))
 
 

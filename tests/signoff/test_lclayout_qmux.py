@@ -31,7 +31,7 @@ def kit_python() -> str:
 def layout(tmp_path_factory):
     out = tmp_path_factory.mktemp("lclayout") / f"{CELL}.gds"
     result = lc.synthesize(budl.netlist.read(CDL), budl.tech.load(), out)
-    print(f"{CELL}: lclayout {result.width_sites} sites, {result.seconds} s")
+    print(f"{CELL}: lclayout {result.width_sites} sites")
     return result
 
 

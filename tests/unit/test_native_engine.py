@@ -86,12 +86,18 @@ def test_synth_command_writes_gds_and_lef(tmp_path):
     assert "MACRO t_inv" in out.with_suffix(".lef").read_text()
 
 
-def test_search_stops_at_its_time_budget(tech, tmp_path):
+def test_search_stops_at_its_count_of_placement_tries(tech, tmp_path):
+    """The search is bounded by a count, not a clock: budl_qmux_1 routes on
+    its first placement try; allowed none, the search gives up, names the
+    limit and leaves no GDS."""
     from budl.engines import EngineError
     cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_qmux_1" / "budl_qmux_1.cdl")
-    with pytest.raises(EngineError, match="within 0 s"):
-        native.synthesize(cell, tech, tmp_path / "q.gds", log=lambda *_: None, budget=0.0)
-    assert not (tmp_path / "q.gds").exists()
+    lines = []
+    native.synthesize(cell, tech, tmp_path / "q.gds", log=lines.append, max_tries=1)
+    assert any("routed on placement try 1 of at most 1" in line for line in lines), lines
+    with pytest.raises(EngineError, match="in 0 placement tries"):
+        native.synthesize(cell, tech, tmp_path / "none.gds", log=lambda *_: None, max_tries=0)
+    assert not (tmp_path / "none.gds").exists()
 
 
 def test_qmux_routes_on_metal1_alone(tech, tmp_path):

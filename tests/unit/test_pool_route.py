@@ -60,7 +60,7 @@ def test_choice_over_the_pool_avoids_a_clash(setup):
     near = (("edge", M1, (1, 3), (2, 3)),)
     far = (("edge", M1, (len(pr.r.xs) - 3, 3), (len(pr.r.xs) - 2, 3)),)
     pool = {"a": {near: 1.0, far: 5.0}, "b": {near: 1.0}}
-    chosen = pr._select(pool, 1, {"a": near, "b": near})
+    chosen = pr._select(pool, {"a": near, "b": near})
     assert chosen == {"a": far, "b": near}
 
 
@@ -72,4 +72,27 @@ def test_unroutable_net_is_refused(setup):
         for y in ys:
             pr.r.add_fixed(M1, (x - 0.1, y - 0.1, x + 0.1, y + 0.1), None)
     with pytest.raises(RoutingError):
-        pr.solve(seconds=30, log=lambda *_: None)
+        pr.solve(log=lambda *_: None)
+
+
+def test_choice_is_held_to_work_not_time(setup, monkeypatch):
+    """CP-SAT runs one seeded worker to a deterministic work limit, with no
+    wall-clock limit: its choice cannot follow the machine's load."""
+    from ortools.sat.python import cp_model
+
+    from budl import pool_route
+    used = []
+
+    class Recording(cp_model.CpSolver):
+        def Solve(self, model, *args, **kwargs):
+            used.append(self.parameters)
+            return super().Solve(model, *args, **kwargs)
+
+    monkeypatch.setattr(pool_route.cp_model, "CpSolver", Recording)
+    pr = _pool_router(setup)
+    near = (("edge", M1, (1, 3), (2, 3)),)
+    pr._select({"a": {near: 1.0}}, {"a": near})
+    (params,) = used
+    assert params.num_workers == 1 and params.random_seed == pool_route.SELECT_SEED
+    assert params.max_deterministic_time == pool_route.SELECT_WORK
+    assert params.max_time_in_seconds == float("inf")
