@@ -102,6 +102,16 @@ The package `budl/` has one job per module:
   net with no two nets too close.  Rip-up routing alone never finished a flip-flop on Metal1
   (`reports/flipflop_layout.md`); this path uses Metal2 from the start, for 6 to 12 nets of a
   flip-flop, declared as OBS in its LEF.  lclayout refuses cells of 24 devices or more at once.
+- **No clock decides a layout**: every search is bounded by a count, so a cell comes out the
+  same on a fast machine and on a loaded one, with any number of processes: the native engine
+  stops after `MAX_PLACEMENT_TRIES` placement tries (28; the library needs at most 14), the
+  router after 4 rip-ups per net, `pool_route` after 30 sweeps, and CP-SAT runs one seeded
+  worker to a deterministic work limit.  lclayout's only time limit is a hang guard
+  (`HANG_GUARD_S`, 600 s against 16 s at most today) that fails the cell's build by name rather
+  than hand the cell to the other engine.  `tests/unit/test_no_clock.py` finds any clock read in
+  the engines and what they import; `tests/signoff/test_repeatable_build.py` builds three cells
+  with one pinned process and with two at once (`budl cells --build DIR`) and compares their
+  LEF and geometry with `build/`.
 
 ## Checks and planted faults
 
