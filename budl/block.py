@@ -77,7 +77,7 @@ def dynamic_mappings(libs: synth.Libraries, registers: synth.Registers) -> dict[
 def better(mappings: list[synth.Mapping], with_budl: bool) -> synth.Mapping | None:
     """Of the flat and kept-hierarchy mappings, the smaller; slack breaks a tie."""
     own = [m for m in mappings if m.with_budl == with_budl]
-    return min(own, key=lambda m: (round(m.area, 1), -m.slack[synth.CORNERS[1]])) if own else None
+    return min(own, key=lambda m: synth.preference(m.area, m.slack[synth.CORNERS[1]])) if own else None
 
 
 def orfs_runs(styles: list[str], views: orfs.BudlViews, registers: synth.Registers,

@@ -289,6 +289,12 @@ def worst_slack(netlist: Path, liberty: list[Path], work: Path, tag: str, spef: 
     return float(m.group(1))
 
 
+def preference(area: float, slow_slack: float) -> tuple:
+    """Sort key of the mappings of one library set: the smaller first, the
+    faster at the slow corner on a tie."""
+    return round(area, 1), -slow_slack
+
+
 def time_mapping(mapping: Mapping, libs: Libraries) -> None:
     """Worst setup slack at every corner, recorded with the area for the unmet list (budl.figures)."""
     for corner in CORNERS:

@@ -136,7 +136,7 @@ def hand_cdl(cell: str) -> Path:
 def mos_devices(subckt_text: str) -> list[tuple[str, str, str, str, str]]:
     """(name, drain, gate, source, model) of every kit MOS card."""
     out = []
-    for _, line in spice._logical_lines(subckt_text):
+    for _, line in spice.logical_lines(subckt_text):
         words = line.split()
         if words and words[0][0] in "XxMm" and len(words) >= 6 and words[5] in spice.KIT_MOS_MODELS:
             out.append((words[0], words[1], words[2], words[3], words[5]))

@@ -17,7 +17,6 @@ from pathlib import Path
 from budl import stages
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURES = ROOT / "build" / "figures"
 SIGNOFF_CORE_LIMIT = 2    # the CI-time target is for a 2-core machine
 
 
@@ -94,18 +93,17 @@ def clk_to_q_ratio(root: Path, cell: str, kit_cell: str, corner: str = "typ_1p20
     lies inside the cell's own table (linear in load between its points, as
     a timer reads it); the note says how many kit points that was."""
     import numpy as np
-    from budl import liberty
-    from budl import tech as techmod
+    from budl import characterize, liberty
     path = root / "lib" / f"budl_{corner}.lib"
     if not path.is_file():
         return Figure(None, f"no {path.relative_to(root)}")
     ours = liberty.read(path).get("cell", cell)
     if ours is None:
         return Figure(None, f"{cell} not in {path.relative_to(root)}")
-    kit_lib = techmod.kit_path("libs.ref", "sg13g2_stdcell", "lib", f"sg13g2_stdcell_{corner}.lib")
-    kit = liberty.read(kit_lib).get("cell", kit_cell)
+    kit_lib = f"sg13g2_stdcell_{corner}.lib"
+    kit = characterize.kit_library(kit_lib).get("cell", kit_cell)
     if kit is None:
-        raise FigureError(f"{kit_lib}: no cell {kit_cell}")
+        raise FigureError(f"the kit's {kit_lib}: no cell {kit_cell}")
 
     def tables(group, edge):
         pin = group.get("pin", "Q")
@@ -161,13 +159,14 @@ def _gain(kit: dict, both: dict, quantity: str) -> float:
 def synth(root: Path, quantity: str) -> Figure:
     """Yosys and OpenSTA before placement: the better mapping (flat or kept
     hierarchy) of the kit alone against the better one of kit + Budl."""
+    from budl import block_synth
     maps = [m for m in _recorded("synth", root).values() if m["style"] == "static"]
     best = {}
     for with_budl in (False, True):
         own = [m for m in maps if m["with_budl"] == with_budl]
         if not own:
             return Figure(None, f"no Yosys mapping {'with' if with_budl else 'without'} Budl's cells recorded")
-        best[with_budl] = min(own, key=lambda m: (round(m["area"], 1), -m["slow_slack"]))
+        best[with_budl] = min(own, key=lambda m: block_synth.preference(m["area"], m["slow_slack"]))
     return Figure(_gain(best[False], best[True], quantity),
                   f"{best[False]['name']} against {best[True]['name']}")
 
@@ -178,9 +177,9 @@ def routed(root: Path, quantity: str) -> Figure:
     library cells no signed-off routed block uses (library_cells_unused)."""
     runs = _recorded("routed", root)
     if quantity == "library_cells_unused":
-        used = {c for r in runs.values() if r["ok"] for c in r["cells"]}
         if not runs:
             return Figure(None, "no routed block recorded")
+        used = {c for r in runs.values() if r["ok"] for c in r["cells"]}
         unused = [c for c in _library(root) if c not in used]
         return Figure(float(len(unused)), ", ".join(unused) or "every cell routed")
     pair = [runs.get("sara_static_kit"), runs.get("sara_static_budl")]

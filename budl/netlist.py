@@ -73,7 +73,8 @@ class Cell:
         return {n for dev in self.devices for n in (dev.d, dev.g, dev.s)}
 
 
-def _value(text: str, where: str) -> float:
+def number(text: str, where: str) -> float:
+    """A SPICE number with its scale suffix (0.42u, 1.5e-16, 2meg); `where` names the place of a bad one."""
     m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)", text.strip().lower())
     if not m:
         raise NetlistError(f"{where}: cannot read the number '{text}'")
@@ -218,10 +219,10 @@ def _device(words: list[str], where: str, no: int) -> Device:
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{where}: {words[0]} has no {key}=")
-    w = _value(params["w"], where) * 1e6
-    l = _value(params["l"], where) * 1e6
-    m = int(_value(params.get("m", "1"), where))
-    ng = int(_value(params.get("ng", params.get("nf", "1")), where))
+    w = number(params["w"], where) * 1e6
+    l = number(params["l"], where) * 1e6
+    m = int(number(params.get("m", "1"), where))
+    ng = int(number(params.get("ng", params.get("nf", "1")), where))
     if m < 1 or ng < 1:
         raise NetlistError(f"{where}: m and ng must be at least 1")
     return Device(words[0], MODELS[model], d, g, s, b, round(w * m, 4), round(l, 4), ng * m, no, model)

@@ -34,7 +34,7 @@ class SimulationError(Exception):
     pass
 
 
-def _logical_lines(text: str) -> list[tuple[int, str]]:
+def logical_lines(text: str) -> list[tuple[int, str]]:
     """(first line number, text) with '+' continuation lines joined."""
     out: list[tuple[int, str]] = []
     for no, raw in enumerate(text.splitlines(), 1):
@@ -47,7 +47,7 @@ def _logical_lines(text: str) -> list[tuple[int, str]]:
 
 def check_deck(deck_text: str, where: str) -> None:
     """Refuse decks that would silently simulate the wrong or slow thing."""
-    for no, line in _logical_lines(deck_text):
+    for no, line in logical_lines(deck_text):
         words = line.split()
         if not words or line.lstrip().startswith("*"):
             continue
@@ -125,7 +125,7 @@ def parse_measures(stdout: str) -> dict[str, float]:
 
 def subckt_ports(text: str, cell: str, where: str) -> list[str]:
     """Port order of `.subckt cell ...` (the instance line must follow it)."""
-    for no, line in _logical_lines(text):
+    for no, line in logical_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return [w for w in words[2:] if "=" not in w]
@@ -142,7 +142,7 @@ def cdl_to_ngspice(text: str, cell: str, where: str) -> str:
     """
     out: list[str] = []
     inside = False
-    for no, line in _logical_lines(text):
+    for no, line in logical_lines(text):
         words = line.split()
         if not words:
             continue

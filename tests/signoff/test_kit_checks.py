@@ -5,7 +5,7 @@ import re
 
 import klayout.db as db
 
-from budl import checks, extract
+from budl import checks, extract, netlist, spice
 from budl import tech as techmod
 
 KIT_GDS = techmod.kit_path(*checks.KIT_GDS)
@@ -133,31 +133,18 @@ def test_magic_extraction_of_a_kit_cell(tmp_path):
     assert re.search(r"^C\d+ ", text, re.M), "no parasitic capacitance extracted"
 
 
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def _spice_value(text: str) -> float:
-    number, suffix = re.fullmatch(r"([-+\d.e]+)([fpnum]?)", text.lower()).groups()
-    return float(number) * SPICE_SCALE[suffix]
-
-
-def _extracted(spice) -> tuple[list[tuple[str, float, float]], dict[str, float]]:
+def _extracted(spice_file) -> tuple[list[tuple[str, float, float]], dict[str, float]]:
     """(model, w um, l um) of each transistor, sorted, and the capacitance in fF on each net."""
-    lines = []
-    for line in spice.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     devices, caps = [], {}
-    for words in (line.split() for line in lines):
+    for no, line in spice.logical_lines(spice_file.read_text()):
+        words, where = line.split(), f"{spice_file}:{no}"
         if len(words) > 5 and words[0][0] in "Xx" and words[5].startswith("sg13_lv_"):
             params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
-            w, l = (round(_spice_value(params[k]) * 1e6, 3) for k in ("w", "l"))
+            w, l = (round(netlist.number(params[k], where) * 1e6, 3) for k in ("w", "l"))
             devices.append((words[5], w, l))
         elif len(words) >= 4 and words[0][0] in "Cc":
             for net in words[1:3]:
-                caps[net] = caps.get(net, 0.0) + _spice_value(words[3]) * 1e15
+                caps[net] = caps.get(net, 0.0) + netlist.number(words[3], where) * 1e15
     return sorted(devices), caps
 
 
