@@ -178,6 +178,19 @@ def _members(layout: db.Layout, cells: Sequence[str]) -> dict[str, set[str]]:
     return out
 
 
+def drc_command(gds: Path, topcell: str, run_dir: Path) -> list[str]:
+    """The kit's run_drc.py on one top cell, density left out, on one thread.
+
+    run_drc.py hands its --density_thr value to every deck as $threads (not
+    only to the density deck).  KLayout 0.30.8 races in the maximal deck's
+    threaded deep mode: on the abutment array 2 of 12 runs at 8 threads died
+    with signal 11 in CompoundRegionProcessingOperationNode, none of 22 at one
+    or two threads, and one thread is no slower (about 15 s, most of it the
+    decks' start-up).  Parallel work is spread over cells, one deck each."""
+    return [kit_python(), str(techmod.kit_path(*RUN_DRC)), f"--path={gds}", f"--topcell={topcell}",
+            "--no_density", "--density_thr=1", f"--run_dir={run_dir}"]
+
+
 def run_drc(gds: str | Path, topcell: str | Sequence[str], run_dir: str | Path) -> DrcResult:
     """Kit DRC (run_drc.py --no_density) on one top cell, or on several cells
     of gds at once (a list): they are then placed apart in one array cell and
@@ -192,8 +205,7 @@ def run_drc(gds: str | Path, topcell: str | Sequence[str], run_dir: str | Path) 
     else:
         target, top = run_dir / f"{DRC_ARRAY_TOP}.gds", DRC_ARRAY_TOP
         placed = drc_array(gds, cells, target)
-    cmd = [kit_python(), str(techmod.kit_path(*RUN_DRC)), f"--path={target}", f"--topcell={top}",
-           "--no_density", f"--run_dir={run_dir}"]
+    cmd = drc_command(target, top, run_dir)
     log = run_dir / "drc.log"
     rc, seconds = run_tool(cmd, log, f"DRC of {top} ({len(cells)} cell(s))")
     lyrdb = run_dir / f"{target.stem}_{top}_full.lyrdb"

@@ -130,3 +130,11 @@ def test_drc_array_keeps_cells_apart(tmp_path):
     array = checks.read_layout(tmp_path / "array.gds")
     assert array.cell(checks.DRC_ARRAY_TOP).dbbox().width() == pytest.approx(
         boxes["sg13g2_a22oi_1"].right - boxes["sg13g2_inv_1"].left)
+
+
+def test_kit_drc_runs_on_one_thread(tmp_path):
+    """KLayout 0.30.8's threaded maximal deck crashes now and then (signal 11):
+    every kit DRC run is on one thread (run_drc.py's --density_thr sets all decks')."""
+    cmd = checks.drc_command(tmp_path / "x.gds", "x", tmp_path)
+    assert "--density_thr=1" in cmd and "--no_density" in cmd
+    assert not [arg for arg in cmd if arg.startswith(("--mp", "--density_thr=")) and arg != "--density_thr=1"]
