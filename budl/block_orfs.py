@@ -24,9 +24,7 @@ from budl import tech as techmod
 
 CONFIG = synth.BLOCK / "orfs" / "config.mk"
 WORK = synth.BUILD / "orfs"
-PLATFORM = "ihp-sg13g2"
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-PLATFORM_DIR = FLOW_HOME / "platforms" / PLATFORM
+PLATFORM, FLOW_HOME, PLATFORM_DIR = techmod.PLATFORM, techmod.FLOW_HOME, techmod.PLATFORM_DIR
 
 
 @dataclass

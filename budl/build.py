@@ -21,9 +21,10 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from budl import checks, netlist
+from budl import checks, netlist, template
 from budl import tech as techmod
 from budl.engines import EngineError, EngineHang, lclayout_engine, native
+from budl.views import lef
 
 ENGINES = (native, lclayout_engine)
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,11 +38,14 @@ class Candidate:
     drc_errors: int | None = None
     drc_rules: dict = field(default_factory=dict)
     lvs_match: bool | None = None
+    side_problems: list = field(default_factory=list)   # the frame rule at the sides
+    pins_off_track: list = field(default_factory=list)  # pins with no Via1 landing on a Metal1 x-track
     problem: str = ""
 
     @property
     def clean(self) -> bool:
-        return self.sites is not None and self.drc_errors == 0 and bool(self.lvs_match)
+        return (self.sites is not None and self.drc_errors == 0 and bool(self.lvs_match)
+                and not self.side_problems and not self.pins_off_track)
 
 
 @dataclass
@@ -82,6 +86,12 @@ def _try_engine(engine, cell: netlist.Cell, tech, build: Path) -> Candidate:
         cand.problem = exc.reason
         return cand
     cand.sites, cand.seconds = result.width_sites, round(time.monotonic() - start, 2)
+    layout = checks.read_layout(gds)
+    # The kit's DRC sees a cell alone; the frame rule is what lets it abut any other.
+    cand.side_problems = template.edge_violations(checks.find_cell(layout, cell.name, gds), tech)
+    # A block router reaches a pin through a Via1 on one of its Metal1 x-tracks.
+    macro = lef.parse(lef.cell_lef(cell, layout, tech))[cell.name]
+    cand.pins_off_track = sorted(p for p, n in lef.pin_access(macro, tech).items() if n == 0)
     drc = checks.run_drc(gds, cell.name, build / "drc" / engine.NAME / cell.name)
     cand.drc_errors, cand.drc_rules = drc.total, dict(drc.counts)
     lvs = checks.run_lvs(gds, cell.path, cell.name, build / "lvs" / engine.NAME / cell.name)
@@ -90,6 +100,10 @@ def _try_engine(engine, cell: netlist.Cell, tech, build: Path) -> Candidate:
         cand.problem = "; ".join(lvs.reasons[:3])
     elif drc.total:
         cand.problem = ", ".join(f"{k}:{v}" for k, v in sorted(drc.counts.items()))
+    elif cand.side_problems:
+        cand.problem = "; ".join(cand.side_problems[:2])
+    elif cand.pins_off_track:
+        cand.problem = f"pins on no Metal1 x-track: {', '.join(cand.pins_off_track)}"
     return cand
 
 
@@ -132,13 +146,19 @@ def build_cells(names: list[str], build: Path, jobs: int, root: Path = ROOT) -> 
             status = f"{res.chosen} {res.sites} sites" if res.chosen else "FAILED"
             print(f"[{k}/{len(names)}] {name}: {status} ({res.seconds} s)", flush=True)
     results.sort(key=lambda r: r.cell)
-    (build / "cells.json").write_text(json.dumps([asdict(r) for r in results], indent=1))
+    # Cells built before and not rebuilt now keep their record.
+    record = build / "cells.json"
+    kept = [c for c in (json.loads(record.read_text()) if record.is_file() else []) if c["cell"] not in names]
+    rows = sorted(kept + [asdict(r) for r in results], key=lambda c: c["cell"])
+    tmp = record.with_suffix(".tmp")
+    tmp.write_text(json.dumps(rows, indent=1))
+    tmp.replace(record)
     return results
 
 
 def table(results: list[CellBuild]) -> str:
     lines = ["| cell | chosen | sites | area um2 | " + " | ".join(
-        f"{e.NAME} sites / DRC / LVS / s" for e in ENGINES) + " |",
+        f"{e.NAME} sites / DRC / sides / pins off track / LVS / s" for e in ENGINES) + " |",
         "|---|---|---|---|" + "---|" * len(ENGINES)]
     for r in results:
         cols = []
@@ -150,7 +170,8 @@ def table(results: list[CellBuild]) -> str:
                 cols.append(f"failed: {why[:70]}")
             else:
                 lvs = "match" if c.lvs_match else "MISMATCH"
-                cols.append(f"{c.sites} / {c.drc_errors} / {lvs} / {c.seconds}")
+                cols.append(f"{c.sites} / {c.drc_errors} / {len(c.side_problems)} / {len(c.pins_off_track)} / {lvs} / "
+                            f"{c.seconds}")
         lines.append(f"| {r.cell} | {r.chosen or 'NONE'} | {r.sites or '-'} | {r.area_um2 or '-'} | "
                      + " | ".join(cols) + " |")
     return "\n".join(lines)

@@ -29,7 +29,6 @@ RUN_LVS = ("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
 MAGICRC = ("libs.tech", "magic", "ihp-sg13g2.magicrc")
 
 DRC_ARRAY_TOP = "budl_drc_array"
-ABUTMENT_TOP = "budl_abutment"
 OUTSIDE_CELLS = "(outside cells)"
 LVS_MATCH_LINE = "Congratulations! Netlists match."
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
@@ -134,7 +133,7 @@ def drc_array(gds: str | Path, cells: Sequence[str], out_gds: str | Path) -> dic
     return boxes
 
 
-def _value_box(value: rdb.RdbItemValue) -> db.DBox | None:
+def value_box(value: rdb.RdbItemValue) -> db.DBox | None:
     for test, get in (("is_polygon", "polygon"), ("is_edge_pair", "edge_pair"), ("is_box", "box"),
                       ("is_edge", "edge"), ("is_path", "path")):
         if getattr(value, test)():
@@ -161,7 +160,7 @@ def count_violations(lyrdb: str | Path, placed: dict[str, db.DBox] | None = None
         counts[rule] = counts.get(rule, 0) + 1
         owners = [name for name, names in (members or {}).items() if where in names]
         if not owners and placed:
-            boxes = [b for b in map(_value_box, item.each_value()) if b is not None]
+            boxes = [b for b in map(value_box, item.each_value()) if b is not None]
             centre = boxes[0].center() if boxes else None
             owners = [name for name, box in placed.items() if centre is not None and box.contains(centre)]
         for owner in owners or [OUTSIDE_CELLS]:
@@ -188,7 +187,14 @@ def drc_command(gds: Path, topcell: str, run_dir: Path) -> list[str]:
     or two threads, and one thread is no slower (about 15 s, most of it the
     decks' start-up).  Parallel work is spread over cells, one deck each."""
     return [kit_python(), str(techmod.kit_path(*RUN_DRC)), f"--path={gds}", f"--topcell={topcell}",
-            "--no_density", "--density_thr=1", f"--run_dir={run_dir}"]
+            "--no_density", "--density_thr=1", f"--mp={drc_workers()}", f"--run_dir={run_dir}"]
+
+
+def drc_workers() -> int:
+    """Processes for run_drc.py's parallel mode (--mp, one deck or rule table
+    each): the cores this process may use, not the machine's (the deck's
+    default), and at least 2, as with one the script ignores --run_dir."""
+    return max(2, len(os.sched_getaffinity(0)))
 
 
 def run_drc(gds: str | Path, topcell: str | Sequence[str], run_dir: str | Path) -> DrcResult:
@@ -320,14 +326,6 @@ def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path)
 
 # ---------------------------------------------------------------- abutment
 
-@dataclass
-class Placement:
-    cell: str
-    x: float        # um, lower-left corner of the placed prBoundary
-    y: float
-    mirrored: bool  # mirrored about the x axis (the row above, sharing VDD)
-
-
 def boundary(cell: db.Cell, where: str | Path = "layout") -> db.DBox:
     """The cell's prBoundary box in um: it, not the bbox, is the abutment frame."""
     layer = cell.layout().find_layer(*_tech().layer("prBoundary.boundary"))
@@ -353,48 +351,14 @@ def block_layers_used(cell: db.Cell) -> list[str]:
     return used
 
 
-def _check_frame(cell: db.Cell, where: str | Path) -> db.DBox:
+def check_frame(cell: db.Cell, where: str | Path) -> db.DBox:
+    """The cell's prBoundary, refused unless it is whole sites by the row height."""
     box, site, height = boundary(cell, where), _tech().template["site_width"], _tech().template["cell_height"]
     grid = _tech().rule("grid")
     if abs(box.height() - height) > grid / 2 or abs(box.width() / site - round(box.width() / site)) * site > grid / 2:
         raise CheckError(f"{where}: cell {cell.name} is {box.width():.3f} x {box.height():.3f} um, "
                          f"not a multiple of the {site} um site by {height} um")
     return box
-
-
-def abutment_array(budl_gds: str | Path, cell_names: Sequence[str], out_gds: str | Path,
-                   left: str = "sg13g2_inv_1", right: str = "sg13g2_a22oi_1") -> list[Placement]:
-    """Each budl cell abutted to shipped cells on both sides, both ways round:
-    left | cell | right | cell | left | next cell ...  The row is repeated
-    mirrored about the x axis on top of it, sharing the VDD rail.  Cells sit
-    on multiples of the site.  Returns the placements; writes out_gds with
-    top cell budl_abutment."""
-    layout = read_layout(budl_gds)
-    kit = kit_layout()
-    for name in (left, right):
-        if layout.cell(name) is not None:
-            raise CheckError(f"{budl_gds}: holds a cell named {name}, like the kit's")
-        layout.create_cell(name).copy_tree(find_cell(kit, name, techmod.kit_path(*KIT_GDS)))
-    sequence = [left]
-    for name in cell_names:
-        sequence += [name, right, name, left]
-    frames = {name: _check_frame(find_cell(layout, name, budl_gds), budl_gds) for name in set(sequence)}
-    height = _tech().template["cell_height"]
-    top = layout.create_cell(ABUTMENT_TOP)
-    placements = []
-    for mirrored in (False, True):
-        x = 0.0
-        for name in sequence:
-            frame = frames[name]
-            if mirrored:   # y -> 2h - y: the row above, VDD rail shared at y = h
-                trans = db.DCplxTrans(1, 0, True, x - frame.left, 2 * height + frame.bottom)
-            else:
-                trans = db.DCplxTrans(1, 0, False, x - frame.left, -frame.bottom)
-            top.insert(db.DCellInstArray(layout.cell(name).cell_index(), trans))
-            placements.append(Placement(name, x, height if mirrored else 0.0, mirrored))
-            x += frame.width()
-    layout.write(str(out_gds))
-    return placements
 
 
 # ---------------------------------------------------------------- XOR

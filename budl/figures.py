@@ -203,9 +203,34 @@ def ci_minutes(root: Path) -> Figure:
     return Figure(round(whole.seconds / 60, 1), f"on {whole.cores} cores")
 
 
+def abutment(root: Path, quantity: str) -> Figure:
+    """The all-with-all abutment array's kit DRC (`make drc`): markers."""
+    data = _recorded("abutment", root).get("all_with_all")
+    if data is None:
+        return Figure(None, "the all-with-all abutment array was not checked (make drc)")
+    return Figure(float(data[quantity]), f"{data['junctions']} junctions, {data['instances']} placed cells")
+
+
+def pin_access(root: Path, quantity: str) -> Figure:
+    """Signal pins of lef/budl.lef with a Via1 landing on a platform Metal1
+    x-track: on_track_pct, or pins_off_track (pins with none)."""
+    from budl import tech as techmod
+    from budl.views import lef
+    path = root / "lef" / "budl.lef"
+    if not path.is_file():
+        return Figure(None, "no lef/budl.lef")
+    tech = techmod.load()
+    library = set(_library(root))
+    counts = [n for name, mac in lef.read(path).items() if name in library
+              for n in lef.pin_access(mac, tech).values()]
+    off = sum(n == 0 for n in counts)
+    value = off if quantity == "pins_off_track" else round(100 * (len(counts) - off) / len(counts), 2)
+    return Figure(float(value), f"{len(counts) - off} of {len(counts)} signal pins of lef/budl.lef on a track")
+
+
 KINDS = {"sites": sites, "clean": clean, "liberty_missing": liberty_missing, "clk_to_q_ratio": clk_to_q_ratio,
          "metal2_cells": metal2_cells, "validation": validation, "synth": synth, "routed": routed,
-         "ci_minutes": ci_minutes}
+         "ci_minutes": ci_minutes, "abutment": abutment, "pin_access": pin_access}
 
 
 def known(name: str) -> bool:

@@ -144,10 +144,26 @@ def _header_lines(h: Header) -> list[str]:
     return out
 
 
+def footprint(cell: str) -> str:
+    """The cell's footprint, as the kit names them: its function family, the
+    name without the library prefix and the drive.  Cells of one family are
+    swapped in place by a resizer (in_place_swap_mode : match_footprint)."""
+    m = re.fullmatch(r"budl_(\w+?)_(\d+)", cell)
+    if m is None:
+        raise LibertyError(f"cell {cell}: not named budl_<function>_<drive>, so it has no footprint")
+    return m.group(1)
+
+
+def cell_head(name: str, area: float | None) -> list[str]:
+    """The opening lines of a cell group: name, area, footprint."""
+    out = [f"  cell ({name}) {{"]
+    if area is not None:
+        out.append(f"    area : {_num(area)};")
+    return out + [f'    cell_footprint : "{footprint(name)}";']
+
+
 def _cell_lines(c: CellData, h: Header) -> list[str]:
-    out = [f"  cell ({c.name}) {{"]
-    if c.area is not None:
-        out.append(f"    area : {_num(c.area)};")
+    out = cell_head(c.name, c.area)
     out.append(f"    cell_leakage_power : {_num(c.leakage_mean)};")
     for when, value in c.leakage:
         out += ["    leakage_power () {", f"      value : {_num(value)};", f'      when : "{when}";', "    }"]

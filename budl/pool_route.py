@@ -225,9 +225,28 @@ class PoolRouter:
             nodes = sorted({(s[2], s[3]) for s in steps if s[0] == "cut"})
         legal = [n for n in nodes if self._legal(net, ("pin",) + n)]
         if not legal:
-            return []
+            return self._pin_beside(net, route, nodes)
         pick = [legal[round(k * (len(legal) - 1) / max(1, PIN_SITES - 1))] for k in range(PIN_SITES)]
         return [(cost + self.r.PIN_COST, steps + [("pin",) + n]) for n in dict.fromkeys(pick)]
+
+    def _pin_beside(self, net, route, nodes):
+        """A route whose Metal1 passes no column a pin may sit on (the block
+        router's tracks): its trunk run on along its row to the nearest such
+        column on either side, and the pin there."""
+        cost, steps = route
+        columns = self.r.pin_columns or set()
+        out = []
+        for j in sorted({j for _, j in nodes}):
+            row = [i for i, jj in nodes if jj == j]
+            for end, towards in ((min(row), [c for c in columns if c < min(row)]),
+                                 (max(row), [c for c in columns if c > max(row)])):
+                if not towards:
+                    continue
+                to = min(towards, key=lambda c: abs(c - end))
+                run = self._trunk(net, j, end, to)
+                if run is not None and self._legal(net, ("pin", to, j)):
+                    out.append((cost + self._length(run) + self.r.PIN_COST, steps + run + [("pin", to, j)]))
+        return out
 
     # -- the plan ------------------------------------------------------------
     def solve(self, log=None) -> Routed:

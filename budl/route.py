@@ -83,6 +83,16 @@ def _pad(side: float, min_area: float = 0.0) -> tuple:
     return side, round(-(-height // 0.01) * 0.01, 3)
 
 
+def _pin_half(r: Rules) -> tuple:
+    """Half width and half height of a pin pad: the Metal1 a block router
+    lands a Via1 on, V1.c enclosure across (the kit's Via1_YY), and upright
+    to M1.d of area on its own: an input's Metal1 may be no more than its
+    pin and a poly contact's pad, overlapping."""
+    half = (r.cut[VIA1] + 2 * r.v1_side) / 2
+    half_h = max(r.pad[(VIA1, M1)][0] / 2, r.m1_area / (4 * half))
+    return half, -(-half_h // 0.005) * 0.005
+
+
 def _rect(x: float, y: float, half_w: float, half_h: float) -> tuple:
     return (round(x - half_w, 4), round(y - half_h, 4), round(x + half_w, 4), round(y + half_h, 4))
 
@@ -174,14 +184,15 @@ class Router:
         self.hard: dict = {}       # step -> legal against the fixed geometry
         self.needs_pin = False
         self.diff_nodes: dict = {}  # (i, j) -> net of the diffusion a contact there lands on
+        # Columns a pin pad may be centred on (the block router's Via1 tracks); None: any.
+        self.pin_columns: set | None = None
         # Extra cost of steps that stayed contested (negotiated congestion).
         self.history: dict = {}
-        r = self.rules
-        # A pin is a Metal1 pad that a block router can land a Via1 on: V1.c
-        # enclosure across, the V1.c1 endcap along, and M1.d of area.
-        half = max(r.pad[(CONT, M1)][0], r.cut[VIA1] + 2 * r.v1_side) / 2
-        half_h = max(half, r.pad[(VIA1, M1)][1] / 2, r.m1_area / (4 * half))
-        self.pin_half = (half, -(-half_h // 0.005) * 0.005)
+        self.pin_half = _pin_half(self.rules)
+
+    @staticmethod
+    def pin_pad_half_width(tech: Tech) -> float:
+        return _pin_half(Rules.from_tech(tech))[0]
 
     # -- fixed geometry -------------------------------------------------
     def add_fixed(self, layer: int, rect: tuple, net: str | None) -> None:
@@ -196,6 +207,15 @@ class Router:
 
     def add_activ(self, rect: tuple) -> None:
         self.activ.add(tuple(round(v, 4) for v in rect), None)
+
+    def keep_clear_of_sides(self, width: float, clearance: dict) -> None:
+        """Obstacles beyond x = 0 and x = width, placed so that no routed
+        shape on a layer (or cut) comes nearer a side than clearance[key] um."""
+        far = 1e3
+        for key, clear in clearance.items():
+            out = round(clear - self._space(key), 4)   # the obstacle's edge, outside the cell
+            self.fixed[key].add((-far, -far, out, far), None)
+            self.fixed[key].add((round(width - out, 4), -far, far, far), None)
 
     # -- geometry of steps ------------------------------------------------
     def _edge_rect(self, layer, a, b):
@@ -240,6 +260,8 @@ class Router:
         return self.rules.cut_space[key] if key in (CONT, VIA1) else self.rules.space[key]
 
     def _hard_ok(self, net, step) -> bool:
+        if step[0] == "pin" and self.pin_columns is not None and step[1] not in self.pin_columns:
+            return False
         for key, rect in self._shapes(step):
             space = self._space(key)
             near = self.fixed[key].near(rect, space)

@@ -102,9 +102,7 @@ def _table(kind: str, template: str, indexes: list, values: np.ndarray, ind: str
 
 
 def _cell(c: FFCellData, h: liberty.Header, t: Templates) -> list[str]:
-    out = [f"  cell ({c.name}) {{"]
-    if c.area is not None:
-        out.append(f"    area : {_num(c.area)};")
+    out = liberty.cell_head(c.name, c.area)
     out.append(f"    cell_leakage_power : {_num(c.leakage_mean)};")
     for when, value in c.leakage:
         out += ["    leakage_power () {", f"      value : {_num(value)};", f'      when : "{when}";', "    }"]

@@ -8,7 +8,10 @@ values are hard-coded in sg13g2_maximal.drc and absent from the JSON
 rule messages ("... = 0.18") so that nothing is typed in here either.
 
 The template (cell height, site width, track pitch) is not a design rule: it
-is the fixed frame the library must fit, taken from the kit's tech LEF.
+is the fixed frame the library must fit, taken from the kit's tech LEF.  The
+x positions where a block router drops a Via1 onto Metal1 (its Metal1
+x-tracks) come from the OpenROAD platform's make_tracks.tcl, the file the
+block flow uses.
 """
 from __future__ import annotations
 
@@ -44,6 +47,10 @@ MAXIMAL_DECK = DRC_DIR + ("rule_decks", "sg13g2_maximal.drc")
 LAYER_PROPS = ("libs.tech", "klayout", "tech", "sg13g2.lyp")
 TECH_LEF = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
 CELL_LEF = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
+PLATFORM = "ihp-sg13g2"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PLATFORM_DIR = FLOW_HOME / "platforms" / PLATFORM
+MAKE_TRACKS = PLATFORM_DIR / "make_tracks.tcl"
 
 # Rules the engines use.  Each must be found in the rule table or the deck.
 USED_RULES = [
@@ -64,6 +71,24 @@ USED_LAYERS = [
     "Metal1.drawing", "Metal1.pin", "Metal1.text", "Via1.drawing",
     "Metal2.drawing", "Metal2.pin", "Metal2.text", "prBoundary.boundary",
 ]
+
+
+def metal1_x_tracks(path: Path = MAKE_TRACKS) -> tuple[float, float]:
+    """(offset, pitch) in um of the platform's Metal1 x-tracks: the columns on
+    which the block router lands a Via1 on a cell's Metal1 pin."""
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise TechError(f"{path}: cannot read the platform's tracks ({exc.strerror}); set FLOW_HOME") from None
+    for no, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if words[:2] == ["make_tracks", "Metal1"]:
+            opts = dict(zip(words[2::2], words[3::2]))
+            try:
+                return float(opts["-x_offset"]), float(opts["-x_pitch"])
+            except (KeyError, ValueError):
+                raise TechError(f"{path}:{no}: no -x_offset and -x_pitch in '{line.strip()}'") from None
+    raise TechError(f"{path}: no make_tracks line for Metal1")
 
 
 def _json_key(rule: str) -> str:
@@ -170,6 +195,7 @@ def load(rule_table: str | Path | None = None) -> Tech:
             raise TechError(f"layer {name} is missing from {kit_path(*LAYER_PROPS)}")
     template = _lef_template(kit_path(*CELL_LEF).read_text(), kit_path(*TECH_LEF).read_text())
     template["tracks"] = round(template["cell_height"] / template["m1_pitch"])
+    template["pin_track_offset"], template["pin_track_pitch"] = metal1_x_tracks()
     if "grid" not in json_rules:
         raise TechError(f"{table}: no manufacturing grid")
     rules["grid"], sources["grid"] = float(json_rules["grid"]), f"{table.name}:grid"

@@ -118,3 +118,67 @@ def draw(cell: db.Cell, tech: Tech, width: float) -> None:
     box("pSD", -side, -f.tie_half - f.psd_tie_over, width + side, f.tie_half + f.psd_tie_over)
     box("pSD", -side, f.psd_bottom, width + side, f.psd_top)
     box("NWell", -f.nwell_over, f.nwell_bottom, width + f.nwell_over, h + f.tie_half + f.nwell_over)
+
+
+# The frame rule at the sides.  Every shape a cell draws keeps half of its
+# layer's spacing rule from the left and right prBoundary edges, so that any
+# two cells side by side, in any orientation, keep the whole rule between
+# them.  Only the frame's own shapes (rails, tie strips and their contacts,
+# NWell, pSD) run to the edges: they are meant to merge with the neighbour's.
+EDGE_RULES = {"Activ": "Act.b", "GatPoly": "Gat.b", "Cont": "Cnt.b", "Metal1": "M1.b",
+              "Via1": "V1.b", "Metal2": "M2.b"}
+
+
+def edge_clearance(tech: Tech) -> dict[str, float]:
+    """Layer -> how far (um) a cell's own shapes keep from its left and right edges."""
+    return {layer: round(tech.rule(rule) / 2, 4) for layer, rule in EDGE_RULES.items()}
+
+
+def wide_metal1_clearance(tech: Tech) -> float:
+    """Metal1 wider than M1.e_w keeps M1.e from any Metal1 across the edge,
+    and a neighbour's Metal1 may come to M1.b/2 of it."""
+    return round(tech.rule("M1.e") - tech.rule("M1.b") / 2, 4)
+
+
+def edge_violations(cell: db.Cell, tech: Tech) -> list[str]:
+    """Where cell's own shapes come closer to its left or right edge than
+    the frame rule allows; empty when the cell keeps it."""
+    layout = cell.layout()
+    dbu = layout.dbu
+    boundary_layer = layout.find_layer(*tech.layer("prBoundary.boundary"))
+    box = cell.bbox_per_layer(boundary_layer) if boundary_layer is not None else db.Box()
+    if box.empty():
+        return [f"{cell.name}: no prBoundary"]
+    scratch = db.Layout()
+    scratch.dbu = dbu
+    frame_cell = scratch.create_cell("frame")
+    draw(frame_cell, tech, box.width() * dbu)
+    shift = db.Trans(box.left, box.bottom)
+
+    def region(lay: db.Layout, c: db.Cell, name: str) -> db.Region:
+        index = lay.find_layer(*tech.layer(name))
+        return db.Region(c.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+    def near_edges(reg: db.Region, clear: float) -> list[str]:
+        d = round(clear / dbu)
+        out = []
+        for side, x1, x2 in (("left", box.left - box.width(), box.left + d),
+                             ("right", box.right - d, box.right + box.width())):
+            bad = reg & db.Region(db.Box(x1, box.bottom - box.height(), x2, box.top + box.height()))
+            if not bad.is_empty():
+                b = bad.bbox()
+                out.append(f"{side} edge at x {b.left * dbu:.3f}-{b.right * dbu:.3f}, "
+                           f"y {b.bottom * dbu:.3f}-{b.top * dbu:.3f}")
+        return out
+
+    found = []
+    for layer, clear in edge_clearance(tech).items():
+        own = region(layout, cell, layer) - region(scratch, frame_cell, layer).transformed(shift)
+        found += [f"{cell.name}: {layer} within {clear} um of the {where}" for where in near_edges(own, clear)]
+    metal1 = region(layout, cell, "Metal1")
+    half = round(tech.rule("M1.e_w") / 2 / dbu)
+    wide = metal1.sized(-half).sized(half) - region(scratch, frame_cell, "Metal1").transformed(shift)
+    clear = wide_metal1_clearance(tech)
+    found += [f"{cell.name}: Metal1 wider than M1.e_w within {clear} um of the {where}"
+              for where in near_edges(wide, clear)]
+    return found

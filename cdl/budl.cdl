@@ -155,7 +155,7 @@ MP4 F q VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
 * while CLK is low (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
 .SUBCKT budl_edfrbn_1 Q Q_N CLK D DE RESET_B VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 6
+*.SPREAD 8
 *.FF IQ IQN clocked_on=!CLK next_state=(DE&D)|(!DE&IQ) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
@@ -490,7 +490,7 @@ MP16 Q_N s2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
 * let the slave copy the unforced m2 for a moment at each falling edge (a glitch on Q).
 .SUBCKT budl_sdfsbn_1 Q Q_N CLK D SCD SCE SET_B VDD VSS
 *.PININFO CLK:I D:I SCD:I SCE:I SET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 8
+*.SPREAD 10
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) preset=!SET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
@@ -547,7 +547,7 @@ MP17 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 * (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
 .SUBCKT budl_sedfrbn_1 Q Q_N CLK D DE RESET_B SCD SCE VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 18
+*.SPREAD 14
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&((DE&D)|(!DE&IQ))) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN

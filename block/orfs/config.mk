@@ -68,13 +68,9 @@ endif
 export DIE_AREA = 0 0 150 150
 export CORE_AREA = 20 20 130 130
 export PLACE_DENSITY ?= 0.6
-# Budl's cells carry Metal2 inside (LEF OBS) over most of their width, so their
-# Metal1 pins escape only between neighbours: a free site on each side of every
-# cell gives the detailed router some room.  With it the D3L version came down to
-# 2 violations (then stuck); static and Domino with Budl's cells do not converge
-# with 1-3 sites or density 0.3 either (reports/block.md): the cells need changing.
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT ?= 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT ?= 1
+# No cell padding (the platform's default, 0): every Budl cell keeps its shapes half a
+# spacing rule from its sides and puts its pins on the Metal1 x-tracks (issue 13), so
+# cells abut as the kit's do.
 # Decap cells break the kit's M1.b; fill with fill cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export CDL_FILE ?= $(BUDL_ROOT)/build/block/cdl/sara_cells.cdl

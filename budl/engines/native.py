@@ -26,7 +26,7 @@ from budl.engines import EngineError, LayoutResult
 from budl.netlist import Cell, SUPPLIES
 from budl.place import Column, Placement, Spacing, place
 from budl.pool_route import SWEEPS, PoolRouter
-from budl.route import ACTIV, CONT, M1, M2, POLY, LAYER_NAMES, NetRequest, Router, RoutingError, Terminal
+from budl.route import ACTIV, CONT, M1, M2, POLY, VIA1, LAYER_NAMES, NetRequest, Router, RoutingError, Terminal
 from budl.tech import Tech
 
 NAME = "native"
@@ -213,6 +213,7 @@ def _grid(geo: Geometry, tech: Tech, column_gap: float | None = None) -> tuple[l
     for extra in (edge, geo.width - edge):
         if all(abs(extra - x) > 0.2 for x in filled):
             filled.append(round(extra, 3))
+    filled += [x for x in pin_tracks(geo.width, tech) if x not in filled]
     # Rows: half the Metal1 pitch apart, anchored on the first free track
     # beside each rail and on each side of the channel between the rows of
     # contact stubs, so that the full-pitch tracks there are usable.
@@ -237,10 +238,28 @@ def _grid(geo: Geometry, tech: Tech, column_gap: float | None = None) -> tuple[l
     return sorted(round(x, 4) for x in filled), sorted(round(y, 4) for y in ys if y_lo - 1e-9 <= y <= y_hi + 1e-9)
 
 
+def pin_tracks(width: float, tech: Tech) -> list[float]:
+    """x (um) of the block router's Metal1 x-tracks inside a cell `width`
+    wide, placed on the site grid, where a pin pad keeps the frame rule."""
+    offset, pitch = tech.template["pin_track_offset"], tech.template["pin_track_pitch"]
+    reach = Router.pin_pad_half_width(tech) + template.edge_clearance(tech)["Metal1"]
+    first = math.ceil((reach - offset) / pitch - 1e-9)
+    last = math.floor((width - reach - offset) / pitch + 1e-9)
+    return [round(offset + k * pitch, 4) for k in range(first, last + 1)]
+
+
+# Router keys of the layers the frame rule keeps off the cell's sides.
+SIDE_KEYS = {POLY: "GatPoly", M1: "Metal1", M2: "Metal2", CONT: "Cont", VIA1: "Via1"}
+
+
 def _router(geo: Geometry, tech: Tech, xs, ys) -> Router:
     router = Router(tech, xs, ys)
     f = geo.frame
     r = tech.rule
+    clear = template.edge_clearance(tech)
+    router.keep_clear_of_sides(geo.width, {key: clear[name] for key, name in SIDE_KEYS.items()})
+    tracks = set(pin_tracks(geo.width, tech))
+    router.pin_columns = {i for i, x in enumerate(xs) if x in tracks}
     for rail_y, net in ((0.0, "VSS"), (f.height, "VDD")):
         router.add_fixed(M1, (0, rail_y - f.rail_half, geo.width, rail_y + f.rail_half), net)
         router.add_activ((0, rail_y - f.tie_half, geo.width, rail_y + f.tie_half))
@@ -435,6 +454,9 @@ def self_check(top: db.Cell, tech: Tech) -> list[str]:
     near = (poly - activ).separation_check(activ, int(round(r("Gat.d") / layout.dbu))).with_distance(1, None, False)
     if near.count():
         found.append(f"{near.count()} x Gat.d")
+    sides = template.edge_violations(top, tech)
+    if sides:
+        found.append(f"{len(sides)} x frame rule at the sides")
     return found
 
 

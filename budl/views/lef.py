@@ -13,7 +13,10 @@ and Via1 shape go to OBS.
 
 Directions come from the netlist.Cell: INPUT/OUTPUT for logic pins, INOUT
 with USE POWER/GROUND and SHAPE ABUTMENT for the rails.  An inout logic pin
-is refused.  Input pins carry ANTENNAGATEAREA from the netlist's gate areas.
+is refused.  Antenna data come from the layout (LayoutPins.antenna): every pin
+gets the gate area (GatPoly over Activ) and the source/drain area its net
+reaches through Cont, as ANTENNAGATEAREA and ANTENNADIFFAREA; an output
+without diffusion, or an input with neither, is refused.
 """
 from __future__ import annotations
 
@@ -50,6 +53,7 @@ class LayoutPins:
     nets: dict[str, db.Region]              # label -> Metal1 polygons its pin shapes touch
     layers: dict[str, db.Region] = field(default_factory=dict)  # OBS_LAYERS, merged
     source: str = ""
+    antenna: dict[str, tuple[float, float]] = field(default_factory=dict)  # label -> (gate, diff) um2
 
     def port_layers(self, label: str) -> dict[str, db.Region]:
         """All metal of a pin's net, per layer: its Metal1, and the Via1 and
@@ -124,7 +128,37 @@ def read_layout(gds: str | Path | db.Layout, name: str, tech: techmod.Tech | Non
             if not (nets[a] & nets[b]).is_empty():
                 raise LefError(f"{where}: pins {a} and {b} are on the same Metal1 (a short)")
     layers = {ln: _region(layout, cell, tech.layer(ln)) for ln in OBS_LAYERS}
-    return LayoutPins(name, layout.dbu, box, metal1, pin_shapes, nets, layers, source)
+    pins = LayoutPins(name, layout.dbu, box, metal1, pin_shapes, nets, layers, source)
+    pins.antenna = _antenna_areas(layout, cell, tech, pins)
+    return pins
+
+
+def _antenna_areas(layout: db.Layout, cell: db.Cell, tech: techmod.Tech,
+                   pins: LayoutPins) -> dict[str, tuple[float, float]]:
+    """Per pin label, the gate area (GatPoly over Activ) and the source/drain
+    area (Activ less GatPoly) of the pin's whole net, in um2: its metal,
+    grown through Cont, GatPoly, source/drains and Via1/Metal2 until nothing
+    more joins (a net may cross from one Metal1 piece to another on poly)."""
+    poly = _region(layout, cell, tech.layer("GatPoly"))
+    activ = _region(layout, cell, tech.layer("Activ"))
+    cont = _region(layout, cell, tech.layer("Cont"))
+    via, metal2 = pins.layers["Via1"], pins.layers["Metal2"]
+    diffusion = activ - poly
+    area = pins.dbu * pins.dbu
+    out = {}
+    for label in pins.nets:
+        metal = pins.nets[label]
+        while True:
+            cuts = cont.interacting(metal)
+            gates, drains = poly.interacting(cuts), diffusion.interacting(cuts)
+            upper = metal2.interacting(via.interacting(metal))
+            grown = (pins.metal1.interacting(cont.interacting(gates + drains))
+                     + pins.metal1.interacting(via.interacting(upper)))
+            if (grown - metal).is_empty():
+                break
+            metal = (metal + grown).merged()
+        out[label] = (round((gates & activ).area() * area, 4), round(drains.area() * area, 4))
+    return out
 
 
 def rectangles(region: db.Region, where: str) -> list[Rect]:
@@ -146,11 +180,6 @@ def _um(v: int, dbu: float) -> str:
 
 def _rect_line(r: Rect, dbu: float, indent: str) -> str:
     return f"{indent}RECT {' '.join(_um(v, dbu) for v in r)} ;"
-
-
-def gate_areas(cell: netlist.Cell) -> dict[str, float]:
-    """Gate area (um2) each input drives: the LEF antenna model's ANTENNAGATEAREA."""
-    return {pin: round(sum(d.w * d.l for d in cell.devices if d.g == pin), 6) for pin in cell.inputs}
 
 
 def _check_frame(pins: LayoutPins, cell: netlist.Cell, tech: techmod.Tech) -> None:
@@ -178,13 +207,24 @@ def _check_frame(pins: LayoutPins, cell: netlist.Cell, tech: techmod.Tech) -> No
             raise LefError(f"{where}: {rail} Metal1 does not run along the whole {edge} edge (y={_um(y, dbu)})")
 
 
+def _antenna_lines(pins: LayoutPins, port: str, direction: str, where: str) -> list[str]:
+    gate, diff = pins.antenna[port]
+    if direction == "OUTPUT" and diff <= 0:
+        raise LefError(f"{where}: output {port} reaches no source/drain (no ANTENNADIFFAREA)")
+    if gate <= 0 and diff <= 0:
+        raise LefError(f"{where}: pin {port} reaches neither a gate nor a source/drain")
+    lines = [f"    ANTENNADIFFAREA {diff:g} LAYER Metal1 ;"] if diff > 0 else []
+    if gate > 0:
+        lines += ["    ANTENNAMODEL OXIDE1 ;", f"    ANTENNAGATEAREA {gate:g} LAYER Metal1 ;"]
+    return lines
+
+
 def macro(pins: LayoutPins, cell: netlist.Cell, tech: techmod.Tech | None = None) -> str:
     """The MACRO text of one cell."""
     tech = tech or techmod.load()
     _check_frame(pins, cell, tech)
     where = f"{pins.source}: cell {pins.name}"
     dbu, b = pins.dbu, pins.boundary
-    areas = gate_areas(cell)
     lines = [f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {pins.name} 0 0 ;",
              f"  SIZE {_um(b.width(), dbu)} BY {_um(b.height(), dbu)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
     for port in cell.ports:
@@ -192,8 +232,8 @@ def macro(pins: LayoutPins, cell: netlist.Cell, tech: techmod.Tech | None = None
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
-        if port in areas and areas[port] > 0:
-            lines += ["    ANTENNAMODEL OXIDE1 ;", f"    ANTENNAGATEAREA {areas[port]:g} LAYER Metal1 ;"]
+        if use == "SIGNAL":
+            lines += _antenna_lines(pins, port, direction, where)
         lines.append("    PORT")
         for layer, region in pins.port_layers(port).items():
             if not region.is_empty():
@@ -246,6 +286,8 @@ class LefPin:
     use: str = ""
     rects: list[LefRect] = field(default_factory=list)
     line: int = 0
+    antenna_gate: float | None = None   # ANTENNAGATEAREA on Metal1, um2
+    antenna_diff: float | None = None   # ANTENNADIFFAREA on Metal1, um2
 
 
 @dataclass
@@ -259,8 +301,9 @@ class LefMacro:
 
 
 def parse(text: str, source: str = "<lef>") -> dict[str, LefMacro]:
-    """The macros of a LEF file: size, origin, pin directions and rectangles, OBS.
-    Statements the check does not need (antenna, properties, ...) are skipped."""
+    """The macros of a LEF file: size, origin, pin directions, Metal1 antenna
+    areas and rectangles, OBS.  Statements the check does not need
+    (properties, antenna ratios, ...) are skipped."""
     macros: dict[str, LefMacro] = {}
     mac: LefMacro | None = None
     pin: LefPin | None = None
@@ -291,6 +334,8 @@ def parse(text: str, source: str = "<lef>") -> dict[str, LefMacro]:
                 pin.direction = words[1].upper()
             elif key == "USE" and pin is not None:
                 pin.use = words[1].upper()
+            elif key in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None and words[3] == "Metal1":
+                setattr(pin, "antenna_gate" if key == "ANTENNAGATEAREA" else "antenna_diff", float(words[1]))
             elif key == "LAYER" and (in_port or in_obs):
                 layer = words[1]
             elif key == "RECT" and (in_port or in_obs):
@@ -336,6 +381,50 @@ def check(lef: str | Path, gds: str | Path | db.Layout, tech: techmod.Tech | Non
     return errors
 
 
+def via_landings(tech: techmod.Tech) -> list[tuple[float, float]]:
+    """(width, height) in um of the Metal1 a block router's Via1 needs, both
+    ways round: the kit's Via1 (V1.a) with the Metal1 enclosure V1.c on two
+    opposite sides and the endcap V1.c1 on the other two."""
+    a, c, c1 = tech.rule("V1.a"), tech.rule("V1.c"), tech.rule("V1.c1")
+    return [(a + 2 * c, a + 2 * c1), (a + 2 * c1, a + 2 * c)]
+
+
+def pin_access(mac: LefMacro, tech: techmod.Tech, dbu: float = 0.001) -> dict[str, int]:
+    """Signal pin -> how many of the platform's Metal1 x-tracks over the cell
+    carry a Via1 landing (via_landings) centred on the track and lying wholly
+    on the pin's PORT Metal1.  The cell's origin sits on a site, and sites and
+    tracks share the grid of the placement."""
+    offset, pitch = tech.template["pin_track_offset"], tech.template["pin_track_pitch"]
+    width = mac.size[0]
+    tracks = [offset + k * pitch for k in range(int(width / pitch) + 2) if 0 <= offset + k * pitch <= width]
+    landings = [(round(w / dbu), round(h / dbu)) for w, h in via_landings(tech)]
+    top = round(mac.size[1] / dbu)
+    out = {}
+    for pin in mac.pins.values():
+        if pin.use in ("POWER", "GROUND"):
+            continue
+        metal = db.Region()
+        for r in pin.rects:
+            if r.layer == "Metal1":
+                metal.insert(_dbu_box(r, dbu))
+        metal.merge()
+        out[pin.name] = sum(any(_fits(metal, round(x / dbu), w, h, top) for w, h in landings) for x in tracks)
+    return out
+
+
+def _fits(metal: db.Region, x: int, w: int, h: int, top: int) -> bool:
+    """Whether a w x h box centred on column x fits wholly inside metal: the
+    column's strip, less metal, leaves a gap of h somewhere."""
+    strip = db.Box(x - w // 2, -top, x + w - w // 2, 2 * top)
+    blocked = sorted((p.bbox().bottom, p.bbox().top) for p in (db.Region(strip) - metal).each())
+    y = -top
+    for lo, hi in blocked:
+        if lo - y >= h:
+            return True
+        y = max(y, hi)
+    return 2 * top - y >= h
+
+
 def _dbu_box(r: LefRect, dbu: float) -> db.Box:
     x1, y1, x2, y2 = (round(v / dbu) for v in r.box)
     return db.Box(x1, y1, x2, y2)
@@ -355,6 +444,13 @@ def _check_macro(lef, mac: LefMacro, pins: LayoutPins) -> list[str]:
             continue
         if not pin.rects:
             errors.append(f"{lef}:{pin.line}: PIN {pin.name} has no PORT rectangle")
+        if pin.use == "SIGNAL":
+            gate, diff = pins.antenna[pin.name]
+            for what, written, drawn in (("ANTENNAGATEAREA", pin.antenna_gate, gate),
+                                         ("ANTENNADIFFAREA", pin.antenna_diff, diff)):
+                if abs((written or 0.0) - drawn) > 1e-4:
+                    errors.append(f"{lef}:{pin.line}: PIN {pin.name} {what} "
+                                  f"{'missing' if written is None else f'{written:g}'}, the layout has {drawn:g} um2")
         drawn = pins.port_layers(pin.name)
         for r in pin.rects:
             if r.layer not in drawn:

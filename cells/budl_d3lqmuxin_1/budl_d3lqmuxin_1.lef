@@ -12,18 +12,23 @@ MACRO budl_d3lqmuxin_1
   PIN F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0195 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.3 1.825 2.56 1.88 ;
-        RECT 2.3 1.88 3.75 2.04 ;
-        RECT 2.3 2.04 2.56 2.095 ;
-        RECT 3.265 0.855 3.525 0.985 ;
-        RECT 3.265 0.985 3.8 1.125 ;
-        RECT 3.265 2.04 3.75 2.41 ;
-        RECT 3.265 2.41 3.525 2.465 ;
-        RECT 3.315 1.125 3.8 1.15 ;
-        RECT 3.54 1.15 3.8 1.335 ;
-        RECT 3.59 1.335 3.75 1.88 ;
+        RECT 2.27 2.685 3.465 2.77 ;
+        RECT 2.27 2.77 2.53 2.955 ;
+        RECT 2.32 2.61 3.465 2.685 ;
+        RECT 3.255 2.435 3.525 2.465 ;
+        RECT 3.255 2.465 3.465 2.61 ;
+        RECT 3.255 2.77 3.465 2.865 ;
+        RECT 3.265 0.935 3.525 1.205 ;
+        RECT 3.265 2.195 3.75 2.41 ;
+        RECT 3.265 2.41 3.525 2.435 ;
+        RECT 3.315 1.205 3.525 1.36 ;
+        RECT 3.315 1.36 3.75 1.52 ;
+        RECT 3.59 1.52 3.75 2.195 ;
     END
   END F
   PIN Ci1
@@ -33,7 +38,10 @@ MACRO budl_d3lqmuxin_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.125 1.425 0.385 1.775 ;
+        RECT 0.125 1.465 0.385 1.735 ;
+        RECT 0.175 1.735 0.335 2.265 ;
+        RECT 0.175 2.265 0.585 2.56 ;
+        RECT 0.375 2.56 0.585 2.695 ;
     END
   END Ci1
   PIN In1
@@ -43,7 +51,9 @@ MACRO budl_d3lqmuxin_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 1.665 0.95 2.015 ;
+        RECT 0.69 1.705 1.065 1.975 ;
+        RECT 0.855 1.625 1.065 1.705 ;
+        RECT 0.855 1.975 1.065 2.055 ;
     END
   END In1
   PIN Ci2
@@ -53,7 +63,9 @@ MACRO budl_d3lqmuxin_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.3 0.815 2.56 1.205 ;
+        RECT 1.75 1.365 2.025 1.375 ;
+        RECT 1.75 1.375 2.01 1.635 ;
+        RECT 1.815 0.945 2.025 1.365 ;
     END
   END Ci2
   PIN In2
@@ -63,7 +75,9 @@ MACRO budl_d3lqmuxin_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.2 1.625 1.46 1.975 ;
+        RECT 2.27 1.865 2.53 2.135 ;
+        RECT 2.295 1.785 2.505 1.865 ;
+        RECT 2.295 2.135 2.505 2.215 ;
     END
   END In2
   PIN VDD
@@ -91,16 +105,21 @@ MACRO budl_d3lqmuxin_1
   OBS
     LAYER Metal1 ;
       RECT 0.125 0.935 0.385 0.99 ;
-      RECT 0.125 0.99 2.025 1.15 ;
+      RECT 0.125 0.99 1.52 1.15 ;
       RECT 0.125 1.15 0.385 1.205 ;
-      RECT 1.75 2.195 2.01 2.465 ;
-      RECT 1.765 0.935 2.025 0.99 ;
-      RECT 1.765 1.15 2.025 1.205 ;
-      RECT 1.8 1.205 1.96 1.42 ;
-      RECT 1.8 1.42 3.27 1.58 ;
-      RECT 1.8 1.58 1.96 2.195 ;
-      RECT 3.01 1.365 3.27 1.42 ;
-      RECT 3.01 1.58 3.27 1.635 ;
+      RECT 1.36 0.55 2.51 0.71 ;
+      RECT 1.36 0.71 1.52 0.99 ;
+      RECT 1.36 1.15 1.52 2.25 ;
+      RECT 1.36 2.25 2.01 2.41 ;
+      RECT 1.75 2.195 2.01 2.25 ;
+      RECT 1.75 2.41 2.01 2.465 ;
+      RECT 1.765 0.495 2.025 0.55 ;
+      RECT 1.765 0.71 2.025 0.765 ;
+      RECT 2.35 0.71 2.51 0.99 ;
+      RECT 2.35 0.99 2.965 1.15 ;
+      RECT 2.805 1.15 2.965 1.705 ;
+      RECT 2.805 1.705 3.27 1.92 ;
+      RECT 3.01 1.92 3.27 1.975 ;
   END
 END budl_d3lqmuxin_1
 

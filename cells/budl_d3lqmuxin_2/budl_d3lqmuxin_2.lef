@@ -12,15 +12,23 @@ MACRO budl_d3lqmuxin_2
   PIN F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0195 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.3 1.825 2.56 1.88 ;
-        RECT 2.3 1.88 3.475 2.04 ;
-        RECT 2.3 2.04 2.56 2.095 ;
-        RECT 3.265 0.895 3.525 1.245 ;
-        RECT 3.265 2.04 3.475 2.195 ;
-        RECT 3.265 2.195 3.525 2.465 ;
-        RECT 3.315 1.245 3.475 1.88 ;
+        RECT 2.27 2.685 3.465 2.77 ;
+        RECT 2.27 2.77 2.53 2.955 ;
+        RECT 2.32 2.61 3.465 2.685 ;
+        RECT 3.255 2.435 3.525 2.465 ;
+        RECT 3.255 2.465 3.465 2.61 ;
+        RECT 3.255 2.77 3.465 2.865 ;
+        RECT 3.265 0.935 3.525 1.205 ;
+        RECT 3.265 2.195 3.73 2.41 ;
+        RECT 3.265 2.41 3.525 2.435 ;
+        RECT 3.315 1.205 3.525 1.36 ;
+        RECT 3.315 1.36 3.73 1.52 ;
+        RECT 3.57 1.52 3.73 2.195 ;
     END
   END F
   PIN Ci1
@@ -30,7 +38,10 @@ MACRO budl_d3lqmuxin_2
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.125 1.325 0.385 1.675 ;
+        RECT 0.125 1.465 0.385 1.735 ;
+        RECT 0.175 1.735 0.335 2.265 ;
+        RECT 0.175 2.265 0.585 2.56 ;
+        RECT 0.375 2.56 0.585 2.695 ;
     END
   END Ci1
   PIN In1
@@ -40,7 +51,9 @@ MACRO budl_d3lqmuxin_2
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 1.665 0.95 2.015 ;
+        RECT 0.69 1.705 1.065 1.975 ;
+        RECT 0.855 1.625 1.065 1.705 ;
+        RECT 0.855 1.975 1.065 2.055 ;
     END
   END In1
   PIN Ci2
@@ -50,9 +63,9 @@ MACRO budl_d3lqmuxin_2
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.75 1.365 2.025 1.635 ;
-        RECT 1.765 1.325 2.025 1.365 ;
-        RECT 1.765 1.635 2.025 1.675 ;
+        RECT 1.75 1.365 2.025 1.375 ;
+        RECT 1.75 1.375 2.01 1.635 ;
+        RECT 1.815 0.945 2.025 1.365 ;
     END
   END Ci2
   PIN In2
@@ -62,7 +75,9 @@ MACRO budl_d3lqmuxin_2
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.2 1.625 1.46 1.975 ;
+        RECT 2.27 1.865 2.53 2.135 ;
+        RECT 2.295 1.785 2.505 1.865 ;
+        RECT 2.295 2.135 2.505 2.215 ;
     END
   END In2
   PIN VDD
@@ -91,22 +106,22 @@ MACRO budl_d3lqmuxin_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.125 0.855 0.385 0.91 ;
-      RECT 0.125 0.91 0.645 0.99 ;
-      RECT 0.125 0.99 2.51 1.125 ;
-      RECT 0.485 1.125 1.72 1.15 ;
-      RECT 1.56 0.91 2.24 0.99 ;
-      RECT 1.75 2.605 2.01 2.66 ;
-      RECT 1.75 2.66 3.985 2.82 ;
-      RECT 1.75 2.82 2.01 2.875 ;
-      RECT 1.765 0.855 2.025 0.91 ;
-      RECT 2.08 1.125 2.51 1.15 ;
-      RECT 2.35 1.15 2.51 1.42 ;
-      RECT 2.35 1.42 3.015 1.58 ;
-      RECT 2.755 1.365 3.015 1.42 ;
-      RECT 2.755 1.58 3.015 1.635 ;
-      RECT 3.775 1.705 4.035 1.975 ;
-      RECT 3.825 1.975 3.985 2.66 ;
+      RECT 0.125 0.935 0.385 0.99 ;
+      RECT 0.125 0.99 1.52 1.15 ;
+      RECT 0.125 1.15 0.385 1.205 ;
+      RECT 1.36 0.55 2.51 0.71 ;
+      RECT 1.36 0.71 1.52 0.99 ;
+      RECT 1.36 1.15 1.52 2.25 ;
+      RECT 1.36 2.25 2.01 2.41 ;
+      RECT 1.75 2.195 2.01 2.25 ;
+      RECT 1.75 2.41 2.01 2.465 ;
+      RECT 1.765 0.495 2.025 0.55 ;
+      RECT 1.765 0.71 2.025 0.765 ;
+      RECT 2.35 0.71 2.51 0.99 ;
+      RECT 2.35 0.99 2.965 1.15 ;
+      RECT 2.805 1.15 2.965 1.705 ;
+      RECT 2.805 1.705 3.27 1.92 ;
+      RECT 3.01 1.92 3.27 1.975 ;
   END
 END budl_d3lqmuxin_2
 

@@ -12,19 +12,29 @@ MACRO budl_dominoqmux_2
   PIN F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0195 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.38 1.155 0.895 1.205 ;
-        RECT 0.38 1.205 0.845 1.34 ;
-        RECT 0.38 1.34 0.64 1.505 ;
-        RECT 0.43 1.505 0.59 2.345 ;
-        RECT 0.43 2.345 0.895 2.4 ;
-        RECT 0.43 2.4 2.935 2.555 ;
-        RECT 0.43 2.555 3.27 2.56 ;
-        RECT 0.635 0.935 0.895 1.155 ;
-        RECT 0.635 2.56 0.895 2.615 ;
-        RECT 2.775 2.56 3.27 2.77 ;
-        RECT 3.01 2.77 3.27 2.825 ;
+        RECT 0.375 1.385 0.59 1.815 ;
+        RECT 0.43 1.18 1.1 1.25 ;
+        RECT 0.43 1.25 1.865 1.34 ;
+        RECT 0.43 1.34 0.59 1.385 ;
+        RECT 0.43 1.815 0.59 2.605 ;
+        RECT 0.43 2.605 0.895 2.82 ;
+        RECT 0.635 0.935 0.895 1.18 ;
+        RECT 0.635 2.82 0.895 2.875 ;
+        RECT 0.94 1.34 1.865 1.36 ;
+        RECT 0.94 1.36 2 1.41 ;
+        RECT 1.705 1.41 2 1.52 ;
+        RECT 1.84 1.52 2 1.92 ;
+        RECT 1.84 1.92 2.105 2.06 ;
+        RECT 1.84 2.06 2.35 2.08 ;
+        RECT 1.945 2.08 2.35 2.145 ;
+        RECT 1.945 2.145 2.65 2.22 ;
+        RECT 2.19 2.22 2.65 2.36 ;
+        RECT 2.39 2.36 2.65 2.415 ;
     END
   END F
   PIN Ci1
@@ -34,7 +44,9 @@ MACRO budl_dominoqmux_2
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.91 1.325 2.17 1.675 ;
+        RECT 3.735 1.285 3.945 1.365 ;
+        RECT 3.735 1.365 4.145 1.635 ;
+        RECT 3.735 1.635 3.945 1.715 ;
     END
   END Ci1
   PIN In1
@@ -44,7 +56,10 @@ MACRO budl_dominoqmux_2
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.7 1.325 2.96 1.675 ;
+        RECT 3.63 2.005 3.89 2.115 ;
+        RECT 3.63 2.115 3.945 2.275 ;
+        RECT 3.68 2.275 3.945 2.36 ;
+        RECT 3.735 2.36 3.945 2.545 ;
     END
   END In1
   PIN Ci2
@@ -54,7 +69,8 @@ MACRO budl_dominoqmux_2
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.885 1.325 4.145 1.675 ;
+        RECT 2.27 1.365 2.53 1.635 ;
+        RECT 2.295 0.945 2.505 1.365 ;
     END
   END Ci2
   PIN In2
@@ -64,7 +80,9 @@ MACRO budl_dominoqmux_2
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.32 1.625 3.58 1.975 ;
+        RECT 2.75 1.665 3.01 1.935 ;
+        RECT 2.775 1.585 2.985 1.665 ;
+        RECT 2.775 1.935 2.985 2.015 ;
     END
   END In2
   PIN CLK
@@ -74,7 +92,9 @@ MACRO budl_dominoqmux_2
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.4 1.325 1.66 1.675 ;
+        RECT 1.335 1.625 1.545 1.705 ;
+        RECT 1.335 1.705 1.66 1.975 ;
+        RECT 1.335 1.975 1.545 2.055 ;
     END
   END CLK
   PIN VDD
@@ -102,31 +122,27 @@ MACRO budl_dominoqmux_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.89 1.705 1.15 1.88 ;
-      RECT 0.89 1.88 2.515 1.92 ;
-      RECT 0.89 1.92 2.96 1.975 ;
-      RECT 0.94 1.975 2.96 2.04 ;
-      RECT 1.655 0.495 1.915 0.5 ;
-      RECT 1.655 0.5 4.145 0.66 ;
-      RECT 1.655 0.66 1.915 0.765 ;
-      RECT 1.655 2.835 1.915 2.89 ;
-      RECT 1.655 2.89 2.565 3.05 ;
-      RECT 1.655 3.05 1.915 3.105 ;
-      RECT 2.305 2.835 2.565 2.89 ;
-      RECT 2.305 3.05 2.565 3.105 ;
-      RECT 2.355 0.91 3.27 1.07 ;
-      RECT 2.355 1.07 2.515 1.88 ;
-      RECT 2.355 2.04 2.96 2.08 ;
-      RECT 2.7 1.865 2.96 1.92 ;
-      RECT 2.7 2.08 2.96 2.135 ;
-      RECT 3.01 0.855 3.27 0.91 ;
-      RECT 3.01 1.07 3.27 1.125 ;
-      RECT 3.295 3.015 3.84 3.23 ;
-      RECT 3.295 3.23 3.555 3.285 ;
-      RECT 3.63 2.195 3.89 2.465 ;
-      RECT 3.68 0.66 4.145 0.71 ;
-      RECT 3.68 2.465 3.84 3.015 ;
-      RECT 3.885 0.495 4.145 0.5 ;
+      RECT 0.89 1.705 1.15 1.975 ;
+      RECT 0.94 1.975 1.1 2.25 ;
+      RECT 0.94 2.25 1.52 2.4 ;
+      RECT 0.94 2.4 1.865 2.41 ;
+      RECT 1.36 2.41 1.865 2.555 ;
+      RECT 1.36 2.555 1.915 2.56 ;
+      RECT 1.655 2.56 1.915 2.61 ;
+      RECT 1.655 2.61 3.44 2.77 ;
+      RECT 1.655 2.77 1.915 2.825 ;
+      RECT 1.895 0.495 2.155 0.55 ;
+      RECT 1.895 0.55 4.145 0.71 ;
+      RECT 1.895 0.71 2.155 0.765 ;
+      RECT 3.01 0.935 3.27 1.205 ;
+      RECT 3.06 1.205 3.27 1.25 ;
+      RECT 3.06 1.25 3.44 1.41 ;
+      RECT 3.28 1.41 3.44 2.61 ;
+      RECT 3.28 2.77 3.44 2.95 ;
+      RECT 3.28 2.95 3.505 3.015 ;
+      RECT 3.28 3.015 3.555 3.11 ;
+      RECT 3.295 3.11 3.555 3.285 ;
+      RECT 3.885 0.495 4.145 0.55 ;
       RECT 3.885 0.71 4.145 0.765 ;
   END
 END budl_dominoqmux_2

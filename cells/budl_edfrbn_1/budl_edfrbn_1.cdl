@@ -6,7 +6,7 @@
 * while CLK is low (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
 .SUBCKT budl_edfrbn_1 Q Q_N CLK D DE RESET_B VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 6
+*.SPREAD 8
 *.FF IQ IQN clocked_on=!CLK next_state=(DE&D)|(!DE&IQ) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN

@@ -6,31 +6,37 @@ MACRO budl_edfrbn_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN budl_edfrbn_1 0 0 ;
-  SIZE 15.84 BY 3.78 ;
+  SIZE 16.8 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6664 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.395 1.035 1.655 1.475 ;
-        RECT 1.445 1.475 1.605 2.17 ;
-        RECT 1.445 2.17 1.86 2.25 ;
-        RECT 1.445 2.25 2.845 2.33 ;
-        RECT 1.7 2.33 2.845 2.41 ;
-        RECT 2.585 2.195 2.845 2.25 ;
-        RECT 2.585 2.41 2.845 2.465 ;
+        RECT 1.485 1.035 1.745 1.305 ;
+        RECT 1.535 1.305 1.695 1.965 ;
+        RECT 1.535 1.965 2.025 2.25 ;
+        RECT 1.535 2.25 2.985 2.33 ;
+        RECT 1.79 2.33 2.985 2.36 ;
+        RECT 1.815 2.36 2.985 2.395 ;
+        RECT 1.84 2.395 2.985 2.41 ;
+        RECT 2.725 2.195 2.985 2.25 ;
+        RECT 2.725 2.41 2.985 2.465 ;
     END
   END Q
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6936 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.715 1.035 0.975 1.305 ;
-        RECT 0.715 1.595 0.975 2.385 ;
-        RECT 0.765 1.305 0.925 1.595 ;
+        RECT 0.745 1.035 1.005 1.305 ;
+        RECT 0.745 2.115 1.065 2.355 ;
+        RECT 0.745 2.355 1.005 2.385 ;
+        RECT 0.795 1.305 0.955 1.925 ;
+        RECT 0.795 1.925 1.065 2.115 ;
     END
   END Q_N
   PIN CLK
@@ -40,29 +46,28 @@ MACRO budl_edfrbn_1
     ANTENNAGATEAREA 0.2054 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.48 1.255 11.74 1.605 ;
+        RECT 12.375 1.665 12.585 1.745 ;
+        RECT 12.375 1.745 12.67 2.015 ;
+        RECT 12.375 2.015 12.585 2.095 ;
     END
   END CLK
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2856 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 13.76 0.96 14.05 1.28 ;
-        RECT 13.76 2.54 14.05 2.86 ;
-        RECT 13.775 0.555 14.035 0.96 ;
-        RECT 13.775 2.525 14.035 2.54 ;
-        RECT 13.775 2.86 14.035 3.225 ;
-      LAYER Via1 ;
-        RECT 13.81 1.025 14 1.215 ;
-        RECT 13.81 2.605 14 2.795 ;
-      LAYER Metal2 ;
-        RECT 13.55 1.07 14.05 1.37 ;
-        RECT 13.55 1.37 13.75 1.97 ;
-        RECT 13.55 1.97 14.005 2.17 ;
-        RECT 13.76 0.87 14.05 1.07 ;
-        RECT 13.76 2.45 14.05 2.95 ;
-        RECT 13.805 2.17 14.005 2.45 ;
+        RECT 14.645 0.555 14.905 0.67 ;
+        RECT 14.645 0.67 14.96 0.74 ;
+        RECT 14.645 0.74 15.1 0.825 ;
+        RECT 14.645 2.955 14.985 3.225 ;
+        RECT 14.695 0.825 15.1 0.83 ;
+        RECT 14.775 2.875 14.985 2.955 ;
+        RECT 14.775 3.225 14.985 3.305 ;
+        RECT 14.8 0.83 15.1 0.9 ;
+        RECT 14.8 2.1 15.1 2.26 ;
+        RECT 14.8 2.26 14.96 2.875 ;
+        RECT 14.94 0.9 15.1 2.1 ;
     END
   END D
   PIN DE
@@ -72,7 +77,26 @@ MACRO budl_edfrbn_1
     ANTENNAGATEAREA 0.2184 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.71 1.965 14.97 2.315 ;
+        RECT 13.66 2.475 14.115 2.49 ;
+        RECT 13.66 2.49 14.05 2.59 ;
+        RECT 13.66 2.59 14 2.69 ;
+        RECT 13.66 2.69 13.92 2.745 ;
+        RECT 13.825 2.17 14.115 2.475 ;
+        RECT 14.19 1.27 14.65 1.305 ;
+        RECT 14.19 1.305 14.6 1.42 ;
+        RECT 14.19 1.42 14.505 1.555 ;
+        RECT 14.19 1.555 14.48 1.59 ;
+        RECT 14.255 1.26 14.65 1.27 ;
+        RECT 14.295 1.125 14.65 1.26 ;
+        RECT 14.39 1.035 14.65 1.125 ;
+      LAYER Via1 ;
+        RECT 13.875 2.235 14.065 2.425 ;
+        RECT 14.24 1.335 14.43 1.525 ;
+      LAYER Metal2 ;
+        RECT 13.825 2.08 14.435 2.43 ;
+        RECT 13.825 2.43 14.115 2.58 ;
+        RECT 14.19 1.18 14.48 1.68 ;
+        RECT 14.235 1.68 14.435 2.08 ;
     END
   END DE
   PIN RESET_B
@@ -82,31 +106,28 @@ MACRO budl_edfrbn_1
     ANTENNAGATEAREA 0.3562 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.52 1.595 3.78 1.61 ;
-        RECT 3.52 1.61 3.965 1.93 ;
-        RECT 3.52 1.93 3.78 1.975 ;
-        RECT 6.735 1.68 7.025 2 ;
+        RECT 3.72 1.635 3.98 1.69 ;
+        RECT 3.72 1.69 4.465 1.85 ;
+        RECT 3.72 1.85 3.98 1.905 ;
+        RECT 4.175 1.61 4.465 1.69 ;
+        RECT 4.175 1.85 4.465 1.93 ;
+        RECT 4.215 1.555 4.425 1.61 ;
+        RECT 4.215 1.93 4.425 1.985 ;
+        RECT 5.545 1.8 5.835 1.88 ;
+        RECT 5.545 1.88 5.955 1.92 ;
+        RECT 5.545 1.92 7.33 2.08 ;
+        RECT 5.545 2.08 5.835 2.12 ;
+        RECT 7.07 1.865 7.33 1.92 ;
+        RECT 7.07 2.08 7.33 2.135 ;
       LAYER Via1 ;
-        RECT 3.725 1.675 3.915 1.865 ;
-        RECT 6.785 1.745 6.975 1.935 ;
+        RECT 4.225 1.675 4.415 1.865 ;
+        RECT 5.595 1.865 5.785 2.055 ;
       LAYER Metal2 ;
-        RECT 3.675 1.52 3.965 1.67 ;
-        RECT 3.675 1.67 4.09 2.02 ;
-        RECT 3.89 2.02 4.09 2.99 ;
-        RECT 3.89 2.99 10.49 3.13 ;
-        RECT 3.89 3.13 10.265 3.19 ;
-        RECT 6.735 1.59 7.025 1.74 ;
-        RECT 6.735 1.74 7.32 1.97 ;
-        RECT 6.735 1.97 7.49 2.08 ;
-        RECT 6.735 2.08 9.09 2.09 ;
-        RECT 7.12 2.09 9.09 2.17 ;
-        RECT 7.29 2.17 9.09 2.28 ;
-        RECT 8.89 1.86 10.49 2.02 ;
-        RECT 8.89 2.02 9.5 2.06 ;
-        RECT 8.89 2.06 9.09 2.08 ;
-        RECT 9.3 1.82 10.49 1.86 ;
-        RECT 10.065 2.93 10.49 2.99 ;
-        RECT 10.29 2.02 10.49 2.93 ;
+        RECT 4.175 1.52 4.465 1.86 ;
+        RECT 4.175 1.86 5.835 2.02 ;
+        RECT 4.22 2.02 5.835 2.06 ;
+        RECT 5.545 1.71 5.835 1.86 ;
+        RECT 5.545 2.06 5.835 2.21 ;
     END
   END RESET_B
   PIN VDD
@@ -115,14 +136,14 @@ MACRO budl_edfrbn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 15.84 4 ;
-        RECT 0.255 3.02 0.415 3.56 ;
-        RECT 2.04 3.02 2.2 3.56 ;
-        RECT 3.91 3.02 4.07 3.56 ;
-        RECT 7.14 3.02 7.3 3.56 ;
-        RECT 8.415 2.96 8.575 3.56 ;
-        RECT 11.36 3.02 11.52 3.56 ;
-        RECT 14.505 2.96 14.665 3.56 ;
+        RECT 0 3.56 16.8 4 ;
+        RECT 0.285 3.02 0.445 3.56 ;
+        RECT 2.155 3.02 2.315 3.56 ;
+        RECT 4.14 3.02 4.3 3.56 ;
+        RECT 7.59 3.02 7.75 3.56 ;
+        RECT 8.955 2.96 9.115 3.56 ;
+        RECT 12.09 3.02 12.25 3.56 ;
+        RECT 15.435 2.96 15.595 3.56 ;
     END
   END VDD
   PIN VSS
@@ -131,254 +152,314 @@ MACRO budl_edfrbn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 15.84 0.22 ;
-        RECT 0.255 0.22 0.415 0.76 ;
-        RECT 2.04 0.22 2.2 0.76 ;
-        RECT 3.315 0.22 3.475 0.82 ;
-        RECT 6.545 0.22 6.705 0.76 ;
-        RECT 8.415 0.22 8.575 0.82 ;
-        RECT 11.36 0.22 11.52 0.76 ;
-        RECT 14.505 0.22 14.665 0.82 ;
+        RECT 0 -0.22 16.8 0.22 ;
+        RECT 0.285 0.22 0.445 0.76 ;
+        RECT 2.155 0.22 2.315 0.76 ;
+        RECT 3.515 0.22 3.675 0.82 ;
+        RECT 6.965 0.22 7.125 0.76 ;
+        RECT 8.955 0.22 9.115 0.82 ;
+        RECT 12.09 0.22 12.25 0.76 ;
+        RECT 15.435 0.22 15.595 0.82 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.205 1.705 0.465 1.975 ;
-      RECT 0.255 1.975 0.415 2.58 ;
-      RECT 0.255 2.58 1.605 2.605 ;
-      RECT 0.255 2.605 1.655 2.66 ;
-      RECT 0.255 2.66 3.02 2.7 ;
-      RECT 0.255 2.7 3.085 2.74 ;
-      RECT 1.395 2.74 3.085 2.82 ;
-      RECT 1.395 2.82 1.655 2.875 ;
-      RECT 1.975 0.96 2.265 1.28 ;
-      RECT 2.04 1.28 2.2 1.535 ;
-      RECT 2.04 1.535 2.59 1.75 ;
-      RECT 2.33 1.75 2.59 1.805 ;
-      RECT 2.38 1.805 2.59 1.84 ;
-      RECT 2.38 1.84 3.25 2 ;
-      RECT 2.585 0.835 2.845 1.105 ;
-      RECT 2.635 1.105 2.845 1.18 ;
-      RECT 2.635 1.18 3.02 1.34 ;
-      RECT 2.795 1.34 3.085 1.66 ;
-      RECT 2.795 2.82 3.085 3.02 ;
-      RECT 3.09 2 3.25 2.17 ;
-      RECT 3.09 2.17 5.09 2.2 ;
-      RECT 3.09 2.2 5.26 2.305 ;
-      RECT 3.09 2.305 5.48 2.33 ;
-      RECT 3.265 2.525 3.525 2.58 ;
-      RECT 3.265 2.58 4.8 2.74 ;
-      RECT 3.265 2.74 3.525 2.795 ;
-      RECT 3.675 0.42 3.965 0.5 ;
-      RECT 3.675 0.5 5.48 0.66 ;
-      RECT 3.675 0.66 3.965 0.74 ;
-      RECT 4.185 1.01 4.475 1.33 ;
-      RECT 4.54 2.525 4.8 2.58 ;
-      RECT 4.54 2.74 4.8 2.795 ;
-      RECT 4.695 1.61 4.985 1.93 ;
-      RECT 4.71 1.035 4.97 1.09 ;
-      RECT 4.71 1.09 5.495 1.25 ;
-      RECT 4.71 1.25 4.97 1.305 ;
-      RECT 4.93 2.33 5.48 2.36 ;
-      RECT 5.1 2.36 5.48 2.52 ;
-      RECT 5.205 1.01 5.495 1.09 ;
-      RECT 5.205 1.25 5.495 1.26 ;
-      RECT 5.205 1.26 5.6 1.33 ;
-      RECT 5.22 0.495 5.48 0.5 ;
-      RECT 5.22 0.66 5.48 0.765 ;
-      RECT 5.22 2.52 5.48 2.575 ;
-      RECT 5.27 1.33 5.6 1.42 ;
-      RECT 5.44 1.42 6.245 1.58 ;
-      RECT 5.815 0.835 6.075 1.04 ;
-      RECT 5.815 1.04 6.535 1.09 ;
-      RECT 5.815 1.09 6.705 1.105 ;
-      RECT 5.865 1.105 6.705 1.2 ;
-      RECT 5.985 1.405 6.245 1.42 ;
-      RECT 5.985 1.58 6.245 1.675 ;
-      RECT 6.155 2.195 6.415 2.25 ;
-      RECT 6.155 2.25 7.945 2.41 ;
-      RECT 6.155 2.41 6.415 2.465 ;
-      RECT 6.375 1.2 6.705 1.22 ;
-      RECT 6.375 1.22 7.47 1.25 ;
-      RECT 6.545 1.25 7.47 1.38 ;
-      RECT 7.14 1.38 7.47 1.42 ;
-      RECT 7.31 0.55 7.945 0.71 ;
-      RECT 7.31 0.71 7.47 1.22 ;
-      RECT 7.31 1.42 7.47 2.25 ;
-      RECT 7.67 1.44 7.96 1.52 ;
-      RECT 7.67 1.52 9.48 1.68 ;
-      RECT 7.67 1.68 7.96 1.76 ;
-      RECT 7.685 0.495 7.945 0.55 ;
-      RECT 7.685 0.71 7.945 0.765 ;
-      RECT 7.685 2.195 7.945 2.25 ;
-      RECT 7.685 2.41 7.945 2.465 ;
-      RECT 7.735 2.465 7.945 2.53 ;
-      RECT 7.735 2.53 8.4 2.69 ;
-      RECT 8.14 1.035 8.4 1.09 ;
-      RECT 8.14 1.09 9.07 1.16 ;
-      RECT 8.14 1.16 8.83 1.25 ;
-      RECT 8.14 1.25 8.4 1.305 ;
-      RECT 8.14 1.935 8.4 1.99 ;
-      RECT 8.14 1.99 9.07 2.15 ;
-      RECT 8.14 2.15 8.4 2.205 ;
-      RECT 8.14 2.475 8.4 2.53 ;
-      RECT 8.14 2.69 8.4 2.745 ;
-      RECT 8.67 1 9.07 1.09 ;
-      RECT 8.91 0.67 9.7 0.825 ;
-      RECT 8.91 0.825 9.65 0.83 ;
-      RECT 8.91 0.83 9.07 1 ;
-      RECT 8.91 2.15 9.07 2.16 ;
-      RECT 8.91 2.16 9.31 2.32 ;
-      RECT 9.15 2.32 9.31 2.955 ;
-      RECT 9.15 2.955 9.7 3.17 ;
-      RECT 9.27 1.035 9.53 1.09 ;
-      RECT 9.27 1.09 9.99 1.25 ;
-      RECT 9.27 1.25 9.53 1.305 ;
-      RECT 9.27 1.68 9.48 1.705 ;
-      RECT 9.27 1.705 9.53 1.975 ;
-      RECT 9.44 0.555 9.7 0.67 ;
-      RECT 9.44 3.17 9.7 3.225 ;
-      RECT 9.595 2.35 9.99 2.475 ;
-      RECT 9.595 2.475 10.04 2.67 ;
-      RECT 9.78 2.67 10.04 2.745 ;
-      RECT 9.83 1.25 9.99 2.35 ;
-      RECT 10.035 0.555 10.295 0.67 ;
-      RECT 10.035 0.67 10.47 0.825 ;
-      RECT 10.035 2.955 10.295 3.01 ;
-      RECT 10.035 3.01 10.99 3.17 ;
-      RECT 10.035 3.17 10.295 3.225 ;
-      RECT 10.085 0.825 10.47 0.83 ;
-      RECT 10.245 0.83 10.47 0.96 ;
-      RECT 10.245 0.96 10.535 1.28 ;
-      RECT 10.26 1.535 11.18 1.62 ;
-      RECT 10.26 1.62 10.7 1.805 ;
-      RECT 10.54 1.46 11.18 1.535 ;
-      RECT 10.54 1.805 10.7 2.375 ;
-      RECT 10.54 2.375 10.975 2.59 ;
-      RECT 10.7 2.87 10.99 3.01 ;
-      RECT 10.7 3.17 10.99 3.19 ;
-      RECT 10.715 0.495 10.975 0.61 ;
-      RECT 10.715 0.61 11.18 0.765 ;
-      RECT 10.715 2.59 10.975 2.645 ;
-      RECT 10.765 0.765 11.18 0.77 ;
-      RECT 10.97 1.825 11.23 1.88 ;
-      RECT 10.97 1.88 12.39 2.04 ;
-      RECT 10.97 2.04 11.35 2.095 ;
-      RECT 11.02 0.77 11.18 1.46 ;
-      RECT 11.19 2.095 11.35 2.43 ;
-      RECT 11.19 2.43 12.165 2.59 ;
-      RECT 11.905 0.785 12.165 1 ;
-      RECT 11.905 1 12.34 1.055 ;
-      RECT 11.905 2.375 12.165 2.43 ;
-      RECT 11.905 2.59 12.165 2.645 ;
-      RECT 11.955 1.055 12.34 1.16 ;
-      RECT 12.13 1.825 12.39 1.88 ;
-      RECT 12.13 2.04 12.39 2.095 ;
-      RECT 12.18 1.16 12.34 1.295 ;
-      RECT 12.18 1.295 12.62 1.51 ;
-      RECT 12.345 0.42 12.635 0.555 ;
-      RECT 12.345 0.555 12.845 0.74 ;
-      RECT 12.36 1.51 12.62 1.565 ;
-      RECT 12.41 0.74 12.845 0.77 ;
-      RECT 12.57 1.91 13.05 2.1 ;
-      RECT 12.57 2.1 13.56 2.23 ;
-      RECT 12.57 2.93 12.86 3.25 ;
-      RECT 12.585 0.77 12.845 0.825 ;
-      RECT 12.89 1 13.22 1.16 ;
-      RECT 12.89 1.16 13.05 1.91 ;
-      RECT 12.89 2.23 13.56 2.26 ;
-      RECT 13.06 0.61 13.44 0.825 ;
-      RECT 13.06 0.825 13.22 1 ;
-      RECT 13.18 0.555 13.44 0.61 ;
-      RECT 13.18 2.955 13.56 3.17 ;
-      RECT 13.18 3.17 13.44 3.225 ;
-      RECT 13.4 2.26 13.56 2.955 ;
-      RECT 13.52 1.465 13.78 1.52 ;
-      RECT 13.52 1.52 15.175 1.59 ;
-      RECT 13.52 1.59 15.75 1.68 ;
-      RECT 13.52 1.68 13.78 1.735 ;
-      RECT 14.23 2.475 14.49 2.53 ;
-      RECT 14.23 2.53 15.175 2.69 ;
-      RECT 14.23 2.69 14.49 2.745 ;
-      RECT 14.965 0.555 15.225 0.825 ;
-      RECT 14.965 2.955 15.225 3.01 ;
-      RECT 14.965 3.01 15.75 3.17 ;
-      RECT 14.965 3.17 15.225 3.225 ;
-      RECT 15.015 0.825 15.175 1.52 ;
-      RECT 15.015 1.68 15.75 1.75 ;
-      RECT 15.015 2.69 15.175 2.955 ;
-      RECT 15.59 1.75 15.75 3.01 ;
+      RECT 0.35 1.705 0.61 1.975 ;
+      RECT 0.4 1.975 0.56 2.66 ;
+      RECT 0.4 2.66 2.935 2.7 ;
+      RECT 0.4 2.7 3 2.82 ;
+      RECT 1.485 2.605 1.745 2.66 ;
+      RECT 1.485 2.82 1.745 2.875 ;
+      RECT 2.455 1.68 2.745 2 ;
+      RECT 2.52 1.09 4.72 1.25 ;
+      RECT 2.52 1.25 2.68 1.68 ;
+      RECT 2.71 2.82 3 3.02 ;
+      RECT 2.725 0.835 2.985 1.09 ;
+      RECT 2.97 1.745 3.495 2.015 ;
+      RECT 3.205 1.72 3.495 1.745 ;
+      RECT 3.205 2.015 3.495 2.04 ;
+      RECT 3.27 2.04 3.495 2.15 ;
+      RECT 3.28 2.15 3.495 2.17 ;
+      RECT 3.28 2.17 5.035 2.33 ;
+      RECT 3.45 3.04 3.74 3.36 ;
+      RECT 3.465 3.015 3.725 3.04 ;
+      RECT 3.89 0.59 4.18 0.67 ;
+      RECT 3.89 0.67 5.82 0.71 ;
+      RECT 3.89 0.71 4.85 0.83 ;
+      RECT 3.89 0.83 4.18 0.91 ;
+      RECT 4.46 1.035 4.72 1.09 ;
+      RECT 4.46 1.25 4.72 1.305 ;
+      RECT 4.69 0.55 5.82 0.67 ;
+      RECT 4.81 3.04 5.1 3.36 ;
+      RECT 4.825 3.015 5.085 3.04 ;
+      RECT 4.875 2.33 5.035 2.36 ;
+      RECT 4.875 2.36 5.82 2.52 ;
+      RECT 5.175 1.01 5.465 1.33 ;
+      RECT 5.56 0.495 5.82 0.55 ;
+      RECT 5.56 0.71 5.82 0.765 ;
+      RECT 5.56 2.305 5.82 2.36 ;
+      RECT 5.56 2.52 5.82 2.575 ;
+      RECT 5.93 1.295 6.19 1.38 ;
+      RECT 5.93 1.38 6.385 1.565 ;
+      RECT 5.98 1.565 6.385 1.58 ;
+      RECT 6.095 1.58 6.385 1.7 ;
+      RECT 6.185 0.835 6.445 0.89 ;
+      RECT 6.185 0.89 6.8 1 ;
+      RECT 6.185 1 7.565 1.05 ;
+      RECT 6.185 1.05 6.445 1.105 ;
+      RECT 6.55 2.305 6.81 2.36 ;
+      RECT 6.55 2.36 8.425 2.41 ;
+      RECT 6.55 2.41 7.75 2.52 ;
+      RECT 6.55 2.52 6.81 2.575 ;
+      RECT 6.59 1.465 7.005 1.66 ;
+      RECT 6.59 1.66 6.85 1.735 ;
+      RECT 6.64 1.05 7.565 1.09 ;
+      RECT 6.64 1.09 7.38 1.16 ;
+      RECT 6.64 1.42 7.005 1.465 ;
+      RECT 6.715 1.34 7.005 1.42 ;
+      RECT 7.22 0.93 7.76 1 ;
+      RECT 7.405 0.84 8.425 0.9 ;
+      RECT 7.405 0.9 7.76 0.93 ;
+      RECT 7.59 2.25 8.425 2.36 ;
+      RECT 7.6 0.74 8.425 0.84 ;
+      RECT 8.15 0.9 8.425 1.01 ;
+      RECT 8.15 1.01 8.44 1.33 ;
+      RECT 8.165 0.685 8.425 0.74 ;
+      RECT 8.165 2.195 8.425 2.25 ;
+      RECT 8.165 2.41 8.425 2.465 ;
+      RECT 8.215 1.8 9.42 1.85 ;
+      RECT 8.215 1.85 8.785 1.93 ;
+      RECT 8.215 1.93 8.62 1.96 ;
+      RECT 8.215 1.96 8.375 2.195 ;
+      RECT 8.46 1.76 9.42 1.8 ;
+      RECT 8.495 1.61 8.785 1.69 ;
+      RECT 8.495 1.69 9.42 1.76 ;
+      RECT 8.66 1.125 8.92 1.18 ;
+      RECT 8.66 1.18 9.37 1.34 ;
+      RECT 8.66 1.34 8.92 1.395 ;
+      RECT 8.66 2.145 8.92 2.415 ;
+      RECT 8.71 2.415 8.87 2.62 ;
+      RECT 8.71 2.62 9.635 2.78 ;
+      RECT 9.16 1.635 9.42 1.69 ;
+      RECT 9.16 1.85 9.42 1.905 ;
+      RECT 9.21 1 9.68 1.09 ;
+      RECT 9.21 1.09 9.635 1.16 ;
+      RECT 9.21 1.16 9.37 1.18 ;
+      RECT 9.475 0.93 9.68 1 ;
+      RECT 9.475 2.78 9.635 2.88 ;
+      RECT 9.475 2.88 9.68 3.01 ;
+      RECT 9.475 3.01 10.32 3.04 ;
+      RECT 9.52 0.67 10.32 0.825 ;
+      RECT 9.52 0.825 10.27 0.83 ;
+      RECT 9.52 0.83 9.68 0.93 ;
+      RECT 9.52 3.04 10.32 3.17 ;
+      RECT 9.675 1.72 9.965 2.04 ;
+      RECT 9.95 1.205 10.21 1.26 ;
+      RECT 9.95 1.26 10.64 1.42 ;
+      RECT 9.95 1.42 10.21 1.475 ;
+      RECT 10.06 0.555 10.32 0.67 ;
+      RECT 10.06 2.955 10.32 3.01 ;
+      RECT 10.06 3.17 10.32 3.225 ;
+      RECT 10.415 1.91 10.705 2.23 ;
+      RECT 10.43 2.475 10.69 2.745 ;
+      RECT 10.48 1.42 10.64 1.91 ;
+      RECT 10.48 2.23 10.64 2.475 ;
+      RECT 10.685 0.555 10.945 0.61 ;
+      RECT 10.685 0.61 11.14 0.825 ;
+      RECT 10.685 2.955 10.945 3.01 ;
+      RECT 10.685 3.01 11.12 3.07 ;
+      RECT 10.685 3.07 11.69 3.225 ;
+      RECT 10.93 2.475 11.19 2.58 ;
+      RECT 10.93 2.58 11.675 2.745 ;
+      RECT 10.96 3.225 11.69 3.23 ;
+      RECT 10.98 0.825 11.14 1 ;
+      RECT 10.98 1 12.08 1.09 ;
+      RECT 10.98 1.09 12.25 1.16 ;
+      RECT 11.155 1.34 11.445 1.66 ;
+      RECT 11.22 2.745 11.675 2.78 ;
+      RECT 11.4 0.47 11.69 0.79 ;
+      RECT 11.4 3.04 11.69 3.07 ;
+      RECT 11.4 3.23 11.69 3.36 ;
+      RECT 11.415 2.565 11.675 2.58 ;
+      RECT 11.415 2.78 11.675 2.835 ;
+      RECT 11.655 1.51 11.945 1.83 ;
+      RECT 11.72 1.83 11.945 1.84 ;
+      RECT 11.72 1.84 12.065 2 ;
+      RECT 11.905 2 12.065 2.17 ;
+      RECT 11.905 2.17 12.08 2.33 ;
+      RECT 11.92 1.16 12.25 1.22 ;
+      RECT 11.92 1.22 12.435 1.25 ;
+      RECT 11.92 2.33 12.08 2.43 ;
+      RECT 11.92 2.43 12.925 2.59 ;
+      RECT 12.09 1.25 12.435 1.26 ;
+      RECT 12.09 1.26 13.37 1.38 ;
+      RECT 12.275 1.38 13.37 1.42 ;
+      RECT 12.65 0.76 12.94 1.08 ;
+      RECT 12.665 2.375 12.925 2.43 ;
+      RECT 12.665 2.59 12.925 2.645 ;
+      RECT 13.145 2.35 13.435 2.67 ;
+      RECT 13.21 1.04 14.05 1.05 ;
+      RECT 13.21 1.05 14 1.2 ;
+      RECT 13.21 1.2 13.37 1.26 ;
+      RECT 13.21 2.67 13.37 2.955 ;
+      RECT 13.21 2.955 13.665 3.17 ;
+      RECT 13.295 0.53 13.585 0.555 ;
+      RECT 13.295 0.555 13.665 0.825 ;
+      RECT 13.295 0.825 13.585 0.85 ;
+      RECT 13.405 3.17 13.665 3.225 ;
+      RECT 13.71 1 14.05 1.04 ;
+      RECT 13.84 0.89 14.05 1 ;
+      RECT 13.84 1.2 14 1.8 ;
+      RECT 13.84 1.8 14.415 1.88 ;
+      RECT 13.84 1.88 14.48 1.96 ;
+      RECT 13.89 0.61 14.285 0.825 ;
+      RECT 13.89 0.825 14.05 0.89 ;
+      RECT 14.01 3.04 14.415 3.17 ;
+      RECT 14.01 3.17 14.3 3.36 ;
+      RECT 14.025 0.555 14.285 0.61 ;
+      RECT 14.025 2.955 14.415 3.04 ;
+      RECT 14.255 1.96 14.48 2.04 ;
+      RECT 14.255 2.71 14.48 2.87 ;
+      RECT 14.255 2.87 14.415 2.955 ;
+      RECT 14.32 2.04 14.48 2.71 ;
+      RECT 15.14 2.475 15.4 2.53 ;
+      RECT 15.14 2.53 16.105 2.69 ;
+      RECT 15.14 2.69 15.4 2.745 ;
+      RECT 15.895 0.555 16.155 0.825 ;
+      RECT 15.895 2.955 16.155 3.225 ;
+      RECT 15.945 0.825 16.105 2.53 ;
+      RECT 15.945 2.69 16.105 2.955 ;
     LAYER Via1 ;
-      RECT 2.025 1.025 2.215 1.215 ;
-      RECT 2.845 1.405 3.035 1.595 ;
-      RECT 2.845 2.765 3.035 2.955 ;
-      RECT 3.725 0.485 3.915 0.675 ;
-      RECT 4.235 1.075 4.425 1.265 ;
-      RECT 4.745 1.675 4.935 1.865 ;
-      RECT 5.255 1.075 5.445 1.265 ;
-      RECT 7.72 1.505 7.91 1.695 ;
-      RECT 9.645 2.415 9.835 2.605 ;
-      RECT 10.295 1.025 10.485 1.215 ;
-      RECT 10.75 2.935 10.94 3.125 ;
-      RECT 12.395 0.485 12.585 0.675 ;
-      RECT 12.62 1.975 12.81 2.165 ;
-      RECT 12.62 2.995 12.81 3.185 ;
+      RECT 2.505 1.745 2.695 1.935 ;
+      RECT 2.76 2.765 2.95 2.955 ;
+      RECT 3.255 1.785 3.445 1.975 ;
+      RECT 3.5 3.105 3.69 3.295 ;
+      RECT 3.94 0.655 4.13 0.845 ;
+      RECT 4.86 3.105 5.05 3.295 ;
+      RECT 5.225 1.075 5.415 1.265 ;
+      RECT 6.145 1.445 6.335 1.635 ;
+      RECT 6.765 1.405 6.955 1.595 ;
+      RECT 8.2 1.075 8.39 1.265 ;
+      RECT 8.545 1.675 8.735 1.865 ;
+      RECT 9.725 1.785 9.915 1.975 ;
+      RECT 10.465 1.975 10.655 2.165 ;
+      RECT 11.205 1.405 11.395 1.595 ;
+      RECT 11.45 0.535 11.64 0.725 ;
+      RECT 11.45 3.105 11.64 3.295 ;
+      RECT 11.705 1.575 11.895 1.765 ;
+      RECT 12.7 0.825 12.89 1.015 ;
+      RECT 13.195 2.415 13.385 2.605 ;
+      RECT 13.345 0.595 13.535 0.785 ;
+      RECT 14.06 3.105 14.25 3.295 ;
     LAYER Metal2 ;
-      RECT 1.975 0.87 2.56 1.22 ;
-      RECT 1.975 1.22 2.265 1.37 ;
-      RECT 2.36 0.65 3.965 0.83 ;
-      RECT 2.36 0.83 3.495 0.85 ;
-      RECT 2.36 0.85 2.56 0.87 ;
-      RECT 2.795 1.25 4.475 1.27 ;
-      RECT 2.795 1.27 3.085 1.75 ;
-      RECT 2.795 2.61 3.085 3.11 ;
-      RECT 2.84 1.07 4.475 1.25 ;
-      RECT 2.84 1.75 3.04 2.61 ;
-      RECT 3.295 0.48 3.965 0.65 ;
-      RECT 3.675 0.33 3.965 0.48 ;
-      RECT 4.185 0.92 4.475 1.07 ;
-      RECT 4.185 1.27 4.475 1.42 ;
-      RECT 4.23 0.48 14.685 0.58 ;
-      RECT 4.23 0.58 7.915 0.68 ;
-      RECT 4.23 0.68 4.43 0.92 ;
-      RECT 4.695 1.52 4.985 1.67 ;
-      RECT 4.695 1.67 5.11 1.86 ;
-      RECT 4.695 1.86 5.28 2.02 ;
-      RECT 4.91 2.02 5.28 2.06 ;
-      RECT 5.08 2.06 5.28 2.41 ;
-      RECT 5.08 2.41 5.45 2.51 ;
-      RECT 5.08 2.51 9.885 2.61 ;
-      RECT 5.205 0.92 5.495 1.07 ;
-      RECT 5.205 1.07 7.915 1.27 ;
-      RECT 5.205 1.27 5.495 1.42 ;
-      RECT 5.25 2.61 9.885 2.71 ;
-      RECT 7.67 1.27 7.915 1.35 ;
-      RECT 7.67 1.35 7.96 1.85 ;
-      RECT 7.715 0.38 11.37 0.48 ;
-      RECT 9.595 2.26 9.885 2.51 ;
-      RECT 9.595 2.71 9.885 2.76 ;
-      RECT 10.245 0.87 10.535 1.24 ;
-      RECT 10.245 1.24 11.2 1.37 ;
-      RECT 10.29 1.37 11.2 1.44 ;
-      RECT 10.7 2.78 11.2 3.13 ;
-      RECT 10.7 3.13 10.99 3.28 ;
-      RECT 11 1.44 11.2 1.97 ;
-      RECT 11 1.97 12.86 2.17 ;
-      RECT 11 2.17 11.2 2.78 ;
-      RECT 11.17 0.58 12.635 0.68 ;
-      RECT 12.345 0.33 12.635 0.38 ;
-      RECT 12.345 0.38 14.685 0.48 ;
-      RECT 12.345 0.68 12.635 0.83 ;
-      RECT 12.39 2.99 12.86 3.16 ;
-      RECT 12.39 3.16 15.77 3.36 ;
-      RECT 12.57 1.82 12.86 1.97 ;
-      RECT 12.57 2.17 12.86 2.32 ;
-      RECT 12.57 2.84 12.86 2.99 ;
-      RECT 14.485 0.58 14.685 0.65 ;
-      RECT 14.485 0.65 14.94 0.85 ;
-      RECT 14.74 0.85 14.94 1.44 ;
-      RECT 14.74 1.44 15.77 1.64 ;
-      RECT 15.57 1.64 15.77 3.16 ;
+      RECT 2.455 1.59 2.745 2.09 ;
+      RECT 2.5 2.09 2.7 2.51 ;
+      RECT 2.5 2.51 5.42 2.56 ;
+      RECT 2.5 2.56 5.605 2.64 ;
+      RECT 2.5 2.64 5.79 2.69 ;
+      RECT 2.5 2.69 5.86 2.71 ;
+      RECT 2.5 2.71 3 2.96 ;
+      RECT 2.71 2.96 3 3.11 ;
+      RECT 3.205 1.63 3.495 1.67 ;
+      RECT 3.205 1.67 3.94 1.87 ;
+      RECT 3.205 1.87 3.495 2.13 ;
+      RECT 3.45 2.95 3.74 3.1 ;
+      RECT 3.45 3.1 5.1 3.3 ;
+      RECT 3.45 3.3 3.74 3.45 ;
+      RECT 3.74 0.65 4.18 1 ;
+      RECT 3.74 1 3.94 1.67 ;
+      RECT 3.89 0.5 4.18 0.65 ;
+      RECT 4.81 2.95 5.1 3.1 ;
+      RECT 4.81 3.3 5.1 3.45 ;
+      RECT 4.855 0.38 10.915 0.53 ;
+      RECT 4.855 0.53 11.69 0.58 ;
+      RECT 4.855 0.58 5.055 0.92 ;
+      RECT 4.855 0.92 5.465 1.27 ;
+      RECT 5.175 1.27 5.465 1.42 ;
+      RECT 5.22 2.71 5.86 2.76 ;
+      RECT 5.405 2.76 5.975 2.84 ;
+      RECT 5.59 2.84 5.975 2.86 ;
+      RECT 5.59 2.86 6.82 2.89 ;
+      RECT 5.66 2.89 6.82 2.93 ;
+      RECT 5.66 2.93 7.4 2.96 ;
+      RECT 5.775 2.96 7.4 2.99 ;
+      RECT 5.775 2.99 7.585 3.05 ;
+      RECT 5.775 3.05 7.78 3.06 ;
+      RECT 6.095 1.29 6.385 1.79 ;
+      RECT 6.14 1.79 6.34 2.04 ;
+      RECT 6.14 2.04 6.415 2.08 ;
+      RECT 6.14 2.08 7.955 2.14 ;
+      RECT 6.14 2.14 8.26 2.23 ;
+      RECT 6.14 2.23 9.135 2.24 ;
+      RECT 6.215 2.24 9.135 2.28 ;
+      RECT 6.62 0.58 6.82 1.02 ;
+      RECT 6.62 1.02 6.96 1.22 ;
+      RECT 6.62 3.06 7.78 3.1 ;
+      RECT 6.62 3.1 9.22 3.13 ;
+      RECT 6.715 1.22 6.96 1.25 ;
+      RECT 6.715 1.25 7.005 1.75 ;
+      RECT 7.2 3.13 9.22 3.19 ;
+      RECT 7.385 3.19 9.22 3.2 ;
+      RECT 7.385 3.2 10.915 3.25 ;
+      RECT 7.58 3.25 10.915 3.3 ;
+      RECT 7.755 2.28 9.135 2.34 ;
+      RECT 8.06 2.34 10.475 2.43 ;
+      RECT 8.15 0.92 8.44 1.07 ;
+      RECT 8.15 1.07 8.64 1.24 ;
+      RECT 8.15 1.24 8.74 1.42 ;
+      RECT 8.44 1.42 8.74 1.44 ;
+      RECT 8.495 1.44 8.74 1.52 ;
+      RECT 8.495 1.52 8.785 2.02 ;
+      RECT 8.935 2.43 10.475 2.54 ;
+      RECT 9.02 1.4 9.39 1.78 ;
+      RECT 9.02 1.78 9.965 1.98 ;
+      RECT 9.02 3.3 10.915 3.4 ;
+      RECT 9.19 1.07 9.7 1.22 ;
+      RECT 9.19 1.22 9.655 1.27 ;
+      RECT 9.19 1.27 9.39 1.4 ;
+      RECT 9.455 1.02 9.7 1.07 ;
+      RECT 9.5 0.58 9.7 1.02 ;
+      RECT 9.675 1.63 9.965 1.78 ;
+      RECT 9.675 1.98 9.965 2.13 ;
+      RECT 10.275 1.97 11.9 2.17 ;
+      RECT 10.275 2.17 10.705 2.32 ;
+      RECT 10.275 2.32 10.475 2.34 ;
+      RECT 10.415 1.82 10.705 1.97 ;
+      RECT 10.715 0.58 11.69 0.73 ;
+      RECT 10.715 0.73 11.14 0.85 ;
+      RECT 10.715 0.85 10.915 1.4 ;
+      RECT 10.715 1.4 11.445 1.6 ;
+      RECT 10.715 2.56 13.435 2.61 ;
+      RECT 10.715 2.61 12.1 2.71 ;
+      RECT 10.715 2.71 11.16 2.76 ;
+      RECT 10.715 2.76 10.915 3.2 ;
+      RECT 10.96 2.51 13.435 2.56 ;
+      RECT 11.155 1.25 11.445 1.4 ;
+      RECT 11.155 1.6 11.445 1.75 ;
+      RECT 11.4 0.38 11.69 0.53 ;
+      RECT 11.4 0.73 11.69 0.88 ;
+      RECT 11.4 2.95 11.69 3.1 ;
+      RECT 11.4 3.1 14.3 3.3 ;
+      RECT 11.4 3.3 11.69 3.45 ;
+      RECT 11.655 1.42 12.1 1.53 ;
+      RECT 11.655 1.53 12.085 1.77 ;
+      RECT 11.655 1.77 11.945 1.92 ;
+      RECT 11.655 1.92 11.9 1.97 ;
+      RECT 11.885 1.33 12.27 1.4 ;
+      RECT 11.885 1.4 12.1 1.42 ;
+      RECT 11.9 1.2 12.27 1.33 ;
+      RECT 11.9 2.41 13.435 2.51 ;
+      RECT 12.07 0.82 12.94 1.02 ;
+      RECT 12.07 1.02 12.27 1.2 ;
+      RECT 12.65 0.67 12.94 0.82 ;
+      RECT 12.65 1.02 12.94 1.17 ;
+      RECT 13.145 2.26 13.435 2.41 ;
+      RECT 13.145 2.61 13.435 2.76 ;
+      RECT 13.19 0.59 13.585 0.94 ;
+      RECT 13.19 0.94 13.39 2.26 ;
+      RECT 13.295 0.44 13.585 0.59 ;
+      RECT 14.01 2.95 14.3 3.1 ;
+      RECT 14.01 3.3 14.3 3.45 ;
   END
 END budl_edfrbn_1
 

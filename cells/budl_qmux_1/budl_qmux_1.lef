@@ -12,11 +12,14 @@ MACRO budl_qmux_1
   PIN F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.185 0.935 3.445 1.575 ;
-        RECT 3.185 2.195 3.445 2.465 ;
-        RECT 3.235 1.575 3.395 2.195 ;
+        RECT 3.185 0.935 3.445 1.205 ;
+        RECT 3.185 2.195 3.465 2.355 ;
+        RECT 3.185 2.355 3.445 2.465 ;
+        RECT 3.235 1.205 3.395 1.925 ;
+        RECT 3.235 1.925 3.465 2.195 ;
     END
   END F
   PIN Ci1
@@ -26,7 +29,9 @@ MACRO budl_qmux_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.38 1.425 0.64 1.775 ;
+        RECT 0.375 1.625 0.585 1.705 ;
+        RECT 0.375 1.705 0.64 1.975 ;
+        RECT 0.375 1.975 0.585 2.055 ;
     END
   END Ci1
   PIN In1
@@ -36,7 +41,11 @@ MACRO budl_qmux_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.89 1.665 1.15 2.015 ;
+        RECT 0.855 0.945 1.065 1.32 ;
+        RECT 0.855 1.32 1.1 1.365 ;
+        RECT 0.855 1.365 1.15 1.375 ;
+        RECT 0.88 1.375 1.15 1.48 ;
+        RECT 0.89 1.48 1.15 1.635 ;
     END
   END In1
   PIN Ci2
@@ -46,7 +55,9 @@ MACRO budl_qmux_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.91 1.625 2.17 1.975 ;
+        RECT 1.91 1.465 2.505 1.735 ;
+        RECT 2.295 1.385 2.505 1.465 ;
+        RECT 2.295 1.735 2.505 1.815 ;
     END
   END Ci2
   PIN In2
@@ -56,7 +67,9 @@ MACRO budl_qmux_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.4 1.325 1.66 1.675 ;
+        RECT 1.335 1.625 1.545 1.705 ;
+        RECT 1.335 1.705 1.66 1.975 ;
+        RECT 1.335 1.975 1.545 2.055 ;
     END
   END In2
   PIN VDD
@@ -83,26 +96,27 @@ MACRO budl_qmux_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.125 2.195 0.385 2.25 ;
-      RECT 0.125 2.25 1.405 2.41 ;
-      RECT 0.125 2.41 0.385 2.465 ;
-      RECT 1.145 0.855 1.405 0.91 ;
-      RECT 1.145 0.91 1.865 0.99 ;
-      RECT 1.145 0.99 2.63 1.07 ;
-      RECT 1.145 1.07 1.405 1.125 ;
-      RECT 1.145 2.195 1.405 2.25 ;
-      RECT 1.145 2.41 1.405 2.465 ;
-      RECT 1.195 2.465 1.355 2.66 ;
-      RECT 1.195 2.66 2.425 2.82 ;
-      RECT 1.655 2.195 1.915 2.25 ;
-      RECT 1.655 2.25 2.63 2.41 ;
-      RECT 1.655 2.41 1.915 2.465 ;
-      RECT 1.705 1.07 2.63 1.15 ;
-      RECT 2.165 2.605 2.425 2.66 ;
-      RECT 2.165 2.82 2.425 2.875 ;
-      RECT 2.47 1.15 2.63 1.365 ;
-      RECT 2.47 1.365 2.935 1.635 ;
-      RECT 2.47 1.635 2.63 2.25 ;
+      RECT 0.125 2.515 0.385 2.57 ;
+      RECT 0.125 2.57 1.405 2.73 ;
+      RECT 0.125 2.73 0.385 2.785 ;
+      RECT 1.145 0.495 1.405 0.55 ;
+      RECT 1.145 0.55 1.61 0.765 ;
+      RECT 1.145 2.515 1.405 2.57 ;
+      RECT 1.145 2.73 1.405 2.785 ;
+      RECT 1.195 2.785 1.405 2.91 ;
+      RECT 1.195 2.91 2.425 3.07 ;
+      RECT 1.45 0.765 1.61 0.84 ;
+      RECT 1.45 0.84 2.12 0.99 ;
+      RECT 1.45 0.99 2.885 1 ;
+      RECT 1.655 2.345 2.885 2.41 ;
+      RECT 1.655 2.41 1.915 2.615 ;
+      RECT 1.705 2.25 2.885 2.345 ;
+      RECT 1.96 1 2.885 1.15 ;
+      RECT 2.165 2.855 2.425 2.91 ;
+      RECT 2.165 3.07 2.425 3.125 ;
+      RECT 2.725 1.15 2.885 1.365 ;
+      RECT 2.725 1.365 3.01 1.635 ;
+      RECT 2.725 1.635 2.885 2.25 ;
   END
 END budl_qmux_1
 

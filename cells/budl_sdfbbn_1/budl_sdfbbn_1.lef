@@ -12,25 +12,31 @@ MACRO budl_sdfbbn_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6664 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.365 1.035 1.625 1.305 ;
-        RECT 1.415 1.305 1.575 2.17 ;
-        RECT 1.415 2.17 2.01 2.25 ;
-        RECT 1.415 2.25 2.785 2.33 ;
-        RECT 1.85 2.33 2.785 2.41 ;
-        RECT 2.525 2.155 2.785 2.25 ;
-        RECT 2.525 2.41 2.785 2.505 ;
+        RECT 1.415 1.305 1.575 1.76 ;
+        RECT 1.415 1.76 2.01 1.92 ;
+        RECT 1.85 1.92 2.01 2.25 ;
+        RECT 1.85 2.25 2.785 2.41 ;
+        RECT 2.295 2.115 2.505 2.195 ;
+        RECT 2.295 2.195 2.785 2.25 ;
+        RECT 2.295 2.41 2.785 2.465 ;
+        RECT 2.295 2.465 2.505 2.545 ;
     END
   END Q
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6936 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 1.18 0.47 1.5 ;
+        RECT 0.18 1.18 0.585 1.385 ;
+        RECT 0.18 1.385 0.47 1.5 ;
         RECT 0.18 2.17 0.47 2.49 ;
-        RECT 0.195 0.995 0.455 1.18 ;
+        RECT 0.195 1.035 0.585 1.18 ;
+        RECT 0.375 0.955 0.585 1.035 ;
       LAYER Via1 ;
         RECT 0.23 1.245 0.42 1.435 ;
         RECT 0.23 2.235 0.42 2.425 ;
@@ -47,28 +53,31 @@ MACRO budl_sdfbbn_1
     ANTENNAGATEAREA 0.2054 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.125 1.825 14.385 2.175 ;
+        RECT 14.27 1.865 14.53 2.135 ;
+        RECT 14.295 1.785 14.505 1.865 ;
+        RECT 14.295 2.135 14.505 2.215 ;
     END
   END CLK
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2856 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.965 1.27 15.255 1.59 ;
-        RECT 14.98 1.59 15.24 1.905 ;
-        RECT 15.03 1.905 15.19 2.955 ;
-        RECT 15.03 2.955 15.455 3.17 ;
+        RECT 14.965 1.27 15.255 1.285 ;
+        RECT 14.965 1.285 15.465 1.59 ;
+        RECT 14.98 1.59 15.465 1.715 ;
+        RECT 14.98 1.715 15.24 1.735 ;
         RECT 15.18 0.53 15.47 0.85 ;
-        RECT 15.195 3.17 15.455 3.225 ;
       LAYER Via1 ;
         RECT 15.015 1.335 15.205 1.525 ;
         RECT 15.23 0.595 15.42 0.785 ;
       LAYER Metal2 ;
-        RECT 14.965 1.18 15.425 1.53 ;
+        RECT 14.79 0.59 15.47 0.94 ;
+        RECT 14.79 0.94 14.99 1.18 ;
+        RECT 14.79 1.18 15.255 1.53 ;
         RECT 14.965 1.53 15.255 1.68 ;
-        RECT 15.18 0.44 15.47 0.94 ;
-        RECT 15.225 0.94 15.425 1.18 ;
+        RECT 15.18 0.44 15.47 0.59 ;
     END
   END D
   PIN RESET_B
@@ -78,46 +87,33 @@ MACRO budl_sdfbbn_1
     ANTENNAGATEAREA 0.273 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.165 1.965 6.425 1.98 ;
-        RECT 6.165 1.98 6.605 2.3 ;
-        RECT 6.165 2.3 6.425 2.315 ;
-        RECT 8.62 1.8 8.91 2.12 ;
-      LAYER Via1 ;
-        RECT 6.365 2.045 6.555 2.235 ;
-        RECT 8.67 1.865 8.86 2.055 ;
-      LAYER Metal2 ;
-        RECT 6.315 1.89 6.605 2.04 ;
-        RECT 6.315 2.04 8.91 2.06 ;
-        RECT 6.315 2.06 8.37 2.1 ;
-        RECT 6.315 2.1 7.045 2.24 ;
-        RECT 6.315 2.24 6.605 2.39 ;
-        RECT 6.845 1.9 8.91 2.04 ;
-        RECT 8.17 1.86 8.91 1.9 ;
-        RECT 8.62 1.71 8.91 1.86 ;
-        RECT 8.62 2.06 8.91 2.21 ;
+        RECT 6.11 2.045 6.37 2.315 ;
+        RECT 6.135 1.965 6.345 2.045 ;
+        RECT 6.135 2.315 6.345 2.395 ;
     END
   END RESET_B
   PIN SCD
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2856 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 16.355 0.555 16.615 0.66 ;
-        RECT 16.355 0.66 16.85 0.825 ;
+        RECT 16.215 0.475 16.425 0.555 ;
+        RECT 16.215 0.555 16.615 0.59 ;
+        RECT 16.215 0.59 16.85 0.905 ;
         RECT 16.355 2.955 16.85 3.225 ;
-        RECT 16.405 0.825 16.85 0.9 ;
-        RECT 16.56 0.9 16.85 0.98 ;
+        RECT 16.56 0.905 16.85 0.91 ;
         RECT 16.56 2.93 16.85 2.955 ;
         RECT 16.56 3.225 16.85 3.25 ;
-        RECT 16.575 2.915 16.835 2.93 ;
-        RECT 16.575 3.25 16.835 3.265 ;
       LAYER Via1 ;
-        RECT 16.61 0.725 16.8 0.915 ;
+        RECT 16.61 0.655 16.8 0.845 ;
         RECT 16.61 2.995 16.8 3.185 ;
       LAYER Metal2 ;
-        RECT 16.56 0.57 16.85 1.07 ;
-        RECT 16.56 2.84 16.85 3.34 ;
-        RECT 16.605 1.07 16.805 2.84 ;
+        RECT 16.56 0.5 16.85 0.65 ;
+        RECT 16.56 0.65 16.9 1 ;
+        RECT 16.56 2.84 16.9 3.19 ;
+        RECT 16.56 3.19 16.85 3.34 ;
+        RECT 16.7 1 16.9 2.84 ;
     END
   END SCD
   PIN SCE
@@ -127,16 +123,14 @@ MACRO budl_sdfbbn_1
     ANTENNAGATEAREA 0.2184 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 15.45 2.485 15.82 2.53 ;
-        RECT 15.45 2.53 15.71 2.755 ;
-        RECT 15.5 2.37 15.87 2.425 ;
-        RECT 15.5 2.425 15.82 2.485 ;
-        RECT 15.61 2.075 15.87 2.1 ;
-        RECT 15.61 2.1 17.275 2.26 ;
-        RECT 15.61 2.26 15.985 2.33 ;
-        RECT 15.61 2.33 15.87 2.37 ;
-        RECT 17.015 2.045 17.275 2.1 ;
-        RECT 17.015 2.26 17.275 2.315 ;
+        RECT 15.61 2.485 15.92 2.7 ;
+        RECT 15.61 2.7 15.87 2.755 ;
+        RECT 15.76 2.1 17.385 2.26 ;
+        RECT 15.76 2.26 15.92 2.485 ;
+        RECT 17.015 2.045 17.385 2.1 ;
+        RECT 17.015 2.26 17.385 2.315 ;
+        RECT 17.175 1.925 17.385 2.045 ;
+        RECT 17.175 2.315 17.385 2.355 ;
     END
   END SCE
   PIN SET_B
@@ -146,7 +140,9 @@ MACRO budl_sdfbbn_1
     ANTENNAGATEAREA 0.273 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.43 2.005 3.69 2.355 ;
+        RECT 3.255 1.965 3.465 2.045 ;
+        RECT 3.255 2.045 3.69 2.315 ;
+        RECT 3.255 2.315 3.465 2.395 ;
     END
   END SET_B
   PIN VDD
@@ -184,280 +180,306 @@ MACRO budl_sdfbbn_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.45 1.705 0.71 1.76 ;
-      RECT 0.45 1.76 1.22 1.92 ;
+      RECT 0.45 1.705 1.22 1.76 ;
+      RECT 0.45 1.76 1.155 1.92 ;
       RECT 0.45 1.92 0.71 1.975 ;
-      RECT 0.93 1.61 1.22 1.76 ;
-      RECT 0.93 1.92 1.22 1.93 ;
-      RECT 0.995 1.93 1.155 2.58 ;
-      RECT 0.995 2.58 1.625 2.74 ;
-      RECT 1.365 2.525 1.625 2.58 ;
-      RECT 1.365 2.74 1.625 2.795 ;
-      RECT 1.785 1.61 2.075 1.93 ;
-      RECT 1.85 1.18 4.2 1.25 ;
-      RECT 1.85 1.25 2.785 1.305 ;
-      RECT 1.85 1.305 2.735 1.34 ;
-      RECT 1.85 1.34 2.01 1.61 ;
+      RECT 0.83 1.69 1.22 1.705 ;
+      RECT 0.93 1.44 1.22 1.69 ;
+      RECT 0.995 1.92 1.155 2.37 ;
+      RECT 0.995 2.37 1.575 2.375 ;
+      RECT 0.995 2.375 1.625 2.53 ;
+      RECT 1.365 2.53 1.625 2.645 ;
+      RECT 2 1.01 2.29 1.09 ;
+      RECT 2 1.09 5.51 1.25 ;
+      RECT 2 1.25 2.29 1.33 ;
       RECT 2.015 0.555 2.275 0.61 ;
       RECT 2.015 0.61 3.435 0.77 ;
       RECT 2.015 0.77 2.275 0.825 ;
       RECT 2.27 1.535 2.53 1.59 ;
       RECT 2.27 1.59 7.44 1.68 ;
-      RECT 2.27 1.68 6.54 1.75 ;
+      RECT 2.27 1.68 5.79 1.75 ;
       RECT 2.27 1.75 2.53 1.805 ;
       RECT 2.525 1.035 2.785 1.09 ;
-      RECT 2.525 1.09 4.2 1.18 ;
-      RECT 3.16 2.76 3.45 3.08 ;
+      RECT 2.525 1.25 2.785 1.305 ;
       RECT 3.175 0.555 3.435 0.61 ;
       RECT 3.175 0.77 3.435 0.825 ;
-      RECT 3.175 3.08 3.435 3.225 ;
-      RECT 3.91 1.01 4.2 1.09 ;
-      RECT 3.91 1.25 4.2 1.33 ;
-      RECT 4.075 1.98 4.365 2.1 ;
-      RECT 4.075 2.1 5.51 2.26 ;
-      RECT 4.075 2.26 4.365 2.3 ;
-      RECT 4.14 2.3 4.3 2.71 ;
-      RECT 4.14 2.71 4.555 2.87 ;
-      RECT 4.345 0.555 4.605 0.825 ;
-      RECT 4.345 2.87 4.555 2.955 ;
-      RECT 4.345 2.955 4.605 3.225 ;
-      RECT 4.395 0.825 4.555 1.01 ;
-      RECT 4.395 1.01 4.835 1.25 ;
-      RECT 4.545 1.25 4.835 1.33 ;
-      RECT 4.995 0.555 6.02 0.66 ;
-      RECT 4.995 0.66 5.255 0.825 ;
+      RECT 3.175 2.955 3.44 3.04 ;
+      RECT 3.175 3.04 3.435 3.225 ;
+      RECT 3.225 2.88 3.44 2.955 ;
+      RECT 3.28 2.71 4.135 2.78 ;
+      RECT 3.28 2.78 3.64 2.87 ;
+      RECT 3.28 2.87 3.44 2.88 ;
+      RECT 3.48 2.62 4.135 2.71 ;
+      RECT 3.91 1.98 4.2 2.3 ;
+      RECT 3.975 2.3 4.135 2.62 ;
+      RECT 4.175 0.42 4.465 0.5 ;
+      RECT 4.175 0.5 4.555 0.555 ;
+      RECT 4.175 0.555 4.605 0.74 ;
+      RECT 4.345 0.74 4.605 0.825 ;
+      RECT 4.345 2.955 4.77 3.17 ;
+      RECT 4.345 3.17 4.605 3.225 ;
+      RECT 4.61 2.37 5.51 2.385 ;
+      RECT 4.61 2.385 5.46 2.41 ;
+      RECT 4.61 2.41 4.88 2.53 ;
+      RECT 4.61 2.53 4.77 2.955 ;
+      RECT 4.72 2.25 5.51 2.37 ;
+      RECT 4.995 0.555 5.255 0.61 ;
+      RECT 4.995 0.61 6.02 0.74 ;
+      RECT 4.995 0.74 5.84 0.77 ;
+      RECT 4.995 0.77 5.255 0.825 ;
       RECT 4.995 2.955 5.255 3.225 ;
-      RECT 5.045 0.5 6.02 0.555 ;
       RECT 5.045 2.62 6.12 2.71 ;
-      RECT 5.045 2.71 6.375 2.78 ;
+      RECT 5.045 2.71 6.32 2.78 ;
       RECT 5.045 2.78 5.255 2.955 ;
-      RECT 5.25 2.045 5.51 2.1 ;
-      RECT 5.25 2.26 5.51 2.315 ;
+      RECT 5.25 1.035 5.51 1.09 ;
+      RECT 5.25 1.25 5.51 1.305 ;
+      RECT 5.25 2.115 5.51 2.25 ;
+      RECT 5.63 1.52 7.28 1.59 ;
+      RECT 5.68 0.5 6.02 0.61 ;
       RECT 5.73 0.42 6.02 0.5 ;
-      RECT 5.73 0.66 6.02 0.74 ;
-      RECT 5.96 2.78 6.375 2.87 ;
-      RECT 6.215 2.87 6.375 2.955 ;
-      RECT 6.215 2.955 6.75 3.17 ;
+      RECT 5.96 2.78 6.32 2.87 ;
+      RECT 6.16 2.87 6.32 2.88 ;
+      RECT 6.16 2.88 6.375 2.955 ;
+      RECT 6.16 2.955 6.75 3.04 ;
+      RECT 6.215 3.04 6.75 3.17 ;
       RECT 6.315 1.01 6.605 1.33 ;
-      RECT 6.38 1.52 7.025 1.59 ;
       RECT 6.49 3.17 6.75 3.225 ;
+      RECT 6.65 1.935 6.91 1.98 ;
+      RECT 6.65 1.98 7.09 2.205 ;
       RECT 6.8 0.42 7.09 0.74 ;
+      RECT 6.8 2.205 7.09 2.3 ;
       RECT 6.815 0.74 7.075 0.825 ;
       RECT 6.815 2.485 7.075 2.62 ;
-      RECT 6.815 2.62 7.28 2.755 ;
-      RECT 6.865 1.04 7.655 1.105 ;
-      RECT 6.865 1.105 7.44 1.16 ;
-      RECT 6.865 1.16 7.28 1.2 ;
-      RECT 6.865 1.2 7.025 1.52 ;
-      RECT 6.865 1.68 7.44 1.75 ;
-      RECT 6.865 2.755 7.28 2.78 ;
-      RECT 7.12 1 7.655 1.04 ;
-      RECT 7.12 2.78 7.28 2.88 ;
-      RECT 7.12 2.88 7.44 3.01 ;
-      RECT 7.12 3.01 7.93 3.04 ;
-      RECT 7.28 0.89 7.655 1 ;
+      RECT 6.815 2.62 7.28 2.66 ;
+      RECT 6.815 2.66 10.245 2.755 ;
+      RECT 6.865 2.755 10.245 2.78 ;
+      RECT 7.12 1 7.655 1.055 ;
+      RECT 7.12 1.055 7.605 1.09 ;
+      RECT 7.12 1.09 7.44 1.16 ;
+      RECT 7.12 1.16 7.28 1.52 ;
+      RECT 7.12 1.68 7.44 1.75 ;
+      RECT 7.12 2.78 8.35 2.82 ;
+      RECT 7.28 0.93 7.655 1 ;
       RECT 7.28 1.75 7.44 2.195 ;
       RECT 7.28 2.195 7.655 2.41 ;
-      RECT 7.28 3.04 7.995 3.17 ;
-      RECT 7.395 0.835 7.655 0.89 ;
+      RECT 7.395 0.785 7.655 0.93 ;
       RECT 7.395 2.41 7.655 2.465 ;
-      RECT 7.705 3.17 7.995 3.36 ;
-      RECT 7.77 2.62 8.185 2.78 ;
-      RECT 7.77 2.78 7.93 3.01 ;
-      RECT 7.975 0.785 8.235 0.93 ;
-      RECT 7.975 0.93 8.35 1.04 ;
-      RECT 7.975 1.04 11.365 1.055 ;
-      RECT 8.025 1.055 11.365 1.09 ;
-      RECT 8.025 1.84 8.4 2.055 ;
-      RECT 8.025 2.055 8.185 2.62 ;
-      RECT 8.14 1.785 8.4 1.84 ;
-      RECT 8.19 1.09 11.365 1.2 ;
-      RECT 8.305 3.015 8.845 3.23 ;
-      RECT 8.305 3.23 8.565 3.285 ;
-      RECT 8.685 2.78 10.715 2.82 ;
-      RECT 8.685 2.82 9.1 2.94 ;
-      RECT 8.685 2.94 8.845 3.015 ;
-      RECT 8.94 2.66 10.715 2.78 ;
-      RECT 9.215 0.555 9.475 0.61 ;
-      RECT 9.215 0.61 10.715 0.77 ;
-      RECT 9.215 0.77 9.475 0.825 ;
-      RECT 9.365 1.68 9.655 2 ;
-      RECT 9.855 0.96 10.145 1.04 ;
-      RECT 9.855 1.2 10.145 1.28 ;
-      RECT 10.02 2.25 10.31 2.605 ;
-      RECT 10.02 2.605 10.715 2.66 ;
-      RECT 10.44 1.38 10.73 1.7 ;
-      RECT 10.455 0.555 10.715 0.61 ;
-      RECT 10.455 0.77 10.715 0.825 ;
-      RECT 10.455 2.82 10.715 2.875 ;
-      RECT 10.505 1.7 10.665 2.25 ;
-      RECT 10.505 2.25 11.795 2.315 ;
-      RECT 10.505 2.315 12.235 2.41 ;
-      RECT 10.89 1.785 11.15 1.84 ;
-      RECT 10.89 1.84 12.25 2 ;
-      RECT 10.89 2 11.15 2.055 ;
-      RECT 10.94 1.2 11.365 1.25 ;
-      RECT 11.105 1.035 11.365 1.04 ;
-      RECT 11.105 1.25 11.365 1.305 ;
-      RECT 11.57 1.1 12.515 1.34 ;
-      RECT 11.57 1.34 11.86 1.42 ;
-      RECT 11.635 2.41 12.235 2.49 ;
-      RECT 11.96 1.8 12.25 1.84 ;
-      RECT 11.96 2 12.25 2.12 ;
-      RECT 11.96 2.8 12.25 2.955 ;
-      RECT 11.96 2.955 12.4 3.12 ;
-      RECT 11.975 1.035 12.235 1.09 ;
-      RECT 11.975 1.09 12.515 1.1 ;
-      RECT 11.975 2.49 12.235 2.585 ;
-      RECT 12.025 3.12 12.4 3.17 ;
-      RECT 12.125 0.53 12.415 0.85 ;
+      RECT 7.975 0.835 8.235 0.93 ;
+      RECT 7.975 0.93 8.24 1 ;
+      RECT 7.975 1 10.88 1.035 ;
+      RECT 7.975 1.035 11.15 1.105 ;
+      RECT 8.08 1.105 11.15 1.16 ;
+      RECT 8.19 2.62 10.245 2.66 ;
+      RECT 8.305 1.785 8.565 1.84 ;
+      RECT 8.305 1.84 8.68 2.055 ;
+      RECT 8.305 3.015 8.91 3.285 ;
+      RECT 8.52 2.055 8.68 2.62 ;
+      RECT 8.62 2.99 8.91 3.015 ;
+      RECT 8.62 3.285 8.91 3.31 ;
+      RECT 8.875 1.68 9.165 2 ;
+      RECT 9.215 0.495 9.475 0.55 ;
+      RECT 9.215 0.55 10.715 0.71 ;
+      RECT 9.215 0.71 9.475 0.765 ;
+      RECT 9.455 1.57 9.745 1.89 ;
+      RECT 9.69 2.99 9.98 3.07 ;
+      RECT 9.69 3.07 10.715 3.23 ;
+      RECT 9.69 3.23 9.98 3.31 ;
+      RECT 9.87 0.945 10.13 1 ;
+      RECT 9.87 1.16 10.13 1.215 ;
+      RECT 10.085 2.17 10.64 2.33 ;
+      RECT 10.085 2.33 10.245 2.62 ;
+      RECT 10.455 0.495 10.715 0.55 ;
+      RECT 10.455 0.71 10.715 0.765 ;
+      RECT 10.455 2.525 11.15 2.755 ;
+      RECT 10.455 2.755 10.715 2.795 ;
+      RECT 10.455 3.015 10.715 3.07 ;
+      RECT 10.455 3.23 10.715 3.285 ;
+      RECT 10.48 1.8 10.665 1.96 ;
+      RECT 10.48 1.96 10.64 2.17 ;
+      RECT 10.505 1.59 12.07 1.75 ;
+      RECT 10.505 1.75 10.665 1.8 ;
+      RECT 10.72 1.16 11.15 1.25 ;
+      RECT 10.89 1.25 11.15 1.305 ;
+      RECT 10.89 2.485 11.15 2.525 ;
+      RECT 10.91 1.935 11.17 1.98 ;
+      RECT 10.91 1.98 11.38 2.06 ;
+      RECT 10.91 2.06 12.515 2.205 ;
+      RECT 11.09 2.205 12.515 2.22 ;
+      RECT 11.09 2.22 11.38 2.3 ;
+      RECT 11.57 0.92 11.86 1.24 ;
+      RECT 11.635 0.67 12.4 0.825 ;
+      RECT 11.635 0.825 12.08 0.83 ;
+      RECT 11.635 0.83 11.86 0.92 ;
+      RECT 11.795 2.46 12.085 2.78 ;
+      RECT 11.81 1.535 12.07 1.59 ;
+      RECT 11.81 1.75 12.07 1.805 ;
+      RECT 11.92 0.61 12.4 0.67 ;
+      RECT 12.14 0.555 12.4 0.61 ;
+      RECT 12.14 2.955 12.515 3.17 ;
       RECT 12.14 3.17 12.4 3.225 ;
-      RECT 12.355 1.34 12.515 1.46 ;
-      RECT 12.355 1.46 12.68 1.52 ;
-      RECT 12.355 1.52 12.935 1.59 ;
-      RECT 12.355 1.59 14.755 1.62 ;
-      RECT 12.47 2.485 12.935 2.7 ;
-      RECT 12.47 2.7 12.73 2.755 ;
-      RECT 12.52 1.62 14.005 1.68 ;
-      RECT 12.71 0.53 13 0.85 ;
-      RECT 12.71 2.99 13 3.31 ;
-      RECT 12.725 2.955 12.985 2.99 ;
-      RECT 12.775 1.68 13.89 1.75 ;
-      RECT 12.775 1.75 12.935 2.485 ;
-      RECT 12.94 1.035 13.65 1.305 ;
-      RECT 13.36 1.01 13.65 1.035 ;
-      RECT 13.36 1.305 13.65 1.33 ;
-      RECT 13.36 2.35 13.65 2.67 ;
-      RECT 13.375 0.835 13.635 1.01 ;
-      RECT 13.375 2.67 13.635 2.715 ;
-      RECT 13.63 1.535 14.755 1.59 ;
-      RECT 13.63 1.75 13.89 1.805 ;
-      RECT 13.68 1.52 14.755 1.535 ;
-      RECT 13.845 1.46 14.755 1.52 ;
-      RECT 14.01 1.04 14.805 1.105 ;
-      RECT 14.01 1.105 14.755 1.16 ;
-      RECT 14.01 1.16 14.335 1.2 ;
-      RECT 14.01 1.2 14.17 1.46 ;
-      RECT 14.175 1 14.805 1.04 ;
-      RECT 14.545 0.835 14.805 1 ;
-      RECT 14.545 2.375 14.805 2.645 ;
-      RECT 14.595 1.62 14.755 2.375 ;
-      RECT 15.45 1.125 15.71 1.18 ;
-      RECT 15.45 1.18 17.735 1.34 ;
-      RECT 15.45 1.34 15.71 1.395 ;
-      RECT 15.76 0.59 16.05 0.91 ;
-      RECT 15.76 2.93 16.05 3.25 ;
-      RECT 15.775 0.555 16.035 0.59 ;
+      RECT 12.29 1.01 12.58 1.33 ;
+      RECT 12.355 2.22 12.515 2.955 ;
+      RECT 12.725 0.555 12.985 0.67 ;
+      RECT 12.725 0.67 13.15 0.825 ;
+      RECT 12.725 2.955 13.105 3.225 ;
+      RECT 12.775 0.825 13.15 0.83 ;
+      RECT 12.815 2.93 13.105 2.955 ;
+      RECT 12.815 3.225 13.105 3.25 ;
+      RECT 12.925 1.1 13.215 1.42 ;
+      RECT 12.99 0.83 13.15 1.1 ;
+      RECT 13.36 0.42 13.65 0.74 ;
+      RECT 13.36 2.42 13.65 2.74 ;
+      RECT 13.375 0.74 13.635 0.765 ;
+      RECT 13.79 1.935 14.05 2.205 ;
+      RECT 13.795 1.295 14.335 1.38 ;
+      RECT 13.795 1.38 14.055 1.565 ;
+      RECT 13.84 2.205 14 2.5 ;
+      RECT 13.84 2.5 14.5 2.66 ;
+      RECT 13.845 1.22 14.335 1.295 ;
+      RECT 14.175 1 14.805 1.105 ;
+      RECT 14.175 1.105 14.48 1.16 ;
+      RECT 14.175 1.16 14.335 1.22 ;
+      RECT 14.32 0.89 14.805 1 ;
+      RECT 14.34 2.66 14.5 2.78 ;
+      RECT 14.34 2.78 14.755 2.825 ;
+      RECT 14.34 2.825 14.805 2.94 ;
+      RECT 14.545 0.835 14.805 0.89 ;
+      RECT 14.545 2.94 14.805 3.095 ;
+      RECT 14.98 2.485 15.24 2.58 ;
+      RECT 14.98 2.58 15.405 2.755 ;
+      RECT 15.195 2.955 15.455 3.225 ;
+      RECT 15.245 2.755 15.405 2.955 ;
+      RECT 15.76 3.04 16.05 3.36 ;
+      RECT 15.775 0.555 16.035 0.825 ;
+      RECT 15.775 2.955 16.035 3.04 ;
+      RECT 15.825 0.825 15.985 1.09 ;
+      RECT 15.825 1.09 16.785 1.25 ;
       RECT 16.1 2.485 16.36 2.54 ;
       RECT 16.1 2.54 17.735 2.7 ;
       RECT 16.1 2.7 16.36 2.755 ;
+      RECT 16.175 1.57 16.785 1.81 ;
+      RECT 16.175 1.81 16.465 1.89 ;
+      RECT 16.625 1.25 16.785 1.57 ;
       RECT 17.525 0.555 17.785 0.825 ;
       RECT 17.525 2.955 17.785 3.225 ;
-      RECT 17.575 0.825 17.735 1.18 ;
-      RECT 17.575 1.34 17.735 2.54 ;
+      RECT 17.575 0.825 17.735 2.54 ;
       RECT 17.575 2.7 17.735 2.955 ;
     LAYER Via1 ;
-      RECT 0.98 1.675 1.17 1.865 ;
-      RECT 1.835 1.675 2.025 1.865 ;
-      RECT 3.21 2.825 3.4 3.015 ;
-      RECT 3.96 1.075 4.15 1.265 ;
-      RECT 4.125 2.045 4.315 2.235 ;
-      RECT 4.595 1.075 4.785 1.265 ;
+      RECT 0.98 1.505 1.17 1.695 ;
+      RECT 2.05 1.075 2.24 1.265 ;
+      RECT 3.96 2.045 4.15 2.235 ;
+      RECT 4.225 0.485 4.415 0.675 ;
       RECT 5.78 0.485 5.97 0.675 ;
       RECT 6.365 1.075 6.555 1.265 ;
       RECT 6.85 0.485 7.04 0.675 ;
-      RECT 7.755 3.105 7.945 3.295 ;
-      RECT 9.415 1.745 9.605 1.935 ;
-      RECT 9.905 1.025 10.095 1.215 ;
-      RECT 10.07 2.315 10.26 2.505 ;
-      RECT 10.49 1.445 10.68 1.635 ;
-      RECT 11.62 1.165 11.81 1.355 ;
-      RECT 12.01 1.865 12.2 2.055 ;
-      RECT 12.01 2.865 12.2 3.055 ;
-      RECT 12.175 0.595 12.365 0.785 ;
-      RECT 12.76 0.595 12.95 0.785 ;
-      RECT 12.76 3.055 12.95 3.245 ;
-      RECT 13.41 1.075 13.6 1.265 ;
-      RECT 13.41 2.415 13.6 2.605 ;
-      RECT 15.81 0.655 16 0.845 ;
-      RECT 15.81 2.995 16 3.185 ;
+      RECT 6.85 2.045 7.04 2.235 ;
+      RECT 8.67 3.055 8.86 3.245 ;
+      RECT 8.925 1.745 9.115 1.935 ;
+      RECT 9.505 1.635 9.695 1.825 ;
+      RECT 9.74 3.055 9.93 3.245 ;
+      RECT 11.14 2.045 11.33 2.235 ;
+      RECT 11.62 0.985 11.81 1.175 ;
+      RECT 11.845 2.525 12.035 2.715 ;
+      RECT 12.34 1.075 12.53 1.265 ;
+      RECT 12.865 2.995 13.055 3.185 ;
+      RECT 12.975 1.165 13.165 1.355 ;
+      RECT 13.41 0.485 13.6 0.675 ;
+      RECT 13.41 2.485 13.6 2.675 ;
+      RECT 15.81 3.105 16 3.295 ;
+      RECT 16.225 1.635 16.415 1.825 ;
     LAYER Metal2 ;
-      RECT 0.93 1.52 1.22 1.67 ;
-      RECT 0.93 1.67 2.075 1.87 ;
-      RECT 0.93 1.87 1.22 2.02 ;
-      RECT 1.785 1.52 2.075 1.67 ;
-      RECT 1.785 1.87 2.075 2.02 ;
-      RECT 3.16 2.67 3.45 2.76 ;
-      RECT 3.16 2.76 7.045 2.8 ;
-      RECT 3.16 2.8 4.79 2.96 ;
-      RECT 3.16 2.96 3.825 3.02 ;
-      RECT 3.16 3.02 3.45 3.17 ;
-      RECT 3.91 0.92 4.2 1.42 ;
-      RECT 3.955 1.42 4.155 1.89 ;
-      RECT 3.955 1.89 4.365 2.24 ;
-      RECT 4.075 2.24 4.365 2.39 ;
-      RECT 4.545 0.92 4.835 1.42 ;
-      RECT 4.59 1.42 4.79 2.6 ;
-      RECT 4.59 2.6 9.61 2.68 ;
-      RECT 4.59 2.68 7.045 2.76 ;
+      RECT 0.93 1.35 2.29 1.42 ;
+      RECT 0.93 1.42 2.02 1.44 ;
+      RECT 0.93 1.44 1.54 1.7 ;
+      RECT 0.93 1.7 1.22 1.85 ;
+      RECT 1.34 1.24 2.29 1.35 ;
+      RECT 1.82 1.07 2.29 1.24 ;
+      RECT 2 0.92 2.29 1.07 ;
+      RECT 3.74 0.48 4.465 0.68 ;
+      RECT 3.74 0.68 3.94 1.74 ;
+      RECT 3.74 1.74 3.99 1.89 ;
+      RECT 3.74 1.89 4.2 1.94 ;
+      RECT 3.79 1.94 4.2 2.24 ;
+      RECT 3.91 2.24 4.2 2.39 ;
+      RECT 3.955 2.39 4.155 2.64 ;
+      RECT 3.955 2.64 9.935 2.68 ;
+      RECT 3.955 2.68 7.625 2.72 ;
+      RECT 3.955 2.72 7.46 2.8 ;
+      RECT 3.955 2.8 6.72 2.84 ;
+      RECT 4.175 0.33 4.465 0.48 ;
+      RECT 4.175 0.68 4.465 0.83 ;
       RECT 5.73 0.33 6.02 0.48 ;
       RECT 5.73 0.48 7.09 0.68 ;
       RECT 5.73 0.68 6.02 0.83 ;
-      RECT 6.315 0.92 6.605 1.16 ;
-      RECT 6.315 1.16 7.625 1.18 ;
+      RECT 6.315 0.92 6.605 1.07 ;
+      RECT 6.315 1.07 7.625 1.18 ;
       RECT 6.315 1.18 7.46 1.27 ;
-      RECT 6.315 1.27 7.045 1.36 ;
-      RECT 6.315 1.36 6.605 1.42 ;
+      RECT 6.315 1.27 6.605 1.42 ;
+      RECT 6.52 2.6 9.935 2.64 ;
       RECT 6.8 0.33 7.09 0.48 ;
       RECT 6.8 0.68 7.09 0.83 ;
-      RECT 6.845 1.07 7.625 1.16 ;
-      RECT 6.845 2.48 9.61 2.6 ;
+      RECT 6.8 1.89 7.09 2.04 ;
+      RECT 6.8 2.04 9.165 2.09 ;
+      RECT 6.8 2.09 9.12 2.24 ;
+      RECT 6.8 2.24 7.09 2.39 ;
       RECT 7.26 0.98 7.625 1.07 ;
-      RECT 7.425 0.72 9.61 0.85 ;
-      RECT 7.425 0.85 9.285 0.92 ;
-      RECT 7.425 0.92 7.625 0.98 ;
-      RECT 7.705 2.95 7.995 3.05 ;
-      RECT 7.705 3.05 11.59 3.19 ;
-      RECT 7.705 3.19 9.12 3.25 ;
-      RECT 7.705 3.25 8.37 3.3 ;
-      RECT 7.705 3.3 7.995 3.45 ;
-      RECT 8.92 2.99 11.59 3.05 ;
-      RECT 9.085 0.65 9.61 0.72 ;
-      RECT 9.365 1.59 9.655 2.09 ;
-      RECT 9.41 0.38 10.685 0.58 ;
-      RECT 9.41 0.58 9.61 0.65 ;
-      RECT 9.41 2.09 9.61 2.48 ;
-      RECT 9.855 0.87 10.145 1.37 ;
-      RECT 9.9 1.37 10.1 2.16 ;
-      RECT 9.9 2.16 10.31 2.51 ;
-      RECT 10.02 2.51 10.31 2.66 ;
-      RECT 10.44 1.29 10.73 1.79 ;
-      RECT 10.485 0.58 10.685 1.29 ;
-      RECT 11.39 1.33 11.86 1.51 ;
-      RECT 11.39 1.51 11.815 1.53 ;
-      RECT 11.39 1.53 11.59 2.99 ;
-      RECT 11.57 1.01 11.86 1.33 ;
-      RECT 11.96 1.71 12.37 2.06 ;
-      RECT 11.96 2.06 12.25 2.21 ;
-      RECT 11.96 2.71 12.25 3.21 ;
-      RECT 12.005 2.21 12.205 2.71 ;
-      RECT 12.125 0.44 12.415 0.94 ;
-      RECT 12.17 0.94 12.37 1.71 ;
-      RECT 12.71 0.44 13 0.94 ;
-      RECT 12.71 2.9 13 2.99 ;
-      RECT 12.71 2.99 16.05 3.19 ;
-      RECT 12.71 3.19 13 3.4 ;
-      RECT 12.755 0.94 12.955 2.9 ;
-      RECT 13.36 0.92 13.65 1.42 ;
-      RECT 13.36 2.26 13.65 2.76 ;
-      RECT 13.405 1.42 13.605 2.26 ;
-      RECT 15.76 0.5 16.05 0.65 ;
-      RECT 15.76 0.65 16.33 1 ;
-      RECT 15.76 2.84 16.33 2.96 ;
-      RECT 15.76 2.96 16.05 2.99 ;
-      RECT 15.76 3.19 16.05 3.34 ;
-      RECT 15.805 2.76 16.33 2.84 ;
-      RECT 16.13 1 16.33 2.76 ;
+      RECT 7.26 2.52 9.935 2.6 ;
+      RECT 7.425 0.48 14.19 0.58 ;
+      RECT 7.425 0.58 7.78 0.68 ;
+      RECT 7.425 0.68 7.625 0.98 ;
+      RECT 7.425 2.48 9.935 2.52 ;
+      RECT 7.58 0.38 12.7 0.48 ;
+      RECT 8.62 2.9 8.91 3.05 ;
+      RECT 8.62 3.05 9.98 3.25 ;
+      RECT 8.62 3.25 8.91 3.4 ;
+      RECT 8.875 1.59 9.165 2.04 ;
+      RECT 9.455 1.48 9.745 1.63 ;
+      RECT 9.455 1.63 9.935 1.98 ;
+      RECT 9.69 2.9 9.98 3.05 ;
+      RECT 9.69 3.25 9.98 3.4 ;
+      RECT 9.735 1.98 9.935 2.48 ;
+      RECT 11.09 1.89 11.38 1.9 ;
+      RECT 11.09 1.9 11.815 2.1 ;
+      RECT 11.09 2.1 11.62 2.24 ;
+      RECT 11.09 2.24 11.38 2.39 ;
+      RECT 11.57 0.83 11.86 1.33 ;
+      RECT 11.615 1.33 11.815 1.9 ;
+      RECT 11.795 2.37 12.085 2.52 ;
+      RECT 11.795 2.52 12.58 2.55 ;
+      RECT 11.795 2.55 12.535 2.72 ;
+      RECT 11.795 2.72 12.085 2.87 ;
+      RECT 12.29 0.92 12.7 1.11 ;
+      RECT 12.29 1.11 12.58 1.42 ;
+      RECT 12.335 2.35 12.58 2.52 ;
+      RECT 12.38 0.91 12.7 0.92 ;
+      RECT 12.38 1.42 12.58 2.35 ;
+      RECT 12.5 0.58 13.65 0.68 ;
+      RECT 12.5 0.68 12.7 0.91 ;
+      RECT 12.815 2.84 13.105 3.2 ;
+      RECT 12.815 3.2 16.05 3.34 ;
+      RECT 12.86 1.33 13.215 1.51 ;
+      RECT 12.86 1.51 13.17 1.53 ;
+      RECT 12.86 1.53 13.06 2.84 ;
+      RECT 12.86 3.34 16.05 3.4 ;
+      RECT 12.925 1.01 13.215 1.33 ;
+      RECT 13.36 0.33 13.65 0.38 ;
+      RECT 13.36 0.38 14.19 0.48 ;
+      RECT 13.36 0.68 13.65 0.83 ;
+      RECT 13.36 2.33 14.02 2.68 ;
+      RECT 13.36 2.68 13.65 2.83 ;
+      RECT 13.82 1.4 14.19 1.53 ;
+      RECT 13.82 1.53 14.025 1.6 ;
+      RECT 13.82 1.6 14.02 2.33 ;
+      RECT 13.825 1.33 14.19 1.4 ;
+      RECT 13.99 0.58 14.19 1.33 ;
+      RECT 15.76 2.95 16.05 3.2 ;
+      RECT 15.76 3.4 16.05 3.45 ;
+      RECT 15.805 2.15 16.42 2.28 ;
+      RECT 15.805 2.28 16.33 2.35 ;
+      RECT 15.805 2.35 16.005 2.95 ;
+      RECT 16.13 2.08 16.42 2.15 ;
+      RECT 16.175 1.48 16.465 1.98 ;
+      RECT 16.175 1.98 16.42 2.08 ;
   END
 END budl_sdfbbn_1
 

@@ -8,7 +8,7 @@
 * let the slave copy the unforced m2 for a moment at each falling edge (a glitch on Q).
 .SUBCKT budl_sdfsbn_1 Q Q_N CLK D SCD SCE SET_B VDD VSS
 *.PININFO CLK:I D:I SCD:I SCE:I SET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 8
+*.SPREAD 10
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) preset=!SET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN

@@ -6,34 +6,45 @@ MACRO budl_sdfsbn_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN budl_sdfsbn_1 0 0 ;
-  SIZE 16.8 BY 3.78 ;
+  SIZE 17.76 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6664 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.425 2.195 3.925 2.315 ;
-        RECT 3.425 2.315 3.875 2.41 ;
-        RECT 3.425 2.41 3.685 2.465 ;
-        RECT 3.665 1.965 3.925 2.195 ;
-        RECT 3.715 1.69 4.115 1.85 ;
-        RECT 3.715 1.85 3.925 1.965 ;
-        RECT 3.955 1.18 4.405 1.305 ;
-        RECT 3.955 1.305 4.355 1.34 ;
-        RECT 3.955 1.34 4.115 1.69 ;
-        RECT 4.145 1.035 4.405 1.18 ;
+        RECT 3.605 2.195 4.14 2.41 ;
+        RECT 3.605 2.41 3.945 2.465 ;
+        RECT 3.735 2.115 4.14 2.195 ;
+        RECT 3.735 2.465 3.945 2.545 ;
+        RECT 3.85 1.18 4.14 1.26 ;
+        RECT 3.85 1.26 4.645 1.305 ;
+        RECT 3.85 1.305 4.595 1.42 ;
+        RECT 3.85 1.42 4.14 1.5 ;
+        RECT 3.85 2.09 4.14 2.115 ;
+        RECT 4.385 1.035 4.645 1.26 ;
+      LAYER Via1 ;
+        RECT 3.9 1.245 4.09 1.435 ;
+        RECT 3.9 2.155 4.09 2.345 ;
+      LAYER Metal2 ;
+        RECT 3.85 1.09 4.14 1.59 ;
+        RECT 3.85 2 4.14 2.5 ;
+        RECT 3.895 1.59 4.095 2 ;
     END
   END Q
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6936 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.235 0.995 0.495 1.345 ;
-        RECT 0.235 2.115 0.495 2.385 ;
-        RECT 0.285 1.345 0.445 2.115 ;
+        RECT 0.255 1.035 0.585 1.305 ;
+        RECT 0.255 2.115 0.515 2.385 ;
+        RECT 0.305 1.305 0.585 1.385 ;
+        RECT 0.305 1.385 0.465 2.115 ;
+        RECT 0.375 0.955 0.585 1.035 ;
     END
   END Q_N
   PIN CLK
@@ -43,43 +54,50 @@ MACRO budl_sdfsbn_1
     ANTENNAGATEAREA 0.2054 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 12.76 1.785 13.02 2.135 ;
+        RECT 13.335 1.785 13.545 1.865 ;
+        RECT 13.335 1.865 13.605 2.135 ;
+        RECT 13.335 2.135 13.545 2.215 ;
     END
   END CLK
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2856 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 13.5 0.575 14.005 0.825 ;
-        RECT 13.5 0.825 13.955 0.83 ;
-        RECT 13.5 0.83 13.76 0.925 ;
-        RECT 13.55 0.925 13.71 2.955 ;
-        RECT 13.55 2.955 14.005 3.17 ;
-        RECT 13.745 0.555 14.005 0.575 ;
-        RECT 13.745 3.17 14.005 3.225 ;
+        RECT 14.295 1.085 14.52 1.515 ;
+        RECT 14.36 0.67 14.825 0.825 ;
+        RECT 14.36 0.825 14.775 0.83 ;
+        RECT 14.36 0.83 14.52 1.085 ;
+        RECT 14.36 1.515 14.52 2.955 ;
+        RECT 14.36 2.955 14.825 3.17 ;
+        RECT 14.565 0.555 14.825 0.67 ;
+        RECT 14.565 3.17 14.825 3.225 ;
     END
   END D
   PIN SCD
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2856 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.975 0.555 15.49 0.825 ;
-        RECT 14.975 2.955 15.425 3.17 ;
-        RECT 14.975 3.17 15.235 3.225 ;
-        RECT 15.2 0.53 15.49 0.555 ;
-        RECT 15.2 0.825 15.49 0.85 ;
-        RECT 15.2 1.44 15.49 1.76 ;
-        RECT 15.215 1.76 15.475 2.095 ;
-        RECT 15.265 2.095 15.425 2.955 ;
+        RECT 15.855 0.555 16.115 0.825 ;
+        RECT 15.855 2.955 16.325 3.17 ;
+        RECT 15.855 3.17 16.115 3.225 ;
+        RECT 15.905 0.825 16.115 0.84 ;
+        RECT 15.905 0.84 16.325 0.905 ;
+        RECT 15.905 0.905 16.425 1 ;
+        RECT 16.1 1 16.425 1.335 ;
+        RECT 16.1 1.335 16.39 1.5 ;
+        RECT 16.1 2.09 16.39 2.41 ;
+        RECT 16.165 2.41 16.325 2.955 ;
       LAYER Via1 ;
-        RECT 15.25 0.595 15.44 0.785 ;
-        RECT 15.25 1.505 15.44 1.695 ;
+        RECT 16.15 1.245 16.34 1.435 ;
+        RECT 16.15 2.155 16.34 2.345 ;
       LAYER Metal2 ;
-        RECT 15.2 0.44 15.49 0.94 ;
-        RECT 15.2 1.35 15.49 1.85 ;
-        RECT 15.245 0.94 15.445 1.35 ;
+        RECT 16.1 1.09 16.39 1.59 ;
+        RECT 16.1 2 16.39 2.5 ;
+        RECT 16.145 1.59 16.345 2 ;
     END
   END SCD
   PIN SCE
@@ -89,7 +107,9 @@ MACRO budl_sdfsbn_1
     ANTENNAGATEAREA 0.2184 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 15.695 2.405 15.955 2.755 ;
+        RECT 15.21 1.635 15.47 1.905 ;
+        RECT 15.255 1.555 15.465 1.635 ;
+        RECT 15.255 1.905 15.465 1.985 ;
     END
   END SCE
   PIN SET_B
@@ -99,7 +119,9 @@ MACRO budl_sdfsbn_1
     ANTENNAGATEAREA 0.273 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.44 1.425 2.7 1.775 ;
+        RECT 1.29 1.405 1.55 1.675 ;
+        RECT 1.335 1.325 1.545 1.405 ;
+        RECT 1.335 1.675 1.545 1.755 ;
     END
   END SET_B
   PIN VDD
@@ -108,14 +130,14 @@ MACRO budl_sdfsbn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 16.8 4 ;
-        RECT 0.9 3.02 1.06 3.56 ;
-        RECT 2.855 3.02 3.015 3.56 ;
-        RECT 4.81 3.02 4.97 3.56 ;
-        RECT 7.395 3.02 7.555 3.56 ;
-        RECT 9.355 2.96 9.515 3.56 ;
-        RECT 12.45 3.02 12.61 3.56 ;
-        RECT 15.745 2.96 15.905 3.56 ;
+        RECT 0 3.56 17.76 4 ;
+        RECT 0.95 3.02 1.11 3.56 ;
+        RECT 3.015 3.02 3.175 3.56 ;
+        RECT 5.08 3.02 5.24 3.56 ;
+        RECT 7.855 3.02 8.015 3.56 ;
+        RECT 9.915 2.96 10.075 3.56 ;
+        RECT 13.2 3.02 13.36 3.56 ;
+        RECT 16.685 2.96 16.845 3.56 ;
     END
   END VDD
   PIN VSS
@@ -124,263 +146,246 @@ MACRO budl_sdfsbn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 16.8 0.22 ;
-        RECT 0.9 0.22 1.06 0.76 ;
-        RECT 2.235 0.22 2.395 0.76 ;
-        RECT 4.81 0.22 4.97 0.76 ;
-        RECT 8.015 0.22 8.175 0.76 ;
-        RECT 9.355 0.22 9.515 0.82 ;
-        RECT 12.45 0.22 12.61 0.76 ;
-        RECT 15.745 0.22 15.905 0.82 ;
+        RECT 0 -0.22 17.76 0.22 ;
+        RECT 0.95 0.22 1.11 0.76 ;
+        RECT 2.375 0.22 2.535 0.76 ;
+        RECT 5.08 0.22 5.24 0.76 ;
+        RECT 8.495 0.22 8.655 0.76 ;
+        RECT 9.915 0.22 10.075 0.82 ;
+        RECT 13.2 0.22 13.36 0.76 ;
+        RECT 16.685 0.22 16.845 0.82 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.67 1.705 0.93 1.76 ;
-      RECT 0.67 1.76 1.42 1.92 ;
-      RECT 0.67 1.92 0.93 1.975 ;
-      RECT 1.26 1.92 1.42 2.06 ;
-      RECT 1.26 2.06 1.675 2.22 ;
-      RECT 1.45 2.42 1.74 2.74 ;
-      RECT 1.465 0.555 1.725 0.825 ;
-      RECT 1.465 2.955 1.725 3.225 ;
-      RECT 1.515 0.825 1.725 1 ;
-      RECT 1.515 1 2.83 1.09 ;
-      RECT 1.515 1.09 2.65 1.16 ;
-      RECT 1.515 1.16 1.675 1.42 ;
-      RECT 1.515 1.42 1.915 1.58 ;
-      RECT 1.515 2.22 1.675 2.42 ;
-      RECT 1.515 2.74 1.675 2.955 ;
-      RECT 1.755 1.58 1.915 1.69 ;
-      RECT 1.755 1.69 2.155 1.85 ;
-      RECT 1.995 1.85 2.155 2.955 ;
-      RECT 1.995 2.955 2.445 3.17 ;
-      RECT 2.185 3.17 2.445 3.225 ;
-      RECT 2.425 2.42 2.715 2.5 ;
-      RECT 2.425 2.5 3.195 2.66 ;
-      RECT 2.425 2.66 2.715 2.74 ;
-      RECT 2.49 0.93 2.83 1 ;
-      RECT 2.67 0.61 4.42 0.77 ;
-      RECT 2.67 0.77 2.83 0.93 ;
-      RECT 3.035 1.52 3.38 1.68 ;
-      RECT 3.035 1.68 3.195 2.5 ;
-      RECT 3.035 2.66 4.405 2.82 ;
-      RECT 3.22 1.09 3.685 1.305 ;
-      RECT 3.22 1.305 3.38 1.52 ;
-      RECT 3.425 1.035 3.685 1.09 ;
-      RECT 4.13 0.53 4.42 0.61 ;
-      RECT 4.13 0.77 4.42 0.85 ;
-      RECT 4.145 2.605 4.405 2.66 ;
-      RECT 4.145 2.82 4.405 2.875 ;
-      RECT 4.195 2.06 5.38 2.22 ;
-      RECT 4.195 2.22 4.355 2.605 ;
-      RECT 4.4 1.535 5.035 1.59 ;
-      RECT 4.4 1.59 5.595 1.75 ;
-      RECT 4.4 1.75 5.035 1.805 ;
-      RECT 4.745 1.51 5.035 1.535 ;
-      RECT 4.745 1.805 5.035 1.83 ;
-      RECT 4.745 2.46 5.035 2.54 ;
-      RECT 4.745 2.54 6.27 2.7 ;
-      RECT 4.745 2.7 5.035 2.78 ;
-      RECT 5.12 2.005 5.38 2.06 ;
-      RECT 5.12 2.22 5.38 2.275 ;
-      RECT 5.435 0.93 6.27 1.09 ;
-      RECT 5.435 1.09 5.595 1.59 ;
-      RECT 5.815 1.98 6.105 2.3 ;
-      RECT 5.83 1.295 6.09 1.35 ;
-      RECT 5.83 1.35 6.835 1.38 ;
-      RECT 5.83 1.38 6.58 1.565 ;
-      RECT 5.83 1.785 6.09 1.98 ;
-      RECT 6.01 0.835 6.27 0.93 ;
-      RECT 6.01 1.09 6.27 1.105 ;
-      RECT 6.01 2.485 6.27 2.54 ;
-      RECT 6.01 2.7 6.27 2.755 ;
-      RECT 6.24 1.565 6.58 1.68 ;
-      RECT 6.37 1.68 6.58 1.785 ;
-      RECT 6.37 1.785 6.63 2.055 ;
-      RECT 6.42 1.22 6.835 1.35 ;
-      RECT 6.625 2.375 6.885 2.43 ;
-      RECT 6.625 2.43 8.795 2.59 ;
-      RECT 6.625 2.59 6.885 2.645 ;
-      RECT 6.675 1 9.275 1.035 ;
-      RECT 6.675 1.035 9.325 1.09 ;
-      RECT 6.675 1.09 11.07 1.16 ;
-      RECT 6.675 1.16 6.835 1.22 ;
-      RECT 6.985 0.495 7.62 0.765 ;
-      RECT 7.15 1.76 7.44 2.08 ;
-      RECT 7.165 1.705 7.425 1.76 ;
-      RECT 7.33 0.47 7.62 0.495 ;
-      RECT 7.33 0.765 7.62 0.79 ;
-      RECT 7.765 1.34 8.055 1.66 ;
-      RECT 8.33 1.535 8.59 1.59 ;
-      RECT 8.33 1.59 9.58 1.69 ;
-      RECT 8.33 1.69 10.29 1.75 ;
-      RECT 8.33 1.75 8.59 1.805 ;
-      RECT 8.57 0.47 8.86 0.79 ;
-      RECT 8.57 2.02 8.86 2.1 ;
-      RECT 8.57 2.1 9.82 2.26 ;
-      RECT 8.57 2.26 8.86 2.34 ;
-      RECT 8.57 2.34 8.845 2.385 ;
-      RECT 8.57 2.385 8.795 2.43 ;
-      RECT 9.065 1.16 11.07 1.25 ;
-      RECT 9.065 1.25 9.325 1.305 ;
-      RECT 9.065 2.485 9.325 2.54 ;
-      RECT 9.065 2.54 10.34 2.7 ;
-      RECT 9.065 2.7 9.325 2.755 ;
-      RECT 9.29 1.51 9.58 1.59 ;
-      RECT 9.29 1.75 10.29 1.83 ;
-      RECT 9.355 1.83 10.29 1.85 ;
-      RECT 9.56 2.045 9.82 2.1 ;
-      RECT 9.56 2.26 9.82 2.315 ;
-      RECT 9.805 0.42 10.095 0.5 ;
-      RECT 9.805 0.5 10.655 0.555 ;
-      RECT 9.805 0.555 10.705 0.66 ;
-      RECT 9.805 0.66 10.095 0.74 ;
-      RECT 9.805 2.99 10.095 3.31 ;
-      RECT 9.87 2.7 10.34 2.755 ;
-      RECT 9.87 2.755 10.03 2.99 ;
-      RECT 10.08 2.485 10.34 2.54 ;
-      RECT 10.13 1.85 10.29 2.1 ;
-      RECT 10.13 2.1 10.655 2.17 ;
-      RECT 10.13 2.17 10.84 2.26 ;
-      RECT 10.445 0.66 10.705 0.825 ;
-      RECT 10.445 2.955 10.84 3.11 ;
-      RECT 10.445 3.11 10.705 3.225 ;
-      RECT 10.495 2.26 10.84 2.33 ;
-      RECT 10.495 2.95 10.84 2.955 ;
-      RECT 10.68 2.33 10.84 2.95 ;
-      RECT 10.81 1.035 11.07 1.09 ;
-      RECT 10.81 1.25 11.07 1.305 ;
-      RECT 11.065 0.555 11.58 0.74 ;
-      RECT 11.065 0.74 11.325 0.825 ;
-      RECT 11.065 2.955 11.515 3.17 ;
-      RECT 11.065 3.17 11.325 3.225 ;
-      RECT 11.115 0.5 11.58 0.555 ;
-      RECT 11.29 0.42 11.58 0.5 ;
-      RECT 11.29 1.51 11.58 1.83 ;
-      RECT 11.29 2.25 11.58 2.57 ;
-      RECT 11.305 1.83 11.565 2.015 ;
-      RECT 11.355 2.57 11.515 2.955 ;
-      RECT 11.77 2.99 12.06 3.31 ;
-      RECT 11.785 0.835 12.045 1.105 ;
-      RECT 11.785 2.375 12.045 2.645 ;
-      RECT 11.835 1.105 11.995 2.375 ;
-      RECT 11.835 2.645 11.995 2.99 ;
-      RECT 12.22 1.295 12.48 1.35 ;
-      RECT 12.22 1.35 13.225 1.51 ;
-      RECT 12.22 1.51 12.48 1.565 ;
-      RECT 12.27 1.565 12.43 2.43 ;
-      RECT 12.27 2.43 13.275 2.59 ;
-      RECT 13.015 0.835 13.275 1.105 ;
-      RECT 13.015 2.375 13.275 2.43 ;
-      RECT 13.015 2.59 13.275 2.645 ;
-      RECT 13.065 1.105 13.225 1.35 ;
-      RECT 13.985 2.42 14.275 2.62 ;
-      RECT 13.985 2.62 14.39 2.74 ;
-      RECT 14 1.035 14.26 1.09 ;
-      RECT 14 1.09 16.415 1.25 ;
-      RECT 14 1.25 14.26 1.305 ;
-      RECT 14.05 2.74 14.39 2.78 ;
-      RECT 14.23 2.78 14.39 2.955 ;
-      RECT 14.23 2.955 14.62 3.17 ;
-      RECT 14.345 0.53 14.635 0.85 ;
-      RECT 14.36 3.17 14.62 3.225 ;
-      RECT 14.72 2.485 14.98 2.755 ;
-      RECT 14.77 1.25 14.93 2.485 ;
-      RECT 16.205 0.555 16.465 0.825 ;
-      RECT 16.205 2.955 16.465 3.225 ;
-      RECT 16.255 0.825 16.415 1.09 ;
-      RECT 16.255 1.25 16.415 2.955 ;
+      RECT 0.705 1.705 0.965 1.76 ;
+      RECT 0.705 1.76 1.11 1.975 ;
+      RECT 0.95 1.975 1.11 1.99 ;
+      RECT 0.95 1.99 1.5 2.09 ;
+      RECT 0.95 2.09 1.82 2.15 ;
+      RECT 1.34 2.15 1.82 2.33 ;
+      RECT 1.53 2.33 1.82 2.41 ;
+      RECT 1.545 0.555 1.805 0.825 ;
+      RECT 1.545 2.955 1.805 3.225 ;
+      RECT 1.595 0.825 1.805 0.89 ;
+      RECT 1.595 0.89 2.015 1.05 ;
+      RECT 1.595 2.41 1.755 2.955 ;
+      RECT 1.805 1.05 2.015 1.205 ;
+      RECT 1.805 1.205 2.065 1.475 ;
+      RECT 2.05 1.68 2.34 1.69 ;
+      RECT 2.05 1.69 2.96 1.85 ;
+      RECT 2.05 1.85 2.48 1.92 ;
+      RECT 2.05 1.92 2.34 2 ;
+      RECT 2.065 2.195 2.325 2.465 ;
+      RECT 2.115 2.465 2.275 2.66 ;
+      RECT 2.115 2.66 3.44 2.71 ;
+      RECT 2.115 2.71 3.56 2.82 ;
+      RECT 2.32 2.82 2.585 3.04 ;
+      RECT 2.325 3.04 2.585 3.225 ;
+      RECT 2.8 0.61 4.66 0.77 ;
+      RECT 2.8 0.77 2.96 1.69 ;
+      RECT 3.28 2.82 3.56 2.87 ;
+      RECT 3.35 1.635 3.61 1.69 ;
+      RECT 3.35 1.69 6.2 1.81 ;
+      RECT 3.35 1.81 4.9 1.85 ;
+      RECT 3.35 1.85 3.61 1.905 ;
+      RECT 3.4 2.87 3.56 2.88 ;
+      RECT 3.4 2.88 4.66 3.04 ;
+      RECT 3.605 0.555 3.865 0.61 ;
+      RECT 3.605 0.77 3.865 0.825 ;
+      RECT 4.24 3.04 4.66 3.11 ;
+      RECT 4.37 0.53 4.66 0.61 ;
+      RECT 4.37 0.77 4.66 0.85 ;
+      RECT 4.37 2.87 4.66 2.88 ;
+      RECT 4.37 3.11 4.66 3.19 ;
+      RECT 4.385 2.375 4.85 2.41 ;
+      RECT 4.385 2.41 4.645 2.645 ;
+      RECT 4.435 2.25 5.68 2.26 ;
+      RECT 4.435 2.26 4.85 2.375 ;
+      RECT 4.64 1.595 4.9 1.65 ;
+      RECT 4.64 1.65 6.2 1.69 ;
+      RECT 4.64 1.85 4.9 1.865 ;
+      RECT 4.69 2.1 5.68 2.25 ;
+      RECT 5.015 0.96 5.305 1.035 ;
+      RECT 5.015 1.035 5.68 1.28 ;
+      RECT 5.015 2.5 5.305 2.66 ;
+      RECT 5.015 2.66 6.8 2.82 ;
+      RECT 5.42 1.28 5.68 1.305 ;
+      RECT 5.42 2.045 5.68 2.1 ;
+      RECT 5.42 2.26 5.68 2.315 ;
+      RECT 5.69 0.53 5.98 0.61 ;
+      RECT 5.69 0.61 6.64 0.77 ;
+      RECT 5.69 0.77 5.98 0.85 ;
+      RECT 5.69 1.51 5.98 1.65 ;
+      RECT 5.69 1.81 6.2 1.83 ;
+      RECT 5.99 1.035 6.25 1.09 ;
+      RECT 5.99 1.09 6.59 1.305 ;
+      RECT 6.04 1.83 6.2 2.195 ;
+      RECT 6.04 2.195 6.64 2.41 ;
+      RECT 6.38 0.555 6.64 0.61 ;
+      RECT 6.38 0.77 6.64 0.825 ;
+      RECT 6.38 2.41 6.64 2.465 ;
+      RECT 6.43 1.305 6.59 1.785 ;
+      RECT 6.43 1.785 7.03 1.84 ;
+      RECT 6.43 1.84 7.885 2 ;
+      RECT 6.64 2.82 6.8 2.95 ;
+      RECT 6.64 2.95 7.675 3.11 ;
+      RECT 6.77 2 7.03 2.055 ;
+      RECT 7.025 2.445 7.285 2.5 ;
+      RECT 7.025 2.5 10.38 2.66 ;
+      RECT 7.025 2.66 7.285 2.715 ;
+      RECT 7.22 1.295 7.48 1.35 ;
+      RECT 7.22 1.35 7.76 1.42 ;
+      RECT 7.22 1.42 8.24 1.565 ;
+      RECT 7.415 0.835 7.675 0.89 ;
+      RECT 7.415 0.89 8.27 1 ;
+      RECT 7.415 1 9.73 1.05 ;
+      RECT 7.415 1.05 7.675 1.105 ;
+      RECT 7.415 2.895 7.675 2.95 ;
+      RECT 7.415 3.11 7.675 3.165 ;
+      RECT 7.595 1.76 7.885 1.84 ;
+      RECT 7.595 2 7.885 2.08 ;
+      RECT 7.6 1.565 8.24 1.58 ;
+      RECT 8.08 1.58 8.24 1.88 ;
+      RECT 8.08 1.88 8.655 1.92 ;
+      RECT 8.08 1.92 10.705 2.04 ;
+      RECT 8.11 1.05 9.73 1.16 ;
+      RECT 8.495 2.04 10.705 2.08 ;
+      RECT 8.83 1.365 9.09 1.42 ;
+      RECT 8.83 1.42 11.12 1.58 ;
+      RECT 8.83 1.58 9.09 1.635 ;
+      RECT 8.88 0.89 9.345 0.945 ;
+      RECT 8.88 0.945 9.73 1 ;
+      RECT 9.085 0.835 9.345 0.89 ;
+      RECT 9.085 2.445 9.345 2.5 ;
+      RECT 9.085 2.66 9.345 2.715 ;
+      RECT 9.47 1.16 9.73 1.215 ;
+      RECT 10.12 2.445 10.38 2.5 ;
+      RECT 10.12 2.66 10.38 2.715 ;
+      RECT 10.415 1.91 10.705 1.92 ;
+      RECT 10.415 2.08 10.705 2.23 ;
+      RECT 10.96 0.74 11.345 0.825 ;
+      RECT 10.96 0.825 11.295 0.9 ;
+      RECT 10.96 0.9 11.12 1.42 ;
+      RECT 10.96 1.58 11.12 2.955 ;
+      RECT 10.96 2.955 11.345 3.17 ;
+      RECT 11.085 0.555 11.345 0.74 ;
+      RECT 11.085 3.17 11.345 3.225 ;
+      RECT 11.375 1.34 11.68 1.66 ;
+      RECT 11.39 2.115 11.65 2.385 ;
+      RECT 11.44 1.66 11.68 2 ;
+      RECT 11.44 2 11.65 2.115 ;
+      RECT 11.47 1.035 11.73 1.18 ;
+      RECT 11.47 1.18 12.715 1.34 ;
+      RECT 11.725 0.555 11.985 0.66 ;
+      RECT 11.725 0.66 12.26 0.825 ;
+      RECT 11.725 2.955 12.195 3.07 ;
+      RECT 11.725 3.07 12.78 3.225 ;
+      RECT 11.775 0.825 12.26 0.83 ;
+      RECT 11.92 0.83 12.26 0.9 ;
+      RECT 11.97 0.9 12.26 0.98 ;
+      RECT 11.97 1.57 12.26 1.89 ;
+      RECT 12.035 1.89 12.195 2.955 ;
+      RECT 12.035 3.225 12.78 3.23 ;
+      RECT 12.49 2.99 12.78 3.07 ;
+      RECT 12.49 3.23 12.78 3.31 ;
+      RECT 12.505 0.835 12.765 1.105 ;
+      RECT 12.505 1.105 12.715 1.18 ;
+      RECT 12.505 2.375 12.765 2.645 ;
+      RECT 12.555 1.34 12.715 2.375 ;
+      RECT 12.955 1.295 13.215 1.565 ;
+      RECT 13.005 1 14.055 1.105 ;
+      RECT 13.005 1.105 14.005 1.16 ;
+      RECT 13.005 1.16 13.215 1.295 ;
+      RECT 13.78 2.42 14.07 2.74 ;
+      RECT 13.795 0.835 14.055 1 ;
+      RECT 13.795 2.375 14.055 2.42 ;
+      RECT 13.845 1.16 14.005 2.375 ;
+      RECT 14.82 1.035 15.08 1.09 ;
+      RECT 14.82 1.09 15.42 1.18 ;
+      RECT 14.82 1.18 15.92 1.305 ;
+      RECT 15.195 2.99 15.485 3.31 ;
+      RECT 15.21 0.555 15.47 0.59 ;
+      RECT 15.21 0.59 15.505 0.825 ;
+      RECT 15.21 2.955 15.47 2.99 ;
+      RECT 15.215 0.825 15.505 0.91 ;
+      RECT 15.26 1.305 15.92 1.34 ;
+      RECT 15.6 2.485 15.92 2.7 ;
+      RECT 15.6 2.7 15.86 2.755 ;
+      RECT 15.76 1.34 15.92 1.69 ;
+      RECT 15.76 1.69 17.355 1.85 ;
+      RECT 15.76 1.85 15.92 2.485 ;
+      RECT 17.145 0.555 17.405 0.825 ;
+      RECT 17.145 2.955 17.405 3.225 ;
+      RECT 17.195 0.825 17.355 1.69 ;
+      RECT 17.195 1.85 17.355 2.955 ;
     LAYER Via1 ;
-      RECT 1.5 2.485 1.69 2.675 ;
-      RECT 2.475 2.485 2.665 2.675 ;
-      RECT 4.18 0.595 4.37 0.785 ;
-      RECT 4.795 1.575 4.985 1.765 ;
-      RECT 4.795 2.525 4.985 2.715 ;
-      RECT 5.865 2.045 6.055 2.235 ;
-      RECT 7.2 1.825 7.39 2.015 ;
-      RECT 7.38 0.535 7.57 0.725 ;
-      RECT 7.815 1.405 8.005 1.595 ;
-      RECT 8.62 0.535 8.81 0.725 ;
-      RECT 8.62 2.085 8.81 2.275 ;
-      RECT 9.34 1.575 9.53 1.765 ;
-      RECT 9.855 0.485 10.045 0.675 ;
-      RECT 9.855 3.055 10.045 3.245 ;
-      RECT 11.34 0.485 11.53 0.675 ;
-      RECT 11.34 1.575 11.53 1.765 ;
-      RECT 11.34 2.315 11.53 2.505 ;
-      RECT 11.82 3.055 12.01 3.245 ;
-      RECT 14.035 2.485 14.225 2.675 ;
-      RECT 14.395 0.595 14.585 0.785 ;
+      RECT 1.58 2.155 1.77 2.345 ;
+      RECT 2.1 1.745 2.29 1.935 ;
+      RECT 4.42 0.595 4.61 0.785 ;
+      RECT 4.42 2.935 4.61 3.125 ;
+      RECT 5.065 1.025 5.255 1.215 ;
+      RECT 5.065 2.565 5.255 2.755 ;
+      RECT 5.74 0.595 5.93 0.785 ;
+      RECT 5.74 1.575 5.93 1.765 ;
+      RECT 7.645 1.825 7.835 2.015 ;
+      RECT 10.465 1.975 10.655 2.165 ;
+      RECT 11.425 1.405 11.615 1.595 ;
+      RECT 12.02 0.725 12.21 0.915 ;
+      RECT 12.02 1.635 12.21 1.825 ;
+      RECT 12.54 3.055 12.73 3.245 ;
+      RECT 13.83 2.485 14.02 2.675 ;
+      RECT 15.245 3.055 15.435 3.245 ;
+      RECT 15.265 0.655 15.455 0.845 ;
     LAYER Metal2 ;
-      RECT 1.45 2.33 1.74 2.48 ;
-      RECT 1.45 2.48 2.715 2.68 ;
-      RECT 1.45 2.68 1.74 2.83 ;
-      RECT 2.425 2.33 2.715 2.48 ;
-      RECT 2.425 2.68 2.715 2.83 ;
-      RECT 4.13 0.44 4.42 0.94 ;
-      RECT 4.175 0.94 4.42 0.98 ;
-      RECT 4.175 0.98 5.35 1.02 ;
-      RECT 4.175 1.02 5.615 1.18 ;
-      RECT 4.745 1.42 5.035 1.92 ;
-      RECT 4.745 2.37 5.035 2.87 ;
-      RECT 4.79 1.92 4.99 2.37 ;
-      RECT 5.15 1.18 5.615 1.22 ;
-      RECT 5.415 1.22 5.615 1.24 ;
-      RECT 5.415 1.24 7.83 1.25 ;
-      RECT 5.415 1.25 8.055 1.44 ;
-      RECT 5.815 1.89 6.105 2.04 ;
-      RECT 5.815 2.04 6.855 2.08 ;
-      RECT 5.815 2.08 7.44 2.17 ;
-      RECT 5.815 2.17 7.395 2.24 ;
-      RECT 5.815 2.24 6.105 2.39 ;
-      RECT 6.655 2.24 7.395 2.28 ;
-      RECT 7.15 1.67 7.44 2.08 ;
-      RECT 7.195 2.28 7.395 2.41 ;
-      RECT 7.195 2.41 7.575 2.56 ;
-      RECT 7.195 2.56 8.38 2.61 ;
-      RECT 7.33 0.38 7.62 0.53 ;
-      RECT 7.33 0.53 8.86 0.73 ;
-      RECT 7.33 0.73 7.62 0.88 ;
-      RECT 7.375 2.61 8.38 2.64 ;
-      RECT 7.375 2.64 11.04 2.68 ;
-      RECT 7.375 2.68 9.535 2.76 ;
-      RECT 7.63 1.44 8.055 1.53 ;
-      RECT 7.765 1.53 8.055 1.75 ;
-      RECT 8.18 2.76 9.535 2.84 ;
-      RECT 8.57 0.38 8.86 0.53 ;
-      RECT 8.57 0.73 8.86 0.88 ;
-      RECT 8.57 1.93 8.86 2.43 ;
-      RECT 8.615 0.88 8.815 1.93 ;
-      RECT 9.29 1.42 9.58 1.92 ;
-      RECT 9.335 0.48 10.095 0.68 ;
-      RECT 9.335 0.68 9.535 1.42 ;
-      RECT 9.335 2.48 11.04 2.64 ;
-      RECT 9.805 0.33 10.095 0.48 ;
-      RECT 9.805 0.68 10.095 0.83 ;
-      RECT 9.805 2.9 10.095 3.05 ;
-      RECT 9.805 3.05 12.06 3.25 ;
-      RECT 9.805 3.25 10.095 3.4 ;
-      RECT 10.84 1.74 11.58 1.92 ;
-      RECT 10.84 1.92 11.535 1.94 ;
-      RECT 10.84 1.94 11.04 2.48 ;
-      RECT 11.29 0.33 11.58 0.65 ;
-      RECT 11.29 0.65 12.015 0.83 ;
-      RECT 11.29 1.42 11.58 1.74 ;
-      RECT 11.29 2.16 11.58 2.31 ;
-      RECT 11.29 2.31 12.015 2.48 ;
-      RECT 11.29 2.48 14.275 2.51 ;
-      RECT 11.29 2.51 11.58 2.66 ;
-      RECT 11.335 0.83 12.015 0.85 ;
-      RECT 11.77 2.9 12.06 3.05 ;
-      RECT 11.77 3.25 12.06 3.4 ;
-      RECT 11.815 0.85 12.015 2.31 ;
-      RECT 11.815 2.51 14.275 2.68 ;
-      RECT 13.985 2.33 14.275 2.48 ;
-      RECT 13.985 2.68 14.275 2.83 ;
-      RECT 14.03 0.59 14.635 0.94 ;
-      RECT 14.03 0.94 14.23 2.33 ;
-      RECT 14.345 0.44 14.635 0.59 ;
+      RECT 1.53 2 2.34 2.09 ;
+      RECT 1.53 2.09 2.02 2.28 ;
+      RECT 1.53 2.28 1.82 2.5 ;
+      RECT 1.82 1.74 2.34 2 ;
+      RECT 2.05 1.59 2.34 1.74 ;
+      RECT 4.37 0.44 4.66 0.65 ;
+      RECT 4.37 0.65 4.9 0.87 ;
+      RECT 4.37 0.87 5.305 0.94 ;
+      RECT 4.37 2.78 5.305 2.91 ;
+      RECT 4.37 2.91 4.9 3.06 ;
+      RECT 4.37 3.06 4.66 3.28 ;
+      RECT 4.7 0.94 5.305 1.22 ;
+      RECT 4.7 2.56 5.305 2.78 ;
+      RECT 5.015 1.22 5.305 1.37 ;
+      RECT 5.015 2.41 5.305 2.56 ;
+      RECT 5.69 0.44 5.98 0.94 ;
+      RECT 5.69 1.42 5.98 1.92 ;
+      RECT 5.735 0.94 5.935 1.42 ;
+      RECT 7.595 1.67 8.26 1.7 ;
+      RECT 7.595 1.7 8.035 1.77 ;
+      RECT 7.595 1.77 7.885 2.17 ;
+      RECT 7.64 1.57 11.665 1.6 ;
+      RECT 7.64 1.6 8.26 1.67 ;
+      RECT 7.835 1.5 11.665 1.57 ;
+      RECT 8.06 1.4 11.665 1.5 ;
+      RECT 10.415 1.82 10.705 1.97 ;
+      RECT 10.415 1.97 11.12 2.17 ;
+      RECT 10.415 2.17 10.705 2.32 ;
+      RECT 10.92 2.17 11.12 2.48 ;
+      RECT 10.92 2.48 14.07 2.68 ;
+      RECT 11.375 1.25 11.665 1.4 ;
+      RECT 11.375 1.6 11.665 1.75 ;
+      RECT 11.97 0.57 12.26 1.07 ;
+      RECT 11.97 1.48 12.26 1.98 ;
+      RECT 12.015 1.07 12.215 1.48 ;
+      RECT 12.49 2.9 12.78 3.05 ;
+      RECT 12.49 3.05 15.485 3.25 ;
+      RECT 12.49 3.25 12.78 3.4 ;
+      RECT 13.78 2.33 14.07 2.48 ;
+      RECT 13.78 2.68 14.07 2.83 ;
+      RECT 14.78 1.16 15.46 1.27 ;
+      RECT 14.78 1.27 15.05 1.36 ;
+      RECT 14.78 1.36 14.98 3.05 ;
+      RECT 14.85 1.07 15.46 1.16 ;
+      RECT 15.195 2.9 15.485 3.05 ;
+      RECT 15.195 3.25 15.485 3.4 ;
+      RECT 15.215 0.5 15.505 1 ;
+      RECT 15.215 1 15.46 1.07 ;
   END
 END budl_sdfsbn_1
 

@@ -7,7 +7,7 @@
 * (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
 .SUBCKT budl_sedfrbn_1 Q Q_N CLK D DE RESET_B SCD SCE VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 18
+*.SPREAD 14
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&((DE&D)|(!DE&IQ))) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN

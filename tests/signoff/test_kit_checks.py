@@ -5,7 +5,7 @@ import re
 
 import klayout.db as db
 
-from budl import checks, extract, netlist, spice
+from budl import abutment, checks, extract, netlist, spice
 from budl import tech as techmod
 
 KIT_GDS = techmod.kit_path(*checks.KIT_GDS)
@@ -61,11 +61,11 @@ def test_drc_of_many_cells_in_one_run_maps_violations_back(tmp_path):
 
 
 def test_abutment_with_kit_cells_is_clean(kit_copy, tmp_path):
+    """The kit's nand2_1 under a library name, through the all-with-all array: clean."""
     gds = kit_copy("sg13g2_nand2_1", "budl_nand2_copy")
-    checks.abutment_array(gds, ["budl_nand2_copy"], tmp_path / "abut.gds")
-    result = checks.run_drc(tmp_path / "abut.gds", checks.ABUTMENT_TOP, tmp_path / "drc")
-    print(f"DRC abutment array: {result.seconds:.1f} s")
-    assert result.ok, result.counts
+    result = abutment.run(gds, ["budl_nand2_copy"], tmp_path / "abut")
+    print(f"DRC all-with-all array of one cell: {result.drc_seconds:.1f} s")
+    assert result.markers == 0, result.pairs
 
 
 def test_abutment_catches_drawing_outside_the_frame(kit_copy, tmp_path):
@@ -76,10 +76,11 @@ def test_abutment_catches_drawing_outside_the_frame(kit_copy, tmp_path):
         cell.shapes(frame).clear()
         cell.shapes(frame).insert(db.DBox(0, 0, 0.96, 3.78))
     gds = kit_copy("sg13g2_inv_1", "budl_inv_narrow", shrink_frame)
-    checks.abutment_array(gds, ["budl_inv_narrow"], tmp_path / "abut.gds")
-    result = checks.run_drc(tmp_path / "abut.gds", checks.ABUTMENT_TOP, tmp_path / "drc")
-    assert not result.ok
-    assert result.counts.get("M1.b", 0) > 0, result.counts
+    result = abutment.run(gds, ["budl_inv_narrow"], tmp_path / "abut")
+    assert result.rules.get("M1.b", 0) > 0, result.rules
+    # The markers name the narrow inverter (a few land in a shipped neighbour's own context).
+    named = sum(n for pair, n in result.pairs.items() if "budl_inv_narrow" in pair)
+    assert named > result.markers * 0.9, result.pairs
 
 
 def test_kit_cell_matches_its_kit_cdl(tmp_path):

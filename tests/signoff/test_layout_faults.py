@@ -121,3 +121,42 @@ def test_swapped_inputs_of_an_asymmetric_cell_are_caught(tmp_path):
 def test_no_budl_cell_equals_a_kit_cell():
     for n in build.cell_names():
         assert checks.xor_against_kit(GDS / f"{n}.gds", n) == [], n
+
+
+def _metal1_box_near_the_right_side(layout, cell, tech, clearance: float) -> db.DBox:
+    """A free-standing Metal1 box (M1.a wide, M1.d of area) `clearance` um
+    from the cell's right edge, where it keeps M1.b from the cell's own
+    Metal1 for both clearances the test draws (0.05 and M1.b / 2)."""
+    width = checks.boundary(cell).width()
+    w, h = tech.rule("M1.a"), 0.6
+    own = db.Region(cell.begin_shapes_rec(_layer(layout, tech, "Metal1"))).merged()
+    space = round(tech.rule("M1.b") / layout.dbu)
+    for k in range(int((3.78 - h) / 0.005)):
+        y = round(0.3 + k * 0.005, 3)
+        room = db.DBox(width - tech.rule("M1.b") / 2 - w, y, width - 0.05, y + h).to_itype(layout.dbu)
+        if own.interacting(db.Region(room.enlarged(space, space))).is_empty():
+            return db.DBox(width - clearance - w, y, width - clearance, y + h)
+    raise AssertionError(f"{cell.name}: no room for a Metal1 box near its right side")
+
+
+@pytest.mark.parametrize("clearance, caught", [(0.05, True), (0.09, False)])
+def test_all_with_all_array_catches_metal1_near_the_side(tmp_path, clearance, caught):
+    """A Metal1 box drawn 0.05 um from budl_qmux_1's right edge: the frame rule
+    refuses it and the all-with-all array (the cell beside itself and the shipped
+    neighbours) has M1.b markers on it; at 0.09 um (M1.b / 2) both pass it."""
+    from budl import abutment, template
+    tech = techmod.load()
+    layout, cell = _built("budl_qmux_1")
+    box = _metal1_box_near_the_right_side(layout, cell, tech, clearance)
+    cell.shapes(_layer(layout, tech, "Metal1")).insert(box)
+    assert bool(template.edge_violations(cell, tech)) == caught
+    gds = tmp_path / "budl_qmux_1.gds"
+    layout.write(str(gds))
+    result = abutment.run(gds, ["budl_qmux_1"], tmp_path / "abut")
+    print(f"all-with-all array of one cell, box at {clearance} um: {result.markers} markers, "
+          f"DRC {result.drc_seconds} s")
+    if not caught:
+        assert result.markers == 0, result.pairs
+        return
+    assert result.rules.get("M1.b", 0) > 0, result.rules
+    assert all("budl_qmux_1" in pair for pair in result.pairs), result.pairs

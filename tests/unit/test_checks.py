@@ -1,5 +1,6 @@
 """Fast tests of budl.checks and budl.extract: report parsing, the XOR and the
-abutment geometry.  No DRC or LVS run here (see tests/signoff/)."""
+DRC array.  No DRC or LVS run here (see tests/signoff/)."""
+import os
 from pathlib import Path
 
 import klayout.db as db
@@ -8,7 +9,7 @@ import pytest
 from budl import checks, extract
 
 CASES = Path(__file__).resolve().parents[1] / "cases" / "checks"
-SITE, HEIGHT = 0.48, 3.78
+HEIGHT = 3.78
 
 
 def test_count_violations_per_rule_and_per_cell():
@@ -73,48 +74,6 @@ def test_xor_passes_a_cell_that_differs(kit_copy):
     assert checks.xor_against_kit(gds, "budl_nand2_1") == []
 
 
-def _frame_cell(tmp_path, name="budl_test_1", width=2 * SITE) -> Path:
-    """A bare cell: prBoundary plus a Metal1 marker at its lower left."""
-    layout = db.Layout()
-    cell = layout.create_cell(name)
-    cell.shapes(layout.layer(189, 4)).insert(db.DBox(0, 0, width, HEIGHT))
-    cell.shapes(layout.layer(8, 0)).insert(db.DBox(0.1, 0.5, 0.3, 0.9))
-    out = tmp_path / f"{name}.gds"
-    layout.write(str(out))
-    return out
-
-
-def test_abutment_array_geometry(tmp_path):
-    out = tmp_path / "abut.gds"
-    placements = checks.abutment_array(_frame_cell(tmp_path), ["budl_test_1"], out)
-    names = [p.cell for p in placements if not p.mirrored]
-    assert names == ["sg13g2_inv_1", "budl_test_1", "sg13g2_a22oi_1", "budl_test_1", "sg13g2_inv_1"]
-    assert [p.cell for p in placements if p.mirrored] == names
-    for p in placements:
-        assert abs(p.x / SITE - round(p.x / SITE)) < 1e-9
-        assert p.y == (HEIGHT if p.mirrored else 0.0)
-
-    layout = checks.read_layout(out)
-    top = layout.cell(checks.ABUTMENT_TOP)
-    frames = db.Region(top.begin_shapes_rec(layout.layer(189, 4)))
-    row_width = sum(checks.boundary(layout.cell(n)).width() for n in names)
-    # Frames tile one rectangle of two rows exactly: no overlap, no gap.
-    assert frames.merged().count() == 1
-    assert frames.merged().bbox() == db.DBox(0, 0, row_width, 2 * HEIGHT).to_itype(layout.dbu)
-    assert frames.area() == frames.merged().area()
-    # The mirrored row is flipped about the x axis: its marker sits under VDD at the top.
-    budl = [i for i in top.each_inst() if i.cell.name == "budl_test_1"]
-    markers = {(round(i.dcplx_trans.disp.x, 3), round((i.dcplx_trans * db.DBox(0.1, 0.5, 0.3, 0.9)).bottom, 3))
-               for i in budl}
-    assert {m[1] for m in markers} == {0.5, round(2 * HEIGHT - 0.9, 3)}
-    assert sum(i.dcplx_trans.is_mirror() for i in top.each_inst()) == len(placements) // 2
-
-
-def test_abutment_array_refuses_off_site_width(tmp_path):
-    with pytest.raises(checks.CheckError, match="not a multiple of the 0.48 um site"):
-        checks.abutment_array(_frame_cell(tmp_path, width=1.0), ["budl_test_1"], tmp_path / "abut.gds")
-
-
 def test_drc_array_keeps_cells_apart(tmp_path):
     layout = checks.kit_layout()
     gds = tmp_path / "two.gds"
@@ -137,4 +96,12 @@ def test_kit_drc_runs_on_one_thread(tmp_path):
     every kit DRC run is on one thread (run_drc.py's --density_thr sets all decks')."""
     cmd = checks.drc_command(tmp_path / "x.gds", "x", tmp_path)
     assert "--density_thr=1" in cmd and "--no_density" in cmd
-    assert not [arg for arg in cmd if arg.startswith(("--mp", "--density_thr=")) and arg != "--density_thr=1"]
+    assert not [arg for arg in cmd if arg.startswith("--density_thr=") and arg != "--density_thr=1"]
+
+
+def test_kit_drc_processes_are_the_cores_this_process_may_use(tmp_path):
+    """run_drc.py's --mp spreads its decks over processes; its default is the machine's
+    core count, not this process's (CI runs on 2 of them); with 1 it ignores --run_dir."""
+    cores = len(os.sched_getaffinity(0))
+    assert f"--mp={max(2, cores)}" in checks.drc_command(tmp_path / "x.gds", "x", tmp_path)
+    assert checks.drc_workers() >= 2

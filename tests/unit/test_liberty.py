@@ -8,7 +8,7 @@ SLEWS = [0.02, 0.1, 0.5]
 LOADS = [0.001, 0.01, 0.1]
 
 
-def _cell(name="t_nand2") -> liberty.CellData:
+def _cell(name="budl_tnand2_1") -> liberty.CellData:
     base = np.outer(np.arange(1, 4), np.arange(1, 4)) * 0.01
     tables = {k: base * (i + 1) for i, k in enumerate(liberty.TIMING_TABLES + liberty.POWER_TABLES)}
     arcs = [liberty.Arc("A", "negative_unate", "B", "B == 1'b1", tables),
@@ -29,16 +29,28 @@ def test_round_trip(tmp_path):
     lib = liberty.read(path)
     assert lib.name == "t_lib"
     assert float(lib.attrs["nom_voltage"]) == 1.2
-    cell = lib.get("cell", "t_nand2")
+    cell = lib.get("cell", "budl_tnand2_1")
     timing = cell.get("pin", "Y").all("timing")
     assert [t.attrs.get("when") for t in timing] == ["B", None]
     rise = next(g for g in timing[0].groups if g.kind == "cell_rise")
     assert liberty.index(rise, 1) == SLEWS and liberty.index(rise, 2) == LOADS
     np.testing.assert_allclose(liberty.table_values(rise), _cell().outputs[0].arcs[0].tables["cell_rise"])
     nums = liberty.numbers(lib)
-    assert nums[("t_nand2", "A", "capacitance")] == pytest.approx(0.002)
-    assert nums[("t_nand2", "cell_leakage_power")] == pytest.approx(20.0)
+    assert nums[("budl_tnand2_1", "A", "capacitance")] == pytest.approx(0.002)
+    assert nums[("budl_tnand2_1", "cell_leakage_power")] == pytest.approx(20.0)
     assert liberty.compare(nums, liberty.numbers(liberty.read(path))) == []
+
+
+def test_footprint_is_the_function_family(tmp_path):
+    """Drives of one function share a footprint (in_place_swap_mode : match_footprint);
+    the kit names its footprints without prefix and drive ("a22oi")."""
+    assert [liberty.footprint(c) for c in ("budl_qmux_1", "budl_qmux_2", "budl_qmux_4")] == ["qmux"] * 3
+    assert liberty.footprint("budl_d3lqmuxin_2") == "d3lqmuxin" != liberty.footprint("budl_d3lqmux_2")
+    assert liberty.footprint("budl_sdfrbn_2") == "sdfrbn" != liberty.footprint("budl_sedfrbn_1")
+    with pytest.raises(liberty.LibertyError, match="cell budl_qmux: not named budl_<function>_<drive>"):
+        liberty.footprint("budl_qmux")
+    lib = liberty.read(liberty.write(tmp_path / "t.lib", _header(), [_cell()]))
+    assert lib.get("cell", "budl_tnand2_1").attrs["cell_footprint"] == "tnand2"
 
 
 def test_halved_delay_is_caught(tmp_path):
@@ -52,8 +64,8 @@ def test_halved_delay_is_caught(tmp_path):
 
 def test_missing_cell_is_reported(tmp_path):
     one = liberty.numbers(liberty.read(liberty.write(tmp_path / "a.lib", _header(), [_cell()])))
-    two = liberty.numbers(liberty.read(liberty.write(tmp_path / "b.lib", _header(), [_cell(), _cell("t_other")])))
-    assert any("only in the second" in p and "t_other" in p for p in liberty.compare(one, two))
+    two = liberty.numbers(liberty.read(liberty.write(tmp_path / "b.lib", _header(), [_cell(), _cell("budl_tother_1")])))
+    assert any("only in the second" in p and "budl_tother_1" in p for p in liberty.compare(one, two))
 
 
 def test_reader_comments_and_errors():
@@ -61,3 +73,14 @@ def test_reader_comments_and_errors():
     assert lib.get("cell", "c").attrs["area"] == "2"
     with pytest.raises(liberty.LibertyError, match=r"<text>:2"):
         liberty.parse("library (x) {\n cell (c) { area 2; } }")
+
+
+def test_committed_liberty_gives_every_cell_its_footprint():
+    """Every cell of lib/ carries cell_footprint (the header declares match_footprint)."""
+    from pathlib import Path
+    for path in sorted((Path(__file__).resolve().parents[2] / "lib").glob("budl_*.lib")):
+        lib = liberty.read(path)
+        cells = lib.all("cell")
+        assert cells, path
+        for cell in cells:
+            assert cell.attrs.get("cell_footprint") == liberty.footprint(cell.name), f"{path}: {cell.name}"

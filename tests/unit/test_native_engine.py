@@ -112,6 +112,33 @@ def test_qmux_routes_on_metal1_alone(tech, tmp_path):
     top = layout.cell("budl_qmux_1")
     for name in ("Metal2", "Via1"):
         assert top.bbox_per_layer(layout.layer(*tech.layer(name))).empty(), name
+    # It keeps the frame rule at its sides, and each pin pad sits on a Metal1 x-track of the platform.
+    assert template.edge_violations(top, tech) == []
+    width = result.width_sites * tech.template["site_width"]
+    tracks = native.pin_tracks(width, tech)
+    pads = [s.dbox for s in top.shapes(layout.layer(*tech.layer("Metal1.pin"))).each()
+            if s.dbox.width() < width - 1e-6]
+    assert len(pads) == 5
+    assert all(min(abs(p.center().x - t) for t in tracks) < 1e-6 for p in pads), [p.center().x for p in pads]
+
+
+def test_pin_tracks_keep_the_pad_inside_the_frame_rule(tech):
+    """Tracks every 0.48 um from the cell's origin (the platform's Metal1 x-tracks); a pad
+    centred on x = 0 or on the right edge would cross the side, so those are left out."""
+    assert native.pin_tracks(8 * 0.48, tech) == pytest.approx([0.48 * k for k in range(1, 8)])
+    assert native.pin_tracks(2 * 0.48, tech) == pytest.approx([0.48])
+
+
+def test_router_keeps_routed_shapes_off_the_sides(tech):
+    """A pin pad (0.21 um wide) on a column 0.17 um from the left side would come 0.065 um
+    from it; the side obstacle refuses it, and accepts it 0.195 um in (0.09 = M1.b / 2 clear)."""
+    from budl.route import M1, Router
+    router = Router(tech, [0.17, 0.195, 1.0], [1.0, 2.0])
+    router.keep_clear_of_sides(1.92, {M1: template.edge_clearance(tech)["Metal1"]})
+    assert not router._hard_ok("A", ("pin", 0, 0))
+    assert router._hard_ok("A", ("pin", 1, 0))
+    router.pin_columns = {0, 2}
+    assert not router._hard_ok("A", ("pin", 1, 0)), "off the pin columns"
 
 
 def test_widen_opens_the_crowded_gap(tech):

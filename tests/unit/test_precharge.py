@@ -202,7 +202,7 @@ def _header() -> liberty.Header:
 
 
 def _dynamic_cell() -> liberty_dynamic.DynamicCellData:
-    """t_dyn: F = A&B, precharged while A is low; B falling does not precharge it."""
+    """budl_tdyn_1: F = A&B, precharged while A is low; B falling does not precharge it."""
     base = np.outer(np.arange(1, 4), np.arange(1, 4)) * 0.01
     ev = {"cell_rise": base, "rise_transition": base * 2, "rise_power": base * 3}
     pre = {"cell_fall": base * 4, "fall_transition": base * 5, "fall_power": base * 6}
@@ -214,14 +214,14 @@ def _dynamic_cell() -> liberty_dynamic.DynamicCellData:
                 liberty_dynamic.EdgeArc("B", E, "positive_unate", "A", "A == 1'b1", ev),
                 liberty_dynamic.EdgeArc("B", E, "positive_unate", None, None, ev)]
     inputs = [liberty.InputPin(p, 0.002, 0.002, (0.002, 0.002), (0.002, 0.002)) for p in ("A", "B")]
-    return liberty_dynamic.DynamicCellData("t_dyn", 5.0, "!A", [("!A&!B&!F", 10.0), ("A&B&F", 20.0)], inputs,
+    return liberty_dynamic.DynamicCellData("budl_tdyn_1", 5.0, "!A", [("!A&!B&!F", 10.0), ("A&B&F", 20.0)], inputs,
                                            [liberty_dynamic.DynamicOutputPin("F", "(A&B)", arc_list)])
 
 
 def _static_cell() -> liberty.CellData:
     tables = {k: np.ones((3, 3)) for k in liberty.TIMING_TABLES + liberty.POWER_TABLES}
     inputs = [liberty.InputPin("A", 0.002, 0.002, (0.002, 0.002), (0.002, 0.002))]
-    return liberty.CellData("t_inv", 2.0, [("A&!Y", 1.0), ("!A&Y", 2.0)], inputs,
+    return liberty.CellData("budl_tinv_1", 2.0, [("A&!Y", 1.0), ("!A&Y", 2.0)], inputs,
                             [liberty.OutputPin("Y", "!A", [liberty.Arc("A", "negative_unate", None, None, tables)])])
 
 
@@ -230,7 +230,7 @@ def test_dynamic_liberty_groups(tmp_path):
     text = path.read_text()
     assert "define (budl_precharge, cell, string);" in text and "/* dynamic cell: precharges while !A" in text
     lib = liberty.read(path)
-    c = lib.get("cell", "t_dyn")
+    c = lib.get("cell", "budl_tdyn_1")
     assert c.attrs["budl_precharge"] == "!A" and c.attrs["dont_use"] == "true"
     assert [lp.attrs["when"] for lp in c.all("leakage_power")] == ["!A&!B&!F", "A&B&F"]
     f = c.get("pin", "F")
@@ -260,7 +260,7 @@ def test_static_only_library_is_written_as_before():
 def test_opensta_reads_dynamic_liberty_and_times_only_real_arcs(tmp_path):
     liberty_dynamic.write(tmp_path / "t.lib", _header(), [_dynamic_cell()])
     (tmp_path / "t.v").write_text("module top (a, b, y);\n  input a, b;\n  output y;\n"
-                                  "  t_dyn u1 (.F(y), .A(a), .B(b));\nendmodule\n")
+                                  "  budl_tdyn_1 u1 (.F(y), .A(a), .B(b));\nendmodule\n")
     script = tmp_path / "t.tcl"
     script.write_text("read_liberty t.lib\nread_verilog t.v\nlink_design top\n"
                       "puts \"A_FALL [llength [find_timing_paths -unconstrained -fall_from [get_ports a]]]\"\n"

@@ -50,6 +50,10 @@ STATED = {
     "characteriser-worst": [("validation:delay_worst_pct", "max", 10)],
     "routed-block-better": [("routed:area_saving_pct", "above", 0), ("routed:slow_slack_gain_ns", "above", 0)],
     "ff-metal1-only": [("metal2_cells", "max", 0)],
+    # Issue 13: zero markers in the all-with-all array; pins on a track >= 95 %, every pin >= 1.
+    "abut-all-with-all": [("abutment:markers", "max", 0)],
+    "T2": [("pin_access:pins_off_track", "max", 0)],
+    "pins-on-tracks": [("pin_access:on_track_pct", "min", 95), ("pin_access:pins_off_track", "max", 0)],
     "fast-corner": [("liberty_missing:fast_1p32V_m40C", "max", 0)],
     "negedge-dff": [("clean:budl_dfrbn_1", "min", 1), ("clean:budl_dfrbn_2", "min", 1),
                     ("clean:budl_dfrbnq_1", "min", 1)],

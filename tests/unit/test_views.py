@@ -49,7 +49,9 @@ def tcell(tmp_path):
 
 def frame_layout(tech, name="tbuf_1", width_sites=4, pins=None, obs=True, labels=None) -> db.Layout:
     """A Budl frame: prBoundary, Metal1 rails with pin shapes and labels, two
-    logic pins A and Y, an unlabelled Metal1 piece and a Metal2 strap."""
+    logic pins A and Y, an unlabelled Metal1 piece and a Metal2 strap; a
+    transistor whose gate (0.13 x 0.6 um) A drives through a poly contact and
+    whose drain (0.57 x 0.6 um) Y reaches through a diffusion contact."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -67,6 +69,12 @@ def frame_layout(tech, name="tbuf_1", width_sites=4, pins=None, obs=True, labels
     if obs:
         cell.shapes(L("Metal1")).insert(db.Box(700, 2500, 1000, 3000))
         cell.shapes(L("Metal2")).insert(db.Box(0, 2000, w, 2200))
+    cell.shapes(L("Activ")).insert(db.Box(900, 600, 1700, 1200))
+    for box in (db.Box(280, 1600, 480, 1800), db.Box(300, 1300, 400, 1800), db.Box(300, 1300, 1130, 1400),
+                db.Box(1000, 500, 1130, 1400)):
+        cell.shapes(L("GatPoly")).insert(box)
+    cell.shapes(L("Cont")).insert(db.Box(300, 1620, 460, 1780))   # on A's poly pad
+    cell.shapes(L("Cont")).insert(db.Box(1350, 800, 1510, 960))    # on the drain, under Y
     return layout
 
 
@@ -118,7 +126,9 @@ def test_lef_from_layout(tech, tcell):
     assert "DIRECTION OUTPUT" in pins["Y"] and "INOUT" not in pins["Y"] + pins["A"]
     assert "USE POWER" in pins["VDD"] and "USE GROUND" in pins["VSS"]
     assert "SHAPE ABUTMENT" in pins["VDD"] and "SHAPE ABUTMENT" in pins["VSS"]
-    assert "ANTENNAGATEAREA 0.2418 LAYER Metal1" in pins["A"]
+    assert "ANTENNAMODEL OXIDE1 ;\n    ANTENNAGATEAREA 0.078 LAYER Metal1 ;" in pins["A"]
+    assert "ANTENNADIFFAREA 0.342 LAYER Metal1 ;" in pins["Y"] and "ANTENNAGATEAREA" not in pins["Y"]
+    assert "ANTENNADIFFAREA" not in pins["A"]
     assert "RECT 0.2 1.5 0.5 1.9 ;" in pins["A"]
     obs = text.split("  OBS\n")[1].split("  END\n")[0]
     assert "RECT 0.7 2.5 1 3 ;" in obs and "LAYER Metal2 ;" in obs and "RECT 0 2 1.92 2.2 ;" in obs
@@ -146,6 +156,41 @@ def test_lef_check_catches_a_moved_pin(tech, tcell, tmp_path, shift, what):
     errors = lef.check(path, layout, tech)
     assert len(errors) == 1, what
     assert re.match(rf"{re.escape(str(path))}:\d+: PIN A RECT .* is off the layout's A Metal1", errors[0])
+
+
+def test_lef_check_catches_a_missing_antenna_area(tech, tcell, tmp_path):
+    """Planted fault: the output's ANTENNADIFFAREA left out, or the input's gate area halved."""
+    layout = frame_layout(tech)
+    text = lef.cell_lef(tcell, layout, tech)
+    path = tmp_path / "damaged.lef"
+    path.write_text(text.replace("    ANTENNADIFFAREA 0.342 LAYER Metal1 ;\n", ""))
+    errors = lef.check(path, layout, tech)
+    assert len(errors) == 1 and re.search(r"PIN Y ANTENNADIFFAREA missing, the layout has 0.342", errors[0])
+    path.write_text(text.replace("ANTENNAGATEAREA 0.078", "ANTENNAGATEAREA 0.039"))
+    errors = lef.check(path, layout, tech)
+    assert len(errors) == 1 and re.search(r"PIN A ANTENNAGATEAREA 0.039, the layout has 0.078", errors[0])
+
+
+def test_lef_refuses_an_output_without_diffusion(tech, tcell):
+    layout = frame_layout(tech)
+    cell = layout.top_cell()
+    cell.shapes(layout.layer(*tech.layer("Cont"))).clear()
+    with pytest.raises(lef.LefError, match="output Y reaches no source/drain"):
+        lef.cell_lef(tcell, layout, tech)
+
+
+@pytest.mark.parametrize("name", ["sg13g2_a22oi_1", "sg13g2_dfrbp_1", "sg13g2_sdfrbp_1", "sg13g2_xor2_1",
+                                  "sg13g2_nand2b_2", "sg13g2_mux2_1"])
+def test_antenna_areas_from_the_layout_equal_the_kit_lef(tech, name):
+    """The gate and diffusion areas read from the kit's layout against the
+    kit's own LEF: dfrbp_1's RESET_B reaches two of its six gates only
+    beyond its pin's Metal1, so the net is followed through Cont and poly."""
+    kit = lef.read(techmod.kit_path(*techmod.CELL_LEF))[name]
+    drawn = lef.read_layout(techmod.kit_path(*KIT_GDS), name, tech).antenna
+    for pin in kit.pins.values():
+        if pin.use == "SIGNAL":
+            assert drawn[pin.name] == pytest.approx((pin.antenna_gate or 0.0, pin.antenna_diff or 0.0), abs=1e-4), \
+                f"{name} {pin.name}"
 
 
 def test_lef_check_catches_size_and_missing_pin(tech, tcell, tmp_path):
@@ -407,8 +452,10 @@ def test_main_writes_every_view(tech, tmp_path):
     assert main(["--root", str(tmp_path), "--gds", str(tmp_path / "{cell}.gds"), "--shipped", "sg13g2_inv_1",
                  "--point", "0.2", "0.02"]) == 0
     for out in ("cells/tbuf_1/tbuf_1.lef", "lef/budl.lef", "verilog/budl.v", "cdl/budl.cdl",
-                "build/datasheet/tbuf_1.md", "build/datasheet/tbuf_1.png"):
+                "build/datasheet/tbuf_1.md", "build/datasheet/tbuf_1.png", "reports/pins.md"):
         assert (tmp_path / out).is_file(), out
+    # The frame's pin A (0.2-0.5 um) lies on no track (0.48 um apart from the origin); Y (1.3-1.56) on x = 1.44.
+    assert "| tbuf_1 | 2 | 1 | 0 |" in (tmp_path / "reports" / "pins.md").read_text()
     assert lef.check(tmp_path / "lef" / "budl.lef", tmp_path / "tbuf_1.gds", tech) == []
     sheet = (tmp_path / "build" / "datasheet" / "tbuf_1.md").read_text()
     assert "| typ_1p20V_25C | A->Y | 200.0 | 20.0 | 250.0 |" in sheet  # no slow lib: typ only

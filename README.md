@@ -37,10 +37,12 @@ No test is skipped: a test that needs a missing tool fails, naming it (`tests/un
 keeps it so).
 
 Other targets: `make cells` (layouts, with DRC and LVS of every candidate), `make drc`
-(every built cell, and an abutment array: each cell between shipped cells in a row and a
-mirrored row), `make lvs`, `make xor` (no cell equals a shipped cell), `make lib`
+(every built cell, and the all-with-all abutment array: every cell beside every other and
+beside eight shipped cells, in R0 and MY, each row with its mirror in X sharing VDD,
+`reports/abutment.md`), `make lvs`, `make xor` (no cell equals a shipped cell), `make lib`
 (Magic extraction, then characterisation at tt 1.20 V 25 C and ss 1.08 V 125 C),
-`make views` (LEF, Verilog, CDL, datasheets), `make block` (the shift/rotate block: Yosys and
+`make views` (LEF with antenna areas from the layout, Verilog, CDL, datasheets, and
+`reports/pins.md`: pins with a Via1 landing on the platform's Metal1 x-tracks), `make block` (the shift/rotate block: Yosys and
 OpenSTA, ORFS with the kit's DRC/LVS of the final GDS, routed simulation, D3L against Domino in
 ngspice; `NUM_CORES` caps the cores, `python -m budl.block --help` for `--registers`,
 `--d3l-registers`, `--reuse-orfs`; every version, kit-only and with Budl's cells, is routed to
@@ -68,7 +70,7 @@ and characterised at typ and slow with setup, hold, recovery, removal and pulse-
 | `lib/budl_typ_1p20V_25C.lib`, `lib/budl_slow_1p08V_125C.lib` | Liberty from the extracted layouts |
 | `lib/budl_ff_map.v` | Yosys techmap of falling-edge flip-flops onto Budl's |
 | `verilog/budl.v`, `cdl/budl.cdl` | models with specify blocks; all CDL in one file |
-| `reports/` | short committed reports: `cells.md`, `characterizer_validation.md`, `d3l_vs_domino.md`, `block.md` |
+| `reports/` | short committed reports: `cells.md`, `abutment.md`, `pins.md`, `characterizer_validation.md`, `d3l_vs_domino.md`, `block.md` |
 | `build/` | everything rebuilt: GDS, DRC/LVS runs, extraction, datasheets, plots (not committed) |
 
 The package `budl/` has one job per module:
@@ -76,14 +78,15 @@ The package `budl/` has one job per module:
 | module | job |
 |---|---|
 | `tech.py` | the technology: every rule value read from the kit's rule table (`sg13g2_tech_default.json`), or, for the few values the maximal deck hard-codes, from the deck's own rule messages; layers from the kit's `sg13g2.lyp`; `budl tech --dump` lists each value with its rule name |
-| `template.py` | the frame: 3.78 um rows, 0.48 um sites, rails, ties under the rails, NWell and pSD edges measured on the kit's inv_1 so that cells abut |
+| `template.py` | the frame: 3.78 um rows, 0.48 um sites, rails, ties under the rails, NWell and pSD edges measured on the kit's inv_1 so that cells abut; the frame rule at the sides (every other shape half its layer's spacing from the left and right edges, wide Metal1 M1.e less M1.b/2), which the engines draw to and the build checks |
 | `netlist.py` | CDL reader; every error names file and line |
 | `place.py` | folding and beam-search placement of the pMOS and nMOS rows (diffusion sharing) |
-| `route.py` | grid router on GatPoly and Metal1 (Metal2 only as a last resort); source/drain contacts placed by the router; rip-up and reroute; pins as router terminals |
+| `route.py` | grid router on GatPoly and Metal1 (Metal2 only as a last resort); source/drain contacts placed by the router; rip-up and reroute; pins as router terminals, each pad a Via1 landing centred on a Metal1 x-track of the platform (`make_tracks.tcl`); obstacles beyond the sides keep the frame rule |
 | `pool_route.py` | the router of flip-flop-sized cells: negotiated congestion over a pool of whole routes, the choice from the pool made by CP-SAT |
 | `engines/native.py`, `engines/lclayout_engine.py` | the two layout engines behind one interface |
 | `build.py` | both engines per cell, kit DRC and LVS of each result, the smallest clean one kept |
-| `checks.py`, `extract.py` | kit DRC/LVS, abutment arrays, XOR against the kit, Magic (or klayout-pex) extraction |
+| `checks.py`, `extract.py` | kit DRC/LVS, XOR against the kit, Magic (or klayout-pex) extraction |
+| `abutment.py` | the all-with-all abutment array: sides of like shapes grouped, every pair of sides chained into rows, markers attributed to the cells they touch |
 | `spice.py`, `characterize.py`, `characterize_dynamic.py`, `sequential.py` | ngspice runner and NLDM characterisation |
 | `liberty.py`, `liberty_dynamic.py`, `views/` | Liberty, LEF, Verilog, CDL, datasheet writers |
 | `dynamic.py`, `d3l_measure.py`, `d3l_report.py` | the dynamic cells' pass marks and the D3L-versus-Domino measurements |
