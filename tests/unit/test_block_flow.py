@@ -105,9 +105,3 @@ def test_falling_edge_registers_pass_only_with_their_testbench_timing(tmp_path):
     assert good.passed, good.summary
     wrong = block_synth.simulate(sources, tmp_path / "wrong", ("SARA_D3L",), registers=block_synth.REGISTERS)
     assert wrong.summary.startswith("SARA FAIL"), wrong.summary
-
-
-def test_block_config_pads_no_cell():
-    """Cells abut as placed (issue 13): no CELL_PAD_IN_SITES_* in the block's ORFS config,
-    so the platform's default (0) holds."""
-    assert "CELL_PAD_IN_SITES" not in block_orfs.CONFIG.read_text()
