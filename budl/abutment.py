@@ -283,7 +283,7 @@ def run(budl_gds: str | Path, names: Sequence[str], run_dir: str | Path,
           f"{array.side_kinds} side kinds, {array.junctions} junctions, {len(array.placed)} placed cells, "
           f"{array.width:.0f} x {array.height:.0f} um", flush=True)
     mp = checks.drc_workers()
-    drc = checks.run_drc(array.gds, TOP, run_dir / "drc")
+    drc = checks.run_drc(array.gds, TOP, run_dir / "drc", processes=mp)
     markers = attribute(drc.lyrdb, array.placed, tech.rule("grid"))
     pairs = Counter(" | ".join(m["cells"]) for m in markers)
     return Result(len(names), len(kit_cells), array.side_kinds, array.junctions, len(array.placed),

@@ -177,7 +177,7 @@ def _members(layout: db.Layout, cells: Sequence[str]) -> dict[str, set[str]]:
     return out
 
 
-def drc_command(gds: Path, topcell: str, run_dir: Path) -> list[str]:
+def drc_command(gds: Path, topcell: str, run_dir: Path, processes: int | None = None) -> list[str]:
     """The kit's run_drc.py on one top cell, density left out, on one thread.
 
     run_drc.py hands its --density_thr value to every deck as $threads (not
@@ -185,19 +185,25 @@ def drc_command(gds: Path, topcell: str, run_dir: Path) -> list[str]:
     threaded deep mode: on the abutment array 2 of 12 runs at 8 threads died
     with signal 11 in CompoundRegionProcessingOperationNode, none of 22 at one
     or two threads, and one thread is no slower (about 15 s, most of it the
-    decks' start-up).  Parallel work is spread over cells, one deck each."""
-    return [kit_python(), str(techmod.kit_path(*RUN_DRC)), f"--path={gds}", f"--topcell={topcell}",
-            "--no_density", "--density_thr=1", f"--mp={drc_workers()}", f"--run_dir={run_dir}"]
+    decks' start-up).  Parallel work is spread over cells, one deck each.
+
+    processes (run_drc.py's --mp) runs each of the deck's ~40 rule tables as
+    a KLayout process of its own: worth it on a large layout (the
+    all-with-all abutment array), three times slower on one cell (72 s
+    against 22 s on two cores, budl_qmux_4), so cells run without it."""
+    cmd = [kit_python(), str(techmod.kit_path(*RUN_DRC)), f"--path={gds}", f"--topcell={topcell}",
+           "--no_density", "--density_thr=1", f"--run_dir={run_dir}"]
+    return cmd + ([f"--mp={processes}"] if processes else [])
 
 
 def drc_workers() -> int:
-    """Processes for run_drc.py's parallel mode (--mp, one deck or rule table
-    each): the cores this process may use, not the machine's (the deck's
-    default), and at least 2, as with one the script ignores --run_dir."""
+    """Processes for run_drc.py's parallel mode (--mp): the cores this process
+    may use, and at least 2, as with one the script ignores --run_dir."""
     return max(2, len(os.sched_getaffinity(0)))
 
 
-def run_drc(gds: str | Path, topcell: str | Sequence[str], run_dir: str | Path) -> DrcResult:
+def run_drc(gds: str | Path, topcell: str | Sequence[str], run_dir: str | Path,
+            processes: int | None = None) -> DrcResult:
     """Kit DRC (run_drc.py --no_density) on one top cell, or on several cells
     of gds at once (a list): they are then placed apart in one array cell and
     the result has per-cell counts (DrcResult.errors(cell))."""
@@ -211,7 +217,7 @@ def run_drc(gds: str | Path, topcell: str | Sequence[str], run_dir: str | Path) 
     else:
         target, top = run_dir / f"{DRC_ARRAY_TOP}.gds", DRC_ARRAY_TOP
         placed = drc_array(gds, cells, target)
-    cmd = drc_command(target, top, run_dir)
+    cmd = drc_command(target, top, run_dir, processes)
     log = run_dir / "drc.log"
     rc, seconds = run_tool(cmd, log, f"DRC of {top} ({len(cells)} cell(s))")
     lyrdb = run_dir / f"{target.stem}_{top}_full.lyrdb"

@@ -99,9 +99,12 @@ def test_kit_drc_runs_on_one_thread(tmp_path):
     assert not [arg for arg in cmd if arg.startswith("--density_thr=") and arg != "--density_thr=1"]
 
 
-def test_kit_drc_processes_are_the_cores_this_process_may_use(tmp_path):
-    """run_drc.py's --mp spreads its decks over processes; its default is the machine's
-    core count, not this process's (CI runs on 2 of them); with 1 it ignores --run_dir."""
+def test_kit_drc_runs_one_process_unless_asked(tmp_path):
+    """run_drc.py's --mp runs each rule table as a process of its own: only for a large
+    layout (the abutment array), with the cores this process may use (CI has 2), never 1
+    (with 1 the script ignores --run_dir)."""
+    assert not [a for a in checks.drc_command(tmp_path / "x.gds", "x", tmp_path) if a.startswith("--mp")]
     cores = len(os.sched_getaffinity(0))
-    assert f"--mp={max(2, cores)}" in checks.drc_command(tmp_path / "x.gds", "x", tmp_path)
-    assert checks.drc_workers() >= 2
+    assert checks.drc_workers() == max(2, cores)
+    assert f"--mp={checks.drc_workers()}" in checks.drc_command(tmp_path / "x.gds", "x", tmp_path,
+                                                                 checks.drc_workers())
