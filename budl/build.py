@@ -92,6 +92,10 @@ def _try_engine(engine, cell: netlist.Cell, tech, build: Path) -> Candidate:
     # A block router reaches a pin through a Via1 on one of its Metal1 x-tracks.
     macro = lef.parse(lef.cell_lef(cell, layout, tech))[cell.name]
     cand.pins_off_track = sorted(p for p, n in lef.pin_access(macro, tech).items() if n == 0)
+    # and may land anywhere on a pin: one too near a side would crowd the neighbour's Metal1.
+    cand.side_problems += [f"{cell.name}: pin {p} Metal1 within {d} um of a side "
+                           f"(at least {template.pin_side_clearance(tech)})"
+                           for p, d in sorted(lef.pins_near_sides(macro, tech).items())]
     drc = checks.run_drc(gds, cell.name, build / "drc" / engine.NAME / cell.name)
     cand.drc_errors, cand.drc_rules = drc.total, dict(drc.counts)
     lvs = checks.run_lvs(gds, cell.path, cell.name, build / "lvs" / engine.NAME / cell.name)

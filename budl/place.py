@@ -20,6 +20,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+from budl import template
 from budl.netlist import Cell, SUPPLIES
 from budl.tech import Tech
 
@@ -169,6 +170,16 @@ def _shares_diffusion(p: Finger, n: Finger) -> bool:
     return bool({p.left, p.right} & {n.left, n.right} - set(SUPPLIES))
 
 
+def pin_shift(tech: Tech) -> float:
+    """How much further from a side than any other diffusion a pin's diffusion
+    at the end of a row starts: its contact's pad (Cnt.a + 2 M1.c1 wide,
+    centred Cnt.c + Cnt.a/2 inside the Activ's end, which keeps Act.b/2) then
+    keeps template.pin_side_clearance."""
+    r = tech.rule
+    pad_edge = r("Act.b") / 2 + r("Cnt.c") - r("M1.c1")
+    return round(max(0.0, template.pin_side_clearance(tech) - pad_edge), 4)
+
+
 def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
           single_cost: float = 0.8, wire_weight: float = 0.3, keep: int = 12,
           free_tracks: int | None = None, track_cost: float = 1.0, wall_cost: float = 1.0,
@@ -197,6 +208,12 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
     ports = set(cell.ports)
     contact = {net: _needs_contact(net, fingers, ports) for f in fingers for net in (f.left, f.right)}
     margin = sp.act_b / 2  # each cell keeps half the Activ spacing from its boundary
+    # A pin keeps its Metal1 further in than any other net (template.pin_side_clearance):
+    # a pin's diffusion at the end of a row starts far enough in for its contact's pad to keep it.
+    signal_ports, pin_margin = ports - set(SUPPLIES), margin + pin_shift(tech)
+
+    def end_margin(outer: str) -> float:
+        return pin_margin if outer in signal_ports else margin
     pmos = [f for f in fingers if f.kind == "p"]
     nmos = [f for f in fingers if f.kind == "n"]
 
@@ -216,7 +233,7 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
         if f is None:
             return None
         if end is None:
-            return margin + sp.end(f)
+            return end_margin(f.left) + sp.end(f)
         net, last = end
         shared = net == f.left
         # Fingers of different widths share only a contacted diffusion: the
@@ -305,7 +322,7 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
         states = []
         for score, st in sorted(nxt.values(), key=lambda t: t[0])[:beam]:
             if not st.p_left and not st.n_left:
-                done.append(_finish(st, sp, margin, contact))
+                done.append(_finish(st, sp, end_margin, contact))
             else:
                 states.append(st)
     done.sort(key=lambda p: p.width + p.cost)
@@ -319,10 +336,11 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
     return unique[:keep]
 
 
-def _finish(st: _State, sp: Spacing, margin: float, contact: dict) -> Placement:
+def _finish(st: _State, sp: Spacing, end_margin, contact: dict) -> Placement:
     columns = [Column(c.p, c.n, x) for c, x in zip(st.columns, st.xs)]
-    right = max(x + sp.end(f) for c, x in zip(st.columns, st.xs) for f in (c.p, c.n) if f is not None)
-    placement = Placement(columns, right + margin, cost=st.cost)
+    right = max(x + sp.end(f) + end_margin(f.right) for c, x in zip(st.columns, st.xs)
+                for f in (c.p, c.n) if f is not None)
+    placement = Placement(columns, right, cost=st.cost)
     for kind in ("p", "n"):
         row = [(i, getattr(c, kind)) for i, c in enumerate(columns) if getattr(c, kind) is not None]
         for (i, a), (j, b) in zip(row, row[1:]):

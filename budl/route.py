@@ -186,6 +186,8 @@ class Router:
         self.diff_nodes: dict = {}  # (i, j) -> net of the diffusion a contact there lands on
         # Columns a pin pad may be centred on (the block router's Via1 tracks); None: any.
         self.pin_columns: set | None = None
+        # (nets, lowest x, highest x) of Metal1 a pin's net may draw; None: no limit.
+        self.pin_side: tuple | None = None
         # Extra cost of steps that stayed contested (negotiated congestion).
         self.history: dict = {}
         self.pin_half = _pin_half(self.rules)
@@ -216,6 +218,10 @@ class Router:
             out = round(clear - self._space(key), 4)   # the obstacle's edge, outside the cell
             self.fixed[key].add((-far, -far, out, far), None)
             self.fixed[key].add((round(width - out, 4), -far, far, far), None)
+
+    def keep_pins_clear_of_sides(self, width: float, clearance: float, nets) -> None:
+        """No Metal1 of the named nets (the cell's pins) nearer a side than clearance um."""
+        self.pin_side = (frozenset(nets), round(clearance, 4), round(width - clearance, 4))
 
     # -- geometry of steps ------------------------------------------------
     def _edge_rect(self, layer, a, b):
@@ -262,6 +268,10 @@ class Router:
     def _hard_ok(self, net, step) -> bool:
         if step[0] == "pin" and self.pin_columns is not None and step[1] not in self.pin_columns:
             return False
+        if self.pin_side is not None and net in self.pin_side[0]:
+            _, lo, hi = self.pin_side
+            if any(key == M1 and (rect[0] < lo - 1e-6 or rect[2] > hi + 1e-6) for key, rect in self._shapes(step)):
+                return False
         for key, rect in self._shapes(step):
             space = self._space(key)
             near = self.fixed[key].near(rect, space)
@@ -461,7 +471,11 @@ class Router:
             tries[name] = tries.get(name, 0) + 1
             if tries[name] > self.RETRIES:
                 raise RoutingError(f"net {name}: no path after {self.RETRIES} rip-ups", hotspots)
-            self._route_net(req, self.RIP_COST)
+            try:
+                self._route_net(req, self.RIP_COST)
+            except RoutingError as e:
+                # Fixed geometry alone stops the net: open the placement beside its terminals.
+                raise RoutingError(str(e), hotspots + [self.xs[n[1]] for t in req.terminals for n in t.nodes]) from e
             victims = set()
             for step in self.steps.get(name, []):
                 clash = self._conflicts(name, step)

@@ -140,6 +140,17 @@ def wide_metal1_clearance(tech: Tech) -> float:
     return round(tech.rule("M1.e") - tech.rule("M1.b") / 2, 4)
 
 
+def pin_side_clearance(tech: Tech) -> float:
+    """How far (um) a pin's Metal1 keeps from the left and right edges.  A block
+    router may centre a Via1 anywhere on a pin, its endcap enclosure (V1.c1)
+    towards the side: OpenROAD's detailed router puts its access vias on the
+    Metal2 tracks, whose 0.42 um pitch drifts against the 0.48 um sites, and
+    checks them against the cell's own shapes only.  Kept this far in, the
+    landing still keeps half a spacing from the side, so a neighbour's Metal1
+    at its own half spacing never crowds it."""
+    return round(tech.rule("V1.a") / 2 + tech.rule("V1.c1") + tech.rule("M1.b") / 2, 4)
+
+
 def edge_violations(cell: db.Cell, tech: Tech) -> list[str]:
     """Where cell's own shapes come closer to its left or right edge than
     the frame rule allows; empty when the cell keeps it."""

@@ -319,7 +319,7 @@ MP4 F fb VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4
 * unforced master at a clock edge.
 .SUBCKT budl_sdfbbn_1 Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS
 *.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I SET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 6
+*.SPREAD 12
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN

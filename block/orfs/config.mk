@@ -68,16 +68,10 @@ endif
 export DIE_AREA = 0 0 150 150
 export CORE_AREA = 20 20 130 130
 export PLACE_DENSITY ?= 0.6
-# The static version places with no cell padding (the platform's default, 0): every Budl
-# cell keeps its shapes half a spacing rule from its sides and puts its pins on the Metal1
-# x-tracks (issue 13), and it routes and signs off so.  The dynamic versions keep one free
-# site beside every cell: unpadded, the D3L version's detailed route stopped at 3 Metal1
-# spacing violations between an abutted budl_d3lif_1 and budl_d3lqmux_1 (issue 13, a row
-# of the unmet list).
-ifneq ($(SARA_STYLE),static)
-  export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT ?= 1
-  export CELL_PAD_IN_SITES_DETAIL_PLACEMENT ?= 1
-endif
+# No cell padding in any version (the platform's default, 0): every Budl cell keeps its
+# shapes half a spacing rule from its sides, its pins' Metal1 a Via1 landing and half a
+# spacing from them (a detailed-route access via there cannot crowd the neighbour), and
+# its pins on the Metal1 x-tracks (issue 13).
 # Decap cells break the kit's M1.b; fill with fill cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export CDL_FILE ?= $(BUDL_ROOT)/build/block/cdl/sara_cells.cdl

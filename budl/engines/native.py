@@ -13,6 +13,7 @@ routes without it.
 from __future__ import annotations
 
 import heapq
+import itertools
 import math
 import random
 from collections import Counter
@@ -24,7 +25,7 @@ import klayout.db as db
 from budl import template
 from budl.engines import EngineError, LayoutResult
 from budl.netlist import Cell, SUPPLIES
-from budl.place import Column, Placement, Spacing, place
+from budl.place import Column, Placement, Spacing, pin_shift, place
 from budl.pool_route import SWEEPS, PoolRouter
 from budl.route import ACTIV, CONT, M1, M2, POLY, VIA1, LAYER_NAMES, NetRequest, Router, RoutingError, Terminal
 from budl.tech import Tech
@@ -32,7 +33,8 @@ from budl.tech import Tech
 NAME = "native"
 ORDERS_PER_PLACEMENT = 6
 # Metal1-only attempts: the cheapest placements, each opened up by at most
-# MAX_OPENINGS sites.
+# MAX_OPENINGS sites, first where its routing was crowded, then (once every
+# such opening has failed) spread evenly, before any Metal2 is allowed.
 M1_PLACEMENTS = 6
 MAX_OPENINGS = 3
 # Supply stubs are tried short first (one contact, as the kit's small cells
@@ -41,12 +43,14 @@ SUPPLY_CONTACTS = (1, None)
 # The search for a routable placement of one cell stops after this many
 # placement tries (each with every supply stub and net order): a count, not
 # a time, so that a cell comes out the same on any machine, and a cell that
-# routes nowhere fails in bounded work.  Measured: the library's cells route
-# on try 1 (qmux), 5 (d3lqmux, d3lqmuxin, dominoqmux_2), 12 (dominoqmux_1)
-# and 14 (d3lif_1, at 9 sites opened twice to 11).  28 is twice the most,
-# and lets the whole Metal1-only stage run (M1_PLACEMENTS x (1 + MAX_OPENINGS)
-# = 24 tries) and then the four cheapest placements with Metal2.
-MAX_PLACEMENT_TRIES = 28
+# routes nowhere fails in bounded work.  Measured (issue 13): the library's
+# cells route on try 1-3 (qmux), 12-13 (d3lqmux, d3lqmuxin, dominoqmux) and
+# 35 (d3lif_1, at 9 sites spread evenly to 11).  The openings at crowded
+# places take M1_PLACEMENTS x (1 + MAX_OPENINGS) = 24 tries, the even spreads
+# as many again; 56 leaves the four cheapest placements with Metal2 after both.
+MAX_PLACEMENT_TRIES = 56
+# Queue rank of an evenly spread placement: after every opening at a crowded place.
+SPREAD_RANK = 1000
 # Flip-flop-sized cells (budl.pool_route): placed for track demand, with
 # lone gates dear (a pMOS and an nMOS of one gate share a column) and a
 # transmission gate's two devices in one column of split gates; then spread
@@ -252,12 +256,13 @@ def pin_tracks(width: float, tech: Tech) -> list[float]:
 SIDE_KEYS = {POLY: "GatPoly", M1: "Metal1", M2: "Metal2", CONT: "Cont", VIA1: "Via1"}
 
 
-def _router(geo: Geometry, tech: Tech, xs, ys) -> Router:
+def _router(geo: Geometry, tech: Tech, xs, ys, cell: Cell) -> Router:
     router = Router(tech, xs, ys)
     f = geo.frame
     r = tech.rule
     clear = template.edge_clearance(tech)
     router.keep_clear_of_sides(geo.width, {key: clear[name] for key, name in SIDE_KEYS.items()})
+    router.keep_pins_clear_of_sides(geo.width, template.pin_side_clearance(tech), set(cell.ports) - set(SUPPLIES))
     tracks = set(pin_tracks(geo.width, tech))
     router.pin_columns = {i for i, x in enumerate(xs) if x in tracks}
     for rail_y, net in ((0.0, "VSS"), (f.height, "VDD")):
@@ -324,7 +329,7 @@ def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool, log=p
     requests = _requests(geo, cell, xs, ys)
     hotspots = []
     for order in _orders(requests, xs, ORDERS_PER_PLACEMENT):
-        router = _router(geo, tech, xs, ys)
+        router = _router(geo, tech, xs, ys, cell)
         try:
             routed = router.route(order, allow_metal2=allow_m2)
         except RoutingError as e:
@@ -347,17 +352,22 @@ def _drawn(geo: Geometry, routed, cell: Cell, tech: Tech) -> tuple[db.Layout, li
     return layout, self_check(top, tech)
 
 
-def widen(placement: Placement, hotspots: list, gap: float) -> Placement:
+def widen(placement: Placement, hotspots: list, gap: float, side_gap: float) -> Placement:
     """The placement with `gap` um more between the two neighbouring columns
-    nearest the most crowded place, so that wires can pass there."""
+    nearest the most crowded place, so that wires can pass there; or, when
+    that place is an end column, `side_gap` um more between it and the
+    cell's side, so that a pin's contact there keeps the pin's clearance
+    (template.pin_side_clearance)."""
     xs = [c.x for c in placement.columns]
-    bounds = [(a + b) / 2 for a, b in zip(xs, xs[1:])]
-    if not bounds or not hotspots:
+    if not hotspots:
         raise RoutingError("nowhere to widen")
+    # Where to open: the sides first (x beyond the end columns), then between columns.
+    bounds = [xs[0] - 1e-3, xs[-1] + 1e-3] + [(a + b) / 2 for a, b in zip(xs, xs[1:])]
     votes = Counter(min(range(len(bounds)), key=lambda k: abs(bounds[k] - x)) for x in hotspots)
     at = bounds[votes.most_common(1)[0][0]]
-    columns = [Column(c.p, c.n, round(c.x + gap, 4) if c.x > at else c.x) for c in placement.columns]
-    return replace(placement, columns=columns, width=placement.width + gap)
+    step = side_gap if at < xs[0] or at > xs[-1] else gap
+    columns = [Column(c.p, c.n, round(c.x + step, 4) if c.x > at else c.x) for c in placement.columns]
+    return replace(placement, columns=columns, width=placement.width + step)
 
 
 def draw(geo: Geometry, routed, cell: Cell, tech: Tech, top: db.Cell) -> None:
@@ -476,8 +486,9 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
     def sites_of(placement):
         return int(-(-round(placement.width, 3) // f.site))
 
-    queue = [(sites_of(p), k, 0, p, False) for k, p in enumerate(placements[:M1_PLACEMENTS])]
-    queue += [(math.inf, k, 0, p, True) for k, p in enumerate(placements)]
+    order = itertools.count()   # breaks ties in the queue, first pushed first
+    queue = [(sites_of(p), k, 0, next(order), p, False) for k, p in enumerate(placements[:M1_PLACEMENTS])]
+    queue += [(math.inf, k, 0, next(order), p, True) for k, p in enumerate(placements)]
     heapq.heapify(queue)
     tries = 0
     while queue:
@@ -485,7 +496,7 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
             raise EngineError(cell.name, NAME, f"no placement routed in {max_tries} placement tries "
                                                "(MAX_PLACEMENT_TRIES)")
         tries += 1
-        _, k, opened, placement, allow_m2 = heapq.heappop(queue)
+        _, k, opened, _, placement, allow_m2 = heapq.heappop(queue)
         sites = sites_of(placement)
         hotspots = []
         for supply_contacts in SUPPLY_CONTACTS:
@@ -504,11 +515,13 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
         log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites, "
             f"{'Metal2 allowed' if allow_m2 else 'Metal1 only'}) does not route")
         if opened < MAX_OPENINGS and not allow_m2:
+            evener = spread(placement, f.site)
+            heapq.heappush(queue, (SPREAD_RANK + sites_of(evener), k, opened + 1, next(order), evener, False))
             try:
-                wider = widen(placement, hotspots, f.site)
+                wider = widen(placement, hotspots, f.site, pin_shift(tech))
             except RoutingError:
                 continue
-            heapq.heappush(queue, (sites_of(wider), k, opened + 1, wider, False))
+            heapq.heappush(queue, (sites_of(wider), k, opened + 1, next(order), wider, False))
     raise EngineError(cell.name, NAME, f"none of {len(placements)} placements routes, even with Metal2")
 
 
@@ -540,11 +553,11 @@ def _synthesize_large(cell: Cell, tech: Tech, out_gds: Path, log=print) -> Layou
         sites = int(-(-round(placement.width, 3) // f.site))
         geo = Geometry(placement, tech, round(sites * f.site, 3), supply_contacts=1)
         xs, ys = _grid(geo, tech, LARGE_COLUMN_GAP)
-        router = _router(geo, tech, xs, ys)
-        router.allow_metal2 = True
         log(f"  {cell.name}: {sites} sites, routing {len(geo.p.columns)} columns")
-        pool_router = PoolRouter(router, _requests(geo, cell, xs, ys))
         try:
+            router = _router(geo, tech, xs, ys, cell)
+            router.allow_metal2 = True
+            pool_router = PoolRouter(router, _requests(geo, cell, xs, ys))
             routed = pool_router.solve(log=log)
         except RoutingError as e:
             tried.append(f"{sites} sites: {e}")

@@ -27,6 +27,7 @@ import klayout.db as db
 
 from budl import netlist
 from budl import tech as techmod
+from budl import template
 
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 OBS_LAYERS = ("Metal1", "Via1", "Metal2")
@@ -409,6 +410,21 @@ def pin_access(mac: LefMacro, tech: techmod.Tech, dbu: float = 0.001) -> dict[st
                 metal.insert(_dbu_box(r, dbu))
         metal.merge()
         out[pin.name] = sum(any(_fits(metal, round(x / dbu), w, h, top) for w, h in landings) for x in tracks)
+    return out
+
+
+def pins_near_sides(mac: LefMacro, tech: techmod.Tech) -> dict[str, float]:
+    """Signal pin -> how near (um) its PORT Metal1 comes to the left or right
+    edge, for the pins nearer than template.pin_side_clearance."""
+    limit = template.pin_side_clearance(tech)
+    out = {}
+    for pin in mac.pins.values():
+        if pin.use in ("POWER", "GROUND"):
+            continue
+        xs = [(r.box[0], r.box[2]) for r in pin.rects if r.layer == "Metal1"]
+        nearest = round(min((min(x1, mac.size[0] - x2) for x1, x2 in xs), default=limit), 4)
+        if nearest < limit - 1e-6:
+            out[pin.name] = nearest
     return out
 
 

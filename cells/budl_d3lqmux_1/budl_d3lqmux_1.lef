@@ -6,7 +6,7 @@ MACRO budl_d3lqmux_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN budl_d3lqmux_1 0 0 ;
-  SIZE 3.84 BY 3.78 ;
+  SIZE 4.32 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN F
@@ -17,17 +17,19 @@ MACRO budl_d3lqmux_1
     ANTENNAGATEAREA 0.0195 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.27 2.685 2.53 2.955 ;
-        RECT 2.32 2.4 3.525 2.41 ;
-        RECT 2.32 2.41 2.865 2.56 ;
-        RECT 2.32 2.56 2.53 2.685 ;
-        RECT 2.705 2.25 3.525 2.4 ;
-        RECT 3.255 2.115 3.475 2.195 ;
-        RECT 3.255 2.195 3.525 2.25 ;
-        RECT 3.255 2.41 3.525 2.465 ;
-        RECT 3.255 2.465 3.465 2.545 ;
-        RECT 3.265 0.935 3.525 1.205 ;
-        RECT 3.315 1.205 3.475 2.115 ;
+        RECT 2.27 2.725 2.96 2.82 ;
+        RECT 2.27 2.82 2.62 2.94 ;
+        RECT 2.27 2.94 2.53 2.995 ;
+        RECT 2.46 2.66 2.96 2.725 ;
+        RECT 2.8 2.25 3.92 2.41 ;
+        RECT 2.8 2.41 2.96 2.66 ;
+        RECT 3.375 0.935 3.635 1.045 ;
+        RECT 3.375 1.045 3.945 1.205 ;
+        RECT 3.375 2.195 3.92 2.25 ;
+        RECT 3.375 2.41 3.635 2.465 ;
+        RECT 3.425 1.205 3.945 1.34 ;
+        RECT 3.735 1.34 3.945 1.475 ;
+        RECT 3.76 1.475 3.92 2.195 ;
     END
   END F
   PIN Ci1
@@ -37,9 +39,9 @@ MACRO budl_d3lqmux_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 1.705 1.065 1.975 ;
-        RECT 0.855 1.625 1.065 1.705 ;
-        RECT 0.855 1.975 1.065 2.055 ;
+        RECT 0.83 1.705 1.09 1.975 ;
+        RECT 0.855 2.265 1.065 2.695 ;
+        RECT 0.88 1.975 1.04 2.265 ;
     END
   END Ci1
   PIN In1
@@ -49,10 +51,9 @@ MACRO budl_d3lqmux_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.125 1.465 0.385 1.735 ;
-        RECT 0.175 1.735 0.335 2.265 ;
-        RECT 0.175 2.265 0.585 2.56 ;
-        RECT 0.375 2.56 0.585 2.695 ;
+        RECT 0.35 1.465 0.61 1.735 ;
+        RECT 0.375 1.385 0.585 1.465 ;
+        RECT 0.375 1.735 0.585 1.815 ;
     END
   END In1
   PIN Ci2
@@ -62,11 +63,9 @@ MACRO budl_d3lqmux_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.815 1.925 2.025 2.06 ;
-        RECT 1.815 2.06 2.53 2.135 ;
-        RECT 1.815 2.135 2.48 2.22 ;
-        RECT 1.815 2.22 2.025 2.355 ;
-        RECT 2.27 1.865 2.53 2.06 ;
+        RECT 1.31 1.665 1.57 1.935 ;
+        RECT 1.335 1.585 1.545 1.665 ;
+        RECT 1.335 1.935 1.545 2.015 ;
     END
   END Ci2
   PIN In2
@@ -76,11 +75,10 @@ MACRO budl_d3lqmux_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.75 1.365 2.01 1.42 ;
-        RECT 1.75 1.42 2.985 1.58 ;
-        RECT 1.75 1.58 2.01 1.635 ;
-        RECT 2.775 1.285 2.985 1.42 ;
-        RECT 2.775 1.58 2.985 1.715 ;
+        RECT 2.41 1.125 2.985 1.375 ;
+        RECT 2.41 1.375 2.67 1.395 ;
+        RECT 2.46 1.08 2.985 1.125 ;
+        RECT 2.775 0.945 2.985 1.08 ;
     END
   END In2
   PIN VDD
@@ -89,9 +87,9 @@ MACRO budl_d3lqmux_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 3.84 4 ;
-        RECT 0.485 3.02 0.645 3.56 ;
-        RECT 2.705 3.02 2.865 3.56 ;
+        RECT 0 3.56 4.32 4 ;
+        RECT 0.595 3.02 0.755 3.56 ;
+        RECT 2.815 3.02 2.975 3.56 ;
     END
   END VDD
   PIN VSS
@@ -100,23 +98,24 @@ MACRO budl_d3lqmux_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.84 0.22 ;
-        RECT 0.995 0.22 1.155 0.76 ;
-        RECT 2.805 0.22 2.965 0.76 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 1.105 0.22 1.265 0.76 ;
+        RECT 2.915 0.22 3.075 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.125 0.935 0.385 0.99 ;
-      RECT 0.125 0.99 2.56 1.15 ;
-      RECT 0.125 1.15 0.385 1.205 ;
-      RECT 1.36 1.15 1.52 2.61 ;
-      RECT 1.36 2.61 2.01 2.77 ;
-      RECT 1.75 2.555 2.01 2.61 ;
-      RECT 1.75 2.77 2.01 2.825 ;
-      RECT 1.765 0.855 2.025 0.99 ;
-      RECT 2.3 0.935 2.56 0.99 ;
-      RECT 2.3 1.15 2.56 1.205 ;
+      RECT 0.235 0.935 0.495 0.99 ;
+      RECT 0.235 0.99 2.135 1.15 ;
+      RECT 0.235 1.15 0.495 1.205 ;
+      RECT 1.86 2.195 2.12 2.465 ;
+      RECT 1.875 0.935 2.135 0.99 ;
+      RECT 1.875 1.15 2.135 1.205 ;
+      RECT 1.91 1.205 2.07 1.59 ;
+      RECT 1.91 1.59 3.38 1.75 ;
+      RECT 1.91 1.75 2.07 2.195 ;
+      RECT 3.12 1.535 3.38 1.59 ;
+      RECT 3.12 1.75 3.38 1.805 ;
   END
 END budl_d3lqmux_1
 

@@ -6,7 +6,7 @@ MACRO budl_sdfbbn_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN budl_sdfbbn_1 0 0 ;
-  SIZE 18.24 BY 3.78 ;
+  SIZE 21.12 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Q
@@ -15,15 +15,16 @@ MACRO budl_sdfbbn_1
     ANTENNADIFFAREA 0.6664 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.365 1.035 1.625 1.305 ;
-        RECT 1.415 1.305 1.575 1.76 ;
-        RECT 1.415 1.76 2.01 1.92 ;
-        RECT 1.85 1.92 2.01 2.25 ;
-        RECT 1.85 2.25 2.785 2.41 ;
-        RECT 2.295 2.115 2.505 2.195 ;
-        RECT 2.295 2.195 2.785 2.25 ;
-        RECT 2.295 2.41 2.785 2.465 ;
-        RECT 2.295 2.465 2.505 2.545 ;
+        RECT 1.685 1.035 1.945 1.305 ;
+        RECT 1.735 1.305 1.895 1.69 ;
+        RECT 1.735 1.69 2.48 1.76 ;
+        RECT 1.735 1.76 2.985 1.85 ;
+        RECT 2.32 1.85 2.985 1.92 ;
+        RECT 2.775 1.745 2.985 1.76 ;
+        RECT 2.775 1.92 2.985 2.175 ;
+        RECT 2.8 2.175 2.985 2.195 ;
+        RECT 2.8 2.195 3.255 2.41 ;
+        RECT 2.995 2.41 3.255 2.465 ;
     END
   END Q
   PIN Q_N
@@ -32,18 +33,17 @@ MACRO budl_sdfbbn_1
     ANTENNADIFFAREA 0.6936 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 1.18 0.585 1.385 ;
-        RECT 0.18 1.385 0.47 1.5 ;
-        RECT 0.18 2.17 0.47 2.49 ;
-        RECT 0.195 1.035 0.585 1.18 ;
+        RECT 0.36 1.18 0.65 1.5 ;
+        RECT 0.36 2.17 0.65 2.49 ;
         RECT 0.375 0.955 0.585 1.035 ;
+        RECT 0.375 1.035 0.635 1.18 ;
       LAYER Via1 ;
-        RECT 0.23 1.245 0.42 1.435 ;
-        RECT 0.23 2.235 0.42 2.425 ;
+        RECT 0.41 1.245 0.6 1.435 ;
+        RECT 0.41 2.235 0.6 2.425 ;
       LAYER Metal2 ;
-        RECT 0.18 1.09 0.47 1.59 ;
-        RECT 0.18 2.08 0.47 2.58 ;
-        RECT 0.225 1.59 0.425 2.08 ;
+        RECT 0.36 1.09 0.65 1.59 ;
+        RECT 0.36 2.08 0.65 2.58 ;
+        RECT 0.405 1.59 0.605 2.08 ;
     END
   END Q_N
   PIN CLK
@@ -53,9 +53,9 @@ MACRO budl_sdfbbn_1
     ANTENNAGATEAREA 0.2054 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.27 1.865 14.53 2.135 ;
-        RECT 14.295 1.785 14.505 1.865 ;
-        RECT 14.295 2.135 14.505 2.215 ;
+        RECT 16.67 1.705 16.93 1.975 ;
+        RECT 16.695 1.625 16.905 1.705 ;
+        RECT 16.695 1.975 16.905 2.055 ;
     END
   END CLK
   PIN D
@@ -64,20 +64,11 @@ MACRO budl_sdfbbn_1
     ANTENNADIFFAREA 0.2856 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.965 1.27 15.255 1.285 ;
-        RECT 14.965 1.285 15.465 1.59 ;
-        RECT 14.98 1.59 15.465 1.715 ;
-        RECT 14.98 1.715 15.24 1.735 ;
-        RECT 15.18 0.53 15.47 0.85 ;
-      LAYER Via1 ;
-        RECT 15.015 1.335 15.205 1.525 ;
-        RECT 15.23 0.595 15.42 0.785 ;
-      LAYER Metal2 ;
-        RECT 14.79 0.59 15.47 0.94 ;
-        RECT 14.79 0.94 14.99 1.18 ;
-        RECT 14.79 1.18 15.255 1.53 ;
-        RECT 14.965 1.53 15.255 1.68 ;
-        RECT 15.18 0.44 15.47 0.59 ;
+        RECT 17.655 0.475 17.865 0.555 ;
+        RECT 17.655 0.555 18.085 0.825 ;
+        RECT 17.655 0.825 18.035 0.905 ;
+        RECT 17.825 2.955 18.085 3.225 ;
+        RECT 17.875 0.905 18.035 2.955 ;
     END
   END D
   PIN RESET_B
@@ -87,9 +78,19 @@ MACRO budl_sdfbbn_1
     ANTENNAGATEAREA 0.273 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.11 2.045 6.37 2.315 ;
-        RECT 6.135 1.965 6.345 2.045 ;
-        RECT 6.135 2.315 6.345 2.395 ;
+        RECT 6.95 2.115 7.21 2.17 ;
+        RECT 6.95 2.17 7.815 2.25 ;
+        RECT 6.95 2.25 8.24 2.33 ;
+        RECT 6.95 2.33 7.21 2.385 ;
+        RECT 7.575 2.035 7.785 2.17 ;
+        RECT 7.575 2.33 8.24 2.41 ;
+        RECT 7.575 2.41 7.785 2.465 ;
+        RECT 8.08 2.41 8.24 2.66 ;
+        RECT 8.08 2.66 10.63 2.7 ;
+        RECT 8.08 2.7 10.16 2.82 ;
+        RECT 10 2.54 10.63 2.66 ;
+        RECT 10.37 2.485 10.63 2.54 ;
+        RECT 10.37 2.7 10.63 2.755 ;
     END
   END RESET_B
   PIN SCD
@@ -98,22 +99,22 @@ MACRO budl_sdfbbn_1
     ANTENNADIFFAREA 0.2856 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 16.215 0.475 16.425 0.555 ;
-        RECT 16.215 0.555 16.615 0.59 ;
-        RECT 16.215 0.59 16.85 0.905 ;
-        RECT 16.355 2.955 16.85 3.225 ;
-        RECT 16.56 0.905 16.85 0.91 ;
-        RECT 16.56 2.93 16.85 2.955 ;
-        RECT 16.56 3.225 16.85 3.25 ;
+        RECT 19.095 0.475 19.305 0.555 ;
+        RECT 19.095 0.555 19.395 0.76 ;
+        RECT 19.095 0.76 19.675 0.905 ;
+        RECT 19.135 2.955 19.61 3.17 ;
+        RECT 19.135 3.17 19.395 3.225 ;
+        RECT 19.185 0.905 19.675 1 ;
+        RECT 19.385 1 19.675 1.08 ;
+        RECT 19.385 2.09 19.675 2.41 ;
+        RECT 19.45 2.41 19.61 2.955 ;
       LAYER Via1 ;
-        RECT 16.61 0.655 16.8 0.845 ;
-        RECT 16.61 2.995 16.8 3.185 ;
+        RECT 19.435 0.825 19.625 1.015 ;
+        RECT 19.435 2.155 19.625 2.345 ;
       LAYER Metal2 ;
-        RECT 16.56 0.5 16.85 0.65 ;
-        RECT 16.56 0.65 16.9 1 ;
-        RECT 16.56 2.84 16.9 3.19 ;
-        RECT 16.56 3.19 16.85 3.34 ;
-        RECT 16.7 1 16.9 2.84 ;
+        RECT 19.385 0.67 19.675 1.17 ;
+        RECT 19.385 2 19.675 2.5 ;
+        RECT 19.43 1.17 19.63 2 ;
     END
   END SCD
   PIN SCE
@@ -123,14 +124,9 @@ MACRO budl_sdfbbn_1
     ANTENNAGATEAREA 0.2184 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 15.61 2.485 15.92 2.7 ;
-        RECT 15.61 2.7 15.87 2.755 ;
-        RECT 15.76 2.1 17.385 2.26 ;
-        RECT 15.76 2.26 15.92 2.485 ;
-        RECT 17.015 2.045 17.385 2.1 ;
-        RECT 17.015 2.26 17.385 2.315 ;
-        RECT 17.175 1.925 17.385 2.045 ;
-        RECT 17.175 2.315 17.385 2.355 ;
+        RECT 20.03 1.705 20.29 1.975 ;
+        RECT 20.055 1.625 20.265 1.705 ;
+        RECT 20.055 1.975 20.265 2.055 ;
     END
   END SCE
   PIN SET_B
@@ -140,9 +136,9 @@ MACRO budl_sdfbbn_1
     ANTENNAGATEAREA 0.273 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.255 1.965 3.465 2.045 ;
-        RECT 3.255 2.045 3.69 2.315 ;
-        RECT 3.255 2.315 3.465 2.395 ;
+        RECT 4.19 2.315 4.45 2.585 ;
+        RECT 4.215 2.235 4.425 2.315 ;
+        RECT 4.215 2.585 4.425 2.665 ;
     END
   END SET_B
   PIN VDD
@@ -151,15 +147,15 @@ MACRO budl_sdfbbn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 18.24 4 ;
-        RECT 0.83 3.02 0.99 3.56 ;
-        RECT 2.065 3.02 2.225 3.56 ;
-        RECT 3.81 2.96 3.97 3.56 ;
-        RECT 5.63 2.96 5.79 3.56 ;
-        RECT 9.265 3.02 9.425 3.56 ;
-        RECT 11.155 2.96 11.315 3.56 ;
-        RECT 14.01 3.02 14.17 3.56 ;
-        RECT 17.065 2.96 17.225 3.56 ;
+        RECT 0 3.56 21.12 4 ;
+        RECT 1.08 3.02 1.24 3.56 ;
+        RECT 2.535 3.02 2.695 3.56 ;
+        RECT 4.5 2.96 4.66 3.56 ;
+        RECT 6.6 2.96 6.76 3.56 ;
+        RECT 10.815 3.02 10.975 3.56 ;
+        RECT 13.065 2.96 13.225 3.56 ;
+        RECT 16.42 3.02 16.58 3.56 ;
+        RECT 19.985 2.96 20.145 3.56 ;
     END
   END VDD
   PIN VSS
@@ -168,318 +164,307 @@ MACRO budl_sdfbbn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 18.24 0.22 ;
-        RECT 0.83 0.22 0.99 0.76 ;
-        RECT 3.81 0.22 3.97 0.76 ;
-        RECT 6.215 0.22 6.375 0.82 ;
-        RECT 8.685 0.22 8.845 0.76 ;
-        RECT 11.155 0.22 11.315 0.82 ;
-        RECT 14.01 0.22 14.17 0.76 ;
-        RECT 17.065 0.22 17.225 0.82 ;
+        RECT 0 -0.22 21.12 0.22 ;
+        RECT 1.08 0.22 1.24 0.76 ;
+        RECT 4.5 0.22 4.66 0.76 ;
+        RECT 7.255 0.22 7.415 0.82 ;
+        RECT 10.165 0.22 10.325 0.76 ;
+        RECT 13.065 0.22 13.225 0.82 ;
+        RECT 16.42 0.22 16.58 0.76 ;
+        RECT 19.985 0.22 20.145 0.82 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.45 1.705 1.22 1.76 ;
-      RECT 0.45 1.76 1.155 1.92 ;
-      RECT 0.45 1.92 0.71 1.975 ;
-      RECT 0.83 1.69 1.22 1.705 ;
-      RECT 0.93 1.44 1.22 1.69 ;
-      RECT 0.995 1.92 1.155 2.37 ;
-      RECT 0.995 2.37 1.575 2.375 ;
-      RECT 0.995 2.375 1.625 2.53 ;
-      RECT 1.365 2.53 1.625 2.645 ;
-      RECT 2 1.01 2.29 1.09 ;
-      RECT 2 1.09 5.51 1.25 ;
-      RECT 2 1.25 2.29 1.33 ;
-      RECT 2.015 0.555 2.275 0.61 ;
-      RECT 2.015 0.61 3.435 0.77 ;
-      RECT 2.015 0.77 2.275 0.825 ;
-      RECT 2.27 1.535 2.53 1.59 ;
-      RECT 2.27 1.59 7.44 1.68 ;
-      RECT 2.27 1.68 5.79 1.75 ;
-      RECT 2.27 1.75 2.53 1.805 ;
-      RECT 2.525 1.035 2.785 1.09 ;
-      RECT 2.525 1.25 2.785 1.305 ;
-      RECT 3.175 0.555 3.435 0.61 ;
-      RECT 3.175 0.77 3.435 0.825 ;
-      RECT 3.175 2.955 3.44 3.04 ;
-      RECT 3.175 3.04 3.435 3.225 ;
-      RECT 3.225 2.88 3.44 2.955 ;
-      RECT 3.28 2.71 4.135 2.78 ;
-      RECT 3.28 2.78 3.64 2.87 ;
-      RECT 3.28 2.87 3.44 2.88 ;
-      RECT 3.48 2.62 4.135 2.71 ;
-      RECT 3.91 1.98 4.2 2.3 ;
-      RECT 3.975 2.3 4.135 2.62 ;
-      RECT 4.175 0.42 4.465 0.5 ;
-      RECT 4.175 0.5 4.555 0.555 ;
-      RECT 4.175 0.555 4.605 0.74 ;
-      RECT 4.345 0.74 4.605 0.825 ;
-      RECT 4.345 2.955 4.77 3.17 ;
-      RECT 4.345 3.17 4.605 3.225 ;
-      RECT 4.61 2.37 5.51 2.385 ;
-      RECT 4.61 2.385 5.46 2.41 ;
-      RECT 4.61 2.41 4.88 2.53 ;
-      RECT 4.61 2.53 4.77 2.955 ;
-      RECT 4.72 2.25 5.51 2.37 ;
-      RECT 4.995 0.555 5.255 0.61 ;
-      RECT 4.995 0.61 6.02 0.74 ;
-      RECT 4.995 0.74 5.84 0.77 ;
-      RECT 4.995 0.77 5.255 0.825 ;
-      RECT 4.995 2.955 5.255 3.225 ;
-      RECT 5.045 2.62 6.12 2.71 ;
-      RECT 5.045 2.71 6.32 2.78 ;
-      RECT 5.045 2.78 5.255 2.955 ;
-      RECT 5.25 1.035 5.51 1.09 ;
-      RECT 5.25 1.25 5.51 1.305 ;
-      RECT 5.25 2.115 5.51 2.25 ;
-      RECT 5.63 1.52 7.28 1.59 ;
-      RECT 5.68 0.5 6.02 0.61 ;
-      RECT 5.73 0.42 6.02 0.5 ;
-      RECT 5.96 2.78 6.32 2.87 ;
-      RECT 6.16 2.87 6.32 2.88 ;
-      RECT 6.16 2.88 6.375 2.955 ;
-      RECT 6.16 2.955 6.75 3.04 ;
-      RECT 6.215 3.04 6.75 3.17 ;
-      RECT 6.315 1.01 6.605 1.33 ;
-      RECT 6.49 3.17 6.75 3.225 ;
-      RECT 6.65 1.935 6.91 1.98 ;
-      RECT 6.65 1.98 7.09 2.205 ;
-      RECT 6.8 0.42 7.09 0.74 ;
-      RECT 6.8 2.205 7.09 2.3 ;
-      RECT 6.815 0.74 7.075 0.825 ;
-      RECT 6.815 2.485 7.075 2.62 ;
-      RECT 6.815 2.62 7.28 2.66 ;
-      RECT 6.815 2.66 10.245 2.755 ;
-      RECT 6.865 2.755 10.245 2.78 ;
-      RECT 7.12 1 7.655 1.055 ;
-      RECT 7.12 1.055 7.605 1.09 ;
-      RECT 7.12 1.09 7.44 1.16 ;
-      RECT 7.12 1.16 7.28 1.52 ;
-      RECT 7.12 1.68 7.44 1.75 ;
-      RECT 7.12 2.78 8.35 2.82 ;
-      RECT 7.28 0.93 7.655 1 ;
-      RECT 7.28 1.75 7.44 2.195 ;
-      RECT 7.28 2.195 7.655 2.41 ;
-      RECT 7.395 0.785 7.655 0.93 ;
-      RECT 7.395 2.41 7.655 2.465 ;
-      RECT 7.975 0.835 8.235 0.93 ;
-      RECT 7.975 0.93 8.24 1 ;
-      RECT 7.975 1 10.88 1.035 ;
-      RECT 7.975 1.035 11.15 1.105 ;
-      RECT 8.08 1.105 11.15 1.16 ;
-      RECT 8.19 2.62 10.245 2.66 ;
-      RECT 8.305 1.785 8.565 1.84 ;
-      RECT 8.305 1.84 8.68 2.055 ;
-      RECT 8.305 3.015 8.91 3.285 ;
-      RECT 8.52 2.055 8.68 2.62 ;
-      RECT 8.62 2.99 8.91 3.015 ;
-      RECT 8.62 3.285 8.91 3.31 ;
-      RECT 8.875 1.68 9.165 2 ;
-      RECT 9.215 0.495 9.475 0.55 ;
-      RECT 9.215 0.55 10.715 0.71 ;
-      RECT 9.215 0.71 9.475 0.765 ;
-      RECT 9.455 1.57 9.745 1.89 ;
-      RECT 9.69 2.99 9.98 3.07 ;
-      RECT 9.69 3.07 10.715 3.23 ;
-      RECT 9.69 3.23 9.98 3.31 ;
-      RECT 9.87 0.945 10.13 1 ;
-      RECT 9.87 1.16 10.13 1.215 ;
-      RECT 10.085 2.17 10.64 2.33 ;
-      RECT 10.085 2.33 10.245 2.62 ;
-      RECT 10.455 0.495 10.715 0.55 ;
-      RECT 10.455 0.71 10.715 0.765 ;
-      RECT 10.455 2.525 11.15 2.755 ;
-      RECT 10.455 2.755 10.715 2.795 ;
-      RECT 10.455 3.015 10.715 3.07 ;
-      RECT 10.455 3.23 10.715 3.285 ;
-      RECT 10.48 1.8 10.665 1.96 ;
-      RECT 10.48 1.96 10.64 2.17 ;
-      RECT 10.505 1.59 12.07 1.75 ;
-      RECT 10.505 1.75 10.665 1.8 ;
-      RECT 10.72 1.16 11.15 1.25 ;
-      RECT 10.89 1.25 11.15 1.305 ;
-      RECT 10.89 2.485 11.15 2.525 ;
-      RECT 10.91 1.935 11.17 1.98 ;
-      RECT 10.91 1.98 11.38 2.06 ;
-      RECT 10.91 2.06 12.515 2.205 ;
-      RECT 11.09 2.205 12.515 2.22 ;
-      RECT 11.09 2.22 11.38 2.3 ;
-      RECT 11.57 0.92 11.86 1.24 ;
-      RECT 11.635 0.67 12.4 0.825 ;
-      RECT 11.635 0.825 12.08 0.83 ;
-      RECT 11.635 0.83 11.86 0.92 ;
-      RECT 11.795 2.46 12.085 2.78 ;
-      RECT 11.81 1.535 12.07 1.59 ;
-      RECT 11.81 1.75 12.07 1.805 ;
-      RECT 11.92 0.61 12.4 0.67 ;
-      RECT 12.14 0.555 12.4 0.61 ;
-      RECT 12.14 2.955 12.515 3.17 ;
-      RECT 12.14 3.17 12.4 3.225 ;
-      RECT 12.29 1.01 12.58 1.33 ;
-      RECT 12.355 2.22 12.515 2.955 ;
-      RECT 12.725 0.555 12.985 0.67 ;
-      RECT 12.725 0.67 13.15 0.825 ;
-      RECT 12.725 2.955 13.105 3.225 ;
-      RECT 12.775 0.825 13.15 0.83 ;
-      RECT 12.815 2.93 13.105 2.955 ;
-      RECT 12.815 3.225 13.105 3.25 ;
-      RECT 12.925 1.1 13.215 1.42 ;
-      RECT 12.99 0.83 13.15 1.1 ;
-      RECT 13.36 0.42 13.65 0.74 ;
-      RECT 13.36 2.42 13.65 2.74 ;
-      RECT 13.375 0.74 13.635 0.765 ;
-      RECT 13.79 1.935 14.05 2.205 ;
-      RECT 13.795 1.295 14.335 1.38 ;
-      RECT 13.795 1.38 14.055 1.565 ;
-      RECT 13.84 2.205 14 2.5 ;
-      RECT 13.84 2.5 14.5 2.66 ;
-      RECT 13.845 1.22 14.335 1.295 ;
-      RECT 14.175 1 14.805 1.105 ;
-      RECT 14.175 1.105 14.48 1.16 ;
-      RECT 14.175 1.16 14.335 1.22 ;
-      RECT 14.32 0.89 14.805 1 ;
-      RECT 14.34 2.66 14.5 2.78 ;
-      RECT 14.34 2.78 14.755 2.825 ;
-      RECT 14.34 2.825 14.805 2.94 ;
-      RECT 14.545 0.835 14.805 0.89 ;
-      RECT 14.545 2.94 14.805 3.095 ;
-      RECT 14.98 2.485 15.24 2.58 ;
-      RECT 14.98 2.58 15.405 2.755 ;
-      RECT 15.195 2.955 15.455 3.225 ;
-      RECT 15.245 2.755 15.405 2.955 ;
-      RECT 15.76 3.04 16.05 3.36 ;
-      RECT 15.775 0.555 16.035 0.825 ;
-      RECT 15.775 2.955 16.035 3.04 ;
-      RECT 15.825 0.825 15.985 1.09 ;
-      RECT 15.825 1.09 16.785 1.25 ;
-      RECT 16.1 2.485 16.36 2.54 ;
-      RECT 16.1 2.54 17.735 2.7 ;
-      RECT 16.1 2.7 16.36 2.755 ;
-      RECT 16.175 1.57 16.785 1.81 ;
-      RECT 16.175 1.81 16.465 1.89 ;
-      RECT 16.625 1.25 16.785 1.57 ;
-      RECT 17.525 0.555 17.785 0.825 ;
-      RECT 17.525 2.955 17.785 3.225 ;
-      RECT 17.575 0.825 17.735 2.54 ;
-      RECT 17.575 2.7 17.735 2.955 ;
+      RECT 0.63 1.705 0.89 1.76 ;
+      RECT 0.63 1.76 1.52 1.92 ;
+      RECT 0.63 1.92 0.89 1.975 ;
+      RECT 1.36 1.92 1.52 2.06 ;
+      RECT 1.36 2.06 1.895 2.22 ;
+      RECT 1.685 2.22 1.895 2.33 ;
+      RECT 1.685 2.33 2.495 2.49 ;
+      RECT 1.685 2.49 2 2.59 ;
+      RECT 1.685 2.59 1.945 2.645 ;
+      RECT 2.205 1.18 2.495 1.26 ;
+      RECT 2.205 1.26 3.255 1.305 ;
+      RECT 2.205 1.305 2.95 1.42 ;
+      RECT 2.205 1.42 2.495 1.5 ;
+      RECT 2.205 2.17 2.495 2.33 ;
+      RECT 2.485 0.495 2.745 0.55 ;
+      RECT 2.485 0.55 4.055 0.71 ;
+      RECT 2.485 0.71 2.745 0.765 ;
+      RECT 2.79 1.09 4.945 1.25 ;
+      RECT 2.79 1.25 3.255 1.26 ;
+      RECT 2.995 1.035 3.255 1.09 ;
+      RECT 3.23 1.535 3.49 1.59 ;
+      RECT 3.23 1.59 8.015 1.62 ;
+      RECT 3.23 1.62 5.315 1.68 ;
+      RECT 3.23 1.68 4.4 1.75 ;
+      RECT 3.23 1.75 3.49 1.805 ;
+      RECT 3.515 2.02 3.805 2.34 ;
+      RECT 3.58 2.34 3.74 2.955 ;
+      RECT 3.58 2.955 4.055 3.17 ;
+      RECT 3.795 0.495 4.055 0.55 ;
+      RECT 3.795 0.71 4.055 0.765 ;
+      RECT 3.795 3.17 4.055 3.225 ;
+      RECT 4.24 1.52 8.215 1.58 ;
+      RECT 4.24 1.58 8.015 1.59 ;
+      RECT 4.655 1.01 4.945 1.09 ;
+      RECT 4.655 1.25 4.945 1.33 ;
+      RECT 4.835 1.91 5.125 2.06 ;
+      RECT 4.835 2.06 6.41 2.22 ;
+      RECT 4.835 2.22 5.125 2.23 ;
+      RECT 4.9 2.23 5.06 2.955 ;
+      RECT 4.9 2.955 5.365 3.17 ;
+      RECT 5.105 0.555 5.425 0.74 ;
+      RECT 5.105 0.74 5.365 0.825 ;
+      RECT 5.105 3.17 5.365 3.225 ;
+      RECT 5.135 0.42 5.425 0.555 ;
+      RECT 5.155 1.46 8.215 1.52 ;
+      RECT 5.895 0.555 6.155 0.825 ;
+      RECT 5.895 2.955 6.155 3.225 ;
+      RECT 5.945 0.825 6.155 0.93 ;
+      RECT 5.945 0.93 6.8 1 ;
+      RECT 5.945 1 7.76 1.09 ;
+      RECT 5.945 2.62 7.16 2.78 ;
+      RECT 5.945 2.78 6.155 2.955 ;
+      RECT 6.15 2.005 6.41 2.06 ;
+      RECT 6.15 2.22 6.41 2.275 ;
+      RECT 6.64 1.09 7.76 1.16 ;
+      RECT 7 2.78 7.16 2.88 ;
+      RECT 7 2.88 7.815 2.955 ;
+      RECT 7 2.955 7.865 3.04 ;
+      RECT 7.6 0.84 7.815 1 ;
+      RECT 7.605 3.04 7.865 3.225 ;
+      RECT 7.655 0.61 8.265 0.77 ;
+      RECT 7.655 0.77 7.815 0.84 ;
+      RECT 7.855 1.42 8.215 1.46 ;
+      RECT 8.005 0.555 8.265 0.61 ;
+      RECT 8.005 0.77 8.265 0.825 ;
+      RECT 8.055 1.04 9.135 1.08 ;
+      RECT 8.055 1.08 8.92 1.105 ;
+      RECT 8.055 1.105 8.87 1.2 ;
+      RECT 8.055 1.2 8.215 1.42 ;
+      RECT 8.26 1.785 8.72 2 ;
+      RECT 8.26 2 8.52 2.055 ;
+      RECT 8.56 1.42 9.79 1.565 ;
+      RECT 8.56 1.565 9.27 1.58 ;
+      RECT 8.56 1.58 8.72 1.785 ;
+      RECT 8.66 0.835 9.135 1.04 ;
+      RECT 8.66 2.195 9.2 2.41 ;
+      RECT 8.66 2.41 8.92 2.465 ;
+      RECT 8.845 0.76 9.135 0.835 ;
+      RECT 8.975 1.76 9.265 2.08 ;
+      RECT 8.975 2.08 9.2 2.195 ;
+      RECT 9.06 1.295 9.32 1.34 ;
+      RECT 9.06 1.34 9.79 1.42 ;
+      RECT 9.315 0.835 9.575 0.93 ;
+      RECT 9.315 0.93 9.725 1 ;
+      RECT 9.315 1 13.225 1.035 ;
+      RECT 9.315 1.035 13.275 1.105 ;
+      RECT 9.5 1.565 9.79 1.66 ;
+      RECT 9.565 1.105 13.275 1.16 ;
+      RECT 9.715 3.015 9.975 3.04 ;
+      RECT 9.715 3.04 10.39 3.285 ;
+      RECT 9.95 1.785 10.21 1.84 ;
+      RECT 9.95 1.84 10.58 2 ;
+      RECT 9.95 2 10.21 2.055 ;
+      RECT 10.1 3.285 10.39 3.36 ;
+      RECT 10.42 2 10.58 2.1 ;
+      RECT 10.42 2.1 11.12 2.26 ;
+      RECT 10.75 1.38 11.04 1.7 ;
+      RECT 10.765 0.495 11.025 0.5 ;
+      RECT 10.765 0.5 12.475 0.66 ;
+      RECT 10.765 0.66 11.025 0.765 ;
+      RECT 10.765 1.7 11.025 1.735 ;
+      RECT 10.96 2.26 11.12 2.33 ;
+      RECT 10.96 2.33 11.57 2.49 ;
+      RECT 11.41 2.49 11.57 2.58 ;
+      RECT 11.41 2.58 14.13 2.7 ;
+      RECT 11.41 2.7 13.48 2.74 ;
+      RECT 11.44 0.93 11.82 1 ;
+      RECT 11.56 0.875 11.82 0.93 ;
+      RECT 11.92 0.66 12.475 0.71 ;
+      RECT 12.215 0.495 12.475 0.5 ;
+      RECT 12.215 0.71 12.475 0.765 ;
+      RECT 12.215 2.955 12.755 3.225 ;
+      RECT 12.465 2.93 12.755 2.955 ;
+      RECT 12.465 3.225 12.755 3.25 ;
+      RECT 12.735 1.16 13.275 1.305 ;
+      RECT 12.735 1.305 13.025 1.33 ;
+      RECT 12.75 1.705 14.545 1.76 ;
+      RECT 12.75 1.76 14.48 1.85 ;
+      RECT 12.75 1.85 13.04 1.92 ;
+      RECT 12.75 1.92 13.01 1.975 ;
+      RECT 12.88 1.69 14.545 1.705 ;
+      RECT 13.32 2.54 14.13 2.58 ;
+      RECT 13.555 0.42 13.845 0.5 ;
+      RECT 13.555 0.5 14 0.74 ;
+      RECT 13.775 2.29 14.065 2.37 ;
+      RECT 13.775 2.37 14.08 2.485 ;
+      RECT 13.775 2.485 14.13 2.54 ;
+      RECT 13.84 0.74 14 0.93 ;
+      RECT 13.84 0.93 14.08 1.035 ;
+      RECT 13.84 1.035 14.13 1.09 ;
+      RECT 13.87 1.09 14.88 1.18 ;
+      RECT 13.87 1.18 14.96 1.25 ;
+      RECT 13.87 1.25 14.13 1.305 ;
+      RECT 13.87 2.7 14.13 2.755 ;
+      RECT 14.255 0.53 14.545 0.85 ;
+      RECT 14.255 1.44 14.545 1.69 ;
+      RECT 14.27 2.955 14.53 3.225 ;
+      RECT 14.32 1.85 14.48 2.955 ;
+      RECT 14.67 2.485 14.96 2.7 ;
+      RECT 14.67 2.7 14.93 2.755 ;
+      RECT 14.72 1.25 14.96 1.34 ;
+      RECT 14.8 1.34 14.96 1.35 ;
+      RECT 14.8 1.35 17.36 1.42 ;
+      RECT 14.8 1.42 16.38 1.51 ;
+      RECT 14.8 1.51 14.96 2.485 ;
+      RECT 14.925 0.555 15.185 0.74 ;
+      RECT 14.925 0.74 15.4 0.825 ;
+      RECT 14.925 2.955 15.4 3.01 ;
+      RECT 14.925 3.01 15.99 3.17 ;
+      RECT 14.925 3.17 15.185 3.225 ;
+      RECT 14.975 0.825 15.4 0.85 ;
+      RECT 14.975 0.85 15.465 0.9 ;
+      RECT 15.175 0.9 15.465 1.17 ;
+      RECT 15.175 1.72 15.465 2.04 ;
+      RECT 15.24 2.04 15.4 2.955 ;
+      RECT 15.7 0.76 15.99 1.08 ;
+      RECT 15.7 1.76 15.99 2.08 ;
+      RECT 15.7 2.93 15.99 3.01 ;
+      RECT 15.7 3.17 15.99 3.25 ;
+      RECT 15.715 2.375 15.975 2.645 ;
+      RECT 15.765 2.08 15.925 2.375 ;
+      RECT 15.97 1.295 17.235 1.35 ;
+      RECT 15.97 1.51 16.23 1.565 ;
+      RECT 16.22 1.26 17.235 1.295 ;
+      RECT 17.025 0.835 17.285 1.105 ;
+      RECT 17.025 1.105 17.235 1.26 ;
+      RECT 17.025 2.375 17.36 2.59 ;
+      RECT 17.025 2.59 17.285 2.645 ;
+      RECT 17.075 1.42 17.36 1.51 ;
+      RECT 17.2 1.51 17.36 2.375 ;
+      RECT 18.265 0.53 18.555 0.555 ;
+      RECT 18.265 0.555 18.74 0.825 ;
+      RECT 18.265 0.825 18.555 0.85 ;
+      RECT 18.265 2.93 18.555 2.955 ;
+      RECT 18.265 2.955 18.74 3.225 ;
+      RECT 18.265 3.225 18.555 3.25 ;
+      RECT 18.28 1.035 18.54 1.09 ;
+      RECT 18.28 1.09 18.8 1.18 ;
+      RECT 18.28 1.18 19.09 1.305 ;
+      RECT 18.64 1.305 19.09 1.34 ;
+      RECT 18.88 2.485 19.14 2.755 ;
+      RECT 18.93 1.34 19.09 1.69 ;
+      RECT 18.93 1.69 19.76 1.85 ;
+      RECT 18.93 1.85 19.28 1.92 ;
+      RECT 18.93 1.92 19.09 2.485 ;
+      RECT 19.6 1.42 19.88 1.58 ;
+      RECT 19.6 1.58 19.76 1.69 ;
+      RECT 19.72 1.26 20.655 1.42 ;
+      RECT 20.445 0.555 20.705 0.825 ;
+      RECT 20.445 2.955 20.705 3.225 ;
+      RECT 20.495 0.825 20.655 1.26 ;
+      RECT 20.495 1.42 20.655 2.955 ;
     LAYER Via1 ;
-      RECT 0.98 1.505 1.17 1.695 ;
-      RECT 2.05 1.075 2.24 1.265 ;
-      RECT 3.96 2.045 4.15 2.235 ;
-      RECT 4.225 0.485 4.415 0.675 ;
-      RECT 5.78 0.485 5.97 0.675 ;
-      RECT 6.365 1.075 6.555 1.265 ;
-      RECT 6.85 0.485 7.04 0.675 ;
-      RECT 6.85 2.045 7.04 2.235 ;
-      RECT 8.67 3.055 8.86 3.245 ;
-      RECT 8.925 1.745 9.115 1.935 ;
-      RECT 9.505 1.635 9.695 1.825 ;
-      RECT 9.74 3.055 9.93 3.245 ;
-      RECT 11.14 2.045 11.33 2.235 ;
-      RECT 11.62 0.985 11.81 1.175 ;
-      RECT 11.845 2.525 12.035 2.715 ;
-      RECT 12.34 1.075 12.53 1.265 ;
-      RECT 12.865 2.995 13.055 3.185 ;
-      RECT 12.975 1.165 13.165 1.355 ;
-      RECT 13.41 0.485 13.6 0.675 ;
-      RECT 13.41 2.485 13.6 2.675 ;
-      RECT 15.81 3.105 16 3.295 ;
-      RECT 16.225 1.635 16.415 1.825 ;
+      RECT 2.255 1.245 2.445 1.435 ;
+      RECT 2.255 2.235 2.445 2.425 ;
+      RECT 3.565 2.085 3.755 2.275 ;
+      RECT 4.705 1.075 4.895 1.265 ;
+      RECT 4.885 1.975 5.075 2.165 ;
+      RECT 5.185 0.485 5.375 0.675 ;
+      RECT 8.895 0.825 9.085 1.015 ;
+      RECT 9.025 1.825 9.215 2.015 ;
+      RECT 9.55 1.405 9.74 1.595 ;
+      RECT 10.15 3.105 10.34 3.295 ;
+      RECT 10.8 1.445 10.99 1.635 ;
+      RECT 12.515 2.995 12.705 3.185 ;
+      RECT 12.785 1.075 12.975 1.265 ;
+      RECT 13.605 0.485 13.795 0.675 ;
+      RECT 13.825 2.355 14.015 2.545 ;
+      RECT 14.305 0.595 14.495 0.785 ;
+      RECT 14.305 1.505 14.495 1.695 ;
+      RECT 15.225 0.915 15.415 1.105 ;
+      RECT 15.225 1.785 15.415 1.975 ;
+      RECT 15.75 0.825 15.94 1.015 ;
+      RECT 15.75 1.825 15.94 2.015 ;
+      RECT 15.75 2.995 15.94 3.185 ;
+      RECT 18.315 0.595 18.505 0.785 ;
+      RECT 18.315 2.995 18.505 3.185 ;
     LAYER Metal2 ;
-      RECT 0.93 1.35 2.29 1.42 ;
-      RECT 0.93 1.42 2.02 1.44 ;
-      RECT 0.93 1.44 1.54 1.7 ;
-      RECT 0.93 1.7 1.22 1.85 ;
-      RECT 1.34 1.24 2.29 1.35 ;
-      RECT 1.82 1.07 2.29 1.24 ;
-      RECT 2 0.92 2.29 1.07 ;
-      RECT 3.74 0.48 4.465 0.68 ;
-      RECT 3.74 0.68 3.94 1.74 ;
-      RECT 3.74 1.74 3.99 1.89 ;
-      RECT 3.74 1.89 4.2 1.94 ;
-      RECT 3.79 1.94 4.2 2.24 ;
-      RECT 3.91 2.24 4.2 2.39 ;
-      RECT 3.955 2.39 4.155 2.64 ;
-      RECT 3.955 2.64 9.935 2.68 ;
-      RECT 3.955 2.68 7.625 2.72 ;
-      RECT 3.955 2.72 7.46 2.8 ;
-      RECT 3.955 2.8 6.72 2.84 ;
-      RECT 4.175 0.33 4.465 0.48 ;
-      RECT 4.175 0.68 4.465 0.83 ;
-      RECT 5.73 0.33 6.02 0.48 ;
-      RECT 5.73 0.48 7.09 0.68 ;
-      RECT 5.73 0.68 6.02 0.83 ;
-      RECT 6.315 0.92 6.605 1.07 ;
-      RECT 6.315 1.07 7.625 1.18 ;
-      RECT 6.315 1.18 7.46 1.27 ;
-      RECT 6.315 1.27 6.605 1.42 ;
-      RECT 6.52 2.6 9.935 2.64 ;
-      RECT 6.8 0.33 7.09 0.48 ;
-      RECT 6.8 0.68 7.09 0.83 ;
-      RECT 6.8 1.89 7.09 2.04 ;
-      RECT 6.8 2.04 9.165 2.09 ;
-      RECT 6.8 2.09 9.12 2.24 ;
-      RECT 6.8 2.24 7.09 2.39 ;
-      RECT 7.26 0.98 7.625 1.07 ;
-      RECT 7.26 2.52 9.935 2.6 ;
-      RECT 7.425 0.48 14.19 0.58 ;
-      RECT 7.425 0.58 7.78 0.68 ;
-      RECT 7.425 0.68 7.625 0.98 ;
-      RECT 7.425 2.48 9.935 2.52 ;
-      RECT 7.58 0.38 12.7 0.48 ;
-      RECT 8.62 2.9 8.91 3.05 ;
-      RECT 8.62 3.05 9.98 3.25 ;
-      RECT 8.62 3.25 8.91 3.4 ;
-      RECT 8.875 1.59 9.165 2.04 ;
-      RECT 9.455 1.48 9.745 1.63 ;
-      RECT 9.455 1.63 9.935 1.98 ;
-      RECT 9.69 2.9 9.98 3.05 ;
-      RECT 9.69 3.25 9.98 3.4 ;
-      RECT 9.735 1.98 9.935 2.48 ;
-      RECT 11.09 1.89 11.38 1.9 ;
-      RECT 11.09 1.9 11.815 2.1 ;
-      RECT 11.09 2.1 11.62 2.24 ;
-      RECT 11.09 2.24 11.38 2.39 ;
-      RECT 11.57 0.83 11.86 1.33 ;
-      RECT 11.615 1.33 11.815 1.9 ;
-      RECT 11.795 2.37 12.085 2.52 ;
-      RECT 11.795 2.52 12.58 2.55 ;
-      RECT 11.795 2.55 12.535 2.72 ;
-      RECT 11.795 2.72 12.085 2.87 ;
-      RECT 12.29 0.92 12.7 1.11 ;
-      RECT 12.29 1.11 12.58 1.42 ;
-      RECT 12.335 2.35 12.58 2.52 ;
-      RECT 12.38 0.91 12.7 0.92 ;
-      RECT 12.38 1.42 12.58 2.35 ;
-      RECT 12.5 0.58 13.65 0.68 ;
-      RECT 12.5 0.68 12.7 0.91 ;
-      RECT 12.815 2.84 13.105 3.2 ;
-      RECT 12.815 3.2 16.05 3.34 ;
-      RECT 12.86 1.33 13.215 1.51 ;
-      RECT 12.86 1.51 13.17 1.53 ;
-      RECT 12.86 1.53 13.06 2.84 ;
-      RECT 12.86 3.34 16.05 3.4 ;
-      RECT 12.925 1.01 13.215 1.33 ;
-      RECT 13.36 0.33 13.65 0.38 ;
-      RECT 13.36 0.38 14.19 0.48 ;
-      RECT 13.36 0.68 13.65 0.83 ;
-      RECT 13.36 2.33 14.02 2.68 ;
-      RECT 13.36 2.68 13.65 2.83 ;
-      RECT 13.82 1.4 14.19 1.53 ;
-      RECT 13.82 1.53 14.025 1.6 ;
-      RECT 13.82 1.6 14.02 2.33 ;
-      RECT 13.825 1.33 14.19 1.4 ;
-      RECT 13.99 0.58 14.19 1.33 ;
-      RECT 15.76 2.95 16.05 3.2 ;
-      RECT 15.76 3.4 16.05 3.45 ;
-      RECT 15.805 2.15 16.42 2.28 ;
-      RECT 15.805 2.28 16.33 2.35 ;
-      RECT 15.805 2.35 16.005 2.95 ;
-      RECT 16.13 2.08 16.42 2.15 ;
-      RECT 16.175 1.48 16.465 1.98 ;
-      RECT 16.175 1.98 16.42 2.08 ;
+      RECT 2.205 1.09 2.495 1.59 ;
+      RECT 2.205 2.08 2.495 2.58 ;
+      RECT 2.25 1.59 2.45 2.08 ;
+      RECT 3.515 1.93 4.42 1.98 ;
+      RECT 3.515 1.98 4.025 2.02 ;
+      RECT 3.515 2.02 3.94 2.28 ;
+      RECT 3.515 2.28 3.805 2.43 ;
+      RECT 3.74 1.82 4.42 1.93 ;
+      RECT 3.825 1.78 4.42 1.82 ;
+      RECT 4.22 0.53 6.38 0.68 ;
+      RECT 4.22 0.68 4.48 0.73 ;
+      RECT 4.22 0.73 4.42 1.78 ;
+      RECT 4.28 0.48 6.38 0.53 ;
+      RECT 4.655 0.92 4.945 1.42 ;
+      RECT 4.7 1.42 4.9 1.82 ;
+      RECT 4.7 1.82 5.125 2.17 ;
+      RECT 4.835 2.17 5.125 2.32 ;
+      RECT 5.135 0.33 5.425 0.48 ;
+      RECT 5.135 0.68 5.425 0.83 ;
+      RECT 6.18 0.68 6.38 1.5 ;
+      RECT 6.18 1.5 8.26 1.7 ;
+      RECT 8.06 1.7 8.26 2.35 ;
+      RECT 8.06 2.35 8.74 2.41 ;
+      RECT 8.06 2.41 10.18 2.55 ;
+      RECT 8.54 2.55 10.18 2.61 ;
+      RECT 8.845 0.67 9.135 1.17 ;
+      RECT 8.89 1.17 9.09 1.67 ;
+      RECT 8.89 1.67 9.265 2.02 ;
+      RECT 8.975 2.02 9.265 2.17 ;
+      RECT 9.5 1.25 10.145 1.44 ;
+      RECT 9.5 1.44 9.79 1.75 ;
+      RECT 9.545 1.24 10.145 1.25 ;
+      RECT 9.945 0.48 13.845 0.68 ;
+      RECT 9.945 0.68 10.145 1.24 ;
+      RECT 9.98 1.86 10.995 1.98 ;
+      RECT 9.98 1.98 10.345 2.06 ;
+      RECT 9.98 2.06 10.18 2.41 ;
+      RECT 10.1 2.95 10.39 3.1 ;
+      RECT 10.1 3.1 12.98 3.19 ;
+      RECT 10.1 3.19 11.59 3.3 ;
+      RECT 10.1 3.3 10.39 3.45 ;
+      RECT 10.145 1.78 11.04 1.79 ;
+      RECT 10.145 1.79 10.995 1.86 ;
+      RECT 10.75 1.29 11.04 1.78 ;
+      RECT 11.39 2.99 12.98 3.1 ;
+      RECT 12.465 2.84 12.98 2.99 ;
+      RECT 12.465 3.19 12.755 3.34 ;
+      RECT 12.735 0.92 13.025 1.42 ;
+      RECT 12.78 1.42 12.98 2.84 ;
+      RECT 13.555 0.33 13.845 0.48 ;
+      RECT 13.555 0.68 13.845 0.83 ;
+      RECT 13.775 2.2 14.065 2.35 ;
+      RECT 13.775 2.35 15.94 2.55 ;
+      RECT 13.775 2.55 14.065 2.7 ;
+      RECT 14.255 0.44 14.545 0.94 ;
+      RECT 14.255 1.35 14.545 1.85 ;
+      RECT 14.3 0.94 14.5 1.35 ;
+      RECT 15.175 0.76 15.465 1.26 ;
+      RECT 15.175 1.63 15.465 2.13 ;
+      RECT 15.22 1.26 15.42 1.63 ;
+      RECT 15.7 0.67 15.99 1.17 ;
+      RECT 15.7 1.67 15.99 2.17 ;
+      RECT 15.7 2.17 15.94 2.35 ;
+      RECT 15.7 2.84 15.99 2.99 ;
+      RECT 15.7 2.99 18.555 3.19 ;
+      RECT 15.7 3.19 15.99 3.34 ;
+      RECT 15.745 1.17 15.945 1.67 ;
+      RECT 18.265 0.44 18.555 0.94 ;
+      RECT 18.265 2.84 18.555 2.99 ;
+      RECT 18.265 3.19 18.555 3.34 ;
+      RECT 18.31 0.94 18.51 2.84 ;
   END
 END budl_sdfbbn_1
 

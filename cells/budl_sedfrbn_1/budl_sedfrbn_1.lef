@@ -33,16 +33,14 @@ MACRO budl_sedfrbn_1
     ANTENNADIFFAREA 0.6936 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 1.18 1.065 1.305 ;
-        RECT 0.09 1.305 0.76 1.34 ;
-        RECT 0.09 1.34 0.25 2.035 ;
-        RECT 0.09 2.035 0.585 2.17 ;
-        RECT 0.09 2.17 1.065 2.33 ;
-        RECT 0.375 2.33 0.585 2.465 ;
-        RECT 0.6 1.09 1.065 1.18 ;
-        RECT 0.805 1.035 1.065 1.09 ;
-        RECT 0.805 2.115 1.065 2.17 ;
+        RECT 0.805 1.035 1.065 1.18 ;
+        RECT 0.805 1.18 1.295 1.305 ;
+        RECT 0.805 2.115 1.295 2.33 ;
         RECT 0.805 2.33 1.065 2.385 ;
+        RECT 0.855 2.035 1.295 2.115 ;
+        RECT 0.855 2.385 1.065 2.465 ;
+        RECT 0.88 1.305 1.295 1.34 ;
+        RECT 1.135 1.34 1.295 2.035 ;
     END
   END Q_N
   PIN CLK
@@ -179,16 +177,16 @@ MACRO budl_sedfrbn_1
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 0.4 1.59 0.81 1.805 ;
+      RECT 0.4 1.805 0.56 2.62 ;
+      RECT 0.4 2.62 0.76 2.66 ;
+      RECT 0.4 2.66 1.855 2.78 ;
       RECT 0.55 1.535 0.81 1.59 ;
-      RECT 0.55 1.59 1.015 1.76 ;
-      RECT 0.55 1.76 1.575 1.805 ;
-      RECT 0.855 1.805 1.575 1.92 ;
-      RECT 1.415 1.92 1.575 1.99 ;
-      RECT 1.415 1.99 1.855 2.15 ;
+      RECT 0.6 2.78 1.855 2.82 ;
       RECT 1.645 2.375 1.905 2.43 ;
       RECT 1.645 2.43 2.535 2.59 ;
       RECT 1.645 2.59 1.905 2.645 ;
-      RECT 1.695 2.15 1.855 2.375 ;
+      RECT 1.645 2.645 1.855 2.66 ;
       RECT 2.31 0.96 2.6 1.04 ;
       RECT 2.31 1.04 3.265 1.09 ;
       RECT 2.31 1.09 5.21 1.2 ;

@@ -195,3 +195,27 @@ def test_pin_access_catches_a_pin_moved_off_its_track():
     pin.rects = [lef.LefRect(r.layer, (r.box[0] + 0.05, r.box[1], r.box[2] + 0.05, r.box[3]), r.line)
                  for r in pin.rects]
     assert lef.pin_access(mac, TECH)[name] == 0
+
+
+# ---- pins a landing may reach anywhere: clear of the sides ----
+
+def test_pin_side_clearance_is_a_landing_and_half_a_spacing():
+    assert template.pin_side_clearance(TECH) == pytest.approx(
+        TECH.rule("V1.a") / 2 + TECH.rule("V1.c1") + TECH.rule("M1.b") / 2)
+    assert template.pin_side_clearance(TECH) == pytest.approx(0.235)
+
+
+@pytest.mark.parametrize("x1, x2, near", [
+    (0.235, 0.5, {}),                        # at the limit from the left side
+    (0.23, 0.5, {"A": 0.23}),                # one grid step past it
+    (1.2, 4 * SITE - 0.235, {}),             # at the limit from the right side
+    (1.2, 4 * SITE - 0.23, {"A": 0.23}),     # past it
+])
+def test_pins_near_sides_at_the_limit(x1, x2, near):
+    assert lef.pins_near_sides(_macro((x1, 1.0, x2, 1.29)), TECH) == near
+
+
+def test_every_library_pin_keeps_clear_of_the_sides():
+    """The committed library LEF: no pin where a router's landing would crowd a neighbour."""
+    macros = lef.read(REPO / "lef" / "budl.lef")
+    assert {name: near for name, mac in macros.items() if (near := lef.pins_near_sides(mac, TECH))} == {}

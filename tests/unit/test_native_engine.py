@@ -88,15 +88,15 @@ def test_synth_command_writes_gds_and_lef(tmp_path):
 
 def test_search_stops_at_its_count_of_placement_tries(tech, tmp_path):
     """The search is bounded by a count, not a clock: budl_qmux_1 routes on
-    its first placement try; allowed none, the search gives up, names the
+    its third placement try; allowed two, the search gives up, names the
     limit and leaves no GDS."""
     from budl.engines import EngineError
     cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_qmux_1" / "budl_qmux_1.cdl")
     lines = []
-    native.synthesize(cell, tech, tmp_path / "q.gds", log=lines.append, max_tries=1)
-    assert any("routed on placement try 1 of at most 1" in line for line in lines), lines
-    with pytest.raises(EngineError, match="in 0 placement tries"):
-        native.synthesize(cell, tech, tmp_path / "none.gds", log=lambda *_: None, max_tries=0)
+    native.synthesize(cell, tech, tmp_path / "q.gds", log=lines.append, max_tries=3)
+    assert any("routed on placement try 3 of at most 3" in line for line in lines), lines
+    with pytest.raises(EngineError, match="in 2 placement tries"):
+        native.synthesize(cell, tech, tmp_path / "none.gds", log=lambda *_: None, max_tries=2)
     assert not (tmp_path / "none.gds").exists()
 
 
@@ -141,14 +141,46 @@ def test_router_keeps_routed_shapes_off_the_sides(tech):
     assert not router._hard_ok("A", ("pin", 1, 0)), "off the pin columns"
 
 
+def test_router_keeps_pin_metal1_a_landing_away_from_the_sides(tech):
+    """A pin's Metal1 keeps V1.a/2 + V1.c1 + M1.b/2 = 0.235 um from a side: an edge of Metal1
+    (0.16 wide) on a column 0.31 um in reaches 0.23 from the left side and is refused for the
+    pin A, accepted 0.315 in (0.235 clear) and for any other net; the right side likewise."""
+    from budl.route import M1, Router
+    width = 2.4
+    xs = [0.31, 0.315, 1.0, width - 0.315, width - 0.31]
+    router = Router(tech, xs, [1.0, 2.0])
+    router.keep_pins_clear_of_sides(width, template.pin_side_clearance(tech), {"A"})
+    edge = lambda i: ("edge", M1, (i, 0), (i, 1))
+    assert not router._hard_ok("A", edge(0))
+    assert router._hard_ok("A", edge(1))
+    assert router._hard_ok("x", edge(0)), "an inner net keeps only the frame rule"
+    assert router._hard_ok("A", edge(3))
+    assert not router._hard_ok("A", edge(4))
+
+
 def test_widen_opens_the_crowded_gap(tech):
     cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_qmux_1" / "budl_qmux_1.cdl")
     f = template.frame(tech)
     best = place.place(cell, tech, {"n": f.n_top - f.n_bottom, "p": f.p_top - f.p_bottom})[0]
     xs = [c.x for c in best.columns]
     crowded = (xs[1] + xs[2]) / 2
-    wider = native.widen(best, [crowded, crowded, xs[-1]], f.site)
+    wider = native.widen(best, [crowded, crowded, xs[-1]], f.site, 0.11)
     assert [c.x for c in wider.columns] == xs[:2] + [round(x + f.site, 4) for x in xs[2:]]
     assert wider.width == pytest.approx(best.width + f.site)
     with pytest.raises(native.RoutingError):
-        native.widen(best, [], f.site)
+        native.widen(best, [], f.site, 0.11)
+
+
+def test_widen_opens_a_side_by_the_pin_shift(tech):
+    """Trouble at an end column (a pin's contact that cannot keep its clearance from the side)
+    opens that side by place.pin_shift, 0.11 um, not a whole site."""
+    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_qmux_1" / "budl_qmux_1.cdl")
+    f = template.frame(tech)
+    best = place.place(cell, tech, {"n": f.n_top - f.n_bottom, "p": f.p_top - f.p_bottom})[0]
+    xs = [c.x for c in best.columns]
+    shift = place.pin_shift(tech)
+    assert shift == pytest.approx(0.11)
+    left = native.widen(best, [xs[0], xs[0], xs[1]], f.site, shift)
+    assert [c.x for c in left.columns] == [round(x + shift, 4) for x in xs]
+    right = native.widen(best, [xs[-1], xs[-1]], f.site, shift)
+    assert [c.x for c in right.columns] == xs and right.width == pytest.approx(best.width + shift)

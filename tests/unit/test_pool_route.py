@@ -21,7 +21,9 @@ def setup():
     tech = techmod.load()
     cell = netlist.read(QMUX)
     f = template.frame(tech)
-    placement = place(cell, tech, {"n": f.n_top - f.n_bottom, "p": f.p_top - f.p_bottom})[0]
+    # The second placement: the first leaves the pins too little room from the sides
+    # (template.pin_side_clearance) for a clash-free plan at its width.
+    placement = place(cell, tech, {"n": f.n_top - f.n_bottom, "p": f.p_top - f.p_bottom})[1]
     sites = int(-(-round(placement.width, 3) // f.site))
     geo = native.Geometry(placement, tech, round(sites * f.site, 3), 1)
     xs, ys = native._grid(geo, tech, native.LARGE_COLUMN_GAP)
@@ -30,7 +32,7 @@ def setup():
 
 def _pool_router(setup):
     tech, cell, geo, xs, ys = setup
-    return PoolRouter(native._router(geo, tech, xs, ys), native._requests(geo, cell, xs, ys))
+    return PoolRouter(native._router(geo, tech, xs, ys, cell), native._requests(geo, cell, xs, ys))
 
 
 def test_routes_qmux_on_metal1_without_clashes(setup):
