@@ -45,9 +45,11 @@ SUPPLY_CONTACTS = (1, None)
 # a time, so that a cell comes out the same on any machine, and a cell that
 # routes nowhere fails in bounded work.  Measured (issue 13): the library's
 # cells route on try 1-3 (qmux), 12-13 (d3lqmux, d3lqmuxin, dominoqmux) and
-# 35 (d3lif_1, at 9 sites spread evenly to 11).  The openings at crowded
-# places take M1_PLACEMENTS x (1 + MAX_OPENINGS) = 24 tries, the even spreads
-# as many again; 56 leaves the four cheapest placements with Metal2 after both.
+# 33 (d3lif_1, its third placement opened from 9 sites to 12 in the even
+# spreads, every opening at a crowded place having failed).  The
+# openings at crowded places take M1_PLACEMENTS x (1 + MAX_OPENINGS) = 24
+# tries, the even spreads as many again; 56 leaves the four cheapest
+# placements with Metal2 after both.
 MAX_PLACEMENT_TRIES = 56
 # Queue rank of an evenly spread placement: after every opening at a crowded place.
 SPREAD_RANK = 1000
@@ -486,6 +488,7 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
     def sites_of(placement):
         return int(-(-round(placement.width, 3) // f.site))
 
+    side_gap = pin_shift(tech)
     order = itertools.count()   # breaks ties in the queue, first pushed first
     queue = [(sites_of(p), k, 0, next(order), p, False) for k, p in enumerate(placements[:M1_PLACEMENTS])]
     queue += [(math.inf, k, 0, next(order), p, True) for k, p in enumerate(placements)]
@@ -518,7 +521,7 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
             evener = spread(placement, f.site)
             heapq.heappush(queue, (SPREAD_RANK + sites_of(evener), k, opened + 1, next(order), evener, False))
             try:
-                wider = widen(placement, hotspots, f.site, pin_shift(tech))
+                wider = widen(placement, hotspots, f.site, side_gap)
             except RoutingError:
                 continue
             heapq.heappush(queue, (sites_of(wider), k, opened + 1, next(order), wider, False))
@@ -553,11 +556,11 @@ def _synthesize_large(cell: Cell, tech: Tech, out_gds: Path, log=print) -> Layou
         sites = int(-(-round(placement.width, 3) // f.site))
         geo = Geometry(placement, tech, round(sites * f.site, 3), supply_contacts=1)
         xs, ys = _grid(geo, tech, LARGE_COLUMN_GAP)
+        router = _router(geo, tech, xs, ys, cell)
+        router.allow_metal2 = True
         log(f"  {cell.name}: {sites} sites, routing {len(geo.p.columns)} columns")
+        pool_router = PoolRouter(router, _requests(geo, cell, xs, ys))
         try:
-            router = _router(geo, tech, xs, ys, cell)
-            router.allow_metal2 = True
-            pool_router = PoolRouter(router, _requests(geo, cell, xs, ys))
             routed = pool_router.solve(log=log)
         except RoutingError as e:
             tried.append(f"{sites} sites: {e}")
