@@ -1,10 +1,19 @@
-"""Building the library's layouts: every cell through both engines, each
-result through the kit's DRC and LVS, the smallest clean one kept.
+"""Building the library's layouts: every cell through both engines, the
+smallest clean result kept.
 
-Cells run in parallel (one process per cell); inside a cell the steps are
-sequential.  Each candidate is written under build/gds/<engine>/ and the
-chosen one is copied to build/gds/<cell>.gds only once it is clean, so a
-failed build leaves no half-made library GDS behind.
+A candidate is clean when it keeps the frame rule at the sides, offers every
+pin a Via1 landing on the block router's tracks, matches its CDL in the kit's
+LVS and has no marker in the kit's DRC.  The kit's checks run only where they
+decide: on the candidates in their order of preference (fewest sites, then
+the engine listed first) until one passes, so a candidate that could not be
+kept is never checked.  Cells are laid out in parallel (one process per
+cell, with its LVS); the kit's DRC then runs once on an array of every
+cell's preferred candidate, so that the deck's start-up is paid once, and a
+cell whose candidate fails goes on with its next one in another round.
+
+Each candidate is written under build/gds/<engine>/ and the chosen one is
+copied to build/gds/<cell>.gds only once it is clean, so a failed build
+leaves no half-made library GDS behind.
 
 The clock is read here for the report only: the engines decide by counts,
 so the same cells come out whatever the number of processes or the load.
@@ -20,6 +29,8 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
+
+import klayout.db as db
 
 from budl import checks, netlist, template
 from budl import tech as techmod
@@ -77,8 +88,10 @@ def cdl_path(cell: str, root: Path = ROOT) -> Path:
 
 
 def _try_engine(engine, cell: netlist.Cell, tech, build: Path) -> Candidate:
+    """The engine's layout and the checks that need no kit run: the frame
+    rule at the sides and the pins' Via1 landings."""
     cand = Candidate(engine.NAME)
-    gds = build / "gds" / engine.NAME / f"{cell.name}.gds"
+    gds = _candidate_gds(build, engine.NAME, cell.name)
     start = time.monotonic()
     try:
         result = engine.synthesize(cell, tech, gds)
@@ -96,68 +109,143 @@ def _try_engine(engine, cell: netlist.Cell, tech, build: Path) -> Candidate:
     cand.side_problems += [f"{cell.name}: pin {p} Metal1 within {d} um of a side "
                            f"(at least {template.pin_side_clearance(tech)})"
                            for p, d in sorted(lef.pins_near_sides(macro, tech).items())]
-    drc = checks.run_drc(gds, cell.name, build / "drc" / engine.NAME / cell.name)
-    cand.drc_errors, cand.drc_rules = drc.total, dict(drc.counts)
-    lvs = checks.run_lvs(gds, cell.path, cell.name, build / "lvs" / engine.NAME / cell.name)
-    cand.lvs_match = lvs.match
-    if not lvs.match:
-        cand.problem = "; ".join(lvs.reasons[:3])
-    elif drc.total:
-        cand.problem = ", ".join(f"{k}:{v}" for k, v in sorted(drc.counts.items()))
-    elif cand.side_problems:
+    if cand.side_problems:
         cand.problem = "; ".join(cand.side_problems[:2])
     elif cand.pins_off_track:
         cand.problem = f"pins on no Metal1 x-track: {', '.join(cand.pins_off_track)}"
     return cand
 
 
-def build_cell(name: str, build: Path, root: Path = ROOT) -> CellBuild:
+def _candidate_gds(build: Path, engine: str, cell: str) -> Path:
+    return build / "gds" / engine / f"{cell}.gds"
+
+
+def _preference(candidates: list[Candidate]) -> list[Candidate]:
+    """The candidates the kit's checks may still pass, in the order they are
+    tried: fewest sites first, then the engine listed first."""
+    names = [e.NAME for e in ENGINES]
+    open_ = [c for c in candidates if c.sites is not None and not c.side_problems and not c.pins_off_track
+             and c.drc_errors in (None, 0) and c.lvs_match is not False]
+    return sorted(open_, key=lambda c: (c.sites, names.index(c.engine)))
+
+
+def _lvs(cand: Candidate, cell: netlist.Cell, build: Path) -> bool:
+    lvs = checks.run_lvs(_candidate_gds(build, cand.engine, cell.name), cell.path, cell.name,
+                         build / "lvs" / cand.engine / cell.name)
+    cand.lvs_match = lvs.match
+    if not lvs.match:
+        cand.problem = "; ".join(lvs.reasons[:3])
+    return lvs.match
+
+
+def _lvs_next(result: CellBuild, cell: netlist.Cell, build: Path) -> Candidate | None:
+    """LVS of the candidates in their order of preference, up to the first
+    that matches: that one goes to DRC (None when none is left)."""
+    for cand in _preference(result.candidates):
+        if cand.lvs_match or _lvs(cand, cell, build):
+            return cand
+    return None
+
+
+def lay_out_cell(name: str, build: Path, root: Path = ROOT) -> tuple[CellBuild, str | None]:
+    """Both engines on one cell and the checks of one process: the sides, the
+    pins, and LVS up to the preferred candidate that matches.  Returns the
+    record and that candidate's engine (None: no candidate left)."""
     start = time.time()
     tech = techmod.load()
     cell = netlist.read(cdl_path(name, root), name)
-    candidates = [_try_engine(engine, cell, tech, build) for engine in ENGINES]
-    result = CellBuild(name, candidates, seconds=round(time.time() - start, 1))
-    clean = [c for c in candidates if c.clean]
-    if clean:
-        # Smallest clean layout; on a tie, the engine listed first.
-        best = min(clean, key=lambda c: (c.sites, [e.NAME for e in ENGINES].index(c.engine)))
-        final = build / "gds" / f"{name}.gds"
-        tmp = final.with_suffix(".tmp")
-        shutil.copyfile(build / "gds" / best.engine / f"{name}.gds", tmp)
-        tmp.replace(final)
-        f = tech.template
-        result.chosen, result.sites = best.engine, best.sites
-        result.area_um2 = round(best.sites * f["site_width"] * f["cell_height"], 3)
-    return result
+    result = CellBuild(name, [_try_engine(engine, cell, tech, build) for engine in ENGINES])
+    cand = _lvs_next(result, cell, build)
+    result.seconds = round(time.time() - start, 1)
+    return result, cand.engine if cand else None
+
+
+def _drc_round(build: Path, tried: dict[str, str], round_no: int) -> dict[str, dict[str, int]]:
+    """Kit DRC of one candidate per cell (tried: cell -> engine), all in one
+    array (the deck's start-up paid once): rule counts per cell.  A marker
+    that lies in no cell fails the round, as it cannot be charged to one."""
+    run_dir = build / "drc" / f"candidates-{round_no}"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sources = {cell: checks.read_layout(_candidate_gds(build, engine, cell)) for cell, engine in tried.items()}
+    merged = db.Layout()
+    merged.dbu = min(source.dbu for source in sources.values())
+    for cell, source in sources.items():
+        merged.create_cell(cell).copy_tree(checks.find_cell(source, cell, _candidate_gds(build, tried[cell], cell)))
+    gds = run_dir / "candidates.gds"
+    merged.write(str(gds))
+    drc = checks.run_drc(gds, list(tried), run_dir)
+    outside = drc.per_cell.get(checks.OUTSIDE_CELLS)
+    if outside:
+        raise checks.CheckError(f"{drc.lyrdb}: DRC markers in no candidate cell: {outside}")
+    return {cell: drc.errors(cell) for cell in tried}
+
+
+def _keep(result: CellBuild, cand: Candidate, build: Path, tech) -> None:
+    """Copy the clean candidate to build/gds/<cell>.gds, whole or not at all."""
+    final = build / "gds" / f"{result.cell}.gds"
+    tmp = final.with_suffix(".tmp")
+    shutil.copyfile(_candidate_gds(build, cand.engine, result.cell), tmp)
+    tmp.replace(final)
+    f = tech.template
+    result.chosen, result.sites = cand.engine, cand.sites
+    result.area_um2 = round(cand.sites * f["site_width"] * f["cell_height"], 3)
 
 
 def build_cells(names: list[str], build: Path, jobs: int, root: Path = ROOT) -> list[CellBuild]:
+    """Every cell laid out (one process per cell, with its LVS), then the kit's
+    DRC on the preferred candidate of every cell at once; a cell whose
+    candidate fails goes on with its next one, round by round."""
     build.mkdir(parents=True, exist_ok=True)
-    results = []
-    print(f"building {len(names)} cells on {jobs} processes", flush=True)
+    tech = techmod.load()
+    results: dict[str, CellBuild] = {}
+    tried: dict[str, str] = {}
+    print(f"laying out {len(names)} cells on {jobs} processes", flush=True)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(build_cell, n, build, root): n for n in names}
+        futures = {pool.submit(lay_out_cell, n, build, root): n for n in names}
         for k, fut in enumerate(as_completed(futures), 1):
             name = futures[fut]
+            engine = None
             try:
-                res = fut.result()
+                res, engine = fut.result()
             except EngineHang as exc:
                 res = CellBuild(name, [Candidate(exc.engine, problem=exc.reason)])
             except Exception as exc:  # a crash in one cell must not hide the others
                 traceback.print_exc()
                 res = CellBuild(name, [Candidate("?", problem=f"crashed: {exc}")])
-            results.append(res)
-            status = f"{res.chosen} {res.sites} sites" if res.chosen else "FAILED"
+            results[name] = res
+            if engine:
+                tried[name] = engine
+            status = f"{engine} candidate to DRC" if engine else "FAILED"
             print(f"[{k}/{len(names)}] {name}: {status} ({res.seconds} s)", flush=True)
-    results.sort(key=lambda r: r.cell)
+    round_no = 0
+    while tried:
+        tried = dict(sorted(tried.items()))   # the array in a fixed order, however the processes finished
+        round_no += 1
+        print(f"DRC round {round_no}: {len(tried)} candidate(s)", flush=True)
+        counts = _drc_round(build, tried, round_no)
+        retry = {}
+        for cell, engine in tried.items():
+            res = results[cell]
+            cand = next(c for c in res.candidates if c.engine == engine)
+            cand.drc_rules = dict(counts[cell])
+            cand.drc_errors = sum(cand.drc_rules.values())
+            if cand.clean:
+                _keep(res, cand, build, tech)
+                continue
+            cand.problem = ", ".join(f"{k}:{v}" for k, v in sorted(cand.drc_rules.items()))
+            nxt = _lvs_next(res, netlist.read(cdl_path(cell, root), cell), build)
+            if nxt:
+                retry[cell] = nxt.engine
+        tried = retry
+    ordered = [results[n] for n in sorted(results)]
     # Cells built before and not rebuilt now keep their record.
     record = build / "cells.json"
     kept = [c for c in (json.loads(record.read_text()) if record.is_file() else []) if c["cell"] not in names]
-    rows = sorted(kept + [asdict(r) for r in results], key=lambda c: c["cell"])
+    rows = sorted(kept + [asdict(r) for r in ordered], key=lambda c: c["cell"])
     tmp = record.with_suffix(".tmp")
     tmp.write_text(json.dumps(rows, indent=1))
     tmp.replace(record)
-    return results
+    return ordered
 
 
 def table(results: list[CellBuild]) -> str:
@@ -173,8 +261,9 @@ def table(results: list[CellBuild]) -> str:
                 why = c.problem.split("ERROR:")[-1].strip() if c else ""
                 cols.append(f"failed: {why[:70]}")
             else:
-                lvs = "match" if c.lvs_match else "MISMATCH"
-                cols.append(f"{c.sites} / {c.drc_errors} / {len(c.side_problems)} / {len(c.pins_off_track)} / {lvs} / "
+                drc = "-" if c.drc_errors is None else c.drc_errors
+                lvs = {None: "-", True: "match", False: "MISMATCH"}[c.lvs_match]
+                cols.append(f"{c.sites} / {drc} / {len(c.side_problems)} / {len(c.pins_off_track)} / {lvs} / "
                             f"{c.seconds}")
         lines.append(f"| {r.cell} | {r.chosen or 'NONE'} | {r.sites or '-'} | {r.area_um2 or '-'} | "
                      + " | ".join(cols) + " |")

@@ -59,10 +59,7 @@ class PoolRouter:
 
     # -- branches ------------------------------------------------------------
     def _legal(self, net, step) -> bool:
-        key = (net, step)
-        if key not in self.r.hard:
-            self.r.hard[key] = self.r._hard_ok(net, step)
-        return self.r.hard[key]
+        return self.r.legal(net, step)
 
     def branches(self, net: str, nodes: tuple, i: int, row: int) -> dict:
         """Ways from a terminal to Metal1 on `row`, by landing column: the
@@ -263,7 +260,7 @@ class PoolRouter:
         RoutingError when SWEEPS sweeps end with clashes left."""
         r = self.r
         pool: dict = {}
-        r.marks, r.steps = {}, {}
+        r.clear_routes()
         for req in self.requests:
             pool[req.name] = {tuple(steps): cost for cost, steps in self.candidates(req)}
             alone = self._reroute(req, None)
@@ -312,12 +309,12 @@ class PoolRouter:
             for a, b, step in clashes:
                 hotspots.append(r._step_x(step))
                 for st in [step] + [o for o, _ in r._crowded(step)]:
-                    r.history[st] = r.history.get(st, 0.0) + HISTORY_COST
+                    r.add_history(st, HISTORY_COST)
         raise RoutingError("no plan without clashes", hotspots)
 
     def _lay(self, routes: dict) -> None:
         """Make `routes` the router's current routes (and marks)."""
-        self.r.marks, self.r.steps = {}, {}
+        self.r.clear_routes()
         for net, steps in routes.items():
             self.r._add_steps(net, list(steps))
 
@@ -373,27 +370,33 @@ class PoolRouter:
                     users.setdefault(step, {}).setdefault(net, []).append(v)
             model.AddExactlyOne(v for v, _, _ in vs)
             choice[net] = vs
-        occupied = {}
+        not_occupied = {}      # (net, step) -> the literal "net does not use step"
         for step, nets in users.items():
             for net, vs in nets.items():
                 o = model.NewBoolVar("")
                 for v in vs:
                     model.AddImplication(v, o)
-                occupied[(net, step)] = o
+                not_occupied[(net, step)] = -o.Index() - 1   # a negated literal in the model's proto
         clash: dict = {}       # frozenset of two nets -> their clash variable
+        clash_literal: dict = {}
+        proto = model.Proto()
 
         def forbid(a, sa, b, sb):
             key = frozenset((a, b))
             if key not in clash:
                 clash[key] = model.NewBoolVar("")
-            model.AddBoolOr([occupied[(a, sa)].Not(), occupied[(b, sb)].Not(), clash[key]])
+                clash_literal[key] = clash[key].Index()
+            # AddBoolOr's constraint, written into the proto directly: the
+            # model is the same, and the flip-flops add hundreds of thousands.
+            proto.constraints.add().bool_or.literals.extend(
+                (not_occupied[(a, sa)], not_occupied[(b, sb)], clash_literal[key]))
 
         seen = set()
         for step, nets in users.items():
             for a, b in itertools.combinations(nets, 2):
                 forbid(a, step, b, step)
             for other, _ in self.r._crowded(step):
-                pair = (step, other) if repr(step) < repr(other) else (other, step)
+                pair = frozenset((step, other))
                 if other not in users or pair in seen:
                     continue
                 seen.add(pair)

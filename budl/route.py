@@ -18,6 +18,13 @@ path may run through other nets' wires at a high price, and the nets it
 displaces go back in the queue, up to a limit of retries per net.  That
 limit bounds the search (every rip-up counts against the net that failed):
 no clock decides when it ends.
+
+Steps and nodes have integer ids; the tables that depend only on the grid
+and the fixed geometry (every step's shapes, which steps crowd which, which
+steps the fixed geometry forbids to which net) are made once per router and
+serve every net order tried on a placement.  The cheapest-path search, the
+marks of routed nets and the tables run compiled (budl.route_kernels); the
+plan (which net, which order, rip-up) stays here.
 """
 from __future__ import annotations
 
@@ -27,6 +34,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from budl import route_kernels as kernels
+from budl.route_kernels import N_BLOCKS
 from budl.tech import Tech
 
 POLY, M1, M2 = 0, 1, 2
@@ -38,6 +47,10 @@ CONT, VIA1 = "Cont", "Via1"
 DIFF_CONT = "DiffCont"   # a Cont from a source/drain to Metal1, drawn on Cont
 CUT_LAYERS = {CONT: (POLY, M1), VIA1: (M1, M2), DIFF_CONT: (ACTIV, M1)}
 PIN_NODE = ("pin", -1, -1)  # the virtual node every pin pad leads to
+# Shape keys (routing layers and cuts) and their codes in budl.route_kernels.
+SHAPE_KEYS = (POLY, M1, M2, CONT, VIA1)
+KEY_CODES = {key: code for code, key in enumerate(SHAPE_KEYS)}
+CUT_BLOCKS = {CONT: kernels.CONT_BLOCK, VIA1: kernels.VIA1_BLOCK, DIFF_CONT: kernels.DIFF_BLOCK}
 
 
 @dataclass
@@ -97,38 +110,6 @@ def _rect(x: float, y: float, half_w: float, half_h: float) -> tuple:
     return (round(x - half_w, 4), round(y - half_h, 4), round(x + half_w, 4), round(y + half_h, 4))
 
 
-class ShapeSet:
-    """Rectangles of one layer with their nets, for spacing queries."""
-
-    def __init__(self):
-        self.rects: list[tuple] = []
-        self.nets: list = []
-        self._array = None
-
-    def add(self, rect: tuple, net) -> None:
-        self.rects.append(rect)
-        self.nets.append(net)
-        self._array = None
-
-    def remove_net(self, net) -> None:
-        keep = [k for k, n in enumerate(self.nets) if n != net]
-        self.rects = [self.rects[k] for k in keep]
-        self.nets = [self.nets[k] for k in keep]
-        self._array = None
-
-    def near(self, rect: tuple, space: float) -> set:
-        """Nets of the shapes closer than `space` to rect (None = obstacle)."""
-        if not self.rects:
-            return set()
-        if self._array is None:
-            self._array = (np.array(self.rects), np.array(self.nets, dtype=object))
-        rects, nets = self._array
-        dx = np.maximum(0.0, np.maximum(rects[:, 0] - rect[2], rect[0] - rects[:, 2]))
-        dy = np.maximum(0.0, np.maximum(rects[:, 1] - rect[3], rect[1] - rects[:, 3]))
-        close = np.hypot(dx, dy) < space - 1e-6
-        return set(nets[close]) if close.any() else set()
-
-
 @dataclass
 class Terminal:
     """Grid nodes where a net can be joined (e.g. a contact stub, a gate end)."""
@@ -159,56 +140,144 @@ class RoutingError(Exception):
         self.hotspots = hotspots or []
 
 
+class Grid:
+    """A router's step tables, as arrays for budl.route_kernels: every step's
+    shapes, which steps each one crowds, and what the fixed geometry
+    forbids.  They depend on the grid and the fixed geometry alone, so one
+    set serves every net order tried on a placement."""
+
+    def __init__(self, router: "Router"):
+        r = router
+        n_steps = N_BLOCKS * r._p
+        rects, keys, owners = [], [], []
+        first = np.zeros(n_steps, np.int64)
+        count = np.zeros(n_steps, np.int64)
+        valid = np.zeros(n_steps, np.bool_)
+        off_column = np.zeros(n_steps, np.bool_)
+        self.off_pin_side = np.zeros(n_steps, np.bool_)
+        side = r.pin_side
+        self.step_by_id: list = [None] * n_steps
+        for step in r._all_steps():
+            sid = r.step_id(step)
+            self.step_by_id[sid] = step
+            shapes = r._shapes(step)
+            first[sid], count[sid], valid[sid] = len(rects), len(shapes), True
+            for key, rect in shapes:
+                rects.append(rect)
+                keys.append(KEY_CODES[key])
+                owners.append(sid)
+            if step[0] == "pin" and r.pin_columns is not None and step[1] not in r.pin_columns:
+                off_column[sid] = True
+            if side is not None and any(key == M1 and (rect[0] < side[1] - 1e-6 or rect[2] > side[2] + 1e-6)
+                                        for key, rect in shapes):
+                self.off_pin_side[sid] = True
+        rects = np.array(rects, np.float64)
+        keys = np.array(keys, np.int64)
+        owners = np.array(owners, np.int64)
+        self.space = np.array([r._space(key) for key in SHAPE_KEYS])
+        self.is_cut = np.array([key in (CONT, VIA1) for key in SHAPE_KEYS], np.int8)
+        self.rects, self.keys, self.owners, self.first, self.count = rects, keys, owners, first, count
+        self.windows = kernels.key_windows(rects, keys)
+        self.crowds: dict = {}     # step id -> (other step ids, is_cut), made when first asked
+        self.crowded_steps: dict = {}   # the same as step tuples, for budl.pool_route
+        fixed = [(rect, KEY_CODES[key], net) for key in SHAPE_KEYS for rect, net in r.fixed[key]]
+        self.fixed_net_ids: dict = {}
+        for _, _, net in fixed:
+            self.fixed_net_ids.setdefault(net, len(self.fixed_net_ids))
+        diff = kernels.DIFF_BLOCK * r._p
+        bad, self.near = kernels.fixed_clashes(
+            rects, keys, owners, n_steps, diff, diff + r._p,
+            np.array([f[0] for f in fixed], np.float64).reshape(-1, 4), np.array([f[1] for f in fixed], np.int64),
+            np.array([self.fixed_net_ids[f[2]] for f in fixed], np.int64), max(1, len(self.fixed_net_ids)),
+            self.space, self.is_cut, np.array(r.activ, np.float64).reshape(-1, 4),
+            r.rules.cont_to_activ, r.rules.poly_to_activ)
+        self.allowed = valid & ~bad & ~off_column
+        self.legal: dict = {}      # net -> legal[step id]
+        self.xs = np.array(r.xs, np.float64)
+        self.ys = np.array(r.ys, np.float64)
+        self.layer_cost = np.array([r.COST[POLY], r.COST[M1], r.COST[M2], 0.0])
+        self.diff_net = np.full(r._p, -1, np.int64)
+        for (i, j), net in r.diff_nodes.items():
+            self.diff_net[i * r._rows + j] = r._net_id(net)
+
+    def crowd(self, sids) -> list:
+        """(other step ids, is_cut) of each step id: the steps its shapes come too close to."""
+        missing = np.array(sorted({s for s in sids if s not in self.crowds}), np.int64)
+        if len(missing):
+            ptr, other, cut = kernels.crowd_of(missing, self.rects, self.keys, self.owners, self.first, self.count,
+                                               self.space, self.is_cut, *self.windows)
+            for q, s in enumerate(missing):
+                self.crowds[int(s)] = (other[ptr[q]:ptr[q + 1]], cut[ptr[q]:ptr[q + 1]])
+        return [self.crowds[s] for s in sids]
+
+
 class Router:
     COST = {POLY: 3.0, M1: 1.0, M2: 8.0}
     CUT_COST = {CONT: 1.5, VIA1: 12.0, DIFF_CONT: 1.0}
     RETRIES = 4
-    REACH = 0.6  # um: no step shape reaches further than this from its nodes, spacing included
     PIN_COST = 2.0
     RIP_COST = 25.0
 
     def __init__(self, tech: Tech, xs: list[float], ys: list[float], rules: Rules | None = None):
         self.rules = rules or Rules.from_tech(tech)
         self.xs, self.ys = xs, ys
+        self._cols, self._rows = len(xs), len(ys)
+        self._p = self._cols * self._rows
         # Fixed geometry is a hard obstacle; routed geometry can be negotiated.
-        self.fixed = {POLY: ShapeSet(), M1: ShapeSet(), M2: ShapeSet(), CONT: ShapeSet(), VIA1: ShapeSet()}
-        # Routed geometry is kept as marks: step -> {(net, is_cut): count} of
-        # the routed shapes that step would crowd.
-        self.marks: dict = {}
+        self.fixed = {key: [] for key in SHAPE_KEYS}   # key -> [(rect, net)]
+        self.activ: list[tuple] = []
         self._shape_cache: dict = {}
-        self._crowd_cache: dict = {}
-        self._index = None
-        self.activ = ShapeSet()
-        self.allow_metal2 = False
-        self.steps: dict = {}      # net -> list of steps
-        self.hard: dict = {}       # step -> legal against the fixed geometry
-        self.needs_pin = False
         self.diff_nodes: dict = {}  # (i, j) -> net of the diffusion a contact there lands on
-        # Columns a pin pad may be centred on (the block router's Via1 tracks); None: any.
-        self.pin_columns: set | None = None
-        # (nets, lowest x, highest x) of Metal1 a pin's net may draw; None: no limit.
-        self.pin_side: tuple | None = None
+        self._pin_columns: set | None = None
+        self._pin_side: tuple | None = None
+        self._grid = None           # the step tables, made when the first search needs them
+        self._net_ids: dict = {}
+        self._net_names: list = []
+        self._counts = np.zeros((N_BLOCKS * self._p, 8, 2), np.int32)
+        self.allow_metal2 = False
+        self.needs_pin = False
+        self.steps: dict = {}      # net -> list of steps
         # Extra cost of steps that stayed contested (negotiated congestion).
-        self.history: dict = {}
+        self._history = np.zeros(N_BLOCKS * self._p)
         self.pin_half = _pin_half(self.rules)
 
     @staticmethod
     def pin_pad_half_width(tech: Tech) -> float:
         return _pin_half(Rules.from_tech(tech))[0]
 
-    # -- fixed geometry -------------------------------------------------
+    # -- fixed geometry (any change drops the step tables) -----------------
     def add_fixed(self, layer: int, rect: tuple, net: str | None) -> None:
-        self.fixed[layer].add(tuple(round(v, 4) for v in rect), net)
+        self.fixed[layer].append((tuple(round(v, 4) for v in rect), net))
+        self._grid = None
 
     def add_fixed_cut(self, cut: str, x: float, y: float, net: str) -> None:
         a = self.rules.cut[cut] / 2
-        self.fixed[cut].add(_rect(x, y, a, a), net)
+        self.fixed[cut].append((_rect(x, y, a, a), net))
+        self._grid = None
 
     def add_diffusion_node(self, i: int, j: int, net: str) -> None:
         self.diff_nodes[(i, j)] = net
+        self._net_id(net)
+        self._grid = None
 
     def add_activ(self, rect: tuple) -> None:
-        self.activ.add(tuple(round(v, 4) for v in rect), None)
+        self.activ.append(tuple(round(v, 4) for v in rect))
+        self._grid = None
+
+    @property
+    def pin_columns(self) -> set | None:
+        """Columns a pin pad may be centred on (the block router's Via1 tracks); None: any."""
+        return self._pin_columns
+
+    @pin_columns.setter
+    def pin_columns(self, columns: set | None) -> None:
+        self._pin_columns = columns
+        self._grid = None
+
+    @property
+    def pin_side(self) -> tuple | None:
+        """(nets, lowest x, highest x) of Metal1 a pin's net may draw; None: no limit."""
+        return self._pin_side
 
     def keep_clear_of_sides(self, width: float, clearance: dict) -> None:
         """Obstacles beyond x = 0 and x = width, placed so that no routed
@@ -216,14 +285,35 @@ class Router:
         far = 1e3
         for key, clear in clearance.items():
             out = round(clear - self._space(key), 4)   # the obstacle's edge, outside the cell
-            self.fixed[key].add((-far, -far, out, far), None)
-            self.fixed[key].add((round(width - out, 4), -far, far, far), None)
+            self.fixed[key].append(((-far, -far, out, far), None))
+            self.fixed[key].append(((round(width - out, 4), -far, far, far), None))
+        self._grid = None
 
     def keep_pins_clear_of_sides(self, width: float, clearance: float, nets) -> None:
         """No Metal1 of the named nets (the cell's pins) nearer a side than clearance um."""
-        self.pin_side = (frozenset(nets), round(clearance, 4), round(width - clearance, 4))
+        self._pin_side = (frozenset(nets), round(clearance, 4), round(width - clearance, 4))
+        self._grid = None
 
-    # -- geometry of steps ------------------------------------------------
+    # -- steps, their ids and shapes ----------------------------------------
+    def step_id(self, step) -> int:
+        rows, p = self._rows, self._p
+        if step[0] == "edge":
+            _, layer, (i, j), (i2, j2) = step
+            block = (kernels.H_EDGE if j == j2 else kernels.V_EDGE) + layer
+        elif step[0] == "cut":
+            _, cut, i, j = step
+            block = CUT_BLOCKS[cut]
+        else:
+            _, i, j = step
+            block = kernels.PIN_BLOCK
+        return block * p + i * rows + j
+
+    def _node_id(self, node) -> int:
+        if node == PIN_NODE:
+            return 4 * self._p
+        layer, i, j = node
+        return layer * self._p + i * self._rows + j
+
     def _edge_rect(self, layer, a, b):
         h = self.rules.width[layer] / 2
         (i1, j1), (i2, j2) = a, b
@@ -265,160 +355,130 @@ class Router:
     def _space(self, key):
         return self.rules.cut_space[key] if key in (CONT, VIA1) else self.rules.space[key]
 
-    def _hard_ok(self, net, step) -> bool:
-        if step[0] == "pin" and self.pin_columns is not None and step[1] not in self.pin_columns:
-            return False
-        if self.pin_side is not None and net in self.pin_side[0]:
-            _, lo, hi = self.pin_side
-            if any(key == M1 and (rect[0] < lo - 1e-6 or rect[2] > hi + 1e-6) for key, rect in self._shapes(step)):
-                return False
-        for key, rect in self._shapes(step):
-            space = self._space(key)
-            near = self.fixed[key].near(rect, space)
-            if key in (CONT, VIA1):
-                # Cuts keep their spacing from every cut, of any net,
-                # unless it is the very same cut.
-                if any(r != rect for r, n in zip(self.fixed[key].rects, self.fixed[key].nets)
-                       if n in near and _overlap_or_close(r, rect, space)):
-                    return False
-                if key == CONT and step[1] != DIFF_CONT:
-                    if self.activ.near(rect, self.rules.cont_to_activ):
-                        return False
-            elif near - {net}:
-                return False
-            if key == POLY and self.activ.near(rect, self.rules.poly_to_activ):
-                return False
-        return True
+    def _all_steps(self) -> list:
+        """Every step of the grid, in the order their shapes are indexed."""
+        steps = []
+        for i in range(self._cols):
+            for j in range(self._rows):
+                steps += [("cut", CONT, i, j), ("cut", VIA1, i, j), ("pin", i, j)]
+                if (i, j) in self.diff_nodes:
+                    steps.append(("cut", DIFF_CONT, i, j))
+                for layer in (POLY, M1, M2):
+                    if i + 1 < self._cols:
+                        steps.append(("edge", layer, (i, j), (i + 1, j)))
+                    if j + 1 < self._rows:
+                        steps.append(("edge", layer, (i, j), (i, j + 1)))
+        return steps
+
+    def _tables(self) -> "Grid":
+        """The step tables: shapes, which steps crowd which, and which steps
+        the fixed geometry forbids (per net, made when a net first asks)."""
+        if self._grid is None:
+            self._grid = Grid(self)
+        return self._grid
+
+    # -- legality against the fixed geometry ---------------------------------
+    def legal_table(self, net) -> np.ndarray:
+        """legal[step id]: the step keeps its spacing from every fixed shape of
+        another net (and from every fixed cut), stays off Activ where it
+        must, puts a pin only on a pin column, and keeps a pin's Metal1 clear
+        of the sides."""
+        grid = self._tables()
+        table = grid.legal.get(net)
+        if table is None:
+            near_other = grid.near.sum(axis=1)
+            own = grid.fixed_net_ids.get(net)
+            if own is not None:
+                near_other = near_other - grid.near[:, own]
+            table = grid.allowed & (near_other == 0)
+            if self._pin_side is not None and net in self._pin_side[0]:
+                table &= ~grid.off_pin_side
+            grid.legal[net] = table
+        return table
+
+    def legal(self, net, step) -> bool:
+        return bool(self.legal_table(net)[self.step_id(step)])
+
+    # -- routed geometry ------------------------------------------------------
+    def _net_id(self, net) -> int:
+        nid = self._net_ids.get(net)
+        if nid is None:
+            nid = self._net_ids[net] = len(self._net_names)
+            self._net_names.append(net)
+            if nid >= self._counts.shape[1]:
+                grown = np.zeros((self._counts.shape[0], 2 * self._counts.shape[1], 2), np.int32)
+                grown[:, :self._counts.shape[1]] = self._counts
+                self._counts = grown
+        return nid
+
+    def _crowded(self, step) -> list:
+        """(other step, is_cut) for every step whose shapes the shapes of
+        `step` come too close to.  It depends on the grid alone."""
+        grid = self._tables()
+        sid = self.step_id(step)
+        found = grid.crowded_steps.get(sid)
+        if found is None:
+            (other, cut), = grid.crowd([sid])
+            by_id = grid.step_by_id
+            found = grid.crowded_steps[sid] = [(by_id[o], c) for o, c in zip(other.tolist(), (cut != 0).tolist())]
+        return found
 
     def _conflicts(self, net, step) -> set:
         """Other nets whose routed shapes this step would come too close to
         (and this net's own cuts, which keep their spacing too)."""
-        marks = self.marks.get(step)
-        if not marks:
-            return set()
-        return {n for (n, is_cut), count in marks.items() if count and (n != net or is_cut)}
+        row = self._counts[self.step_id(step)]
+        own = self._net_ids.get(net)
+        return {name for k, name in enumerate(self._net_names)
+                if row[k, 1] or (k != own and row[k, 0])}
 
-    def _build_index(self):
-        """Every step of the grid, its shapes grouped by layer, for the
-        spacing queries of _mark."""
-        by_key: dict = {}
-        for i in range(len(self.xs)):
-            for j in range(len(self.ys)):
-                steps = [("cut", CONT, i, j), ("cut", VIA1, i, j), ("pin", i, j)]
-                if (i, j) in self.diff_nodes:
-                    steps.append(("cut", DIFF_CONT, i, j))
-                for layer in (POLY, M1, M2):
-                    if i + 1 < len(self.xs):
-                        steps.append(("edge", layer, (i, j), (i + 1, j)))
-                    if j + 1 < len(self.ys):
-                        steps.append(("edge", layer, (i, j), (i, j + 1)))
-                for step in steps:
-                    for key, rect in self._shapes(step):
-                        rects, owners = by_key.setdefault(key, ([], []))
-                        rects.append(rect)
-                        owners.append(step)
-        self._index = {k: (np.array(r), o) for k, (r, o) in by_key.items()}
+    def _mark(self, net, steps, sign):
+        nid = self._net_id(net)   # first: a new net may grow the table of marks
+        lists = self._tables().crowd([self.step_id(s) for s in steps])
+        if lists:
+            kernels.mark(self._counts, np.concatenate([o for o, _ in lists]), np.concatenate([c for _, c in lists]),
+                         nid, sign)
 
-    def _crowded(self, step) -> list:
-        """(other step, is_cut) for every step whose shapes the shapes of
-        `step` come too close to.  It depends on the grid alone, so it is
-        worked out once per step however often the step is laid and ripped."""
-        found = self._crowd_cache.get(step)
-        if found is not None:
-            return found
-        if self._index is None:
-            self._build_index()
-        found = []
-        for key, rect in self._shapes(step):
-            rects, owners = self._index[key]
-            space = self._space(key)
-            is_cut = key in (CONT, VIA1)
-            dx = np.maximum(0.0, np.maximum(rects[:, 0] - rect[2], rect[0] - rects[:, 2]))
-            dy = np.maximum(0.0, np.maximum(rects[:, 1] - rect[3], rect[1] - rects[:, 3]))
-            close = np.hypot(dx, dy) < space - 1e-6
-            if is_cut:
-                # A cut does not crowd the very same cut.
-                close &= ~np.all(rects == np.array(rect), axis=1)
-            found += [(owners[k], is_cut) for k in np.flatnonzero(close) if owners[k] != step]
-        self._crowd_cache[step] = found
-        return found
+    def add_history(self, step, amount: float) -> None:
+        self._history[self.step_id(step)] += amount
 
-    def _mark(self, net, step, sign):
-        """Record (or forget) which steps the shapes of `step` now crowd."""
-        for other, is_cut in self._crowded(step):
-            counts = self.marks.setdefault(other, {})
-            counts[(net, is_cut)] = counts.get((net, is_cut), 0) + sign
+    def clear_routes(self) -> None:
+        """Forget every routed step (the history stays)."""
+        self.steps = {}
+        self._counts[:] = 0
+
+    def reset(self) -> None:
+        """As new: no routes, no history; the step tables stay, as they depend
+        on the grid and the fixed geometry alone."""
+        self.clear_routes()
+        self._history[:] = 0.0
+        self.needs_pin = False
 
     # -- search -----------------------------------------------------------
-    def _neighbours(self, net, node):
-        layer, i, j = node
-        if layer == ACTIV:
-            yield (M1, i, j), self.CUT_COST[DIFF_CONT], ("cut", DIFF_CONT, i, j)
-            return
-        if layer == M1 and self.needs_pin:
-            yield PIN_NODE, self.PIN_COST, ("pin", i, j)
-        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            ni, nj = i + di, j + dj
-            if 0 <= ni < len(self.xs) and 0 <= nj < len(self.ys):
-                dist = abs(self.xs[ni] - self.xs[i]) + abs(self.ys[nj] - self.ys[j])
-                # Steps are canonical (lower node first) so they key the caches.
-                ends = ((i, j), (ni, nj)) if (i, j) < (ni, nj) else ((ni, nj), (i, j))
-                yield (layer, ni, nj), dist * self.COST[layer], ("edge", layer) + ends
-        if layer == POLY:
-            yield (M1, i, j), self.CUT_COST[CONT], ("cut", CONT, i, j)
-        elif layer == M1:
-            yield (POLY, i, j), self.CUT_COST[CONT], ("cut", CONT, i, j)
-            if self.diff_nodes.get((i, j)) == net:
-                yield (ACTIV, i, j), self.CUT_COST[DIFF_CONT], ("cut", DIFF_CONT, i, j)
-            if self.allow_metal2:
-                yield (M2, i, j), self.CUT_COST[VIA1], ("cut", VIA1, i, j)
-        else:
-            yield (M1, i, j), self.CUT_COST[VIA1], ("cut", VIA1, i, j)
-
     def _path(self, net, sources, targets, penalty):
         """Cheapest path; penalty None forbids crossing other nets' wires."""
-        hard = self.hard
-        best = {s: 0.0 for s in sources}
-        back: dict = {}
-        counter = itertools.count()
-        heap = [(0.0, next(counter), s) for s in sources]
-        heapq.heapify(heap)
-        while heap:
-            cost, _, node = heapq.heappop(heap)
-            if cost > best.get(node, np.inf):
-                continue
-            if node in targets:
-                steps = []
-                while node in back:
-                    node, step = back[node]
-                    steps.append(step)
-                return steps
-            for nb, c, step in self._neighbours(net, node):
-                if (net, step) not in hard:
-                    hard[(net, step)] = self._hard_ok(net, step)
-                if not hard[(net, step)]:
-                    continue
-                extra = self.history.get(step, 0.0)
-                clash = self._conflicts(net, step)
-                if clash:
-                    if penalty is None:
-                        continue
-                    extra = penalty * len(clash)
-                nc = cost + c + extra
-                if nc < best.get(nb, np.inf):
-                    best[nb] = nc
-                    back[nb] = (node, step)
-                    heapq.heappush(heap, (nc, next(counter), nb))
-        return None
+        nid = self._net_id(net)
+        grid = self._tables()
+        is_target = np.zeros(4 * self._p + 1, np.bool_)
+        is_target[[self._node_id(t) for t in targets]] = True
+        found = kernels.cheapest_path(
+            self._cols, self._rows, grid.xs, grid.ys, grid.layer_cost, self.CUT_COST[CONT], self.CUT_COST[VIA1],
+            self.CUT_COST[DIFF_CONT], self.PIN_COST, nid, self.needs_pin, self.allow_metal2, grid.diff_net,
+            self.legal_table(net), self._history, self._counts, len(self._net_names),
+            -1.0 if penalty is None else float(penalty),
+            np.fromiter((self._node_id(s) for s in sources), np.int64), is_target)
+        if len(found) and found[0] < 0:
+            return None
+        by_id = grid.step_by_id
+        return [by_id[s] for s in found.tolist()]
 
     def _add_steps(self, net, steps):
-        for step in steps:
-            self._mark(net, step, +1)
+        self._mark(net, steps, +1)
         self.steps.setdefault(net, []).extend(steps)
 
     def _rip_up(self, net):
-        for step in self.steps.pop(net, []):
-            self._mark(net, step, -1)
+        steps = self.steps.pop(net, [])
+        if steps:
+            self._mark(net, steps, -1)
 
     def _route_net(self, req: NetRequest, penalty: float | None) -> set:
         terminals = [set(t.nodes) for t in req.terminals if t.nodes]
@@ -514,12 +574,6 @@ class Router:
                         if k == M2 and net not in out.metal2_nets:
                             out.metal2_nets.append(net)
         return out
-
-
-def _overlap_or_close(a, b, space):
-    dx = max(0.0, b[0] - a[2], a[0] - b[2])
-    dy = max(0.0, b[1] - a[3], a[1] - b[3])
-    return (dx * dx + dy * dy) ** 0.5 < space - 1e-6
 
 
 def _nodes(steps):

@@ -49,3 +49,21 @@ def kit_copy(tmp_path):
         cell.write(str(out))
         return out
     return write
+
+
+def qmux_grid(placement: int, column_gap: float | None = None):
+    """(tech, cell, geometry, xs, ys) of budl_qmux_1's placement number
+    `placement` (from 0) on the native engine's grid: a cell small enough for
+    the router's tests to run in a second."""
+    from budl import netlist, template
+    from budl import tech as techmod
+    from budl.engines import native
+    from budl.place import place
+    tech = techmod.load()
+    cell = netlist.read(Path(__file__).resolve().parent.parent / "cells" / "budl_qmux_1" / "budl_qmux_1.cdl")
+    f = template.frame(tech)
+    chosen = place(cell, tech, {"n": f.n_top - f.n_bottom, "p": f.p_top - f.p_bottom})[placement]
+    sites = int(-(-round(chosen.width, 3) // f.site))
+    geo = native.Geometry(chosen, tech, round(sites * f.site, 3), 1)
+    xs, ys = native._grid(geo, tech, column_gap)
+    return tech, cell, geo, xs, ys

@@ -330,8 +330,10 @@ def route_placement(geo: Geometry, cell: Cell, tech: Tech, allow_m2: bool, log=p
     xs, ys = _grid(geo, tech)
     requests = _requests(geo, cell, xs, ys)
     hotspots = []
+    # One router for every order: its step tables depend on the placement alone.
+    router = _router(geo, tech, xs, ys, cell)
     for order in _orders(requests, xs, ORDERS_PER_PLACEMENT):
-        router = _router(geo, tech, xs, ys, cell)
+        router.reset()
         try:
             routed = router.route(order, allow_metal2=allow_m2)
         except RoutingError as e:

@@ -135,10 +135,10 @@ def test_router_keeps_routed_shapes_off_the_sides(tech):
     from budl.route import M1, Router
     router = Router(tech, [0.17, 0.195, 1.0], [1.0, 2.0])
     router.keep_clear_of_sides(1.92, {M1: template.edge_clearance(tech)["Metal1"]})
-    assert not router._hard_ok("A", ("pin", 0, 0))
-    assert router._hard_ok("A", ("pin", 1, 0))
+    assert not router.legal("A", ("pin", 0, 0))
+    assert router.legal("A", ("pin", 1, 0))
     router.pin_columns = {0, 2}
-    assert not router._hard_ok("A", ("pin", 1, 0)), "off the pin columns"
+    assert not router.legal("A", ("pin", 1, 0)), "off the pin columns"
 
 
 def test_router_keeps_pin_metal1_a_landing_away_from_the_sides(tech):
@@ -151,11 +151,11 @@ def test_router_keeps_pin_metal1_a_landing_away_from_the_sides(tech):
     router = Router(tech, xs, [1.0, 2.0])
     router.keep_pins_clear_of_sides(width, template.pin_side_clearance(tech), {"A"})
     edge = lambda i: ("edge", M1, (i, 0), (i, 1))
-    assert not router._hard_ok("A", edge(0))
-    assert router._hard_ok("A", edge(1))
-    assert router._hard_ok("x", edge(0)), "an inner net keeps only the frame rule"
-    assert router._hard_ok("A", edge(3))
-    assert not router._hard_ok("A", edge(4))
+    assert not router.legal("A", edge(0))
+    assert router.legal("A", edge(1))
+    assert router.legal("x", edge(0)), "an inner net keeps only the frame rule"
+    assert router.legal("A", edge(3))
+    assert not router.legal("A", edge(4))
 
 
 def test_widen_opens_the_crowded_gap(tech):

@@ -1,33 +1,22 @@
 """budl.pool_route, the router of flip-flop-sized cells, on budl_qmux_1 (small
 enough to run in a second): it routes without clashes, finds clashes when
 they are there, and its CP-SAT choice avoids them when the pool allows."""
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from budl import netlist, template
-from budl import tech as techmod
 from budl.engines import native
-from budl.place import place
 from budl.pool_route import PoolRouter
 from budl.route import M1, RoutingError
 
-QMUX = Path(__file__).resolve().parents[2] / "cells" / "budl_qmux_1" / "budl_qmux_1.cdl"
+from conftest import qmux_grid
 
 
 @pytest.fixture(scope="module")
 def setup():
-    tech = techmod.load()
-    cell = netlist.read(QMUX)
-    f = template.frame(tech)
     # The second placement: the first leaves the pins too little room from the sides
     # (template.pin_side_clearance) for a clash-free plan at its width.
-    placement = place(cell, tech, {"n": f.n_top - f.n_bottom, "p": f.p_top - f.p_bottom})[1]
-    sites = int(-(-round(placement.width, 3) // f.site))
-    geo = native.Geometry(placement, tech, round(sites * f.site, 3), 1)
-    xs, ys = native._grid(geo, tech, native.LARGE_COLUMN_GAP)
-    return tech, cell, geo, xs, ys
+    return qmux_grid(1, native.LARGE_COLUMN_GAP)
 
 
 def _pool_router(setup):

@@ -36,7 +36,7 @@ keeps no cache; Matplotlib, KLayout and Yosys keep their files under `build/`).
 No test is skipped: a test that needs a missing tool fails, naming it (`tests/unit/test_no_skips.py`
 keeps it so).
 
-Other targets: `make cells` (layouts, with DRC and LVS of every candidate), `make drc`
+Other targets: `make cells` (layouts; the kit's LVS and DRC on the candidates, smallest first, until one passes), `make drc`
 (every built cell, and the all-with-all abutment array: every cell beside every other and
 beside eight shipped cells, in R0 and MY, each row with its mirror in X sharing VDD,
 `reports/abutment.md`), `make lvs`, `make xor` (no cell equals a shipped cell), `make lib`
@@ -82,9 +82,10 @@ The package `budl/` has one job per module:
 | `netlist.py` | CDL reader; every error names file and line |
 | `place.py` | folding and beam-search placement of the pMOS and nMOS rows (diffusion sharing) |
 | `route.py` | grid router on GatPoly and Metal1 (Metal2 only as a last resort); source/drain contacts placed by the router; rip-up and reroute; pins as router terminals, each pad a Via1 landing centred on a Metal1 x-track of the platform (`make_tracks.tcl`); obstacles beyond the sides keep the frame rule |
+| `route_kernels.py` | the router's inner loops compiled with numba: the step tables (which steps crowd which, what the fixed geometry forbids), the marks of routed nets, the cheapest-path search |
 | `pool_route.py` | the router of flip-flop-sized cells: negotiated congestion over a pool of whole routes, the choice from the pool made by CP-SAT |
 | `engines/native.py`, `engines/lclayout_engine.py` | the two layout engines behind one interface |
-| `build.py` | both engines per cell, kit DRC and LVS of each result, the smallest clean one kept |
+| `build.py` | both engines per cell, the smallest clean result kept: kit LVS per cell, then kit DRC once on an array of every cell's preferred candidate |
 | `checks.py`, `extract.py` | kit DRC/LVS, XOR against the kit, Magic (or klayout-pex) extraction |
 | `abutment.py` | the all-with-all abutment array: sides of like shapes grouped, every pair of sides chained into rows, markers attributed to the cells they touch |
 | `spice.py`, `characterize.py`, `characterize_dynamic.py`, `sequential.py` | ngspice runner and NLDM characterisation |
