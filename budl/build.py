@@ -200,8 +200,10 @@ def build_cells(names: list[str], build: Path, jobs: int, root: Path = ROOT) -> 
     results: dict[str, CellBuild] = {}
     tried: dict[str, str] = {}
     print(f"laying out {len(names)} cells on {jobs} processes", flush=True)
+    # Largest first (by devices), so that no large cell starts last and runs alone.
+    by_size = sorted(names, key=lambda n: -len(netlist.read(cdl_path(n, root), n).devices))
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(lay_out_cell, n, build, root): n for n in names}
+        futures = {pool.submit(lay_out_cell, n, build, root): n for n in by_size}
         for k, fut in enumerate(as_completed(futures), 1):
             name = futures[fut]
             engine = None

@@ -16,6 +16,7 @@ from __future__ import annotations
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
@@ -124,12 +125,15 @@ def _cmd_drc(args) -> int:
 def _cmd_lvs(args) -> int:
     names = _built(args.cells)
     bad = []
-    for k, n in enumerate(names, 1):
-        res = checks.run_lvs(BUILD / "gds" / f"{n}.gds", build.cdl_path(n), n, BUILD / "lvs" / n)
-        print(f"[{k}/{len(names)}] {n}: {'match' if res.match else 'MISMATCH ' + '; '.join(res.reasons[:3])}",
-              flush=True)
-        if not res.match:
-            bad.append(n)
+    # One kit LVS process per cell, as many at once as there are cores.
+    with ThreadPoolExecutor(max_workers=build.default_jobs()) as pool:
+        runs = pool.map(lambda n: checks.run_lvs(BUILD / "gds" / f"{n}.gds", build.cdl_path(n), n, BUILD / "lvs" / n),
+                        names)
+        for k, (n, res) in enumerate(zip(names, runs), 1):
+            print(f"[{k}/{len(names)}] {n}: {'match' if res.match else 'MISMATCH ' + '; '.join(res.reasons[:3])}",
+                  flush=True)
+            if not res.match:
+                bad.append(n)
     print(f"LVS: {len(names) - len(bad)}/{len(names)} match")
     return 1 if bad else 0
 

@@ -51,6 +51,7 @@ PIN_NODE = ("pin", -1, -1)  # the virtual node every pin pad leads to
 SHAPE_KEYS = (POLY, M1, M2, CONT, VIA1)
 KEY_CODES = {key: code for code, key in enumerate(SHAPE_KEYS)}
 CUT_BLOCKS = {CONT: kernels.CONT_BLOCK, VIA1: kernels.VIA1_BLOCK, DIFF_CONT: kernels.DIFF_BLOCK}
+BLOCK_CUTS = {block: cut for cut, block in CUT_BLOCKS.items()}
 
 
 @dataclass
@@ -140,6 +141,61 @@ class RoutingError(Exception):
         self.hotspots = hotspots or []
 
 
+def _grid_shapes(r: "Router") -> tuple:
+    """Every step's shapes, in the order Router._shapes gives them, steps in
+    the order of the grid (node by node; at each node Cont, Via1, the pin, a
+    diffusion contact, then the edges to the right and up on each layer):
+    rects, key codes, owner step ids, and the ids of the pin steps.
+
+    Every coordinate is round(x +- half, 4) of one column or row, as
+    Router._make_shapes rounds it, taken from per-column and per-row tables,
+    so the arrays hold the very same numbers (cuts of one place compare
+    equal)."""
+    rules, xs, ys, cols, rows, p = r.rules, r.xs, r.ys, r._cols, r._rows, r._p
+    a_cont, a_via = rules.cut[CONT] / 2, rules.cut[VIA1] / 2
+
+    def half(pad):
+        return pad[0] / 2, pad[1] / 2
+
+    # (step block, [(key, half width, half height)]) of the steps centred on a node.
+    point_steps = [
+        (kernels.CONT_BLOCK, [(CONT, a_cont, a_cont), (POLY, *half(rules.pad[(CONT, POLY)])),
+                              (M1, *half(rules.pad[(CONT, M1)]))]),
+        (kernels.VIA1_BLOCK, [(VIA1, a_via, a_via), (M1, *half(rules.pad[(VIA1, M1)])),
+                              (M2, *half(rules.pad[(VIA1, M2)]))]),
+        (kernels.PIN_BLOCK, [(M1, *r.pin_half), (M2, *half(rules.pad[(VIA1, M2)]))]),
+        (kernels.DIFF_BLOCK, [(CONT, a_cont, a_cont), (M1, *half(rules.pad[(DIFF_CONT, M1)]))]),
+    ]
+    x_at = lambda h: (np.array([round(x - h, 4) for x in xs]), np.array([round(x + h, 4) for x in xs]))
+    y_at = lambda h: (np.array([round(y - h, 4) for y in ys]), np.array([round(y + h, 4) for y in ys]))
+    ii, jj = np.meshgrid(np.arange(cols), np.arange(rows), indexing="ij")
+    slots = []   # (rects (cols, rows, 4), key, block, present (cols, rows))
+    for block, shapes in point_steps:
+        present = np.ones((cols, rows), np.bool_)
+        if block == kernels.DIFF_BLOCK:
+            present[:] = False
+            for i, j in r.diff_nodes:
+                present[i, j] = True
+        for key, hw, hh in shapes:
+            (x1, x2), (y1, y2) = x_at(hw), y_at(hh)
+            slots.append((np.stack([x1[ii], y1[jj], x2[ii], y2[jj]], axis=-1), key, block, present))
+    last_i, last_j = np.minimum(ii + 1, cols - 1), np.minimum(jj + 1, rows - 1)
+    for layer in (POLY, M1, M2):
+        h = rules.width[layer] / 2
+        (x1, x2), (y1, y2) = x_at(h), y_at(h)
+        slots.append((np.stack([x1[ii], y1[jj], x2[last_i], y2[jj]], axis=-1), layer, kernels.H_EDGE + layer,
+                      ii + 1 < cols))
+        slots.append((np.stack([x1[ii], y1[jj], x2[ii], y2[last_j]], axis=-1), layer, kernels.V_EDGE + layer,
+                      jj + 1 < rows))
+    rects = np.stack([s[0] for s in slots], axis=2)                  # (cols, rows, slot, 4)
+    present = np.stack([s[3] for s in slots], axis=2)
+    keys = np.broadcast_to(np.array([KEY_CODES[s[1]] for s in slots]), present.shape)
+    blocks = np.array([s[2] for s in slots])
+    owners = blocks[None, None, :] * p + (ii * rows + jj)[:, :, None]
+    pins = owners[:, :, [k for k, s in enumerate(slots) if s[2] == kernels.PIN_BLOCK][0]].ravel()
+    return rects[present], keys[present], owners[present], pins.tolist()
+
+
 class Grid:
     """A router's step tables, as arrays for budl.route_kernels: every step's
     shapes, which steps each one crowds, and what the fixed geometry
@@ -149,34 +205,25 @@ class Grid:
     def __init__(self, router: "Router"):
         r = router
         n_steps = N_BLOCKS * r._p
-        rects, keys, owners = [], [], []
-        first = np.zeros(n_steps, np.int64)
-        count = np.zeros(n_steps, np.int64)
+        rects, keys, owners, pins = _grid_shapes(r)
+        sids, first, count = np.unique(owners, return_index=True, return_counts=True)
+        self.first = np.zeros(n_steps, np.int64)
+        self.count = np.zeros(n_steps, np.int64)
+        self.first[sids], self.count[sids] = first, count
         valid = np.zeros(n_steps, np.bool_)
+        valid[sids] = True
         off_column = np.zeros(n_steps, np.bool_)
+        if r.pin_columns is not None:
+            off_column[[s for s in pins if (s % r._p) // r._rows not in r.pin_columns]] = True
         self.off_pin_side = np.zeros(n_steps, np.bool_)
-        side = r.pin_side
-        self.step_by_id: list = [None] * n_steps
-        for step in r._all_steps():
-            sid = r.step_id(step)
-            self.step_by_id[sid] = step
-            shapes = r._shapes(step)
-            first[sid], count[sid], valid[sid] = len(rects), len(shapes), True
-            for key, rect in shapes:
-                rects.append(rect)
-                keys.append(KEY_CODES[key])
-                owners.append(sid)
-            if step[0] == "pin" and r.pin_columns is not None and step[1] not in r.pin_columns:
-                off_column[sid] = True
-            if side is not None and any(key == M1 and (rect[0] < side[1] - 1e-6 or rect[2] > side[2] + 1e-6)
-                                        for key, rect in shapes):
-                self.off_pin_side[sid] = True
-        rects = np.array(rects, np.float64)
-        keys = np.array(keys, np.int64)
-        owners = np.array(owners, np.int64)
+        if r.pin_side is not None:
+            _, lo, hi = r.pin_side
+            metal1 = keys == KEY_CODES[M1]
+            self.off_pin_side[owners[metal1 & ((rects[:, 0] < lo - 1e-6) | (rects[:, 2] > hi + 1e-6))]] = True
+        self._steps: dict = {}     # step id -> step tuple, as they are asked for
         self.space = np.array([r._space(key) for key in SHAPE_KEYS])
         self.is_cut = np.array([key in (CONT, VIA1) for key in SHAPE_KEYS], np.int8)
-        self.rects, self.keys, self.owners, self.first, self.count = rects, keys, owners, first, count
+        self.rects, self.keys, self.owners = rects, keys, owners
         self.windows = kernels.key_windows(rects, keys)
         self.crowds: dict = {}     # step id -> (other step ids, is_cut), made when first asked
         self.crowded_steps: dict = {}   # the same as step tuples, for budl.pool_route
@@ -196,9 +243,27 @@ class Grid:
         self.xs = np.array(r.xs, np.float64)
         self.ys = np.array(r.ys, np.float64)
         self.layer_cost = np.array([r.COST[POLY], r.COST[M1], r.COST[M2], 0.0])
+        self.p, self.rows = r._p, r._rows
         self.diff_net = np.full(r._p, -1, np.int64)
         for (i, j), net in r.diff_nodes.items():
             self.diff_net[i * r._rows + j] = r._net_id(net)
+
+    def step(self, sid: int):
+        """The step tuple of a step id."""
+        found = self._steps.get(sid)
+        if found is None:
+            block, cell = divmod(sid, self.p)
+            i, j = divmod(cell, self.rows)
+            if block < kernels.V_EDGE:
+                found = ("edge", block, (i, j), (i + 1, j))
+            elif block < kernels.CONT_BLOCK:
+                found = ("edge", block - kernels.V_EDGE, (i, j), (i, j + 1))
+            elif block == kernels.PIN_BLOCK:
+                found = ("pin", i, j)
+            else:
+                found = ("cut", BLOCK_CUTS[block], i, j)
+            self._steps[sid] = found
+        return found
 
     def crowd(self, sids) -> list:
         """(other step ids, is_cut) of each step id: the steps its shapes come too close to."""
@@ -355,21 +420,6 @@ class Router:
     def _space(self, key):
         return self.rules.cut_space[key] if key in (CONT, VIA1) else self.rules.space[key]
 
-    def _all_steps(self) -> list:
-        """Every step of the grid, in the order their shapes are indexed."""
-        steps = []
-        for i in range(self._cols):
-            for j in range(self._rows):
-                steps += [("cut", CONT, i, j), ("cut", VIA1, i, j), ("pin", i, j)]
-                if (i, j) in self.diff_nodes:
-                    steps.append(("cut", DIFF_CONT, i, j))
-                for layer in (POLY, M1, M2):
-                    if i + 1 < self._cols:
-                        steps.append(("edge", layer, (i, j), (i + 1, j)))
-                    if j + 1 < self._rows:
-                        steps.append(("edge", layer, (i, j), (i, j + 1)))
-        return steps
-
     def _tables(self) -> "Grid":
         """The step tables: shapes, which steps crowd which, and which steps
         the fixed geometry forbids (per net, made when a net first asks)."""
@@ -419,8 +469,7 @@ class Router:
         found = grid.crowded_steps.get(sid)
         if found is None:
             (other, cut), = grid.crowd([sid])
-            by_id = grid.step_by_id
-            found = grid.crowded_steps[sid] = [(by_id[o], c) for o, c in zip(other.tolist(), (cut != 0).tolist())]
+            found = grid.crowded_steps[sid] = [(grid.step(o), c) for o, c in zip(other.tolist(), (cut != 0).tolist())]
         return found
 
     def _conflicts(self, net, step) -> set:
@@ -468,8 +517,7 @@ class Router:
             np.fromiter((self._node_id(s) for s in sources), np.int64), is_target)
         if len(found) and found[0] < 0:
             return None
-        by_id = grid.step_by_id
-        return [by_id[s] for s in found.tolist()]
+        return [grid.step(s) for s in found.tolist()]
 
     def _add_steps(self, net, steps):
         self._mark(net, steps, +1)

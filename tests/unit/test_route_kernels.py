@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from budl.engines import native
-from budl.route import ACTIV, CONT, DIFF_CONT, M1, M2, PIN_NODE, POLY, VIA1
+from budl.route import ACTIV, CONT, DIFF_CONT, KEY_CODES, M1, M2, PIN_NODE, POLY, VIA1
 
 from conftest import qmux_grid
 
@@ -61,14 +61,40 @@ def _legal_by_the_rules(router, net, step) -> bool:
     return True
 
 
+def _all_steps(router) -> list:
+    """Every step of the grid, node by node: Cont, Via1, the pin, a diffusion
+    contact where there is a diffusion, then the edges right and up on each layer."""
+    steps = []
+    for i in range(len(router.xs)):
+        for j in range(len(router.ys)):
+            steps += [("cut", CONT, i, j), ("cut", VIA1, i, j), ("pin", i, j)]
+            if (i, j) in router.diff_nodes:
+                steps.append(("cut", DIFF_CONT, i, j))
+            for layer in (POLY, M1, M2):
+                if i + 1 < len(router.xs):
+                    steps.append(("edge", layer, (i, j), (i + 1, j)))
+                if j + 1 < len(router.ys):
+                    steps.append(("edge", layer, (i, j), (i, j + 1)))
+    return steps
+
+
 def _all_shapes(router):
     """(step, key, rect) of every step's shapes, in the order they are indexed."""
-    return [(step, key, rect) for step in router._all_steps() for key, rect in router._shapes(step)]
+    return [(step, key, rect) for step in _all_steps(router) for key, rect in router._shapes(step)]
+
+
+def test_grid_arrays_hold_every_steps_shapes_in_order(router):
+    """The step tables' shapes are the router's own, number for number, in enumeration order."""
+    grid = router._tables()
+    shapes = _all_shapes(router)
+    assert grid.rects.tolist() == [list(rect) for _, _, rect in shapes]
+    assert grid.keys.tolist() == [KEY_CODES[key] for _, key, _ in shapes]
+    assert [grid.step(o) for o in grid.owners.tolist()] == [step for step, _, _ in shapes]
 
 
 def test_legal_table_follows_the_rules_for_every_step(router, setup):
     _, cell, _, _, _ = setup
-    steps = router._all_steps()
+    steps = _all_steps(router)
     nets = ["F", "VDD", "VSS", sorted(set(n for n in router.diff_nodes.values()) - {"F"})[0], "no_such_net"]
     assert "F" in cell.ports
     for net in nets:
@@ -83,7 +109,7 @@ def test_legal_table_follows_the_rules_for_every_step(router, setup):
 
 def test_crowd_lists_equal_a_search_over_every_shape(router):
     shapes = _all_shapes(router)
-    steps = router._all_steps()
+    steps = _all_steps(router)
     for step in steps[::37]:
         expected = []
         for key, rect in router._shapes(step):
@@ -171,7 +197,7 @@ def test_cheapest_path_equals_a_python_dijkstra(router, setup, penalty, needs_pi
     laid = [q for q in requests if len(q.terminals) > 1][:2]
     router.route(laid)   # leaves their routes laid
     assert router.steps, "nothing laid: the comparison would see no clash"
-    for k, step in enumerate(router._all_steps()[::101]):
+    for k, step in enumerate(_all_steps(router)[::101]):
         router.add_history(step, 0.5 * (k % 3))
     compared = found = 0
     for req in requests:
