@@ -120,21 +120,6 @@ def _needs_contact(net: str, fingers: list[Finger], ports: set[str]) -> bool:
     return diffusion_uses > 2 or gate_uses > 0
 
 
-@dataclass(frozen=True)
-class _State:
-    p_left: frozenset
-    n_left: frozenset
-    p_end: tuple   # (right net, finger) of the last pMOS, or None
-    n_end: tuple
-    columns: tuple
-    xs: tuple      # gate x of each column
-    x_p: float     # x of the last pMOS gate (or -inf)
-    x_n: float
-    cost: float
-    spans: tuple = ()  # (net, x of its latest column)
-    cramped: bool = False  # the last column is a lone gate with no pad room on its left
-
-
 def lone_gate(col: Column) -> bool:
     """A column with one gate: its poly ends in the channel, where its
     contact pad goes."""
@@ -155,13 +140,11 @@ def pad_sides(col: Column) -> set:
     return {kind for kind in ("p", "n") if getattr(col, kind) is not None}
 
 
-def _blocks(neighbour: Column, col: Column) -> bool:
+def _blocks(neighbour_sides: set, sides: set) -> bool:
     """Whether the neighbour's poly runs where a pad of the column's gates
-    would go: across the channel, or on a side where the column has a pad."""
-    neighbour_sides = pad_sides(neighbour)
-    if not neighbour_sides:
-        return True
-    return bool(neighbour_sides & pad_sides(col))
+    would go: across the channel (the neighbour has no pad side), or on a
+    side where the column has a pad.  Both as pad_sides gives them."""
+    return not neighbour_sides or bool(neighbour_sides & sides)
 
 
 def _shares_diffusion(p: Finger, n: Finger) -> bool:
@@ -178,6 +161,139 @@ def pin_shift(tech: Tech) -> float:
     r = tech.rule
     pad_edge = r("Act.b") / 2 + r("Cnt.c") - r("M1.c1")
     return round(max(0.0, template.pin_side_clearance(tech) - pad_edge), 4)
+
+
+class _PerSubset(dict):
+    """A function of a set of fingers (a bitmask), as a dict that works out
+    each value on first use: the search asks for one for every candidate
+    column, of few distinct sets."""
+
+    def __init__(self, function):
+        super().__init__()
+        self.function = function
+
+    def __missing__(self, left: int):
+        value = self[left] = self.function(left)
+        return value
+
+
+class _Row:
+    """The fingers of one row, each offered in both orientations ("options",
+    numbered), with what the search asks of them worked out once per cell
+    rather than for every state: the gate-to-gate distance between any two
+    options, the x of an option that starts the row, and the signal nets
+    (as bits of net_id) of any set of fingers."""
+
+    def __init__(self, fingers: list[Finger], sp: Spacing, contact: dict, end_margin, net_id: dict):
+        self.options: list[Finger] = []
+        self.finger_of: list[int] = []       # option -> finger
+        self.of_finger: list[list[int]] = []  # finger -> its options
+        for i, f in enumerate(fingers):
+            self.of_finger.append([])
+            for option in (f, f.flipped()) if f.left != f.right else (f,):
+                self.of_finger[i].append(len(self.options))
+                self.options.append(option)
+                self.finger_of.append(i)
+        # Fingers alike (gate, diffusion nets, size) are interchangeable: of
+        # those still to place only the first is offered.
+        self.alike = [(f.gate, f.left, f.right, f.w, f.l) for f in fingers]
+        self.signal_bits = [sum(1 << net_id[net] for net in {f.gate, f.left, f.right} - set(SUPPLIES))
+                            for f in fingers]
+        self.first_x = [end_margin(f.left) + sp.end(f) for f in self.options]
+        # Fingers of different widths share only a contacted diffusion: the
+        # wider one needs Act.c of full width past its gate.
+        self.gap = [[sp.between(a, b, a.right == b.left, a.right == b.left and (contact[a.right] or a.w != b.w))
+                     for b in self.options] for a in self.options]
+        self.all = (1 << len(fingers)) - 1
+        self.offered = _PerSubset(self._offered)
+        self.pending = _PerSubset(self._pending)
+
+    def _offered(self, left: int) -> list[int]:
+        """The options open to the row's next gate while the fingers in the
+        bitmask `left` remain."""
+        seen, ids = set(), []
+        for i, key in enumerate(self.alike):
+            if left >> i & 1 and key not in seen:
+                seen.add(key)
+                ids += self.of_finger[i]
+        return ids
+
+    def _pending(self, left: int) -> int:
+        """The signal nets of the fingers in the bitmask `left`."""
+        bits = 0
+        for i, net_bits in enumerate(self.signal_bits):
+            if left >> i & 1:
+                bits |= net_bits
+        return bits
+
+    def next_x(self, end: int | None, x_last: float, ids: list[int]) -> dict[int, float]:
+        """x of the row's next gate for each option in ids, after the option
+        `end` at x_last (None: the row is still empty)."""
+        if end is None:
+            return {o: self.first_x[o] for o in ids}
+        gaps = self.gap[end]
+        return {o: x_last + gaps[o] for o in ids}
+
+
+class _ColumnKind:
+    """A column the search may add, its pMOS and nMOS options (either may be
+    absent), with everything the search asks of it that does not depend on
+    where it goes, worked out once per cell."""
+    __slots__ = ("p", "n", "po", "no", "p_bit", "n_bit", "penalty", "sides", "l", "gates", "pad_finger",
+                 "nets", "net_bits", "walled")
+
+    def __init__(self, p_row: _Row, po: int | None, n_row: _Row, no: int | None, net_id: dict,
+                 single_cost: float, split_cost: float | None):
+        p = p_row.options[po] if po is not None else None
+        n = n_row.options[no] if no is not None else None
+        col = Column(p, n)
+        self.p, self.n, self.po, self.no = p, n, po, no
+        self.p_bit = 1 << p_row.finger_of[po] if p is not None else 0
+        self.n_bit = 1 << n_row.finger_of[no] if n is not None else 0
+        self.penalty = single_cost if lone_gate(col) else split_cost if split_gates(col) else 0.0
+        self.sides = frozenset(pad_sides(col))
+        self.l = max(f.l for f in (p, n) if f is not None)
+        self.gates = (p and p.gate, n and n.gate)
+        self.pad_finger = p or n
+        # Signal nets in the order the wire length adds them up; a net met
+        # twice in the column adds nothing the second time (x - x).
+        self.nets = tuple(dict.fromkeys(net_id[net] for f in (p, n) if f is not None
+                                        for net in (f.gate, f.left, f.right) if net not in SUPPLIES))
+        self.net_bits = sum(1 << k for k in self.nets)
+        # A column whose pMOS and nMOS share a source/drain net stands a
+        # Metal1 wall across the channel: every open net but the walls and
+        # the gate net finds its way round (the bits not in `walled`).
+        self.walled = None
+        if p is not None and n is not None and not split_gates(col):
+            walls = {p.left, p.right} & {n.left, n.right} - set(SUPPLIES)
+            if walls:
+                self.walled = sum(1 << net_id[net] for net in walls | {p.gate} - set(SUPPLIES))
+
+
+@dataclass(frozen=True)
+class _State:
+    p_left: int        # bitmask of the pMOS fingers not yet placed
+    n_left: int
+    p_end: int | None  # option of the last pMOS, or None
+    n_end: int | None
+    columns: tuple     # _ColumnKind of each column
+    xs: tuple          # gate x of each column
+    x_p: float         # x of the last pMOS gate (or -inf)
+    x_n: float
+    cost: float
+    spans: tuple       # x of each net's latest column (by net id), or None
+    span_bits: int     # bitmask of the nets placed so far
+    cramped: bool = False  # the last column is a lone gate with no pad room on its left
+
+    def extended(self, kind: _ColumnKind, x: float, cost: float, cramped: bool) -> "_State":
+        spans = list(self.spans)
+        for net in kind.nets:
+            spans[net] = x
+        return _State(self.p_left ^ kind.p_bit, self.n_left ^ kind.n_bit,
+                      kind.po if kind.p is not None else self.p_end, kind.no if kind.n is not None else self.n_end,
+                      self.columns + (kind,), self.xs + (x,),
+                      x if kind.p is not None else self.x_p, x if kind.n is not None else self.x_n,
+                      cost, tuple(spans), self.span_bits | kind.net_bits, cramped)
 
 
 def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
@@ -202,7 +318,12 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
     split_cost: when given, a pMOS and an nMOS finger with a signal
     source/drain net in common may share a column although their gates
     differ (see split_gates), at this cost: one column instead of two lone
-    gates, and the diffusion they share joins straight across the channel."""
+    gates, and the diffusion they share joins straight across the channel.
+
+    The search is a beam over columns added left to right; everything about
+    a column that does not depend on the state it extends (_Row, _ColumnKind)
+    is worked out once, and a candidate becomes a _State only if it stays in
+    the beam."""
     fingers = fold(cell, band)
     sp = Spacing(tech)
     ports = set(cell.ports)
@@ -214,117 +335,72 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
 
     def end_margin(outer: str) -> float:
         return pin_margin if outer in signal_ports else margin
-    pmos = [f for f in fingers if f.kind == "p"]
-    nmos = [f for f in fingers if f.kind == "n"]
+    net_id = {net: k for k, net in enumerate(dict.fromkeys(
+        net for f in fingers for net in (f.gate, f.left, f.right) if net not in SUPPLIES))}
+    p_row = _Row([f for f in fingers if f.kind == "p"], sp, contact, end_margin, net_id)
+    n_row = _Row([f for f in fingers if f.kind == "n"], sp, contact, end_margin, net_id)
 
-    def options(pool):
-        seen = set()
-        for i, f in enumerate(pool):
-            key = (f.gate, f.left, f.right, f.w, f.l)
-            if key in seen:
-                continue
-            seen.add(key)
-            yield i, f
-            if f.left != f.right:
-                yield i, f.flipped()
+    def kind_of(po, no):
+        return _ColumnKind(p_row, po, n_row, no, net_id, single_cost, split_cost)
+    # A column pairs a pMOS and an nMOS gate of the same net (one straight
+    # poly line), or split (see split_cost), or holds one gate alone.
+    paired = [[kind_of(po, no) if pf.gate == nf.gate or (split_cost is not None and _shares_diffusion(pf, nf))
+               else None for no, nf in enumerate(n_row.options)] for po, pf in enumerate(p_row.options)]
+    p_alone = [kind_of(po, None) for po in range(len(p_row.options))]
+    n_alone = [kind_of(None, no) for no in range(len(n_row.options))]
 
-    def advance(end, x_last, f):
-        """x of the next gate in a row and whether the diffusion is shared."""
-        if f is None:
-            return None
-        if end is None:
-            return end_margin(f.left) + sp.end(f)
-        net, last = end
-        shared = net == f.left
-        # Fingers of different widths share only a contacted diffusion: the
-        # wider one needs Act.c of full width past its gate.
-        gap = sp.between(last, f, shared, shared and (contact[net] or last.w != f.w))
-        return x_last + gap
-
-    def signal(f):
-        return frozenset(n for n in (f.gate, f.left, f.right) if n not in SUPPLIES)
-    p_nets = [signal(f) for f in pmos]
-    n_nets = [signal(f) for f in nmos]
-    pending: dict = {}
-
-    def pending_nets(p_left, n_left):
-        """Nets of the fingers not yet placed."""
-        key = (p_left, n_left)
-        if key not in pending:
-            pending[key] = frozenset().union(*(p_nets[i] for i in p_left), *(n_nets[i] for i in n_left))
-        return pending[key]
-
-    states = [_State(frozenset(range(len(pmos))), frozenset(range(len(nmos))), None, None, (), (),
-                     -math.inf, -math.inf, 0.0)]
+    states = [_State(p_row.all, n_row.all, None, None, (), (), -math.inf, -math.inf, 0.0,
+                     (None,) * len(net_id), 0)]
     done: list[Placement] = []
     while states:
         nxt: dict = {}
         for st in states:
-            p_opts = [(i, f) for i, f in options([pmos[i] for i in sorted(st.p_left)])]
-            n_opts = [(i, f) for i, f in options([nmos[i] for i in sorted(st.n_left)])]
-            p_idx = sorted(st.p_left)
-            n_idx = sorted(st.n_left)
-            # A column pairs a pMOS and an nMOS gate of the same net (one
-            # straight poly line), or split (see split_cost), or holds one
-            # gate alone.
-            candidates = [(pi, pf, ni, nf) for pi, pf in p_opts for ni, nf in n_opts
-                          if pf.gate == nf.gate or (split_cost is not None and _shares_diffusion(pf, nf))]
-            candidates += [(pi, pf, None, None) for pi, pf in p_opts]
-            candidates += [(None, None, ni, nf) for ni, nf in n_opts]
-            for pi, pf, ni, nf in candidates:
-                xp = advance(st.p_end, st.x_p, pf)
-                xn = advance(st.n_end, st.x_n, nf)
+            p_opts, n_opts = p_row.offered[st.p_left], n_row.offered[st.n_left]
+            xp = p_row.next_x(st.p_end, st.x_p, p_opts)
+            xn = n_row.next_x(st.n_end, st.x_n, n_opts)
+            candidates = [paired[po][no] for po in p_opts for no in n_opts if paired[po][no] is not None]
+            candidates += [p_alone[po] for po in p_opts] + [n_alone[no] for no in n_opts]
+            prev = st.columns[-1] if st.columns else None
+            x_prev = st.xs[-1] if st.xs else None
+            p_net = p_row.options[st.p_end].right if st.p_end is not None else None
+            n_net = n_row.options[st.n_end].right if st.n_end is not None else None
+            for kind in candidates:
                 # Poly lines of neighbouring columns keep Gat.b.
-                floor = 0.0
-                if st.xs:
-                    prev = st.columns[-1]
-                    l_prev = max(f.l for f in (prev.p, prev.n) if f is not None)
-                    l_this = max(f.l for f in (pf, nf) if f is not None)
-                    floor = st.xs[-1] + (l_prev + l_this) / 2 + sp.gat_b
-                column = Column(pf, nf)
-                if pad_room and st.cramped and _blocks(column, prev):
-                    floor = max(floor, st.xs[-1] + sp.pad_clear(prev.p or prev.n, l_this))
-                x = max(v for v in (xp, xn, floor) if v is not None)
-                cramped = (pad_room and bool(pad_sides(column)) and bool(st.xs) and _blocks(prev, column)
-                           and x - st.xs[-1] < sp.pad_clear(pf or nf, l_prev) - 1e-9)
-                penalty = single_cost if lone_gate(column) else split_cost if split_gates(column) else 0.0
+                x = 0.0
+                if prev is not None:
+                    x = x_prev + (prev.l + kind.l) / 2 + sp.gat_b
+                    if pad_room and st.cramped and _blocks(kind.sides, prev.sides):
+                        x = max(x, x_prev + sp.pad_clear(prev.pad_finger, kind.l))
+                if kind.p is not None:
+                    x = max(x, xp[kind.po])
+                if kind.n is not None:
+                    x = max(x, xn[kind.no])
+                cramped = (pad_room and bool(kind.sides) and prev is not None and _blocks(prev.sides, kind.sides)
+                           and x - x_prev < sp.pad_clear(kind.pad_finger, prev.l) - 1e-9)
                 # Wire length: how far each net of this column reaches back.
-                spans = dict(st.spans)
-                for fin in (pf, nf):
-                    if fin is None:
-                        continue
-                    for net in (fin.gate, fin.left, fin.right):
-                        if net in SUPPLIES:
-                            continue
-                        if net in spans:
-                            penalty += wire_weight * (x - spans[net])
-                        spans[net] = x
-                p_left = st.p_left - {p_idx[pi]} if pf is not None else st.p_left
-                n_left = st.n_left - {n_idx[ni]} if nf is not None else st.n_left
+                penalty = kind.penalty
+                for net in kind.nets:
+                    if st.spans[net] is not None:
+                        penalty += wire_weight * (x - st.spans[net])
+                p_left, n_left = st.p_left ^ kind.p_bit, st.n_left ^ kind.n_bit
                 if free_tracks is not None:
-                    open_nets = pending_nets(p_left, n_left).intersection(spans)
-                    penalty += track_cost * max(0, len(open_nets) - free_tracks)
-                    if pf is not None and nf is not None and not split_gates(column):
-                        walls = {pf.left, pf.right} & {nf.left, nf.right} - set(SUPPLIES)
-                        if walls:
-                            penalty += wall_cost * len(open_nets - walls - {pf.gate})
-                new = _State(p_left, n_left,
-                             (pf.right, pf) if pf is not None else st.p_end,
-                             (nf.right, nf) if nf is not None else st.n_end,
-                             st.columns + (column,), st.xs + (x,),
-                             x if pf is not None else st.x_p, x if nf is not None else st.x_n,
-                             st.cost + penalty, tuple(sorted(spans.items())), cramped)
-                key = (p_left, n_left, new.p_end and new.p_end[0], new.n_end and new.n_end[0], cramped,
-                       tuple((c.p and c.p.gate, c.n and c.n.gate) for c in new.columns[-2:]))
-                score = x + new.cost
+                    open_nets = (p_row.pending[p_left] | n_row.pending[n_left]) & (st.span_bits | kind.net_bits)
+                    penalty += track_cost * max(0, open_nets.bit_count() - free_tracks)
+                    if kind.walled is not None:
+                        penalty += wall_cost * (open_nets & ~kind.walled).bit_count()
+                cost = st.cost + penalty
+                key = (p_left, n_left, p_net if kind.p is None else kind.p.right,
+                       n_net if kind.n is None else kind.n.right, cramped, prev and prev.gates, kind.gates)
+                score = x + cost
                 if key not in nxt or nxt[key][0] > score:
-                    nxt[key] = (score, new)
+                    nxt[key] = (score, st, kind, x, cost, cramped)
         states = []
-        for score, st in sorted(nxt.values(), key=lambda t: t[0])[:beam]:
-            if not st.p_left and not st.n_left:
-                done.append(_finish(st, sp, end_margin, contact))
+        for _, st, kind, x, cost, cramped in sorted(nxt.values(), key=lambda t: t[0])[:beam]:
+            new = st.extended(kind, x, cost, cramped)
+            if not new.p_left and not new.n_left:
+                done.append(_finish(new, sp, end_margin, contact))
             else:
-                states.append(st)
+                states.append(new)
     done.sort(key=lambda p: p.width + p.cost)
     unique, seen = [], set()
     for p in done:
@@ -337,8 +413,8 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
 
 
 def _finish(st: _State, sp: Spacing, end_margin, contact: dict) -> Placement:
-    columns = [Column(c.p, c.n, x) for c, x in zip(st.columns, st.xs)]
-    right = max(x + sp.end(f) + end_margin(f.right) for c, x in zip(st.columns, st.xs)
+    columns = [Column(kind.p, kind.n, x) for kind, x in zip(st.columns, st.xs)]
+    right = max(x + sp.end(f) + end_margin(f.right) for c, x in zip(columns, st.xs)
                 for f in (c.p, c.n) if f is not None)
     placement = Placement(columns, right, cost=st.cost)
     for kind in ("p", "n"):
