@@ -389,6 +389,9 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
                     if kind.walled is not None:
                         penalty += wall_cost * (open_nets & ~kind.walled).bit_count()
                 cost = st.cost + penalty
+                # Of states alike in all that the rest of the search sees (fingers
+                # left, diffusion ends, pad room, the last two columns' gates; every
+                # state of one step has as many columns) only the cheapest goes on.
                 key = (p_left, n_left, p_net if kind.p is None else kind.p.right,
                        n_net if kind.n is None else kind.n.right, cramped, prev and prev.gates, kind.gates)
                 score = x + cost
