@@ -1,4 +1,4 @@
-"""Results that depend on no clock (issue 12): the same cells built twice at
+"""Results that depend on no clock: the same cells built twice at
 once through the command line, one build with one process pinned to one
 core, the other with two processes loading the machine, come out as the
 library's build under build/ (which `make signoff` makes before the tests):
@@ -23,18 +23,19 @@ from budl.views import lef as lefview
 ROOT = Path(__file__).resolve().parents[2]
 MAIN = ROOT / "build"
 # Every search path, at the least cost (seconds: `budl cells CELL -j 1` alone
-# on one core of the 8-core machine, both engines, DRC and LVS):
-#   budl_qmux_1     39 s  both engines draw it (lclayout 8 sites, clean), so
-#                         a slow lclayout could hand the cell to the other;
-#   budl_d3lqmux_1  36 s  the native search past its first tries: its four
-#                         7-site placements do not route, the first opened by
-#                         a site does (5th try; d3lqmuxin_2 45 s, dominoqmux_2
-#                         48 s; d3lif_1 and dominoqmux_1 open twice, 90-140 s);
-#   budl_sdfrbn_1   73 s  the cheapest flip-flop whose pool_route needs CP-SAT's
-#                         choice over the pool (every 8th sweep; it routes
-#                         after 9): sdfsbn_1, sdfrbn_2, sedfrbn_1 route within
-#                         4 sweeps, before any choice; edfrbn_1 takes 103 s.
-CELLS = ["budl_qmux_1", "budl_d3lqmux_1", "budl_sdfrbn_1"]
+# on one core of the 8-core machine, both engines and the kit's checks):
+#   budl_qmux_1     20 s  both engines draw it at 8 sites (lclayout's with its
+#                         pins off the tracks), so the choice between the
+#                         engines runs;
+#   budl_d3lqmux_1  17 s  the native search past its first tries: it routes on
+#                         placement try 12, its first placement opened three
+#                         times (d3lif_1, 31 s, routes on try 33);
+#   budl_edfrbn_1   40 s  a flip-flop whose pool_route needs CP-SAT's choice over
+#                         the pool (every 8th sweep; it routes after 15 sweeps,
+#                         edfrbn_2 and sedfrbn_1 after 11, at about the same
+#                         cost): sdfrbn_1, sdfrbn_2, sdfsbn_1 and sdfbbn_1 route
+#                         within 7 sweeps, before any choice.
+CELLS = ["budl_qmux_1", "budl_d3lqmux_1", "budl_edfrbn_1"]
 
 
 def _run_builds(run: Path) -> dict[str, Path]:
