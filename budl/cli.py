@@ -1,6 +1,6 @@
 """budl: the command line.
 
-  budl tech [--dump] [--rules TABLE]      technology from the kit's rule table
+  budl tech [--dump]                       technology from the kit's rule table
   budl synth NETLIST.cdl --cell NAME -o OUT.gds [--engine native|lclayout]
   budl cells [CELL...] [-j N] [--build DIR] both engines, DRC, LVS, keep the best
                                            (into DIR, default build/)
@@ -35,7 +35,7 @@ CELLS_REPORT_INTRO = (
 
 
 def _cmd_tech(args) -> int:
-    tech = techmod.load(args.rules)
+    tech = techmod.load()
     if args.dump:
         print(tech.dump())
     else:
@@ -45,7 +45,7 @@ def _cmd_tech(args) -> int:
 
 def _cmd_synth(args) -> int:
     from budl.views import lef
-    tech = techmod.load(args.rules)
+    tech = techmod.load()
     cell = netlist.read(args.netlist, args.cell)
     engine = {"native": native, "lclayout": lclayout_engine}[args.engine]
     out = Path(args.output)
@@ -207,14 +207,12 @@ def main(argv: list[str] | None = None) -> None:
     sub = ap.add_subparsers(dest="command", required=True)
     p = sub.add_parser("tech")
     p.add_argument("--dump", action="store_true")
-    p.add_argument("--rules", help="rule table to use instead of the kit's")
     p.set_defaults(func=_cmd_tech)
     p = sub.add_parser("synth")
     p.add_argument("netlist")
     p.add_argument("--cell")
     p.add_argument("-o", "--output", required=True)
     p.add_argument("--engine", default="native", choices=["native", "lclayout"])
-    p.add_argument("--rules", help="rule table to use instead of the kit's")
     p.set_defaults(func=_cmd_synth)
     p = sub.add_parser("cells")
     p.add_argument("cells", nargs="*")

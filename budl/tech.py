@@ -171,10 +171,9 @@ class Tech:
         return "\n".join(lines)
 
 
-def load(rule_table: str | Path | None = None) -> Tech:
-    """Build the technology.  rule_table overrides the kit's JSON (also via
-    BUDL_RULE_TABLE): the planted-fault test uses a doctored copy."""
-    table = Path(rule_table or os.environ.get("BUDL_RULE_TABLE") or kit_path(*RULE_TABLE))
+def load() -> Tech:
+    """Build the technology from the kit under PDK_ROOT."""
+    table = kit_path(*RULE_TABLE)
     try:
         json_rules = json.loads(table.read_text())["drc_rules"]
     except (OSError, ValueError, KeyError) as exc:

@@ -67,3 +67,58 @@ def qmux_grid(placement: int, column_gap: float | None = None):
     geo = native.Geometry(chosen, tech, round(sites * f.site, 3), 1)
     xs, ys = native._grid(geo, tech, column_gap)
     return tech, cell, geo, xs, ys
+
+
+@pytest.fixture
+def kit_tree(tmp_path):
+    """kit_tree(*files) -> a folder to give budl as PDK_ROOT: its ihp-sg13g2
+    holds real copies of the named kit files (each a tuple of path parts, as
+    budl.tech.RULE_TABLE) and links to everything else of the kit, so a test
+    edits or patches those copies and leaves the kit itself as it is."""
+    from budl import tech as techmod
+
+    def _unfold(source: Path, copy: Path):
+        # A linked folder becomes a real one whose entries link to the kit's.
+        if copy.is_symlink():
+            copy.unlink()
+        copy.mkdir()
+        for entry in source.iterdir():
+            (copy / entry.name).symlink_to(entry)
+
+    def write(*files: tuple[str, ...]) -> Path:
+        kit = techmod.pdk_root()
+        root = tmp_path / "pdk"
+        root.mkdir()
+        _unfold(kit, root / kit.name)
+        for parts in files:
+            source, copy = kit, root / kit.name
+            for part in parts[:-1]:
+                source, copy = source / part, copy / part
+                if copy.is_symlink():
+                    _unfold(source, copy)
+            (copy / parts[-1]).unlink()
+            shutil.copyfile(source / parts[-1], copy / parts[-1])
+        return root
+    return write
+
+
+@pytest.fixture
+def tech_with_rule(kit_tree, monkeypatch):
+    """tech_with_rule(key, value) -> budl.tech loaded, through PDK_ROOT, from a
+    kit tree whose rule table holds `value` under `key` (a key of its
+    drc_rules, as "M1_b")."""
+    import json
+
+    from budl import tech as techmod
+
+    def load(key: str, value: float):
+        root = kit_tree(techmod.RULE_TABLE)
+        table = root.joinpath("ihp-sg13g2", *techmod.RULE_TABLE)
+        rules = json.loads(table.read_text())
+        assert key in rules["drc_rules"], f"{table}: no rule {key} to change"
+        rules["drc_rules"][key] = value
+        table.write_text(json.dumps(rules))
+        with monkeypatch.context() as env:
+            env.setenv("PDK_ROOT", str(root))
+            return techmod.load()
+    return load

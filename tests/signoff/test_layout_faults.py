@@ -1,6 +1,8 @@
 """Planted damage on copies of built cells: each fault must be caught by the
 kit's DRC or LVS.  Needs `make cells` first (the sign-off tier runs it)."""
-import json
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -12,6 +14,7 @@ from budl.engines import native
 
 ROOT = Path(__file__).resolve().parents[2]
 GDS = ROOT / "build" / "gds"
+M1_SPACING_FAULT = ROOT / "tests" / "cases" / "faults" / "metal1_spacing_below_the_rule.patch"
 
 
 def _built(cell):
@@ -56,20 +59,30 @@ def test_cells_leave_metal2_to_the_block_router():
     assert checks.block_layers_used(cell) == ["Metal2"]
 
 
-def test_metal1_spacing_below_the_rule_is_caught(tmp_path):
-    """Regenerate with a rule table whose M1.b is below the kit's: the kit DRC must complain."""
-    tech = techmod.load()
-    table = json.loads(Path(tech.rule_table).read_text())
-    table["drc_rules"]["M1_b"] = round(tech.rule("M1.b") * 0.6, 3)
-    doctored = tmp_path / "rules.json"
-    doctored.write_text(json.dumps(table))
-    bad = techmod.load(doctored)
-    cell = netlist.read(build.cdl_path("budl_qmux_1"))
-    out = tmp_path / "budl_qmux_1.gds"
-    native.synthesize(cell, bad, out, log=lambda *_: None)
-    res = checks.run_drc(out, cell.name, tmp_path / "drc")
-    assert res.total > 0, "a layout made with M1.b below the kit's value passed the kit DRC"
-    assert any(rule.startswith("M1.") for rule in res.counts), res.counts
+def _synth(cell: str, out: Path, pdk_root: Path):
+    """`budl synth` of a library cell with the kit found at pdk_root."""
+    env = {**os.environ, "PDK_ROOT": str(pdk_root), "PYTHONPATH": str(ROOT)}
+    run = subprocess.run([sys.executable, "-m", "budl", "synth", str(build.cdl_path(cell)), "-o", str(out)],
+                         cwd=ROOT, env=env, capture_output=True, text=True)
+    assert run.returncode == 0, f"budl synth {cell} with PDK_ROOT={pdk_root}: {run.stderr}"
+
+
+def test_metal1_spacing_below_the_rule_is_caught(tmp_path, kit_tree):
+    """budl_qmux_1 regenerated from a kit tree whose rule table carries the
+    planted fault (M1.b below the kit's) fails the kit's DRC; regenerated
+    from the same tree before the patch, it passes."""
+    cell = "budl_qmux_1"
+    root = kit_tree(techmod.RULE_TABLE)
+    _synth(cell, tmp_path / "kit" / f"{cell}.gds", root)
+    applied = subprocess.run(["git", "apply", str(M1_SPACING_FAULT)], cwd=root / "ihp-sg13g2",
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, f"{M1_SPACING_FAULT}: {applied.stderr}"
+    _synth(cell, tmp_path / "fault" / f"{cell}.gds", root)
+    good = checks.run_drc(tmp_path / "kit" / f"{cell}.gds", cell, tmp_path / "drc_kit")
+    assert good.total == 0, f"made from the kit's own rule table: {good.counts}"
+    bad = checks.run_drc(tmp_path / "fault" / f"{cell}.gds", cell, tmp_path / "drc_fault")
+    assert bad.total > 0, f"a layout made with {M1_SPACING_FAULT.name} passed the kit DRC"
+    assert any(rule.startswith("M1.") for rule in bad.counts), bad.counts
 
 
 def test_removed_gate_contacts_are_caught(tmp_path):

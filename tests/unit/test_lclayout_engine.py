@@ -2,7 +2,6 @@
 handed and the klayout.db post-processing.  lclayout itself is not run here
 (tests/signoff/test_lclayout_qmux.py does that)."""
 import ast
-import json
 import re
 from pathlib import Path
 
@@ -30,15 +29,6 @@ def qmux():
     return budl.netlist.read(QMUX)
 
 
-def doctored_tech(tmp_path: Path, key: str, value: float):
-    """budl.tech from a copy of the kit's rule table with one value changed."""
-    table = json.loads(budl.tech.kit_path(*budl.tech.RULE_TABLE).read_text())
-    table["drc_rules"][key] = value
-    path = tmp_path / "rule_table.json"
-    path.write_text(json.dumps(table))
-    return budl.tech.load(path)
-
-
 def tech_file_values(text: str) -> dict[str, str]:
     return dict(re.findall(r"^(\w+) = (.*)$", text, re.M))
 
@@ -62,9 +52,9 @@ def test_tech_values_have_no_typed_numbers():
     ("Cnt_a", 0.17, "via_size", "l_ndiff_contact: 170"),
     ("M1_d", 0.1, "min_area", "l_metal1: 100000"),
 ])
-def test_doctored_rule_table_changes_tech_file(tmp_path, tech, qmux, key, value, field, expected):
+def test_doctored_rule_table_changes_tech_file(tech_with_rule, tech, qmux, key, value, field, expected):
     kit = tech_file_values(lc.tech_module_text(qmux, tech))
-    doctored = tech_file_values(lc.tech_module_text(qmux, doctored_tech(tmp_path, key, value)))
+    doctored = tech_file_values(lc.tech_module_text(qmux, tech_with_rule(key, value)))
     assert expected not in kit[field]
     assert expected in doctored[field]
 

@@ -16,14 +16,9 @@ def tech():
     return techmod.load()
 
 
-def test_tech_has_no_typed_rules(tech, tmp_path):
-    """A doctored rule table changes what the engines use."""
-    import json
-    table = json.loads(Path(tech.rule_table).read_text())
-    table["drc_rules"]["M1_b"] = 0.12
-    doctored = tmp_path / "rules.json"
-    doctored.write_text(json.dumps(table))
-    assert techmod.load(doctored).rule("M1.b") == 0.12
+def test_tech_has_no_typed_rules(tech, tech_with_rule):
+    """A kit whose rule table says otherwise changes what the engines use."""
+    assert tech_with_rule("M1_b", 0.12).rule("M1.b") == 0.12
     assert tech.rule("M1.b") == 0.18
 
 
