@@ -1,5 +1,6 @@
 """The unmet list (budl.unmet, targets.toml), the stage record (budl.stages)
 and `make release` (budl.release)."""
+import functools
 import json
 import re
 import subprocess
@@ -76,13 +77,54 @@ def test_thresholds_are_as_the_brief_and_issues_state():
     assert found == STATED
 
 
+@functools.cache
+def _collected() -> frozenset[str]:
+    """Node ids of every test under tests/, parametrisations folded."""
+    run = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "tests"], cwd=ROOT,
+                         capture_output=True, text=True)
+    nodes = frozenset(line.split("[", 1)[0] for line in run.stdout.splitlines() if "::" in line)
+    assert nodes, f"pytest collected nothing under {ROOT / 'tests'}: {run.stderr}"
+    return nodes
+
+
 def test_every_named_test_exists():
     """A test named as evidence must exist, or the row could never leave the list."""
-    collected = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "tests"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.splitlines()
-    nodes = {line.split("[", 1)[0] for line in collected if "::" in line}
-    missing = sorted({t for r in unmet.load() for t in r.tests if t not in nodes})
+    missing = sorted({t for r in unmet.load() for t in r.tests if t not in _collected()})
     assert missing == []
+
+
+def planted_fault_problems(readme: str, nodes, rows) -> list[str]:
+    """What README's "Checks and planted faults" says that is not so: a test it names
+    that does not exist, a row it names that is not in the unmet list's file or is met
+    by no more than `needs`, a fault-* row it leaves out."""
+    section = readme.split("## Checks and planted faults", 1)
+    if len(section) != 2:
+        return ["README.md has no section 'Checks and planted faults'"]
+    text = section[1].split("\n## ", 1)[0]
+    problems = [f"names {t}, which does not exist" for t in re.findall(r"`(tests/\S+?::\w+)`", text)
+                if t not in nodes]
+    none_yet = text.split("No planted fault today", 1)[-1]
+    named = {i.strip() for line in none_yet.splitlines() if line.startswith("|")
+             for i in line.rstrip(" |").rsplit("|", 1)[-1].split(",")} - {"Row", "---"}
+    by_id = {r.id: r for r in rows}
+    problems += [f"row {i} is not in targets.toml" for i in sorted(named - set(by_id))]
+    problems += [f"row {i} has no `needs`: a check with no planted fault stays unmet" for i in sorted(named & set(by_id))
+                 if not by_id[i].needs]
+    problems += [f"row {i} is not named" for i in sorted(set(by_id) - named) if i.startswith("fault-")]
+    return problems
+
+
+def test_readme_says_which_checks_have_a_planted_fault():
+    assert planted_fault_problems((ROOT / "README.md").read_text(), _collected(), unmet.load()) == []
+
+
+def test_a_readme_naming_a_missing_test_or_row_is_refused():
+    rows = [_row(id="fault-a", needs="a test"), _row(id="fault-b", needs="a test")]
+    readme = ("## Checks and planted faults\n| DRC | a box | `tests/unit/test_x.py::test_gone` |\n"
+              "No planted fault today\n| Check | Test | Row |\n|---|---|---|\n| LVS | none | fault-a, D9 |\n")
+    assert planted_fault_problems(readme, {"tests/unit/test_x.py::test_here"}, rows) == [
+        "names tests/unit/test_x.py::test_gone, which does not exist", "row D9 is not in targets.toml",
+        "row fault-b is not named"]
 
 
 def test_named_stages_are_stages_of_make_test():
