@@ -61,7 +61,10 @@ def read_layout(gds: str | Path) -> db.Layout:
     if not Path(gds).is_file():
         raise CheckError(f"{gds}: no such GDS file")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:   # a cut-short or garbled file
+        raise CheckError(f"{gds}: unreadable GDS ({error})") from None
     return layout
 
 
@@ -268,13 +271,18 @@ def xref_reasons(lvsdb: str | Path) -> list[str]:
     cross-reference: unmatched circuits, nets, devices and pins, and top
     ports whose names differ (the deck's strict port mode fails on those
     even when the xref pairs them)."""
+    if not Path(lvsdb).is_file():
+        return [f"{lvsdb}: no such LVS database"]
     lvs = db.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as error:   # KLayout's message names the line where the file breaks off
+        return [f"{lvsdb}: unreadable LVS database ({error})"]
     xref = lvs.xref()
     if xref is None:
         return [f"{lvsdb}: holds no cross-reference (the comparison did not run)"]
     ok = db.NetlistCrossReference.Match
-    reasons = []
+    reasons = _unpaired(lvsdb, lvs, xref)
     for cp in xref.each_circuit_pair():
         circuit = (cp.first() or cp.second()).name
         if cp.status() != ok:
@@ -297,6 +305,33 @@ def xref_reasons(lvsdb: str | Path) -> list[str]:
             elif lay.lower() != sch.lower():
                 reasons.append(f"{circuit}: layout port {lay} is wired where the schematic has port {sch}")
     return reasons
+
+
+def _unpaired(lvsdb: str | Path, lvs: db.LayoutVsSchematic, xref: db.NetlistCrossReference) -> list[str]:
+    """What the cross-reference leaves out: every circuit of both netlists
+    must have a pair, and a matched pair must list each of its nets, devices
+    and pins.  An .lvsdb cut short inside its cross-reference, or with lines
+    lost from it, would otherwise read as a match."""
+    pairs = list(xref.each_circuit_pair())
+    out = []
+    for side, netlist in ((0, lvs.netlist()), (1, lvs.reference)):
+        paired = {(p.first(), p.second())[side].name for p in pairs if (p.first(), p.second())[side]}
+        out += [f"{lvsdb}: circuit {c.name} of the {('layout', 'schematic')[side]} netlist is not in the "
+                "cross-reference" for c in netlist.each_circuit() if c.name not in paired]
+    for cp in pairs:
+        if cp.status() != db.NetlistCrossReference.Match:
+            continue   # reported with its status
+        for what, each_pair, each in (("nets", xref.each_net_pair, "each_net"),
+                                      ("devices", xref.each_device_pair, "each_device"),
+                                      ("pins", xref.each_pin_pair, "each_pin")):
+            listed = list(each_pair(cp))
+            for side, circuit in enumerate((cp.first(), cp.second())):
+                have = {o.expanded_name() for o in getattr(circuit, each)()}
+                named = {o.expanded_name() for o in ((p.first(), p.second())[side] for p in listed) if o}
+                if have - named:
+                    out.append(f"{lvsdb}: {circuit.name}: {len(have - named)} of {len(have)} {what} are not in the "
+                               f"cross-reference ({', '.join(sorted(have - named)[:5])})")
+    return out
 
 
 def judge_lvs(log_text: str, reasons: list[str], log_name: str = "log") -> tuple[bool, list[str]]:
@@ -393,6 +428,8 @@ def xor_against_kit(budl_gds: str | Path, cell: str) -> list[str]:
     frame = boundary(ours, budl_gds)
     layers = [_tech().layer(name) for name in XOR_LAYERS]
     mine = [_region(ours, layer, _aligned(ours, frame, False)) for layer in layers]
+    if all(region.is_empty() for region in mine):   # equal to no kit cell, but only because nothing was drawn
+        raise CheckError(f"{budl_gds}: cell {cell} draws nothing on {', '.join(XOR_LAYERS)}: nothing to compare")
     kit = kit_layout()
     identical = []
     for kit_cell in kit.each_cell():
