@@ -294,67 +294,115 @@ class LefPin:
 @dataclass
 class LefMacro:
     name: str
-    size: tuple[float, float] = (0.0, 0.0)
+    size: tuple[float, float] | None = None
     origin: tuple[float, float] = (0.0, 0.0)
     pins: dict[str, LefPin] = field(default_factory=dict)
     obs: list[LefRect] = field(default_factory=list)
     line: int = 0
+    source: str = ""
+
+    @property
+    def where(self) -> str:
+        return f"{self.source}:{self.line}"
+
+
+# Statements the reader knows and passes over: in a macro (names of LEF 5.8's
+# macro, pin and port statements that carry nothing the checks read), and
+# outside one (the library's header).  Any other word that starts a line is an
+# unreadable line: a reader that skipped it could lose a pin's rectangle.
+MACRO_SKIPPED = {"CLASS", "FOREIGN", "SYMMETRY", "SITE", "PROPERTY", "SHAPE", "NETEXPR", "ANTENNAMODEL",
+                 "ANTENNAPARTIALMETALAREA", "ANTENNAPARTIALCUTAREA", "ANTENNAMAXAREACAR", "ANTENNAMAXCUTCAR",
+                 "ANTENNAPARTIALMETALSIDEAREA", "ANTENNAMAXSIDEAREACAR", "ANTENNADIFFSIDEAREARATIO"}
+HEADER_SKIPPED = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE", "MANUFACTURINGGRID"}
+# Blocks outside a macro that the reader passes over up to their END: `SITE name` and
+# `UNITS` end with END and their name, PROPERTYDEFINITIONS with END PROPERTYDEFINITIONS.
+HEADER_BLOCKS = {"PROPERTYDEFINITIONS", "SITE", "UNITS"}
 
 
 def parse(text: str, source: str = "<lef>") -> dict[str, LefMacro]:
     """The macros of a LEF file: size, origin, pin directions, Metal1 antenna
-    areas and rectangles, OBS.  Statements the check does not need
-    (properties, antenna ratios, ...) are skipped."""
+    areas and rectangles, OBS.  Statements the checks do not need (properties,
+    antenna ratios, ...) are passed over; an unknown statement, a shape other
+    than RECT, a macro, pin or port left open, a macro without SIZE and a file
+    without END LIBRARY (cut short) are refused, naming the file and line."""
     macros: dict[str, LefMacro] = {}
     mac: LefMacro | None = None
     pin: LefPin | None = None
     in_obs = in_port = False
     layer = ""
+    block: str | None = None      # the header block being passed over
+    ended = False
     for no, raw in enumerate(text.splitlines(), 1):
         words = raw.replace(";", " ").split()
         if not words or words[0].startswith("#"):
             continue
         key = words[0].upper()
         where = f"{source}:{no}"
+        if ended:
+            raise LefError(f"{where}: '{raw.strip()}' after END LIBRARY")
         try:
-            if key == "MACRO":
-                mac = macros.setdefault(words[1], LefMacro(words[1], line=no))
+            if block is not None:
+                if key == "END" and words[1] == block:
+                    block = None
             elif mac is None:
-                continue
-            elif key == "SIZE":
+                if key == "MACRO":
+                    if words[1] in macros:
+                        raise LefError(f"{where}: MACRO {words[1]} again (first at line {macros[words[1]].line})")
+                    mac = macros[words[1]] = LefMacro(words[1], line=no, source=source)
+                elif key in HEADER_BLOCKS:
+                    block = words[1] if key == "SITE" else key
+                elif key == "END" and words[1] == "LIBRARY":
+                    ended = True
+                elif key not in HEADER_SKIPPED:
+                    raise LefError(f"{where}: cannot read '{raw.strip()}' outside a MACRO")
+            elif key == "SIZE" and words[2].upper() == "BY":
                 mac.size = (float(words[1]), float(words[3]))
             elif key == "ORIGIN":
                 mac.origin = (float(words[1]), float(words[2]))
-            elif key == "PIN":
+            elif key == "PIN" and pin is None and not in_obs:
                 pin = mac.pins.setdefault(words[1], LefPin(words[1], line=no))
-            elif key == "OBS":
+            elif key == "OBS" and pin is None and not in_obs:
                 in_obs = True
-            elif key == "PORT":
-                in_port = True
+            elif key == "PORT" and pin is not None and not in_port:
+                in_port, layer = True, ""
             elif key == "DIRECTION" and pin is not None:
                 pin.direction = words[1].upper()
             elif key == "USE" and pin is not None:
                 pin.use = words[1].upper()
-            elif key in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None and words[3] == "Metal1":
-                setattr(pin, "antenna_gate" if key == "ANTENNAGATEAREA" else "antenna_diff", float(words[1]))
+            elif key in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None:
+                if words[2].upper() == "LAYER" and words[3] == "Metal1":
+                    setattr(pin, "antenna_gate" if key == "ANTENNAGATEAREA" else "antenna_diff", float(words[1]))
             elif key == "LAYER" and (in_port or in_obs):
                 layer = words[1]
-            elif key == "RECT" and (in_port or in_obs):
+            elif key == "RECT" and (in_port or in_obs) and layer:
                 nums = [w for w in words[1:] if w.upper() != "MASK"]
+                if len(nums) not in (4, 5):   # MASK n, then four numbers
+                    raise ValueError(raw)
                 rect = LefRect(layer, tuple(float(v) for v in nums[-4:]), no)
                 (pin.rects if in_port else mac.obs).append(rect)
             elif key == "END":
                 name = words[1] if len(words) > 1 else ""
-                if in_port:
-                    in_port = False
-                elif in_obs:
-                    in_obs = False
+                if in_port or in_obs:
+                    if name:
+                        raise LefError(f"{where}: END {name} inside {'a PORT' if in_port else 'OBS'}")
+                    in_port = in_obs = False
                 elif pin is not None and name == pin.name:
                     pin = None
-                elif name == mac.name:
+                elif pin is None and name == mac.name:
+                    if mac.size is None:
+                        raise LefError(f"{mac.where}: MACRO {mac.name} has no SIZE")
                     mac = None
+                else:
+                    open_ = f"PIN {pin.name} (line {pin.line})" if pin else f"MACRO {mac.name}"
+                    raise LefError(f"{where}: END {name} where {open_} is open")
+            elif key not in MACRO_SKIPPED:
+                raise LefError(f"{where}: cannot read '{raw.strip()}'")
         except (IndexError, ValueError, AttributeError):
             raise LefError(f"{where}: cannot read '{raw.strip()}'") from None
+    if mac is not None:
+        raise LefError(f"{mac.where}: MACRO {mac.name} has no END (the file is cut short)")
+    if not ended:
+        raise LefError(f"{source}: no END LIBRARY (the file is cut short)")
     return macros
 
 
@@ -373,6 +421,8 @@ def check(lef: str | Path, gds: str | Path | db.Layout, tech: techmod.Tech | Non
     the LEF file and line; empty when the two agree."""
     tech = tech or techmod.load()
     macros = read(lef)
+    if not (cells or macros):
+        return [f"{lef}: holds no MACRO, so nothing was compared"]
     errors = []
     for name in cells or list(macros):
         if name not in macros:
@@ -408,6 +458,8 @@ def pin_access(mac: LefMacro, tech: techmod.Tech, dbu: float = 0.001) -> dict[st
         for r in pin.rects:
             if r.layer == "Metal1":
                 metal.insert(_dbu_box(r, dbu))
+        if metal.is_empty():   # no access to count, not an access of zero
+            raise LefError(f"{mac.source}:{pin.line}: PIN {pin.name} of {mac.name} has no Metal1 PORT rectangle")
         metal.merge()
         out[pin.name] = sum(any(_fits(metal, round(x / dbu), w, h, top) for w, h in landings) for x in tracks)
     return out
