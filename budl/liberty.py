@@ -226,6 +226,7 @@ class Group:
     attrs: dict[str, str] = field(default_factory=dict)  # simple attributes, quotes stripped
     complex: list[tuple[str, list[str]]] = field(default_factory=list)
     groups: list["Group"] = field(default_factory=list)
+    source: str = ""    # the file it was read from, for errors that name file and line
 
     @property
     def name(self) -> str:
@@ -309,7 +310,7 @@ def parse(source: str, where: str = "<text>") -> Group:
             elif nxt == "(":
                 args, k = args_until_close(j + 2)
                 if k < n and toks[k][0] == "{":
-                    sub = Group(t, args, toks[j][1])
+                    sub = Group(t, args, toks[j][1], source=where)
                     k = body(sub, k + 1)
                     group.groups.append(sub)
                 else:
@@ -326,7 +327,7 @@ def parse(source: str, where: str = "<text>") -> Group:
     args, i = args_until_close(i + 2)
     if i >= n or toks[i][0] != "{":
         raise fail("library group has no body", i)
-    lib = Group("library", args, toks[i][1])
+    lib = Group("library", args, toks[i][1], source=where)
     body(lib, i + 1)
     return lib
 
@@ -338,19 +339,44 @@ def read(path: str | Path) -> Group:
     return parse(path.read_text(), str(path))
 
 
+def _floats(text: str, group: Group, what: str, where: str = "") -> list[float]:
+    """The numbers of one attribute; an empty list or a word that is no number
+    is refused, naming the file and the group's line."""
+    at = f"{where or group.source}:{group.line}"
+    try:
+        values = [float(x) for x in text.replace(",", " ").split()]
+    except ValueError:
+        raise LibertyError(f"{at}: {group.kind} {what} holds a word that is no number: {text.strip()!r}") from None
+    if not values:
+        raise LibertyError(f"{at}: {group.kind} {what} is empty")
+    return values
+
+
 def table_values(group: Group, where: str = "") -> np.ndarray:
+    """The values of a table, one row per string; rows of unequal length, or a
+    table whose rows and columns differ from its own index_1 and index_2, are
+    refused (a reader that kept them would compare the wrong points)."""
     rows = group.complex_attr("values")
     if rows is None:
-        raise LibertyError(f"{where}:{group.line}: table {group.kind} has no values")
-    return np.array([[float(x) for x in r.replace(",", " ").split()] for r in rows])
+        raise LibertyError(f"{where or group.source}:{group.line}: table {group.kind} has no values")
+    values = [_floats(r, group, "values", where) for r in rows]
+    if len({len(r) for r in values}) != 1:
+        raise LibertyError(f"{where or group.source}:{group.line}: table {group.kind} has rows of "
+                           f"{sorted({len(r) for r in values})} values")
+    table = np.array(values)
+    own = tuple(len(index(group, n)) for n in (1, 2) if group.complex_attr(f"index_{n}") is not None)
+    if own and (table.shape if len(own) == 2 else (table.size,)) != own:
+        raise LibertyError(f"{where or group.source}:{group.line}: table {group.kind} is {table.shape[0]} x "
+                           f"{table.shape[1]}, its index is {' x '.join(map(str, own))}")
+    return table
 
 
 def index(group: Group, n: int) -> list[float]:
     """index_n of a table or template."""
     vals = group.complex_attr(f"index_{n}")
     if vals is None:
-        raise LibertyError(f"line {group.line}: {group.kind} ({group.name}) has no index_{n}")
-    return [float(x) for x in " ".join(vals).replace(",", " ").split()]
+        raise LibertyError(f"{group.source}:{group.line}: {group.kind} ({group.name}) has no index_{n}")
+    return _floats(" ".join(vals), group, f"index_{n}")
 
 
 def numbers(lib: Group) -> dict[tuple, float | np.ndarray]:
@@ -363,18 +389,26 @@ def numbers(lib: Group) -> dict[tuple, float | np.ndarray]:
             k, n = key + (f"#{n}",), n + 1
         out[k] = value
 
+    def number(group: Group, attr: str) -> float:
+        if attr not in group.attrs:
+            raise LibertyError(f"{group.source}:{group.line}: {group.kind} has no {attr}")
+        values = _floats(group.attrs[attr], group, attr)
+        if len(values) != 1:
+            raise LibertyError(f"{group.source}:{group.line}: {group.kind} {attr} is {len(values)} numbers, not one")
+        return values[0]
+
     for cell in lib.all("cell"):
         c = cell.name
         for attr in ("area", "cell_leakage_power"):
             if attr in cell.attrs:
-                put((c, attr), float(cell.attrs[attr]))
+                put((c, attr), number(cell, attr))
         for lp in cell.all("leakage_power"):
-            put((c, "leakage_power", lp.attrs.get("when", "")), float(lp.attrs["value"]))
+            put((c, "leakage_power", lp.attrs.get("when", "")), number(lp, "value"))
         for pin in cell.all("pin"):
             p = pin.name
             for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if attr in pin.attrs:
-                    put((c, p, attr), float(pin.attrs[attr]))
+                    put((c, p, attr), number(pin, attr))
             for grp in pin.all("timing") + pin.all("internal_power"):
                 base = (c, p, grp.attrs.get("related_pin", ""), grp.attrs.get("when", ""))
                 for tab in grp.groups:
@@ -393,6 +427,8 @@ ABS_FLOOR = {"cell_rise": 1e-4, "cell_fall": 1e-4, "rise_transition": 1e-4, "fal
 def compare(a: dict, b: dict, rel_tol: float = DEFAULT_REL_TOL, abs_floor: dict | None = None) -> list[str]:
     """Differences between two `numbers()` dicts; empty when they agree."""
     floor = ABS_FLOOR if abs_floor is None else abs_floor
+    if not (a or b):
+        return ["nothing to compare: both sides hold no number"]
     problems = [f"only in the first: {k}" for k in a if k not in b]
     problems += [f"only in the second: {k}" for k in b if k not in a]
     for key in a:

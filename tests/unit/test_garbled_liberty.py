@@ -1,0 +1,139 @@
+"""The Liberty reader behind the re-simulation check (a committed table point
+against a fresh simulation, V8, D5) and the committed-Liberty comparison
+(liberty.numbers and liberty.compare, V7) on missing, empty, cut-short and
+garbled Liberty: each must fail naming the file and line, while the same call
+on the committed file passes.  The good input is lib/'s typ Liberty."""
+import re
+from pathlib import Path
+
+import pytest
+
+from budl import liberty
+
+COMMITTED = Path(__file__).resolve().parents[2] / "lib" / "budl_typ_1p20V_25C.lib"
+CELL = "budl_qmux_1"
+
+
+def resimulated_table(lib: liberty.Group) -> liberty.Group:
+    """The table the re-simulation check reads: the first table of the first
+    conditional arc of the cell's output (tests/signoff/test_extracted.py)."""
+    cell = lib.get("cell", CELL)
+    out = next(p for p in cell.all("pin") if p.attrs.get("direction") == "output")
+    timing = next(g for g in out.all("timing") if "when" in g.attrs)
+    return next(t for t in timing.groups if t.kind in ("cell_rise", "cell_fall"))
+
+
+def point(lib: liberty.Group) -> float:
+    """What the re-simulation check compares: the table's middle point."""
+    table = resimulated_table(lib)
+    slews, loads, values = liberty.index(table, 1), liberty.index(table, 2), liberty.table_values(table)
+    return values[len(slews) // 2][len(loads) // 2]
+
+
+def _doctored(tmp_path, edit) -> tuple[Path, int]:
+    """A copy of the committed Liberty with the re-simulated table's lines
+    edited: edit(lines, first) changes the list in place, first being the
+    index of the table's `index_1` line.  Returns the copy and the table's line."""
+    text = COMMITTED.read_text()
+    line = resimulated_table(liberty.parse(text, str(COMMITTED))).line
+    lines = text.splitlines(keepends=True)
+    edit(lines, line)
+    path = tmp_path / "doctored.lib"
+    path.write_text("".join(lines))
+    return path, line
+
+
+def test_committed_table_reads():
+    assert point(liberty.read(COMMITTED)) > 0
+
+
+def _garble_number(lines, first):
+    lines[first + 3] = lines[first + 3].replace("0.", "0.x", 1)
+
+
+def _drop_a_value(lines, first):
+    lines[first + 3] = re.sub(r'"[^,]+, ', '"', lines[first + 3], count=1)
+
+
+def _drop_a_row(lines, first):
+    del lines[first + 4]
+
+
+def _empty_row(lines, first):
+    lines[first + 3] = re.sub(r'"[^"]*"', '""', lines[first + 3], count=1)
+
+
+def _garble_index(lines, first):
+    lines[first] = lines[first].replace("0.", "O.", 1)
+
+
+def _no_values(lines, first):
+    start = first + 2
+    end = next(i for i in range(start, len(lines)) if lines[i].strip() == ");")
+    del lines[start:end + 1]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (_garble_number, "values holds a word that is no number"),
+    (_drop_a_value, r"has rows of \[6, 7\] values"),
+    (_drop_a_row, "is 6 x 7, its index is 7 x 7"),
+    (_empty_row, "values is empty"),
+    (_garble_index, "index_1 holds a word that is no number"),
+    (_no_values, "has no values"),
+])
+def test_unreadable_table_fails_naming_file_and_line(tmp_path, edit, message):
+    path, line = _doctored(tmp_path, edit)
+    with pytest.raises(liberty.LibertyError, match=rf"{re.escape(str(path))}:{line}: .*{message}"):
+        point(liberty.read(path))
+
+
+# ---------------------------------------------------------------- the committed-Liberty comparison
+
+def test_committed_liberty_equals_itself():
+    numbers = liberty.numbers(liberty.read(COMMITTED))
+    assert numbers and liberty.compare(numbers, numbers) == []
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match=f"{tmp_path / 'none.lib'}: no such file"):
+        liberty.read(tmp_path / "none.lib")
+
+
+def test_empty_liberty_fails(tmp_path):
+    (tmp_path / "empty.lib").write_text("")
+    with pytest.raises(liberty.LibertyError, match=f"{tmp_path / 'empty.lib'}: no library group"):
+        liberty.read(tmp_path / "empty.lib")
+
+
+def test_cut_short_liberty_fails_naming_the_line(tmp_path):
+    text = COMMITTED.read_text()
+    (tmp_path / "cut.lib").write_text(text[:len(text) // 2])
+    with pytest.raises(liberty.LibertyError, match=rf"cut.lib:\d+: group \w+ \(.*\) is not closed"):
+        liberty.read(tmp_path / "cut.lib")
+
+
+def test_garbled_liberty_line_fails_naming_the_line(tmp_path):
+    lines = COMMITTED.read_text().splitlines(keepends=True)
+    at = next(no for no, line in enumerate(lines, 1) if "cell_footprint" in line)
+    lines[at - 1] = lines[at - 1].replace(" : ", " ", 1)
+    (tmp_path / "garbled.lib").write_text("".join(lines))
+    with pytest.raises(liberty.LibertyError, match=rf"garbled.lib:{at}: expected ':' or '\('"):
+        liberty.read(tmp_path / "garbled.lib")
+
+
+@pytest.mark.parametrize("find, replace, message", [
+    ("area : ", "area : x", "area holds a word that is no number"),
+    ("      capacitance : ", "      capacitance : 1 2 ", "pin capacitance is 3 numbers, not one"),
+    ("      value : ", "      valeu : ", "leakage_power has no value"),
+])
+def test_garbled_number_fails_the_comparison_naming_file_and_line(tmp_path, find, replace, message):
+    text = COMMITTED.read_text()
+    (tmp_path / "garbled.lib").write_text(text.replace(find, replace, 1))
+    with pytest.raises(liberty.LibertyError, match=rf"garbled.lib:\d+: .*{message}"):
+        liberty.numbers(liberty.read(tmp_path / "garbled.lib"))
+
+
+def test_two_libraries_without_cells_compare_nothing_and_fail(tmp_path):
+    (tmp_path / "bare.lib").write_text("library (bare) {\n  time_unit : \"1ns\";\n}\n")
+    bare = liberty.numbers(liberty.read(tmp_path / "bare.lib"))
+    assert liberty.compare(bare, bare) == ["nothing to compare: both sides hold no number"]
