@@ -33,8 +33,9 @@ from budl.boolexpr import Expr
 FF_KEYS = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
 FUNCTION_KEYS = ("clocked_on", "next_state", "clear", "preset")
 BOTH_ACTIVE_VALUES = ("L", "H", "N", "T", "X")
+_FF_START = re.compile(r"^\*\.FF(\s|$)", re.I)
 _FF_LINE = re.compile(r"^\*\.FF\s+(\S+)\s+(\S+)\s*(.*)$", re.I)
-_ITEM = re.compile(r'(\w+)\s*=\s*("[^"]*"|\S+)')
+_ITEM = re.compile(r'\s*(\w+)\s*=\s*("[^"]*"|\S+)\s*')
 
 
 class FFError(Exception):
@@ -156,12 +157,30 @@ def ff_line(path: str | Path) -> tuple[int, re.Match] | None:
     """(line number, match) of the *.FF line of a CDL file, or None for a combinational cell."""
     found = None
     for no, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not _FF_START.match(line.strip()):
+            continue
         m = _FF_LINE.match(line.strip())
-        if m:
-            if found:
-                raise FFError(f"{path}:{no}: a second *.FF line (the first is line {found[0]})")
-            found = (no, m)
+        if m is None:   # read as no *.FF line, the flip-flop would pass as a combinational cell
+            raise FFError(f"{path}:{no}: a *.FF line needs the two state variables and the ff attributes")
+        if found:
+            raise FFError(f"{path}:{no}: a second *.FF line (the first is line {found[0]})")
+        found = (no, m)
     return found
+
+
+def _items(text: str, where: str) -> dict[str, str]:
+    """key=value items of a *.FF line: a word that is no item, or a key given
+    twice, is refused rather than passed over."""
+    attrs, pos = {}, 0
+    while pos < len(text):
+        m = _ITEM.match(text, pos)
+        if m is None:
+            raise FFError(f"{where}: cannot read '{text[pos:].strip()}' (ff attributes are key=value)")
+        if m.group(1) in attrs:
+            raise FFError(f"{where}: {m.group(1)} given twice")
+        attrs[m.group(1)] = m.group(2).strip('"')
+        pos = m.end()
+    return attrs
 
 
 def is_flipflop(path: str | Path) -> bool:
@@ -176,7 +195,7 @@ def from_cdl(path: str | Path) -> FlipFlop:
         raise FFError(f"{path}:{cell.line}: {cell.name} has no *.FF line")
     no, m = found
     where = f"{path}:{no}"
-    attrs = {k: v.strip('"') for k, v in _ITEM.findall(m.group(3))}
+    attrs = _items(m.group(3), where)
     missing = [o for o in cell.outputs if o not in cell.functions]
     if missing:
         raise FFError(f"{path}:{cell.line}: output(s) {', '.join(missing)} of {cell.name} have no *.FUNCTION")
