@@ -93,6 +93,21 @@ def log_tail(path: Path, lines: int = 15) -> str:
         return "(no log)"
 
 
+def read_report(lyrdb: str | Path, top: str) -> rdb.ReportDatabase:
+    """A KLayout DRC report on top, refused when it is missing, cut short or
+    garbled (KLayout's message names the line), or a report on another layout."""
+    if not Path(lyrdb).is_file():
+        raise CheckError(f"{lyrdb}: no such DRC report")
+    report = rdb.ReportDatabase("")
+    try:
+        report.load(str(lyrdb))
+    except RuntimeError as error:
+        raise CheckError(f"{lyrdb}: unreadable DRC report ({error})") from None
+    if report.top_cell_name != top:
+        raise CheckError(f"{lyrdb}: a report on top cell {report.top_cell_name or '(none)'}, not {top}")
+    return report
+
+
 # ---------------------------------------------------------------- DRC
 
 @dataclass
