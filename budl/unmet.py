@@ -88,7 +88,11 @@ class Evidence:
 
 
 def load(path: Path = TARGETS) -> list[Row]:
-    """The rows of a targets file; an error names the file and the row's line."""
+    """The rows of a targets file; an error names the file and the row's line.
+    A missing file, or one without a row, is refused: it would list nothing
+    unmet."""
+    if not path.is_file():
+        raise TargetsError(f"{path}: no such targets file")
     text = path.read_text()
     try:
         data = tomllib.loads(text)
@@ -98,6 +102,8 @@ def load(path: Path = TARGETS) -> list[Row]:
     raw = data.get("row", [])
     if set(data) - {"row"} or len(lines) != len(raw):
         raise TargetsError(f"{path}: only [[row]] tables may appear at the top level")
+    if not raw:
+        raise TargetsError(f"{path}: holds no [[row]]")
     rows, seen = [], {}
     for line, entry in zip(lines, raw):
         where = f"{path}:{line}"
