@@ -52,9 +52,7 @@ def kit_python() -> str:
 
 def kit_layout() -> db.Layout:
     """The kit's standard-cell GDS, read fresh (callers may modify it)."""
-    layout = db.Layout()
-    layout.read(str(techmod.kit_path(*KIT_GDS)))
-    return layout
+    return read_layout(techmod.kit_path(*KIT_GDS))
 
 
 def read_layout(gds: str | Path) -> db.Layout:
@@ -446,10 +444,11 @@ def xor_against_kit(budl_gds: str | Path, cell: str) -> list[str]:
     if all(region.is_empty() for region in mine):   # equal to no kit cell, but only because nothing was drawn
         raise CheckError(f"{budl_gds}: cell {cell} draws nothing on {', '.join(XOR_LAYERS)}: nothing to compare")
     kit = kit_layout()
-    identical = []
+    identical, framed = [], 0
     for kit_cell in kit.each_cell():
         layer = kit.find_layer(*_tech().layer("prBoundary.boundary"))
         kit_frame = kit_cell.dbbox_per_layer(layer) if layer is not None else db.DBox()
+        framed += not kit_frame.empty()
         if kit_frame.empty() or abs(kit_frame.width() - frame.width()) > 1e-6 \
                 or abs(kit_frame.height() - frame.height()) > 1e-6:
             continue
@@ -458,4 +457,6 @@ def xor_against_kit(budl_gds: str | Path, cell: str) -> list[str]:
             if all((a ^ b).is_empty() for a, b in zip(mine, theirs)):
                 identical.append(kit_cell.name)
                 break
+    if not framed:
+        raise CheckError(f"{techmod.kit_path(*KIT_GDS)}: no kit cell has a prBoundary: nothing to compare against")
     return identical

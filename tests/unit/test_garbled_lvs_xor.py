@@ -166,3 +166,32 @@ def test_xor_refuses_a_cell_with_nothing_to_compare(kit_copy):
     gds = kit_copy("sg13g2_nand2_1", "budl_nand2_1", strip)
     with pytest.raises(checks.CheckError, match=f"{gds}: cell budl_nand2_1 draws nothing on Activ, GatPoly, Metal1"):
         checks.xor_against_kit(gds, "budl_nand2_1")
+
+
+@pytest.fixture
+def bare_kit(kit_copy, tmp_path, monkeypatch) -> tuple[Path, Path]:
+    """(a copy of sg13g2_nand2_1 as budl_nand2_1, the standard-cell GDS of a
+    PDK_ROOT whose kit has none yet); the technology stays the real kit's."""
+    checks._tech()
+    ours = kit_copy("sg13g2_nand2_1", "budl_nand2_1")
+    kit_gds = tmp_path / "pdk" / "ihp-sg13g2" / Path(*checks.KIT_GDS)
+    kit_gds.parent.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return ours, kit_gds
+
+
+def test_xor_refuses_a_missing_kit_gds(bare_kit):
+    ours, kit_gds = bare_kit
+    with pytest.raises(checks.CheckError, match=f"{kit_gds}: no such GDS file"):
+        checks.xor_against_kit(ours, "budl_nand2_1")
+
+
+def test_xor_refuses_a_kit_gds_without_framed_cells(bare_kit):
+    """A kit GDS whose cells lost their prBoundary matches no cell by size: the
+    XOR would compare nothing and pass."""
+    ours, kit_gds = bare_kit
+    layout = checks.read_layout(ours)
+    layout.cell("budl_nand2_1").clear(layout.layer(*checks._tech().layer("prBoundary.boundary")))
+    layout.write(str(kit_gds))
+    with pytest.raises(checks.CheckError, match=f"{kit_gds}: no kit cell has a prBoundary"):
+        checks.xor_against_kit(ours, "budl_nand2_1")
