@@ -84,7 +84,10 @@ def load_cell(gds: str | Path | db.Layout, name: str) -> tuple[db.Layout, db.Cel
         if not Path(gds).is_file():
             raise LefError(f"{gds}: no such GDS file")
         layout = db.Layout()
-        layout.read(source)
+        try:
+            layout.read(source)
+        except RuntimeError as error:   # a cut-short or garbled file
+            raise LefError(f"{gds}: unreadable GDS ({error})") from None
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{source}: no cell named {name}")

@@ -121,3 +121,19 @@ def test_kit_lef_reads_whole():
     macros = lef.read(techmod.kit_path(*techmod.CELL_LEF))
     assert all(name.startswith("sg13g2_") for name in macros) and CELL in macros
     assert all(mac.size is not None for mac in macros.values())
+
+
+# ---------------------------------------------------------------- the layout side of the check
+
+def test_missing_cut_short_or_cell_less_layout_fails(good_lef, kit_copy, tmp_path):
+    path = tmp_path / "good.lef"
+    path.write_text(good_lef)
+    with pytest.raises(lef.LefError, match=f"{tmp_path / 'none.gds'}: no such GDS file"):
+        lef.check(path, tmp_path / "none.gds", TECH)
+    other = kit_copy("sg13g2_nand2_1", "sg13g2_nand2_1")
+    with pytest.raises(lef.LefError, match=f"{other}: no cell named {CELL}"):
+        lef.check(path, other, TECH)
+    data = other.read_bytes()
+    other.write_bytes(data[:len(data) // 2])
+    with pytest.raises(lef.LefError, match=f"{other}: unreadable GDS"):
+        lef.check(path, other, TECH)
