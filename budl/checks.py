@@ -371,8 +371,9 @@ def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path)
     cmd = [kit_python(), str(techmod.kit_path(*RUN_LVS)), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={topcell}", f"--run_dir={run_dir}"]
     log = run_dir / "lvs.log"
-    _, seconds = run_tool(cmd, log, f"LVS of {topcell}")
     lvsdb = run_dir / f"{gds.stem}.lvsdb"   # the deck names its outputs after the GDS file
+    lvsdb.unlink(missing_ok=True)           # one an earlier run left must not stand in for this run's
+    _, seconds = run_tool(cmd, log, f"LVS of {topcell}")
     reasons = xref_reasons(lvsdb) if lvsdb.is_file() else [f"{run_dir}: LVS wrote no {lvsdb.name}:\n{log_tail(log)}"]
     match, reasons = judge_lvs(log.read_text(errors="replace"), reasons, str(log))
     return LvsResult(match=match, reasons=reasons, log=log, lvsdb=lvsdb, seconds=seconds)

@@ -125,6 +125,12 @@ def test_run_lvs_fails_a_damaged_lvsdb_even_when_the_log_says_match(damage, stan
     assert any(str(result.lvsdb) in r or str(result.lvsdb.parent) in r for r in result.reasons), result.reasons
 
 
+def test_run_lvs_does_not_read_an_earlier_runs_lvsdb(stand_in_lvs):
+    assert stand_in_lvs(MATCH_LOG, GOOD_LVSDB.read_text(), "again").match
+    result = stand_in_lvs(MATCH_LOG, None, "again")
+    assert not result.match and any(r.startswith(f"{result.lvsdb.parent}: LVS wrote no") for r in result.reasons)
+
+
 def test_run_lvs_fails_a_log_without_the_match_line(stand_in_lvs):
     for log in (MISMATCH_LOG, ""):
         result = stand_in_lvs(log, GOOD_LVSDB.read_text(), f"log{len(log)}")
