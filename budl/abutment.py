@@ -36,7 +36,6 @@ from pathlib import Path
 from typing import Sequence
 
 import klayout.db as db
-import klayout.rdb as rdb
 
 from budl import checks, template
 from budl import tech as techmod
@@ -237,8 +236,7 @@ def attribute(lyrdb: str | Path, placed: list[Placed], grid: float) -> list[dict
     and drawn shapes) it touches: a marker between two cells spans the gap
     between their shapes, and a cell drawing past its frame is named where
     its shapes reach."""
-    report = rdb.ReportDatabase("")
-    report.load(str(lyrdb))
+    report = checks.load_report(lyrdb)
     frames = [(db.DBox(*p.extent).enlarged(grid, grid), p) for p in placed]
     out = []
     for item in report.each_item():

@@ -30,6 +30,10 @@ MAGICRC = ("libs.tech", "magic", "ihp-sg13g2.magicrc")
 
 DRC_ARRAY_TOP = "budl_drc_array"
 OUTSIDE_CELLS = "(outside cells)"
+# What run_drc.py logs where its parallel mode (--mp) goes on without a rule
+# table: the table's KLayout failed, or its report could not be merged.  The
+# other tables' markers are still merged, so the report alone looks whole.
+DRC_LOST_TABLE = ("generated an exception", "Error parsing '")
 LVS_MATCH_LINE = "Congratulations! Netlists match."
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 
@@ -111,6 +115,13 @@ class DrcResult:
     def errors(self, cell: str) -> dict[str, int]:
         return self.per_cell.get(cell, {})
 
+    def lines(self, cells: Sequence[str]) -> list[str]:
+        """One line per checked cell, and one for the markers that lie in no
+        checked cell (between cells, or in the array's top cell): each counts."""
+        outside = [OUTSIDE_CELLS] if OUTSIDE_CELLS in self.per_cell else []
+        return [f"{name}: {sum(self.errors(name).values())} errors {self.errors(name) or ''}".rstrip()
+                for name in [*cells, *outside]]
+
 
 def drc_array(gds: str | Path, cells: Sequence[str], out_gds: str | Path) -> dict[str, db.DBox]:
     """Place cells of gds side by side in one top cell, so that one DRC run
@@ -141,6 +152,19 @@ def value_box(value: rdb.RdbItemValue) -> db.DBox | None:
     return None
 
 
+def load_report(lyrdb: str | Path) -> rdb.ReportDatabase:
+    """A DRC report, refused when it is empty, cut short or names no rule
+    (every deck run lists each rule it checked, violated or not)."""
+    report = rdb.ReportDatabase("")
+    try:
+        report.load(str(lyrdb))
+    except RuntimeError as exc:
+        raise CheckError(f"{lyrdb}: not a whole DRC report: {exc}") from None
+    if not any(True for _ in report.each_category()):
+        raise CheckError(f"{lyrdb}: the DRC report names no rule: no deck ran")
+    return report
+
+
 def count_violations(lyrdb: str | Path, placed: dict[str, db.DBox] | None = None,
                      members: dict[str, set[str]] | None = None
                      ) -> tuple[dict[str, int], dict[str, dict[str, int]]]:
@@ -150,8 +174,7 @@ def count_violations(lyrdb: str | Path, placed: dict[str, db.DBox] | None = None
     (or one of its subcells: members maps each checked cell to the names of
     itself and its descendants) or in the array's top cell, where its
     position (placed) tells whose it is."""
-    report = rdb.ReportDatabase("")
-    report.load(str(lyrdb))
+    report = load_report(lyrdb)
     counts: dict[str, int] = {}
     per_cell: dict[str, dict[str, int]] = {}
     for item in report.each_item():
@@ -219,8 +242,15 @@ def run_drc(gds: str | Path, topcell: str | Sequence[str], run_dir: str | Path,
         placed = drc_array(gds, cells, target)
     cmd = drc_command(target, top, run_dir, processes)
     log = run_dir / "drc.log"
-    rc, seconds = run_tool(cmd, log, f"DRC of {top} ({len(cells)} cell(s))")
     lyrdb = run_dir / f"{target.stem}_{top}_full.lyrdb"
+    # An earlier run's report in the folder must not stand in for this run's.
+    for old in run_dir.glob(f"{target.stem}_{top}_*.lyrdb"):
+        old.unlink()
+    rc, seconds = run_tool(cmd, log, f"DRC of {top} ({len(cells)} cell(s))")
+    lost = [line for line in log.read_text(errors="replace").splitlines() if any(s in line for s in DRC_LOST_TABLE)]
+    if lost:
+        raise CheckError(f"{log}: DRC ran without {len(lost)} rule table(s), so its report is partial:\n"
+                         + "\n".join(lost[:5]))
     if not lyrdb.is_file():
         raise CheckError(f"{log}: DRC wrote no {lyrdb.name} (exit {rc}):\n{log_tail(log)}")
     counts, per_cell = count_violations(lyrdb, placed, _members(read_layout(target), cells))

@@ -101,13 +101,10 @@ def _merged(names) -> Path:
 def _cmd_drc(args) -> int:
     names = _built(args.cells)
     merged = _merged(names)
-    bad = 0
     print(f"[1/2] kit DRC on {len(names)} cells", flush=True)
     res = checks.run_drc(merged, names, BUILD / "drc" / "cells")
-    for n in names:
-        errs = res.errors(n)
-        print(f"  {n}: {sum(errs.values())} errors {dict(errs) if errs else ''}")
-        bad += sum(errs.values())
+    print("\n".join(f"  {line}" for line in res.lines(names)) + (f"\n  markers in {res.lyrdb}" if res.total else ""))
+    bad = res.total   # every marker of the run, those between cells too
     print("[2/2] kit DRC on the all-with-all abutment array", flush=True)
     res = abutment.run(merged, names, BUILD / "drc" / "abutment")
     print(f"  all-with-all array: {res.markers} markers {res.rules if res.markers else ''} "

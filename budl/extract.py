@@ -17,7 +17,9 @@ from pathlib import Path
 from budl import tech as techmod
 from budl.checks import MAGICRC, find_cell, log_tail, read_layout, run_tool
 
-ENGINES = ("magic", "kpex")
+# Engine -> (the netlist it writes, its log), in the run folder.
+OUTPUTS = {"magic": ("{cell}.spice", "magic_extract.log"), "kpex": ("{cell}.kpex.spice", "kpex.log")}
+ENGINES = tuple(OUTPUTS)
 # Where the project's setup puts klayout-pex (a Python 3.12 venv).
 KPEX_VENV = Path(__file__).resolve().parents[1] / "build" / "kpex-venv"
 KPEX_INSTALL = "make kpex (a Python 3.12 venv from requirements-kpex.txt)"
@@ -58,25 +60,20 @@ def kpex_exe() -> Path:
                        f"install it with: {KPEX_INSTALL}")
 
 
-def _magic(gds: Path, cell: str, run_dir: Path) -> tuple[Path, float]:
-    script = run_dir / "extract.tcl"
+def _magic(gds: Path, cell: str, spice: Path, log: Path) -> tuple[int, float]:
+    script = spice.parent / "extract.tcl"
     script.write_text(
         f"gds read {gds}\nload {cell}\n"
         "extract do capacitance\nextract do coupling\nextract all\n"
         "ext2spice lvs\next2spice cthresh 0\next2spice format ngspice\next2spice\nquit -noprompt\n")
-    log = run_dir / "magic_extract.log"
-    _, seconds = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(techmod.kit_path(*MAGICRC)), str(script)],
-                      log, f"Magic extraction of {cell}")
-    return run_dir / f"{cell}.spice", seconds
+    return run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(techmod.kit_path(*MAGICRC)), str(script)],
+                    log, f"Magic extraction of {cell}")
 
 
-def _kpex(gds: Path, cell: str, run_dir: Path) -> tuple[Path, float]:
-    spice = run_dir / f"{cell}.kpex.spice"
-    log = run_dir / "kpex.log"
-    _, seconds = run_tool([str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
-                       "--2.5D", "--out-dir", str(run_dir / "kpex"), "--out-netlist", str(spice)],
-                      log, f"kpex 2.5D extraction of {cell}")
-    return spice, seconds
+def _kpex(gds: Path, cell: str, spice: Path, log: Path) -> tuple[int, float]:
+    return run_tool([str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
+                     "--2.5D", "--out-dir", str(spice.parent / "kpex"), "--out-netlist", str(spice)],
+                    log, f"kpex 2.5D extraction of {cell}")
 
 
 def extract(gds: str | Path, cell: str, run_dir: str | Path, engine: str = "magic") -> Extraction:
@@ -87,8 +84,11 @@ def extract(gds: str | Path, cell: str, run_dir: str | Path, engine: str = "magi
     find_cell(read_layout(gds), cell, gds)   # Magic would extract a missing cell as an empty one
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    spice, seconds = (_magic if engine == "magic" else _kpex)(gds, cell, run_dir)
+    spice, log = (run_dir / name.format(cell=cell) for name in OUTPUTS[engine])
+    spice.unlink(missing_ok=True)   # an earlier run's netlist must not pass for this run's
+    rc, seconds = (_magic if engine == "magic" else _kpex)(gds, cell, spice, log)
+    if rc != 0:
+        raise ExtractError(f"{log}: {engine} exited with {rc}:\n{log_tail(log)}")
     if not spice.is_file():
-        log = run_dir / ("magic_extract.log" if engine == "magic" else "kpex.log")
         raise ExtractError(f"{log}: {engine} wrote no {spice.name}:\n{log_tail(log)}")
     return Extraction(spice=spice, ports=subckt_ports(spice, cell), engine=engine, seconds=seconds)

@@ -1,0 +1,166 @@
+"""Verdicts that must fail when they could not judge: each check is given its
+real input (it passes) and the same input removed, emptied, cut short or
+garbled (it fails, naming the file).  Tools are stood in for by small
+scripts where only their exit code, log and output files matter."""
+from __future__ import annotations
+
+import argparse
+import os
+import stat
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from budl import abutment, checks, cli, extract, figures
+from budl import tech as techmod
+
+CASES = Path(__file__).resolve().parents[1] / "cases"
+CLEAN_LYRDB = CASES / "checks" / "drc_clean.lyrdb.xml"
+TWO_CELLS_LYRDB = CASES / "checks" / "drc_two_cells.lyrdb.xml"
+
+
+def _script(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return path
+
+
+# ---------------------------------------------------------------- make drc
+
+def _drc_stage(monkeypatch, capsys, lyrdb: Path) -> tuple[int, str]:
+    """budl drc on two cells whose kit DRC report is lyrdb (the array run finds nothing)."""
+    placed = {"cell_a": db.DBox(0, 0, 3, 3.78), "cell_b": db.DBox(38, 0, 41, 3.78)}
+    members = {"cell_a": {"cell_a", "via_a"}, "cell_b": {"cell_b"}}
+
+    def run_drc(gds, cells, run_dir, processes=None):
+        counts, per_cell = checks.count_violations(lyrdb, placed, members)
+        return checks.DrcResult(lyrdb, Path("drc.log"), 1.0, counts, per_cell)
+
+    array = abutment.Result(2, 0, 2, 3, 6, 10.0, 7.56, 1.0, 0, {}, {}, 2, 0.5)
+    monkeypatch.setattr(cli, "_built", lambda names: names)
+    monkeypatch.setattr(cli, "_merged", lambda names: Path("merged.gds"))
+    monkeypatch.setattr(checks, "run_drc", run_drc)
+    monkeypatch.setattr(abutment, "run", lambda *args, **kwargs: array)
+    monkeypatch.setattr(figures, "record", lambda *args: None)
+    rc = cli._cmd_drc(argparse.Namespace(cells=["cell_a", "cell_b"]))
+    return rc, capsys.readouterr().out
+
+
+def test_make_drc_passes_a_clean_report(monkeypatch, capsys):
+    rc, out = _drc_stage(monkeypatch, capsys, CLEAN_LYRDB)
+    assert rc == 0 and "DRC: clean" in out
+
+
+def test_make_drc_counts_a_marker_between_cells(monkeypatch, capsys, tmp_path):
+    """The report with only its marker between the two cells: in no cell, still an error."""
+    text = TWO_CELLS_LYRDB.read_text()
+    items = text[text.index("<items>"):text.index("</items>")]
+    between = [line for line in items.splitlines() if "box: (20,1" in line]
+    lyrdb = tmp_path / "between.lyrdb"
+    lyrdb.write_text(text.replace(items, "<items>\n" + "\n".join(between) + "\n "))
+    rc, out = _drc_stage(monkeypatch, capsys, lyrdb)
+    assert rc == 1 and "DRC: 1 errors" in out
+    assert f"{checks.OUTSIDE_CELLS}: 1 errors {{'M1.b': 1}}" in out and f"markers in {lyrdb}" in out
+    assert "cell_a: 0 errors" in out and "cell_b: 0 errors" in out
+
+
+def test_make_drc_counts_every_marker(monkeypatch, capsys):
+    rc, out = _drc_stage(monkeypatch, capsys, TWO_CELLS_LYRDB)
+    assert rc == 1 and "DRC: 4 errors" in out
+
+
+# ---------------------------------------------------------------- run_drc.py, its parallel mode
+
+KIT_LOG = "17-Dec-2026 17:13:11 | INFO    | Total DRC Run time: 113.84 seconds\n"
+LOST_TABLE = ("17-Dec-2026 17:13:20 | ERROR   | metal1 generated an exception: Command 'klayout -b -r "
+              "ihp-sg13g2.drc' returned non-zero exit status 139.\n")
+UNMERGED = ("17-Dec-2026 17:15:05 | ERROR   | Error parsing 'run/x_metal1.lyrdb': no element found: "
+            "line 1, column 0. Skipping.\n")
+
+
+def _fake_run_drc(tmp_path, monkeypatch, report: str | None, log: str, rc: int) -> None:
+    """$PYTHON_EXE that plays run_drc.py: prints log, writes report (or nothing) as the merged .lyrdb."""
+    write = "" if report is None else f"cat > \"$dir/$(basename \"$gds\" .gds)_${{top}}_full.lyrdb\" <<'REPORT'\n{report}REPORT\n"
+    exe = _script(tmp_path / "bin" / "kit_python", f"""#!/bin/sh
+for arg; do case $arg in --run_dir=*) dir=${{arg#--run_dir=}};; --path=*) gds=${{arg#--path=}};;
+  --topcell=*) top=${{arg#--topcell=}};; esac; done
+cat <<'LOG'
+{log}LOG
+{write}exit {rc}
+""")
+    monkeypatch.setenv("PYTHON_EXE", str(exe))
+
+
+def test_run_drc_reads_a_whole_report(tmp_path, monkeypatch, kit_copy):
+    gds = kit_copy("sg13g2_inv_1", "sg13g2_inv_1")
+    _fake_run_drc(tmp_path, monkeypatch, CLEAN_LYRDB.read_text(), KIT_LOG, 0)
+    res = checks.run_drc(gds, "sg13g2_inv_1", tmp_path / "drc", processes=2)
+    assert res.ok and res.total == 0
+
+
+CLEAN = CLEAN_LYRDB.read_text()
+
+
+@pytest.mark.parametrize("report, log, rc, error", [
+    (CLEAN, KIT_LOG + LOST_TABLE, 0, r"drc.log: DRC ran without 1 rule table.*metal1 generated an exception"),
+    (CLEAN, UNMERGED + KIT_LOG, 0, r"drc.log: DRC ran without 1 rule table.*Error parsing 'run/x_metal1"),
+    ("", KIT_LOG, 0, r"_full.lyrdb: not a whole DRC report"),
+    (CLEAN[:len(CLEAN) // 2] + "\n", KIT_LOG, 0, r"_full.lyrdb: not a whole DRC report"),
+    ("<report-database>\n</report-database>\n", KIT_LOG, 0, r"_full.lyrdb: the DRC report names no rule"),
+    (None, KIT_LOG, 1, r"drc.log: DRC wrote no sg13g2_inv_1_sg13g2_inv_1_full.lyrdb \(exit 1\)"),
+], ids=["table raised", "table not merged", "empty report", "report cut short", "no rule", "no report"])
+def test_run_drc_fails_a_partial_run(tmp_path, monkeypatch, kit_copy, report, log, rc, error):
+    gds = kit_copy("sg13g2_inv_1", "sg13g2_inv_1")
+    _fake_run_drc(tmp_path, monkeypatch, report, log, rc)
+    with pytest.raises(checks.CheckError, match=f"(?s){error}"):
+        checks.run_drc(gds, "sg13g2_inv_1", tmp_path / "drc", processes=2)
+
+
+def test_run_drc_does_not_read_an_earlier_report(tmp_path, monkeypatch, kit_copy):
+    """A clean report left by a run before one that wrote none is not this run's."""
+    gds = kit_copy("sg13g2_inv_1", "sg13g2_inv_1")
+    _fake_run_drc(tmp_path, monkeypatch, CLEAN, KIT_LOG, 0)
+    assert checks.run_drc(gds, "sg13g2_inv_1", tmp_path / "drc").ok
+    _fake_run_drc(tmp_path, monkeypatch, None, KIT_LOG, 1)
+    with pytest.raises(checks.CheckError, match="DRC wrote no"):
+        checks.run_drc(gds, "sg13g2_inv_1", tmp_path / "drc")
+
+
+def test_the_kit_logs_a_lost_table_as_looked_for():
+    """The lines DRC_LOST_TABLE looks for are the kit's run_drc.py's own."""
+    script = techmod.kit_path(*checks.RUN_DRC).read_text()
+    for text in checks.DRC_LOST_TABLE:
+        assert text in script, f"{checks.RUN_DRC[-1]} no longer logs {text!r}"
+
+
+# ---------------------------------------------------------------- extraction
+
+def _fake_magic(tmp_path, monkeypatch, rc: int) -> None:
+    """A magic on PATH that writes nothing and exits with rc."""
+    _script(tmp_path / "bin" / "magic", f"#!/bin/sh\necho 'Error: cannot read the tech file'\nexit {rc}\n")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+
+
+def _stale(run_dir: Path, cell: str) -> None:
+    """A good netlist of cell left by an earlier run."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    text = (CASES / "checks" / "extracted_two_lines.spice").read_text().replace("budl_test_1", cell)
+    (run_dir / f"{cell}.spice").write_text(text)
+
+
+def test_extraction_of_a_kit_cell_passes(tmp_path, kit_copy):
+    gds = kit_copy("sg13g2_inv_1", "sg13g2_inv_1")
+    ex = extract.extract(gds, "sg13g2_inv_1", tmp_path / "extract")
+    assert sorted(ex.ports) == ["A", "VDD", "VSS", "Y"]
+
+
+@pytest.mark.parametrize("rc, error", [(1, r"magic_extract.log: magic exited with 1"),
+                                       (0, r"magic_extract.log: magic wrote no sg13g2_inv_1.spice")])
+def test_extraction_that_failed_is_not_read_from_an_earlier_netlist(tmp_path, monkeypatch, kit_copy, rc, error):
+    gds = kit_copy("sg13g2_inv_1", "sg13g2_inv_1")
+    _stale(tmp_path / "extract", "sg13g2_inv_1")
+    _fake_magic(tmp_path, monkeypatch, rc)
+    with pytest.raises(extract.ExtractError, match=error):
+        extract.extract(gds, "sg13g2_inv_1", tmp_path / "extract")
