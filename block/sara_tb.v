@@ -10,7 +10,8 @@
 // versions (compiled with their SARA_* define) get dyn_clk: precharge (0)
 // from 1/8 period after that edge, evaluation (1) from the opposite edge
 // until 1/8 period after the next capture edge, where the output registers
-// capture the result.  The output is checked a quarter period after that edge.  Prints "SARA PASS <n> vectors" or "SARA FAIL <m> of <n>".
+// capture the result.  The output is checked a quarter period after that edge.  Prints "SARA PASS <n> vectors" or "SARA FAIL <m> of <n>",
+// or "SARA FAIL: <file>:<line>: ..." for a line of the vectors file that is neither a comment nor a vector.
 `timescale 1ns/10ps
 
 module sara_tb;
@@ -24,9 +25,10 @@ module sara_tb;
 
   reg [7:0] control [0:MAX_VECTORS - 1];
   reg [15:0] data [0:MAX_VECTORS - 1], expected [0:MAX_VECTORS - 1];
-  integer n, i, fd, got, failures;
+  integer n, i, fd, got, failures, line_no, k, c, d, e;
   reg [8 * 512 - 1:0] path;
-  reg [8 * 256 - 1:0] line;
+  reg [8 * 256 - 1:0] line, rest;
+  reg [15:0] head;
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -65,11 +67,28 @@ module sara_tb;
         $display("SARA FAIL: cannot open %0s", path);
         $finish;
       end
+      // A line is a comment (starting with //) or exactly three hex words:
+      // control (6 bits), data and expected (16 bits).  Any other line ends the
+      // run as a failure, so that a garbled vector is never dropped unseen.
       n = 0;
-      while (!$feof(fd)) begin
-        got = $fscanf(fd, "%h %h %h\n", control[n], data[n], expected[n]);
-        if (got == 3) n = n + 1;
-        else got = $fgets(line, fd);  // a comment line
+      line_no = 0;
+      while ($fgets(line, fd)) begin
+        line_no = line_no + 1;
+        head = 16'h0;  // the line's first two characters ($fgets fills the register from the right)
+        for (k = 255; k > 0; k = k - 1)
+          if (head == 16'h0 && line[8 * k +: 8] != 8'h0) head = line[8 * k - 8 +: 16];
+        if (head != "//") begin
+          got = $sscanf(line, "%h %h %h %s", c, d, e, rest);
+          if (got != 3 || ^{c, d, e} === 1'bx || c > 63 || d > 16'hffff || e > 16'hffff || n == MAX_VECTORS) begin
+            $display("SARA FAIL: %0s:%0d: not a vector (control data expected, hex) or past %0d vectors: %0s",
+                     path, line_no, MAX_VECTORS, line);
+            $finish;
+          end
+          control[n] = c;
+          data[n] = d;
+          expected[n] = e;
+          n = n + 1;
+        end
       end
       $fclose(fd);
     end

@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from budl import abutment, checks, cli, extract, figures
+from budl import abutment, block_synth, checks, cli, extract, figures
 from budl import tech as techmod
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
@@ -164,3 +164,42 @@ def test_extraction_that_failed_is_not_read_from_an_earlier_netlist(tmp_path, mo
     _fake_magic(tmp_path, monkeypatch, rc)
     with pytest.raises(extract.ExtractError, match=error):
         extract.extract(gds, "sg13g2_inv_1", tmp_path / "extract")
+
+
+# ---------------------------------------------------------------- the block's testbench
+
+VECTOR_LINES = block_synth.VECTORS.read_text().splitlines()   # two comment lines, then vectors
+
+
+def _simulate_rtl(tmp_path, lines: list[str]) -> block_synth.Simulation:
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    vectors = tmp_path / "vectors.txt"
+    vectors.write_text("\n".join(lines) + "\n")
+    return block_synth.simulate([*block_synth.SOURCES, block_synth.REGISTERS], tmp_path / "sim", vectors=vectors)
+
+
+@pytest.mark.tools("iverilog", "vvp")
+def test_testbench_reads_the_model_vectors(tmp_path):
+    sim = _simulate_rtl(tmp_path, VECTOR_LINES[:14])
+    assert sim.summary == "SARA PASS 12 vectors", sim.summary
+
+
+@pytest.mark.tools("iverilog", "vvp")
+@pytest.mark.parametrize("garbled", ["02 0ef0 3bg0", "02 0ef0", "02 0ef0 3bc0 00", "", "40 0ef0 3bc0",
+                                     "02 0ez0 3bc0", "# 02 0ef0 3bc0"],
+                         ids=["bad digit", "two words", "four words", "blank", "control past 6 bits",
+                              "z digit", "other comment mark"])
+def test_testbench_fails_a_vector_line_it_cannot_read(tmp_path, garbled):
+    lines = VECTOR_LINES[:8] + [garbled] + VECTOR_LINES[8:14]
+    sim = _simulate_rtl(tmp_path, lines)
+    assert not sim.passed
+    assert sim.summary.startswith(f"SARA FAIL: {tmp_path / 'vectors.txt'}:9: not a vector"), sim.summary
+
+
+@pytest.mark.tools("iverilog", "vvp")
+def test_testbench_holds_1024_vectors_and_fails_one_more(tmp_path):
+    vectors = VECTOR_LINES[2:] * 3   # 1152
+    full = _simulate_rtl(tmp_path / "full", vectors[:1024])
+    assert full.summary == "SARA PASS 1024 vectors", full.summary
+    over = _simulate_rtl(tmp_path / "over", vectors[:1025])
+    assert over.summary.startswith(f"SARA FAIL: {tmp_path / 'over' / 'vectors.txt'}:1025:"), over.summary
