@@ -688,14 +688,42 @@ def _kit_when_holds(kit_when: str, state: tuple) -> bool:
     return boolexpr.parse(kit_when).eval(dict(state)) == 1
 
 
+def _kit_number(group: liberty.Group, attr: str, source: Path) -> float:
+    try:
+        return float(group.attrs[attr])
+    except (KeyError, ValueError):
+        raise CharacterizeError(f"{source}:{group.line}: {group.kind} {group.name} has no number "
+                                f"{attr} ({group.attrs.get(attr)!r})") from None
+
+
+def _ratio(ours: np.ndarray | None, tab: liberty.Group, source: Path, what: str) -> np.ndarray:
+    """ours / kit - 1 for one table; a table of either side that cannot be read
+    (missing, not numbers, another shape, not finite) fails the validation."""
+    try:
+        kit = liberty.table_values(tab, str(source))
+    except ValueError as exc:
+        raise CharacterizeError(f"{source}:{tab.line}: {tab.kind} table is not numbers: {exc}") from None
+    if ours is None:
+        raise CharacterizeError(f"{what}: no table of ours for the kit's {tab.kind} ({source}:{tab.line})")
+    ours = np.asarray(ours, dtype=float)
+    if ours.shape != kit.shape or not np.isfinite(ours).all() or not np.isfinite(kit).all() or not kit.all():
+        raise CharacterizeError(f"{what}: {tab.kind} {ours.shape} of ours against {kit.shape} at {source}:{tab.line}, "
+                                "or a value not finite, or a zero of the kit's")
+    return ours / kit - 1
+
+
 def compare_with_kit(cells: list[liberty.CellData], corner: str = "typ") -> dict[str, list[tuple[float, str]]]:
     """Relative errors (ours/kit - 1) with where each was found, point by point, grouped by quantity.
 
     Each of the kit's conditional arcs is matched with our arc whose
     side-input state satisfies the kit's `when`; a kit default arc is
     compared only where the kit has no conditional arc for that pin (our
-    default is the worst state, the kit's is one state)."""
+    default is the worst state, the kit's is one state).  Every kit pin,
+    table and leakage state must have its counterpart of ours, and the other
+    way round: one that is missing fails, so that no error figure is taken
+    over fewer points than the kit has."""
     kit = kit_library(CORNERS[corner][1])
+    source = kit_path(*KIT_LIB_DIR, CORNERS[corner][1])
     c = conditions(corner)
     errors: dict[str, list[tuple[float, str]]] = {k: [] for k in ("delay", "transition", "power", "capacitance", "leakage")}
     for cell in cells:
@@ -703,15 +731,18 @@ def compare_with_kit(cells: list[liberty.CellData], corner: str = "typ") -> dict
         if kc is None:
             raise CharacterizeError(f"the kit's {corner} Liberty has no cell {cell.name}")
         ours_in = {p.name: p for p in cell.inputs}
+        ours_out = {o.name: o for o in cell.outputs}
+        kit_pins = {kp.name for kp in kc.all("pin")}
+        if kit_pins != set(ours_in) | set(ours_out):
+            raise CharacterizeError(f"{cell.name}: pins {sorted(set(ours_in) | set(ours_out))} of ours, "
+                                    f"{sorted(kit_pins)} at {source}:{kc.line}")
         for kp in kc.all("pin"):
             if kp.name in ours_in:
                 mine = ours_in[kp.name]
                 for attr, val in (("rise_capacitance", mine.rise_capacitance), ("fall_capacitance", mine.fall_capacitance)):
-                    errors["capacitance"].append((val / float(kp.attrs[attr]) - 1, f"{cell.name} {kp.name} {attr}"))
+                    errors["capacitance"].append((val / _kit_number(kp, attr, source) - 1, f"{cell.name} {kp.name} {attr}"))
                 continue
-            out = next((o for o in cell.outputs if o.name == kp.name), None)
-            if out is None:
-                continue
+            out = ours_out[kp.name]
             groups = kp.all("timing") + kp.all("internal_power")
             conditional = {g.attrs["related_pin"] for g in groups if "when" in g.attrs}
             for g in groups:
@@ -722,21 +753,23 @@ def compare_with_kit(cells: list[liberty.CellData], corner: str = "typ") -> dict
                 elif rel not in conditional:
                     arc = next((a for a in out.arcs if a.related_pin == rel and a.when is None), None)
                 else:
-                    continue
+                    continue   # our default arc is the worst state, the kit's one state: not comparable
                 if arc is None:
                     raise CharacterizeError(f"{cell.name}: no arc of ours matches the kit's {rel} when "
                                             f"{g.attrs.get('when')}")
                 for tab in g.groups:
-                    if tab.kind not in arc.tables:
-                        continue
-                    rel_err = arc.tables[tab.kind] / liberty.table_values(tab) - 1
+                    where = f"{cell.name} {rel}->{kp.name} [{arc.when or '-'}]"
+                    rel_err = _ratio(arc.tables.get(tab.kind), tab, source, where)
                     kind = ("delay" if tab.kind in DELAY_TABLES else
                             "transition" if tab.kind in SLEW_TABLES else "power")
-                    errors[kind] += [(float(rel_err[i, j]), f"{cell.name} {rel}->{kp.name} [{arc.when or '-'}] "
-                                      f"{tab.kind} slew {c.slews[i]:g} load {c.loads[j]:g}")
+                    errors[kind] += [(float(rel_err[i, j]), f"{where} {tab.kind} slew {c.slews[i]:g} load {c.loads[j]:g}")
                                      for i in range(rel_err.shape[0]) for j in range(rel_err.shape[1])]
-        kit_leak = {lp.attrs["when"]: float(lp.attrs["value"]) for lp in kc.all("leakage_power")}
-        errors["leakage"] += [(val / kit_leak[w] - 1, f"{cell.name} {w}") for w, val in cell.leakage if w in kit_leak]
+        kit_leak = {lp.attrs.get("when"): _kit_number(lp, "value", source) for lp in kc.all("leakage_power")}
+        ours_leak = dict(cell.leakage)
+        if set(kit_leak) != set(ours_leak):
+            raise CharacterizeError(f"{cell.name}: leakage states {sorted(ours_leak)} of ours, "
+                                    f"{sorted(map(str, kit_leak))} at {source}:{kc.line}")
+        errors["leakage"] += [(ours_leak[w] / kit_leak[w] - 1, f"{cell.name} {w}") for w in kit_leak]
     return errors
 
 

@@ -33,8 +33,10 @@ def kit_flipflops(path: str | Path | None = None) -> list[ffspec.FlipFlop]:
     """Every cell of the kit Liberty that has an ff group."""
     path = Path(path) if path else kit_path(*KIT_TYP_LIB)
     lib = liberty.read(path)
-    found = [ffspec.from_liberty(cell, str(path)) for cell in lib.all("cell")]
-    return [ff for ff in found if ff is not None]
+    found = [ff for ff in (ffspec.from_liberty(cell, str(path)) for cell in lib.all("cell")) if ff is not None]
+    if not found:   # nothing to compare with would pass every flip-flop
+        raise ffspec.FFError(f"{path}: no cell with an ff group, so no shipped flip-flop to compare with")
+    return found
 
 
 def _roles(ff: ffspec.FlipFlop) -> dict[str, tuple[bool, ...]]:
@@ -115,6 +117,8 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         paths = [Path(p) for p in args.cdl] or repo_flipflops()
+        if not paths:
+            raise ffspec.FFError(f"{REPO / 'cells'}: no */*.cdl with a *.FF line: no Budl flip-flop to check")
         ours = [ffspec.from_cdl(p) for p in paths]
         kit = kit_flipflops(args.kit_lib)
     except (ffspec.FFError, liberty.LibertyError, boolexpr.ExprError) as err:

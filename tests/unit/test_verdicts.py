@@ -6,13 +6,14 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import stat
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from budl import abutment, block_synth, checks, cli, extract, figures
+from budl import abutment, block_synth, characterize, checks, cli, extract, ffcheck, figures, liberty
 from budl import tech as techmod
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
@@ -203,3 +204,97 @@ def test_testbench_holds_1024_vectors_and_fails_one_more(tmp_path):
     assert full.summary == "SARA PASS 1024 vectors", full.summary
     over = _simulate_rtl(tmp_path / "over", vectors[:1025])
     assert over.summary.startswith(f"SARA FAIL: {tmp_path / 'over' / 'vectors.txt'}:1025:"), over.summary
+
+
+# ---------------------------------------------------------------- flip-flop check
+
+def test_ffcheck_refuses_a_kit_liberty_without_flipflops(tmp_path, capsys):
+    """The kit's typ Liberty with every ff group renamed: no shipped flip-flop is left to compare with."""
+    kit = techmod.kit_path(*ffcheck.KIT_TYP_LIB)
+    assert ffcheck.main(["--kit-lib", str(kit)]) == 0
+    doctored = tmp_path / kit.name
+    doctored.write_text(re.sub(r"\bff\s*\(", "not_ff (", kit.read_text()))
+    assert ffcheck.main(["--kit-lib", str(doctored)]) == 1
+    assert f"{doctored}: no cell with an ff group" in capsys.readouterr().err
+
+
+def test_ffcheck_refuses_an_empty_set_of_budl_flipflops(monkeypatch, capsys):
+    monkeypatch.setattr(ffcheck, "repo_flipflops", lambda: [])
+    assert ffcheck.main([]) == 1
+    assert "no Budl flip-flop to check" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- characteriser validation
+
+def _kit_inv_1() -> liberty.CellData:
+    """sg13g2_inv_1 as the characteriser returns it, its numbers the kit's typ Liberty's own."""
+    kc = characterize.kit_library(characterize.CORNERS["typ"][1]).get("cell", "sg13g2_inv_1")
+    a, y = kc.get("pin", "A"), kc.get("pin", "Y")
+    caps = [float(a.attrs[k]) for k in ("rise_capacitance", "fall_capacitance")]
+    tables = {t.kind: liberty.table_values(t) for g in y.all("timing") + y.all("internal_power") for t in g.groups}
+    return liberty.CellData("sg13g2_inv_1", None, [(lp.attrs["when"], float(lp.attrs["value"])) for lp in kc.all("leakage_power")],
+                            [liberty.InputPin("A", *caps, (caps[0], caps[0]), (caps[1], caps[1]))],
+                            [liberty.OutputPin("Y", "!A", [liberty.Arc("A", "negative_unate", None, None, tables)])])
+
+
+def test_validation_of_the_kits_own_numbers_finds_no_error():
+    errors = characterize.compare_with_kit([_kit_inv_1()])
+    counts = {k: len(v) for k, v in errors.items()}
+    assert counts == {"delay": 98, "transition": 98, "power": 98, "capacitance": 2, "leakage": 2}
+    assert all(abs(e) < 1e-12 for v in errors.values() for e, _ in v)
+
+
+def _no_fall_delay(cell):
+    del cell.outputs[0].arcs[0].tables["cell_fall"]
+
+
+def _nan_point(cell):
+    cell.outputs[0].arcs[0].tables["cell_rise"][3, 4] = float("nan")
+
+
+def _row_short(cell):
+    tables = cell.outputs[0].arcs[0].tables
+    tables["rise_transition"] = tables["rise_transition"][:, :6]
+
+
+def _one_column(cell):   # would broadcast over the kit's 7 x 7
+    tables = cell.outputs[0].arcs[0].tables
+    tables["rise_power"] = tables["rise_power"][:, :1]
+
+
+def _no_output(cell):
+    cell.outputs.clear()
+
+
+def _one_leakage_state(cell):
+    del cell.leakage[1]
+
+
+@pytest.mark.parametrize("damage, error", [
+    (_no_fall_delay, r"sg13g2_inv_1 A->Y \[-\]: no table of ours for the kit's cell_fall \(.*typ_1p20V_25C.lib:\d+\)"),
+    (_nan_point, r"cell_rise \(7, 7\) of ours against \(7, 7\).*not finite"),
+    (_row_short, r"rise_transition \(7, 6\) of ours against \(7, 7\)"),
+    (_one_column, r"rise_power \(7, 1\) of ours against \(7, 7\)"),
+    (_no_output, r"sg13g2_inv_1: pins \['A'\] of ours, \['A', 'Y'\]"),
+    (_one_leakage_state, r"sg13g2_inv_1: leakage states \['A&!Y'\] of ours"),
+], ids=["table missing", "nan", "short rows", "one column", "pin missing", "leakage state missing"])
+def test_validation_fails_a_table_it_cannot_compare(damage, error):
+    cell = _kit_inv_1()
+    damage(cell)
+    with pytest.raises(characterize.CharacterizeError, match=error):
+        characterize.compare_with_kit([cell])
+
+
+def test_validation_fails_a_kit_table_it_cannot_read(monkeypatch):
+    """The kit's Liberty with one number of inv_1's cell_rise garbled, read through the same call."""
+    name = characterize.CORNERS["typ"][1]
+    path = techmod.kit_path(*characterize.KIT_LIB_DIR, name)
+    text = path.read_text()
+    start = text.index("cell_rise", text.index("cell (sg13g2_inv_1)"))
+    values = text.index("values", start)
+    comma = text.index(",", values)
+    doctored = liberty.parse(text[:comma] + ",0.0x1" + text[comma + 1:], str(path))
+    cell = _kit_inv_1()
+    monkeypatch.setattr(characterize, "kit_library", lambda file_name: doctored)
+    with pytest.raises(characterize.CharacterizeError, match=r"typ_1p20V_25C.lib:\d+: cell_rise table is not numbers"):
+        characterize.compare_with_kit([cell])
