@@ -85,24 +85,46 @@ def read_routed(verilog: Path) -> tuple[list[Instance], dict[str, str]]:
     return insts, assigns
 
 
+C_UNITS = {"PF": 1e-12, "FF": 1e-15}
+
+
+def _farads(unit: re.Match | None, where: Path, line: str) -> float:
+    """One capacitance unit in farads, from a match of (number, unit name);
+    a file without the line, or with a unit not known here, is refused: no
+    unit is assumed."""
+    if unit is None or unit.group(2).upper() not in C_UNITS:
+        found = f"'{unit.group(0).strip()}'" if unit else "none"
+        raise BlockSpiceError(f"{where}: no {line} line in {' or '.join(C_UNITS)} (found: {found})")
+    return float(unit.group(1)) * C_UNITS[unit.group(2).upper()]
+
+
 def read_spef_caps(spef: Path) -> dict[str, float]:
-    """Net -> total capacitance (F) from a SPEF's *D_NET lines."""
+    """Net -> total capacitance (F) from a SPEF's *D_NET lines, in the unit of its *C_UNIT line."""
     text = spef.read_text()
-    unit = re.search(r"^\*C_UNIT\s+([0-9.]+)\s+(\w+)", text, re.M)
-    scale = float(unit.group(1)) * {"PF": 1e-12, "FF": 1e-15}[unit.group(2).upper()] if unit else 1e-12
+    scale = _farads(re.search(r"^\*C_UNIT\s+([0-9.eE+-]+)\s+(\w+)\s*$", text, re.M), spef, "*C_UNIT")
     names = {k: _net(v) for k, v in re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, re.M)}
-    return {_net(names.get(n, n)): float(c) * scale for n, c in re.findall(r"^\*D_NET\s+(\S+)\s+([0-9.eE+-]+)", text, re.M)}
+    caps = {_net(names.get(n, n)): float(c) * scale
+            for n, c in re.findall(r"^\*D_NET\s+(\S+)\s+([0-9.eE+-]+)", text, re.M)}
+    if not caps:
+        raise BlockSpiceError(f"{spef}: no *D_NET line")
+    return caps
 
 
 def liberty_pin_cap(liberty: list[Path], cell: str, pin: str) -> float:
-    """A pin's capacitance (F) from the first Liberty (pF) file that has the cell."""
+    """A pin's capacitance (F) from the first Liberty file that has the cell, in
+    the unit of its capacitive_load_unit."""
     for path in liberty:
-        text = path.read_text() if path.is_file() else ""
+        if not path.is_file():
+            raise BlockSpiceError(f"{path}: no such Liberty file")
+        text = path.read_text()
         start = re.search(rf"cell\s*\(\s*\"?{cell}\"?\s*\)", text)
-        m = re.search(rf"pin\s*\(\s*\"?{pin}\"?\s*\)\s*\{{[^}}]*?\bcapacitance\s*:\s*([0-9.eE+-]+)",
-                      text[start.end():]) if start else None
+        if start is None:
+            continue
+        scale = _farads(re.search(r"capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(\w+)\s*\)", text), path,
+                        "capacitive_load_unit")
+        m = re.search(rf"pin\s*\(\s*\"?{pin}\"?\s*\)\s*\{{[^}}]*?\bcapacitance\s*:\s*([0-9.eE+-]+)", text[start.end():])
         if m:
-            return float(m.group(1)) * 1e-12
+            return float(m.group(1)) * scale
     raise BlockSpiceError(f"no capacitance of {cell}/{pin} in {', '.join(map(str, liberty))}")
 
 

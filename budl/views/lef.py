@@ -299,6 +299,7 @@ class LefMacro:
     pins: dict[str, LefPin] = field(default_factory=dict)
     obs: list[LefRect] = field(default_factory=list)
     line: int = 0
+    source: str = "<lef>"
 
 
 def parse(text: str, source: str = "<lef>") -> dict[str, LefMacro]:
@@ -318,7 +319,7 @@ def parse(text: str, source: str = "<lef>") -> dict[str, LefMacro]:
         where = f"{source}:{no}"
         try:
             if key == "MACRO":
-                mac = macros.setdefault(words[1], LefMacro(words[1], line=no))
+                mac = macros.setdefault(words[1], LefMacro(words[1], line=no, source=source))
             elif mac is None:
                 continue
             elif key == "SIZE":
@@ -390,6 +391,15 @@ def via_landings(tech: techmod.Tech) -> list[tuple[float, float]]:
     return [(a + 2 * c, a + 2 * c1), (a + 2 * c1, a + 2 * c)]
 
 
+def pin_metal1(mac: LefMacro, pin: LefPin) -> list[LefRect]:
+    """A signal pin's PORT Metal1, which a block router must reach: a pin
+    without any is an error, never a pin that is clear of everything."""
+    rects = [r for r in pin.rects if r.layer == "Metal1"]
+    if not rects:
+        raise LefError(f"{mac.source}:{pin.line}: PIN {pin.name} of MACRO {mac.name} has no Metal1 PORT rectangle")
+    return rects
+
+
 def pin_access(mac: LefMacro, tech: techmod.Tech, dbu: float = 0.001) -> dict[str, int]:
     """Signal pin -> how many of the platform's Metal1 x-tracks over the cell
     carry a Via1 landing (via_landings) centred on the track and lying wholly
@@ -405,9 +415,8 @@ def pin_access(mac: LefMacro, tech: techmod.Tech, dbu: float = 0.001) -> dict[st
         if pin.use in ("POWER", "GROUND"):
             continue
         metal = db.Region()
-        for r in pin.rects:
-            if r.layer == "Metal1":
-                metal.insert(_dbu_box(r, dbu))
+        for r in pin_metal1(mac, pin):
+            metal.insert(_dbu_box(r, dbu))
         metal.merge()
         out[pin.name] = sum(any(_fits(metal, round(x / dbu), w, h, top) for w, h in landings) for x in tracks)
     return out
@@ -421,8 +430,7 @@ def pins_near_sides(mac: LefMacro, tech: techmod.Tech) -> dict[str, float]:
     for pin in mac.pins.values():
         if pin.use in ("POWER", "GROUND"):
             continue
-        xs = [(r.box[0], r.box[2]) for r in pin.rects if r.layer == "Metal1"]
-        nearest = round(min((min(x1, mac.size[0] - x2) for x1, x2 in xs), default=limit), 4)
+        nearest = round(min(min(r.box[0], mac.size[0] - r.box[2]) for r in pin_metal1(mac, pin)), 4)
         if nearest < limit - 1e-6:
             out[pin.name] = nearest
     return out

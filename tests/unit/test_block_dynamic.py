@@ -1,4 +1,6 @@
 """The routed-netlist and SPEF readers of budl.block_dynamic on small texts."""
+import pytest
+
 from budl import block_dynamic as bd
 
 
@@ -23,9 +25,21 @@ def test_spef_caps_through_the_name_map(tmp_path):
 
 def test_liberty_pin_cap_first_file_with_the_cell(tmp_path):
     a, b = tmp_path / "a.lib", tmp_path / "b.lib"
-    a.write_text('cell ("x") { pin ("D") { direction : input; capacitance : 0.002; } }')
-    b.write_text('cell ("y") { pin (D) { capacitance : 0.005; } }')
+    a.write_text('library (a) { capacitive_load_unit (1,pf);\n'
+                 'cell ("x") { pin ("D") { direction : input; capacitance : 0.002; } } }')
+    b.write_text('library (b) { capacitive_load_unit (1,ff);\ncell ("y") { pin (D) { capacitance : 5; } } }')
     assert abs(bd.liberty_pin_cap([a, b], "y", "D") - 5e-15) < 1e-20
+    assert abs(bd.liberty_pin_cap([a, b], "x", "D") - 2e-15) < 1e-20
+
+
+def test_liberty_pin_cap_needs_the_files_unit(tmp_path):
+    """A Liberty with no capacitive_load_unit is refused, not read as pF; so is a missing file."""
+    a = tmp_path / "a.lib"
+    a.write_text('library (a) { cell ("x") { pin ("D") { capacitance : 0.002; } } }')
+    with pytest.raises(bd.BlockSpiceError, match=r"a.lib: no capacitive_load_unit line in PF or FF \(found: none\)"):
+        bd.liberty_pin_cap([a], "x", "D")
+    with pytest.raises(bd.BlockSpiceError, match=r"none.lib: no such Liberty file"):
+        bd.liberty_pin_cap([tmp_path / "none.lib", a], "x", "D")
 
 
 def test_clock_network_follows_buffers_from_the_port():

@@ -13,8 +13,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from budl import abutment, block_synth, characterize, checks, cli, extract, ffcheck, figures, liberty
+from budl import abutment, block_dynamic, block_synth, characterize, checks, cli, extract, ffcheck, figures, liberty
 from budl import tech as techmod
+from budl.views import lef
+
+TECH = techmod.load()
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 CLEAN_LYRDB = CASES / "checks" / "drc_clean.lyrdb.xml"
@@ -298,3 +301,56 @@ def test_validation_fails_a_kit_table_it_cannot_read(monkeypatch):
     monkeypatch.setattr(characterize, "kit_library", lambda file_name: doctored)
     with pytest.raises(characterize.CharacterizeError, match=r"typ_1p20V_25C.lib:\d+: cell_rise table is not numbers"):
         characterize.compare_with_kit([cell])
+
+
+# ---------------------------------------------------------------- pins of a LEF macro
+
+LEF_PIN = """MACRO budl_pin_1
+  SIZE 1.92 BY 3.78 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER {layer} ;
+        RECT 0.855 1.0 1.065 1.29 ;
+    END
+  END A
+END budl_pin_1
+"""
+
+
+def test_a_pin_on_metal1_is_measured():
+    mac = lef.parse(LEF_PIN.format(layer="Metal1"), "pin.lef")["budl_pin_1"]
+    assert lef.pin_access(mac, TECH) == {"A": 1} and lef.pins_near_sides(mac, TECH) == {}
+
+
+@pytest.mark.parametrize("check", [lef.pin_access, lef.pins_near_sides])
+def test_a_pin_without_metal1_is_an_error(check):
+    """Not 'clear of the sides' nor 'no track': the pin is one no router can reach."""
+    mac = lef.parse(LEF_PIN.format(layer="Metal2"), "pin.lef")["budl_pin_1"]
+    with pytest.raises(lef.LefError, match=r"pin.lef:3: PIN A of MACRO budl_pin_1 has no Metal1 PORT rectangle"):
+        check(mac, TECH)
+
+
+# ---------------------------------------------------------------- SPEF of a routed block
+
+SPEF = "*C_UNIT 1 {unit}\n*NAME_MAP\n*1 dyn_clk\n*D_NET *1 2.5\n*END\n"
+
+
+@pytest.mark.parametrize("unit, farad", [("PF", 2.5e-12), ("FF", 2.5e-15)])
+def test_spef_caps_in_the_unit_given(tmp_path, unit, farad):
+    spef = tmp_path / "b.spef"
+    spef.write_text(SPEF.format(unit=unit))
+    assert block_dynamic.read_spef_caps(spef) == {"dyn_clk": pytest.approx(farad)}
+
+
+@pytest.mark.parametrize("text, error", [
+    (SPEF.replace("*C_UNIT 1 {unit}\n", ""), r"b.spef: no \*C_UNIT line in PF or FF \(found: none\)"),
+    (SPEF.format(unit="NF"), r"b.spef: no \*C_UNIT line in PF or FF \(found: '\*C_UNIT 1 NF'\)"),
+    (SPEF.format(unit="PF").replace("*D_NET *1 2.5\n", ""), r"b.spef: no \*D_NET line"),
+], ids=["no unit line", "unknown unit", "no net"])
+def test_spef_without_a_unit_or_nets_is_refused(tmp_path, text, error):
+    spef = tmp_path / "b.spef"
+    spef.write_text(text)
+    with pytest.raises(block_dynamic.BlockSpiceError, match=error):
+        block_dynamic.read_spef_caps(spef)
