@@ -8,7 +8,9 @@ Budl's cells, OpenSTA, Icarus at every level, ORFS and the kit's sign-off.
 
 Budl's views are paths, not assumptions: a step that needs a Budl file that
 is missing is skipped with a message naming it.  Writes reports/block.md
-(or --report) and ends with a short table; exit 1 if a check failed.
+(or --report) and ends with a short table; exit 1 if a check failed or a
+part of the flow was not run (skipped, --no-orfs, --no-spice, a version left
+out of --orfs-styles): the report then says which and why.
 """
 from __future__ import annotations
 
@@ -43,11 +45,13 @@ def rtl_simulations(registers: synth.Registers) -> dict[str, str]:
     return out
 
 
-def static_mappings(libs: synth.Libraries, registers: synth.Registers) -> list[synth.Mapping]:
+def static_mappings(libs: synth.Libraries, registers: synth.Registers) -> tuple[list[synth.Mapping], list[str]]:
+    """The static version's mappings, and why those with Budl's cells were skipped."""
     libsets = [False] + ([True] if "budl_qmux_1" in libs.budl_cells() else [])
-    if len(libsets) == 1:
-        print("[block] skipping Yosys with Budl's cells: no Liberty with budl_qmux_1 "
-              f"({', '.join(map(str, libs.budl.values())) or 'none found'})", flush=True)
+    skipped = [] if len(libsets) == 2 else [f"Yosys with Budl's cells: no Liberty with budl_qmux_1 "
+                                            f"({', '.join(map(str, libs.budl.values())) or 'none found'})"]
+    for why in skipped:
+        print(f"[block] skipping {why}", flush=True)
     mappings = []
     for with_budl in libsets:
         for keep in (False, True):
@@ -59,7 +63,7 @@ def static_mappings(libs: synth.Libraries, registers: synth.Registers) -> list[s
             print(f"[block] Yosys {m.name}: {m.cell_count} cells, {m.area:.0f} um2, worst slack "
                   + ", ".join(f"{c} {s:+.3f} ns" for c, s in m.slack.items()) + f"; {sim.summary}", flush=True)
             mappings.append(m)
-    return mappings
+    return mappings, skipped
 
 
 def dynamic_mappings(libs: synth.Libraries, registers: synth.Registers) -> dict[str, str]:
@@ -80,24 +84,38 @@ def better(mappings: list[synth.Mapping], with_budl: bool) -> synth.Mapping | No
     return min(own, key=lambda m: synth.preference(m.area, m.slack[synth.CORNERS[1]])) if own else None
 
 
+def orfs_plan(styles: list[str]) -> list[tuple[str, str]]:
+    """(version, library set) of each ORFS run: the static version on the kit alone too."""
+    return [(s, "kit") for s in styles if s == "static"] + [(s, "budl") for s in styles]
+
+
+def not_run(args: argparse.Namespace, skipped: list[str]) -> list[str]:
+    """The parts of a whole block run that this one left out, each with why."""
+    out = [f"ORFS {style} with {libset}: "
+           + ("--no-orfs" if args.no_orfs else f"not in --orfs-styles ({' '.join(args.orfs_styles)})")
+           for style, libset in orfs_plan(list(synth.STYLES))
+           if args.no_orfs or (style, libset) not in orfs_plan(args.orfs_styles)]
+    out += skipped
+    return out + (["D3L against Domino on the routed blocks (SPICE): --no-spice"] if args.no_spice else [])
+
+
 def orfs_runs(styles: list[str], views: orfs.BudlViews, registers: synth.Registers,
               reuse: bool = False) -> tuple[list[orfs.OrfsRun], list[str]]:
     """The runs made, and why the others were skipped."""
     runs, skipped = [], []
-    plan = [(s, "kit") for s in styles if s == "static"] + [(s, "budl") for s in styles]
-    for style, libset in plan:
+    for style, libset in orfs_plan(styles):
         regs = registers.of(style, libset == "budl")
         cells = orfs.cells_of(style, libset, regs)
         missing = views.missing(cells)
         if missing:
             print(f"[block] skipping ORFS {style} with {libset}: missing {'; '.join(missing)}", flush=True)
-            skipped.append(f"{style} with {libset}: missing {'; '.join(missing)}")
+            skipped.append(f"ORFS {style} with {libset}: missing {'; '.join(missing)}")
             continue
         blocked = orfs.pin_access_problems(views.lef, cells, synth.BUILD / "pin_access" / style) if cells else []
         if blocked:
             print(f"[block] skipping ORFS {style} with {libset}: the router finds no access point on "
                   f"{', '.join(blocked)} ({views.lef})", flush=True)
-            skipped.append(f"{style} with {libset}: no pin access on {', '.join(blocked)}")
+            skipped.append(f"ORFS {style} with {libset}: no pin access on {', '.join(blocked)}")
             continue
         runs.append(orfs.run_flow(style, libset, views, regs, reuse))
     return runs, skipped
@@ -174,7 +192,7 @@ def dynamic_comparison(runs: list[orfs.OrfsRun], jobs: int) -> list[str]:
     return lines + [f"ngspice: {len(res)} runs in {(time.monotonic() - start) / 60:.1f} min on {jobs} job(s).", ""]
 
 
-def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs, skipped, total: float,
+def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs, missing: list[str], total: float,
                  comparison: list[str], registers: synth.Registers) -> None:
     kept = path.read_text().split(GENERATED)[0].rstrip().splitlines() if path.is_file() and GENERATED in path.read_text() \
         else ["# SARA block: Yosys, OpenSTA, ORFS and sign-off"]
@@ -189,13 +207,15 @@ def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs
              + ", ".join(synth.CORNERS) + "; Budl Liberty: "
              + (", ".join(_relative(p) for p in libs.budl.values()) or "none") + ".",
              "",
+             *([f"**Not a whole run** (exit 1): {len(missing)} part(s) of the flow were not run:", "",
+                *[f"- not run: {m}" for m in missing], ""] if missing else []),
              "## Yosys + OpenSTA (static version, no placement)",
              "", *synthesis_table(mappings), "", *verdict(mappings),
              *sorted({n for m in mappings for n in m.notes if not n.startswith("SARA")}), "",
              f"RTL in Icarus: " + "; ".join(f"{s} {v}" for s, v in rtl.items()) + ".",
              "Dynamic versions after Yosys: " + "; ".join(f"{s} {v}" for s, v in dynamic.items()) + ".",
              ""]
-    if runs or skipped:
+    if runs:
         lines += ["## ORFS (ihp-sg13g2) and the kit's sign-off of the final GDS", "",
                   *orfs_table(runs), "",
                   "ORFS maps the static version with the qmux hierarchy kept (SYNTH_KEEP_MODULES). "
@@ -206,7 +226,7 @@ def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs
                 lines.append(f"- {r.name} LVS: " + "; ".join(r.lvs_reasons[:5]))
             if r.problem:
                 lines.append(f"- {r.name}: " + r.problem.splitlines()[0])
-        lines += [f"- skipped {s}" for s in skipped] + [""]
+        lines += [""]
     lines += comparison + [f"Whole flow: {total / 60:.1f} min.", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
@@ -237,7 +257,7 @@ def main(argv: list[str] | None = None) -> int:
         check_vectors()
         print(f"[block] vectors: {synth.VECTORS} matches the reference model", flush=True)
         rtl = rtl_simulations(registers)
-        mappings = static_mappings(libs, registers)
+        mappings, skipped_mappings = static_mappings(libs, registers)
         dynamic = dynamic_mappings(libs, registers)
     except synth.BlockError as exc:
         print(f"error: {exc}")
@@ -245,16 +265,19 @@ def main(argv: list[str] | None = None) -> int:
     views = orfs.BudlViews.find(args.budl_lef, args.budl_gds, args.budl_lib, registers.static, registers.d3l)
     runs, skipped = ([], []) if args.no_orfs else orfs_runs(args.orfs_styles, views, registers, args.reuse_orfs)
     comparison = [] if args.no_spice else dynamic_comparison(runs, args.spice_jobs)
+    missing = not_run(args, skipped_mappings + skipped)
     total = time.monotonic() - start
-    write_report(args.report, libs, mappings, dynamic, rtl, runs, skipped, total, comparison, registers)
+    write_report(args.report, libs, mappings, dynamic, rtl, runs, missing, total, comparison, registers)
     print("\n".join(synthesis_table(mappings)))
     print("\n".join(verdict(mappings)))
     if runs:
         print("\n".join(orfs_table(runs)))
+    for m in missing:
+        print(f"error: not run: {m}")
     print(f"[block] report {args.report}; {total / 60:.1f} min")
     sims = list(rtl.values()) + [m.notes[-1] for m in mappings] + list(dynamic.values())
     failed = [s for s in sims if not s.startswith("SARA PASS")] + [r.name for r in runs if not r.ok]
-    return 1 if failed else 0
+    return 1 if failed or missing else 0
 
 
 if __name__ == "__main__":

@@ -175,22 +175,31 @@ def _timed(run: OrfsRun, step: str, action):
         print(f"[block] {run.name}: {step} done in {run.seconds[step]:.0f} s", flush=True)
 
 
+def _found(pattern: str, path: Path, what: str) -> re.Match:
+    """pattern's first match in one of the flow's reports: a report that is
+    missing or lacks the line fails the run, never leaves a figure blank."""
+    if not path.is_file():
+        raise synth.BlockError(f"{path}: no such report (the flow did not write its {what})")
+    m = re.search(pattern, path.read_text(errors="replace"))
+    if m is None:
+        raise synth.BlockError(f"{path}: no {what} line matching {pattern!r}")
+    return m
+
+
 def read_finish(run: OrfsRun) -> None:
     """Area, utilisation and worst slack from the flow's own reports."""
     log = WORK / "logs" / PLATFORM / run.name / "base" / "6_report.log"
     report = WORK / "reports" / PLATFORM / run.name / "base" / "6_finish.rpt"
-    m = re.search(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", log.read_text())
-    if m:
-        run.area, run.utilization = float(m.group(1)), float(m.group(2))
-    m = re.search(r"worst slack max (-?[0-9.]+)", report.read_text())
-    if m:
-        run.slack = float(m.group(1))
+    m = _found(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", log, "design area")
+    run.area, run.utilization = float(m.group(1)), float(m.group(2))
+    run.slack = float(_found(r"worst slack max (-?[0-9.]+)", report, "worst slack").group(1))
     run.instances = count_instances(run.results / "6_final.v")
 
 
 def count_instances(verilog: Path) -> int:
     """Cell instances (kit and Budl) in a netlist written by OpenROAD."""
-    return len(re.findall(r"^\s*(?:sg13g2|budl)_\w+\s+\S+\s*\(", verilog.read_text(), re.M))
+    pattern = r"(?m)^\s*(?:sg13g2|budl)_\w+\s+\S+\s*\("
+    return len(re.findall(pattern, _found(pattern, verilog, "cell instance").string))
 
 
 def routed_slack(run: OrfsRun, views: BudlViews, work: Path) -> None:

@@ -13,7 +13,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from budl import abutment, block_dynamic, block_synth, characterize, checks, cli, extract, ffcheck, figures, liberty
+from budl import (abutment, block, block_dynamic, block_orfs, block_synth, characterize, checks, cli, extract, ffcheck,
+                  figures, liberty)
 from budl import tech as techmod
 from budl.views import lef
 
@@ -354,3 +355,89 @@ def test_spef_without_a_unit_or_nets_is_refused(tmp_path, text, error):
     spef.write_text(text)
     with pytest.raises(block_dynamic.BlockSpiceError, match=error):
         block_dynamic.read_spef_caps(spef)
+
+
+# ---------------------------------------------------------------- the block flow
+
+def _signed_off(style: str, libset: str) -> block_orfs.OrfsRun:
+    return block_orfs.OrfsRun(style, libset, drc_errors=0, lvs_match=True, simulation="SARA PASS 384 vectors")
+
+
+def _block(monkeypatch, tmp_path, argv: list[str], skip: str = "") -> tuple[int, str]:
+    """python -m budl.block with Yosys, OpenSTA, Icarus and ORFS stood in for by passes
+    (ORFS leaves out the run named skip, as a missing view would), and its report."""
+    def synthesize(style, libs, with_budl, keep, registers=None):
+        return block_synth.Mapping(f"sara_{style}_{with_budl}_{keep}", style, with_budl, keep, Path("n.v"),
+                                   {"budl_qmux_1": 80} if with_budl else {"sg13g2_mux2_1": 80}, 3500.0)
+
+    def orfs_runs(styles, views, registers, reuse=False):
+        plan = block.orfs_plan(styles)
+        return ([_signed_off(s, l) for s, l in plan if f"ORFS {s} with {l}" != skip],
+                [f"{skip}: missing lef/budl.lef"] if skip else [])
+
+    passed = block_synth.Simulation(True, "SARA PASS 384 vectors", Path("icarus.log"))
+    monkeypatch.setattr(block_synth, "synthesize", synthesize)
+    monkeypatch.setattr(block_synth, "time_mapping", lambda m, libs: m.slack.update(dict.fromkeys(block_synth.CORNERS, 0.1)))
+    monkeypatch.setattr(block_synth, "simulate", lambda *args, **kwargs: passed)
+    monkeypatch.setattr(block, "orfs_runs", orfs_runs)
+    monkeypatch.setattr(block, "dynamic_comparison", lambda runs, jobs: ["## D3L against Domino", ""])
+    report = tmp_path / "block.md"
+    rc = block.main([*argv, "--report", str(report)])
+    return rc, report.read_text()
+
+
+def test_a_whole_block_run_passes(monkeypatch, tmp_path):
+    rc, report = _block(monkeypatch, tmp_path, [])
+    assert rc == 0 and "not run" not in report and "## D3L against Domino" in report
+
+
+@pytest.mark.parametrize("argv, skip, missing", [
+    (["--no-orfs"], "", ["ORFS static with kit: --no-orfs", "ORFS domino with budl: --no-orfs"]),
+    (["--no-spice"], "", ["D3L against Domino on the routed blocks (SPICE): --no-spice"]),
+    ([], "ORFS d3l with budl", ["ORFS d3l with budl: missing lef/budl.lef"]),
+    (["--budl-lib", "none_{corner}.lib"], "", ["Yosys with Budl's cells: no Liberty with budl_qmux_1 (none found)"]),
+    (["--orfs-styles", "static"], "", ["ORFS d3l with budl: not in --orfs-styles (static)"]),
+], ids=["no orfs", "no spice", "skipped run", "no Budl mapping", "styles left out"])
+def test_a_partial_block_run_fails_and_says_what_was_not_run(monkeypatch, tmp_path, capsys, argv, skip, missing):
+    rc, report = _block(monkeypatch, tmp_path, argv, skip)
+    out = capsys.readouterr().out
+    assert rc == 1 and "**Not a whole run** (exit 1)" in report
+    for m in missing:
+        assert f"- not run: {m}" in report and f"error: not run: {m}" in out
+
+
+FINISH = {("logs", "6_report.log"): "Design area 4683 um^2 40% utilization.\n",
+          ("reports", "6_finish.rpt"): "worst slack max 0.34\n",
+          ("results", "6_final.v"): "module sara_block ();\n  sg13g2_buf_1 b (.A(a), .X(x));\nendmodule\n"}
+
+
+def _finish(monkeypatch, tmp_path, damaged: tuple[str, str] | None = None, text: str | None = None):
+    """The flow's finish reports of one run under tmp_path, one of them replaced by text (None: removed)."""
+    monkeypatch.setattr(block_orfs, "WORK", tmp_path)
+    run = block_orfs.OrfsRun("static", "kit")
+    for (kind, name), body in FINISH.items():
+        path = tmp_path / kind / block_orfs.PLATFORM / run.name / "base" / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if (kind, name) != damaged:
+            path.write_text(body)
+        elif text is not None:
+            path.write_text(text)
+    block_orfs.read_finish(run)
+    return run
+
+
+def test_finish_reports_are_read(monkeypatch, tmp_path):
+    run = _finish(monkeypatch, tmp_path)
+    assert (run.area, run.utilization, run.slack, run.instances) == (4683.0, 40.0, 0.34, 1)
+
+
+@pytest.mark.parametrize("damaged, text, error", [
+    (("logs", "6_report.log"), "Design area 4683 um2 40% utilization.\n", r"6_report.log: no design area line"),
+    (("logs", "6_report.log"), None, r"6_report.log: no such report"),
+    (("reports", "6_finish.rpt"), "worst slack max INF\n", r"6_finish.rpt: no worst slack line"),
+    (("reports", "6_finish.rpt"), "", r"6_finish.rpt: no worst slack line"),
+    (("results", "6_final.v"), "module sara_block ();\nendmodule\n", r"6_final.v: no cell instance line"),
+], ids=["area garbled", "area report missing", "slack garbled", "slack report empty", "no instance"])
+def test_finish_report_that_does_not_match_fails(monkeypatch, tmp_path, damaged, text, error):
+    with pytest.raises(block_synth.BlockError, match=error):
+        _finish(monkeypatch, tmp_path, damaged, text)
