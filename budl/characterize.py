@@ -706,9 +706,12 @@ def _ratio(ours: np.ndarray | None, tab: liberty.Group, source: Path, what: str)
     if ours is None:
         raise CharacterizeError(f"{what}: no table of ours for the kit's {tab.kind} ({source}:{tab.line})")
     ours = np.asarray(ours, dtype=float)
-    if ours.shape != kit.shape or not np.isfinite(ours).all() or not np.isfinite(kit).all() or not kit.all():
-        raise CharacterizeError(f"{what}: {tab.kind} {ours.shape} of ours against {kit.shape} at {source}:{tab.line}, "
-                                "or a value not finite, or a zero of the kit's")
+    if ours.shape != kit.shape:
+        raise CharacterizeError(f"{what}: {tab.kind} {ours.shape} of ours against {kit.shape} at {source}:{tab.line}")
+    if not np.isfinite(ours).all():
+        raise CharacterizeError(f"{what}: {tab.kind} of ours holds a value that is not finite")
+    if not (np.isfinite(kit).all() and kit.all()):
+        raise CharacterizeError(f"{source}:{tab.line}: {tab.kind} holds a zero or a value that is not finite")
     return ours / kit - 1
 
 

@@ -276,7 +276,7 @@ def _one_leakage_state(cell):
 
 @pytest.mark.parametrize("damage, error", [
     (_no_fall_delay, r"sg13g2_inv_1 A->Y \[-\]: no table of ours for the kit's cell_fall \(.*typ_1p20V_25C.lib:\d+\)"),
-    (_nan_point, r"cell_rise \(7, 7\) of ours against \(7, 7\).*not finite"),
+    (_nan_point, r"sg13g2_inv_1 A->Y \[-\]: cell_rise of ours holds a value that is not finite"),
     (_row_short, r"rise_transition \(7, 6\) of ours against \(7, 7\)"),
     (_one_column, r"rise_power \(7, 1\) of ours against \(7, 7\)"),
     (_no_output, r"sg13g2_inv_1: pins \['A'\] of ours, \['A', 'Y'\]"),
