@@ -45,7 +45,9 @@ beside eight shipped cells, in R0 and MY, each row with its mirror in X sharing 
 `reports/pins.md`: pins with a Via1 landing on the platform's Metal1 x-tracks), `make block` (the shift/rotate block: Yosys and
 OpenSTA, ORFS with the kit's DRC/LVS of the final GDS, routed simulation, D3L against Domino in
 ngspice; `NUM_CORES` caps the cores, `python -m budl.block --help` for `--registers`,
-`--d3l-registers`, `--reuse-orfs`; every version, kit-only and with Budl's cells, is routed to
+`--d3l-registers`, `--reuse-orfs`; a run that leaves a part out (`--no-orfs`, `--no-spice`, fewer
+`--orfs-styles`, a version skipped for a missing view) exits 1 and its report opens with what was
+not run and why; every version, kit-only and with Budl's cells, is routed to
 the final GDS; `block/sara_regs_budl.v` holds falling-edge registers with one of each of Budl's
 seven flip-flops, which the gate-level checks use for the D3L version),
 `make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
