@@ -35,14 +35,14 @@ def test_cut_short_report_fails_naming_file(tmp_path, keep):
     items, both items but not the end."""
     path = tmp_path / "cut.lyrdb"
     path.write_text("".join(GOOD.read_text().splitlines(keepends=True)[:keep]))
-    with pytest.raises(checks.CheckError, match=f"{path}: unreadable DRC report"):
+    with pytest.raises(checks.CheckError, match=f"{path}: not a whole DRC report"):
         _attribute(path)
 
 
 def test_garbled_marker_fails_naming_the_line(tmp_path):
     path = tmp_path / "garbled.lyrdb"
     path.write_text(GOOD.read_text().replace("box: (0.5,1;0.6,2)", "box: (0.5,1;0."))
-    with pytest.raises(checks.CheckError, match=rf"{path}: unreadable DRC report \(.*line 18"):
+    with pytest.raises(checks.CheckError, match=rf"{path}: not a whole DRC report \(.*line 18"):
         _attribute(path)
 
 

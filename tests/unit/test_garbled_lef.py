@@ -111,7 +111,7 @@ def test_pin_access_refuses_a_pin_without_port_metal(good_lef, tmp_path):
     path.write_text(bare)
     mac = lef.read(path)[CELL]
     assert mac.pins["A"].rects == []
-    with pytest.raises(lef.LefError, match=rf"{path}:{mac.pins['A'].line}: PIN A of {CELL} has no Metal1 PORT"):
+    with pytest.raises(lef.LefError, match=rf"{path}:{mac.pins['A'].line}: PIN A of MACRO {CELL} has no Metal1 PORT"):
         lef.pin_access(mac, TECH)
 
 
