@@ -2,10 +2,9 @@
 
     python -m budl.d3l_report [--jobs N] [--stages 1 5] [--netlists extracted|schematic]
 
-Runs the pass marks (with the planted faults, to show what they measure) and
-the measurements of budl.d3l_measure, by default on the cells extracted by
-Magic from build/gds (make cells first), then sets the numbers beside the
-paper's Tables I, III and IV (Rafati et al., 0.6 um, 5 V).
+Runs the pass marks and the measurements of budl.d3l_measure, by default on
+the cells extracted by Magic from build/gds (make cells first), then sets the
+numbers beside the paper's Tables I, III and IV (Rafati et al., 0.6 um, 5 V).
 """
 from __future__ import annotations
 
@@ -15,14 +14,13 @@ from pathlib import Path
 
 from budl import d3l_measure as dm
 from budl import dynamic, extract
-from budl.dynamic_faults import keeper_cut, keeper_open_in_layout, precharge_pmos_shorted
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 CELLS = sorted({*dm.STYLES.values(), dm.INTERFACE, *dynamic.PRECHARGE_INPUTS})
 SOURCE = {"extracted": "the cells extracted by Magic (with coupling capacitance) from their layouts in build/gds",
           "schematic": "the hand CDL netlists (schematic: no wiring parasitics)"}
-HOLD_WORST = "Ci1=1 In1=0 Ci2=0 In2=1"   # the issue's worst case for the Ci-pair cell
+HOLD_CELL, HOLD_WORST = "budl_d3lqmux_1", "Ci1=1 In1=0 Ci2=0 In2=1"   # the worst hold case of the Ci-pair cell
 
 # Rafati et al., IEEE TCAS-I 2006: Table III (ps, post-layout, 5-stage SARA),
 # Table IV (mW, post-layout simulation, whole 16-bit SARA).  The paper says its clock-buffer
@@ -50,12 +48,15 @@ def marks_section(run_dir: Path, netlists: dict[str, Path], kind: str) -> list[s
     out = [f"## Pass marks on the {kind} netlists", "",
            "| cell | corner | full rail: min q precharged (V) / worst F error (mV) | keeper hold: q droop / off VDD after 10 ns / F max (mV) | crowbar: worst IDD / leakage |",
            "|---|---|---|---|---|"]
+    worst_holds = {}
     for cell in sorted(dynamic.PRECHARGE_INPUTS):
         for corner in dynamic.CORNERS:
             path, rd = netlists[cell], run_dir / "marks" / cell
             rail = dynamic.full_rail_mark(path, corner, rd)
             hold = dynamic.keeper_hold_mark(path, corner, rd)
             bar = dynamic.crowbar_mark(path, corner, rd)
+            if cell == HOLD_CELL:
+                worst_holds[corner] = hold
             ok = all(r.passed for r in (rail, hold, bar))
             print(f"marks {cell} {corner}: {'pass' if ok else 'FAIL'}", flush=True)
             out.append(f"| {cell} | {corner} | {rail.numbers['q_min_precharged_V']:.4f} / "
@@ -63,34 +64,25 @@ def marks_section(run_dir: Path, netlists: dict[str, Path], kind: str) -> list[s
                        f"{hold.numbers['q_droop_mV']:.2f} / {hold.numbers['q_offset_after_settle_mV']:.2f} / "
                        f"{hold.numbers['F_max_mV']:.2f} {'pass' if hold.passed else 'FAIL'} | "
                        f"{bar.numbers['worst_ratio']:.2f} {'pass' if bar.passed else 'FAIL'} |")
-    out += ["", "### Keeper hold with and without the keeper (budl_d3lqmux_1, state " + HOLD_WORST + ")", "",
+    out += ["", f"### Keeper hold in the worst state ({HOLD_CELL}, state {HOLD_WORST})", "",
             "q is watched for 1 us after Ci1 rises.  Droop is measured over the whole microsecond; abs(q - VDD) "
-            "from 10 ns on, when a keeper has long pulled back the kick that the Ci1 edge couples into q "
+            "from 10 ns on, when the keeper has long pulled back the kick that the Ci1 edge couples into q "
             "(through the Ci1 pMOS's gate overlap into s, which stays joined to q).",
+            "", "This report shows the marks on good netlists only.  The planted faults that the marks must reject "
+            "(keeper gate tied to VDD, keeper diffusion slit in the layout, a precharge pMOS shorted) are run by "
+            "the sign-off tests (tests/signoff/test_dynamic_marks.py, tests/signoff/test_extracted.py), not here: "
+            "their numbers are in those tests' output, no longer in this table.",
             "", "| netlist | corner | max droop below VDD (mV) | max abs(q - VDD) after 10 ns (mV) | q - VDD at 1 us (mV) | mark |",
             "|---|---|---|---|---|---|"]
-    cut_layout = keeper_open_in_layout(GDS / "budl_d3lqmux_1.gds", "budl_d3lqmux_1",
-                                       run_dir / "faults" / "layout" / "budl_d3lqmux_1.gds") if kind == "extracted" else None
     for corner in dynamic.CORNERS:
-        base = dynamic.hand_cdl("budl_d3lqmux_1")
-        variants = [("schematic, with keeper", base),
-                    ("schematic, keeper gate tied to VDD", keeper_cut(base, run_dir / "faults" / corner))]
-        if cut_layout:
-            variants += [("extracted, with keeper", netlists["budl_d3lqmux_1"]),
-                         ("extracted, keeper diffusion slit in the layout",
-                          extract.extract(cut_layout, "budl_d3lqmux_1", run_dir / "faults" / "layout" / "extract").spice)]
-        for label, path in variants:
-            r = dynamic.keeper_hold_mark(path, corner, run_dir / "faults" / corner / label.replace(" ", "_").replace(",", ""))
+        rows = [(kind, worst_holds[corner])]
+        if kind == "extracted":
+            rows.insert(0, ("schematic", dynamic.keeper_hold_mark(dynamic.hand_cdl(HOLD_CELL), corner,
+                                                                  run_dir / "hold" / corner)))
+        for label, r in rows:
             s = r.per_state[HOLD_WORST]
             out.append(f"| {label} | {corner} | {s['q_droop_mV']:.2f} | {s['q_offset_after_settle_mV']:.1f} | "
                        f"{s['q_end_minus_vdd_mV']:+.1f} | {'pass' if r.passed else 'FAIL'} |")
-    out += ["", "### Crowbar with a shorted series precharge pMOS (budl_d3lqmux_1)", "",
-            "| shorted pMOS gate | corner | worst IDD / leakage | mark |", "|---|---|---|---|"]
-    for corner in dynamic.CORNERS:
-        for gate in ("Ci1", "Ci2"):
-            bad = precharge_pmos_shorted(netlists["budl_d3lqmux_1"], run_dir / "faults" / f"{corner}_{gate}", gate)
-            r = dynamic.crowbar_mark(bad, corner, run_dir / "faults" / f"{corner}_{gate}")
-            out.append(f"| {gate} | {corner} | {r.numbers['worst_ratio']:.3g} | {'pass' if r.passed else 'FAIL'} |")
     return out
 
 

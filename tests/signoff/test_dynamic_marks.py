@@ -1,17 +1,21 @@
 """Pass marks of the dynamic qmux cells on their schematic netlists, and the
 planted faults that the marks must catch (issue 4).
 
-Faulty netlist copies are written into pytest's run folder, never committed.
-Each mark runs ngspice a few seconds per corner.
+Faulty netlist copies (tests/signoff/test_planted.py) are written into pytest's run
+folder, never committed.  Each mark runs ngspice a few seconds per corner.
+The crowbar mark's reference is each cell extracted by Magic from its built
+layout (build/gds: make cells first).
 """
+from pathlib import Path
+
 import pytest
 
-from budl import dynamic
-from budl.dynamic_faults import keeper_cut, precharge_pmos_shorted
+from budl import dynamic, extract
 
+import test_planted as planted
+
+GDS = Path(__file__).resolve().parents[2] / "build" / "gds"
 DYNAMIC_CELLS = sorted(dynamic.PRECHARGE_INPUTS)
-# The D3L cells precharge through two series pMOS, one per precharging input; Domino has one.
-SERIES_PRECHARGE_CELLS = [c for c, inputs in sorted(dynamic.PRECHARGE_INPUTS.items()) if len(inputs) == 2]
 CORNERS = sorted(dynamic.CORNERS)
 
 
@@ -35,23 +39,26 @@ def test_keeper_hold(cell, corner, tmp_path):
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", DYNAMIC_CELLS)
 def test_no_crowbar(cell, corner, tmp_path):
-    _check(dynamic.crowbar_mark(dynamic.hand_cdl(cell), corner, tmp_path))
+    """The schematic's settled VDD current in every state against the leakage of
+    a distinct good netlist of the cell, the one extracted from its layout; with
+    that same reference, a copy with a precharge pMOS shorted (each in turn) fails."""
+    gds = GDS / f"{cell}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} missing: run make cells first")
+    reference = extract.extract(gds, cell, tmp_path / "extract").spice
+    hand = dynamic.hand_cdl(cell)
+    _check(dynamic.crowbar_mark(hand, corner, tmp_path / "good", reference=reference))
+    for gate in dynamic.PRECHARGE_INPUTS[cell]:
+        faulty = planted.precharge_pmos_shorted(hand, tmp_path / f"short_{gate}", gate)
+        result = dynamic.crowbar_mark(faulty, corner, tmp_path / f"short_{gate}", reference=reference)
+        print(result)
+        assert not result.passed, f"precharge pMOS gated by {gate} shorted, not caught:\n{result}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", DYNAMIC_CELLS)
 def test_keeper_cut_fails_hold(cell, corner, tmp_path):
-    faulty = keeper_cut(dynamic.hand_cdl(cell), tmp_path / "fault")
+    faulty = planted.keeper_cut(dynamic.hand_cdl(cell), tmp_path / "fault")
     result = dynamic.keeper_hold_mark(faulty, corner, tmp_path)
     print(result)
     assert not result.passed, f"keeper feedback cut not caught:\n{result}"
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell, gate", [(cell, gate) for cell in SERIES_PRECHARGE_CELLS
-                                        for gate in dynamic.PRECHARGE_INPUTS[cell]])
-def test_shorted_precharge_pmos_fails_crowbar(cell, gate, corner, tmp_path):
-    faulty = precharge_pmos_shorted(dynamic.hand_cdl(cell), tmp_path / "fault", gate)
-    result = dynamic.crowbar_mark(faulty, corner, tmp_path)
-    print(result)
-    assert not result.passed, f"shorted precharge pMOS ({gate}) not caught:\n{result}"

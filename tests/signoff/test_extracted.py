@@ -5,15 +5,17 @@ reading both Liberty files.  Needs `make cells` (the sign-off tier runs it)."""
 import itertools
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from budl import build, characterize, dynamic, extract, ffspec, liberty, netlist, spice
-from budl.dynamic_faults import keeper_open_in_layout
+from budl import build, characterize, dynamic, extract, ffspec, liberty, netlist, sequential, spice
 from budl import tech as techmod
 from budl.views import lef as lefview
 from budl.views import logic
+
+import test_planted as planted
 
 ROOT = Path(__file__).resolve().parents[2]
 GDS = ROOT / "build" / "gds"
@@ -97,7 +99,7 @@ def test_keeper_cut_in_the_layout_fails_hold(corner, tmp_path):
     """Issue 4's planted fault: the keeper loop of the Ci-pair D3L qmux cut in its
     layout, the copy re-extracted; the hold mark must fail on it."""
     cell = "budl_d3lqmux_1"
-    cut = keeper_open_in_layout(GDS / f"{cell}.gds", cell, tmp_path / f"{cell}.gds")
+    cut = planted.keeper_open_in_layout(GDS / f"{cell}.gds", cell, tmp_path / f"{cell}.gds")
     spice = extract.extract(cut, cell, tmp_path / "extract").spice
     assert len(dynamic.mos_devices(spice.read_text())) == len(netlist.read(build.cdl_path(cell)).devices)
     result = dynamic.keeper_hold_mark(spice, corner, tmp_path, cell=cell)
@@ -145,11 +147,75 @@ def test_extracted_flipflop_works_in_every_mode(name, corner, extracted, tmp_pat
     assert ffsim.run_functional(ff, spec, cond, shapes, run, tmp_path / name) == []
 
 
+@dataclass(frozen=True)
+class Point:
+    """One committed number: the `kind` table of the first timing group of `pin`
+    whose attributes include `timing`, at row i (slew) and column j (load)."""
+    pin: str
+    timing: tuple[tuple[str, str], ...]
+    kind: str
+    i: int
+    j: int
+
+
+def _timing(lib: liberty.Group, name: str, pin: str, attrs: tuple[tuple[str, str], ...]) -> liberty.Group:
+    """The first timing group of name/pin whose attributes include attrs."""
+    cell = lib.get("cell", name)
+    assert cell is not None, f"no {name} in the committed Liberty"
+    group = cell.get("pin", pin)
+    assert group is not None, f"{name}: no pin {pin} in the committed Liberty"
+    found = [g for g in group.all("timing") if all(g.attrs.get(k) == v for k, v in attrs)]
+    assert found, f"{name}/{pin}: no timing {attrs} in the committed Liberty"
+    return found[0]
+
+
+def _ff_timing(lib: liberty.Group, name: str, pin: str, timing_type: str) -> liberty.Group:
+    return _timing(lib, name, pin, (("timing_type", timing_type),))
+
+
+def _committed_table(lib: liberty.Group, name: str, point: Point) -> liberty.Group:
+    tables = _timing(lib, name, point.pin, point.timing).all(point.kind)
+    assert tables, f"{name}/{point.pin}: no {point.kind} table in timing {point.timing}"
+    return tables[0]
+
+
+def _allowed(kind: str, committed: float) -> float:
+    """10 % of a delay; for a constraint 10 % or the search tolerance plus 10 ps,
+    whichever is larger (a setup near zero)."""
+    if kind.endswith("_constraint"):
+        return max(0.10 * abs(committed), sequential.TOLERANCE_NS + 0.010)
+    return 0.10 * committed
+
+
+def resimulation_errors(lib_path: Path, name: str, simulated: list[tuple[Point, float]]) -> list[str]:
+    """Each committed number of cell `name` in lib_path that its re-simulated value
+    (ns) misses by more than _allowed; the one check the committed files and the
+    planted faults below both go through."""
+    lib = liberty.read(lib_path)
+    errors = []
+    for point, got in simulated:
+        want = liberty.table_values(_committed_table(lib, name, point), str(lib_path))[point.i][point.j]
+        if abs(got - want) > _allowed(point.kind, want):
+            errors.append(f"{lib_path}: {name}/{point.pin} {point.kind} [{point.i}][{point.j}]: "
+                          f"re-simulated {got:.4f} ns, committed {want:.4f} ns")
+    return errors
+
+
+def _planted_fault_caught(lib_path: Path, name: str, simulated, point: Point, change, out: Path) -> list[str]:
+    """The check above on a copy of lib_path whose table at `point` took change()."""
+    table = _committed_table(liberty.read(lib_path), name, point)
+    errors = resimulation_errors(planted.liberty_table_changed(lib_path, table, change, out), name, simulated)
+    print("planted fault:", *errors or ["not caught"], sep="\n  ")
+    return errors
+
+
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 @pytest.mark.parametrize("name", CHARACTERISED)
 def test_one_arc_per_cell_resimulated_within_10_percent(name, corner, extracted, tmp_path):
     """The committed table point at the middle of the grid, re-simulated on
-    the rebuilt, re-extracted cell (so a doctored table or a changed layout fails)."""
+    the rebuilt, re-extracted cell (so a doctored table or a changed layout
+    fails); the same check rejects a copy of the Liberty file with that delay
+    table halved (D5)."""
     lib = liberty.read(LIBS[corner])
     cell = lib.get("cell", name)
     assert cell is not None, f"{LIBS[corner]} has no {name}"
@@ -157,23 +223,17 @@ def test_one_arc_per_cell_resimulated_within_10_percent(name, corner, extracted,
     timing = next(g for g in out.all("timing") if "when" in g.attrs)
     table = next(t for t in timing.groups if t.kind in ("cell_rise", "cell_fall"))
     # Budl's tables carry their own axes: index_1 slews, index_2 loads.
-    slews, loads, values = liberty.index(table, 1), liberty.index(table, 2), liberty.table_values(table)
+    slews, loads = liberty.index(table, 1), liberty.index(table, 2)
     i, j = len(slews) // 2, len(loads) // 2
+    point = Point(out.name, tuple((k, timing.attrs[k]) for k in ("related_pin", "timing_type", "when")
+                                  if k in timing.attrs), table.kind, i, j)
     spec = characterize.budl_cell_spec(build.cdl_path(name), extracted[name])
     got = characterize.simulate_point(spec, corner, timing.attrs["related_pin"], out.name,
                                       _state(timing.attrs["when"]), slews[i], loads[j], tmp_path)
-    want = values[i][j]
-    assert abs(got[table.kind] - want) <= 0.10 * want, f"{name} {table.kind}: {got[table.kind]:.4f} vs {want:.4f} ns"
-
-
-def _ff_timing(lib, name: str, pin: str, timing_type: str):
-    cell = lib.get("cell", name)
-    assert cell is not None, f"no {name} in the committed Liberty"
-    group = cell.get("pin", pin)
-    assert group is not None, f"{name}: no pin {pin} in the committed Liberty"
-    found = [g for g in group.all("timing") if g.attrs.get("timing_type") == timing_type]
-    assert found, f"{name}/{pin}: no {timing_type} timing in the committed Liberty"
-    return found[0]
+    simulated = [(point, got[table.kind])]
+    assert resimulation_errors(LIBS[corner], name, simulated) == []
+    assert _planted_fault_caught(LIBS[corner], name, simulated, point, lambda v: v / 2, tmp_path / "halved.lib"), \
+        f"{name}: a copy of {LIBS[corner]} with its {table.kind} table halved passes the re-simulation check"
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -182,15 +242,18 @@ def test_flipflop_liberty_resimulated_within_10_percent(name, corner, extracted,
     """Two committed numbers of each flip-flop, re-simulated on the rebuilt,
     re-extracted cell: Q's clock-to-output delay (rise and fall) at the middle
     slew and load, and D's rising setup at the constraint grid's first point
-    (within 10 %, or the search tolerance plus 10 ps for a setup near zero)."""
-    from budl import ffsim, sequential
-    lib = liberty.read(LIBS[corner])
+    (within 10 %, or the search tolerance plus 10 ps for a setup near zero).
+    The same check, on the same simulations, rejects a copy of the Liberty
+    file with Q's delay table halved and one with D's setup table lowered by
+    twice its tolerance."""
+    from budl import ffsim
     cdl = str(build.cdl_path(name))
     ff = sequential.flipflop(cdl)
     cond = characterize.conditions(corner)
     shapes = characterize.predriver_shapes(corner, str(tmp_path))
     spec = ffsim.cell_spec(ff, cdl, extracted[name])
     edge = sequential.edge_word(ff)
+    lib = liberty.read(LIBS[corner])
 
     arc = _ff_timing(lib, name, "Q", f"{edge}_edge")
     slews, loads = liberty.index(arc.all("cell_rise")[0], 1), liberty.index(arc.all("cell_rise")[0], 2)
@@ -198,27 +261,32 @@ def test_flipflop_liberty_resimulated_within_10_percent(name, corner, extracted,
     job = sequential.OutputJob(cdl, spec, cond, shapes, ff.clock, slews[i], (loads[j],), str(tmp_path / "ckq"))
     m = job.run()
     _, edges, _, _ = job.plan()
-    for e, (_, _, state) in enumerate(edges, 1):
-        kind = "cell_rise" if sequential.output_level(ff, "Q", state) else "cell_fall"
-        want, got = liberty.table_values(arc.all(kind)[0])[i][j], m[f"d{e}_0"] * 1e9   # Q's instance comes first
-        assert abs(got - want) <= 0.10 * want, f"{name} {kind}: {got:.4f} vs committed {want:.4f} ns"
-        assert abs(got - want / 2) > 0.10 * want / 2, "a halved committed delay would pass"  # planted fault
+    at_edge = (("timing_type", f"{edge}_edge"),)
+    simulated = [(Point("Q", at_edge, "cell_rise" if sequential.output_level(ff, "Q", state) else "cell_fall", i, j),
+                  m[f"d{e}_0"] * 1e9)   # Q's instance comes first
+                 for e, (_, _, state) in enumerate(edges, 1)]
 
     setup = _ff_timing(lib, name, "D", f"setup_{edge}").all("rise_constraint")[0]
     pin_slews, clock_slews = liberty.index(setup, 1), liberty.index(setup, 2)
     job = sequential.ConstraintJob(cdl, spec, cond, shapes, "setup", "D", True, pin_slews[0], clock_slews[0],
                                    str(tmp_path / "setup"))
-    want, got = liberty.table_values(setup)[0][0], job.run()["value"]
-    allowed = max(0.10 * abs(want), sequential.TOLERANCE_NS + 0.010)
-    assert abs(got - want) <= allowed, f"{name} setup D rise: {got:.4f} vs committed {want:.4f} ns"
-    assert abs(got - (want - 2 * allowed)) > allowed, "a setup short by twice the tolerance would pass"  # planted fault
+    setup_point = Point("D", (("timing_type", f"setup_{edge}"),), "rise_constraint", 0, 0)
+    simulated.append((setup_point, job.run()["value"]))
+    assert resimulation_errors(LIBS[corner], name, simulated) == []
+
+    delay = simulated[0][0]
+    assert _planted_fault_caught(LIBS[corner], name, simulated, delay, lambda v: v / 2, tmp_path / "halved.lib"), \
+        f"{name}: a copy of {LIBS[corner]} with Q's {delay.kind} table halved passes the re-simulation check"
+    shift = 2 * _allowed(setup_point.kind, liberty.table_values(setup)[0][0])
+    assert _planted_fault_caught(LIBS[corner], name, simulated, setup_point, lambda v: v - shift,
+                                 tmp_path / "setup_short.lib"), \
+        f"{name}: a copy of {LIBS[corner]} with D's setup {shift:.4f} ns short passes the re-simulation check"
 
 
 def test_flipflop_liberty_has_every_constraint():
     """Both committed Liberty files: each flip-flop's ff group, a clock-to-output arc of
     each output on the active edge, setup and hold of every next-state input (rise and
     fall), recovery and removal of every asynchronous pin, minimum pulse widths."""
-    from budl import sequential
     for corner, path in LIBS.items():
         lib = liberty.read(path)
         for name in FLIPFLOPS:
