@@ -53,18 +53,22 @@ Choices and why:
   the current is within 5 % of its 100 us value), VDD current averaged over the last 2 us of each
   phase <= 2 x the reference netlist's current in the same phase.  The reference is the cell's hand
   CDL (the kit's model computes junction areas for schematic devices, so schematic and extracted
-  leakage are comparable).  On the schematic itself the ratio is 1 by construction: the mark's teeth
-  are the planted faults below and, later, the extracted netlists.  The switch-level unit test
+  leakage are comparable).  The sign-off test (tests/signoff/test_dynamic_marks.py::test_no_crowbar)
+  measures each schematic against a distinct good netlist, the cell extracted from its layout: ratio
+  1.001-1.018 at tt and ss.  The report's `--netlists schematic` run still measures the schematic
+  against itself, where the ratio is 1 by construction.  The switch-level unit test
   (tests/unit/test_dynamic_netlists.py) separately proves no input state of the hand CDLs joins
   VDD to VSS.
-- **Planted faults** (tests/signoff/test_dynamic_marks.py, copies written into the test's run folder):
+- **Planted faults** (tests/signoff/test_planted.py, applied by tests/signoff/test_dynamic_marks.py to copies written
+  into the test's run folder; this report no longer runs them):
   keeper gate tied to VDD fails the hold mark for all four qmux cells; the keeper loop of
   budl_d3lqmux_1 cut in its layout (a 0.05 um slit in the Activ beside the keeper's gate, since both
   its diffusions are shared in the Metal1-only layout; the copy re-extracted by Magic;
   tests/signoff/test_extracted.py) fails it at tt and ss.  The cut is made in
   the diffusion, not the gate wiring, because a cut gate floats and ngspice's gmin then holds it at 0 V,
-  a keeper stuck on rather than open; each series precharge pMOS
-  shorted (1 ohm) fails the crowbar mark for the three D3L cells, by a factor 1e5-1e6.
+  a keeper stuck on rather than open; each precharge pMOS shorted (1 ohm), one at a time, fails the
+  crowbar mark for all six dynamic cells against the same extracted reference that the good schematic
+  passes, by a factor 1e5-2e6.
 
 ## Reading the comparison
 
@@ -76,11 +80,11 @@ Choices and why:
 - The paper's power advantage for D3L at 0000 comes from the Domino clock network.  Per cell here,
   Domino's clock power is 1.2-1.4x D3L's, but D3L's interface costs 1.1x Domino's (each Ci drives a
   pMOS and an nMOS instead of one nMOS).
-- Speed follows the paper's direction.  Over the 5-stage chain D3L evaluates 16-29 % faster than Domino
-  (paper: 23 %): two series nMOS against three (one stage alone: 11-15 %).  It precharges 1.4-1.9x slower
+- Speed follows the paper's direction.  Over the 5-stage chain D3L evaluates 18-29 % faster than Domino
+  (paper: 23 %): two series nMOS against three (one stage alone: 12-18 %).  It precharges 1.4-2.0x slower
   (paper 1.38x), because its precharge passes through the interface gate and then a series pMOS pair.
-  The right shift (s discharging with q) is 47 ps slower than the reverse over the 5-stage chain at tt
-  and 131 ps at ss (paper: 80 ps).  (Cells as drawn Metal1-only since session 3; the earlier layouts
+  The right shift (s discharging with q) is 60 ps slower than the reverse over the 5-stage chain at tt
+  and 153 ps at ss (paper: 80 ps).  (Cells as drawn Metal1-only since session 3; the earlier layouts
   gave 19-23 %, 54 ps and 69 ps.)
 - The In-precharged D3L (Fig. 8) shows the paper's conditional evaluation: at 0000 nothing in the
   chain moves except the first interface.  Its precharge ripples through the chain (the precharge
@@ -96,14 +100,14 @@ Buffered clock to the last output, all-1 word, 10 fF on the last output.  Paper:
 
 | chain | corner | case | D3L pre / eval (ps) | D3L-In pre / eval (ps) | Domino pre / eval (ps) | D3L/Domino pre | D3L/Domino eval | paper D3L/Domino pre | paper eval |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | tt | right shift Ci=10 | 249 / 252 | 237 / 251 | 129 / 286 | 1.92 | 0.88 | 1.38 | 0.77 |
-| 1 | tt | reverse Ci=01 | 243 / 242 | 239 / 252 | 129 / 284 | 1.89 | 0.85 | 1.38 | 0.77 |
-| 1 | ss | right shift Ci=10 | 391 / 407 | 372 / 402 | 202 / 457 | 1.93 | 0.89 | 1.38 | 0.77 |
-| 1 | ss | reverse Ci=01 | 389 / 388 | 371 / 403 | 201 / 456 | 1.93 | 0.85 | 1.38 | 0.77 |
-| 5 | tt | right shift Ci=10 | 287 / 754 | 821 / 789 | 192 / 895 | 1.50 | 0.84 | 1.38 | 0.77 |
-| 5 | tt | reverse Ci=01 | 280 / 707 | 827 / 792 | 195 / 1000 | 1.43 | 0.71 | 1.38 | 0.77 |
-| 5 | ss | right shift Ci=10 | 460 / 1235 | 1303 / 1317 | 308 / 1483 | 1.49 | 0.83 | 1.38 | 0.77 |
-| 5 | ss | reverse Ci=01 | 441 / 1104 | 1309 / 1319 | 323 / 1539 | 1.37 | 0.72 | 1.38 | 0.77 |
+| 1 | tt | right shift Ci=10 | 251 / 256 | 234 / 251 | 131 / 294 | 1.92 | 0.87 | 1.38 | 0.77 |
+| 1 | tt | reverse Ci=01 | 241 / 239 | 237 / 247 | 131 / 290 | 1.84 | 0.82 | 1.38 | 0.77 |
+| 1 | ss | right shift Ci=10 | 398 / 412 | 371 / 401 | 202 / 469 | 1.97 | 0.88 | 1.38 | 0.77 |
+| 1 | ss | reverse Ci=01 | 375 / 381 | 370 / 397 | 204 / 462 | 1.83 | 0.82 | 1.38 | 0.77 |
+| 5 | tt | right shift Ci=10 | 290 / 767 | 824 / 790 | 187 / 930 | 1.55 | 0.82 | 1.38 | 0.77 |
+| 5 | tt | reverse Ci=01 | 276 / 707 | 821 / 781 | 188 / 966 | 1.47 | 0.73 | 1.38 | 0.77 |
+| 5 | ss | right shift Ci=10 | 452 / 1244 | 1299 / 1294 | 303 / 1542 | 1.50 | 0.81 | 1.38 | 0.77 |
+| 5 | ss | reverse Ci=01 | 440 / 1091 | 1299 / 1300 | 305 / 1526 | 1.44 | 0.71 | 1.38 | 0.77 |
 
 ## Power (Tables I and IV)
 
@@ -113,27 +117,27 @@ Average power at tt 25 C, 1.2 V over two clock cycles, right-shift select (Ci1=1
 
 | word | f (MHz) | D3L total (uW) | D3L-In total | Domino total | D3L cells / if / clk | Domino cells / if / clk | D3L/Domino | D3L-In/Domino | paper D3L/Domino |
 |---|---|---|---|---|---|---|---|---|---|
-| 0000 | 1 | 0.046 | 0.019 | 0.049 | 0.001 / 0.025 / 0.021 | 0.001 / 0.022 / 0.025 | 0.95 | 0.40 | 0.64 |
-| 0000 | 5 | 0.228 | 0.094 | 0.239 | 0.002 / 0.122 / 0.104 | 0.006 / 0.108 / 0.126 | 0.95 | 0.39 | 0.65 |
-| 0000 | 10 | 0.455 | 0.188 | 0.476 | 0.004 / 0.243 / 0.208 | 0.011 / 0.214 / 0.251 | 0.96 | 0.39 | 0.65 |
-| 0000 | 15 | 0.683 | 0.280 | 0.717 | 0.005 / 0.363 / 0.315 | 0.016 / 0.324 / 0.378 | 0.95 | 0.39 | 0.65 |
-| 1111 | 1 | 0.089 | 0.108 | 0.095 | 0.042 / 0.027 / 0.021 | 0.045 / 0.023 / 0.027 | 0.95 | 1.14 | 0.81 |
-| 1111 | 5 | 0.443 | 0.535 | 0.469 | 0.208 / 0.131 / 0.104 | 0.222 / 0.115 / 0.132 | 0.94 | 1.14 | 0.82 |
-| 1111 | 10 | 0.883 | 1.068 | 0.936 | 0.414 / 0.260 / 0.209 | 0.444 / 0.229 / 0.264 | 0.94 | 1.14 | 0.82 |
-| 1111 | 15 | 1.329 | 1.597 | 1.407 | 0.620 / 0.392 / 0.317 | 0.666 / 0.344 / 0.397 | 0.94 | 1.14 | 0.82 |
+| 0000 | 1 | 0.047 | 0.019 | 0.049 | 0.001 / 0.026 / 0.020 | 0.001 / 0.023 / 0.024 | 0.95 | 0.38 | 0.64 |
+| 0000 | 5 | 0.229 | 0.090 | 0.242 | 0.002 / 0.129 / 0.098 | 0.006 / 0.115 / 0.120 | 0.95 | 0.37 | 0.65 |
+| 0000 | 10 | 0.457 | 0.179 | 0.481 | 0.004 / 0.257 / 0.197 | 0.011 / 0.230 / 0.240 | 0.95 | 0.37 | 0.65 |
+| 0000 | 15 | 0.686 | 0.271 | 0.725 | 0.006 / 0.384 / 0.297 | 0.016 / 0.346 / 0.363 | 0.95 | 0.37 | 0.65 |
+| 1111 | 1 | 0.090 | 0.106 | 0.096 | 0.042 / 0.028 / 0.020 | 0.046 / 0.025 / 0.025 | 0.93 | 1.10 | 0.81 |
+| 1111 | 5 | 0.444 | 0.526 | 0.477 | 0.207 / 0.139 / 0.098 | 0.230 / 0.121 / 0.126 | 0.93 | 1.10 | 0.82 |
+| 1111 | 10 | 0.886 | 1.052 | 0.951 | 0.413 / 0.276 / 0.197 | 0.459 / 0.241 / 0.251 | 0.93 | 1.11 | 0.82 |
+| 1111 | 15 | 1.327 | 1.584 | 1.430 | 0.617 / 0.412 / 0.298 | 0.688 / 0.361 / 0.380 | 0.93 | 1.11 | 0.82 |
 
 ### 5-stage chain
 
 | word | f (MHz) | D3L total (uW) | D3L-In total | Domino total | D3L cells / if / clk | Domino cells / if / clk | D3L/Domino | D3L-In/Domino | paper D3L/Domino |
 |---|---|---|---|---|---|---|---|---|---|
-| 0000 | 1 | 0.191 | 0.020 | 0.212 | 0.002 / 0.119 / 0.071 | 0.006 / 0.115 / 0.090 | 0.90 | 0.09 | 0.64 |
-| 0000 | 5 | 0.940 | 0.095 | 1.037 | 0.005 / 0.583 / 0.352 | 0.025 / 0.565 / 0.447 | 0.91 | 0.09 | 0.65 |
-| 0000 | 10 | 1.876 | 0.188 | 2.060 | 0.008 / 1.165 / 0.702 | 0.044 / 1.122 / 0.893 | 0.91 | 0.09 | 0.65 |
-| 0000 | 15 | 2.807 | 0.280 | 3.097 | 0.011 / 1.744 / 1.051 | 0.063 / 1.693 / 1.341 | 0.91 | 0.09 | 0.65 |
-| 1111 | 1 | 0.372 | 0.243 | 0.383 | 0.168 / 0.135 / 0.070 | 0.175 / 0.111 / 0.097 | 0.97 | 0.63 | 0.81 |
-| 1111 | 5 | 1.831 | 1.203 | 1.902 | 0.821 / 0.664 / 0.346 | 0.874 / 0.529 / 0.499 | 0.96 | 0.63 | 0.82 |
-| 1111 | 10 | 3.644 | 2.388 | 3.777 | 1.630 / 1.324 / 0.690 | 1.730 / 1.081 / 0.967 | 0.96 | 0.63 | 0.82 |
-| 1111 | 15 | 5.288 | 3.571 | 5.641 | 2.421 / 1.800 / 1.067 | 2.567 / 1.627 / 1.447 | 0.94 | 0.63 | 0.82 |
+| 0000 | 1 | 0.201 | 0.019 | 0.216 | 0.002 / 0.137 / 0.063 | 0.007 / 0.124 / 0.085 | 0.93 | 0.09 | 0.64 |
+| 0000 | 5 | 0.945 | 0.091 | 1.056 | 0.005 / 0.615 / 0.324 | 0.025 / 0.607 / 0.424 | 0.89 | 0.09 | 0.65 |
+| 0000 | 10 | 1.968 | 0.180 | 2.100 | 0.007 / 1.335 / 0.626 | 0.046 / 1.208 / 0.846 | 0.94 | 0.09 | 0.65 |
+| 0000 | 15 | 2.925 | 0.271 | 3.148 | 0.014 / 1.975 / 0.937 | 0.065 / 1.812 / 1.270 | 0.93 | 0.09 | 0.65 |
+| 1111 | 1 | 0.371 | 0.239 | 0.391 | 0.164 / 0.143 / 0.064 | 0.182 / 0.117 / 0.091 | 0.95 | 0.61 | 0.81 |
+| 1111 | 5 | 1.842 | 1.185 | 1.936 | 0.819 / 0.705 / 0.317 | 0.906 / 0.576 / 0.455 | 0.95 | 0.61 | 0.82 |
+| 1111 | 10 | 3.675 | 2.372 | 3.864 | 1.637 / 1.405 / 0.633 | 1.809 / 1.146 / 0.909 | 0.95 | 0.61 | 0.82 |
+| 1111 | 15 | 5.488 | 3.553 | 5.888 | 2.460 / 2.081 / 0.948 | 2.744 / 1.775 / 1.368 | 0.93 | 0.60 | 0.82 |
 
 Paper Table I (10 MHz, mW, total with clock buffers): D3L/Domino = 0.62 for input 0000, 0.92 for FFFF.
 
@@ -141,39 +145,28 @@ Paper Table I (10 MHz, mW, total with clock buffers): D3L/Domino = 0.62 for inpu
 
 | cell | corner | full rail: min q precharged (V) / worst F error (mV) | keeper hold: q droop / off VDD after 10 ns / F max (mV) | crowbar: worst IDD / leakage |
 |---|---|---|---|---|
-| budl_d3lqmux_1 | tt | 1.2000 / 0.00 pass | 0.68 / 0.12 / 4.23 pass | 1.00 pass |
-| budl_d3lqmux_1 | ss | 1.0800 / 0.00 pass | 0.48 / 0.06 / 5.44 pass | 1.03 pass |
-| budl_d3lqmux_2 | tt | 1.2000 / 0.00 pass | 0.42 / 0.10 / 3.98 pass | 1.02 pass |
-| budl_d3lqmux_2 | ss | 1.0800 / 0.00 pass | 0.33 / 0.04 / 4.58 pass | 1.02 pass |
-| budl_d3lqmuxin_1 | tt | 1.2000 / 0.00 pass | 0.68 / 0.12 / 4.22 pass | 1.00 pass |
-| budl_d3lqmuxin_1 | ss | 1.0800 / 0.00 pass | 0.48 / 0.06 / 5.45 pass | 1.03 pass |
-| budl_d3lqmuxin_2 | tt | 1.2000 / 0.00 pass | 0.42 / 0.10 / 3.97 pass | 1.02 pass |
-| budl_d3lqmuxin_2 | ss | 1.0800 / 0.00 pass | 0.33 / 0.04 / 4.57 pass | 1.02 pass |
-| budl_dominoqmux_1 | tt | 1.2000 / 0.00 pass | 0.73 / 0.07 / 2.83 pass | 1.03 pass |
-| budl_dominoqmux_1 | ss | 1.0800 / 0.00 pass | 0.73 / 0.08 / 4.01 pass | 1.02 pass |
-| budl_dominoqmux_2 | tt | 1.2000 / 0.00 pass | 0.24 / 0.03 / 2.41 pass | 1.02 pass |
-| budl_dominoqmux_2 | ss | 1.0800 / 0.00 pass | 0.44 / 0.07 / 3.27 pass | 1.01 pass |
+| budl_d3lqmux_1 | tt | 1.2000 / 0.00 pass | 0.68 / 0.12 / 4.03 pass | 1.00 pass |
+| budl_d3lqmux_1 | ss | 1.0800 / 0.00 pass | 0.47 / 0.06 / 5.19 pass | 1.03 pass |
+| budl_d3lqmux_2 | tt | 1.2000 / 0.00 pass | 0.42 / 0.10 / 3.86 pass | 1.01 pass |
+| budl_d3lqmux_2 | ss | 1.0800 / 0.00 pass | 0.47 / 0.04 / 4.44 pass | 1.02 pass |
+| budl_d3lqmuxin_1 | tt | 1.2000 / 0.00 pass | 0.68 / 0.12 / 4.02 pass | 1.00 pass |
+| budl_d3lqmuxin_1 | ss | 1.0800 / 0.00 pass | 0.48 / 0.06 / 5.20 pass | 1.03 pass |
+| budl_d3lqmuxin_2 | tt | 1.2000 / 0.00 pass | 0.42 / 0.10 / 3.85 pass | 1.01 pass |
+| budl_d3lqmuxin_2 | ss | 1.0800 / 0.00 pass | 0.47 / 0.04 / 4.44 pass | 1.02 pass |
+| budl_dominoqmux_1 | tt | 1.2000 / 0.00 pass | 0.72 / 0.07 / 5.39 pass | 1.03 pass |
+| budl_dominoqmux_1 | ss | 1.0800 / 0.00 pass | 0.73 / 0.08 / 7.02 pass | 1.02 pass |
+| budl_dominoqmux_2 | tt | 1.2000 / 0.00 pass | 0.32 / 0.03 / 2.57 pass | 1.02 pass |
+| budl_dominoqmux_2 | ss | 1.0800 / 0.00 pass | 0.18 / 0.06 / 3.48 pass | 1.01 pass |
 
-### Keeper hold with and without the keeper (budl_d3lqmux_1, state Ci1=1 In1=0 Ci2=0 In2=1)
+### Keeper hold in the worst state (budl_d3lqmux_1, state Ci1=1 In1=0 Ci2=0 In2=1)
 
-q is watched for 1 us after Ci1 rises.  Droop is measured over the whole microsecond; abs(q - VDD) from 10 ns on, when a keeper has long pulled back the kick that the Ci1 edge couples into q (through the Ci1 pMOS's gate overlap into s, which stays joined to q).
+q is watched for 1 us after Ci1 rises.  Droop is measured over the whole microsecond; abs(q - VDD) from 10 ns on, when the keeper has long pulled back the kick that the Ci1 edge couples into q (through the Ci1 pMOS's gate overlap into s, which stays joined to q).
+
+This report shows the marks on good netlists only.  The planted faults that the marks must reject (keeper gate tied to VDD, keeper diffusion slit in the layout, a precharge pMOS shorted) are run by the sign-off tests (tests/signoff/test_dynamic_marks.py, tests/signoff/test_extracted.py), not here: their numbers are in those tests' output, no longer in this table.
 
 | netlist | corner | max droop below VDD (mV) | max abs(q - VDD) after 10 ns (mV) | q - VDD at 1 us (mV) | mark |
 |---|---|---|---|---|---|
-| schematic, with keeper | tt | 0.15 | 0.1 | -0.0 | pass |
-| schematic, keeper gate tied to VDD | tt | 0.09 | 79.0 | +40.6 | FAIL |
-| extracted, with keeper | tt | 0.17 | 0.1 | -0.0 | pass |
-| extracted, keeper diffusion slit in the layout | tt | 0.02 | 67.3 | +42.0 | FAIL |
-| schematic, with keeper | ss | 0.53 | 0.1 | -0.0 | pass |
-| schematic, keeper gate tied to VDD | ss | 0.03 | 68.6 | +0.1 | FAIL |
-| extracted, with keeper | ss | 0.43 | 0.1 | -0.0 | pass |
-| extracted, keeper diffusion slit in the layout | ss | 0.06 | 57.8 | +8.0 | FAIL |
-
-### Crowbar with a shorted series precharge pMOS (budl_d3lqmux_1)
-
-| shorted pMOS gate | corner | worst IDD / leakage | mark |
-|---|---|---|---|
-| Ci1 | tt | 2.03e+06 | FAIL |
-| Ci2 | tt | 1.51e+06 | FAIL |
-| Ci1 | ss | 1.11e+05 | FAIL |
-| Ci2 | ss | 1.37e+05 | FAIL |
+| schematic | tt | 0.15 | 0.1 | -0.0 | pass |
+| extracted | tt | 0.17 | 0.1 | -0.0 | pass |
+| schematic | ss | 0.53 | 0.1 | -0.0 | pass |
+| extracted | ss | 0.45 | 0.1 | -0.0 | pass |
