@@ -27,7 +27,7 @@ Marks (thresholds as fractions of the corner's VDD):
   above VDD where a droop-only band cannot see it.
 - no crowbar: in every settled static state of the same cycles, the VDD
   current is at most twice the leakage of the reference netlist (default: the
-  cell's hand CDL) in that state.  A D3L cell has no state where pull-up and
+  cell's hand CDL; never the measured file itself) in that state.  A D3L cell has no state where pull-up and
   pull-down both conduct (the precharging inputs are literals of the
   pull-down's product terms), so any excess over leakage is a fault.
 """
@@ -364,9 +364,15 @@ def keeper_hold_mark(subckt_file, corner: str, run_dir, cell: str | None = None)
 
 
 def crowbar_mark(subckt_file, corner: str, run_dir, reference=None, cell: str | None = None) -> MarkResult:
-    """Settled VDD current of every phase against the reference netlist's leakage."""
+    """Settled VDD current of every phase against the reference netlist's leakage.
+
+    The reference (default: the cell's hand CDL) must be another file than the
+    one measured: against itself the ratio is 1 whatever the netlist does."""
     c, dut = _corner(corner), load_cell(subckt_file, cell)
-    ref = load_cell(reference or hand_cdl(dut.name), dut.name)
+    reference = Path(reference or hand_cdl(dut.name))
+    if reference.resolve() == Path(subckt_file).resolve():
+        raise ValueError(f"{subckt_file}: the crowbar mark needs a reference netlist other than the one it measures")
+    ref = load_cell(reference, dut.name)
     phases, m = _run_cycles(dut, c, Path(run_dir), f"{dut.name}_crowbar_{corner}", static=True)
     _, r = _run_cycles(ref, c, Path(run_dir), f"{dut.name}_leakage_{corner}", static=True)
     failures, worst, worst_label = [], 0.0, ""

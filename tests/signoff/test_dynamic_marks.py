@@ -24,6 +24,11 @@ def _check(result):
     assert result.passed, str(result)
 
 
+def _rejects(result, fault: str):
+    print(result)
+    assert not result.passed, f"{fault} not caught:\n{result}"
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", DYNAMIC_CELLS)
 def test_full_rail(cell, corner, tmp_path):
@@ -33,7 +38,11 @@ def test_full_rail(cell, corner, tmp_path):
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", DYNAMIC_CELLS)
 def test_keeper_hold(cell, corner, tmp_path):
-    _check(dynamic.keeper_hold_mark(dynamic.hand_cdl(cell), corner, tmp_path))
+    """The hand CDL holds q; the same mark fails a copy with the keeper's gate tied to VDD."""
+    hand = dynamic.hand_cdl(cell)
+    _check(dynamic.keeper_hold_mark(hand, corner, tmp_path / "good"))
+    faulty = planted.keeper_cut(hand, tmp_path / "fault")
+    _rejects(dynamic.keeper_hold_mark(faulty, corner, tmp_path / "fault"), "keeper feedback cut")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -50,15 +59,5 @@ def test_no_crowbar(cell, corner, tmp_path):
     _check(dynamic.crowbar_mark(hand, corner, tmp_path / "good", reference=reference))
     for gate in dynamic.PRECHARGE_INPUTS[cell]:
         faulty = planted.precharge_pmos_shorted(hand, tmp_path / f"short_{gate}", gate)
-        result = dynamic.crowbar_mark(faulty, corner, tmp_path / f"short_{gate}", reference=reference)
-        print(result)
-        assert not result.passed, f"precharge pMOS gated by {gate} shorted, not caught:\n{result}"
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", DYNAMIC_CELLS)
-def test_keeper_cut_fails_hold(cell, corner, tmp_path):
-    faulty = planted.keeper_cut(dynamic.hand_cdl(cell), tmp_path / "fault")
-    result = dynamic.keeper_hold_mark(faulty, corner, tmp_path)
-    print(result)
-    assert not result.passed, f"keeper feedback cut not caught:\n{result}"
+        _rejects(dynamic.crowbar_mark(faulty, corner, tmp_path / f"short_{gate}", reference=reference),
+                 f"precharge pMOS gated by {gate} shorted")

@@ -95,10 +95,13 @@ def test_extracted_dynamic_marks(name, corner, extracted, tmp_path):
 
 
 @pytest.mark.parametrize("corner", sorted(dynamic.CORNERS))
-def test_keeper_cut_in_the_layout_fails_hold(corner, tmp_path):
-    """Issue 4's planted fault: the keeper loop of the Ci-pair D3L qmux cut in its
-    layout, the copy re-extracted; the hold mark must fail on it."""
+def test_keeper_cut_in_the_layout_fails_hold(corner, extracted, tmp_path):
+    """Planted fault (F2): the keeper loop of the Ci-pair D3L qmux cut in its
+    layout, the copy re-extracted; the hold mark that passes the extracted cell
+    must fail on it."""
     cell = "budl_d3lqmux_1"
+    good = dynamic.keeper_hold_mark(extracted[cell], corner, tmp_path / "good", cell=cell)
+    assert good.passed, str(good)
     cut = planted.keeper_open_in_layout(GDS / f"{cell}.gds", cell, tmp_path / f"{cell}.gds")
     spice = extract.extract(cut, cell, tmp_path / "extract").spice
     assert len(dynamic.mos_devices(spice.read_text())) == len(netlist.read(build.cdl_path(cell)).devices)

@@ -137,3 +137,10 @@ def test_a_cell_without_keeper_is_named_with_file_and_line(tmp_path):
     no_keeper.write_text("\n".join(ln for ln in src.splitlines() if not ln.startswith("MPK")) + "\n")
     with pytest.raises(Exception, match=r"budl_d3lqmux_1\.cdl:\d+: expected one keeper pMOS"):
         dynamic.keeper_device(netlist.read(no_keeper))
+
+
+def test_crowbar_mark_refuses_the_measured_netlist_as_its_reference(tmp_path):
+    """Against itself the ratio is 1 by construction: the mark fails, naming the file."""
+    hand = dynamic.hand_cdl("budl_d3lqmux_1")
+    with pytest.raises(ValueError, match=f"{hand}: the crowbar mark needs a reference netlist other than"):
+        dynamic.crowbar_mark(hand, "tt", tmp_path)

@@ -51,17 +51,17 @@ Choices and why:
 - **No crowbar**: the same cycles with 10 us phases (a node charging through a device that slides
   into subthreshold carries ~C nkT/q / t, a few nA 10 ns after an edge, 30x the leakage; after 10 us
   the current is within 5 % of its 100 us value), VDD current averaged over the last 2 us of each
-  phase <= 2 x the reference netlist's current in the same phase.  The reference is the cell's hand
-  CDL (the kit's model computes junction areas for schematic devices, so schematic and extracted
-  leakage are comparable).  The sign-off test (tests/signoff/test_dynamic_marks.py::test_no_crowbar)
-  measures each schematic against a distinct good netlist, the cell extracted from its layout: ratio
-  1.001-1.018 at tt and ss.  The report's `--netlists schematic` run still measures the schematic
-  against itself, where the ratio is 1 by construction.  The switch-level unit test
+  phase <= 2 x the reference netlist's current in the same phase.  The reference is another netlist
+  of the same cell: the hand CDL for an extracted cell, the extracted cell for a hand CDL (the kit's
+  model computes junction areas for schematic devices, so schematic and extracted leakage are
+  comparable).  The mark refuses a netlist as its own reference, where the ratio would be 1 whatever
+  the netlist does.  The sign-off test (tests/signoff/test_dynamic_marks.py::test_no_crowbar) gives
+  ratios of 1.001-1.018 at tt and ss for the hand CDLs.  The switch-level unit test
   (tests/unit/test_dynamic_netlists.py) separately proves no input state of the hand CDLs joins
   VDD to VSS.
-- **Planted faults** (tests/signoff/test_planted.py, applied by tests/signoff/test_dynamic_marks.py to copies written
-  into the test's run folder; this report no longer runs them):
-  keeper gate tied to VDD fails the hold mark for all four qmux cells; the keeper loop of
+- **Planted faults** (tests/signoff/test_planted.py, applied by tests/signoff/test_dynamic_marks.py to
+  copies written into the test's run folder; this report no longer runs them): keeper gate tied to
+  VDD fails the hold mark for all six dynamic cells; the keeper loop of
   budl_d3lqmux_1 cut in its layout (a 0.05 um slit in the Activ beside the keeper's gate, since both
   its diffusions are shared in the Metal1-only layout; the copy re-extracted by Magic;
   tests/signoff/test_extracted.py) fails it at tt and ss.  The cut is made in
@@ -80,12 +80,17 @@ Choices and why:
 - The paper's power advantage for D3L at 0000 comes from the Domino clock network.  Per cell here,
   Domino's clock power is 1.2-1.4x D3L's, but D3L's interface costs 1.1x Domino's (each Ci drives a
   pMOS and an nMOS instead of one nMOS).
-- Speed follows the paper's direction.  Over the 5-stage chain D3L evaluates 18-29 % faster than Domino
+- Speed follows the paper's direction.  Over the 5-stage chain D3L evaluates 18-29 % faster than Domino in the gear runs
   (paper: 23 %): two series nMOS against three (one stage alone: 12-18 %).  It precharges 1.4-2.0x slower
   (paper 1.38x), because its precharge passes through the interface gate and then a series pMOS pair.
-  The right shift (s discharging with q) is 60 ps slower than the reverse over the 5-stage chain at tt
-  and 153 ps at ss (paper: 80 ps).  (Cells as drawn Metal1-only since session 3; the earlier layouts
-  gave 19-23 %, 54 ps and 69 ps.)
+  The right shift (s discharging with q) is 153 ps slower than the reverse over the 5-stage chain at ss
+  (paper: 80 ps), and 60 ps at tt with the same integration.  The 5-stage tt reverse row is not
+  repeatable: Magic writes a cell's coupling capacitors in a different order on each extraction (the
+  same values; the only difference between two runs' inputs), and on some orders ngspice's gear integration collapses on that row and budl.d3l_measure falls back to
+  trap.  Two runs on the same layouts gave 707 / 966 ps (gear, D3L / Domino, 27 % faster) and
+  876 / 1020 ps (trap, 14 % faster, the reverse then 109 ps slower than the right shift); the table
+  below is the trap run.  (Cells as drawn Metal1-only since session 3; the earlier layouts gave
+  19-23 %, 54 ps and 69 ps.)
 - The In-precharged D3L (Fig. 8) shows the paper's conditional evaluation: at 0000 nothing in the
   chain moves except the first interface.  Its precharge ripples through the chain (the precharge
   wave of Section IV-D).
@@ -105,7 +110,7 @@ Buffered clock to the last output, all-1 word, 10 fF on the last output.  Paper:
 | 1 | ss | right shift Ci=10 | 398 / 412 | 371 / 401 | 202 / 469 | 1.97 | 0.88 | 1.38 | 0.77 |
 | 1 | ss | reverse Ci=01 | 375 / 381 | 370 / 397 | 204 / 462 | 1.83 | 0.82 | 1.38 | 0.77 |
 | 5 | tt | right shift Ci=10 | 290 / 767 | 824 / 790 | 187 / 930 | 1.55 | 0.82 | 1.38 | 0.77 |
-| 5 | tt | reverse Ci=01 | 276 / 707 | 821 / 781 | 188 / 966 | 1.47 | 0.73 | 1.38 | 0.77 |
+| 5 | tt | reverse Ci=01 | 296 / 876 | 821 / 781 | 197 / 1020 | 1.50 | 0.86 | 1.38 | 0.77 |
 | 5 | ss | right shift Ci=10 | 452 / 1244 | 1299 / 1294 | 303 / 1542 | 1.50 | 0.81 | 1.38 | 0.77 |
 | 5 | ss | reverse Ci=01 | 440 / 1091 | 1299 / 1300 | 305 / 1526 | 1.44 | 0.71 | 1.38 | 0.77 |
 
@@ -143,7 +148,7 @@ Paper Table I (10 MHz, mW, total with clock buffers): D3L/Domino = 0.62 for inpu
 
 ## Pass marks on the extracted netlists
 
-| cell | corner | full rail: min q precharged (V) / worst F error (mV) | keeper hold: q droop / off VDD after 10 ns / F max (mV) | crowbar: worst IDD / leakage |
+| cell | corner | full rail: min q precharged (V) / worst F error (mV) | keeper hold: q droop / off VDD after 10 ns / F max (mV) | crowbar: worst IDD / leakage of the schematic netlist |
 |---|---|---|---|---|
 | budl_d3lqmux_1 | tt | 1.2000 / 0.00 pass | 0.68 / 0.12 / 4.03 pass | 1.00 pass |
 | budl_d3lqmux_1 | ss | 1.0800 / 0.00 pass | 0.47 / 0.06 / 5.19 pass | 1.03 pass |
