@@ -368,22 +368,35 @@ def crowbar_mark(subckt_file, corner: str, run_dir, reference=None, cell: str | 
 
     The reference (default: the cell's hand CDL) must be another file than the
     one measured: against itself the ratio is 1 whatever the netlist does."""
-    c, dut = _corner(corner), load_cell(subckt_file, cell)
-    reference = Path(reference or hand_cdl(dut.name))
-    if reference.resolve() == Path(subckt_file).resolve():
-        raise ValueError(f"{subckt_file}: the crowbar mark needs a reference netlist other than the one it measures")
-    ref = load_cell(reference, dut.name)
-    phases, m = _run_cycles(dut, c, Path(run_dir), f"{dut.name}_crowbar_{corner}", static=True)
-    _, r = _run_cycles(ref, c, Path(run_dir), f"{dut.name}_leakage_{corner}", static=True)
-    failures, worst, worst_label = [], 0.0, ""
-    for i, ph in enumerate(phases):
-        idd, leak = -m[f"i{i}"], abs(r[f"i{i}"])
-        ratio = idd / leak if leak > 0 else float("inf")
-        if ratio > worst:
-            worst, worst_label = ratio, ph.label
-        if idd > CROWBAR_FACTOR * leak:
-            failures.append(f"{ph.label}: IDD {idd * 1e9:.3f} nA > {CROWBAR_FACTOR:g} x leakage {leak * 1e9:.3f} nA")
-    leaks = [abs(r[f"i{i}"]) for i in range(len(phases))]
-    return MarkResult("no crowbar", dut.name, corner, not failures,
-                      {"worst_ratio": worst, "leak_min_nA": min(leaks) * 1e9, "leak_max_nA": max(leaks) * 1e9},
-                      failures + ([f"worst state: {worst_label}"] if failures else []))
+    return crowbar_marks([subckt_file], corner, run_dir, reference, cell)[0]
+
+
+def crowbar_marks(subckt_files: list, corner: str, run_dir, reference=None,
+                  cell: str | None = None) -> list[MarkResult]:
+    """crowbar_mark of each file (netlists of one cell) against one run of the reference."""
+    c, duts = _corner(corner), [load_cell(f, cell) for f in subckt_files]
+    name, run_dir = duts[0].name, Path(run_dir)
+    reference = Path(reference or hand_cdl(name))
+    for f, dut in zip(subckt_files, duts):
+        if dut.name != name:
+            raise ValueError(f"{f}: cell {dut.name}, not {name} as the other netlists of the crowbar mark")
+        if reference.resolve() == Path(f).resolve():
+            raise ValueError(f"{f}: the crowbar mark needs a reference netlist other than the one it measures")
+    _, r = _run_cycles(load_cell(reference, name), c, run_dir, f"{name}_leakage_{corner}", static=True)
+    results = []
+    for k, dut in enumerate(duts):
+        phases, m = _run_cycles(dut, c, run_dir, f"{name}_crowbar_{corner}_{k}", static=True)
+        failures, worst, worst_label = [], 0.0, ""
+        for i, ph in enumerate(phases):
+            idd, leak = -m[f"i{i}"], abs(r[f"i{i}"])
+            ratio = idd / leak if leak > 0 else float("inf")
+            if ratio > worst:
+                worst, worst_label = ratio, ph.label
+            if idd > CROWBAR_FACTOR * leak:
+                failures.append(f"{ph.label}: IDD {idd * 1e9:.3f} nA > {CROWBAR_FACTOR:g} x leakage {leak * 1e9:.3f} nA")
+        leaks = [abs(r[f"i{i}"]) for i in range(len(phases))]
+        results.append(MarkResult("no crowbar", name, corner, not failures,
+                                  {"worst_ratio": worst, "leak_min_nA": min(leaks) * 1e9,
+                                   "leak_max_nA": max(leaks) * 1e9},
+                                  failures + ([f"worst state: {worst_label}"] if failures else [])))
+    return results

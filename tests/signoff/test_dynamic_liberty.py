@@ -76,11 +76,10 @@ def arc_error(lib_path: Path, arc, slew: float, load: float, simulated: float) -
     lies more than TOLERANCE off the simulated delay (ns); None when it does not."""
     pin, state, kind, timing_type = arc
     value = _bilinear(_table(liberty.read(lib_path), pin, state, kind, timing_type), slew, load)
-    print(f"{lib_path}: {CELL} {pin} [{_when(state)}] {kind} at {slew:.4g} ns, {load:.4g} pF: "
-          f"table {value:.4f} ns, simulated {simulated:.4f} ns")
-    if abs(value / simulated - 1) > TOLERANCE:
-        return f"{lib_path}: {CELL} {pin} {kind}: table {value:.4f} ns, simulated {simulated:.4f} ns"
-    return None
+    message = (f"{lib_path}: {CELL} {pin} [{_when(state)}] {kind} at {slew:.4g} ns, {load:.4g} pF: "
+               f"table {value:.4f} ns, simulated {simulated:.4f} ns")
+    print(message)
+    return message if abs(value / simulated - 1) > TOLERANCE else None
 
 
 @pytest.mark.parametrize("arc", sorted(ARCS))

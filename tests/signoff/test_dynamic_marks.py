@@ -55,9 +55,9 @@ def test_no_crowbar(cell, corner, tmp_path):
     if not gds.is_file():
         pytest.fail(f"{gds} missing: run make cells first")
     reference = extract.extract(gds, cell, tmp_path / "extract").spice
-    hand = dynamic.hand_cdl(cell)
-    _check(dynamic.crowbar_mark(hand, corner, tmp_path / "good", reference=reference))
-    for gate in dynamic.PRECHARGE_INPUTS[cell]:
-        faulty = planted.precharge_pmos_shorted(hand, tmp_path / f"short_{gate}", gate)
-        _rejects(dynamic.crowbar_mark(faulty, corner, tmp_path / f"short_{gate}", reference=reference),
-                 f"precharge pMOS gated by {gate} shorted")
+    hand, gates = dynamic.hand_cdl(cell), dynamic.PRECHARGE_INPUTS[cell]
+    shorted = [planted.precharge_pmos_shorted(hand, tmp_path / f"short_{gate}", gate) for gate in gates]
+    good, *faulty = dynamic.crowbar_marks([hand, *shorted], corner, tmp_path, reference=reference)
+    _check(good)
+    for gate, result in zip(gates, faulty):
+        _rejects(result, f"precharge pMOS gated by {gate} shorted")
