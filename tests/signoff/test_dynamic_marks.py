@@ -1,23 +1,32 @@
 """Pass marks of the dynamic qmux cells on their schematic netlists, and the
 planted faults that the marks must catch (issue 4).
 
-Faulty netlist copies are written into pytest's run folder, never committed.
-Each mark runs ngspice a few seconds per corner.
+Faulty netlist copies (tests/signoff/test_planted.py) are written into pytest's run
+folder, never committed.  Each mark runs ngspice a few seconds per corner.
+The crowbar mark's reference is each cell extracted by Magic from its built
+layout (build/gds: make cells first).
 """
+from pathlib import Path
+
 import pytest
 
-from budl import dynamic
-from budl.dynamic_faults import keeper_cut, precharge_pmos_shorted
+from budl import dynamic, extract
 
+import test_planted as planted
+
+GDS = Path(__file__).resolve().parents[2] / "build" / "gds"
 DYNAMIC_CELLS = sorted(dynamic.PRECHARGE_INPUTS)
-# The D3L cells precharge through two series pMOS, one per precharging input; Domino has one.
-SERIES_PRECHARGE_CELLS = [c for c, inputs in sorted(dynamic.PRECHARGE_INPUTS.items()) if len(inputs) == 2]
 CORNERS = sorted(dynamic.CORNERS)
 
 
 def _check(result):
     print(result)
     assert result.passed, str(result)
+
+
+def _rejects(result, fault: str):
+    print(result)
+    assert not result.passed, f"{fault} not caught:\n{result}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -29,29 +38,26 @@ def test_full_rail(cell, corner, tmp_path):
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", DYNAMIC_CELLS)
 def test_keeper_hold(cell, corner, tmp_path):
-    _check(dynamic.keeper_hold_mark(dynamic.hand_cdl(cell), corner, tmp_path))
+    """The hand CDL holds q; the same mark fails a copy with the keeper's gate tied to VDD."""
+    hand = dynamic.hand_cdl(cell)
+    _check(dynamic.keeper_hold_mark(hand, corner, tmp_path / "good"))
+    faulty = planted.keeper_cut(hand, tmp_path / "fault")
+    _rejects(dynamic.keeper_hold_mark(faulty, corner, tmp_path / "fault"), "keeper feedback cut")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", DYNAMIC_CELLS)
 def test_no_crowbar(cell, corner, tmp_path):
-    _check(dynamic.crowbar_mark(dynamic.hand_cdl(cell), corner, tmp_path))
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", DYNAMIC_CELLS)
-def test_keeper_cut_fails_hold(cell, corner, tmp_path):
-    faulty = keeper_cut(dynamic.hand_cdl(cell), tmp_path / "fault")
-    result = dynamic.keeper_hold_mark(faulty, corner, tmp_path)
-    print(result)
-    assert not result.passed, f"keeper feedback cut not caught:\n{result}"
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell, gate", [(cell, gate) for cell in SERIES_PRECHARGE_CELLS
-                                        for gate in dynamic.PRECHARGE_INPUTS[cell]])
-def test_shorted_precharge_pmos_fails_crowbar(cell, gate, corner, tmp_path):
-    faulty = precharge_pmos_shorted(dynamic.hand_cdl(cell), tmp_path / "fault", gate)
-    result = dynamic.crowbar_mark(faulty, corner, tmp_path)
-    print(result)
-    assert not result.passed, f"shorted precharge pMOS ({gate}) not caught:\n{result}"
+    """The schematic's settled VDD current in every state against the leakage of
+    a distinct good netlist of the cell, the one extracted from its layout; with
+    that same reference, a copy with a precharge pMOS shorted (each in turn) fails."""
+    gds = GDS / f"{cell}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} missing: run make cells first")
+    reference = extract.extract(gds, cell, tmp_path / "extract").spice
+    hand, gates = dynamic.hand_cdl(cell), dynamic.PRECHARGE_INPUTS[cell]
+    shorted = [planted.precharge_pmos_shorted(hand, tmp_path / f"short_{gate}", gate) for gate in gates]
+    good, *faulty = dynamic.crowbar_marks([hand, *shorted], corner, tmp_path, reference=reference)
+    _check(good)
+    for gate, result in zip(gates, faulty):
+        _rejects(result, f"precharge pMOS gated by {gate} shorted")
