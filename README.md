@@ -164,8 +164,9 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | LEF against the layout (D4) | a pin moved off its shape; ANTENNADIFFAREA left out, ANTENNAGATEAREA halved; SIZE changed, a pin removed | `tests/unit/test_views.py::test_lef_check_catches_a_moved_pin`, `tests/unit/test_views.py::test_lef_check_catches_a_missing_antenna_area`, `tests/unit/test_views.py::test_lef_check_catches_size_and_missing_pin` |
 | Pin access on the platform's Metal1 x-tracks, pins clear of the sides (T2) | a pin of budl_qmux_1 moved 0.05 um off its only track; a landing a grid step off the track; a pin a grid step nearer a side than allowed | `tests/unit/test_abutment.py::test_pin_access_catches_a_pin_moved_off_its_track`, `tests/unit/test_abutment.py::test_a_landing_a_grid_step_off_the_track_does_not`, `tests/unit/test_abutment.py::test_pins_near_sides_at_the_limit` |
 | Liberty against Liberty, number by number (V7 for budl_qmux_1) | one delay halved (D5); a cell missing | `tests/unit/test_liberty.py::test_halved_delay_is_caught`, `tests/unit/test_liberty.py::test_missing_cell_is_reported` |
-| Keeper hold mark (M2) | the keeper loop cut in each dynamic cell's netlist, and in budl_d3lqmux_1's layout, re-extracted (F2) | `tests/signoff/test_dynamic_marks.py::test_keeper_cut_fails_hold`, `tests/signoff/test_extracted.py::test_keeper_cut_in_the_layout_fails_hold` |
-| Crowbar mark (M3) | each precharge pMOS of each D3L cell shorted in turn, against the leakage of the hand CDL | `tests/signoff/test_dynamic_marks.py::test_shorted_precharge_pmos_fails_crowbar` |
+| Keeper hold mark (M2) | the keeper loop cut in each dynamic cell's netlist, and in budl_d3lqmux_1's layout, re-extracted (F2), each beside the good cell in the same test | `tests/signoff/test_dynamic_marks.py::test_keeper_hold`, `tests/signoff/test_extracted.py::test_keeper_cut_in_the_layout_fails_hold` |
+| Crowbar mark (M3) | each precharge pMOS of each dynamic cell (Domino's clock pMOS too) shorted in turn, against the cell extracted from its layout; a netlist given as its own reference is refused | `tests/signoff/test_dynamic_marks.py::test_no_crowbar`, `tests/unit/test_dynamic_netlists.py::test_crowbar_mark_refuses_the_measured_netlist_as_its_reference` |
+| Re-simulation of a committed table point within 10 % (V8) | a Liberty copy with the checked delay table halved, every characterised cell at typ and slow; for each flip-flop a copy with the Q delay halved and one with D's setup lowered by twice its tolerance; the D3L evaluation table halved; the kit's inv_1 cell_rise halved (D5) | `tests/signoff/test_extracted.py::test_one_arc_per_cell_resimulated_within_10_percent`, `tests/signoff/test_extracted.py::test_flipflop_liberty_resimulated_within_10_percent`, `tests/signoff/test_dynamic_liberty.py::test_halved_delay_is_caught`, `tests/signoff/test_characterize.py::test_halved_delay_would_be_caught` |
 | Flip-flop function in ngspice, every mode | D and SCD swapped on budl_sedfrbn_1's devices (F1) | `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail` |
 | Setup and hold search criterion | 20 ps inside the value found | `tests/signoff/test_flipflops.py::test_constraint_point_meets_its_criterion` |
 | No flip-flop duplicates a shipped one (`make ffcheck`, C7h) | a netlist of sg13g2_sdfrbp_1's function under other pin names, also described by its inverted state | `tests/unit/test_flipflop_function.py::test_a_netlist_equal_to_sdfrbp_1_is_refused`, `tests/unit/test_flipflop_function.py::test_the_duplicate_is_refused_when_described_by_its_inverted_state`, `tests/unit/test_flipflop_function.py::test_ffcheck_command_fails_on_the_duplicate` |
@@ -179,7 +180,6 @@ No planted fault today, each a row of the unmet list:
 
 | Check | Test that runs it | Row |
 |---|---|---|
-| Re-simulation of a committed table point within 10 % (V8); its halved-delay and shifted-setup cases restate the 10 % comparison on a halved number rather than run the check on a doctored Liberty copy | `tests/signoff/test_extracted.py::test_one_arc_per_cell_resimulated_within_10_percent`, `tests/signoff/test_extracted.py::test_flipflop_liberty_resimulated_within_10_percent`, `tests/signoff/test_dynamic_liberty.py::test_resimulated_arc_matches_table`, `tests/signoff/test_characterize.py::test_inv_1_arc_matches_kit` | fault-resimulation |
 | The characteriser against the kit's own tables (median and worst delay error) | `tests/signoff/test_characterize.py::test_characteriser_reproduces_the_kits_tables` | fault-characteriser-validation |
 | Full-rail mark (M1) | `tests/signoff/test_dynamic_marks.py::test_full_rail`, `tests/signoff/test_extracted.py::test_extracted_dynamic_marks` | fault-full-rail |
 | The extracted static cells follow their function in ngspice (V4) | `tests/signoff/test_extracted.py::test_extracted_static_cell_follows_its_function` | fault-extracted-function |
