@@ -70,6 +70,32 @@ def _magic(gds: Path, cell: str, spice: Path, log: Path) -> tuple[int, float]:
                     log, f"Magic extraction of {cell}")
 
 
+def _sort_capacitors(spice: Path) -> None:
+    """Magic writes a cell's capacitors in another order on each run (the same
+    cards, numbered as they come); ngspice's solution, and on a marginal
+    transient whether its default integration converges, follow the order.
+    Each run of capacitor cards is put in the order of their nodes and value
+    and numbered again, so that one layout always gives one netlist."""
+    lines = spice.read_text().splitlines()
+    out, run = [], []
+
+    def flush():
+        cards = sorted(line.split()[1:] for line in run)
+        out.extend(f"C{k} {' '.join(card)}" for k, card in enumerate(cards))
+        run.clear()
+
+    for line in lines:
+        if line[:1] in "Cc" and len(line.split()) == 4:
+            run.append(line)
+            continue
+        flush()
+        out.append(line)
+    flush()
+    tmp = spice.with_suffix(".sorted.tmp")
+    tmp.write_text("\n".join(out) + "\n")
+    tmp.replace(spice)
+
+
 def _kpex(gds: Path, cell: str, spice: Path, log: Path) -> tuple[int, float]:
     return run_tool([str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
                      "--2.5D", "--out-dir", str(spice.parent / "kpex"), "--out-netlist", str(spice)],
@@ -91,4 +117,6 @@ def extract(gds: str | Path, cell: str, run_dir: str | Path, engine: str = "magi
         raise ExtractError(f"{log}: {engine} exited with {rc}:\n{log_tail(log)}")
     if not spice.is_file():
         raise ExtractError(f"{log}: {engine} wrote no {spice.name}:\n{log_tail(log)}")
+    if engine == "magic":
+        _sort_capacitors(spice)
     return Extraction(spice=spice, ports=subckt_ports(spice, cell), engine=engine, seconds=seconds)

@@ -161,6 +161,29 @@ def test_extraction_of_a_kit_cell_passes(tmp_path, kit_copy):
     assert sorted(ex.ports) == ["A", "VDD", "VSS", "Y"]
 
 
+def test_one_layout_gives_one_netlist(tmp_path, kit_copy):
+    """Magic numbers a cell's capacitors as it meets them, in another order on each
+    run: two extractions of the kit's a22oi_1 give the same text, capacitors sorted."""
+    gds = kit_copy("sg13g2_a22oi_1", "sg13g2_a22oi_1")
+    texts = [extract.extract(gds, "sg13g2_a22oi_1", tmp_path / f"run{k}").spice.read_text() for k in (1, 2)]
+    assert texts[0] == texts[1]
+    cards = [line.split()[1:] for line in texts[0].splitlines() if line.startswith("C")]
+    assert len(cards) > 10 and cards == sorted(cards)
+
+
+def test_capacitor_cards_in_any_order_give_one_text(tmp_path):
+    head = ".subckt c A B Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+    cards = ["A Y 0.1f", "B Y 0.02f", "A B 0", "VDD Y 0.3f"]
+    texts = []
+    for order in (cards, cards[::-1]):
+        spice = tmp_path / "c.spice"
+        spice.write_text(head + "".join(f"C{k} {card}\n" for k, card in enumerate(order)) + ".ends\n")
+        extract._sort_capacitors(spice)
+        texts.append(spice.read_text())
+    assert texts[0] == texts[1]
+    assert texts[0].splitlines()[2:] == ["C0 A B 0", "C1 A Y 0.1f", "C2 B Y 0.02f", "C3 VDD Y 0.3f", ".ends"]
+
+
 @pytest.mark.parametrize("rc, error", [(1, r"magic_extract.log: magic exited with 1"),
                                        (0, r"magic_extract.log: magic wrote no sg13g2_inv_1.spice")])
 def test_extraction_that_failed_is_not_read_from_an_earlier_netlist(tmp_path, monkeypatch, kit_copy, rc, error):

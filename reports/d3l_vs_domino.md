@@ -84,13 +84,12 @@ Choices and why:
   (paper: 23 %): two series nMOS against three (one stage alone: 12-18 %).  It precharges 1.4-2.0x slower
   (paper 1.38x), because its precharge passes through the interface gate and then a series pMOS pair.
   The right shift (s discharging with q) is 153 ps slower than the reverse over the 5-stage chain at ss
-  (paper: 80 ps), and 60 ps at tt with the same integration.  The 5-stage tt reverse row is not
-  repeatable: Magic writes a cell's coupling capacitors in a different order on each extraction (the
-  same values; the only difference between two runs' inputs), and on some orders ngspice's gear integration collapses on that row and budl.d3l_measure falls back to
-  trap.  Two runs on the same layouts gave 707 / 966 ps (gear, D3L / Domino, 27 % faster) and
-  876 / 1020 ps (trap, 14 % faster, the reverse then 109 ps slower than the right shift); the table
-  below is the trap run.  (Cells as drawn Metal1-only since session 3; the earlier layouts gave
-  19-23 %, 54 ps and 69 ps.)
+  (paper: 80 ps), and 60 ps at tt with the same integration.  The 5-stage tt reverse row is the one where
+  ngspice's gear integration stalls on D3L's chain and budl.d3l_measure falls back to trap
+  (`INTEGRATIONS` in budl/d3l_measure.py): 876 ps against Domino's 966 ps (gear), 9 % faster.  The
+  extracted netlists come out the same on every run (budl.extract puts Magic's capacitor cards,
+  which Magic writes in another order each time, in one order), so the row does too.  (The cells
+  are drawn on Metal1 alone; the earlier layouts with Metal2 gave 19-23 %, 54 ps and 69 ps.)
 - The In-precharged D3L (Fig. 8) shows the paper's conditional evaluation: at 0000 nothing in the
   chain moves except the first interface.  Its precharge ripples through the chain (the precharge
   wave of Section IV-D).
@@ -110,7 +109,7 @@ Buffered clock to the last output, all-1 word, 10 fF on the last output.  Paper:
 | 1 | ss | right shift Ci=10 | 398 / 412 | 371 / 401 | 202 / 469 | 1.97 | 0.88 | 1.38 | 0.77 |
 | 1 | ss | reverse Ci=01 | 375 / 381 | 370 / 397 | 204 / 462 | 1.83 | 0.82 | 1.38 | 0.77 |
 | 5 | tt | right shift Ci=10 | 290 / 767 | 824 / 790 | 187 / 930 | 1.55 | 0.82 | 1.38 | 0.77 |
-| 5 | tt | reverse Ci=01 | 296 / 876 | 821 / 781 | 197 / 1020 | 1.50 | 0.86 | 1.38 | 0.77 |
+| 5 | tt | reverse Ci=01 | 296 / 876 | 821 / 781 | 188 / 966 | 1.57 | 0.91 | 1.38 | 0.77 |
 | 5 | ss | right shift Ci=10 | 452 / 1244 | 1299 / 1294 | 303 / 1542 | 1.50 | 0.81 | 1.38 | 0.77 |
 | 5 | ss | reverse Ci=01 | 440 / 1091 | 1299 / 1300 | 305 / 1526 | 1.44 | 0.71 | 1.38 | 0.77 |
 
