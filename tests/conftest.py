@@ -21,6 +21,20 @@ HOW_CI_GETS_TOOLS = ("CI does not install EDA tools: the machine kind has them p
 def pytest_configure(config):
     config.addinivalue_line("markers", "tools(*programs): the test runs these programs and fails, naming them, "
                                        "where one is not on PATH")
+    config.addinivalue_line("markers", "long: the test runs for minutes (an ORFS block run, a characterisation); "
+                                       "long tests start first")
+    # pytest-xdist's load scheduling hands each worker a first chunk of a quarter of its share (24
+    # of the sign-off's 192 tests on two workers): the long tests, first in order, would all land
+    # on one worker and run one after another.  Handed out one by one (a worker holds its test and
+    # the next), they spread over the workers.
+    if config.pluginmanager.hasplugin("xdist") and config.option.maxschedchunk is None:
+        config.option.maxschedchunk = 1
+
+
+def pytest_collection_modifyitems(items):
+    """The long tests first, each file's in its order, then the others: under pytest-xdist the
+    workers share the long tests and end together on short ones (CI's time on two cores, V10)."""
+    items.sort(key=lambda item: item.get_closest_marker("long") is None)
 
 
 def pytest_runtest_setup(item):

@@ -8,6 +8,7 @@ Budl's cells (static, D3L, In-pair D3L, Domino) the same way to the final GDS,
 with the kit's registers (Budl's flip-flops in the routed block: reports/block.md)."""
 from __future__ import annotations
 
+import os
 import re
 from pathlib import Path
 
@@ -110,6 +111,19 @@ def metal1_sliver(gds: Path, out: Path) -> Path:
     return out
 
 
+@pytest.fixture
+def orfs_cores(monkeypatch):
+    """Each ORFS run on its pytest-xdist worker's share of the cores (NUM_CORES, where not set):
+    with a worker per core no core is spare, and a run asking for every core only crowds the
+    other workers' tests with its threads (alone on two cores, the kit block's test took 484 CPU-s
+    at NUM_CORES=2 against 371 at 1, its flow 199 s either way)."""
+    if not os.environ.get("NUM_CORES"):
+        workers = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+        monkeypatch.setenv("NUM_CORES", str(max(1, len(os.sched_getaffinity(0)) // workers)))
+
+
+@pytest.mark.long
+@pytest.mark.usefixtures("orfs_cores")
 def test_routed_kit_block_signs_off(tmp_path):
     """The static block on the shipped library through ORFS to the final GDS, the kit's DRC
     and LVS, the routed netlist in Icarus; then each check fails on a planted fault."""
@@ -130,6 +144,8 @@ def test_routed_kit_block_signs_off(tmp_path):
     assert checks.run_drc(bad_gds, synth.TOP, tmp_path / "drc").total > 0, "a Metal1 sliver passed DRC"
 
 
+@pytest.mark.long
+@pytest.mark.usefixtures("orfs_cores")
 @pytest.mark.parametrize("style", BUDL_RUNS)
 def test_budl_block_signs_off(tmp_path, style):
     """A version with Budl's cells through ORFS to the final GDS: the kit's DRC with zero

@@ -49,7 +49,8 @@ ngspice; `NUM_CORES` caps the cores, `python -m budl.block --help` for `--regist
 the final GDS; `block/sara_regs_budl.v` holds falling-edge registers with one of each of Budl's
 seven flip-flops, which the gate-level checks use for the D3L version),
 `make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
-`make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist), `make kpex`
+`make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist, the long ones
+first, each ORFS block run on its worker's share of the cores), `make kpex`
 (klayout-pex in `build/kpex-venv`, made with `python3.12` or pyenv's 3.12, `KPEX_PYTHON=` to choose
 another; the sign-off tier installs it).
 
