@@ -21,8 +21,8 @@ HOW_CI_GETS_TOOLS = ("CI does not install EDA tools: the machine kind has them p
 def pytest_configure(config):
     config.addinivalue_line("markers", "tools(*programs): the test runs these programs and fails, naming them, "
                                        "where one is not on PATH")
-    config.addinivalue_line("markers", "long: the test runs for minutes (an ORFS block run, a characterisation); "
-                                       "long tests start first")
+    config.addinivalue_line("markers", "long: the test runs for minutes on two cores (an ORFS block run, a build, "
+                                       "a characterisation, an abutment array's DRC); long tests start first")
     # pytest-xdist's load scheduling hands each worker a first chunk of a quarter of its share (24
     # of the sign-off's 192 tests on two workers): the long tests, first in order, would all land
     # on one worker and run one after another.  Handed out one by one (a worker holds its test and

@@ -30,6 +30,7 @@ def test_halved_delay_would_be_caught(tmp_path):
     assert ours["cell_rise"] != pytest.approx(halved, rel=0.10)
 
 
+@pytest.mark.long
 def test_characteriser_reproduces_the_kits_tables(tmp_path):
     """Every table point of the kit's inv_1 and a22oi_1 re-characterised from the kit's CDL
     (budl.characterize.validate); the median and worst delay errors are recorded for the

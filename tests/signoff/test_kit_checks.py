@@ -4,6 +4,7 @@ run-time copies of them.  Each check is shown to pass and to fail."""
 import re
 
 import klayout.db as db
+import pytest
 
 from budl import abutment, checks, extract, netlist, spice
 from budl import tech as techmod
@@ -68,6 +69,7 @@ def test_abutment_with_kit_cells_is_clean(kit_copy, tmp_path):
     assert result.markers == 0, result.pairs
 
 
+@pytest.mark.long
 def test_abutment_catches_drawing_outside_the_frame(kit_copy, tmp_path):
     """inv_1 with its prBoundary cut from 3 sites to 2: alone it is clean,
     abutted its output Metal1 comes within M1.b of the next cell."""

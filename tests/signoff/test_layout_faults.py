@@ -139,6 +139,7 @@ def _metal1_box_near_the_right_side(layout, cell, tech, clearance: float) -> db.
     raise AssertionError(f"{cell.name}: no room for a Metal1 box near its right side")
 
 
+@pytest.mark.long
 @pytest.mark.parametrize("clearance, caught", [(0.05, True), (0.09, False)])
 def test_all_with_all_array_catches_metal1_near_the_side(tmp_path, clearance, caught):
     """A Metal1 box drawn 0.05 um from budl_qmux_1's right edge: the frame rule

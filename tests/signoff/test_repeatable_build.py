@@ -15,6 +15,7 @@ import time
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 from budl import build, netlist
 from budl import tech as techmod
@@ -111,6 +112,7 @@ def _geometry_differences(where: str, a: Path, b: Path, cell: str, names: dict) 
     return found
 
 
+@pytest.mark.long
 def test_same_cells_from_one_and_two_processes_under_load(tmp_path):
     for cell in CELLS:
         assert (MAIN / "gds" / f"{cell}.gds").is_file(), f"{MAIN}/gds/{cell}.gds missing: run make cells first"
