@@ -58,6 +58,7 @@ def test_halved_delay_would_be_caught(kit_point, tmp_path):
         f"{halved}: inv_1's cell_rise halved is not what the check reports: {errors}"
 
 
+@pytest.mark.long
 def test_characteriser_reproduces_the_kits_tables(tmp_path):
     """Every table point of the kit's inv_1 and a22oi_1 re-characterised from the kit's CDL
     (budl.characterize.validate); the median and worst delay errors are recorded for the
