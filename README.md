@@ -160,6 +160,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | The frame rule at the sides, on every candidate | Metal1 one grid step nearer a side than half M1.b, on either side; Metal1 outside the frame | `tests/unit/test_abutment.py::test_metal1_a_grid_step_nearer_fails_on_either_side`, `tests/unit/test_abutment.py::test_metal1_outside_the_frame_fails` |
 | The build's choice of candidate (`make cells`) | a candidate refused by DRC or LVS; a DRC marker in no candidate cell | `tests/unit/test_build_choice.py::test_a_candidate_refused_by_drc_gives_way_to_the_next`, `tests/unit/test_build_choice.py::test_a_candidate_refused_by_lvs_never_reaches_drc`, `tests/unit/test_build_choice.py::test_a_drc_marker_in_no_cell_fails_the_build` |
 | Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on budl_sedfrbn_1's devices (F1); two nets of a flip-flop swapped in the block's CDL | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off` |
+| Kit LVS of device sizes (D6) | on budl_qmux_1, budl_d3lqmux_1 and budl_sdfrbn_1: one card of a copy of the CDL with W one grid step wider, one with L one step longer, and one gate's Activ one step wider in a copy of the layout (the same W in the other unit, 0.74u as 740n, matches); on budl_qmux_1, W wider by 1.05e-6 of itself (0.95e-6 matches) | `tests/signoff/test_lvs_damage.py::test_a_grid_step_in_w_or_l_fails_lvs`, `tests/signoff/test_lvs_damage.py::test_the_lvs_tolerance_is_relative_one_in_a_million` |
 | XOR against every kit cell (`make xor`, V9) | a kit cell renamed; a kit cell mirrored | `tests/unit/test_checks.py::test_xor_finds_a_renamed_kit_cell`, `tests/unit/test_checks.py::test_xor_finds_a_mirrored_kit_cell` |
 | No Via1 or Metal2 below flip-flop size | a Metal2 box added to budl_qmux_1 | `tests/signoff/test_layout_faults.py::test_cells_leave_metal2_to_the_block_router` |
 | LEF against the layout (D4) | a pin moved off its shape; ANTENNADIFFAREA left out, ANTENNAGATEAREA halved; SIZE changed, a pin removed | `tests/unit/test_views.py::test_lef_check_catches_a_moved_pin`, `tests/unit/test_views.py::test_lef_check_catches_a_missing_antenna_area`, `tests/unit/test_views.py::test_lef_check_catches_size_and_missing_pin` |
@@ -194,7 +195,18 @@ No planted fault today, each a row of the unmet list:
 | The block with Budl against the kit alone: area and slack (P3) | `tests/signoff/test_block.py::test_static_gate_level_matches_model`, `tests/signoff/test_block.py::test_budl_block_signs_off` | fault-block-comparison |
 | Magic and klayout-pex extraction of a kit cell | `tests/signoff/test_kit_checks.py::test_magic_extraction_of_a_kit_cell`, `tests/signoff/test_kit_checks.py::test_kpex_extraction` | fault-extraction |
 | The same cells from one process and from two | `tests/signoff/test_repeatable_build.py::test_same_cells_from_one_and_two_processes_under_load`, `tests/signoff/test_lclayout_qmux.py::test_repeatable` | fault-repeatable-build |
-| Kit LVS: one device's W or L a grid step off (D6); two ports swapped in a `.SUBCKT` line (D7) | none | D6, D7 |
+| Kit LVS: two ports swapped in a `.SUBCKT` line (D7) | none | D7 |
 
 DRC errors are counted from the `.lyrdb`, never from a log; LVS is judged by the log and the
 `.lvsdb` cross-reference, because `run_lvs.py` exits 0 on a mismatch.
+
+The LVS tolerance on transistor sizes (D6): the kit's deck sets parameter tolerances only for its
+inductor and diode devices (`libs.tech/klayout/tech/lvs/rule_decks/custom_devices.lvs`), so
+sg13_lv_nmos and sg13_lv_pmos are compared on their primary parameters, W and L, with KLayout's
+default: a relative tolerance of 1e-6 of the two values' mean and no absolute one
+(`default_relative_tolerance` in KLayout's `src/db/db/dbDeviceClass.cc`; the API's
+`EqualDeviceParameters` is how a deck would set another).  AS, AD, PS, PD are not compared.
+Measured with the deck's KLayout 0.30.8 against a 0.74 um gate of budl_qmux_1: `w=740.0007n` in the
+CDL matches, `w=740.0008n` does not.  One manufacturing-grid step (0.005 um, the rule table's
+grid) is about 6800 times that on a 0.74 um device, so a step in W or L, in the CDL or in the layout, is a
+mismatch.
