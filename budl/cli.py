@@ -4,9 +4,10 @@
   budl synth NETLIST.cdl --cell NAME -o OUT.gds [--engine native|lclayout]
   budl cells [CELL...] [-j N] [--build DIR] both engines, DRC, LVS, keep the best
                                            (into DIR, default build/)
-  budl drc                                 every built cell and the all-with-all abutment array
-  budl lvs                                 every built cell against its CDL
-  budl xor                                 no built cell equals a shipped cell
+  budl drc [--build DIR]                   every built cell and the all-with-all abutment array
+  budl lvs [--build DIR]                   every built cell against its CDL
+  budl xor [--build DIR]                   no built cell equals a shipped cell
+                                           (the cells of DIR, default build/)
   budl extract [CELL...]                   Magic extraction of the built cells
   budl lib [CELL...]                       extract, characterise at typ and slow, write lib/
                                            (named cells replace theirs in lib/)
@@ -79,40 +80,42 @@ def _cmd_cells(args) -> int:
     return 1 if failed else 0
 
 
-def _built(names):
+def _built(names, build_dir: Path):
     names = names or build.cell_names()
-    missing = [n for n in names if not (BUILD / "gds" / f"{n}.gds").is_file()]
+    missing = [n for n in names if not (build_dir / "gds" / f"{n}.gds").is_file()]
     if missing:
-        raise SystemExit(f"error: not built yet (run make cells): {', '.join(missing)}")
+        raise SystemExit(f"error: not built yet in {build_dir} (run make cells): {', '.join(missing)}")
     return names
 
 
-def _merged(names) -> Path:
+def _merged(names, build_dir: Path) -> Path:
     """All built cells in one GDS, for the checks that read them together."""
     import klayout.db as db
     layout = db.Layout()
     for n in names:
-        layout.read(str(BUILD / "gds" / f"{n}.gds"))
-    out = BUILD / "gds" / "budl_all.gds"
+        layout.read(str(build_dir / "gds" / f"{n}.gds"))
+    out = build_dir / "gds" / "budl_all.gds"
     layout.write(str(out))
     return out
 
 
 def _cmd_drc(args) -> int:
-    names = _built(args.cells)
-    merged = _merged(names)
+    names = _built(args.cells, args.build)
+    merged = _merged(names, args.build)
     print(f"[1/2] kit DRC on {len(names)} cells", flush=True)
-    res = checks.run_drc(merged, names, BUILD / "drc" / "cells")
+    res = checks.run_drc(merged, names, args.build / "drc" / "cells")
     print("\n".join(f"  {line}" for line in res.lines(names)) + (f"\n  markers in {res.lyrdb}" if res.total else ""))
     bad = res.total   # every marker of the run, those between cells too
     print("[2/2] kit DRC on the all-with-all abutment array", flush=True)
-    res = abutment.run(merged, names, BUILD / "drc" / "abutment")
+    res = abutment.run(merged, names, args.build / "drc" / "abutment")
     print(f"  all-with-all array: {res.markers} markers {res.rules if res.markers else ''} "
           f"(DRC {res.drc_seconds} s on {res.mp} processes)")
     for pair, count in list(res.pairs.items())[:10]:
         print(f"    {count} x {pair}")
-    figures.record("abutment", "all_with_all", asdict(res))
-    if not args.cells:
+    # The figure and the report describe the library's build, not a side build elsewhere.
+    if args.build.resolve() == BUILD:
+        figures.record("abutment", "all_with_all", asdict(res))
+    if not args.cells and args.build.resolve() == BUILD:
         (build.ROOT / "reports" / "abutment.md").write_text(abutment.report(res))
     bad += res.markers
     print(f"DRC: {'clean' if not bad else f'{bad} errors'}")
@@ -120,11 +123,11 @@ def _cmd_drc(args) -> int:
 
 
 def _cmd_lvs(args) -> int:
-    names = _built(args.cells)
+    names = _built(args.cells, args.build)
     bad = []
     # One kit LVS process per cell, as many at once as there are cores.
     with ThreadPoolExecutor(max_workers=build.default_jobs()) as pool:
-        runs = pool.map(lambda n: checks.run_lvs(BUILD / "gds" / f"{n}.gds", build.cdl_path(n), n, BUILD / "lvs" / n),
+        runs = pool.map(lambda n: checks.run_lvs(args.build / "gds" / f"{n}.gds", build.cdl_path(n), n, args.build / "lvs" / n),
                         names)
         for k, (n, res) in enumerate(zip(names, runs), 1):
             print(f"[{k}/{len(names)}] {n}: {'match' if res.match else 'MISMATCH ' + '; '.join(res.reasons[:3])}",
@@ -136,17 +139,17 @@ def _cmd_lvs(args) -> int:
 
 
 def _cmd_xor(args) -> int:
-    names = _built(args.cells)
+    names = _built(args.cells, args.build)
     bad = 0
     for n in names:
-        same = checks.xor_against_kit(BUILD / "gds" / f"{n}.gds", n)
+        same = checks.xor_against_kit(args.build / "gds" / f"{n}.gds", n)
         print(f"{n}: {'equals ' + ', '.join(same) if same else 'differs from every shipped cell of its size'}")
         bad += len(same)
     return 1 if bad else 0
 
 
 def _cmd_extract(args) -> int:
-    names = _built(args.cells)
+    names = _built(args.cells, BUILD)
     for k, n in enumerate(names, 1):
         ex = extract.extract(BUILD / "gds" / f"{n}.gds", n, BUILD / "extract" / n, engine=args.engine)
         print(f"[{k}/{len(names)}] {n}: {ex.spice} ({ex.seconds:.1f} s)")
@@ -162,7 +165,7 @@ def _cmd_lib(args) -> int:
     unknown = sorted(set(args.corner or ()) - set(characterize.CORNERS))
     if unknown:
         raise SystemExit(f"error: unknown corner {', '.join(unknown)} (corners: {', '.join(characterize.CORNERS)})")
-    names = _built(args.cells)
+    names = _built(args.cells, BUILD)
     tech = techmod.load()
     specs, ff_cdls, ff_netlists, areas = [], [], {}, {}
     for k, n in enumerate(names, 1):
@@ -215,11 +218,13 @@ def main(argv: list[str] | None = None) -> None:
     p.add_argument("cells", nargs="*")
     p.add_argument("-j", "--jobs", type=int, default=build.default_jobs())
     p.add_argument("--build", type=Path, default=BUILD, metavar="DIR",
-                   help="build folder (gds/, drc/, lvs/, cells.json); the other commands read build/")
+                   help="build folder (gds/, drc/, lvs/, cells.json); extract and lib read build/")
     p.set_defaults(func=_cmd_cells)
     for name, func in (("drc", _cmd_drc), ("lvs", _cmd_lvs), ("xor", _cmd_xor)):
         p = sub.add_parser(name)
         p.add_argument("cells", nargs="*")
+        p.add_argument("--build", type=Path, default=BUILD, metavar="DIR",
+                       help="build folder whose gds/ holds the cells (results into its drc/ and lvs/)")
         p.set_defaults(func=func)
     p = sub.add_parser("extract")
     p.add_argument("cells", nargs="*")

@@ -29,7 +29,7 @@ RELATIVE_TOLERANCE = 1e-6   # KLayout's default_relative_tolerance, which the ki
 UNITS = {"u": 1e-6, "n": 1e-9}
 
 
-def _built(cell: str) -> Path:
+def built_gds(cell: str) -> Path:
     path = GDS / f"{cell}.gds"
     if not path.is_file():
         pytest.fail(f"{path} missing: run make cells first")
@@ -124,7 +124,7 @@ def test_a_grid_step_in_w_or_l_fails_lvs(cell, tmp_path):
     each a mismatch, the device named in the .lvsdb.  The same W written in
     the other unit (0.74u as 740n) is no change, and matches."""
     grid = techmod.load().rule("grid")
-    gds, cdl = _built(cell), build.cdl_path(cell)
+    gds, cdl = built_gds(cell), build.cdl_path(cell)
     wider, old, new = cdl_param_changed(cdl, tmp_path / "w" / cdl.name, "w", lambda v, u: _written(v + grid, u))
     longer, *_ = cdl_param_changed(cdl, tmp_path / "l" / cdl.name, "l", lambda v, u: _written(v + grid, u))
     other_unit, _, same = cdl_param_changed(cdl, tmp_path / "unit" / cdl.name, "w",
@@ -148,7 +148,7 @@ def test_the_lvs_tolerance_is_relative_one_in_a_million(tmp_path):
     itself wider matches, 1.05e-6 wider does not (740.0007n and 740.0008n for
     740n)."""
     cell = "budl_qmux_1"
-    gds, cdl = _built(cell), build.cdl_path(cell)
+    gds, cdl = built_gds(cell), build.cdl_path(cell)
     verdicts = {}
     for factor in (0.95, 1.05):
         copy, _, new = cdl_param_changed(cdl, tmp_path / str(factor) / cdl.name, "w",

@@ -44,12 +44,12 @@ def _drc_stage(monkeypatch, capsys, lyrdb: Path) -> tuple[int, str]:
         return checks.DrcResult(lyrdb, Path("drc.log"), 1.0, counts, per_cell)
 
     array = abutment.Result(2, 0, 2, 3, 6, 10.0, 7.56, 1.0, 0, {}, {}, 2, 0.5)
-    monkeypatch.setattr(cli, "_built", lambda names: names)
-    monkeypatch.setattr(cli, "_merged", lambda names: Path("merged.gds"))
+    monkeypatch.setattr(cli, "_built", lambda names, build_dir: names)
+    monkeypatch.setattr(cli, "_merged", lambda names, build_dir: Path("merged.gds"))
     monkeypatch.setattr(checks, "run_drc", run_drc)
     monkeypatch.setattr(abutment, "run", lambda *args, **kwargs: array)
     monkeypatch.setattr(figures, "record", lambda *args: None)
-    rc = cli._cmd_drc(argparse.Namespace(cells=["cell_a", "cell_b"]))
+    rc = cli._cmd_drc(argparse.Namespace(cells=["cell_a", "cell_b"], build=cli.BUILD))
     return rc, capsys.readouterr().out
 
 

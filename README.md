@@ -161,6 +161,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | The build's choice of candidate (`make cells`) | a candidate refused by DRC or LVS; a DRC marker in no candidate cell | `tests/unit/test_build_choice.py::test_a_candidate_refused_by_drc_gives_way_to_the_next`, `tests/unit/test_build_choice.py::test_a_candidate_refused_by_lvs_never_reaches_drc`, `tests/unit/test_build_choice.py::test_a_drc_marker_in_no_cell_fails_the_build` |
 | Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on budl_sedfrbn_1's devices (F1); two nets of a flip-flop swapped in the block's CDL | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off` |
 | Kit LVS of device sizes (D6) | on budl_qmux_1, budl_d3lqmux_1 and budl_sdfrbn_1: one card of a copy of the CDL with W one grid step wider, one with L one step longer, and one gate's Activ one step wider in a copy of the layout (the same W in the other unit, 0.74u as 740n, matches); on budl_qmux_1, W wider by 1.05e-6 of itself (0.95e-6 matches) | `tests/signoff/test_lvs_damage.py::test_a_grid_step_in_w_or_l_fails_lvs`, `tests/signoff/test_lvs_damage.py::test_the_lvs_tolerance_is_relative_one_in_a_million` |
+| The library's checks, one bad cell among many (`make lvs`, `make xor`, `make drc`'s array of every cell, each on a copy of the built library given with `--build`) | budl_d3lqmux_1 with one gate's Activ a grid step wider: LVS 16 of 17 match; budl_qmux_2 replaced by the kit's a22oi_1 under its name: XOR; budl_qmux_4 with one Metal2 square under M2.d: one marker (the abutment array stood in for by a clean one): each command fails, naming that cell and no other | `tests/signoff/test_one_bad_cell.py::test_lvs_of_the_library_names_the_one_bad_cell`, `tests/signoff/test_one_bad_cell.py::test_xor_of_the_library_names_the_one_shipped_cell`, `tests/signoff/test_one_bad_cell.py::test_drc_of_the_library_names_the_one_cell_with_a_marker` |
 | XOR against every kit cell (`make xor`, V9) | a kit cell renamed; a kit cell mirrored | `tests/unit/test_checks.py::test_xor_finds_a_renamed_kit_cell`, `tests/unit/test_checks.py::test_xor_finds_a_mirrored_kit_cell` |
 | No Via1 or Metal2 below flip-flop size | a Metal2 box added to budl_qmux_1 | `tests/signoff/test_layout_faults.py::test_cells_leave_metal2_to_the_block_router` |
 | LEF against the layout (D4) | a pin moved off its shape; ANTENNADIFFAREA left out, ANTENNAGATEAREA halved; SIZE changed, a pin removed | `tests/unit/test_views.py::test_lef_check_catches_a_moved_pin`, `tests/unit/test_views.py::test_lef_check_catches_a_missing_antenna_area`, `tests/unit/test_views.py::test_lef_check_catches_size_and_missing_pin` |
