@@ -145,8 +145,8 @@ def test_a_grid_step_in_w_or_l_fails_lvs(cell, tmp_path):
 
 def test_the_lvs_tolerance_is_relative_one_in_a_million(tmp_path):
     """The edge of the deck's MOS tolerance: budl_qmux_1's first W 0.95e-6 of
-    itself wider matches, 1.05e-6 wider does not (740.0007n and 740.0008n for
-    740n)."""
+    itself wider matches, 1.05e-6 wider does not (740.000703n and 740.000777n
+    for 0.74u)."""
     cell = "budl_qmux_1"
     gds, cdl = built_gds(cell), build.cdl_path(cell)
     verdicts = {}
