@@ -380,9 +380,11 @@ def judge_lvs(log_text: str, reasons: list[str], log_name: str = "log") -> tuple
     return log_match and not reasons, reasons
 
 
-def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path) -> LvsResult:
+def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path, deep: bool = False) -> LvsResult:
     """Kit LVS (run_lvs.py) of topcell in gds against cdl.  The script exits
-    0 even on a mismatch, so the verdict is read from its log and .lvsdb."""
+    0 even on a mismatch, so the verdict is read from its log and .lvsdb.
+    deep keeps the layout's hierarchy (--run_mode=deep; the script's default
+    is flat), so that each cell is compared as a circuit of its own."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
@@ -390,7 +392,7 @@ def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path)
         raise CheckError(f"{cdl}: no such netlist")
     find_cell(read_layout(gds), topcell, gds)
     cmd = [kit_python(), str(techmod.kit_path(*RUN_LVS)), f"--layout={gds}", f"--netlist={cdl}",
-           f"--topcell={topcell}", f"--run_dir={run_dir}"]
+           f"--topcell={topcell}", f"--run_dir={run_dir}"] + (["--run_mode=deep"] if deep else [])
     log = run_dir / "lvs.log"
     lvsdb = run_dir / f"{gds.stem}.lvsdb"   # the deck names its outputs after the GDS file
     lvsdb.unlink(missing_ok=True)           # one an earlier run left must not stand in for this run's

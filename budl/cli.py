@@ -5,7 +5,8 @@
   budl cells [CELL...] [-j N] [--build DIR] both engines, DRC, LVS, keep the best
                                            (into DIR, default build/)
   budl drc                                 every built cell and the all-with-all abutment array
-  budl lvs                                 every built cell against its CDL
+  budl lvs                                 every built cell against its CDL, alone and called
+                                           by position in its LEF's port order
   budl xor                                 no built cell equals a shipped cell
   budl extract [CELL...]                   Magic extraction of the built cells
   budl lib [CELL...]                       extract, characterise at typ and slow, write lib/
@@ -20,7 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-from budl import abutment, build, checks, extract, figures, netlist
+from budl import abutment, build, checks, extract, figures, netlist, positional
 from budl import tech as techmod
 from budl.engines import EngineError, EngineHang, lclayout_engine, native
 
@@ -120,19 +121,28 @@ def _cmd_drc(args) -> int:
 
 
 def _cmd_lvs(args) -> int:
+    """Two kit LVS runs per cell: the cell alone against its CDL (V3), and
+    the cell called by position in the port order of its LEF (D7,
+    budl.positional), which alone sees ports swapped in the .SUBCKT line."""
     names = _built(args.cells)
     bad = []
-    # One kit LVS process per cell, as many at once as there are cores.
+    # One kit LVS process per run, as many at once as there are cores.
     with ThreadPoolExecutor(max_workers=build.default_jobs()) as pool:
-        runs = pool.map(lambda n: checks.run_lvs(BUILD / "gds" / f"{n}.gds", build.cdl_path(n), n, BUILD / "lvs" / n),
-                        names)
-        for k, (n, res) in enumerate(zip(names, runs), 1):
-            print(f"[{k}/{len(names)}] {n}: {'match' if res.match else 'MISMATCH ' + '; '.join(res.reasons[:3])}",
-                  flush=True)
-            if not res.match:
+        alone = pool.map(lambda n: checks.run_lvs(BUILD / "gds" / f"{n}.gds", build.cdl_path(n), n,
+                                                  BUILD / "lvs" / n), names)
+        placed = pool.map(lambda n: positional.run_lvs(n, BUILD / "gds" / f"{n}.gds", build.cdl_path(n),
+                                                       BUILD / "lvs_positional" / n), names)
+        for k, (n, res, pos) in enumerate(zip(names, alone, placed), 1):
+            print(f"[{k}/{len(names)}] {n}: {_lvs_verdict(res)}; by position: {_lvs_verdict(pos)}", flush=True)
+            if not (res.match and pos.match):
                 bad.append(n)
-    print(f"LVS: {len(names) - len(bad)}/{len(names)} match")
+    print(f"LVS: {len(names) - len(bad)}/{len(names)} match, alone and by position"
+          + (f"; failed: {', '.join(bad)}" if bad else ""))
     return 1 if bad else 0
+
+
+def _lvs_verdict(res: checks.LvsResult) -> str:
+    return "match" if res.match else "MISMATCH " + "; ".join(res.reasons[:3])
 
 
 def _cmd_xor(args) -> int:

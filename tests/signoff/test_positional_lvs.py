@@ -1,0 +1,54 @@
+"""Positional LVS (D7, budl.positional) of built cells: a copy of a cell's CDL
+with two ports swapped in its .SUBCKT line, and nothing else changed, fails
+it, naming both ports, for one cell of each kind; the cell's own CDL passes.
+A single-cell LVS pairs pins by name and matches such a copy (D7), which is
+why `make lvs` runs the positional one on every cell as well.  Needs `make
+cells` first (the sign-off tier runs it)."""
+import re
+from pathlib import Path
+
+import pytest
+
+from budl import build, positional
+
+ROOT = Path(__file__).resolve().parents[2]
+GDS = ROOT / "build" / "gds"
+
+# One cell of each kind, with the two ports swapped in its copy: the rails (which the
+# Verilog model leaves out, the LEF does not) on the static qmux, an input pair on the
+# dynamic qmux, the output with an input on the D3L interface, the data inputs on a
+# flip-flop.
+SWAPS = {
+    "budl_qmux_1": ("VDD", "VSS"),
+    "budl_d3lqmux_1": ("Ci1", "In1"),
+    "budl_d3lif_1": ("Ci1o", "CLK"),
+    "budl_sdfrbn_1": ("D", "SCD"),
+}
+
+
+def swapped_copy(cdl: Path, cell: str, ports: tuple[str, str], out: Path) -> Path:
+    """out: cdl with the two ports swapped in cell's .SUBCKT line, and every
+    other line as it is."""
+    lines = cdl.read_text().splitlines(keepends=True)
+    heads = [i for i, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", cell]]
+    assert len(heads) == 1, f"{cdl}: {len(heads)} .SUBCKT lines of {cell}"
+    words = lines[heads[0]].split()
+    a, b = (words.index(p, 2) for p in ports)
+    words[a], words[b] = words[b], words[a]
+    lines[heads[0]] = " ".join(words) + "\n"
+    out.write_text("".join(lines))
+    return out
+
+
+@pytest.mark.parametrize("cell", SWAPS)
+def test_two_ports_swapped_in_the_subckt_line_fail_the_positional_lvs(cell, tmp_path):
+    gds = GDS / f"{cell}.gds"
+    assert gds.is_file(), f"{gds} missing: run make cells first"
+    good = positional.run_lvs(cell, gds, build.cdl_path(cell), tmp_path / "good")
+    assert good.match, f"{cell} by position, its own CDL: {good.reasons}"
+    ports = SWAPS[cell]
+    copy = swapped_copy(build.cdl_path(cell), cell, ports, tmp_path / f"{cell}.cdl")
+    bad = positional.run_lvs(cell, gds, copy, tmp_path / "swapped")
+    assert not bad.match, f"{cell} by position with {' and '.join(ports)} swapped in {copy}: a match"
+    named = [r for r in bad.reasons if {p.lower() for p in ports} <= set(re.findall(r"\w+", r.lower()))]
+    assert named, f"{cell}: no reason names both {' and '.join(ports)}: {bad.reasons}"
