@@ -138,4 +138,10 @@ def run_lvs(cell: str, gds: str | Path, cdl: str | Path, run_dir: str | Path,
     top_gds = run_dir / f"{cell}{TOP_SUFFIX}.gds"
     top = write_layout(gds, cell, ports, top_gds)
     write_schematic(cdl, cell, ports, top_gds.with_suffix(".cdl"))
-    return checks.run_lvs(top_gds, top_gds.with_suffix(".cdl"), top, run_dir, deep=True)
+    result = checks.run_lvs(top_gds, top_gds.with_suffix(".cdl"), top, run_dir, deep=True)
+    if not result.match:
+        # Where the LEF and the .SUBCKT line differ in their number of ports, KLayout stops
+        # reading the X line ("Pin count mismatch") before any comparison: its error comes first.
+        errors = [line for line in result.log.read_text(errors="replace").splitlines() if line.startswith("ERROR: ")]
+        result.reasons[:0] = [f"{result.log}: {line}" for line in errors[:1]]
+    return result

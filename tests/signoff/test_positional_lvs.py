@@ -76,3 +76,14 @@ def test_budl_lvs_fails_a_cell_whose_cdl_has_two_ports_swapped(tmp_path, monkeyp
     assert alone.endswith(": match") and by_position.startswith("MISMATCH"), line
     assert {"ci1", "in1"} <= set(re.findall(r"\w+", by_position.lower())), line
     assert f"failed: {cell}" in out
+
+
+def test_a_port_the_lef_lacks_fails_naming_the_pin_count(tmp_path):
+    """A port added to the CDL's .SUBCKT line (its views not written again):
+    the X line, in the LEF's order, is one port short."""
+    cell = "budl_qmux_1"
+    text = build.cdl_path(cell).read_text().replace(f".SUBCKT {cell} ", f".SUBCKT {cell} SPARE ", 1)
+    (tmp_path / f"{cell}.cdl").write_text(text)
+    result = positional.run_lvs(cell, GDS / f"{cell}.gds", tmp_path / f"{cell}.cdl", tmp_path / "lvs")
+    assert not result.match
+    assert "Pin count mismatch" in result.reasons[0] and "8 expected, got 7" in result.reasons[0], result.reasons

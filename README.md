@@ -161,7 +161,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | The frame rule at the sides, on every candidate | Metal1 one grid step nearer a side than half M1.b, on either side; Metal1 outside the frame | `tests/unit/test_abutment.py::test_metal1_a_grid_step_nearer_fails_on_either_side`, `tests/unit/test_abutment.py::test_metal1_outside_the_frame_fails` |
 | The build's choice of candidate (`make cells`) | a candidate refused by DRC or LVS; a DRC marker in no candidate cell | `tests/unit/test_build_choice.py::test_a_candidate_refused_by_drc_gives_way_to_the_next`, `tests/unit/test_build_choice.py::test_a_candidate_refused_by_lvs_never_reaches_drc`, `tests/unit/test_build_choice.py::test_a_drc_marker_in_no_cell_fails_the_build` |
 | Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on budl_sedfrbn_1's devices (F1); two nets of a flip-flop swapped in the block's CDL | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off` |
-| Positional LVS: each cell placed in a top cell with its pins labelled, and called by an X line in the port order of its LEF and Verilog model, two levels in the deck's strict port mode (`make lvs`, D7) | a copy of the cell's CDL with two ports swapped in its `.SUBCKT` line, which the single-cell LVS matches: VDD and VSS of budl_qmux_1, Ci1 and In1 of budl_d3lqmux_1, Ci1o and CLK of budl_d3lif_1, D and SCD of budl_sdfrbn_1, each beside the cell's own CDL, which passes; Ci1 and In1 of budl_qmux_1 swapped, through `budl lvs`, which fails naming the cell and both ports; a LEF or Verilog model missing, cut short, garbled, or in another order | `tests/signoff/test_positional_lvs.py::test_two_ports_swapped_in_the_subckt_line_fail_the_positional_lvs`, `tests/signoff/test_positional_lvs.py::test_budl_lvs_fails_a_cell_whose_cdl_has_two_ports_swapped`, `tests/unit/test_positional.py::test_a_missing_or_garbled_view_fails_naming_the_file` |
+| Positional LVS: each cell placed in a top cell with its pins labelled, and called by an X line in the port order of its LEF and Verilog model, two levels in the deck's strict port mode (`make lvs`, D7) | a copy of the cell's CDL with two ports swapped in its `.SUBCKT` line, which the single-cell LVS matches: VDD and VSS of budl_qmux_1, Ci1 and In1 of budl_d3lqmux_1, Ci1o and CLK of budl_d3lif_1, D and SCD of budl_sdfrbn_1, each beside the cell's own CDL, which passes; Ci1 and In1 of budl_qmux_1 swapped, through `budl lvs`, which fails naming the cell and both ports; a port added to budl_qmux_1's `.SUBCKT` line, which the X line lacks (KLayout's pin count error named); a LEF or Verilog model missing, cut short, garbled, or in another order | `tests/signoff/test_positional_lvs.py::test_two_ports_swapped_in_the_subckt_line_fail_the_positional_lvs`, `tests/signoff/test_positional_lvs.py::test_budl_lvs_fails_a_cell_whose_cdl_has_two_ports_swapped`, `tests/signoff/test_positional_lvs.py::test_a_port_the_lef_lacks_fails_naming_the_pin_count`, `tests/unit/test_positional.py::test_a_missing_or_garbled_view_fails_naming_the_file` |
 | XOR against every kit cell (`make xor`, V9) | a kit cell renamed; a kit cell mirrored | `tests/unit/test_checks.py::test_xor_finds_a_renamed_kit_cell`, `tests/unit/test_checks.py::test_xor_finds_a_mirrored_kit_cell` |
 | No Via1 or Metal2 below flip-flop size | a Metal2 box added to budl_qmux_1 | `tests/signoff/test_layout_faults.py::test_cells_leave_metal2_to_the_block_router` |
 | LEF against the layout (D4) | a pin moved off its shape; ANTENNADIFFAREA left out, ANTENNAGATEAREA halved; SIZE changed, a pin removed | `tests/unit/test_views.py::test_lef_check_catches_a_moved_pin`, `tests/unit/test_views.py::test_lef_check_catches_a_missing_antenna_area`, `tests/unit/test_views.py::test_lef_check_catches_size_and_missing_pin` |
