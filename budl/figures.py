@@ -191,16 +191,26 @@ def routed(root: Path, quantity: str) -> Figure:
 
 def ci_minutes(root: Path) -> Figure:
     """The wall time in minutes of the whole CI run (.ci/run records it as
-    the stage stages.WHOLE_RUN), when it passed on at most SIGNOFF_CORE_LIMIT
-    cores: a run that stopped early or had more cores measures nothing."""
-    whole = next((s for s in stages.read(root / "build" / "stages.jsonl") if s.name == stages.WHOLE_RUN), None)
+    the stage stages.WHOLE_RUN)."""
+    return stage_minutes(root, stages.WHOLE_RUN)
+
+
+def stage_minutes(root: Path, name: str) -> Figure:
+    """The wall time in minutes of one stage of the CI run, when the whole run
+    passed on at most SIGNOFF_CORE_LIMIT cores: a run that stopped early or
+    had more cores measures nothing."""
+    recorded = stages.read(root / "build" / "stages.jsonl")
+    whole = next((s for s in recorded if s.name == stages.WHOLE_RUN), None)
     if whole is None:
         return Figure(None, f"no whole CI run recorded (stage {stages.WHOLE_RUN!r} of build/stages.jsonl, .ci/run)")
     if whole.status != 0:
         return Figure(None, f"the CI run failed (exit {whole.status})")
     if whole.cores > SIGNOFF_CORE_LIMIT:
         return Figure(None, f"the CI run had {whole.cores} cores, the target is for {SIGNOFF_CORE_LIMIT}")
-    return Figure(round(whole.seconds / 60, 1), f"on {whole.cores} cores")
+    stage = next((s for s in reversed(recorded) if s.name == name), None)
+    if stage is None:
+        return Figure(None, f"no stage {name!r} in build/stages.jsonl")
+    return Figure(round(stage.seconds / 60, 1), f"on {stage.cores} cores")
 
 
 def abutment(root: Path, quantity: str) -> Figure:
@@ -230,7 +240,7 @@ def pin_access(root: Path, quantity: str) -> Figure:
 
 KINDS = {"sites": sites, "clean": clean, "liberty_missing": liberty_missing, "clk_to_q_ratio": clk_to_q_ratio,
          "metal2_cells": metal2_cells, "validation": validation, "synth": synth, "routed": routed,
-         "ci_minutes": ci_minutes, "abutment": abutment, "pin_access": pin_access}
+         "ci_minutes": ci_minutes, "stage_minutes": stage_minutes, "abutment": abutment, "pin_access": pin_access}
 
 
 def known(name: str) -> bool:

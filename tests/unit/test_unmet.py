@@ -31,6 +31,8 @@ STATED = {
     "P3": [("synth:area_saving_pct", "above", 0), ("synth:slow_slack_gain_ns", "above", 0)],
     "V6": [("routed:library_cells_unused", "max", 0)],
     "V10": [("ci_minutes", "max", 60)],
+    "cells-stage-minutes": [("stage_minutes:cells", "max", 5)],
+    "ci-headroom-minutes": [("ci_minutes", "max", 45)],
     "qmux1-sites": [("sites:budl_qmux_1", "max", 8)],
     "qmux1-sites-aim": [("sites:budl_qmux_1", "max", 7)],
     "ff-sites-sdfrbn_1": [("sites:budl_sdfrbn_1", "max", 38)],
@@ -267,6 +269,18 @@ def test_ci_minutes_only_of_a_whole_passing_run_on_two_cores(tmp_path, status, c
     assert figures.measure("ci_minutes", tmp_path).value is None     # stages alone are no whole run
     record.write_text("".join(json.dumps(s.__dict__) + "\n" for s in parts))
     assert figures.measure("ci_minutes", tmp_path).value == minutes
+
+
+@pytest.mark.parametrize("status, cores, minutes", [(0, 2, 2.5), (0, 8, None), (1, 2, None)])
+def test_stage_minutes_only_in_a_whole_passing_run_on_two_cores(tmp_path, status, cores, minutes):
+    record = tmp_path / "build" / "stages.jsonl"
+    record.parent.mkdir(parents=True)
+    parts = [stages.Stage("cells", 150.0, 0, cores, 0.0), stages.Stage(stages.WHOLE_RUN, 1320.0, status, cores, 0.0)]
+    record.write_text("".join(json.dumps(s.__dict__) + "\n" for s in parts[:1]))
+    assert figures.measure("stage_minutes:cells", tmp_path).value is None   # no whole run: nothing measured
+    record.write_text("".join(json.dumps(s.__dict__) + "\n" for s in parts))
+    assert figures.measure("stage_minutes:cells", tmp_path).value == minutes
+    assert figures.measure("stage_minutes:drc", tmp_path).value is None     # a stage that did not run
 
 
 # ------------------------------------------------------------------ stages
