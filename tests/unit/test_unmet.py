@@ -260,26 +260,16 @@ def test_recorded_gains_compare_kit_with_kit_plus_budl(tmp_path):
     assert figures.measure("routed:area_saving_pct", tmp_path).value is None
 
 
-@pytest.mark.parametrize("status, cores, minutes", [(0, 2, 22.0), (0, 8, None), (1, 2, None)])
-def test_ci_minutes_only_of_a_whole_passing_run_on_two_cores(tmp_path, status, cores, minutes):
-    record = tmp_path / "build" / "stages.jsonl"
-    record.parent.mkdir(parents=True)
-    parts = [stages.Stage("unit", 60.0, 0, cores, 0.0), stages.Stage(stages.WHOLE_RUN, 1320.0, status, cores, 0.0)]
-    record.write_text("".join(json.dumps(s.__dict__) + "\n" for s in parts[:1]))
-    assert figures.measure("ci_minutes", tmp_path).value is None     # stages alone are no whole run
-    record.write_text("".join(json.dumps(s.__dict__) + "\n" for s in parts))
-    assert figures.measure("ci_minutes", tmp_path).value == minutes
-
-
-@pytest.mark.parametrize("status, cores, minutes", [(0, 2, 2.5), (0, 8, None), (1, 2, None)])
-def test_stage_minutes_only_in_a_whole_passing_run_on_two_cores(tmp_path, status, cores, minutes):
+@pytest.mark.parametrize("figure, minutes", [("ci_minutes", 22.0), ("stage_minutes:cells", 2.5)])
+@pytest.mark.parametrize("status, cores", [(0, 2), (0, 8), (1, 2)])
+def test_minutes_only_of_a_whole_passing_run_on_two_cores(tmp_path, figure, minutes, status, cores):
     record = tmp_path / "build" / "stages.jsonl"
     record.parent.mkdir(parents=True)
     parts = [stages.Stage("cells", 150.0, 0, cores, 0.0), stages.Stage(stages.WHOLE_RUN, 1320.0, status, cores, 0.0)]
     record.write_text("".join(json.dumps(s.__dict__) + "\n" for s in parts[:1]))
-    assert figures.measure("stage_minutes:cells", tmp_path).value is None   # no whole run: nothing measured
+    assert figures.measure(figure, tmp_path).value is None     # stages alone are no whole run
     record.write_text("".join(json.dumps(s.__dict__) + "\n" for s in parts))
-    assert figures.measure("stage_minutes:cells", tmp_path).value == minutes
+    assert figures.measure(figure, tmp_path).value == (minutes if (status, cores) == (0, 2) else None)
     assert figures.measure("stage_minutes:drc", tmp_path).value is None     # a stage that did not run
 
 
