@@ -1,7 +1,7 @@
 """The unmet list: every row of targets.toml that its evidence does not meet.
 
-A row of targets.toml is a requirement (every id of the brief, and every
-figure an issue set) with the evidence that meets it:
+A row of targets.toml is a requirement or a figure of the specification
+(../shared/specification.md) with the evidence that meets it:
   tests    pytest node ids (a prefix covers its parametrisations): each must
            have run in this checkout's JUnit XML (build/junit/) and passed;
   stages   stages of `make test` (build/stages.jsonl) that must have passed;

@@ -1,4 +1,4 @@
-# OpenROAD-flow-scripts configuration of the SARA block (issue 6), platform
+# OpenROAD-flow-scripts configuration of the SARA block (the 16-bit shift/rotate block, P1-P4), platform
 # ihp-sg13g2.  Run from the repository root by `make -C block` or budl.block:
 #
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/orfs/config.mk \

@@ -5,8 +5,9 @@ one), while the same call on the good input passes.
 
 run_lvs runs here with a stand-in for the kit's python (PYTHON_EXE) that
 writes the log and .lvsdb a test gives it, so the whole verdict is read as
-in a real run, in a fraction of a second.  The good .lvsdb is budl_qmux_1's
-from `make lvs`."""
+in a real run, in a fraction of a second.  The good .lvsdb comes from one real kit LVS of
+the kit's sg13g2_a22oi_1, made once for the module (run databases are never
+committed)."""
 import os
 import stat
 import sys
@@ -17,10 +18,23 @@ import pytest
 from budl import checks
 
 CASES = Path(__file__).resolve().parents[1] / "cases" / "checks"
-GOOD_LVSDB = CASES / "budl_qmux_1.lvsdb"
+GOOD_LVSDB: Path   # the module fixture below sets it
 MATCH_LOG = (CASES / "lvs_match.log").read_text()
 MISMATCH_LOG = (CASES / "lvs_mismatch.log").read_text()
 XREF = "Z(\n"   # the .lvsdb's cross-reference section starts with this line
+
+
+@pytest.fixture(scope="module", autouse=True)
+def good_lvsdb(tmp_path_factory):
+    """The .lvsdb of the kit's LVS of its own sg13g2_a22oi_1, which matches."""
+    global GOOD_LVSDB
+    run = tmp_path_factory.mktemp("good_lvs")
+    cell = "sg13g2_a22oi_1"
+    kit = checks.kit_layout()   # kept: a Cell does not keep its Layout alive
+    kit.cell(cell).write(str(run / f"{cell}.gds"))
+    result = checks.run_lvs(run / f"{cell}.gds", checks.techmod.kit_path(*checks.KIT_CDL), cell, run / "lvs")
+    assert result.match, result.reasons
+    GOOD_LVSDB = result.lvsdb
 
 
 def _xref_lines_dropped(kind: str) -> str:

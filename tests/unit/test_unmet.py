@@ -14,9 +14,9 @@ from budl import figures, release, stages, unmet
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "unmet"
-BRIEF = ROOT.parent / "shared" / "brief.md"
+SPECIFICATION = ROOT.parent / "shared" / "specification.md"
 
-# The thresholds as the brief and the issues state them (issue 12 lists the figures).  A
+# The thresholds as the specification states them (../shared/specification.md).  A
 # change to targets.toml's thresholds fails here: a row leaves the list by evidence only.
 STATED = {
     "C2a": [("clean:budl_qmux_1", "min", 1)], "C2b": [("clean:budl_qmux_2", "min", 1)],
@@ -35,6 +35,7 @@ STATED = {
     "ci-headroom-minutes": [("ci_minutes", "max", 45)],
     "qmux1-sites": [("sites:budl_qmux_1", "max", 8)],
     "qmux1-sites-aim": [("sites:budl_qmux_1", "max", 7)],
+    "d3lif1-sites": [("sites:budl_d3lif_1", "max", 10)],
     "ff-sites-sdfrbn_1": [("sites:budl_sdfrbn_1", "max", 38)],
     "ff-sites-sdfsbn_1": [("sites:budl_sdfsbn_1", "max", 38)],
     "ff-sites-edfrbn_1": [("sites:budl_edfrbn_1", "max", 38)],
@@ -65,15 +66,17 @@ STATED = {
 
 # ------------------------------------------------------------------ targets.toml itself
 
-def test_every_id_of_the_brief_has_a_row():
-    assert BRIEF.is_file(), f"{BRIEF} missing: CI runs with ../shared beside the clone"
-    ids = re.findall(r"^- ([A-Z][0-9]+[a-z]?) ", BRIEF.read_text(), re.M)
-    assert len(ids) > 50, f"{BRIEF}: the ids were not found"
+def test_every_id_of_the_specification_has_a_row():
+    """Requirement ids (T1, C2a, ...) and figure ids (qmux1-sites, ...); a figure id
+    written per cell (ff-sites-<cell>) is one row per cell and is not read here."""
+    assert SPECIFICATION.is_file(), f"{SPECIFICATION} missing: CI runs with ../shared beside the clone"
+    ids = re.findall(r"^- ([A-Z][0-9]+[a-z]?|[a-z][a-z0-9]*(?:-[a-z0-9]+)+) ", SPECIFICATION.read_text(), re.M)
+    assert len(ids) > 70, f"{SPECIFICATION}: the ids were not found"
     rows = {r.id for r in unmet.load()}
     assert [i for i in ids if i not in rows] == []
 
 
-def test_thresholds_are_as_the_brief_and_issues_state():
+def test_thresholds_are_as_the_specification_states():
     rows = {r.id: r for r in unmet.load()}
     found = {r.id: [(t.figure, t.comparator, t.limit) for t in r.figures] for r in rows.values() if r.figures}
     assert found == STATED

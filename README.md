@@ -15,7 +15,7 @@ make test     # fast unit tests, then the sign-off run (rebuilds the cells, kit 
 
 `.ci/run` ends with a table of the test run's stages and their times (`make stages`), then the
 unmet list (`make unmet`): every row of `targets.toml` that this run's evidence does not meet.
-`targets.toml` has a row for every id of the brief and for every figure an issue set (cell widths,
+`targets.toml` has a row for every id of the specification (`../shared/specification.md`: cell widths,
 clock-to-Q against the kit, the characteriser's error against the kit, the routed block against the
 kit alone, CI's time on two cores), each with the evidence that meets it: tests that must have run
 and passed (pytest's JUnit XML under `build/junit/`), stages of `make test` that must have passed
@@ -95,7 +95,7 @@ The package `budl/` has one job per module:
 | `spice.py`, `characterize.py`, `characterize_dynamic.py`, `sequential.py` | ngspice runner and NLDM characterisation |
 | `liberty.py`, `liberty_dynamic.py`, `views/` | Liberty, LEF, Verilog, CDL, datasheet writers |
 | `dynamic.py`, `d3l_measure.py`, `d3l_report.py` | the dynamic cells' pass marks and the D3L-versus-Domino measurements |
-| `block.py`, `block_synth.py`, `block_orfs.py`, `block_dynamic.py`, `block/` | the SARA block (issue 6): Yosys/OpenSTA/Icarus, ORFS and the kit's sign-off, the routed array in ngspice |
+| `block.py`, `block_synth.py`, `block_orfs.py`, `block_dynamic.py`, `block/` | the SARA block (the 16-bit shift/rotate block, P1-P4): Yosys/OpenSTA/Icarus, ORFS and the kit's sign-off, the routed array in ngspice |
 | `stages.py`, `figures.py`, `unmet.py`, `release.py` | the timed stages of `make test`, the measured figures, the unmet list against `targets.toml`, `make release` |
 
 ## Choices, and where a named package was not served
