@@ -238,6 +238,7 @@ class Grid:
             np.array([self.fixed_net_ids[f[2]] for f in fixed], np.int64), max(1, len(self.fixed_net_ids)),
             self.space, self.is_cut, np.array(r.activ, np.float64).reshape(-1, 4),
             r.rules.cont_to_activ, r.rules.poly_to_activ)
+        self.near_count = self.near.sum(axis=1)   # fixed nets each step crowds, counted once for every net
         self.allowed = valid & ~bad & ~off_column
         self.legal: dict = {}      # net -> legal[step id]
         self.xs = np.array(r.xs, np.float64)
@@ -436,7 +437,7 @@ class Router:
         grid = self._tables()
         table = grid.legal.get(net)
         if table is None:
-            near_other = grid.near.sum(axis=1)
+            near_other = grid.near_count
             own = grid.fixed_net_ids.get(net)
             if own is not None:
                 near_other = near_other - grid.near[:, own]
