@@ -47,6 +47,12 @@ KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_dfrbp_1", "sg13g2_and
                   "sg13g2_o21ai_1", "sg13g2_nand2b_2", "sg13g2_tiehi")
 ROW_WIDTH = 200.0   # um
 SIDE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD", "NWell")
+# The deck's parallel mode (one KLayout process per rule table) starts every table's
+# process on the whole layout: on a one-cell array (68 placed cells) it took 67 s on two
+# cores against 22 s in one process on one core; on the library's array (1820) it took
+# 155 s on two cores and 70 s on four against 149 s in one process.  So only an array
+# of the library's size runs in parallel.
+MP_MIN_PLACED = 1000
 
 
 @dataclass(frozen=True)
@@ -280,8 +286,8 @@ def run(budl_gds: str | Path, names: Sequence[str], run_dir: str | Path,
     print(f"  all-with-all array: {len(names)} cells and {len(kit_cells)} shipped ones, "
           f"{array.side_kinds} side kinds, {array.junctions} junctions, {len(array.placed)} placed cells, "
           f"{array.width:.0f} x {array.height:.0f} um", flush=True)
-    mp = checks.drc_workers()
-    drc = checks.run_drc(array.gds, TOP, run_dir / "drc", processes=mp)
+    mp = checks.drc_workers() if len(array.placed) >= MP_MIN_PLACED else 1
+    drc = checks.run_drc(array.gds, TOP, run_dir / "drc", processes=mp if mp > 1 else None)
     markers = attribute(drc.lyrdb, array.placed, tech.rule("grid"))
     pairs = Counter(" | ".join(m["cells"]) for m in markers)
     return Result(len(names), len(kit_cells), array.side_kinds, array.junctions, len(array.placed),

@@ -74,4 +74,11 @@ export PLACE_DENSITY ?= 0.6
 # its pins on the Metal1 x-tracks (issue 13).
 # Decap cells break the kit's M1.b; fill with fill cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# Pin access once per run: the global-route step's pin_access stores every instance's access
+# points in the database, and detailed routing reads them there (-no_pin_access) instead of
+# working them out again.  On the five block versions this routes to the same DEF, byte for
+# byte, and pin access was about two thirds of detailed routing's time.  The other arguments
+# are those the flow's detail_route.tcl passes on this platform.
+export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 \
+                             -drc_report_iter_step 5 -no_pin_access
 export CDL_FILE ?= $(BUDL_ROOT)/build/block/cdl/sara_cells.cdl

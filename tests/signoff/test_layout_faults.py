@@ -37,12 +37,13 @@ def _lvs_matches(layout, cell, tmp_path):
     return checks.run_lvs(out, build.cdl_path(cell), cell, tmp_path / "lvs").match
 
 
-def test_built_cells_are_clean():
-    """The clean baseline the faults below are measured against."""
-    names = build.cell_names()
-    for n in names:
-        res = checks.run_lvs(GDS / f"{n}.gds", build.cdl_path(n), n, ROOT / "build" / "lvs_baseline" / n)
-        assert res.match, f"{n}: {res.reasons}"
+@pytest.mark.parametrize("cell", ["budl_qmux_1", "budl_d3lqmux_1"])
+def test_undamaged_copies_match(tmp_path, cell):
+    """The baseline of the LVS faults below: the cells they damage, copied
+    through the same steps undamaged, match.  (Every built cell's LVS is the
+    lvs stage's, `make lvs`.)"""
+    layout, _ = _built(cell)
+    assert _lvs_matches(layout, cell, tmp_path)
 
 
 def test_cells_leave_metal2_to_the_block_router():
