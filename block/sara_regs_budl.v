@@ -1,5 +1,5 @@
 // Falling-edge registers for the SARA block's D3L version, one of each of
-// Budl's seven flip-flops among them (issue 5): the gate-level checks use
+// Budl's seven flip-flops (specification rows C7a-C7g) among them: the gate-level checks use
 // them, `python -m budl.block --d3l-registers block/sara_regs_budl.v` routes
 // them (kit DRC 0 and Icarus PASS; the LVS cross-reference still flags the
 // flip-flops' open Q_N pins, which the log counts as a match).

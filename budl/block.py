@@ -1,4 +1,4 @@
-"""The SARA block flow (issue 6): reference model, Yosys with and without
+"""The SARA block flow (specification rows P1-P3, V6): reference model, Yosys with and without
 Budl's cells, OpenSTA, Icarus at every level, ORFS and the kit's sign-off.
 
   python -m budl.block [--no-orfs] [--orfs-styles static d3l ...]

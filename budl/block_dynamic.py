@@ -1,5 +1,6 @@
-"""D3L against Domino in the routed SARA block (issue 6): the whole array as
-placed and routed, in ngspice.
+"""D3L against Domino in the routed SARA block (specification row P1's block,
+measured as row P4 measures the cells): the whole array as placed and routed,
+in ngspice.
 
 The routed netlist (6_final.v) becomes a deck: Budl's cells as Magic
 extracted them (build/extract), the kit's cells from its schematic netlist,

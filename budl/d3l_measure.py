@@ -1,4 +1,4 @@
-"""D3L against Domino: the measurements of issue 4 (not pass marks).
+"""D3L against Domino: the measurements of specification row P4 (not pass marks).
 
 Each style is a chain of qmux stages (1 or 5) whose clocked inputs are driven
 by the interface cell budl_d3lif_1, clocked through the kit's sg13g2_buf_1

@@ -1,4 +1,4 @@
-"""Pass marks of the dynamic qmux cells (issue 4), run with ngspice.
+"""Pass marks of the dynamic qmux cells (specification rows M1-M3), run with ngspice.
 
     result = full_rail_mark(subckt_file, "tt", run_dir)
     result.passed, result.numbers
@@ -13,19 +13,20 @@ The dynamic node q is found by structure, not by name (extractors rename
 internal nets): it is the gate net of the output inverter, i.e. of the nMOS
 that joins the output to VSS.
 
-Marks (thresholds as fractions of the corner's VDD):
-- full rail: q >= 98 % at the end of every precharge; F within 2 % of its
+Marks (thresholds as fractions of the corner's VDD; rows M1-M3 of the
+specification set no band (M2 sets the 1 us), so the bands below are the project's):
+- full rail (M1): q >= 98 % at the end of every precharge; F within 2 % of its
   expected rail at the end of every precharge and every evaluation, for every
   combination of the held inputs and the precharging inputs.
-- keeper hold: in every evaluating state whose output is 0, for 1 us:
-  q never below 95 % (the issue's droop band), F never above 2 %, and from
+- keeper hold (M2): in every evaluating state whose output is 0, for 1 us:
+  q never below 95 % (the droop band), F never above 2 %, and from
   10 ns after the edge on |q - VDD| <= 1 %.  The 1 % restore band is the one
   that catches a missing keeper: the edge that starts evaluation kicks q
   some 55-85 mV above VDD through the precharge pMOS's gate overlap, and only
   a working keeper pulls q back to VDD (to within 0.1 mV in a few ns); a
   floating q stays off VDD by tens of mV for the whole microsecond, often
   above VDD where a droop-only band cannot see it.
-- no crowbar: in every settled static state of the same cycles, the VDD
+- no crowbar (M3): in every settled static state of the same cycles, the VDD
   current is at most twice the leakage of the reference netlist (default: the
   cell's hand CDL; never the measured file itself) in that state.  A D3L cell has no state where pull-up and
   pull-down both conduct (the precharging inputs are literals of the

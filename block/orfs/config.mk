@@ -71,7 +71,7 @@ export PLACE_DENSITY ?= 0.6
 # No cell padding in any version (the platform's default, 0): every Budl cell keeps its
 # shapes half a spacing rule from its sides, its pins' Metal1 a Via1 landing and half a
 # spacing from them (a detailed-route access via there cannot crowd the neighbour), and
-# its pins on the Metal1 x-tracks (issue 13).
+# its pins on the Metal1 x-tracks (specification figures blocks-unpadded, pins-on-tracks).
 # Decap cells break the kit's M1.b; fill with fill cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # Pin access once per run: the global-route step's pin_access stores every instance's access

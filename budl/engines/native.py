@@ -43,7 +43,8 @@ SUPPLY_CONTACTS = (1, None)
 # The search for a routable placement of one cell stops after this many
 # placement tries (each with every supply stub and net order): a count, not
 # a time, so that a cell comes out the same on any machine, and a cell that
-# routes nowhere fails in bounded work.  Measured (issue 13): the library's
+# routes nowhere fails in bounded work.  Measured with `budl synth CELL.cdl
+# --engine native` (its "routed on placement try" line): the library's
 # cells route on try 1-3 (qmux), 12-13 (d3lqmux, d3lqmuxin, dominoqmux) and
 # 33 (d3lif_1, its third placement opened from 9 sites to 12 in the even
 # spreads, every opening at a crowded place having failed).  The

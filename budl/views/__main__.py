@@ -34,7 +34,7 @@ def numbers(root: Path, cell: str, shipped: list[str], points) -> tuple[list, li
 
 
 def nearest_flipflop(cell) -> list[str]:
-    """The shipped flip-flop a Budl flip-flop is measured against (issue 5):
+    """The shipped flip-flop a Budl flip-flop's datasheet sets it beside:
     sg13g2_sdfbbp_1 for one with set and reset, sg13g2_sdfrbp_1 for the
     others (a scan or enable mux and one asynchronous pin); [] for a cell
     that is no flip-flop."""

@@ -4,8 +4,9 @@ simulates correctly in Icarus against the reference model's vectors, and
 the same testbench fails a netlist of a wrong shifter.  Then ORFS: the
 kit-only block to the final GDS, signed off by the kit's DRC and LVS and
 simulated, each check shown to fail on a planted fault; every version with
-Budl's cells (static, D3L, In-pair D3L, Domino) the same way to the final GDS,
-with the kit's registers (Budl's flip-flops in the routed block: reports/block.md)."""
+Budl's cells (static, D3L, In-pair D3L, Domino) to the final GDS through the
+same checks, with the kit's registers (Budl's flip-flops in the routed block:
+reports/block.md), where only the simulation is shown a planted fault."""
 from __future__ import annotations
 
 import os
@@ -150,8 +151,13 @@ def test_routed_kit_block_signs_off(tmp_path):
 def test_budl_block_signs_off(tmp_path, style):
     """A version with Budl's cells through ORFS to the final GDS: the kit's DRC with zero
     errors, LVS against the routed netlist with Budl's CDL, the routed netlist in Icarus;
-    and Icarus fails it with one wrong connection.  (The planted DRC and LVS faults of the
-    kit-only block prove those checks; this one proves the testbench on Budl's netlist.)"""
+    and Icarus fails it with one wrong connection.  No fault is planted in this version's
+    layout or in its LVS reference (the CDL that Budl's cells bring is never damaged here):
+    the kit-only block's test shows the same DRC call failing on a Metal1 sliver in its final
+    GDS and the same LVS call failing on its CDL with one kit flip-flop's first two nets
+    swapped.  Damage to a Budl cell's CDL is planted at the cell's own LVS instead: a device's
+    W or L a grid step off (D6, test_lvs_damage.py) and two ports swapped (D7,
+    test_positional_lvs.py)."""
     regs = REGISTERS.of(style)
     missing = VIEWS.missing(orfs.cells_of(style, "budl", regs))
     assert not missing, f"Budl views missing: {missing}"

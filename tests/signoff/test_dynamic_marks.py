@@ -1,5 +1,5 @@
 """Pass marks of the dynamic qmux cells on their schematic netlists, and the
-planted faults that the marks must catch (issue 4).
+planted faults that the marks must catch (specification rows M1-M3, F2).
 
 Faulty netlist copies (tests/signoff/test_planted.py) are written into pytest's run
 folder, never committed.  Each mark runs ngspice a few seconds per corner.

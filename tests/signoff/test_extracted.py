@@ -1,7 +1,7 @@
-"""Sign-off on the extracted cells (issue 3 and 4): logic at tt and ss
-against the Verilog function, the dynamic pass marks, the committed views
-against regenerated ones, one table point per cell re-simulated, OpenSTA
-reading both Liberty files.  Needs `make cells` (the sign-off tier runs it)."""
+"""Sign-off on the extracted cells (specification rows V4, V5, V7, V8 and
+M1-M3): logic at tt and ss against the Verilog function, the dynamic pass
+marks, the committed views against regenerated ones, a few table points per
+cell re-simulated, OpenSTA reading both Liberty files.  Needs `make cells` (the sign-off tier runs it)."""
 import itertools
 import re
 import subprocess
@@ -242,7 +242,7 @@ def test_one_arc_per_cell_resimulated_within_10_percent(name, corner, extracted,
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 @pytest.mark.parametrize("name", FLIPFLOPS)
 def test_flipflop_liberty_resimulated_within_10_percent(name, corner, extracted, tmp_path):
-    """Two committed numbers of each flip-flop, re-simulated on the rebuilt,
+    """Three committed numbers of each flip-flop, re-simulated on the rebuilt,
     re-extracted cell: Q's clock-to-output delay (rise and fall) at the middle
     slew and load, and D's rising setup at the constraint grid's first point
     (within 10 %, or the search tolerance plus 10 ps for a setup near zero).
@@ -333,8 +333,12 @@ def test_committed_liberty_equals_regenerated_for_the_static_qmux(extracted, tmp
     re-extracted layout, against the committed file.  ngspice is repeatable
     here, but the layout is rebuilt, so numbers are compared to the Liberty
     module's stated tolerance (2 %, with absolute floors), not bytes.  The
-    other cells are covered point by point above: regenerating all of them
-    takes longer than CI allows on two cores."""
+    other cells' tables, and every slow table, are only sampled, by the two
+    tests above: per combinational cell one delay (the middle of one arc's
+    table), per flip-flop Q's clock-to-output rise and fall at the middle
+    point and D's rising setup at the first, at typ and slow.  Row V7 of
+    targets.toml stays unmet until every cell's tables are regenerated and
+    compared in CI."""
     name = "budl_qmux_1"
     committed = liberty.read(LIBS["typ"])
     area = float(committed.get("cell", name).attrs["area"])

@@ -15,7 +15,7 @@ from budl.engines import lclayout_engine as lc
 REPO = Path(__file__).resolve().parents[2]
 CELL = "budl_qmux_1"
 CDL = REPO / "cells" / CELL / f"{CELL}.cdl"
-MAX_SITES = 8  # issue 2: budl_qmux_1 at most 8 sites wide
+MAX_SITES = 8  # specification figure qmux1-sites: budl_qmux_1 at most 8 sites wide
 
 
 @pytest.fixture(scope="module")

@@ -25,9 +25,11 @@ ROOT = Path(__file__).resolve().parents[2]
 MAIN = ROOT / "build"
 # Every search path, at the least cost (seconds: `budl cells CELL -j 1` alone
 # on one core of the 8-core machine, both engines and the kit's checks):
-#   budl_qmux_1     20 s  both engines draw it at 8 sites (lclayout's with its
-#                         pins off the tracks), so the choice between the
-#                         engines runs;
+#   budl_qmux_1     20 s  both engines draw it at 8 sites, so both drawings
+#                         are compared; lclayout's has five pins (Ci1, Ci2, F,
+#                         In1, In2) with no Via1 landing on a Metal1 x-track,
+#                         so the choice sets it aside before the kit's DRC and
+#                         LVS (build/cells.json) and takes the native one;
 #   budl_d3lqmux_1  17 s  the native search past its first tries: it routes on
 #                         placement try 12, its first placement opened three
 #                         times (d3lif_1, 31 s, routes on try 33);

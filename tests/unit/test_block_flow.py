@@ -108,7 +108,7 @@ def test_falling_edge_registers_pass_only_with_their_testbench_timing(tmp_path):
 
 
 def test_every_block_version_places_without_cell_padding():
-    """Issue 13: the platform's default padding (0) in every version; a cell that needs a free
+    """Figure blocks-unpadded: the platform's default padding (0) in every version; a cell that needs a free
     site beside it to route is a cell to fix, not a flow setting."""
     text = block_orfs.CONFIG.read_text()
     settings = [line for line in text.splitlines() if "CELL_PAD_IN_SITES" in line and not line.lstrip().startswith("#")]

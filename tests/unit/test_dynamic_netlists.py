@@ -1,5 +1,5 @@
 """The hand CDL netlists of the dynamic qmux family read cleanly and have the
-structure of Rafati et al. Figs. 5b-8 (issue 4).  No simulator: the logic is
+structure of Rafati et al. Figs. 5b-8 (specification rows C3a-C6).  No simulator: the logic is
 checked with a switch-level model (a node is 1 when on-devices join it to VDD,
 0 when they join it to VSS, and keeps its value when they join it to neither);
 the keeper is a weak device: it only holds a node no strong device drives.

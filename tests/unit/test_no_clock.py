@@ -1,4 +1,4 @@
-"""Results that depend on no clock (issue 12): no module that decides a
+"""Results that depend on no clock: no module that decides a
 layout reads the clock.  These are the layout engines and every budl module
 they import, found from their imports so that a new module is covered too.
 The one wall-clock limit allowed is lclayout's hang guard: a subprocess

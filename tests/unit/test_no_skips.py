@@ -1,7 +1,8 @@
-"""Nothing under tests/ is skipped or expected to fail (issue 12): a test that
-needs a program fails, naming it (the `tools` mark of tests/conftest.py).
-The scan reads the syntax tree, so the names below, being strings, do not
-trip it."""
+"""Nothing under tests/ is skipped or expected to fail: a check that cannot
+run is a failure, never a pass or a silent skip (README: "No test is
+skipped").  A test that needs a program fails, naming it (the `tools` mark of
+tests/conftest.py).  The scan reads the syntax tree, so the names below, being
+strings, do not trip it."""
 from __future__ import annotations
 
 import ast
@@ -51,5 +52,5 @@ def test_no_test_is_skipped():
     files = sorted(TESTS.rglob("*.py"))
     assert Path(__file__) in files and TESTS / "conftest.py" in files
     found = [hit for f in files for hit in forbidden(f.read_text(), str(f.relative_to(TESTS.parent)))]
-    assert found == [], "skips are not allowed (issue 12); fail with the missing tool's name instead:\n" + \
+    assert found == [], "skips are not allowed; fail with the missing tool's name instead:\n" + \
         "\n".join(found)
