@@ -89,9 +89,10 @@ def liberty_missing(root: Path, corner: str) -> Figure:
 def clk_to_q_ratio(root: Path, cell: str, kit_cell: str, corner: str = "typ_1p20V_25C") -> Figure:
     """The largest ratio of the cell's clock-to-Q delay (Q, from the extracted
     layout, lib/) to the kit cell's (the kit's Liberty of the same corner),
-    over both output edges and every point of the kit's table whose load
-    lies inside the cell's own table (linear in load between its points, as
-    a timer reads it); the note says how many kit points that was."""
+    over both output edges and every point of the kit's table (linear in load
+    between the cell's points, as a timer reads it).  A kit load past the
+    cell's largest one is not measured, so the figure then has no value: the
+    note gives the worst ratio over the points inside and how many lie past."""
     import numpy as np
     from budl import characterize, liberty
     path = root / "lib" / f"budl_{corner}.lib"
@@ -122,8 +123,10 @@ def clk_to_q_ratio(root: Path, cell: str, kit_cell: str, corner: str = "typ_1p20
         compared, points = compared + ratio.size, points + inside.size * ratio.shape[0]
         if ratio.max() > worst:
             worst, where = float(ratio.max()), kind
-    return Figure(round(worst, 4), f"{path.relative_to(root)} against {kit_cell} at {compared} of its {points} "
-                                   f"points, worst in {where}")
+    note = f"{path.relative_to(root)} against {kit_cell} at {compared} of its {points} points, worst in {where}"
+    if compared < points:
+        return Figure(None, f"{note} ({round(worst, 4)}); {points - compared} kit points lie past {cell}'s loads")
+    return Figure(round(worst, 4), note)
 
 
 def metal2_cells(root: Path) -> Figure:

@@ -43,24 +43,27 @@ STATED = {
     "ff-sites-sdfrbn_2": [("sites:budl_sdfrbn_2", "max", 40)],
     "ff-sites-edfrbn_2": [("sites:budl_edfrbn_2", "max", 40)],
     "ff-sites-sdfbbn_1": [("sites:budl_sdfbbn_1", "max", 35)],
-    "ff-clk2q-sdfrbn_1": [("clk_to_q_ratio:budl_sdfrbn_1:sg13g2_sdfrbp_1", "max", 1)],
-    "ff-clk2q-sdfsbn_1": [("clk_to_q_ratio:budl_sdfsbn_1:sg13g2_sdfrbp_1", "max", 1)],
-    "ff-clk2q-edfrbn_1": [("clk_to_q_ratio:budl_edfrbn_1:sg13g2_sdfrbp_1", "max", 1)],
-    "ff-clk2q-sedfrbn_1": [("clk_to_q_ratio:budl_sedfrbn_1:sg13g2_sdfrbp_1", "max", 1)],
-    "ff-clk2q-sdfrbn_2": [("clk_to_q_ratio:budl_sdfrbn_2:sg13g2_sdfrbp_2", "max", 1)],
-    "ff-clk2q-edfrbn_2": [("clk_to_q_ratio:budl_edfrbn_2:sg13g2_sdfrbp_2", "max", 1)],
-    "ff-clk2q-sdfbbn_1": [("clk_to_q_ratio:budl_sdfbbn_1:sg13g2_sdfbbp_1", "max", 1)],
+    **{f"ff-clk2q-{cell}": [(f"clk_to_q_ratio:budl_{cell}:sg13g2_{kit}{corner}", "max", 1)
+                            for corner in ("", ":slow_1p08V_125C")]
+       for cell, kit in (("sdfrbn_1", "sdfrbp_1"), ("sdfsbn_1", "sdfrbp_1"), ("edfrbn_1", "sdfrbp_1"),
+                         ("sedfrbn_1", "sdfrbp_1"), ("sdfrbn_2", "sdfrbp_2"), ("edfrbn_2", "sdfrbp_2"),
+                         ("sdfbbn_1", "sdfbbp_1"))},
     "characteriser-median": [("validation:delay_median_pct", "max", 3)],
     "characteriser-worst": [("validation:delay_worst_pct", "max", 10)],
     "routed-block-better": [("routed:area_saving_pct", "above", 0), ("routed:slow_slack_gain_ns", "above", 0)],
     "ff-metal1-only": [("metal2_cells", "max", 0)],
-    # Issue 13: zero markers in the all-with-all array; pins on a track >= 95 %, every pin >= 1.
+    # abut-all-with-all: zero markers in the all-with-all array; T2 and pins-on-tracks: pins on
+    # a track >= 95 %, every pin with at least one landing.
     "abut-all-with-all": [("abutment:markers", "max", 0)],
     "T2": [("pin_access:pins_off_track", "max", 0)],
     "pins-on-tracks": [("pin_access:on_track_pct", "min", 95), ("pin_access:pins_off_track", "max", 0)],
     "fast-corner": [("liberty_missing:fast_1p32V_m40C", "max", 0)],
     "negedge-dff": [("clean:budl_dfrbn_1", "min", 1), ("clean:budl_dfrbn_2", "min", 1),
-                    ("clean:budl_dfrbnq_1", "min", 1)],
+                    ("clean:budl_dfrbnq_1", "min", 1), ("sites:budl_dfrbn_1", "max", 29),
+                    ("sites:budl_dfrbn_2", "max", 30), ("sites:budl_dfrbnq_1", "max", 27)]
+                   + [(f"clk_to_q_ratio:budl_{cell}:sg13g2_{kit}{corner}", "max", 1)
+                      for corner in ("", ":slow_1p08V_125C")
+                      for cell, kit in (("dfrbn_1", "dfrbp_1"), ("dfrbn_2", "dfrbp_2"), ("dfrbnq_1", "dfrbpq_1"))],
 }
 
 
@@ -251,6 +254,43 @@ def test_figures_read_the_build(tmp_path):
     assert figures.measure("sites:budl_qmux_4", tmp_path).value is None
     with pytest.raises(figures.FigureError, match="unknown figure kind 'speed'"):
         figures.measure("speed:budl_qmux_1", tmp_path)
+
+
+def _flipflop_liberty(root: Path, scale: float, last_point: float, loads_kept: int | None) -> None:
+    """root/lib/budl_typ_1p20V_25C.lib holding budl_ff, a falling-edge flip-flop whose Q
+    tables are the kit's sg13g2_sdfrbp_1 rising-edge ones times `scale` (the last point of
+    cell_fall times `last_point`), on the kit's slews and its first `loads_kept` loads."""
+    from budl import characterize, liberty
+    kit = characterize.kit_library("sg13g2_stdcell_typ_1p20V_25C.lib").get("cell", "sg13g2_sdfrbp_1")
+    arc = next(t for t in kit.get("pin", "Q").all("timing")
+               if t.attrs.get("timing_type") == "rising_edge" and "when" not in t.attrs)
+    tables = []
+    for kind in ("cell_rise", "cell_fall"):
+        table = arc.all(kind)[0]
+        loads = liberty.index(table, 2)[:loads_kept]
+        values = liberty.table_values(table)[:, :len(loads)] * scale
+        if kind == "cell_fall":
+            values[-1, -1] *= last_point
+        rows = ", ".join('"' + ", ".join(f"{v:.6g}" for v in row) + '"' for row in values)
+        tables.append(f'{kind} (t) {{ index_1 ("{", ".join(map(str, liberty.index(table, 1)))}"); '
+                      f'index_2 ("{", ".join(map(str, loads))}"); values ({rows}); }}')
+    (root / "lib").mkdir()
+    (root / "lib" / "budl_typ_1p20V_25C.lib").write_text(
+        'library (t) { cell (budl_ff) { pin (Q) { direction : output; timing () { related_pin : "CLK"; '
+        f'timing_type : falling_edge; {" ".join(tables)} }} }} }} }}\n')
+
+
+@pytest.mark.parametrize("scale, last_point, loads_kept, ratio", [
+    (1.0, 1.0, None, 1.0),          # as fast as the kit's at every point: the limit itself
+    (0.9, 1.001 / 0.9, None, 1.001),  # one point of 98 just slower, the rest faster
+    (0.9, 1.0, -1, None),           # faster where measured, the kit's largest load past the cell's table
+])
+def test_clock_to_q_ratio_is_over_every_point_of_the_kits_table(tmp_path, scale, last_point, loads_kept, ratio):
+    _flipflop_liberty(tmp_path, scale, last_point, loads_kept)
+    got = figures.measure("clk_to_q_ratio:budl_ff:sg13g2_sdfrbp_1", tmp_path)
+    assert got.value == (None if ratio is None else pytest.approx(ratio, abs=1e-4)), got.note
+    if ratio is None:
+        assert got.note.endswith("14 kit points lie past budl_ff's loads"), got.note
 
 
 def test_recorded_gains_compare_kit_with_kit_plus_budl(tmp_path):
