@@ -1,5 +1,5 @@
 """Sign-off test of the SARA block: the static version mapped by Yosys onto
-the shipped library (and onto shipped + Budl when Budl's Liberty exists)
+the shipped library and onto shipped + Budl (a missing Budl Liberty fails)
 simulates correctly in Icarus against the reference model's vectors, and
 the same testbench fails a netlist of a wrong shifter.  Then ORFS: the
 kit-only block to the final GDS, signed off by the kit's DRC and LVS and

@@ -23,8 +23,12 @@ from budl.views import lef as lefview
 
 ROOT = Path(__file__).resolve().parents[2]
 MAIN = ROOT / "build"
-# Every search path, at the least cost (seconds: `budl cells CELL -j 1` alone
-# on one core of the 8-core machine, both engines and the kit's checks):
+# The layout searches the library takes, each at the least cost, but two
+# (seconds: `budl cells CELL -j 1` alone on one core of the 8-core machine,
+# both engines and the kit's checks); left out are the native engine's even
+# spreads, which only budl_d3lif_1 reaches (31 s: try 33, after every opening
+# at a crowded place), and the small cells' last resort, Metal2, which none of
+# them needs (the flip-flops' routes use Metal2: budl_edfrbn_1 draws it):
 #   budl_qmux_1     20 s  both engines draw it at 8 sites, so both drawings
 #                         are compared; lclayout's has five pins (Ci1, Ci2, F,
 #                         In1, In2) with no Via1 landing on a Metal1 x-track,
@@ -32,7 +36,7 @@ MAIN = ROOT / "build"
 #                         LVS (build/cells.json) and takes the native one;
 #   budl_d3lqmux_1  17 s  the native search past its first tries: it routes on
 #                         placement try 12, its first placement opened three
-#                         times (d3lif_1, 31 s, routes on try 33);
+#                         times at a crowded place;
 #   budl_edfrbn_1   40 s  a flip-flop whose pool_route needs CP-SAT's choice over
 #                         the pool (every 8th sweep; it routes after 15 sweeps,
 #                         edfrbn_2 and sedfrbn_1 after 11, at about the same
