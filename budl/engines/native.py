@@ -47,10 +47,13 @@ SUPPLY_CONTACTS = (1, None)
 # --engine native` (its "routed on placement try" line): the library's
 # cells route on try 1-3 (qmux), 12-13 (d3lqmux, d3lqmuxin, dominoqmux) and
 # 33 (d3lif_1, its third placement opened from 9 sites to 12 in the even
-# spreads, every opening at a crowded place having failed).  The
-# openings at crowded places take M1_PLACEMENTS x (1 + MAX_OPENINGS) = 24
-# tries, the even spreads as many again; 56 leaves the four cheapest
-# placements with Metal2 after both.
+# spreads, every opening at a crowded place having failed).  A failed try
+# queues both openings of its placement (one at the crowded place, one
+# spread evenly), so the Metal1 tries number M1_PLACEMENTS x (1 + 2 + 4 + 8)
+# = 90 and the first Metal2 try is try 91 (counted with every route failing):
+# at 56, a cell that routes in Metal1 nowhere fails before any Metal2 try,
+# unless its failed tries name no crowded place (then 6 x 4 = 24 Metal1
+# tries come first).
 MAX_PLACEMENT_TRIES = 56
 # Queue rank of an evenly spread placement: after every opening at a crowded place.
 SPREAD_RANK = 1000
