@@ -311,14 +311,15 @@ def measure(blocks: dict[str, Block], cases: list[Case], run_dir: Path, jobs: in
 
 
 def report(res: dict[Case, dict[str, float]], blocks: dict[str, Block]) -> list[str]:
-    from budl.d3l_report import PAPER_POWER, PAPER_TIMES, _ratio
+    from budl.d3l_report import PAPER, PAPER_POWER, PAPER_TIMES, _ratio
     right, reverse = CONTROLS
     lines = ["## D3L against Domino in the routed block (ngspice, tt 25 C, 1.2 V)", "",
              "Whole routed array (" + "; ".join(f"{s}: {', '.join(b.notes)}" for s, b in blocks.items())
              + "), Magic-extracted Budl cells, kit cells from its schematic netlist, OpenRCX net capacitance. "
              f"dyn_clk driven by one {CLOCK_DRIVER} (counted as clock). "
              "Times from the driver's input to the last of the 16 results (5 qmux stages), all-1 word, 10 MHz. "
-             "Paper: Rafati et al. Table III (5-stage SARA, ps) and Table IV (whole SARA, mW), 0.6 um, 5 V.", "",
+             f"Paper: {PAPER}, Table III (Section V-C: 5-stage SARA, ps) and Table IV (Section VI: whole SARA, "
+             "mW), 0.6 um, 5 V.", "",
              "| case | D3L pre / eval (ps) | Domino pre / eval (ps) | D3L/Domino pre | eval | paper pre | paper eval |",
              "|---|---|---|---|---|---|---|"]
     paper = [PAPER_TIMES["d3l"][k] / PAPER_TIMES["domino"][k] for k in (0, 1)]

@@ -97,8 +97,8 @@ class Registers:
     mapping always has the kit's flip-flops) and the D3L version's; the In-pair
     D3L and Domino versions keep the kit's.  BUDL_REGISTERS (Budl's falling-edge
     registers) is the D3L version's in the gate-level checks; the routed D3L
-    block takes it with `--d3l-registers` (routed DRC-clean and simulated; its
-    LVS cross-reference still flags the open Q_N pins, reports/block.md)."""
+    block takes it with `--d3l-registers` (docs/flipflops.md, In the routed
+    block)."""
     static: Path = REGISTERS
     d3l: Path = REGISTERS
 

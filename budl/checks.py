@@ -414,7 +414,8 @@ def boundary(cell: db.Cell, where: str | Path = "layout") -> db.DBox:
 
 
 # Layers a block router owns above a cell: OpenROAD's router on ihp-sg13g2 did not converge
-# around cells with Metal2 inside (reports/block.md), so cells stop at Metal1, as the kit's do.
+# around cells with Metal2 inside (README.md, "Metal1 only inside cells"), so cells stop at
+# Metal1, as the kit's do.
 BLOCK_LAYERS = ("Via1", "Metal2")
 
 

@@ -300,8 +300,8 @@ def lclayout_netlist(cell: Cell) -> str:
 def _check_fits(cell: Cell, tech: Tech) -> None:
     """lclayout cannot fold: each finger must fit its row's band of the
     frame.  Nor does it lay out a flip-flop: its SMT placer did not finish
-    one in 20 minutes (reports/flipflop_layout.md), so cells of MAX_DEVICES
-    or more are refused at once instead of timing out."""
+    one in 20 minutes, so cells of MAX_DEVICES or more are refused at once
+    instead of timing out."""
     if len(cell.devices) >= MAX_DEVICES:
         raise EngineError(cell.name, NAME, f"{cell.path}: {len(cell.devices)} devices; lclayout's placer "
                                            f"does not finish {MAX_DEVICES} or more")

@@ -544,7 +544,7 @@ def _synthesize_large(cell: Cell, tech: Tech, out_gds: Path, log=print) -> Layou
     """A flip-flop-sized cell: placed for track demand (budl.place), spread
     by the cell's *.SPREAD sites, then by LARGE_SPREAD sites in turn, routed by budl.pool_route on a grid with
     a column at least every LARGE_COLUMN_GAP um.  Metal2 is allowed from the
-    start: no flip-flop has routed on Metal1 alone (reports/flipflop_layout.md)."""
+    start (docs/flipflops.md, Layout)."""
     f = template.frame(tech)
     band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
     placements = place(cell, tech, band, **LARGE_PLACEMENT)

@@ -5,7 +5,7 @@ the same testbench fails a netlist of a wrong shifter.  Then ORFS: the
 kit-only block to the final GDS, signed off by the kit's DRC and LVS and
 simulated, each check shown to fail on a planted fault; every version with
 Budl's cells (static, D3L, In-pair D3L, Domino) the same way to the final GDS,
-with the kit's registers (Budl's flip-flops in the routed block: reports/block.md)."""
+with the kit's registers (Budl's flip-flops in the routed block: docs/flipflops.md)."""
 from __future__ import annotations
 
 import os

@@ -2,9 +2,10 @@
 
 A standard-cell library for the IHP SG13G2 open 130 nm kit, and the generator that builds it
 from hand-written transistor netlists (CDL): layout, LEF, Liberty (typ and slow), Verilog,
-CDL and a datasheet per cell.  The cells are the qmux of Rafati et al. (F = Ci1·In1 + Ci2·In2)
-in static, data-driven dynamic (D3L) and Domino form, the D3L control interface, and the
-flip-flops that bound a D3L shift/rotate array.
+CDL and a datasheet per cell.  The cells are the qmux (F = Ci1·In1 + Ci2·In2) of Rafati,
+Fakhraie and Smith, "A 16-Bit Barrel-Shifter Implemented in Data-Driven Dynamic Logic (D3L)"
+(Sections IV-B to IV-D), in static, data-driven dynamic (D3L) and Domino form, the D3L control
+interface of its Fig. 5(b), and the flip-flops that bound a D3L shift/rotate array.
 
 ## Two commands
 
@@ -52,7 +53,7 @@ the final GDS; `block/sara_regs_budl.v` holds falling-edge registers with one of
 seven flip-flops, which the gate-level checks use for the D3L version),
 `make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
 `make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist, the long ones
-first, each ORFS block run on its worker's share of the cores), `make kpex`
+first, each ORFS block run on its worker's share of the cores: `docs/parallel.md`), `make kpex`
 (klayout-pex in `build/kpex-venv`, made with `python3.12` or pyenv's 3.12, `KPEX_PYTHON=` to choose
 another; the sign-off tier installs it).
 
@@ -74,6 +75,7 @@ and characterised at typ and slow with setup, hold, recovery, removal and pulse-
 | `lib/budl_ff_map.v` | Yosys techmap of falling-edge flip-flops onto Budl's |
 | `verilog/budl.v`, `cdl/budl.cdl` | models with specify blocks; all CDL in one file |
 | `reports/` | short committed reports: `cells.md`, `abutment.md`, `pins.md`, `characterizer_validation.md`, `d3l_vs_domino.md`, `block.md` |
+| `docs/` | `flipflops.md` (the flip-flops: function, layout, characterisation, Yosys mapping), `parallel.md` (how the commands share the cores, one run folder per worker) |
 | `build/` | everything rebuilt: GDS, DRC/LVS runs, extraction, datasheets, plots (not committed) |
 
 The package `budl/` has one job per module:
@@ -104,39 +106,43 @@ The package `budl/` has one job per module:
   the `librecell-layout` name is an empty shim (0.0.23) or does not build (0.0.16).  The venv
   keeps klayout 0.29.12 because lclayout crashes with klayout 0.30.  lclayout runs with its SMT
   placer, a fixed hash seed and address randomisation off (`setarch -R`), for repeatable results.
-  Its results go through the same DRC and LVS; the build keeps the smaller clean layout of the two
-  engines and says which in `reports/cells.md`.  Today it finishes the static qmux x1 and x2
-  (8 and 9 sites, clean) and fails on the rest, so the native engine carries the library.
-- **Extraction**: Magic is the default (0.4 s per cell, the kit's own magicrc, output devices as
+  Its results go through the same checks; the build keeps the smaller clean layout of the two
+  engines and says which in `reports/cells.md` (`make cells`).  There it lays out budl_qmux_1 and
+  budl_qmux_2 (8 and 9 sites, as the native engine does) with every one of their 5 signal pins off
+  the platform's Metal1 x-tracks, so neither goes on to the kit's DRC and LVS, and it fails on the
+  other cells: the native engine carries the library.
+- **Extraction**: Magic is the default (the kit's own magicrc, output devices as
   `sg13_lv_nmos/pmos`).  klayout-pex 0.6 (`--2.5D`, Python 3.12 venv in `build/kpex-venv`,
   `requirements-kpex.txt`, installed by `make kpex`) is selectable with `budl extract --engine kpex`;
   the sign-off tests run it on a kit cell against Magic.  Its Magic mode refuses the Magic 8.3.629
   on this machine.
 - **Liberty reproduction**: the characteriser reproduces the kit's own a22oi_1 and inv_1 tables
-  (see `reports/characterizer_validation.md`); the input edge is an inverter-shaped ramp scaled to
-  the table's 20-80 % slew.
+  (`python -m budl.characterize --validate`, `reports/characterizer_validation.md`); the input
+  edge is an inverter-shaped ramp scaled to the table's 20-80 % slew.
 - **Metal1 only inside cells**: OpenROAD's detailed router did not converge around cells with
   horizontal Metal2 inside them (Metal2 is the platform's first vertical layer), so the native
   router draws every cell of the library on GatPoly and Metal1 alone, as the kit's cells are:
   the contact on a signal source/drain is placed by the router (any row of the diffusion, so
   Metal1 passes over the rest of it), supply stubs are tried with one contact at the rail's end
   first, and a placement that does not route is opened up one site at a time between the
-  columns where rip-ups clustered (at most 3), the narrowest candidate of the six cheapest
-  placements tried first.  Metal2 remains a last resort, reported in
-  `reports/cells.md`; no cell below flip-flop size uses it.
-- **Flip-flops** (24 devices or more) take another path (`native._synthesize_large`): placed for
+  columns where rip-ups clustered (at most `MAX_OPENINGS` sites), the narrowest candidate of the
+  `M1_PLACEMENTS` cheapest placements tried first (`budl/engines/native.py`).  Metal2 remains a
+  last resort; no cell below flip-flop size uses it
+  (`tests/signoff/test_layout_faults.py::test_cells_leave_metal2_to_the_block_router`).
+- **Flip-flops** (`LARGE_CELL` devices or more) take another path (`native._synthesize_large`): placed for
   track demand, with a transmission gate's pMOS and nMOS in one column of split gates, spread
   evenly by a few sites, and routed by `budl.pool_route`: PathFinder-style negotiation, whose
   every route joins a pool from which OR-Tools' CP-SAT (`ortools` 9.12, PyPI) picks one route per
-  net with no two nets too close.  Rip-up routing alone never finished a flip-flop on Metal1
-  (`reports/flipflop_layout.md`); this path uses Metal2 from the start, for 6 to 12 nets of a
-  flip-flop, declared as OBS in its LEF.  lclayout refuses cells of 24 devices or more at once.
+  net with no two nets too close.  This path uses Metal2 from the start, declared as OBS in the
+  cell's LEF (`docs/flipflops.md`, Layout).  lclayout refuses cells of its `MAX_DEVICES` or more
+  at once.
 - **No clock decides a layout**: every search is bounded by a count, so a cell comes out the
   same on a fast machine and on a loaded one, with any number of processes: the native engine
-  stops after `MAX_PLACEMENT_TRIES` placement tries (28; the library needs at most 14), the
-  router after 4 rip-ups per net, `pool_route` after 30 sweeps, and CP-SAT runs one seeded
-  worker to a deterministic work limit.  lclayout's only time limit is a hang guard
-  (`HANG_GUARD_S`, 600 s against 16 s at most today) that fails the cell's build by name rather
+  stops after `MAX_PLACEMENT_TRIES` placement tries (`budl/engines/native.py` says how that
+  count was chosen), the router after `Router.RETRIES` rip-ups per net, `pool_route` after
+  `SWEEPS` sweeps, and CP-SAT runs one seeded worker to a deterministic work limit.  lclayout's
+  only time limit is a hang guard (`HANG_GUARD_S`, whose comment in
+  `budl/engines/lclayout_engine.py` gives its reason) that fails the cell's build by name rather
   than hand the cell to the other engine.  `tests/unit/test_no_clock.py` finds any clock read in
   the engines and what they import; `tests/signoff/test_repeatable_build.py` builds three cells
   with one pinned process and with two at once (`budl cells --build DIR`) and compares their
@@ -208,7 +214,8 @@ sg13_lv_nmos and sg13_lv_pmos are compared on their primary parameters, W and L,
 default: a relative tolerance of 1e-6 of the two values' mean and no absolute one
 (`default_relative_tolerance` in KLayout's `src/db/db/dbDeviceClass.cc`; the API's
 `EqualDeviceParameters` is how a deck would set another).  AS, AD, PS, PD are not compared.
-Measured with the deck's KLayout 0.30.8 against a 0.74 um gate of budl_qmux_1: `w=740.0007n` in the
-CDL matches, `w=740.0008n` does not.  One manufacturing-grid step (0.005 um, the rule table's
+On budl_qmux_1's first gate (0.74 um) a W wider by 0.95e-6 of itself matches and one wider by
+1.05e-6 does not (`tests/signoff/test_lvs_damage.py::test_the_lvs_tolerance_is_relative_one_in_a_million`,
+`make signoff`).  One manufacturing-grid step (0.005 um, the rule table's
 grid) is about 6800 times that on a 0.74 um device, so a step in W or L, in the CDL or in the layout, is a
 mismatch.

@@ -41,8 +41,13 @@ scheme with `n` for the negative (falling) clock edge where the kit's cells
 end in `p`. "Nearest shipped cell" is the kit's flip-flop with as many
 functions (a two-input next-state choice and the same asynchronous
 controls); an enable flip-flop is a scan flip-flop whose second data input
-is its own state, so the scan flip-flop is its comparison. The sites are
-the kit's areas divided by one site (0.48 um x 3.78 um).
+is its own state, so the scan flip-flop is its comparison. Devices are the
+transistor cards of each subcircuit (Budl's CDL, the kit's
+`libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl`); the kit's sites are the
+cell's `area` in its typ Liberty divided by one site (0.48 um x 3.78 um).
+Budl's sites are those of the current build: `reports/cells.md` (`make
+cells`), held against these by the rows `ff-sites-<cell>` of
+`targets.toml` (`make unmet`).
 
 ### Circuit
 
@@ -61,12 +66,47 @@ One structure serves all seven (see each CDL's header):
 - Q = !s1, one stage after the slave (the fast output); Q_N = !s2, two
   stages.
 
-Set and reset act on `m2` in both clock phases and on the slave's feedback.
-A first design forced the master of the set flip-flop only through its
-feedback: each falling clock edge while SET_B was low let the slave copy
-the master's unforced `m2` for a moment, and Q dipped to 0.06-0.3 V. The
-characteriser's removal search found it; the functional test now checks
-every output for glitches between samples, and catches that design.
+Set and reset act on `m2` in both clock phases and on the slave's feedback:
+forced only through the master's feedback, `m2` would be unforced for a
+moment at each falling clock edge while SET_B or RESET_B holds, and the
+slave would copy it, a glitch on Q. The functional test in ngspice
+(`budl/ffsim.py`, `tests/signoff/test_flipflops.py`) checks every output at
+its rail at every sample and for glitches between samples.
+
+## Layout
+
+A cell of `LARGE_CELL` devices or more (`budl/engines/native.py`; every
+flip-flop) takes its own path through the native engine
+(`native._synthesize_large`):
+
+- placed for track demand (`budl/place.py`): the nets open across each
+  column are charged, a transmission gate's pMOS and nMOS share one column
+  of split gates, and lone gates cost more;
+- spread evenly between all columns by the sites of the CDL's `*.SPREAD`
+  line, which records the spread the engine's search found so that a build
+  routes once; without the line, by each of `LARGE_SPREAD` in turn;
+- routed by `budl/pool_route.py`: PathFinder-style negotiation whose every
+  route joins a pool, from which CP-SAT (OR-Tools, one seeded worker)
+  picks one route per net with no two nets too close, for at most `SWEEPS`
+  sweeps;
+- Metal2 is allowed from the start; it is declared as OBS in the cell's
+  LEF.  lclayout is not given cells of its `MAX_DEVICES` or more
+  (`budl/engines/lclayout_engine.py`).
+
+The sites, engine and checks of each built flip-flop are in
+`reports/cells.md` (`make cells`).
+
+## In the routed block
+
+`block/sara_regs_budl.v` holds the SARA block's 38 registers on the falling
+edge, one of each of the seven flip-flops among them and the kit's
+sg13g2_dfrbpq_1 on the inverted clock for the others.  The gate-level
+checks map and simulate the D3L version with it
+(`tests/signoff/test_block.py::test_dynamic_gate_level_matches_model`).
+`make block` routes every version with the kit's registers
+(`block/sara_regs_kit.v`), so `reports/block.md` has no routed block with
+Budl's flip-flops; `python -m budl.block --d3l-registers
+block/sara_regs_budl.v` routes the D3L version with them.
 
 ## The build-time check against shipped cells
 
@@ -99,8 +139,8 @@ refused, and that every budl flip-flop passes.
 - setup_falling and hold_falling of every next-state input (both edges),
   recovery_falling and removal_falling of every asynchronous pin, on a
   2 x 2 grid: the first two index values of the kit's CONSTRAINT_4x4
-  (constrained pin slew x clock slew, 0.0186 and 0.51636 ns, read from its
-  Liberty); beyond 0.516 ns STA extrapolates;
+  (constrained pin slew x clock slew, read from its typ Liberty: 0.0186
+  and 0.51636 ns); beyond the second STA extrapolates;
 - min_pulse_width of both clock levels and of each asynchronous pin's
   active level (the same two points of the kit's mpw grid), the worse of the
   two clock levels for the asynchronous pins;
@@ -118,22 +158,18 @@ of its nominal delay and keeps it. Each limit is found by bisection
 sharpened by regula falsi on a continuous margin, to 3 ps, one ngspice run
 per step; all jobs of all cells run on all cores with progress.
 
-Why 2 x 2 and not the kit's 4 x 4: one constraint point takes 9 to 14
-ngspice runs on an extracted flip-flop, about 15 s at the two smaller
-slews and 85 s at the kit's largest (2.5 ns, whose runs span 67 ns); the
-seven flip-flops have 1,656 constraint points per corner on the full grid,
-about 30 CPU-hours for both corners, against about 6 for these points
-(`sequential.GRID_POINTS`; measured on this machine).  Clock trees keep
-clock slews well under 0.5 ns, so the measured points cover the use; the
-other points are a matter of compute time, not of method: set GRID_POINTS
-to (0, 1, 2, 3) for the kit's grid.
+Why 2 x 2 and not the kit's 4 x 4 (`sequential.GRID_POINTS`): each
+constraint point is a search of several ngspice runs, the full grid has
+four times the points, and the runs at the kit's larger slews span longer
+times; clock trees keep clock slews well under 0.5 ns, so the two
+smaller slews cover the use.  The other points are a matter of compute
+time, not of method: GRID_POINTS = (0, 1, 2, 3) gives the kit's grid.
+The measured cost that set it is in the comment beside GRID_POINTS.
 
-Clock-to-output runs take a maximum time step of at least 10 ps
-(`sequential.OUTPUT_TMAX_MIN_NS`): against the 2 ps of the smallest slew's
-tenth, every delay of budl_sdfrbn_1 moved by at most 0.05 %, every slew by
-at most 1.7 ps, in a fifth of the time.  Each output edge is followed by
-8 ns (`OUTPUT_SETTLE_NS`): 6 ns left Q at 97.9 % of the supply with 0.3 pF at
-ss, short of the 98 % that counts as settled.
+Clock-to-output runs take a maximum time step of at least
+`sequential.OUTPUT_TMAX_MIN_NS`, and each output edge is followed by
+`OUTPUT_SETTLE_NS` for the largest load's edge to settle; the comments
+beside both constants in `budl/sequential.py` give the runs that set them.
 
 `budl lib CELL... [--corner typ|slow]` characterises the named cells alone and puts them into
 the committed Liberty files in place of their old entries. Delays
@@ -152,7 +188,7 @@ asynchronous pins being off, all toggling a notifier that makes the state
 unknown. Icarus Verilog parses the timing checks but does not evaluate
 them ("Timing checks are not supported"); they act in simulators that do,
 with SDF. The tests compare each model in Icarus with the function along a
-random sequence of 200 cycles.
+random sequence of 200 cycles (`tests/unit/test_flipflop_views.py`).
 
 ## Yosys
 

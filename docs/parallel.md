@@ -1,0 +1,41 @@
+# Running checks in parallel
+
+Every parallel step of Budl sizes itself from the cores its process may use
+(`os.sched_getaffinity`, which `taskset -c` sets; `nproc`, the Makefile's
+default for `JOBS`, follows it too), unless a variable or option names a
+number.  So `taskset -c 2,3 make lvs` runs two LVS processes on those two
+cores, and several commands share a machine without crowding one another
+when each is given its own cores.
+
+| command | what runs at once | how many | where each writes |
+|---|---|---|---|
+| `make cells` (`budl cells -j $(JOBS)`) | one process per cell: both engines, the side and pin checks, then the kit's LVS of its candidates; the largest cells start first.  Then the kit's DRC once, on an array of every cell's preferred candidate | `JOBS` | the cell's own files under the build folder (`--build DIR`, default `build/`); the DRC rounds in `build/drc/candidates-<round>` |
+| `make lvs` (`budl lvs`) | two kit LVS runs per cell, alone and called by position, each a KLayout process | the cores of the affinity | `build/lvs/<cell>`, `build/lvs_positional/<cell>` |
+| `make drc` (`budl drc`) | the kit's DRC of every cell in one run, then of the all-with-all abutment array in `run_drc.py`'s parallel mode (`--mp`, one KLayout process per rule table) | `checks.drc_workers()`: the cores, at least 2 | `build/drc/cells`, `build/drc/abutment` |
+| `make xor` | one cell after another | 1 | nothing (compared in memory) |
+| `make lib` (`budl lib -j $(JOBS)`) | one ngspice process per characterisation run | `JOBS` | `build/characterize`, a folder per cell, corner and arc |
+| `make d3l` (`--jobs $(JOBS)`) | one ngspice process per measurement | `JOBS` | `build/d3l/runs/<run>` |
+| `make block` | the ORFS runs one after another, each with `NUM_CORES` threads; then the ngspice runs of the routed arrays | `NUM_CORES` where set, else the cores (`block_orfs.cores()`); `--spice-jobs` likewise | `build/block/orfs` (a design per version), `build/block/signoff/<version>`, `build/block/spice` |
+| `make signoff` (`pytest -n $(JOBS)`) | pytest-xdist workers; the tests marked `long` start first and are handed out one at a time (`tests/conftest.py`), so that the workers share them and end together | `JOBS` | each test's own `tmp_path` under pytest's base folder in `TMPDIR` (the Makefile sets `/tmp`); each worker has its own |
+
+Rules that hold underneath:
+
+- **One thread per ngspice run.**  `budl.spice` writes `.options num_threads=1`
+  into every deck: ngspice otherwise starts two OpenMP threads per run
+  whatever `OMP_NUM_THREADS` says, and with one run per core they spin
+  against each other.
+- **ORFS inside the sign-off tier** takes its worker's share of the cores:
+  where `NUM_CORES` is not set, the `orfs_cores` fixture of
+  `tests/signoff/test_block.py` sets it to the cores divided by the xdist
+  workers, so that a block run's threads do not crowd the other workers'
+  tests.
+- **One run folder per worker.**  Two processes never write one folder:
+  the build's folders are per cell, per run or per version, and a test
+  writes only in its `tmp_path`.  A second checkout on the same machine has
+  its own `build/`; `budl cells --build DIR` lays the cells out in another
+  folder (`tests/signoff/test_repeatable_build.py` builds there with one
+  process and with two).
+- **No result depends on the count.**  A layout search is bounded by counts,
+  not time, and CP-SAT in `budl.pool_route` runs one seeded worker, so a
+  cell comes out the same with one process or many (README, "No clock
+  decides a layout").
