@@ -122,10 +122,12 @@ def powers(measured: dict[str, float], corner: str, frequency: float, supplies: 
 
 
 def simulate_either(deck_of, run_dir: Path, corner: str, name: str, timeout: float = 600.0) -> dict[str, float]:
-    """spice.simulate of deck_of(integration) for each of INTEGRATIONS until one finishes."""
+    """spice.simulate of deck_of(integration) for each of INTEGRATIONS until one finishes; its
+    measures, and under "integration" the index in INTEGRATIONS of the one that finished."""
     for k, integration in enumerate(INTEGRATIONS):
         try:
-            return spice.simulate(deck_of(integration), run_dir, corner, name=name, timeout=timeout)
+            return {**spice.simulate(deck_of(integration), run_dir, corner, name=name, timeout=timeout),
+                    "integration": k}
         except spice.SimulationError as exc:
             if "Timestep too small" not in str(exc) or k + 1 == len(INTEGRATIONS):
                 raise
@@ -160,7 +162,7 @@ def simulate(run: Run, run_dir: Path, netlists: dict[str, Path] | None = None,
     interface = Subckt.load(Path(netlists.get(INTERFACE, dynamic.hand_cdl(INTERFACE))), INTERFACE)
     m = simulate_either(lambda integration: run_deck(run, qmux, interface, wave_file, integration), run_dir, run.corner, run.tag)
     out = powers(m, run.corner, run.frequency, SUPPLIES)
-    out.update({k: m[k] for k in ("t_eval", "t_pre") if k in m})
+    out.update({k: m[k] for k in ("t_eval", "t_pre", "integration") if k in m})
     return out
 
 

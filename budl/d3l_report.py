@@ -72,7 +72,8 @@ def head(kind: str) -> list[str]:
         "## Cells", "",
         "Each cell's hand-written CDL (cells/<cell>/<cell>.cdl) sets its devices and says in its header why they "
         "are sized as they are.", "",
-        "| cell | devices | precharged while (`*.PRECHARGE`) | what it is (its CDL's first line) |", "|---|---|---|---|",
+        "| cell | devices | precharged while (`*.PRECHARGE`) | what it is (its CDL's first line) |",
+        "|---|---|---|---|",
         *(f"| {c.name} | {len(c.devices)} | {' '.join(f'{p}={v}' for p, v in c.precharge.items()) or '-'} | "
           f"{_summary(c)} |" for c in cells), "",
         "- The dynamic stages (all but the output inverter) share one nMOS width and one precharge pMOS width, as "
@@ -117,9 +118,9 @@ def head(kind: str) -> list[str]:
         "open.", "",
         "Each stage of the measured chains has its own interface cell and the kit's sg13g2_buf_1 drives the "
         "clock, where the paper's array shares its interface among the qmux of a stage and buffers the Domino "
-        "clock (Sections IV and V-A): the interface weighs more in these totals than in the paper's.  ngspice's integration "
-        "methods are tried in turn (INTEGRATIONS in budl/d3l_measure.py); `make d3l` prints every run that fell "
-        "back to the next.", ""]
+        "clock (Sections IV and V-A): the interface weighs more in these totals than in the paper's.  ngspice's "
+        "integration methods are tried in turn (INTEGRATIONS in budl/d3l_measure.py) where the time step "
+        "collapses; the reading below names every run that needed another than the first.", ""]
 
 
 def reading(res: dict, stages_list) -> list[str]:
@@ -138,17 +139,30 @@ def reading(res: dict, stages_list) -> list[str]:
                    f"{PAPER_TIMES['d3l'][1] / PAPER_TIMES['domino'][1]:.2f} and "
                    f"{PAPER_TIMES['d3l'][0] / PAPER_TIMES['domino'][0]:.2f}).")
     longest = max(stages_list)
-    slower = [(t("d3l", longest, c, (1, 0)) - t("d3l", longest, c, (0, 1))) * 1e12 for c in corners]
-    out.append(f"- D3L's {longest}-stage evaluation, right shift minus reverse select: "
-               + ", ".join(f"{d:+.0f} ps at {c}" for d, c in zip(slower, corners))
-               + f" (paper, Section V-C: the reverse {PAPER_RIGHT_SHIFT_PS} ps faster).")
+    slower = []
+    for c in corners:
+        right, reverse = (t("d3l", longest, c, s, "integration") for s in selects)
+        slower.append(f"{(t('d3l', longest, c, (1, 0)) - t('d3l', longest, c, (0, 1))) * 1e12:+.0f} ps at {c}"
+                      + ("" if right == reverse else f" (right shift with {dm.INTEGRATIONS[int(right)]}, reverse "
+                                                     f"with {dm.INTEGRATIONS[int(reverse)]})"))
+    out.append(f"- D3L's {longest}-stage evaluation, right shift minus reverse select: {', '.join(slower)} "
+               f"(paper, Section V-C: the reverse {PAPER_RIGHT_SHIFT_PS} ps faster).")
     idle = {s: res[dm.Run(s, longest, "tt", 0, (1, 0), dm.TIMING_FREQUENCY)] for s in dm.STYLES}
     out.append(f"- Word 0000, {longest}-stage chain, {dm.TIMING_FREQUENCY / 1e6:g} MHz: the interface cells take "
                f"{idle['d3l']['P_interface'] / idle['d3l']['P_total']:.0%} of D3L's power and "
                f"{idle['domino']['P_interface'] / idle['domino']['P_total']:.0%} of Domino's, the clock buffer "
                f"{idle['domino']['P_clock'] / idle['domino']['P_total']:.0%} of Domino's; the In-precharged D3L, "
-               f"which evaluates only where an input rises, takes {idle['d3lin']['P_total'] / idle['d3l']['P_total']:.2f} "
-               "of D3L's total.")
+               "which evaluates only where an input rises, takes "
+               f"{idle['d3lin']['P_total'] / idle['d3l']['P_total']:.2f} of D3L's total.")
+    fell_back = [f"{run.tag} ({dm.INTEGRATIONS[int(r['integration'])]})" for run, r in res.items() if r["integration"]]
+    out.append(f"- ngspice's integration: {dm.INTEGRATIONS[0]} on every run"
+               + (f" but {', '.join(fell_back)}, where its time step collapsed." if fell_back else "."))
+    shortest = min(stages_list)
+    if shortest < longest:
+        wave = [t("d3lin", n, "tt", (1, 0), "t_pre") * 1e12 for n in (shortest, longest)]
+        out.append(f"- The In-precharged D3L's precharge passes from stage to stage (the precharge wave of Section "
+                   f"IV-D): {wave[1]:.0f} ps over {longest} stages against {wave[0]:.0f} ps over {shortest} at tt, "
+                   "where the Ci-precharged D3L precharges every stage at once (Section IV-D).")
     return out + [""]
 
 

@@ -2,7 +2,10 @@
 committed inputs, where the generator is cheap enough for the unit tier:
 
 - reports/pins.md, whole: budl.views.pin_report of the committed
-  lef/budl.lef and the kit's LEF (`make views` writes it).
+  lef/budl.lef and the kit's LEF (`make views` writes it);
+- reports/d3l_vs_domino.md, its head: budl.d3l_report.head from the cells'
+  CDL and budl.dynamic's thresholds (`make d3l` writes it above the
+  measured part).
 
 Not covered, because their generators run the flow rather than read
 committed files:
@@ -12,19 +15,21 @@ committed files:
   of the built cells);
 - reports/characterizer_validation.md (`python -m budl.characterize
   --validate`: ngspice on the kit's inv_1 and a22oi_1 at every table point);
-- reports/d3l_vs_domino.md (`make d3l`: Magic extraction of build/gds,
-  then ngspice);
+- reports/d3l_vs_domino.md below its head (`make d3l`: Magic extraction of
+  build/gds, then ngspice);
 - reports/block.md (`make block`: Yosys, OpenSTA, ORFS, the kit's DRC and
   LVS of each routed block, ngspice on the routed arrays).
 """
 from pathlib import Path
 
+from budl import d3l_report
 from budl import tech as techmod
 from budl.views import __main__ as views
 from budl.views import lef
 
 ROOT = Path(__file__).resolve().parents[2]
 PINS = ROOT / "reports" / "pins.md"
+D3L = ROOT / "reports" / "d3l_vs_domino.md"
 
 
 def differences(report: Path, generated: str, whole: bool = True) -> list[str]:
@@ -60,6 +65,10 @@ def pins_generated() -> str:
     return views.pin_report(lef.read(ROOT / "lef" / "budl.lef"), techmod.load())
 
 
+def d3l_head() -> str:
+    return "\n".join(d3l_report.head("extracted")) + "\n"
+
+
 def test_pins_report_is_what_make_views_writes(tmp_path):
     generated = pins_generated()
     assert differences(PINS, generated) == []
@@ -78,3 +87,11 @@ def test_a_report_cut_short_or_missing_fails(tmp_path):
                                              f"{len(generated.splitlines())}"]
     assert differences(tmp_path / "none.md", generated) == [f"{tmp_path / 'none.md'}: missing"]
 
+
+def test_d3l_report_head_is_what_make_d3l_writes(tmp_path):
+    head = d3l_head()
+    assert differences(D3L, head, whole=False) == []
+    bad = doctored(D3L, "q at least 98 % VDD", "q at least 97 % VDD", tmp_path / "d3l_vs_domino.md")
+    found = differences(bad, head, whole=False)
+    line = next(n for n, text in enumerate(bad.read_text().splitlines(), 1) if "q at least 97 % VDD" in text)
+    assert len(found) == 1 and found[0].startswith(f"{bad}:{line}: "), found

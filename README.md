@@ -184,6 +184,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | Verilog models against the function in Icarus (C8c) | an AND turned OR in budl_qmux_1's model; a flip-flop model on the wrong edge, with D and SCD swapped, with clear setting | `tests/unit/test_views.py::test_icarus_check_catches_wrong_model`, `tests/unit/test_flipflop_views.py::test_icarus_check_catches_a_damaged_model` |
 | The block's testbench in Icarus (P2) | vectors of a shifter that rotates where it should shift; one wrong connection in each routed netlist | `tests/signoff/test_block.py::test_testbench_catches_a_wrong_shifter`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_budl_block_signs_off` |
 | The unmet list | a figure just past its threshold; a named test failed in one parametrisation; a stage failed | `tests/unit/test_unmet.py::test_a_figure_just_inside_passes_and_just_past_is_listed`, `tests/unit/test_unmet.py::test_a_named_test_must_have_run_and_passed_in_every_parametrisation`, `tests/unit/test_unmet.py::test_a_stage_must_have_run_and_passed` |
+| Committed reports against their generators where these read only committed files (`reports/pins.md` from `lef/budl.lef`, `make views`; the head of `reports/d3l_vs_domino.md` from the CDLs and the marks' thresholds, `make d3l`) | a copy with one figure changed, a copy cut short, a missing report: each fails naming the file and line | `tests/unit/test_reports.py::test_pins_report_is_what_make_views_writes`, `tests/unit/test_reports.py::test_a_report_cut_short_or_missing_fails`, `tests/unit/test_reports.py::test_d3l_report_head_is_what_make_d3l_writes` |
 | No skipped test | a test that skips | `tests/unit/test_no_skips.py::test_scan_finds_a_planted_skip` |
 | No clock decides a layout | a search with a deadline; a timeout used as a budget | `tests/unit/test_no_clock.py::test_the_check_finds_a_deadline`, `tests/unit/test_no_clock.py::test_the_check_finds_a_timeout_that_is_a_budget` |
 

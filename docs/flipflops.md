@@ -98,9 +98,9 @@ The sites, engine and checks of each built flip-flop are in
 
 ## In the routed block
 
-`block/sara_regs_budl.v` holds the SARA block's 38 registers on the falling
-edge, one of each of the seven flip-flops among them and the kit's
-sg13g2_dfrbpq_1 on the inverted clock for the others.  The gate-level
+`block/sara_regs_budl.v` holds the SARA block's 38 registers, all capturing
+on the falling edge: one of each of Budl's seven flip-flops and, for the
+other 31, the kit's sg13g2_dfrbpq_1 on the inverted clock.  The gate-level
 checks map and simulate the D3L version with it
 (`tests/signoff/test_block.py::test_dynamic_gate_level_matches_model`).
 `make block` routes every version with the kit's registers
@@ -118,7 +118,9 @@ matching of the pins. Pins are matched by role (the functions a pin appears
 in), every matching within the roles is tried, outputs are matched too,
 and the state may be described inverted, so renaming pins or writing IQ
 and IQN the other way round does not hide a duplicate. A duplicate fails
-the command (exit code 1), naming both cells and the pin matching:
+the command (exit code 1), naming both cells and the pin matching;
+`python -m budl.ffcheck tests/cases/flipflops/dup_sdfrbp.cdl` prints, first
+of its two lines (the second names sg13g2_sdfrbp_2):
 
     error: tests/cases/flipflops/dup_sdfrbp.cdl:8: dup_sdfrbp duplicates the shipped sg13g2_sdfrbp_1 (...lib:29334):
     the same flip-flop with pins RN->RESET_B, DI->D, TI->SCD, TE->SCE, CK->CLK, QO->Q, QB->Q_N
@@ -155,8 +157,9 @@ the output stays within 10 % of the supply of its old level (the other
 timing would have moved it). The asynchronous pulse width is the shortest
 active pulse after which the output reaches its forced level within 10 %
 of its nominal delay and keeps it. Each limit is found by bisection
-sharpened by regula falsi on a continuous margin, to 3 ps, one ngspice run
-per step; all jobs of all cells run on all cores with progress.
+sharpened by regula falsi on a continuous margin, to 3 ps
+(`sequential.TOLERANCE_NS`), one ngspice run per step; all jobs of all
+cells run on all cores with progress.
 
 Why 2 x 2 and not the kit's 4 x 4 (`sequential.GRID_POINTS`): each
 constraint point is a search of several ngspice runs, the full grid has

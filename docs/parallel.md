@@ -13,7 +13,7 @@ when each is given its own cores.
 | `make lvs` (`budl lvs`) | two kit LVS runs per cell, alone and called by position, each a KLayout process | the cores of the affinity | `build/lvs/<cell>`, `build/lvs_positional/<cell>` |
 | `make drc` (`budl drc`) | the kit's DRC of every cell in one run, then of the all-with-all abutment array in `run_drc.py`'s parallel mode (`--mp`, one KLayout process per rule table) | `checks.drc_workers()`: the cores, at least 2 | `build/drc/cells`, `build/drc/abutment` |
 | `make xor` | one cell after another | 1 | nothing (compared in memory) |
-| `make lib` (`budl lib -j $(JOBS)`) | one ngspice process per characterisation run | `JOBS` | `build/characterize`, a folder per cell, corner and arc |
+| `make lib` (`budl lib -j $(JOBS)`) | one ngspice process per characterisation run | `JOBS` | a folder per corner, cell and arc under `build/characterize` (flip-flops: `build/sequential`) |
 | `make d3l` (`--jobs $(JOBS)`) | one ngspice process per measurement | `JOBS` | `build/d3l/runs/<run>` |
 | `make block` | the ORFS runs one after another, each with `NUM_CORES` threads; then the ngspice runs of the routed arrays | `NUM_CORES` where set, else the cores (`block_orfs.cores()`); `--spice-jobs` likewise | `build/block/orfs` (a design per version), `build/block/signoff/<version>`, `build/block/spice` |
 | `make signoff` (`pytest -n $(JOBS)`) | pytest-xdist workers; the tests marked `long` start first and are handed out one at a time (`tests/conftest.py`), so that the workers share them and end together | `JOBS` | each test's own `tmp_path` under pytest's base folder in `TMPDIR` (the Makefile sets `/tmp`); each worker has its own |
