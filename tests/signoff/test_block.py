@@ -6,7 +6,7 @@ kit-only block to the final GDS, signed off by the kit's DRC and LVS and
 simulated, each check shown to fail on a planted fault; every version with
 Budl's cells (static, D3L, In-pair D3L, Domino) to the final GDS through the
 same checks, with the kit's registers (Budl's flip-flops in the routed block:
-reports/block.md), where only the simulation is shown a planted fault."""
+docs/flipflops.md), where only the simulation is shown a planted fault."""
 from __future__ import annotations
 
 import os
