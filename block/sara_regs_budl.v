@@ -1,8 +1,9 @@
 // Falling-edge registers for the SARA block's D3L version, one of each of
-// Budl's seven flip-flops (specification rows C7a-C7g) among them: the gate-level checks use
-// them, `python -m budl.block --d3l-registers block/sara_regs_budl.v` routes
-// them (kit DRC 0 and Icarus PASS; the LVS cross-reference still flags the
-// flip-flops' open Q_N pins, which the log counts as a match).
+// Budl's seven flip-flops (specification rows C7a-C7g) among them.  The
+// gate-level checks (Yosys, OpenSTA, Icarus) use them.  Routing them does not
+// run yet: `python -m budl.block --d3l-registers block/sara_regs_budl.v
+// --orfs-styles d3l` stops at its pin-access probe, which finds no access
+// point on budl_edfrbn_1/CLK, so V6 stays on the unmet list for the seven.
 //
 // The array evaluates while clk is high and precharges while it is low, so a
 // register that captures on the falling edge takes the array's result at the
@@ -13,10 +14,7 @@
 // Registers 0, 6, 12 (data), 18 (control), 24, 30 and 36 (result) are Budl's
 // seven flip-flops, so that one routed block places and signs off each of
 // them; the other 31 are the kit's flip-flop on the inverted clock, which is
-// what a design without a falling-edge flip-flop has to do.  Not all 38 are
-// Budl's because the detailed router's pin access on Budl's flip-flops (their
-// Metal2) cost 7.5 CPU-minutes for 38 of them in one routing step, 3.4 for
-// seven, which the 60-minute CI on two cores cannot pay many times over.
+// what a design without a falling-edge flip-flop has to do.
 //
 // Each keeps the register's capture of d on every cycle: scan inputs off
 // (SCE = 0), enables on (DE = 1), an unused set held off.  rst_n clears every

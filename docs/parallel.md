@@ -11,7 +11,7 @@ when each is given its own cores.
 |---|---|---|---|
 | `make cells` (`budl cells -j $(JOBS)`) | one process per cell: both engines, the side and pin checks, then the kit's LVS of its candidates; the largest cells start first.  Then the kit's DRC once, on an array of every cell's preferred candidate | `JOBS` | the cell's own files under the build folder (`--build DIR`, default `build/`); the DRC rounds in `build/drc/candidates-<round>` |
 | `make lvs` (`budl lvs`) | two kit LVS runs per cell, alone and called by position, each a KLayout process | the cores of the affinity | `build/lvs/<cell>`, `build/lvs_positional/<cell>` |
-| `make drc` (`budl drc`) | the kit's DRC of every cell in one run, then of the all-with-all abutment array in `run_drc.py`'s parallel mode (`--mp`, one KLayout process per rule table) | `checks.drc_workers()`: the cores, at least 2 | `build/drc/cells`, `build/drc/abutment` |
+| `make drc` (`budl drc`) | the kit's DRC of every cell in one run, then of the all-with-all abutment array, in `run_drc.py`'s parallel mode (`--mp`, one KLayout process per rule table) when it holds at least `abutment.MP_MIN_PLACED` placed cells (the library's array does; a test's one-cell array runs in one process) | `checks.drc_workers()`: the cores, at least 2 | `build/drc/cells`, `build/drc/abutment` |
 | `make xor` | one cell after another | 1 | nothing (compared in memory) |
 | `make lib` (`budl lib -j $(JOBS)`) | one ngspice process per characterisation run | `JOBS` | a folder per corner, cell and arc under `build/characterize` (flip-flops: `build/sequential`) |
 | `make d3l` (`--jobs $(JOBS)`) | one ngspice process per measurement | `JOBS` | `build/d3l/runs/<run>` |
