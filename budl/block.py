@@ -145,9 +145,12 @@ def synthesis_table(mappings: list[synth.Mapping]) -> list[str]:
 
 def orfs_table(runs: list[orfs.OrfsRun]) -> list[str]:
     lines = ["| run | instances | cell area um2 | util % | slack typ ns (ORFS) | STA+SPEF typ / slow ns | DRC | LVS | "
-             "routed Icarus | ORFS s | DRC s | LVS s | sim s |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "routed Icarus | ORFS s | pin access CPU s | detailed route CPU s | DRC s | LVS s | sim s |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in runs:
-        secs = " | ".join(f"{r.seconds[k]:.0f}" if k in r.seconds else "-" for k in ("orfs", "drc", "lvs", "simulation"))
+        secs = " | ".join([f"{r.seconds['orfs']:.0f}" if "orfs" in r.seconds else "-",
+                           *(f"{r.cpu[k]:.0f}" if k in r.cpu else "-" for k in ("pin access", "detailed route")),
+                           *(f"{r.seconds[k]:.0f}" if k in r.seconds else "-" for k in ("drc", "lvs", "simulation"))])
         lvs = "-" if r.lvs_match is None else ("match" if r.lvs_match else "MISMATCH")
         lines.append(f"| {r.name} | {r.instances or '-'} | {r.area or '-'} | {r.utilization or '-'} | "
                      f"{_slack(r.slack)} | {' / '.join(_slack(r.sta_slack.get(c)) for c in synth.CORNERS)} | "

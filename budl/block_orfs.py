@@ -72,6 +72,7 @@ class OrfsRun:
     style: str
     libset: str
     seconds: dict[str, float] = field(default_factory=dict)   # step -> wall time
+    cpu: dict[str, float] = field(default_factory=dict)       # "pin access", "detailed route" -> CPU s
     area: float | None = None          # um2, OpenROAD's design area (standard cells)
     utilization: float | None = None
     instances: int | None = None
@@ -194,6 +195,19 @@ def read_finish(run: OrfsRun) -> None:
     run.area, run.utilization = float(m.group(1)), float(m.group(2))
     run.slack = float(_found(r"worst slack max (-?[0-9.]+)", report, "worst slack").group(1))
     run.instances = count_instances(run.results / "6_final.v")
+    read_router_cpu(run)
+
+
+def read_router_cpu(run: OrfsRun) -> None:
+    """CPU seconds of the router's pin access (done once, in the global-route
+    step: detailed routing reads the access points it stored, block/orfs/config.mk)
+    and of the whole detailed-route step, from the flow's logs."""
+    logs = WORK / "logs" / PLATFORM / run.name / "base"
+    m = _found(r"Complete pin access\.\s*\n\[INFO DRT-0267\] cpu time = (\d+):(\d+):(\d+)",
+               logs / "5_1_grt.log", "pin access CPU time")
+    run.cpu["pin access"] = int(m.group(1)) * 3600 + int(m.group(2)) * 60 + int(m.group(3))
+    m = _found(r"CPU time: user ([0-9.]+) sys ([0-9.]+)", logs / "5_2_route.log", "step CPU time")
+    run.cpu["detailed route"] = round(float(m.group(1)) + float(m.group(2)), 1)
 
 
 def count_instances(verilog: Path) -> int:

@@ -432,7 +432,10 @@ def test_a_partial_block_run_fails_and_says_what_was_not_run(monkeypatch, tmp_pa
 
 FINISH = {("logs", "6_report.log"): "Design area 4683 um^2 40% utilization.\n",
           ("reports", "6_finish.rpt"): "worst slack max 0.34\n",
-          ("results", "6_final.v"): "module sara_block ();\n  sg13g2_buf_1 b (.A(a), .X(x));\nendmodule\n"}
+          ("results", "6_final.v"): "module sara_block ();\n  sg13g2_buf_1 b (.A(a), .X(x));\nendmodule\n",
+          ("logs", "5_1_grt.log"): "[INFO DRT-0166] Complete pin access.\n"
+                                   "[INFO DRT-0267] cpu time = 00:01:27, elapsed time = 00:01:28, memory = 99.97 (MB)\n",
+          ("logs", "5_2_route.log"): "Elapsed time: 0:45.57[h:]min:sec. CPU time: user 48.07 sys 0.36 (106%).\n"}
 
 
 def _finish(monkeypatch, tmp_path, damaged: tuple[str, str] | None = None, text: str | None = None):
@@ -453,6 +456,7 @@ def _finish(monkeypatch, tmp_path, damaged: tuple[str, str] | None = None, text:
 def test_finish_reports_are_read(monkeypatch, tmp_path):
     run = _finish(monkeypatch, tmp_path)
     assert (run.area, run.utilization, run.slack, run.instances) == (4683.0, 40.0, 0.34, 1)
+    assert run.cpu == {"pin access": 87, "detailed route": 48.4}
 
 
 @pytest.mark.parametrize("damaged, text, error", [
@@ -461,7 +465,11 @@ def test_finish_reports_are_read(monkeypatch, tmp_path):
     (("reports", "6_finish.rpt"), "worst slack max INF\n", r"6_finish.rpt: no worst slack line"),
     (("reports", "6_finish.rpt"), "", r"6_finish.rpt: no worst slack line"),
     (("results", "6_final.v"), "module sara_block ();\nendmodule\n", r"6_final.v: no cell instance line"),
-], ids=["area garbled", "area report missing", "slack garbled", "slack report empty", "no instance"])
+    (("logs", "5_1_grt.log"), "[INFO DRT-0166] Complete pin access.\n", r"5_1_grt.log: no pin access CPU time line"),
+    (("logs", "5_1_grt.log"), None, r"5_1_grt.log: no such report"),
+    (("logs", "5_2_route.log"), "Elapsed time: 0:45.57[h:]min:sec.\n", r"5_2_route.log: no step CPU time line"),
+], ids=["area garbled", "area report missing", "slack garbled", "slack report empty", "no instance",
+        "pin access line cut", "global route log missing", "route CPU garbled"])
 def test_finish_report_that_does_not_match_fails(monkeypatch, tmp_path, damaged, text, error):
     with pytest.raises(block_synth.BlockError, match=error):
         _finish(monkeypatch, tmp_path, damaged, text)
