@@ -331,6 +331,8 @@ def xref_reasons(lvsdb: str | Path) -> list[str]:
                 reasons.append(f"{circuit}: device layout {lay} / schematic {sch}: {pair.status()}")
         for pair in xref.each_pin_pair(cp):
             lay, sch = (p.name() if p else "" for p in (pair.first(), pair.second()))
+            if not lay and sch and pair.status() == ok and open_everywhere(cp.second(), pair.second()):
+                continue   # an output no instance uses: open on both sides (open_everywhere)
             if not lay or not sch:
                 reasons.append(f"{circuit}: schematic port {sch} has no layout pin (missing label?)" if sch
                                else f"{circuit}: layout pin {lay} is not a schematic port")
@@ -339,6 +341,28 @@ def xref_reasons(lvsdb: str | Path) -> list[str]:
             elif lay.lower() != sch.lower():
                 reasons.append(f"{circuit}: layout port {lay} is wired where the schematic has port {sch}")
     return reasons
+
+
+def open_everywhere(circuit: db.Circuit, pin: db.Pin) -> bool:
+    """Whether every instance of a schematic circuit leaves this pin open: its
+    net there connects to nothing else (an output the design does not use,
+    such as a flip-flop's Q_N).  The layout's extraction makes a cell pin
+    only for a net that reaches the cell's parent, so such a pin has no layout
+    partner, and KLayout's compare pairs it with none as a match.  That holds
+    only if no instance connects it: a pin of a top circuit, or one that any
+    instance wires, needs its layout partner."""
+    refs = list(circuit.each_ref())
+    for ref in refs:
+        net = ref.net_for_pin(pin.id())
+        if net is not None and net.terminal_count() + net.pin_count() + net.subcircuit_pin_count() > 1:
+            return False
+    return bool(refs)
+
+
+def _open_net(net: db.Net) -> bool:
+    """A net on nothing but one subcircuit pin: it connects nothing to nothing
+    (the compare drops it; the pin it hangs on is judged as a pin)."""
+    return net.terminal_count() == 0 and net.pin_count() == 0 and net.subcircuit_pin_count() == 1
 
 
 def _unpaired(lvsdb: str | Path, lvs: db.LayoutVsSchematic, xref: db.NetlistCrossReference) -> list[str]:
@@ -360,7 +384,7 @@ def _unpaired(lvsdb: str | Path, lvs: db.LayoutVsSchematic, xref: db.NetlistCros
                                       ("pins", xref.each_pin_pair, "each_pin")):
             listed = list(each_pair(cp))
             for side, circuit in enumerate((cp.first(), cp.second())):
-                have = {o.expanded_name() for o in getattr(circuit, each)()}
+                have = {o.expanded_name() for o in getattr(circuit, each)() if not (what == "nets" and _open_net(o))}
                 named = {o.expanded_name() for o in ((p.first(), p.second())[side] for p in listed) if o}
                 if have - named:
                     out.append(f"{lvsdb}: {circuit.name}: {len(have - named)} of {len(have)} {what} are not in the "

@@ -108,3 +108,45 @@ def test_kit_drc_runs_one_process_unless_asked(tmp_path):
     assert checks.drc_workers() == max(2, cores)
     assert f"--mp={checks.drc_workers()}" in checks.drc_command(tmp_path / "x.gds", "x", tmp_path,
                                                                  checks.drc_workers())
+
+
+def _flipflops(*q_n_used: bool) -> tuple[db.Netlist, db.Circuit]:
+    """A schematic: circuit ff (ports Q, Q_N) placed once per entry; where an
+    entry is True, that instance's Q_N drives an inverter's input.  The
+    netlist is returned too: its circuits live only as long as it does."""
+    netlist = db.Netlist()
+    ff, top, inv = db.Circuit(), db.Circuit(), db.Circuit()
+    ff.name, top.name, inv.name = "FF", "TOP", "INV"
+    for circuit in (ff, top, inv):
+        netlist.add(circuit)
+    for name in ("Q", "Q_N"):
+        ff.create_pin(name)
+    inv.create_pin("A")
+    for k, used in enumerate(q_n_used):
+        x = top.create_subcircuit(ff, f"X{k}")
+        for pin in ff.each_pin():
+            net = top.create_net(f"{pin.name()}{k}")
+            x.connect_pin(pin.id(), net)
+        if used:
+            top.create_subcircuit(inv, f"I{k}").connect_pin(0, top.net_by_name(f"Q_N{k}"))
+    return netlist, ff
+
+
+@pytest.mark.parametrize("used, open_", [((False,), True), ((False, False, False), True),
+                                          ((True, False, False), False), ((False, False, True), False)],
+                         ids=["one instance", "every instance open", "first used", "last used"])
+def test_open_pin_is_open_only_if_every_instance_leaves_it(used, open_):
+    """A cell pin with no layout partner (an unused output) is accepted only
+    when no instance of the schematic connects it: one instance that does,
+    first or last among open ones, makes it a pin that needs its partner."""
+    netlist, ff = _flipflops(*used)
+    q_n = next(p for p in ff.each_pin() if p.name() == "Q_N")
+    assert checks.open_everywhere(ff, q_n) is open_
+
+
+def test_a_circuit_no_instance_uses_has_no_open_pin():
+    """The top circuit (no instance of it) needs a partner for every port."""
+    netlist, _ = _flipflops(False)
+    top = netlist.circuit_by_name("TOP")
+    top.create_pin("P")
+    assert not checks.open_everywhere(top, next(top.each_pin()))
