@@ -1,0 +1,109 @@
+"""Worst, least and greatest: each selection that reaches Liberty is fed
+unequal values, in both orders, and read back from the written file, so that
+a min written for a max, or the first state taken for the worst, fails.
+
+The measurements are made up (no simulator): every state of every arc gets
+its own value at each table point, and which state is the worst changes from
+point to point."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from budl import build, characterize, characterize_dynamic, liberty
+
+SLEWS, LOADS = (0.1, 0.5), (0.001, 0.01)
+SHAPES = (characterize.Shape((0.0, 1.0), (0.0, 1.0)), characterize.Shape((0.0, 1.0), (1.0, 0.0)))
+
+
+def _measures(job, rank: int) -> dict[str, float]:
+    """One run's measurements: the delay, slew, energy and input charge of
+    each load grow with the run's rank among the states, shifted per load
+    and slew so that a different state is the worst at each point."""
+    if isinstance(job, characterize.LeakageJob):
+        return {f"{kind}_{k}": -1e-9 * (k + 1) for k in range(len(job.states()))
+                for kind in ("i", "ihi", "dd", "hi", "rise")}
+    out = {}
+    slew = SLEWS.index(job.slew)
+    for k in range(len(job.loads)):
+        order = (rank + k + 2 * slew) % 3            # which state is worst moves with the point
+        for e in (1, 2):
+            out[f"d{e}_{k}"] = (0.05 + 0.01 * order + 0.001 * e) * 1e-9
+            out[f"s{e}_{k}"] = (0.04 + 0.01 * order) * 1e-9
+            out[f"qdd{e}_{k}"] = -(1.0 + order) * 1e-15
+            out[f"qss{e}_{k}"] = (1.0 + order) * 1e-15
+        out[f"qin1_{k}"] = (1.0 + order + 0.1 * slew) * 1e-15
+        out[f"qin2_{k}"] = -(2.0 + order + 0.1 * slew) * 1e-15
+    return out
+
+
+def _written(tmp_path: Path, reverse: bool, cell: str = "budl_qmux_1") -> tuple[dict, characterize.Conditions]:
+    """A cell collected from made-up measurements, jobs in plan order or
+    reversed, written to Liberty and read back as numbers; each arc run's
+    rank is its state's place among the states of its pin."""
+    spec = characterize.budl_cell_spec(build.cdl_path(cell))
+    cond = characterize.conditions("typ")
+    plan, collect = ((characterize_dynamic.plan_dynamic, characterize_dynamic.collect_dynamic) if spec.dynamic else
+                     (characterize.plan_combinational, characterize.collect_combinational))
+    jobs = plan(spec, cond, SHAPES, tmp_path, slews=SLEWS, loads=LOADS)
+    arcs = [j for j in jobs if isinstance(j, characterize.ArcJob)]
+    states = {pin: sorted({j.state for j in arcs if j.pin == pin}) for pin in spec.inputs}
+    results = {j: _measures(j, states[j.pin].index(j.state) if j in arcs else 0) for j in jobs}
+    jobs = jobs[::-1] if reverse else jobs
+    cell_data = collect(spec, cond, jobs, results)
+    path = characterize.write_library(tmp_path / "x.lib", "typ", [cell_data], slews=SLEWS, loads=LOADS)
+    return liberty.numbers(liberty.read(path)), cond
+
+
+def _default_is_worst(numbers: dict, cell: str, output: str, tables: tuple[str, ...]) -> int:
+    """Every default table of the cell against its states' tables; how many pins had two states or more."""
+    checked = 0
+    for key, default in numbers.items():
+        if len(key) != 5 or key[:2] != (cell, output) or key[3] or key[4] not in tables:
+            continue
+        _, _, related, _, table = key
+        states = [v for k, v in numbers.items() if len(k) == 5 and k[:3] == (cell, output, related) and k[3]
+                  and k[4] == table]
+        assert states, (related, table)
+        assert np.allclose(default, np.max(states, axis=0)), (related, table)
+        if len(states) > 1:
+            # Unequal inputs: no single state, and not the least, stands for the worst.
+            assert not np.allclose(default, np.min(states, axis=0)), (related, table)
+            assert all(not np.allclose(default, s) for s in states), (related, table)
+            checked += 1
+    return checked
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["plan order", "reversed"])
+def test_default_arc_is_the_worst_state_at_every_point(tmp_path, reverse):
+    numbers, _ = _written(tmp_path, reverse)
+    tables = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    assert _default_is_worst(numbers, "budl_qmux_1", "F", tables) == 4 * len(tables)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["plan order", "reversed"])
+def test_dynamic_default_arc_is_the_worst_state_at_every_point(tmp_path, reverse):
+    """budl_d3lqmux_1's evaluation and precharge arcs (characterize_dynamic)."""
+    numbers, _ = _written(tmp_path, reverse, "budl_d3lqmux_1")
+    assert _default_is_worst(numbers, "budl_d3lqmux_1", "F", ("cell_rise", "rise_transition", "cell_fall",
+                                                             "fall_transition")) > 0
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["plan order", "reversed"])
+def test_capacitance_range_is_least_and_greatest(tmp_path, reverse):
+    """rise/fall_capacitance_range over every state, slew and load; the
+    capacitance between them (the mean)."""
+    _, cond = _written(tmp_path, reverse)
+    lib = liberty.read(tmp_path / "x.lib")
+    pin = lib.get("cell", "budl_qmux_1").get("pin", "Ci1")
+    v = cond.voltage
+    rise = [(1.0 + o + 0.1 * s) * 1e-15 / (cond.pct("input_threshold_pct_rise") * v) * 1e12
+            for o in range(3) for s in range(2)]
+    fall = [(2.0 + o + 0.1 * s) * 1e-15 / ((1 - cond.pct("input_threshold_pct_fall")) * v) * 1e12
+            for o in range(3) for s in range(2)]
+    for attr, values in (("rise_capacitance_range", rise), ("fall_capacitance_range", fall)):
+        low, high = (float(x) for x in pin.complex_attr(attr))
+        assert (low, high) == pytest.approx((min(values), max(values)), rel=1e-4), attr
+        assert low < high
