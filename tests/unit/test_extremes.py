@@ -107,3 +107,62 @@ def test_capacitance_range_is_least_and_greatest(tmp_path, reverse):
         low, high = (float(x) for x in pin.complex_attr(attr))
         assert (low, high) == pytest.approx((min(values), max(values)), rel=1e-4), attr
         assert low < high
+
+
+class _Made(dict):
+    """Made-up measurements of one flip-flop run: set keys as given, any other a
+    plausible small number (the selections under test read the set ones)."""
+    def __missing__(self, key: str) -> float:
+        return 1e-12 if key.startswith(("q", "i")) else 0.1e-9
+
+
+def _flipflop_written(tmp_path: Path, clock_active_worse: bool, reverse: bool) -> liberty.Group:
+    """budl_sdfrbn_1 collected from made-up measurements: RESET_B's minimum
+    pulse width larger with the clock active or idle, each input's charge
+    larger in one clock level than the other; written and read back."""
+    from budl import seqliberty, sequential
+    cdl = str(build.cdl_path("budl_sdfrbn_1"))
+    ff = sequential.flipflop(cdl)
+    spec = sequential.cell_spec(ff, cdl, None, 60.0)
+    cond = characterize.conditions("typ")
+    grid = sequential.templates("typ")
+    jobs = sequential.plan(cdl, spec, cond, SHAPES, tmp_path, grid)
+    results = {}
+    for job in jobs:
+        m = _Made()
+        if isinstance(job, sequential.CapacitanceJob):
+            for k, (pin, clock) in enumerate(job.cases()):
+                scale = 1.0 + 0.5 * (clock == clock_active_worse)
+                m[f"qrise_{k}"], m[f"qfall_{k}"] = -1e-15 * scale, 1.5e-15 * scale
+        elif isinstance(job, sequential.ConstraintJob):
+            worse = job.kind == "pulse_async" and job.clock_active == clock_active_worse
+            m["value"] = 0.3 if worse else 0.2
+        results[job] = m
+    jobs = jobs[::-1] if reverse else jobs
+    cell = sequential.collect(cdl, spec, cond, grid, jobs, results)
+    path = characterize.write_library(tmp_path / "x.lib", "typ", [], slews=SLEWS, loads=LOADS)
+    seqliberty.add_flipflops(path, grid, characterize.header("typ"), [cell])
+    return liberty.read(path).get("cell", "budl_sdfrbn_1")
+
+
+@pytest.mark.parametrize("clock_active_worse", [True, False], ids=["clock active worse", "clock idle worse"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["plan order", "reversed"])
+def test_asynchronous_pulse_width_is_the_worse_clock_level(tmp_path, clock_active_worse, reverse):
+    cell = _flipflop_written(tmp_path, clock_active_worse, reverse)
+    widths = [t for t in cell.get("pin", "RESET_B").all("timing") if t.attrs.get("timing_type") == "min_pulse_width"]
+    assert len(widths) == 1
+    tables = [g for g in widths[0].groups if g.complex_attr("values") is not None]
+    assert tables and all(np.allclose(liberty.table_values(g), 0.3) for g in tables)
+
+
+@pytest.mark.parametrize("clock_active_worse", [True, False], ids=["clock high larger", "clock low larger"])
+def test_flipflop_capacitance_range_is_least_and_greatest(tmp_path, clock_active_worse):
+    cell = _flipflop_written(tmp_path, clock_active_worse, False)
+    cond = characterize.conditions("typ")
+    step_rise = cond.pct("input_threshold_pct_rise") * cond.voltage
+    step_fall = (1 - cond.pct("input_threshold_pct_fall")) * cond.voltage
+    pin = cell.get("pin", "D")
+    for attr, charge, step in (("rise_capacitance_range", 1e-15, step_rise),
+                               ("fall_capacitance_range", 1.5e-15, step_fall)):
+        low, high = (float(x) for x in pin.complex_attr(attr))
+        assert (low, high) == pytest.approx((charge / step * 1e12, 1.5 * charge / step * 1e12), rel=1e-4), attr
