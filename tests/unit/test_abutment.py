@@ -215,6 +215,19 @@ def test_pins_near_sides_at_the_limit(x1, x2, near):
     assert lef.pins_near_sides(_macro((x1, 1.0, x2, 1.29)), TECH) == near
 
 
+@pytest.mark.parametrize("near_first", [True, False], ids=["near rectangle first", "near rectangle last"])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_a_pin_is_as_near_as_its_nearest_rectangle(near_first, side):
+    """A pin of two rectangles, one well clear and one a grid step past the
+    limit, on either side and in either order: the nearer one decides."""
+    near = (0.23, 1.0, 0.5, 1.29) if side == "left" else (1.2, 1.5, 4 * SITE - 0.23, 1.79)
+    clear = (0.8, 2.0, 1.1, 2.29)
+    rects = [near, clear] if near_first else [clear, near]
+    mac = _macro(rects[0])
+    mac.pins["A"].rects.append(lef.LefRect("Metal1", rects[1], 2))
+    assert lef.pins_near_sides(mac, TECH) == {"A": 0.23}
+
+
 def test_every_library_pin_keeps_clear_of_the_sides():
     """The committed library LEF: no pin where a router's landing would crowd a neighbour."""
     macros = lef.read(REPO / "lef" / "budl.lef")

@@ -51,12 +51,15 @@ def _mapping(with_budl, keep, area, slow_slack):
     return m
 
 
-def test_better_mapping_is_the_smaller_then_the_faster():
+@pytest.mark.parametrize("reverse", [False, True], ids=["flat first", "hierarchy first"])
+def test_better_mapping_is_the_smaller_then_the_faster(reverse):
+    def order(pair):
+        return pair[::-1] if reverse else pair
     flat, hier = _mapping(True, False, 3800.0, -1.0), _mapping(True, True, 3500.0, -1.2)
-    assert block.better([flat, hier], True) is hier
+    assert block.better(order([flat, hier]), True) is hier
     tie = _mapping(True, False, 3500.0, -0.5)
-    assert block.better([tie, hier], True) is tie
-    assert block.better([flat, hier], False) is None
+    assert block.better(order([tie, hier]), True) is tie
+    assert block.better(order([flat, hier]), False) is None
 
 
 def test_missing_views_name_files_and_cells(tmp_path):

@@ -166,3 +166,38 @@ def test_flipflop_capacitance_range_is_least_and_greatest(tmp_path, clock_active
                                ("fall_capacitance_range", 1.5e-15, step_fall)):
         low, high = (float(x) for x in pin.complex_attr(attr))
         assert (low, high) == pytest.approx((charge / step * 1e12, 1.5 * charge / step * 1e12), rel=1e-4), attr
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["in order", "reversed"])
+def test_characterisers_worst_error_is_the_largest_in_size(reverse):
+    """The worst error is the largest in size whatever its sign (here a
+    negative one), the median that of the sizes."""
+    errors = [(0.02, "a"), (-0.09, "b"), (0.05, "c"), (0.01, "d")]
+    median, worst, mean, points, where = characterize._stats(errors[::-1] if reverse else errors)
+    assert (worst, where, points) == (pytest.approx(9.0), "b", 4)
+    assert median == pytest.approx(3.5) and mean == pytest.approx(-0.25)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("inside", [True, False], ids=["just inside", "just past"])
+def test_glitch_check_reads_the_far_side_from_the_rail(monkeypatch, level, inside):
+    """Q held at `level` over two samples: the excursion that counts is the
+    one away from that rail (the low of a held 1, the high of a held 0).  The
+    other extreme sits on the rail itself, so a check that read it would
+    pass the glitch just past the margin."""
+    from budl import ffsim
+    v, margin = 1.2, ffsim.LOGIC_MARGIN
+    excursion = margin * v * (0.99 if inside else 1.01)
+    towards = level * v + (-excursion if level else excursion)
+    m = {"s0_0": level * v, "s1_0": level * v,
+         "lo1_0": towards if level else 0.0, "hi1_0": v if level else towards}
+    monkeypatch.setattr(ffsim, "deck", lambda *a, **k: "")
+    monkeypatch.setattr(ffsim, "simulate", lambda *a, **k: m)
+    ff = type("FF", (), {"inputs": ["D"]})()
+    spec = type("Spec", (), {"outputs": ("Q",), "name": "ff"})()
+    cond = type("Cond", (), {"voltage": v, "mos": "tt"})()
+    run = ffsim.Functional(None, [1.0, 2.0], [{"Q": level}, {"Q": level}], [{"D": 0}, {"D": 0}])
+    errors = ffsim.run_functional(ff, spec, cond, SHAPES, run, "/nonexistent")
+    assert (errors == []) is inside, errors
+    if not inside:
+        assert "glitches" in errors[0] and f"should stay {level}" in errors[0]

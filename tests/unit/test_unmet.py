@@ -256,10 +256,12 @@ def test_figures_read_the_build(tmp_path):
         figures.measure("speed:budl_qmux_1", tmp_path)
 
 
-def _flipflop_liberty(root: Path, scale: float, last_point: float, loads_kept: int | None) -> None:
+def _flipflop_liberty(root: Path, scale: float, last_point: float, loads_kept: int | None,
+                      point: tuple[int, int] = (-1, -1)) -> None:
     """root/lib/budl_typ_1p20V_25C.lib holding budl_ff, a falling-edge flip-flop whose Q
-    tables are the kit's sg13g2_sdfrbp_1 rising-edge ones times `scale` (the last point of
-    cell_fall times `last_point`), on the kit's slews and its first `loads_kept` loads."""
+    tables are the kit's sg13g2_sdfrbp_1 rising-edge ones times `scale` (one point of
+    cell_fall, the last unless named, times `last_point`), on the kit's slews and its first
+    `loads_kept` loads."""
     from budl import characterize, liberty
     kit = characterize.kit_library("sg13g2_stdcell_typ_1p20V_25C.lib").get("cell", "sg13g2_sdfrbp_1")
     arc = next(t for t in kit.get("pin", "Q").all("timing")
@@ -270,7 +272,7 @@ def _flipflop_liberty(root: Path, scale: float, last_point: float, loads_kept: i
         loads = liberty.index(table, 2)[:loads_kept]
         values = liberty.table_values(table)[:, :len(loads)] * scale
         if kind == "cell_fall":
-            values[-1, -1] *= last_point
+            values[point] *= last_point
         rows = ", ".join('"' + ", ".join(f"{v:.6g}" for v in row) + '"' for row in values)
         tables.append(f'{kind} (t) {{ index_1 ("{", ".join(map(str, liberty.index(table, 1)))}"); '
                       f'index_2 ("{", ".join(map(str, loads))}"); values ({rows}); }}')
@@ -280,22 +282,27 @@ def _flipflop_liberty(root: Path, scale: float, last_point: float, loads_kept: i
         f'timing_type : falling_edge; {" ".join(tables)} }} }} }} }}\n')
 
 
+@pytest.mark.parametrize("point", [(0, 0), (-1, -1)], ids=["first point", "last point"])
 @pytest.mark.parametrize("scale, last_point, loads_kept, ratio", [
     (1.0, 1.0, None, 1.0),          # as fast as the kit's at every point: the limit itself
     (0.9, 1.001 / 0.9, None, 1.001),  # one point of 98 just slower, the rest faster
     (0.9, 1.0, -1, None),           # faster where measured, the kit's largest load past the cell's table
 ])
-def test_clock_to_q_ratio_is_over_every_point_of_the_kits_table(tmp_path, scale, last_point, loads_kept, ratio):
-    _flipflop_liberty(tmp_path, scale, last_point, loads_kept)
+def test_clock_to_q_ratio_is_over_every_point_of_the_kits_table(tmp_path, scale, last_point, loads_kept, ratio,
+                                                                 point):
+    _flipflop_liberty(tmp_path, scale, last_point, loads_kept, point)
     got = figures.measure("clk_to_q_ratio:budl_ff:sg13g2_sdfrbp_1", tmp_path)
     assert got.value == (None if ratio is None else pytest.approx(ratio, abs=1e-4)), got.note
     if ratio is None:
         assert got.note.endswith("14 kit points lie past budl_ff's loads"), got.note
 
 
-def test_recorded_gains_compare_kit_with_kit_plus_budl(tmp_path):
-    for name, with_budl, area, slack in (("static_kit_flat", False, 100.0, -0.5), ("static_kit_hier", False, 110.0, 0.0),
-                                         ("static_kit+budl_flat", True, 96.0, -0.6)):
+@pytest.mark.parametrize("reverse", [False, True], ids=["recorded in order", "reversed"])
+def test_recorded_gains_compare_kit_with_kit_plus_budl(tmp_path, reverse):
+    """The better kit mapping (the smaller) against kit + Budl's, whichever is recorded first."""
+    maps = (("static_kit_flat", False, 100.0, -0.5), ("static_kit_hier", False, 110.0, 0.0),
+            ("static_kit+budl_flat", True, 96.0, -0.6))
+    for name, with_budl, area, slack in (maps[::-1] if reverse else maps):
         figures.record("synth", name, {"name": name, "style": "static", "with_budl": with_budl, "area": area,
                                        "slow_slack": slack}, tmp_path)
     assert figures.measure("synth:area_saving_pct", tmp_path).value == pytest.approx(4.0)
