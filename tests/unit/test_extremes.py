@@ -201,3 +201,79 @@ def test_glitch_check_reads_the_far_side_from_the_rail(monkeypatch, level, insid
     assert (errors == []) is inside, errors
     if not inside:
         assert "glitches" in errors[0] and f"should stay {level}" in errors[0]
+
+
+# ---- the dynamic pass marks' reported figures (budl.dynamic), on made-up measurements ----
+
+def _dynamic_cell():
+    from budl import dynamic
+    return dynamic, dynamic.load_cell(dynamic.hand_cdl("budl_dominoqmux_1"))
+
+
+@pytest.mark.parametrize("worst_first", [True, False], ids=["worst first", "worst last"])
+def test_full_rail_figures_are_the_lowest_q_and_the_largest_f_error(monkeypatch, worst_first):
+    dynamic, dut = _dynamic_cell()
+    vdd = dynamic.CORNERS["tt"].vdd
+    _, phases = dynamic.cycles(dut, dynamic.PHASE)
+    pre = [i for i, ph in enumerate(phases) if ph.precharge]
+    q_at, f_at = (pre[0], 0) if worst_first else (pre[-1], len(phases) - 1)
+    low_q, big_err = (1 - dynamic.FULL_RAIL / 2) * vdd, dynamic.FULL_RAIL / 2 * vdd
+    m = {}
+    for i, ph in enumerate(phases):
+        target = dut.output_value(ph.levels) * vdd
+        error = big_err if i == f_at else big_err / 4
+        m[f"f{i}"] = target - error if target else target + error
+        m[f"q{i}"] = low_q if i == q_at else vdd - 0.001
+    monkeypatch.setattr(dynamic, "_run_cycles", lambda *a, **k: (phases, m))
+    result = dynamic.full_rail_mark(dynamic.hand_cdl(dut.name), "tt", "/nonexistent")
+    assert result.passed, result.failures
+    assert result.numbers["q_min_precharged_V"] == pytest.approx(low_q)
+    assert result.numbers["F_worst_error_V"] == pytest.approx(big_err)
+
+
+@pytest.mark.parametrize("worst_first", [True, False], ids=["worst state first", "worst state last"])
+@pytest.mark.parametrize("offset_side", ["above VDD", "below VDD"])
+def test_keeper_hold_figures_are_the_worst_state(monkeypatch, worst_first, offset_side):
+    """Droop, offset (over VDD or under it) and F's rise: each the largest over the hold states."""
+    dynamic, dut = _dynamic_cell()
+    vdd = dynamic.CORNERS["tt"].vdd
+    states = dynamic.hold_states(dut)
+    assert len(states) > 1
+    worst = 0 if worst_first else len(states) - 1
+    droop, offset, rise = dynamic.HOLD_DROOP * vdd / 2, dynamic.HOLD_RESTORE * vdd / 2, dynamic.FULL_RAIL * vdd / 2
+    m = {}
+    for i in range(len(states)):
+        scale = 1.0 if i == worst else 0.25
+        m[f"qmin{i}"], m[f"qend{i}"], m[f"fmax{i}"] = vdd - droop * scale, vdd, rise * scale
+        m[f"qhi{i}"] = vdd + offset * scale if offset_side == "above VDD" else vdd
+        m[f"qlo{i}"] = vdd - offset * scale if offset_side == "below VDD" else vdd
+    monkeypatch.setattr(dynamic.spice, "simulate", lambda *a, **k: m)
+    result = dynamic.keeper_hold_mark(dynamic.hand_cdl(dut.name), "tt", "/nonexistent")
+    assert result.passed, result.failures
+    assert result.numbers["q_droop_mV"] == pytest.approx(droop * 1e3)
+    assert result.numbers["q_offset_after_settle_mV"] == pytest.approx(offset * 1e3)
+    assert result.numbers["F_max_mV"] == pytest.approx(rise * 1e3)
+
+
+@pytest.mark.parametrize("worst_first", [True, False], ids=["worst phase first", "worst phase last"])
+def test_crowbar_figures_are_the_worst_ratio_and_the_leakage_range(monkeypatch, tmp_path, worst_first):
+    """The worst current-to-leakage ratio over the phases, and the reference's
+    least and greatest leakage, with the worst phase first or last."""
+    dynamic, dut = _dynamic_cell()
+    _, phases = dynamic.cycles(dut, dynamic.STATIC_PHASE)
+    worst = 0 if worst_first else len(phases) - 1
+    n = len(phases)
+    # The reference's leakage, all unequal, its least and greatest inside the list (neither end).
+    leak = {i: (1.0 + (i + n // 2) % n) * 1e-9 for i in range(n)}
+    ratio = {i: (1.5 if i == worst else 1.1) for i in leak}          # the netlist's current over it
+    reference = {f"i{i}": -leak[i] for i in leak}
+    measured = {f"i{i}": -leak[i] * ratio[i] for i in leak}
+    monkeypatch.setattr(dynamic, "_run_cycles", lambda cell, c, run_dir, name, static=False:
+                        (phases, reference if "leakage" in name else measured))
+    copy = tmp_path / "reference.cdl"
+    copy.write_text(dynamic.hand_cdl(dut.name).read_text())
+    result = dynamic.crowbar_mark(dynamic.hand_cdl(dut.name), "tt", tmp_path, reference=copy)
+    assert result.passed, result.failures
+    assert result.numbers["worst_ratio"] == pytest.approx(1.5)
+    assert (result.numbers["leak_min_nA"], result.numbers["leak_max_nA"]) == \
+        (pytest.approx(1.0), pytest.approx(float(len(phases))))
