@@ -232,3 +232,19 @@ def test_every_library_pin_keeps_clear_of_the_sides():
     """The committed library LEF: no pin where a router's landing would crowd a neighbour."""
     macros = lef.read(REPO / "lef" / "budl.lef")
     assert {name: near for name, mac in macros.items() if (near := lef.pins_near_sides(mac, TECH))} == {}
+
+
+@pytest.mark.parametrize("order", ["fewest first", "fewest last"])
+def test_pin_report_gives_the_fewest_tracks_of_a_pin(order):
+    """reports/pins.md's 'fewest tracks of a pin': a pin with one landing
+    track beside one with several, listed either way round."""
+    from budl.views.__main__ import pin_report
+    one = (0.855, 1.0, 1.065, 1.29)            # one landing, on the track at x = 0.96
+    several = (0.855, 1.6, 2.505, 1.89)        # wide: landings on several tracks
+    rects = [one, several] if order == "fewest first" else [several, one]
+    mac = lef.LefMacro("budl_pin_1", size=(8 * SITE, HEIGHT), pins={
+        name: lef.LefPin(name, "INPUT", "SIGNAL", [lef.LefRect("Metal1", r, 1)]) for name, r in zip("AB", rects)})
+    counts = lef.pin_access(mac, TECH)
+    assert sorted(counts.values())[0] == 1 and max(counts.values()) > 1
+    row = next(line for line in pin_report({"budl_pin_1": mac}, TECH).splitlines() if line.startswith("| budl_pin_1"))
+    assert row.split("|")[4].strip() == "1", row

@@ -277,3 +277,24 @@ def test_crowbar_figures_are_the_worst_ratio_and_the_leakage_range(monkeypatch, 
     assert result.numbers["worst_ratio"] == pytest.approx(1.5)
     assert (result.numbers["leak_min_nA"], result.numbers["leak_max_nA"]) == \
         (pytest.approx(1.0), pytest.approx(float(len(phases))))
+
+
+@pytest.mark.parametrize("slowest", [0, 15], ids=["bit 0 slowest", "bit 15 slowest"])
+def test_routed_array_times_are_the_slowest_bit_and_powers_each_supply(monkeypatch, slowest):
+    """budl.block_dynamic.simulate: precharge and evaluation times are the
+    last of the 16 results to arrive, whichever bit it is (a different bit
+    for each), and each supply's charge becomes its own power."""
+    from budl import block_dynamic as bd, d3l_measure as dm
+    other = 15 - slowest
+    m = {f"t_eval_{b}": (300e-12 if b == slowest else 100e-12 + b * 1e-12) for b in range(16)}
+    m.update({f"t_pre_{b}": (250e-12 if b == other else 90e-12 + b * 1e-12) for b in range(16)})
+    charges = {s: -(k + 1) * 1e-13 for k, s in enumerate(bd.SUPPLIES)}
+    m.update({f"q_{s}": q for s, q in charges.items()})
+    monkeypatch.setattr(dm, "simulate_either", lambda *a, **k: m)
+    case = bd.Case("d3l", bd.TIMING_WORD, next(iter(bd.CONTROLS)), dm.TIMING_FREQUENCY)
+    out = bd.simulate(None, case, Path("/nonexistent"))
+    assert (out["t_eval"], out["t_pre"]) == (pytest.approx(300e-12), pytest.approx(250e-12))
+    v, window = 1.2, 2 / dm.TIMING_FREQUENCY
+    for s, q in charges.items():
+        assert out[f"P_{s}"] == pytest.approx(-q * v / window), s
+    assert out["P_total"] == pytest.approx(sum(-q * v / window for q in charges.values()))
