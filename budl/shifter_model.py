@@ -155,6 +155,20 @@ def read(path: Path) -> list[Vector]:
     return out
 
 
+def differences(path: Path, seed: int = SEED) -> list[str]:
+    """Where a vectors file departs from the model's vectors: 'file:line: ...'
+    for each vector that differs, and the count if there are more or fewer."""
+    want = vectors(seed)
+    lines = [(n, line) for n, line in enumerate(path.read_text().splitlines(), 1)
+             if line.strip() and not line.startswith("//")]
+    got = read(path)
+    out = [f"{path}:{n}: {line.strip()!r}, the model gives {w.control:02x} {w.data:04x} {w.expected:04x}"
+           for (n, line), g, w in zip(lines, got, want) if g != w]
+    if len(got) != len(want):
+        out.append(f"{path}: {len(got)} vectors, the model gives {len(want)}")
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m budl.shifter_model", description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, default=VECTORS)

@@ -63,7 +63,29 @@ def test_vectors_cover_every_control_word_and_extreme_data():
 
 
 def test_committed_vectors_match_the_generator():
-    assert sm.read(sm.VECTORS) == sm.vectors(), "rerun python -m budl.shifter_model"
+    assert sm.differences(sm.VECTORS) == [], "rerun python -m budl.shifter_model"
+
+
+@pytest.mark.parametrize("which", [0, 191, 383], ids=["first", "middle", "last"])
+def test_one_changed_word_among_the_committed_vectors_is_named(tmp_path, which):
+    """A copy of the committed vectors with one expected word off by its
+    lowest bit: exactly that vector is named, by file and line."""
+    lines = sm.VECTORS.read_text().splitlines()
+    head = sum(1 for line in lines if line.startswith("//"))
+    k = head + which
+    control, data, expected = lines[k].split()
+    lines[k] = f"{control} {data} {int(expected, 16) ^ 1:04x}"
+    copy = tmp_path / "vectors.txt"
+    copy.write_text("\n".join(lines) + "\n")
+    found = sm.differences(copy)
+    assert len(found) == 1 and found[0].startswith(f"{copy}:{k + 1}: "), found
+
+
+def test_a_vector_left_out_is_counted(tmp_path):
+    lines = sm.VECTORS.read_text().splitlines()
+    copy = tmp_path / "vectors.txt"
+    copy.write_text("\n".join(lines[:-1]) + "\n")
+    assert sm.differences(copy) == [f"{copy}: 383 vectors, the model gives 384"]
 
 
 def test_read_names_file_and_line(tmp_path):

@@ -225,6 +225,19 @@ def test_testbench_fails_a_vector_line_it_cannot_read(tmp_path, garbled):
 
 
 @pytest.mark.tools("iverilog", "vvp")
+@pytest.mark.parametrize("wrong", [None, 2, len(VECTOR_LINES) - 1], ids=["none", "first", "last"])
+def test_testbench_fails_one_wrong_vector_among_all(tmp_path, wrong):
+    """The committed 384 vectors on the RTL, one expected word off by its
+    lowest bit (the first or the last vector): that one, and only it, fails."""
+    lines = list(VECTOR_LINES)
+    if wrong is not None:
+        control, data, expected = lines[wrong].split()
+        lines[wrong] = f"{control} {data} {int(expected, 16) ^ 1:04x}"
+    sim = _simulate_rtl(tmp_path, lines)
+    assert sim.summary == ("SARA PASS 384 vectors" if wrong is None else "SARA FAIL 1 of 384"), sim.summary
+
+
+@pytest.mark.tools("iverilog", "vvp")
 def test_testbench_holds_1024_vectors_and_fails_one_more(tmp_path):
     vectors = VECTOR_LINES[2:] * 3   # 1152
     full = _simulate_rtl(tmp_path / "full", vectors[:1024])
