@@ -24,10 +24,6 @@ LIBS = synth.Libraries.find(str(synth.ROOT / "lib" / "budl_{corner}.lib"))
 REGISTERS = synth.Registers()
 
 
-def test_vectors_are_the_models():
-    assert shifter_model.read(synth.VECTORS) == shifter_model.vectors()
-
-
 @pytest.mark.parametrize("with_budl", [False, True], ids=["kit", "kit+budl"])
 @pytest.mark.parametrize("keep_qmux", [False, True], ids=["flat", "hier"])
 def test_static_gate_level_matches_model(tmp_path, with_budl, keep_qmux):

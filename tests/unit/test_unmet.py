@@ -118,7 +118,12 @@ def planted_fault_problems(readme: str, nodes, rows) -> list[str]:
     problems += [f"row {i} is not in targets.toml" for i in sorted(named - set(by_id))]
     problems += [f"row {i} has no `needs`: a check with no planted fault stays unmet" for i in sorted(named & set(by_id))
                  if not by_id[i].needs]
-    problems += [f"row {i} is not named" for i in sorted(set(by_id) - named) if i.startswith("fault-")]
+    # A fault row met by its tests leaves the second table; its tests stand in the first.
+    with_fault = set(re.findall(r"`(tests/\S+?::\w+)`", text.split("No planted fault today", 1)[0]))
+    problems += [f"row {i} is not named" if by_id[i].needs or not by_id[i].tests else
+                 f"row {i}: its tests are not in the table of checks with a planted fault"
+                 for i in sorted(set(by_id) - named) if i.startswith("fault-")
+                 and (by_id[i].needs or not by_id[i].tests or not set(by_id[i].tests) <= with_fault)]
     return problems
 
 
@@ -127,12 +132,15 @@ def test_readme_says_which_checks_have_a_planted_fault():
 
 
 def test_a_readme_naming_a_missing_test_or_row_is_refused():
-    rows = [_row(id="fault-a", needs="a test"), _row(id="fault-b", needs="a test")]
+    here, there = "tests/unit/test_x.py::test_here", "tests/unit/test_x.py::test_there"
+    rows = [_row(id="fault-a", needs="a test"), _row(id="fault-b", needs="a test"),
+            _row(id="fault-c", tests=[here]), _row(id="fault-d", tests=[there])]
     readme = ("## Checks and planted faults\n| DRC | a box | `tests/unit/test_x.py::test_gone` |\n"
+              f"| LVS | a net | `{here}` |\n"
               "No planted fault today\n| Check | Test | Row |\n|---|---|---|\n| LVS | none | fault-a, D9 |\n")
-    assert planted_fault_problems(readme, {"tests/unit/test_x.py::test_here"}, rows) == [
+    assert planted_fault_problems(readme, {here, there}, rows) == [
         "names tests/unit/test_x.py::test_gone, which does not exist", "row D9 is not in targets.toml",
-        "row fault-b is not named"]
+        "row fault-b is not named", "row fault-d: its tests are not in the table of checks with a planted fault"]
 
 
 def test_named_stages_are_stages_of_make_test():

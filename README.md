@@ -182,7 +182,8 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | Setup and hold search criterion | 20 ps inside the value found | `tests/signoff/test_flipflops.py::test_constraint_point_meets_its_criterion` |
 | No flip-flop duplicates a shipped one (`make ffcheck`, C7h) | a netlist of sg13g2_sdfrbp_1's function under other pin names, also described by its inverted state | `tests/unit/test_flipflop_function.py::test_a_netlist_equal_to_sdfrbp_1_is_refused`, `tests/unit/test_flipflop_function.py::test_the_duplicate_is_refused_when_described_by_its_inverted_state`, `tests/unit/test_flipflop_function.py::test_ffcheck_command_fails_on_the_duplicate` |
 | Verilog models against the function in Icarus (C8c) | an AND turned OR in budl_qmux_1's model; a flip-flop model on the wrong edge, with D and SCD swapped, with clear setting | `tests/unit/test_views.py::test_icarus_check_catches_wrong_model`, `tests/unit/test_flipflop_views.py::test_icarus_check_catches_a_damaged_model` |
-| The block's testbench in Icarus (P2) | vectors of a shifter that rotates where it should shift; one wrong connection in each routed netlist | `tests/signoff/test_block.py::test_testbench_catches_a_wrong_shifter`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_budl_block_signs_off` |
+| Committed block vectors equal to the model's (P2) | a copy with one expected word changed (the first, a middle or the last vector): that vector alone named by file and line; a copy with one vector left out | `tests/unit/test_shifter_model.py::test_one_changed_word_among_the_committed_vectors_is_named`, `tests/unit/test_shifter_model.py::test_a_vector_left_out_is_counted` |
+| The block's testbench in Icarus (P2) | vectors of a shifter that rotates where it should shift; one wrong connection in each routed netlist; the 384 vectors on the RTL with one expected word wrong, the first or the last: 1 of 384 fails | `tests/signoff/test_block.py::test_testbench_catches_a_wrong_shifter`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_budl_block_signs_off`, `tests/unit/test_verdicts.py::test_testbench_fails_one_wrong_vector_among_all` |
 | The unmet list | a figure just past its threshold; a named test failed in one parametrisation; a stage failed | `tests/unit/test_unmet.py::test_a_figure_just_inside_passes_and_just_past_is_listed`, `tests/unit/test_unmet.py::test_a_named_test_must_have_run_and_passed_in_every_parametrisation`, `tests/unit/test_unmet.py::test_a_stage_must_have_run_and_passed` |
 | Committed reports against their generators where these read only committed files (`reports/pins.md` from `lef/budl.lef`, `make views`; the head of `reports/d3l_vs_domino.md` from the CDLs and the marks' thresholds, `make d3l`) | a copy with one figure changed, a copy cut short, a missing report: each fails naming the file and line | `tests/unit/test_reports.py::test_pins_report_is_what_make_views_writes`, `tests/unit/test_reports.py::test_a_report_cut_short_or_missing_fails`, `tests/unit/test_reports.py::test_d3l_report_head_is_what_make_d3l_writes` |
 | No skipped test | a test that skips | `tests/unit/test_no_skips.py::test_scan_finds_a_planted_skip` |
@@ -197,7 +198,6 @@ No planted fault today, each a row of the unmet list:
 | The extracted static cells follow their function in ngspice (V4) | `tests/signoff/test_extracted.py::test_extracted_static_cell_follows_its_function` | fault-extracted-function |
 | OpenSTA reads the Liberty files (V5) | `tests/signoff/test_extracted.py::test_opensta_times_a_netlist_of_the_cells`, `tests/unit/test_precharge.py::test_opensta_reads_dynamic_liberty_and_times_only_real_arcs` | fault-opensta-reads-liberty |
 | Committed cell LEF equal to the one regenerated from the rebuilt layout (V7) | `tests/signoff/test_extracted.py::test_committed_lef_equals_regenerated` | fault-committed-lef |
-| Committed block vectors equal to the model's (P2) | `tests/signoff/test_block.py::test_vectors_are_the_models` | fault-committed-vectors |
 | Every flip-flop's Liberty holds every constraint arc | `tests/signoff/test_extracted.py::test_flipflop_liberty_has_every_constraint` | fault-flipflop-constraint-arcs |
 | The flip-flop stimulus covers every mode | `tests/signoff/test_flipflops.py::test_the_sequence_covers_every_mode` | fault-flipflop-coverage |
 | No dynamic Liberty arc where the circuit has none | `tests/signoff/test_dynamic_liberty.py::test_no_arc_where_the_circuit_has_none` | fault-dynamic-arcs |
