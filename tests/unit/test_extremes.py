@@ -298,3 +298,122 @@ def test_routed_array_times_are_the_slowest_bit_and_powers_each_supply(monkeypat
     for s, q in charges.items():
         assert out[f"P_{s}"] == pytest.approx(-q * v / window), s
     assert out["P_total"] == pytest.approx(sum(-q * v / window for q in charges.values()))
+
+
+# ---- one item past its limit among many ----
+
+def _three_cells() -> dict:
+    """numbers() of three cells, each with a delay table, a capacitance and a leakage."""
+    table = np.array([[0.10, 0.20], [0.30, 0.40]])
+    out = {}
+    for k, cell in enumerate(("budl_a", "budl_b", "budl_c")):
+        out[(cell, "Y", "A", "", "cell_rise")] = table * (1 + k)
+        out[(cell, "A", "capacitance")] = 0.002 * (1 + k)
+        out[(cell, "leakage_power", "")] = 100.0 * (1 + k)
+    return out
+
+
+@pytest.mark.parametrize("cell", ["budl_a", "budl_c"], ids=["first cell", "last cell"])
+@pytest.mark.parametrize("key_of, at", [
+    (lambda c: (c, "Y", "A", "", "cell_rise"), (1, 1)), (lambda c: (c, "Y", "A", "", "cell_rise"), (0, 0)),
+    (lambda c: (c, "A", "capacitance"), ()), (lambda c: (c, "leakage_power", ""), ())],
+    ids=["delay last point", "delay first point", "capacitance", "leakage"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("past", [True, False], ids=["just past", "just inside"])
+def test_liberty_comparison_names_the_one_number_past_its_tolerance(cell, key_of, at, sign, past):
+    """liberty.compare over three cells: one number moved to just past (or
+    just inside) its allowance, above or below, in the first or the last cell."""
+    ours, theirs = _three_cells(), _three_cells()
+    key = key_of(cell)
+    kind = next(k for k in reversed(key) if k in liberty.ABS_FLOOR)
+    value = np.asarray(theirs[key], float)
+    reference = float(value[at]) if at else float(value)
+    allowed = liberty.ABS_FLOOR[kind] + liberty.DEFAULT_REL_TOL * abs(reference)
+    moved = reference + sign * allowed * (1.001 if past else 0.999)
+    if at:
+        changed = np.array(ours[key], float)
+        changed[at] = moved
+        ours[key] = changed
+    else:
+        ours[key] = moved
+    problems = liberty.compare(ours, theirs)
+    if not past:
+        assert problems == []
+        return
+    assert len(problems) == 1 and problems[0].startswith(f"{key}: 1 value(s) differ"), problems
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+@pytest.mark.parametrize("term", ["F high", "F low", "q"])
+@pytest.mark.parametrize("past", [True, False], ids=["just past", "just inside"])
+def test_full_rail_fails_on_one_phase_just_past(monkeypatch, where, term, past):
+    """One phase's F (a 1 that falls short, a 0 that rises) or precharged q a
+    hair past FULL_RAIL, every other phase well inside: the mark fails naming
+    that phase; a hair inside, it passes."""
+    dynamic, dut = _dynamic_cell()
+    vdd = dynamic.CORNERS["tt"].vdd
+    _, phases = dynamic.cycles(dut, dynamic.PHASE)
+    level = {"F high": 1, "F low": 0}.get(term)
+    pool = [i for i, ph in enumerate(phases)
+            if (ph.precharge if term == "q" else dut.output_value(ph.levels) == level)]
+    at = pool[0] if where == "first" else pool[-1]
+    edge = dynamic.FULL_RAIL * vdd * (1.001 if past else 0.999)
+    m = {}
+    for i, ph in enumerate(phases):
+        target = dut.output_value(ph.levels) * vdd
+        off = edge if (i == at and term != "q") else 0.001
+        m[f"f{i}"] = target - off if target else target + off
+        m[f"q{i}"] = vdd - edge if (i == at and term == "q") else vdd - 0.001
+    monkeypatch.setattr(dynamic, "_run_cycles", lambda *a, **k: (phases, m))
+    result = dynamic.full_rail_mark(dynamic.hand_cdl(dut.name), "tt", "/nonexistent")
+    assert result.passed is not past, result.failures
+    if past:
+        assert len(result.failures) == 1 and result.failures[0].startswith(phases[at].label + ":"), result.failures
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+@pytest.mark.parametrize("term", ["droop", "offset above", "offset below", "F rise"])
+@pytest.mark.parametrize("past", [True, False], ids=["just past", "just inside"])
+def test_keeper_hold_fails_on_one_state_just_past(monkeypatch, where, term, past):
+    dynamic, dut = _dynamic_cell()
+    vdd = dynamic.CORNERS["tt"].vdd
+    states = dynamic.hold_states(dut)
+    at = 0 if where == "first" else len(states) - 1
+    limit = {"droop": dynamic.HOLD_DROOP, "offset above": dynamic.HOLD_RESTORE,
+             "offset below": dynamic.HOLD_RESTORE, "F rise": dynamic.FULL_RAIL}[term] * vdd
+    edge = limit * (1.001 if past else 0.999)
+    m = {}
+    for i in range(len(states)):
+        mine = i == at
+        m[f"qmin{i}"] = vdd - (edge if mine and term == "droop" else 0.001)
+        m[f"qhi{i}"] = vdd + (edge if mine and term == "offset above" else 0.0001)
+        m[f"qlo{i}"] = vdd - (edge if mine and term == "offset below" else 0.0001)
+        m[f"qmin{i}"] = min(m[f"qmin{i}"], m[f"qlo{i}"])
+        m[f"qend{i}"], m[f"fmax{i}"] = vdd, edge if mine and term == "F rise" else 0.001
+    monkeypatch.setattr(dynamic.spice, "simulate", lambda *a, **k: m)
+    result = dynamic.keeper_hold_mark(dynamic.hand_cdl(dut.name), "tt", "/nonexistent")
+    assert result.passed is not past, result.failures
+    if past:
+        tag = " ".join(f"{k}={v}" for k, v in states[at].items())
+        assert len(result.failures) == 1 and result.failures[0].startswith(tag + ":"), result.failures
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+@pytest.mark.parametrize("past", [True, False], ids=["just past", "just inside"])
+def test_crowbar_fails_on_one_phase_just_past(monkeypatch, tmp_path, where, past):
+    dynamic, dut = _dynamic_cell()
+    _, phases = dynamic.cycles(dut, dynamic.STATIC_PHASE)
+    at = 0 if where == "first" else len(phases) - 1
+    leak = {i: (1.0 + i) * 1e-9 for i in range(len(phases))}
+    factor = dynamic.CROWBAR_FACTOR * (1.001 if past else 0.999)
+    reference = {f"i{i}": -leak[i] for i in leak}
+    measured = {f"i{i}": -leak[i] * (factor if i == at else 1.0) for i in leak}
+    monkeypatch.setattr(dynamic, "_run_cycles", lambda cell, c, run_dir, name, static=False:
+                        (phases, reference if "leakage" in name else measured))
+    copy = tmp_path / "reference.cdl"
+    copy.write_text(dynamic.hand_cdl(dut.name).read_text())
+    result = dynamic.crowbar_mark(dynamic.hand_cdl(dut.name), "tt", tmp_path, reference=copy)
+    assert result.passed is not past, result.failures
+    if past:
+        assert result.failures[0].startswith(phases[at].label + ":")
+        assert result.failures[-1] == f"worst state: {phases[at].label}"
