@@ -248,3 +248,36 @@ def test_pin_report_gives_the_fewest_tracks_of_a_pin(order):
     assert sorted(counts.values())[0] == 1 and max(counts.values()) > 1
     row = next(line for line in pin_report({"budl_pin_1": mac}, TECH).splitlines() if line.startswith("| budl_pin_1"))
     assert row.split("|")[4].strip() == "1", row
+
+
+def _frame_cell(tmp_path, boxes: dict[str, tuple]) -> list[str]:
+    """A bare 4-site cell with one box per layer (um); its frame-rule violations."""
+    layout = db.Layout()
+    cell = layout.create_cell("budl_layers_1")
+    cell.shapes(layout.layer(*TECH.layer("prBoundary.boundary"))).insert(db.DBox(0, 0, 4 * SITE, HEIGHT))
+    for layer, box in boxes.items():
+        cell.shapes(layout.layer(*TECH.layer(layer))).insert(db.DBox(*box))
+    out = tmp_path / "budl_layers_1.gds"
+    layout.write(str(out))
+    read = checks.read_layout(out)   # kept: its cells live only as long as it does
+    return template.edge_violations(read.cell("budl_layers_1"), TECH)
+
+
+@pytest.mark.parametrize("layer", [l for l in template.edge_clearance(TECH) if l != "Metal1"])
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("nearer", [True, False], ids=["a grid step nearer", "at the limit"])
+def test_frame_rule_names_the_one_layer_too_near(tmp_path, layer, side, nearer):
+    """A box on every layer of the frame rule at its own clearance from one
+    side (clear of the frame's rails and ties), one layer a grid step nearer:
+    that layer alone is named; at the limit, none is."""
+    width, grid = 4 * SITE, TECH.rule("grid")
+    boxes = {}
+    for name, clear in template.edge_clearance(TECH).items():
+        gap = clear - (grid if nearer and name == layer else 0.0)
+        x1, x2 = (gap, gap + 0.16) if side == "left" else (width - gap - 0.16, width - gap)
+        boxes[name] = (round(x1, 3), 1.0, round(x2, 3), 1.5)
+    found = _frame_cell(tmp_path, boxes)
+    if not nearer:
+        assert found == []
+        return
+    assert len(found) == 1 and f": {layer} within" in found[0] and f"of the {side} edge" in found[0], found

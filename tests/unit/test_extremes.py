@@ -417,3 +417,33 @@ def test_crowbar_fails_on_one_phase_just_past(monkeypatch, tmp_path, where, past
     if past:
         assert result.failures[0].startswith(phases[at].label + ":")
         assert result.failures[-1] == f"worst state: {phases[at].label}"
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("past", [True, False], ids=["just past", "just inside"])
+def test_flipflop_check_names_the_one_sample_off_its_rail(monkeypatch, where, level, past):
+    """Eight samples of Q alternating levels (so no glitch span applies), one
+    of those expecting `level` just past (or inside) LOGIC_MARGIN from its
+    rail: the check names that sample alone."""
+    from budl import ffsim
+    v, margin = 1.2, ffsim.LOGIC_MARGIN
+    expected = [{"Q": k % 2} for k in range(8)]
+    pool = [k for k, e in enumerate(expected) if e["Q"] == level]
+    at = pool[0] if where == "first" else pool[-1]
+    off = margin * v * (1.001 if past else 0.999)
+    m = {}
+    for k, e in enumerate(expected):
+        shift = off if k == at else 0.01
+        m[f"s{k}_0"] = e["Q"] * v + (-shift if e["Q"] else shift)
+    monkeypatch.setattr(ffsim, "deck", lambda *a, **k: "")
+    monkeypatch.setattr(ffsim, "simulate", lambda *a, **k: m)
+    ff = type("FF", (), {"inputs": ["D"]})()
+    spec = type("Spec", (), {"outputs": ("Q",), "name": "ff"})()
+    cond = type("Cond", (), {"voltage": v, "mos": "tt"})()
+    run = ffsim.Functional(None, [float(k + 1) for k in range(8)], expected, [{"D": e["Q"]} for e in expected])
+    errors = ffsim.run_functional(ff, spec, cond, SHAPES, run, "/nonexistent")
+    if not past:
+        assert errors == []
+        return
+    assert len(errors) == 1 and errors[0].endswith(f"(step {at}: D={level})") and f"expected {level}" in errors[0]
