@@ -241,6 +241,20 @@ def test_either_row_is_met_by_one_figure():
     assert unmet.unmet([both], _evidence({"routed:area_saving_pct": -1.0, "routed:slow_slack_gain_ns": 0.1}))
 
 
+@pytest.mark.parametrize("area, slack", [(0.001, -0.1), (-1.0, 0.0001), (0.0, 0.0)],
+                         ids=["area alone", "slack alone", "neither"])
+@pytest.mark.parametrize("either", [True, False], ids=["either", "both"])
+def test_each_term_of_a_two_figure_row(area, slack, either):
+    """An either-row is met by whichever figure is just past zero, the other
+    failing; a both-row fails on either one failing; neither: both fail."""
+    terms = [unmet.Threshold("routed:area_saving_pct", "above", 0),
+             unmet.Threshold("routed:slow_slack_gain_ns", "above", 0)]
+    row = _row(figures=terms, either=either)
+    listed = unmet.unmet([row], _evidence({"routed:area_saving_pct": area, "routed:slow_slack_gain_ns": slack}))
+    met = (area > 0 or slack > 0) if either else (area > 0 and slack > 0)
+    assert (listed == []) is met, listed
+
+
 def test_the_table_counts_the_rows():
     text = unmet.table(unmet.unmet([_row(id="N9", needs="x")], _evidence()), 40)
     assert text.splitlines()[0] == "## Unmet: 1 of 40 rows (targets.toml)"
