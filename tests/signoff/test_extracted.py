@@ -347,3 +347,37 @@ def test_committed_liberty_equals_regenerated_for_the_static_qmux(extracted, tmp
     fresh = characterize.write_library(tmp_path / "fresh.lib", "typ", cells)
     ours = {k: v for k, v in liberty.numbers(committed).items() if k[0] == name}
     assert liberty.compare(ours, liberty.numbers(liberty.read(fresh))) == []
+
+
+_JUDGE_LIB = """library (t) { cell (budl_x) { pin (Q) { direction : output;
+  timing () { related_pin : "CLK"; timing_type : falling_edge;
+    cell_rise (t) { index_1 ("0.1, 0.5"); index_2 ("0.001, 0.01"); values ("0.20, 0.30", "0.25, 0.40"); } } }
+  pin (D) { direction : input;
+  timing () { related_pin : "CLK"; timing_type : setup_falling;
+    rise_constraint (t) { index_1 ("0.1, 0.5"); index_2 ("0.1, 0.5"); values ("0.050, 0.060", "0.002, 0.080"); } } }
+} }
+"""
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+@pytest.mark.parametrize("point", [Point("Q", (("timing_type", "falling_edge"),), "cell_rise", 1, 1),
+                                   Point("D", (("timing_type", "setup_falling"),), "rise_constraint", 1, 0)],
+                         ids=["delay 10 %", "setup near zero: tolerance + 10 ps"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["slower", "faster"])
+@pytest.mark.parametrize("past", [True, False], ids=["just past", "just inside"])
+def test_resimulation_judge_names_the_one_point_past(tmp_path, where, point, sign, past):
+    """The judge of the two tests above on a small Liberty: four re-simulated
+    points, three on their committed value, one moved just past (or just
+    inside) its allowance either way, listed first or last."""
+    lib = tmp_path / "t.lib"
+    lib.write_text(_JUDGE_LIB)
+    others = [Point("Q", (("timing_type", "falling_edge"),), "cell_rise", i, j) for i, j in ((0, 0), (0, 1), (1, 0))]
+    committed = liberty.table_values(_committed_table(liberty.read(lib), "budl_x", point))[point.i][point.j]
+    moved = committed + sign * _allowed(point.kind, committed) * (1.001 if past else 0.999)
+    simulated = [(p, liberty.table_values(_committed_table(liberty.read(lib), "budl_x", p))[p.i][p.j]) for p in others]
+    simulated = [(point, moved)] + simulated if where == "first" else simulated + [(point, moved)]
+    errors = resimulation_errors(lib, "budl_x", simulated)
+    if not past:
+        assert errors == []
+        return
+    assert len(errors) == 1 and f"budl_x/{point.pin} {point.kind} [{point.i}][{point.j}]" in errors[0], errors
