@@ -301,6 +301,8 @@ class Router:
         self._net_names: list = []
         self._counts = np.zeros((N_BLOCKS * self._p, 8, 2), np.int32)
         self.allow_metal2 = False
+        # Cost of a turn in a wire (budl.route_kernels.cheapest_path); 0: turns are free.
+        self.bend_cost = 0.0
         self.needs_pin = False
         self.steps: dict = {}      # net -> list of steps
         # Extra cost of steps that stayed contested (negotiated congestion).
@@ -515,7 +517,7 @@ class Router:
             self.CUT_COST[DIFF_CONT], self.PIN_COST, nid, self.needs_pin, self.allow_metal2, grid.diff_net,
             self.legal_table(net), self._history, self._counts, len(self._net_names),
             -1.0 if penalty is None else float(penalty),
-            np.fromiter((self._node_id(s) for s in sources), np.int64), is_target)
+            np.fromiter((self._node_id(s) for s in sources), np.int64), is_target, self.bend_cost)
         if len(found) and found[0] < 0:
             return None
         return [grid.step(s) for s in found.tolist()]

@@ -154,42 +154,57 @@ def clash_count(counts, s, net, n_nets):
 @njit(cache=True)
 def cheapest_path(n_cols, n_rows, xs, ys, layer_cost, cont_cost, via1_cost, diff_cost, pin_cost,
                   net, needs_pin, allow_metal2, diff_net, legal, history, counts, n_nets, penalty,
-                  sources, is_target):
+                  sources, is_target, bend_cost=0.0):
     """Dijkstra from `sources` (in the order given) to any target node.
     penalty < 0 forbids steps that crowd other nets' routes.  Returns the
-    path's steps from the target back to a source, or None-like (-1 first)."""
+    path's steps from the target back to a source, or None-like (-1 first).
+
+    bend_cost > 0 charges each turn of a wire on its layer (a horizontal edge
+    after a vertical one, or the reverse): the search then runs over (node,
+    direction of arrival) states, and among paths of one length prefers the
+    one with fewest turns, so that wires run straight and leave whole rows
+    and columns to other nets instead of stepping diagonally across them.
+    With bend_cost 0 each node is one state, as the search has always run."""
     p_size = n_cols * n_rows
     n_nodes = 4 * p_size + 1
     pin_node = 4 * p_size
-    best = np.full(n_nodes, np.inf)
-    back_node = np.full(n_nodes, -1, np.int64)
-    back_step = np.full(n_nodes, -1, np.int64)
+    # States: node x n_dirs + direction of arrival (0 along a row, 1 along a
+    # column, 2 by a cut or from a source).
+    n_dirs = 3 if bend_cost > 0 else 1
+    n_states = n_nodes * n_dirs
+    best = np.full(n_states, np.inf)
+    back_state = np.full(n_states, -1, np.int64)
+    back_step = np.full(n_states, -1, np.int64)
     heap = [(0.0, np.int64(0), np.int64(0))]
     heap.pop()
     pushed = np.int64(0)
     for s in sources:
-        best[s] = 0.0
-        heap.append((0.0, pushed, np.int64(s)))
+        state = s * n_dirs + (n_dirs - 1)
+        best[state] = 0.0
+        heap.append((0.0, pushed, np.int64(state)))
         pushed += 1
     heapq.heapify(heap)
     neighbours = np.empty(8, np.int64)
     step_of = np.empty(8, np.int64)
     cost_of = np.empty(8, np.float64)
+    dir_of = np.empty(8, np.int64)
     while heap:
-        cost, _, node = heapq.heappop(heap)
-        if cost > best[node]:
+        cost, _, state = heapq.heappop(heap)
+        if cost > best[state]:
             continue
+        node = state // n_dirs
+        arrived = state % n_dirs
         if is_target[node]:
             n = 0
-            walk = node
-            while back_node[walk] != -1:
+            walk = state
+            while back_state[walk] != -1:
                 n += 1
-                walk = back_node[walk]
+                walk = back_state[walk]
             steps = np.empty(n, np.int64)
             n = 0
-            while back_node[node] != -1:
-                steps[n] = back_step[node]
-                node = back_node[node]
+            while back_state[state] != -1:
+                steps[n] = back_step[state]
+                state = back_state[state]
                 n += 1
             return steps
         if node == pin_node:
@@ -199,6 +214,7 @@ def cheapest_path(n_cols, n_rows, xs, ys, layer_cost, cont_cost, via1_cost, diff
         i = cell // n_rows
         j = cell % n_rows
         count = 0
+        dir_of[:] = n_dirs - 1
         if layer == 3:
             neighbours[0] = p_size + cell
             step_of[0] = DIFF_BLOCK * p_size + cell
@@ -224,11 +240,19 @@ def cheapest_path(n_cols, n_rows, xs, ys, layer_cost, cont_cost, via1_cost, diff
                     continue
                 dist = abs(xs[ni] - xs[i]) + abs(ys[nj] - ys[j])
                 neighbours[count] = layer * p_size + ni * n_rows + nj
+                cost_of[count] = dist * layer_cost[layer]
                 if nj == j:
                     step_of[count] = (H_EDGE + layer) * p_size + min(i, ni) * n_rows + j
+                    if n_dirs > 1:
+                        dir_of[count] = 0
+                        if arrived == 1:
+                            cost_of[count] += bend_cost
                 else:
                     step_of[count] = (V_EDGE + layer) * p_size + i * n_rows + min(j, nj)
-                cost_of[count] = dist * layer_cost[layer]
+                    if n_dirs > 1:
+                        dir_of[count] = 1
+                        if arrived == 0:
+                            cost_of[count] += bend_cost
                 count += 1
             if layer == 0:
                 neighbours[count] = p_size + cell
@@ -266,10 +290,10 @@ def cheapest_path(n_cols, n_rows, xs, ys, layer_cost, cont_cost, via1_cost, diff
                     continue
                 extra = penalty * clash
             nc = cost + cost_of[k] + extra
-            nb = neighbours[k]
+            nb = neighbours[k] * n_dirs + dir_of[k]
             if nc < best[nb]:
                 best[nb] = nc
-                back_node[nb] = node
+                back_state[nb] = state
                 back_step[nb] = s
                 heapq.heappush(heap, (nc, pushed, nb))
                 pushed += 1

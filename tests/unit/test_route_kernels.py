@@ -150,21 +150,31 @@ def _neighbours(router, net, node, needs_pin, allow_metal2):
         yield (M1, i, j), router.CUT_COST[VIA1], ("cut", VIA1, i, j)
 
 
-def _python_path(router, net, sources, targets, penalty, needs_pin, allow_metal2):
-    """Dijkstra with the heap ordered by (cost, push count)."""
-    best = {s: 0.0 for s in sources}
+def _direction(step):
+    """How a step arrives: 0 along a row, 1 along a column, 2 through a cut or a pin."""
+    if step[0] != "edge":
+        return 2
+    return 0 if step[2][1] == step[3][1] else 1
+
+
+def _python_path(router, net, sources, targets, penalty, needs_pin, allow_metal2, bend=0.0):
+    """Dijkstra with the heap ordered by (cost, push count), over (node,
+    direction of arrival) when a turn costs `bend`."""
+    arrival = _direction if bend else (lambda step: 2)
+    best = {(s, 2): 0.0 for s in sources}
     back = {}
     counter = itertools.count()
-    heap = [(0.0, next(counter), s) for s in sources]
+    heap = [(0.0, next(counter), (s, 2)) for s in sources]
     heapq.heapify(heap)
     while heap:
-        cost, _, node = heapq.heappop(heap)
-        if cost > best.get(node, math.inf):
+        cost, _, state = heapq.heappop(heap)
+        if cost > best.get(state, math.inf):
             continue
+        node, came = state
         if node in targets:
             steps = []
-            while node in back:
-                node, step = back[node]
+            while state in back:
+                state, step = back[state]
                 steps.append(step)
             return steps
         if node == PIN_NODE:
@@ -178,21 +188,32 @@ def _python_path(router, net, sources, targets, penalty, needs_pin, allow_metal2
                 if penalty is None:
                     continue
                 extra = penalty * len(clash)
-            nc = cost + c + extra
-            if nc < best.get(nb, math.inf):
-                best[nb] = nc
-                back[nb] = (node, step)
-                heapq.heappush(heap, (nc, next(counter), nb))
+            going = arrival(step)
+            turn = bend if {came, going} == {0, 1} else 0.0
+            nc = cost + c + turn + extra
+            if nc < best.get((nb, going), math.inf):
+                best[(nb, going)] = nc
+                back[(nb, going)] = (state, step)
+                heapq.heappush(heap, (nc, next(counter), (nb, going)))
     return None
+
+
+def _turns(steps) -> int:
+    """Turns in a path: consecutive edges on one layer, one along a row and one along a column."""
+    edges = [s for s in steps if s[0] == "edge"]
+    return sum(a[1] == b[1] and {_direction(a), _direction(b)} == {0, 1} for a, b in zip(edges, edges[1:]))
 
 
 @pytest.mark.parametrize("penalty", [None, 25.0])
 @pytest.mark.parametrize("needs_pin", [False, True])
-def test_cheapest_path_equals_a_python_dijkstra(router, setup, penalty, needs_pin):
+@pytest.mark.parametrize("bend", [0.0, 0.3])
+def test_cheapest_path_equals_a_python_dijkstra(router, setup, penalty, needs_pin, bend):
     """With two nets laid (so that some steps clash) and history on a few
     steps, every net's path from its first terminal to the others (or to a
-    pin) is the same, step for step, and in the same order."""
+    pin) is the same, step for step, and in the same order; with turns free
+    and with turns charged (Router.bend_cost)."""
     tech, cell, geo, xs, ys = setup
+    router.bend_cost = bend
     requests = native._requests(geo, cell, xs, ys)
     laid = [q for q in requests if len(q.terminals) > 1][:2]
     router.route(laid)   # leaves their routes laid
@@ -211,12 +232,37 @@ def test_cheapest_path_equals_a_python_dijkstra(router, setup, penalty, needs_pi
             if not targets:
                 continue
             router.needs_pin = needs_pin
-            expected = _python_path(router, req.name, sources, targets, penalty, needs_pin, router.allow_metal2)
+            expected = _python_path(router, req.name, sources, targets, penalty, needs_pin, router.allow_metal2,
+                                    bend)
             assert router._path(req.name, sources, targets, penalty) == expected, (req.name, k)
             compared += 1
             found += expected is not None
     router.needs_pin = False
     assert compared >= 3 and found >= 1
+
+
+def test_charged_turns_straighten_the_paths(router, setup):
+    """Charging turns (Router.bend_cost) takes no path longer and, over every
+    net's path between its terminals, fewer turns than free turns do."""
+    tech, cell, geo, xs, ys = setup
+    turns = {}
+    for bend in (0.0, 0.3):
+        router.bend_cost = bend
+        found = []
+        for req in native._requests(geo, cell, xs, ys):
+            first, rest = req.terminals[0], req.terminals[1:]
+            if rest:
+                path = router._path(req.name, set(first.nodes), set().union(*(set(t.nodes) for t in rest)), None)
+                found.append((_length(router, path), _turns(path)))
+        turns[bend] = found
+    assert all(a[0] == pytest.approx(b[0]) for a, b in zip(turns[0.0], turns[0.3]))
+    assert sum(t for _, t in turns[0.3]) < sum(t for _, t in turns[0.0])
+
+
+def _length(router, steps) -> float:
+    """Length of a path's edges in um."""
+    return sum(abs(router.xs[s[3][0]] - router.xs[s[2][0]]) + abs(router.ys[s[3][1]] - router.ys[s[2][1]])
+               for s in steps if s[0] == "edge")
 
 
 def test_marks_come_and_go_with_the_routes(router, setup):
