@@ -1,7 +1,7 @@
 """budl: the command line.
 
   budl tech [--dump]                       technology from the kit's rule table
-  budl synth NETLIST.cdl --cell NAME -o OUT.gds [--engine native|lclayout]
+  budl synth NETLIST.cdl --cell NAME -o OUT.gds [--engine native|lclayout] [--metal1-sites N]
   budl cells [CELL...] [-j N] [--build DIR] both engines, DRC, LVS, keep the best
                                            (into DIR, default build/)
   budl drc [--build DIR]                   every built cell and the all-with-all abutment array
@@ -52,7 +52,11 @@ def _cmd_synth(args) -> int:
     engine = {"native": native, "lclayout": lclayout_engine}[args.engine]
     out = Path(args.output)
     start = time.monotonic()
-    result = engine.synthesize(cell, tech, out)
+    if args.metal1_sites is not None:
+        (spread_sites, openings), result = native.metal1_search(cell, tech, args.metal1_sites, out)
+        print(f"{cell.name}: record in {cell.path}: *.METAL1 {spread_sites} {' '.join(map(str, openings))}".rstrip())
+    else:
+        result = engine.synthesize(cell, tech, out)
     seconds = time.monotonic() - start
     lef_path = out.with_suffix(".lef")
     tmp = lef_path.with_suffix(".lef.tmp")
@@ -223,6 +227,8 @@ def main(argv: list[str] | None = None) -> None:
     p.add_argument("--cell")
     p.add_argument("-o", "--output", required=True)
     p.add_argument("--engine", default="native", choices=["native", "lclayout"])
+    p.add_argument("--metal1-sites", type=int, help="a flip-flop-sized cell: search for a Metal1-only layout at "
+                   "most this many sites wide (native.metal1_search) and print its *.METAL1 record")
     p.set_defaults(func=_cmd_synth)
     p = sub.add_parser("cells")
     p.add_argument("cells", nargs="*")

@@ -14,6 +14,11 @@ before routing, `*.SPREAD 8` (Cell.spread): the native engine tries that
 first (budl.engines.native.LARGE_SPREAD lists what it tries next).  It is the
 measured result of the engine's own search, kept so that a build does not
 repeat the search.
+
+A flip-flop-sized cell laid out on Metal1 alone records its placement
+instead, `*.METAL1 6 31 35` (Cell.metal1): spread evenly by 6 sites, then
+one site more before column 31 and before column 35 of its placement
+(budl.engines.native.metal1_search finds them).
 """
 from __future__ import annotations
 
@@ -60,6 +65,7 @@ class Cell:
     functions: dict[str, str] = field(default_factory=dict)
     precharge: dict[str, int] = field(default_factory=dict)  # input -> level while precharging
     spread: int | None = None  # sites the native engine spreads a large cell by first
+    metal1: tuple | None = None  # (sites spread evenly, (column opened before, ...)) of a Metal1-only layout
 
     @property
     def inputs(self) -> list[str]:
@@ -140,6 +146,15 @@ def read(path: str | Path, cell: str | None = None, min_w: float = 0.15, min_l: 
             if len(words) != 2 or not words[1].isdigit():
                 raise NetlistError(f"{where}: *.SPREAD takes one whole number of sites, not '{text}'")
             current.spread = int(words[1])
+            continue
+        if upper.startswith("*.METAL1"):
+            if current is None:
+                raise NetlistError(f"{where}: *.METAL1 outside a .SUBCKT")
+            words = text.split()
+            if len(words) < 2 or not all(w.isdigit() for w in words[1:]):
+                raise NetlistError(f"{where}: *.METAL1 takes whole numbers (sites spread, then columns opened "
+                                   f"before), not '{text}'")
+            current.metal1 = (int(words[1]), tuple(int(w) for w in words[2:]))
             continue
         if text.startswith("*"):
             fm = re.match(r"\*\.FUNCTION\s+(\w+)\s*=\s*(.+)", text, re.I)

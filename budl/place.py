@@ -18,7 +18,7 @@ The gate-to-gate spacing of a row follows from the rules:
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from budl import template
 from budl.netlist import Cell, SUPPLIES
@@ -299,7 +299,7 @@ class _State:
 def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
           single_cost: float = 0.8, wire_weight: float = 0.3, keep: int = 12,
           free_tracks: int | None = None, track_cost: float = 1.0, wall_cost: float = 1.0,
-          pad_room: bool = False, split_cost: float | None = None) -> list[Placement]:
+          pad_room: bool = False, split_cost: float | None = None, untangled: bool = False) -> list[Placement]:
     """Return up to `keep` placements, cheapest first.
 
     free_tracks: with Metal1 alone every net that is open across an x needs
@@ -412,6 +412,8 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
         if sig not in seen:
             seen.add(sig)
             unique.append(p)
+    if untangled:
+        return [untangle(p, sp, contact) for p in unique[:keep]]
     return unique[:keep]
 
 
@@ -419,15 +421,129 @@ def _finish(st: _State, sp: Spacing, end_margin, contact: dict) -> Placement:
     columns = [Column(kind.p, kind.n, x) for kind, x in zip(st.columns, st.xs)]
     right = max(x + sp.end(f) + end_margin(f.right) for c, x in zip(columns, st.xs)
                 for f in (c.p, c.n) if f is not None)
-    placement = Placement(columns, right, cost=st.cost)
+    return Placement(columns, right, _contacted(columns, contact), cost=st.cost)
+
+
+def _contacted(columns: list[Column], contact: dict) -> dict:
+    """Placement.contacted of these columns: a diffusion is contacted at a
+    row's ends, at a break, and where it is shared but needs a contact
+    (_needs_contact) or its two fingers differ in width."""
+    contacted = {}
     for kind in ("p", "n"):
         row = [(i, getattr(c, kind)) for i, c in enumerate(columns) if getattr(c, kind) is not None]
         for (i, a), (j, b) in zip(row, row[1:]):
             shared = a.right == b.left
-            contacted = (not shared) or contact[a.right] or a.w != b.w
-            placement.contacted[(kind, i, "right")] = contacted
-            placement.contacted[(kind, j, "left")] = contacted
+            contacted[(kind, i, "right")] = contacted[(kind, j, "left")] = \
+                (not shared) or contact[a.right] or a.w != b.w
         if row:
-            placement.contacted[(kind, row[0][0], "left")] = True
-            placement.contacted[(kind, row[-1][0], "right")] = True
-    return placement
+            contacted[(kind, row[0][0], "left")] = True
+            contacted[(kind, row[-1][0], "right")] = True
+    return contacted
+
+
+def crossings(columns: list[Column]) -> int:
+    """Pairs of signal nets whose source/drain joins from the pMOS row to
+    the nMOS row cross each other: net a left of net b in one row and right
+    of it in the other, over overlapping spans.  On Metal1 alone such a pair
+    must cross somewhere else, round a contact, or through the poly."""
+    def ends(kind):
+        at: dict = {}
+        for c in columns:
+            f = getattr(c, kind)
+            if f is not None:
+                for net, x in ((f.left, c.x - f.l), (f.right, c.x + f.l)):
+                    if net not in SUPPLIES:
+                        at.setdefault(net, []).append(x)
+        return at
+    p_at, n_at = ends("p"), ends("n")
+    # A net's joins: each of its diffusions in one row to its nearest one in the other.
+    joins = []
+    for net in sorted(p_at.keys() & n_at.keys()):
+        pairs = {(xp, min(n_at[net], key=lambda xn: abs(xn - xp))) for xp in p_at[net]}
+        pairs |= {(min(p_at[net], key=lambda xp: abs(xp - xn)), xn) for xn in n_at[net]}
+        joins += [(net, pair) for pair in sorted(pairs)]
+    crossed = set()
+    for k, (a, (pa, na)) in enumerate(joins):
+        for b, (pb, nb) in joins[k + 1:]:
+            overlap = min(max(pa, na), max(pb, nb)) > max(min(pa, na), min(pb, nb))
+            if a != b and overlap and (pa - pb) * (na - nb) < 0:
+                crossed.add((a, b))
+    return len(crossed)
+
+
+def untangle(placement: Placement, sp: Spacing, contact: dict, moves: int = 8) -> Placement:
+    """The placement with fewer crossings (see crossings), where moves in
+    one row find them (see _moves): every column keeps its gates and its
+    place, each pair of neighbours in the row stays as far apart as
+    Spacing.between asks (sharing a diffusion or not), and the row's ends
+    keep their nets.  At most `moves` moves, each the first found of those
+    that remove most crossings."""
+    columns = list(placement.columns)
+    best = crossings(columns)
+    for _ in range(moves):
+        found = None
+        for kind in ("n", "p"):
+            row = [i for i, c in enumerate(columns) if getattr(c, kind) is not None]
+            for fingers in _moves([getattr(columns[i], kind) for i in row]):
+                trial = _moved(columns, kind, {row[k]: f for k, f in fingers.items()})
+                if trial is None or not _keeps_row(columns, trial, kind, row, sp, contact):
+                    continue
+                count = crossings(trial)
+                if count < (found[0] if found else best):
+                    found = (count, trial)
+        if found is None:
+            break
+        best, columns = found
+    if columns == placement.columns:
+        return placement
+    return replace(placement, columns=columns, contacted=_contacted(columns, contact))
+
+
+def _moves(row: list[Finger]):
+    """Changes to a row, each as {position: finger}: two fingers with the
+    same gate (and length) trade places, in either orientation, or one turns
+    round; and a run of fingers whose gates read the same both ways is
+    mirrored (reversed, each turned round)."""
+    for a, fa in enumerate(row):
+        for b in range(a, len(row)):
+            fb = row[b]
+            if fa.gate != fb.gate or fa.l != fb.l:
+                continue
+            for ga in (fb, fb.flipped()):
+                for gb in (fa, fa.flipped()):
+                    yield {a: ga, b: gb} if a != b else {a: ga}
+            run = row[a:b + 1]
+            if b - a >= 2 and [f.gate for f in run] == [f.gate for f in reversed(run)]:
+                yield {a + k: f.flipped() for k, f in enumerate(reversed(run))}
+
+
+def _moved(columns: list[Column], kind: str, fingers: dict) -> list[Column] | None:
+    """The columns with fingers[i] in row `kind` of column i; None when a
+    column of split gates would then share no diffusion (split_cost)."""
+    out = list(columns)
+    for i, f in fingers.items():
+        c = columns[i]
+        out[i] = Column(f, c.n, c.x) if kind == "p" else Column(c.p, f, c.x)
+        if split_gates(out[i]) and not _shares_diffusion(out[i].p, out[i].n):
+            return None
+    return out
+
+
+def _keeps_row(columns: list[Column], trial: list[Column], kind: str, row: list[int], sp: Spacing,
+               contact: dict) -> bool:
+    """Row `kind` of `trial` fits where its columns stand (each pair of
+    neighbours, sharing a diffusion or not, no nearer than Spacing.between
+    asks) and ends in the same nets, no further out."""
+    old = [getattr(columns[i], kind) for i in row]
+    new = [getattr(trial[i], kind) for i in row]
+    if old == new or old[0].left != new[0].left or old[-1].right != new[-1].right:
+        return False
+    if sp.end(new[0]) > sp.end(old[0]) + 1e-9 or sp.end(new[-1]) > sp.end(old[-1]) + 1e-9:
+        return False
+    after = _contacted(trial, contact)
+    for k, i in enumerate(row[:-1]):
+        shared = new[k].right == new[k + 1].left
+        gap = sp.between(new[k], new[k + 1], shared, after[(kind, i, "right")])
+        if gap > trial[row[k + 1]].x - trial[i].x + 1e-9:
+            return False
+    return True

@@ -257,7 +257,9 @@ class PoolRouter:
         a pool, which starts with the trunk-and-branch routes; every
         SELECT_EVERY sweeps CP-SAT remakes the choice over the whole pool,
         which finds combinations that rerouting one net at a time does not.
-        RoutingError when SWEEPS sweeps end with clashes left."""
+        RoutingError when SWEEPS sweeps end with clashes left; its hotspots
+        are the places of the clashes of the plan that had fewest clashing
+        pairs (the first such), where more room would help most."""
         r = self.r
         pool: dict = {}
         r.clear_routes()
@@ -271,7 +273,7 @@ class PoolRouter:
                 raise RoutingError(f"net {req.name}: no legal route", [])
         current = {net: min(routes, key=routes.get) for net, routes in pool.items()}
         self._lay(current)
-        hotspots = []
+        fewest = None     # (clashing pairs, their places) of the best plan so far
         for sweep in range(SWEEPS):
             if sweep % SELECT_EVERY == SELECT_EVERY - 1:
                 current = self._select(pool, current)
@@ -306,11 +308,13 @@ class PoolRouter:
             self.sweeps = sweep + 1
             if not clashes:
                 return r._result()
+            pairs = len({(a, b) for a, b, _ in clashes})
+            if fewest is None or pairs < fewest[0]:
+                fewest = (pairs, [r._step_x(step) for _, _, step in clashes])
             for a, b, step in clashes:
-                hotspots.append(r._step_x(step))
                 for st in [step] + [o for o, _ in r._crowded(step)]:
                     r.add_history(st, HISTORY_COST)
-        raise RoutingError("no plan without clashes", hotspots)
+        raise RoutingError("no plan without clashes", fewest[1])
 
     def _lay(self, routes: dict) -> None:
         """Make `routes` the router's current routes (and marks)."""

@@ -61,6 +61,21 @@ LARGE_CELL = 24
 LARGE_PLACEMENT = dict(free_tracks=3, pad_room=True, split_cost=0.4, single_cost=2.0)
 LARGE_SPREAD = (8, 12, 16, 20)
 LARGE_COLUMN_GAP = 0.3
+# A flip-flop laid out on Metal1 alone (*.METAL1): its pMOS/nMOS joins
+# untangled (budl.place.crossings) and every net open across a drain wall
+# dear (wall_cost 5, not 1), since no Metal2 passes over a wall.  Measured
+# on budl_edfrbn_1 at 38 sites (even spread, turns charged as below): 5
+# clashing pairs at the best choice over the pool instead of 8.  The search
+# (metal1_search) moves one site of the spread at a time to where the router
+# clashed, at most METAL1_ATTEMPTS routings.
+METAL1_PLACEMENT = dict(LARGE_PLACEMENT, untangled=True, wall_cost=5.0)
+METAL1_ATTEMPTS = 8
+# Each turn of a Metal1-only wire costs as much as 0.3 um of Metal1
+# (route_kernels.cheapest_path), so that wires run straight and leave whole
+# rows to other nets.  Measured on budl_sdfrbn_1 at 38 sites (*.METAL1 6
+# with four openings): 2, then 1 clashing pairs at the first two choices over
+# the pool instead of 5 and 5.
+METAL1_BEND_COST = 0.3
 
 
 @dataclass
@@ -362,15 +377,29 @@ def widen(placement: Placement, hotspots: list, gap: float, side_gap: float) -> 
     that place is an end column, `side_gap` um more between it and the
     cell's side, so that a pin's contact there keeps the pin's clearance
     (template.pin_side_clearance)."""
+    k = crowded_opening(placement, hotspots)
+    return opened(placement, k, side_gap if k in (0, len(placement.columns)) else gap)
+
+
+def crowded_opening(placement: Placement, hotspots: list) -> int:
+    """Where the most hotspots (x, um) are: the index of the column an
+    opening there goes before (0: the left side; the number of columns:
+    the right side)."""
     xs = [c.x for c in placement.columns]
     if not hotspots:
         raise RoutingError("nowhere to widen")
     # Where to open: the sides first (x beyond the end columns), then between columns.
     bounds = [xs[0] - 1e-3, xs[-1] + 1e-3] + [(a + b) / 2 for a, b in zip(xs, xs[1:])]
     votes = Counter(min(range(len(bounds)), key=lambda k: abs(bounds[k] - x)) for x in hotspots)
-    at = bounds[votes.most_common(1)[0][0]]
-    step = side_gap if at < xs[0] or at > xs[-1] else gap
-    columns = [Column(c.p, c.n, round(c.x + step, 4) if c.x > at else c.x) for c in placement.columns]
+    at = votes.most_common(1)[0][0]
+    return {0: 0, 1: len(xs)}.get(at, at - 1)
+
+
+def opened(placement: Placement, before: int, step: float) -> Placement:
+    """The placement with `step` um more width before column `before` (its
+    columns from there on move right; past the last column: at the right side)."""
+    columns = [Column(c.p, c.n, round(c.x + step, 4)) if k >= before else c
+               for k, c in enumerate(placement.columns)]
     return replace(placement, columns=columns, width=placement.width + step)
 
 
@@ -541,43 +570,109 @@ def spread(placement: Placement, gap: float) -> Placement:
 
 
 def _synthesize_large(cell: Cell, tech: Tech, out_gds: Path, log=print) -> LayoutResult:
-    """A flip-flop-sized cell: placed for track demand (budl.place), spread
-    by the cell's *.SPREAD sites, then by LARGE_SPREAD sites in turn, routed by budl.pool_route on a grid with
-    a column at least every LARGE_COLUMN_GAP um.  Metal2 is allowed from the
-    start: no flip-flop has routed on Metal1 alone (reports/flipflop_layout.md)."""
+    """A flip-flop-sized cell: on Metal1 alone where its CDL records how
+    (*.METAL1, see metal1_search); otherwise placed for track demand
+    (budl.place), spread by the cell's *.SPREAD sites, then by LARGE_SPREAD
+    sites in turn, and routed by budl.pool_route on a grid with a column at
+    least every LARGE_COLUMN_GAP um, with Metal2 allowed from the start."""
+    if cell.metal1 is not None:
+        spread_sites, openings = cell.metal1
+        base = _large_placement(cell, tech, METAL1_PLACEMENT)
+        result, problem = _route_large(cell, tech, _opened(base, spread_sites, openings, tech), False, out_gds, log)
+        if problem:
+            raise EngineError(cell.name, NAME, f"*.METAL1 {spread_sites} {' '.join(map(str, openings))}: {problem}")
+        return result
     f = template.frame(tech)
-    band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
-    placements = place(cell, tech, band, **LARGE_PLACEMENT)
-    if not placements:
-        raise EngineError(cell.name, NAME, "no placement found")
-    base = placements[0]
+    base = _large_placement(cell, tech, LARGE_PLACEMENT)
     tried = []
     spreads = ([cell.spread] if cell.spread is not None else []) + [s for s in LARGE_SPREAD if s != cell.spread]
     for extra in spreads:
-        placement = spread(base, extra * f.site)
-        sites = int(-(-round(placement.width, 3) // f.site))
-        geo = Geometry(placement, tech, round(sites * f.site, 3), supply_contacts=1)
-        xs, ys = _grid(geo, tech, LARGE_COLUMN_GAP)
-        router = _router(geo, tech, xs, ys, cell)
-        router.allow_metal2 = True
-        log(f"  {cell.name}: {sites} sites, routing {len(geo.p.columns)} columns")
-        pool_router = PoolRouter(router, _requests(geo, cell, xs, ys))
-        try:
-            routed = pool_router.solve(log=log)
-        except RoutingError as e:
-            tried.append(f"{sites} sites: {e}")
-            continue
-        layout, problems = _drawn(geo, routed, cell, tech)
-        if problems:
-            tried.append(f"{sites} sites: drawn with {', '.join(problems)}")
-            continue
-        _write(layout, out_gds)
-        log(f"  {cell.name}: routed at {sites} sites (spread {extra}) after {pool_router.sweeps} of "
-            f"at most {SWEEPS} sweeps")
-        if routed.metal2_nets:
-            log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
-        return LayoutResult(cell.name, NAME, Path(out_gds), sites)
+        result, problem = _route_large(cell, tech, spread(base, extra * f.site), True, out_gds, log)
+        if result:
+            return result
+        tried.append(problem)
     raise EngineError(cell.name, NAME, "; ".join(tried))
+
+
+def _large_placement(cell: Cell, tech: Tech, options: dict) -> Placement:
+    f = template.frame(tech)
+    band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
+    placements = place(cell, tech, band, **options)
+    if not placements:
+        raise EngineError(cell.name, NAME, "no placement found")
+    return placements[0]
+
+
+def _opened(base: Placement, spread_sites: int, openings, tech: Tech) -> Placement:
+    """`base` spread evenly by spread_sites, then one site more before each
+    column in `openings` (counted in `base`)."""
+    site = template.frame(tech).site
+    placement = spread(base, spread_sites * site)
+    for before in openings:
+        placement = opened(placement, before, site)
+    return placement
+
+
+def _route_large(cell: Cell, tech: Tech, placement: Placement, allow_m2: bool, out_gds: Path, log,
+                 hotspots: list | None = None) -> tuple:
+    """(LayoutResult, "") when budl.pool_route routes the placement and the
+    drawing passes self_check (the GDS is then written); (None, what went
+    wrong) otherwise, with the router's hotspots added to `hotspots`."""
+    f = template.frame(tech)
+    sites = int(-(-round(placement.width, 3) // f.site))
+    geo = Geometry(placement, tech, round(sites * f.site, 3), supply_contacts=1)
+    xs, ys = _grid(geo, tech, LARGE_COLUMN_GAP)
+    router = _router(geo, tech, xs, ys, cell)
+    router.allow_metal2 = allow_m2
+    if not allow_m2:
+        router.bend_cost = METAL1_BEND_COST
+    log(f"  {cell.name}: {sites} sites, routing {len(geo.p.columns)} columns"
+        f"{'' if allow_m2 else ' on Metal1 alone'}")
+    pool_router = PoolRouter(router, _requests(geo, cell, xs, ys))
+    try:
+        routed = pool_router.solve(log=log)
+    except RoutingError as e:
+        if hotspots is not None:
+            hotspots += e.hotspots
+        return None, f"{sites} sites: {e}"
+    layout, problems = _drawn(geo, routed, cell, tech)
+    if problems:
+        return None, f"{sites} sites: drawn with {', '.join(problems)}"
+    _write(layout, out_gds)
+    log(f"  {cell.name}: routed at {sites} sites after {pool_router.sweeps} of at most {SWEEPS} sweeps")
+    if routed.metal2_nets:
+        log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
+    return LayoutResult(cell.name, NAME, Path(out_gds), sites), ""
+
+
+def metal1_search(cell: Cell, tech: Tech, sites: int, out_gds: Path, log=print) -> tuple:
+    """The *.METAL1 record (sites spread, columns opened before) of a
+    Metal1-only layout of a flip-flop-sized cell at most `sites` wide, and
+    the LayoutResult of that layout, written to out_gds.  The placement
+    (METAL1_PLACEMENT) is spread evenly as far as `sites` allows and routed
+    on Metal1 alone; where that fails, one site of the even spread moves to
+    where the router's clashes were (crowded_opening) and the cell is routed
+    again, at most METAL1_ATTEMPTS routings in all.  EngineError when none
+    routes."""
+    f = template.frame(tech)
+    base = _large_placement(cell, tech, METAL1_PLACEMENT)
+    openings: list = []
+    tried = []
+    for _ in range(METAL1_ATTEMPTS):
+        spread_sites = math.floor(sites - base.width / f.site + 1e-9) - len(openings)
+        if spread_sites < 0:
+            break
+        hotspots: list = []
+        placement = _opened(base, spread_sites, openings, tech)
+        result, problem = _route_large(cell, tech, placement, False, out_gds, log, hotspots)
+        if result:
+            return (spread_sites, tuple(openings)), result
+        tried.append(f"*.METAL1 {spread_sites} {' '.join(map(str, openings))}: {problem}")
+        log(f"  {cell.name}: {tried[-1]}")
+        if not hotspots:
+            break
+        openings.append(crowded_opening(placement, hotspots))
+    raise EngineError(cell.name, NAME, "no Metal1-only layout: " + "; ".join(tried))
 
 
 def _write(layout: db.Layout, out_gds: Path) -> None:

@@ -179,3 +179,33 @@ def test_widen_opens_a_side_by_the_pin_shift(tech):
     assert [c.x for c in left.columns] == [round(x + shift, 4) for x in xs]
     right = native.widen(best, [xs[-1], xs[-1]], f.site, shift)
     assert [c.x for c in right.columns] == xs and right.width == pytest.approx(best.width + shift)
+
+
+def _finger(kind, left, right, device):
+    return place.Finger(device, kind, "g", left, right, 0.42, 0.13)
+
+
+def test_crossings_counts_joins_that_cross_between_the_rows():
+    """Two inverters on one gate: Q's pMOS drain right of s2's but its nMOS drain left of it is
+    one crossing; with the nMOS drains the other way round, none."""
+    crossed = [place.Column(_finger("p", "s2", "VDD", "P0"), _finger("n", "Q", "VSS", "N0"), 0.5),
+               place.Column(_finger("p", "VDD", "Q", "P1"), _finger("n", "VSS", "s2", "N1"), 1.0)]
+    assert place.crossings(crossed) == 1
+    straight = [place.Column(_finger("p", "s2", "VDD", "P0"), _finger("n", "s2", "VSS", "N0"), 0.5),
+                place.Column(_finger("p", "VDD", "Q", "P1"), _finger("n", "VSS", "Q", "N1"), 1.0)]
+    assert place.crossings(straight) == 0
+
+
+def test_untangle_uncrosses_a_flipflop_and_keeps_its_columns(tech):
+    """budl_edfrbn_1's output stage pairs the pMOS of s2 = !s1 with the nMOS of Q = !s1: their
+    joins cross.  Untangled, none do, and every column keeps its place and its gates."""
+    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_edfrbn_1" / "budl_edfrbn_1.cdl")
+    f = template.frame(tech)
+    band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
+    tangled = place.place(cell, tech, band, **dict(native.METAL1_PLACEMENT, untangled=False), keep=1)[0]
+    untangled = place.place(cell, tech, band, **native.METAL1_PLACEMENT, keep=1)[0]
+    assert place.crossings(tangled.columns) == 1
+    assert place.crossings(untangled.columns) == 0
+    assert untangled.width == tangled.width
+    assert [(c.x, c.p and c.p.gate, c.n and c.n.gate) for c in untangled.columns] == \
+        [(c.x, c.p and c.p.gate, c.n and c.n.gate) for c in tangled.columns]

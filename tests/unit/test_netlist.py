@@ -26,6 +26,7 @@ def test_every_library_cell_reads(cdl):
     ("bad_resistor.cdl", 3, "only M device cards are allowed"),
     ("bad_no_ends.cdl", 1, "has no .ENDS"),
     ("bad_spread.cdl", 3, "*.SPREAD takes one whole number of sites"),
+    ("bad_metal1.cdl", 3, "*.METAL1 takes whole numbers"),
 ])
 def test_bad_netlist_names_file_and_line(case, line, words):
     with pytest.raises(netlist.NetlistError) as err:
@@ -44,3 +45,8 @@ def test_spread_hint_is_read():
     cell = netlist.read(CELLS / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
     assert cell.spread == 8
     assert netlist.read(CASES / "good_inv.cdl").spread is None
+
+
+def test_metal1_record_is_read():
+    assert netlist.read(CASES / "good_metal1.cdl").metal1 == (6, (31, 0, 31))
+    assert netlist.read(CASES / "good_inv.cdl").metal1 is None

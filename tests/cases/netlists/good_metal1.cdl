@@ -1,0 +1,7 @@
+* An inverter with a *.METAL1 record (sites spread, then columns opened before).
+.SUBCKT t_inv Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+*.METAL1 6 31 0 31
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS

@@ -68,7 +68,7 @@ and characterised at typ and slow with setup, hold, recovery, removal and pulse-
 
 | path | what |
 |---|---|
-| `cells/<cell>/<cell>.cdl` | the hand-written netlist: the LVS reference and the source of everything else (`*.PININFO`, `*.FUNCTION`, `*.PRECHARGE`, `*.FF` lines; `*.SPREAD`, the sites a flip-flop's layout is spread by first, as measured) |
+| `cells/<cell>/<cell>.cdl` | the hand-written netlist: the LVS reference and the source of everything else (`*.PININFO`, `*.FUNCTION`, `*.PRECHARGE`, `*.FF` lines; `*.SPREAD`, the sites a flip-flop's layout is spread by first, as measured; `*.METAL1`, a flip-flop's Metal1-only placement as `budl synth --metal1-sites` found it) |
 | `cells/<cell>/<cell>.lef`, `lef/budl.lef` | LEF written from the layout |
 | `lib/budl_typ_1p20V_25C.lib`, `lib/budl_slow_1p08V_125C.lib` | Liberty from the extracted layouts |
 | `lib/budl_ff_map.v` | Yosys techmap of falling-edge flip-flops onto Budl's |
@@ -131,6 +131,13 @@ The package `budl/` has one job per module:
   net with no two nets too close.  Rip-up routing alone never finished a flip-flop on Metal1
   (`reports/flipflop_layout.md`); this path uses Metal2 from the start, for 6 to 12 nets of a
   flip-flop, declared as OBS in its LEF.  lclayout refuses cells of 24 devices or more at once.
+  A flip-flop whose CDL has a `*.METAL1` record is instead routed on Metal1 alone, on a placement
+  with its pMOS/nMOS joins untangled and nets across a drain wall dear, spread and opened as
+  recorded; `budl synth CDL -o OUT.gds --metal1-sites N` searches for such a record (openings
+  moved one site at a time to where the router clashed, `native.metal1_search`).  No flip-flop
+  has one yet: at 38 sites budl_sdfrbn_1 stops at 1-2 clashing pairs (c1/cn at a transmission
+  gate pair whose shared drain walls the channel, Q/s2 at the output inverters), budl_edfrbn_1
+  at 5-6; at 50 sites budl_edfrbn_1 still at 3, so width is not what is missing.
 - **No clock decides a layout**: every search is bounded by a count, so a cell comes out the
   same on a fast machine and on a loaded one, with any number of processes: the native engine
   stops after `MAX_PLACEMENT_TRIES` placement tries (28; the library needs at most 14), the
