@@ -661,6 +661,7 @@ def metal1_search(cell: Cell, tech: Tech, sites: int, out_gds: Path, log=print) 
     for _ in range(METAL1_ATTEMPTS):
         spread_sites = math.floor(sites - base.width / f.site + 1e-9) - len(openings)
         if spread_sites < 0:
+            tried.append(f"no site left to open ({base.width / f.site:.1f} sites before spreading)")
             break
         hotspots: list = []
         placement = _opened(base, spread_sites, openings, tech)

@@ -209,3 +209,13 @@ def test_untangle_uncrosses_a_flipflop_and_keeps_its_columns(tech):
     assert untangled.width == tangled.width
     assert [(c.x, c.p and c.p.gate, c.n and c.n.gate) for c in untangled.columns] == \
         [(c.x, c.p and c.p.gate, c.n and c.n.gate) for c in tangled.columns]
+
+
+def test_metal1_search_refuses_a_width_below_the_placement(tech, tmp_path):
+    """budl_sdfrbn_1's placement is 27.7 sites wide: a search within 27 sites routes nothing,
+    says why, and writes no layout."""
+    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
+    out = tmp_path / "ff.gds"
+    with pytest.raises(native.EngineError, match=r"no site left to open \(27\.7 sites before spreading\)"):
+        native.metal1_search(cell, tech, 27, out, log=lambda _: None)
+    assert not out.exists()
