@@ -140,7 +140,7 @@ The package `budl/` has one job per module:
   with its pMOS/nMOS joins untangled and nets across a drain wall dear, spread and opened as
   recorded; `budl synth CDL -o OUT.gds --metal1-sites N` searches for such a record (openings
   moved one site at a time to where the router clashed, `native.metal1_search`).  No flip-flop
-  has one yet: at 38 sites budl_sdfrbn_1 stops at 1-2 clashing pairs (c1/cn at a transmission
+  has one yet: by that search (`--metal1-sites` at the cell's ff-sites limit) budl_sdfrbn_1 stops at 1-2 clashing pairs at 38 sites (c1/cn at a transmission
   gate pair whose shared drain walls the channel, Q/s2 at the output inverters), budl_edfrbn_1
   at 5-6; at 50 sites budl_edfrbn_1 still at 3, so width is not what is missing.
 - **No clock decides a layout**: every search is bounded by a count, so a cell comes out the
