@@ -1,6 +1,6 @@
 // SARA: the 16-bit shift-and-rotate array of Rafati et al. (D3L barrel
 // shifter, Fig. 4) with its static control logic and registers on the inputs
-// and outputs.  One source, four versions chosen by a define:
+// and outputs.  One source, five versions chosen by a define:
 //
 //   (none)          static: qmux as an AO22 function in module sara_qmux
 //                   (SARA_STATIC_CELL: instantiate budl_qmux_1 instead)
@@ -10,6 +10,14 @@
 //                   budl_d3lqmuxin_1, precharged by In1 = In2 = 0 (the wave of
 //                   zeros from the right stage), so their Ci need no interface
 //   SARA_DOMINO     budl_dominoqmux_1 in every stage, clocked by dyn_clk
+//   SARA_EXERCISER  the library exerciser: the x2 and x4 cells that the other
+//                   versions leave out, one cell kind per stage, in the order
+//                   their precharge needs: right stage budl_dominoqmux_2
+//                   (clocked by dyn_clk, so F = 0 in precharge); left 1
+//                   budl_d3lqmuxin_2 (precharged by that wave of zeros on
+//                   In1 and In2); left 2 budl_d3lqmux_2, its Ci pair through
+//                   a budl_d3lif_1; left 4 budl_qmux_2 and left 8 budl_qmux_4
+//                   (static, after every dynamic stage)
 //
 // Wiring and control decode: budl/shifter_model.py (the reference model).
 // Registers: module sara_dff, from a separate file (block/sara_regs_kit.v
@@ -30,6 +38,8 @@
 `elsif SARA_D3LIN
   `define SARA_DYNAMIC
 `elsif SARA_DOMINO
+  `define SARA_DYNAMIC
+`elsif SARA_EXERCISER
   `define SARA_DYNAMIC
 `endif
 `ifdef SARA_STATIC_CELL
@@ -115,7 +125,10 @@ module sara_array (dyn_clk, data, right_ci1, right_ci2, left_ci1, left_ci2, resu
   genvar q, k, j;
   generate
     for (q = 0; q < 16; q = q + 1) begin : right_stage
-`ifdef SARA_DOMINO
+`ifdef SARA_EXERCISER
+      budl_dominoqmux_2 m (.F(word[q]), .Ci1(right_ci1[q]), .In1(data[q]),
+                           .Ci2(right_ci2[q]), .In2(data[(q + 1) % 16]), .CLK(dyn_clk));
+`elsif SARA_DOMINO
       budl_dominoqmux_1 m (.F(word[q]), .Ci1(right_ci1[q]), .In1(data[q]),
                            .Ci2(right_ci2[q]), .In2(data[(q + 1) % 16]), .CLK(dyn_clk));
 `elsif SARA_DYNAMIC
@@ -131,12 +144,39 @@ module sara_array (dyn_clk, data, right_ci1, right_ci2, left_ci1, left_ci2, resu
 `ifdef SARA_D3L
       wire ci1, ci2;
       budl_d3lif_1 g (.Ci1o(ci1), .Ci2o(ci2), .Ci1(left_ci1[k]), .Ci2(left_ci2[k]), .CLK(dyn_clk));
+`elsif SARA_EXERCISER
+      wire ci1, ci2;
+      case (k)
+        1: begin : gated  // the D3L stage: its Ci pair held low in precharge
+          budl_d3lif_1 g (.Ci1o(ci1), .Ci2o(ci2), .Ci1(left_ci1[k]), .Ci2(left_ci2[k]), .CLK(dyn_clk));
+        end
+        default: begin : direct
+          assign ci1 = left_ci1[k];
+          assign ci2 = left_ci2[k];
+        end
+      endcase
 `else
       wire ci1 = left_ci1[k];
       wire ci2 = left_ci2[k];
 `endif
       for (j = 0; j < 16; j = j + 1) begin : bits
-`ifdef SARA_DOMINO
+`ifdef SARA_EXERCISER
+        wire in1 = word[16 * k + j], in2 = word[16 * k + (j + 16 - (1 << k)) % 16];
+        case (k)
+          0: begin : d3lin
+            budl_d3lqmuxin_2 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+          end
+          1: begin : d3l
+            budl_d3lqmux_2 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+          end
+          2: begin : static_x2
+            budl_qmux_2 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+          end
+          default: begin : static_x4
+            budl_qmux_4 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+          end
+        endcase
+`elsif SARA_DOMINO
         budl_dominoqmux_1 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(word[16 * k + j]),
                              .Ci2(ci2), .In2(word[16 * k + (j + 16 - (1 << k)) % 16]), .CLK(dyn_clk));
 `elsif SARA_D3L

@@ -38,6 +38,8 @@ module sara_tb;
   `define SARA_DYNAMIC
 `elsif SARA_DOMINO
   `define SARA_DYNAMIC
+`elsif SARA_EXERCISER
+  `define SARA_DYNAMIC
 `endif
 `ifdef SARA_FALLING_EDGE
   `define SARA_CAPTURE negedge

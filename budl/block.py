@@ -69,7 +69,7 @@ def static_mappings(libs: synth.Libraries, registers: synth.Registers) -> tuple[
 def dynamic_mappings(libs: synth.Libraries, registers: synth.Registers) -> dict[str, str]:
     """The dynamic versions after Yosys (Budl cells as instantiated; control logic mapped)."""
     out = {}
-    for style in ("d3l", "d3lin", "domino"):
+    for style in [s for s in synth.STYLES if s != "static"]:
         regs = registers.of(style)
         m = synth.synthesize(style, libs, True, False, registers=regs)
         sim = synth.simulate([m.netlist], synth.BUILD / "sim" / m.name, synth.STYLES[style], registers=regs)
@@ -202,7 +202,10 @@ def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs
              "(budl/shifter_model.py, block/sara.v), 80 qmux, static control logic, 38 registers "
              f"(module sara_dff: the D3L version's from {_relative(registers.d3l)} (`--d3l-registers`), the "
              f"static version with Budl's cells from {_relative(registers.static)} (`--registers`), the others "
-             f"from {_relative(synth.REGISTERS)}). Constraints block/sara.sdc: {synth.clock_period_ns():.1f} ns clock, "
+             f"from {_relative(synth.REGISTERS)}). The library exerciser (version exerciser) is the same array of "
+             "the cells the other versions leave out, one kind per stage in the order their precharge needs: "
+             + ", ".join(orfs.cells_of("exerciser", "budl"))
+             + f". Constraints block/sara.sdc: {synth.clock_period_ns():.1f} ns clock, "
              "20 % input/output delay, 10 fF load, sg13g2_buf_1 driving; kit Liberty "
              + ", ".join(synth.CORNERS) + "; Budl Liberty: "
              + (", ".join(_relative(p) for p in libs.budl.values()) or "none") + ".",

@@ -64,7 +64,9 @@ def cells_of(style: str, libset: str, registers: Path = synth.REGISTERS) -> list
             ("static", "budl"): ["budl_qmux_1"],
             ("d3l", "budl"): ["budl_d3lqmux_1", "budl_d3lif_1"],
             ("d3lin", "budl"): ["budl_d3lqmux_1", "budl_d3lqmuxin_1", "budl_d3lif_1"],
-            ("domino", "budl"): ["budl_dominoqmux_1"]}[(style, libset)]
+            ("domino", "budl"): ["budl_dominoqmux_1"],
+            ("exerciser", "budl"): ["budl_dominoqmux_2", "budl_d3lqmuxin_2", "budl_d3lqmux_2", "budl_d3lif_1",
+                                    "budl_qmux_2", "budl_qmux_4"]}[(style, libset)]
 
 
 @dataclass

@@ -31,11 +31,12 @@ SDC = BLOCK / "sara.sdc"
 TESTBENCH = BLOCK / "sara_tb.v"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 BUDL_CELLS = ("budl_qmux_1", "budl_qmux_2", "budl_qmux_4", "budl_d3lqmux_1", "budl_d3lqmux_2",
-              "budl_d3lqmuxin_1", "budl_dominoqmux_1", "budl_d3lif_1")
+              "budl_d3lqmuxin_1", "budl_d3lqmuxin_2", "budl_dominoqmux_1", "budl_dominoqmux_2", "budl_d3lif_1")
 # Liberty gives the dynamic cells only their Boolean function: mapping static
 # logic onto them would leave nodes that nothing precharges.
 DYNAMIC_CELLS = ("budl_d3l*", "budl_domino*")
-STYLES = {"static": (), "d3l": ("SARA_D3L",), "d3lin": ("SARA_D3LIN",), "domino": ("SARA_DOMINO",)}
+STYLES = {"static": (), "d3l": ("SARA_D3L",), "d3lin": ("SARA_D3LIN",), "domino": ("SARA_DOMINO",),
+          "exerciser": ("SARA_EXERCISER",)}
 KIT_STDCELL = ("libs.ref", "sg13g2_stdcell")
 TIEHI, TIELO = "sg13g2_tiehi L_HI", "sg13g2_tielo L_LO"
 

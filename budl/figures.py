@@ -184,7 +184,9 @@ def routed(root: Path, quantity: str) -> Figure:
             return Figure(None, "no routed block recorded")
         used = {c for r in runs.values() if r["ok"] for c in r["cells"]}
         unused = [c for c in _library(root) if c not in used]
-        return Figure(float(len(unused)), ", ".join(unused) or "every cell routed")
+        signed_off = ", ".join(n for n, r in runs.items() if r["ok"]) or "none"
+        return Figure(float(len(unused)), (f"in no signed-off routed block: {', '.join(unused)}" if unused
+                                           else "every cell routed") + f" (signed off: {signed_off})")
     pair = [runs.get("sara_static_kit"), runs.get("sara_static_budl")]
     for run, name in zip(pair, ("sara_static_kit", "sara_static_budl")):
         if run is None or not run["ok"]:

@@ -172,10 +172,10 @@ def judge(row: Row, evidence: Evidence) -> Verdict:
             why = f"stage did not run: {name}"
         elif evidence.stages[name] != 0:
             why = f"stage failed: {name}"
-    if not why and row.figures:
-        figures_hold = (len(shortfalls) < len(row.figures)) if row.either else not shortfalls
-        if not figures_hold:
-            why = "; ".join(shortfalls)
+    figures_hold = (len(shortfalls) < len(row.figures)) if row.either else not shortfalls
+    if row.figures and not figures_hold:
+        # Beside a failed test too: the figure's note says what is short (e.g. which cells).
+        why = "; ".join(filter(None, [why, *shortfalls]))
     if not why and row.needs:
         why = f"evidence missing: {row.needs}"
     return Verdict(row, not why, text, why)

@@ -4,7 +4,7 @@
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/orfs/config.mk \
 #        WORK_HOME=$PWD/build/block/orfs SARA_STYLE=static SARA_LIBSET=budl
 #
-# SARA_STYLE   static | d3l | d3lin | domino   (block/sara.v's versions)
+# SARA_STYLE   static | d3l | d3lin | domino | exerciser   (block/sara.v's versions)
 # SARA_LIBSET  kit | budl   (static only: the shipped library alone, or with
 #              Budl's cells; the dynamic versions always need Budl's)
 # BUDL_LEF, BUDL_GDS, BUDL_TYP_LIB, BUDL_SLOW_LIB: Budl's views (defaults:
@@ -32,11 +32,12 @@ STYLE_DEFINES_static =
 STYLE_DEFINES_d3l = -DSARA_D3L
 STYLE_DEFINES_d3lin = -DSARA_D3LIN
 STYLE_DEFINES_domino = -DSARA_DOMINO
+STYLE_DEFINES_exerciser = -DSARA_EXERCISER
 export VERILOG_DEFINES = $(STYLE_DEFINES_$(SARA_STYLE))
 
 # Budl's views, as variables so that a run can point at any build of them.
 BUDL_CELLS = budl_qmux_1 budl_qmux_2 budl_qmux_4 budl_d3lqmux_1 budl_d3lqmux_2 \
-             budl_d3lqmuxin_1 budl_dominoqmux_1 budl_d3lif_1
+             budl_d3lqmuxin_1 budl_d3lqmuxin_2 budl_dominoqmux_1 budl_dominoqmux_2 budl_d3lif_1
 export BUDL_LEF ?= $(BUDL_ROOT)/lef/budl.lef
 export BUDL_GDS ?= $(foreach c,$(BUDL_CELLS),$(BUDL_ROOT)/build/gds/$(c).gds)
 export BUDL_TYP_LIB ?= $(BUDL_ROOT)/lib/budl_typ_1p20V_25C.lib

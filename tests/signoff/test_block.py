@@ -4,9 +4,11 @@ simulates correctly in Icarus against the reference model's vectors, and
 the same testbench fails a netlist of a wrong shifter.  Then ORFS: the
 kit-only block to the final GDS, signed off by the kit's DRC and LVS and
 simulated, each check shown to fail on a planted fault; every version with
-Budl's cells (static, D3L, In-pair D3L, Domino) to the final GDS through the
-same checks, with the kit's registers (Budl's flip-flops in the routed block:
-docs/flipflops.md), where only the simulation is shown a planted fault."""
+Budl's cells (static, D3L, In-pair D3L, Domino, and the library exerciser with
+the x2 and x4 cells) to the final GDS through the same checks, with the kit's
+registers (Budl's flip-flops in the routed block: docs/flipflops.md), where the
+simulation is shown a planted fault, and on the exerciser LVS a cell of the
+wrong drive too."""
 from __future__ import annotations
 
 import os
@@ -17,7 +19,7 @@ import pytest
 
 from budl import block_orfs as orfs
 from budl import block_synth as synth
-from budl import checks
+from budl import checks, figures
 from budl import shifter_model
 
 LIBS = synth.Libraries.find(str(synth.ROOT / "lib" / "budl_{corner}.lib"))
@@ -41,7 +43,7 @@ def test_static_gate_level_matches_model(tmp_path, with_budl, keep_qmux):
     assert sim.passed, f"{sim.summary} (log {sim.log})"
 
 
-@pytest.mark.parametrize("style", ["d3l", "d3lin", "domino"])
+@pytest.mark.parametrize("style", ["d3l", "d3lin", "domino", "exerciser"])
 def test_dynamic_gate_level_matches_model(tmp_path, style):
     """The dynamic versions, the D3L one with Budl's falling-edge registers (all seven
     flip-flops among them); every register cell is mapped."""
@@ -66,7 +68,7 @@ def test_testbench_catches_a_wrong_shifter(tmp_path):
 
 # ------------------------------------------------------------------ ORFS and the kit's sign-off
 
-BUDL_RUNS = list(synth.STYLES)
+BUDL_RUNS = [s for s in synth.STYLES if s != "exerciser"]  # the exerciser: its own test
 VIEWS = orfs.BudlViews.find(str(synth.ROOT / "lef" / "budl.lef"), str(synth.ROOT / "build" / "gds" / "{cell}.gds"),
                             str(synth.ROOT / "lib" / "budl_{corner}.lib"), REGISTERS.static, REGISTERS.d3l)
 
@@ -81,22 +83,28 @@ def wrong_connection(netlist: Path, out: Path) -> Path:
     return out
 
 
-def broken_cdl(cdl: Path, out: Path) -> Path:
-    """The LVS reference with the first two nets of the top cell's first flip-flop swapped."""
+def edited_top_instance(cdl: Path, chosen, edit, what: str, out: Path) -> Path:
+    """The CDL with the first X line of the top cell for which chosen(words) holds
+    replaced by edit(words)."""
     lines = re.sub(r"\n\+", " ", cdl.read_text()).splitlines()
     inside = False
     for k, line in enumerate(lines):
         w = line.split()
         if w and w[0].upper() == ".SUBCKT":
             inside = w[1] == synth.TOP
-        elif inside and w and w[0][0] in "Xx" and "df" in w[-1] and w[1] != w[2]:
-            w[1], w[2] = w[2], w[1]
-            lines[k] = " ".join(w)
+        elif inside and w and w[0][0] in "Xx" and chosen(w):
+            lines[k] = " ".join(edit(w))
             break
     else:
-        raise AssertionError(f"{cdl}: no flip-flop instance in {synth.TOP}")
+        raise AssertionError(f"{cdl}: no {what} instance in {synth.TOP}")
     out.write_text("\n".join(lines) + "\n")
     return out
+
+
+def broken_cdl(cdl: Path, out: Path) -> Path:
+    """The LVS reference with the first two nets of the top cell's first flip-flop swapped."""
+    return edited_top_instance(cdl, lambda w: "df" in w[-1] and w[1] != w[2],
+                               lambda w: [w[0], w[2], w[1], *w[3:]], "flip-flop", out)
 
 
 def metal1_sliver(gds: Path, out: Path) -> Path:
@@ -145,19 +153,10 @@ def test_routed_kit_block_signs_off(tmp_path):
     assert checks.run_drc(bad_gds, synth.TOP, tmp_path / "drc").total > 0, "a Metal1 sliver passed DRC"
 
 
-@pytest.mark.long
-@pytest.mark.usefixtures("orfs_cores")
-@pytest.mark.parametrize("style", BUDL_RUNS)
-def test_budl_block_signs_off(tmp_path, style):
+def signed_off_budl_block(style: str, tmp_path: Path) -> orfs.OrfsRun:
     """A version with Budl's cells through ORFS to the final GDS: the kit's DRC with zero
     errors, LVS against the routed netlist with Budl's CDL, the routed netlist in Icarus;
-    and Icarus fails it with one wrong connection.  No fault is planted in this version's
-    layout or in its LVS reference (the CDL that Budl's cells bring is never damaged here):
-    the kit-only block's test shows the same DRC call failing on a Metal1 sliver in its final
-    GDS and the same LVS call failing on its CDL with one kit flip-flop's first two nets
-    swapped.  Damage to a Budl cell's CDL is planted at the cell's own LVS instead: a device's
-    W or L a grid step off (D6, test_lvs_damage.py) and two ports swapped (D7,
-    test_positional_lvs.py)."""
+    and Icarus fails it with one wrong connection."""
     regs = REGISTERS.of(style)
     missing = VIEWS.missing(orfs.cells_of(style, "budl", regs))
     assert not missing, f"Budl views missing: {missing}"
@@ -170,3 +169,70 @@ def test_budl_block_signs_off(tmp_path, style):
     sim = synth.simulate([wrong_connection(run.results / "6_final.v", tmp_path / "wrong.v")], tmp_path / "sim",
                          synth.STYLES[style], registers=regs)
     assert sim.summary.startswith("SARA FAIL"), f"a wrong connection passed Icarus: {sim.summary}"
+    return run
+
+
+@pytest.mark.long
+@pytest.mark.usefixtures("orfs_cores")
+@pytest.mark.parametrize("style", BUDL_RUNS)
+def test_budl_block_signs_off(tmp_path, style):
+    """A SARA version with Budl's cells signed off (signed_off_budl_block).  No fault is
+    planted in this version's layout or in its LVS reference (the CDL that Budl's cells bring
+    is never damaged here): the kit-only block's test shows the same DRC call failing on a
+    Metal1 sliver in its final GDS and the same LVS call failing on its CDL with one kit
+    flip-flop's first two nets swapped; the library exerciser's test shows LVS failing on a
+    Budl cell of the wrong drive.  Damage to a Budl cell's CDL is planted at the cell's own LVS
+    instead: a device's W or L a grid step off (D6, test_lvs_damage.py) and two ports swapped
+    (D7, test_positional_lvs.py)."""
+    signed_off_budl_block(style, tmp_path)
+
+
+def swapped_inputs(netlist: Path, cell: str, pins: tuple[str, str], out: Path) -> Path:
+    """The netlist with the nets of two input pins of the first `cell` instance exchanged."""
+    text = netlist.read_text()
+    inst = re.search(rf"^\s*{cell}\s+\S+\s*\((.*?)\);", text, re.M | re.S)
+    assert inst, f"{netlist}: no {cell} instance"
+    body = inst.group(1)
+    nets = {p: re.search(rf"\.{p}\(([^()]*)\)", body) for p in pins}
+    assert all(nets.values()), f"{netlist}: {cell} lacks {pins}"
+    a, b = (nets[p] for p in pins)
+    assert a.group(1) != b.group(1), f"{netlist}: {cell}'s {pins} share one net"
+    first, second = sorted((a, b), key=lambda m: m.start(1))
+    swapped = (body[:first.start(1)] + second.group(1) + body[first.end(1):second.start(1)] + first.group(1)
+               + body[second.end(1):])
+    out.write_text(text[:inst.start(1)] + swapped + text[inst.end(1):])
+    return out
+
+
+def wrong_drive(cdl: Path, cell: str, other: str, out: Path) -> Path:
+    """The LVS reference with the first `cell` instance of the top cell made an `other`
+    (same pins and function, another drive)."""
+    return edited_top_instance(cdl, lambda w: w[-1] == cell, lambda w: [*w[:-1], other], cell, out)
+
+
+EXERCISER_INPUTS = {"budl_dominoqmux_2": ("In1", "In2"), "budl_d3lqmuxin_2": ("In1", "In2"),
+                    "budl_d3lif_1": ("Ci1", "Ci2"), "budl_d3lqmux_2": ("In1", "In2"),
+                    "budl_qmux_2": ("In1", "In2"), "budl_qmux_4": ("In1", "In2")}
+
+
+@pytest.mark.long
+@pytest.mark.usefixtures("orfs_cores")
+def test_library_exerciser_signs_off(tmp_path):
+    """The library exerciser (block/sara.v, SARA_EXERCISER: the x2 and x4 cells that the other
+    versions leave out, one cell kind per stage) signed off as every version is; then its own
+    faults.  LVS fails when one budl_qmux_4 of the reference is a budl_qmux_2 (same pins and
+    function, only the output stage's devices differ) and when one budl_d3lqmux_2 is a
+    budl_d3lqmux_1.  Icarus fails the routed netlist with two inputs of one instance exchanged,
+    for each of the exerciser's Budl cell kinds: the vectors reach every stage."""
+    run = signed_off_budl_block("exerciser", tmp_path)
+    placed = figures.routed_cells(run.results / "6_final.v")
+    assert set(placed) == set(EXERCISER_INPUTS), f"{run.name} places {placed}"
+    reference = synth.BUILD / "signoff" / run.name / f"{synth.TOP}.cdl"
+    for cell, other in (("budl_qmux_4", "budl_qmux_2"), ("budl_d3lqmux_2", "budl_d3lqmux_1")):
+        bad = wrong_drive(reference, cell, other, tmp_path / f"{cell}_as_{other}.cdl")
+        assert not orfs.lvs(run.results / "6_final.gds", bad, tmp_path / f"lvs_{cell}").match, \
+            f"a reference with one {cell} as {other} passed LVS"
+    for cell, pins in EXERCISER_INPUTS.items():
+        wrong = swapped_inputs(run.results / "6_final.v", cell, pins, tmp_path / f"{cell}_swapped.v")
+        sim = synth.simulate([wrong], tmp_path / f"sim_{cell}", synth.STYLES["exerciser"])
+        assert sim.summary.startswith("SARA FAIL"), f"{cell} with {pins} exchanged passed Icarus: {sim.summary}"

@@ -215,6 +215,17 @@ def test_a_named_test_must_have_run_and_passed_in_every_parametrisation():
     assert skipped.why == "test skipped: tests/signoff/test_alpha.py::test_passes[b-typ]"
 
 
+def test_a_failed_test_and_a_figure_past_its_target_are_both_listed():
+    row = _row(tests=["tests/signoff/test_beta.py::test_fails"], figures=[_limit("max", 0)])
+    ran = {n: o for n, o, _ in stages.junit_cases(CASES)}
+    values = {"sites:budl_qmux_1": 1}
+    [listed] = unmet.unmet([row], unmet.Evidence(ran, {}, lambda name: figures.Figure(values[name], "budl_x_1")))
+    assert listed.why == "test failed: tests/signoff/test_beta.py::test_fails; past target (budl_x_1)"
+    values["sites:budl_qmux_1"] = 0
+    [listed] = unmet.unmet([row], unmet.Evidence(ran, {}, lambda name: figures.Figure(values[name], "none")))
+    assert listed.why == "test failed: tests/signoff/test_beta.py::test_fails"
+
+
 def test_a_stage_must_have_run_and_passed():
     row = _row(stages=["drc"])
     assert unmet.unmet([row], _evidence(stage_results={"drc": 0})) == []

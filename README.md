@@ -49,11 +49,13 @@ ngspice; `NUM_CORES` caps the cores, `python -m budl.block --help` for `--regist
 `--d3l-registers`, `--reuse-orfs`; a run that leaves a part out (`--no-orfs`, `--no-spice`, fewer
 `--orfs-styles`, a version skipped for a missing view) exits 1 and its report opens with what was
 not run and why; every version, kit-only and with Budl's cells, is routed to
-the final GDS; `block/sara_regs_budl.v` holds falling-edge registers with one of each of Budl's
+the final GDS, among them the library exerciser, the array built of the x2 and x4 cells that the
+other versions leave out; `block/sara_regs_budl.v` holds falling-edge registers with one of each of Budl's
 seven flip-flops, which the gate-level checks use for the D3L version),
 `make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
 `make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist, the long ones
-first, each ORFS block run on its worker's share of the cores: `docs/parallel.md`), `make kpex`
+first, each ORFS block run on its worker's share of the cores: `docs/parallel.md`; then
+`tests/routed` checks that every library cell sits in a signed-off routed block, V6), `make kpex`
 (klayout-pex in `build/kpex-venv`, made with `python3.12` or pyenv's 3.12, `KPEX_PYTHON=` to choose
 another; the sign-off tier installs it).
 
@@ -166,7 +168,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | All-with-all abutment array (`make drc`, T1) | a Metal1 box 0.05 um from budl_qmux_1's right edge (at 0.09 um, half M1.b, none); the kit's inv_1 with its frame cut from 3 sites to 2 | `tests/signoff/test_layout_faults.py::test_all_with_all_array_catches_metal1_near_the_side`, `tests/signoff/test_kit_checks.py::test_abutment_catches_drawing_outside_the_frame` |
 | The frame rule at the sides, on every candidate | Metal1 one grid step nearer a side than half M1.b, on either side; Metal1 outside the frame | `tests/unit/test_abutment.py::test_metal1_a_grid_step_nearer_fails_on_either_side`, `tests/unit/test_abutment.py::test_metal1_outside_the_frame_fails` |
 | The build's choice of candidate (`make cells`) | a candidate refused by DRC or LVS; a DRC marker in no candidate cell | `tests/unit/test_build_choice.py::test_a_candidate_refused_by_drc_gives_way_to_the_next`, `tests/unit/test_build_choice.py::test_a_candidate_refused_by_lvs_never_reaches_drc`, `tests/unit/test_build_choice.py::test_a_drc_marker_in_no_cell_fails_the_build` |
-| Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on budl_sedfrbn_1's devices (F1); two nets of a flip-flop swapped in the block's CDL | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off` |
+| Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on budl_sedfrbn_1's devices (F1); two nets of a flip-flop swapped in the block's CDL; in the library exerciser's CDL, one budl_qmux_4 made a budl_qmux_2 and one budl_d3lqmux_2 a budl_d3lqmux_1 (same pins and function, another drive) | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_library_exerciser_signs_off` |
 | Kit LVS of device sizes (D6) | on budl_qmux_1, budl_d3lqmux_1 and budl_sdfrbn_1: one card of a copy of the CDL with W one grid step wider, one with L one step longer, and one gate's Activ one step wider in a copy of the layout (the same W in the other unit, 0.74u as 740n, matches); on budl_qmux_1, W wider by 1.05e-6 of itself (0.95e-6 matches) | `tests/signoff/test_lvs_damage.py::test_a_grid_step_in_w_or_l_fails_lvs`, `tests/signoff/test_lvs_damage.py::test_the_lvs_tolerance_is_relative_one_in_a_million` |
 | The library's checks, one bad cell among many (`make lvs`, `make xor`, `make drc`'s array of every cell, each on a copy of the built library given with `--build`) | budl_d3lqmux_1 with one gate's Activ a grid step wider: LVS 16 of 17 match; budl_qmux_2 replaced by the kit's a22oi_1 under its name: XOR; budl_qmux_4 with one Metal2 square under M2.d: one marker (the abutment array stood in for by a clean one): each command fails, naming that cell and no other | `tests/signoff/test_one_bad_cell.py::test_lvs_of_the_library_names_the_one_bad_cell`, `tests/signoff/test_one_bad_cell.py::test_xor_of_the_library_names_the_one_shipped_cell`, `tests/signoff/test_one_bad_cell.py::test_drc_of_the_library_names_the_one_cell_with_a_marker` |
 | Positional LVS: each cell placed in a top cell with its pins labelled, and called by an X line in the port order of its LEF and Verilog model, two levels in the deck's strict port mode (`make lvs`, D7) | a copy of the cell's CDL with two ports swapped in its `.SUBCKT` line, which the single-cell LVS matches: VDD and VSS of budl_qmux_1, Ci1 and In1 of budl_d3lqmux_1, Ci1o and CLK of budl_d3lif_1, D and SCD of budl_sdfrbn_1, each beside the cell's own CDL, which passes; Ci1 and In1 of budl_qmux_1 swapped, through `budl lvs`, which fails naming the cell and both ports; a port added to budl_qmux_1's `.SUBCKT` line, which the X line lacks (KLayout's pin count error named); a LEF or Verilog model missing, cut short, garbled, or in another order | `tests/signoff/test_positional_lvs.py::test_two_ports_swapped_in_the_subckt_line_fail_the_positional_lvs`, `tests/signoff/test_positional_lvs.py::test_budl_lvs_fails_a_cell_whose_cdl_has_two_ports_swapped`, `tests/signoff/test_positional_lvs.py::test_a_port_the_lef_lacks_fails_naming_the_pin_count`, `tests/unit/test_positional.py::test_a_missing_or_garbled_view_fails_naming_the_file` |
@@ -182,8 +184,9 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | Setup and hold search criterion | 20 ps inside the value found | `tests/signoff/test_flipflops.py::test_constraint_point_meets_its_criterion` |
 | No flip-flop duplicates a shipped one (`make ffcheck`, C7h) | a netlist of sg13g2_sdfrbp_1's function under other pin names, also described by its inverted state | `tests/unit/test_flipflop_function.py::test_a_netlist_equal_to_sdfrbp_1_is_refused`, `tests/unit/test_flipflop_function.py::test_the_duplicate_is_refused_when_described_by_its_inverted_state`, `tests/unit/test_flipflop_function.py::test_ffcheck_command_fails_on_the_duplicate` |
 | Verilog models against the function in Icarus (C8c) | an AND turned OR in budl_qmux_1's model; a flip-flop model on the wrong edge, with D and SCD swapped, with clear setting | `tests/unit/test_views.py::test_icarus_check_catches_wrong_model`, `tests/unit/test_flipflop_views.py::test_icarus_check_catches_a_damaged_model` |
-| The block's testbench in Icarus (P2) | vectors of a shifter that rotates where it should shift; one wrong connection in each routed netlist | `tests/signoff/test_block.py::test_testbench_catches_a_wrong_shifter`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_budl_block_signs_off` |
-| The unmet list | a figure just past its threshold; a named test failed in one parametrisation; a stage failed | `tests/unit/test_unmet.py::test_a_figure_just_inside_passes_and_just_past_is_listed`, `tests/unit/test_unmet.py::test_a_named_test_must_have_run_and_passed_in_every_parametrisation`, `tests/unit/test_unmet.py::test_a_stage_must_have_run_and_passed` |
+| The block's testbench in Icarus (P2) | vectors of a shifter that rotates where it should shift; one wrong connection in each routed netlist; in the library exerciser's routed netlist, two inputs of one instance exchanged, for each of its six Budl cell kinds in turn | `tests/signoff/test_block.py::test_testbench_catches_a_wrong_shifter`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_budl_block_signs_off`, `tests/signoff/test_block.py::test_library_exerciser_signs_off` |
+| The unmet list | a figure just past its threshold; a named test failed in one parametrisation; a stage failed; a failed test beside a figure past its target (both listed) | `tests/unit/test_unmet.py::test_a_figure_just_inside_passes_and_just_past_is_listed`, `tests/unit/test_unmet.py::test_a_named_test_must_have_run_and_passed_in_every_parametrisation`, `tests/unit/test_unmet.py::test_a_stage_must_have_run_and_passed`, `tests/unit/test_unmet.py::test_a_failed_test_and_a_figure_past_its_target_are_both_listed` |
+| Every library cell in a signed-off routed block (V6), from the routed runs' records | a cell only in a run that failed its sign-off; a cell in no run; no run recorded | `tests/unit/test_routed_figure.py::test_a_cell_only_in_a_failed_run_counts_as_unrouted`, `tests/unit/test_routed_figure.py::test_a_cell_in_no_run_is_named`, `tests/unit/test_routed_figure.py::test_no_routed_run_measures_nothing` |
 | Committed reports against their generators where these read only committed files (`reports/pins.md` from `lef/budl.lef`, `make views`; the head of `reports/d3l_vs_domino.md` from the CDLs and the marks' thresholds, `make d3l`) | a copy with one figure changed, a copy cut short, a missing report: each fails naming the file and line | `tests/unit/test_reports.py::test_pins_report_is_what_make_views_writes`, `tests/unit/test_reports.py::test_a_report_cut_short_or_missing_fails`, `tests/unit/test_reports.py::test_d3l_report_head_is_what_make_d3l_writes` |
 | No skipped test | a test that skips | `tests/unit/test_no_skips.py::test_scan_finds_a_planted_skip` |
 | No clock decides a layout | a search with a deadline; a timeout used as a budget | `tests/unit/test_no_clock.py::test_the_check_finds_a_deadline`, `tests/unit/test_no_clock.py::test_the_check_finds_a_timeout_that_is_a_budget` |
