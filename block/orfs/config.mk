@@ -68,7 +68,8 @@ endif
 
 export DIE_AREA = 0 0 150 150
 export CORE_AREA = 20 20 130 130
-export PLACE_DENSITY ?= 0.6
+# The platform's placement density (0.65, its config.mk) in every version: each signs off
+# there (DRC 0, LVS match, routed Icarus; measured on 2 cores, reports/block.md).
 # No cell padding in any version (the platform's default, 0): every Budl cell keeps its
 # shapes half a spacing rule from its sides, its pins' Metal1 a Via1 landing and half a
 # spacing from them (a detailed-route access via there cannot crowd the neighbour), and

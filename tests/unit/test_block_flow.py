@@ -4,6 +4,7 @@ run needs from Budl's views."""
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -107,9 +108,16 @@ def test_falling_edge_registers_pass_only_with_their_testbench_timing(tmp_path):
     assert wrong.summary.startswith("SARA FAIL"), wrong.summary
 
 
-def test_every_block_version_places_without_cell_padding():
+def placement_settings(text: str) -> list[str]:
+    """Lines of an ORFS config, comments left out, that set the cell padding or the placement density."""
+    return [line for line in text.splitlines()
+            if re.search(r"\b(CELL_PAD_IN_SITES\w*|PLACE_DENSITY)\b", line) and not line.lstrip().startswith("#")]
+
+
+def test_every_block_version_places_at_the_platforms_padding_and_density():
     """Figure blocks-unpadded: the platform's default padding (0) in every version; a cell that needs a free
-    site beside it to route is a cell to fix, not a flow setting."""
-    text = block_orfs.CONFIG.read_text()
-    settings = [line for line in text.splitlines() if "CELL_PAD_IN_SITES" in line and not line.lstrip().startswith("#")]
-    assert settings == []
+    site beside it to route is a cell to fix, not a flow setting.  The platform's placement density too: every
+    version signs off there.  A config that sets either is refused; a comment naming them is not a setting."""
+    assert placement_settings(block_orfs.CONFIG.read_text()) == []
+    planted = "# PLACE_DENSITY: the platform's\nexport PLACE_DENSITY ?= 0.6\nexport CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1\n"
+    assert placement_settings(planted) == ["export PLACE_DENSITY ?= 0.6", "export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1"]
