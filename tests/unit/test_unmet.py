@@ -223,6 +223,17 @@ def test_a_named_test_must_have_run_and_passed_in_every_parametrisation():
     assert skipped.why == "test skipped: tests/signoff/test_alpha.py::test_passes[b-typ]"
 
 
+def test_a_failed_test_and_a_figure_past_its_target_are_both_listed():
+    row = _row(tests=["tests/signoff/test_beta.py::test_fails"], figures=[_limit("max", 0)])
+    ran = {n: o for n, o, _ in stages.junit_cases(CASES)}
+    values = {"sites:budl_qmux_1": 1}
+    [listed] = unmet.unmet([row], unmet.Evidence(ran, {}, lambda name: figures.Figure(values[name], "budl_x_1")))
+    assert listed.why == "test failed: tests/signoff/test_beta.py::test_fails; past target (budl_x_1)"
+    values["sites:budl_qmux_1"] = 0
+    [listed] = unmet.unmet([row], unmet.Evidence(ran, {}, lambda name: figures.Figure(values[name], "none")))
+    assert listed.why == "test failed: tests/signoff/test_beta.py::test_fails"
+
+
 def test_a_stage_must_have_run_and_passed():
     row = _row(stages=["drc"])
     assert unmet.unmet([row], _evidence(stage_results={"drc": 0})) == []
@@ -422,13 +433,14 @@ def test_release_names_what_is_missing(tmp_path):
 # ------------------------------------------------------------------ housekeeping (H1, H2)
 
 def test_test_inputs_live_in_cases_and_fixtures():
-    """tests/ holds the two tiers, their shared conftest, and the inputs: what the project
-    wrote in tests/cases/, what came from elsewhere in tests/fixtures/; every input is committed."""
+    """tests/ holds the tiers (unit, signoff, and routed, which judges what the sign-off's routed
+    blocks recorded), their shared conftest, and the inputs: what the project wrote in tests/cases/,
+    what came from elsewhere in tests/fixtures/; every input is committed."""
     tracked = subprocess.run(["git", "ls-files", "tests"], cwd=ROOT, capture_output=True, text=True,
                              check=True).stdout.split()
     tops = {p.split("/")[1] for p in tracked}
-    assert tops <= {"unit", "signoff", "cases", "fixtures", "conftest.py"}, tops
-    for tier in ("unit", "signoff"):
+    assert tops <= {"unit", "signoff", "routed", "cases", "fixtures", "conftest.py"}, tops
+    for tier in ("unit", "signoff", "routed"):
         stray = [p for p in tracked if p.startswith(f"tests/{tier}/") and not re.search(r"/test_\w+\.py$", p)]
         assert stray == [], f"test inputs outside tests/cases and tests/fixtures: {stray}"
     on_disk = {str(p.relative_to(ROOT)) for folder in ("cases", "fixtures")
