@@ -88,12 +88,10 @@ d3l: setup
 unit: setup
 	$(STAGE) unit -- $(PY) -m pytest -q tests/unit --junitxml=$(JUNIT)/unit.xml
 
-# The sign-off tier rebuilds every cell from source, then runs the kit's checks on the result;
-# then tests/routed judges what its routed blocks recorded (every cell in a signed-off one, V6).
+# The sign-off tier rebuilds every cell from source, then runs the kit's checks on the result.
 signoff: setup kpex
 	$(MAKE) cells drc lvs xor
 	$(STAGE) signoff -- $(PY) -m pytest -q -n $(JOBS) tests/signoff --junitxml=$(JUNIT)/signoff.xml
-	$(STAGE) routed -- $(PY) -m pytest -q tests/routed --junitxml=$(JUNIT)/routed.xml
 
 test: unit signoff
 

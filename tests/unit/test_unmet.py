@@ -433,14 +433,14 @@ def test_release_names_what_is_missing(tmp_path):
 # ------------------------------------------------------------------ housekeeping (H1, H2)
 
 def test_test_inputs_live_in_cases_and_fixtures():
-    """tests/ holds the tiers (unit, signoff, and routed, which judges what the sign-off's routed
-    blocks recorded), their shared conftest, and the inputs: what the project wrote in tests/cases/,
-    what came from elsewhere in tests/fixtures/; every input is committed."""
+    """tests/ holds the tiers (unit, signoff), their shared conftest, and the inputs: what the
+    project wrote in tests/cases/, what came from elsewhere in tests/fixtures/; every input is
+    committed."""
     tracked = subprocess.run(["git", "ls-files", "tests"], cwd=ROOT, capture_output=True, text=True,
                              check=True).stdout.split()
     tops = {p.split("/")[1] for p in tracked}
-    assert tops <= {"unit", "signoff", "routed", "cases", "fixtures", "conftest.py"}, tops
-    for tier in ("unit", "signoff", "routed"):
+    assert tops <= {"unit", "signoff", "cases", "fixtures", "conftest.py"}, tops
+    for tier in ("unit", "signoff"):
         stray = [p for p in tracked if p.startswith(f"tests/{tier}/") and not re.search(r"/test_\w+\.py$", p)]
         assert stray == [], f"test inputs outside tests/cases and tests/fixtures: {stray}"
     on_disk = {str(p.relative_to(ROOT)) for folder in ("cases", "fixtures")

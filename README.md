@@ -54,8 +54,9 @@ other versions leave out; `block/sara_regs_budl.v` holds falling-edge registers 
 seven flip-flops, which the gate-level checks use for the D3L version),
 `make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
 `make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist, the long ones
-first, each ORFS block run on its worker's share of the cores: `docs/parallel.md`; then
-`tests/routed` checks that every library cell sits in a signed-off routed block, V6), `make kpex`
+first, each ORFS block run on its worker's share of the cores: `docs/parallel.md`; whether every
+library cell sits in a signed-off routed block, V6, is the unmet list's figure
+`routed:library_cells_unused`, read from the runs' records), `make kpex`
 (klayout-pex in `build/kpex-venv`, made with `python3.12` or pyenv's 3.12, `KPEX_PYTHON=` to choose
 another; the sign-off tier installs it).
 
