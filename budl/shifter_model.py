@@ -142,7 +142,8 @@ def write(path: Path, vecs: list[Vector]) -> None:
     path.write_text("\n".join(lines) + "\n")
 
 
-def read(path: Path) -> list[Vector]:
+def _read_numbered(path: Path) -> list[tuple[int, str, Vector]]:
+    """(line number, line, vector) of each vector line; comments and blank lines left out."""
     out = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("//"):
@@ -151,19 +152,21 @@ def read(path: Path) -> list[Vector]:
             control, data, expected = (int(f, 16) for f in line.split())
         except ValueError:
             raise ValueError(f"{path}:{number}: expected 'control data expected' in hex, got {line!r}") from None
-        out.append(Vector(control, data, expected))
+        out.append((number, line, Vector(control, data, expected)))
     return out
+
+
+def read(path: Path) -> list[Vector]:
+    return [v for _, _, v in _read_numbered(path)]
 
 
 def differences(path: Path, seed: int = SEED) -> list[str]:
     """Where a vectors file departs from the model's vectors: 'file:line: ...'
     for each vector that differs, and the count if there are more or fewer."""
     want = vectors(seed)
-    lines = [(n, line) for n, line in enumerate(path.read_text().splitlines(), 1)
-             if line.strip() and not line.startswith("//")]
-    got = read(path)
+    got = _read_numbered(path)
     out = [f"{path}:{n}: {line.strip()!r}, the model gives {w.control:02x} {w.data:04x} {w.expected:04x}"
-           for (n, line), g, w in zip(lines, got, want) if g != w]
+           for (n, line, g), w in zip(got, want) if g != w]
     if len(got) != len(want):
         out.append(f"{path}: {len(got)} vectors, the model gives {len(want)}")
     return out
