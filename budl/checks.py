@@ -354,15 +354,20 @@ def open_everywhere(circuit: db.Circuit, pin: db.Pin) -> bool:
     refs = list(circuit.each_ref())
     for ref in refs:
         net = ref.net_for_pin(pin.id())
-        if net is not None and net.terminal_count() + net.pin_count() + net.subcircuit_pin_count() > 1:
+        if net is not None and _connections(net) > 1:
             return False
     return bool(refs)
+
+
+def _connections(net: db.Net) -> int:
+    """Device terminals, circuit pins and subcircuit pins on a net."""
+    return net.terminal_count() + net.pin_count() + net.subcircuit_pin_count()
 
 
 def _open_net(net: db.Net) -> bool:
     """A net on nothing but one subcircuit pin: it connects nothing to nothing
     (the compare drops it; the pin it hangs on is judged as a pin)."""
-    return net.terminal_count() == 0 and net.pin_count() == 0 and net.subcircuit_pin_count() == 1
+    return _connections(net) == 1 and net.subcircuit_pin_count() == 1
 
 
 def _unpaired(lvsdb: str | Path, lvs: db.LayoutVsSchematic, xref: db.NetlistCrossReference) -> list[str]:
