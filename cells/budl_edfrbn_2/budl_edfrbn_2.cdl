@@ -9,9 +9,9 @@
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
 * clock phases
-MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
-MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=2
+MP0 cn CLK VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 * enable mux: x = DE ? D : s2 (s2 carries the stored value IQ)
 MN2 deb DE VSS VSS sg13_lv_nmos w=0.42u l=0.13u

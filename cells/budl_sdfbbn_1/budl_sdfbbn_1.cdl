@@ -15,9 +15,9 @@
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
 * clock phases and set
-MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
-MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=2
+MP0 cn CLK VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 MN2 set SET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP2 set SET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
