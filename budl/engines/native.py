@@ -496,6 +496,17 @@ def self_check(top: db.Cell, tech: Tech) -> list[str]:
                                         min_projection=int(round((r("M1.e_cr") + 0.001) / layout.dbu)))
     if near_wide.count():
         found.append(f"{near_wide.count()} x M1.e")
+    # Cuts of one net drawn side by side merge into a bar (CntB.a1 in the kit's
+    # deck); every cut must stay a square of its size, at its spacing.
+    for name, size, space in (("Cont", "Cnt.a", "Cnt.b"), ("Via1", "V1.a", "V1.b")):
+        cuts = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
+        side = int(round(r(size) / layout.dbu))
+        odd = [p for p in cuts.each() if not (p.is_box() and p.bbox().width() == side and p.bbox().height() == side)]
+        if odd:
+            found.append(f"{len(odd)} x {size}")
+        gaps = cuts.space_check(int(round(r(space) / layout.dbu)))
+        if gaps.count():
+            found.append(f"{gaps.count()} x {space}")
     poly = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("GatPoly"))))
     activ = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
     near = (poly - activ).separation_check(activ, int(round(r("Gat.d") / layout.dbu))).with_distance(1, None, False)

@@ -24,16 +24,23 @@ def _pool_router(setup):
     return PoolRouter(native._router(geo, tech, xs, ys, cell), native._requests(geo, cell, xs, ys))
 
 
-def test_routes_qmux_on_metal1_without_clashes(setup):
+def _drawn_qmux(setup):
+    """(the router, its routes, the layout and its top cell) of budl_qmux_1 drawn."""
     tech, cell, geo, _, _ = setup
     pr = _pool_router(setup)
     routed = pr.solve(log=lambda *_: None)
-    assert pr._clashes() == []
-    assert not routed.metal2_nets
     layout = db.Layout()
     layout.dbu = tech.rules["grid"] / 5
     top = layout.create_cell(cell.name)
     native.draw(geo, routed, cell, tech, top)
+    return pr, routed, layout, top
+
+
+def test_routes_qmux_on_metal1_without_clashes(setup):
+    tech = setup[0]
+    pr, routed, _, top = _drawn_qmux(setup)
+    assert pr._clashes() == []
+    assert not routed.metal2_nets
     assert native.self_check(top, tech) == []
 
 
@@ -87,3 +94,22 @@ def test_choice_is_held_to_work_not_time(setup, monkeypatch):
     assert params.num_workers == 1 and params.random_seed == pool_route.SELECT_SEED
     assert params.max_deterministic_time == pool_route.SELECT_WORK
     assert params.max_time_in_seconds == float("inf")
+
+
+@pytest.mark.parametrize("name, size, space", [("Cont", "Cnt.a", "Cnt.b"), ("Via1", "V1.a", "V1.b")])
+@pytest.mark.parametrize("gap, reported", [("overlapping", "size"), ("touching", "size"),
+                                           ("a grid step under the spacing", "space"), ("at the spacing", None)])
+def test_self_check_holds_cuts_to_their_size_and_spacing(setup, name, size, space, gap, reported):
+    """Two cuts beside the drawn qmux: overlapping or touching they merge into a
+    bar (the kit's CntB.a1 on Cont), closer than the rule they break its spacing;
+    only that rule is reported, once."""
+    tech, geo = setup[0], setup[2]
+    _, _, layout, top = _drawn_qmux(setup)
+    a = tech.rule(size)
+    um = {"overlapping": -a / 2, "touching": 0.0, "a grid step under the spacing": tech.rule(space) - tech.rules["grid"],
+          "at the spacing": tech.rule(space)}[gap]
+    x, y = geo.width + 5.0, 1.0
+    for x1 in (x, x + a + um):
+        top.shapes(layout.layer(*tech.layer(name))).insert(db.DBox(x1, y, x1 + a, y + a))
+    found = [p for p in native.self_check(top, tech) if p.endswith((f" {size}", f" {space}"))]
+    assert found == ([] if reported is None else [f"1 x {size if reported == 'size' else space}"])
