@@ -45,7 +45,7 @@ MP12 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
 MP13 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 * outputs
-MN15 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MN15 Q s1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 MP15 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MN16 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP16 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u

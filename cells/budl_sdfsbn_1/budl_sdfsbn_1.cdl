@@ -49,7 +49,7 @@ MN15 nd s2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP14 s1 cn pd VDD sg13_lv_pmos w=0.42u l=0.13u
 MP15 pd s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 * outputs
-MN16 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MN16 Q s1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 MP16 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MN17 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP17 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
