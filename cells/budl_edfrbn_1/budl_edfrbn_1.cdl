@@ -6,7 +6,7 @@
 * while CLK is low (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
 .SUBCKT budl_edfrbn_1 Q Q_N CLK D DE RESET_B VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 8
+*.SPREAD 10
 *.FF IQ IQN clocked_on=!CLK next_state=(DE&D)|(!DE&IQ) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
@@ -45,7 +45,7 @@ MP12 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
 MP13 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 * outputs
-MN15 Q s1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+MN15 Q s1 VSS VSS sg13_lv_nmos w=0.92u l=0.13u
 MP15 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MN16 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP16 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u

@@ -4,7 +4,7 @@
 * width (two fingers each) and a stronger slave gate and s2 inverter to drive them.
 .SUBCKT budl_edfrbn_2 Q Q_N CLK D DE RESET_B VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 14
+*.SPREAD 16
 *.FF IQ IQN clocked_on=!CLK next_state=(DE&D)|(!DE&IQ) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN

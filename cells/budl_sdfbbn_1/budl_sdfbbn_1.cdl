@@ -10,7 +10,7 @@
 * unforced master at a clock edge.
 .SUBCKT budl_sdfbbn_1 Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS
 *.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I SET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 12
+*.SPREAD 3
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
@@ -55,7 +55,7 @@ MP15 s1 cn pe VDD sg13_lv_pmos w=0.42u l=0.13u
 MP16 pe s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MP17 pe RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 * outputs
-MN18 Q s1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+MN18 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP18 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MN19 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP19 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u

@@ -8,7 +8,7 @@
 * let the slave copy the unforced m2 for a moment at each falling edge (a glitch on Q).
 .SUBCKT budl_sdfsbn_1 Q Q_N CLK D SCD SCE SET_B VDD VSS
 *.PININFO CLK:I D:I SCD:I SCE:I SET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 10
+*.SPREAD 9
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) preset=!SET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
@@ -31,8 +31,8 @@ MN6 m1 c1 x VSS sg13_lv_nmos w=0.42u l=0.13u
 MP6 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
 MN7 m2 m1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
 MN8 m2 set VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MP7 m2 m1 pa VDD sg13_lv_pmos w=1.2u l=0.13u
-MP8 pa set VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+MP7 m2 m1 pa VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
+MP8 pa set VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
 MN9 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
 MN10 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP9 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u

@@ -7,7 +7,7 @@
 * (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
 .SUBCKT budl_sedfrbn_1 Q Q_N CLK D DE RESET_B SCD SCE VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 14
+*.SPREAD 9
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&((DE&D)|(!DE&IQ))) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
@@ -53,7 +53,7 @@ MP15 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
 MP16 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MP17 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 * outputs
-MN18 Q s1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+MN18 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP18 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MN19 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP19 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
