@@ -3,7 +3,8 @@
 // gate-level checks (Yosys, OpenSTA, Icarus) use them.  Routing them does not
 // run yet: `python -m budl.block --d3l-registers block/sara_regs_budl.v
 // --orfs-styles d3l` stops at its pin-access probe, which finds no access
-// point on budl_edfrbn_1/CLK, so V6 stays on the unmet list for the seven.
+// point on budl_sedfrbn_1/SCD (row find-ff-pin-access), so V6 stays on the
+// unmet list for the seven.
 //
 // The array evaluates while clk is high and precharges while it is low, so a
 // register that captures on the falling edge takes the array's result at the

@@ -73,6 +73,34 @@ slave would copy it, a glitch on Q. The functional test in ngspice
 (`budl/ffsim.py`, `tests/signoff/test_flipflops.py`) checks every output at
 its rail at every sample and for glitches between samples.
 
+### Sizing for clock-to-Q
+
+Clock-to-Q after extraction is what a block times, and Magic's wiring
+capacitance, not the diffusions, is what slowed it: without the wiring
+capacitance the extracted cell gives the schematic's delays back.  The
+nets that cost most are the clock phases `cn` and `c1` (coupled to each
+other while they switch the other way) and the slave's `s1`.  Q falls when `s1` rises, which the slave's
+transmission gate can do only once `c1` is low; at the falling clock edge
+only `cn`'s pull-up drives that.  So every flip-flop has:
+
+| device | width | why |
+|---|---|---|
+| MP0 (`cn` pull-up) | 2.48 um in two fingers | `cn` rises, and `c1` falls after it, faster at the falling clock edge |
+| MN0 (`cn` pull-down) | 0.64 um in two fingers | keeps MP0's two gates in split-gate columns |
+| MN1 (`c1` pull-down) | 0.96 um | `c1` falls sooner, opening the slave |
+
+and, per cell, Q's pull-down (the nMOS of `Q = !s1`): 1.0 um in
+budl_sdfrbn_1 and budl_sdfsbn_1, 0.92 um in budl_edfrbn_1, 0.84 um in
+budl_sdfbbn_1 and budl_sedfrbn_1 (wider did not route at their widths),
+1.68 um in two fingers in the x2 cells.  budl_sdfsbn_1's `m2` is a NOR with
+the set (two pMOS in series), which charges `s1` more weakly than the
+reset cells' NAND; its two pMOS are 2.0 um in two fingers each.
+
+Each cell is held against its nearest shipped flip-flop at every point of
+the kit's clock-to-Q tables, typ and slow (rows `ff-clk2q-<cell>`, figure
+`clk_to_q_ratio`, read from the committed Liberty); `make unmet` prints
+the rows not met.
+
 ## Layout
 
 A cell of `LARGE_CELL` devices or more (`budl/engines/native.py`; every
