@@ -4,8 +4,10 @@ with klayout.db into the Budl frame.
 The two device rows sit against the rails (nMOS Activ from the band's bottom,
 pMOS Activ down from the band's top) so that supply contacts drop straight
 into the rails and the channel between the rows is left to the gates and the
-router.  Source/drain contacts of signal nets are placed by the router, so
-that Metal1 crosses the diffusions as in the kit's cells.  Each placement
+router; a flip-flop routed on Metal1 alone stands them against the channel
+instead, for GatPoly lanes beside the rails (Geometry, rail_lanes).
+Source/drain contacts of signal nets are placed by the router, so that Metal1
+crosses the diffusions as in the kit's cells.  Each placement
 candidate is tried with several net orders; the first that routes wins, and
 Metal2 (which a block router needs free) is allowed only when no placement
 routes without it.
@@ -102,18 +104,27 @@ class Stub:
 class Geometry:
     """Devices of one placement turned into rectangles (in um)."""
 
-    def __init__(self, placement: Placement, tech: Tech, width: float, supply_contacts: int | None = None):
+    def __init__(self, placement: Placement, tech: Tech, width: float, supply_contacts: int | None = None,
+                 rail_lanes: bool = False):
         """supply_contacts caps the contacts of a supply diffusion, counted
         from the rail: a short stub leaves the rest of the diffusion to
-        Metal1 that passes over it.  None fills the diffusion."""
+        Metal1 that passes over it.  None fills the diffusion.
+
+        rail_lanes: every device stands against the channel instead of its
+        rail, so that beside the rails, under narrow devices, GatPoly can
+        run along the cell (crossing the supply stubs, which no source/drain
+        join between the rows does) and reach a gate at its rail-side end,
+        as the kit's flip-flops run their clock lines."""
         self.tech, self.p, self.width = tech, placement, width
         self.supply_contacts = supply_contacts
+        self.rail_lanes = rail_lanes
         self.frame = template.frame(tech)
         r = tech.rule
         self.sp = Spacing(tech)
         self.activ: list[tuple] = []
         self.poly: list[tuple] = []        # (rect, net)
         self.gate_ends: list[tuple] = []   # (x, y, net) channel end of each gate
+        self.rail_ends: list[tuple] = []   # (x, y, net) rail-side end of each gate (rail_lanes)
         self.stubs: list[Stub] = []
         # Rows where a contact on a gate's poly keeps Cnt.e from its Activ.
         self.contact_rows: set = set()
@@ -146,6 +157,9 @@ class Geometry:
                 self.gate_ends.append((x, hi + ext if kind == "n" else lo - ext, fin.gate))
                 to_row = r("Cnt.e") + r("Cnt.a") / 2
                 self.contact_rows.add(round((hi + to_row if kind == "n" else lo - to_row) / 0.005) * 0.005)
+                if rail_lanes:
+                    self.rail_ends.append((x, lo - ext if kind == "n" else hi + ext, fin.gate))
+                    self.contact_rows.add(round((lo - to_row if kind == "n" else hi + to_row) / 0.005) * 0.005)
                 if not left:
                     self._stub(kind, fin.left, self.sp.contact_x(x, fin, -1), fin.w)
                 if k in stub_x:
@@ -176,6 +190,10 @@ class Geometry:
 
     def _band(self, kind, w):
         f = self.frame
+        if self.rail_lanes:
+            if kind == "n":
+                return round(f.n_top - w, 3), f.n_top
+            return f.p_bottom, round(f.p_bottom + w, 3)
         if kind == "n":
             return f.n_bottom, round(f.n_bottom + w, 3)
         return round(f.p_top - w, 3), f.p_top
@@ -249,9 +267,21 @@ def _grid(geo: Geometry, tech: Tech, column_gap: float | None = None) -> tuple[l
     n_top = max((s.rect[3] for s in geo.stubs if s.kind == "n"), default=y_lo)
     p_bottom = min((s.rect[1] for s in geo.stubs if s.kind == "p"), default=y_hi)
     anchors = [(y_lo, 1), (n_top + clear, 1), (p_bottom - clear, -1), (y_hi, -1)]
-    special = {round(y, 3) for (_, y, _) in geo.gate_ends} | set(geo.contact_rows)
+    special = {round(y, 3) for (_, y, _) in geo.gate_ends + geo.rail_ends} | set(geo.contact_rows)
     for s in geo.stubs:
         special |= set(s.ys)
+    if geo.rail_lanes:
+        # Two GatPoly lanes beside each rail: the first Gat.d from the tie
+        # Activ under the rail, the second at the GatPoly pitch from it.
+        lane = round(math.ceil(round((f.tie_half + r("Gat.d") + r("Gat.a") / 2) / 0.005, 6)) * 0.005, 3)
+        for y in (lane, round(lane + r("Gat.a") + r("Gat.b"), 3)):
+            special |= {y, round(f.height - y, 3)}
+        # Every device stands against the channel, so two GatPoly lines fit
+        # along it, each Gat.d from its row's Activ: two nets can cross a
+        # source/drain join there, one above the other.
+        reach = r("Gat.d") + r("Gat.a") / 2
+        special |= {round(f.n_top + reach, 3), round(f.p_bottom - reach, 3)}
+        y_lo, y_hi = lane, round(f.height - lane, 3)
     ys = set(special)
     for start, direction in anchors:
         k = 0
@@ -321,7 +351,9 @@ def _requests(geo: Geometry, cell: Cell, xs, ys) -> list[NetRequest]:
         nodes = [(ACTIV, xi[s.x], j) for j in _contact_rows(s, ys)]
         terms.setdefault(s.net, []).append(Terminal(nodes))
     for net, x, lo, hi in geo.gate_terminals:
-        nodes = [(POLY, xi[round(x, 4)], j) for j, y in enumerate(ys) if lo - 1e-9 <= y <= hi + 1e-9]
+        ends = [round(y, 3) for ex, y, n in geo.rail_ends if n == net and abs(ex - x) < 1e-9]
+        nodes = [(POLY, xi[round(x, 4)], j) for j, y in enumerate(ys)
+                 if lo - 1e-9 <= y <= hi + 1e-9 or any(abs(y - e) < 1e-9 for e in ends)]
         terms.setdefault(net, []).append(Terminal(nodes))
     ports = set(cell.ports) - set(SUPPLIES)
     return [NetRequest(net, t, pin=net in ports) for net, t in terms.items()]
@@ -625,7 +657,7 @@ def _route_large(cell: Cell, tech: Tech, placement: Placement, allow_m2: bool, o
     wrong) otherwise, with the router's hotspots added to `hotspots`."""
     f = template.frame(tech)
     sites = int(-(-round(placement.width, 3) // f.site))
-    geo = Geometry(placement, tech, round(sites * f.site, 3), supply_contacts=1)
+    geo = Geometry(placement, tech, round(sites * f.site, 3), supply_contacts=1, rail_lanes=not allow_m2)
     xs, ys = _grid(geo, tech, LARGE_COLUMN_GAP)
     router = _router(geo, tech, xs, ys, cell)
     router.allow_metal2 = allow_m2

@@ -1,4 +1,5 @@
 """The native engine on small cells: placement, routing, frame; no kit checks here."""
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -197,9 +198,9 @@ def test_crossings_counts_joins_that_cross_between_the_rows():
 
 
 def test_untangle_uncrosses_a_flipflop_and_keeps_its_columns(tech):
-    """budl_edfrbn_1's output stage pairs the pMOS of s2 = !s1 with the nMOS of Q = !s1: their
+    """budl_sdfrbn_1's output stage pairs the pMOS of s2 = !s1 with the nMOS of Q = !s1: their
     joins cross.  Untangled, none do, and every column keeps its place and its gates."""
-    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_edfrbn_1" / "budl_edfrbn_1.cdl")
+    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
     f = template.frame(tech)
     band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
     tangled = place.place(cell, tech, band, **dict(native.METAL1_PLACEMENT, untangled=False), keep=1)[0]
@@ -212,10 +213,35 @@ def test_untangle_uncrosses_a_flipflop_and_keeps_its_columns(tech):
 
 
 def test_metal1_search_refuses_a_width_below_the_placement(tech, tmp_path):
-    """budl_sdfrbn_1's placement is 27.7 sites wide: a search within 27 sites routes nothing,
+    """budl_sdfrbn_1's placement is 29.1 sites wide: a search within 29 sites routes nothing,
     says why, and writes no layout."""
     cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
     out = tmp_path / "ff.gds"
-    with pytest.raises(native.EngineError, match=r"no site left to open \(27\.7 sites before spreading\)"):
-        native.metal1_search(cell, tech, 27, out, log=lambda _: None)
+    with pytest.raises(native.EngineError, match=r"no site left to open \(29\.1 sites before spreading\)"):
+        native.metal1_search(cell, tech, 29, out, log=lambda _: None)
     assert not out.exists()
+
+
+def test_rail_lanes_stand_devices_against_the_channel(tech):
+    """On Metal1 alone a flip-flop's devices stand against the channel (every nMOS Activ up to
+    the band's top, every pMOS Activ down to the band's bottom), so that the grid has GatPoly
+    lanes beside the rails, Gat.d from the tie under each, and a narrow gate is reached at its
+    rail-side end as well as in the channel: budl_sdfrbn_1's MN12 (c1, 0.42 um)."""
+    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
+    f = template.frame(tech)
+    placement = native._large_placement(cell, tech, native.METAL1_PLACEMENT)
+    width = round(math.ceil(placement.width / f.site) * f.site, 3)
+    geo = native.Geometry(placement, tech, width, supply_contacts=1, rail_lanes=True)
+    for _, y1, _, y2 in geo.activ:
+        assert y2 == pytest.approx(f.n_top) or y1 == pytest.approx(f.p_bottom)
+    xs, ys = native._grid(geo, tech, native.LARGE_COLUMN_GAP)
+    lane = f.tie_half + tech.rule("Gat.d") + tech.rule("Gat.a") / 2
+    assert ys[0] == pytest.approx(lane) and ys[-1] == pytest.approx(f.height - lane)
+    column = next(c for c in placement.columns if c.n is not None and c.n.device == "MN12.0")
+    rail_end = f.n_top - column.n.w - tech.rule("Gat.c")
+    channel_end = f.n_top + tech.rule("Gat.c")
+    c1 = next(q for q in native._requests(geo, cell, xs, ys) if q.name == "c1")
+    gate = next(t for t in c1.terminals if {xs[i] for _, i, _ in t.nodes} == {round(column.x, 4)}
+                and t.nodes[0][0] == native.POLY)
+    rows = {round(ys[j], 3) for _, _, j in gate.nodes}
+    assert round(rail_end, 3) in rows and round(channel_end, 3) in rows

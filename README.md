@@ -142,10 +142,18 @@ The package `budl/` has one job per module:
   A flip-flop whose CDL has a `*.METAL1` record is instead routed on Metal1 alone, on a placement
   with its pMOS/nMOS joins untangled and nets across a drain wall dear, spread and opened as
   recorded; `budl synth CDL -o OUT.gds --metal1-sites N` searches for such a record (openings
-  moved one site at a time to where the router clashed, `native.metal1_search`).  No flip-flop
-  has one yet: by that search (`--metal1-sites` at the cell's ff-sites limit) budl_sdfrbn_1 stops at 1-2 clashing pairs at 38 sites (c1/cn at a transmission
-  gate pair whose shared drain walls the channel, Q/s2 at the output inverters), budl_edfrbn_1
-  at 5-6; at 50 sites budl_edfrbn_1 still at 3, so width is not what is missing.
+  moved one site at a time to where the router clashed, `native.metal1_search`).  On that path
+  every device stands against the channel rather than its rail (`Geometry(rail_lanes=True)`),
+  as the kit's flip-flops set their narrow devices back: beside each rail two GatPoly lanes run
+  under the narrow devices and cross the supply stubs, which no source/drain join between the
+  rows does, and a gate is reached at its rail-side end as well as in the channel; the channel
+  itself, now as wide in every column, gets a GatPoly row Gat.d from each row's Activ, so that
+  two nets can cross a drain wall there one above the other.  No flip-flop has a record yet: by
+  that search at the cell's ff-sites limit (38 sites) budl_sdfrbn_1 stops at 1 clashing pair
+  (c1/cn, at the transmission-gate pairs, whose two clock phases cross between the rows where
+  the shared drain walls the channel), budl_edfrbn_1 at 3 (5 to 7 over the search), against 8
+  and more with devices at the rails; at 44 sites budl_sdfrbn_1 still stops at 1, so width is
+  not what is missing.
 - **No clock decides a layout**: every search is bounded by a count, so a cell comes out the
   same on a fast machine and on a loaded one, with any number of processes: the native engine
   stops after `MAX_PLACEMENT_TRIES` placement tries (`budl/engines/native.py` says how that

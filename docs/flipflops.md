@@ -93,6 +93,15 @@ flip-flop) takes its own path through the native engine
   LEF.  lclayout is not given cells of its `MAX_DEVICES` or more
   (`budl/engines/lclayout_engine.py`).
 
+A flip-flop whose CDL has a `*.METAL1` record (README, "Metal1 only inside
+cells") is routed on GatPoly and Metal1 alone instead, with every device
+standing against the channel: GatPoly lanes then run beside the rails,
+under the narrow devices and across the supply stubs, and reach gates at
+their rail-side ends, as the kit's flip-flops run their clock lines.  No
+flip-flop routes that way yet within its ff-sites limit: the two clock
+phases still clash once where a transmission-gate pair's shared drain
+walls the channel.
+
 The sites, engine and checks of each built flip-flop are in
 `reports/cells.md` (`make cells`).
 
