@@ -150,10 +150,11 @@ The package `budl/` has one job per module:
   itself, now as wide in every column, gets a GatPoly row Gat.d from each row's Activ, so that
   two nets can cross a drain wall there one above the other.  No flip-flop has a record yet: by
   that search at the cell's ff-sites limit (38 sites) budl_sdfrbn_1 stops at 1 clashing pair
-  (c1/cn, at the transmission-gate pairs, whose two clock phases cross between the rows where
-  the shared drain walls the channel), budl_edfrbn_1 at 3 (5 to 7 over the search), against 8
-  and more with devices at the rails; at 44 sites budl_sdfrbn_1 still stops at 1, so width is
-  not what is missing.
+  (c1/cn: the two clock phases share one corridor to the slave's transmission-gate pair, where
+  they must cross each other beside the shared drain that walls the channel), budl_edfrbn_1 at
+  3; with the devices at the rails the same records gave 5 and 6 (budl_sdfrbn_1, `*.METAL1 8`
+  and `7 11`) and 9 (budl_edfrbn_1, `7 10 17`).  At 44 sites budl_sdfrbn_1 still stops at 1, so
+  width is not what is missing.
 - **No clock decides a layout**: every search is bounded by a count, so a cell comes out the
   same on a fast machine and on a loaded one, with any number of processes: the native engine
   stops after `MAX_PLACEMENT_TRIES` placement tries (`budl/engines/native.py` says how that
