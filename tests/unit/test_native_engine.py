@@ -213,12 +213,12 @@ def test_untangle_uncrosses_a_flipflop_and_keeps_its_columns(tech):
 
 
 def test_metal1_search_refuses_a_width_below_the_placement(tech, tmp_path):
-    """budl_sdfrbn_1's placement is 29.1 sites wide: a search within 29 sites routes nothing,
+    """budl_sdfrbn_1's placement is 28.1 sites wide: a search within 28 sites routes nothing,
     says why, and writes no layout."""
     cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
     out = tmp_path / "ff.gds"
-    with pytest.raises(native.EngineError, match=r"no site left to open \(29\.1 sites before spreading\)"):
-        native.metal1_search(cell, tech, 29, out, log=lambda _: None)
+    with pytest.raises(native.EngineError, match=r"no site left to open \(28\.1 sites before spreading\)"):
+        native.metal1_search(cell, tech, 28, out, log=lambda _: None)
     assert not out.exists()
 
 
