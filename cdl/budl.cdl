@@ -155,14 +155,14 @@ MP4 F q VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
 * while CLK is low (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
 .SUBCKT budl_edfrbn_1 Q Q_N CLK D DE RESET_B VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 8
+*.SPREAD 10
 *.FF IQ IQN clocked_on=!CLK next_state=(DE&D)|(!DE&IQ) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
 * clock phases
-MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
-MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=2
+MP0 cn CLK VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 * enable mux: x = DE ? D : s2 (s2 carries the stored value IQ)
 MN2 deb DE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
@@ -194,7 +194,7 @@ MP12 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
 MP13 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 * outputs
-MN15 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MN15 Q s1 VSS VSS sg13_lv_nmos w=0.92u l=0.13u
 MP15 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MN16 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP16 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
@@ -207,14 +207,14 @@ MP16 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 * width (two fingers each) and a stronger slave gate and s2 inverter to drive them.
 .SUBCKT budl_edfrbn_2 Q Q_N CLK D DE RESET_B VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 14
+*.SPREAD 16
 *.FF IQ IQN clocked_on=!CLK next_state=(DE&D)|(!DE&IQ) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
 * clock phases
-MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
-MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=2
+MP0 cn CLK VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 * enable mux: x = DE ? D : s2 (s2 carries the stored value IQ)
 MN2 deb DE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
@@ -319,14 +319,14 @@ MP4 F fb VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4
 * unforced master at a clock edge.
 .SUBCKT budl_sdfbbn_1 Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS
 *.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I SET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 12
+*.SPREAD 3
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
 * clock phases and set
-MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
-MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=2
+MP0 cn CLK VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 MN2 set SET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP2 set SET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
@@ -384,9 +384,9 @@ MP19 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
 * clock phases
-MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
-MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=2
+MP0 cn CLK VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 * scan mux: x = SCE ? SCD : D
 MN2 sceb SCE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
@@ -418,7 +418,7 @@ MP12 s1 cn pc VDD sg13_lv_pmos w=0.84u l=0.13u
 MP13 pc s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MP14 pc RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 * outputs
-MN15 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MN15 Q s1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 MP15 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MN16 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP16 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
@@ -434,14 +434,14 @@ MP16 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 * low (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
 .SUBCKT budl_sdfrbn_2 Q Q_N CLK D RESET_B SCD SCE VDD VSS
 *.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 12
+*.SPREAD 8
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
 * clock phases
-MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
-MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=2
+MP0 cn CLK VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 * scan mux: x = SCE ? SCD : D
 MN2 sceb SCE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
@@ -490,14 +490,14 @@ MP16 Q_N s2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
 * let the slave copy the unforced m2 for a moment at each falling edge (a glitch on Q).
 .SUBCKT budl_sdfsbn_1 Q Q_N CLK D SCD SCE SET_B VDD VSS
 *.PININFO CLK:I D:I SCD:I SCE:I SET_B:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 10
+*.SPREAD 9
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) preset=!SET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
 * clock phases and set
-MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
-MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=2
+MP0 cn CLK VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 MN2 set SET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP2 set SET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
@@ -513,8 +513,8 @@ MN6 m1 c1 x VSS sg13_lv_nmos w=0.42u l=0.13u
 MP6 m1 cn x VDD sg13_lv_pmos w=0.42u l=0.13u
 MN7 m2 m1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
 MN8 m2 set VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MP7 m2 m1 pa VDD sg13_lv_pmos w=1.2u l=0.13u
-MP8 pa set VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+MP7 m2 m1 pa VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
+MP8 pa set VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
 MN9 m1 cn nb VSS sg13_lv_nmos w=0.42u l=0.13u
 MN10 nb m2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP9 m1 c1 pb VDD sg13_lv_pmos w=0.42u l=0.13u
@@ -531,7 +531,7 @@ MN15 nd s2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP14 s1 cn pd VDD sg13_lv_pmos w=0.42u l=0.13u
 MP15 pd s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 * outputs
-MN16 Q s1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+MN16 Q s1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 MP16 Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MN17 Q_N s2 VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 MP17 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
@@ -547,14 +547,14 @@ MP17 Q_N s2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 * (TG m2->s1, s2=!s1, clocked NAND(s2,RESET_B) feedback); Q=!s1, Q_N=!s2.
 .SUBCKT budl_sedfrbn_1 Q Q_N CLK D DE RESET_B SCD SCE VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
-*.SPREAD 14
+*.SPREAD 9
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&((DE&D)|(!DE&IQ))) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN
 * clock phases
-MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MP0 cn CLK VDD VDD sg13_lv_pmos w=0.94u l=0.13u
-MN1 c1 cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=2
+MP0 cn CLK VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2
+MN1 c1 cn VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MP1 c1 cn VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 * enable mux: y = DE ? D : s2 (s2 carries the stored value IQ)
 MN2 deb DE VSS VSS sg13_lv_nmos w=0.42u l=0.13u

@@ -6,7 +6,7 @@ MACRO budl_sedfrbn_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN budl_sedfrbn_1 0 0 ;
-  SIZE 22.08 BY 3.78 ;
+  SIZE 20.16 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Q
@@ -15,16 +15,23 @@ MACRO budl_sedfrbn_1
     ANTENNADIFFAREA 0.6664 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.645 1.035 1.905 1.305 ;
-        RECT 1.695 1.305 1.905 1.325 ;
-        RECT 1.695 1.325 2.025 1.46 ;
-        RECT 1.695 1.46 2.535 1.59 ;
-        RECT 1.695 1.59 2.96 1.62 ;
-        RECT 1.815 1.62 2.025 1.755 ;
-        RECT 2.375 1.62 2.96 1.75 ;
-        RECT 2.8 1.75 2.96 2.195 ;
-        RECT 2.8 2.195 3.265 2.41 ;
-        RECT 3.005 2.41 3.265 2.465 ;
+        RECT 2.885 1.035 3.145 1.26 ;
+        RECT 2.885 1.26 3.44 1.305 ;
+        RECT 2.935 1.305 3.44 1.42 ;
+        RECT 3.28 1.42 3.44 1.76 ;
+        RECT 3.28 1.76 3.53 1.92 ;
+        RECT 3.37 1.92 3.53 2.16 ;
+        RECT 3.37 2.16 3.945 2.32 ;
+        RECT 3.37 2.32 3.53 2.62 ;
+        RECT 3.37 2.62 3.92 2.66 ;
+        RECT 3.37 2.66 4.375 2.78 ;
+        RECT 3.735 2.025 3.945 2.16 ;
+        RECT 3.735 2.32 3.945 2.455 ;
+        RECT 3.735 2.455 3.92 2.62 ;
+        RECT 3.76 2.78 4.375 2.82 ;
+        RECT 3.91 2.82 4.375 2.87 ;
+        RECT 4.115 2.655 4.375 2.66 ;
+        RECT 4.115 2.87 4.375 2.925 ;
     END
   END Q
   PIN Q_N
@@ -33,26 +40,23 @@ MACRO budl_sedfrbn_1
     ANTENNADIFFAREA 0.6936 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.805 1.035 1.065 1.18 ;
-        RECT 0.805 1.18 1.295 1.305 ;
-        RECT 0.805 2.115 1.295 2.33 ;
-        RECT 0.805 2.33 1.065 2.385 ;
-        RECT 0.855 2.035 1.295 2.115 ;
-        RECT 0.855 2.385 1.065 2.465 ;
-        RECT 0.88 1.305 1.295 1.34 ;
-        RECT 1.135 1.34 1.295 2.035 ;
+        RECT 2.165 1.035 2.505 1.305 ;
+        RECT 2.165 2.115 2.425 2.385 ;
+        RECT 2.215 1.305 2.505 1.385 ;
+        RECT 2.215 1.385 2.375 2.115 ;
+        RECT 2.295 0.955 2.505 1.035 ;
     END
   END Q_N
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.2054 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.4056 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 13.685 1.865 14.025 2.135 ;
-        RECT 13.815 1.785 14.025 1.865 ;
-        RECT 13.815 2.135 14.025 2.215 ;
+        RECT 0.83 1.295 1.09 1.565 ;
+        RECT 0.855 1.215 1.065 1.295 ;
+        RECT 0.855 1.565 1.065 1.645 ;
     END
   END CLK
   PIN D
@@ -61,11 +65,24 @@ MACRO budl_sedfrbn_1
     ANTENNADIFFAREA 0.2856 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 18.555 0.555 18.815 0.605 ;
-        RECT 18.555 0.605 18.825 0.825 ;
-        RECT 18.555 2.955 18.815 3.225 ;
-        RECT 18.605 0.825 18.825 1.035 ;
-        RECT 18.605 1.035 18.765 2.955 ;
+        RECT 16.98 1.38 17.385 1.555 ;
+        RECT 16.98 1.555 17.27 1.7 ;
+        RECT 16.98 2.58 17.27 2.9 ;
+        RECT 16.995 0.555 17.255 0.825 ;
+        RECT 16.995 2.9 17.255 3.225 ;
+        RECT 17.045 0.825 17.205 1.125 ;
+        RECT 17.045 1.125 17.385 1.38 ;
+      LAYER Via1 ;
+        RECT 17.03 1.445 17.22 1.635 ;
+        RECT 17.03 2.645 17.22 2.835 ;
+      LAYER Metal2 ;
+        RECT 16.545 1.56 17.27 1.76 ;
+        RECT 16.545 1.76 16.745 2.64 ;
+        RECT 16.545 2.64 17.27 2.84 ;
+        RECT 16.98 1.29 17.27 1.56 ;
+        RECT 16.98 1.76 17.27 1.79 ;
+        RECT 16.98 2.49 17.27 2.64 ;
+        RECT 16.98 2.84 17.27 2.99 ;
     END
   END D
   PIN DE
@@ -75,8 +92,9 @@ MACRO budl_sedfrbn_1
     ANTENNAGATEAREA 0.2184 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 20.51 2.475 20.77 2.745 ;
-        RECT 20.535 2.295 20.745 2.475 ;
+        RECT 18.59 2.525 18.85 2.795 ;
+        RECT 18.615 2.395 18.825 2.525 ;
+        RECT 18.615 2.795 18.825 2.825 ;
     END
   END DE
   PIN RESET_B
@@ -86,28 +104,26 @@ MACRO budl_sedfrbn_1
     ANTENNAGATEAREA 0.3562 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.11 1.935 4.595 2.205 ;
-        RECT 4.305 1.91 4.595 1.935 ;
-        RECT 4.305 2.205 4.595 2.23 ;
-        RECT 7.73 1.72 8.265 2.04 ;
-        RECT 8.055 1.705 8.265 1.72 ;
-        RECT 8.055 2.04 8.265 2.135 ;
+        RECT 4.575 1.98 4.905 2.005 ;
+        RECT 4.575 2.005 4.93 2.275 ;
+        RECT 4.575 2.275 4.905 2.3 ;
+        RECT 4.695 1.925 4.905 1.98 ;
+        RECT 4.695 2.3 4.905 2.355 ;
+        RECT 8.495 1.34 8.785 1.66 ;
+        RECT 8.51 1.66 8.77 1.755 ;
       LAYER Via1 ;
-        RECT 4.355 1.975 4.545 2.165 ;
-        RECT 7.78 1.785 7.97 1.975 ;
+        RECT 4.625 2.045 4.815 2.235 ;
+        RECT 8.545 1.405 8.735 1.595 ;
       LAYER Metal2 ;
-        RECT 4.305 1.82 4.595 2.32 ;
-        RECT 4.35 1.57 5.39 1.77 ;
-        RECT 4.35 1.77 4.595 1.82 ;
-        RECT 5.19 0.98 6.66 1.07 ;
-        RECT 5.19 1.07 6.87 1.16 ;
-        RECT 5.19 1.16 7.78 1.18 ;
-        RECT 5.19 1.18 5.39 1.57 ;
-        RECT 6.46 1.18 7.78 1.27 ;
-        RECT 6.67 1.27 7.78 1.36 ;
-        RECT 7.58 1.36 7.78 1.63 ;
-        RECT 7.58 1.63 8.02 1.98 ;
-        RECT 7.73 1.98 8.02 2.13 ;
+        RECT 4.575 1.89 4.865 2.39 ;
+        RECT 4.62 1.19 8.68 1.24 ;
+        RECT 4.62 1.24 8.74 1.25 ;
+        RECT 4.62 1.25 8.785 1.27 ;
+        RECT 4.62 1.27 4.9 1.39 ;
+        RECT 4.62 1.39 4.82 1.89 ;
+        RECT 4.7 1.07 8.68 1.19 ;
+        RECT 8.48 1.27 8.785 1.44 ;
+        RECT 8.495 1.44 8.785 1.75 ;
     END
   END RESET_B
   PIN SCD
@@ -116,11 +132,14 @@ MACRO budl_sedfrbn_1
     ANTENNADIFFAREA 0.2856 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.995 0.555 15.465 0.825 ;
-        RECT 14.995 2.955 15.255 3.225 ;
-        RECT 15.045 0.825 15.465 0.965 ;
-        RECT 15.045 0.965 15.205 2.955 ;
-        RECT 15.255 0.535 15.465 0.555 ;
+        RECT 13.635 0.61 14.085 0.825 ;
+        RECT 13.635 0.825 13.795 1.925 ;
+        RECT 13.635 1.925 14.025 2.355 ;
+        RECT 13.635 2.355 13.795 2.6 ;
+        RECT 13.635 2.6 14.035 2.76 ;
+        RECT 13.825 0.555 14.085 0.61 ;
+        RECT 13.825 2.955 14.085 3.225 ;
+        RECT 13.875 2.76 14.035 2.955 ;
     END
   END SCD
   PIN SCE
@@ -130,15 +149,13 @@ MACRO budl_sedfrbn_1
     ANTENNAGATEAREA 0.2184 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 16.1 1.365 16.36 1.42 ;
-        RECT 16.1 1.42 17.71 1.58 ;
-        RECT 16.1 1.58 16.36 1.635 ;
-        RECT 16.1 2.475 16.36 2.745 ;
-        RECT 16.15 1.635 16.31 2.475 ;
-        RECT 17.175 1.285 17.385 1.365 ;
-        RECT 17.175 1.365 17.71 1.42 ;
-        RECT 17.175 1.58 17.71 1.635 ;
-        RECT 17.175 1.635 17.385 1.715 ;
+        RECT 14.75 1.365 15.01 1.42 ;
+        RECT 14.75 1.42 16.28 1.58 ;
+        RECT 14.75 1.58 15.01 1.635 ;
+        RECT 15.255 1.285 15.465 1.42 ;
+        RECT 15.255 1.58 15.465 1.715 ;
+        RECT 16.02 1.365 16.28 1.42 ;
+        RECT 16.02 1.58 16.28 1.635 ;
     END
   END SCE
   PIN VDD
@@ -147,15 +164,16 @@ MACRO budl_sedfrbn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 22.08 4 ;
-        RECT 0.345 3.02 0.505 3.56 ;
-        RECT 2.375 3.02 2.535 3.56 ;
-        RECT 4.58 3.02 4.74 3.56 ;
-        RECT 8.475 3.02 8.635 3.56 ;
-        RECT 9.995 2.96 10.155 3.56 ;
-        RECT 13.525 3.02 13.685 3.56 ;
-        RECT 17.245 2.96 17.405 3.56 ;
-        RECT 20.805 2.96 20.965 3.56 ;
+        RECT 0 3.56 20.16 4 ;
+        RECT 0.275 3.02 0.435 3.56 ;
+        RECT 1.605 3.02 1.765 3.56 ;
+        RECT 3.55 3.02 3.71 3.56 ;
+        RECT 5.49 3.02 5.65 3.56 ;
+        RECT 8.86 3.02 9.02 3.56 ;
+        RECT 10.195 2.96 10.355 3.56 ;
+        RECT 12.645 3.02 12.805 3.56 ;
+        RECT 15.815 2.96 15.975 3.56 ;
+        RECT 18.985 2.96 19.145 3.56 ;
     END
   END VDD
   PIN VSS
@@ -164,325 +182,313 @@ MACRO budl_sedfrbn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 22.08 0.22 ;
-        RECT 0.345 0.22 0.505 0.76 ;
-        RECT 2.375 0.22 2.535 0.76 ;
-        RECT 3.905 0.22 4.065 0.82 ;
-        RECT 7.795 0.22 7.955 0.76 ;
-        RECT 9.995 0.22 10.155 0.82 ;
-        RECT 13.525 0.22 13.685 0.76 ;
-        RECT 17.245 0.22 17.405 0.82 ;
-        RECT 20.805 0.22 20.965 0.82 ;
+        RECT 0 -0.22 20.16 0.22 ;
+        RECT 0.275 0.22 0.435 0.77 ;
+        RECT 1.605 0.22 1.765 0.76 ;
+        RECT 3.55 0.22 3.71 0.76 ;
+        RECT 4.875 0.22 5.035 0.82 ;
+        RECT 8.245 0.22 8.405 0.76 ;
+        RECT 10.195 0.22 10.355 0.82 ;
+        RECT 12.645 0.22 12.805 0.76 ;
+        RECT 15.815 0.22 15.975 0.82 ;
+        RECT 18.985 0.22 19.145 0.82 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.4 1.59 0.81 1.805 ;
-      RECT 0.4 1.805 0.56 2.62 ;
-      RECT 0.4 2.62 0.76 2.66 ;
-      RECT 0.4 2.66 1.855 2.78 ;
-      RECT 0.55 1.535 0.81 1.59 ;
-      RECT 0.6 2.78 1.855 2.82 ;
-      RECT 1.645 2.375 1.905 2.43 ;
-      RECT 1.645 2.43 2.535 2.59 ;
-      RECT 1.645 2.59 1.905 2.645 ;
-      RECT 1.645 2.645 1.855 2.66 ;
-      RECT 2.31 0.96 2.6 1.04 ;
-      RECT 2.31 1.04 3.265 1.09 ;
-      RECT 2.31 1.09 5.21 1.2 ;
-      RECT 2.31 1.2 2.6 1.28 ;
-      RECT 2.31 1.98 2.6 2.3 ;
-      RECT 2.31 2.3 2.535 2.43 ;
-      RECT 3.005 0.835 3.265 1.04 ;
-      RECT 3.055 1.2 5.21 1.25 ;
-      RECT 3.23 1.465 3.49 1.52 ;
-      RECT 3.23 1.52 6.285 1.68 ;
-      RECT 3.23 1.68 3.49 1.735 ;
-      RECT 3.855 2.565 4.115 2.62 ;
-      RECT 3.855 2.62 5.635 2.78 ;
-      RECT 3.855 2.78 4.115 2.835 ;
-      RECT 4.935 2.12 5.225 2.44 ;
-      RECT 4.935 2.99 5.225 3.07 ;
-      RECT 4.935 3.07 8.24 3.23 ;
-      RECT 4.935 3.23 5.225 3.31 ;
-      RECT 4.95 1.035 5.21 1.09 ;
-      RECT 4.95 1.25 5.21 1.305 ;
-      RECT 5.375 2.565 5.635 2.62 ;
-      RECT 5.375 2.78 5.635 2.835 ;
-      RECT 5.8 2.045 6.06 2.1 ;
-      RECT 5.8 2.1 6.64 2.26 ;
-      RECT 5.8 2.26 6.06 2.315 ;
-      RECT 5.995 1.51 6.285 1.52 ;
-      RECT 5.995 1.68 6.285 1.83 ;
-      RECT 5.995 2.5 6.285 2.525 ;
-      RECT 5.995 2.525 6.48 2.795 ;
-      RECT 5.995 2.795 6.285 2.82 ;
-      RECT 6.06 1.09 6.48 1.105 ;
-      RECT 6.06 1.105 6.43 1.2 ;
-      RECT 6.06 1.2 6.32 1.25 ;
-      RECT 6.06 1.25 6.22 1.51 ;
-      RECT 6.16 1.04 6.48 1.09 ;
-      RECT 6.22 0.835 6.48 1.04 ;
-      RECT 6.48 1.42 10.625 1.51 ;
-      RECT 6.48 1.51 6.9 1.565 ;
-      RECT 6.48 1.565 6.8 1.58 ;
-      RECT 6.48 1.58 6.64 2.1 ;
-      RECT 6.64 1.295 6.9 1.35 ;
-      RECT 6.64 1.35 11.06 1.38 ;
-      RECT 6.64 1.38 10.625 1.42 ;
-      RECT 6.88 0.42 7.17 0.74 ;
-      RECT 6.88 2.02 7.53 2.26 ;
-      RECT 6.88 2.26 7.17 2.34 ;
-      RECT 6.895 0.74 7.155 0.765 ;
-      RECT 7.11 1.785 7.37 1.84 ;
-      RECT 7.11 1.84 7.53 2.02 ;
-      RECT 7.32 2.475 7.825 2.745 ;
-      RECT 7.535 2.45 7.825 2.475 ;
-      RECT 7.535 2.745 7.825 2.77 ;
-      RECT 8.08 2.36 8.635 2.52 ;
-      RECT 8.08 2.52 8.24 3.07 ;
-      RECT 8.2 0.42 8.49 0.5 ;
-      RECT 8.2 0.5 9.365 0.66 ;
-      RECT 8.2 0.66 8.49 0.74 ;
-      RECT 8.475 2.16 10.155 2.17 ;
-      RECT 8.475 2.17 10.22 2.32 ;
-      RECT 8.475 2.32 8.635 2.36 ;
-      RECT 8.9 0.66 9.365 0.71 ;
-      RECT 8.975 2.5 9.265 2.525 ;
-      RECT 8.975 2.525 9.365 2.795 ;
-      RECT 8.975 2.795 9.265 2.82 ;
-      RECT 9.09 0.71 9.365 0.85 ;
-      RECT 9.09 0.85 9.38 1.17 ;
-      RECT 9.105 0.495 9.365 0.5 ;
-      RECT 9.665 1.705 10.64 1.85 ;
-      RECT 9.665 1.85 10.155 1.92 ;
-      RECT 9.665 1.92 9.925 1.975 ;
-      RECT 9.93 2.32 10.22 2.49 ;
-      RECT 9.995 1.69 10.64 1.705 ;
-      RECT 10.4 3.04 10.69 3.12 ;
-      RECT 10.4 3.12 11.06 3.28 ;
-      RECT 10.4 3.28 10.69 3.36 ;
-      RECT 10.465 1.22 12.155 1.34 ;
-      RECT 10.465 1.34 11.06 1.35 ;
-      RECT 10.48 1.85 10.64 2.1 ;
-      RECT 10.48 2.1 11.69 2.26 ;
-      RECT 10.835 1.57 11.125 1.89 ;
-      RECT 10.85 1.035 11.11 1.18 ;
-      RECT 10.85 1.18 12.155 1.22 ;
-      RECT 10.85 2.475 11.11 2.745 ;
-      RECT 10.9 2.745 11.06 3.12 ;
-      RECT 11.27 0.555 11.53 0.66 ;
-      RECT 11.27 0.66 11.665 0.825 ;
-      RECT 11.27 2.955 11.53 3.225 ;
-      RECT 11.32 0.825 11.665 0.9 ;
-      RECT 11.32 2.26 11.48 2.955 ;
-      RECT 11.375 0.9 11.665 0.98 ;
-      RECT 11.375 1.57 11.665 1.69 ;
-      RECT 11.375 1.69 11.69 1.89 ;
-      RECT 11.53 1.89 11.69 2.1 ;
-      RECT 11.69 2.475 12.155 2.59 ;
-      RECT 11.69 2.59 12.08 2.69 ;
-      RECT 11.69 2.69 11.95 2.745 ;
-      RECT 11.92 2.43 12.155 2.475 ;
-      RECT 11.945 0.555 12.625 0.74 ;
-      RECT 11.945 0.74 12.205 0.825 ;
-      RECT 11.945 2.955 12.205 3.01 ;
-      RECT 11.945 3.01 13.005 3.04 ;
-      RECT 11.945 3.04 13.325 3.17 ;
-      RECT 11.945 3.17 12.205 3.225 ;
-      RECT 11.995 0.5 12.625 0.555 ;
-      RECT 11.995 1.34 12.155 2.17 ;
-      RECT 11.995 2.17 13.47 2.33 ;
-      RECT 11.995 2.33 12.155 2.43 ;
-      RECT 12.335 0.42 12.625 0.5 ;
-      RECT 12.35 0.945 13.055 1.09 ;
-      RECT 12.35 1.09 12.61 1.215 ;
-      RECT 12.35 2.525 12.61 2.58 ;
-      RECT 12.35 2.58 13.055 2.74 ;
-      RECT 12.35 2.74 12.61 2.795 ;
-      RECT 12.4 0.93 13.055 0.945 ;
-      RECT 12.795 0.835 13.055 0.93 ;
-      RECT 12.795 1.09 13.055 1.105 ;
-      RECT 12.795 2.525 13.055 2.58 ;
-      RECT 12.795 2.74 13.055 2.795 ;
-      RECT 12.845 3.17 13.325 3.28 ;
-      RECT 13.035 3.28 13.325 3.36 ;
-      RECT 13.26 1.365 13.52 1.42 ;
-      RECT 13.26 1.42 14.365 1.58 ;
-      RECT 13.26 1.58 13.52 1.635 ;
-      RECT 13.31 1.635 13.47 2.17 ;
-      RECT 14.155 0.835 14.415 1.105 ;
-      RECT 14.155 2.375 14.415 2.645 ;
-      RECT 14.205 1.105 14.365 1.42 ;
-      RECT 14.205 1.58 14.365 2.375 ;
-      RECT 15.445 1.34 15.735 1.66 ;
-      RECT 15.445 3.04 15.935 3.225 ;
-      RECT 15.445 3.225 15.735 3.36 ;
-      RECT 15.51 1.18 15.885 1.34 ;
-      RECT 15.51 1.66 15.67 2.955 ;
-      RECT 15.51 2.955 15.935 3.04 ;
-      RECT 15.675 0.555 15.935 0.825 ;
-      RECT 15.725 0.825 15.885 1.18 ;
-      RECT 16.355 0.555 16.615 0.825 ;
-      RECT 16.355 2.955 16.845 3.17 ;
-      RECT 16.355 3.17 16.615 3.225 ;
-      RECT 16.405 0.825 16.615 0.92 ;
-      RECT 16.405 0.92 16.91 1.16 ;
-      RECT 16.62 1.16 16.91 1.24 ;
-      RECT 16.62 2.28 16.91 2.6 ;
-      RECT 16.635 1.785 16.895 1.92 ;
-      RECT 16.635 1.92 18.2 2.055 ;
-      RECT 16.685 2.055 18.2 2.08 ;
-      RECT 16.685 2.6 16.845 2.955 ;
-      RECT 17.705 0.555 17.965 0.825 ;
-      RECT 17.705 2.955 18.2 3.17 ;
-      RECT 17.705 3.17 17.965 3.225 ;
-      RECT 17.755 0.825 17.965 1 ;
-      RECT 17.755 1 18.2 1.16 ;
-      RECT 18.04 1.16 18.2 1.92 ;
-      RECT 18.04 2.08 18.2 2.955 ;
-      RECT 19.005 2.28 19.295 2.6 ;
-      RECT 19.07 0.84 19.28 1 ;
-      RECT 19.07 1 19.23 2.28 ;
-      RECT 19.07 2.6 19.23 2.88 ;
-      RECT 19.07 2.88 19.28 2.955 ;
-      RECT 19.07 2.955 19.495 3.04 ;
-      RECT 19.12 0.61 19.495 0.825 ;
-      RECT 19.12 0.825 19.28 0.84 ;
-      RECT 19.12 3.04 19.495 3.17 ;
-      RECT 19.235 0.555 19.495 0.61 ;
-      RECT 19.235 3.17 19.495 3.225 ;
-      RECT 19.66 1.035 19.92 1.305 ;
-      RECT 19.66 1.865 19.92 2.135 ;
-      RECT 19.71 1.305 19.92 1.46 ;
-      RECT 19.71 1.46 21.475 1.62 ;
-      RECT 19.71 1.62 19.87 1.865 ;
-      RECT 19.9 2.87 20.19 3.19 ;
-      RECT 19.915 0.555 20.175 0.61 ;
-      RECT 19.915 0.61 20.405 0.825 ;
-      RECT 19.915 3.19 20.175 3.225 ;
-      RECT 20.18 0.825 20.405 0.96 ;
-      RECT 20.18 0.96 20.47 1.28 ;
-      RECT 21.265 0.555 21.525 0.825 ;
-      RECT 21.265 2.955 21.525 3.225 ;
-      RECT 21.315 0.825 21.475 1.46 ;
-      RECT 21.315 1.62 21.475 2.955 ;
+      RECT 0.84 0.505 1.1 0.775 ;
+      RECT 0.84 2.075 1.41 2.345 ;
+      RECT 0.89 0.775 1.1 0.84 ;
+      RECT 0.89 0.84 1.41 1 ;
+      RECT 1.25 1 1.41 1.04 ;
+      RECT 1.25 1.04 1.52 1.2 ;
+      RECT 1.25 1.69 1.52 1.85 ;
+      RECT 1.25 1.85 1.41 2.075 ;
+      RECT 1.25 2.345 1.41 2.66 ;
+      RECT 1.25 2.66 2.12 2.82 ;
+      RECT 1.36 1.2 1.52 1.69 ;
+      RECT 1.96 2.82 2.12 3.12 ;
+      RECT 1.96 3.12 3.16 3.28 ;
+      RECT 2.645 1.745 3.025 1.93 ;
+      RECT 2.645 1.93 2.96 2.015 ;
+      RECT 2.735 1.61 3.025 1.745 ;
+      RECT 2.8 2.015 2.96 2.375 ;
+      RECT 2.8 2.375 3.145 2.59 ;
+      RECT 2.87 3.04 3.16 3.12 ;
+      RECT 2.87 3.28 3.16 3.36 ;
+      RECT 2.885 2.59 3.145 2.645 ;
+      RECT 3.665 1.01 4.375 1.09 ;
+      RECT 3.665 1.09 5.88 1.105 ;
+      RECT 3.665 1.105 3.955 1.33 ;
+      RECT 3.73 0.94 4.375 1.01 ;
+      RECT 3.86 1.525 4.12 1.58 ;
+      RECT 3.86 1.58 6.32 1.69 ;
+      RECT 3.86 1.69 6.9 1.74 ;
+      RECT 3.86 1.74 4.12 1.795 ;
+      RECT 4.115 0.835 4.375 0.94 ;
+      RECT 4.165 1.105 5.88 1.25 ;
+      RECT 4.825 2.565 5.085 2.62 ;
+      RECT 4.825 2.62 6.415 2.78 ;
+      RECT 4.825 2.78 5.085 2.835 ;
+      RECT 5.62 1.035 6.19 1.06 ;
+      RECT 5.62 1.06 5.88 1.09 ;
+      RECT 5.62 1.25 5.88 1.305 ;
+      RECT 5.67 1.54 6.32 1.58 ;
+      RECT 5.68 0.9 6.19 1.035 ;
+      RECT 5.85 1.74 6.9 1.76 ;
+      RECT 5.85 1.76 7.08 1.8 ;
+      RECT 5.85 1.8 7.26 1.85 ;
+      RECT 6.03 0.4 6.54 0.42 ;
+      RECT 6.03 0.42 6.605 0.74 ;
+      RECT 6.03 0.74 6.19 0.9 ;
+      RECT 6.03 1.42 6.32 1.54 ;
+      RECT 6.155 2.565 6.415 2.62 ;
+      RECT 6.155 2.78 6.415 2.835 ;
+      RECT 6.16 1.26 6.54 1.42 ;
+      RECT 6.315 2.05 6.605 2.37 ;
+      RECT 6.38 1.04 7.13 1.055 ;
+      RECT 6.38 1.055 7.08 1.06 ;
+      RECT 6.38 1.06 6.9 1.16 ;
+      RECT 6.38 1.16 6.8 1.2 ;
+      RECT 6.38 1.2 6.54 1.26 ;
+      RECT 6.64 1 7.13 1.04 ;
+      RECT 6.74 0.9 7.13 1 ;
+      RECT 6.74 1.85 7.26 1.92 ;
+      RECT 6.87 0.785 7.13 0.9 ;
+      RECT 6.87 2.195 7.26 2.41 ;
+      RECT 6.87 2.41 7.13 2.465 ;
+      RECT 6.92 1.92 7.26 1.96 ;
+      RECT 7.1 1.96 7.26 2.195 ;
+      RECT 7.47 1.61 7.76 1.93 ;
+      RECT 7.485 0.785 7.745 0.9 ;
+      RECT 7.485 0.9 8.05 0.94 ;
+      RECT 7.485 0.94 9.685 1.055 ;
+      RECT 7.485 1.295 7.745 1.61 ;
+      RECT 7.535 1.055 9.685 1.06 ;
+      RECT 7.84 2.725 9.685 2.82 ;
+      RECT 7.84 2.82 8.72 2.87 ;
+      RECT 7.84 2.87 8.225 2.94 ;
+      RECT 7.84 2.94 8.1 2.995 ;
+      RECT 7.89 1.06 9.685 1.09 ;
+      RECT 7.89 1.09 10.21 1.1 ;
+      RECT 8 1.98 8.29 2.3 ;
+      RECT 8.015 1.785 8.275 1.98 ;
+      RECT 8.065 2.71 9.685 2.725 ;
+      RECT 8.56 2.66 9.685 2.71 ;
+      RECT 9.17 1.485 9.43 1.54 ;
+      RECT 9.17 1.54 10.64 1.7 ;
+      RECT 9.17 1.7 9.43 1.755 ;
+      RECT 9.425 0.885 9.685 0.94 ;
+      RECT 9.425 1.1 10.21 1.155 ;
+      RECT 9.425 2.605 9.685 2.66 ;
+      RECT 9.425 2.82 9.685 2.875 ;
+      RECT 9.475 1.155 10.21 1.2 ;
+      RECT 9.475 2.6 9.68 2.605 ;
+      RECT 9.52 1.2 10.21 1.25 ;
+      RECT 9.52 2.1 10.21 2.26 ;
+      RECT 9.52 2.26 9.68 2.6 ;
+      RECT 9.95 1.035 10.21 1.09 ;
+      RECT 9.95 1.25 10.21 1.305 ;
+      RECT 9.95 2.005 10.21 2.1 ;
+      RECT 9.95 2.26 10.21 2.275 ;
+      RECT 10.48 1 10.865 1.16 ;
+      RECT 10.48 1.16 10.64 1.54 ;
+      RECT 10.48 1.7 10.64 2.66 ;
+      RECT 10.48 2.66 10.865 2.82 ;
+      RECT 10.705 0.67 11.53 0.825 ;
+      RECT 10.705 0.825 11.48 0.83 ;
+      RECT 10.705 0.83 10.865 1 ;
+      RECT 10.705 2.82 10.865 3.01 ;
+      RECT 10.705 3.01 11.53 3.17 ;
+      RECT 10.895 1.8 11.185 2.12 ;
+      RECT 10.91 2.12 11.17 2.275 ;
+      RECT 11.27 0.555 11.53 0.67 ;
+      RECT 11.27 2.955 11.53 3.01 ;
+      RECT 11.27 3.17 11.53 3.225 ;
+      RECT 11.45 1.035 11.71 1.26 ;
+      RECT 11.45 1.26 12.08 1.305 ;
+      RECT 11.45 2.075 11.71 2.13 ;
+      RECT 11.45 2.13 12.08 2.29 ;
+      RECT 11.45 2.29 11.71 2.345 ;
+      RECT 11.5 1.305 12.08 1.42 ;
+      RECT 11.885 0.555 12.145 0.74 ;
+      RECT 11.885 0.74 12.33 0.825 ;
+      RECT 11.885 2.955 12.145 2.99 ;
+      RECT 11.885 2.99 12.395 3.225 ;
+      RECT 11.92 1.42 12.08 1.46 ;
+      RECT 11.92 1.46 13.315 1.62 ;
+      RECT 11.92 1.62 12.08 2.13 ;
+      RECT 11.935 0.825 12.33 0.9 ;
+      RECT 12.105 3.225 12.395 3.31 ;
+      RECT 12.17 0.9 12.33 0.94 ;
+      RECT 12.17 0.94 12.56 0.96 ;
+      RECT 12.17 0.96 12.625 1.1 ;
+      RECT 12.335 1.1 12.625 1.28 ;
+      RECT 12.335 2.28 12.625 2.6 ;
+      RECT 12.36 1.865 12.62 2.28 ;
+      RECT 13.105 1.155 13.365 1.425 ;
+      RECT 13.105 1.425 13.315 1.46 ;
+      RECT 13.105 2.375 13.365 2.645 ;
+      RECT 13.155 1.62 13.315 2.375 ;
+      RECT 14.065 1.27 14.48 1.51 ;
+      RECT 14.065 1.51 14.47 1.59 ;
+      RECT 14.13 1.59 14.47 1.74 ;
+      RECT 14.31 1.74 14.47 1.8 ;
+      RECT 14.31 1.8 14.48 1.96 ;
+      RECT 14.32 1.04 14.82 1.16 ;
+      RECT 14.32 1.16 14.645 1.2 ;
+      RECT 14.32 1.2 14.48 1.27 ;
+      RECT 14.32 1.96 14.48 2.955 ;
+      RECT 14.32 2.955 14.695 3.17 ;
+      RECT 14.435 0.555 14.695 0.61 ;
+      RECT 14.435 0.61 14.82 0.825 ;
+      RECT 14.435 3.17 14.695 3.225 ;
+      RECT 14.485 0.825 14.82 1.04 ;
+      RECT 14.75 2.145 15.01 2.16 ;
+      RECT 14.75 2.16 16.725 2.32 ;
+      RECT 14.75 2.32 15.01 2.415 ;
+      RECT 15.045 0.555 15.56 0.825 ;
+      RECT 15.045 2.955 15.44 3.17 ;
+      RECT 15.045 3.17 15.305 3.225 ;
+      RECT 15.23 2.005 15.49 2.16 ;
+      RECT 15.27 0.53 15.56 0.555 ;
+      RECT 15.27 0.825 15.56 0.85 ;
+      RECT 15.27 2.5 15.56 2.82 ;
+      RECT 15.27 2.82 15.495 2.87 ;
+      RECT 15.27 2.87 15.44 2.955 ;
+      RECT 16.275 0.555 16.535 0.825 ;
+      RECT 16.275 2.955 16.725 3.17 ;
+      RECT 16.275 3.17 16.535 3.225 ;
+      RECT 16.325 0.825 16.535 1 ;
+      RECT 16.325 1 16.725 1.16 ;
+      RECT 16.565 1.16 16.725 2.16 ;
+      RECT 16.565 2.32 16.725 2.955 ;
+      RECT 16.995 2.005 17.255 2.06 ;
+      RECT 16.995 2.06 17.815 2.22 ;
+      RECT 16.995 2.22 17.255 2.275 ;
+      RECT 17.59 0.53 17.88 0.85 ;
+      RECT 17.59 2.45 17.88 2.77 ;
+      RECT 17.605 2.955 17.865 3.225 ;
+      RECT 17.655 1.8 18.17 1.96 ;
+      RECT 17.655 1.96 17.815 2.06 ;
+      RECT 17.655 2.77 17.815 2.955 ;
+      RECT 17.96 1.035 18.22 1.09 ;
+      RECT 17.96 1.09 19.655 1.25 ;
+      RECT 17.96 1.25 18.22 1.305 ;
+      RECT 18.01 1.305 18.17 1.8 ;
+      RECT 18.095 0.53 18.385 0.555 ;
+      RECT 18.095 0.555 18.475 0.825 ;
+      RECT 18.095 0.825 18.385 0.85 ;
+      RECT 18.095 3.04 18.475 3.225 ;
+      RECT 18.095 3.225 18.385 3.36 ;
+      RECT 18.16 3.01 18.475 3.04 ;
+      RECT 18.215 2.955 18.475 3.01 ;
+      RECT 19.445 0.555 19.705 0.825 ;
+      RECT 19.445 2.955 19.705 3.225 ;
+      RECT 19.495 0.825 19.655 1.09 ;
+      RECT 19.495 1.25 19.655 2.955 ;
     LAYER Via1 ;
-      RECT 2.36 1.025 2.55 1.215 ;
-      RECT 2.36 2.045 2.55 2.235 ;
-      RECT 4.985 2.185 5.175 2.375 ;
-      RECT 4.985 3.055 5.175 3.245 ;
-      RECT 6.045 1.575 6.235 1.765 ;
-      RECT 6.045 2.565 6.235 2.755 ;
-      RECT 6.93 0.485 7.12 0.675 ;
-      RECT 6.93 2.085 7.12 2.275 ;
-      RECT 7.585 2.515 7.775 2.705 ;
-      RECT 8.25 0.485 8.44 0.675 ;
-      RECT 9.025 2.565 9.215 2.755 ;
-      RECT 9.14 0.915 9.33 1.105 ;
-      RECT 9.98 2.235 10.17 2.425 ;
-      RECT 10.45 3.105 10.64 3.295 ;
-      RECT 10.885 1.635 11.075 1.825 ;
-      RECT 11.425 0.725 11.615 0.915 ;
-      RECT 11.425 1.635 11.615 1.825 ;
-      RECT 12.385 0.485 12.575 0.675 ;
-      RECT 13.085 3.105 13.275 3.295 ;
-      RECT 15.495 1.405 15.685 1.595 ;
-      RECT 15.495 3.105 15.685 3.295 ;
-      RECT 16.67 0.985 16.86 1.175 ;
-      RECT 16.67 2.345 16.86 2.535 ;
-      RECT 19.055 2.345 19.245 2.535 ;
-      RECT 19.95 2.935 20.14 3.125 ;
-      RECT 20.23 1.025 20.42 1.215 ;
+      RECT 2.785 1.675 2.975 1.865 ;
+      RECT 2.92 3.105 3.11 3.295 ;
+      RECT 3.715 1.075 3.905 1.265 ;
+      RECT 6.365 0.485 6.555 0.675 ;
+      RECT 6.365 2.115 6.555 2.305 ;
+      RECT 7.52 1.675 7.71 1.865 ;
+      RECT 8.05 2.045 8.24 2.235 ;
+      RECT 10.945 1.865 11.135 2.055 ;
+      RECT 12.155 3.055 12.345 3.245 ;
+      RECT 12.385 1.025 12.575 1.215 ;
+      RECT 12.385 2.345 12.575 2.535 ;
+      RECT 14.115 1.335 14.305 1.525 ;
+      RECT 15.32 0.595 15.51 0.785 ;
+      RECT 15.32 2.565 15.51 2.755 ;
+      RECT 17.64 0.595 17.83 0.785 ;
+      RECT 17.64 2.515 17.83 2.705 ;
+      RECT 18.145 0.595 18.335 0.785 ;
+      RECT 18.145 3.105 18.335 3.295 ;
     LAYER Metal2 ;
-      RECT 2.31 0.87 2.6 1.37 ;
-      RECT 2.31 1.89 2.6 2.39 ;
-      RECT 2.355 1.37 2.555 1.89 ;
-      RECT 4.935 2.03 5.225 2.53 ;
-      RECT 4.935 2.9 5.225 3.4 ;
-      RECT 4.98 2.53 5.18 2.9 ;
-      RECT 5.995 1.42 6.285 1.92 ;
-      RECT 5.995 2.41 6.285 2.91 ;
-      RECT 6.04 1.92 6.24 2.41 ;
-      RECT 6.88 0.33 7.17 0.48 ;
-      RECT 6.88 0.48 8.49 0.68 ;
-      RECT 6.88 0.68 7.17 0.83 ;
-      RECT 6.88 1.93 7.17 2.43 ;
-      RECT 6.925 2.43 7.17 2.51 ;
-      RECT 6.925 2.51 7.3 2.71 ;
-      RECT 7.1 2.71 7.3 3.1 ;
-      RECT 7.1 3.1 8.445 3.16 ;
-      RECT 7.1 3.16 10.69 3.3 ;
-      RECT 7.535 2.36 7.825 2.38 ;
-      RECT 7.535 2.38 8.74 2.56 ;
-      RECT 7.535 2.56 9.265 2.58 ;
-      RECT 7.535 2.58 8.23 2.71 ;
-      RECT 7.535 2.71 7.825 2.86 ;
-      RECT 8.2 0.33 8.49 0.48 ;
-      RECT 8.2 0.68 8.49 0.83 ;
-      RECT 8.245 3.3 9.7 3.36 ;
-      RECT 8.54 1.97 9.22 2.17 ;
-      RECT 8.54 2.17 8.74 2.38 ;
-      RECT 8.54 2.58 9.265 2.76 ;
-      RECT 8.975 2.41 9.265 2.56 ;
-      RECT 8.975 2.76 9.265 2.91 ;
-      RECT 9.02 1.67 11.125 1.83 ;
-      RECT 9.02 1.83 9.335 1.87 ;
-      RECT 9.02 1.87 9.22 1.97 ;
-      RECT 9.09 0.76 9.38 1.26 ;
-      RECT 9.135 1.26 9.335 1.63 ;
-      RECT 9.135 1.63 11.125 1.67 ;
-      RECT 9.5 3.1 10.69 3.16 ;
-      RECT 9.93 2.08 10.22 2.23 ;
-      RECT 9.93 2.23 10.66 2.43 ;
-      RECT 9.93 2.43 10.22 2.58 ;
-      RECT 10.4 2.95 10.69 3.1 ;
-      RECT 10.4 3.3 10.69 3.45 ;
-      RECT 10.46 2.43 10.66 2.51 ;
-      RECT 10.46 2.51 11.08 2.64 ;
-      RECT 10.46 2.64 11.5 2.69 ;
-      RECT 10.46 2.69 16.33 2.71 ;
-      RECT 10.835 1.48 11.125 1.63 ;
-      RECT 10.835 1.83 11.125 1.98 ;
-      RECT 10.88 2.71 12.74 2.8 ;
-      RECT 10.88 2.8 12.58 2.84 ;
-      RECT 11.3 2.84 12.58 2.89 ;
-      RECT 11.375 0.57 11.665 1.07 ;
-      RECT 11.375 1.48 11.665 1.98 ;
-      RECT 11.42 1.07 11.62 1.48 ;
-      RECT 12.335 0.33 12.625 0.83 ;
-      RECT 12.38 0.83 12.58 1.44 ;
-      RECT 12.38 1.44 12.74 1.5 ;
-      RECT 12.38 1.5 15.735 1.53 ;
-      RECT 12.38 1.53 13.54 1.64 ;
-      RECT 12.38 2.6 16.115 2.64 ;
-      RECT 12.38 2.64 16.33 2.69 ;
-      RECT 12.54 1.64 13.54 1.7 ;
-      RECT 12.54 2.51 16.115 2.6 ;
-      RECT 13.035 2.95 13.325 3.1 ;
-      RECT 13.035 3.1 15.735 3.3 ;
-      RECT 13.035 3.3 13.325 3.45 ;
-      RECT 13.34 1.33 15.735 1.5 ;
-      RECT 15.28 1.53 15.735 1.6 ;
-      RECT 15.445 1.25 15.735 1.33 ;
-      RECT 15.445 1.6 15.735 1.75 ;
-      RECT 15.445 2.95 15.735 3.1 ;
-      RECT 15.445 3.3 15.735 3.45 ;
-      RECT 15.915 2.71 16.33 2.84 ;
-      RECT 16.13 2.84 16.33 2.93 ;
-      RECT 16.13 2.93 20.19 3.13 ;
-      RECT 16.62 0.83 16.91 1.33 ;
-      RECT 16.62 2.19 16.91 2.34 ;
-      RECT 16.62 2.34 19.295 2.54 ;
-      RECT 16.62 2.54 16.91 2.69 ;
-      RECT 16.665 1.33 16.865 2.19 ;
-      RECT 19.005 2.19 19.295 2.34 ;
-      RECT 19.005 2.54 19.295 2.69 ;
-      RECT 19.9 2.78 20.19 2.93 ;
-      RECT 19.9 3.13 20.19 3.28 ;
-      RECT 19.945 1.16 20.47 1.37 ;
-      RECT 19.945 1.37 20.145 2.78 ;
-      RECT 20.18 0.87 20.47 1.16 ;
+      RECT 2.735 1.52 3.025 1.56 ;
+      RECT 2.735 1.56 3.91 1.72 ;
+      RECT 2.735 1.72 3.73 1.76 ;
+      RECT 2.735 1.76 3.37 1.87 ;
+      RECT 2.735 1.87 3.025 2.02 ;
+      RECT 2.87 2.95 3.16 3.1 ;
+      RECT 2.87 3.1 3.55 3.2 ;
+      RECT 2.87 3.2 10.66 3.4 ;
+      RECT 2.87 3.4 3.16 3.45 ;
+      RECT 3.53 1.52 3.91 1.56 ;
+      RECT 3.665 0.92 3.955 1.42 ;
+      RECT 3.665 1.42 3.91 1.52 ;
+      RECT 6.315 0.33 6.605 0.38 ;
+      RECT 6.315 0.38 14.84 0.58 ;
+      RECT 6.315 0.58 6.605 0.83 ;
+      RECT 6.315 1.96 6.605 2.11 ;
+      RECT 6.315 2.11 7.3 2.31 ;
+      RECT 6.315 2.31 6.605 2.46 ;
+      RECT 6.9 2.04 7.3 2.11 ;
+      RECT 6.9 2.31 7.3 2.38 ;
+      RECT 7.08 2.38 7.78 2.43 ;
+      RECT 7.1 1.67 7.76 2.02 ;
+      RECT 7.1 2.02 7.3 2.04 ;
+      RECT 7.1 2.43 7.78 2.58 ;
+      RECT 7.47 1.52 7.76 1.67 ;
+      RECT 7.58 2.58 7.78 3.2 ;
+      RECT 8 1.89 8.29 2.38 ;
+      RECT 8 2.38 9.22 2.39 ;
+      RECT 8.045 2.39 9.22 2.58 ;
+      RECT 9.02 1.82 11.185 2.02 ;
+      RECT 9.02 2.02 9.22 2.38 ;
+      RECT 10.46 2.69 11.68 2.71 ;
+      RECT 10.46 2.71 11.62 2.76 ;
+      RECT 10.46 2.76 11.14 2.84 ;
+      RECT 10.46 2.84 10.885 2.89 ;
+      RECT 10.46 2.89 10.66 3.2 ;
+      RECT 10.685 2.64 11.68 2.69 ;
+      RECT 10.895 1.71 11.185 1.82 ;
+      RECT 10.895 2.02 11.185 2.21 ;
+      RECT 10.94 2.56 12.115 2.61 ;
+      RECT 10.94 2.61 11.68 2.64 ;
+      RECT 11.42 2.51 12.625 2.54 ;
+      RECT 11.42 2.54 12.115 2.56 ;
+      RECT 11.48 2.41 12.625 2.51 ;
+      RECT 11.915 2.34 12.625 2.41 ;
+      RECT 12.105 2.9 12.395 3.05 ;
+      RECT 12.105 3.05 14.02 3.25 ;
+      RECT 12.105 3.25 12.395 3.4 ;
+      RECT 12.335 0.87 12.625 1.07 ;
+      RECT 12.335 1.07 13.06 1.2 ;
+      RECT 12.335 1.2 13.08 1.27 ;
+      RECT 12.335 1.27 12.625 1.37 ;
+      RECT 12.335 2.19 12.625 2.34 ;
+      RECT 12.335 2.54 12.625 2.69 ;
+      RECT 12.86 1.27 13.08 1.33 ;
+      RECT 12.86 1.33 14.355 1.4 ;
+      RECT 12.88 1.4 14.355 1.53 ;
+      RECT 13.34 1.53 13.54 2.6 ;
+      RECT 13.34 2.6 14.02 2.8 ;
+      RECT 13.82 2.8 14.02 3.05 ;
+      RECT 14.065 1.18 14.355 1.33 ;
+      RECT 14.065 1.53 14.355 1.68 ;
+      RECT 14.64 0.58 14.84 2.18 ;
+      RECT 14.64 2.18 15.02 2.38 ;
+      RECT 14.82 2.38 15.02 3.2 ;
+      RECT 14.82 3.2 18.385 3.3 ;
+      RECT 14.82 3.3 17.86 3.4 ;
+      RECT 15.27 0.44 15.56 0.59 ;
+      RECT 15.27 0.59 17.88 0.79 ;
+      RECT 15.27 0.79 15.94 0.94 ;
+      RECT 15.27 2.41 15.94 2.76 ;
+      RECT 15.27 2.76 15.56 2.91 ;
+      RECT 15.74 0.94 15.94 2.41 ;
+      RECT 17.59 0.44 17.88 0.59 ;
+      RECT 17.59 0.79 17.88 0.94 ;
+      RECT 17.59 2.36 17.88 2.86 ;
+      RECT 17.635 0.94 17.835 2.36 ;
+      RECT 17.66 3.1 18.385 3.2 ;
+      RECT 18.095 0.44 18.385 0.94 ;
+      RECT 18.095 2.95 18.385 3.1 ;
+      RECT 18.095 3.3 18.385 3.45 ;
+      RECT 18.14 0.94 18.34 2.95 ;
   END
 END budl_sedfrbn_1
 

@@ -106,9 +106,20 @@ def test_empty_liberty_fails(tmp_path):
 
 
 def test_cut_short_liberty_fails_naming_the_line(tmp_path):
-    text = COMMITTED.read_text()
-    (tmp_path / "cut.lib").write_text(text[:len(text) // 2])
+    """The file cut after the first cell group opened past its middle (a cut inside a
+    quoted table is another error: test_cut_inside_a_table_fails_naming_the_line)."""
+    lines = COMMITTED.read_text().splitlines(keepends=True)
+    at = next(k for k in range(len(lines) // 2, len(lines)) if lines[k].lstrip().startswith("cell ("))
+    (tmp_path / "cut.lib").write_text("".join(lines[:at + 1]))
     with pytest.raises(liberty.LibertyError, match=rf"cut.lib:\d+: group \w+ \(.*\) is not closed"):
+        liberty.read(tmp_path / "cut.lib")
+
+
+def test_cut_inside_a_table_fails_naming_the_line(tmp_path):
+    lines = COMMITTED.read_text().splitlines(keepends=True)
+    at = next(k for k in range(len(lines) // 2, len(lines)) if lines[k].lstrip().startswith("values ("))
+    (tmp_path / "cut.lib").write_text("".join(lines[:at]) + lines[at][:lines[at].index("(") + 4])
+    with pytest.raises(liberty.LibertyError, match=rf"cut.lib:{at + 1}: unclosed '\('"):
         liberty.read(tmp_path / "cut.lib")
 
 
