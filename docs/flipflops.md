@@ -142,8 +142,15 @@ checks map and simulate the D3L version with it
 (`tests/signoff/test_block.py::test_dynamic_gate_level_matches_model`).
 `make block` routes every version with the kit's registers
 (`block/sara_regs_kit.v`), so `reports/block.md` has no routed block with
-Budl's flip-flops; `python -m budl.block --d3l-registers
-block/sara_regs_budl.v` routes the D3L version with them.
+Budl's flip-flops.  `python -m budl.block --d3l-registers
+block/sara_regs_budl.v` would route the D3L version with them, but it stops
+at its pin-access probe: OpenROAD finds no access point on
+budl_sedfrbn_1/SCD, whose landings lie between the cell's own Metal2 straps
+(row `find-ff-pin-access` of `targets.toml`).  A D3L block routed with the
+other six kinds as its registers fails the kit's DRC on M2.b where the
+router's Metal2 passes the flip-flops' own (row
+`find-ff-block-metal2-spacing`).  Both wait for flip-flops on Metal1 alone
+(row `ff-metal1-only`).
 
 ## The build-time check against shipped cells
 
