@@ -105,19 +105,23 @@ def test_empty_liberty_fails(tmp_path):
         liberty.read(tmp_path / "empty.lib")
 
 
+def _first_past_the_middle(start: str) -> tuple[list[str], int]:
+    """The committed Liberty's lines, and the index of the first past its middle that starts with `start`."""
+    lines = COMMITTED.read_text().splitlines(keepends=True)
+    return lines, next(k for k in range(len(lines) // 2, len(lines)) if lines[k].lstrip().startswith(start))
+
+
 def test_cut_short_liberty_fails_naming_the_line(tmp_path):
     """The file cut after the first cell group opened past its middle (a cut inside a
     quoted table is another error: test_cut_inside_a_table_fails_naming_the_line)."""
-    lines = COMMITTED.read_text().splitlines(keepends=True)
-    at = next(k for k in range(len(lines) // 2, len(lines)) if lines[k].lstrip().startswith("cell ("))
+    lines, at = _first_past_the_middle("cell (")
     (tmp_path / "cut.lib").write_text("".join(lines[:at + 1]))
     with pytest.raises(liberty.LibertyError, match=rf"cut.lib:\d+: group \w+ \(.*\) is not closed"):
         liberty.read(tmp_path / "cut.lib")
 
 
 def test_cut_inside_a_table_fails_naming_the_line(tmp_path):
-    lines = COMMITTED.read_text().splitlines(keepends=True)
-    at = next(k for k in range(len(lines) // 2, len(lines)) if lines[k].lstrip().startswith("values ("))
+    lines, at = _first_past_the_middle("values (")
     (tmp_path / "cut.lib").write_text("".join(lines[:at]) + lines[at][:lines[at].index("(") + 4])
     with pytest.raises(liberty.LibertyError, match=rf"cut.lib:{at + 1}: unclosed '\('"):
         liberty.read(tmp_path / "cut.lib")
