@@ -148,6 +148,27 @@ def conditions(corner: str) -> Conditions:
         thresholds=tuple((k, float(lib.attrs[k])) for k in THRESHOLD_KEYS))
 
 
+# The kit characterises each drive over its own load grid (sg13g2_inv_2 and
+# sg13g2_sdfrbp_2 to 0.6 pF where the x1 cells stop at 0.3 pF), read from the
+# kit's inverter of that drive.
+DRIVE_GRID_CELL = "sg13g2_inv_{drive}"
+
+
+def drive_loads(cond: Conditions, cell: str) -> tuple[float, ...]:
+    """The load grid (pF) of a cell named budl_<function>_<drive>: the kit's own
+    grid for that drive, as its inverter of the drive is characterised."""
+    drive = liberty.drive(cell)
+    kit_cell = DRIVE_GRID_CELL.format(drive=drive)
+    group = kit_library(cond.kit_lib).get("cell", kit_cell)
+    where = kit_path(*KIT_LIB_DIR, cond.kit_lib)
+    if group is None:
+        raise CharacterizeError(f"{where}: no {kit_cell}, whose load grid a drive-{drive} cell such as {cell} takes")
+    tables = [t for pin in group.all("pin") for arc in pin.all("timing") for t in arc.groups if t.kind == "cell_rise"]
+    if not tables:
+        raise CharacterizeError(f"{where}: {kit_cell} has no cell_rise table to take a load grid from")
+    return tuple(liberty.index(tables[0], 2))
+
+
 def header(corner: str) -> liberty.Header:
     c = conditions(corner)
     return liberty.Header(name=c.library, voltage=c.voltage, temperature=c.temperature, process=c.process,
@@ -468,7 +489,7 @@ def _run_dir(root: Path, cond: Conditions, spec: CellSpec, *parts: str) -> str:
 def plan_combinational(spec: CellSpec, cond: Conditions, shapes: tuple[Shape, Shape], root: Path,
                        slews=None, loads=None) -> list:
     slews = cond.slews if slews is None else tuple(slews)
-    loads = cond.loads if loads is None else tuple(loads)
+    loads = drive_loads(cond, spec.name) if loads is None else tuple(loads)
     jobs: list = [LeakageJob(spec, cond, _run_dir(root, cond, spec, "leakage"))]
     for out in spec.outputs:
         f = spec.function(out)
@@ -549,7 +570,16 @@ def collect_combinational(spec: CellSpec, cond: Conditions, jobs: list, results:
             worst = {name: np.max([t[name] for t in tables], axis=0) for name in tables[0]}
             out_arcs.append(liberty.Arc(pin, sense, None, None, worst))
         outputs.append(liberty.OutputPin(out, str(boolexpr.parse(text)), out_arcs))
-    return liberty.CellData(spec.name, spec.area, leakage, input_pins(spec, caps), outputs)
+    return liberty.CellData(spec.name, spec.area, leakage, input_pins(spec, caps), outputs,
+                            job_loads([j for j in jobs if isinstance(j, ArcJob)]))
+
+
+def job_loads(jobs: list) -> list[float]:
+    """The load axis the cell's delay runs (jobs with `loads`) were made on: one grid per cell."""
+    grids = {tuple(j.loads) for j in jobs}
+    if len(grids) != 1:
+        raise CharacterizeError(f"{len(grids)} load grids among one cell's runs, where its tables need one")
+    return list(grids.pop())
 
 
 def table_arrays(tabs: dict[str, dict[float, list[float]]]) -> dict[str, np.ndarray]:

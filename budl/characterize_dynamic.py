@@ -27,7 +27,7 @@ import numpy as np
 from budl import dynamic, liberty_dynamic
 from budl.characterize import (GROUND, LeakageJob, START_EDGE_NS, START_NS, SUPPLY, ArcJob, CellSpec, CharacterizeError,
                                Conditions, Shape, _pwl, _run_dir, _sdf_cond, _when, add_input_charges,
-                               input_pins, internal_energy, table_arrays)
+                               drive_loads, input_pins, internal_energy, job_loads, table_arrays)
 from budl.spice import simulate
 from budl.views import logic
 
@@ -54,7 +54,7 @@ def arc_job(spec: CellSpec, cond: Conditions, shapes: tuple[Shape, Shape], outpu
 def plan_dynamic(spec: CellSpec, cond: Conditions, shapes: tuple[Shape, Shape], root: Path,
                  slews=None, loads=None) -> list:
     slews = cond.slews if slews is None else tuple(slews)
-    loads = cond.loads if loads is None else tuple(loads)
+    loads = drive_loads(cond, spec.name) if loads is None else tuple(loads)
     jobs: list = [DynamicLeakageJob(spec, cond, _run_dir(root, cond, spec, "leakage"))]
     for out in spec.outputs:
         for arc in cell_arcs(spec, out):
@@ -133,4 +133,5 @@ def collect_dynamic(spec: CellSpec, cond: Conditions, jobs: list, results: dict)
                 out_arcs.append(liberty_dynamic.EdgeArc(pin, kind, "positive_unate", None, None, worst))
         outputs.append(liberty_dynamic.DynamicOutputPin(out, str(effective[out]), out_arcs))
     return liberty_dynamic.DynamicCellData(spec.name, spec.area, logic.precharge_text(precharge), leakage,
-                                           input_pins(spec, caps), outputs)
+                                           input_pins(spec, caps), outputs,
+                                           job_loads([j for j in jobs if isinstance(j, ArcJob)]))

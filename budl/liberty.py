@@ -11,7 +11,7 @@ number that differs by more than the tolerance (or exists on one side only).
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -77,6 +77,7 @@ class CellData:
     leakage: list[tuple[str, float]]  # (when, pW)
     inputs: list[InputPin]
     outputs: list[OutputPin]
+    loads: list[float] | None = None  # index_2 of its tables (pF); None: the header's
 
     @property
     def leakage_mean(self) -> float:
@@ -144,14 +145,29 @@ def _header_lines(h: Header) -> list[str]:
     return out
 
 
+def _name_parts(cell: str) -> re.Match:
+    m = re.fullmatch(r"budl_(\w+?)_(\d+)", cell)
+    if m is None:
+        raise LibertyError(f"cell {cell}: not named budl_<function>_<drive>, so it has no footprint or drive")
+    return m
+
+
 def footprint(cell: str) -> str:
     """The cell's footprint, as the kit names them: its function family, the
     name without the library prefix and the drive.  Cells of one family are
     swapped in place by a resizer (in_place_swap_mode : match_footprint)."""
-    m = re.fullmatch(r"budl_(\w+?)_(\d+)", cell)
-    if m is None:
-        raise LibertyError(f"cell {cell}: not named budl_<function>_<drive>, so it has no footprint")
-    return m.group(1)
+    return _name_parts(cell).group(1)
+
+
+def drive(cell: str) -> int:
+    """The cell's drive, the number its name ends in (budl_qmux_2: 2)."""
+    return int(_name_parts(cell).group(2))
+
+
+def cell_header(h: Header, loads: list[float] | None) -> Header:
+    """The header a cell's tables are written with: its own load axis where it
+    has one (each drive on the kit's grid for that drive)."""
+    return h if loads is None else replace(h, loads=list(loads))
 
 
 def cell_head(name: str, area: float | None) -> list[str]:
@@ -163,6 +179,7 @@ def cell_head(name: str, area: float | None) -> list[str]:
 
 
 def _cell_lines(c: CellData, h: Header) -> list[str]:
+    h = cell_header(h, c.loads)
     out = cell_head(c.name, c.area)
     out.append(f"    cell_leakage_power : {_num(c.leakage_mean)};")
     for when, value in c.leakage:

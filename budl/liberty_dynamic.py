@@ -62,6 +62,7 @@ class DynamicCellData:
     leakage: list[tuple[str, float]]  # (when, pW)
     inputs: list[liberty.InputPin]
     outputs: list[DynamicOutputPin]
+    loads: list[float] | None = None  # index_2 of its tables (pF); None: the header's
 
 
 def _timing_lines(arc: EdgeArc, h: liberty.Header) -> list[str]:
@@ -96,6 +97,7 @@ def _power_lines(arcs: list[EdgeArc], h: liberty.Header) -> list[str]:
 
 
 def _dynamic_cell_lines(c: DynamicCellData, h: liberty.Header) -> list[str]:
+    h = liberty.cell_header(h, c.loads)
     # Area, leakage and input pins are written as for a static cell.
     lines = liberty._cell_lines(liberty.CellData(c.name, c.area, c.leakage, c.inputs, []), h)
     head = [f"    /* dynamic cell: precharges while {c.precharge}; its output is then 0 */",

@@ -86,6 +86,7 @@ class FFCellData:
     leakage: list[tuple[str, float]]          # (when, pW)
     inputs: list[FFInput]
     outputs: list[FFOutput]
+    loads: list[float] | None = None  # index_2 of its delay and power tables (pF); None: the header's
 
     @property
     def leakage_mean(self) -> float:
@@ -102,6 +103,7 @@ def _table(kind: str, template: str, indexes: list, values: np.ndarray, ind: str
 
 
 def _cell(c: FFCellData, h: liberty.Header, t: Templates) -> list[str]:
+    h = liberty.cell_header(h, c.loads)
     out = liberty.cell_head(c.name, c.area)
     out.append(f"    cell_leakage_power : {_num(c.leakage_mean)};")
     for when, value in c.leakage:

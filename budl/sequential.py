@@ -612,7 +612,7 @@ def plan(cdl: str, spec: ch.CellSpec, cond: Conditions, shapes, root: Path, grid
     jobs: list = [CapacitanceJob(*args, _dir(root, cond, spec.name, "capacitance")),
                   LeakageJob(*args, _dir(root, cond, spec.name, "leakage"))]
     for trigger in [ff.clock] + ff.async_pins:
-        jobs += [OutputJob(*args, trigger, s, cond.loads, _dir(root, cond, spec.name, trigger, f"s{i}"))
+        jobs += [OutputJob(*args, trigger, s, ch.drive_loads(cond, spec.name), _dir(root, cond, spec.name, trigger, f"s{i}"))
                  for i, s in enumerate(cond.slews)]
     for i, ps in enumerate(grid.constrained):
         for j, cs in enumerate(grid.related):
@@ -722,7 +722,8 @@ def collect(cdl: str, spec: ch.CellSpec, cond: Conditions, grid: seqliberty.Temp
                                                   {release: table(kind, name, not active)}))
             cons.append(seqliberty.Constraint(name, "min_pulse_width", {pulse: table("pulse_async", name, True, True)}))
         inputs.append(seqliberty.FFInput(pin, name == ff.clock, cons))
-    return seqliberty.FFCellData(spec.name, spec.area, (ff.iq, ff.iqn), ff.liberty_attrs(), leakage, inputs, outputs)
+    return seqliberty.FFCellData(spec.name, spec.area, (ff.iq, ff.iqn), ff.liberty_attrs(), leakage, inputs, outputs,
+                                 ch.job_loads([j for j in jobs if isinstance(j, OutputJob)]))
 
 
 # -------------------------------------------------------------------- running
