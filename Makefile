@@ -15,7 +15,14 @@ KPEX_VENV := build/kpex-venv
 PIP_INSTALL := bin/pip install --quiet --no-cache-dir --disable-pip-version-check
 BUDL      := PYTHONPATH=$(CURDIR) $(PY) -m budl
 JOBS      ?= $(shell nproc)
-JUNIT     := build/junit
+# One run per invocation of make (budl.stages): every stage, test result and figure record of
+# this invocation carries BUDL_RUN, and only the latest run's records are evidence for the unmet
+# list.  Sub-makes and .ci/run pass theirs down; `:=` fixes it once here.
+ifndef BUDL_RUN
+BUDL_RUN := $(shell date -u +%Y%m%dT%H%M%S)-$(shell echo $$PPID)
+endif
+export BUDL_RUN
+JUNIT     := build/junit/$(BUDL_RUN)
 # Each step of `make test` runs as a timed stage (build/stages.jsonl; `make stages` tabulates them).
 STAGE     := PYTHONPATH=$(CURDIR) $(PYTHON) -m budl.stages run
 
@@ -70,16 +77,17 @@ xor: setup
 extract: setup
 	$(BUDL) extract
 
+# Stages too: what they record (build/lib/ and its cells, the LEF's pin access) is evidence of their run.
 lib: setup
-	$(BUDL) lib -j $(JOBS)
+	$(STAGE) lib -- $(PY) -m budl lib -j $(JOBS)
 
 views: setup
-	PYTHONPATH=$(CURDIR) $(PY) -m budl.views --gds 'build/gds/{cell}.gds' --shipped sg13g2_a22oi_1 sg13g2_inv_1
+	$(STAGE) views -- $(PY) -m budl.views --gds 'build/gds/{cell}.gds' --shipped sg13g2_a22oi_1 sg13g2_inv_1
 
 # Every version to the final GDS, signed off; D3L against Domino on the routed arrays.
 BLOCK_ARGS ?=
 block: setup
-	PYTHONPATH=$(CURDIR) $(PY) -m budl.block $(BLOCK_ARGS)
+	$(STAGE) block -- $(PY) -m budl.block $(BLOCK_ARGS)
 
 # D3L against Domino on the extracted cells: reports/d3l_vs_domino.md, build/d3l_waveforms.png
 d3l: setup

@@ -32,7 +32,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from budl import checks, netlist, template
+from budl import checks, netlist, stages, template
 from budl import tech as techmod
 from budl.engines import EngineError, EngineHang, lclayout_engine, native
 from budl.views import lef
@@ -240,10 +240,12 @@ def build_cells(names: list[str], build: Path, jobs: int, root: Path = ROOT) -> 
                 retry[cell] = nxt.engine
         tried = retry
     ordered = [results[n] for n in sorted(results)]
-    # Cells built before and not rebuilt now keep their record.
+    # Cells built before and not rebuilt now keep their record, with the run that built them
+    # (budl.stages: only the latest run's cells are evidence for the unmet list).
     record = build / "cells.json"
     kept = [c for c in (json.loads(record.read_text()) if record.is_file() else []) if c["cell"] not in names]
-    rows = sorted(kept + [asdict(r) for r in ordered], key=lambda c: c["cell"])
+    run = stages.current_run()
+    rows = sorted(kept + [{**asdict(r), "run": run} for r in ordered], key=lambda c: c["cell"])
     tmp = record.with_suffix(".tmp")
     tmp.write_text(json.dumps(rows, indent=1))
     tmp.replace(record)

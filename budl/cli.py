@@ -16,6 +16,7 @@
 from __future__ import annotations
 
 import argparse
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -206,11 +207,15 @@ def _cmd_lib(args) -> int:
         if ff_cdls:
             ffs = sequential.characterize(ff_cdls, corner, args.jobs, netlists=ff_netlists, areas=areas)
             seqliberty.add_flipflops(out, sequential.templates(corner), characterize.header(corner), ffs)
+        # build/lib/ keeps this run's file: the figures judge what this run characterised.
+        figures.record_liberty(out, corner, names)
         if partial:
             templates = sequential.templates(corner).lines() if ff_cdls else []
             seqliberty.merge(library, seqliberty.cells_in(out), templates)
         else:
-            out.replace(library)
+            tmp = library.with_suffix(".tmp")
+            shutil.copyfile(out, tmp)
+            tmp.replace(library)
         print(f"{corner}: wrote {library}{' (' + ', '.join(names) + ' replaced)' if partial else ''} "
               f"({time.time() - start:.0f} s)", flush=True)
     return 0

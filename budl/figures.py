@@ -2,10 +2,14 @@
 
 A figure is named `kind:arg:arg`, e.g. `sites:budl_qmux_1` or
 `clk_to_q_ratio:budl_sdfrbn_1:sg13g2_sdfrbp_1`.  Each kind reads what the
-flow wrote in this checkout (build/cells.json, the built GDS, lib/, the JSON
-the flow's steps record under build/figures/, build/stages.jsonl) and gives
-a value, or no value and the reason there is none.  Nothing here is typed
-in: a figure exists only when the step that measures it has run.
+flow wrote in the latest run (budl.stages: build/cells.json, the built GDS,
+the JSON the flow's steps record under build/figures/, the Liberty `budl
+lib` wrote under build/lib/, build/stages.jsonl) and gives a value, or no
+value and the reason there is none.  Nothing here is typed in, and nothing
+is read from the committed lib/ or lef/: a figure exists only when the step
+that measures it has run in the latest run.  A record of an earlier run, a
+value that is not a number (NaN) or a measurement over nothing gives no
+value.
 """
 from __future__ import annotations
 
@@ -31,19 +35,26 @@ class FigureError(Exception):
 
 
 def record(kind: str, name: str, data: dict, root: Path = ROOT) -> Path:
-    """Write one measurement as build/figures/<kind>/<name>.json (through a
-    temporary file, so a reader never sees half of it)."""
+    """Write one measurement of this run as build/figures/<kind>/<name>.json
+    (through a temporary file, so a reader never sees half of it)."""
     out = root / "build" / "figures" / kind / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")
-    tmp.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    tmp.write_text(json.dumps({**data, "run": stages.current_run()}, indent=1, sort_keys=True) + "\n")
     tmp.replace(out)
     return out
 
 
+def latest_run(root: Path) -> str | None:
+    return stages.latest_run(root / "build" / "stages.jsonl")
+
+
 def _recorded(kind: str, root: Path) -> dict[str, dict]:
+    """The records of `kind` that the latest run wrote."""
+    run = latest_run(root)
     folder = root / "build" / "figures" / kind
-    return {p.stem: json.loads(p.read_text()) for p in sorted(folder.glob("*.json"))}
+    found = {p.stem: json.loads(p.read_text()) for p in sorted(folder.glob("*.json"))}
+    return {name: data for name, data in found.items() if run is not None and data.get("run") == run}
 
 
 def _library(root: Path) -> list[str]:
@@ -52,16 +63,21 @@ def _library(root: Path) -> list[str]:
 
 
 def _built(root: Path) -> dict[str, dict]:
+    """The cells of build/cells.json that the latest run built."""
     path = root / "build" / "cells.json"
-    if not path.is_file():
+    run = latest_run(root)
+    if not path.is_file() or run is None:
         return {}
-    return {c["cell"]: c for c in json.loads(path.read_text())}
+    return {c["cell"]: c for c in json.loads(path.read_text()) if c.get("run") == run}
+
+
+NOT_BUILT = "not built in the latest run (build/cells.json, make cells)"
 
 
 def sites(root: Path, cell: str) -> Figure:
     built = _built(root).get(cell)
     if built is None:
-        return Figure(None, f"{cell} not in build/cells.json (make cells)")
+        return Figure(None, f"{cell} {NOT_BUILT}")
     if built["sites"] is None:
         return Figure(None, f"{cell}: no clean layout in build/cells.json")
     return Figure(built["sites"], "build/cells.json")
@@ -71,36 +87,57 @@ def clean(root: Path, cell: str) -> Figure:
     """1 when the build kept a layout of the cell that the kit's DRC and LVS passed, else 0."""
     built = _built(root).get(cell)
     if built is None:
-        return Figure(None, f"{cell} not in build/cells.json (make cells)")
+        return Figure(None, f"{cell} {NOT_BUILT}")
     return Figure(1.0 if built["chosen"] else 0.0, "build/cells.json")
 
 
-def liberty_missing(root: Path, corner: str) -> Figure:
-    """How many library cells the Liberty file of `corner` lacks."""
+def record_liberty(path: Path, corner: str, cells: list[str], root: Path = ROOT) -> Path:
+    """What `budl lib` characterised in this run: the Liberty file it wrote
+    under build/lib/ and the cells in it."""
+    return record("liberty", corner, {"file": str(path.resolve().relative_to(root.resolve())), "cells": sorted(cells)},
+                  root)
+
+
+def _run_liberty(root: Path, corner: str):
+    """(path, the latest run's Liberty of `corner`, its cells) or a Figure saying why there is none."""
     from budl import liberty
-    path = root / "lib" / f"budl_{corner}.lib"
+    data = _recorded("liberty", root).get(corner)
+    if data is None:
+        return Figure(None, f"no Liberty at {corner} characterised in the latest run (make lib)")
+    path = root / data["file"]
     if not path.is_file():
-        return Figure(None, f"no {path.relative_to(root)}")
-    lib = liberty.read(path)
-    missing = [c for c in _library(root) if lib.get("cell", c) is None]
+        return Figure(None, f"{data['file']}, which the latest run wrote at {corner}, is gone")
+    return path, liberty.read(path), data["cells"]
+
+
+def liberty_missing(root: Path, corner: str) -> Figure:
+    """How many library cells the latest run did not characterise at `corner`."""
+    found = _run_liberty(root, corner)
+    if isinstance(found, Figure):
+        return found
+    path, lib, cells = found
+    missing = [c for c in _library(root) if c not in cells or lib.get("cell", c) is None]
     return Figure(float(len(missing)), f"{path.relative_to(root)}" + (f": lacks {', '.join(missing)}" if missing else ""))
 
 
 def clk_to_q_ratio(root: Path, cell: str, kit_cell: str, corner: str = "typ_1p20V_25C") -> Figure:
     """The largest ratio of the cell's clock-to-Q delay (Q, from the extracted
-    layout, lib/) to the kit cell's (the kit's Liberty of the same corner),
-    over both output edges and every point of the kit's table (linear in load
-    between the cell's points, as a timer reads it).  A kit load past the
-    cell's largest one is not measured, so the figure then has no value: the
-    note gives the worst ratio over the points inside and how many lie past."""
+    layout, as the latest run's `budl lib` characterised it) to the kit cell's
+    (the kit's Liberty of the same corner), over both output edges and every
+    point of the kit's table (linear in load between the cell's points, as a
+    timer reads it).  A kit load past the cell's largest one is not measured,
+    so the figure then has no value: the note gives the worst ratio over the
+    points inside and how many lie past.  A table holding a value that is not
+    a number gives no value either."""
     import numpy as np
     from budl import characterize, liberty
-    path = root / "lib" / f"budl_{corner}.lib"
-    if not path.is_file():
-        return Figure(None, f"no {path.relative_to(root)}")
-    ours = liberty.read(path).get("cell", cell)
+    found = _run_liberty(root, corner)
+    if isinstance(found, Figure):
+        return found
+    path, lib, cells = found
+    ours = lib.get("cell", cell) if cell in cells else None
     if ours is None:
-        return Figure(None, f"{cell} not in {path.relative_to(root)}")
+        return Figure(None, f"{cell} not characterised at {corner} in the latest run (make lib)")
     kit_lib = f"sg13g2_stdcell_{corner}.lib"
     kit = characterize.kit_library(kit_lib).get("cell", kit_cell)
     if kit is None:
@@ -114,6 +151,9 @@ def clk_to_q_ratio(root: Path, cell: str, kit_cell: str, corner: str = "typ_1p20
     mine, theirs = tables(ours, "falling_edge"), tables(kit, "rising_edge")
     worst, where, compared, points = 0.0, "", 0, 0
     for kind in ("cell_rise", "cell_fall"):
+        for group, source in ((mine[kind], path.relative_to(root)), (theirs[kind], kit_lib)):
+            if not np.isfinite(liberty.table_values(group)).all():
+                return Figure(None, f"{source}:{group.line}: {group.kind} of Q holds a value that is not a number")
         if liberty.index(mine[kind], 1) != liberty.index(theirs[kind], 1):
             raise FigureError(f"{path}: {cell} Q {kind} has other clock slews than {kit_cell}'s")
         loads, kit_loads = liberty.index(mine[kind], 2), np.array(liberty.index(theirs[kind], 2))
@@ -121,7 +161,7 @@ def clk_to_q_ratio(root: Path, cell: str, kit_cell: str, corner: str = "typ_1p20
         ours_at_kit = np.array([np.interp(kit_loads[inside], loads, row) for row in liberty.table_values(mine[kind])])
         ratio = ours_at_kit / liberty.table_values(theirs[kind])[:, inside]
         compared, points = compared + ratio.size, points + inside.size * ratio.shape[0]
-        if ratio.max() > worst:
+        if ratio.size and ratio.max() > worst:
             worst, where = float(ratio.max()), kind
     note = f"{path.relative_to(root)} against {kit_cell} at {compared} of its {points} points, worst in {where}"
     if compared < points:
@@ -132,11 +172,11 @@ def clk_to_q_ratio(root: Path, cell: str, kit_cell: str, corner: str = "typ_1p20
 def metal2_cells(root: Path) -> Figure:
     """How many library cells draw Via1 or Metal2 (the block router's layers)."""
     from budl import checks
-    users = []
+    users, built = [], _built(root)
     for cell in _library(root):
         gds = root / "build" / "gds" / f"{cell}.gds"
-        if not gds.is_file():
-            return Figure(None, f"{cell} not built (make cells)")
+        if cell not in built or not gds.is_file():
+            return Figure(None, f"{cell} {NOT_BUILT}")
         layout = checks.read_layout(gds)
         if checks.block_layers_used(layout.cell(cell)):
             users.append(cell)
@@ -226,21 +266,37 @@ def abutment(root: Path, quantity: str) -> Figure:
     return Figure(float(data[quantity]), f"{data['junctions']} junctions, {data['instances']} placed cells")
 
 
-def pin_access(root: Path, quantity: str) -> Figure:
-    """Signal pins of lef/budl.lef with a Via1 landing on a platform Metal1
-    x-track: on_track_pct, or pins_off_track (pins with none)."""
+def record_pin_access(macros: dict, source: str, root: Path = ROOT) -> Path:
+    """Pin access of the library's cells in LEF written in this run (`make
+    views`, or the sign-off's LEF regenerated from the rebuilt layouts): for
+    each cell, its signal pins and how many Via1 landings each has on a
+    platform Metal1 x-track (budl.views.lef.pin_access)."""
     from budl import tech as techmod
     from budl.views import lef
-    path = root / "lef" / "budl.lef"
-    if not path.is_file():
-        return Figure(None, "no lef/budl.lef")
     tech = techmod.load()
     library = set(_library(root))
-    counts = [n for name, mac in lef.read(path).items() if name in library
-              for n in lef.pin_access(mac, tech).values()]
+    cells = {name: lef.pin_access(mac, tech) for name, mac in macros.items() if name in library}
+    return record("pin_access", "library", {"source": source, "cells": cells}, root)
+
+
+def pin_access(root: Path, quantity: str) -> Figure:
+    """Signal pins of the library's LEF, as written in the latest run, with a
+    Via1 landing on a platform Metal1 x-track: on_track_pct, or
+    pins_off_track (pins with none).  Every library cell must be in it, with
+    at least one signal pin among them: a count over nothing measures
+    nothing."""
+    data = _recorded("pin_access", root).get("library")
+    if data is None:
+        return Figure(None, "no LEF written in the latest run (make views, or the sign-off's regenerated LEF)")
+    missing = [c for c in _library(root) if c not in data["cells"]]
+    if missing:
+        return Figure(None, f"{data['source']}: lacks {', '.join(missing)}")
+    counts = [n for pins in data["cells"].values() for n in pins.values()]
+    if not counts:
+        return Figure(None, f"{data['source']}: no signal pin in the library's cells")
     off = sum(n == 0 for n in counts)
     value = off if quantity == "pins_off_track" else round(100 * (len(counts) - off) / len(counts), 2)
-    return Figure(float(value), f"{len(counts) - off} of {len(counts)} signal pins of lef/budl.lef on a track")
+    return Figure(float(value), f"{len(counts) - off} of {len(counts)} signal pins of {data['source']} on a track")
 
 
 KINDS = {"sites": sites, "clean": clean, "liberty_missing": liberty_missing, "clk_to_q_ratio": clk_to_q_ratio,

@@ -8,6 +8,12 @@ sign-off groups (the test files of tests/signoff, from pytest's JUnit XML)
 below them.  The record is also the evidence of the unmet list's CI-time
 row (budl.figures).  Standard library only: .ci/run records its set-up
 stage before the project's venv exists.
+
+A run is one invocation of make (the Makefile sets BUDL_RUN once, and every
+stage, test and figure record of that invocation carries it; .ci/run sets it
+once for the whole of CI).  Only the latest run's records are evidence: a
+kept build/ lends nothing of an earlier run to a later, partial one.  Each
+run's JUnit XML goes to build/junit/<run>/.
 """
 from __future__ import annotations
 
@@ -23,9 +29,23 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "build" / "stages.jsonl"
-JUNIT = ROOT / "build" / "junit"
 # .ci/run records its whole run (installs and `make test`) as this stage, around the others.
 WHOLE_RUN = "ci"
+RUN_ENV = "BUDL_RUN"
+
+
+def current_run() -> str:
+    """The run this process belongs to: BUDL_RUN as make or .ci/run set it.  A
+    process started outside them is a run of its own, and so are the
+    processes it starts (the id is set in its environment)."""
+    if not os.environ.get(RUN_ENV):
+        os.environ[RUN_ENV] = f"{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}-{os.getpid()}"
+    return os.environ[RUN_ENV]
+
+
+def junit_dir(root: Path, run: str | None) -> Path | None:
+    """Where the JUnit XML of `run` is (build/junit/<run>/); None for no run."""
+    return root / "build" / "junit" / run if run else None
 
 
 @dataclass
@@ -35,6 +55,7 @@ class Stage:
     status: int          # the command's exit code
     cores: int           # CPUs the run was allowed to use
     started: float       # epoch seconds
+    run: str = ""        # the run (current_run) it belongs to; "" in records older than runs
 
 
 def cores() -> int:
@@ -56,35 +77,54 @@ def run(name: str, command: list[str], record: Path = RECORD) -> int:
 
 def append(name: str, started: float, status: int, record: Path = RECORD) -> Stage:
     """Record a stage that started at `started` (epoch seconds) and ends now."""
-    stage = Stage(name, round(time.time() - started, 1), status, cores(), round(started, 1))
+    stage = Stage(name, round(time.time() - started, 1), status, cores(), round(started, 1), current_run())
     record.parent.mkdir(parents=True, exist_ok=True)
     with record.open("a") as out:
         out.write(json.dumps(asdict(stage)) + "\n")
     return stage
 
 
-def read(record: Path = RECORD) -> list[Stage]:
-    """The stages of the latest run: for each name its last record, in the
-    order the names first appear.  A line that is not a stage names the file
-    and line."""
+def _records(record: Path) -> list[Stage]:
+    """Every stage record of the file, in order.  A line that is not a stage
+    names the file and line."""
     if not record.is_file():
         return []
-    latest: dict[str, Stage] = {}
+    out = []
     for no, line in enumerate(record.read_text().splitlines(), 1):
         if not line.strip():
             continue
         try:
-            latest[json.loads(line)["name"]] = Stage(**json.loads(line))
+            out.append(Stage(**json.loads(line)))
         except (ValueError, TypeError, KeyError) as exc:
             raise ValueError(f"{record}:{no}: not a stage record ({exc})") from None
+    return out
+
+
+def latest_run(record: Path = RECORD) -> str | None:
+    """The run of the last stage recorded; None when nothing was recorded or
+    the last record names no run (written before runs were recorded)."""
+    records = _records(record)
+    return (records[-1].run or None) if records else None
+
+
+def read(record: Path = RECORD) -> list[Stage]:
+    """The stages of the latest run: for each name its last record in that
+    run, in the order the names first appear.  Records of earlier runs are
+    left out."""
+    run = latest_run(record)
+    latest: dict[str, Stage] = {}
+    for stage in _records(record):
+        if run is not None and stage.run == run:
+            latest[stage.name] = stage
     return list(latest.values())
 
 
-def junit_cases(junit_dir: Path = JUNIT) -> list[tuple[str, str, float]]:
+def junit_cases(folder: Path) -> list[tuple[str, str, float]]:
     """(node id, outcome, seconds) of every test case in the JUnit XML files
-    of `junit_dir`; outcome is passed, failed, error or skipped."""
+    of `folder` (one run's, junit_dir); outcome is passed, failed, error or
+    skipped."""
     cases = []
-    for path in sorted(junit_dir.glob("*.xml")):
+    for path in sorted(folder.glob("*.xml")):
         try:
             tree = ET.parse(path)
         except ET.ParseError as exc:
@@ -151,7 +191,8 @@ def main(argv: list[str] | None = None) -> int:
     if args.command == "record":
         append(args.name, args.started, args.status)
         return 0
-    print(table(read(), junit_cases()))
+    run = latest_run()
+    print(table(read(), junit_cases(junit_dir(ROOT, run)) if run else []))
     return 0
 
 

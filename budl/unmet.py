@@ -3,14 +3,19 @@
 A row of targets.toml is a requirement or a figure of the specification
 (../shared/specification.md) with the evidence that meets it:
   tests    pytest node ids (a prefix covers its parametrisations): each must
-           have run in this checkout's JUnit XML (build/junit/) and passed;
-  stages   stages of `make test` (build/stages.jsonl) that must have passed;
+           have run in the latest run's JUnit XML (build/junit/<run>/) and
+           passed;
+  stages   stages of `make test` (build/stages.jsonl) that must have passed
+           in the latest run;
   figures  measured figures (budl.figures) with a threshold each: `max` or
            `min` (inclusive), `below` or `above` (strict); all must hold, or
            one of them where the row says `either = true`;
   needs    what evidence is still missing: a row that says so stays unmet.
 A row with no evidence is unmet.  The list is a record, not a gate: `make
 unmet` prints it and exits 0; `make release` refuses while it holds a row.
+Evidence is the latest run's only (budl.stages: one run per invocation of
+make): the committed lib/ and lef/ are what a run compares against, never
+evidence, and with no run recorded every row is unmet.
 
   python -m budl.unmet [--targets FILE]
 """
@@ -81,7 +86,8 @@ class Evidence:
 
     @classmethod
     def of(cls, root: Path = ROOT) -> "Evidence":
-        cases = stages.junit_cases(root / "build" / "junit")
+        run = stages.latest_run(root / "build" / "stages.jsonl")
+        cases = stages.junit_cases(stages.junit_dir(root, run)) if run else []
         return cls({node: outcome for node, outcome, _ in cases},
                    {s.name: s.status for s in stages.read(root / "build" / "stages.jsonl")},
                    lambda name: figures.measure(name, root))

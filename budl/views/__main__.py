@@ -12,7 +12,7 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
-from budl import build, ffspec, liberty, template
+from budl import build, ffspec, figures, liberty, template
 from budl import tech as techmod
 from budl.views import cdl, datasheet, lef, verilog
 
@@ -73,9 +73,11 @@ def main(argv: list[str] | None = None) -> int:
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
         print(f"[views] wrote {out}", flush=True)
+    macros = lef.read(root / "lef" / "budl.lef")
+    figures.record_pin_access(macros, "lef/budl.lef", root)
     report = root / "reports" / "pins.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(pin_report(lef.read(root / "lef" / "budl.lef"), tech))
+    report.write_text(pin_report(macros, tech))
     print(f"[views] wrote {report}", flush=True)
     return 0
 

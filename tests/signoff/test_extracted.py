@@ -12,6 +12,7 @@ import pytest
 
 from budl import build, characterize, dynamic, extract, ffspec, liberty, netlist, sequential, spice
 from budl import tech as techmod
+from budl.views import cdl as cdlview
 from budl.views import lef as lefview
 from budl.views import logic
 
@@ -111,7 +112,12 @@ def test_keeper_cut_in_the_layout_fails_hold(corner, extracted, tmp_path):
 
 
 def test_committed_lef_equals_regenerated(tmp_path):
+    """Each cell's LEF and the library's, written again from the rebuilt
+    layouts, equal the committed ones; the regenerated library LEF is this
+    run's evidence of pin access (figure pin_access, rows T2 and
+    pins-on-tracks), the committed one only what it is compared against."""
     import klayout.db as db
+    from budl import figures
     tech = techmod.load()
     merged = db.Layout()
     for c in CELLS:
@@ -122,7 +128,14 @@ def test_committed_lef_equals_regenerated(tmp_path):
         committed = (ROOT / "cells" / c / f"{c}.lef").read_text()
         assert committed == lefview.cell_lef(cell, GDS / f"{c}.gds", tech), \
             f"{c}: the committed LEF differs from the one written from the rebuilt layout"
-    assert lefview.check(ROOT / "lef" / "budl.lef", tmp_path / "all.gds", tech, CELLS) == []
+    # In the order `make views` writes them: the CDL files' order.
+    entries = [(cell, GDS / f"{cell.name}.gds") for cell in cdlview.read_cells(ROOT / "cells") if cell.name in CELLS]
+    regenerated = tmp_path / "budl.lef"
+    regenerated.write_text(lefview.library_lef(entries, tech))
+    assert regenerated.read_text() == (ROOT / "lef" / "budl.lef").read_text(), \
+        "lef/budl.lef differs from the library LEF written from the rebuilt layouts"
+    assert lefview.check(regenerated, tmp_path / "all.gds", tech, CELLS) == []
+    figures.record_pin_access(lefview.read(regenerated), "the library LEF regenerated from the rebuilt layouts")
 
 
 def _state(when: str) -> dict[str, int]:

@@ -19,10 +19,11 @@ TARGETS = f'[[row]]\nid = "A1"\nwhat = "a test passes"\ntests = ["{TEST}"]\nstag
 
 @pytest.fixture
 def root(tmp_path) -> Path:
-    """A checkout whose runs left the good evidence: the JUnit XML of
+    """A checkout whose latest run left the good evidence: the JUnit XML of
     tests/cases/unmet and a passing unit stage."""
-    (tmp_path / "build" / "junit").mkdir(parents=True)
-    shutil.copyfile(CASES / "junit.xml", tmp_path / "build" / "junit" / "signoff.xml")
+    junit = stages.junit_dir(tmp_path, stages.current_run())
+    junit.mkdir(parents=True)
+    shutil.copyfile(CASES / "junit.xml", junit / "signoff.xml")
     stages.append("unit", 0.0, 0, tmp_path / "build" / "stages.jsonl")
     (tmp_path / "targets.toml").write_text(TARGETS)
     return tmp_path
@@ -57,23 +58,24 @@ def test_garbled_targets_line_fails_naming_the_line(root):
 
 
 def test_missing_junit_lists_the_row(root):
-    (root / "build" / "junit" / "signoff.xml").unlink()
+    (stages.junit_dir(root, stages.current_run()) / "signoff.xml").unlink()
     [listed] = _unmet(root)
     assert listed.why == f"test did not run: {TEST}"
 
 
 @pytest.mark.parametrize("keep", [0, 2, 4])
 def test_cut_short_junit_fails_naming_file_and_line(root, keep):
-    junit = root / "build" / "junit" / "signoff.xml"
+    junit = stages.junit_dir(root, stages.current_run()) / "signoff.xml"
     junit.write_text("".join((CASES / "junit.xml").read_text().splitlines(keepends=True)[:keep]))
     with pytest.raises(ValueError, match=rf"{junit}: not JUnit XML \(.*line \d+"):
         _unmet(root)
 
 
 def test_missing_stage_record_lists_the_row(root):
+    """With no stage recorded there is no run, so its JUnit XML is no evidence either."""
     (root / "build" / "stages.jsonl").unlink()
     [listed] = _unmet(root)
-    assert listed.why == "stage did not run: unit"
+    assert listed.why == f"test did not run: {TEST}"
 
 
 @pytest.mark.parametrize("garble", [
@@ -84,6 +86,7 @@ def test_missing_stage_record_lists_the_row(root):
 def test_garbled_stage_line_fails_naming_file_and_line(root, garble):
     record = root / "build" / "stages.jsonl"
     good = record.read_text().strip()
-    record.write_text(json.dumps(stages.Stage("cells", 1.0, 0, 2, 0.0).__dict__) + "\n" + garble(good) + "\n")
+    record.write_text(json.dumps(stages.Stage("cells", 1.0, 0, 2, 0.0, stages.current_run()).__dict__) + "\n"
+                      + garble(good) + "\n")
     with pytest.raises(ValueError, match=rf"{record}:2: not a stage record"):
         _unmet(root)

@@ -2,19 +2,24 @@
 library cell that draws Metal2 or Via1, names them, and measures nothing
 while a cell is not built."""
 
+import json
+
 import klayout.db as db
 import pytest
 
 from budl import figures
 from budl import tech as techmod
 
+import run_records
+
 CELLS = ("budl_a_1", "budl_b_1", "budl_c_1")
 
 
 def _tree(root, drawn: dict[str, str | None]):
     """cells/library.txt and a GDS per cell under build/gds, each with one box
-    on the layer `drawn` names (None: Metal1 only); a cell missing from
-    `drawn` is listed but not built."""
+    on the layer `drawn` names (None: Metal1 only), and build/cells.json as
+    the latest run's `make cells` writes it; a cell missing from `drawn` is
+    listed but not built."""
     tech = techmod.load()
     (root / "cells").mkdir()
     (root / "cells" / "library.txt").write_text("\n".join(CELLS) + "\n")
@@ -31,6 +36,8 @@ def _tree(root, drawn: dict[str, str | None]):
             if layer:
                 top.shapes(layout.layer(*tech.layer(layer))).insert(db.DBox(0.5, 1.0, 0.7, 1.5))
         layout.write(str(root / "build" / "gds" / f"{name}.gds"))
+    run = run_records.begin(root, "cells")
+    (root / "build" / "cells.json").write_text(json.dumps([{"cell": name, "run": run} for name in drawn]))
 
 
 @pytest.mark.parametrize("drawn, value, named", [
@@ -49,3 +56,12 @@ def test_a_cell_not_built_measures_nothing(tmp_path):
     _tree(tmp_path, {"budl_a_1": None, "budl_c_1": None})
     figure = figures.metal2_cells(tmp_path)
     assert figure.value is None and "budl_b_1 not built" in figure.note
+
+
+def test_cells_an_earlier_run_built_measure_nothing(tmp_path):
+    """GDS and build/cells.json rows of an earlier run, the latest run (a unit stage alone) built nothing."""
+    _tree(tmp_path, {"budl_a_1": None, "budl_b_1": None, "budl_c_1": None})
+    rows = json.loads((tmp_path / "build" / "cells.json").read_text())
+    (tmp_path / "build" / "cells.json").write_text(json.dumps([{**r, "run": "earlier"} for r in rows]))
+    figure = figures.metal2_cells(tmp_path)
+    assert figure.value is None and "budl_a_1 not built in the latest run" in figure.note

@@ -7,6 +7,8 @@ import pytest
 
 from budl import figures
 
+import run_records
+
 LIBRARY = ("budl_a_1", "budl_b_1", "budl_c_1")
 
 
@@ -17,6 +19,7 @@ def root(tmp_path):
     for cell in LIBRARY:
         (tmp_path / "cells" / cell).mkdir()
         (tmp_path / "cells" / cell / f"{cell}.cdl").write_text(f".SUBCKT {cell} A Y VDD VSS\n.ENDS\n")
+    run_records.begin(tmp_path)
     return tmp_path
 
 

@@ -12,6 +12,8 @@ import pytest
 
 from budl import figures, release, stages, unmet
 
+import run_records
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "unmet"
 SPECIFICATION = ROOT.parent / "shared" / "specification.md"
@@ -276,10 +278,10 @@ def test_the_table_counts_the_rows():
 # ------------------------------------------------------------------ figures
 
 def test_figures_read_the_build(tmp_path):
-    (tmp_path / "build").mkdir()
+    run = run_records.begin(tmp_path, "cells")
     (tmp_path / "build" / "cells.json").write_text(json.dumps([
-        {"cell": "budl_qmux_1", "chosen": "native", "sites": 8},
-        {"cell": "budl_qmux_2", "chosen": None, "sites": None}]))
+        {"cell": "budl_qmux_1", "chosen": "native", "sites": 8, "run": run},
+        {"cell": "budl_qmux_2", "chosen": None, "sites": None, "run": run}]))
     assert figures.measure("sites:budl_qmux_1", tmp_path).value == 8
     assert figures.measure("clean:budl_qmux_1", tmp_path).value == 1
     assert figures.measure("clean:budl_qmux_2", tmp_path).value == 0
@@ -290,11 +292,11 @@ def test_figures_read_the_build(tmp_path):
 
 
 def _flipflop_liberty(root: Path, scale: float, last_point: float, loads_kept: int | None,
-                      point: tuple[int, int] = (-1, -1)) -> None:
-    """root/lib/budl_typ_1p20V_25C.lib holding budl_ff, a falling-edge flip-flop whose Q
-    tables are the kit's sg13g2_sdfrbp_1 rising-edge ones times `scale` (one point of
-    cell_fall, the last unless named, times `last_point`), on the kit's slews and its first
-    `loads_kept` loads."""
+                      point: tuple[int, int] = (-1, -1), changed: str = "cell_fall") -> Path:
+    """root/build/lib/budl_typ_1p20V_25C.lib, as the latest run's `budl lib` wrote and
+    recorded it, holding budl_ff, a falling-edge flip-flop whose Q tables are the kit's
+    sg13g2_sdfrbp_1 rising-edge ones times `scale` (one point of `changed`, the last unless
+    named, times `last_point`), on the kit's slews and its first `loads_kept` loads."""
     from budl import characterize, liberty
     kit = characterize.kit_library("sg13g2_stdcell_typ_1p20V_25C.lib").get("cell", "sg13g2_sdfrbp_1")
     arc = next(t for t in kit.get("pin", "Q").all("timing")
@@ -304,15 +306,19 @@ def _flipflop_liberty(root: Path, scale: float, last_point: float, loads_kept: i
         table = arc.all(kind)[0]
         loads = liberty.index(table, 2)[:loads_kept]
         values = liberty.table_values(table)[:, :len(loads)] * scale
-        if kind == "cell_fall":
+        if kind == changed:
             values[point] *= last_point
         rows = ", ".join('"' + ", ".join(f"{v:.6g}" for v in row) + '"' for row in values)
         tables.append(f'{kind} (t) {{ index_1 ("{", ".join(map(str, liberty.index(table, 1)))}"); '
                       f'index_2 ("{", ".join(map(str, loads))}"); values ({rows}); }}')
-    (root / "lib").mkdir()
-    (root / "lib" / "budl_typ_1p20V_25C.lib").write_text(
+    path = root / "build" / "lib" / "budl_typ_1p20V_25C.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(
         'library (t) { cell (budl_ff) { pin (Q) { direction : output; timing () { related_pin : "CLK"; '
         f'timing_type : falling_edge; {" ".join(tables)} }} }} }} }}\n')
+    run_records.begin(root, "lib")
+    figures.record_liberty(path, "typ_1p20V_25C", ["budl_ff"], root)
+    return path
 
 
 @pytest.mark.parametrize("point", [(0, 0), (-1, -1)], ids=["first point", "last point"])
@@ -330,11 +336,34 @@ def test_clock_to_q_ratio_is_over_every_point_of_the_kits_table(tmp_path, scale,
         assert got.note.endswith("14 kit points lie past budl_ff's loads"), got.note
 
 
+@pytest.mark.parametrize("point", [(0, 0), (-1, -1)], ids=["first point", "last point"])
+@pytest.mark.parametrize("changed", ["cell_rise", "cell_fall"])
+def test_clock_to_q_ratio_of_a_table_holding_nan_measures_nothing(tmp_path, point, changed):
+    """One NaN among the 98 points (every comparison with NaN is false, so a
+    maximum would pass over it): no value, naming the file and the table's line."""
+    path = _flipflop_liberty(tmp_path, 0.9, float("nan"), None, point, changed)
+    got = figures.measure("clk_to_q_ratio:budl_ff:sg13g2_sdfrbp_1", tmp_path)
+    line = next(no for no, text in enumerate(path.read_text().splitlines(), 1) if changed in text)
+    assert got.value is None and f"build/lib/budl_typ_1p20V_25C.lib:{line}: {changed}" in got.note, got.note
+
+
+def test_clock_to_q_ratio_reads_no_committed_liberty(tmp_path):
+    """lib/ holds the flip-flop, but the latest run characterised nothing: no value."""
+    path = _flipflop_liberty(tmp_path, 0.9, 1.0, None)
+    (tmp_path / "lib").mkdir()
+    path.rename(tmp_path / "lib" / path.name)
+    run_records.begin(tmp_path, "unit")
+    (tmp_path / "build" / "figures" / "liberty" / "typ_1p20V_25C.json").unlink()
+    got = figures.measure("clk_to_q_ratio:budl_ff:sg13g2_sdfrbp_1", tmp_path)
+    assert got.value is None and "characterised in the latest run (make lib)" in got.note, got.note
+
+
 @pytest.mark.parametrize("reverse", [False, True], ids=["recorded in order", "reversed"])
 def test_recorded_gains_compare_kit_with_kit_plus_budl(tmp_path, reverse):
     """The better kit mapping (the smaller) against kit + Budl's, whichever is recorded first."""
     maps = (("static_kit_flat", False, 100.0, -0.5), ("static_kit_hier", False, 110.0, 0.0),
             ("static_kit+budl_flat", True, 96.0, -0.6))
+    run_records.begin(tmp_path)
     for name, with_budl, area, slack in (maps[::-1] if reverse else maps):
         figures.record("synth", name, {"name": name, "style": "static", "with_budl": with_budl, "area": area,
                                        "slow_slack": slack}, tmp_path)
@@ -348,7 +377,8 @@ def test_recorded_gains_compare_kit_with_kit_plus_budl(tmp_path, reverse):
 def test_minutes_only_of_a_whole_passing_run_on_two_cores(tmp_path, figure, minutes, status, cores):
     record = tmp_path / "build" / "stages.jsonl"
     record.parent.mkdir(parents=True)
-    parts = [stages.Stage("cells", 150.0, 0, cores, 0.0), stages.Stage(stages.WHOLE_RUN, 1320.0, status, cores, 0.0)]
+    run = stages.current_run()
+    parts = [stages.Stage("cells", 150.0, 0, cores, 0.0, run), stages.Stage(stages.WHOLE_RUN, 1320.0, status, cores, 0.0, run)]
     record.write_text("".join(json.dumps(s.__dict__) + "\n" for s in parts[:1]))
     assert figures.measure(figure, tmp_path).value is None     # stages alone are no whole run
     record.write_text("".join(json.dumps(s.__dict__) + "\n" for s in parts))
