@@ -19,11 +19,18 @@ unmet list (`make unmet`): every row of `targets.toml` that this run's evidence 
 `targets.toml` has a row for every id of the specification (`../shared/specification.md`: cell widths,
 clock-to-Q against the kit, the characteriser's error against the kit, the routed block against the
 kit alone, CI's time on two cores), each with the evidence that meets it: tests that must have run
-and passed (pytest's JUnit XML under `build/junit/`), stages of `make test` that must have passed
+and passed (pytest's JUnit XML under `build/junit/<run>/`), stages that must have passed
 (`build/stages.jsonl`), and figures measured by the flow (`budl/figures.py`: sites from
-`build/cells.json`, clock-to-Q from `lib/`, the JSON the flow's steps record under
-`build/figures/`) with their thresholds.  A row leaves the list only by evidence; the thresholds are
-held as stated by `tests/unit/test_unmet.py`.  The list is a record, not a gate: `make release`
+`build/cells.json`, clock-to-Q from the Liberty `make lib` wrote under `build/lib/`, pin access
+from the LEF that `make views` or the sign-off wrote, the JSON the flow's steps record under
+`build/figures/`) with their thresholds.  Evidence is the latest run's alone: each invocation of
+`make` is one run (`BUDL_RUN`, set once by the Makefile, or by `.ci/run` for the whole of CI), and
+every stage, JUnit file, figure record and `build/cells.json` row carries it, so a kept `build/`
+lends nothing of an earlier run to a later, partial one (`tests/unit/test_run_evidence.py`).  The
+committed `lib/` and `lef/` are what a run compares against, never evidence: a row that needs
+Liberty or LEF written is unmet until the run wrote it (CI's `make test` characterises nothing, so
+the rows judged on a fresh characterisation, ff-clk2q-*, C8d and C8e, say "make lib").  A row
+leaves the list only by evidence; the thresholds are held as stated by `tests/unit/test_unmet.py`.  The list is a record, not a gate: `make release`
 (lef/, lib/, verilog/, cdl/, the GDS and datasheets as `build/release/budl-<version>.tar.gz`)
 refuses, naming the rows, while it holds any.
 
