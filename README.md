@@ -156,12 +156,13 @@ The package `budl/` has one job per module:
   rows does, and a gate is reached at its rail-side end as well as in the channel; the channel
   itself, now as wide in every column, gets a GatPoly row Gat.d from each row's Activ, so that
   two nets can cross a drain wall there one above the other.  No flip-flop has a record yet: by
-  that search at the cell's ff-sites limit (38 sites) budl_sdfrbn_1 stops at 1 clashing pair
+  that search at the cell's ff-sites limit (38 sites; `budl synth cells/CELL/CELL.cdl -o OUT.gds
+  --metal1-sites 38`, on the code of commit ab5d0e2) budl_sdfrbn_1 stops at 1 clashing pair
   (c1/cn: the two clock phases share one corridor to the slave's transmission-gate pair, where
   they must cross each other beside the shared drain that walls the channel), budl_edfrbn_1 at
   3; with the devices at the rails the same records gave 5 and 6 (budl_sdfrbn_1, `*.METAL1 8`
-  and `7 11`) and 9 (budl_edfrbn_1, `7 10 17`).  At 44 sites budl_sdfrbn_1 still stops at 1, so
-  width is not what is missing.
+  and `7 11`) and 9 (budl_edfrbn_1, `7 10 17`).  At 44 sites (`--metal1-sites 44`, the same
+  code) budl_sdfrbn_1 still stops at 1, so width is not what is missing.
 - **No clock decides a layout**: every search is bounded by a count, so a cell comes out the
   same on a fast machine and on a loaded one, with any number of processes: the native engine
   stops after `MAX_PLACEMENT_TRIES` placement tries (`budl/engines/native.py` says how that
@@ -211,6 +212,8 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | Committed block vectors equal to the model's (P2) | a copy with one expected word changed (the first, a middle or the last vector): that vector alone named by file and line; a copy with one vector left out | `tests/unit/test_shifter_model.py::test_one_changed_word_among_the_committed_vectors_is_named`, `tests/unit/test_shifter_model.py::test_a_vector_left_out_is_counted` |
 | The block's testbench in Icarus (P2) | vectors of a shifter that rotates where it should shift; one wrong connection in each routed netlist; in the library exerciser's routed netlist, two inputs of one instance exchanged, for each of its six Budl cell kinds in turn; the 384 vectors on the RTL with one expected word wrong, the first or the last: 1 of 384 fails | `tests/signoff/test_block.py::test_testbench_catches_a_wrong_shifter`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_budl_block_signs_off`, `tests/signoff/test_block.py::test_library_exerciser_signs_off`, `tests/unit/test_verdicts.py::test_testbench_fails_one_wrong_vector_among_all` |
 | The unmet list | a figure just past its threshold; a named test failed in one parametrisation; a stage failed; a failed test beside a figure past its target (both listed) | `tests/unit/test_unmet.py::test_a_figure_just_inside_passes_and_just_past_is_listed`, `tests/unit/test_unmet.py::test_a_named_test_must_have_run_and_passed_in_every_parametrisation`, `tests/unit/test_unmet.py::test_a_stage_must_have_run_and_passed`, `tests/unit/test_unmet.py::test_a_failed_test_and_a_figure_past_its_target_are_both_listed` |
+| The unmet list's evidence is the latest run's (`budl.stages`: one run per invocation of `make`) | an earlier run's passing JUnit XML and stage beside a later run's other stage; an earlier run's figure record and `build/cells.json` rows; stage records without a run; the committed `lib/` with no Liberty written by the run; no build at all (every row of `targets.toml` listed) | `tests/unit/test_run_evidence.py`, `tests/unit/test_unmet.py::test_clock_to_q_ratio_reads_no_committed_liberty` |
+| Clock-to-Q ratio and pin access measure only what they can judge | one NaN in Q's cell_rise or cell_fall, first or last point (no value, naming file and line); the kit's LEF, which holds none of the library's cells; a LEF lacking one cell; no signal pin | `tests/unit/test_unmet.py::test_clock_to_q_ratio_of_a_table_holding_nan_measures_nothing`, `tests/unit/test_run_evidence.py::test_pin_access_of_a_lef_without_the_librarys_cells_measures_nothing`, `tests/unit/test_run_evidence.py::test_pin_access_of_one_missing_cell_names_it`, `tests/unit/test_run_evidence.py::test_pin_access_over_no_signal_pin_measures_nothing` |
 | Every library cell in a signed-off routed block (V6), from the routed runs' records | a cell only in a run that failed its sign-off; a cell in no run; no run recorded | `tests/unit/test_routed_figure.py::test_a_cell_only_in_a_failed_run_counts_as_unrouted`, `tests/unit/test_routed_figure.py::test_a_cell_in_no_run_is_named`, `tests/unit/test_routed_figure.py::test_no_routed_run_measures_nothing` |
 | Committed reports against their generators where these read only committed files (`reports/pins.md` from `lef/budl.lef`, `make views`; the head of `reports/d3l_vs_domino.md` from the CDLs and the marks' thresholds, `make d3l`) | a copy with one figure changed, a copy cut short, a missing report: each fails naming the file and line | `tests/unit/test_reports.py::test_pins_report_is_what_make_views_writes`, `tests/unit/test_reports.py::test_a_report_cut_short_or_missing_fails`, `tests/unit/test_reports.py::test_d3l_report_head_is_what_make_d3l_writes` |
 | No skipped test | a test that skips | `tests/unit/test_no_skips.py::test_scan_finds_a_planted_skip` |

@@ -91,15 +91,19 @@ only `cn`'s pull-up drives that.  So every flip-flop has:
 
 and, per cell, Q's pull-down (the nMOS of `Q = !s1`): 1.0 um in
 budl_sdfrbn_1 and budl_sdfsbn_1, 0.92 um in budl_edfrbn_1, 0.84 um in
-budl_sdfbbn_1 and budl_sedfrbn_1 (wider did not route at their widths),
+budl_sdfbbn_1 and budl_sedfrbn_1 (wider did not route at their widths: layout
+variants with the CDL's Q pull-down widened, each built by `budl cells CELL -j 1` in a
+copy of the tree at every `*.SPREAD` from 2 to 16, on the code of commit d6f05bc; none
+came out DRC- and LVS-clean),
 1.68 um in two fingers in the x2 cells.  budl_sdfsbn_1's `m2` is a NOR with
 the set (two pMOS in series), which charges `s1` more weakly than the
 reset cells' NAND; its two pMOS are 2.0 um in two fingers each.
 
 Each cell is held against its nearest shipped flip-flop at every point of
 the kit's clock-to-Q tables, typ and slow (rows `ff-clk2q-<cell>`, figure
-`clk_to_q_ratio`, read from the committed Liberty); `make unmet` prints
-the rows not met.
+`clk_to_q_ratio`, read from the Liberty that the latest run's `make lib`
+wrote under build/lib/, never from the committed lib/); `make unmet`
+prints the rows not met.
 
 ## Layout
 
