@@ -6,10 +6,12 @@ kit's: ns, pF, V, uA, pW; internal energy in pJ = V * pF).
 Reader: `read(path) -> Group` parses any Liberty file into a tree of groups;
 `numbers(group)` flattens a library into {key: value or numpy table} keyed by
 cell, pin, related pin, `when` and attribute, and `compare(a, b)` lists every
-number that differs by more than the tolerance (or exists on one side only).
+number that differs by more than the tolerance (or exists on one side only, or
+is nan or inf on either side).
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -340,15 +342,20 @@ def read(path: str | Path) -> Group:
 
 
 def _floats(text: str, group: Group, what: str, where: str = "") -> list[float]:
-    """The numbers of one attribute; an empty list or a word that is no number
-    is refused, naming the file and the group's line."""
+    """The numbers of one attribute; an empty list, a word that is no number,
+    or nan or inf (which float() reads, and which every comparison would then
+    let pass) is refused, naming the file and the group's line."""
     at = f"{where or group.source}:{group.line}"
+    words = text.replace(",", " ").split()
     try:
-        values = [float(x) for x in text.replace(",", " ").split()]
+        values = [float(x) for x in words]
     except ValueError:
         raise LibertyError(f"{at}: {group.kind} {what} holds a word that is no number: {text.strip()!r}") from None
     if not values:
         raise LibertyError(f"{at}: {group.kind} {what} is empty")
+    unjudged = [w for w, v in zip(words, values) if not math.isfinite(v)]
+    if unjudged:
+        raise LibertyError(f"{at}: {group.kind} {what} holds {unjudged[0]!r}, which is not a finite number")
     return values
 
 
@@ -425,7 +432,8 @@ ABS_FLOOR = {"cell_rise": 1e-4, "cell_fall": 1e-4, "rise_transition": 1e-4, "fal
 
 
 def compare(a: dict, b: dict, rel_tol: float = DEFAULT_REL_TOL, abs_floor: dict | None = None) -> list[str]:
-    """Differences between two `numbers()` dicts; empty when they agree."""
+    """Differences between two `numbers()` dicts; empty when they agree.  A
+    value that is not a finite number, on either side, is a difference."""
     floor = ABS_FLOOR if abs_floor is None else abs_floor
     if not (a or b):
         return ["nothing to compare: both sides hold no number"]
@@ -439,6 +447,12 @@ def compare(a: dict, b: dict, rel_tol: float = DEFAULT_REL_TOL, abs_floor: dict 
         if va.shape != vb.shape:
             problems.append(f"{key}: table shape {va.shape} against {vb.shape}")
             continue
+        unjudged = [(side, v) for side, v in (("first", va), ("second", vb)) if not np.isfinite(v).all()]
+        if unjudged:
+            # nan fails every comparison, so a difference against it would never be found
+            problems += [f"{key}: {int((~np.isfinite(v)).sum())} value(s) in the {side} not a finite number"
+                         + (f", the first at {_at(~np.isfinite(v))}" if v.ndim else "") for side, v in unjudged]
+            continue
         allowed = floor.get(kind, 0.0) + rel_tol * np.abs(vb)
         bad = np.abs(va - vb) > allowed
         if bad.any():
@@ -446,3 +460,8 @@ def compare(a: dict, b: dict, rel_tol: float = DEFAULT_REL_TOL, abs_floor: dict 
             problems.append(f"{key}: {int(bad.sum())} value(s) differ, worst {va[i]:.6g} against {vb[i]:.6g}"
                             + (f" at {tuple(int(x) for x in i)}" if va.ndim else ""))
     return problems
+
+
+def _at(mask: np.ndarray) -> tuple[int, ...]:
+    """The (row, column) of a table's first true entry."""
+    return tuple(int(x) for x in np.argwhere(mask)[0])

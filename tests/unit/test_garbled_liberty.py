@@ -6,6 +6,7 @@ on the committed file passes.  The good input is lib/'s typ Liberty."""
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from budl import liberty
@@ -152,3 +153,85 @@ def test_two_libraries_without_cells_compare_nothing_and_fail(tmp_path):
     (tmp_path / "bare.lib").write_text("library (bare) {\n  time_unit : \"1ns\";\n}\n")
     bare = liberty.numbers(liberty.read(tmp_path / "bare.lib"))
     assert liberty.compare(bare, bare) == ["nothing to compare: both sides hold no number"]
+
+
+# ---------------------------------------------------------------- nan and inf, which float() reads
+
+def _nan_first_entry(lines, first):
+    """Deliberate test bug: the first number of the table's first row made nan, the others left as they are."""
+    lines[first + 3] = re.sub(r'"[^,]+,', '"nan,', lines[first + 3], count=1)
+
+
+def _inf_last_entry(lines, first):
+    """Deliberate test bug: the last number of the table's last row made inf, the others left as they are."""
+    last = next(i for i in range(first + 3, len(lines)) if lines[i + 1].strip() == ");")
+    lines[last] = re.sub(r', [^,"]+"', ', inf"', lines[last], count=1)
+
+
+def _nan_table(lines, first):
+    """Deliberate test bug: every number of the table made nan."""
+    k = first + 3
+    while lines[k].strip() != ");":
+        lines[k] = re.sub(r"[-+\d.eE]+(?=[,\"])", "nan", lines[k])
+        k += 1
+
+
+@pytest.mark.parametrize("edit, word", [(_nan_first_entry, "nan"), (_inf_last_entry, "inf"), (_nan_table, "nan")],
+                         ids=["nan first of many", "inf last of many", "nan table"])
+def test_a_table_value_that_is_not_finite_fails_naming_file_and_line(tmp_path, edit, word):
+    path, line = _doctored(tmp_path, edit)
+    with pytest.raises(liberty.LibertyError, match=rf"{re.escape(str(path))}:{line}: "
+                                                   rf"cell_\w+ values holds '{word}', which is not a finite number"):
+        liberty.numbers(liberty.read(path))
+
+
+def test_a_capacitance_of_nan_fails_naming_file_and_line(tmp_path):
+    """A pin's fall_capacitance written nan: refused at the pin group's line."""
+    lines = COMMITTED.read_text().splitlines(keepends=True)
+    at = next(no for no, text in enumerate(lines) if text.lstrip().startswith("fall_capacitance :"))
+    pin = next(no for no in range(at, 0, -1) if lines[no].lstrip().startswith("pin ("))
+    lines[at] = re.sub(r": .*;", ": nan;", lines[at])
+    (tmp_path / "nan.lib").write_text("".join(lines))
+    with pytest.raises(liberty.LibertyError, match=rf"nan.lib:{pin + 1}: pin fall_capacitance holds 'nan', "):
+        liberty.numbers(liberty.read(tmp_path / "nan.lib"))
+
+
+def _first_table_key(numbers: dict) -> tuple:
+    return next(k for k, v in numbers.items() if k[0] == CELL and np.ndim(v) == 2)
+
+
+def _spoil_one_entry(numbers: dict) -> tuple[tuple, str]:
+    """Deliberate test bug: one entry in the middle of the cell's first table made nan."""
+    key = _first_table_key(numbers)
+    table = np.array(numbers[key], float)
+    at = (table.shape[0] // 2, table.shape[1] // 2)
+    table[at] = np.nan
+    numbers[key] = table
+    return key, f"1 value(s) in the {{side}} not a finite number, the first at {at}"
+
+
+def _spoil_the_table(numbers: dict) -> tuple[tuple, str]:
+    """Deliberate test bug: the cell's first table made nan throughout."""
+    key = _first_table_key(numbers)
+    numbers[key] = np.full(np.shape(numbers[key]), np.nan)
+    return key, f"{numbers[key].size} value(s) in the {{side}} not a finite number, the first at (0, 0)"
+
+
+def _spoil_a_capacitance(numbers: dict) -> tuple[tuple, str]:
+    """Deliberate test bug: one pin's fall_capacitance made inf."""
+    key = next(k for k in numbers if k[0] == CELL and k[-1] == "fall_capacitance")
+    numbers[key] = np.inf
+    return key, "1 value(s) in the {side} not a finite number"
+
+
+@pytest.mark.parametrize("side", ["first", "second"])
+@pytest.mark.parametrize("spoil", [_spoil_one_entry, _spoil_the_table, _spoil_a_capacitance],
+                         ids=["nan among good entries", "nan table", "inf capacitance"])
+def test_a_number_that_is_not_finite_fails_the_comparison_on_either_side(side, spoil):
+    """Against nan every comparison is false, so a nan table would equal any
+    table: the comparison names the key and the side that holds it."""
+    good = liberty.numbers(liberty.read(COMMITTED))
+    spoilt = dict(good)
+    key, message = spoil(spoilt)
+    problems = liberty.compare(spoilt, good) if side == "first" else liberty.compare(good, spoilt)
+    assert problems == [f"{key}: {message.format(side=side)}"]
