@@ -178,6 +178,81 @@ def test_characterisers_worst_error_is_the_largest_in_size(reverse):
     assert median == pytest.approx(3.5) and mean == pytest.approx(-0.25)
 
 
+# ---- each output's capacitance range, and each input's transition limit, from the tables written ----
+
+def _tables(slews: list[float], loads: list[float], kinds: tuple[str, ...]) -> dict[str, np.ndarray]:
+    grid = np.add.outer(np.arange(len(slews)), np.arange(len(loads))) * 0.01 + 0.05
+    return {kind: grid * (k + 1) for k, kind in enumerate(kinds)}
+
+
+def _three_kinds_written(tmp_path: Path, slews: list[float], loads: list[float]) -> liberty.Group:
+    """A static, a dynamic and a flip-flop cell written as `budl lib` writes a
+    corner (liberty_dynamic.write, then seqliberty.add_flipflops), with slews
+    and loads in the order given; read back."""
+    from budl import liberty_dynamic, seqliberty
+    thresholds = {"input_threshold_pct_rise": 50, "slew_lower_threshold_pct_rise": 20,
+                  "slew_upper_threshold_pct_rise": 80, "slew_derate_from_library": 1}
+    header = liberty.Header("t_lib", 1.2, 25, 1, thresholds, slews, loads)
+    pin = liberty.InputPin
+    inputs = [pin(p, 0.002, 0.002, (0.002, 0.002), (0.002, 0.002)) for p in ("A", "B")]
+    static = liberty.CellData("budl_tand2_1", 3.0, [("A&B&Y", 10.0)], inputs, [liberty.OutputPin(
+        "Y", "(A&B)", [liberty.Arc("A", "positive_unate", None, None,
+                                   _tables(slews, loads, liberty.TIMING_TABLES + liberty.POWER_TABLES))])])
+    ev = liberty_dynamic.EVALUATION
+    evaluation = _tables(slews, loads, liberty_dynamic.EDGE_TABLES[ev] + (liberty_dynamic.EDGE_POWER[ev],))
+    dynamic = liberty_dynamic.DynamicCellData("budl_tdyn_1", 5.0, "!A", [("A&B&F", 20.0)], inputs, [
+        liberty_dynamic.DynamicOutputPin("F", "(A&B)", [
+            liberty_dynamic.EdgeArc("B", ev, "positive_unate", None, None, evaluation)])])
+    flipflop = seqliberty.FFCellData(
+        "budl_tdff_1", 40.0, ("IQ", "IQN"), [("clocked_on", "CLK"), ("next_state", "D")], [("!CLK", 400.0)],
+        [seqliberty.FFInput(pin("CLK", 0.002, 0.002, (0.002, 0.002), (0.002, 0.002)), clock=True),
+         seqliberty.FFInput(pin("D", 0.003, 0.003, (0.003, 0.003), (0.003, 0.003)))],
+        [seqliberty.FFOutput("Q", "IQ", [seqliberty.OutputArc("CLK", "rising_edge", "non_unate",
+                                                              _tables(slews, loads, liberty.TIMING_TABLES))],
+                             {"CLK": _tables(slews, loads, liberty.POWER_TABLES)})])
+    path = liberty_dynamic.write(tmp_path / "x.lib", header, [static, dynamic])
+    templates = seqliberty.Templates((0.1, 0.5), (0.1, 0.5), (0.1, 0.5))
+    seqliberty.add_flipflops(path, templates, header, [flipflop])
+    return liberty.read(path)
+
+
+def _indexes(group: liberty.Group, n: int) -> list[float]:
+    """index_n of every table below an output pin's timing and internal_power groups."""
+    return [x for g in group.groups for t in g.groups if t.complex_attr(f"index_{n}") is not None
+            for x in liberty.index(t, n)]
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_output_capacitance_range_is_the_least_and_greatest_load_of_its_tables(tmp_path, order):
+    """min_capacitance and max_capacitance of every output (static, dynamic,
+    flip-flop) against the loads of that output's own tables as written, and
+    each input's max_transition against the cell's slews: loads and slews
+    given in increasing and in decreasing order, so that a min written for a
+    max, or the first or last load taken for either, fails."""
+    slews, loads = [0.02, 0.1, 0.5], [0.001, 0.01, 0.1]
+    if order == "descending":
+        slews, loads = slews[::-1], loads[::-1]
+    lib = _three_kinds_written(tmp_path, slews, loads)
+    where = tmp_path / "x.lib"
+    cells = lib.all("cell")
+    assert sorted(c.name for c in cells) == ["budl_tand2_1", "budl_tdff_1", "budl_tdyn_1"]
+    for cell in cells:
+        outputs = [p for p in cell.all("pin") if p.attrs.get("direction") == "output"]
+        assert outputs, f"{where}:{cell.line}: {cell.name} has no output"
+        cell_slews = [x for p in outputs for x in _indexes(p, 1)]
+        for p in outputs:
+            own = _indexes(p, 2)
+            assert own and min(own) < max(own), f"{where}:{p.line}: {cell.name} {p.name}: loads {own}"
+            written = float(p.attrs["min_capacitance"]), float(p.attrs["max_capacitance"])
+            assert written == (min(own), max(own)), f"{where}:{p.line}: {cell.name} {p.name}"
+        for p in cell.all("pin"):
+            if p.attrs.get("direction") == "input":
+                assert float(p.attrs["max_transition"]) == max(cell_slews), f"{where}:{p.line}: {cell.name} {p.name}"
+    template = lib.get("lu_table_template", liberty.DELAY_TEMPLATE)
+    assert float(lib.attrs["default_max_capacitance"]) == max(liberty.index(template, 2))
+    assert float(lib.attrs["default_max_transition"]) == max(liberty.index(template, 1))
+
+
 @pytest.mark.parametrize("level", [0, 1])
 @pytest.mark.parametrize("inside", [True, False], ids=["just inside", "just past"])
 def test_glitch_check_reads_the_far_side_from_the_rail(monkeypatch, level, inside):
