@@ -377,13 +377,22 @@ def test_routed_array_times_are_the_slowest_bit_and_powers_each_supply(monkeypat
 
 # ---- one item past its limit among many ----
 
+# The comparison's limits, stated here and not read from budl.liberty, so that a change to one
+# fails this test: 2 % of the second side's value, plus an absolute floor per quantity (ns, pF, pW).
+RELATIVE_TOLERANCE = 0.02
+FLOORS = {"cell_rise": 1e-4, "capacitance": 1e-5, "fall_capacitance": 1e-5, "leakage_power": 1.0}
+
+
 def _three_cells() -> dict:
-    """numbers() of three cells, each with a delay table, a capacitance and a leakage."""
+    """numbers() of three cells, each with a delay table, a capacitance, a
+    fall_capacitance small enough that its floor is most of its allowance,
+    and a leakage."""
     table = np.array([[0.10, 0.20], [0.30, 0.40]])
     out = {}
     for k, cell in enumerate(("budl_a", "budl_b", "budl_c")):
         out[(cell, "Y", "A", "", "cell_rise")] = table * (1 + k)
         out[(cell, "A", "capacitance")] = 0.002 * (1 + k)
+        out[(cell, "A", "fall_capacitance")] = 0.0001 * (1 + k)
         out[(cell, "leakage_power", "")] = 100.0 * (1 + k)
     return out
 
@@ -391,8 +400,9 @@ def _three_cells() -> dict:
 @pytest.mark.parametrize("cell", ["budl_a", "budl_c"], ids=["first cell", "last cell"])
 @pytest.mark.parametrize("key_of, at", [
     (lambda c: (c, "Y", "A", "", "cell_rise"), (1, 1)), (lambda c: (c, "Y", "A", "", "cell_rise"), (0, 0)),
-    (lambda c: (c, "A", "capacitance"), ()), (lambda c: (c, "leakage_power", ""), ())],
-    ids=["delay last point", "delay first point", "capacitance", "leakage"])
+    (lambda c: (c, "A", "capacitance"), ()), (lambda c: (c, "A", "fall_capacitance"), ()),
+    (lambda c: (c, "leakage_power", ""), ())],
+    ids=["delay last point", "delay first point", "capacitance", "fall_capacitance", "leakage"])
 @pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
 @pytest.mark.parametrize("past", [True, False], ids=["just past", "just inside"])
 def test_liberty_comparison_names_the_one_number_past_its_tolerance(cell, key_of, at, sign, past):
@@ -400,10 +410,9 @@ def test_liberty_comparison_names_the_one_number_past_its_tolerance(cell, key_of
     just inside) its allowance, above or below, in the first or the last cell."""
     ours, theirs = _three_cells(), _three_cells()
     key = key_of(cell)
-    kind = next(k for k in reversed(key) if k in liberty.ABS_FLOOR)
     value = np.asarray(theirs[key], float)
     reference = float(value[at]) if at else float(value)
-    allowed = liberty.ABS_FLOOR[kind] + liberty.DEFAULT_REL_TOL * abs(reference)
+    allowed = FLOORS[next(k for k in reversed(key) if k in FLOORS)] + RELATIVE_TOLERANCE * abs(reference)
     moved = reference + sign * allowed * (1.001 if past else 0.999)
     if at:
         changed = np.array(ours[key], float)
