@@ -75,6 +75,63 @@ def test_reader_comments_and_errors():
         liberty.parse("library (x) {\n cell (c) { area 2; } }")
 
 
+# ---- the line a reader error names, in a small library garbled at a known line ----
+
+def _small_library() -> list[str]:
+    """The lines of a small Liberty file as liberty.write writes it, with a
+    comment of three lines after its first: before the last cell_fall table
+    and the last fall_capacitance, the reader counts lines through that
+    comment and through the tables' backslash continuations."""
+    lines = liberty.text(_header(), [_cell()]).splitlines(keepends=True)
+    return lines[:1] + ["  /* a comment\n", "     of three\n", "     lines */\n"] + lines[1:]
+
+
+def _last(lines: list[str], start: str) -> int:
+    """The number (from 1) of the last line that starts with `start`."""
+    return max(no for no, line in enumerate(lines, 1) if line.lstrip().startswith(start))
+
+
+def _name_without_value(lines: list[str]) -> tuple[int, str]:
+    """Deliberate test bug: the last fall_capacitance's ': value;' cut, its name
+    left alone on its line; the reader finds the next line's word where the ':' should be."""
+    at = _last(lines, "fall_capacitance :")
+    lines[at - 1] = "      fall_capacitance\n"
+    return at + 1, "expected ':' or '(' after 'fall_capacitance', found 'fall_capacitance_range'"
+
+
+def _value_without_name(lines: list[str]) -> tuple[int, str]:
+    """Deliberate test bug: the last fall_capacitance's name and ':' cut, its
+    value left alone on its line; the reader finds the ';' where the ':' should be."""
+    at = _last(lines, "fall_capacitance :")
+    lines[at - 1] = "      0.0019;\n"
+    return at, "expected ':' or '(' after '0.0019', found ';'"
+
+
+def _word_in_a_table_opened_on_two_lines(lines: list[str]) -> tuple[int, str]:
+    """Deliberate test bug: a number of the last cell_fall table made a word; the
+    table's '{' moved to the line after its name, so the table's line is its name's."""
+    at = _last(lines, "cell_fall (")
+    lines[at - 1:at] = [lines[at - 1].replace(" {", ""), "        {\n"]
+    first_row = next(k for k in range(at, len(lines)) if lines[k].lstrip().startswith('"'))
+    lines[first_row] = lines[first_row].replace("0.", "0.x", 1)
+    return at, "cell_fall values holds a word that is no number"
+
+
+@pytest.mark.parametrize("garble", [_name_without_value, _value_without_name, _word_in_a_table_opened_on_two_lines],
+                         ids=["name without value", "value without name", "word in a table"])
+def test_reader_error_names_the_exact_line(tmp_path, garble):
+    """The line is counted from the text, not from the reader, so a reader that
+    counts lines wrongly (a comment's or a continuation's newlines lost, the
+    token before or after the fault taken, a group's '{' for its name) fails."""
+    lines = _small_library()
+    line, message = garble(lines)
+    path = tmp_path / "garbled.lib"
+    path.write_text("".join(lines))
+    with pytest.raises(liberty.LibertyError) as err:
+        liberty.numbers(liberty.read(path))
+    assert str(err.value).startswith(f"{path}:{line}: {message}"), str(err.value)
+
+
 def test_committed_liberty_gives_every_cell_its_footprint():
     """Every cell of lib/ carries cell_footprint (the header declares match_footprint)."""
     from pathlib import Path
