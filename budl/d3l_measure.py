@@ -37,6 +37,10 @@ STYLES = {"d3l": "budl_d3lqmux_1", "d3lin": "budl_d3lqmuxin_1", "domino": "budl_
 FREQUENCIES = (1e6, 5e6, 10e6, 15e6)
 TIMING_FREQUENCY = 10e6
 CLOCK_EDGE = 100e-12
+# .tran's largest time step: a STEPS_PER_PERIOD-th of the clock period, and never more than
+# MAX_STEP (s) however slow the clock.  The measures (each supply's integrated current, the
+# crossing times) are read from the points ngspice computes, so a coarser step coarsens them.
+STEPS_PER_PERIOD, MAX_STEP = 200, 1e-9
 SUPPLIES = ("cell", "interface", "clock")
 RIGHT, REVERSE = {"Ci1": 1, "Ci2": 0}, {"Ci1": 0, "Ci2": 1}
 
@@ -108,7 +112,7 @@ def clocked_deck(corner: str, frequency: float, clock: str, body: list[str], sup
         *body,
         *(f"VVDD_{s} vdd_{s} 0 {v}" for s in supplies),
         f"VCLK {clock} 0 PULSE(0 {v} {half:.12g} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.12g} {period:.12g})",
-        f".tran 10p {3 * period:.12g} 0 {min(1e-9, period / 200):.3g}",
+        f".tran 10p {3 * period:.12g} 0 {min(MAX_STEP, period / STEPS_PER_PERIOD):.3g}",
         *(f".meas tran q_{s} integ i(VVDD_{s}) from={period:.12g} to={3 * period:.12g}" for s in supplies),
         *measures, *control]) + "\n"
 

@@ -375,6 +375,29 @@ def test_routed_array_times_are_the_slowest_bit_and_powers_each_supply(monkeypat
     assert out["P_total"] == pytest.approx(sum(-q * v / window for q in charges.values()))
 
 
+# ---- the D3L chains' largest time step (budl.d3l_measure.clocked_deck) ----
+
+def _largest_step(frequency: float) -> float:
+    """The fourth value of the deck's .tran line: ngspice's largest time step (s)."""
+    from budl import d3l_measure as dm
+    deck = dm.clocked_deck("tt", frequency, "clk", [], ("cell",))
+    tran = [line.split() for line in deck.splitlines() if line.startswith(".tran ")]
+    assert len(tran) == 1 and len(tran[0]) == 5, deck
+    return float(tran[0][4])
+
+
+@pytest.mark.parametrize("frequency, step", [
+    (1e6, 1e-9),            # a 200th of the period is 5 ns: the 1 ns cap is the smaller
+    (4.95e6, 1e-9),         # a 200th is 1.0101 ns, just past the cap
+    (5.05e6, 0.990099e-9),  # a 200th is just inside the cap, and is the smaller
+    (15e6, 0.333333e-9)])   # the fastest clock measured (FREQUENCIES)
+def test_largest_time_step_is_the_smaller_of_1ns_and_a_200th_of_the_period(frequency, step):
+    """The cap and the period's share each the smaller in turn, either side of
+    5 MHz where they meet; the deck writes three digits, so 1 % either side
+    is told apart from the edge."""
+    assert _largest_step(frequency) == pytest.approx(step, rel=2e-3)
+
+
 # ---- one item past its limit among many ----
 
 # The comparison's limits, stated here and not read from budl.liberty, so that a change to one
