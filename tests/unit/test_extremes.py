@@ -420,6 +420,16 @@ def _three_cells() -> dict:
     return out
 
 
+def _moved(numbers: dict, key: tuple, at: tuple, value: float) -> dict:
+    """Deliberate test bug: numbers with the one number at `key` (and table
+    point `at`, where it is a table) set to `value`."""
+    if at:
+        table = np.array(numbers[key], float)
+        table[at] = value
+        value = table
+    return {**numbers, key: value}
+
+
 @pytest.mark.parametrize("cell", ["budl_a", "budl_c"], ids=["first cell", "last cell"])
 @pytest.mark.parametrize("key_of, at", [
     (lambda c: (c, "Y", "A", "", "cell_rise"), (1, 1)), (lambda c: (c, "Y", "A", "", "cell_rise"), (0, 0)),
@@ -436,14 +446,8 @@ def test_liberty_comparison_names_the_one_number_past_its_tolerance(cell, key_of
     value = np.asarray(theirs[key], float)
     reference = float(value[at]) if at else float(value)
     allowed = FLOORS[next(k for k in reversed(key) if k in FLOORS)] + RELATIVE_TOLERANCE * abs(reference)
-    moved = reference + sign * allowed * (1.001 if past else 0.999)
-    if at:
-        changed = np.array(ours[key], float)
-        changed[at] = moved
-        ours[key] = changed
-    else:
-        ours[key] = moved
-    problems = liberty.compare(ours, theirs)
+    problems = liberty.compare(_moved(ours, key, at, reference + sign * allowed * (1.001 if past else 0.999)),
+                               theirs)
     if not past:
         assert problems == []
         return

@@ -62,6 +62,30 @@ def test_halved_delay_is_caught(tmp_path):
     assert len(problems) == 1 and "cell_fall" in problems[0] and "(1, 2)" in problems[0]
 
 
+def _two_points_moved(worse: tuple[int, int], lesser: tuple[int, int]) -> liberty.CellData:
+    """Deliberate test bug: the cell with one point of a delay table halved and
+    another of the same value made a third lower."""
+    cell = _cell()
+    table = cell.outputs[0].arcs[0].tables["cell_fall"]
+    assert table[lesser] == table[worse]
+    table[worse] /= 2
+    table[lesser] *= 2 / 3
+    return cell
+
+
+@pytest.mark.parametrize("worse, lesser", [((0, 2), (2, 0)), ((2, 0), (0, 2))],
+                         ids=["worse first", "worse last"])
+def test_the_worst_of_two_differences_is_the_one_named(tmp_path, worse, lesser):
+    """Two points of one table past the tolerance, the halved one first or
+    last in the table: both counted, the halved one named as the worst."""
+    good = liberty.numbers(liberty.read(liberty.write(tmp_path / "a.lib", _header(), [_cell()])))
+    bad = liberty.numbers(liberty.read(liberty.write(tmp_path / "b.lib", _header(), [_two_points_moved(worse, lesser)])))
+    reference = _cell().outputs[0].arcs[0].tables["cell_fall"][worse]
+    key = ("budl_tnand2_1", "Y", "A", "B", "cell_fall")
+    assert liberty.compare(bad, good) == [f"{key}: 2 value(s) differ, worst {reference / 2:.6g} against "
+                                          f"{reference:.6g} at {worse}"]
+
+
 def test_missing_cell_is_reported(tmp_path):
     one = liberty.numbers(liberty.read(liberty.write(tmp_path / "a.lib", _header(), [_cell()])))
     two = liberty.numbers(liberty.read(liberty.write(tmp_path / "b.lib", _header(), [_cell(), _cell("budl_tother_1")])))
