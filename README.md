@@ -193,7 +193,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | No Via1 or Metal2 below flip-flop size | a Metal2 box added to budl_qmux_1 | `tests/signoff/test_layout_faults.py::test_cells_leave_metal2_to_the_block_router` |
 | LEF against the layout (D4) | a pin moved off its shape; ANTENNADIFFAREA left out, ANTENNAGATEAREA halved; SIZE changed, a pin removed | `tests/unit/test_views.py::test_lef_check_catches_a_moved_pin`, `tests/unit/test_views.py::test_lef_check_catches_a_missing_antenna_area`, `tests/unit/test_views.py::test_lef_check_catches_size_and_missing_pin` |
 | Pin access on the platform's Metal1 x-tracks, pins clear of the sides (T2) | a pin of budl_qmux_1 moved 0.05 um off its only track; a landing a grid step off the track; a pin a grid step nearer a side than allowed | `tests/unit/test_abutment.py::test_pin_access_catches_a_pin_moved_off_its_track`, `tests/unit/test_abutment.py::test_a_landing_a_grid_step_off_the_track_does_not`, `tests/unit/test_abutment.py::test_pins_near_sides_at_the_limit` |
-| Liberty against Liberty, number by number (V7 for budl_qmux_1) | one delay halved (D5); a cell missing | `tests/unit/test_liberty.py::test_halved_delay_is_caught`, `tests/unit/test_liberty.py::test_missing_cell_is_reported` |
+| Liberty against Liberty, number by number (V7 for budl_qmux_1) | one delay halved (D5); a cell missing; one number a hair past 2 % of the reference plus its floor, above or below (a delay point, a capacitance, a fall_capacitance at its 1e-5 pF floor, a leakage; a hair inside passes); nan or inf in a table or a capacitance, one entry among good ones or the whole table, on either side, in the numbers or in a copy of the file (refused naming file and line) | `tests/unit/test_liberty.py::test_halved_delay_is_caught`, `tests/unit/test_liberty.py::test_missing_cell_is_reported`, `tests/unit/test_extremes.py::test_liberty_comparison_names_the_one_number_past_its_tolerance`, `tests/unit/test_garbled_liberty.py::test_a_number_that_is_not_finite_fails_the_comparison_on_either_side`, `tests/unit/test_garbled_liberty.py::test_a_table_value_that_is_not_finite_fails_naming_file_and_line` |
 | Keeper hold mark (M2) | the keeper loop cut in each dynamic cell's netlist, and in budl_d3lqmux_1's layout, re-extracted (F2), each beside the good cell in the same test | `tests/signoff/test_dynamic_marks.py::test_keeper_hold`, `tests/signoff/test_extracted.py::test_keeper_cut_in_the_layout_fails_hold` |
 | Crowbar mark (M3) | each precharge pMOS of each dynamic cell (Domino's clock pMOS too) shorted in turn, against the cell extracted from its layout; a netlist given as its own reference is refused | `tests/signoff/test_dynamic_marks.py::test_no_crowbar`, `tests/unit/test_dynamic_netlists.py::test_crowbar_mark_refuses_the_measured_netlist_as_its_reference` |
 | Re-simulation of a committed table point within 10 % (V8) | a Liberty copy with the checked delay table halved, every characterised cell at typ and slow; for each flip-flop a copy with the Q delay halved and one with D's setup lowered by twice its tolerance; the D3L evaluation table halved; the kit's inv_1 cell_rise halved (D5) | `tests/signoff/test_extracted.py::test_one_arc_per_cell_resimulated_within_10_percent`, `tests/signoff/test_extracted.py::test_flipflop_liberty_resimulated_within_10_percent`, `tests/signoff/test_dynamic_liberty.py::test_halved_delay_is_caught`, `tests/signoff/test_characterize.py::test_halved_delay_would_be_caught` |
