@@ -178,6 +178,81 @@ def test_characterisers_worst_error_is_the_largest_in_size(reverse):
     assert median == pytest.approx(3.5) and mean == pytest.approx(-0.25)
 
 
+# ---- each output's capacitance range, and each input's transition limit, from the tables written ----
+
+def _tables(slews: list[float], loads: list[float], kinds: tuple[str, ...]) -> dict[str, np.ndarray]:
+    grid = np.add.outer(np.arange(len(slews)), np.arange(len(loads))) * 0.01 + 0.05
+    return {kind: grid * (k + 1) for k, kind in enumerate(kinds)}
+
+
+def _three_kinds_written(tmp_path: Path, slews: list[float], loads: list[float]) -> liberty.Group:
+    """A static, a dynamic and a flip-flop cell written as `budl lib` writes a
+    corner (liberty_dynamic.write, then seqliberty.add_flipflops), with slews
+    and loads in the order given; read back."""
+    from budl import liberty_dynamic, seqliberty
+    thresholds = {"input_threshold_pct_rise": 50, "slew_lower_threshold_pct_rise": 20,
+                  "slew_upper_threshold_pct_rise": 80, "slew_derate_from_library": 1}
+    header = liberty.Header("t_lib", 1.2, 25, 1, thresholds, slews, loads)
+    pin = liberty.InputPin
+    inputs = [pin(p, 0.002, 0.002, (0.002, 0.002), (0.002, 0.002)) for p in ("A", "B")]
+    static = liberty.CellData("budl_tand2_1", 3.0, [("A&B&Y", 10.0)], inputs, [liberty.OutputPin(
+        "Y", "(A&B)", [liberty.Arc("A", "positive_unate", None, None,
+                                   _tables(slews, loads, liberty.TIMING_TABLES + liberty.POWER_TABLES))])])
+    ev = liberty_dynamic.EVALUATION
+    evaluation = _tables(slews, loads, liberty_dynamic.EDGE_TABLES[ev] + (liberty_dynamic.EDGE_POWER[ev],))
+    dynamic = liberty_dynamic.DynamicCellData("budl_tdyn_1", 5.0, "!A", [("A&B&F", 20.0)], inputs, [
+        liberty_dynamic.DynamicOutputPin("F", "(A&B)", [
+            liberty_dynamic.EdgeArc("B", ev, "positive_unate", None, None, evaluation)])])
+    flipflop = seqliberty.FFCellData(
+        "budl_tdff_1", 40.0, ("IQ", "IQN"), [("clocked_on", "CLK"), ("next_state", "D")], [("!CLK", 400.0)],
+        [seqliberty.FFInput(pin("CLK", 0.002, 0.002, (0.002, 0.002), (0.002, 0.002)), clock=True),
+         seqliberty.FFInput(pin("D", 0.003, 0.003, (0.003, 0.003), (0.003, 0.003)))],
+        [seqliberty.FFOutput("Q", "IQ", [seqliberty.OutputArc("CLK", "rising_edge", "non_unate",
+                                                              _tables(slews, loads, liberty.TIMING_TABLES))],
+                             {"CLK": _tables(slews, loads, liberty.POWER_TABLES)})])
+    path = liberty_dynamic.write(tmp_path / "x.lib", header, [static, dynamic])
+    templates = seqliberty.Templates((0.1, 0.5), (0.1, 0.5), (0.1, 0.5))
+    seqliberty.add_flipflops(path, templates, header, [flipflop])
+    return liberty.read(path)
+
+
+def _indexes(group: liberty.Group, n: int) -> list[float]:
+    """index_n of every table below an output pin's timing and internal_power groups."""
+    return [x for g in group.groups for t in g.groups if t.complex_attr(f"index_{n}") is not None
+            for x in liberty.index(t, n)]
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_output_capacitance_range_is_the_least_and_greatest_load_of_its_tables(tmp_path, order):
+    """min_capacitance and max_capacitance of every output (static, dynamic,
+    flip-flop) against the loads of that output's own tables as written, and
+    each input's max_transition against the cell's slews: loads and slews
+    given in increasing and in decreasing order, so that a min written for a
+    max, or the first or last load taken for either, fails."""
+    slews, loads = [0.02, 0.1, 0.5], [0.001, 0.01, 0.1]
+    if order == "descending":
+        slews, loads = slews[::-1], loads[::-1]
+    lib = _three_kinds_written(tmp_path, slews, loads)
+    where = tmp_path / "x.lib"
+    cells = lib.all("cell")
+    assert sorted(c.name for c in cells) == ["budl_tand2_1", "budl_tdff_1", "budl_tdyn_1"]
+    for cell in cells:
+        outputs = [p for p in cell.all("pin") if p.attrs.get("direction") == "output"]
+        assert outputs, f"{where}:{cell.line}: {cell.name} has no output"
+        cell_slews = [x for p in outputs for x in _indexes(p, 1)]
+        for p in outputs:
+            own = _indexes(p, 2)
+            assert own and min(own) < max(own), f"{where}:{p.line}: {cell.name} {p.name}: loads {own}"
+            written = float(p.attrs["min_capacitance"]), float(p.attrs["max_capacitance"])
+            assert written == (min(own), max(own)), f"{where}:{p.line}: {cell.name} {p.name}"
+        for p in cell.all("pin"):
+            if p.attrs.get("direction") == "input":
+                assert float(p.attrs["max_transition"]) == max(cell_slews), f"{where}:{p.line}: {cell.name} {p.name}"
+    template = lib.get("lu_table_template", liberty.DELAY_TEMPLATE)
+    assert float(lib.attrs["default_max_capacitance"]) == max(liberty.index(template, 2))
+    assert float(lib.attrs["default_max_transition"]) == max(liberty.index(template, 1))
+
+
 @pytest.mark.parametrize("level", [0, 1])
 @pytest.mark.parametrize("inside", [True, False], ids=["just inside", "just past"])
 def test_glitch_check_reads_the_far_side_from_the_rail(monkeypatch, level, inside):
@@ -300,24 +375,67 @@ def test_routed_array_times_are_the_slowest_bit_and_powers_each_supply(monkeypat
     assert out["P_total"] == pytest.approx(sum(-q * v / window for q in charges.values()))
 
 
+# ---- the D3L chains' largest time step (budl.d3l_measure.clocked_deck) ----
+
+def _largest_step(frequency: float) -> float:
+    """The fourth value of the deck's .tran line: ngspice's largest time step (s)."""
+    from budl import d3l_measure as dm
+    deck = dm.clocked_deck("tt", frequency, "clk", [], ("cell",))
+    tran = [line.split() for line in deck.splitlines() if line.startswith(".tran ")]
+    assert len(tran) == 1 and len(tran[0]) == 5, deck
+    return float(tran[0][4])
+
+
+@pytest.mark.parametrize("frequency, step", [
+    (1e6, 1e-9),            # a 200th of the period is 5 ns: the 1 ns cap is the smaller
+    (4.95e6, 1e-9),         # a 200th is 1.0101 ns, just past the cap
+    (5.05e6, 0.990099e-9),  # a 200th is just inside the cap, and is the smaller
+    (15e6, 0.333333e-9)])   # the fastest clock measured (FREQUENCIES)
+def test_largest_time_step_is_the_smaller_of_1ns_and_a_200th_of_the_period(frequency, step):
+    """The cap and the period's share each the smaller in turn, either side of
+    5 MHz where they meet; the deck writes three digits, so 1 % either side
+    is told apart from the edge."""
+    assert _largest_step(frequency) == pytest.approx(step, rel=2e-3)
+
+
 # ---- one item past its limit among many ----
 
+# The comparison's limits, stated here and not read from budl.liberty, so that a change to one
+# fails this test: 2 % of the second side's value, plus an absolute floor per quantity (ns, pF, pW).
+RELATIVE_TOLERANCE = 0.02
+FLOORS = {"cell_rise": 1e-4, "capacitance": 1e-5, "fall_capacitance": 1e-5, "leakage_power": 1.0}
+
+
 def _three_cells() -> dict:
-    """numbers() of three cells, each with a delay table, a capacitance and a leakage."""
+    """numbers() of three cells, each with a delay table, a capacitance, a
+    fall_capacitance small enough that its floor is most of its allowance,
+    and a leakage."""
     table = np.array([[0.10, 0.20], [0.30, 0.40]])
     out = {}
     for k, cell in enumerate(("budl_a", "budl_b", "budl_c")):
         out[(cell, "Y", "A", "", "cell_rise")] = table * (1 + k)
         out[(cell, "A", "capacitance")] = 0.002 * (1 + k)
+        out[(cell, "A", "fall_capacitance")] = 0.0001 * (1 + k)
         out[(cell, "leakage_power", "")] = 100.0 * (1 + k)
     return out
+
+
+def _moved(numbers: dict, key: tuple, at: tuple, value: float) -> dict:
+    """Deliberate test bug: numbers with the one number at `key` (and table
+    point `at`, where it is a table) set to `value`."""
+    if at:
+        table = np.array(numbers[key], float)
+        table[at] = value
+        value = table
+    return {**numbers, key: value}
 
 
 @pytest.mark.parametrize("cell", ["budl_a", "budl_c"], ids=["first cell", "last cell"])
 @pytest.mark.parametrize("key_of, at", [
     (lambda c: (c, "Y", "A", "", "cell_rise"), (1, 1)), (lambda c: (c, "Y", "A", "", "cell_rise"), (0, 0)),
-    (lambda c: (c, "A", "capacitance"), ()), (lambda c: (c, "leakage_power", ""), ())],
-    ids=["delay last point", "delay first point", "capacitance", "leakage"])
+    (lambda c: (c, "A", "capacitance"), ()), (lambda c: (c, "A", "fall_capacitance"), ()),
+    (lambda c: (c, "leakage_power", ""), ())],
+    ids=["delay last point", "delay first point", "capacitance", "fall_capacitance", "leakage"])
 @pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
 @pytest.mark.parametrize("past", [True, False], ids=["just past", "just inside"])
 def test_liberty_comparison_names_the_one_number_past_its_tolerance(cell, key_of, at, sign, past):
@@ -325,18 +443,11 @@ def test_liberty_comparison_names_the_one_number_past_its_tolerance(cell, key_of
     just inside) its allowance, above or below, in the first or the last cell."""
     ours, theirs = _three_cells(), _three_cells()
     key = key_of(cell)
-    kind = next(k for k in reversed(key) if k in liberty.ABS_FLOOR)
     value = np.asarray(theirs[key], float)
     reference = float(value[at]) if at else float(value)
-    allowed = liberty.ABS_FLOOR[kind] + liberty.DEFAULT_REL_TOL * abs(reference)
-    moved = reference + sign * allowed * (1.001 if past else 0.999)
-    if at:
-        changed = np.array(ours[key], float)
-        changed[at] = moved
-        ours[key] = changed
-    else:
-        ours[key] = moved
-    problems = liberty.compare(ours, theirs)
+    allowed = FLOORS[next(k for k in reversed(key) if k in FLOORS)] + RELATIVE_TOLERANCE * abs(reference)
+    problems = liberty.compare(_moved(ours, key, at, reference + sign * allowed * (1.001 if past else 0.999)),
+                               theirs)
     if not past:
         assert problems == []
         return

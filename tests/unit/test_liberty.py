@@ -62,6 +62,30 @@ def test_halved_delay_is_caught(tmp_path):
     assert len(problems) == 1 and "cell_fall" in problems[0] and "(1, 2)" in problems[0]
 
 
+def _two_points_moved(worse: tuple[int, int], lesser: tuple[int, int]) -> liberty.CellData:
+    """Deliberate test bug: the cell with one point of a delay table halved and
+    another of the same value made a third lower."""
+    cell = _cell()
+    table = cell.outputs[0].arcs[0].tables["cell_fall"]
+    assert table[lesser] == table[worse]
+    table[worse] /= 2
+    table[lesser] *= 2 / 3
+    return cell
+
+
+@pytest.mark.parametrize("worse, lesser", [((0, 2), (2, 0)), ((2, 0), (0, 2))],
+                         ids=["worse first", "worse last"])
+def test_the_worst_of_two_differences_is_the_one_named(tmp_path, worse, lesser):
+    """Two points of one table past the tolerance, the halved one first or
+    last in the table: both counted, the halved one named as the worst."""
+    good = liberty.numbers(liberty.read(liberty.write(tmp_path / "a.lib", _header(), [_cell()])))
+    bad = liberty.numbers(liberty.read(liberty.write(tmp_path / "b.lib", _header(), [_two_points_moved(worse, lesser)])))
+    reference = _cell().outputs[0].arcs[0].tables["cell_fall"][worse]
+    key = ("budl_tnand2_1", "Y", "A", "B", "cell_fall")
+    assert liberty.compare(bad, good) == [f"{key}: 2 value(s) differ, worst {reference / 2:.6g} against "
+                                          f"{reference:.6g} at {worse}"]
+
+
 def test_missing_cell_is_reported(tmp_path):
     one = liberty.numbers(liberty.read(liberty.write(tmp_path / "a.lib", _header(), [_cell()])))
     two = liberty.numbers(liberty.read(liberty.write(tmp_path / "b.lib", _header(), [_cell(), _cell("budl_tother_1")])))
@@ -73,6 +97,63 @@ def test_reader_comments_and_errors():
     assert lib.get("cell", "c").attrs["area"] == "2"
     with pytest.raises(liberty.LibertyError, match=r"<text>:2"):
         liberty.parse("library (x) {\n cell (c) { area 2; } }")
+
+
+# ---- the line a reader error names, in a small library garbled at a known line ----
+
+def _small_library() -> list[str]:
+    """The lines of a small Liberty file as liberty.write writes it, with a
+    comment of three lines after its first: before the last cell_fall table
+    and the last fall_capacitance, the reader counts lines through that
+    comment and through the tables' backslash continuations."""
+    lines = liberty.text(_header(), [_cell()]).splitlines(keepends=True)
+    return lines[:1] + ["  /* a comment\n", "     of three\n", "     lines */\n"] + lines[1:]
+
+
+def _last(lines: list[str], start: str) -> int:
+    """The number (from 1) of the last line that starts with `start`."""
+    return max(no for no, line in enumerate(lines, 1) if line.lstrip().startswith(start))
+
+
+def _name_without_value(lines: list[str]) -> tuple[int, str]:
+    """Deliberate test bug: the last fall_capacitance's ': value;' cut, its name
+    left alone on its line; the reader finds the next line's word where the ':' should be."""
+    at = _last(lines, "fall_capacitance :")
+    lines[at - 1] = "      fall_capacitance\n"
+    return at + 1, "expected ':' or '(' after 'fall_capacitance', found 'fall_capacitance_range'"
+
+
+def _value_without_name(lines: list[str]) -> tuple[int, str]:
+    """Deliberate test bug: the last fall_capacitance's name and ':' cut, its
+    value left alone on its line; the reader finds the ';' where the ':' should be."""
+    at = _last(lines, "fall_capacitance :")
+    lines[at - 1] = "      0.0019;\n"
+    return at, "expected ':' or '(' after '0.0019', found ';'"
+
+
+def _word_in_a_table_opened_on_two_lines(lines: list[str]) -> tuple[int, str]:
+    """Deliberate test bug: a number of the last cell_fall table made a word; the
+    table's '{' moved to the line after its name, so the table's line is its name's."""
+    at = _last(lines, "cell_fall (")
+    lines[at - 1:at] = [lines[at - 1].replace(" {", ""), "        {\n"]
+    first_row = next(k for k in range(at, len(lines)) if lines[k].lstrip().startswith('"'))
+    lines[first_row] = lines[first_row].replace("0.", "0.x", 1)
+    return at, "cell_fall values holds a word that is no number"
+
+
+@pytest.mark.parametrize("garble", [_name_without_value, _value_without_name, _word_in_a_table_opened_on_two_lines],
+                         ids=["name without value", "value without name", "word in a table"])
+def test_reader_error_names_the_exact_line(tmp_path, garble):
+    """The line is counted from the text, not from the reader, so a reader that
+    counts lines wrongly (a comment's or a continuation's newlines lost, the
+    token before or after the fault taken, a group's '{' for its name) fails."""
+    lines = _small_library()
+    line, message = garble(lines)
+    path = tmp_path / "garbled.lib"
+    path.write_text("".join(lines))
+    with pytest.raises(liberty.LibertyError) as err:
+        liberty.numbers(liberty.read(path))
+    assert str(err.value).startswith(f"{path}:{line}: {message}"), str(err.value)
 
 
 def test_committed_liberty_gives_every_cell_its_footprint():
