@@ -107,7 +107,10 @@ def _run_liberty(root: Path, corner: str):
     path = root / data["file"]
     if not path.is_file():
         return Figure(None, f"{data['file']}, which the latest run wrote at {corner}, is gone")
-    return path, liberty.read(path), data["cells"]
+    try:
+        return path, liberty.read(path), data["cells"]
+    except liberty.LibertyError as exc:     # a file it cannot read judges nothing
+        return Figure(None, str(exc))
 
 
 def liberty_missing(root: Path, corner: str) -> Figure:
@@ -127,8 +130,8 @@ def clk_to_q_ratio(root: Path, cell: str, kit_cell: str, corner: str = "typ_1p20
     point of the kit's table (linear in load between the cell's points, as a
     timer reads it).  A kit load past the cell's largest one is not measured,
     so the figure then has no value: the note gives the worst ratio over the
-    points inside and how many lie past.  A table holding a value that is not
-    a number gives no value either."""
+    points inside and how many lie past.  A file holding a value that is not
+    a number gives no value either (budl.liberty refuses to read it)."""
     import numpy as np
     from budl import characterize, liberty
     found = _run_liberty(root, corner)
@@ -150,19 +153,19 @@ def clk_to_q_ratio(root: Path, cell: str, kit_cell: str, corner: str = "typ_1p20
 
     mine, theirs = tables(ours, "falling_edge"), tables(kit, "rising_edge")
     worst, where, compared, points = 0.0, "", 0, 0
-    for kind in ("cell_rise", "cell_fall"):
-        for group, source in ((mine[kind], path.relative_to(root)), (theirs[kind], kit_lib)):
-            if not np.isfinite(liberty.table_values(group)).all():
-                return Figure(None, f"{source}:{group.line}: {group.kind} of Q holds a value that is not a number")
-        if liberty.index(mine[kind], 1) != liberty.index(theirs[kind], 1):
-            raise FigureError(f"{path}: {cell} Q {kind} has other clock slews than {kit_cell}'s")
-        loads, kit_loads = liberty.index(mine[kind], 2), np.array(liberty.index(theirs[kind], 2))
-        inside = kit_loads <= loads[-1] + 1e-12
-        ours_at_kit = np.array([np.interp(kit_loads[inside], loads, row) for row in liberty.table_values(mine[kind])])
-        ratio = ours_at_kit / liberty.table_values(theirs[kind])[:, inside]
-        compared, points = compared + ratio.size, points + inside.size * ratio.shape[0]
-        if ratio.size and ratio.max() > worst:
-            worst, where = float(ratio.max()), kind
+    try:
+        for kind in ("cell_rise", "cell_fall"):
+            if liberty.index(mine[kind], 1) != liberty.index(theirs[kind], 1):
+                raise FigureError(f"{path}: {cell} Q {kind} has other clock slews than {kit_cell}'s")
+            loads, kit_loads = liberty.index(mine[kind], 2), np.array(liberty.index(theirs[kind], 2))
+            inside = kit_loads <= loads[-1] + 1e-12
+            ours_at_kit = np.array([np.interp(kit_loads[inside], loads, row) for row in liberty.table_values(mine[kind])])
+            ratio = ours_at_kit / liberty.table_values(theirs[kind])[:, inside]
+            compared, points = compared + ratio.size, points + inside.size * ratio.shape[0]
+            if ratio.size and ratio.max() > worst:
+                worst, where = float(ratio.max()), kind
+    except liberty.LibertyError as exc:     # a value that is not a number: nothing to judge
+        return Figure(None, str(exc))
     note = f"{path.relative_to(root)} against {kit_cell} at {compared} of its {points} points, worst in {where}"
     if compared < points:
         return Figure(None, f"{note} ({round(worst, 4)}); {points - compared} kit points lie past {cell}'s loads")

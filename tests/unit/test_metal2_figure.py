@@ -7,10 +7,8 @@ import json
 import klayout.db as db
 import pytest
 
-from budl import figures
+from budl import figures, stages
 from budl import tech as techmod
-
-import run_records
 
 CELLS = ("budl_a_1", "budl_b_1", "budl_c_1")
 
@@ -36,7 +34,7 @@ def _tree(root, drawn: dict[str, str | None]):
             if layer:
                 top.shapes(layout.layer(*tech.layer(layer))).insert(db.DBox(0.5, 1.0, 0.7, 1.5))
         layout.write(str(root / "build" / "gds" / f"{name}.gds"))
-    run = run_records.begin(root, "cells")
+    run = stages.append("cells", 0.0, 0, root / "build" / "stages.jsonl").run
     (root / "build" / "cells.json").write_text(json.dumps([{"cell": name, "run": run} for name in drawn]))
 
 

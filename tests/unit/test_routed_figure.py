@@ -5,9 +5,7 @@ cell only in a run that failed its sign-off, one cell in no run; the others in a
 run."""
 import pytest
 
-from budl import figures
-
-import run_records
+from budl import figures, stages
 
 LIBRARY = ("budl_a_1", "budl_b_1", "budl_c_1")
 
@@ -19,7 +17,7 @@ def root(tmp_path):
     for cell in LIBRARY:
         (tmp_path / "cells" / cell).mkdir()
         (tmp_path / "cells" / cell / f"{cell}.cdl").write_text(f".SUBCKT {cell} A Y VDD VSS\n.ENDS\n")
-    run_records.begin(tmp_path)
+    stages.append("unit", 0.0, 0, tmp_path / "build" / "stages.jsonl").run
     return tmp_path
 
 

@@ -12,8 +12,6 @@ import pytest
 from budl import figures, stages, unmet
 from budl.views import lef
 
-import run_records
-
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "unmet"
 TEST = "tests/signoff/test_alpha.py::test_passes"     # passed in tests/cases/unmet/junit.xml
@@ -60,11 +58,11 @@ def test_records_older_than_runs_are_no_evidence(tmp_path):
 @pytest.mark.parametrize("later", [None, "later"], ids=["same run", "a later run"])
 def test_an_earlier_runs_figure_record_is_not_lent(tmp_path, monkeypatch, later):
     _as_run(monkeypatch, "earlier")
-    run_records.begin(tmp_path, "drc")
+    stages.append("drc", 0.0, 0, tmp_path / "build" / "stages.jsonl").run
     figures.record("abutment", "all_with_all", {"markers": 0, "junctions": 4, "instances": 8}, tmp_path)
     if later:
         _as_run(monkeypatch, later)
-        run_records.begin(tmp_path, "unit")
+        stages.append("unit", 0.0, 0, tmp_path / "build" / "stages.jsonl").run
     got = figures.measure("abutment:markers", tmp_path)
     assert got.value == (None if later else 0.0), got.note
 
@@ -72,12 +70,12 @@ def test_an_earlier_runs_figure_record_is_not_lent(tmp_path, monkeypatch, later)
 @pytest.mark.parametrize("later", [None, "later"], ids=["same run", "a later run"])
 def test_cells_an_earlier_run_built_are_not_lent(tmp_path, monkeypatch, later):
     _as_run(monkeypatch, "earlier")
-    run = run_records.begin(tmp_path, "cells")
+    run = stages.append("cells", 0.0, 0, tmp_path / "build" / "stages.jsonl").run
     (tmp_path / "build" / "cells.json").write_text(json.dumps([{"cell": "budl_qmux_1", "chosen": "native",
                                                                  "sites": 8, "run": run}]))
     if later:
         _as_run(monkeypatch, later)
-        run_records.begin(tmp_path, "unit")
+        stages.append("unit", 0.0, 0, tmp_path / "build" / "stages.jsonl").run
     got = figures.measure("sites:budl_qmux_1", tmp_path)
     assert got.value == (None if later else 8), got.note
 
@@ -88,7 +86,7 @@ def test_cells_an_earlier_run_built_are_not_lent(tmp_path, monkeypatch, later):
 def library_root(tmp_path) -> Path:
     """A checkout with the project's cell list and a latest run."""
     (tmp_path / "cells").symlink_to(ROOT / "cells")
-    run_records.begin(tmp_path)
+    stages.append("unit", 0.0, 0, tmp_path / "build" / "stages.jsonl").run
     return tmp_path
 
 

@@ -12,8 +12,6 @@ import pytest
 
 from budl import figures, release, stages, unmet
 
-import run_records
-
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "unmet"
 SPECIFICATION = ROOT.parent / "shared" / "specification.md"
@@ -278,7 +276,7 @@ def test_the_table_counts_the_rows():
 # ------------------------------------------------------------------ figures
 
 def test_figures_read_the_build(tmp_path):
-    run = run_records.begin(tmp_path, "cells")
+    run = stages.append("cells", 0.0, 0, tmp_path / "build" / "stages.jsonl").run
     (tmp_path / "build" / "cells.json").write_text(json.dumps([
         {"cell": "budl_qmux_1", "chosen": "native", "sites": 8, "run": run},
         {"cell": "budl_qmux_2", "chosen": None, "sites": None, "run": run}]))
@@ -316,7 +314,7 @@ def _flipflop_liberty(root: Path, scale: float, last_point: float, loads_kept: i
     path.write_text(
         'library (t) { cell (budl_ff) { pin (Q) { direction : output; timing () { related_pin : "CLK"; '
         f'timing_type : falling_edge; {" ".join(tables)} }} }} }} }}\n')
-    run_records.begin(root, "lib")
+    stages.append("lib", 0.0, 0, root / "build" / "stages.jsonl").run
     figures.record_liberty(path, "typ_1p20V_25C", ["budl_ff"], root)
     return path
 
@@ -340,7 +338,8 @@ def test_clock_to_q_ratio_is_over_every_point_of_the_kits_table(tmp_path, scale,
 @pytest.mark.parametrize("changed", ["cell_rise", "cell_fall"])
 def test_clock_to_q_ratio_of_a_table_holding_nan_measures_nothing(tmp_path, point, changed):
     """One NaN among the 98 points (every comparison with NaN is false, so a
-    maximum would pass over it): no value, naming the file and the table's line."""
+    maximum would pass over it): no value, naming the file and the table's line
+    (the Liberty reader refuses the file)."""
     path = _flipflop_liberty(tmp_path, 0.9, float("nan"), None, point, changed)
     got = figures.measure("clk_to_q_ratio:budl_ff:sg13g2_sdfrbp_1", tmp_path)
     line = next(no for no, text in enumerate(path.read_text().splitlines(), 1) if changed in text)
@@ -352,7 +351,7 @@ def test_clock_to_q_ratio_reads_no_committed_liberty(tmp_path):
     path = _flipflop_liberty(tmp_path, 0.9, 1.0, None)
     (tmp_path / "lib").mkdir()
     path.rename(tmp_path / "lib" / path.name)
-    run_records.begin(tmp_path, "unit")
+    stages.append("unit", 0.0, 0, tmp_path / "build" / "stages.jsonl").run
     (tmp_path / "build" / "figures" / "liberty" / "typ_1p20V_25C.json").unlink()
     got = figures.measure("clk_to_q_ratio:budl_ff:sg13g2_sdfrbp_1", tmp_path)
     assert got.value is None and "characterised in the latest run (make lib)" in got.note, got.note
@@ -363,7 +362,7 @@ def test_recorded_gains_compare_kit_with_kit_plus_budl(tmp_path, reverse):
     """The better kit mapping (the smaller) against kit + Budl's, whichever is recorded first."""
     maps = (("static_kit_flat", False, 100.0, -0.5), ("static_kit_hier", False, 110.0, 0.0),
             ("static_kit+budl_flat", True, 96.0, -0.6))
-    run_records.begin(tmp_path)
+    stages.append("unit", 0.0, 0, tmp_path / "build" / "stages.jsonl").run
     for name, with_budl, area, slack in (maps[::-1] if reverse else maps):
         figures.record("synth", name, {"name": name, "style": "static", "with_budl": with_budl, "area": area,
                                        "slow_slack": slack}, tmp_path)
