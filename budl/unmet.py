@@ -215,6 +215,9 @@ def main(argv: list[str] | None = None) -> int:
     try:
         rows = load(args.targets)
         print(table(unmet(rows, Evidence.of()), len(rows)))
+        run = stages.latest_run()
+        print(f"\nEvidence: the run {run}, the latest in build/stages.jsonl" if run else
+              "\nEvidence: none (build/stages.jsonl records no run)")
     except (TargetsError, figures.FigureError, ValueError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
