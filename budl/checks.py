@@ -280,8 +280,11 @@ def magic_drc(gds: str | Path, topcell: str, run_dir: str | Path) -> dict[str, i
         'foreach {msg boxes} [drc listall why] { puts "[llength $boxes]\\t$msg" }\n'
         'puts "BUDL_DRC_END"\nquit -noprompt\n')
     log = run_dir / "magic_drc.log"
-    run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(techmod.kit_path(*MAGICRC)), str(script)],
-         log, f"Magic DRC of {topcell}")
+    rc, _ = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(techmod.kit_path(*MAGICRC)), str(script)],
+                     log, f"Magic DRC of {topcell}")
+    # Both markers printed is not enough: Magic may crash on its way out, after them.
+    if rc != 0:
+        raise CheckError(f"{log}: Magic DRC exited with {rc}:\n{log_tail(log)}")
     text = log.read_text(errors="replace")
     if "BUDL_DRC_END" not in text:
         raise CheckError(f"{log}: Magic DRC did not finish:\n{log_tail(log)}")

@@ -91,6 +91,35 @@ def test_drc_array_keeps_cells_apart(tmp_path):
         boxes["sg13g2_a22oi_1"].right - boxes["sg13g2_inv_1"].left)
 
 
+MAGIC_RULE = "Metal1 spacing < 0.18um (M1.b)"
+
+
+def _magic_exiting(exit_code: int, tmp_path: Path, monkeypatch) -> None:
+    """Deliberate test bug: a stand-in `magic`, first on PATH, that prints
+    what budl's script asks for (both markers and two boxes of one rule) and
+    then exits with exit_code, as Magic would on crashing after its report."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    magic = folder / "magic"
+    magic.write_text("#!/bin/sh\n"
+                     f"printf 'BUDL_DRC_BEGIN\\n2\\t{MAGIC_RULE}\\nBUDL_DRC_END\\n'\n"
+                     f"exit {exit_code}\n")
+    magic.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_magic_drc_reads_the_report_of_a_clean_exit(tmp_path, monkeypatch):
+    _magic_exiting(0, tmp_path, monkeypatch)
+    assert checks.magic_drc(tmp_path / "x.gds", "x", tmp_path / "run") == {MAGIC_RULE: 2}
+
+
+def test_magic_drc_fails_a_non_zero_exit_after_a_whole_report(tmp_path, monkeypatch):
+    _magic_exiting(1, tmp_path, monkeypatch)
+    with pytest.raises(checks.CheckError, match="exited with 1") as error:
+        checks.magic_drc(tmp_path / "x.gds", "x", tmp_path / "run")
+    assert str(tmp_path / "run" / "magic_drc.log") in str(error.value)
+
+
 def test_kit_drc_runs_on_one_thread(tmp_path):
     """KLayout 0.30.8's threaded maximal deck crashes now and then (signal 11):
     every kit DRC run is on one thread (run_drc.py's --density_thr sets all decks')."""
