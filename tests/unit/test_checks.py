@@ -1,6 +1,7 @@
 """Fast tests of budl.checks and budl.extract: report parsing, the XOR and the
 DRC array.  No DRC or LVS run here (see tests/signoff/)."""
 import os
+import types
 from pathlib import Path
 
 import klayout.db as db
@@ -179,3 +180,85 @@ def test_a_circuit_no_instance_uses_has_no_open_pin():
     top = netlist.circuit_by_name("TOP")
     top.create_pin("P")
     assert not checks.open_everywhere(top, next(top.each_pin()))
+
+
+def _cell_and_top() -> tuple[db.Netlist, db.DeviceClass, db.Circuit, db.Circuit]:
+    """An empty netlist with a MOS class NMOS and two empty circuits, CELL and TOP."""
+    netlist = db.Netlist()
+    mos = db.DeviceClassMOS3Transistor()
+    mos.name = "NMOS"
+    netlist.add(mos)
+    cell, top = db.Circuit(), db.Circuit()
+    cell.name, top.name = "CELL", "TOP"
+    netlist.add(cell)
+    netlist.add(top)
+    return netlist, mos, cell, top
+
+
+def _net_on(*things: str) -> tuple[db.Netlist, db.Net]:
+    """A net of circuit TOP with each of `things` on it: "subcircuit pin" (a
+    pin of its own instance of circuit CELL), "terminal" (a MOS's gate) or
+    "pin" (a port of TOP).  The netlist is returned too: its nets live only
+    as long as it does."""
+    netlist, mos, cell, top = _cell_and_top()
+    cell.create_pin("A")
+    net = top.create_net("N")
+    for k, thing in enumerate(things):
+        if thing == "subcircuit pin":
+            top.create_subcircuit(cell, f"X{k}").connect_pin(0, net)
+        elif thing == "terminal":
+            top.create_device(mos, f"M{k}").connect_terminal("G", net)
+        else:
+            top.connect_pin(top.create_pin(f"P{k}"), net)
+    return netlist, net
+
+
+@pytest.mark.parametrize("things, open_", [
+    (("subcircuit pin",), True), ((), False), (("subcircuit pin", "subcircuit pin"), False),
+    (("subcircuit pin", "terminal"), False), (("terminal", "subcircuit pin"), False),
+    (("subcircuit pin", "pin"), False), (("terminal",), False), (("pin",), False)],
+    ids=lambda v: "+".join(v) or "nothing" if isinstance(v, tuple) else None)
+def test_only_a_net_on_one_subcircuit_pin_alone_is_open(things, open_):
+    """The cross-reference may leave out a net on one subcircuit pin and
+    nothing else; a net with anything more on it, or on no subcircuit pin,
+    must be listed."""
+    netlist, net = _net_on(*things)
+    assert checks._connections(net) == len(things)
+    assert checks._open_net(net) is open_
+
+
+def _unused_output(output_is_a_pin: bool) -> db.Netlist:
+    """CELL, an nMOS with ports A (gate), VSS (source) and, where
+    output_is_a_pin, Y (drain), placed once in TOP whose ports are A and VSS:
+    an output no one uses, as a schematic has it (a port) and as an
+    extraction has it (no pin, the net reaches no parent)."""
+    netlist, mos, cell, top = _cell_and_top()
+    device = cell.create_device(mos, "M1")
+    for terminal, name in (("G", "A"), ("S", "VSS"), ("D", "Y")):
+        net = cell.create_net(name)
+        device.connect_terminal(terminal, net)
+        if name != "Y" or output_is_a_pin:
+            cell.connect_pin(cell.create_pin(name), net)
+    x = top.create_subcircuit(cell, "X1")
+    for pin in cell.each_pin():
+        net = top.create_net(f"N{pin.name()}")
+        x.connect_pin(pin.id(), net)
+        if pin.name() != "Y":
+            top.connect_pin(top.create_pin(pin.name()), net)
+    return netlist
+
+
+def test_the_unused_outputs_open_net_is_the_one_the_compare_leaves_out():
+    """KLayout's compare leaves the schematic's open net NY out of the
+    cross-reference: _unpaired accepts that one, and names it once something
+    more is on it (a port of TOP, connected as if after the compare: the
+    cross-reference then lacks a net it would have listed)."""
+    layout, schematic = _unused_output(False), _unused_output(True)
+    xref = db.NetlistCrossReference()
+    assert db.NetlistComparer().compare(layout, schematic, xref)
+    lvs = types.SimpleNamespace(netlist=lambda: layout, reference=schematic)
+    assert checks._unpaired("t.lvsdb", lvs, xref) == []
+    top = schematic.circuit_by_name("TOP")
+    top.connect_pin(top.create_pin("Y"), top.net_by_name("NY"))
+    reasons = checks._unpaired("t.lvsdb", lvs, xref)
+    assert any("TOP: 1 of 3 nets are not in the cross-reference (NY)" in r for r in reasons), reasons
