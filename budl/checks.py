@@ -35,6 +35,9 @@ OUTSIDE_CELLS = "(outside cells)"
 # other tables' markers are still merged, so the report alone looks whole.
 DRC_LOST_TABLE = ("generated an exception", "Error parsing '")
 LVS_MATCH_LINE = "Congratulations! Netlists match."
+# A top port the cross-reference pairs with a port of another name: what the deck's strict port
+# mode fails on, and what a port out of place in budl.positional's X line reads as.
+PORT_MISPLACED = "{circuit}: layout port {layout} is wired where the schematic has port {schematic}"
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 
 
@@ -342,7 +345,7 @@ def xref_reasons(lvsdb: str | Path) -> list[str]:
             elif pair.status() != ok:
                 reasons.append(f"{circuit}: pin layout {lay} / schematic {sch}: {pair.status()}")
             elif lay.lower() != sch.lower():
-                reasons.append(f"{circuit}: layout port {lay} is wired where the schematic has port {sch}")
+                reasons.append(PORT_MISPLACED.format(circuit=circuit, layout=lay, schematic=sch))
     return reasons
 
 

@@ -1,17 +1,17 @@
 """Positional LVS (D7, budl.positional) of built cells: a copy of a cell's CDL
 with two ports swapped in its .SUBCKT line, and nothing else changed, fails
-it, naming both ports, for one cell of each kind; the cell's own CDL passes;
-and `budl lvs` fails such a cell, naming it and the ports.
+it with a port mismatch on each of the two ports (each wired where the
+schematic has the other), for one cell of each kind; the cell's own CDL
+passes; and `budl lvs` fails such a cell, naming it and the same mismatch.
 A single-cell LVS pairs pins by name and matches such a copy (D7), which is
 why `make lvs` runs the positional one on every cell as well.  Needs `make
 cells` first (the sign-off tier runs it)."""
-import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from budl import build, positional
+from budl import build, checks, positional
 
 ROOT = Path(__file__).resolve().parents[2]
 GDS = ROOT / "build" / "gds"
@@ -42,6 +42,17 @@ def swapped_copy(cdl: Path, cell: str, ports: tuple[str, str], out: Path) -> Pat
     return out
 
 
+def port_swap_reasons(cell: str, ports: tuple[str, str]) -> set[str]:
+    """The reasons a positional LVS gives for two ports swapped in cell's
+    .SUBCKT line, and no other: in the top cell, each port's pin wired where
+    the schematic has the other port (KLayout's CDL reader gives the
+    schematic's names in capitals)."""
+    top = cell + positional.TOP_SUFFIX
+    a, b = ports
+    return {checks.PORT_MISPLACED.format(circuit=top, layout=a, schematic=b.upper()),
+            checks.PORT_MISPLACED.format(circuit=top, layout=b, schematic=a.upper())}
+
+
 @pytest.mark.parametrize("cell", SWAPS)
 def test_two_ports_swapped_in_the_subckt_line_fail_the_positional_lvs(cell, tmp_path):
     gds = GDS / f"{cell}.gds"
@@ -52,19 +63,19 @@ def test_two_ports_swapped_in_the_subckt_line_fail_the_positional_lvs(cell, tmp_
     copy = swapped_copy(build.cdl_path(cell), cell, ports, tmp_path / f"{cell}.cdl")
     bad = positional.run_lvs(cell, gds, copy, tmp_path / "swapped")
     assert not bad.match, f"{cell} by position with {' and '.join(ports)} swapped in {copy}: a match"
-    named = [r for r in bad.reasons if {p.lower() for p in ports} <= set(re.findall(r"\w+", r.lower()))]
-    assert named, f"{cell}: no reason names both {' and '.join(ports)}: {bad.reasons}"
+    assert set(bad.reasons) == port_swap_reasons(cell, ports), f"{cell}: not the port mismatch: {bad.reasons}"
 
 
 def test_budl_lvs_fails_a_cell_whose_cdl_has_two_ports_swapped(tmp_path, monkeypatch, capsys):
     """`budl lvs` (make lvs) on budl_qmux_1 with Ci1 and In1 swapped in its CDL
-    copy: the single-cell LVS matches, the positional one fails naming both
-    ports, and the command fails naming the cell."""
+    copy: the single-cell LVS matches, the positional one fails with the two
+    ports' mismatch, and the command fails naming the cell."""
     from budl import cli
     cell = "budl_qmux_1"
     (tmp_path / "build" / "gds").mkdir(parents=True)
     shutil.copyfile(GDS / f"{cell}.gds", tmp_path / "build" / "gds" / f"{cell}.gds")
-    copy = swapped_copy(build.cdl_path(cell), cell, ("Ci1", "In1"), tmp_path / f"{cell}.cdl")
+    ports = ("Ci1", "In1")
+    copy = swapped_copy(build.cdl_path(cell), cell, ports, tmp_path / f"{cell}.cdl")
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
     monkeypatch.setattr(build, "cdl_path", lambda name, root=ROOT: copy)
     with pytest.raises(SystemExit) as done:
@@ -73,8 +84,8 @@ def test_budl_lvs_fails_a_cell_whose_cdl_has_two_ports_swapped(tmp_path, monkeyp
     assert done.value.code == 1, out
     [line] = [line for line in out.splitlines() if line.startswith(f"[1/1] {cell}:")]
     alone, by_position = line.split("; by position: ", 1)
-    assert alone.endswith(": match") and by_position.startswith("MISMATCH"), line
-    assert {"ci1", "in1"} <= set(re.findall(r"\w+", by_position.lower())), line
+    assert alone.endswith(": match") and by_position.startswith("MISMATCH "), line
+    assert set(by_position.removeprefix("MISMATCH ").split("; ")) == port_swap_reasons(cell, ports), line
     assert f"failed: {cell}" in out
 
 
