@@ -101,6 +101,8 @@ def _farads(unit: re.Match | None, where: Path, line: str) -> float:
 
 def read_spef_caps(spef: Path) -> dict[str, float]:
     """Net -> total capacitance (F) from a SPEF's *D_NET lines, in the unit of its *C_UNIT line."""
+    if not spef.is_file():
+        raise BlockSpiceError(f"{spef}: no such SPEF file")
     text = spef.read_text()
     scale = _farads(re.search(r"^\*C_UNIT\s+([0-9.eE+-]+)\s+(\w+)\s*$", text, re.M), spef, "*C_UNIT")
     names = {k: _net(v) for k, v in re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, re.M)}
@@ -109,6 +111,19 @@ def read_spef_caps(spef: Path) -> dict[str, float]:
     if not caps:
         raise BlockSpiceError(f"{spef}: no *D_NET line")
     return caps
+
+
+def wire_caps(nodes: dict[str, str], spef: Path) -> list[str]:
+    """A capacitor to ground on each routed net (netlist name -> deck node),
+    its OpenRCX capacitance from spef.  A net the netlist uses that the SPEF
+    has no capacitance for is refused: left bare, it would make its stage
+    look faster and cheaper than routed."""
+    caps = read_spef_caps(spef)
+    missing = [name for name in nodes if name not in caps]
+    if missing:
+        raise BlockSpiceError(f"{spef}: no *D_NET for {len(missing)} net(s) of the routed netlist: "
+                              + ", ".join(missing[:10]) + (" ..." if len(missing) > 10 else ""))
+    return [f"CW_{node} {node} 0 {caps[name]:.4g}" for name, node in nodes.items()]
 
 
 def liberty_pin_cap(liberty: list[Path], cell: str, pin: str) -> float:
@@ -182,7 +197,6 @@ def clock_network(insts: list[Instance], net_of) -> set[str]:
 
 def build(style: str, results: Path, extract_dir: Path = synth.ROOT / "build" / "extract") -> Block:
     insts, assigns = read_routed(results / "6_final.v")
-    caps = read_spef_caps(results / "6_final.spef")
     ids: dict[str, str] = {}
 
     def net_of(name: str) -> str:
@@ -231,19 +245,15 @@ def build(style: str, results: Path, extract_dir: Path = synth.ROOT / "build" / 
         if "VPWR" in ports[i.cell] or "VGND" in ports[i.cell]:
             nets.update(VPWR=f"vdd_{supply}", VGND="VSS")
         lines.append(dynamic.instance_line(f"X{len(lines)}", i.cell, ports[i.cell], nets))
-    missing_caps = 0
-    for name, node in ids.items():
-        if name in caps:
-            lines.append(f"CW_{node} {node} 0 {caps[name]:.4g}")
-        else:
-            missing_caps += 1
+    wires = wire_caps(ids, results / "6_final.spef")
+    lines += wires
     for port in ("clk", *HELD_HIGH, *(f"data_in[{b}]" for b in range(16)), *(f"ctrl_in[{b}]" for b in range(6))):
         if port in ids:
             held[net_of(port)] = ("port", int(port in HELD_HIGH))
     lines.append(dynamic.instance_line("XDYN", CLOCK_DRIVER, ports[CLOCK_DRIVER],
                                        {"A": "clock_src", "X": net_of(CLOCK_PORT), "VDD": "vdd_clock", "VSS": "VSS"}))
     count["clock"] += 1
-    notes = [f"{n} {s}" for s, n in count.items()] + [f"{len(ids)} nets, {len(ids) - missing_caps} with SPEF capacitance"]
+    notes = [f"{n} {s}" for s, n in count.items()] + [f"{len(ids)} nets, {len(wires)} with SPEF capacitance"]
     return Block(style, lines, held, [n for _, n in sorted(result_nets)], notes)
 
 

@@ -1,7 +1,14 @@
 """The routed-netlist and SPEF readers of budl.block_dynamic on small texts."""
+from pathlib import Path
+
 import pytest
 
 from budl import block_dynamic as bd
+
+CASES = Path(__file__).resolve().parents[1] / "cases" / "block_dynamic"
+SPEF = CASES / "three_nets.spef"
+# The routed nets of a deck (netlist name -> node), each with a *D_NET in SPEF.
+NODES = {"dyn_clk": "n0", "array.word[3]": "n1", "net7": "n2"}
 
 
 def test_read_routed_escaped_names_and_assigns(tmp_path):
@@ -53,3 +60,31 @@ def test_clock_network_follows_buffers_from_the_port():
              bd.Instance("tree", "sg13g2_buf_8", {"A": "net23", "X": "net153"}),
              bd.Instance("decode", "sg13g2_buf_1", {"A": "ctrl", "X": "sel"})]
     assert bd.clock_network(insts, net_of) == {"input23", "tree"}
+
+
+def test_every_routed_net_gets_its_spef_capacitance():
+    assert bd.wire_caps(NODES, SPEF) == ["CW_n0 n0 0 1.25e-14", "CW_n1 n1 0 3.1e-15", "CW_n2 n2 0 4.7e-16"]
+
+
+def _without_net(spef: Path, net: str, out: Path) -> Path:
+    """Deliberate test bug: a copy of spef with the *D_NET section of the
+    net mapped as `net` (from its *D_NET line to its *END) left out."""
+    text = spef.read_text()
+    [index] = [line.split()[0] for line in text.splitlines() if line.split()[1:] == [net]]
+    start = text.index(f"*D_NET {index} ")
+    end = text.index("*END\n", start) + len("*END\n")
+    out.write_text(text[:start] + text[end:])
+    return out
+
+
+def test_a_routed_net_without_spef_capacitance_fails_naming_the_spef_and_the_net(tmp_path):
+    copy = _without_net(SPEF, "array.word\\[3\\]", tmp_path / "b.spef")
+    assert set(bd.read_spef_caps(copy)) == set(NODES) - {"array.word[3]"}
+    with pytest.raises(bd.BlockSpiceError) as error:
+        bd.wire_caps(NODES, copy)
+    assert str(error.value) == f"{copy}: no *D_NET for 1 net(s) of the routed netlist: array.word[3]"
+
+
+def test_a_missing_spef_fails_naming_it(tmp_path):
+    with pytest.raises(bd.BlockSpiceError, match="none.spef: no such SPEF file"):
+        bd.wire_caps(NODES, tmp_path / "none.spef")
