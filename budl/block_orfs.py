@@ -101,6 +101,11 @@ class OrfsRun:
 
 
 PROBE_PLACEMENTS = 14  # 7 site offsets cover the 0.48 um site against the 0.42 um Metal2 pitch; x2 flips
+# OpenROAD's pin access: DRT-0166 once every instance has its access points; DRT-0073, an error
+# that ends the run, for each instance pin with none (the probe names instances <cell>_<k>).
+PIN_ACCESS_DONE = "[INFO DRT-0166] Complete pin access."
+NO_ACCESS_LINE = "[ERROR DRT-0073] "
+NO_ACCESS = re.compile(r"No access point for (\w+)_\d+/(\w+) ")
 
 
 def pin_access_problems(lef: Path, cells: list[str], work: Path) -> list[str]:
@@ -131,11 +136,28 @@ def pin_access_problems(lef: Path, cells: list[str], work: Path) -> list[str]:
     (work / "probe.tcl").write_text("\n".join(tcl) + "\n")
     proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / "probe.tcl")],
                           capture_output=True, text=True, cwd=work)
-    (work / "probe.log").write_text(proc.stdout + proc.stderr)
-    found = re.findall(r"No access point for (\w+)_\d+/(\w+) ", proc.stdout + proc.stderr)
-    if proc.returncode != 0 and not found:
-        raise synth.BlockError(f"pin access probe failed, log {work / 'probe.log'}")
-    return sorted({f"{cell}/{pin}" for cell, pin in found})
+    log = work / "probe.log"
+    log.write_text(proc.stdout + proc.stderr)
+    return read_pin_access(log, proc.returncode)
+
+
+def read_pin_access(log: Path, returncode: int) -> list[str]:
+    """'cell/pin' for each pin the probe's log names without an access point.
+    A log that names none passes only where pin access completed and
+    OpenROAD exited 0; a no-access line whose instance and pin cannot be
+    read fails, as a pin it would leave out."""
+    if not log.is_file():
+        raise synth.BlockError(f"{log}: no such log of the pin access probe")
+    text = log.read_text(errors="replace")
+    lines = [line for line in text.splitlines() if line.startswith(NO_ACCESS_LINE)]
+    unread = [line for line in lines if not NO_ACCESS.search(line)]
+    if unread:
+        raise synth.BlockError(f"{log}: no instance and pin in {unread[0]!r}")
+    if not lines and returncode != 0:
+        raise synth.BlockError(f"{log}: the pin access probe exited with {returncode} and names no pin")
+    if not lines and PIN_ACCESS_DONE not in text:
+        raise synth.BlockError(f"{log}: no '{PIN_ACCESS_DONE}' line: pin access did not finish")
+    return sorted({"/".join(NO_ACCESS.search(line).groups()) for line in lines})
 
 
 def cores() -> int:
@@ -240,11 +262,20 @@ def lvs(gds: Path, cdl: Path, run_dir: Path) -> checks.LvsResult:
     return checks.LvsResult(match=match, reasons=reasons, log=log, lvsdb=lvsdb, seconds=seconds)
 
 
+ELAPSED = r"Elapsed time: (?:(\d+):)?(\d+):([0-9.]+)"   # ORFS's TIME_CMD, at the end of each step's log
+
+
 def flow_seconds(run: OrfsRun) -> float:
-    """Wall time of the flow's steps, from their own logs ('Elapsed time: [h:]m:s')."""
+    """Wall time of the flow's steps, from their own logs ('Elapsed time: [h:]m:s'):
+    a run without step logs, or a step log without that line, fails rather than
+    counting as no time."""
+    folder = WORK / "logs" / PLATFORM / run.name / "base"
+    logs = sorted(folder.glob("*.log"))
+    if not logs:
+        raise synth.BlockError(f"{folder}: no step log of the flow")
     total = 0.0
-    for log in (WORK / "logs" / PLATFORM / run.name / "base").glob("*.log"):
-        for m in re.finditer(r"Elapsed time: (?:(\d+):)?(\d+):([0-9.]+)", log.read_text(errors="replace")):
+    for log in logs:
+        for m in re.finditer(ELAPSED, _found(ELAPSED, log, "step wall time").string):
             total += int(m.group(1) or 0) * 3600 + int(m.group(2)) * 60 + float(m.group(3))
     return total
 
