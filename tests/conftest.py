@@ -118,9 +118,9 @@ def kit_tree(tmp_path):
 
 @pytest.fixture
 def tech_with_rule(kit_tree, monkeypatch):
-    """tech_with_rule(key, value) -> budl.tech loaded, through PDK_ROOT, from a
-    kit tree whose rule table holds `value` under `key` (a key of its
-    drc_rules, as "M1_b")."""
+    """Deliberate test bug: tech_with_rule(key, value) -> budl.tech loaded,
+    through PDK_ROOT, from a kit tree whose rule table holds `value` under
+    `key` (a key of its drc_rules, as "M1_b")."""
     import json
 
     from budl import tech as techmod

@@ -52,7 +52,8 @@ def test_dynamic_gate_level_matches_model(tmp_path, style):
 
 
 def test_testbench_catches_a_wrong_shifter(tmp_path):
-    """The static netlist against vectors of a shifter that rotates where it should shift."""
+    """Deliberate test bug: vectors of a shifter that rotates where it should shift (each
+    expected word computed with the control's rotate bit set), against the static netlist."""
     mapping = synth.synthesize("static", LIBS, False, True, out_dir=tmp_path / "synth")
     wrong = [shifter_model.Vector(v.control, v.data, shifter_model.shift(v.data, v.control | 32))
              for v in shifter_model.vectors()]
@@ -70,7 +71,8 @@ VIEWS = orfs.BudlViews.find(str(synth.ROOT / "lef" / "budl.lef"), str(synth.ROOT
 
 
 def wrong_connection(netlist: Path, out: Path) -> Path:
-    """The netlist with one wrong connection: the first register's D on the second register's D net."""
+    """Deliberate test bug: the netlist with one wrong connection, the first D pin's net
+    replaced by the second D pin's (the first two registers' D, in the netlist's order)."""
     text = netlist.read_text()
     d = [m for m in re.finditer(r"\.D\(([^()]*)\)", text)]
     assert len(d) >= 2, f"{netlist}: fewer than two D pins"
@@ -80,8 +82,8 @@ def wrong_connection(netlist: Path, out: Path) -> Path:
 
 
 def edited_top_instance(cdl: Path, chosen, edit, what: str, out: Path) -> Path:
-    """The CDL with the first X line of the top cell for which chosen(words) holds
-    replaced by edit(words)."""
+    """Deliberate test bug: the CDL with the first X line of the top cell for which
+    chosen(words) holds replaced by edit(words)."""
     lines = re.sub(r"\n\+", " ", cdl.read_text()).splitlines()
     inside = False
     for k, line in enumerate(lines):
@@ -98,13 +100,15 @@ def edited_top_instance(cdl: Path, chosen, edit, what: str, out: Path) -> Path:
 
 
 def broken_cdl(cdl: Path, out: Path) -> Path:
-    """The LVS reference with the first two nets of the top cell's first flip-flop swapped."""
+    """Deliberate test bug: the LVS reference with the first two nets swapped on the top
+    cell's first flip-flop whose first two nets differ."""
     return edited_top_instance(cdl, lambda w: "df" in w[-1] and w[1] != w[2],
                                lambda w: [w[0], w[2], w[1], *w[3:]], "flip-flop", out)
 
 
 def metal1_sliver(gds: Path, out: Path) -> Path:
-    """The final GDS with a Metal1 square below the minimum width, in the die's corner."""
+    """Deliberate test bug: the final GDS with a Metal1 square below the minimum width, in
+    the die's corner."""
     import klayout.db as db
     from budl import tech as techmod
     layout = db.Layout()
@@ -184,7 +188,8 @@ def test_budl_block_signs_off(tmp_path, style):
 
 
 def swapped_inputs(netlist: Path, cell: str, pins: tuple[str, str], out: Path) -> Path:
-    """The netlist with the nets of two input pins of the first `cell` instance exchanged."""
+    """Deliberate test bug: the netlist with the nets of two input pins of the first `cell`
+    instance exchanged."""
     text = netlist.read_text()
     inst = re.search(rf"^\s*{cell}\s+\S+\s*\((.*?)\);", text, re.M | re.S)
     assert inst, f"{netlist}: no {cell} instance"
@@ -201,8 +206,8 @@ def swapped_inputs(netlist: Path, cell: str, pins: tuple[str, str], out: Path) -
 
 
 def wrong_drive(cdl: Path, cell: str, other: str, out: Path) -> Path:
-    """The LVS reference with the first `cell` instance of the top cell made an `other`
-    (same pins and function, another drive)."""
+    """Deliberate test bug: the LVS reference with the first `cell` instance of the top cell
+    made an `other` (same pins and function, another drive)."""
     return edited_top_instance(cdl, lambda w: w[-1] == cell, lambda w: [*w[:-1], other], cell, out)
 
 

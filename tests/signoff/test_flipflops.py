@@ -90,21 +90,27 @@ def test_every_mode_in_ngspice(path, typ):
     assert ffsim.run_functional(ff, ffsim.cell_spec(ff, path), cond, shapes, run, root / ff.name) == []
 
 
-def _swap_d_and_scd(text: str) -> str:
+SCAN_ENABLE_CDL = REPO / "cells" / "budl_sedfrbn_1" / "budl_sedfrbn_1.cdl"
+
+
+def _swap_d_and_scd(cdl: Path, out_dir: Path) -> Path:
+    """Deliberate test bug: a copy of cdl with the nets D and SCD swapped on
+    every device card (lines starting with M); the .SUBCKT line and the
+    function lines are left as they are."""
     out = []
-    for line in text.splitlines():
+    for line in cdl.read_text().splitlines():
         if line.startswith("M"):
             line = re.sub(r"\b(D|SCD)\b", lambda m: {"D": "SCD", "SCD": "D"}[m.group(1)], line)
         out.append(line)
-    return "\n".join(out) + "\n"
+    bad = out_dir / cdl.name
+    bad.write_text("\n".join(out) + "\n")
+    assert bad.read_text() != cdl.read_text(), f"{cdl}: no device on D or SCD"
+    return bad
 
 
 def test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail(tmp_path, typ):
     cond, shapes, root = typ
-    good = REPO / "cells" / "budl_sedfrbn_1" / "budl_sedfrbn_1.cdl"
-    bad = tmp_path / good.name
-    bad.write_text(_swap_d_and_scd(good.read_text()))
-    assert bad.read_text() != good.read_text()
+    bad = _swap_d_and_scd(SCAN_ENABLE_CDL, tmp_path)
     ff = ffspec.from_cdl(bad)   # the function lines are untouched: the devices are wrong
     run = ffsim.functional_steps(ff, ffspec.random_steps(ff, CYCLES, SEED), STEP_NS, SLEW_NS)
     errors = ffsim.run_functional(ff, ffsim.cell_spec(ff, bad), cond, shapes, run, root / "swapped")
@@ -118,10 +124,8 @@ def test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs(tmp_path):
     gds = REPO / "build" / "gds" / "budl_sedfrbn_1.gds"
     if not gds.is_file():
         pytest.fail(f"{gds} missing: run make cells first")
-    good = REPO / "cells" / "budl_sedfrbn_1" / "budl_sedfrbn_1.cdl"
-    bad = tmp_path / good.name
-    bad.write_text(_swap_d_and_scd(good.read_text()))
-    assert checks.run_lvs(gds, good, "budl_sedfrbn_1", tmp_path / "good").match
+    bad = _swap_d_and_scd(SCAN_ENABLE_CDL, tmp_path)
+    assert checks.run_lvs(gds, SCAN_ENABLE_CDL, "budl_sedfrbn_1", tmp_path / "good").match
     assert not checks.run_lvs(gds, bad, "budl_sedfrbn_1", tmp_path / "swapped").match
 
 

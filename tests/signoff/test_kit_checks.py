@@ -22,8 +22,9 @@ def _kit_subckt(name: str) -> str:
 
 
 def _move_m1_box_left(layout, cell):
-    """Push the B1 input's Metal1 box 60 nm towards its neighbour: the
-    190 nm gap becomes 130 nm, under M1.b (180 nm)."""
+    """Deliberate test bug: the A2 input's Metal1 box (under its label)
+    pushed 60 nm left, towards its neighbours: its gaps of 180 nm and 190 nm
+    become 120 nm and 130 nm, under M1.b (180 nm)."""
     metal1 = layout.layer(*techmod.load().layer("Metal1"))
     box = db.Box(2270, 1330, 2720, 2070)
     shape = next(s for s in cell.shapes(metal1).each() if s.is_box() and s.box == box)
@@ -74,6 +75,8 @@ def test_abutment_catches_drawing_outside_the_frame(kit_copy, tmp_path):
     """inv_1 with its prBoundary cut from 3 sites to 2: alone it is clean,
     abutted its output Metal1 comes within M1.b of the next cell."""
     def shrink_frame(layout, cell):
+        """Deliberate test bug: the cell's 3-site prBoundary replaced by one of
+        2 sites (0.96 um), so that its drawing runs a site past the frame."""
         frame = layout.layer(*techmod.load().layer("prBoundary.boundary"))
         cell.shapes(frame).clear()
         cell.shapes(frame).insert(db.DBox(0, 0, 0.96, 3.78))
@@ -93,7 +96,8 @@ def test_kit_cell_matches_its_kit_cdl(tmp_path):
 
 
 def test_lvs_catches_inputs_swapped_on_two_transistors(tmp_path):
-    """B1 and A2 swapped on the NMOS gates only: a different function."""
+    """Deliberate test bug: B1 and A2 swapped on the NMOS gates only (MN1 and
+    MN3 of the kit's CDL): a different function."""
     lines = _kit_subckt(CELL).splitlines()
     swap = {"A2": "B1", "B1": "A2"}
     wrong = [" ".join(swap.get(w, w) for w in line.split()) if line.startswith("MN") else line for line in lines]
@@ -106,7 +110,8 @@ def test_lvs_catches_inputs_swapped_on_two_transistors(tmp_path):
 
 
 def test_lvs_catches_swapped_port_names(tmp_path):
-    """B1 and B2 renamed throughout: same circuit, wrong ports."""
+    """Deliberate test bug: B1 and B2 renamed throughout the kit's CDL: same
+    circuit, wrong ports."""
     text = _kit_subckt(CELL)
     cdl = tmp_path / "a22oi_ports.cdl"
     cdl.write_text(re.sub(r"\bB[12]\b", lambda m: {"B1": "B2", "B2": "B1"}[m.group(0)], text))
@@ -117,6 +122,7 @@ def test_lvs_catches_swapped_port_names(tmp_path):
 
 def test_lvs_catches_a_missing_port_label(kit_copy, tmp_path):
     def drop_b1_label(layout, cell):
+        """Deliberate test bug: every text B1 of the cell erased, on any layer."""
         for index in layout.layer_indexes():
             for shape in list(cell.shapes(index).each()):
                 if shape.is_text() and shape.text_string == "B1":

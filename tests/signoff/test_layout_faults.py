@@ -46,6 +46,11 @@ def test_undamaged_copies_match(tmp_path, cell):
     assert _lvs_matches(layout, cell, tmp_path)
 
 
+def _add_metal2_box(layout, cell, tech):
+    """Deliberate test bug: a Metal2 box (0.2 by 0.5 um) added to the cell."""
+    cell.shapes(_layer(layout, tech, "Metal2")).insert(db.DBox(0.5, 1.0, 0.7, 1.5))
+
+
 def test_cells_leave_metal2_to_the_block_router():
     """No library cell below flip-flop size draws Via1 or Metal2 (flip-flops
     may, and their LEF says where); a copy with one Metal2 box is caught."""
@@ -56,7 +61,7 @@ def test_cells_leave_metal2_to_the_block_router():
         _, cell = _built(name)
         assert checks.block_layers_used(cell) == [], name
     layout, cell = _built("budl_qmux_1")
-    cell.shapes(_layer(layout, tech, "Metal2")).insert(db.DBox(0.5, 1.0, 0.7, 1.5))
+    _add_metal2_box(layout, cell, tech)
     assert checks.block_layers_used(cell) == ["Metal2"]
 
 
@@ -87,7 +92,8 @@ def test_metal1_spacing_below_the_rule_is_caught(tmp_path, kit_tree):
 
 
 def test_removed_gate_contacts_are_caught(tmp_path):
-    """Delete the contacts that land on GatPoly (the only contact of each gate node)."""
+    """Deliberate test bug: the contacts that land on GatPoly deleted from a
+    copy of budl_qmux_1 (the only contact of each of its five gate nodes)."""
     tech = techmod.load()
     layout, cell = _built("budl_qmux_1")
     cont, activ = _layer(layout, tech, "Cont"), _layer(layout, tech, "Activ")
@@ -100,7 +106,9 @@ def test_removed_gate_contacts_are_caught(tmp_path):
 
 
 def test_cut_inner_node_is_caught(tmp_path):
-    """Cut the largest Metal1 shape that carries no pin (an inner node) in two."""
+    """Deliberate test bug: the largest Metal1 polygon of a copy of
+    budl_qmux_1 that touches no pin shape (an inner node) cut by a slit M1.b
+    wide across the middle of its bounding box."""
     tech = techmod.load()
     layout, cell = _built("budl_qmux_1")
     m1, pin = _layer(layout, tech, "Metal1"), _layer(layout, tech, "Metal1.pin")
@@ -119,7 +127,8 @@ def test_cut_inner_node_is_caught(tmp_path):
 
 
 def test_swapped_inputs_of_an_asymmetric_cell_are_caught(tmp_path):
-    """Swap the Ci1 and In1 labels of the D3L qmux: Ci1 drives a pMOS, In1 does not."""
+    """Deliberate test bug: the Ci1 and In1 labels of a copy of the D3L qmux
+    swapped: Ci1 drives a pMOS, In1 does not."""
     tech = techmod.load()
     layout, cell = _built("budl_d3lqmux_1")
     text = _layer(layout, tech, "Metal1.text")
@@ -137,10 +146,11 @@ def test_no_budl_cell_equals_a_kit_cell():
         assert checks.xor_against_kit(GDS / f"{n}.gds", n) == [], n
 
 
-def _metal1_box_near_the_right_side(layout, cell, tech, clearance: float) -> db.DBox:
-    """A free-standing Metal1 box (M1.a wide, M1.d of area) `clearance` um
-    from the cell's right edge, where it keeps M1.b from the cell's own
-    Metal1 for both clearances the test draws (0.05 and M1.b / 2)."""
+def _draw_metal1_near_the_right_side(layout, cell, tech, clearance: float) -> None:
+    """Deliberate test bug: a free-standing Metal1 box (M1.a wide, 0.6 um
+    high) drawn `clearance` um from the cell's right edge, where it keeps
+    M1.b from the cell's own Metal1 for both clearances the test draws: at
+    0.05 um the fault, at M1.b / 2 the nearest the frame rule allows."""
     width = checks.boundary(cell).width()
     w, h = tech.rule("M1.a"), 0.6
     own = db.Region(cell.begin_shapes_rec(_layer(layout, tech, "Metal1"))).merged()
@@ -149,7 +159,9 @@ def _metal1_box_near_the_right_side(layout, cell, tech, clearance: float) -> db.
         y = round(0.3 + k * 0.005, 3)
         room = db.DBox(width - tech.rule("M1.b") / 2 - w, y, width - 0.05, y + h).to_itype(layout.dbu)
         if own.interacting(db.Region(room.enlarged(space, space))).is_empty():
-            return db.DBox(width - clearance - w, y, width - clearance, y + h)
+            cell.shapes(_layer(layout, tech, "Metal1")).insert(db.DBox(width - clearance - w, y,
+                                                                       width - clearance, y + h))
+            return
     raise AssertionError(f"{cell.name}: no room for a Metal1 box near its right side")
 
 
@@ -162,8 +174,7 @@ def test_all_with_all_array_catches_metal1_near_the_side(tmp_path, clearance, ca
     from budl import abutment, template
     tech = techmod.load()
     layout, cell = _built("budl_qmux_1")
-    box = _metal1_box_near_the_right_side(layout, cell, tech, clearance)
-    cell.shapes(_layer(layout, tech, "Metal1")).insert(box)
+    _draw_metal1_near_the_right_side(layout, cell, tech, clearance)
     assert bool(template.edge_violations(cell, tech)) == caught
     gds = tmp_path / "budl_qmux_1.gds"
     layout.write(str(gds))

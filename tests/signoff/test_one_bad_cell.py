@@ -60,7 +60,8 @@ def test_lvs_of_the_library_names_the_one_bad_cell(tmp_path, capsys):
 
 
 def test_xor_of_the_library_names_the_one_shipped_cell(tmp_path, capsys, kit_copy):
-    """budl_qmux_2's GDS replaced by the kit's a22oi_1 under budl_qmux_2's name."""
+    """Deliberate test bug: budl_qmux_2's GDS in the library copy replaced by the kit's
+    a22oi_1 under budl_qmux_2's name."""
     bad = "budl_qmux_2"
     lib, names = _library_copy(tmp_path)
     shutil.copyfile(kit_copy("sg13g2_a22oi_1", bad), lib / "gds" / f"{bad}.gds")
@@ -72,8 +73,8 @@ def test_xor_of_the_library_names_the_one_shipped_cell(tmp_path, capsys, kit_cop
 
 
 def test_drc_of_the_library_names_the_one_cell_with_a_marker(tmp_path, capsys, monkeypatch):
-    """budl_qmux_4 with one Metal2 square of M2.a's side in its middle: under
-    M2.d's area, its single marker.  The kit DRC of every cell in one array
+    """Deliberate test bug: budl_qmux_4 with one Metal2 square of M2.a's side
+    in its middle: under M2.d's area, its single marker.  The kit DRC of every cell in one array
     runs for real; the all-with-all abutment array (its own faults are in
     test_layout_faults.py and test_kit_checks.py, and it takes two minutes on
     two cores, V10) is stood in for by a clean one, so the verdict is the

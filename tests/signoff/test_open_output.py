@@ -26,7 +26,8 @@ PORTS = "Q Q_N CLK D RESET_B SCD SCE VDD VSS".split()   # the cell's .SUBCKT ord
 
 
 def _top(tmp_path: Path, labelled: set[str]) -> Path:
-    """The cell in top cell t, with a top-level label on each named pin."""
+    """Deliberate test bug: Q_N made a top port where `labelled` holds it;
+    the cell in top cell t, with a top-level label on each named pin."""
     tech = techmod.load()
     layout = checks.read_layout(built_gds(CELL))
     cell = checks.find_cell(layout, CELL, built_gds(CELL))
@@ -45,7 +46,8 @@ def _top(tmp_path: Path, labelled: set[str]) -> Path:
 
 
 def _reference(tmp_path: Path, q_n_port: bool) -> Path:
-    """Top t calling the cell, Q_N on an open net or on a port of t."""
+    """Deliberate test bug: Q_N used, on a port of t, where q_n_port; top t
+    calling the cell, Q_N otherwise on an open net."""
     ports = [p for p in PORTS if p != "Q_N"] + (["Q_N"] if q_n_port else [])
     nets = [p if p != "Q_N" or q_n_port else "net_open_qn" for p in PORTS]
     out = tmp_path / "t.cdl"

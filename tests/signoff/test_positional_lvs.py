@@ -29,8 +29,8 @@ SWAPS = {
 
 
 def swapped_copy(cdl: Path, cell: str, ports: tuple[str, str], out: Path) -> Path:
-    """out: cdl with the two ports swapped in cell's .SUBCKT line, and every
-    other line as it is."""
+    """Deliberate test bug: out, cdl with the two ports swapped in cell's
+    .SUBCKT line, and every other line as it is."""
     lines = cdl.read_text().splitlines(keepends=True)
     heads = [i for i, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", cell]]
     assert len(heads) == 1, f"{cdl}: {len(heads)} .SUBCKT lines of {cell}"
@@ -90,8 +90,9 @@ def test_budl_lvs_fails_a_cell_whose_cdl_has_two_ports_swapped(tmp_path, monkeyp
 
 
 def test_a_port_the_lef_lacks_fails_naming_the_pin_count(tmp_path):
-    """A port added to the CDL's .SUBCKT line (its views not written again):
-    the X line, in the LEF's order, is one port short."""
+    """Deliberate test bug: a port, SPARE, added to a copy of the CDL's .SUBCKT
+    line (its views not written again): the X line, in the LEF's order, is one
+    port short."""
     cell = "budl_qmux_1"
     text = build.cdl_path(cell).read_text().replace(f".SUBCKT {cell} ", f".SUBCKT {cell} SPARE ", 1)
     (tmp_path / f"{cell}.cdl").write_text(text)
