@@ -187,7 +187,7 @@ def test_every_library_pin_has_a_landing_on_a_track():
 
 
 def test_pin_access_catches_a_pin_moved_off_its_track():
-    """Planted fault: a pin of budl_qmux_1 with one access track, its Metal1 moved 0.05 um along x."""
+    """Deliberate test bug: a pin of budl_qmux_1 with one access track, its Metal1 moved 0.05 um along x."""
     mac = lef.read(REPO / "cells" / "budl_qmux_1" / "budl_qmux_1.lef")["budl_qmux_1"]
     counts = lef.pin_access(mac, TECH)
     name = next(p for p, n in sorted(counts.items()) if n == 1)

@@ -21,7 +21,10 @@ CELLS = ["budl_qmux_1", "budl_qmux_2"]
 
 
 def _plant(monkeypatch, tmp_path, sites, lvs_fails=(), drc_fails=(), outside=0):
-    """sites: (cell, engine) -> sites of its candidate; lvs_fails, drc_fails:
+    """Deliberate test bug: the engines and the kit's checks stood in for, the
+    checks refusing the candidates named in lvs_fails and drc_fails and
+    putting `outside` markers in no cell.
+    sites: (cell, engine) -> sites of its candidate; lvs_fails, drc_fails:
     the (cell, engine) candidates the kit's checks refuse.  Returns a
     function that reads back the checks run, as (check, cell, engine)
     (written to a file: LVS runs in the worker processes)."""

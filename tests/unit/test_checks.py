@@ -61,6 +61,7 @@ def test_xor_finds_a_renamed_kit_cell(kit_copy):
 
 def test_xor_finds_a_mirrored_kit_cell(kit_copy):
     def flip(layout, cell):
+        """Deliberate test bug: the kit cell mirrored about its vertical axis, in its frame."""
         width = round(checks.boundary(cell).width() / layout.dbu)
         cell.transform(db.ICplxTrans(1, 180, True, width, 0))   # x -> width - x
     gds = kit_copy("sg13g2_nand2_1", "budl_nand2_1", flip)
@@ -69,6 +70,7 @@ def test_xor_finds_a_mirrored_kit_cell(kit_copy):
 
 def test_xor_passes_a_cell_that_differs(kit_copy):
     def move_input(layout, cell):
+        """Deliberate test bug: the cell's first Metal1 box moved 10 nm up, so that it equals no kit cell."""
         shape = next(s for s in cell.shapes(layout.layer(8, 0)).each() if s.is_box())
         shape.box = shape.box.moved(0, 10)
     gds = kit_copy("sg13g2_nand2_1", "budl_nand2_1", move_input)

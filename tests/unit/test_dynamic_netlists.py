@@ -132,6 +132,7 @@ def test_qmux_logic_over_precharge_evaluate_cycles(cell):
 
 
 def test_a_cell_without_keeper_is_named_with_file_and_line(tmp_path):
+    """Deliberate test bug: a copy of budl_d3lqmux_1's hand CDL without its keeper card (MPK)."""
     src = dynamic.hand_cdl("budl_d3lqmux_1").read_text()
     no_keeper = tmp_path / "budl_d3lqmux_1.cdl"
     no_keeper.write_text("\n".join(ln for ln in src.splitlines() if not ln.startswith("MPK")) + "\n")

@@ -121,6 +121,9 @@ def test_a_netlist_equal_to_sdfrbp_1_is_refused(kit):
 
 
 def test_the_duplicate_is_refused_when_described_by_its_inverted_state(tmp_path, kit):
+    """Deliberate test bug: the duplicate of sg13g2_sdfrbp_1 described by its
+    inverted state S (next_state inverted, the reset a preset of S, each
+    output read from the other state variable)."""
     text = (CASES / "dup_sdfrbp.cdl").read_text()
     text = text.replace("*.FF IQ IQN clocked_on=CK next_state=(TE&TI)|(!TE&DI) clear=!RN",
                         "*.FF S SN clocked_on=CK next_state=!((TE&TI)|(!TE&DI)) preset=!RN")

@@ -31,8 +31,8 @@ def test_missing_report_fails(tmp_path):
 
 @pytest.mark.parametrize("keep", [0, 7, 12, 17, 19])
 def test_cut_short_report_fails_naming_file(tmp_path, keep):
-    """Cut after `keep` lines: nothing, the header, the categories, one of the two
-    items, both items but not the end."""
+    """Deliberate test bug: the good report cut after `keep` lines: nothing,
+    the header, the categories, one of the two items, both items but not the end."""
     path = tmp_path / "cut.lyrdb"
     path.write_text("".join(GOOD.read_text().splitlines(keepends=True)[:keep]))
     with pytest.raises(checks.CheckError, match=f"{path}: not a whole DRC report"):
@@ -40,6 +40,7 @@ def test_cut_short_report_fails_naming_file(tmp_path, keep):
 
 
 def test_garbled_marker_fails_naming_the_line(tmp_path):
+    """Deliberate test bug: the good report with one marker's box cut off mid-number."""
     path = tmp_path / "garbled.lyrdb"
     path.write_text(GOOD.read_text().replace("box: (0.5,1;0.6,2)", "box: (0.5,1;0."))
     with pytest.raises(checks.CheckError, match=rf"{path}: not a whole DRC report \(.*line 18"):
@@ -47,6 +48,7 @@ def test_garbled_marker_fails_naming_the_line(tmp_path):
 
 
 def test_report_on_another_layout_fails(tmp_path):
+    """Deliberate test bug: the good report with its top cell renamed to the DRC array's."""
     path = tmp_path / "other.lyrdb"
     path.write_text(GOOD.read_text().replace("<top-cell>budl_abutment</top-cell>", "<top-cell>budl_drc_array</top-cell>"))
     with pytest.raises(checks.CheckError, match=f"{path}: a report on top cell budl_drc_array, not budl_abutment"):

@@ -15,6 +15,8 @@ FF = "*.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) clear=!RESET_B"
 
 
 def _with_ff_line(tmp_path, line: str) -> tuple[Path, int]:
+    """Deliberate test bug: a copy of the committed netlist with its *.FF
+    line replaced by `line`; the copy and that line's number."""
     text = GOOD.read_text().splitlines()
     no = text.index(FF)
     text[no] = line

@@ -55,6 +55,7 @@ def test_empty_lef_fails(gds, tmp_path, cells):
 
 
 def test_lef_without_a_macro_compares_nothing_and_fails(good_lef, gds, tmp_path):
+    """Deliberate test bug: the good LEF's header alone, its macro left out."""
     header = good_lef[:good_lef.index("\nMACRO ") + 1] + "END LIBRARY\n"
     [error] = _check(tmp_path, gds, header)
     assert error == f"{tmp_path / 'doctored.lef'}: holds no MACRO, so nothing was compared"
@@ -63,6 +64,8 @@ def test_lef_without_a_macro_compares_nothing_and_fails(good_lef, gds, tmp_path)
 
 @pytest.mark.parametrize("keep", [0.5, 0.8, 0.95])
 def test_lef_cut_inside_the_macro_fails_naming_the_macro_line(good_lef, gds, tmp_path, keep):
+    """Deliberate test bug: the good LEF cut after a share `keep` of its
+    lines, and never before its MACRO line's next."""
     lines = good_lef.splitlines(keepends=True)
     macro_line = next(no for no, line in enumerate(lines, 1) if line.startswith("MACRO "))
     cut = "".join(lines[:max(macro_line + 1, int(len(lines) * keep))])
@@ -71,6 +74,7 @@ def test_lef_cut_inside_the_macro_fails_naming_the_macro_line(good_lef, gds, tmp
 
 
 def test_lef_cut_before_end_library_fails(good_lef, gds, tmp_path):
+    """Deliberate test bug: the good LEF without its END LIBRARY line."""
     with pytest.raises(lef.LefError, match="no END LIBRARY"):
         _check(tmp_path, gds, good_lef.replace("END LIBRARY\n", ""))
 
@@ -88,6 +92,8 @@ def _line_of(text: str, pattern: str) -> int:
     (r"^  PIN A$", "  PIN"),
 ])
 def test_garbled_lef_line_fails_naming_file_and_line(good_lef, gds, tmp_path, find, replace):
+    """Deliberate test bug: the first line of the good LEF that holds `find`
+    garbled by `replace`."""
     at = _line_of(good_lef, find)
     lines = good_lef.splitlines(keepends=True)
     lines[at - 1] = re.sub(find, replace, lines[at - 1], count=1)
@@ -96,6 +102,7 @@ def test_garbled_lef_line_fails_naming_file_and_line(good_lef, gds, tmp_path, fi
 
 
 def test_a_second_macro_of_the_same_name_fails(good_lef, gds, tmp_path):
+    """Deliberate test bug: the good LEF with its macro written twice."""
     macro = good_lef[good_lef.index("\nMACRO ") + 1:good_lef.index("END LIBRARY")]
     with pytest.raises(lef.LefError, match=f"MACRO {CELL} again"):
         _check(tmp_path, gds, good_lef.replace("END LIBRARY", macro + "END LIBRARY"))
@@ -104,6 +111,7 @@ def test_a_second_macro_of_the_same_name_fails(good_lef, gds, tmp_path):
 # ---------------------------------------------------------------- pin access
 
 def test_pin_access_refuses_a_pin_without_port_metal(good_lef, tmp_path):
+    """Deliberate test bug: the good LEF with PIN A's PORT block left out."""
     path = tmp_path / "inv.lef"
     path.write_text(good_lef)
     assert lef.pin_access(lef.read(path)[CELL], TECH) == {"A": 1, "Y": 1}
@@ -126,6 +134,8 @@ def test_kit_lef_reads_whole():
 # ---------------------------------------------------------------- the layout side of the check
 
 def test_missing_cut_short_or_cell_less_layout_fails(good_lef, kit_copy, tmp_path):
+    """Deliberate test bug: a layout of another cell, the kit's nand2_1, then
+    that layout cut to its first half."""
     path = tmp_path / "good.lef"
     path.write_text(good_lef)
     with pytest.raises(lef.LefError, match=f"{tmp_path / 'none.gds'}: no such GDS file"):

@@ -31,8 +31,8 @@ def point(lib: liberty.Group) -> float:
 
 
 def _doctored(tmp_path, edit) -> tuple[Path, int]:
-    """A copy of the committed Liberty with the re-simulated table's lines
-    edited: edit(lines, first) changes the list in place, first being the
+    """Deliberate test bug: a copy of the committed Liberty with the
+    re-simulated table's lines edited: edit(lines, first) changes the list in place, first being the
     index of the table's `index_1` line.  Returns the copy and the table's line."""
     text = COMMITTED.read_text()
     line = resimulated_table(liberty.parse(text, str(COMMITTED))).line
@@ -48,26 +48,32 @@ def test_committed_table_reads():
 
 
 def _garble_number(lines, first):
+    """Deliberate test bug: an x after the first "0." of the table's first values row."""
     lines[first + 3] = lines[first + 3].replace("0.", "0.x", 1)
 
 
 def _drop_a_value(lines, first):
+    """Deliberate test bug: the first value of the table's first values row left out."""
     lines[first + 3] = re.sub(r'"[^,]+, ', '"', lines[first + 3], count=1)
 
 
 def _drop_a_row(lines, first):
+    """Deliberate test bug: the table's second values row left out."""
     del lines[first + 4]
 
 
 def _empty_row(lines, first):
+    """Deliberate test bug: the table's first values row emptied to ""."""
     lines[first + 3] = re.sub(r'"[^"]*"', '""', lines[first + 3], count=1)
 
 
 def _garble_index(lines, first):
+    """Deliberate test bug: the letter O for the first "0" of a "0." in the index_1 line."""
     lines[first] = lines[first].replace("0.", "O.", 1)
 
 
 def _no_values(lines, first):
+    """Deliberate test bug: the table's values group, to its ");", left out."""
     start = first + 2
     end = next(i for i in range(start, len(lines)) if lines[i].strip() == ");")
     del lines[start:end + 1]
@@ -112,8 +118,8 @@ def _first_past_the_middle(start: str) -> tuple[list[str], int]:
 
 
 def test_cut_short_liberty_fails_naming_the_line(tmp_path):
-    """The file cut after the first cell group opened past its middle (a cut inside a
-    quoted table is another error: test_cut_inside_a_table_fails_naming_the_line)."""
+    """Deliberate test bug: the file cut after the first cell group opened past its middle
+    (a cut inside a quoted table is another error: test_cut_inside_a_table_fails_naming_the_line)."""
     lines, at = _first_past_the_middle("cell (")
     (tmp_path / "cut.lib").write_text("".join(lines[:at + 1]))
     with pytest.raises(liberty.LibertyError, match=rf"cut.lib:\d+: group \w+ \(.*\) is not closed"):
@@ -121,6 +127,7 @@ def test_cut_short_liberty_fails_naming_the_line(tmp_path):
 
 
 def test_cut_inside_a_table_fails_naming_the_line(tmp_path):
+    """Deliberate test bug: the file cut after the opening line of the first values group past its middle."""
     lines, at = _first_past_the_middle("values (")
     (tmp_path / "cut.lib").write_text("".join(lines[:at]) + lines[at][:lines[at].index("(") + 4])
     with pytest.raises(liberty.LibertyError, match=rf"cut.lib:{at + 1}: unclosed '\('"):
@@ -128,6 +135,7 @@ def test_cut_inside_a_table_fails_naming_the_line(tmp_path):
 
 
 def test_garbled_liberty_line_fails_naming_the_line(tmp_path):
+    """Deliberate test bug: the colon of the first cell_footprint line left out."""
     lines = COMMITTED.read_text().splitlines(keepends=True)
     at = next(no for no, line in enumerate(lines, 1) if "cell_footprint" in line)
     lines[at - 1] = lines[at - 1].replace(" : ", " ", 1)
@@ -142,6 +150,7 @@ def test_garbled_liberty_line_fails_naming_the_line(tmp_path):
     ("      value : ", "      valeu : ", "leakage_power has no value"),
 ])
 def test_garbled_number_fails_the_comparison_naming_file_and_line(tmp_path, find, replace, message):
+    """Deliberate test bug: the first `find` of the committed Liberty garbled into `replace`."""
     text = COMMITTED.read_text()
     (tmp_path / "garbled.lib").write_text(text.replace(find, replace, 1))
     with pytest.raises(liberty.LibertyError, match=rf"garbled.lib:\d+: .*{message}"):

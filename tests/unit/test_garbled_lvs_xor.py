@@ -38,8 +38,8 @@ def good_lvsdb(tmp_path_factory):
 
 
 def _xref_lines_dropped(kind: str) -> str:
-    """The good .lvsdb with the first cross-reference line of one kind (N net,
-    P pin, D device) lost."""
+    """Deliberate test bug: the good .lvsdb with the first cross-reference
+    line of one kind (N net, P pin, D device) lost."""
     text = GOOD_LVSDB.read_text()
     head, xref = text.split(XREF, 1)
     lines = xref.splitlines(keepends=True)
@@ -48,6 +48,8 @@ def _xref_lines_dropped(kind: str) -> str:
 
 
 def _doctored(name: str) -> str | None:
+    """Deliberate test bug: the good .lvsdb's text with the damage `name` (one
+    of DOCTORED), or None for a missing file."""
     text = GOOD_LVSDB.read_text()
     return {"missing": None, "empty": "", "cut in the layout": text[:len(text) // 3],
             "cut before the cross-reference": text.split(XREF, 1)[0],
@@ -159,6 +161,8 @@ def test_xor_refuses_a_missing_gds(tmp_path):
 
 
 def test_xor_refuses_a_gds_without_the_cell(kit_copy):
+    """Deliberate test bug: the kit's nand2_1 copied under another name, so
+    that the GDS lacks the cell asked for."""
     gds = kit_copy("sg13g2_nand2_1", "budl_other_1")
     assert checks.xor_against_kit(gds, "budl_other_1") == ["sg13g2_nand2_1"]
     with pytest.raises(checks.CheckError, match=f"{gds}: has no cell budl_nand2_1"):
@@ -166,6 +170,8 @@ def test_xor_refuses_a_gds_without_the_cell(kit_copy):
 
 
 def test_xor_refuses_a_cut_short_gds(kit_copy):
+    """Deliberate test bug: a copy of the kit's nand2_1 cut to its first
+    half, then emptied."""
     gds = kit_copy("sg13g2_nand2_1", "budl_nand2_1")
     assert checks.xor_against_kit(gds, "budl_nand2_1") == ["sg13g2_nand2_1"]
     data = gds.read_bytes()
@@ -181,6 +187,7 @@ def test_xor_refuses_a_cell_with_nothing_to_compare(kit_copy):
     """A cell whose Activ, GatPoly and Metal1 are gone equals no kit cell only
     because there is nothing to compare: refused, not passed."""
     def strip(layout, cell):
+        """Deliberate test bug: the cell's Activ, GatPoly and Metal1 cleared."""
         for name in checks.XOR_LAYERS:
             cell.clear(layout.layer(*checks._tech().layer(name)))
     gds = kit_copy("sg13g2_nand2_1", "budl_nand2_1", strip)
@@ -190,8 +197,9 @@ def test_xor_refuses_a_cell_with_nothing_to_compare(kit_copy):
 
 @pytest.fixture
 def bare_kit(kit_copy, tmp_path, monkeypatch) -> tuple[Path, Path]:
-    """(a copy of sg13g2_nand2_1 as budl_nand2_1, the standard-cell GDS of a
-    PDK_ROOT whose kit has none yet); the technology stays the real kit's."""
+    """Deliberate test bug: (a copy of sg13g2_nand2_1 as budl_nand2_1, the
+    standard-cell GDS of a PDK_ROOT whose kit has none yet); the technology
+    stays the real kit's."""
     checks._tech()
     ours = kit_copy("sg13g2_nand2_1", "budl_nand2_1")
     kit_gds = tmp_path / "pdk" / "ihp-sg13g2" / Path(*checks.KIT_GDS)
@@ -207,8 +215,8 @@ def test_xor_refuses_a_missing_kit_gds(bare_kit):
 
 
 def test_xor_refuses_a_kit_gds_without_framed_cells(bare_kit):
-    """A kit GDS whose cells lost their prBoundary matches no cell by size: the
-    XOR would compare nothing and pass."""
+    """Deliberate test bug: a kit GDS whose one cell lost its prBoundary.  It
+    matches no cell by size: the XOR would compare nothing and pass."""
     ours, kit_gds = bare_kit
     layout = checks.read_layout(ours)
     layout.cell("budl_nand2_1").clear(layout.layer(*checks._tech().layer("prBoundary.boundary")))

@@ -37,6 +37,7 @@ def test_good_evidence_meets_the_row(root):
 
 
 def test_missing_targets_file_fails(root, capsys):
+    """Deliberate test bug: the checkout's targets.toml removed."""
     (root / "targets.toml").unlink()
     with pytest.raises(unmet.TargetsError, match=f"{root / 'targets.toml'}: no such targets file"):
         _unmet(root)
@@ -45,18 +46,21 @@ def test_missing_targets_file_fails(root, capsys):
 
 
 def test_empty_targets_file_fails(root):
+    """Deliberate test bug: the checkout's targets.toml emptied."""
     (root / "targets.toml").write_text("")
     with pytest.raises(unmet.TargetsError, match=f"{root / 'targets.toml'}: holds no \\[\\[row\\]\\]"):
         _unmet(root)
 
 
 def test_garbled_targets_line_fails_naming_the_line(root):
+    """Deliberate test bug: the closing quote of line 3 of targets.toml left out."""
     (root / "targets.toml").write_text(TARGETS.replace('what = "a test passes"', 'what = "a test passes'))
     with pytest.raises(unmet.TargetsError, match=r"targets.toml: .*line 3"):
         _unmet(root)
 
 
 def test_missing_junit_lists_the_row(root):
+    """Deliberate test bug: the checkout's JUnit XML removed."""
     (root / "build" / "junit" / "signoff.xml").unlink()
     [listed] = _unmet(root)
     assert listed.why == f"test did not run: {TEST}"
@@ -64,6 +68,7 @@ def test_missing_junit_lists_the_row(root):
 
 @pytest.mark.parametrize("keep", [0, 2, 4])
 def test_cut_short_junit_fails_naming_file_and_line(root, keep):
+    """Deliberate test bug: the JUnit XML cut after `keep` lines."""
     junit = root / "build" / "junit" / "signoff.xml"
     junit.write_text("".join((CASES / "junit.xml").read_text().splitlines(keepends=True)[:keep]))
     with pytest.raises(ValueError, match=rf"{junit}: not JUnit XML \(.*line \d+"):
@@ -71,6 +76,7 @@ def test_cut_short_junit_fails_naming_file_and_line(root, keep):
 
 
 def test_missing_stage_record_lists_the_row(root):
+    """Deliberate test bug: the checkout's stage record removed."""
     (root / "build" / "stages.jsonl").unlink()
     [listed] = _unmet(root)
     assert listed.why == "stage did not run: unit"
@@ -82,6 +88,8 @@ def test_missing_stage_record_lists_the_row(root):
     lambda line: "garbled",
 ])
 def test_garbled_stage_line_fails_naming_file_and_line(root, garble):
+    """Deliberate test bug: the stage record's unit line, second after a good
+    one, garbled by `garble`."""
     record = root / "build" / "stages.jsonl"
     good = record.read_text().strip()
     record.write_text(json.dumps(stages.Stage("cells", 1.0, 0, 2, 0.0).__dict__) + "\n" + garble(good) + "\n")

@@ -54,6 +54,7 @@ def test_footprint_is_the_function_family(tmp_path):
 
 
 def test_halved_delay_is_caught(tmp_path):
+    """Deliberate test bug: one point of a cell_fall table halved."""
     good = liberty.numbers(liberty.read(liberty.write(tmp_path / "a.lib", _header(), [_cell()])))
     cell = _cell()
     cell.outputs[0].arcs[0].tables["cell_fall"][1, 2] /= 2
@@ -63,6 +64,7 @@ def test_halved_delay_is_caught(tmp_path):
 
 
 def test_missing_cell_is_reported(tmp_path):
+    """Deliberate test bug: a second Liberty with one cell more than the first."""
     one = liberty.numbers(liberty.read(liberty.write(tmp_path / "a.lib", _header(), [_cell()])))
     two = liberty.numbers(liberty.read(liberty.write(tmp_path / "b.lib", _header(), [_cell(), _cell("budl_tother_1")])))
     assert any("only in the second" in p and "budl_tother_1" in p for p in liberty.compare(one, two))

@@ -26,7 +26,8 @@ def _pin_block(text: str, pin: str) -> str:
 
 
 def _views(tmp_path, lef_edit=lambda t: t, verilog_edit=lambda t: t) -> tuple[Path, Path]:
-    """Copies of the cell's LEF and of the library's Verilog, each edited."""
+    """Deliberate test bug: copies of the cell's LEF and of the library's
+    Verilog, each changed by its edit (none where not given)."""
     lef, verilog = tmp_path / LEF.name, tmp_path / "budl.v"
     lef.write_text(lef_edit(LEF.read_text()))
     verilog.write_text(verilog_edit(positional.VERILOG.read_text()))
@@ -39,8 +40,10 @@ def test_port_order_is_the_lefs():
 
 
 def test_port_order_follows_the_views_not_the_cdl(tmp_path):
-    """In1 moved before Ci1 in both views, the CDL untouched: the order is the views'."""
+    """Deliberate test bug: In1 moved before Ci1 in both views, the CDL
+    untouched: the order is the views'."""
     def lef_edit(text):
+        """Deliberate test bug: In1's PIN block moved before Ci1's."""
         ci1, in1 = _pin_block(text, "Ci1"), _pin_block(text, "In1")
         return text.replace(ci1 + in1, in1 + ci1)
     lef, verilog = _views(tmp_path, lef_edit,
@@ -49,9 +52,11 @@ def test_port_order_follows_the_views_not_the_cdl(tmp_path):
 
 
 def _cut(text):
+    """Deliberate test bug: the text cut at its middle."""
     return text[:len(text) // 2]
 
 
+# Deliberate test bugs: each a damage to a copy of the views (a missing file is removed by the test):
 # (damage, LEF edit, Verilog edit, which file the message must name, what it must say)
 DAMAGED = [
     ("LEF missing", None, None, "lef", "no such LEF file"),
@@ -122,6 +127,7 @@ def test_each_port_is_labelled_on_its_pin_shape(kit_copy, tmp_path):
 def test_a_label_off_its_pin_shape_gives_no_top_label(kit_copy, tmp_path):
     """The top then lacks the port, and the kit's LVS fails naming it."""
     def move_a1_off(layout, cell):
+        """Deliberate test bug: the A1 label moved off every pin shape, to (-0.5 um, -0.5 um)."""
         layer = layout.find_layer(*techmod.load().layer("Metal1.text"))
         for shape in cell.shapes(layer).each():
             if shape.is_text() and shape.text_string == "A1":

@@ -79,6 +79,7 @@ def test_pins_report_is_what_make_views_writes(tmp_path):
 
 
 def test_a_report_cut_short_or_missing_fails(tmp_path):
+    """Deliberate test bug: a copy of reports/pins.md without its last line, and no report at all."""
     generated = pins_generated()
     short = tmp_path / "pins.md"
     short.write_text("\n".join(PINS.read_text().splitlines()[:-1]) + "\n")

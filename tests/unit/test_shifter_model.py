@@ -68,8 +68,8 @@ def test_committed_vectors_match_the_generator():
 
 @pytest.mark.parametrize("which", [0, 191, 383], ids=["first", "middle", "last"])
 def test_one_changed_word_among_the_committed_vectors_is_named(tmp_path, which):
-    """A copy of the committed vectors with one expected word off by its
-    lowest bit: exactly that vector is named, by file and line."""
+    """Deliberate test bug: a copy of the committed vectors with one expected
+    word off by its lowest bit: exactly that vector is named, by file and line."""
     lines = sm.VECTORS.read_text().splitlines()
     head = sum(1 for line in lines if line.startswith("//"))
     k = head + which
@@ -82,6 +82,7 @@ def test_one_changed_word_among_the_committed_vectors_is_named(tmp_path, which):
 
 
 def test_a_vector_left_out_is_counted(tmp_path):
+    """Deliberate test bug: a copy of the committed vectors without the last one."""
     lines = sm.VECTORS.read_text().splitlines()
     copy = tmp_path / "vectors.txt"
     copy.write_text("\n".join(lines[:-1]) + "\n")

@@ -59,7 +59,8 @@ def test_make_drc_passes_a_clean_report(monkeypatch, capsys):
 
 
 def test_make_drc_counts_a_marker_between_cells(monkeypatch, capsys, tmp_path):
-    """The report with only its marker between the two cells: in no cell, still an error."""
+    """Deliberate test bug: the report with only its marker between the two cells: in no
+    cell, still an error."""
     text = TWO_CELLS_LYRDB.read_text()
     items = text[text.index("<items>"):text.index("</items>")]
     between = [line for line in items.splitlines() if "box: (20,1" in line]
@@ -143,13 +144,13 @@ def test_the_kit_logs_a_lost_table_as_looked_for():
 # ---------------------------------------------------------------- extraction
 
 def _fake_magic(tmp_path, monkeypatch, rc: int) -> None:
-    """A magic on PATH that writes nothing and exits with rc."""
+    """Deliberate test bug: a magic on PATH that writes nothing and exits with rc."""
     _script(tmp_path / "bin" / "magic", f"#!/bin/sh\necho 'Error: cannot read the tech file'\nexit {rc}\n")
     monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
 
 
 def _stale(run_dir: Path, cell: str) -> None:
-    """A good netlist of cell left by an earlier run."""
+    """Deliberate test bug: a good netlist of cell left by an earlier run, in run_dir."""
     run_dir.mkdir(parents=True, exist_ok=True)
     text = (CASES / "checks" / "extracted_two_lines.spice").read_text().replace("budl_test_1", cell)
     (run_dir / f"{cell}.spice").write_text(text)
@@ -249,7 +250,8 @@ def test_testbench_holds_1024_vectors_and_fails_one_more(tmp_path):
 # ---------------------------------------------------------------- flip-flop check
 
 def test_ffcheck_refuses_a_kit_liberty_without_flipflops(tmp_path, capsys):
-    """The kit's typ Liberty with every ff group renamed: no shipped flip-flop is left to compare with."""
+    """Deliberate test bug: the kit's typ Liberty with every ff group renamed: no shipped
+    flip-flop is left to compare with."""
     kit = techmod.kit_path(*ffcheck.KIT_TYP_LIB)
     assert ffcheck.main(["--kit-lib", str(kit)]) == 0
     doctored = tmp_path / kit.name
@@ -285,28 +287,34 @@ def test_validation_of_the_kits_own_numbers_finds_no_error():
 
 
 def _no_fall_delay(cell):
+    """Deliberate test bug: the arc's cell_fall table left out."""
     del cell.outputs[0].arcs[0].tables["cell_fall"]
 
 
 def _nan_point(cell):
+    """Deliberate test bug: one cell_rise point not a number."""
     cell.outputs[0].arcs[0].tables["cell_rise"][3, 4] = float("nan")
 
 
 def _row_short(cell):
+    """Deliberate test bug: rise_transition's rows cut to 6 of 7 values."""
     tables = cell.outputs[0].arcs[0].tables
     tables["rise_transition"] = tables["rise_transition"][:, :6]
 
 
 def _one_column(cell):   # would broadcast over the kit's 7 x 7
+    """Deliberate test bug: rise_power cut to its first column."""
     tables = cell.outputs[0].arcs[0].tables
     tables["rise_power"] = tables["rise_power"][:, :1]
 
 
 def _no_output(cell):
+    """Deliberate test bug: the cell's output pin left out."""
     cell.outputs.clear()
 
 
 def _one_leakage_state(cell):
+    """Deliberate test bug: the second leakage state left out."""
     del cell.leakage[1]
 
 

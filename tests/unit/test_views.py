@@ -145,7 +145,7 @@ def test_lef_check_passes_on_own_lef(tech, tcell, tmp_path):
 
 @pytest.mark.parametrize("shift, what", [((0.6, 0.0), "off any metal"), ((1.1, -0.9), "onto the Y metal")])
 def test_lef_check_catches_a_moved_pin(tech, tcell, tmp_path, shift, what):
-    """Planted fault: pin A's rectangle moved off its shape must be reported."""
+    """Deliberate test bug: pin A's rectangle moved off its shape must be reported."""
     layout = frame_layout(tech)
     text = lef.cell_lef(tcell, layout, tech)
     dx, dy = shift
@@ -159,7 +159,7 @@ def test_lef_check_catches_a_moved_pin(tech, tcell, tmp_path, shift, what):
 
 
 def test_lef_check_catches_a_missing_antenna_area(tech, tcell, tmp_path):
-    """Planted fault: the output's ANTENNADIFFAREA left out, or the input's gate area halved."""
+    """Deliberate test bug: the output's ANTENNADIFFAREA left out, or the input's gate area halved."""
     layout = frame_layout(tech)
     text = lef.cell_lef(tcell, layout, tech)
     path = tmp_path / "damaged.lef"
@@ -194,6 +194,7 @@ def test_antenna_areas_from_the_layout_equal_the_kit_lef(tech, name):
 
 
 def test_lef_check_catches_size_and_missing_pin(tech, tcell, tmp_path):
+    """Deliberate test bug: the LEF's SIZE made 2.4 wide, then its PIN A left out."""
     layout = frame_layout(tech)
     text = lef.cell_lef(tcell, layout, tech)
     path = tmp_path / "damaged.lef"
@@ -293,7 +294,7 @@ def test_every_repo_cell_model_in_icarus(cdl_path):
 
 @pytest.mark.tools("iverilog", "vvp")
 def test_icarus_check_catches_wrong_model():
-    """Planted fault: a model whose AND became OR must be reported."""
+    """Deliberate test bug: a model whose AND became OR must be reported."""
     cell = netlist.read(QMUX_CDL)
     damaged = verilog.module(cell).replace("(Ci1 & In1)", "(Ci1 | In1)")
     errors = verilog.mismatches(cell, verilog.TIMESCALE + "\n" + damaged)
@@ -302,6 +303,7 @@ def test_icarus_check_catches_wrong_model():
 
 @pytest.mark.tools("iverilog", "vvp")
 def test_icarus_reports_broken_model():
+    """Deliberate test bug: budl_qmux_1's model without its endmodule."""
     cell = netlist.read(QMUX_CDL)
     with pytest.raises(RuntimeError, match="iverilog failed"):
         verilog.simulate(cell, verilog.module(cell).replace("endmodule", ""))
@@ -322,6 +324,7 @@ def test_library_cdl_gathers_cells(tmp_path):
 
 
 def test_library_cdl_stops_at_broken_cell(tmp_path):
+    """Deliberate test bug: a copy of the test cell with channels 0.05 um long."""
     (tmp_path / "bad_1").mkdir()
     (tmp_path / "bad_1" / "bad_1.cdl").write_text(TEST_CDL.replace("tbuf_1", "bad_1").replace("l=0.13u", "l=0.05u"))
     with pytest.raises(netlist.NetlistError, match=r"bad_1.cdl:\d+"):
