@@ -16,6 +16,14 @@ TESTS = Path(__file__).resolve().parents[1]
 FORBIDDEN = {"skip", "skipif", "xfail", "importorskip", "skipIf", "skipUnless", "SkipTest"}
 
 
+def scan_tests(rule) -> list[str]:
+    """What rule(source, path) finds in every Python file under tests/ (this
+    one and conftest.py among them, so that an empty search cannot pass)."""
+    files = sorted(TESTS.rglob("*.py"))
+    assert Path(__file__) in files and TESTS / "conftest.py" in files, f"{TESTS}: the scan found too few files"
+    return [hit for f in files for hit in rule(f.read_text(), str(f.relative_to(TESTS.parent)))]
+
+
 def forbidden(source: str, path: str) -> list[str]:
     """'path:line: expression' of each use of a forbidden name in source."""
     found = []
@@ -49,8 +57,6 @@ def test_scan_passes_a_test_without_skips():
 
 
 def test_no_test_is_skipped():
-    files = sorted(TESTS.rglob("*.py"))
-    assert Path(__file__) in files and TESTS / "conftest.py" in files
-    found = [hit for f in files for hit in forbidden(f.read_text(), str(f.relative_to(TESTS.parent)))]
+    found = scan_tests(forbidden)
     assert found == [], "skips are not allowed; fail with the missing tool's name instead:\n" + \
         "\n".join(found)

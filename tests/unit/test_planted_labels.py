@@ -6,19 +6,18 @@ docstring with LABEL.
 The scan knows planters by their names alone: a planter named otherwise, or a
 test that plants inline, carries the label by review and is not found here.
 Tests (test_*) are left out of it: they are named for what they check, and
-one named for its fault may plant it through a labelled helper.  The scan
+one named for its fault may plant it through a labelled planter.  The scan
 reads the syntax tree, so the names in this file's strings do not trip it."""
 from __future__ import annotations
 
 import ast
-from pathlib import Path
 
 import pytest
+from test_no_skips import scan_tests
 
-TESTS = Path(__file__).resolve().parents[1]
 LABEL = "Deliberate test bug:"
 # First words of planters' names: verbs, and participles that name their result ("planted" is left out:
-# helpers that judge planted faults, as test_unmet.py's planted_fault_problems, start with it).
+# functions that judge planted faults, as test_unmet.py's planted_fault_problems, start with it).
 PLANTING_WORDS = {"plant", "swap", "swapped", "cut", "damage", "damaged", "doctor", "doctored",
                   "drop", "dropped", "garble", "garbled", "break", "broken", "move", "moved", "shrink",
                   "strip", "remove", "removed", "halve", "halved", "flip", "wrong", "edited", "empty", "stale"}
@@ -37,13 +36,17 @@ def unlabelled(source: str, path: str) -> list[str]:
     return found
 
 
-@pytest.mark.parametrize("planted", [
-    "def swap_ports(cdl):\n    return cdl\n",
-    "def _cut(text):\n    '''The text cut at its middle.'''\n    return text[:len(text) // 2]\n",
-    "def test_a(kit_copy):\n    def drop_label(layout, cell):\n        pass\n",
-    "def swapped_copy(cdl, out):\n    '''out: cdl with two ports swapped.'''\n",
-    "def test_a(): pass\n@pytest.fixture\ndef doctored(tmp_path):\n    '''A doctored copy.'''\n",
-], ids=["no docstring", "docstring without the label", "nested edit", "participle", "fixture"])
+# Deliberate test bugs: a planter without the label, each in its own source.
+UNLABELLED = {
+    "no docstring": "def swap_ports(cdl):\n    return cdl\n",
+    "docstring without the label": "def _cut(text):\n    '''The text's first nine characters.'''\n    return text[:9]\n",
+    "nested edit": "def test_a(kit_copy):\n    def drop_label(layout, cell):\n        pass\n",
+    "participle": "def swapped_copy(cdl, out):\n    '''out: cdl with two ports swapped.'''\n",
+    "fixture": "def test_a(): pass\n@pytest.fixture\ndef doctored(tmp_path):\n    '''A doctored copy.'''\n",
+}
+
+
+@pytest.mark.parametrize("planted", UNLABELLED.values(), ids=UNLABELLED)
 def test_scan_finds_an_unlabelled_planter(planted):
     assert len(unlabelled(planted, "planted.py")) == 1
 
@@ -56,7 +59,5 @@ def test_scan_passes_labelled_planters_and_tests():
 
 
 def test_every_planter_under_tests_is_labelled():
-    files = sorted(TESTS.rglob("*.py"))
-    assert Path(__file__) in files and TESTS / "conftest.py" in files
-    found = [hit for f in files for hit in unlabelled(f.read_text(), str(f.relative_to(TESTS.parent)))]
+    found = scan_tests(unlabelled)
     assert found == [], f"planters whose docstring does not start with {LABEL!r}:\n" + "\n".join(found)

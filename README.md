@@ -188,7 +188,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on budl_sedfrbn_1's devices (F1); two nets of a flip-flop swapped in the block's CDL; in the library exerciser's CDL, one budl_qmux_4 made a budl_qmux_2 and one budl_d3lqmux_2 a budl_d3lqmux_1 (same pins and function, another drive) | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_library_exerciser_signs_off` |
 | Kit LVS of device sizes (D6) | on budl_qmux_1, budl_d3lqmux_1 and budl_sdfrbn_1: one card of a copy of the CDL with W one grid step wider, one with L one step longer, and one gate's Activ one step wider in a copy of the layout (the same W in the other unit, 0.74u as 740n, matches); on budl_qmux_1, W wider by 1.05e-6 of itself (0.95e-6 matches) | `tests/signoff/test_lvs_damage.py::test_a_grid_step_in_w_or_l_fails_lvs`, `tests/signoff/test_lvs_damage.py::test_the_lvs_tolerance_is_relative_one_in_a_million` |
 | The library's checks, one bad cell among many (`make lvs`, `make xor`, `make drc`'s array of every cell, each on a copy of the built library given with `--build`) | budl_d3lqmux_1 with one gate's Activ a grid step wider: LVS 16 of 17 match; budl_qmux_2 replaced by the kit's a22oi_1 under its name: XOR; budl_qmux_4 with one Metal2 square under M2.d: one marker (the abutment array stood in for by a clean one): each command fails, naming that cell and no other | `tests/signoff/test_one_bad_cell.py::test_lvs_of_the_library_names_the_one_bad_cell`, `tests/signoff/test_one_bad_cell.py::test_xor_of_the_library_names_the_one_shipped_cell`, `tests/signoff/test_one_bad_cell.py::test_drc_of_the_library_names_the_one_cell_with_a_marker` |
-| Positional LVS: each cell placed in a top cell with its pins labelled, and called by an X line in the port order of its LEF and Verilog model, two levels in the deck's strict port mode (`make lvs`, D7) | a copy of the cell's CDL with two ports swapped in its `.SUBCKT` line, which the single-cell LVS matches: VDD and VSS of budl_qmux_1, Ci1 and In1 of budl_d3lqmux_1, Ci1o and CLK of budl_d3lif_1, D and SCD of budl_sdfrbn_1, each beside the cell's own CDL, which passes; Ci1 and In1 of budl_qmux_1 swapped, through `budl lvs`, which fails naming the cell and both ports; a port added to budl_qmux_1's `.SUBCKT` line, which the X line lacks (KLayout's pin count error named); a LEF or Verilog model missing, cut short, garbled, or in another order | `tests/signoff/test_positional_lvs.py::test_two_ports_swapped_in_the_subckt_line_fail_the_positional_lvs`, `tests/signoff/test_positional_lvs.py::test_budl_lvs_fails_a_cell_whose_cdl_has_two_ports_swapped`, `tests/signoff/test_positional_lvs.py::test_a_port_the_lef_lacks_fails_naming_the_pin_count`, `tests/unit/test_positional.py::test_a_missing_or_garbled_view_fails_naming_the_file` |
+| Positional LVS: each cell placed in a top cell with its pins labelled, and called by an X line in the port order of its LEF and Verilog model, two levels in the deck's strict port mode (`make lvs`, D7) | a copy of the cell's CDL with two ports swapped in its `.SUBCKT` line, which the single-cell LVS matches: VDD and VSS of budl_qmux_1, Ci1 and In1 of budl_d3lqmux_1, Ci1o and CLK of budl_d3lif_1, D and SCD of budl_sdfrbn_1, each beside the cell's own CDL, which passes; Ci1 and In1 of budl_qmux_1 swapped, through `budl lvs`, which fails naming the cell; each swap's only reasons are the two ports' mismatch, each port wired where the schematic has the other; a port added to budl_qmux_1's `.SUBCKT` line, which the X line lacks (KLayout's pin count error named); a LEF or Verilog model missing, cut short, garbled, or in another order | `tests/signoff/test_positional_lvs.py::test_two_ports_swapped_in_the_subckt_line_fail_the_positional_lvs`, `tests/signoff/test_positional_lvs.py::test_budl_lvs_fails_a_cell_whose_cdl_has_two_ports_swapped`, `tests/signoff/test_positional_lvs.py::test_a_port_the_lef_lacks_fails_naming_the_pin_count`, `tests/unit/test_positional.py::test_a_missing_or_garbled_view_fails_naming_the_file` |
 | XOR against every kit cell (`make xor`, V9) | a kit cell renamed; a kit cell mirrored | `tests/unit/test_checks.py::test_xor_finds_a_renamed_kit_cell`, `tests/unit/test_checks.py::test_xor_finds_a_mirrored_kit_cell` |
 | No Via1 or Metal2 below flip-flop size | a Metal2 box added to budl_qmux_1 | `tests/signoff/test_layout_faults.py::test_cells_leave_metal2_to_the_block_router` |
 | LEF against the layout (D4) | a pin moved off its shape; ANTENNADIFFAREA left out, ANTENNAGATEAREA halved; SIZE changed, a pin removed | `tests/unit/test_views.py::test_lef_check_catches_a_moved_pin`, `tests/unit/test_views.py::test_lef_check_catches_a_missing_antenna_area`, `tests/unit/test_views.py::test_lef_check_catches_size_and_missing_pin` |
@@ -207,6 +207,11 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | Every library cell in a signed-off routed block (V6), from the routed runs' records | a cell only in a run that failed its sign-off; a cell in no run; no run recorded | `tests/unit/test_routed_figure.py::test_a_cell_only_in_a_failed_run_counts_as_unrouted`, `tests/unit/test_routed_figure.py::test_a_cell_in_no_run_is_named`, `tests/unit/test_routed_figure.py::test_no_routed_run_measures_nothing` |
 | Committed reports against their generators where these read only committed files (`reports/pins.md` from `lef/budl.lef`, `make views`; the head of `reports/d3l_vs_domino.md` from the CDLs and the marks' thresholds, `make d3l`) | a copy with one figure changed, a copy cut short, a missing report: each fails naming the file and line | `tests/unit/test_reports.py::test_pins_report_is_what_make_views_writes`, `tests/unit/test_reports.py::test_a_report_cut_short_or_missing_fails`, `tests/unit/test_reports.py::test_d3l_report_head_is_what_make_d3l_writes` |
 | No skipped test | a test that skips | `tests/unit/test_no_skips.py::test_scan_finds_a_planted_skip` |
+| Every fault planter says so ("Deliberate test bug:"), by the planting word its name starts with | a planter without the label: no docstring, another first line, a nested edit, a fixture | `tests/unit/test_planted_labels.py::test_scan_finds_an_unlabelled_planter` |
+| Magic's DRC, the second opinion | a stand-in `magic` that prints the whole report and exits 1 (exit 0 is read) | `tests/unit/test_checks.py::test_magic_drc_fails_a_non_zero_exit_after_a_whole_report` |
+| The nets the LVS cross-reference may leave out (a net on one subcircuit pin and nothing else) | that net with a port beside its pin; nets with two subcircuit pins, a terminal or a port beside the pin, a lone terminal or port | `tests/unit/test_checks.py::test_the_unused_outputs_open_net_is_the_one_the_compare_leaves_out`, `tests/unit/test_checks.py::test_only_a_net_on_one_subcircuit_pin_alone_is_open` |
+| The flow's reports read for a routed run (area, slack, instances, router CPU, wall time) and the pin access probe's log | excerpts of real ORFS output (`tests/fixtures/orfs/`) with the line read removed or garbled, or the file removed; a probe log without its completion line, from a failed run, or with a no-access line garbled | `tests/unit/test_orfs_logs.py::test_a_finish_report_without_its_line_fails_naming_it`, `tests/unit/test_orfs_logs.py::test_a_step_log_without_its_wall_time_fails_naming_it`, `tests/unit/test_orfs_logs.py::test_a_pin_access_log_without_its_line_fails_naming_it`, `tests/unit/test_orfs_logs.py::test_a_pin_access_log_of_a_failed_run_that_names_no_pin_fails` |
+| OpenRCX capacitance on every net of the routed block's SPICE deck (`python -m budl.block_dynamic`) | a SPEF copy with one net's `*D_NET` left out | `tests/unit/test_block_dynamic.py::test_a_routed_net_without_spef_capacitance_fails_naming_the_spef_and_the_net` |
 | No clock decides a layout | a search with a deadline; a timeout used as a budget | `tests/unit/test_no_clock.py::test_the_check_finds_a_deadline`, `tests/unit/test_no_clock.py::test_the_check_finds_a_timeout_that_is_a_budget` |
 
 No planted fault today, each a row of the unmet list:
