@@ -35,6 +35,9 @@ OUTSIDE_CELLS = "(outside cells)"
 # other tables' markers are still merged, so the report alone looks whole.
 DRC_LOST_TABLE = ("generated an exception", "Error parsing '")
 LVS_MATCH_LINE = "Congratulations! Netlists match."
+# A top port the cross-reference pairs with a port of another name: what the deck's strict port
+# mode fails on, and what a port out of place in budl.positional's X line reads as.
+PORT_MISPLACED = "{circuit}: layout port {layout} is wired where the schematic has port {schematic}"
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 
 
@@ -280,8 +283,11 @@ def magic_drc(gds: str | Path, topcell: str, run_dir: str | Path) -> dict[str, i
         'foreach {msg boxes} [drc listall why] { puts "[llength $boxes]\\t$msg" }\n'
         'puts "BUDL_DRC_END"\nquit -noprompt\n')
     log = run_dir / "magic_drc.log"
-    run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(techmod.kit_path(*MAGICRC)), str(script)],
-         log, f"Magic DRC of {topcell}")
+    rc, _ = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(techmod.kit_path(*MAGICRC)), str(script)],
+                     log, f"Magic DRC of {topcell}")
+    # Both markers printed is not enough: Magic may crash on its way out, after them.
+    if rc != 0:
+        raise CheckError(f"{log}: Magic DRC exited with {rc}:\n{log_tail(log)}")
     text = log.read_text(errors="replace")
     if "BUDL_DRC_END" not in text:
         raise CheckError(f"{log}: Magic DRC did not finish:\n{log_tail(log)}")
@@ -339,7 +345,7 @@ def xref_reasons(lvsdb: str | Path) -> list[str]:
             elif pair.status() != ok:
                 reasons.append(f"{circuit}: pin layout {lay} / schematic {sch}: {pair.status()}")
             elif lay.lower() != sch.lower():
-                reasons.append(f"{circuit}: layout port {lay} is wired where the schematic has port {sch}")
+                reasons.append(PORT_MISPLACED.format(circuit=circuit, layout=lay, schematic=sch))
     return reasons
 
 

@@ -38,6 +38,7 @@ def test_good_evidence_meets_the_row(root):
 
 
 def test_missing_targets_file_fails(root, capsys):
+    """Deliberate test bug: the checkout's targets.toml removed."""
     (root / "targets.toml").unlink()
     with pytest.raises(unmet.TargetsError, match=f"{root / 'targets.toml'}: no such targets file"):
         _unmet(root)
@@ -46,18 +47,21 @@ def test_missing_targets_file_fails(root, capsys):
 
 
 def test_empty_targets_file_fails(root):
+    """Deliberate test bug: the checkout's targets.toml emptied."""
     (root / "targets.toml").write_text("")
     with pytest.raises(unmet.TargetsError, match=f"{root / 'targets.toml'}: holds no \\[\\[row\\]\\]"):
         _unmet(root)
 
 
 def test_garbled_targets_line_fails_naming_the_line(root):
+    """Deliberate test bug: the closing quote of line 3 of targets.toml left out."""
     (root / "targets.toml").write_text(TARGETS.replace('what = "a test passes"', 'what = "a test passes'))
     with pytest.raises(unmet.TargetsError, match=r"targets.toml: .*line 3"):
         _unmet(root)
 
 
 def test_missing_junit_lists_the_row(root):
+    """Deliberate test bug: the run's JUnit XML removed."""
     (stages.junit_dir(root, stages.current_run()) / "signoff.xml").unlink()
     [listed] = _unmet(root)
     assert listed.why == f"test did not run: {TEST}"
@@ -65,6 +69,7 @@ def test_missing_junit_lists_the_row(root):
 
 @pytest.mark.parametrize("keep", [0, 2, 4])
 def test_cut_short_junit_fails_naming_file_and_line(root, keep):
+    """Deliberate test bug: the JUnit XML cut after `keep` lines."""
     junit = stages.junit_dir(root, stages.current_run()) / "signoff.xml"
     junit.write_text("".join((CASES / "junit.xml").read_text().splitlines(keepends=True)[:keep]))
     with pytest.raises(ValueError, match=rf"{junit}: not JUnit XML \(.*line \d+"):
@@ -72,7 +77,8 @@ def test_cut_short_junit_fails_naming_file_and_line(root, keep):
 
 
 def test_missing_stage_record_lists_the_row(root):
-    """With no stage recorded there is no run, so its JUnit XML is no evidence either."""
+    """Deliberate test bug: the checkout's stage record removed.  With no stage
+    recorded there is no run, so its JUnit XML is no evidence either."""
     (root / "build" / "stages.jsonl").unlink()
     [listed] = _unmet(root)
     assert listed.why == f"test did not run: {TEST}"
@@ -84,6 +90,8 @@ def test_missing_stage_record_lists_the_row(root):
     lambda line: "garbled",
 ])
 def test_garbled_stage_line_fails_naming_file_and_line(root, garble):
+    """Deliberate test bug: the stage record's unit line, second after a good
+    one, garbled by `garble`."""
     record = root / "build" / "stages.jsonl"
     good = record.read_text().strip()
     record.write_text(json.dumps(stages.Stage("cells", 1.0, 0, 2, 0.0, stages.current_run()).__dict__) + "\n"

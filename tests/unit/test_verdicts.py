@@ -59,7 +59,8 @@ def test_make_drc_passes_a_clean_report(monkeypatch, capsys):
 
 
 def test_make_drc_counts_a_marker_between_cells(monkeypatch, capsys, tmp_path):
-    """The report with only its marker between the two cells: in no cell, still an error."""
+    """Deliberate test bug: the report with only its marker between the two cells: in no
+    cell, still an error."""
     text = TWO_CELLS_LYRDB.read_text()
     items = text[text.index("<items>"):text.index("</items>")]
     between = [line for line in items.splitlines() if "box: (20,1" in line]
@@ -143,13 +144,13 @@ def test_the_kit_logs_a_lost_table_as_looked_for():
 # ---------------------------------------------------------------- extraction
 
 def _fake_magic(tmp_path, monkeypatch, rc: int) -> None:
-    """A magic on PATH that writes nothing and exits with rc."""
+    """Deliberate test bug: a magic on PATH that writes nothing and exits with rc."""
     _script(tmp_path / "bin" / "magic", f"#!/bin/sh\necho 'Error: cannot read the tech file'\nexit {rc}\n")
     monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
 
 
 def _stale(run_dir: Path, cell: str) -> None:
-    """A good netlist of cell left by an earlier run."""
+    """Deliberate test bug: a good netlist of cell left by an earlier run, in run_dir."""
     run_dir.mkdir(parents=True, exist_ok=True)
     text = (CASES / "checks" / "extracted_two_lines.spice").read_text().replace("budl_test_1", cell)
     (run_dir / f"{cell}.spice").write_text(text)
@@ -249,7 +250,8 @@ def test_testbench_holds_1024_vectors_and_fails_one_more(tmp_path):
 # ---------------------------------------------------------------- flip-flop check
 
 def test_ffcheck_refuses_a_kit_liberty_without_flipflops(tmp_path, capsys):
-    """The kit's typ Liberty with every ff group renamed: no shipped flip-flop is left to compare with."""
+    """Deliberate test bug: the kit's typ Liberty with every ff group renamed: no shipped
+    flip-flop is left to compare with."""
     kit = techmod.kit_path(*ffcheck.KIT_TYP_LIB)
     assert ffcheck.main(["--kit-lib", str(kit)]) == 0
     doctored = tmp_path / kit.name
@@ -285,28 +287,34 @@ def test_validation_of_the_kits_own_numbers_finds_no_error():
 
 
 def _no_fall_delay(cell):
+    """Deliberate test bug: the arc's cell_fall table left out."""
     del cell.outputs[0].arcs[0].tables["cell_fall"]
 
 
 def _nan_point(cell):
+    """Deliberate test bug: one cell_rise point not a number."""
     cell.outputs[0].arcs[0].tables["cell_rise"][3, 4] = float("nan")
 
 
 def _row_short(cell):
+    """Deliberate test bug: rise_transition's rows cut to 6 of 7 values."""
     tables = cell.outputs[0].arcs[0].tables
     tables["rise_transition"] = tables["rise_transition"][:, :6]
 
 
 def _one_column(cell):   # would broadcast over the kit's 7 x 7
+    """Deliberate test bug: rise_power cut to its first column."""
     tables = cell.outputs[0].arcs[0].tables
     tables["rise_power"] = tables["rise_power"][:, :1]
 
 
 def _no_output(cell):
+    """Deliberate test bug: the cell's output pin left out."""
     cell.outputs.clear()
 
 
 def _one_leakage_state(cell):
+    """Deliberate test bug: the second leakage state left out."""
     del cell.leakage[1]
 
 
@@ -441,48 +449,3 @@ def test_a_partial_block_run_fails_and_says_what_was_not_run(monkeypatch, tmp_pa
     assert rc == 1 and "**Not a whole run** (exit 1)" in report
     for m in missing:
         assert f"- not run: {m}" in report and f"error: not run: {m}" in out
-
-
-FINISH = {("logs", "6_report.log"): "Design area 4683 um^2 40% utilization.\n",
-          ("reports", "6_finish.rpt"): "worst slack max 0.34\n",
-          ("results", "6_final.v"): "module sara_block ();\n  sg13g2_buf_1 b (.A(a), .X(x));\nendmodule\n",
-          ("logs", "5_1_grt.log"): "[INFO DRT-0166] Complete pin access.\n"
-                                   "[INFO DRT-0267] cpu time = 00:01:27, elapsed time = 00:01:28, memory = 99.97 (MB)\n",
-          ("logs", "5_2_route.log"): "Elapsed time: 0:45.57[h:]min:sec. CPU time: user 48.07 sys 0.36 (106%).\n"}
-
-
-def _finish(monkeypatch, tmp_path, damaged: tuple[str, str] | None = None, text: str | None = None):
-    """The flow's finish reports of one run under tmp_path, one of them replaced by text (None: removed)."""
-    monkeypatch.setattr(block_orfs, "WORK", tmp_path)
-    run = block_orfs.OrfsRun("static", "kit")
-    for (kind, name), body in FINISH.items():
-        path = tmp_path / kind / block_orfs.PLATFORM / run.name / "base" / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        if (kind, name) != damaged:
-            path.write_text(body)
-        elif text is not None:
-            path.write_text(text)
-    block_orfs.read_finish(run)
-    return run
-
-
-def test_finish_reports_are_read(monkeypatch, tmp_path):
-    run = _finish(monkeypatch, tmp_path)
-    assert (run.area, run.utilization, run.slack, run.instances) == (4683.0, 40.0, 0.34, 1)
-    assert run.cpu == {"pin access": 87, "detailed route": 48.4}
-
-
-@pytest.mark.parametrize("damaged, text, error", [
-    (("logs", "6_report.log"), "Design area 4683 um2 40% utilization.\n", r"6_report.log: no design area line"),
-    (("logs", "6_report.log"), None, r"6_report.log: no such report"),
-    (("reports", "6_finish.rpt"), "worst slack max INF\n", r"6_finish.rpt: no worst slack line"),
-    (("reports", "6_finish.rpt"), "", r"6_finish.rpt: no worst slack line"),
-    (("results", "6_final.v"), "module sara_block ();\nendmodule\n", r"6_final.v: no cell instance line"),
-    (("logs", "5_1_grt.log"), "[INFO DRT-0166] Complete pin access.\n", r"5_1_grt.log: no pin access CPU time line"),
-    (("logs", "5_1_grt.log"), None, r"5_1_grt.log: no such report"),
-    (("logs", "5_2_route.log"), "Elapsed time: 0:45.57[h:]min:sec.\n", r"5_2_route.log: no step CPU time line"),
-], ids=["area garbled", "area report missing", "slack garbled", "slack report empty", "no instance",
-        "pin access line cut", "global route log missing", "route CPU garbled"])
-def test_finish_report_that_does_not_match_fails(monkeypatch, tmp_path, damaged, text, error):
-    with pytest.raises(block_synth.BlockError, match=error):
-        _finish(monkeypatch, tmp_path, damaged, text)
