@@ -187,6 +187,7 @@ def forced_value(ff: ffspec.FlipFlop, pin: str) -> tuple[int, int]:
 # --------------------------------------------------------------------- jobs
 
 KINDS = ("setup", "hold", "recovery", "removal", "pulse_clock_before", "pulse_clock_active", "pulse_async")
+BEFORE_EDGE = ("setup", "recovery")   # kinds whose constrained event precedes the measured edge by tau
 
 
 @dataclass(frozen=True)
@@ -225,13 +226,34 @@ class ConstraintJob:
 
     def bracket(self, wide: bool = False) -> tuple[float, float]:
         """Where the limit is searched: a first guess that grows with the slews (measured
-        limits lie well inside it), or, `wide`, all the room the stimulus leaves."""
+        limits lie well inside it), or, `wide`, all the room the stimulus leaves: for an
+        event before the edge (setup, recovery, the clock level before it) up to far(), where
+        the nominal delay is run."""
         g = self.times()[0]
         half = g / 2
         if not wide:
             derate = self.cond.pct("slew_derate_from_library")
             half = min(half, FIRST_BRACKET_NS + FIRST_BRACKET_PER_SLEW * (self.pin_slew + self.clock_slew) * derate)
+        elif self.kind in BEFORE_EDGE:
+            return -half, self.far()
+        elif self.kind == "pulse_clock_before":
+            return 0.0, self.far()
         return (0.0, half) if self.kind.startswith("pulse") else (-half, half)
+
+    def far(self) -> float:
+        """The constraint value of the nominal delay's run: the constrained event far from the
+        measured edge T3.  Setup, recovery: a quarter spacing before the clock's return edge T2,
+        so before the latch that loads at T3 opens; the clock level before T3: from T2, as in
+        every other run; any other: the end of the wide bracket (half a spacing after T3, or
+        a pulse of half a spacing).  Half a spacing before T3 is not far: there budl_sedfrbn_1's
+        Q was 12.7 % late (D rising, ss, 18.6 ps slews), and a nominal delay measured there gave
+        a setup 58 ps short (docs/flipflops.md)."""
+        g, _, t2, t3, _ = self.times()
+        if self.kind in BEFORE_EDGE:
+            return t3 - (t2 - g / 4)
+        if self.kind == "pulse_clock_before":
+            return t3 - t2
+        return self.bracket(wide=True)[1]
 
     def instance(self, tau: float) -> tuple[Instance, str, int]:
         """The stimulus at constraint value tau; (instance, observed output, its level when passing)."""
@@ -299,7 +321,7 @@ class ConstraintJob:
         """Delay (ns) from the trigger's 50 % point to the output's, the constrained event far away."""
         if self.holds_output():
             return 0.0
-        inst, out, level = self.instance(self.bracket(wide=True)[1])
+        inst, out, level = self.instance(self.far())
         t3 = self.times()[3]
         g = self.times()[0]
         pin, rising = self.trigger()

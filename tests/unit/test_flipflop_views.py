@@ -2,13 +2,14 @@
 Yosys mapping onto budl flip-flops, and the sequential Liberty writer."""
 from __future__ import annotations
 
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from budl import ffcheck, ffspec, liberty, netlist, seqliberty, sequential
+from budl import characterize, ffcheck, ffspec, liberty, netlist, seqliberty, sequential
 from budl.views import verilog
 
 REPO = Path(__file__).resolve().parents[2]
@@ -216,6 +217,51 @@ def test_enable_turning_off_is_tested_by_the_output_staying():
     assert case.steady and dict(case.side)["D"] != case.iq0
     assert sequential.load_assignment(ff, 1) == {"D": 1, "DE": 1}
 
+
+@pytest.mark.parametrize("kind, pin", [("setup", "D"), ("recovery", "RESET_B"), ("pulse_clock_before", "CLK")])
+def test_constraint_limit_beyond_half_a_spacing_is_found(kind, pin, tmp_path, monkeypatch):
+    """A made-up budl_sedfrbn_1 (ngspice replaced): Q's delay grows as the constrained event
+    nears the edge, reaching 10 % over its far value at a limit past half a spacing (the end
+    of the first wide bracket).  The search must find that limit and take the far delay as
+    nominal; measured half a spacing from the edge, the nominal took the push-out in and the
+    limit came out short (budl_sedfrbn_1's D rising setup at ss, docs/flipflops.md)."""
+    cdl = str(REPO / "cells" / "budl_sedfrbn_1" / "budl_sedfrbn_1.cdl")
+    ff = sequential.flipflop(cdl)
+    cond = characterize.conditions("slow")
+    shape = characterize.Shape((-5 / 6, 5 / 6), (0.0, 1.0))    # linear, 20-80 % in one slew
+    job = sequential.ConstraintJob(cdl, sequential.cell_spec(ff, cdl), cond, (shape, shape), kind, pin,
+                                   True, 0.0186, 0.0186, str(tmp_path))
+    g, _, t2, t3, _ = job.times()
+    v = cond.voltage
+    far, limit, capture, scale = 0.2, g / 2 + 0.03, g / 2 - 0.1, 0.05
+
+    def delay(tau: float) -> float:
+        return far * (1 + 0.1 * np.exp((limit - tau) / scale))
+
+    taus: list[float] = []
+    instance = sequential.ConstraintJob.instance
+
+    def recording(self, tau: float):
+        taus.append(tau)
+        return instance(self, tau)
+
+    def simulate(text: str, run_dir, mos, name: str = "deck") -> dict[str, float]:
+        run = taus[-len(re.findall(r"^x_\d+ ", text, re.M)):]
+        if name == "nominal":
+            return {"dnom": delay(run[0]) * 1e-9}
+        out = {}
+        for k, at in re.findall(r"^\.measure tran a(\d+) find \S+ at=(\S+)n", text, re.M):
+            tau = run[int(k)]
+            q = v * min(max((float(at) - t3 - delay(tau)) / 0.05 + 0.5, 0.0), 1.0)
+            out.update({f"a{k}": q, f"e{k}": v if tau > capture else 0.0, f"hi{k}": v, f"lo{k}": 0.0})
+        return out
+
+    monkeypatch.setattr(sequential.ConstraintJob, "instance", recording)
+    monkeypatch.setattr(sequential, "simulate", simulate)
+    assert job.far() >= t3 - t2 > g / 2        # the nominal's event no later than the clock's return edge
+    found = job.run()
+    assert found["nominal"] == pytest.approx(far, rel=1e-4)
+    assert limit <= found["value"] <= limit + sequential.TOLERANCE_NS
 
 def test_flipflops_join_a_characterised_library(tmp_path):
     """seqliberty.add_flipflops puts a flip-flop among the cells of the
