@@ -195,7 +195,9 @@ refused, and that every budl flip-flop passes.
 Criteria: setup, hold, recovery and clock pulse width are the smallest
 times at which the output still reaches its new value no later than 10 %
 after its nominal clock-to-output delay (the delay with the constrained
-event far away) and keeps it. Removal, and setup or hold of an enable
+event far away, `ConstraintJob.far`: for setup and recovery a quarter
+spacing before the clock edge that opens the capturing latch, for the
+clock level before the edge a whole spacing of it) and keeps it. Removal, and setup or hold of an enable
 turning off before the edge or on after it, are the smallest times at which
 the output stays within 10 % of the supply of its old level (the other
 timing would have moved it). The asynchronous pulse width is the shortest
@@ -222,6 +224,91 @@ beside both constants in `budl/sequential.py` give the runs that set them.
 the committed Liberty files in place of their old entries. Delays
 between 50 % points, slews 20-80 %, inputs shaped as budl.characterize's
 pre-driver, as for the combinational cells.
+
+### The nominal delay far from the edge: D's setup of budl_sedfrbn_1 at slow
+
+An independent ngspice bench of the extracted cells (0.0186 ns slews) put
+budl_sedfrbn_1's `setup_falling` `rise_constraint` of D at slow at 0.582
+ns, where the Liberty characterised at commit c222470 had 0.524 ns.  0.582
+ns is right; the characteriser measured against a nominal delay that was
+itself already pushed out.
+
+The bench `tests/cases/flipflops/sedfrbn_setup_sweep.sp` (linear ramps,
+20-80 % 0.0186 ns; DE=1, SCE=0, SCD=0, RESET_B=1 and Q=0 before the edge,
+the characteriser's setup case; Q unloaded) sweeps D's rising edge against
+CLK's falling edge on the Magic extraction of the current layout
+(`python -m budl cells budl_sedfrbn_1`, `python -m budl extract
+budl_sedfrbn_1`), run as its header says; its `sweep.txt`, in part:
+
+| D before CLK (ns) | Q captures | clock-to-Q (ps) | over the far delay |
+|---|---|---|---|
+| 3.0 | yes | 199.7 | 1.000 |
+| 1.0 | yes | 200.6 | 1.004 |
+| 0.8 | yes | 202.9 | 1.016 |
+| 0.66 | yes | 208.5 | 1.044 |
+| 0.64 | yes | 210.2 | 1.053 |
+| 0.59 | yes | 217.8 | 1.091 |
+| 0.58 | yes | 220.3 | 1.103 |
+| 0.565 | yes | 225.0 | 1.127 |
+| 0.525 | yes | 246.1 | 1.232 |
+| 0.52 | yes | 249.8 | 1.251 |
+| 0.50 | yes | 268.1 | 1.342 |
+| 0.45 | yes | 388.4 | 1.944 |
+| 0.44 | yes | 507.2 | 2.539 |
+| 0.435 | no | | |
+
+Interpolated in the sweep: Budl's criterion (10 % over the far delay) is
+crossed at 0.582 ns, 5 % push-out at 0.646 ns, and Q is captured at all
+down to 0.44 ns (not at 0.435).  10 % over the delay at 0.565 ns (225.0 ps)
+is crossed at 0.523 ns: the committed number.  With SCD=1 (the deck's
+`.param` line) the delays at 3.0 and 0.60 to 0.565 ns are within 0.1 ps of
+these, at 0.44 ns within 0.8 ps, and Q is not captured at 0.435 ns.
+
+Budl's own characteriser on the same netlist, the single point:
+
+    PYTHONPATH=$PWD .venv/bin/python -c "
+    import sys; from budl import characterize as ch, sequential as s, ffsim
+    n, kind, pin = sys.argv[1:]; cdl = f'cells/{n}/{n}.cdl'; c = ch.conditions('slow')
+    spec = ffsim.cell_spec(s.flipflop(cdl), cdl, f'build/extract/{n}/{n}.spice')
+    print(s.ConstraintJob(cdl, spec, c, ch.predriver_shapes('slow', 'build/point'), kind, pin, True, 0.0186, 0.0186,
+                          f'build/point/{n}_{kind}').run())" budl_sedfrbn_1 setup D
+
+prints `value` 0.5238 ns, `nominal` 0.2286 ns at commit c2b9156 (the
+committed 0.523768), and 0.5823 ns, nominal 0.2028 ns with `far`.  At
+these slews a stimulus spacing is 1.130 ns, and the nominal delay was run
+with D at the end of the search's wide bracket, half a spacing (0.565 ns)
+before the edge: Q is 12.7 % late there (bench 225.0 / 199.7 ps,
+characteriser 0.2286 / 0.2028 ns), so the limit was the point 10 % past a
+late delay.  The true limit also lay beyond that end, where no search
+could reach it: the bracket's passing end was measured against itself.
+Not the cause: the side pins (the bench's SCD=1), the slews (both 0.0186
+ns), the criterion (the bench reproduces 0.523 with the late reference),
+the search (the bench's delay grows steadily as D nears the edge).
+
+`ConstraintJob.far` now runs the nominal delay of setup and recovery a
+quarter spacing before the clock's return edge, before the capturing latch
+opens (1.413 ns before the edge here), and of the clock level before the
+edge with that level a whole spacing long; the wide bracket reaches there
+(`tests/unit/test_flipflop_views.py::test_constraint_limit_beyond_half_a_spacing_is_found`:
+a made-up flip-flop whose limit lies past half a spacing).  The same
+command with other cells, kinds and pins gives these points at slow,
+0.0186 ns, which move by 5 ps or more:
+
+| cell | kind, pin | committed (ns) | with `far` (ns) |
+|---|---|---|---|
+| budl_sedfrbn_1 | setup D | 0.524 | 0.582 |
+| budl_edfrbn_2 | setup D | 0.407 | 0.414 |
+| budl_sdfsbn_1 | setup SCE | 0.420 | 0.426 |
+| budl_sdfbbn_1 | setup SCE | 0.409 | 0.415 |
+| budl_edfrbn_2 | pulse_clock_before CLK | 0.484 | 0.507 |
+| budl_sdfsbn_1 | pulse_clock_before CLK | 0.467 | 0.480 |
+| budl_sdfbbn_1 | pulse_clock_before CLK | 0.438 | 0.445 |
+| budl_edfrbn_1 | pulse_clock_before CLK | 0.426 | 0.432 |
+| budl_sedfrbn_1 | pulse_clock_before CLK | 0.413 | 0.419 |
+
+(`pulse_clock_before` is CLK's `min_pulse_width` `rise_constraint`, the
+high level.)  The committed Liberty holds the numbers from before `far`
+until `budl lib` re-characterises the seven flip-flops.
 
 ## Verilog models
 
