@@ -175,6 +175,7 @@ def table(stages: list[Stage], cases: list[tuple[str, str, float]]) -> str:
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     ap = argparse.ArgumentParser(prog="python -m budl.stages", description=__doc__.splitlines()[0])
+    ap.add_argument("--root", type=Path, default=ROOT, help="the checkout whose build/stages.jsonl is meant")
     sub = ap.add_subparsers(dest="command", required=True)
     p = sub.add_parser("run", help="run a command as a timed stage: run NAME -- CMD...")
     p.add_argument("name")
@@ -185,14 +186,15 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--status", type=int, required=True, help="its exit code")
     sub.add_parser("table", help="the latest run's stages and sign-off groups")
     args = ap.parse_args(argv)
+    record = args.root / "build" / "stages.jsonl"
     if args.command == "run":
         cmd = args.cmd[1:] if args.cmd[:1] == ["--"] else args.cmd
-        return run(args.name, cmd)
+        return run(args.name, cmd, record)
     if args.command == "record":
-        append(args.name, args.started, args.status)
+        append(args.name, args.started, args.status, record)
         return 0
-    run = latest_run()
-    print(table(read(), junit_cases(junit_dir(ROOT, run)) if run else []))
+    latest = latest_run(record)
+    print(table(read(record), junit_cases(junit_dir(args.root, latest)) if latest else []))
     return 0
 
 

@@ -141,3 +141,21 @@ def test_with_no_run_every_row_that_needs_one_is_unmet(tmp_path):
     assert "make lib" in verdicts["ff-clk2q-sdfrbn_1"].why
     assert "make lib" in verdicts["C8d"].why
     assert "no LEF written in the latest run" in verdicts["T2"].why
+
+
+# ------------------------------------------------------------------ the command make runs
+
+def test_the_stages_command_records_runs_and_tables_the_latest(tmp_path, monkeypatch, capsys):
+    """`python -m budl.stages run/record/table`, as the Makefile and .ci/run call it: stages of
+    an earlier run are left out of the table, and a failed command's exit code is kept."""
+    root = ["--root", str(tmp_path)]
+    _as_run(monkeypatch, "earlier")
+    assert stages.main(root + ["run", "unit", "--", "true"]) == 0
+    _as_run(monkeypatch, "later")
+    assert stages.main(root + ["run", "cells", "--", "false"]) == 1
+    assert stages.main(root + ["record", "ci", "--started", "0", "--status", "1"]) == 0
+    capsys.readouterr()
+    assert stages.main(root + ["table"]) == 0
+    table = capsys.readouterr().out
+    assert "| cells | FAILED (1) |" in table and "| **whole run** | FAILED (1) |" in table, table
+    assert "| unit |" not in table, table

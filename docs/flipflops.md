@@ -91,11 +91,14 @@ only `cn`'s pull-up drives that.  So every flip-flop has:
 
 and, per cell, Q's pull-down (the nMOS of `Q = !s1`): 1.0 um in
 budl_sdfrbn_1 and budl_sdfsbn_1, 0.92 um in budl_edfrbn_1, 0.84 um in
-budl_sdfbbn_1 and budl_sedfrbn_1 (wider did not route at their widths: layout
-variants with the CDL's Q pull-down widened, each built by `budl cells CELL -j 1` in a
-copy of the tree at every `*.SPREAD` from 2 to 16, on the code of commit d6f05bc; none
-came out DRC- and LVS-clean),
-1.68 um in two fingers in the x2 cells.  budl_sdfsbn_1's `m2` is a NOR with
+budl_sdfbbn_1 and budl_sedfrbn_1, 1.68 um in two fingers in the x2 cells.
+Wider in the two 0.84 um cells, each variant built alone by `budl cells CELL
+-j 1` in a copy of the tree with only MN18's width changed (the records and
+code of commit b39aad4): budl_sdfbbn_1 at 0.92 um came out clean at 41
+sites against its 36 (row ff-sites-sdfbbn_1 allows 35), at 1.0 um at no
+width its search tried (35 to 52 sites); budl_sedfrbn_1 at 0.92 um came out
+clean at its 42 sites, at 1.0 um at none (42 to 54 sites).  budl_sedfrbn_1
+meets its clock-to-Q row with 0.84 um, so the smaller device stays.  budl_sdfsbn_1's `m2` is a NOR with
 the set (two pMOS in series), which charges `s1` more weakly than the
 reset cells' NAND; its two pMOS are 2.0 um in two fingers each.
 
