@@ -5,7 +5,8 @@
     write_library(path, "typ", cells)
 
 Everything the tables are measured against comes from the kit's Liberty at
-the same corner, read at run time: the index grids (7 slews x 7 loads), the
+the same corner, read at run time: the index grids (7 slews x 7 loads, the
+loads of the cell's drive: `drive_loads`), the
 delay and slew thresholds, slew_derate_from_library, voltage and
 temperature.
 

@@ -187,7 +187,9 @@ refused, and that every budl flip-flop passes.
 (budl/sequential.py) writes `budl_ff_<corner>.lib` with, per cell:
 
 - clock-to-output arcs (timing_type falling_edge) and clear/preset arcs,
-  cell_rise/fall and transitions on the kit's 7 x 7 slew x load grid,
+  cell_rise/fall and transitions on the kit's 7 x 7 slew x load grid
+  of the cell's drive (the x2 cells on sg13g2_sdfrbp_2's loads, to 0.6 pF;
+  `characterize.drive_loads`),
   internal power of the clock arcs;
 - setup_falling and hold_falling of every next-state input (both edges),
   recovery_falling and removal_falling of every asynchronous pin, on a
@@ -314,8 +316,12 @@ command with other cells, kinds and pins gives these points at slow,
 | budl_sedfrbn_1 | pulse_clock_before CLK | 0.413 | 0.419 |
 
 (`pulse_clock_before` is CLK's `min_pulse_width` `rise_constraint`, the
-high level.)  The committed Liberty holds the numbers from before `far`
-until `budl lib` re-characterises the seven flip-flops.
+high level.)  The committed Liberty was re-characterised with `far`:
+`budl lib` on the seven flip-flops and the x2 and x4 cells, `-j 6`
+(typ 2546 s, slow 2187 s, six cores of this machine beside other runs),
+merged into lib/ with every other cell's entry as it was; at slow its
+entries at the nine points above are the "with `far`" column, to the
+millisecond.
 
 ## Verilog models
 
