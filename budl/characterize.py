@@ -151,7 +151,10 @@ def conditions(corner: str) -> Conditions:
 
 # The kit characterises each drive over its own load grid (sg13g2_inv_2 and
 # sg13g2_sdfrbp_2 to 0.6 pF where the x1 cells stop at 0.3 pF), read from the
-# kit's inverter of that drive.
+# kit's inverter of that drive: 67 of the kit's 74 cells with delay tables are
+# on their inverter's grid at typ and at slow; the tristate sg13g2_ebufn_* and
+# sg13g2_einvn_* add their own output capacitance to it, and sg13g2_nor2_2
+# keeps the x1 grid.
 DRIVE_GRID_CELL = "sg13g2_inv_{drive}"
 
 

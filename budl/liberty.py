@@ -150,7 +150,7 @@ def _header_lines(h: Header) -> list[str]:
 def _name_parts(cell: str) -> re.Match:
     m = re.fullmatch(r"budl_(\w+?)_(\d+)", cell)
     if m is None:
-        raise LibertyError(f"cell {cell}: not named budl_<function>_<drive>, so it has no footprint or drive")
+        raise LibertyError(f"cell {cell}: not named budl_<function>_<drive>, so it has no footprint")
     return m
 
 
@@ -162,8 +162,12 @@ def footprint(cell: str) -> str:
 
 
 def drive(cell: str) -> int:
-    """The cell's drive, the number its name ends in (budl_qmux_2: 2)."""
-    return int(_name_parts(cell).group(2))
+    """The cell's drive, the number its name ends in, as Budl and the kit name
+    cells (budl_qmux_2, sg13g2_a22oi_2: 2)."""
+    m = re.fullmatch(r"\w+?_(\d+)", cell)
+    if m is None:
+        raise LibertyError(f"cell {cell}: its name does not end in _<drive>, so it has no drive")
+    return int(m.group(1))
 
 
 def cell_header(h: Header, loads: list[float] | None) -> Header:

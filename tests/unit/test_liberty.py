@@ -167,3 +167,30 @@ def test_committed_liberty_gives_every_cell_its_footprint():
         assert cells, path
         for cell in cells:
             assert cell.attrs.get("cell_footprint") == liberty.footprint(cell.name), f"{path}: {cell.name}"
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_each_drive_takes_the_kits_load_grid_of_that_drive(corner):
+    """A drive-N cell is characterised over the loads of the kit's sg13g2_inv_N, as the kit's
+    own cells of that drive are: its flip-flops and the gates Budl's cells stand beside, x1
+    to x4 (so an x2 flip-flop's clock-to-Q table spans sg13g2_sdfrbp_2's, rows ff-clk2q-*)."""
+    from budl import characterize as ch
+    cond = ch.conditions(corner)
+    kit = ch.kit_library(cond.kit_lib)
+    for name in ("sg13g2_inv_1", "sg13g2_a22oi_1", "sg13g2_sdfrbp_1", "sg13g2_sdfbbp_1", "sg13g2_dfrbp_2",
+                 "sg13g2_sdfrbp_2", "sg13g2_inv_2", "sg13g2_buf_4", "sg13g2_inv_4"):
+        own = {tuple(liberty.index(t, 2)) for pin in kit.get("cell", name).all("pin") for arc in pin.all("timing")
+               for t in arc.groups if t.kind == "cell_rise"}
+        assert own == {ch.drive_loads(cond, name)}, name
+    assert ch.drive_loads(cond, "budl_sdfrbn_2") == ch.drive_loads(cond, "sg13g2_sdfrbp_2")
+    assert max(ch.drive_loads(cond, "budl_qmux_1")) * 4 == pytest.approx(max(ch.drive_loads(cond, "budl_qmux_4")))
+
+
+def test_a_drive_is_the_number_a_name_ends_in():
+    assert [liberty.drive(n) for n in ("budl_qmux_2", "sg13g2_a22oi_1", "budl_d3lqmuxin_12")] == [2, 1, 12]
+    for name in ("budl_qmux", "qmux_x2", "budl_qmux_2b"):
+        with pytest.raises(liberty.LibertyError, match=f"cell {name}: its name does not end in _<drive>"):
+            liberty.drive(name)
+    with pytest.raises(Exception, match="no sg13g2_inv_3"):
+        from budl import characterize as ch
+        ch.drive_loads(ch.conditions("typ"), "budl_qmux_3")
