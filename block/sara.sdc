@@ -1,7 +1,7 @@
 # Constraints of the SARA block, shared by OpenSTA (budl.block) and ORFS.
 # The same clock, input/output delays, load and driving cell for every
-# library and corner, so that the mapped versions compare on equal terms.
-current_design sara_block
+# library and corner, so that the mapped versions compare on equal terms.  No
+# current_design: each design (sara_static, sara_dynamic) reads it after its link.
 
 set clk_period 2.0
 set clk_io_pct 0.2

@@ -1,23 +1,36 @@
 // SARA: the 16-bit shift-and-rotate array of Rafati et al. (D3L barrel
 // shifter, Fig. 4) with its static control logic and registers on the inputs
-// and outputs.  One source, five versions chosen by a define:
+// and outputs.  Five arrays, each a value of sara_array's parameter ARRAY:
 //
-//   (none)          static: qmux as an AO22 function in module sara_qmux
-//                   (SARA_STATIC_CELL: instantiate budl_qmux_1 instead)
-//   SARA_D3L        budl_d3lqmux_1 in every stage, every Ci pair through a
-//                   budl_d3lif_1 interface cell (precharged by Ci1 = Ci2 = 0)
-//   SARA_D3LIN      right stage as SARA_D3L; the four left stages are
-//                   budl_d3lqmuxin_1, precharged by In1 = In2 = 0 (the wave of
-//                   zeros from the right stage), so their Ci need no interface
-//   SARA_DOMINO     budl_dominoqmux_1 in every stage, clocked by dyn_clk
-//   SARA_EXERCISER  the library exerciser: the x2 and x4 cells that the other
-//                   versions leave out, one cell kind per stage, in the order
-//                   their precharge needs: right stage budl_dominoqmux_2
-//                   (clocked by dyn_clk, so F = 0 in precharge); left 1
-//                   budl_d3lqmuxin_2 (precharged by that wave of zeros on
-//                   In1 and In2); left 2 budl_d3lqmux_2, its Ci pair through
-//                   a budl_d3lif_1; left 4 budl_qmux_2 and left 8 budl_qmux_4
-//                   (static, after every dynamic stage)
+//   "static"     qmux as an AO22 function in module sara_qmux
+//                (SARA_STATIC_CELL: instantiate budl_qmux_1 instead)
+//   "d3l"        budl_d3lqmux_1 in every stage, every Ci pair through a
+//                budl_d3lif_1 interface cell (precharged by Ci1 = Ci2 = 0)
+//   "d3lin"      right stage as "d3l"; the four left stages are
+//                budl_d3lqmuxin_1, precharged by In1 = In2 = 0 (the wave of
+//                zeros from the right stage), so their Ci need no interface
+//   "domino"     budl_dominoqmux_1 in every stage, clocked by dyn_clk
+//   "exerciser"  the library exerciser: the x2 and x4 cells that the other
+//                arrays leave out, one cell kind per stage, in the order
+//                their precharge needs: right stage budl_dominoqmux_2
+//                (clocked by dyn_clk, so F = 0 in precharge); left 1
+//                budl_d3lqmuxin_2 (precharged by that wave of zeros on
+//                In1 and In2); left 2 budl_d3lqmux_2, its Ci pair through
+//                a budl_d3lif_1; left 4 budl_qmux_2 and left 8 budl_qmux_4
+//                (static, after every dynamic stage)
+//
+// The arrays share one module so that the wiring of the five stages is
+// written once; only the cells differ.  sara_block is one version of the
+// block: its registers, its control logic and the array ARRAY names.  Two
+// tops, one per routed design (block/orfs/config.mk):
+//
+//   sara_static   the static version (no dyn_clk), routed on the kit's cells
+//                 alone and with Budl's (P3 compares the two)
+//   sara_dynamic  the four dynamic versions side by side, each with its own
+//                 registers, control logic, ports and dyn_clk
+//                 (<array>_data_in, <array>_ctrl_in, <array>_data_out,
+//                 <array>_dyn_clk), clk and rst_n shared: one floorplan, one
+//                 route and one sign-off for the four arrays
 //
 // Wiring and control decode: budl/shifter_model.py (the reference model).
 // Registers: module sara_dff, from a separate file (block/sara_regs_kit.v
@@ -33,32 +46,48 @@
 // Budl's falling-edge registers dyn_clk is clk itself, delayed for hold.
 // The static version has no dyn_clk.
 
-`ifdef SARA_D3L
-  `define SARA_DYNAMIC
-`elsif SARA_D3LIN
-  `define SARA_DYNAMIC
-`elsif SARA_DOMINO
-  `define SARA_DYNAMIC
-`elsif SARA_EXERCISER
-  `define SARA_DYNAMIC
-`endif
 `ifdef SARA_STATIC_CELL
   `define SARA_STATIC_QMUX budl_qmux_1
 `else
   `define SARA_STATIC_QMUX sara_qmux
 `endif
 
-module sara_block (clk, rst_n, data_in, ctrl_in, data_out
-`ifdef SARA_DYNAMIC
-  , dyn_clk
-`endif
-  );
+module sara_static (clk, rst_n, data_in, ctrl_in, data_out);
   input clk, rst_n;
-`ifdef SARA_DYNAMIC
-  input dyn_clk;
-`else
-  wire dyn_clk = 1'b0;  // the static array has no phases
-`endif
+  input [15:0] data_in;
+  input [5:0] ctrl_in;
+  output [15:0] data_out;
+
+  sara_block #(.ARRAY("static")) block (.clk(clk), .rst_n(rst_n), .dyn_clk(1'b0),  // no phases
+                                        .data_in(data_in), .ctrl_in(ctrl_in), .data_out(data_out));
+endmodule
+
+module sara_dynamic (clk, rst_n,
+                     d3l_dyn_clk, d3l_data_in, d3l_ctrl_in, d3l_data_out,
+                     d3lin_dyn_clk, d3lin_data_in, d3lin_ctrl_in, d3lin_data_out,
+                     domino_dyn_clk, domino_data_in, domino_ctrl_in, domino_data_out,
+                     exerciser_dyn_clk, exerciser_data_in, exerciser_ctrl_in, exerciser_data_out);
+  input clk, rst_n;
+  input d3l_dyn_clk, d3lin_dyn_clk, domino_dyn_clk, exerciser_dyn_clk;
+  input [15:0] d3l_data_in, d3lin_data_in, domino_data_in, exerciser_data_in;
+  input [5:0] d3l_ctrl_in, d3lin_ctrl_in, domino_ctrl_in, exerciser_ctrl_in;
+  output [15:0] d3l_data_out, d3lin_data_out, domino_data_out, exerciser_data_out;
+
+  // Each instance is named as its array, so that its cells' names start with it.
+  sara_block #(.ARRAY("d3l")) d3l (.clk(clk), .rst_n(rst_n), .dyn_clk(d3l_dyn_clk),
+    .data_in(d3l_data_in), .ctrl_in(d3l_ctrl_in), .data_out(d3l_data_out));
+  sara_block #(.ARRAY("d3lin")) d3lin (.clk(clk), .rst_n(rst_n), .dyn_clk(d3lin_dyn_clk),
+    .data_in(d3lin_data_in), .ctrl_in(d3lin_ctrl_in), .data_out(d3lin_data_out));
+  sara_block #(.ARRAY("domino")) domino (.clk(clk), .rst_n(rst_n), .dyn_clk(domino_dyn_clk),
+    .data_in(domino_data_in), .ctrl_in(domino_ctrl_in), .data_out(domino_data_out));
+  sara_block #(.ARRAY("exerciser")) exerciser (.clk(clk), .rst_n(rst_n), .dyn_clk(exerciser_dyn_clk),
+    .data_in(exerciser_data_in), .ctrl_in(exerciser_ctrl_in), .data_out(exerciser_data_out));
+endmodule
+
+// One version of the block: 38 registers, the control logic and one array.
+module sara_block #(parameter ARRAY = "static") (clk, rst_n, dyn_clk, data_in, ctrl_in, data_out);
+  input clk, rst_n;
+  input dyn_clk;  // unused by the static array
   input [15:0] data_in;
   input [5:0] ctrl_in;
   output [15:0] data_out;
@@ -83,8 +112,9 @@ module sara_block (clk, rst_n, data_in, ctrl_in, data_out
 
   sara_control control (.ctrl(ctrl), .right_ci1(right_ci1), .right_ci2(right_ci2),
                         .left_ci1(left_ci1), .left_ci2(left_ci2));
-  sara_array array (.dyn_clk(dyn_clk), .data(data), .right_ci1(right_ci1), .right_ci2(right_ci2),
-                    .left_ci1(left_ci1), .left_ci2(left_ci2), .result(result));
+  sara_array #(.ARRAY(ARRAY)) array (.dyn_clk(dyn_clk), .data(data), .right_ci1(right_ci1),
+                                     .right_ci2(right_ci2), .left_ci1(left_ci1), .left_ci2(left_ci2),
+                                     .result(result));
 endmodule
 
 // Static control logic: ctrl[3:0] length s, ctrl[4] right, ctrl[5] rotate.
@@ -111,9 +141,11 @@ module sara_control (ctrl, right_ci1, right_ci2, left_ci1, left_ci2);
   endgenerate
 endmodule
 
-// The 80 qmux cells.  Right stage cell q: In1 = bit q, In2 = bit q+1.
-// Left stage k cell j: In1 = bit j, In2 = bit j - 2^k (both mod 16).
-module sara_array (dyn_clk, data, right_ci1, right_ci2, left_ci1, left_ci2, result);
+// The 80 qmux cells of the array ARRAY names.  Right stage cell q: In1 = bit q,
+// In2 = bit q+1.  Left stage k cell j: In1 = bit j, In2 = bit j - 2^k (both mod 16).
+// An ARRAY that is none of the five instantiates sara_array_unknown, which no
+// file defines, so that elaboration stops there.
+module sara_array #(parameter ARRAY = "static") (dyn_clk, data, right_ci1, right_ci2, left_ci1, left_ci2, result);
   input dyn_clk;  // 0: precharge, 1: evaluate (unused by the static array)
   input [15:0] data, right_ci1, right_ci2;
   input [3:0] left_ci1, left_ci2;
@@ -125,70 +157,73 @@ module sara_array (dyn_clk, data, right_ci1, right_ci2, left_ci1, left_ci2, resu
   genvar q, k, j;
   generate
     for (q = 0; q < 16; q = q + 1) begin : right_stage
-`ifdef SARA_EXERCISER
-      budl_dominoqmux_2 m (.F(word[q]), .Ci1(right_ci1[q]), .In1(data[q]),
-                           .Ci2(right_ci2[q]), .In2(data[(q + 1) % 16]), .CLK(dyn_clk));
-`elsif SARA_DOMINO
-      budl_dominoqmux_1 m (.F(word[q]), .Ci1(right_ci1[q]), .In1(data[q]),
-                           .Ci2(right_ci2[q]), .In2(data[(q + 1) % 16]), .CLK(dyn_clk));
-`elsif SARA_DYNAMIC
-      wire ci1, ci2;
-      budl_d3lif_1 g (.Ci1o(ci1), .Ci2o(ci2), .Ci1(right_ci1[q]), .Ci2(right_ci2[q]), .CLK(dyn_clk));
-      budl_d3lqmux_1 m (.F(word[q]), .Ci1(ci1), .In1(data[q]), .Ci2(ci2), .In2(data[(q + 1) % 16]));
-`else
-      `SARA_STATIC_QMUX m (.F(word[q]), .Ci1(right_ci1[q]), .In1(data[q]),
-                           .Ci2(right_ci2[q]), .In2(data[(q + 1) % 16]));
-`endif
-    end
-    for (k = 0; k < 4; k = k + 1) begin : left_stage
-`ifdef SARA_D3L
-      wire ci1, ci2;
-      budl_d3lif_1 g (.Ci1o(ci1), .Ci2o(ci2), .Ci1(left_ci1[k]), .Ci2(left_ci2[k]), .CLK(dyn_clk));
-`elsif SARA_EXERCISER
-      wire ci1, ci2;
-      case (k)
-        1: begin : gated  // the D3L stage: its Ci pair held low in precharge
-          budl_d3lif_1 g (.Ci1o(ci1), .Ci2o(ci2), .Ci1(left_ci1[k]), .Ci2(left_ci2[k]), .CLK(dyn_clk));
+      case (ARRAY)
+        "exerciser": begin : domino_x2
+          budl_dominoqmux_2 m (.F(word[q]), .Ci1(right_ci1[q]), .In1(data[q]),
+                               .Ci2(right_ci2[q]), .In2(data[(q + 1) % 16]), .CLK(dyn_clk));
         end
-        default: begin : direct
-          assign ci1 = left_ci1[k];
-          assign ci2 = left_ci2[k];
+        "domino": begin : domino
+          budl_dominoqmux_1 m (.F(word[q]), .Ci1(right_ci1[q]), .In1(data[q]),
+                               .Ci2(right_ci2[q]), .In2(data[(q + 1) % 16]), .CLK(dyn_clk));
+        end
+        "d3l", "d3lin": begin : d3l
+          wire ci1, ci2;
+          budl_d3lif_1 g (.Ci1o(ci1), .Ci2o(ci2), .Ci1(right_ci1[q]), .Ci2(right_ci2[q]), .CLK(dyn_clk));
+          budl_d3lqmux_1 m (.F(word[q]), .Ci1(ci1), .In1(data[q]), .Ci2(ci2), .In2(data[(q + 1) % 16]));
+        end
+        "static": begin : ao22
+          `SARA_STATIC_QMUX m (.F(word[q]), .Ci1(right_ci1[q]), .In1(data[q]),
+                               .Ci2(right_ci2[q]), .In2(data[(q + 1) % 16]));
+        end
+        default: begin : unknown
+          sara_array_unknown m ();
         end
       endcase
-`else
-      wire ci1 = left_ci1[k];
-      wire ci2 = left_ci2[k];
-`endif
+    end
+    for (k = 0; k < 4; k = k + 1) begin : left_stage
+      // The stage's Ci pair: through an interface cell where the stage is D3L
+      // (held low in precharge), else straight from the control logic.
+      wire ci1, ci2;
+      if (ARRAY == "d3l" || (ARRAY == "exerciser" && k == 1)) begin : gated
+        budl_d3lif_1 g (.Ci1o(ci1), .Ci2o(ci2), .Ci1(left_ci1[k]), .Ci2(left_ci2[k]), .CLK(dyn_clk));
+      end else begin : direct
+        assign ci1 = left_ci1[k];
+        assign ci2 = left_ci2[k];
+      end
       for (j = 0; j < 16; j = j + 1) begin : bits
-`ifdef SARA_EXERCISER
         wire in1 = word[16 * k + j], in2 = word[16 * k + (j + 16 - (1 << k)) % 16];
-        case (k)
-          0: begin : d3lin
-            budl_d3lqmuxin_2 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+        wire f;
+        assign word[16 * (k + 1) + j] = f;
+        case (ARRAY)
+          "exerciser": begin : exerciser  // one cell kind per stage
+            case (k)
+              0: begin : d3lin_x2
+                budl_d3lqmuxin_2 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+              end
+              1: begin : d3l_x2
+                budl_d3lqmux_2 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+              end
+              2: begin : static_x2
+                budl_qmux_2 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+              end
+              default: begin : static_x4
+                budl_qmux_4 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+              end
+            endcase
           end
-          1: begin : d3l
-            budl_d3lqmux_2 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+          "domino": begin : domino
+            budl_dominoqmux_1 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2), .CLK(dyn_clk));
           end
-          2: begin : static_x2
-            budl_qmux_2 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+          "d3l": begin : d3l
+            budl_d3lqmux_1 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
           end
-          default: begin : static_x4
-            budl_qmux_4 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+          "d3lin": begin : d3lin
+            budl_d3lqmuxin_1 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+          end
+          default: begin : ao22
+            `SARA_STATIC_QMUX m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
           end
         endcase
-`elsif SARA_DOMINO
-        budl_dominoqmux_1 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(word[16 * k + j]),
-                             .Ci2(ci2), .In2(word[16 * k + (j + 16 - (1 << k)) % 16]), .CLK(dyn_clk));
-`elsif SARA_D3L
-        budl_d3lqmux_1 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(word[16 * k + j]),
-                          .Ci2(ci2), .In2(word[16 * k + (j + 16 - (1 << k)) % 16]));
-`elsif SARA_D3LIN
-        budl_d3lqmuxin_1 m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(word[16 * k + j]),
-                            .Ci2(ci2), .In2(word[16 * k + (j + 16 - (1 << k)) % 16]));
-`else
-        `SARA_STATIC_QMUX m (.F(word[16 * (k + 1) + j]), .Ci1(ci1), .In1(word[16 * k + j]),
-                             .Ci2(ci2), .In2(word[16 * k + (j + 16 - (1 << k)) % 16]));
-`endif
       end
     end
   endgenerate

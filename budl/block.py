@@ -1,16 +1,21 @@
 """The SARA block flow (specification rows P1-P3, V6): reference model, Yosys with and without
 Budl's cells, OpenSTA, Icarus at every level, ORFS and the kit's sign-off.
 
-  python -m budl.block [--no-orfs] [--orfs-styles static d3l ...]
+  python -m budl.block [--no-orfs] [--orfs-designs static dynamic]
                        [--budl-lib 'lib/budl_{corner}.lib'] [--budl-lef lef/budl.lef]
                        [--budl-gds 'build/gds/{cell}.gds'] [--registers FILE]
-                       [--d3l-registers FILE]
+                       [--dynamic-registers FILE]
+
+Two designs (block/sara.v): static, the static version, routed on the kit's
+cells alone and with Budl's; dynamic, the D3L, In-pair D3L, Domino and
+exerciser arrays side by side in one routed block, each array checked on its
+own by the testbench.
 
 Budl's views are paths, not assumptions: a step that needs a Budl file that
 is missing is skipped with a message naming it.  Writes reports/block.md
 (or --report) and ends with a short table; exit 1 if a check failed or a
-part of the flow was not run (skipped, --no-orfs, --no-spice, a version left
-out of --orfs-styles): the report then says which and why.
+part of the flow was not run (skipped, --no-orfs, --no-spice, a design left
+out of --orfs-designs): the report then says which and why.
 """
 from __future__ import annotations
 
@@ -36,12 +41,12 @@ def check_vectors() -> None:
 
 def rtl_simulations(registers: synth.Registers) -> dict[str, str]:
     out = {}
-    for style, defines in synth.STYLES.items():
-        regs = registers.of(style)
-        sim = synth.simulate([*synth.SOURCES, regs], synth.BUILD / "sim" / f"rtl_{style}", defines,
+    for design in synth.DESIGNS:
+        regs = registers.of(design)
+        sim = synth.simulate([*synth.SOURCES, regs], synth.BUILD / "sim" / f"rtl_{design}", design,
                              registers=regs)
-        out[style] = sim.summary
-        print(f"[block] RTL {style}: {sim.summary}", flush=True)
+        out[design] = sim.summary
+        print(f"[block] RTL {design}: {sim.summary}", flush=True)
     return out
 
 
@@ -67,14 +72,14 @@ def static_mappings(libs: synth.Libraries, registers: synth.Registers) -> tuple[
 
 
 def dynamic_mappings(libs: synth.Libraries, registers: synth.Registers) -> dict[str, str]:
-    """The dynamic versions after Yosys (Budl cells as instantiated; control logic mapped)."""
+    """The dynamic design after Yosys (Budl cells as instantiated; control logic mapped)."""
     out = {}
-    for style in [s for s in synth.STYLES if s != "static"]:
-        regs = registers.of(style)
-        m = synth.synthesize(style, libs, True, False, registers=regs)
-        sim = synth.simulate([m.netlist], synth.BUILD / "sim" / m.name, synth.STYLES[style], registers=regs)
-        out[style] = f"{sim.summary} ({', '.join(f'{n} {c}' for c, n in sorted(m.qmux_cells.items()))})"
-        print(f"[block] Yosys {style}: {out[style]}", flush=True)
+    for design in [d for d in synth.DESIGNS if d != "static"]:
+        regs = registers.of(design)
+        m = synth.synthesize(design, libs, True, False, registers=regs)
+        sim = synth.simulate([m.netlist], synth.BUILD / "sim" / m.name, design, registers=regs)
+        out[design] = f"{sim.summary} ({', '.join(f'{n} {c}' for c, n in sorted(m.qmux_cells.items()))})"
+        print(f"[block] Yosys {design}: {out[design]}", flush=True)
     return out
 
 
@@ -84,40 +89,40 @@ def better(mappings: list[synth.Mapping], with_budl: bool) -> synth.Mapping | No
     return min(own, key=lambda m: synth.preference(m.area, m.slack[synth.CORNERS[1]])) if own else None
 
 
-def orfs_plan(styles: list[str]) -> list[tuple[str, str]]:
-    """(version, library set) of each ORFS run: the static version on the kit alone too."""
-    return [(s, "kit") for s in styles if s == "static"] + [(s, "budl") for s in styles]
+def orfs_plan(designs: list[str]) -> list[tuple[str, str]]:
+    """(design, library set) of each ORFS run: the static design on the kit alone too."""
+    return [(d, "kit") for d in designs if d == "static"] + [(d, "budl") for d in designs]
 
 
 def not_run(args: argparse.Namespace, skipped: list[str]) -> list[str]:
     """The parts of a whole block run that this one left out, each with why."""
-    out = [f"ORFS {style} with {libset}: "
-           + ("--no-orfs" if args.no_orfs else f"not in --orfs-styles ({' '.join(args.orfs_styles)})")
-           for style, libset in orfs_plan(list(synth.STYLES))
-           if args.no_orfs or (style, libset) not in orfs_plan(args.orfs_styles)]
+    out = [f"ORFS {design} with {libset}: "
+           + ("--no-orfs" if args.no_orfs else f"not in --orfs-designs ({' '.join(args.orfs_designs)})")
+           for design, libset in orfs_plan(list(synth.DESIGNS))
+           if args.no_orfs or (design, libset) not in orfs_plan(args.orfs_designs)]
     out += skipped
     return out + (["D3L against Domino on the routed blocks (SPICE): --no-spice"] if args.no_spice else [])
 
 
-def orfs_runs(styles: list[str], views: orfs.BudlViews, registers: synth.Registers,
+def orfs_runs(designs: list[str], views: orfs.BudlViews, registers: synth.Registers,
               reuse: bool = False) -> tuple[list[orfs.OrfsRun], list[str]]:
     """The runs made, and why the others were skipped."""
     runs, skipped = [], []
-    for style, libset in orfs_plan(styles):
-        regs = registers.of(style, libset == "budl")
-        cells = orfs.cells_of(style, libset, regs)
+    for design, libset in orfs_plan(designs):
+        regs = registers.of(design, libset == "budl")
+        cells = orfs.cells_of(design, libset, regs)
         missing = views.missing(cells)
         if missing:
-            print(f"[block] skipping ORFS {style} with {libset}: missing {'; '.join(missing)}", flush=True)
-            skipped.append(f"ORFS {style} with {libset}: missing {'; '.join(missing)}")
+            print(f"[block] skipping ORFS {design} with {libset}: missing {'; '.join(missing)}", flush=True)
+            skipped.append(f"ORFS {design} with {libset}: missing {'; '.join(missing)}")
             continue
-        blocked = orfs.pin_access_problems(views.lef, cells, synth.BUILD / "pin_access" / style) if cells else []
+        blocked = orfs.pin_access_problems(views.lef, cells, synth.BUILD / "pin_access" / design) if cells else []
         if blocked:
-            print(f"[block] skipping ORFS {style} with {libset}: the router finds no access point on "
+            print(f"[block] skipping ORFS {design} with {libset}: the router finds no access point on "
                   f"{', '.join(blocked)} ({views.lef})", flush=True)
-            skipped.append(f"ORFS {style} with {libset}: no pin access on {', '.join(blocked)}")
+            skipped.append(f"ORFS {design} with {libset}: no pin access on {', '.join(blocked)}")
             continue
-        runs.append(orfs.run_flow(style, libset, views, regs, reuse))
+        runs.append(orfs.run_flow(design, libset, views, regs, reuse))
     return runs, skipped
 
 
@@ -174,12 +179,12 @@ def verdict(mappings: list[synth.Mapping]) -> list[str]:
 
 
 def dynamic_comparison(runs: list[orfs.OrfsRun], jobs: int) -> list[str]:
-    """D3L against Domino on the routed blocks (budl.block_dynamic) if both signed off; else on
-    5-stage chains of the Magic-extracted cells (build/extract, budl.d3l_measure)."""
-    done = {r.style: r for r in runs if r.ok}
+    """D3L against Domino on their arrays in the routed dynamic block (budl.block_dynamic) if it
+    signed off; else on 5-stage chains of the Magic-extracted cells (build/extract, budl.d3l_measure)."""
+    done = {r.design: r for r in runs if r.ok}
     start = time.monotonic()
-    if all(s in done for s in block_dynamic.STYLES):
-        blocks = {s: block_dynamic.build(s, done[s].results) for s in block_dynamic.STYLES}
+    if "dynamic" in done:
+        blocks = {a: block_dynamic.build(a, done["dynamic"].results) for a in block_dynamic.STYLES}
         res = block_dynamic.measure(blocks, block_dynamic.plan(), synth.BUILD / "spice", jobs)
         lines = block_dynamic.report(res, blocks)
     else:
@@ -187,7 +192,7 @@ def dynamic_comparison(runs: list[orfs.OrfsRun], jobs: int) -> list[str]:
         chains = synth.BUILD / "chain_extracted"
         res = dm.measure_all(chains, dm.plan((5,)), jobs, d3l_report.netlists_of("extracted", chains))
         lines = [f"## D3L against Domino: 5-stage chains of the Magic-extracted cells", "",
-                 f"Not on the routed block: that needs signed-off {' and '.join(block_dynamic.STYLES)} runs "
+                 f"Not on the routed block: that needs the dynamic design's run signed off "
                  f"(signed off: {', '.join(sorted(done)) or 'none'}).  Instead the chains of budl.d3l_measure "
                  "(one interface cell per stage, kit clock buffer, 10 fF) on Magic extractions of build/gds; "
                  "no random word there (In1 = In2 = the word).", "",
@@ -200,11 +205,14 @@ def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs
     lines = [TITLE, "",
              "Generated by `python -m budl.block` (`make block`). Block: 16-bit shift/rotate array "
              "(budl/shifter_model.py, block/sara.v), 80 qmux, static control logic, 38 registers "
-             f"(module sara_dff: the D3L version's from {_relative(registers.d3l)} (`--d3l-registers`), the "
-             f"static version with Budl's cells from {_relative(registers.static)} (`--registers`), the others "
-             f"from {_relative(synth.REGISTERS)}). The library exerciser (version exerciser) is the same array of "
-             "the cells the other versions leave out, one kind per stage in the order their precharge needs: "
-             + ", ".join(orfs.cells_of("exerciser", "budl"))
+             f"(module sara_dff: the dynamic design's from {_relative(registers.dynamic)} (`--dynamic-registers`), "
+             f"the static version with Budl's cells from {_relative(registers.static)} (`--registers`), the "
+             f"kit-only one from {_relative(synth.REGISTERS)}). Two routed designs: sara_static, the static "
+             "version; sara_dynamic, the arrays " + ", ".join(synth.DESIGNS["dynamic"]) + " side by side, each "
+             "with its own registers, control logic, ports and dyn_clk, routed and signed off as one block, the "
+             "testbench checking each array on its own. The library exerciser (array exerciser) is the array of "
+             "the cells the others leave out, one kind per stage in the order their precharge needs: "
+             + ", ".join(orfs.ARRAY_CELLS["exerciser"])
              + f". Constraints block/sara.sdc: {synth.clock_period_ns():.1f} ns clock, "
              "20 % input/output delay, 10 fF load, sg13g2_buf_1 driving; kit Liberty "
              + ", ".join(synth.CORNERS) + "; Budl Liberty: "
@@ -216,7 +224,7 @@ def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs
              "", *synthesis_table(mappings), "", *verdict(mappings),
              *sorted({n for m in mappings for n in m.notes if not n.startswith("SARA")}), "",
              f"RTL in Icarus: " + "; ".join(f"{s} {v}" for s, v in rtl.items()) + ".",
-             "Dynamic versions after Yosys: " + "; ".join(f"{s} {v}" for s, v in dynamic.items()) + ".",
+             "Dynamic design after Yosys: " + "; ".join(f"{s} {v}" for s, v in dynamic.items()) + ".",
              ""]
     if runs:
         lines += ["## ORFS (ihp-sg13g2) and the kit's sign-off of the final GDS", "",
@@ -242,20 +250,20 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--budl-gds", default=str(synth.ROOT / "build" / "gds" / "{cell}.gds"))
     ap.add_argument("--registers", type=Path, default=synth.REGISTERS,
                     help="file defining module sara_dff for the static version with Budl's cells")
-    ap.add_argument("--d3l-registers", type=Path, default=synth.REGISTERS,
-                    help="file defining module sara_dff for the D3L version (Budl's falling-edge "
-                         "registers: block/sara_regs_budl.v)")
+    ap.add_argument("--dynamic-registers", type=Path, default=synth.REGISTERS,
+                    help="file defining module sara_dff for the dynamic design's four arrays (Budl's "
+                         "falling-edge registers: block/sara_regs_budl.v)")
     ap.add_argument("--no-orfs", action="store_true")
     ap.add_argument("--reuse-orfs", action="store_true",
                     help="sign off the final GDS of earlier ORFS runs where there is one instead of rerunning ORFS")
-    ap.add_argument("--orfs-styles", nargs="*", default=list(synth.STYLES), choices=list(synth.STYLES))
+    ap.add_argument("--orfs-designs", nargs="*", default=list(synth.DESIGNS), choices=list(synth.DESIGNS))
     ap.add_argument("--no-spice", action="store_true", help="skip D3L against Domino on the routed blocks")
     ap.add_argument("--spice-jobs", type=int, default=orfs.cores())
     ap.add_argument("--report", type=Path, default=synth.ROOT / "reports" / "block.md")
     args = ap.parse_args(argv)
     start = time.monotonic()
     libs = synth.Libraries.find(args.budl_lib)
-    registers = synth.Registers(args.registers, args.d3l_registers)
+    registers = synth.Registers(args.registers, args.dynamic_registers)
     try:
         check_vectors()
         print(f"[block] vectors: {synth.VECTORS} matches the reference model", flush=True)
@@ -265,8 +273,8 @@ def main(argv: list[str] | None = None) -> int:
     except synth.BlockError as exc:
         print(f"error: {exc}")
         return 1
-    views = orfs.BudlViews.find(args.budl_lef, args.budl_gds, args.budl_lib, registers.static, registers.d3l)
-    runs, skipped = ([], []) if args.no_orfs else orfs_runs(args.orfs_styles, views, registers, args.reuse_orfs)
+    views = orfs.BudlViews.find(args.budl_lef, args.budl_gds, args.budl_lib, registers.static, registers.dynamic)
+    runs, skipped = ([], []) if args.no_orfs else orfs_runs(args.orfs_designs, views, registers, args.reuse_orfs)
     comparison = [] if args.no_spice else dynamic_comparison(runs, args.spice_jobs)
     missing = not_run(args, skipped_mappings + skipped)
     total = time.monotonic() - start

@@ -2,15 +2,21 @@
 measured as row P4 measures the cells): the whole array as placed and routed,
 in ngspice.
 
-The routed netlist (6_final.v) becomes a deck: Budl's cells as Magic
+The D3L and Domino arrays are two of the four of the routed dynamic design
+(sara_dynamic, block/sara.v).  Each is cut out of the routed netlist
+(6_final.v) on its own (array_instances): its flip-flops by name (under the
+instance named as the array), and every other instance connected to them or
+to the array's ports without passing a flip-flop; clk and rst_n, which the
+arrays share, drive only flip-flops, so no array reaches another's (an array
+that would is refused).  That becomes a deck: Budl's cells as Magic
 extracted them (build/extract), the kit's cells from its schematic netlist,
 and on every routed net its OpenRCX capacitance from 6_final.spef, lumped
 to ground (wire resistance left out).  The flip-flops are cut out: their Q
 nets are held by sources (the data word and the control word, as the
 registers would hold them), their D nets load the array by the flip-flop's
-Liberty input capacitance.  Ports: dyn_clk gets the clock of
+Liberty input capacitance.  Ports: the array's dyn_clk gets the clock of
 budl.d3l_measure.clocked_deck through one kit buffer (CLOCK_DRIVER, on the
-clock supply), the other inputs are held (clk 0, rst_n 1).  The buffer is what
+clock supply), its other inputs are held.  The buffer is what
 the paper's Table I counts as Domino's clock power: an ideal source on the
 port would hide the charge of Domino's 80 clock pins and leave D3L paying
 for its interface cells alone.
@@ -23,7 +29,7 @@ the 16 results rising (evaluation, all-1 word), dyn_clk falling to the last
 result falling (precharge): the 5-stage path through the block, including
 the block's own clock network and interface cells.
 
-    python -m budl.block_dynamic [--runs build/block/orfs/results/ihp-sg13g2] [--jobs 3]
+    python -m budl.block_dynamic [--run build/block/orfs/results/ihp-sg13g2/sara_dynamic_budl/base] [--jobs 3]
 """
 from __future__ import annotations
 
@@ -41,10 +47,9 @@ from budl import shifter_model
 from budl.tech import kit_path
 
 SUPPLIES = ("cell", "interface", "clock", "logic")
-STYLES = ("d3l", "domino")
-CLOCK_PORT = "dyn_clk"
+STYLES = ("d3l", "domino")   # arrays of the dynamic design
+CLOCK_PORT = "dyn_clk"       # each array's own, <array>_dyn_clk on the dynamic design
 CLOCK_DRIVER = "sg13g2_buf_16"   # the kit's largest buffer, for Domino's 80 clock pins
-HELD_HIGH = ("rst_n",)
 # Control words (budl.shifter_model): every qmux selects In1 (Ci1=1, Ci2=0: the right-shift
 # case of the cells, node s discharging with q), or every qmux selects In2 (the reverse).
 CONTROLS = {"right shift Ci=10": 0b100000, "reverse Ci=01": 0b110010}
@@ -73,7 +78,10 @@ def _net(name: str) -> str:
 def read_routed(verilog: Path) -> tuple[list[Instance], dict[str, str]]:
     """Instances of the routed netlist, and its assigns (net -> net it equals)."""
     text = re.sub(r"//.*", "", verilog.read_text())
-    body = text[text.index(f"module {synth.TOP}"):]
+    module = re.search(r"^\s*module\s+(\w+)", text, re.M)
+    if module is None:
+        raise BlockSpiceError(f"{verilog}: no module")
+    body = text[module.start():]
     insts = []
     for m in re.finditer(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", body, re.M | re.S):
         if m.group(1) in ("module", "input", "output", "wire", "inout", "assign"):
@@ -82,7 +90,7 @@ def read_routed(verilog: Path) -> tuple[list[Instance], dict[str, str]]:
         insts.append(Instance(_net(m.group(2)), m.group(1), {p: n for p, n in pins.items() if n}))
     assigns = {_net(a): _net(b) for a, b in re.findall(r"^\s*assign\s+(\S+)\s*=\s*(\S+)\s*;", body, re.M)}
     if not insts:
-        raise BlockSpiceError(f"{verilog}: no instances in module {synth.TOP}")
+        raise BlockSpiceError(f"{verilog}: no instances in module {module.group(1)}")
     return insts, assigns
 
 
@@ -179,9 +187,9 @@ def supply_of(inst: Instance, clock_insts: set[str]) -> str:
     return "clock" if inst.name in clock_insts else "logic"
 
 
-def clock_network(insts: list[Instance], net_of) -> set[str]:
-    """Buffers and inverters driven, through each other, from the dyn_clk port."""
-    nets, found = {net_of(CLOCK_PORT)}, set()
+def clock_network(insts: list[Instance], net_of, port: str) -> set[str]:
+    """Buffers and inverters driven, through each other, from the clock port."""
+    nets, found = {net_of(port)}, set()
     grew = True
     while grew:
         grew = False
@@ -195,20 +203,67 @@ def clock_network(insts: list[Instance], net_of) -> set[str]:
     return found
 
 
-def build(style: str, results: Path, extract_dir: Path = synth.ROOT / "build" / "extract") -> Block:
+CONSTANTS = {"1'b0": "0", "1'h0": "0", "1'b1": "vdd_logic", "1'h1": "vdd_logic"}
+SHARED_PORTS = ("clk", "rst_n")   # the dynamic design's ports that every array has
+
+
+def is_flop(inst: Instance) -> bool:
+    return "df" in inst.cell
+
+
+def array_instances(insts: list[Instance], resolve, array: str) -> tuple[list[Instance], list[Instance]]:
+    """One array of the dynamic design: its flip-flops (named <array>.*) and the other
+    instances connected to their D or Q, or to the array's ports (<array>_*), through
+    anything but a flip-flop.  A tie cell's net leads no further (one tie cell may serve
+    every array).  Refused: an array whose logic reaches another array's flip-flop or a
+    shared port, as it would carry the other array into the deck."""
+    flops = [i for i in insts if is_flop(i) and i.name.startswith(f"{array}.")]
+    owned = {resolve(n) for i in insts for n in i.pins.values() if n.startswith(f"{array}_")}
+    owned |= {resolve(n) for f in flops for p, n in f.pins.items() if p in ("D", "Q")}
+    on_net: dict[str, list[Instance]] = {}
+    for i in insts:
+        for n in i.pins.values():
+            on_net.setdefault(resolve(n), []).append(i)
+    ties = {resolve(n): i for i in insts if i.cell.startswith("sg13g2_tie") for n in i.pins.values()}
+    shared = {resolve(p) for p in SHARED_PORTS}
+    members = {ties[n].name: ties[n] for n in owned if n in ties}
+    queue = [n for n in owned if n not in CONSTANTS and n not in ties]
+    while queue:
+        net = queue.pop()
+        for i in on_net.get(net, []):
+            if is_flop(i):
+                if not i.name.startswith(f"{array}."):
+                    raise BlockSpiceError(f"array {array}: net {net} reaches {i.name}, a flip-flop of another array")
+                continue
+            if i.name in members:
+                continue
+            members[i.name] = i
+            for n in map(resolve, i.pins.values()):
+                if n in owned or n in CONSTANTS:
+                    continue
+                if n in shared:
+                    raise BlockSpiceError(f"array {array}: {i.name} reaches the shared port net {n}")
+                owned.add(n)
+                if n in ties:
+                    members[ties[n].name] = ties[n]
+                else:
+                    queue.append(n)
+    return flops, [i for i in insts if i.name in members]   # in the netlist's order, so that the deck is too
+
+
+def build(array: str, results: Path, extract_dir: Path = synth.ROOT / "build" / "extract") -> Block:
+    """The deck of one array of the routed dynamic design (results: its ORFS results folder)."""
     insts, assigns = read_routed(results / "6_final.v")
     ids: dict[str, str] = {}
 
-    def net_of(name: str) -> str:
-        name = assigns.get(name, name)
-        if name in ("1'b0", "1'h0"):
-            return "0"
-        if name in ("1'b1", "1'h1"):
-            return "vdd_logic"
-        return ids.setdefault(name, f"n{len(ids)}")
+    def resolve(name: str) -> str:
+        return assigns.get(name, name)
 
-    flops = [i for i in insts if "df" in i.cell]
-    others = [i for i in insts if "df" not in i.cell]
+    def net_of(name: str) -> str:
+        name = resolve(name)
+        return CONSTANTS.get(name) or ids.setdefault(name, f"n{len(ids)}")
+
+    flops, others = array_instances(insts, resolve, array)
     text, ports = subckts({i.cell for i in others} | {CLOCK_DRIVER}, extract_dir)
     skipped = sorted({i.cell for i in others if i.cell not in ports and set(i.pins) - {"VDD", "VSS"}})
     if skipped:
@@ -231,8 +286,10 @@ def build(style: str, results: Path, extract_dir: Path = synth.ROOT / "build" / 
         lines.append(f"CD_{len(lines)} {net_of(d)} 0 {d_cap[f.cell]:.4g}")
     inputs = sum(1 for kind, _ in held.values() if kind != "port")
     if len(result_nets) != 16 or inputs != 22:
-        raise BlockSpiceError(f"{results}: found {len(result_nets)} output and {inputs} input registers, not 16 and 22")
-    clock_insts = clock_network(others, net_of)
+        raise BlockSpiceError(f"{results}: found {len(result_nets)} output and {inputs} input registers "
+                              f"of array {array}, not 16 and 22")
+    clock_port = f"{array}_{CLOCK_PORT}"
+    clock_insts = clock_network(others, net_of, clock_port)
     count = {s: 0 for s in SUPPLIES}
     for i in others:
         if i.cell not in ports:
@@ -247,14 +304,14 @@ def build(style: str, results: Path, extract_dir: Path = synth.ROOT / "build" / 
         lines.append(dynamic.instance_line(f"X{len(lines)}", i.cell, ports[i.cell], nets))
     wires = wire_caps(ids, results / "6_final.spef")
     lines += wires
-    for port in ("clk", *HELD_HIGH, *(f"data_in[{b}]" for b in range(16)), *(f"ctrl_in[{b}]" for b in range(6))):
+    for port in (*(f"{array}_data_in[{b}]" for b in range(16)), *(f"{array}_ctrl_in[{b}]" for b in range(6))):
         if port in ids:
-            held[net_of(port)] = ("port", int(port in HELD_HIGH))
+            held[net_of(port)] = ("port", 0)
     lines.append(dynamic.instance_line("XDYN", CLOCK_DRIVER, ports[CLOCK_DRIVER],
-                                       {"A": "clock_src", "X": net_of(CLOCK_PORT), "VDD": "vdd_clock", "VSS": "VSS"}))
+                                       {"A": "clock_src", "X": net_of(clock_port), "VDD": "vdd_clock", "VSS": "VSS"}))
     count["clock"] += 1
     notes = [f"{n} {s}" for s, n in count.items()] + [f"{len(ids)} nets, {len(wires)} with SPEF capacitance"]
-    return Block(style, lines, held, [n for _, n in sorted(result_nets)], notes)
+    return Block(array, lines, held, [n for _, n in sorted(result_nets)], notes)
 
 
 @dataclass(frozen=True)
@@ -358,13 +415,14 @@ def report(res: dict[Case, dict[str, float]], blocks: dict[str, Block]) -> list[
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--runs", type=Path, default=synth.BUILD / "orfs" / "results" / "ihp-sg13g2")
+    ap.add_argument("--run", type=Path, default=synth.BUILD / "orfs" / "results" / "ihp-sg13g2" / "sara_dynamic_budl" / "base",
+                    help="the routed dynamic design's ORFS results")
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--frequencies", type=float, nargs="+", default=list(dm.FREQUENCIES))
     ap.add_argument("--run-dir", type=Path, default=synth.BUILD / "spice")
     ap.add_argument("--out", type=Path, default=synth.BUILD / "block_dynamic.md")
     args = ap.parse_args(argv)
-    blocks = {s: build(s, args.runs / f"sara_{s}_budl" / "base") for s in STYLES}
+    blocks = {s: build(s, args.run) for s in STYLES}
     res = measure(blocks, plan(STYLES, tuple(args.frequencies)), args.run_dir, args.jobs)
     text = report(res, blocks)
     args.out.write_text("\n".join(text) + "\n")

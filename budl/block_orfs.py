@@ -1,12 +1,15 @@
 """The SARA block through OpenROAD-flow-scripts (block/orfs/config.mk) and
 the kit's sign-off on the merged final GDS.
 
-One run is a version (static, d3l, d3lin, domino) with a library set (kit or
-kit+budl): ORFS to the final GDS, the routed netlist's CDL (OpenROAD's
-write_cdl with the kit's CDL and Budl's), the kit's run_drc.py --no_density
+One run is a design (static: the static version; dynamic: the D3L, In-pair
+D3L, Domino and exerciser arrays side by side, block/sara.v) with a library
+set (kit or kit+budl; the dynamic design always has Budl's): ORFS to the
+final GDS, the routed netlist's CDL (OpenROAD's write_cdl with the kit's CDL
+and Budl's), the kit's run_drc.py --no_density
 and run_lvs.py --run_mode=deep (its exit code says nothing: the verdict
 comes from its log and .lvsdb), and the routed netlist in Icarus against the
-reference model.  Every output is under build/block/; each step is timed.
+reference model, each array on its own.  Every output is under build/block/;
+each step is timed.
 """
 from __future__ import annotations
 
@@ -57,21 +60,25 @@ class BudlViews:
         return out
 
 
-def cells_of(style: str, libset: str, registers: Path = synth.REGISTERS) -> list[str]:
-    """The Budl cells a run places: its array's, and the registers' if they are Budl's."""
+# The Budl cells of each array (block/sara.v) where the library set is Budl's.
+ARRAY_CELLS = {"static": ["budl_qmux_1"],
+               "d3l": ["budl_d3lqmux_1", "budl_d3lif_1"],
+               "d3lin": ["budl_d3lqmux_1", "budl_d3lqmuxin_1", "budl_d3lif_1"],
+               "domino": ["budl_dominoqmux_1"],
+               "exerciser": ["budl_dominoqmux_2", "budl_d3lqmuxin_2", "budl_d3lqmux_2", "budl_d3lif_1",
+                             "budl_qmux_2", "budl_qmux_4"]}
+
+
+def cells_of(design: str, libset: str, registers: Path = synth.REGISTERS) -> list[str]:
+    """The Budl cells a run places: its arrays', and the registers' if they are Budl's."""
     in_registers = [c for c in synth.block_cells(registers) if c not in synth.BUDL_CELLS]
-    return in_registers + {("static", "kit"): [],
-            ("static", "budl"): ["budl_qmux_1"],
-            ("d3l", "budl"): ["budl_d3lqmux_1", "budl_d3lif_1"],
-            ("d3lin", "budl"): ["budl_d3lqmux_1", "budl_d3lqmuxin_1", "budl_d3lif_1"],
-            ("domino", "budl"): ["budl_dominoqmux_1"],
-            ("exerciser", "budl"): ["budl_dominoqmux_2", "budl_d3lqmuxin_2", "budl_d3lqmux_2", "budl_d3lif_1",
-                                    "budl_qmux_2", "budl_qmux_4"]}[(style, libset)]
+    arrays = [] if libset == "kit" else [c for a in synth.DESIGNS[design] for c in ARRAY_CELLS[a]]
+    return in_registers + list(dict.fromkeys(arrays))
 
 
 @dataclass
 class OrfsRun:
-    style: str
+    design: str
     libset: str
     seconds: dict[str, float] = field(default_factory=dict)   # step -> wall time
     cpu: dict[str, float] = field(default_factory=dict)       # "pin access", "detailed route" -> CPU s
@@ -83,12 +90,17 @@ class OrfsRun:
     drc_errors: int | None = None
     lvs_match: bool | None = None
     lvs_reasons: list[str] = field(default_factory=list)
-    simulation: str = ""
+    simulation: str = ""               # the routed netlist in Icarus: budl.block_synth.Simulation's summary
+    simulations: dict[str, str] = field(default_factory=dict)   # array -> its verdict
     problem: str = ""
 
     @property
     def name(self) -> str:
-        return f"sara_{self.style}_{self.libset}"
+        return f"sara_{self.design}_{self.libset}"
+
+    @property
+    def top(self) -> str:
+        return synth.top(self.design)
 
     @property
     def results(self) -> Path:
@@ -97,7 +109,8 @@ class OrfsRun:
     @property
     def ok(self) -> bool:
         signed_off = self.drc_errors == 0 and bool(self.lvs_match)
-        return not self.problem and signed_off and self.simulation.startswith("SARA PASS")
+        simulated = [self.simulations.get(a, "") for a in synth.DESIGNS[self.design]]
+        return not self.problem and signed_off and all(v.startswith("SARA PASS") for v in simulated)
 
 
 PROBE_PLACEMENTS = 14  # 7 site offsets cover the 0.48 um site against the 0.42 um Metal2 pitch; x2 flips
@@ -166,7 +179,7 @@ def cores() -> int:
 
 
 def make_vars(run: OrfsRun, views: BudlViews, cdl: Path, registers: Path) -> list[str]:
-    out = [f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", f"SARA_STYLE={run.style}",
+    out = [f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", f"SARA_DESIGN={run.design}",
            f"SARA_LIBSET={run.libset}", f"NUM_CORES={cores()}", f"CDL_FILE={cdl}", f"SARA_REGISTERS={registers}"]
     if run.libset == "budl":
         out += [f"BUDL_LEF={views.lef.resolve()}",
@@ -245,17 +258,17 @@ def routed_slack(run: OrfsRun, views: BudlViews, work: Path) -> None:
     (block/sara.sdc, ideal clock), Budl's Liberty beside the kit's for a run with Budl's cells."""
     for corner in synth.CORNERS:
         liberty = [synth.kit_lib(corner)] + ([views.liberty[corner]] if run.libset == "budl" else [])
-        run.sta_slack[corner] = synth.worst_slack(run.results / "6_final.v", liberty, work, f"routed_{corner}",
-                                                  spef=run.results / "6_final.spef")
+        run.sta_slack[corner] = synth.worst_slack(run.results / "6_final.v", liberty, run.design, work,
+                                                  f"routed_{corner}", spef=run.results / "6_final.spef")
 
 
-def lvs(gds: Path, cdl: Path, run_dir: Path) -> checks.LvsResult:
+def lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> checks.LvsResult:
     """The kit's LVS in deep mode (flat mode merges the cells' pin labels into top nets)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [checks.kit_python(), str(techmod.kit_path(*checks.RUN_LVS)), f"--layout={gds}", f"--netlist={cdl}",
-           f"--topcell={synth.TOP}", "--run_mode=deep", f"--run_dir={run_dir}"]
+           f"--topcell={topcell}", "--run_mode=deep", f"--run_dir={run_dir}"]
     log = run_dir / "lvs.log"
-    _, seconds = checks.run_tool(cmd, log, f"LVS of {synth.TOP}")
+    _, seconds = checks.run_tool(cmd, log, f"LVS of {topcell}")
     lvsdb = run_dir / f"{gds.stem}.lvsdb"
     reasons = checks.xref_reasons(lvsdb) if lvsdb.is_file() else [f"{log}: LVS wrote no {lvsdb.name}"]
     match, reasons = checks.judge_lvs(log.read_text(errors="replace"), reasons, str(log))
@@ -280,12 +293,12 @@ def flow_seconds(run: OrfsRun) -> float:
     return total
 
 
-def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.REGISTERS,
+def run_flow(design: str, libset: str, views: BudlViews, registers: Path = synth.REGISTERS,
              reuse: bool = False) -> OrfsRun:
     """One run from nothing to the kit's sign-off of the final GDS; with reuse, the
     sign-off of a finished run's results (the ORFS time then comes from the flow's
     logs)."""
-    run = OrfsRun(style, libset)
+    run = OrfsRun(design, libset)
     signoff = synth.BUILD / "signoff" / run.name
     reuse = reuse and (run.results / "6_final.gds").is_file()
     if not reuse:
@@ -304,15 +317,15 @@ def run_flow(style: str, libset: str, views: BudlViews, registers: Path = synth.
         read_finish(run)
         _timed(run, "sta", lambda: routed_slack(run, views, signoff))
         gds = run.results / "6_final.gds"
-        drc = _timed(run, "drc", lambda: checks.run_drc(gds, synth.TOP, signoff / "drc"))
+        drc = _timed(run, "drc", lambda: checks.run_drc(gds, run.top, signoff / "drc"))
         run.drc_errors = drc.total
-        reference = signoff / f"{synth.TOP}.cdl"
+        reference = signoff / f"{run.top}.cdl"
         reference.write_text(final_cdl.read_text() + "\n" + cdl.read_text())
-        result = _timed(run, "lvs", lambda: lvs(gds, reference, signoff / "lvs"))
+        result = _timed(run, "lvs", lambda: lvs(gds, reference, run.top, signoff / "lvs"))
         run.lvs_match, run.lvs_reasons = result.match, result.reasons[:10]
         sim = _timed(run, "simulation", lambda: synth.simulate([run.results / "6_final.v"], signoff / "sim",
-                                                             synth.STYLES[style], registers=registers))
-        run.simulation = sim.summary
+                                                             design, registers=registers))
+        run.simulation, run.simulations = sim.summary, sim.verdicts
     except (synth.BlockError, checks.CheckError) as exc:
         run.problem = str(exc)
         print(f"error: {run.name}: {exc}", flush=True)

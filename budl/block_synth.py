@@ -1,9 +1,10 @@
 """The SARA block before place and route: Yosys mapping, OpenSTA and the
 Icarus check against the reference model (budl.shifter_model).
 
-Sources are block/sara.v (one source, the version chosen by a define),
-block/sara_regs_kit.v or block/sara_regs_budl.v (the registers) and block/sara.sdc (the constraints,
-shared with ORFS).  Kit files are read where they lie; every output goes
+Sources are block/sara.v (two designs: sara_static, the static version,
+and sara_dynamic, the four dynamic arrays side by side), block/sara_regs_kit.v
+or block/sara_regs_budl.v (the registers) and block/sara.sdc (the
+constraints, shared with ORFS).  Kit files are read where they lie; every output goes
 under build/block/.
 """
 from __future__ import annotations
@@ -23,7 +24,6 @@ from budl.views import verilog
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "block"
 BUILD = ROOT / "build" / "block"
-TOP = "sara_block"
 SOURCES = (BLOCK / "sara.v",)
 REGISTERS = BLOCK / "sara_regs_kit.v"
 BUDL_REGISTERS = BLOCK / "sara_regs_budl.v"   # falling-edge registers, Budl's seven flip-flops among them
@@ -35,14 +35,20 @@ BUDL_CELLS = ("budl_qmux_1", "budl_qmux_2", "budl_qmux_4", "budl_d3lqmux_1", "bu
 # Liberty gives the dynamic cells only their Boolean function: mapping static
 # logic onto them would leave nodes that nothing precharges.
 DYNAMIC_CELLS = ("budl_d3l*", "budl_domino*")
-STYLES = {"static": (), "d3l": ("SARA_D3L",), "d3lin": ("SARA_D3LIN",), "domino": ("SARA_DOMINO",),
-          "exerciser": ("SARA_EXERCISER",)}
+# The designs (block/sara.v's tops) and their arrays, in the order the testbench reports them.
+DESIGNS = {"static": ("static",), "dynamic": ("d3l", "d3lin", "domino", "exerciser")}
+TESTBENCH_DEFINES = {"static": (), "dynamic": ("SARA_DYNAMIC",)}
 KIT_STDCELL = ("libs.ref", "sg13g2_stdcell")
 TIEHI, TIELO = "sg13g2_tiehi L_HI", "sg13g2_tielo L_LO"
 
 
 class BlockError(Exception):
     pass
+
+
+def top(design: str) -> str:
+    """The design's top module in block/sara.v, which is also the routed GDS's top cell."""
+    return f"sara_{design}"
 
 
 def kit_lib(corner: str) -> Path:
@@ -94,19 +100,19 @@ def block_cells(registers: Path = REGISTERS) -> list[str]:
 
 @dataclass(frozen=True)
 class Registers:
-    """The register files: the static version's with Budl's cells (the kit-only
-    mapping always has the kit's flip-flops) and the D3L version's; the In-pair
-    D3L and Domino versions keep the kit's.  BUDL_REGISTERS (Budl's falling-edge
-    registers) is the D3L version's in the gate-level checks; the routed D3L
-    block takes it with `--d3l-registers` (docs/flipflops.md, In the routed
-    block)."""
+    """The register files: the static design's with Budl's cells (the kit-only
+    mapping always has the kit's flip-flops) and the dynamic design's (one file
+    for its four arrays, which share clk).  BUDL_REGISTERS (Budl's falling-edge
+    registers) is one of the dynamic design's in the gate-level checks; the
+    routed dynamic block takes it with `--dynamic-registers` (docs/flipflops.md,
+    In the routed block)."""
     static: Path = REGISTERS
-    d3l: Path = REGISTERS
+    dynamic: Path = REGISTERS
 
-    def of(self, style: str, with_budl: bool = True) -> Path:
-        if style == "d3l":
-            return self.d3l
-        return self.static if style == "static" and with_budl else REGISTERS
+    def of(self, design: str, with_budl: bool = True) -> Path:
+        if design == "dynamic":
+            return self.dynamic
+        return self.static if with_budl else REGISTERS
 
 
 def cell_cdl(cell: str) -> Path:
@@ -158,9 +164,9 @@ def run(cmd: list[str], log: Path, what: str, env: dict | None = None, cwd: Path
 
 @dataclass
 class Mapping:
-    """One Yosys mapping of one version of the block."""
+    """One Yosys mapping of one design of the block."""
     name: str
-    style: str
+    design: str
     with_budl: bool
     keep_qmux: bool
     netlist: Path
@@ -178,28 +184,27 @@ class Mapping:
         return {c: n for c, n in self.cells.items() if c.startswith("budl_")}
 
 
-def yosys_script(style: str, libs: Libraries, with_budl: bool, keep_qmux: bool,
+def yosys_script(design: str, libs: Libraries, with_budl: bool, keep_qmux: bool,
                  netlist: Path, stat: Path, registers: Path = REGISTERS) -> str:
     typ = CORNERS[0]
     liberty = libs.files(typ, with_budl)
-    defines = " ".join(f"-D{d}" for d in STYLES[style])
     lines = [f"read_liberty -lib {lib}" for lib in liberty]
-    needed = block_cells(registers) if style != "static" or with_budl else \
+    needed = block_cells(registers) if design != "static" or with_budl else \
         [c for c in block_cells(registers) if c not in BUDL_CELLS]
     missing = sorted(set(needed) - libs.budl_cells(typ))
     if missing:
         # Cells without Liberty: black boxes from their Verilog models.
         lines.append(f"read_verilog -lib {cell_models(missing, netlist.parent / 'budl_blackboxes.v')}")
-    lines.append(f"read_verilog {defines} {' '.join(str(s) for s in SOURCES)} {registers}")
-    lines.append(f"hierarchy -check -top {TOP}")
+    lines.append(f"read_verilog {' '.join(str(s) for s in SOURCES)} {registers}")
+    lines.append(f"hierarchy -check -top {top(design)}")
     if keep_qmux:
         lines.append("setattr -mod -set keep_hierarchy 1 sara_qmux")
-    lines.append(f"synth -top {TOP} -flatten")
+    lines.append(f"synth -top {top(design)} -flatten")
     abc = ["abc", "-D", f"{clock_period_ns() * 1000:.0f}"] + [f"-liberty {lib}" for lib in liberty]
     abc += [f"-dont_use {pattern}" for pattern in DYNAMIC_CELLS] if with_budl else []
     lines += [" ".join(abc), "opt_clean -purge",
               f"hilomap -singleton -hicell {TIEHI} -locell {TIELO}", "opt_clean -purge",
-              f"tee -q -o {stat} stat -json -top {TOP} " + " ".join(f"-liberty {lib}" for lib in liberty),
+              f"tee -q -o {stat} stat -json -top {top(design)} " + " ".join(f"-liberty {lib}" for lib in liberty),
               f"write_verilog -noattr -noexpr -nohex -nodec {netlist}"]
     return "\n".join(l for l in lines if l) + "\n"
 
@@ -253,26 +258,26 @@ def total_area(cells: dict[str, int], liberty: list[Path], notes: list[str]) -> 
     return total
 
 
-def synthesize(style: str, libs: Libraries, with_budl: bool, keep_qmux: bool,
+def synthesize(design: str, libs: Libraries, with_budl: bool, keep_qmux: bool,
                out_dir: Path = BUILD / "synth", registers: Path = REGISTERS) -> Mapping:
-    name = f"{style}_{'kit+budl' if with_budl else 'kit'}_{'hier' if keep_qmux else 'flat'}"
+    name = f"{design}_{'kit+budl' if with_budl else 'kit'}_{'hier' if keep_qmux else 'flat'}"
     work = out_dir / name
     work.mkdir(parents=True, exist_ok=True)
-    netlist, stat = work / f"{TOP}.v", work / "stat.json"
+    netlist, stat = work / f"{top(design)}.v", work / "stat.json"
     script = work / "synth.ys"
-    script.write_text(yosys_script(style, libs, with_budl, keep_qmux, netlist, stat, registers))
+    script.write_text(yosys_script(design, libs, with_budl, keep_qmux, netlist, stat, registers))
     run(["yosys", "-q", "-l", str(work / "yosys.log"), str(script)], work / "yosys.out", f"Yosys {name}")
     cells = leaf_cells(stat)
-    mapping = Mapping(name, style, with_budl, keep_qmux, netlist, cells)
+    mapping = Mapping(name, design, with_budl, keep_qmux, netlist, cells)
     mapping.area = total_area(cells, libs.files(CORNERS[0], with_budl), mapping.notes)
     return mapping
 
 
 # ------------------------------------------------------------------ OpenSTA
 
-def sta_script(netlist: Path, liberty: list[Path], sdc: Path = SDC, spef: Path | None = None) -> str:
+def sta_script(netlist: Path, liberty: list[Path], design: str, sdc: Path = SDC, spef: Path | None = None) -> str:
     lines = [f"read_liberty {lib}" for lib in liberty]
-    lines += [f"read_verilog {netlist}", f"link_design {TOP}", f"read_sdc {sdc}"]
+    lines += [f"read_verilog {netlist}", f"link_design {top(design)}", f"read_sdc {sdc}"]
     if spef:
         lines.append(f"read_spef {spef}")
     lines += ["report_checks -path_delay max -digits 3",
@@ -280,9 +285,10 @@ def sta_script(netlist: Path, liberty: list[Path], sdc: Path = SDC, spef: Path |
     return "\n".join(lines) + "\n"
 
 
-def worst_slack(netlist: Path, liberty: list[Path], work: Path, tag: str, spef: Path | None = None) -> float:
+def worst_slack(netlist: Path, liberty: list[Path], design: str, work: Path, tag: str,
+                spef: Path | None = None) -> float:
     script = work / f"sta_{tag}.tcl"
-    script.write_text(sta_script(netlist, liberty, spef=spef))
+    script.write_text(sta_script(netlist, liberty, design, spef=spef))
     out = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], work / f"sta_{tag}.log", f"OpenSTA {tag}")
     m = re.search(r"worst slack max (-?[0-9.]+)", out)
     if not m:
@@ -299,9 +305,9 @@ def preference(area: float, slow_slack: float) -> tuple:
 def time_mapping(mapping: Mapping, libs: Libraries) -> None:
     """Worst setup slack at every corner, recorded with the area for the unmet list (budl.figures)."""
     for corner in CORNERS:
-        liberty = libs.files(corner, mapping.with_budl or mapping.style != "static")
-        mapping.slack[corner] = worst_slack(mapping.netlist, liberty, mapping.netlist.parent, corner)
-    figures.record("synth", mapping.name, {"name": mapping.name, "style": mapping.style, "with_budl": mapping.with_budl,
+        liberty = libs.files(corner, mapping.with_budl or mapping.design != "static")
+        mapping.slack[corner] = worst_slack(mapping.netlist, liberty, mapping.design, mapping.netlist.parent, corner)
+    figures.record("synth", mapping.name, {"name": mapping.name, "design": mapping.design, "with_budl": mapping.with_budl,
                                            "keep_qmux": mapping.keep_qmux, "area": mapping.area,
                                            "cells": mapping.cell_count, "slow_slack": mapping.slack[CORNERS[1]]})
 
@@ -311,23 +317,44 @@ def time_mapping(mapping: Mapping, libs: Libraries) -> None:
 VECTORS = ROOT / "tests" / "cases" / "sara_vectors.txt"
 
 
+# One verdict line of the testbench per array: "SARA PASS <n> vectors: <array>" or "SARA FAIL <m> of <n>: <array>".
+VERDICT = re.compile(r"^(SARA (?:PASS \d+ vectors|FAIL \d+ of \d+)): (\w+)$", re.M)
+
+
 @dataclass
 class Simulation:
     passed: bool
-    summary: str
+    summary: str       # "SARA PASS <n> vectors: <arrays>", or "SARA FAIL..." naming what failed
     log: Path
+    verdicts: dict[str, str] = field(default_factory=dict)   # array -> its verdict line, without the name
 
 
-def simulate(netlist_or_rtl: list[Path], work: Path, defines: tuple[str, ...] = (),
+def simulation_verdict(out: str, arrays: tuple[str, ...], log: Path) -> Simulation:
+    """The testbench's output judged for a design's arrays: it passes only where
+    each array printed a pass, and a failure before the vectors ran (a "SARA
+    FAIL: ..." line), or an array without a verdict, fails it."""
+    verdicts = {m.group(2): m.group(1) for m in VERDICT.finditer(out) if m.group(2) in arrays}
+    early = next((line for line in out.splitlines() if line.startswith("SARA FAIL:")), None)
+    missing = [a for a in arrays if a not in verdicts]
+    failing = [a for a in arrays if a in verdicts and not verdicts[a].startswith("SARA PASS")]
+    if early or missing:
+        summary = early or f"SARA FAIL: no verdict printed for {', '.join(missing)}"
+    elif failing:
+        summary = "; ".join(f"{verdicts[a]}: {a}" for a in failing)
+    else:
+        summary = f"{verdicts[arrays[0]]}: {', '.join(arrays)}"
+    return Simulation(not (early or missing or failing), summary, log, verdicts)
+
+
+def simulate(netlist_or_rtl: list[Path], work: Path, design: str = "static",
              vectors: Path = VECTORS, registers: Path = REGISTERS) -> Simulation:
-    """Icarus on the block (gate level: the netlist; RTL: sources) with the kit's
-    and Budl's cell models; the testbench compares with the model's vectors."""
+    """Icarus on a design of the block (gate level: the netlist; RTL: sources) with the kit's
+    and Budl's cell models; the testbench compares each array with the model's vectors."""
     work.mkdir(parents=True, exist_ok=True)
     exe, log = work / "sara_tb.vvp", work / "icarus.log"
     sources = [TESTBENCH, *netlist_or_rtl, *kit_models(), budl_models(registers)]
-    defines = (*defines, *register_defines(registers))
+    defines = (*TESTBENCH_DEFINES[design], *register_defines(registers))
     run(["iverilog", "-gspecify", "-o", str(exe), "-s", "sara_tb", *[f"-D{d}" for d in defines],
          *map(str, sources)], work / "iverilog.log", "iverilog")
     out = run(["vvp", "-n", str(exe), f"+vectors={vectors}"], log, "vvp")
-    summary = next((l for l in out.splitlines() if l.startswith("SARA ")), "SARA FAIL: no verdict printed")
-    return Simulation(summary.startswith("SARA PASS"), summary, log)
+    return simulation_verdict(out, DESIGNS[design], log)

@@ -206,7 +206,7 @@ def synth(root: Path, quantity: str) -> Figure:
     """Yosys and OpenSTA before placement: the better mapping (flat or kept
     hierarchy) of the kit alone against the better one of kit + Budl."""
     from budl import block_synth
-    maps = [m for m in _recorded("synth", root).values() if m["style"] == "static"]
+    maps = [m for m in _recorded("synth", root).values() if m["design"] == "static"]
     best = {}
     for with_budl in (False, True):
         own = [m for m in maps if m["with_budl"] == with_budl]

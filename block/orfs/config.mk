@@ -2,11 +2,13 @@
 # ihp-sg13g2.  Run from the repository root by `make -C block` or budl.block:
 #
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/orfs/config.mk \
-#        WORK_HOME=$PWD/build/block/orfs SARA_STYLE=static SARA_LIBSET=budl
+#        WORK_HOME=$PWD/build/block/orfs SARA_DESIGN=static SARA_LIBSET=budl
 #
-# SARA_STYLE   static | d3l | d3lin | domino | exerciser   (block/sara.v's versions)
+# SARA_DESIGN  static | dynamic   (block/sara.v's tops: sara_static, the static
+#              version; sara_dynamic, the D3L, In-pair D3L, Domino and exerciser
+#              arrays side by side, each with its own registers, control and ports)
 # SARA_LIBSET  kit | budl   (static only: the shipped library alone, or with
-#              Budl's cells; the dynamic versions always need Budl's)
+#              Budl's cells; the dynamic design always needs Budl's)
 # BUDL_LEF, BUDL_GDS, BUDL_TYP_LIB, BUDL_SLOW_LIB: Budl's views (defaults:
 #              the repository's lef/, build/gds/, lib/)
 # SARA_REGISTERS: the file defining module sara_dff (the register cell)
@@ -14,26 +16,19 @@
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BUDL_ROOT := $(abspath $(BLOCK_DIR)/..)
 
-export SARA_STYLE ?= static
+export SARA_DESIGN ?= static
 export SARA_LIBSET ?= budl
-ifneq ($(SARA_STYLE),static)
+ifneq ($(SARA_DESIGN),static)
   override SARA_LIBSET = budl
 endif
 
-export DESIGN_NAME = sara_block
+export DESIGN_NAME = sara_$(SARA_DESIGN)
 export PLATFORM = ihp-sg13g2
-export DESIGN_NICKNAME = sara_$(SARA_STYLE)_$(SARA_LIBSET)
+export DESIGN_NICKNAME = sara_$(SARA_DESIGN)_$(SARA_LIBSET)
 
 export SARA_REGISTERS ?= $(BLOCK_DIR)/sara_regs_kit.v
 export VERILOG_FILES = $(BLOCK_DIR)/sara.v $(SARA_REGISTERS)
 export SDC_FILE = $(BLOCK_DIR)/sara.sdc
-
-STYLE_DEFINES_static =
-STYLE_DEFINES_d3l = -DSARA_D3L
-STYLE_DEFINES_d3lin = -DSARA_D3LIN
-STYLE_DEFINES_domino = -DSARA_DOMINO
-STYLE_DEFINES_exerciser = -DSARA_EXERCISER
-export VERILOG_DEFINES = $(STYLE_DEFINES_$(SARA_STYLE))
 
 # Budl's views, as variables so that a run can point at any build of them.
 BUDL_CELLS = budl_qmux_1 budl_qmux_2 budl_qmux_4 budl_d3lqmux_1 budl_d3lqmux_2 \
@@ -47,7 +42,7 @@ ifeq ($(SARA_LIBSET),budl)
   BUDL_MISSING = $(filter-out $(wildcard $(BUDL_LEF) $(BUDL_GDS) $(BUDL_TYP_LIB) $(BUDL_SLOW_LIB)), \
                               $(BUDL_LEF) $(BUDL_GDS) $(BUDL_TYP_LIB) $(BUDL_SLOW_LIB))
   ifneq ($(strip $(BUDL_MISSING)),)
-    $(error SARA $(SARA_STYLE) with Budl's cells needs $(BUDL_MISSING); run make cells, python -m budl.views and budl lib, or use SARA_LIBSET=kit for the static version)
+    $(error SARA $(SARA_DESIGN) with Budl's cells needs $(BUDL_MISSING); run make cells, python -m budl.views and budl lib, or use SARA_LIBSET=kit for the static version)
   endif
   # ADDITIONAL_LIBS does not reach timing on this platform: the per-corner variables do.
   export ADDITIONAL_LEFS += $(BUDL_LEF)
@@ -58,7 +53,7 @@ endif
 
 # Liberty gives the dynamic cells only their function: no mapping or resizing
 # may put one where static logic is meant (nor swap a dynamic one for a static one).
-ifeq ($(SARA_STYLE),static)
+ifeq ($(SARA_DESIGN),static)
   export DONT_USE_CELLS += budl_d3l* budl_domino*
   # Keeping the qmux hierarchy gave the smaller and faster mapping (reports/block.md).
   export SYNTH_KEEP_MODULES = sara_qmux
@@ -66,8 +61,15 @@ else
   export DONT_USE_CELLS += budl_*
 endif
 
-export DIE_AREA = 0 0 150 150
-export CORE_AREA = 20 20 130 130
+# The dynamic design's four arrays in about four times the static core's area, at about its
+# utilisation (37-41 % for one array, reports/block.md).
+ifeq ($(SARA_DESIGN),static)
+  export DIE_AREA = 0 0 150 150
+  export CORE_AREA = 20 20 130 130
+else
+  export DIE_AREA = 0 0 260 260
+  export CORE_AREA = 20 20 240 240
+endif
 # The platform's placement density (0.65, its config.mk) in every version: each signs off
 # there (DRC 0, LVS match, routed Icarus; measured on 2 cores, reports/block.md).
 # No cell padding in any version (the platform's default, 0): every Budl cell keeps its

@@ -59,7 +59,7 @@ def test_clock_network_follows_buffers_from_the_port():
     insts = [bd.Instance("input23", "sg13g2_buf_1", {"A": "dyn_clk", "X": "net23"}),
              bd.Instance("tree", "sg13g2_buf_8", {"A": "net23", "X": "net153"}),
              bd.Instance("decode", "sg13g2_buf_1", {"A": "ctrl", "X": "sel"})]
-    assert bd.clock_network(insts, net_of) == {"input23", "tree"}
+    assert bd.clock_network(insts, net_of, "dyn_clk") == {"input23", "tree"}
 
 
 def test_every_routed_net_gets_its_spef_capacitance():
@@ -88,3 +88,39 @@ def test_a_routed_net_without_spef_capacitance_fails_naming_the_spef_and_the_net
 def test_a_missing_spef_fails_naming_it(tmp_path):
     with pytest.raises(bd.BlockSpiceError, match="none.spef: no such SPEF file"):
         bd.wire_caps(NODES, tmp_path / "none.spef")
+
+
+def _two_arrays() -> list[bd.Instance]:
+    """Two arrays of a dynamic design, a and b, as ORFS names them: each a flip-flop fed from its
+    port through an input buffer, with logic after it; clk through a clock buffer to both
+    flip-flops; one tie cell that both arrays' logic uses."""
+    return [bd.Instance("clkbuf_0_clk", "sg13g2_buf_8", {"A": "clk", "X": "clknet"}),
+            bd.Instance("tie", "sg13g2_tielo", {"L_LO": "zero"}),
+            bd.Instance("a.data_reg[0].r.ff", "sg13g2_dfrbpq_1", {"CLK": "clknet", "D": "net1", "Q": "a.q"}),
+            bd.Instance("input1", "sg13g2_buf_1", {"A": "a_data_in[0]", "X": "net1"}),
+            bd.Instance("_1_", "sg13g2_nand2_1", {"A": "a.q", "B": "zero", "Y": "a.n"}),
+            bd.Instance("b.data_reg[0].r.ff", "sg13g2_dfrbpq_1", {"CLK": "clknet", "D": "net2", "Q": "b.q"}),
+            bd.Instance("input2", "sg13g2_buf_1", {"A": "b_data_in[0]", "X": "net2"}),
+            bd.Instance("_2_", "sg13g2_nand2_1", {"A": "b.q", "B": "zero", "Y": "b.n"})]
+
+
+def test_an_array_is_its_flip_flops_and_what_they_and_its_ports_reach():
+    """The shared clock tree and the other array stay out; the shared tie cell comes in, but
+    leads no further."""
+    flops, others = bd.array_instances(_two_arrays(), lambda n: n, "a")
+    assert [f.name for f in flops] == ["a.data_reg[0].r.ff"]
+    assert [i.name for i in others] == ["tie", "input1", "_1_"]
+
+
+def cross_wired(insts: list[bd.Instance], pin: str, net: str) -> list[bd.Instance]:
+    """Deliberate test bug: array a's logic (instance _1_) with its pin `pin` moved onto `net`."""
+    return [bd.Instance(i.name, i.cell, {**i.pins, pin: net}) if i.name == "_1_" else i for i in insts]
+
+
+@pytest.mark.parametrize("pin, net, error", [
+    ("Y", "net2", r"array a: net net2 reaches b\.data_reg\[0\]\.r\.ff, a flip-flop of another array"),
+    ("B", "clk", r"array a: _1_ reaches the shared port net clk"),
+], ids=["another array's flip-flop", "a shared port"])
+def test_an_array_that_reaches_beyond_itself_is_refused(pin, net, error):
+    with pytest.raises(bd.BlockSpiceError, match=error):
+        bd.array_instances(cross_wired(_two_arrays(), pin, net), lambda n: n, "a")

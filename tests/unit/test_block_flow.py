@@ -31,8 +31,8 @@ def test_yosys_script_keeps_qmux_and_keeps_dynamic_cells_out_of_abc(tmp_path):
 
 def test_yosys_script_blackboxes_cells_without_liberty(tmp_path):
     libs = _libs(tmp_path, ["budl_qmux_1"])
-    text = block_synth.yosys_script("d3l", libs, True, False, tmp_path / "n.v", tmp_path / "s.json")
-    assert "read_verilog -lib" in text and "-DSARA_D3L" in text
+    text = block_synth.yosys_script("dynamic", libs, True, False, tmp_path / "n.v", tmp_path / "s.json")
+    assert "read_verilog -lib" in text and "hierarchy -check -top sara_dynamic" in text
     models = (tmp_path / "budl_blackboxes.v").read_text()
     assert "module budl_d3lqmux_1" in models and "module budl_qmux_1 " not in models
 
@@ -41,7 +41,7 @@ def test_liberty_areas_and_leaf_cells(tmp_path):
     libs = _libs(tmp_path, ["budl_qmux_1"])
     assert block_synth.liberty_areas([libs.budl[block_synth.CORNERS[0]]]) == {"budl_qmux_1": 14.5}
     stat = tmp_path / "stat.json"
-    stat.write_text(json.dumps({"modules": {"\\sara_qmux": {}, "\\sara_block": {}},
+    stat.write_text(json.dumps({"modules": {"\\sara_qmux": {}, "\\sara_static": {}},
                                 "design": {"num_cells_by_type": {"budl_qmux_1": 80, "sara_qmux": 80}}}))
     assert block_synth.leaf_cells(stat) == {"budl_qmux_1": 80}
 
@@ -75,7 +75,12 @@ def test_missing_views_name_files_and_cells(tmp_path):
     assert any("budl_d3lqmux_1.gds" in m for m in missing)
     assert any(m.startswith("budl_d3lqmux_1 in") and m.endswith("budl.lef") for m in missing)
     assert block_orfs.cells_of("static", "kit") == []
-    assert "budl_d3lif_1" in block_orfs.cells_of("d3l", "budl")
+    assert block_orfs.cells_of("static", "budl") == ["budl_qmux_1"]
+    # The dynamic design places each of its four arrays' cells, once.
+    dynamic = block_orfs.cells_of("dynamic", "budl")
+    assert sorted(dynamic) == sorted(set(dynamic)) == sorted({c for a in block_synth.DESIGNS["dynamic"]
+                                                              for c in block_orfs.ARRAY_CELLS[a]})
+    assert {"budl_d3lif_1", "budl_dominoqmux_1", "budl_qmux_4"} <= set(dynamic) and "budl_qmux_1" not in dynamic
 
 
 def test_registers_choose_the_testbench_edge(tmp_path):
@@ -83,10 +88,10 @@ def test_registers_choose_the_testbench_edge(tmp_path):
     a register file mixing both is refused, naming the file."""
     assert block_synth.register_defines(block_synth.REGISTERS) == ()
     assert block_synth.register_defines(block_synth.BUDL_REGISTERS) == ("SARA_FALLING_EDGE",)
-    regs = block_synth.Registers(d3l=block_synth.BUDL_REGISTERS)
-    assert regs.of("static", False) == regs.of("static") == regs.of("domino") == block_synth.REGISTERS
-    assert regs.of("d3l") == block_synth.BUDL_REGISTERS
-    # The D3L version's registers hold every one of Budl's flip-flops.
+    regs = block_synth.Registers(dynamic=block_synth.BUDL_REGISTERS)
+    assert regs.of("static", False) == regs.of("static") == block_synth.REGISTERS
+    assert regs.of("dynamic") == block_synth.BUDL_REGISTERS
+    # Budl's registers hold every one of Budl's flip-flops.
     from budl import build, ffspec
     flipflops = {c for c in build.cell_names() if ffspec.is_flipflop(build.cdl_path(c))}
     assert flipflops and flipflops <= set(block_synth.block_cells(block_synth.BUDL_REGISTERS))
@@ -101,14 +106,34 @@ def test_registers_choose_the_testbench_edge(tmp_path):
 
 
 def test_falling_edge_registers_pass_only_with_their_testbench_timing(tmp_path):
-    """RTL with Budl's registers in Icarus: the testbench timed to the falling edge
-    passes; timed to the kit's rising edge (the define left out) it fails."""
+    """RTL of the dynamic design with Budl's registers in Icarus: the testbench timed to the
+    falling edge passes every array; timed to the kit's rising edge (the define left out) it
+    fails every one."""
     regs = block_synth.BUDL_REGISTERS
     sources = [*block_synth.SOURCES, regs]
-    good = block_synth.simulate(sources, tmp_path / "good", ("SARA_D3L",), registers=regs)
-    assert good.passed, good.summary
-    wrong = block_synth.simulate(sources, tmp_path / "wrong", ("SARA_D3L",), registers=block_synth.REGISTERS)
+    good = block_synth.simulate(sources, tmp_path / "good", "dynamic", registers=regs)
+    assert good.passed and set(good.verdicts) == set(block_synth.DESIGNS["dynamic"]), good.summary
+    wrong = block_synth.simulate(sources, tmp_path / "wrong", "dynamic", registers=block_synth.REGISTERS)
     assert wrong.summary.startswith("SARA FAIL"), wrong.summary
+    assert all(v.startswith("SARA FAIL") for v in wrong.verdicts.values()) and len(wrong.verdicts) == 4, wrong.verdicts
+
+
+@pytest.mark.parametrize("out, passed, summary", [
+    ("SARA PASS 384 vectors: d3l\nSARA PASS 384 vectors: d3lin\nSARA PASS 384 vectors: domino\n"
+     "SARA PASS 384 vectors: exerciser\n", True, "SARA PASS 384 vectors: d3l, d3lin, domino, exerciser"),
+    ("SARA PASS 384 vectors: d3l\nSARA FAIL 3 of 384: d3lin\nSARA PASS 384 vectors: domino\n"
+     "SARA PASS 384 vectors: exerciser\n", False, "SARA FAIL 3 of 384: d3lin"),
+    ("SARA PASS 384 vectors: d3l\nSARA PASS 384 vectors: d3lin\nSARA PASS 384 vectors: domino\n", False,
+     "SARA FAIL: no verdict printed for exerciser"),
+    ("SARA FAIL: v.txt:3: not a vector (control data expected, hex) or past 1024 vectors: x\n", False,
+     "SARA FAIL: v.txt:3: not a vector (control data expected, hex) or past 1024 vectors: x"),
+    ("", False, "SARA FAIL: no verdict printed for d3l, d3lin, domino, exerciser"),
+], ids=["all pass", "one array fails", "one array silent", "garbled vectors", "nothing printed"])
+def test_the_dynamic_design_passes_only_where_every_array_passes(out, passed, summary):
+    """The testbench's verdict lines, one per array: the design passes only where each of its
+    arrays printed a pass; the summary names what failed."""
+    sim = block_synth.simulation_verdict(out, block_synth.DESIGNS["dynamic"], Path("icarus.log"))
+    assert (sim.passed, sim.summary) == (passed, summary)
 
 
 def placement_settings(text: str) -> list[str]:

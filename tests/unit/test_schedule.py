@@ -18,8 +18,8 @@ def _collected(*args: str) -> list[str]:
 def test_long_tests_come_first_every_orfs_run_among_them():
     order, long = _collected(), _collected("-m", "long")
     assert order[:len(long)] == long, f"not first: {sorted(set(long) - set(order[:len(long)]))}"
-    orfs_runs = [t for t in order if "block_signs_off" in t or "exerciser_signs_off" in t]
-    assert len(orfs_runs) == 6 and set(orfs_runs) <= set(long), orfs_runs
+    orfs_runs = [t for t in order if "block_signs_off" in t]
+    assert len(orfs_runs) == 3 and set(orfs_runs) <= set(long), orfs_runs
 
 
 def test_tests_are_handed_out_one_by_one(request):

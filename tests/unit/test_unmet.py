@@ -364,7 +364,7 @@ def test_recorded_gains_compare_kit_with_kit_plus_budl(tmp_path, reverse):
             ("static_kit+budl_flat", True, 96.0, -0.6))
     stages.append("unit", 0.0, 0, tmp_path / "build" / "stages.jsonl").run
     for name, with_budl, area, slack in (maps[::-1] if reverse else maps):
-        figures.record("synth", name, {"name": name, "style": "static", "with_budl": with_budl, "area": area,
+        figures.record("synth", name, {"name": name, "design": "static", "with_budl": with_budl, "area": area,
                                        "slow_slack": slack}, tmp_path)
     assert figures.measure("synth:area_saving_pct", tmp_path).value == pytest.approx(4.0)
     assert figures.measure("synth:slow_slack_gain_ns", tmp_path).value == pytest.approx(-0.1)

@@ -204,13 +204,14 @@ def _simulate_rtl(tmp_path, lines: list[str]) -> block_synth.Simulation:
     tmp_path.mkdir(parents=True, exist_ok=True)
     vectors = tmp_path / "vectors.txt"
     vectors.write_text("\n".join(lines) + "\n")
-    return block_synth.simulate([*block_synth.SOURCES, block_synth.REGISTERS], tmp_path / "sim", vectors=vectors)
+    return block_synth.simulate([*block_synth.SOURCES, block_synth.REGISTERS], tmp_path / "sim", "static",
+                                vectors=vectors)
 
 
 @pytest.mark.tools("iverilog", "vvp")
 def test_testbench_reads_the_model_vectors(tmp_path):
     sim = _simulate_rtl(tmp_path, VECTOR_LINES[:14])
-    assert sim.summary == "SARA PASS 12 vectors", sim.summary
+    assert sim.summary == "SARA PASS 12 vectors: static", sim.summary
 
 
 @pytest.mark.tools("iverilog", "vvp")
@@ -235,14 +236,15 @@ def test_testbench_fails_one_wrong_vector_among_all(tmp_path, wrong):
         control, data, expected = lines[wrong].split()
         lines[wrong] = f"{control} {data} {int(expected, 16) ^ 1:04x}"
     sim = _simulate_rtl(tmp_path, lines)
-    assert sim.summary == ("SARA PASS 384 vectors" if wrong is None else "SARA FAIL 1 of 384"), sim.summary
+    assert sim.summary == ("SARA PASS 384 vectors: static" if wrong is None else "SARA FAIL 1 of 384: static"), \
+        sim.summary
 
 
 @pytest.mark.tools("iverilog", "vvp")
 def test_testbench_holds_1024_vectors_and_fails_one_more(tmp_path):
     vectors = VECTOR_LINES[2:] * 3   # 1152
     full = _simulate_rtl(tmp_path / "full", vectors[:1024])
-    assert full.summary == "SARA PASS 1024 vectors", full.summary
+    assert full.summary == "SARA PASS 1024 vectors: static", full.summary
     over = _simulate_rtl(tmp_path / "over", vectors[:1025])
     assert over.summary.startswith(f"SARA FAIL: {tmp_path / 'over' / 'vectors.txt'}:1025:"), over.summary
 
@@ -404,23 +406,26 @@ def test_spef_without_a_unit_or_nets_is_refused(tmp_path, text, error):
 
 # ---------------------------------------------------------------- the block flow
 
-def _signed_off(style: str, libset: str) -> block_orfs.OrfsRun:
-    return block_orfs.OrfsRun(style, libset, drc_errors=0, lvs_match=True, simulation="SARA PASS 384 vectors")
+def _signed_off(design: str, libset: str) -> block_orfs.OrfsRun:
+    arrays = block_synth.DESIGNS[design]
+    return block_orfs.OrfsRun(design, libset, drc_errors=0, lvs_match=True,
+                              simulation=f"SARA PASS 384 vectors: {', '.join(arrays)}",
+                              simulations=dict.fromkeys(arrays, "SARA PASS 384 vectors"))
 
 
 def _block(monkeypatch, tmp_path, argv: list[str], skip: str = "") -> tuple[int, str]:
     """python -m budl.block with Yosys, OpenSTA, Icarus and ORFS stood in for by passes
     (ORFS leaves out the run named skip, as a missing view would), and its report."""
-    def synthesize(style, libs, with_budl, keep, registers=None):
-        return block_synth.Mapping(f"sara_{style}_{with_budl}_{keep}", style, with_budl, keep, Path("n.v"),
+    def synthesize(design, libs, with_budl, keep, registers=None):
+        return block_synth.Mapping(f"sara_{design}_{with_budl}_{keep}", design, with_budl, keep, Path("n.v"),
                                    {"budl_qmux_1": 80} if with_budl else {"sg13g2_mux2_1": 80}, 3500.0)
 
-    def orfs_runs(styles, views, registers, reuse=False):
-        plan = block.orfs_plan(styles)
+    def orfs_runs(designs, views, registers, reuse=False):
+        plan = block.orfs_plan(designs)
         return ([_signed_off(s, l) for s, l in plan if f"ORFS {s} with {l}" != skip],
                 [f"{skip}: missing lef/budl.lef"] if skip else [])
 
-    passed = block_synth.Simulation(True, "SARA PASS 384 vectors", Path("icarus.log"))
+    passed = block_synth.Simulation(True, "SARA PASS 384 vectors: static", Path("icarus.log"))
     monkeypatch.setattr(block_synth, "synthesize", synthesize)
     monkeypatch.setattr(block_synth, "time_mapping", lambda m, libs: m.slack.update(dict.fromkeys(block_synth.CORNERS, 0.1)))
     monkeypatch.setattr(block_synth, "simulate", lambda *args, **kwargs: passed)
@@ -437,12 +442,12 @@ def test_a_whole_block_run_passes(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("argv, skip, missing", [
-    (["--no-orfs"], "", ["ORFS static with kit: --no-orfs", "ORFS domino with budl: --no-orfs"]),
+    (["--no-orfs"], "", ["ORFS static with kit: --no-orfs", "ORFS dynamic with budl: --no-orfs"]),
     (["--no-spice"], "", ["D3L against Domino on the routed blocks (SPICE): --no-spice"]),
-    ([], "ORFS d3l with budl", ["ORFS d3l with budl: missing lef/budl.lef"]),
+    ([], "ORFS dynamic with budl", ["ORFS dynamic with budl: missing lef/budl.lef"]),
     (["--budl-lib", "none_{corner}.lib"], "", ["Yosys with Budl's cells: no Liberty with budl_qmux_1 (none found)"]),
-    (["--orfs-styles", "static"], "", ["ORFS d3l with budl: not in --orfs-styles (static)"]),
-], ids=["no orfs", "no spice", "skipped run", "no Budl mapping", "styles left out"])
+    (["--orfs-designs", "static"], "", ["ORFS dynamic with budl: not in --orfs-designs (static)"]),
+], ids=["no orfs", "no spice", "skipped run", "no Budl mapping", "designs left out"])
 def test_a_partial_block_run_fails_and_says_what_was_not_run(monkeypatch, tmp_path, capsys, argv, skip, missing):
     rc, report = _block(monkeypatch, tmp_path, argv, skip)
     out = capsys.readouterr().out

@@ -53,12 +53,14 @@ beside eight shipped cells, in R0 and MY, each row with its mirror in X sharing 
 `reports/pins.md`: pins with a Via1 landing on the platform's Metal1 x-tracks), `make block` (the shift/rotate block: Yosys and
 OpenSTA, ORFS with the kit's DRC/LVS of the final GDS, routed simulation, D3L against Domino in
 ngspice; `NUM_CORES` caps the cores, `python -m budl.block --help` for `--registers`,
-`--d3l-registers`, `--reuse-orfs`; a run that leaves a part out (`--no-orfs`, `--no-spice`, fewer
-`--orfs-styles`, a version skipped for a missing view) exits 1 and its report opens with what was
-not run and why; every version, kit-only and with Budl's cells, is routed to
-the final GDS, among them the library exerciser, the array built of the x2 and x4 cells that the
-other versions leave out; `block/sara_regs_budl.v` holds falling-edge registers with one of each of Budl's
-seven flip-flops, which the gate-level checks use for the D3L version),
+`--dynamic-registers`, `--reuse-orfs`; a run that leaves a part out (`--no-orfs`, `--no-spice`, fewer
+`--orfs-designs`, a design skipped for a missing view) exits 1 and its report opens with what was
+not run and why; three runs reach the final GDS: the static version on the kit alone and with
+Budl's cells, and the dynamic design, the D3L, In-pair D3L, Domino and library-exerciser arrays
+side by side in one block (the exerciser is the array built of the x2 and x4 cells that the others
+leave out), each array with its own registers, control and dyn_clk and checked on its own by the
+testbench; `block/sara_regs_budl.v` holds falling-edge registers with one of each of Budl's
+seven flip-flops, which the gate-level checks use for the dynamic design too),
 `make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
 `make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist, the long ones
 first, each ORFS block run on its worker's share of the cores: `docs/parallel.md`; whether every
@@ -193,7 +195,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | All-with-all abutment array (`make drc`, T1) | a Metal1 box 0.05 um from budl_qmux_1's right edge (at 0.09 um, half M1.b, none); the kit's inv_1 with its frame cut from 3 sites to 2 | `tests/signoff/test_layout_faults.py::test_all_with_all_array_catches_metal1_near_the_side`, `tests/signoff/test_kit_checks.py::test_abutment_catches_drawing_outside_the_frame` |
 | The frame rule at the sides, on every candidate | Metal1 one grid step nearer a side than half M1.b, on either side; Metal1 outside the frame | `tests/unit/test_abutment.py::test_metal1_a_grid_step_nearer_fails_on_either_side`, `tests/unit/test_abutment.py::test_metal1_outside_the_frame_fails` |
 | The build's choice of candidate (`make cells`) | a candidate refused by DRC or LVS; a DRC marker in no candidate cell | `tests/unit/test_build_choice.py::test_a_candidate_refused_by_drc_gives_way_to_the_next`, `tests/unit/test_build_choice.py::test_a_candidate_refused_by_lvs_never_reaches_drc`, `tests/unit/test_build_choice.py::test_a_drc_marker_in_no_cell_fails_the_build` |
-| Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on budl_sedfrbn_1's devices (F1); two nets of a flip-flop swapped in the block's CDL; in the library exerciser's CDL, one budl_qmux_4 made a budl_qmux_2 and one budl_d3lqmux_2 a budl_d3lqmux_1 (same pins and function, another drive) | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_library_exerciser_signs_off` |
+| Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on budl_sedfrbn_1's devices (F1); two nets of a flip-flop swapped in the block's CDL; in the dynamic block's CDL, one of the library exerciser's budl_qmux_4 made a budl_qmux_2 and one budl_d3lqmux_2 a budl_d3lqmux_1 (same pins and function, another drive) | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_dynamic_block_signs_off` |
 | Kit LVS of device sizes (D6) | on budl_qmux_1, budl_d3lqmux_1 and budl_sdfrbn_1: one card of a copy of the CDL with W one grid step wider, one with L one step longer, and one gate's Activ one step wider in a copy of the layout (the same W in the other unit, 0.74u as 740n, matches); on budl_qmux_1, W wider by 1.05e-6 of itself (0.95e-6 matches) | `tests/signoff/test_lvs_damage.py::test_a_grid_step_in_w_or_l_fails_lvs`, `tests/signoff/test_lvs_damage.py::test_the_lvs_tolerance_is_relative_one_in_a_million` |
 | The library's checks, one bad cell among many (`make lvs`, `make xor`, `make drc`'s array of every cell, each on a copy of the built library given with `--build`) | budl_d3lqmux_1 with one gate's Activ a grid step wider: LVS 16 of 17 match; budl_qmux_2 replaced by the kit's a22oi_1 under its name: XOR; budl_qmux_4 with one Metal2 square under M2.d: one marker (the abutment array stood in for by a clean one): each command fails, naming that cell and no other | `tests/signoff/test_one_bad_cell.py::test_lvs_of_the_library_names_the_one_bad_cell`, `tests/signoff/test_one_bad_cell.py::test_xor_of_the_library_names_the_one_shipped_cell`, `tests/signoff/test_one_bad_cell.py::test_drc_of_the_library_names_the_one_cell_with_a_marker` |
 | Positional LVS: each cell placed in a top cell with its pins labelled, and called by an X line in the port order of its LEF and Verilog model, two levels in the deck's strict port mode (`make lvs`, D7) | a copy of the cell's CDL with two ports swapped in its `.SUBCKT` line, which the single-cell LVS matches: VDD and VSS of budl_qmux_1, Ci1 and In1 of budl_d3lqmux_1, Ci1o and CLK of budl_d3lif_1, D and SCD of budl_sdfrbn_1, each beside the cell's own CDL, which passes; Ci1 and In1 of budl_qmux_1 swapped, through `budl lvs`, which fails naming the cell; each swap's only reasons are the two ports' mismatch, each port wired where the schematic has the other; a port added to budl_qmux_1's `.SUBCKT` line, which the X line lacks (KLayout's pin count error named); a LEF or Verilog model missing, cut short, garbled, or in another order | `tests/signoff/test_positional_lvs.py::test_two_ports_swapped_in_the_subckt_line_fail_the_positional_lvs`, `tests/signoff/test_positional_lvs.py::test_budl_lvs_fails_a_cell_whose_cdl_has_two_ports_swapped`, `tests/signoff/test_positional_lvs.py::test_a_port_the_lef_lacks_fails_naming_the_pin_count`, `tests/unit/test_positional.py::test_a_missing_or_garbled_view_fails_naming_the_file` |
@@ -210,7 +212,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | No flip-flop duplicates a shipped one (`make ffcheck`, C7h) | a netlist of sg13g2_sdfrbp_1's function under other pin names, also described by its inverted state | `tests/unit/test_flipflop_function.py::test_a_netlist_equal_to_sdfrbp_1_is_refused`, `tests/unit/test_flipflop_function.py::test_the_duplicate_is_refused_when_described_by_its_inverted_state`, `tests/unit/test_flipflop_function.py::test_ffcheck_command_fails_on_the_duplicate` |
 | Verilog models against the function in Icarus (C8c) | an AND turned OR in budl_qmux_1's model; a flip-flop model on the wrong edge, with D and SCD swapped, with clear setting | `tests/unit/test_views.py::test_icarus_check_catches_wrong_model`, `tests/unit/test_flipflop_views.py::test_icarus_check_catches_a_damaged_model` |
 | Committed block vectors equal to the model's (P2) | a copy with one expected word changed (the first, a middle or the last vector): that vector alone named by file and line; a copy with one vector left out | `tests/unit/test_shifter_model.py::test_one_changed_word_among_the_committed_vectors_is_named`, `tests/unit/test_shifter_model.py::test_a_vector_left_out_is_counted` |
-| The block's testbench in Icarus (P2) | vectors of a shifter that rotates where it should shift; one wrong connection in each routed netlist; in the library exerciser's routed netlist, two inputs of one instance exchanged, for each of its six Budl cell kinds in turn; the 384 vectors on the RTL with one expected word wrong, the first or the last: 1 of 384 fails | `tests/signoff/test_block.py::test_testbench_catches_a_wrong_shifter`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_budl_block_signs_off`, `tests/signoff/test_block.py::test_library_exerciser_signs_off`, `tests/unit/test_verdicts.py::test_testbench_fails_one_wrong_vector_among_all` |
+| The block's testbench in Icarus (P2), each array of a design judged on its own | vectors of a shifter that rotates where it should shift; one wrong connection in each routed static netlist, and in each of the four arrays of the routed dynamic netlist (that array fails, the other three pass); in the library exerciser's array, two inputs of one instance exchanged, for each of its six Budl cell kinds in turn (the exerciser fails, the others pass); the 384 vectors on the RTL with one expected word wrong, the first or the last: 1 of 384 fails; a design whose arrays do not all print a pass | `tests/signoff/test_block.py::test_testbench_catches_a_wrong_shifter`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_static_budl_block_signs_off`, `tests/signoff/test_block.py::test_dynamic_block_signs_off`, `tests/unit/test_verdicts.py::test_testbench_fails_one_wrong_vector_among_all`, `tests/unit/test_block_flow.py::test_the_dynamic_design_passes_only_where_every_array_passes` |
 | The unmet list | a figure just past its threshold; a named test failed in one parametrisation; a stage failed; a failed test beside a figure past its target (both listed) | `tests/unit/test_unmet.py::test_a_figure_just_inside_passes_and_just_past_is_listed`, `tests/unit/test_unmet.py::test_a_named_test_must_have_run_and_passed_in_every_parametrisation`, `tests/unit/test_unmet.py::test_a_stage_must_have_run_and_passed`, `tests/unit/test_unmet.py::test_a_failed_test_and_a_figure_past_its_target_are_both_listed` |
 | The unmet list's evidence is the latest run's (`budl.stages`: one run per invocation of `make`) | an earlier run's passing JUnit XML and stage beside a later run's other stage; an earlier run's figure record and `build/cells.json` rows; stage records without a run; the committed `lib/` with no Liberty written by the run; no build at all (every row of `targets.toml` listed) | `tests/unit/test_run_evidence.py`, `tests/unit/test_unmet.py::test_clock_to_q_ratio_reads_no_committed_liberty` |
 | Clock-to-Q ratio and pin access measure only what they can judge | one NaN in Q's cell_rise or cell_fall, first or last point (no value, naming file and line); the kit's LEF, which holds none of the library's cells; a LEF lacking one cell; no signal pin | `tests/unit/test_unmet.py::test_clock_to_q_ratio_of_a_table_holding_nan_measures_nothing`, `tests/unit/test_run_evidence.py::test_pin_access_of_a_lef_without_the_librarys_cells_measures_nothing`, `tests/unit/test_run_evidence.py::test_pin_access_of_one_missing_cell_names_it`, `tests/unit/test_run_evidence.py::test_pin_access_over_no_signal_pin_measures_nothing` |
@@ -237,7 +239,7 @@ No planted fault today, each a row of the unmet list:
 | The flip-flop stimulus covers every mode | `tests/signoff/test_flipflops.py::test_the_sequence_covers_every_mode` | fault-flipflop-coverage |
 | No dynamic Liberty arc where the circuit has none | `tests/signoff/test_dynamic_liberty.py::test_no_arc_where_the_circuit_has_none` | fault-dynamic-arcs |
 | Flip-flop clock-to-Q no slower than the shipped one's | `tests/signoff/test_flipflops.py::test_clock_to_q_no_slower_than_the_kit` | fault-clock-to-q |
-| The block with Budl against the kit alone: area and slack (P3) | `tests/signoff/test_block.py::test_static_gate_level_matches_model`, `tests/signoff/test_block.py::test_budl_block_signs_off` | fault-block-comparison |
+| The block with Budl against the kit alone: area and slack (P3) | `tests/signoff/test_block.py::test_static_gate_level_matches_model`, `tests/signoff/test_block.py::test_static_budl_block_signs_off` | fault-block-comparison |
 | Magic and klayout-pex extraction of a kit cell | `tests/signoff/test_kit_checks.py::test_magic_extraction_of_a_kit_cell`, `tests/signoff/test_kit_checks.py::test_kpex_extraction` | fault-extraction |
 | The same cells from one process and from two | `tests/signoff/test_repeatable_build.py::test_same_cells_from_one_and_two_processes_under_load`, `tests/signoff/test_lclayout_qmux.py::test_repeatable` | fault-repeatable-build |
 

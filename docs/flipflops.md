@@ -145,13 +145,14 @@ The sites, engine and checks of each built flip-flop are in
 `block/sara_regs_budl.v` holds the SARA block's 38 registers, all capturing
 on the falling edge: one of each of Budl's seven flip-flops and, for the
 other 31, the kit's sg13g2_dfrbpq_1 on the inverted clock.  The gate-level
-checks map and simulate the D3L version with it
+checks map and simulate the dynamic design (the D3L, In-pair D3L, Domino and
+exerciser arrays, each with its own 38 registers) with it
 (`tests/signoff/test_block.py::test_dynamic_gate_level_matches_model`).
-`make block` routes every version with the kit's registers
+`make block` routes every design with the kit's registers
 (`block/sara_regs_kit.v`), so `reports/block.md` has no routed block with
-Budl's flip-flops.  `python -m budl.block --d3l-registers
-block/sara_regs_budl.v` would route the D3L version with them, but it stops
-at its pin-access probe: OpenROAD finds no access point on
+Budl's flip-flops.  `python -m budl.block --dynamic-registers
+block/sara_regs_budl.v` would route the dynamic design with them, but it
+stops at its pin-access probe: OpenROAD finds no access point on
 budl_sedfrbn_1/SCD, whose landings lie between the cell's own Metal2 straps
 (row `find-ff-pin-access` of `targets.toml`).  A D3L block routed with the
 other six kinds as its registers fails the kit's DRC on M2.b where the

@@ -15,7 +15,7 @@ when each is given its own cores.
 | `make xor` | one cell after another | 1 | nothing (compared in memory) |
 | `make lib` (`budl lib -j $(JOBS)`) | one ngspice process per characterisation run | `JOBS` | a folder per corner, cell and arc under `build/characterize` (flip-flops: `build/sequential`) |
 | `make d3l` (`--jobs $(JOBS)`) | one ngspice process per measurement | `JOBS` | `build/d3l/runs/<run>` |
-| `make block` | the ORFS runs one after another, each with `NUM_CORES` threads; then the ngspice runs of the routed arrays | `NUM_CORES` where set, else the cores (`block_orfs.cores()`); `--spice-jobs` likewise | `build/block/orfs` (a design per version), `build/block/signoff/<version>`, `build/block/spice` |
+| `make block` | the ORFS runs one after another, each with `NUM_CORES` threads; then the ngspice runs of the routed arrays | `NUM_CORES` where set, else the cores (`block_orfs.cores()`); `--spice-jobs` likewise | `build/block/orfs` (a folder per design and library set), `build/block/signoff/<run>`, `build/block/spice` |
 | `make signoff` (`pytest -n $(JOBS)`) | pytest-xdist workers; the tests marked `long` start first and are handed out one at a time (`tests/conftest.py`), so that the workers share them and end together | `JOBS` | each test's own `tmp_path` under pytest's base folder in `TMPDIR` (the Makefile sets `/tmp`); each worker has its own |
 
 Rules that hold underneath:
