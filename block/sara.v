@@ -20,9 +20,10 @@
 //                (static, after every dynamic stage)
 //
 // The arrays share one module so that the wiring of the five stages is
-// written once; only the cells differ.  sara_block is one version of the
-// block: its registers, its control logic and the array ARRAY names.  Two
-// tops, one per routed design (block/orfs/config.mk):
+// written once; only the cells differ.  A version of the block is its
+// registers, its control logic and the array ARRAY names
+// (block/sara_version.vh): sara_static, and sara_block for a dynamic one.
+// Two tops, one per routed design (block/orfs/config.mk):
 //
 //   sara_static   the static version (no dyn_clk), routed on the kit's cells
 //                 alone and with Budl's (P3 compares the two)
@@ -53,13 +54,9 @@
 `endif
 
 module sara_static (clk, rst_n, data_in, ctrl_in, data_out);
-  input clk, rst_n;
-  input [15:0] data_in;
-  input [5:0] ctrl_in;
-  output [15:0] data_out;
-
-  sara_block #(.ARRAY("static")) block (.clk(clk), .rst_n(rst_n), .dyn_clk(1'b0),  // no phases
-                                        .data_in(data_in), .ctrl_in(ctrl_in), .data_out(data_out));
+  localparam ARRAY = "static";
+  wire dyn_clk = 1'b0;  // the static array has no phases
+`include "sara_version.vh"
 endmodule
 
 module sara_dynamic (clk, rst_n,
@@ -84,37 +81,10 @@ module sara_dynamic (clk, rst_n,
     .data_in(exerciser_data_in), .ctrl_in(exerciser_ctrl_in), .data_out(exerciser_data_out));
 endmodule
 
-// One version of the block: 38 registers, the control logic and one array.
-module sara_block #(parameter ARRAY = "static") (clk, rst_n, dyn_clk, data_in, ctrl_in, data_out);
-  input clk, rst_n;
-  input dyn_clk;  // unused by the static array
-  input [15:0] data_in;
-  input [5:0] ctrl_in;
-  output [15:0] data_out;
-
-  wire [15:0] data, result;
-  wire [5:0] ctrl;
-  wire [15:0] right_ci1, right_ci2;
-  wire [3:0] left_ci1, left_ci2;
-
-  genvar i;
-  generate
-    for (i = 0; i < 16; i = i + 1) begin : data_reg
-      sara_dff #(.INDEX(i)) r (.clk(clk), .rst_n(rst_n), .d(data_in[i]), .q(data[i]));
-    end
-    for (i = 0; i < 6; i = i + 1) begin : ctrl_reg
-      sara_dff #(.INDEX(16 + i)) r (.clk(clk), .rst_n(rst_n), .d(ctrl_in[i]), .q(ctrl[i]));
-    end
-    for (i = 0; i < 16; i = i + 1) begin : out_reg
-      sara_dff #(.INDEX(22 + i)) r (.clk(clk), .rst_n(rst_n), .d(result[i]), .q(data_out[i]));
-    end
-  endgenerate
-
-  sara_control control (.ctrl(ctrl), .right_ci1(right_ci1), .right_ci2(right_ci2),
-                        .left_ci1(left_ci1), .left_ci2(left_ci2));
-  sara_array #(.ARRAY(ARRAY)) array (.dyn_clk(dyn_clk), .data(data), .right_ci1(right_ci1),
-                                     .right_ci2(right_ci2), .left_ci1(left_ci1), .left_ci2(left_ci2),
-                                     .result(result));
+// One dynamic version of the block (its body: block/sara_version.vh).
+module sara_block #(parameter ARRAY = "d3l") (clk, rst_n, dyn_clk, data_in, ctrl_in, data_out);
+  input dyn_clk;
+`include "sara_version.vh"
 endmodule
 
 // Static control logic: ctrl[3:0] length s, ctrl[4] right, ctrl[5] rotate.
@@ -191,37 +161,35 @@ module sara_array #(parameter ARRAY = "static") (dyn_clk, data, right_ci1, right
         assign ci2 = left_ci2[k];
       end
       for (j = 0; j < 16; j = j + 1) begin : bits
-        wire in1 = word[16 * k + j], in2 = word[16 * k + (j + 16 - (1 << k)) % 16];
-        wire f;
-        assign word[16 * (k + 1) + j] = f;
+        localparam IN1 = 16 * k + j, IN2 = 16 * k + (j + 16 - (1 << k)) % 16, F = 16 * (k + 1) + j;
         case (ARRAY)
           "exerciser": begin : exerciser  // one cell kind per stage
             case (k)
               0: begin : d3lin_x2
-                budl_d3lqmuxin_2 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+                budl_d3lqmuxin_2 m (.F(word[F]), .Ci1(ci1), .In1(word[IN1]), .Ci2(ci2), .In2(word[IN2]));
               end
               1: begin : d3l_x2
-                budl_d3lqmux_2 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+                budl_d3lqmux_2 m (.F(word[F]), .Ci1(ci1), .In1(word[IN1]), .Ci2(ci2), .In2(word[IN2]));
               end
               2: begin : static_x2
-                budl_qmux_2 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+                budl_qmux_2 m (.F(word[F]), .Ci1(ci1), .In1(word[IN1]), .Ci2(ci2), .In2(word[IN2]));
               end
               default: begin : static_x4
-                budl_qmux_4 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+                budl_qmux_4 m (.F(word[F]), .Ci1(ci1), .In1(word[IN1]), .Ci2(ci2), .In2(word[IN2]));
               end
             endcase
           end
           "domino": begin : domino
-            budl_dominoqmux_1 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2), .CLK(dyn_clk));
+            budl_dominoqmux_1 m (.F(word[F]), .Ci1(ci1), .In1(word[IN1]), .Ci2(ci2), .In2(word[IN2]), .CLK(dyn_clk));
           end
           "d3l": begin : d3l
-            budl_d3lqmux_1 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+            budl_d3lqmux_1 m (.F(word[F]), .Ci1(ci1), .In1(word[IN1]), .Ci2(ci2), .In2(word[IN2]));
           end
           "d3lin": begin : d3lin
-            budl_d3lqmuxin_1 m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+            budl_d3lqmuxin_1 m (.F(word[F]), .Ci1(ci1), .In1(word[IN1]), .Ci2(ci2), .In2(word[IN2]));
           end
           default: begin : ao22
-            `SARA_STATIC_QMUX m (.F(f), .Ci1(ci1), .In1(in1), .Ci2(ci2), .In2(in2));
+            `SARA_STATIC_QMUX m (.F(word[F]), .Ci1(ci1), .In1(word[IN1]), .Ci2(ci2), .In2(word[IN2]));
           end
         endcase
       end

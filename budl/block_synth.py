@@ -2,7 +2,8 @@
 Icarus check against the reference model (budl.shifter_model).
 
 Sources are block/sara.v (two designs: sara_static, the static version,
-and sara_dynamic, the four dynamic arrays side by side), block/sara_regs_kit.v
+and sara_dynamic, the four dynamic arrays side by side; each version's body
+is block/sara_version.vh, which it includes), block/sara_regs_kit.v
 or block/sara_regs_budl.v (the registers) and block/sara.sdc (the
 constraints, shared with ORFS).  Kit files are read where they lie; every output goes
 under build/block/.
@@ -354,7 +355,7 @@ def simulate(netlist_or_rtl: list[Path], work: Path, design: str = "static",
     exe, log = work / "sara_tb.vvp", work / "icarus.log"
     sources = [TESTBENCH, *netlist_or_rtl, *kit_models(), budl_models(registers)]
     defines = (*TESTBENCH_DEFINES[design], *register_defines(registers))
-    run(["iverilog", "-gspecify", "-o", str(exe), "-s", "sara_tb", *[f"-D{d}" for d in defines],
+    run(["iverilog", "-gspecify", "-o", str(exe), "-s", "sara_tb", f"-I{BLOCK}", *[f"-D{d}" for d in defines],
          *map(str, sources)], work / "iverilog.log", "iverilog")
     out = run(["vvp", "-n", str(exe), f"+vectors={vectors}"], log, "vvp")
     return simulation_verdict(out, DESIGNS[design], log)

@@ -28,6 +28,8 @@ export DESIGN_NICKNAME = sara_$(SARA_DESIGN)_$(SARA_LIBSET)
 
 export SARA_REGISTERS ?= $(BLOCK_DIR)/sara_regs_kit.v
 export VERILOG_FILES = $(BLOCK_DIR)/sara.v $(SARA_REGISTERS)
+# sara.v includes sara_version.vh from its own folder.
+export VERILOG_INCLUDE_DIRS = $(BLOCK_DIR)
 export SDC_FILE = $(BLOCK_DIR)/sara.sdc
 
 # Budl's views, as variables so that a run can point at any build of them.

@@ -157,23 +157,6 @@ def assert_signed_off(run: orfs.OrfsRun) -> None:
     assert set(run.sta_slack) == set(synth.CORNERS), f"{run.name}: slack with SPEF at {sorted(run.sta_slack)}"
 
 
-@pytest.mark.long
-@pytest.mark.usefixtures("orfs_cores")
-def test_routed_kit_block_signs_off(tmp_path):
-    """The static block on the shipped library through ORFS to the final GDS, the kit's DRC
-    and LVS, the routed netlist in Icarus; then each check fails on a planted fault."""
-    run = orfs.run_flow("static", "kit", VIEWS)
-    assert_signed_off(run)
-    sim = synth.simulate([wrong_connection(run.results / "6_final.v", tmp_path / "wrong.v")], tmp_path / "sim", "static")
-    assert sim.summary.startswith("SARA FAIL"), f"a wrong connection passed Icarus: {sim.summary}"
-    signoff = synth.BUILD / "signoff" / run.name
-    bad_cdl = broken_cdl(signoff / f"{run.top}.cdl", run.top, tmp_path / "broken.cdl")
-    assert not orfs.lvs(run.results / "6_final.gds", bad_cdl, run.top, tmp_path / "lvs").match, \
-        "a CDL with a flip-flop's nets swapped passed LVS"
-    bad_gds = metal1_sliver(run.results / "6_final.gds", run.top, tmp_path / "sliver.gds")
-    assert checks.run_drc(bad_gds, run.top, tmp_path / "drc").total > 0, "a Metal1 sliver passed DRC"
-
-
 def signed_off_budl_block(design: str) -> orfs.OrfsRun:
     """A design with Budl's cells through ORFS to the final GDS, signed off (assert_signed_off),
     LVS against the routed netlist with Budl's CDL."""
@@ -183,23 +166,6 @@ def signed_off_budl_block(design: str) -> orfs.OrfsRun:
     run = orfs.run_flow(design, "budl", VIEWS, regs)
     assert_signed_off(run)
     return run
-
-
-@pytest.mark.long
-@pytest.mark.usefixtures("orfs_cores")
-def test_static_budl_block_signs_off(tmp_path):
-    """The static block with Budl's cells signed off (signed_off_budl_block), and Icarus fails it
-    with one wrong connection.  No fault is planted in its layout or in its LVS reference (the
-    CDL that Budl's cells bring is never damaged here): the kit-only block's test shows the same
-    DRC call failing on a Metal1 sliver in its final GDS and the same LVS call failing on its CDL
-    with one kit flip-flop's first two nets swapped; the dynamic block's test shows LVS failing
-    on a Budl cell of the wrong drive.  Damage to a Budl cell's CDL is planted at the cell's own
-    LVS instead: a device's W or L a grid step off (D6, test_lvs_damage.py) and two ports
-    swapped (D7, test_positional_lvs.py)."""
-    run = signed_off_budl_block("static")
-    sim = synth.simulate([wrong_connection(run.results / "6_final.v", tmp_path / "wrong.v")], tmp_path / "sim",
-                         "static", registers=REGISTERS.of("static"))
-    assert sim.summary.startswith("SARA FAIL"), f"a wrong connection passed Icarus: {sim.summary}"
 
 
 def swapped_inputs(netlist: Path, cell: str, pins: tuple[str, str], out: Path, prefix: str = "") -> Path:
@@ -238,6 +204,8 @@ EXERCISER_INPUTS = {"budl_dominoqmux_2": ("In1", "In2"), "budl_d3lqmuxin_2": ("I
                     "budl_qmux_2": ("In1", "In2"), "budl_qmux_4": ("In1", "In2")}
 
 
+# The dynamic block's test first: the longest of the three block runs, it is handed out first
+# (tests/conftest.py keeps each file's long tests in their order).
 @pytest.mark.long
 @pytest.mark.usefixtures("orfs_cores")
 def test_dynamic_block_signs_off(tmp_path):
@@ -268,3 +236,37 @@ def test_dynamic_block_signs_off(tmp_path):
         bad = wrong_drive(reference, run.top, cell, other, tmp_path / f"{cell}_as_{other}.cdl")
         assert not orfs.lvs(run.results / "6_final.gds", bad, run.top, tmp_path / f"lvs_{cell}").match, \
             f"a reference with one {cell} as {other} passed LVS"
+
+
+@pytest.mark.long
+@pytest.mark.usefixtures("orfs_cores")
+def test_routed_kit_block_signs_off(tmp_path):
+    """The static block on the shipped library through ORFS to the final GDS, the kit's DRC
+    and LVS, the routed netlist in Icarus; then each check fails on a planted fault."""
+    run = orfs.run_flow("static", "kit", VIEWS)
+    assert_signed_off(run)
+    sim = synth.simulate([wrong_connection(run.results / "6_final.v", tmp_path / "wrong.v")], tmp_path / "sim", "static")
+    assert sim.summary.startswith("SARA FAIL"), f"a wrong connection passed Icarus: {sim.summary}"
+    signoff = synth.BUILD / "signoff" / run.name
+    bad_cdl = broken_cdl(signoff / f"{run.top}.cdl", run.top, tmp_path / "broken.cdl")
+    assert not orfs.lvs(run.results / "6_final.gds", bad_cdl, run.top, tmp_path / "lvs").match, \
+        "a CDL with a flip-flop's nets swapped passed LVS"
+    bad_gds = metal1_sliver(run.results / "6_final.gds", run.top, tmp_path / "sliver.gds")
+    assert checks.run_drc(bad_gds, run.top, tmp_path / "drc").total > 0, "a Metal1 sliver passed DRC"
+
+
+@pytest.mark.long
+@pytest.mark.usefixtures("orfs_cores")
+def test_static_budl_block_signs_off(tmp_path):
+    """The static block with Budl's cells signed off (signed_off_budl_block), and Icarus fails it
+    with one wrong connection.  No fault is planted in its layout or in its LVS reference (the
+    CDL that Budl's cells bring is never damaged here): the kit-only block's test shows the same
+    DRC call failing on a Metal1 sliver in its final GDS and the same LVS call failing on its CDL
+    with one kit flip-flop's first two nets swapped; the dynamic block's test shows LVS failing
+    on a Budl cell of the wrong drive.  Damage to a Budl cell's CDL is planted at the cell's own
+    LVS instead: a device's W or L a grid step off (D6, test_lvs_damage.py) and two ports
+    swapped (D7, test_positional_lvs.py)."""
+    run = signed_off_budl_block("static")
+    sim = synth.simulate([wrong_connection(run.results / "6_final.v", tmp_path / "wrong.v")], tmp_path / "sim",
+                         "static", registers=REGISTERS.of("static"))
+    assert sim.summary.startswith("SARA FAIL"), f"a wrong connection passed Icarus: {sim.summary}"
