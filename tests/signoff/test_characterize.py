@@ -1,11 +1,12 @@
 """Slow: budl.characterize re-simulates one arc of the kit's inv_1 (from its
 schematic CDL) and lands within 10 % of the kit's own Liberty table; the same
 check rejects a copy of the kit's Liberty file with that arc's delay halved."""
+import json
 from pathlib import Path
 
 import pytest
 
-from budl import characterize, figures, liberty
+from budl import characterize, figures, liberty, stages
 from budl import tech as techmod
 
 import test_planted as planted
@@ -68,5 +69,6 @@ def test_characteriser_reproduces_the_kits_tables(tmp_path):
     points = len(cond.slews) * len(cond.loads)
     # Every delay table of every kit arc is compared, point by point.
     assert len(errors["delay"]) > 0 and len(errors["delay"]) % points == 0
-    recorded = figures.measure("validation:delay_median_pct")
-    assert recorded.value is not None and recorded.value >= 0
+    # The record this process's run wrote (the unmet list reads it when that run is the latest).
+    recorded = json.loads((figures.ROOT / "build" / "figures" / "validation" / "characterizer.json").read_text())
+    assert recorded["run"] == stages.current_run() and recorded["delay_median_pct"] >= 0
