@@ -52,6 +52,7 @@ class Candidate:
     side_problems: list = field(default_factory=list)   # the frame rule at the sides
     pins_off_track: list = field(default_factory=list)  # pins with no Via1 landing on a Metal1 x-track
     problem: str = ""
+    notes: list = field(default_factory=list)   # the engine's notes, e.g. a stale *.CHOICE record
 
     @property
     def clean(self) -> bool:
@@ -99,6 +100,7 @@ def _try_engine(engine, cell: netlist.Cell, tech, build: Path) -> Candidate:
         cand.problem = exc.reason
         return cand
     cand.sites, cand.seconds = result.width_sites, round(time.monotonic() - start, 2)
+    cand.notes = list(result.notes)
     layout = checks.read_layout(gds)
     # The kit's DRC sees a cell alone; the frame rule is what lets it abut any other.
     cand.side_problems = template.edge_violations(checks.find_cell(layout, cell.name, gds), tech)

@@ -78,6 +78,10 @@ def _cmd_cells(args) -> int:
     if not args.cells and args.build.resolve() == BUILD:
         report = build.ROOT / "reports" / "cells.md"
         report.write_text(CELLS_REPORT_INTRO + text + "\n")
+    for r in results:
+        for c in r.candidates:
+            for note in c.notes:
+                print(f"note: {r.cell}: {c.engine} engine: {note}")
     failed = [r.cell for r in results if not r.chosen]
     for r in results:
         if not r.chosen:

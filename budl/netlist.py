@@ -19,6 +19,16 @@ A flip-flop-sized cell laid out on Metal1 alone records its placement
 instead, `*.METAL1 6 31 35` (Cell.metal1): spread evenly by 6 sites, then
 one site more before column 31 and before column 35 of its placement
 (budl.engines.native.metal1_search finds them).
+
+A flip-flop-sized cell records the route choices budl.pool_route's CP-SAT
+made while routing it, one line per choice, `*.CHOICE 7 0123456789abcdef
+D=3 Q=0 ...` (Cell.choices): at sweep 7, for each net the route it took, as
+the number of the route in the order that net's routes joined the pool,
+and a key that seals the choice's input (the pool, the hint, which steps
+crowd which, the model's code, the solver and its settings) with that
+answer.  Where the key is the one the router computes, the routes are
+CP-SAT's answer to that very model, so the build takes them instead of
+solving it again.  `budl synth` prints the lines of a cell.
 """
 from __future__ import annotations
 
@@ -28,6 +38,7 @@ from pathlib import Path
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+CHOICE_KEY_DIGITS = 16   # hex digits of a *.CHOICE key
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 
 
@@ -55,6 +66,23 @@ class Device:
 
 
 @dataclass
+class Choice:
+    """A *.CHOICE record: the routes CP-SAT chose at one sweep of budl.pool_route."""
+    sweep: int
+    key: str
+    routes: dict[str, int]   # net -> number of its route in the pool (from 0, in the order routes joined)
+    where: str               # "path:line" of the record
+
+    def line(self) -> str:
+        return choice_line(self.sweep, self.key, self.routes)
+
+
+def choice_line(sweep: int, key: str, routes: dict[str, int]) -> str:
+    """The *.CHOICE line of a choice, as a CDL records it."""
+    return f"*.CHOICE {sweep} {key} " + " ".join(f"{net}={k}" for net, k in routes.items())
+
+
+@dataclass
 class Cell:
     name: str
     ports: list[str]
@@ -66,6 +94,7 @@ class Cell:
     precharge: dict[str, int] = field(default_factory=dict)  # input -> level while precharging
     spread: int | None = None  # sites the native engine spreads a large cell by first
     metal1: tuple | None = None  # (sites spread evenly, (column opened before, ...)) of a Metal1-only layout
+    choices: dict[int, Choice] = field(default_factory=dict)  # sweep -> recorded CP-SAT choice of budl.pool_route
 
     @property
     def inputs(self) -> list[str]:
@@ -156,6 +185,15 @@ def read(path: str | Path, cell: str | None = None, min_w: float = 0.15, min_l: 
                                    f"before), not '{text}'")
             current.metal1 = (int(words[1]), tuple(int(w) for w in words[2:]))
             continue
+        if upper.startswith("*.CHOICE"):
+            if current is None:
+                raise NetlistError(f"{where}: *.CHOICE outside a .SUBCKT")
+            choice = _choice(text.split()[1:], where)
+            if choice.sweep in current.choices:
+                raise NetlistError(f"{where}: second *.CHOICE of sweep {choice.sweep} (the first is "
+                                   f"{current.choices[choice.sweep].where})")
+            current.choices[choice.sweep] = choice
+            continue
         if text.startswith("*"):
             fm = re.match(r"\*\.FUNCTION\s+(\w+)\s*=\s*(.+)", text, re.I)
             if fm and current is not None:
@@ -175,6 +213,12 @@ def read(path: str | Path, cell: str | None = None, min_w: float = 0.15, min_l: 
             if current is None:
                 raise NetlistError(f"{where}: .ENDS without .SUBCKT")
             _finish(current, where, min_w, min_l)
+            routed = current.nets() - set(SUPPLIES)
+            for choice in current.choices.values():
+                unknown = [net for net in choice.routes if net not in routed]
+                if unknown:
+                    raise NetlistError(f"{choice.where}: *.CHOICE names {', '.join(unknown)}, "
+                                       f"not a signal net of {current.name}")
             for pin in current.precharge:
                 if current.directions[pin] != "input":
                     raise NetlistError(f"{path}:{precharge_line}: *.PRECHARGE names {pin}, "
@@ -217,6 +261,27 @@ def _precharge(items: list[str], cell: Cell, where: str) -> dict[str, int]:
             raise NetlistError(f"{where}: PRECHARGE names '{pin}' twice")
         out[pin] = int(level)
     return out
+
+
+def _choice(items: list[str], where: str) -> Choice:
+    """`SWEEP KEY NET=K ...` of a *.CHOICE line."""
+    usage = "*.CHOICE takes a sweep, a key of 16 hex digits and NET=ROUTE items"
+    if len(items) < 3:
+        raise NetlistError(f"{where}: {usage}, not '{' '.join(['*.CHOICE'] + items)}'")
+    sweep, key = items[0], items[1]
+    if not sweep.isdigit():
+        raise NetlistError(f"{where}: {usage}; the sweep '{sweep}' is not a whole number")
+    if not re.fullmatch(f"[0-9a-f]{{{CHOICE_KEY_DIGITS}}}", key):
+        raise NetlistError(f"{where}: {usage}; the key '{key}' is not {CHOICE_KEY_DIGITS} hex digits")
+    routes: dict[str, int] = {}
+    for item in items[2:]:
+        net, _, k = item.partition("=")
+        if not net or not k.isdigit():
+            raise NetlistError(f"{where}: {usage}; malformed item '{item}' (expected NET=ROUTE, ROUTE a whole number)")
+        if net in routes:
+            raise NetlistError(f"{where}: *.CHOICE names '{net}' twice")
+        routes[net] = int(k)
+    return Choice(int(sweep), key, routes, where)
 
 
 def _device(words: list[str], where: str, no: int) -> Device:

@@ -21,15 +21,29 @@ against the fixed geometry and spacing between nets are its checks.
 Nothing here reads the clock: the negotiation runs SWEEPS sweeps at most,
 and CP-SAT is held to a deterministic work limit with one worker and a fixed
 seed, so that a flip-flop comes out the same on any machine, however loaded.
+
+So CP-SAT gives one answer to one model, and that answer can be recorded
+(the cell's *.CHOICE lines, budl.netlist): each choice gets a key, a hash of
+everything its model is made of (the pool, the hint, which steps crowd
+which, the code that makes the model, the solver's version and settings)
+and of the answer.  A record whose key is the one computed here for its
+answer is CP-SAT's answer to this very model, and is taken instead of
+solving the model again: the choices were most of a flip-flop's build
+(docs/flipflops.md, Layout).  Any other record is stale; CP-SAT chooses.
 """
 from __future__ import annotations
 
+import hashlib
 import heapq
+import inspect
 import itertools
 import random
 
+import numpy as np
+import ortools
 from ortools.sat.python import cp_model
 
+from budl.netlist import CHOICE_KEY_DIGITS, Choice, choice_line
 from budl.route import ACTIV, CONT, DIFF_CONT, M1, POLY, NetRequest, Router, RoutingError, Routed
 
 WINDOW = 2                    # columns a branch may move sideways
@@ -56,6 +70,8 @@ class PoolRouter:
         self._branch_cache: dict = {}
         self._by_name = {q.name: q for q in requests}
         self.sweeps = 0               # sweeps the last solve ran
+        self.choices: list = []       # (sweep, key, {net: route number}, recalled) of the last solve's choices
+        self.stale: list = []         # what was wrong with each record the last solve could not take
 
     # -- branches ------------------------------------------------------------
     def _legal(self, net, step) -> bool:
@@ -246,7 +262,7 @@ class PoolRouter:
         return out
 
     # -- the plan ------------------------------------------------------------
-    def solve(self, log=None) -> Routed:
+    def solve(self, log=None, recorded: dict | None = None) -> Routed:
         """One route per net, no two nets crowding each other.
 
         Negotiated congestion (PathFinder): sweep over the nets, rerouting
@@ -259,8 +275,14 @@ class PoolRouter:
         which finds combinations that rerouting one net at a time does not.
         RoutingError when SWEEPS sweeps end with clashes left; its hotspots
         are the places of the clashes of the plan that had fewest clashing
-        pairs (the first such), where more room would help most."""
+        pairs (the first such), where more room would help most.
+
+        recorded: sweep -> budl.netlist.Choice, CP-SAT's answers recorded
+        for the cell; a choice whose record holds (_choose) is taken from
+        it."""
         r = self.r
+        recorded = recorded or {}
+        self.choices, self.stale = [], []
         pool: dict = {}
         r.clear_routes()
         for req in self.requests:
@@ -276,9 +298,9 @@ class PoolRouter:
         fewest = None     # (clashing pairs, their places) of the best plan so far
         for sweep in range(SWEEPS):
             if sweep % SELECT_EVERY == SELECT_EVERY - 1:
-                current = self._select(pool, current)
+                current = self._choose(pool, current, sweep, recorded.get(sweep))
                 self._lay(current)
-                how = "choice over the pool"
+                how = "recorded choice over the pool" if self.choices[-1][3] else "choice over the pool"
             else:
                 penalty = r.RIP_COST * (1 + sweep * PRESENT_GROWTH)
                 order = list(self.requests)
@@ -358,6 +380,51 @@ class PoolRouter:
             elif step[0] == "pin":
                 cost += r.PIN_COST
         return cost
+
+    def _choose(self, pool: dict, hint: dict, sweep: int, record: Choice | None) -> dict:
+        """The choice over the pool at `sweep`: the record's routes when its
+        key is the key of this choice with them, CP-SAT's (_select)
+        otherwise.  Either way the choice joins self.choices, and a record
+        not taken joins self.stale, saying why."""
+        problem = self._choice_problem(pool, hint)
+        if record is not None:
+            numbers = record.routes
+            fits = set(numbers) == set(pool) and all(k < len(pool[net]) for net, k in numbers.items())
+            if fits and _sealed(problem, numbers) == record.key:
+                chosen = {net: list(routes)[numbers[net]] for net, routes in pool.items()}
+                self.choices.append((sweep, record.key, dict(numbers), True))
+                return chosen
+            self.stale.append(f"{record.where}: *.CHOICE {sweep} {record.key} is stale: the choice at sweep "
+                              f"{sweep} is not the one recorded (its pool, hint, crowding or model changed, or "
+                              "the line was edited); CP-SAT chose instead")
+        chosen = self._select(pool, hint)
+        numbers = {net: list(routes).index(chosen[net]) for net, routes in pool.items()}
+        self.choices.append((sweep, _sealed(problem, numbers), numbers, False))
+        return chosen
+
+    def record_lines(self) -> list[str]:
+        """The *.CHOICE lines of the last solve's choices."""
+        return [choice_line(sweep, key, numbers) for sweep, key, numbers, _ in self.choices]
+
+    def _choice_problem(self, pool: dict, hint: dict):
+        """A hash of everything the model of _select is made of: its code,
+        the solver's version and settings, every route of the pool with its
+        cost and whether it is the hint, and which of the pool's steps
+        crowd which."""
+        h = hashlib.sha256()
+        h.update(repr((inspect.getsource(PoolRouter._select), CLASH_WEIGHT, ortools.__version__, SELECT_WORK,
+                       SELECT_WORKERS, SELECT_SEED)).encode())
+        for net, routes in pool.items():
+            hinted = hint.get(net)
+            h.update(repr((net, [(steps, cost, steps == hinted) for steps, cost in routes.items()])).encode())
+        used = sorted({self.r.step_id(step) for routes in pool.values() for steps in routes for step in steps})
+        crowds = self.r._tables().crowd(used)
+        others = np.concatenate([other for other, _ in crowds]).astype(np.int64)
+        owners = np.repeat(np.array(used, np.int64), [len(other) for other, _ in crowds])
+        among = np.isin(others, np.array(used, np.int64))
+        pairs = np.stack([owners[among], others[among]], axis=1)
+        h.update(pairs[np.lexsort((pairs[:, 1], pairs[:, 0]))].astype("<i8").tobytes())   # one byte order anywhere
+        return h
 
     def _select(self, pool: dict, hint: dict) -> dict:
         """CP-SAT: one route per net from the pool, fewest clashing pairs of
@@ -439,6 +506,14 @@ class PoolRouter:
                         if b > net:
                             clashes.append((net, b, step))
         return clashes
+
+
+def _sealed(problem, numbers: dict) -> str:
+    """The key of a choice: the hash of its problem (_choice_problem) and of
+    its answer, the number of each net's route."""
+    h = problem.copy()
+    h.update(repr(sorted(numbers.items())).encode())
+    return h.hexdigest()[:CHOICE_KEY_DIGITS]
 
 
 def _count(options) -> int:

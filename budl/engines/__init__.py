@@ -11,7 +11,7 @@ turns a hang into EngineHang, which fails the cell's build.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 
@@ -42,3 +42,4 @@ class LayoutResult:
     engine: str
     gds: Path
     width_sites: int
+    notes: list = field(default_factory=list)   # what the designer should know, e.g. a stale record

@@ -592,7 +592,9 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
                 f"(placement {k + 1}, {opened} openings, {sites} sites)")
             if routed.metal2_nets:
                 log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
-            return LayoutResult(cell.name, NAME, Path(out_gds), sites)
+            unused = [f"{choice.where}: *.CHOICE {sweep} is not used: {cell.name} has fewer than LARGE_CELL devices, "
+                      "so no CP-SAT choice routes it" for sweep, choice in sorted(cell.choices.items())]
+            return LayoutResult(cell.name, NAME, Path(out_gds), sites, unused)
         log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites, "
             f"{'Metal2 allowed' if allow_m2 else 'Metal1 only'}) does not route")
         if opened < MAX_OPENINGS and not allow_m2:
@@ -678,7 +680,7 @@ def _route_large(cell: Cell, tech: Tech, placement: Placement, allow_m2: bool, o
         f"{'' if allow_m2 else ' on Metal1 alone'}")
     pool_router = PoolRouter(router, _requests(geo, cell, xs, ys))
     try:
-        routed = pool_router.solve(log=log)
+        routed = pool_router.solve(log=log, recorded=cell.choices)
     except RoutingError as e:
         if hotspots is not None:
             hotspots += e.hotspots
@@ -690,7 +692,28 @@ def _route_large(cell: Cell, tech: Tech, placement: Placement, allow_m2: bool, o
     log(f"  {cell.name}: routed at {sites} sites after {pool_router.sweeps} of at most {SWEEPS} sweeps")
     if routed.metal2_nets:
         log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
-    return LayoutResult(cell.name, NAME, Path(out_gds), sites), ""
+    notes = choice_notes(cell, pool_router)
+    for note in notes:
+        log(f"  {cell.name}: {note}")
+    return LayoutResult(cell.name, NAME, Path(out_gds), sites, notes), ""
+
+
+def choice_notes(cell: Cell, pool_router: PoolRouter) -> list[str]:
+    """What the designer should know of the cell's *.CHOICE records after
+    a routing: records that were stale or not used, and, where CP-SAT
+    chose, the lines that take the next build straight to this result."""
+    notes = list(pool_router.stale)
+    made = {sweep for sweep, _, _, _ in pool_router.choices}
+    notes += [f"{choice.where}: *.CHOICE {sweep} {choice.key} is stale: the router made no choice at sweep {sweep}"
+              for sweep, choice in sorted(cell.choices.items()) if sweep not in made]
+    solved = [str(sweep) for sweep, _, _, recalled in pool_router.choices if not recalled]
+    lines = pool_router.record_lines()
+    if solved:
+        notes.append(f"CP-SAT chose at sweep {', '.join(solved)}; these *.CHOICE lines in {cell.path}, in place "
+                     "of any there, take a build straight to this result:\n" + "\n".join(lines))
+    elif notes and not lines:
+        notes.append(f"this routing makes no choice: remove the *.CHOICE lines of {cell.path}")
+    return notes
 
 
 def metal1_search(cell: Cell, tech: Tech, sites: int, out_gds: Path, log=print) -> tuple:

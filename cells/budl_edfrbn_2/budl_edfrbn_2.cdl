@@ -5,6 +5,7 @@
 .SUBCKT budl_edfrbn_2 Q Q_N CLK D DE RESET_B VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
 *.SPREAD 16
+*.CHOICE 7 448cea8c65b07f8e Q_N=184 s2=58 Q=45 s1=59 m2=52 m1=55 x=30 c1=64 D=120 deb=101 cn=43 pc=14 RESET_B=61 DE=103 CLK=96
 *.FF IQ IQN clocked_on=!CLK next_state=(DE&D)|(!DE&IQ) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN

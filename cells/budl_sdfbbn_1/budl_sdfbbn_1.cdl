@@ -11,6 +11,9 @@
 .SUBCKT budl_sdfbbn_1 Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS
 *.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I SET_B:I Q:O Q_N:O VDD:B VSS:B
 *.SPREAD 3
+*.CHOICE 7 2048f5ba5d095d82 Q_N=171 Q=49 nd=20 s2=60 set=35 ne=12 s1=66 m2=68 na=20 m1=53 x=20 c1=67 cn=89 D=96 SCD=182 sceb=49 pe=12 SET_B=55 RESET_B=82 CLK=155 SCE=49
+*.CHOICE 15 d52d06e452fb8a28 Q_N=171 Q=49 nd=20 s2=60 set=40 ne=16 s1=50 m2=68 na=20 m1=54 x=22 c1=82 cn=89 D=108 SCD=182 sceb=49 pe=12 SET_B=55 RESET_B=95 CLK=155 SCE=49
+*.CHOICE 23 f9215a8392bb4db8 Q_N=171 Q=49 nd=20 s2=68 set=44 ne=16 s1=50 m2=86 na=20 m1=57 x=22 c1=82 cn=89 D=108 SCD=182 sceb=49 pe=12 SET_B=55 RESET_B=95 CLK=155 SCE=49
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN

@@ -8,6 +8,8 @@
 .SUBCKT budl_sdfrbn_2 Q Q_N CLK D RESET_B SCD SCE VDD VSS
 *.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
 *.SPREAD 8
+*.CHOICE 7 2995657d3e095aee Q_N=3 Q=25 s2=57 nc=13 s1=54 m2=50 m1=50 x=15 c1=65 cn=62 D=186 SCD=179 sceb=49 pc=13 RESET_B=79 CLK=97 SCE=49
+*.CHOICE 15 6646da25f74bc7ca Q_N=2 Q=25 s2=57 nc=13 s1=54 m2=51 m1=50 x=27 c1=65 cn=67 D=186 SCD=179 sceb=0 pc=13 RESET_B=78 CLK=97 SCE=49
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&D) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN

@@ -8,6 +8,8 @@
 .SUBCKT budl_sedfrbn_1 Q Q_N CLK D DE RESET_B SCD SCE VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
 *.SPREAD 9
+*.CHOICE 7 6a4b4eef4188035a cn=56 Q_N=182 Q=36 s2=66 s1=64 m2=55 m1=56 x=29 c1=58 SCD=15 y=19 sceb=50 D=200 deb=52 pc=13 CLK=96 RESET_B=64 SCE=53 DE=51
+*.CHOICE 15 ff78dae3f3ecf1fc cn=117 Q_N=182 Q=37 s2=76 s1=76 m2=62 m1=72 x=42 c1=97 SCD=203 y=19 sceb=50 D=200 deb=52 pc=16 CLK=96 RESET_B=62 SCE=53 DE=51
 *.FF IQ IQN clocked_on=!CLK next_state=(SCE&SCD)|(!SCE&((DE&D)|(!DE&IQ))) clear=!RESET_B
 *.FUNCTION Q = IQ
 *.FUNCTION Q_N = IQN

@@ -245,3 +245,34 @@ def test_rail_lanes_stand_devices_against_the_channel(tech):
                 and t.nodes[0][0] == native.POLY)
     rows = {round(ys[j], 3) for _, _, j in gate.nodes}
     assert round(rail_end, 3) in rows and round(channel_end, 3) in rows
+
+
+def test_choice_notes_name_the_record_and_give_the_lines_to_keep(tech):
+    """After a routing, the designer is told which *.CHOICE record (file and
+    line) was stale or not used, and, where CP-SAT chose, the lines to record;
+    a routing that took every record says nothing."""
+    from types import SimpleNamespace
+    cell = netlist.read(CASES / "good_choice.cdl")
+    where = f"{CASES / 'good_choice.cdl'}"
+    stale = f"{where}:4: *.CHOICE 7 0123456789abcdef is stale: ...; CP-SAT chose instead"
+    routed = SimpleNamespace(stale=[stale], choices=[(7, "00000000000000aa", {"A": 1, "Y": 0}, False)],
+                             record_lines=lambda: ["*.CHOICE 7 00000000000000aa A=1 Y=0"])
+    notes = native.choice_notes(cell, routed)
+    assert notes[0] == stale
+    assert notes[1] == f"{where}:5: *.CHOICE 15 fedcba9876543210 is stale: the router made no choice at sweep 15"
+    assert notes[2].startswith(f"CP-SAT chose at sweep 7; these *.CHOICE lines in {where}")
+    assert notes[2].endswith(":\n*.CHOICE 7 00000000000000aa A=1 Y=0")
+    taken = SimpleNamespace(stale=[], choices=[(7, "0123456789abcdef", {"A": 0, "Y": 2}, True),
+                                               (15, "fedcba9876543210", {"Y": 1, "A": 3}, True)],
+                            record_lines=lambda: [])
+    assert native.choice_notes(cell, taken) == []
+    none_made = SimpleNamespace(stale=[], choices=[], record_lines=lambda: [])
+    assert native.choice_notes(cell, none_made)[-1] == \
+        f"this routing makes no choice: remove the *.CHOICE lines of {where}"
+
+
+def test_a_small_cell_says_its_choice_records_are_not_used(tech, tmp_path):
+    cell = netlist.read(CASES / "good_choice.cdl")
+    result = native.synthesize(cell, tech, tmp_path / "t_inv.gds", log=lambda *_: None)
+    assert [n.split(": *.CHOICE")[0] for n in result.notes] == [f"{CASES / 'good_choice.cdl'}:{k}" for k in (4, 5)]
+    assert all("fewer than LARGE_CELL devices" in n for n in result.notes)

@@ -27,6 +27,13 @@ def test_every_library_cell_reads(cdl):
     ("bad_no_ends.cdl", 1, "has no .ENDS"),
     ("bad_spread.cdl", 3, "*.SPREAD takes one whole number of sites"),
     ("bad_metal1.cdl", 3, "*.METAL1 takes whole numbers"),
+    ("bad_choice_key.cdl", 3, "the key '0123456789ABCDEF' is not 16 hex digits"),
+    ("bad_choice_item.cdl", 3, "malformed item 'Y' (expected NET=ROUTE"),
+    ("bad_choice_sweep.cdl", 3, "the sweep 'seven' is not a whole number"),
+    ("bad_choice_short.cdl", 3, "*.CHOICE takes a sweep, a key of 16 hex digits and NET=ROUTE items"),
+    ("bad_choice_net.cdl", 3, "*.CHOICE names Z, not a signal net of t_inv"),
+    ("bad_choice_twice.cdl", 4, "second *.CHOICE of sweep 7 (the first is "),
+    ("bad_choice_same_net.cdl", 3, "*.CHOICE names 'A' twice"),
 ])
 def test_bad_netlist_names_file_and_line(case, line, words):
     with pytest.raises(netlist.NetlistError) as err:
@@ -50,3 +57,12 @@ def test_spread_hint_is_read():
 def test_metal1_record_is_read():
     assert netlist.read(CASES / "good_metal1.cdl").metal1 == (6, (31, 0, 31))
     assert netlist.read(CASES / "good_inv.cdl").metal1 is None
+
+
+def test_choice_records_are_read():
+    choices = netlist.read(CASES / "good_choice.cdl").choices
+    assert sorted(choices) == [7, 15]
+    assert choices[15].key == "fedcba9876543210" and choices[15].routes == {"Y": 1, "A": 3}
+    assert choices[15].where.endswith("good_choice.cdl:5")
+    assert choices[7].line() == "*.CHOICE 7 0123456789abcdef A=0 Y=2"
+    assert netlist.read(CASES / "good_inv.cdl").choices == {}

@@ -5,6 +5,7 @@ they are there, and its CP-SAT choice avoids them when the pool allows."""
 import klayout.db as db
 import pytest
 
+from budl import netlist
 from budl.engines import native
 from budl.pool_route import PoolRouter
 from budl.route import M1, RoutingError
@@ -94,6 +95,80 @@ def test_choice_is_held_to_work_not_time(setup, monkeypatch):
     assert params.num_workers == 1 and params.random_seed == pool_route.SELECT_SEED
     assert params.max_deterministic_time == pool_route.SELECT_WORK
     assert params.max_time_in_seconds == float("inf")
+
+
+def _one_choice(setup, monkeypatch, recorded=None):
+    """(the router, the routes it laid) of budl_qmux_1 routed for one sweep,
+    a CP-SAT choice over the first pool; the CP-SAT calls counted in
+    router.solved."""
+    from budl import pool_route
+    monkeypatch.setattr(pool_route, "SELECT_EVERY", 1)
+    monkeypatch.setattr(pool_route, "SWEEPS", 1)
+    pr = _pool_router(setup)
+    pr.solved = 0
+    select = pr._select
+
+    def counted(pool, hint):
+        pr.solved += 1
+        return select(pool, hint)
+
+    pr._select = counted
+    try:
+        pr.solve(log=lambda *_: None, recorded=recorded)
+    except RoutingError:
+        pass   # clashes left after one sweep: the laid routes are what is compared
+    return pr, pr.last_choice
+
+
+def _records(pr, where="made_up.cdl:9") -> dict:
+    return {sweep: netlist.Choice(sweep, key, dict(numbers), where) for sweep, key, numbers, _ in pr.choices}
+
+
+def test_a_recorded_choice_is_taken_without_solving(setup, monkeypatch):
+    """The record of a routing's choice routes the cell again with no CP-SAT
+    run, to the same routes."""
+    searched, routed = _one_choice(setup, monkeypatch)
+    assert searched.solved == len(searched.choices) == 1
+    again, rerouted = _one_choice(setup, monkeypatch, _records(searched))
+    assert again.solved == 0 and again.stale == []
+    assert all(recalled for _, _, _, recalled in again.choices)
+    assert rerouted == routed
+    assert again.record_lines() == searched.record_lines()
+
+
+@pytest.mark.parametrize("damage", ["another route", "another key"])
+def test_a_stale_record_gives_way_to_cp_sat(setup, monkeypatch, damage):
+    """A record that does not seal the choice (one net's route number
+    changed, or the key) is not taken: CP-SAT chooses, to the routes of a
+    routing without the record, and the record's file and line are named."""
+    searched, routed = _one_choice(setup, monkeypatch)
+    records = _records(searched)
+    first = records[min(records)]
+    if damage == "another route":
+        net = next(n for n, k in first.routes.items() if k > 0)
+        first.routes[net] -= 1
+    else:
+        first.key = format(int(first.key, 16) ^ 1, "016x")
+    again, rerouted = _one_choice(setup, monkeypatch, records)
+    assert again.solved == len(again.choices) == 1
+    assert rerouted == routed
+    assert len(again.stale) == 1 and again.stale[0].startswith(f"made_up.cdl:9: *.CHOICE {first.sweep} ")
+    assert "stale" in again.stale[0] and "CP-SAT chose instead" in again.stale[0]
+
+
+def test_the_key_seals_the_pool_and_the_answer(setup):
+    """The key changes with a route's cost, with the hint and with the answer."""
+    from budl.pool_route import _sealed
+    pr = _pool_router(setup)
+    near = (("edge", M1, (1, 3), (2, 3)),)
+    far = (("edge", M1, (len(pr.r.xs) - 3, 3), (len(pr.r.xs) - 2, 3)),)
+    pool = {"a": {near: 1.0, far: 5.0}, "b": {near: 1.0}}
+    key = _sealed(pr._choice_problem(pool, {"a": near, "b": near}), {"a": 1, "b": 0})
+    assert key == _sealed(pr._choice_problem(pool, {"a": near, "b": near}), {"a": 1, "b": 0})
+    assert key != _sealed(pr._choice_problem(pool, {"a": near, "b": near}), {"a": 0, "b": 0})
+    assert key != _sealed(pr._choice_problem(pool, {"a": far, "b": near}), {"a": 1, "b": 0})
+    cheaper = {"a": {near: 1.0, far: 4.0}, "b": {near: 1.0}}
+    assert key != _sealed(pr._choice_problem(cheaper, {"a": near, "b": near}), {"a": 1, "b": 0})
 
 
 @pytest.mark.parametrize("name, size, space", [("Cont", "Cnt.a", "Cnt.b"), ("Via1", "V1.a", "V1.b")])

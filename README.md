@@ -146,6 +146,13 @@ The package `budl/` has one job per module:
   net with no two nets too close.  This path uses Metal2 from the start, for 6 to 12 nets of a
   flip-flop, declared as OBS in the cell's LEF (`docs/flipflops.md`, Layout).  lclayout refuses
   cells of its `MAX_DEVICES` or more at once.
+  CP-SAT's choices were most of a flip-flop's build, so a flip-flop's CDL records them: a
+  `*.CHOICE` line per choice holds the route each net took and a key that seals the choice's
+  model (pool, hint, crowding, the model's code, the solver's version and settings) with that
+  answer.  Where the key is the one the router computes, the build takes the recorded routes
+  instead of solving the same model again, so the layout is the one CP-SAT gives; any other
+  record is stale, and the build says so (the CDL's file and line), lets CP-SAT choose and prints
+  the lines to record (`budl cells` and `budl synth` print them).
   A flip-flop whose CDL has a `*.METAL1` record is instead routed on Metal1 alone, on a placement
   with its pMOS/nMOS joins untangled and nets across a drain wall dear, spread and opened as
   recorded; `budl synth CDL -o OUT.gds --metal1-sites N` searches for such a record (openings
@@ -167,7 +174,8 @@ The package `budl/` has one job per module:
   same on a fast machine and on a loaded one, with any number of processes: the native engine
   stops after `MAX_PLACEMENT_TRIES` placement tries (`budl/engines/native.py` says how that
   count was chosen), the router after `Router.RETRIES` rip-ups per net, `pool_route` after
-  `SWEEPS` sweeps, and CP-SAT runs one seeded worker to a deterministic work limit.  lclayout's
+  `SWEEPS` sweeps, and CP-SAT runs one seeded worker to a deterministic work limit (so that its
+  answer to one model is one answer, which a `*.CHOICE` record may hold).  lclayout's
   only time limit is a hang guard (`HANG_GUARD_S`, whose comment in
   `budl/engines/lclayout_engine.py` gives its reason) that fails the cell's build by name rather
   than hand the cell to the other engine.  `tests/unit/test_no_clock.py` finds any clock read in
