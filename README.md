@@ -200,6 +200,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | | a Metal1 square below M1.a in the routed kit-only block | `tests/signoff/test_block.py::test_routed_kit_block_signs_off` |
 | All-with-all abutment array (`make drc`, T1) | a Metal1 box 0.05 um from budl_qmux_1's right edge (at 0.09 um, half M1.b, none); the kit's inv_1 with its frame cut from 3 sites to 2 | `tests/signoff/test_layout_faults.py::test_all_with_all_array_catches_metal1_near_the_side`, `tests/signoff/test_kit_checks.py::test_abutment_catches_drawing_outside_the_frame` |
 | The frame rule at the sides, on every candidate | Metal1 one grid step nearer a side than half M1.b, on either side; Metal1 outside the frame | `tests/unit/test_abutment.py::test_metal1_a_grid_step_nearer_fails_on_either_side`, `tests/unit/test_abutment.py::test_metal1_outside_the_frame_fails` |
+| A flip-flop's `*.CHOICE` record taken only where its key seals the choice (`make cells`) | budl_qmux_1's choice over its first pool recorded, then one net's route number changed, or the key: CP-SAT chooses, to the routes of a routing without the record, and the record's file and line are named; the unchanged record routes it with no CP-SAT run, to the same routes; a CDL record with a bad key, item, sweep or net, or two of one sweep, fails naming file and line | `tests/unit/test_pool_route.py::test_a_stale_record_gives_way_to_cp_sat`, `tests/unit/test_pool_route.py::test_a_recorded_choice_is_taken_without_solving`, `tests/unit/test_netlist.py::test_bad_netlist_names_file_and_line` |
 | The build's choice of candidate (`make cells`) | a candidate refused by DRC or LVS; a DRC marker in no candidate cell | `tests/unit/test_build_choice.py::test_a_candidate_refused_by_drc_gives_way_to_the_next`, `tests/unit/test_build_choice.py::test_a_candidate_refused_by_lvs_never_reaches_drc`, `tests/unit/test_build_choice.py::test_a_drc_marker_in_no_cell_fails_the_build` |
 | Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on budl_sedfrbn_1's devices (F1); two nets of a flip-flop swapped in the block's CDL; in the library exerciser's CDL, one budl_qmux_4 made a budl_qmux_2 and one budl_d3lqmux_2 a budl_d3lqmux_1 (same pins and function, another drive) | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_library_exerciser_signs_off` |
 | Kit LVS of device sizes (D6) | on budl_qmux_1, budl_d3lqmux_1 and budl_sdfrbn_1: one card of a copy of the CDL with W one grid step wider, one with L one step longer, and one gate's Activ one step wider in a copy of the layout (the same W in the other unit, 0.74u as 740n, matches); on budl_qmux_1, W wider by 1.05e-6 of itself (0.95e-6 matches) | `tests/signoff/test_lvs_damage.py::test_a_grid_step_in_w_or_l_fails_lvs`, `tests/signoff/test_lvs_damage.py::test_the_lvs_tolerance_is_relative_one_in_a_million` |

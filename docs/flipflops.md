@@ -122,8 +122,10 @@ flip-flop) takes its own path through the native engine
   routes once; without the line, by each of `LARGE_SPREAD` in turn;
 - routed by `budl/pool_route.py`: PathFinder-style negotiation whose every
   route joins a pool, from which CP-SAT (OR-Tools, one seeded worker)
-  picks one route per net with no two nets too close, for at most `SWEEPS`
-  sweeps;
+  picks one route per net with no two nets too close every `SELECT_EVERY`
+  sweeps, for at most `SWEEPS` sweeps; the CDL's `*.CHOICE` lines record
+  CP-SAT's answers, so that a build takes them instead of solving the same
+  models again (below, "What a build spends");
 - Metal2 is allowed from the start; it is declared as OBS in the cell's
   LEF.  lclayout is not given cells of its `MAX_DEVICES` or more
   (`budl/engines/lclayout_engine.py`).
@@ -139,6 +141,109 @@ walls the channel.
 
 The sites, engine and checks of each built flip-flop are in
 `reports/cells.md` (`make cells`).
+
+### What a build spends, and the `*.CHOICE` records
+
+Measured before the records, at commit fd8f09d, on one core of this
+machine (`nice -n 19 taskset -c 7`; `uptime` load 9 to 10.5 on its 8
+cores, so that a build got about half of its core: CPU seconds below, wall
+seconds up to twice as many): `native.synthesize` with every log line
+stamped with the process's CPU time, and `cProfile` of
+`build.lay_out_cell` (both engines and the kit's LVS):
+
+| cell | sweeps | CP-SAT choices (at sweep) | placement | first pool | other sweeps, drawing, self_check | CP-SAT models built | CP-SAT solving | layout, CPU s |
+|---|---|---|---|---|---|---|---|---|
+| budl_sdfbbn_1 | 25 | 3 (7, 15, 23) | 2.0 | 2.6 | 6.8 | 17.1 | 73.3 | 101.8 |
+| budl_sedfrbn_1 | 17 | 2 (7, 15) | 3.7 | 6.6 | 12.9 | 26.4 | 67.7 | 117.3 |
+| budl_sdfrbn_2 | 18 | 2 (7, 15) | 2.4 | 3.2 | 10.8 | 13.1 | 33.9 | 63.4 |
+| budl_edfrbn_2 | 9 | 1 (7) | 3.8 | 5.3 | 3.4 | 9.7 | 28.4 | 50.6 |
+
+Nothing else is searched: each cell routes on its first placement, at its
+`*.SPREAD` (no other spread is tried), lclayout refuses it at once (0.0 s),
+drawing and `self_check` take 0.3 s, and the kit's LVS 13 to 18 s (wall).
+The CP-SAT choices were 74 to 89 % of the layout: building each model (up
+to 716 000 clauses on 14 000 Booleans) and solving it, where CP-SAT's
+presolve took most of the time (budl_sdfbbn_1's first choice: 35 of 46 s
+wall before its search started); every choice ended OPTIMAL, at 5 to 14 of
+its 20 deterministic seconds.  budl_sdfrbn_1, budl_sdfsbn_1 and
+budl_edfrbn_1 route within 7 sweeps, before any choice.
+
+Since CP-SAT runs one seeded worker to a deterministic limit, its answer is
+a function of its model alone, and a CDL records it: one line per choice,
+
+    *.CHOICE 7 448cea8c65b07f8e Q_N=184 s2=58 Q=45 ...
+
+the sweep, a key, and for each net the number of the route it took (in
+the order that net's routes joined the pool).  The key is a hash of what
+the model is made of (every route of the pool with its cost, the hint,
+which of the pool's steps crowd which, the code of `PoolRouter._select`,
+`CLASH_WEIGHT`, the OR-Tools version and the solver's settings) and of the
+answer.  The router still runs every sweep, since the pool the sweeps make
+is the choice's input; at a choice it computes the key, and where the
+record's key is that key for the record's routes, it lays them without
+building or solving the model.  So a record can only hold CP-SAT's answer
+to the very model the search reaches: the layout is the same with the
+record as without it, and a record cannot make a build pass that the
+search would fail.
+
+A record whose key does not hold (a device changed, the router or the
+solver changed, the line was edited) is stale: the build names it,
+`CELL.cdl:LINE: *.CHOICE 7 ... is stale ...; CP-SAT chose instead`, CP-SAT
+chooses as it would without the record, and the build prints the lines
+to record in its place (`budl cells` at its end, as `note:` lines;
+`budl synth CELL.cdl -o OUT.gds` prints them too).  The build goes on
+rather than fail: its layout is then the search's own, the one a build
+without the record makes, and a designer who resizes a device expects the
+cell to build; what the stale record costs is time, which the note and the
+row cells-stage-minutes (`targets.toml`) make visible.  A record of a sweep
+at which the router made no choice is named as stale too.
+
+Before and after the records (commit e2cafac), each flip-flop built alone
+by
+
+    PYTHONPATH=$PWD nice -n 19 taskset -c 7 .venv/bin/python -m budl cells CELL -j 1 --build DIR
+
+(both engines, the kit's LVS and DRC), the two builds of each cell one
+after the other, wall seconds (`budl cells`'s own total, and the cell's
+layout and LVS from `DIR/cells.json`):
+
+| cell | CP-SAT choices | before: total / layout and LVS / layout (load) | after: total / layout and LVS / layout (load) |
+|---|---|---|---|
+| budl_sdfbbn_1 | 3, recorded | 253 / 219.8 / 209.8 (9.6) | 81 / 52.6 / 42.6 (5.3) |
+| budl_sedfrbn_1 | 2, recorded | 216 / 194.3 / 186.9 (5.3) | 59 / 36.1 / 28.4 (5.1) |
+| budl_sdfrbn_2 | 2, recorded | 128 / 100.0 / 92.3 (5.8) | 56 / 29.4 / 21.4 (6.8) |
+| budl_edfrbn_2 | 1, recorded | 86 / 63.3 / 55.4 (6.6) | 43 / 21.2 / 12.8 (6.4) |
+| budl_sdfrbn_1 | none | 29 / 15.2 / 7.4 (5.5) | 41 / 17.8 / 9.8 (5.0) |
+| budl_sdfsbn_1 | none | 45 / 19.8 / 10.6 (5.1) | 42 / 20.0 / 12.2 (6.0) |
+| budl_edfrbn_1 | none | 36 / 16.0 / 9.1 (5.9) | 40 / 17.0 / 9.6 (5.5) |
+
+(load: `uptime`'s one-minute load average as the build started, on 8
+cores, 13:08 to 13:28.)  The rest of each total is the kit's DRC of the
+one candidate (14 to 32 s, once per `budl cells` run: `make cells` pays
+it once for the whole library) and start-up; the kit's LVS took 7 to 10 s
+either way.  The four flip-flops with choices went from 577 to 139 s of
+layout and LVS, the library's seven from 628 to 194 s; the three without a
+choice change only with the machine's load.
+
+The whole library by the same command without CELL (`budl cells -j 1`,
+one core, commit e2cafac, load 5.3 to 7.6): 422 s, of which 163 s for the
+seven flip-flops' layout and LVS, 228 s for the ten other cells (lclayout's
+failed or set-aside tries about half of it: budl_d3lif_1 27 s, budl_qmux_4
+22 s) and 30 s for the kit's DRC of all seventeen in one array; before the
+records the four flip-flops with choices took 438 s more.
+
+A stale record, tried on a copy of budl_edfrbn_2's CDL with one route
+number of its record changed (`Q_N=183` for `Q_N=184`): `budl synth` named
+the copy's line 8, CP-SAT chose (57 s; the table's build with the record laid it out in
+12.8 s), the
+lines it printed are the committed ones, and the layout is the committed
+one (XOR empty, LEF byte-equal).
+
+Each layout is the one before: the GDS of every flip-flop built with the
+records has the geometry (XOR of every layer, empty) and the labels of the
+library's build at commit fd8f09d (`make cells`, `build/gds/CELL.gds`), as
+has each built before them, and its LEF (`lef.cell_lef`) is byte-equal to
+the committed `cells/CELL/CELL.lef`.
 
 ## In the routed block
 
