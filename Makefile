@@ -36,7 +36,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export KLAYOUT_HOME := $(CURDIR)/build/klayout
 export XDG_STATE_HOME := $(CURDIR)/build/state
 
-.PHONY: all setup kpex tech cells drc lvs xor extract lib views block d3l unit signoff test stages unmet release clean
+.PHONY: all setup kpex tech calibrate cells drc lvs xor extract lib views block d3l unit signoff test stages unmet release clean
 
 all: cells drc lvs xor lib views
 	@cat reports/cells.md
@@ -103,7 +103,13 @@ signoff: setup kpex
 
 test: unit signoff
 
-# The latest run's stages with their times, and the sign-off groups.
+# This host's speed on a fixed single-core workload (budl.calibration: one ngspice run, one Python
+# loop, the fastest of a few repeats), recorded in this run; .ci/run runs it before `make test`.
+# Standard library only, so it needs no venv and times nothing but the workload.
+calibrate:
+	$(STAGE) calibrate -- $(PYTHON) -m budl.calibration
+
+# The latest run's stages in minutes and calibration units, and the sign-off groups.
 stages:
 	@PYTHONPATH=$(CURDIR) $(PYTHON) -m budl.stages table
 

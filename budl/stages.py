@@ -3,7 +3,8 @@ many cores, and whether it passed.
 
 `make test` runs each stage through `python -m budl.stages run NAME -- CMD`,
 which appends one JSON line to build/stages.jsonl and exits as CMD did;
-`python -m budl.stages table` prints the stages of the latest run with the
+`python -m budl.stages table` prints the stages of the latest run, in
+minutes and in the run's calibration units (budl.calibration), with the
 sign-off groups (the test files of tests/signoff, from pytest's JUnit XML)
 below them.  The record is also the evidence of the unmet list's CI-time
 row (budl.figures).  Standard library only: .ci/run records its set-up
@@ -26,6 +27,12 @@ import time
 import xml.etree.ElementTree as ET
 from dataclasses import asdict, dataclass
 from pathlib import Path
+from typing import TYPE_CHECKING, Callable, TypeVar
+
+if TYPE_CHECKING:
+    from budl.calibration import Calibration
+
+T = TypeVar("T")
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "build" / "stages.jsonl"
@@ -78,15 +85,21 @@ def run(name: str, command: list[str], record: Path = RECORD) -> int:
 def append(name: str, started: float, status: int, record: Path = RECORD) -> Stage:
     """Record a stage that started at `started` (epoch seconds) and ends now."""
     stage = Stage(name, round(time.time() - started, 1), status, cores(), round(started, 1), current_run())
-    record.parent.mkdir(parents=True, exist_ok=True)
-    with record.open("a") as out:
-        out.write(json.dumps(asdict(stage)) + "\n")
+    append_line(record, asdict(stage))
     return stage
 
 
-def _records(record: Path) -> list[Stage]:
-    """Every stage record of the file, in order.  A line that is not a stage
-    names the file and line."""
+def append_line(record: Path, data: dict) -> None:
+    """Append `data` to a JSON-lines record (build/stages.jsonl, build/calibration.jsonl)."""
+    record.parent.mkdir(parents=True, exist_ok=True)
+    with record.open("a") as out:
+        out.write(json.dumps(data) + "\n")
+
+
+def read_lines(record: Path, make: Callable[[dict], T], what: str) -> list[T]:
+    """Every record of a JSON-lines file, in order, each made by `make` from
+    its line; a line that is no JSON or that `make` refuses names the file
+    and line as not `what`."""
     if not record.is_file():
         return []
     out = []
@@ -94,10 +107,15 @@ def _records(record: Path) -> list[Stage]:
         if not line.strip():
             continue
         try:
-            out.append(Stage(**json.loads(line)))
+            out.append(make(json.loads(line)))
         except (ValueError, TypeError, KeyError) as exc:
-            raise ValueError(f"{record}:{no}: not a stage record ({exc})") from None
+            raise ValueError(f"{record}:{no}: not {what} ({exc})") from None
     return out
+
+
+def _records(record: Path) -> list[Stage]:
+    """Every stage record of the file, in order."""
+    return read_lines(record, lambda data: Stage(**data), "a stage record")
 
 
 def latest_run(record: Path = RECORD) -> str | None:
@@ -150,19 +168,36 @@ def groups(cases: list[tuple[str, str, float]], folder: str = "tests/signoff/") 
     return out
 
 
-def table(stages: list[Stage], cases: list[tuple[str, str, float]]) -> str:
+NO_CALIBRATION = ("No calibration in this run (build/calibration.jsonl holds none of it: `make calibrate`, which "
+                  ".ci/run runs before `make test`): times in minutes only.")
+
+
+def _units(value: float) -> str:
+    return f"{value:.0f}" if value >= 10 else f"{value:.1f}"
+
+
+def table(stages: list[Stage], cases: list[tuple[str, str, float]], calibration: Calibration | None = None) -> str:
+    """The stages, each in minutes and, when the run has a calibration
+    (budl.calibration), in calibration units beside them; the calibration
+    figure above, or a line saying the run has none."""
     def result(s):
         return "passed" if s.status == 0 else f"FAILED ({s.status})"
 
-    lines = ["| stage | result | minutes | cores |", "|---|---|---|---|"]
+    def row(name, outcome, seconds, cores, bold=""):
+        units = [] if calibration is None else [f"{bold}{_units(calibration.units(seconds))}{bold}"]
+        return "| " + " | ".join([name, outcome, f"{bold}{seconds / 60:.1f}{bold}", *units, cores]) + " |"
+
+    columns = ["stage", "result", "minutes", *([] if calibration is None else ["calibration units"]), "cores"]
+    lines = [NO_CALIBRATION if calibration is None else calibration.describe(), "",
+             "| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for s in stages:
         if s.name != WHOLE_RUN:
-            lines.append(f"| {s.name} | {result(s)} | {s.seconds / 60:.1f} | {s.cores} |")
+            lines.append(row(s.name, result(s), s.seconds, str(s.cores)))
     whole = next((s for s in stages if s.name == WHOLE_RUN), None)
     if whole:
-        lines.append(f"| **whole run** | {result(whole)} | **{whole.seconds / 60:.1f}** | {whole.cores} |")
+        lines.append(row("**whole run**", result(whole), whole.seconds, str(whole.cores), bold="**"))
     else:
-        lines.append(f"| **all stages** | | **{sum(s.seconds for s in stages) / 60:.1f}** | |")
+        lines.append(row("**all stages**", "", sum(s.seconds for s in stages), "", bold="**"))
     by_file = groups(cases)
     if by_file:
         lines += ["", "Sign-off groups (tests run in parallel: the sum of each file's test times, "
@@ -193,8 +228,10 @@ def main(argv: list[str] | None = None) -> int:
     if args.command == "record":
         append(args.name, args.started, args.status, record)
         return 0
+    from budl import calibration      # here: it imports this module
     latest = latest_run(record)
-    print(table(read(record), junit_cases(junit_dir(args.root, latest)) if latest else []))
+    print(table(read(record), junit_cases(junit_dir(args.root, latest)) if latest else [],
+                calibration.read(args.root)))
     return 0
 
 

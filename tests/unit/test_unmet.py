@@ -409,7 +409,7 @@ def test_stage_table_lists_stages_then_signoff_groups():
     text = stages.table(parts, stages.junit_cases(CASES))
     assert "| unit | passed | 1.0 | 2 |" in text
     assert "| signoff | FAILED (1) | 10.0 | 2 |" in text
-    assert "| **all stages** | | **11.0** | |" in text
+    assert "| **all stages** |  | **11.0** |  |" in text
     whole = stages.table(parts + [stages.Stage(stages.WHOLE_RUN, 720.0, 1, 2, 0.0)], [])
     assert "| **whole run** | FAILED (1) | **12.0** | 2 |" in whole and "all stages" not in whole
     assert "| tests/signoff/test_beta.py | 2 | 0.1 |" in text

@@ -14,8 +14,12 @@ make          # set up the venv, build every cell, sign it off, write the views 
 make test     # fast unit tests, then the sign-off run (rebuilds the cells, kit DRC/LVS, faults)
 ```
 
-`.ci/run` ends with a table of the test run's stages and their times (`make stages`), then the
-unmet list (`make unmet`): every row of `targets.toml` that this run's evidence does not meet.
+`.ci/run` first times a fixed single-core workload (`make calibrate`: one ngspice run of an
+inverter chain of the kit's devices and one pure-Python loop, each the fastest of three repeats,
+`budl/calibration.py`), since CI hosts differ in speed.  It ends with a table of the test run's
+stages and their times (`make stages`), each in minutes and, beside them, in calibration units
+(the stage's seconds over the workload's; `docs/parallel.md`), with the calibration figure above
+it, then the unmet list (`make unmet`): every row of `targets.toml` that this run's evidence does not meet.
 `targets.toml` has a row for every id of the specification (`../shared/specification.md`: cell widths,
 clock-to-Q against the kit, the characteriser's error against the kit, the routed block against the
 kit alone, CI's time on two cores), each with the evidence that meets it: tests that must have run
@@ -39,7 +43,8 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), `$
 `/opt/eda/bin/python3`), and Magic, ngspice, Icarus, Yosys, OpenSTA and OpenROAD on `PATH`.
 Python 3.11 packages are pinned in `requirements.txt` and installed into `.venv` by `make`.
 `.ci/run` installs the Debian packages it needs (`make`, `time`, `libexpat1`), stops at once if a preinstalled
-tool, the kit or ORFS is missing, and runs `make test` on a clean clone; it needs no HOME (pip
+tool, the kit or ORFS is missing, and runs `make calibrate`, then `make test`, on a clean clone (a
+calibration that fails, its ngspice run missing or unread, fails CI, naming why); it needs no HOME (pip
 keeps no cache; Matplotlib, KLayout and Yosys keep their files under `build/`).
 No test is skipped: a test that needs a missing tool fails, naming it (`tests/unit/test_no_skips.py`
 keeps it so).
@@ -108,7 +113,7 @@ The package `budl/` has one job per module:
 | `liberty.py`, `liberty_dynamic.py`, `views/` | Liberty, LEF, Verilog, CDL, datasheet writers |
 | `dynamic.py`, `d3l_measure.py`, `d3l_report.py` | the dynamic cells' pass marks and the D3L-versus-Domino measurements |
 | `block.py`, `block_synth.py`, `block_orfs.py`, `block_dynamic.py`, `block/` | the SARA block (the 16-bit shift/rotate block, P1-P4): Yosys/OpenSTA/Icarus, ORFS and the kit's sign-off, the routed array in ngspice |
-| `stages.py`, `figures.py`, `unmet.py`, `release.py` | the timed stages of `make test`, the measured figures, the unmet list against `targets.toml`, `make release` |
+| `stages.py`, `calibration.py`, `figures.py`, `unmet.py`, `release.py` | the timed stages of `make test`, the host's calibration figure, the measured figures, the unmet list against `targets.toml`, `make release` |
 
 ## Choices, and where a named package was not served
 

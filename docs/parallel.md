@@ -39,3 +39,25 @@ Rules that hold underneath:
   not time, and CP-SAT in `budl.pool_route` runs one seeded worker, so a
   cell comes out the same with one process or many (README, "No clock
   decides a layout").
+
+## Hosts of other speeds: calibration units
+
+CI's time is judged in minutes on two cores (V10, and the row
+ci-headroom-minutes of `targets.toml`), but CI hosts differ in speed: one
+run took 36 minutes on one host and 85 on a 2.0 GHz Xeon.  So `.ci/run`
+first runs `make calibrate` (`budl/calibration.py`), a fixed single-core
+workload of about two seconds: one ngspice run, through `budl.spice` as every
+characterisation run is (the kit's models, one thread), of a chain of
+`CHAIN_STAGES` inverters of the kit's inv_1 devices for `CHAIN_RUN_NS`, and
+one pure-Python loop of `PYTHON_LOOP_STEPS` steps from a fixed seed.  Each
+part runs `REPEATS` times and the fastest is kept, since a repeat can only be
+slowed by the host; one calibration unit is the sum of the two.  The record
+(`build/calibration.jsonl`) carries the run, and `make stages` prints it
+above the table and each stage's seconds divided by it beside its minutes: a
+stage of 900 units took 900 times the workload, on whatever host.  Compare
+units between runs, minutes within one; units compare only runs with the
+same workload (the record's `workload` fingerprint).  The unmet list still
+judges minutes, as the specification states them.  A run without its own
+calibration shows minutes only and says so; a calibration whose ngspice is
+missing or whose delay cannot be read back fails, naming why, and records
+nothing.
