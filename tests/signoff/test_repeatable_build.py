@@ -37,11 +37,13 @@ MAIN = ROOT / "build"
 #   budl_d3lqmux_1  17 s  the native search past its first tries: it routes on
 #                         placement try 12, its first placement opened three
 #                         times at a crowded place;
-#   budl_edfrbn_1   40 s  a flip-flop whose pool_route needs CP-SAT's choice over
-#                         the pool (every 8th sweep; it routes after 15 sweeps,
-#                         edfrbn_2 and sedfrbn_1 after 11, at about the same
-#                         cost): sdfrbn_1, sdfrbn_2, sdfsbn_1 and sdfbbn_1 route
-#                         within 7 sweeps, before any choice.
+#   budl_edfrbn_1   40 s  a flip-flop through pool_route's sweeps; it routes within
+#                         7 sweeps, before any CP-SAT choice over the pool (as do
+#                         sdfrbn_1 and sdfsbn_1).  The four flip-flops that reach
+#                         a choice carry it as a *.CHOICE record, so no build of
+#                         the library solves a CP-SAT model; CP-SAT itself, with
+#                         and without a record, is run by the unit tier
+#                         (tests/unit/test_pool_route.py, on budl_qmux_1).
 CELLS = ["budl_qmux_1", "budl_d3lqmux_1", "budl_edfrbn_1"]
 
 
