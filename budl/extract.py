@@ -72,15 +72,16 @@ def _magic(gds: Path, cell: str, spice: Path, log: Path) -> tuple[int, float]:
 
 def _sort_capacitors(spice: Path) -> None:
     """Magic writes a cell's capacitors in another order on each run (the same
-    cards, numbered as they come); ngspice's solution, and on a marginal
-    transient whether its default integration converges, follow the order.
-    Each run of capacitor cards is put in the order of their nodes and value
-    and numbered again, so that one layout always gives one netlist."""
+    cards, numbered as they come), and a card's two nodes either way round;
+    ngspice's solution, and on a marginal transient whether its default
+    integration converges, follow the order.  Each card's nodes are put in
+    order, then each run of cards in the order of their nodes and value, and
+    numbered again, so that one layout always gives one netlist."""
     lines = spice.read_text().splitlines()
     out, run = [], []
 
     def flush():
-        cards = sorted(line.split()[1:] for line in run)
+        cards = sorted([*sorted(words[1:3]), words[3]] for words in (line.split() for line in run))
         out.extend(f"C{k} {' '.join(card)}" for k, card in enumerate(cards))
         run.clear()
 

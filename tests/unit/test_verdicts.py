@@ -175,13 +175,14 @@ def test_one_layout_gives_one_netlist(tmp_path, kit_copy):
 def test_capacitor_cards_in_any_order_give_one_text(tmp_path):
     head = ".subckt c A B Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
     cards = ["A Y 0.1f", "B Y 0.02f", "A B 0", "VDD Y 0.3f"]
+    turned = [" ".join([*card.split()[1::-1], card.split()[2]]) for card in cards]   # each card's nodes swapped
     texts = []
-    for order in (cards, cards[::-1]):
+    for order in (cards, cards[::-1], turned):
         spice = tmp_path / "c.spice"
         spice.write_text(head + "".join(f"C{k} {card}\n" for k, card in enumerate(order)) + ".ends\n")
         extract._sort_capacitors(spice)
         texts.append(spice.read_text())
-    assert texts[0] == texts[1]
+    assert texts[0] == texts[1] == texts[2]
     assert texts[0].splitlines()[2:] == ["C0 A B 0", "C1 A Y 0.1f", "C2 B Y 0.02f", "C3 VDD Y 0.3f", ".ends"]
 
 
