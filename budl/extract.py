@@ -6,14 +6,20 @@ reproduces the kit Liberty's delays within a few percent.  klayout-pex
 (kpex --2.5D) is selectable as a cross-check, but it needs its own Python
 3.12 environment (`make kpex`, which the sign-off tier runs) and takes about
 5 s a cell.
+
+extract_cached() extracts a layout once per content: the sign-off's tests
+share one folder of extractions, each named by the hash of the GDS file's
+bytes, the cell, the engine and the tools that ran it (budl.shared).
 """
 from __future__ import annotations
 
+import json
 import os
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
+from budl import shared
 from budl import tech as techmod
 from budl.checks import MAGICRC, find_cell, log_tail, read_layout, run_tool
 
@@ -120,4 +126,48 @@ def extract(gds: str | Path, cell: str, run_dir: str | Path, engine: str = "magi
         raise ExtractError(f"{log}: {engine} wrote no {spice.name}:\n{log_tail(log)}")
     if engine == "magic":
         _sort_capacitors(spice)
+    return Extraction(spice=spice, ports=subckt_ports(spice, cell), engine=engine, seconds=seconds)
+
+
+# The record of a shared extraction, beside its netlist.
+RECORD = "extraction.json"
+
+
+def _tool(engine: str) -> str:
+    """The programs and kit files an engine runs with: a cached extraction is
+    one of the same layout by the same tools."""
+    if engine == "kpex":
+        return f"{kpex_exe().resolve()}\n{techmod.pdk_root()}"
+    return f"{shutil.which('magic')}\n{techmod.kit_path(*MAGICRC)}"
+
+
+def extract_cached(gds: str | Path, cell: str, cache_dir: str | Path, engine: str = "magic") -> Extraction:
+    """extract(), run once for each content of gds: the netlist of an earlier
+    call on the same bytes (any path) is returned, from cache_dir.
+
+    The key is the file's content, so a copy of a layout with one shape
+    changed is extracted on its own and never read from its good original's
+    entry.  The layout extracted is a copy of the very bytes hashed, kept in
+    the entry.  cache_dir belongs to one run (of pytest, say): the tools'
+    own versions are not part of the key, only which programs and kit ran."""
+    if engine not in ENGINES:
+        raise ExtractError(f"unknown extraction engine {engine!r}: choose one of {', '.join(ENGINES)}")
+    gds = Path(gds).resolve()
+    find_cell(read_layout(gds), cell, gds)
+    layout = gds.read_bytes()
+    with shared.locked(Path(cache_dir).resolve(), shared.key(engine, cell, layout, _tool(engine))) as entry:
+        if not entry.is_dir():
+            scratch = shared.scratch_folder(entry)
+            try:
+                copy = scratch / f"{cell}.gds"
+                copy.write_bytes(layout)
+                made = extract(copy, cell, scratch, engine)
+                (scratch / RECORD).write_text(json.dumps({"gds": str(gds), "cell": cell, "engine": engine,
+                                                          "seconds": made.seconds}, indent=1) + "\n")
+                scratch.rename(entry)
+            except BaseException:
+                shutil.rmtree(scratch, ignore_errors=True)
+                raise
+    spice = entry / OUTPUTS[engine][0].format(cell=cell)
+    seconds = json.loads((entry / RECORD).read_text())["seconds"]
     return Extraction(spice=spice, ports=subckt_ports(spice, cell), engine=engine, seconds=seconds)

@@ -10,17 +10,26 @@ runs measured on this machine: every MOS instance must give l= (the model
 default is 0.34u) and every .tran must give a maximum step (without it
 ngspice caps the step at the print step: 10x slower).
 
+share_results(folder) makes every later simulate() of this process run a
+deck once per folder: the output of a deck already run (the same text, by
+the same ngspice with the same kit; none with a .control block, which may
+write files of its own) is read back from the folder, which
+several processes may share (budl.shared).  The sign-off's tests share one
+folder per pytest run; nothing else calls it.
+
 Also converts CDL to ngspice: the kit's sg13_lv_nmos/pmos are subcircuits in
 its ngspice library, so M cards become X cards.
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+from budl import shared
 from budl.tech import kit_path
 
 KIT_MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -32,6 +41,16 @@ _FAILED_LINE = re.compile(r"^\s*(\w+)\s*=\s*failed", re.I)
 
 class SimulationError(Exception):
     pass
+
+
+# The folder whose results simulate() reads and adds to (share_results); None: every call runs ngspice.
+_shared_results: Path | None = None
+
+
+def share_results(folder: str | Path | None) -> None:
+    """Share simulate()'s results, from now on in this process, through folder (None: stop)."""
+    global _shared_results
+    _shared_results = None if folder is None else Path(folder).resolve()
 
 
 def logical_lines(text: str) -> list[tuple[int, str]]:
@@ -81,24 +100,46 @@ def simulate(deck_text: str, run_dir: str | Path, corner: str = "tt", name: str 
     check_deck(text, str(deck_path))
     deck_path.write_text(text)
     shutil.copyfile(kit_path("libs.tech", "ngspice", ".spiceinit"), run_dir / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck_path}: ngspice did not finish within {timeout:.0f} s") from None
-    log = proc.stdout + proc.stderr
-    (run_dir / f"{name}.log").write_text(log)
+    # A .control block may write files (wrdata) that a result read back would not.
+    if _shared_results is None or re.search(r"^\s*\.control\b", text, re.M | re.I):
+        return _measures(text, deck_path, *_run(deck_path, timeout))
+    # The title names the run, not the circuit: decks that differ in it alone are one simulation.
+    circuit = text.split("\n", 1)[1]
+    with shared.locked(_shared_results, shared.key(circuit, str(shutil.which("ngspice")),
+                                                   str(kit_path("libs.tech", "ngspice")))) as entry:
+        if entry.is_file():
+            return _measures(text, deck_path, *json.loads(entry.read_text()))
+        output = _run(deck_path, timeout)
+        measures = _measures(text, deck_path, *output)   # a failed run raises here and is never kept
+        shared.write_text(entry, json.dumps(output))
+        return measures
+
+
+def _measures(text: str, deck_path: Path, stdout: str, stderr: str, returncode: int) -> dict[str, float]:
+    """The measures of deck_path's run, its log written beside it; SimulationError where the run failed."""
+    log = stdout + stderr
+    deck_path.with_suffix(".log").write_text(log)
     wanted = measure_names(text)
-    measures = parse_measures(proc.stdout)
-    if proc.returncode != 0 or (wanted and not measures):
+    measures = parse_measures(stdout)
+    if returncode != 0 or (wanted and not measures):
         tail = "\n".join(log.strip().splitlines()[-15:])
-        raise SimulationError(f"{deck_path}: ngspice exit code {proc.returncode}\n{tail}")
+        raise SimulationError(f"{deck_path}: ngspice exit code {returncode}\n{tail}")
     missing = [m for m in wanted if m not in measures]
     if missing:
         raise SimulationError(f"{deck_path}: no result for .measure {', '.join(missing[:10])}"
-                              f"{' ...' if len(missing) > 10 else ''} (see {name}.log)")
+                              f"{' ...' if len(missing) > 10 else ''} (see {deck_path.with_suffix('.log').name})")
     return measures
+
+
+def _run(deck_path: Path, timeout: float) -> tuple[str, str, int]:
+    """ngspice on deck_path, in its folder: (its standard output, its standard error, its exit code)."""
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck_path}: ngspice did not finish within {timeout:.0f} s") from None
+    return proc.stdout, proc.stderr, proc.returncode
 
 
 def measure_names(deck_text: str) -> list[str]:

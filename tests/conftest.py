@@ -5,12 +5,16 @@ the repo.
 No test is skipped (tests/unit/test_no_skips.py): a test that runs a program
 says so with @pytest.mark.tools("iverilog", ...) and fails, naming the
 program, where it is missing."""
+import os
 import shutil
 from pathlib import Path
 
 import pytest
 
-from budl import checks
+from budl import checks, extract, spice
+
+SIGNOFF = Path(__file__).resolve().parent / "signoff"
+BUILT_GDS = SIGNOFF.parents[1] / "build" / "gds"
 
 # The programs tests run, by the package they come from.
 TOOLS = {"iverilog": "Icarus Verilog", "vvp": "Icarus Verilog", "yosys": "Yosys", "sta": "OpenSTA"}
@@ -47,6 +51,56 @@ def pytest_runtest_setup(item):
         if missing:
             pytest.fail(f"{item.nodeid} needs {', '.join(missing)}, not on PATH. {HOW_CI_GETS_TOOLS}.",
                         pytrace=False)
+
+
+@pytest.fixture
+def shared_folder(tmp_path_factory) -> Path:
+    """A folder of this pytest run that all its pytest-xdist workers see: the one that holds the
+    workers' own base folders (pytest-xdist names each <run's base folder>/popen-gwN), or, in a
+    run without workers, pytest's base folder itself.  It goes with the base folder, so a later
+    run starts without it."""
+    base = tmp_path_factory.getbasetemp()
+    return base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+
+
+@pytest.fixture
+def extraction_cache(shared_folder) -> Path:
+    """This run's extractions (budl.extract.extract_cached): a layout is extracted once per
+    content in a pytest run, by whichever worker and test asks first; a changed copy gets its own."""
+    return shared_folder / "extract-cache"
+
+
+class BuiltExtractions:
+    """extracted[cell] -> the Magic netlist of build/gds/<cell>.gds, extracted on first use."""
+
+    def __init__(self, gds_dir: Path, cache: Path):
+        self.gds_dir, self.cache = gds_dir, cache
+
+    def __getitem__(self, cell: str) -> Path:
+        gds = self.gds_dir / f"{cell}.gds"
+        if not gds.is_file():
+            pytest.fail(f"{gds} missing: run make cells first", pytrace=False)
+        return extract.extract_cached(gds, cell, self.cache).spice
+
+
+@pytest.fixture
+def extracted(extraction_cache) -> BuiltExtractions:
+    """The built cells extracted, each once in a pytest run: the sign-off's tests of extracted
+    cells read one netlist per cell (a planted fault extracts its own damaged copy instead)."""
+    return BuiltExtractions(BUILT_GDS, extraction_cache)
+
+
+@pytest.fixture(autouse=True)
+def shared_simulations(request):
+    """A sign-off test's ngspice runs go through one folder of the pytest run
+    (budl.spice.share_results): a deck that another test already ran, the same
+    text to the byte, is read back rather than run again (the extracted cells'
+    marks and the schematic's share their leakage runs; every test of a corner
+    shares its pre-driver runs).  Unit tests run every deck."""
+    if request.path.is_relative_to(SIGNOFF):
+        spice.share_results(request.getfixturevalue("shared_folder") / "spice-results")
+    yield
+    spice.share_results(None)
 
 
 @pytest.fixture

@@ -4,17 +4,16 @@ planted faults that the marks must catch (specification rows M1-M3, F2).
 Faulty netlist copies (tests/signoff/test_planted.py) are written into pytest's run
 folder, never committed.  Each mark runs ngspice a few seconds per corner.
 The crowbar mark's reference is each cell extracted by Magic from its built
-layout (build/gds: make cells first).
+layout (build/gds: make cells first), the pytest run's one extraction of it
+(the `extracted` fixture of tests/conftest.py).
 """
-from pathlib import Path
 
 import pytest
 
-from budl import dynamic, extract
+from budl import dynamic
 
 import test_planted as planted
 
-GDS = Path(__file__).resolve().parents[2] / "build" / "gds"
 DYNAMIC_CELLS = sorted(dynamic.PRECHARGE_INPUTS)
 CORNERS = sorted(dynamic.CORNERS)
 
@@ -47,14 +46,11 @@ def test_keeper_hold(cell, corner, tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", DYNAMIC_CELLS)
-def test_no_crowbar(cell, corner, tmp_path):
+def test_no_crowbar(cell, corner, extracted, tmp_path):
     """The schematic's settled VDD current in every state against the leakage of
     a distinct good netlist of the cell, the one extracted from its layout; with
     that same reference, a copy with a precharge pMOS shorted (each in turn) fails."""
-    gds = GDS / f"{cell}.gds"
-    if not gds.is_file():
-        pytest.fail(f"{gds} missing: run make cells first")
-    reference = extract.extract(gds, cell, tmp_path / "extract").spice
+    reference = extracted[cell]
     hand, gates = dynamic.hand_cdl(cell), dynamic.PRECHARGE_INPUTS[cell]
     shorted = [planted.precharge_pmos_shorted(hand, tmp_path / f"short_{gate}", gate) for gate in gates]
     good, *faulty = dynamic.crowbar_marks([hand, *shorted], corner, tmp_path, reference=reference)

@@ -37,18 +37,6 @@ FF_CYCLES, FF_SEED, FF_SLEW_NS = 40, 1, 0.1
 FF_STEP_NS = {"typ": 0.5, "slow": 1.0}
 
 
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    out = {}
-    run = tmp_path_factory.mktemp("extract")
-    for c in CELLS:
-        gds = GDS / f"{c}.gds"
-        if not gds.is_file():
-            pytest.fail(f"{gds} missing: run make cells first")
-        out[c] = extract.extract(gds, c, run / c).spice
-    return out
-
-
 def _logic_deck(cell: netlist.Cell, subckt: str, vdd: float, step: float = 2e-9):
     """Every input combination in turn; F sampled at the end of each step."""
     combos = list(itertools.product((0, 1), repeat=len(cell.inputs)))

@@ -133,8 +133,8 @@ def test_lvs_catches_a_missing_port_label(kit_copy, tmp_path):
     assert any("port B1 has no layout pin" in r for r in result.reasons), result.reasons
 
 
-def test_magic_extraction_of_a_kit_cell(tmp_path):
-    result = extract.extract(KIT_GDS, CELL, tmp_path)
+def test_magic_extraction_of_a_kit_cell(extraction_cache):
+    result = extract.extract_cached(KIT_GDS, CELL, extraction_cache)
     print(f"Magic extraction: {result.seconds:.2f} s")
     assert sorted(result.ports) == sorted(["Y", "A1", "A2", "B1", "B2", "VDD", "VSS"])
     text = result.spice.read_text()
@@ -157,13 +157,13 @@ def _extracted(spice_file) -> tuple[list[tuple[str, float, float]], dict[str, fl
     return sorted(devices), caps
 
 
-def test_kpex_extraction(tmp_path):
+def test_kpex_extraction(extraction_cache, tmp_path):
     """klayout-pex 2.5D (build/kpex-venv, `make kpex`) against Magic on the same kit cell:
     the same transistors, capacitance on every port, and the output's total within a
     factor of two of Magic's (measured: 0.49 fF against 0.79 fF)."""
     kpex = extract.extract(KIT_GDS, CELL, tmp_path / "kpex", engine="kpex")
     print(f"kpex extraction: {kpex.seconds:.2f} s")
-    magic = extract.extract(KIT_GDS, CELL, tmp_path / "magic")
+    magic = extract.extract_cached(KIT_GDS, CELL, extraction_cache)
     assert sorted(kpex.ports) == sorted(["Y", "A1", "A2", "B1", "B2", "VDD", "VSS"])
     kpex_devices, kpex_caps = _extracted(kpex.spice)
     magic_devices, magic_caps = _extracted(magic.spice)

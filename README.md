@@ -102,6 +102,7 @@ The package `budl/` has one job per module:
 | `engines/native.py`, `engines/lclayout_engine.py` | the two layout engines behind one interface |
 | `build.py` | both engines per cell, the smallest clean result kept: kit LVS per cell, then kit DRC once on an array of every cell's preferred candidate |
 | `checks.py`, `extract.py` | kit DRC/LVS, XOR against the kit, Magic (or klayout-pex) extraction |
+| `shared.py` | results made once and read by several processes: entries named by the hash of their inputs, made under a lock and renamed into place (the sign-off's shared extractions and ngspice runs) |
 | `positional.py` | the positional LVS (D7): the cell placed in a top cell with its pins labelled, called by an X line in its LEF's port order |
 | `abutment.py` | the all-with-all abutment array: sides of like shapes grouped, every pair of sides chained into rows, markers attributed to the cells they touch |
 | `spice.py`, `characterize.py`, `characterize_dynamic.py`, `sequential.py` | ngspice runner and NLDM characterisation |

@@ -31,11 +31,35 @@ Rules that hold underneath:
   tests.
 - **One run folder per worker.**  Two processes never write one folder:
   the build's folders are per cell, per run or per version, and a test
-  writes only in its `tmp_path`.  A second checkout on the same machine has
-  its own `build/`; `budl cells --build DIR` lays the cells out in another
+  writes only in its `tmp_path`, or an entry of the pytest run's shared
+  results (below), made in a scratch folder of its own and renamed.  A
+  second checkout on the same machine has its own `build/`; `budl cells --build DIR` lays the cells out in another
   folder (`tests/signoff/test_repeatable_build.py` builds there with one
   process and with two).
 - **No result depends on the count.**  A layout search is bounded by counts,
   not time, and CP-SAT in `budl.pool_route` runs one seeded worker, so a
   cell comes out the same with one process or many (README, "No clock
   decides a layout").
+
+**One extraction and one ngspice run per input in a sign-off run.**  The
+sign-off's tests read the built cells' netlists from the `extracted` fixture
+of `tests/conftest.py`, which extracts a cell on first use with
+`budl.extract.extract_cached` into `extract-cache` in the run's shared folder
+(pytest's base folder; under pytest-xdist the one that holds every worker's
+own, so all workers see it), and every sign-off test's ngspice runs go through
+`spice-results` beside it (`budl.spice.share_results`): a deck that another
+test of the run already ran, the same text to the byte, is read back, as the
+extracted cells' crowbar marks and the schematic's share their leakage runs
+and every test of a corner its pre-driver runs.  An entry is named by the
+hash of what its result depends on (the GDS file's bytes, the cell, the engine
+and which Magic or kpex and kit ran it; the deck's text, which ngspice and the
+kit's models), so a planted fault's damaged layout or doctored netlist never
+meets a good entry and is extracted and simulated on its own
+(`tests/unit/test_shared_results.py`).  One process makes an entry, under a
+lock on its key (`budl.shared`), in a scratch folder or temporary file of its
+own that it then renames into place: no two workers write one file, a worker
+that asks for an entry being made waits for it, and each result is that of a
+fresh run whatever the count of workers.  A run that failed is not kept, and
+a deck with a `.control` block (which may write files of its own) always runs.
+The folder goes with pytest's base folder, so the next `make signoff`
+extracts and simulates afresh; unit tests share nothing.
