@@ -85,3 +85,41 @@ judges minutes, as the specification states them.  A run without its own
 calibration shows minutes only and says so; a calibration whose ngspice is
 missing or whose delay cannot be read back fails, naming why, and records
 nothing.
+
+## CI's budget
+
+CI's stages on two cores (`.ci/run` on a clean clone, `taskset -c 0,1`,
+empty HOME, this 8-core machine with other runs on the other cores), in
+minutes and, where the run had a calibration, in calibration units; the
+stage table that `make stages` prints at the end of each run.
+
+| stage | before: commit 0402b9a | commit 70f17a2 | commit 9210657 | units at 9210657 |
+|---|---|---|---|---|
+| calibrate | - | - | 0.1 | 3.1 |
+| setup | 0.7 | 0.8 | 0.6 | 20 |
+| unit | 1.7 | 1.3 | 1.6 | 59 |
+| kpex | 0.3 | 0.3 | 0.3 | 9.2 |
+| cells | 4.0 | 3.7 | 1.9 | 69 |
+| drc | 2.0 | 1.6 | 1.5 | 55 |
+| lvs | 1.1 | 0.9 | 1.0 | 36 |
+| signoff | 26.0 | 23.8 | 23.1 | 826 |
+| **whole run** | **35.9** | **32.6** | **30.4** | **1085** |
+
+One calibration unit was 1.68 s in the run at 9210657 (load 3.2 when
+measured).  What moved: the cells stage by the flip-flops' `*.CHOICE`
+records (no CP-SAT model solved at build time, docs/flipflops.md, Layout);
+the sign-off's extracted-cell tests by one extraction and one ngspice run
+per input.  The sign-off tier at 9210657, the sum of each file's test times
+on its two workers: test_block.py 20.6 min (six ORFS block runs, each 3 to
+4 min), test_extracted.py 9.1, test_dynamic_marks.py 3.3,
+test_characterize.py 2.5, test_flipflops.py 2.4, test_one_bad_cell.py 1.8,
+the other nine files 4.9 together.
+
+Room left: 14.6 minutes under the 45 of row ci-headroom-minutes on this
+machine.  On a host where the same CI took 85.0 minutes against this
+machine's 35.9 (2.4 times as long) the run at 9210657 would take about 72,
+past the 45 and the 60 of V10: the block runs are what is left to win.  The
+four dynamic arrays routed as one block measured 587 s of test time against
+752 s for their four runs (one core each, NUM_CORES=1, the same cores and
+load), a saving of 22 %, but that version is not in the flow yet (its
+D3L-against-Domino power split was not explained).
