@@ -116,10 +116,7 @@ test_characterize.py 2.5, test_flipflops.py 2.4, test_one_bad_cell.py 1.8,
 the other nine files 4.9 together.
 
 Room left: 14.6 minutes under the 45 of row ci-headroom-minutes on this
-machine.  On a host where the same CI took 85.0 minutes against this
-machine's 35.9 (2.4 times as long) the run at 9210657 would take about 72,
-past the 45 and the 60 of V10: the block runs are what is left to win.  The
-four dynamic arrays routed as one block measured 587 s of test time against
-752 s for their four runs (one core each, NUM_CORES=1, the same cores and
-load), a saving of 22 %, but that version is not in the flow yet (its
-D3L-against-Domino power split was not explained).
+machine.  A slower host stretches every stage alike; its calibration unit
+says by how much, so a CI time from there is read against this table in
+units (1085 for the whole run at 9210657).  The six block runs are the
+largest part left to win.
