@@ -5,10 +5,71 @@ import pytest
 
 from budl import block_dynamic as bd
 
-CASES = Path(__file__).resolve().parents[1] / "cases" / "block_dynamic"
-SPEF = CASES / "three_nets.spef"
-# The routed nets of a deck (netlist name -> node), each with a *D_NET in SPEF.
+# A routed block's SPEF in OpenRCX's form, cut to three nets.  Written into each test's own
+# folder: extraction output is never committed, not even as a test input.
+THREE_NETS_SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "sara_block"
+*VENDOR "The OpenROAD Project"
+*PROGRAM "OpenROAD"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 dyn_clk
+*2 array.word\\[3\\]
+*3 net7
+
+*PORTS
+dyn_clk I
+
+*D_NET *1 0.0125
+*CONN
+*P dyn_clk I
+*I *10:A I *D sg13g2_buf_16
+*CAP
+1 dyn_clk 0.0061
+2 *10:A 0.0064
+*RES
+1 dyn_clk *10:A 12.5
+*END
+
+*D_NET *2 0.0031
+*CONN
+*I *11:X O *D sg13g2_buf_1
+*I *12:In1 I *D budl_qmux_1
+*CAP
+1 *11:X 0.0015
+2 *12:In1 0.0016
+*RES
+1 *11:X *12:In1 8.2
+*END
+
+*D_NET *3 0.00047
+*CONN
+*I *12:F O *D budl_qmux_1
+*I *13:D I *D sg13g2_dfrbpq_1
+*CAP
+1 *12:F 0.00022
+2 *13:D 0.00025
+*RES
+1 *12:F *13:D 3.1
+*END
+"""
+# The routed nets of a deck (netlist name -> node), each with a *D_NET in THREE_NETS_SPEF.
 NODES = {"dyn_clk": "n0", "array.word[3]": "n1", "net7": "n2"}
+
+
+@pytest.fixture
+def spef(tmp_path) -> Path:
+    path = tmp_path / "three_nets.spef"
+    path.write_text(THREE_NETS_SPEF)
+    return path
 
 
 def test_read_routed_escaped_names_and_assigns(tmp_path):
@@ -62,8 +123,8 @@ def test_clock_network_follows_buffers_from_the_port():
     assert bd.clock_network(insts, net_of) == {"input23", "tree"}
 
 
-def test_every_routed_net_gets_its_spef_capacitance():
-    assert bd.wire_caps(NODES, SPEF) == ["CW_n0 n0 0 1.25e-14", "CW_n1 n1 0 3.1e-15", "CW_n2 n2 0 4.7e-16"]
+def test_every_routed_net_gets_its_spef_capacitance(spef):
+    assert bd.wire_caps(NODES, spef) == ["CW_n0 n0 0 1.25e-14", "CW_n1 n1 0 3.1e-15", "CW_n2 n2 0 4.7e-16"]
 
 
 def _without_net(spef: Path, net: str, out: Path) -> Path:
@@ -77,8 +138,8 @@ def _without_net(spef: Path, net: str, out: Path) -> Path:
     return out
 
 
-def test_a_routed_net_without_spef_capacitance_fails_naming_the_spef_and_the_net(tmp_path):
-    copy = _without_net(SPEF, "array.word\\[3\\]", tmp_path / "b.spef")
+def test_a_routed_net_without_spef_capacitance_fails_naming_the_spef_and_the_net(spef, tmp_path):
+    copy = _without_net(spef, "array.word\\[3\\]", tmp_path / "b.spef")
     assert set(bd.read_spef_caps(copy)) == set(NODES) - {"array.word[3]"}
     with pytest.raises(bd.BlockSpiceError) as error:
         bd.wire_caps(NODES, copy)
