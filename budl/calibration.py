@@ -147,9 +147,8 @@ def _from_json(data: dict) -> Calibration:
 def read(root: Path = ROOT) -> Calibration | None:
     """The latest run's calibration (its last record), or None when that run
     measured none."""
-    run = stages.latest_run(root / "build" / "stages.jsonl")
-    found = [c for c in stages.read_lines(root / RECORD_NAME, _from_json, "a calibration record")
-             if run is not None and c.run == run]
+    found = stages.of_latest_run(stages.read_lines(root / RECORD_NAME, _from_json, "a calibration record"),
+                                 lambda c: c.run, root / "build" / "stages.jsonl")
     return found[-1] if found else None
 
 

@@ -153,10 +153,12 @@ def extract_cached(gds: str | Path, cell: str, cache_dir: str | Path, engine: st
     if engine not in ENGINES:
         raise ExtractError(f"unknown extraction engine {engine!r}: choose one of {', '.join(ENGINES)}")
     gds = Path(gds).resolve()
-    find_cell(read_layout(gds), cell, gds)
     layout = gds.read_bytes()
     with shared.locked(Path(cache_dir).resolve(), shared.key(engine, cell, layout, _tool(engine))) as entry:
         if not entry.is_dir():
+            # Named here, by the caller's path: extract() would name the copy.  An entry exists
+            # only for a layout whose cell was found, so a read-back needs no second look.
+            find_cell(read_layout(gds), cell, gds)
             scratch = shared.scratch_folder(entry)
             try:
                 copy = scratch / f"{cell}.gds"

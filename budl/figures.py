@@ -45,16 +45,15 @@ def record(kind: str, name: str, data: dict, root: Path = ROOT) -> Path:
     return out
 
 
-def latest_run(root: Path) -> str | None:
-    return stages.latest_run(root / "build" / "stages.jsonl")
+def _of_latest_run(items, run_of, root: Path) -> list:
+    return stages.of_latest_run(items, run_of, root / "build" / "stages.jsonl")
 
 
 def _recorded(kind: str, root: Path) -> dict[str, dict]:
     """The records of `kind` that the latest run wrote."""
-    run = latest_run(root)
     folder = root / "build" / "figures" / kind
-    found = {p.stem: json.loads(p.read_text()) for p in sorted(folder.glob("*.json"))}
-    return {name: data for name, data in found.items() if run is not None and data.get("run") == run}
+    found = [(p.stem, json.loads(p.read_text())) for p in sorted(folder.glob("*.json"))]
+    return dict(_of_latest_run(found, lambda named: named[1].get("run"), root))
 
 
 def _library(root: Path) -> list[str]:
@@ -65,10 +64,9 @@ def _library(root: Path) -> list[str]:
 def _built(root: Path) -> dict[str, dict]:
     """The cells of build/cells.json that the latest run built."""
     path = root / "build" / "cells.json"
-    run = latest_run(root)
-    if not path.is_file() or run is None:
+    if not path.is_file():
         return {}
-    return {c["cell"]: c for c in json.loads(path.read_text()) if c.get("run") == run}
+    return {c["cell"]: c for c in _of_latest_run(json.loads(path.read_text()), lambda c: c.get("run"), root)}
 
 
 NOT_BUILT = "not built in the latest run (build/cells.json, make cells)"

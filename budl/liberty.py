@@ -147,18 +147,14 @@ def _header_lines(h: Header) -> list[str]:
     return out
 
 
-def _name_parts(cell: str) -> re.Match:
-    m = re.fullmatch(r"budl_(\w+?)_(\d+)", cell)
-    if m is None:
-        raise LibertyError(f"cell {cell}: not named budl_<function>_<drive>, so it has no footprint")
-    return m
-
-
 def footprint(cell: str) -> str:
     """The cell's footprint, as the kit names them: its function family, the
     name without the library prefix and the drive.  Cells of one family are
     swapped in place by a resizer (in_place_swap_mode : match_footprint)."""
-    return _name_parts(cell).group(1)
+    m = re.fullmatch(r"budl_(\w+?)_(\d+)", cell)
+    if m is None:
+        raise LibertyError(f"cell {cell}: not named budl_<function>_<drive>, so it has no footprint")
+    return m.group(1)
 
 
 def drive(cell: str) -> int:

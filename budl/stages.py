@@ -27,7 +27,7 @@ import time
 import xml.etree.ElementTree as ET
 from dataclasses import asdict, dataclass
 from pathlib import Path
-from typing import TYPE_CHECKING, Callable, TypeVar
+from typing import TYPE_CHECKING, Callable, Iterable, TypeVar
 
 if TYPE_CHECKING:
     from budl.calibration import Calibration
@@ -125,15 +125,20 @@ def latest_run(record: Path = RECORD) -> str | None:
     return (records[-1].run or None) if records else None
 
 
+def of_latest_run(items: Iterable[T], run_of: Callable[[T], str | None], record: Path = RECORD) -> list[T]:
+    """The items (stages, figure records, built cells, calibrations) whose run,
+    run_of(item), is the latest run of `record`; none when it records no run."""
+    run = latest_run(record)
+    return [item for item in items if run is not None and run_of(item) == run]
+
+
 def read(record: Path = RECORD) -> list[Stage]:
     """The stages of the latest run: for each name its last record in that
     run, in the order the names first appear.  Records of earlier runs are
     left out."""
-    run = latest_run(record)
     latest: dict[str, Stage] = {}
-    for stage in _records(record):
-        if run is not None and stage.run == run:
-            latest[stage.name] = stage
+    for stage in of_latest_run(_records(record), lambda s: s.run, record):
+        latest[stage.name] = stage
     return list(latest.values())
 
 
