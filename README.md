@@ -14,8 +14,12 @@ make          # set up the venv, build every cell, sign it off, write the views 
 make test     # fast unit tests, then the sign-off run (rebuilds the cells, kit DRC/LVS, faults)
 ```
 
-`.ci/run` ends with a table of the test run's stages and their times (`make stages`), then the
-unmet list (`make unmet`): every row of `targets.toml` that this run's evidence does not meet.
+`.ci/run` first times a fixed single-core workload (`make calibrate`: one ngspice run of an
+inverter chain of the kit's devices and one pure-Python loop, each the fastest of three repeats,
+`budl/calibration.py`), since CI hosts differ in speed.  It ends with a table of the test run's
+stages and their times (`make stages`), each in minutes and, beside them, in calibration units
+(the stage's seconds over the workload's; `docs/parallel.md`), with the calibration figure above
+it, then the unmet list (`make unmet`): every row of `targets.toml` that this run's evidence does not meet.
 `targets.toml` has a row for every id of the specification (`../shared/specification.md`: cell widths,
 clock-to-Q against the kit, the characteriser's error against the kit, the routed block against the
 kit alone, CI's time on two cores), each with the evidence that meets it: tests that must have run
@@ -39,7 +43,8 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), `$
 `/opt/eda/bin/python3`), and Magic, ngspice, Icarus, Yosys, OpenSTA and OpenROAD on `PATH`.
 Python 3.11 packages are pinned in `requirements.txt` and installed into `.venv` by `make`.
 `.ci/run` installs the Debian packages it needs (`make`, `time`, `libexpat1`), stops at once if a preinstalled
-tool, the kit or ORFS is missing, and runs `make test` on a clean clone; it needs no HOME (pip
+tool, the kit or ORFS is missing, and runs `make calibrate`, then `make test`, on a clean clone (a
+calibration that fails, its ngspice run missing or unread, fails CI, naming why); it needs no HOME (pip
 keeps no cache; Matplotlib, KLayout and Yosys keep their files under `build/`).
 No test is skipped: a test that needs a missing tool fails, naming it (`tests/unit/test_no_skips.py`
 keeps it so).
@@ -104,13 +109,14 @@ The package `budl/` has one job per module:
 | `engines/native.py`, `engines/lclayout_engine.py` | the two layout engines behind one interface |
 | `build.py` | both engines per cell, the smallest clean result kept: kit LVS per cell, then kit DRC once on an array of every cell's preferred candidate |
 | `checks.py`, `extract.py` | kit DRC/LVS, XOR against the kit, Magic (or klayout-pex) extraction |
+| `shared.py` | results made once and read by several processes: entries named by the hash of their inputs, made under a lock and renamed into place (the sign-off's shared extractions and ngspice runs) |
 | `positional.py` | the positional LVS (D7): the cell placed in a top cell with its pins labelled, called by an X line in its LEF's port order |
 | `abutment.py` | the all-with-all abutment array: sides of like shapes grouped, every pair of sides chained into rows, markers attributed to the cells they touch |
 | `spice.py`, `characterize.py`, `characterize_dynamic.py`, `sequential.py` | ngspice runner and NLDM characterisation |
 | `liberty.py`, `liberty_dynamic.py`, `views/` | Liberty, LEF, Verilog, CDL, datasheet writers |
 | `dynamic.py`, `d3l_measure.py`, `d3l_report.py` | the dynamic cells' pass marks and the D3L-versus-Domino measurements |
 | `block.py`, `block_synth.py`, `block_orfs.py`, `block_dynamic.py`, `block/` | the SARA block (the 16-bit shift/rotate block, P1-P4): Yosys/OpenSTA/Icarus, ORFS and the kit's sign-off, the routed array in ngspice |
-| `stages.py`, `figures.py`, `unmet.py`, `release.py` | the timed stages of `make test`, the measured figures, the unmet list against `targets.toml`, `make release` |
+| `stages.py`, `calibration.py`, `figures.py`, `unmet.py`, `release.py` | the timed stages of `make test`, the host's calibration figure, the measured figures, the unmet list against `targets.toml`, `make release` |
 
 ## Choices, and where a named package was not served
 
@@ -148,6 +154,13 @@ The package `budl/` has one job per module:
   net with no two nets too close.  This path uses Metal2 from the start, for 6 to 12 nets of a
   flip-flop, declared as OBS in the cell's LEF (`docs/flipflops.md`, Layout).  lclayout refuses
   cells of its `MAX_DEVICES` or more at once.
+  CP-SAT's choices were most of a flip-flop's build, so a flip-flop's CDL records them: a
+  `*.CHOICE` line per choice holds the route each net took and a key that seals the choice's
+  model (pool, hint, crowding, the model's code, the solver's version and settings) with that
+  answer.  Where the key is the one the router computes, the build takes the recorded routes
+  instead of solving the same model again, so the layout is the one CP-SAT gives; any other
+  record is stale, and the build says so (the CDL's file and line), lets CP-SAT choose and prints
+  the lines to record (`budl cells` and `budl synth` print them).
   A flip-flop whose CDL has a `*.METAL1` record is instead routed on Metal1 alone, on a placement
   with its pMOS/nMOS joins untangled and nets across a drain wall dear, spread and opened as
   recorded; `budl synth CDL -o OUT.gds --metal1-sites N` searches for such a record (openings
@@ -169,7 +182,8 @@ The package `budl/` has one job per module:
   same on a fast machine and on a loaded one, with any number of processes: the native engine
   stops after `MAX_PLACEMENT_TRIES` placement tries (`budl/engines/native.py` says how that
   count was chosen), the router after `Router.RETRIES` rip-ups per net, `pool_route` after
-  `SWEEPS` sweeps, and CP-SAT runs one seeded worker to a deterministic work limit.  lclayout's
+  `SWEEPS` sweeps, and CP-SAT runs one seeded worker to a deterministic work limit (so that its
+  answer to one model is one answer, which a `*.CHOICE` record may hold).  lclayout's
   only time limit is a hang guard (`HANG_GUARD_S`, whose comment in
   `budl/engines/lclayout_engine.py` gives its reason) that fails the cell's build by name rather
   than hand the cell to the other engine.  `tests/unit/test_no_clock.py` finds any clock read in
@@ -194,6 +208,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | | a Metal1 square below M1.a in the routed kit-only block | `tests/signoff/test_block.py::test_routed_kit_block_signs_off` |
 | All-with-all abutment array (`make drc`, T1) | a Metal1 box 0.05 um from budl_qmux_1's right edge (at 0.09 um, half M1.b, none); the kit's inv_1 with its frame cut from 3 sites to 2 | `tests/signoff/test_layout_faults.py::test_all_with_all_array_catches_metal1_near_the_side`, `tests/signoff/test_kit_checks.py::test_abutment_catches_drawing_outside_the_frame` |
 | The frame rule at the sides, on every candidate | Metal1 one grid step nearer a side than half M1.b, on either side; Metal1 outside the frame | `tests/unit/test_abutment.py::test_metal1_a_grid_step_nearer_fails_on_either_side`, `tests/unit/test_abutment.py::test_metal1_outside_the_frame_fails` |
+| A flip-flop's `*.CHOICE` record taken only where its key seals the choice (`make cells`) | budl_qmux_1's choice over its first pool recorded, then one net's route number changed, or the key: CP-SAT chooses, to the routes of a routing without the record, and the record's file and line are named; the unchanged record routes it with no CP-SAT run, to the same routes; a CDL record with a bad key, item, sweep or net, or two of one sweep, fails naming file and line | `tests/unit/test_pool_route.py::test_a_stale_record_gives_way_to_cp_sat`, `tests/unit/test_pool_route.py::test_a_recorded_choice_is_taken_without_solving`, `tests/unit/test_netlist.py::test_bad_netlist_names_file_and_line` |
 | The build's choice of candidate (`make cells`) | a candidate refused by DRC or LVS; a DRC marker in no candidate cell | `tests/unit/test_build_choice.py::test_a_candidate_refused_by_drc_gives_way_to_the_next`, `tests/unit/test_build_choice.py::test_a_candidate_refused_by_lvs_never_reaches_drc`, `tests/unit/test_build_choice.py::test_a_drc_marker_in_no_cell_fails_the_build` |
 | Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on budl_sedfrbn_1's devices (F1); two nets of a flip-flop swapped in the block's CDL; in the dynamic block's CDL, one of the library exerciser's budl_qmux_4 made a budl_qmux_2 and one budl_d3lqmux_2 a budl_d3lqmux_1 (same pins and function, another drive) | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_dynamic_block_signs_off` |
 | Kit LVS of device sizes (D6) | on budl_qmux_1, budl_d3lqmux_1 and budl_sdfrbn_1: one card of a copy of the CDL with W one grid step wider, one with L one step longer, and one gate's Activ one step wider in a copy of the layout (the same W in the other unit, 0.74u as 740n, matches); on budl_qmux_1, W wider by 1.05e-6 of itself (0.95e-6 matches) | `tests/signoff/test_lvs_damage.py::test_a_grid_step_in_w_or_l_fails_lvs`, `tests/signoff/test_lvs_damage.py::test_the_lvs_tolerance_is_relative_one_in_a_million` |

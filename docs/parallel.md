@@ -31,11 +31,92 @@ Rules that hold underneath:
   tests.
 - **One run folder per worker.**  Two processes never write one folder:
   the build's folders are per cell, per run or per version, and a test
-  writes only in its `tmp_path`.  A second checkout on the same machine has
-  its own `build/`; `budl cells --build DIR` lays the cells out in another
+  writes only in its `tmp_path`, or an entry of the pytest run's shared
+  results (below), made in a scratch folder of its own and renamed.  A
+  second checkout on the same machine has its own `build/`; `budl cells --build DIR` lays the cells out in another
   folder (`tests/signoff/test_repeatable_build.py` builds there with one
   process and with two).
 - **No result depends on the count.**  A layout search is bounded by counts,
   not time, and CP-SAT in `budl.pool_route` runs one seeded worker, so a
   cell comes out the same with one process or many (README, "No clock
   decides a layout").
+
+**One extraction and one ngspice run per input in a sign-off run.**  The
+sign-off's tests read the built cells' netlists from the `extracted` fixture
+of `tests/conftest.py`, which extracts a cell on first use with
+`budl.extract.extract_cached` into `extract-cache` in the run's shared folder
+(pytest's base folder; under pytest-xdist the one that holds every worker's
+own, so all workers see it), and every sign-off test's ngspice runs go through
+`spice-results` beside it (`budl.spice.share_results`): a deck that another
+test of the run already ran, the same text to the byte, is read back, as the
+extracted cells' crowbar marks and the schematic's share their leakage runs
+and every test of a corner its pre-driver runs.  An entry is named by the
+hash of what its result depends on (the GDS file's bytes, the cell, the engine
+and which Magic or kpex and kit ran it; the deck's text, which ngspice and the
+kit's models), so a planted fault's damaged layout or doctored netlist never
+meets a good entry and is extracted and simulated on its own
+(`tests/unit/test_shared_results.py`).  One process makes an entry, under a
+lock on its key (`budl.shared`), in a scratch folder or temporary file of its
+own that it then renames into place: no two workers write one file, a worker
+that asks for an entry being made waits for it, and each result is that of a
+fresh run whatever the count of workers.  A run that failed is not kept, and
+a deck with a `.control` block (which may write files of its own) always runs.
+The folder goes with pytest's base folder, so the next `make signoff`
+extracts and simulates afresh; unit tests share nothing.
+
+## Hosts of other speeds: calibration units
+
+CI's time is judged in minutes on two cores (V10, and the row
+ci-headroom-minutes of `targets.toml`), but CI hosts differ in speed: one
+run took 36 minutes on one host and 85 on a 2.0 GHz Xeon.  So `.ci/run`
+first runs `make calibrate` (`budl/calibration.py`), a fixed single-core
+workload of about two seconds: one ngspice run, through `budl.spice` as every
+characterisation run is (the kit's models, one thread), of a chain of
+`CHAIN_STAGES` inverters of the kit's inv_1 devices for `CHAIN_RUN_NS`, and
+one pure-Python loop of `PYTHON_LOOP_STEPS` steps from a fixed seed.  Each
+part runs `REPEATS` times and the fastest is kept, since a repeat can only be
+slowed by the host; one calibration unit is the sum of the two.  The record
+(`build/calibration.jsonl`) carries the run, and `make stages` prints it
+above the table and each stage's seconds divided by it beside its minutes: a
+stage of 900 units took 900 times the workload, on whatever host.  Compare
+units between runs, minutes within one; units compare only runs with the
+same workload (the record's `workload` fingerprint).  The unmet list still
+judges minutes, as the specification states them.  A run without its own
+calibration shows minutes only and says so; a calibration whose ngspice is
+missing or whose delay cannot be read back fails, naming why, and records
+nothing.
+
+## CI's budget
+
+CI's stages on two cores (`.ci/run` on a clean clone, `taskset -c 0,1`,
+empty HOME, this 8-core machine with other runs on the other cores), in
+minutes and, where the run had a calibration, in calibration units; the
+stage table that `make stages` prints at the end of each run.
+
+| stage | before: commit 0402b9a | commit 70f17a2 | commit 9210657 | units at 9210657 |
+|---|---|---|---|---|
+| calibrate | - | - | 0.1 | 3.1 |
+| setup | 0.7 | 0.8 | 0.6 | 20 |
+| unit | 1.7 | 1.3 | 1.6 | 59 |
+| kpex | 0.3 | 0.3 | 0.3 | 9.2 |
+| cells | 4.0 | 3.7 | 1.9 | 69 |
+| drc | 2.0 | 1.6 | 1.5 | 55 |
+| lvs | 1.1 | 0.9 | 1.0 | 36 |
+| signoff | 26.0 | 23.8 | 23.1 | 826 |
+| **whole run** | **35.9** | **32.6** | **30.4** | **1085** |
+
+One calibration unit was 1.68 s in the run at 9210657 (load 3.2 when
+measured).  What moved: the cells stage by the flip-flops' `*.CHOICE`
+records (no CP-SAT model solved at build time, docs/flipflops.md, Layout);
+the sign-off's extracted-cell tests by one extraction and one ngspice run
+per input.  The sign-off tier at 9210657, the sum of each file's test times
+on its two workers: test_block.py 20.6 min (six ORFS block runs, each 3 to
+4 min), test_extracted.py 9.1, test_dynamic_marks.py 3.3,
+test_characterize.py 2.5, test_flipflops.py 2.4, test_one_bad_cell.py 1.8,
+the other nine files 4.9 together.
+
+Room left: 14.6 minutes under the 45 of row ci-headroom-minutes on this
+machine.  A slower host stretches every stage alike; its calibration unit
+says by how much, so a CI time from there is read against this table in
+units (1085 for the whole run at 9210657).  The six block runs are the
+largest part left to win.
