@@ -230,11 +230,16 @@ def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs
         lines += ["## ORFS (ihp-sg13g2) and the kit's sign-off of the final GDS", "",
                   *orfs_table(runs), "",
                   "ORFS maps the static version with the qmux hierarchy kept (SYNTH_KEEP_MODULES). "
-                  "The dynamic block's instances, area and slack are those of its four arrays together (its "
-                  "slack the worst of them); its routed Icarus run judges each array on its own. "
+                  "The dynamic block's instances and area are those of its four arrays together, its slack the "
+                  "worst of them (each array's below); its routed Icarus run judges each array on its own. "
                   f"DRC: run_drc.py --no_density; LVS: run_lvs.py --run_mode=deep against write_cdl's netlist "
                   f"with the kit's and Budl's CDL (judged by log and .lvsdb). Times on {orfs.cores()} core(s).", ""]
         for r in runs:
+            if r.array_slack:
+                lines.append(f"- {r.name} STA+SPEF slack by array (paths ending in its registers and outputs), "
+                             + " / ".join(synth.CORNERS) + " ns: "
+                             + "; ".join(f"{a} " + " / ".join(_slack(r.array_slack.get(c, {}).get(a)) for c in synth.CORNERS)
+                                         for a in synth.DESIGNS[r.design]))
             if r.lvs_reasons:
                 lines.append(f"- {r.name} LVS: " + "; ".join(r.lvs_reasons[:5]))
             if r.problem:

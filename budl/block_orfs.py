@@ -87,6 +87,7 @@ class OrfsRun:
     instances: int | None = None
     slack: float | None = None         # ns, worst setup slack at the finish (typ, the flow's report)
     sta_slack: dict[str, float] = field(default_factory=dict)  # corner -> OpenSTA on the routed netlist and SPEF
+    array_slack: dict[str, dict[str, float]] = field(default_factory=dict)  # corner -> array -> the same, its paths
     drc_errors: int | None = None
     lvs_match: bool | None = None
     lvs_reasons: list[str] = field(default_factory=list)
@@ -255,11 +256,16 @@ def count_instances(verilog: Path) -> int:
 
 def routed_slack(run: OrfsRun, views: BudlViews, work: Path) -> None:
     """Worst setup slack of the routed netlist with its OpenRCX SPEF, typ and slow, in OpenSTA
-    (block/sara.sdc, ideal clock), Budl's Liberty beside the kit's for a run with Budl's cells."""
+    (block/sara.sdc, ideal clock), Budl's Liberty beside the kit's for a run with Budl's cells;
+    in a design of several arrays, each array's too (the paths that end in it)."""
+    arrays = synth.DESIGNS[run.design]
     for corner in synth.CORNERS:
         liberty = [synth.kit_lib(corner)] + ([views.liberty[corner]] if run.libset == "budl" else [])
-        run.sta_slack[corner] = synth.worst_slack(run.results / "6_final.v", liberty, run.design, work,
-                                                  f"routed_{corner}", spef=run.results / "6_final.spef")
+        run.sta_slack[corner], by_array = synth.sta_slacks(
+            run.results / "6_final.v", liberty, run.design, work, f"routed_{corner}",
+            spef=run.results / "6_final.spef", groups=arrays if len(arrays) > 1 else ())
+        if by_array:
+            run.array_slack[corner] = by_array
 
 
 def lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> checks.LvsResult:

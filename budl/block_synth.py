@@ -276,25 +276,69 @@ def synthesize(design: str, libs: Libraries, with_budl: bool, keep_qmux: bool,
 
 # ------------------------------------------------------------------ OpenSTA
 
-def sta_script(netlist: Path, liberty: list[Path], design: str, sdc: Path = SDC, spef: Path | None = None) -> str:
+def sta_script(netlist: Path, liberty: list[Path], design: str, sdc: Path = SDC, spef: Path | None = None,
+               groups: tuple[str, ...] = ()) -> str:
+    """OpenSTA on one netlist: the worst setup path and the worst slack; with groups, one
+    path group per array of the dynamic design (its registers' data and asynchronous
+    pins, named <array>.*, and its output ports, <array>_*) and the worst path of each."""
     lines = [f"read_liberty {lib}" for lib in liberty]
     lines += [f"read_verilog {netlist}", f"link_design {top(design)}", f"read_sdc {sdc}"]
     if spef:
         lines.append(f"read_spef {spef}")
+    if groups:
+        lines += ["set endpoints [concat [all_registers -data_pins] [all_registers -async_pins] [all_outputs]]",
+                  f"foreach array {{{' '.join(groups)}}} {{",
+                  "  set ends {}",
+                  "  foreach p $endpoints {",
+                  '    if {[string match "$array.*" [get_full_name $p]] || [string match "${array}_*" [get_full_name $p]]} '
+                  "{ lappend ends $p }",
+                  "  }",
+                  "  group_path -name $array -to $ends",
+                  "}",
+                  "report_checks -path_delay max -digits 4 -format end -group_path_count 1"]
     lines += ["report_checks -path_delay max -digits 3",
               "report_worst_slack -max -digits 4", "exit"]
     return "\n".join(lines) + "\n"
 
 
-def worst_slack(netlist: Path, liberty: list[Path], design: str, work: Path, tag: str,
-                spef: Path | None = None) -> float:
-    script = work / f"sta_{tag}.tcl"
-    script.write_text(sta_script(netlist, liberty, design, spef=spef))
-    out = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], work / f"sta_{tag}.log", f"OpenSTA {tag}")
+GROUP_SLACK = re.compile(r"^max_delay/setup group (\S+)\n(?:.*\n)*?.*\s(-?[0-9.]+) \((?:MET|VIOLATED)\)$", re.M)
+
+
+def group_slacks(out: str, groups: tuple[str, ...], log: Path) -> dict[str, float]:
+    """The worst slack of each path group in OpenSTA's end-format report (sta_script).
+    Refused: a group with no path, a path group that is none of groups (an endpoint
+    outside every array), and a worst slack of the design that is not the least of
+    the groups' (the report read is not the whole design's)."""
+    found: dict[str, float] = {}
+    for name, slack in GROUP_SLACK.findall(out):
+        found.setdefault(name, float(slack))   # the end-format table comes before the full path
+    missing, outside = [g for g in groups if g not in found], sorted(set(found) - set(groups))
+    if missing or outside:
+        raise BlockError(f"{log}: OpenSTA's path groups {sorted(found)}, not the arrays {list(groups)}"
+                         + (f" (no path ends in {', '.join(missing)})" if missing else "")
+                         + (f" (paths end outside every array: {', '.join(outside)})" if outside else ""))
+    worst = re.search(r"worst slack max (-?[0-9.]+)", out)
+    if worst is None or float(worst.group(1)) != min(found[g] for g in groups):
+        raise BlockError(f"{log}: the worst slack ({worst.group(1) if worst else 'none'}) is not the least of "
+                         f"the arrays' ({', '.join(f'{g} {found[g]}' for g in groups)})")
+    return {g: found[g] for g in groups}
+
+
+def sta_slacks(netlist: Path, liberty: list[Path], design: str, work: Path, tag: str,
+               spef: Path | None = None, groups: tuple[str, ...] = ()) -> tuple[float, dict[str, float]]:
+    """Worst setup slack (ns) of the design and of each group (sta_script)."""
+    script, log = work / f"sta_{tag}.tcl", work / f"sta_{tag}.log"
+    script.write_text(sta_script(netlist, liberty, design, spef=spef, groups=groups))
+    out = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], log, f"OpenSTA {tag}")
     m = re.search(r"worst slack max (-?[0-9.]+)", out)
     if not m:
-        raise BlockError(f"OpenSTA printed no worst slack, log {work / f'sta_{tag}.log'}")
-    return float(m.group(1))
+        raise BlockError(f"OpenSTA printed no worst slack, log {log}")
+    return float(m.group(1)), group_slacks(out, groups, log) if groups else {}
+
+
+def worst_slack(netlist: Path, liberty: list[Path], design: str, work: Path, tag: str,
+                spef: Path | None = None) -> float:
+    return sta_slacks(netlist, liberty, design, work, tag, spef)[0]
 
 
 def preference(area: float, slow_slack: float) -> tuple:

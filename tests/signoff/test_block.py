@@ -155,6 +155,9 @@ def assert_signed_off(run: orfs.OrfsRun) -> None:
     assert run.lvs_match, f"{run.name}: {run.lvs_reasons}"
     assert run.simulation.startswith("SARA PASS") and run.ok, run.simulation
     assert set(run.sta_slack) == set(synth.CORNERS), f"{run.name}: slack with SPEF at {sorted(run.sta_slack)}"
+    arrays = synth.DESIGNS[run.design]
+    if len(arrays) > 1:   # each array's own slack, as each had from its own run
+        assert {c: set(s) for c, s in run.array_slack.items()} == {c: set(arrays) for c in synth.CORNERS}, run.array_slack
 
 
 def signed_off_budl_block(design: str) -> orfs.OrfsRun:
