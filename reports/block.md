@@ -20,12 +20,13 @@ Dynamic design after Yosys: dynamic SARA PASS 384 vectors: d3l, d3lin, domino, e
 
 | run | instances | cell area um2 | util % | slack typ ns (ORFS) | STA+SPEF typ / slow ns | DRC | LVS | routed Icarus | ORFS s | pin access CPU s | detailed route CPU s | DRC s | LVS s | sim s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sara_static_kit | 338 | 4293.0 | 37.0 | +0.450 | +0.404 / -0.533 | 0 | match | SARA PASS 384 vectors: static | 83 | 44 | 34 | 55 | 8 | 0 |
-| sara_static_budl | 258 | 4159.0 | 36.0 | +0.440 | +0.441 / -0.464 | 0 | match | SARA PASS 384 vectors: static | 94 | 60 | 34 | 47 | 7 | 0 |
-| sara_dynamic_budl | 1087 | 19204.0 | 41.0 | +0.240 | +0.039 / -0.862 | 0 | match | SARA PASS 384 vectors: d3l, d3lin, domino, exerciser | 140 | 152 | 105 | 143 | 18 | 3 |
+| sara_static_kit | 338 | 4293.0 | 37.0 | +0.450 | +0.404 / -0.533 | 0 | match | SARA PASS 384 vectors: static | 77 | 42 | 32 | 46 | 7 | 0 |
+| sara_static_budl | 258 | 4159.0 | 36.0 | +0.440 | +0.441 / -0.464 | 0 | match | SARA PASS 384 vectors: static | 82 | 51 | 31 | 45 | 7 | 0 |
+| sara_dynamic_budl | 1087 | 19204.0 | 41.0 | +0.240 | +0.039 / -0.862 | 0 | match | SARA PASS 384 vectors: d3l, d3lin, domino, exerciser | 135 | 153 | 103 | 125 | 17 | 3 |
 
-ORFS maps the static version with the qmux hierarchy kept (SYNTH_KEEP_MODULES). The dynamic block's instances, area and slack are those of its four arrays together (its slack the worst of them); its routed Icarus run judges each array on its own. DRC: run_drc.py --no_density; LVS: run_lvs.py --run_mode=deep against write_cdl's netlist with the kit's and Budl's CDL (judged by log and .lvsdb). Times on 4 core(s).
+ORFS maps the static version with the qmux hierarchy kept (SYNTH_KEEP_MODULES). The dynamic block's instances and area are those of its four arrays together, its slack the worst of them (each array's below); its routed Icarus run judges each array on its own. DRC: run_drc.py --no_density; LVS: run_lvs.py --run_mode=deep against write_cdl's netlist with the kit's and Budl's CDL (judged by log and .lvsdb). Times on 4 core(s).
 
+- sara_dynamic_budl STA+SPEF slack by array (paths ending in its registers and outputs), typ_1p20V_25C / slow_1p08V_125C ns: d3l +0.177 / -0.646; d3lin +0.187 / -0.723; domino +0.039 / -0.862; exerciser +0.277 / -0.629
 
 ## D3L against Domino in the routed block (ngspice, tt 25 C, 1.2 V)
 
@@ -55,6 +56,6 @@ Average power, right-shift control word; total and split cells / interface / clo
 
 Reverse control (Ci=01), FFFF, 10 MHz: D3L 41.04 uW, Domino 39.41 uW (D3L/Domino 1.04).
 
-ngspice: 26 runs in 4.3 min on 4 job(s).
+ngspice: 26 runs in 4.0 min on 4 job(s).
 
-Whole flow: 15.5 min.
+Whole flow: 14.2 min.
