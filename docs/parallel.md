@@ -93,30 +93,71 @@ empty HOME, this 8-core machine with other runs on the other cores), in
 minutes and, where the run had a calibration, in calibration units; the
 stage table that `make stages` prints at the end of each run.
 
-| stage | before: commit 0402b9a | commit 70f17a2 | commit 9210657 | units at 9210657 |
-|---|---|---|---|---|
-| calibrate | - | - | 0.1 | 3.1 |
-| setup | 0.7 | 0.8 | 0.6 | 20 |
-| unit | 1.7 | 1.3 | 1.6 | 59 |
-| kpex | 0.3 | 0.3 | 0.3 | 9.2 |
-| cells | 4.0 | 3.7 | 1.9 | 69 |
-| drc | 2.0 | 1.6 | 1.5 | 55 |
-| lvs | 1.1 | 0.9 | 1.0 | 36 |
-| signoff | 26.0 | 23.8 | 23.1 | 826 |
-| **whole run** | **35.9** | **32.6** | **30.4** | **1085** |
+| stage | before: commit 0402b9a | commit 70f17a2 | commit 9210657 | commit ee1ba12 | units at ee1ba12 |
+|---|---|---|---|---|---|
+| calibrate | - | - | 0.1 | 0.1 | 3.1 |
+| setup | 0.7 | 0.8 | 0.6 | 0.5 | 18 |
+| unit | 1.7 | 1.3 | 1.6 | 1.5 | 51 |
+| kpex | 0.3 | 0.3 | 0.3 | 0.2 | 8.4 |
+| cells | 4.0 | 3.7 | 1.9 | 1.7 | 60 |
+| drc | 2.0 | 1.6 | 1.5 | 1.5 | 51 |
+| lvs | 1.1 | 0.9 | 1.0 | 0.9 | 31 |
+| signoff | 26.0 | 23.8 | 23.1 | 20.5 | 711 |
+| **whole run** | **35.9** | **32.6** | **30.4** | **27.1** | **939** |
 
 One calibration unit was 1.68 s in the run at 9210657 (load 3.2 when
-measured).  What moved: the cells stage by the flip-flops' `*.CHOICE`
-records (no CP-SAT model solved at build time, docs/flipflops.md, Layout);
-the sign-off's extracted-cell tests by one extraction and one ngspice run
-per input.  The sign-off tier at 9210657, the sum of each file's test times
-on its two workers: test_block.py 20.6 min (six ORFS block runs, each 3 to
-4 min), test_extracted.py 9.1, test_dynamic_marks.py 3.3,
-test_characterize.py 2.5, test_flipflops.py 2.4, test_one_bad_cell.py 1.8,
-the other nine files 4.9 together.
+measured) and 1.74 s in the run at ee1ba12 (load 0.2; ngspice 0.93 s, Python
+0.81 s).  What moved: the cells stage by the flip-flops' `*.CHOICE` records
+(no CP-SAT model solved at build time, docs/flipflops.md, Layout); the
+sign-off's extracted-cell tests by one extraction and one ngspice run per
+input; the block tests by routing the four dynamic arrays as one block.
 
-Room left: 14.6 minutes under the 45 of row ci-headroom-minutes on this
+The sign-off tier, the sum of each file's test times on its two workers
+(JUnit of the run):
+
+| file | 9210657 (test-min) | ee1ba12 (test-min) |
+|---|---|---|
+| test_block.py | 20.6 (six ORFS block runs, each 3 to 4 min) | 16.3 (three: kit-only static 3.7, static with Budl 2.8, the dynamic design 9.6) |
+| test_extracted.py | 9.1 | 9.1 |
+| test_dynamic_marks.py | 3.3 | 3.0 |
+| test_characterize.py | 2.5 | 2.8 |
+| test_flipflops.py | 2.4 | 2.4 |
+| test_one_bad_cell.py | 1.8 | 1.9 |
+| the other nine files | 4.9 | 5.5 |
+
+### The block runs
+
+Each ORFS run of the block spends nearly all its time in two steps: in the
+dynamic design's run (the logs of `make block`, 4 cores), 5_1_grt 41 s of
+wall time (160 CPU s, OpenROAD's pin access) and 5_2_route 58 s (110 CPU s);
+each of the other eighteen steps from synthesis to the final report took
+3.2 s or less, so no step left out would save time worth a check.  What
+repeated was the whole run: the D3L, In-pair D3L and Domino arrays and the
+library exerciser were four designs, each placed, routed, checked by the
+kit's DRC and LVS and simulated on its own.  They are now the four arrays of
+one design, `sara_dynamic` (block/sara.v), side by side with their own
+registers, control, ports and dyn_clk: one floorplan, one route, one DRC,
+one LVS, one Icarus run in which the testbench judges each array's 384
+vectors on its own ("SARA PASS 384 vectors: <array>"), and OpenSTA with
+the SPEF at typ and slow giving each array's slack (a path group per array,
+`block_synth.group_slacks`).  Every check stays, per array: its cells
+placed, a wrong connection among its registers caught by its own vectors
+and no other's, the exerciser's swapped inputs, LVS refusing a cell of the
+wrong drive.  The static version keeps its two runs, the kit alone and the
+kit with Budl's cells, under one SDC (P3).  Sign-off tests: 200 before, 195
+after: the four per-version sign-off tests (D3L, In-pair D3L, Domino, static
+with Budl) and the exerciser's became one for the dynamic design and one for
+the static design with Budl; the four gate-level checks (one version each,
+only D3L with Budl's registers) became two (all four arrays with the kit's
+registers, all four with Budl's).
+
+Room left: 17.9 minutes under the 45 of row ci-headroom-minutes on this
 machine.  A slower host stretches every stage alike; its calibration unit
 says by how much, so a CI time from there is read against this table in
-units (1085 for the whole run at 9210657).  The six block runs are the
-largest part left to win.
+units (939 for the whole run at ee1ba12).  No run was made on the slower
+host this table's first paragraph names, so its calibration unit is not
+known; what is known of it: the drc, lvs and kpex stages, whose work is
+much the same in both runs (17 cells and one abutment array), took 2 to 3
+times as long there (drc 4.2 min against 1.5, lvs 2.7
+against 0.9, kpex 0.6 against 0.2), so the whole run there would be about
+55 to 80 minutes, past the 45.
