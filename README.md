@@ -238,6 +238,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | Magic's DRC, the second opinion | a stand-in `magic` that prints the whole report and exits 1 (exit 0 is read) | `tests/unit/test_checks.py::test_magic_drc_fails_a_non_zero_exit_after_a_whole_report` |
 | The nets the LVS cross-reference may leave out (a net on one subcircuit pin and nothing else) | that net with a port beside its pin; nets with two subcircuit pins, a terminal or a port beside the pin, a lone terminal or port | `tests/unit/test_checks.py::test_the_unused_outputs_open_net_is_the_one_the_compare_leaves_out`, `tests/unit/test_checks.py::test_only_a_net_on_one_subcircuit_pin_alone_is_open` |
 | The flow's reports read for a routed run (area, slack, instances, router CPU, wall time) and the pin access probe's log | excerpts of real ORFS output (`tests/fixtures/orfs/`) with the line read removed or garbled, or the file removed; a probe log without its completion line, from a failed run, or with a no-access line garbled | `tests/unit/test_orfs_logs.py::test_a_finish_report_without_its_line_fails_naming_it`, `tests/unit/test_orfs_logs.py::test_a_step_log_without_its_wall_time_fails_naming_it`, `tests/unit/test_orfs_logs.py::test_a_pin_access_log_without_its_line_fails_naming_it`, `tests/unit/test_orfs_logs.py::test_a_pin_access_log_of_a_failed_run_that_names_no_pin_fails` |
+| Each array's slack in the routed dynamic design (OpenSTA with SPEF, one path group per array) | a real OpenSTA report (`tests/fixtures/sta/`) with an array's group removed, a group outside every array, the design's worst slack 0.1 ps either side of the least of the arrays' or written as the greatest, two arrays' slacks exchanged (each stays with its array), a slack line garbled, no report | `tests/unit/test_sta_groups.py` |
 | OpenRCX capacitance on every net of the routed block's SPICE deck (`python -m budl.block_dynamic`) | a SPEF copy with one net's `*D_NET` left out | `tests/unit/test_block_dynamic.py::test_a_routed_net_without_spef_capacitance_fails_naming_the_spef_and_the_net` |
 | No clock decides a layout | a search with a deadline; a timeout used as a budget | `tests/unit/test_no_clock.py::test_the_check_finds_a_deadline`, `tests/unit/test_no_clock.py::test_the_check_finds_a_timeout_that_is_a_budget` |
 
