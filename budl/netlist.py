@@ -20,6 +20,16 @@ instead, `*.METAL1 6 31 35` (Cell.metal1): spread evenly by 6 sites, then
 one site more before column 31 and before column 35 of its placement
 (budl.engines.native.metal1_search finds them).
 
+A flip-flop-sized cell may carry its floorplan, written by its designer
+from the circuit: `*.COLUMNS` lines (Cell.columns), read in order, each
+naming columns left to right as `PMOS/NMOS`, each side a device with the
+diffusion nets on its left and right, `left:DEVICE:right` (a device folded
+into fingers is named once per finger), or `-` for none, e.g.
+`*.COLUMNS VDD:MP16:Q_N/VSS:MN16:Q_N -/Q:MN15:VSS`.  The native engine
+takes the order as given (budl.place.place_columns) and spreads it by the
+cell's *.METAL1 record; the devices must each appear exactly as often as
+they have fingers.
+
 A flip-flop-sized cell records the route choices budl.pool_route's CP-SAT
 made while routing it, one line per choice, `*.CHOICE 7 0123456789abcdef
 D=3 Q=0 ...` (Cell.choices): at sweep 7, for each net the route it took, as
@@ -82,6 +92,25 @@ def choice_line(sweep: int, key: str, routes: dict[str, int]) -> str:
     return f"*.CHOICE {sweep} {key} " + " ".join(f"{net}={k}" for net, k in routes.items())
 
 
+@dataclass(frozen=True)
+class FingerSpec:
+    """One side of a *.COLUMNS column: a device and its diffusion nets, left and right."""
+    device: str
+    left: str
+    right: str
+
+
+@dataclass(frozen=True)
+class ColumnSpec:
+    """One column of a *.COLUMNS record."""
+    p: FingerSpec | None
+    n: FingerSpec | None
+    where: str   # "path:line" of the record
+
+    def text(self) -> str:
+        return "/".join("-" if f is None else f"{f.left}:{f.device}:{f.right}" for f in (self.p, self.n))
+
+
 @dataclass
 class Cell:
     name: str
@@ -95,6 +124,7 @@ class Cell:
     spread: int | None = None  # sites the native engine spreads a large cell by first
     metal1: tuple | None = None  # (sites spread evenly, (column opened before, ...)) of a Metal1-only layout
     choices: dict[int, Choice] = field(default_factory=dict)  # sweep -> recorded CP-SAT choice of budl.pool_route
+    columns: list["ColumnSpec"] = field(default_factory=list)  # the *.COLUMNS floorplan, left to right
 
     @property
     def inputs(self) -> list[str]:
@@ -185,6 +215,11 @@ def read(path: str | Path, cell: str | None = None, min_w: float = 0.15, min_l: 
                                    f"before), not '{text}'")
             current.metal1 = (int(words[1]), tuple(int(w) for w in words[2:]))
             continue
+        if upper.startswith("*.COLUMNS"):
+            if current is None:
+                raise NetlistError(f"{where}: *.COLUMNS outside a .SUBCKT")
+            current.columns += _columns(text.split()[1:], where)
+            continue
         if upper.startswith("*.CHOICE"):
             if current is None:
                 raise NetlistError(f"{where}: *.CHOICE outside a .SUBCKT")
@@ -219,6 +254,8 @@ def read(path: str | Path, cell: str | None = None, min_w: float = 0.15, min_l: 
                 if unknown:
                     raise NetlistError(f"{choice.where}: *.CHOICE names {', '.join(unknown)}, "
                                        f"not a signal net of {current.name}")
+            if current.columns:
+                _check_columns(current)
             for pin in current.precharge:
                 if current.directions[pin] != "input":
                     raise NetlistError(f"{path}:{precharge_line}: *.PRECHARGE names {pin}, "
@@ -261,6 +298,53 @@ def _precharge(items: list[str], cell: Cell, where: str) -> dict[str, int]:
             raise NetlistError(f"{where}: PRECHARGE names '{pin}' twice")
         out[pin] = int(level)
     return out
+
+
+def _columns(items: list[str], where: str) -> list[ColumnSpec]:
+    """The columns of one *.COLUMNS line: `left:DEVICE:right/left:DEVICE:right`, `-` for no device."""
+    if not items:
+        raise NetlistError(f"{where}: *.COLUMNS names no column")
+    out = []
+    for item in items:
+        sides = item.split("/")
+        if len(sides) != 2 or sides == ["-", "-"]:
+            raise NetlistError(f"{where}: column '{item}' is not PMOS/NMOS (each side left:DEVICE:right or -)")
+        specs = []
+        for side in sides:
+            parts = side.split(":")
+            if side == "-":
+                specs.append(None)
+            elif len(parts) == 3 and all(parts):
+                specs.append(FingerSpec(parts[1], parts[0], parts[2]))
+            else:
+                raise NetlistError(f"{where}: '{side}' of column '{item}' is not left:DEVICE:right or -")
+        out.append(ColumnSpec(specs[0], specs[1], where))
+    return out
+
+
+def _check_columns(cell: Cell) -> None:
+    """Each *.COLUMNS side names a device of its row with its own diffusion nets; every
+    device stands in as many columns as it has fingers (checked again, against the
+    folding, when the engine places it)."""
+    devices = {d.name: d for d in cell.devices}
+    seen: dict[str, int] = {}
+    for col in cell.columns:
+        for kind, spec in (("p", col.p), ("n", col.n)):
+            if spec is None:
+                continue
+            dev = devices.get(spec.device)
+            if dev is None:
+                raise NetlistError(f"{col.where}: column {col.text()} names {spec.device}, not a device of {cell.name}")
+            if dev.kind != kind:
+                raise NetlistError(f"{col.where}: column {col.text()} has {spec.device}, a {dev.kind}MOS, "
+                                   f"on its {kind}MOS side")
+            if {spec.left, spec.right} != {dev.d, dev.s}:
+                raise NetlistError(f"{col.where}: column {col.text()}: {spec.device}'s diffusions are "
+                                   f"{dev.s} and {dev.d}, not {spec.left} and {spec.right}")
+            seen[spec.device] = seen.get(spec.device, 0) + 1
+    missing = [d.name for d in cell.devices if d.name not in seen]
+    if missing:
+        raise NetlistError(f"{cell.columns[0].where}: *.COLUMNS leaves out {', '.join(missing)}")
 
 
 def _choice(items: list[str], where: str) -> Choice:

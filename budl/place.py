@@ -21,7 +21,7 @@ import math
 from dataclasses import dataclass, field, replace
 
 from budl import template
-from budl.netlist import Cell, SUPPLIES
+from budl.netlist import Cell, ColumnSpec, FingerSpec, NetlistError, SUPPLIES
 from budl.tech import Tech
 
 
@@ -299,8 +299,12 @@ class _State:
 def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
           single_cost: float = 0.8, wire_weight: float = 0.3, keep: int = 12,
           free_tracks: int | None = None, track_cost: float = 1.0, wall_cost: float = 1.0,
-          pad_room: bool = False, split_cost: float | None = None, untangled: bool = False) -> list[Placement]:
+          pad_room: bool = False, split_cost: float | None = None, untangled: bool = False,
+          order: list[ColumnSpec] | None = None) -> list[Placement]:
     """Return up to `keep` placements, cheapest first.
+
+    order: the columns as a floorplan record gives them (place_columns): the
+    search then only sets them where the rules let them stand.
 
     free_tracks: with Metal1 alone every net that is open across an x needs
     a track of its own there, and the frame has only so many.  When given,
@@ -360,6 +364,9 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
             xn = n_row.next_x(st.n_end, st.x_n, n_opts)
             candidates = [paired[po][no] for po in p_opts for no in n_opts if paired[po][no] is not None]
             candidates += [p_alone[po] for po in p_opts] + [n_alone[no] for no in n_opts]
+            if order is not None:
+                spec = order[len(st.columns)] if len(st.columns) < len(order) else None
+                candidates = [k for k in candidates if spec is not None and _is(k.p, spec.p) and _is(k.n, spec.n)]
             prev = st.columns[-1] if st.columns else None
             x_prev = st.xs[-1] if st.xs else None
             p_net = p_row.options[st.p_end].right if st.p_end is not None else None
@@ -397,6 +404,11 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
                 score = x + cost
                 if key not in nxt or nxt[key][0] > score:
                     nxt[key] = (score, st, kind, x, cost, cramped)
+        if order is not None and not nxt and states:
+            step = len(states[0].columns)
+            raise NetlistError(f"{order[min(step, len(order) - 1)].where}: *.COLUMNS: "
+                               + (f"column {step + 1}, {order[step].text()}, has no finger left to stand in it"
+                                  if step < len(order) else f"after its {step} columns fingers are left unplaced"))
         states = []
         for _, st, kind, x, cost, cramped in sorted(nxt.values(), key=lambda t: t[0])[:beam]:
             new = st.extended(kind, x, cost, cramped)
@@ -415,6 +427,22 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
     if untangled:
         return [untangle(p, sp, contact) for p in unique[:keep]]
     return unique[:keep]
+
+
+def _is(finger: Finger | None, spec: FingerSpec | None) -> bool:
+    """The finger is the one a *.COLUMNS side names (a finger of that device, those nets on those sides)."""
+    if finger is None or spec is None:
+        return finger is None and spec is None
+    return finger.device.rsplit(".", 1)[0] == spec.device and (finger.left, finger.right) == (spec.left, spec.right)
+
+
+def place_columns(cell: Cell, tech: Tech, band: dict[str, float], **options) -> Placement:
+    """The placement of the cell's *.COLUMNS record: its columns in its order, each as near
+    its left neighbour as the rules allow (the spacing of place with these options)."""
+    placements = place(cell, tech, band, **{**options, "untangled": False}, order=cell.columns)
+    if not placements:
+        raise NetlistError(f"{cell.columns[-1].where}: *.COLUMNS: no placement of these columns")
+    return placements[0]
 
 
 def _finish(st: _State, sp: Spacing, end_margin, contact: dict) -> Placement:

@@ -27,7 +27,7 @@ import klayout.db as db
 from budl import template
 from budl.engines import EngineError, LayoutResult
 from budl.netlist import Cell, SUPPLIES
-from budl.place import Column, Placement, Spacing, pin_shift, place
+from budl.place import Column, Placement, Spacing, pin_shift, place, place_columns
 from budl.pool_route import SWEEPS, PoolRouter
 from budl.route import ACTIV, CONT, M1, M2, POLY, VIA1, LAYER_NAMES, NetRequest, Router, RoutingError, Terminal
 from budl.tech import Tech
@@ -625,8 +625,9 @@ def _synthesize_large(cell: Cell, tech: Tech, out_gds: Path, log=print) -> Layou
     sites in turn, and routed by budl.pool_route on a grid with a column at
     least every LARGE_COLUMN_GAP um, with Metal2 allowed from the start
     (docs/flipflops.md, Layout)."""
-    if cell.metal1 is not None:
-        spread_sites, openings = cell.metal1
+    if cell.metal1 is not None or cell.columns:
+        # A floorplan record is laid out on Metal1 alone, spread by *.METAL1 if the cell has one.
+        spread_sites, openings = cell.metal1 or (0, ())
         base = _large_placement(cell, tech, METAL1_PLACEMENT)
         result, problem = _route_large(cell, tech, _opened(base, spread_sites, openings, tech), False, out_gds, log)
         if problem:
@@ -645,8 +646,11 @@ def _synthesize_large(cell: Cell, tech: Tech, out_gds: Path, log=print) -> Layou
 
 
 def _large_placement(cell: Cell, tech: Tech, options: dict) -> Placement:
+    """The placement of the cell's *.COLUMNS record where it has one, else the search's best."""
     f = template.frame(tech)
     band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
+    if cell.columns:
+        return place_columns(cell, tech, band, **options)
     placements = place(cell, tech, band, **options)
     if not placements:
         raise EngineError(cell.name, NAME, "no placement found")
