@@ -405,10 +405,7 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
                 if key not in nxt or nxt[key][0] > score:
                     nxt[key] = (score, st, kind, x, cost, cramped)
         if order is not None and not nxt and states:
-            step = len(states[0].columns)
-            raise NetlistError(f"{order[min(step, len(order) - 1)].where}: *.COLUMNS: "
-                               + (f"column {step + 1}, {order[step].text()}, has no finger left to stand in it"
-                                  if step < len(order) else f"after its {step} columns fingers are left unplaced"))
+            raise NetlistError(_unplaceable(order, states[0], p_row, n_row))
         states = []
         for _, st, kind, x, cost, cramped in sorted(nxt.values(), key=lambda t: t[0])[:beam]:
             new = st.extended(kind, x, cost, cramped)
@@ -429,6 +426,23 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
     return unique[:keep]
 
 
+def _unplaceable(order: list[ColumnSpec], st: _State, p_row: _Row, n_row: _Row) -> str:
+    """Why the column of `order` after state `st` cannot stand there."""
+    step = len(st.columns)
+    if step == len(order):
+        left = {f.device for row, bits in ((p_row, st.p_left), (n_row, st.n_left))
+                for k, f in enumerate(row.options) if bits >> row.finger_of[k] & 1}
+        return f"{order[-1].where}: *.COLUMNS: after its {step} columns fingers are left unplaced: " + \
+            ", ".join(sorted(left))
+    spec = order[step]
+    for name, row, bits, side in (("pMOS", p_row, st.p_left, spec.p), ("nMOS", n_row, st.n_left, spec.n)):
+        if side is not None and not any(_is(row.options[o], side) for o in row.offered[bits]):
+            return (f"{spec.where}: *.COLUMNS: column {step + 1}, {spec.text()}: no {name} finger of "
+                    f"{side.device} is left to stand in it")
+    return (f"{spec.where}: *.COLUMNS: column {step + 1}, {spec.text()}: its devices share neither their "
+            "gate net nor a source/drain net, so no column holds both")
+
+
 def _is(finger: Finger | None, spec: FingerSpec | None) -> bool:
     """The finger is the one a *.COLUMNS side names (a finger of that device, those nets on those sides)."""
     if finger is None or spec is None:
@@ -439,7 +453,9 @@ def _is(finger: Finger | None, spec: FingerSpec | None) -> bool:
 def place_columns(cell: Cell, tech: Tech, band: dict[str, float], **options) -> Placement:
     """The placement of the cell's *.COLUMNS record: its columns in its order, each as near
     its left neighbour as the rules allow (the spacing of place with these options)."""
-    placements = place(cell, tech, band, **{**options, "untangled": False}, order=cell.columns)
+    # Split gates wherever the record pairs them (split_cost only prices them in a search).
+    options = {**options, "untangled": False, "split_cost": options.get("split_cost") or 0.0}
+    placements = place(cell, tech, band, **options, order=cell.columns)
     if not placements:
         raise NetlistError(f"{cell.columns[-1].where}: *.COLUMNS: no placement of these columns")
     return placements[0]

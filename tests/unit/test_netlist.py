@@ -34,6 +34,15 @@ def test_every_library_cell_reads(cdl):
     ("bad_choice_net.cdl", 3, "*.CHOICE names Z, not a signal net of t_inv"),
     ("bad_choice_twice.cdl", 4, "second *.CHOICE of sweep 7 (the first is "),
     ("bad_choice_same_net.cdl", 3, "*.CHOICE names 'A' twice"),
+    ("bad_columns_token.cdl", 4, "column 'VDD:MP0:Y|Y:MN0:n1' is not PMOS/NMOS"),
+    ("bad_columns_side.cdl", 4, "'VDD:MP0' of column 'VDD:MP0/Y:MN0:n1' is not left:DEVICE:right or -"),
+    ("bad_columns_device.cdl", 4, "names MP9, not a device of t_nand2"),
+    ("bad_columns_kind.cdl", 4, "has MN0, a nMOS, on its pMOS side"),
+    ("bad_columns_nets.cdl", 4, "MP0's diffusions are VDD and Y, not VDD and n1"),
+    ("bad_columns_missing.cdl", 4, "*.COLUMNS leaves out MP0"),
+    ("bad_columns_empty.cdl", 4, "*.COLUMNS names no column"),
+    ("bad_columns_both_empty.cdl", 4, "column '-/-' is not PMOS/NMOS"),
+    ("bad_columns_outside.cdl", 2, "*.COLUMNS outside a .SUBCKT"),
 ])
 def test_bad_netlist_names_file_and_line(case, line, words):
     with pytest.raises(netlist.NetlistError) as err:
@@ -57,6 +66,13 @@ def test_spread_hint_is_read():
 def test_metal1_record_is_read():
     assert netlist.read(CASES / "good_metal1.cdl").metal1 == (6, (31, 0, 31))
     assert netlist.read(CASES / "good_inv.cdl").metal1 is None
+
+
+def test_columns_record_is_read_over_its_lines():
+    cell = netlist.read(CASES / "good_columns.cdl")
+    assert [c.text() for c in cell.columns] == ["VDD:MP0:Y/Y:MN0:n1", "Y:MP1:VDD/n1:MN1:VSS"]
+    assert cell.columns[1].where.endswith("good_columns.cdl:5") and cell.columns[1].p.device == "MP1"
+    assert netlist.read(CASES / "good_inv.cdl").columns == []
 
 
 def test_choice_records_are_read():

@@ -1,0 +1,92 @@
+"""A *.COLUMNS floorplan record placed as written (budl.place.place_columns): its
+columns in its order, each as near its neighbour as the rules allow, and a record
+that cannot be placed refused naming its file and line."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from budl import netlist, place, template
+from budl import tech as techmod
+from budl.engines import native
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "netlists"
+TECH = techmod.load()
+
+
+def _band():
+    f = template.frame(TECH)
+    return {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
+
+
+def _record(placement: place.Placement, where: str) -> list[netlist.ColumnSpec]:
+    def side(f):
+        return None if f is None else netlist.FingerSpec(f.device.rsplit(".", 1)[0], f.left, f.right)
+    return [netlist.ColumnSpec(side(c.p), side(c.n), where) for c in placement.columns]
+
+
+def _sides(placement: place.Placement) -> list:
+    return [tuple(None if f is None else (f.device.rsplit(".", 1)[0], f.left, f.gate, f.right) for f in (c.p, c.n))
+            for c in placement.columns]
+
+
+def test_the_small_record_stands_as_written():
+    cell = netlist.read(CASES / "good_columns.cdl")
+    placed = place.place_columns(cell, TECH, _band())
+    assert _sides(placed) == [(("MP0", "VDD", "A", "Y"), ("MN0", "Y", "A", "n1")),
+                              (("MP1", "Y", "B", "VDD"), ("MN1", "n1", "B", "VSS"))]
+    # Both rows share their middle diffusion: the columns stand no further apart than the rules ask.
+    sp = place.Spacing(TECH)
+    a, b = placed.columns
+    assert b.x - a.x == pytest.approx(max(sp.between(a.p, b.p, True, True), sp.between(a.n, b.n, True, False)))
+
+
+@pytest.mark.parametrize("name", ["budl_sdfrbn_1", "budl_edfrbn_1"])
+def test_the_searchs_own_placement_as_a_record_comes_back_the_same(name):
+    """The record of the search's best placement gives that placement: same columns, same x."""
+    cell = netlist.read(ROOT / "cells" / name / f"{name}.cdl")
+    found = place.place(cell, TECH, _band(), **native.LARGE_PLACEMENT)[0]
+    cell.columns = _record(found, f"{cell.path}:1")
+    placed = place.place_columns(cell, TECH, _band(), **native.LARGE_PLACEMENT)
+    assert _sides(placed) == _sides(found)
+    assert [round(c.x, 4) for c in placed.columns] == [round(c.x, 4) for c in found.columns]
+    assert placed.width == pytest.approx(found.width)
+
+
+def test_a_device_in_more_columns_than_it_has_fingers_is_refused():
+    cell = netlist.read(CASES / "bad_columns_twice.cdl")
+    with pytest.raises(netlist.NetlistError, match=r"bad_columns_twice.cdl:4: \*.COLUMNS: column 2, VDD:MP0:Y/-: "
+                                                   "no pMOS finger of MP0 is left to stand in it"):
+        place.place_columns(cell, TECH, _band())
+
+
+def test_a_folded_device_named_once_leaves_a_finger_unplaced():
+    """budl_sdfrbn_1's MN15 is two fingers; a record naming it once is refused."""
+    cell = netlist.read(ROOT / "cells" / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
+    found = place.place(cell, TECH, _band(), **native.LARGE_PLACEMENT)[0]
+    record = _record(found, f"{cell.path}:9")
+    second = max(k for k, c in enumerate(record) if c.n is not None and c.n.device == "MN15")
+    column = record[second]
+    if column.p is None:
+        del record[second]
+    else:
+        record[second] = netlist.ColumnSpec(column.p, None, column.where)
+    cell.columns = record
+    with pytest.raises(netlist.NetlistError, match="budl_sdfrbn_1.cdl:9: .*fingers are left unplaced: MN15.1$"):
+        place.place_columns(cell, TECH, _band())
+
+
+def test_a_column_of_two_devices_that_share_nothing_is_refused():
+    """MP1 (gate B; Y, VDD) over MN0 (gate A; Y, n1) share Y: a split column is allowed;
+    MP1 over MN1 (gate B) shares its gate; MP0 over MN1 shares neither."""
+    cell = netlist.read(CASES / "good_columns.cdl")
+    a, b = cell.columns
+    cell.columns = [netlist.ColumnSpec(a.p, b.n, a.where), netlist.ColumnSpec(b.p, a.n, b.where)]
+    with pytest.raises(netlist.NetlistError, match="good_columns.cdl:4: .*column 1, VDD:MP0:Y/n1:MN1:VSS: its devices "
+                                                   "share neither their gate net nor a source/drain net"):
+        place.place_columns(cell, TECH, _band())
+    cell.columns = [netlist.ColumnSpec(b.p, a.n, a.where), netlist.ColumnSpec(a.p, b.n, b.where)]
+    with pytest.raises(netlist.NetlistError, match="column 2, VDD:MP0:Y/n1:MN1:VSS"):
+        place.place_columns(cell, TECH, _band())

@@ -162,7 +162,14 @@ The package `budl/` has one job per module:
   A flip-flop whose CDL has a `*.METAL1` record is instead routed on Metal1 alone, on a placement
   with its pMOS/nMOS joins untangled and nets across a drain wall dear, spread and opened as
   recorded; `budl synth CDL -o OUT.gds --metal1-sites N` searches for such a record (openings
-  moved one site at a time to where the router clashed, `native.metal1_search`).  On that path
+  moved one site at a time to where the router clashed, `native.metal1_search`).  A flip-flop's
+  designer may fix its floorplan instead, in `*.COLUMNS` lines: the columns left to right, each
+  `PMOS/NMOS` with each device's diffusion nets in the order they stand,
+  `left:DEVICE:right` or `-` (`budl/netlist.py` says it in full).  The engine then places those
+  columns as written, each as near its neighbour as the rules allow (`place.place_columns`),
+  spreads and opens them by the `*.METAL1` record and routes them on Metal1 alone; a record that
+  names a device that is not there, leaves one out, gives a device nets it does not have, or
+  pairs two devices that share neither gate nor diffusion is refused with its file and line.  On that path
   every device stands against the channel rather than its rail (`Geometry(rail_lanes=True)`),
   as the kit's flip-flops set their narrow devices back: beside each rail two GatPoly lanes run
   under the narrow devices and cross the supply stubs, which no source/drain join between the
