@@ -594,6 +594,9 @@ def synthesize(cell: Cell, tech: Tech, out_gds: Path, log=print,
                 log(f"  {cell.name}: Metal2 used for {', '.join(routed.metal2_nets)}")
             unused = [f"{choice.where}: *.CHOICE {sweep} is not used: {cell.name} has fewer than LARGE_CELL devices, "
                       "so no CP-SAT choice routes it" for sweep, choice in sorted(cell.choices.items())]
+            if cell.columns:
+                unused.append(f"{cell.columns[0].where}: *.COLUMNS is not used: {cell.name} has fewer than "
+                              "LARGE_CELL devices, so its placement is searched")
             return LayoutResult(cell.name, NAME, Path(out_gds), sites, unused)
         log(f"  {cell.name}: placement {k + 1}/{len(placements)} ({sites} sites, "
             f"{'Metal2 allowed' if allow_m2 else 'Metal1 only'}) does not route")

@@ -90,3 +90,27 @@ def test_a_column_of_two_devices_that_share_nothing_is_refused():
     cell.columns = [netlist.ColumnSpec(b.p, a.n, a.where), netlist.ColumnSpec(a.p, b.n, b.where)]
     with pytest.raises(netlist.NetlistError, match="column 2, VDD:MP0:Y/n1:MN1:VSS"):
         place.place_columns(cell, TECH, _band())
+
+
+def test_the_engine_takes_the_record_not_the_search():
+    """native._large_placement (the flip-flops' path) gives the record's columns where the
+    cell has one; the mirror image of the search's placement stays mirrored."""
+    cell = netlist.read(ROOT / "cells" / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
+    found = place.place(cell, TECH, _band(), **native.LARGE_PLACEMENT)[0]
+    mirrored = [netlist.ColumnSpec(*(None if f is None else netlist.FingerSpec(f.device.rsplit(".", 1)[0], f.right,
+                                                                                 f.left) for f in (c.p, c.n)),
+                                   f"{cell.path}:9") for c in reversed(found.columns)]
+    cell.columns = mirrored
+    placed = native._large_placement(cell, TECH, native.METAL1_PLACEMENT)
+    assert [(c.p and (c.p.device.rsplit(".", 1)[0], c.p.left, c.p.right),
+             c.n and (c.n.device.rsplit(".", 1)[0], c.n.left, c.n.right)) for c in placed.columns] == \
+        [(c.p and (c.p.device, c.p.left, c.p.right), c.n and (c.n.device, c.n.left, c.n.right)) for c in mirrored]
+
+
+def test_a_record_on_a_small_cell_is_named_as_not_used(tmp_path):
+    """A cell below LARGE_CELL devices is placed by the search; its build says that the
+    record, by file and line, is not used."""
+    cell = netlist.read(CASES / "good_columns.cdl")
+    result = native.synthesize(cell, TECH, tmp_path / "t_nand2.gds", log=lambda *_: None)
+    assert any(n.endswith("good_columns.cdl:4: *.COLUMNS is not used: t_nand2 has fewer than LARGE_CELL devices, "
+                          "so its placement is searched") for n in result.notes), result.notes
