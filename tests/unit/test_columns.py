@@ -3,6 +3,7 @@ columns in its order, each as near its neighbour as the rules allow, and a recor
 that cannot be placed refused naming its file and line."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 import pytest
@@ -114,3 +115,17 @@ def test_a_record_on_a_small_cell_is_named_as_not_used(tmp_path):
     result = native.synthesize(cell, TECH, tmp_path / "t_nand2.gds", log=lambda *_: None)
     assert any(n.endswith("good_columns.cdl:4: *.COLUMNS is not used: t_nand2 has fewer than LARGE_CELL devices, "
                           "so its placement is searched") for n in result.notes), result.notes
+
+
+@pytest.mark.parametrize("name", ["budl_sdfrbn_1", "budl_edfrbn_1"])
+def test_the_tried_records_place_within_their_sites(name):
+    """The floorplans of row find-ff-metal1-clock-crossing place, spread and opened by their
+    *.METAL1 records, within the cell's 38 sites (ff-sites), with every device the cell's own."""
+    case = netlist.read(ROOT / "tests" / "cases" / "finds" / f"{name}_columns.cdl")
+    own = netlist.read(ROOT / "cells" / name / f"{name}.cdl")
+    assert [(d.name, d.d, d.g, d.s, d.w, d.l) for d in case.devices] == \
+        [(d.name, d.d, d.g, d.s, d.w, d.l) for d in own.devices]
+    base = native._large_placement(case, TECH, native.METAL1_PLACEMENT)
+    spread_sites, openings = case.metal1
+    placed = native._opened(base, spread_sites, openings, TECH)
+    assert math.ceil(round(placed.width, 3) / template.frame(TECH).site - 1e-9) == 38

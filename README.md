@@ -184,7 +184,11 @@ The package `budl/` has one job per module:
   they must cross each other beside the shared drain that walls the channel), budl_edfrbn_1 at
   3; with the devices at the rails the same records gave 5 and 6 (budl_sdfrbn_1, `*.METAL1 8`
   and `7 11`) and 9 (budl_edfrbn_1, `7 10 17`).  At 44 sites (`--metal1-sites 44`, the same
-  code) budl_sdfrbn_1 still stops at 1, so width is not what is missing.
+  code) budl_sdfrbn_1 still stops at 1, so width is not what is missing.  Floorplans written
+  from the circuit (`*.COLUMNS`, about 60 of them over spreads and openings, each routed by
+  `budl.pool_route` at 38 sites) came no nearer: the best, kept in `tests/cases/finds/` (row
+  find-ff-metal1-clock-crossing), end with c1/cn clashing in budl_sdfrbn_1 (1 pair at best)
+  and c1/cn and m2/s2 in budl_edfrbn_1 (2).
 - **No clock decides a layout**: every search is bounded by a count, so a cell comes out the
   same on a fast machine and on a loaded one, with any number of processes: the native engine
   stops after `MAX_PLACEMENT_TRIES` placement tries (`budl/engines/native.py` says how that

@@ -134,10 +134,14 @@ A flip-flop whose CDL has a `*.METAL1` record (README, "Metal1 only inside
 cells") is routed on GatPoly and Metal1 alone instead, with every device
 standing against the channel: GatPoly lanes then run beside the rails,
 under the narrow devices and across the supply stubs, and reach gates at
-their rail-side ends, as the kit's flip-flops run their clock lines.  No
-flip-flop routes that way yet within its ff-sites limit: the two clock
-phases still clash once where a transmission-gate pair's shared drain
-walls the channel.
+their rail-side ends, as the kit's flip-flops run their clock lines.
+
+A designer fixes the floorplan in `*.COLUMNS` lines (README, "Metal1 only
+inside cells"; `budl/netlist.py`): the columns left to right, each device
+with its diffusion nets in the order they stand.  The engine places them as
+written (`place.place_columns`), spreads and opens them by `*.METAL1`, and
+routes them on GatPoly and Metal1 alone, once: no placement is searched for
+a cell that has a record.
 
 The sites, engine and checks of each built flip-flop are in
 `reports/cells.md` (`make cells`).
