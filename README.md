@@ -185,7 +185,8 @@ The package `budl/` has one job per module:
   3; with the devices at the rails the same records gave 5 and 6 (budl_sdfrbn_1, `*.METAL1 8`
   and `7 11`) and 9 (budl_edfrbn_1, `7 10 17`).  At 44 sites (`--metal1-sites 44`, the same
   code) budl_sdfrbn_1 still stops at 1, so width is not what is missing.  Floorplans written
-  from the circuit (`*.COLUMNS`, about 60 of them over spreads and openings, each routed by
+  from the circuit (`*.COLUMNS`; about 90 routings for budl_sdfrbn_1 and 50 for budl_edfrbn_1 over
+  floorplans, spreads and openings, each by
   `budl.pool_route` at 38 sites) came no nearer: the best, kept in `tests/cases/finds/` (row
   find-ff-metal1-clock-crossing), end with c1/cn clashing in budl_sdfrbn_1 (1 pair at best)
   and c1/cn and m2/s2 in budl_edfrbn_1 (2).
