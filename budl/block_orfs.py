@@ -231,7 +231,7 @@ def read_finish(run: OrfsRun) -> None:
     report = WORK / "reports" / PLATFORM / run.name / "base" / "6_finish.rpt"
     m = _found(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", log, "design area")
     run.area, run.utilization = float(m.group(1)), float(m.group(2))
-    run.slack = float(_found(r"worst slack max (-?[0-9.]+)", report, "worst slack").group(1))
+    run.slack = float(_found(synth.WORST_SLACK, report, "worst slack").group(1))
     run.instances = count_instances(run.results / "6_final.v")
     read_router_cpu(run)
 

@@ -301,6 +301,8 @@ def sta_script(netlist: Path, liberty: list[Path], design: str, sdc: Path = SDC,
     return "\n".join(lines) + "\n"
 
 
+# OpenSTA's report_worst_slack line (ORFS's finish report prints the same).
+WORST_SLACK = r"worst slack max (-?[0-9.]+)"
 GROUP_SLACK = re.compile(r"^max_delay/setup group (\S+)\n(?:.*\n)*?.*\s(-?[0-9.]+) \((?:MET|VIOLATED)\)$", re.M)
 
 
@@ -317,7 +319,7 @@ def group_slacks(out: str, groups: tuple[str, ...], log: Path) -> dict[str, floa
         raise BlockError(f"{log}: OpenSTA's path groups {sorted(found)}, not the arrays {list(groups)}"
                          + (f" (no path ends in {', '.join(missing)})" if missing else "")
                          + (f" (paths end outside every array: {', '.join(outside)})" if outside else ""))
-    worst = re.search(r"worst slack max (-?[0-9.]+)", out)
+    worst = re.search(WORST_SLACK, out)
     if worst is None or float(worst.group(1)) != min(found[g] for g in groups):
         raise BlockError(f"{log}: the worst slack ({worst.group(1) if worst else 'none'}) is not the least of "
                          f"the arrays' ({', '.join(f'{g} {found[g]}' for g in groups)})")
@@ -330,7 +332,7 @@ def sta_slacks(netlist: Path, liberty: list[Path], design: str, work: Path, tag:
     script, log = work / f"sta_{tag}.tcl", work / f"sta_{tag}.log"
     script.write_text(sta_script(netlist, liberty, design, spef=spef, groups=groups))
     out = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], log, f"OpenSTA {tag}")
-    m = re.search(r"worst slack max (-?[0-9.]+)", out)
+    m = re.search(WORST_SLACK, out)
     if not m:
         raise BlockError(f"OpenSTA printed no worst slack, log {log}")
     return float(m.group(1)), group_slacks(out, groups, log) if groups else {}

@@ -323,11 +323,11 @@ def _columns(items: list[str], where: str) -> list[ColumnSpec]:
 
 
 def _check_columns(cell: Cell) -> None:
-    """Each *.COLUMNS side names a device of its row with its own diffusion nets; every
-    device stands in as many columns as it has fingers (checked again, against the
-    folding, when the engine places it)."""
+    """Each *.COLUMNS side names a device of its row with its own diffusion nets, and
+    every device stands in a column (that it stands in as many as it has fingers is
+    checked when the engine places the record, against the folding)."""
     devices = {d.name: d for d in cell.devices}
-    seen: dict[str, int] = {}
+    seen: set[str] = set()
     for col in cell.columns:
         for kind, spec in (("p", col.p), ("n", col.n)):
             if spec is None:
@@ -341,7 +341,7 @@ def _check_columns(cell: Cell) -> None:
             if {spec.left, spec.right} != {dev.d, dev.s}:
                 raise NetlistError(f"{col.where}: column {col.text()}: {spec.device}'s diffusions are "
                                    f"{dev.s} and {dev.d}, not {spec.left} and {spec.right}")
-            seen[spec.device] = seen.get(spec.device, 0) + 1
+            seen.add(spec.device)
     missing = [d.name for d in cell.devices if d.name not in seen]
     if missing:
         raise NetlistError(f"{cell.columns[0].where}: *.COLUMNS leaves out {', '.join(missing)}")
