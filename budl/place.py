@@ -410,6 +410,8 @@ def place(cell: Cell, tech: Tech, band: dict[str, float], beam: int = 150,
         for _, st, kind, x, cost, cramped in sorted(nxt.values(), key=lambda t: t[0])[:beam]:
             new = st.extended(kind, x, cost, cramped)
             if not new.p_left and not new.n_left:
+                if order is not None and len(new.columns) < len(order):
+                    raise NetlistError(_unplaceable(order, new, p_row, n_row))   # a column with no finger left
                 done.append(_finish(new, sp, end_margin, contact))
             else:
                 states.append(new)

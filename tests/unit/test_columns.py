@@ -129,3 +129,12 @@ def test_the_tried_records_place_within_their_sites(name):
     spread_sites, openings = case.metal1
     placed = native._opened(base, spread_sites, openings, TECH)
     assert math.ceil(round(placed.width, 3) / template.frame(TECH).site - 1e-9) == 38
+
+
+def test_a_column_after_every_finger_is_placed_is_refused():
+    """The record's last column names MP0 again once every finger stands: refused, not
+    left out of the placement."""
+    cell = netlist.read(CASES / "bad_columns_extra.cdl")
+    with pytest.raises(netlist.NetlistError, match=r"bad_columns_extra.cdl:5: \*.COLUMNS: column 3, VDD:MP0:Y/-: "
+                                                   "no pMOS finger of MP0 is left to stand in it"):
+        place.place_columns(cell, TECH, _band())
