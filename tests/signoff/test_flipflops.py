@@ -5,8 +5,9 @@
   phases and held across clock edges (and, for the set-reset cell, both at once);
   outputs at the rails at every sample and without glitches between samples
   that expect the same level;
-- planted fault: D and SCD swapped in the scan-enable flip-flop must fail, in
-  ngspice and in the kit's LVS of the built layout;
+- planted fault: D and SCD swapped in the scan-enable flip-flop and in each scan
+  flip-flop laid out by its floorplan record must fail, in ngspice and in the
+  kit's LVS of the built layout;
 - the characteriser's criterion on one setup and one hold point, and the
   clock-to-Q target against the kit's sg13g2_sdfrbp_1 at the same load.
 """
@@ -90,16 +91,19 @@ def test_every_mode_in_ngspice(path, typ):
     assert ffsim.run_functional(ff, ffsim.cell_spec(ff, path), cond, shapes, run, root / ff.name) == []
 
 
-SCAN_ENABLE_CDL = REPO / "cells" / "budl_sedfrbn_1" / "budl_sedfrbn_1.cdl"
+# The scan-enable flip-flop, and each scan flip-flop whose floorplan its CDL carries (*.COLUMNS):
+# a swap of D and SCD on the devices must fail in ngspice and in the kit's LVS of its layout.
+SWAP_CELLS = ["budl_sedfrbn_1", "budl_sdfrbn_1"]
 
 
 def _swap_d_and_scd(cdl: Path, out_dir: Path) -> Path:
     """Deliberate test bug: a copy of cdl with the nets D and SCD swapped on
-    every device card (lines starting with M); the .SUBCKT line and the
-    function lines are left as they are."""
+    every device card (lines starting with M) and in the floorplan record that
+    names those devices' diffusion nets (*.COLUMNS, so that the copy still
+    reads); the .SUBCKT line and the function lines are left as they are."""
     out = []
     for line in cdl.read_text().splitlines():
-        if line.startswith("M"):
+        if line.startswith(("M", "*.COLUMNS")):
             line = re.sub(r"\b(D|SCD)\b", lambda m: {"D": "SCD", "SCD": "D"}[m.group(1)], line)
         out.append(line)
     bad = out_dir / cdl.name
@@ -108,25 +112,28 @@ def _swap_d_and_scd(cdl: Path, out_dir: Path) -> Path:
     return bad
 
 
-def test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail(tmp_path, typ):
+@pytest.mark.parametrize("name", SWAP_CELLS)
+def test_d_and_scd_swapped_in_a_scan_flipflop_fail(name, tmp_path, typ):
     cond, shapes, root = typ
-    bad = _swap_d_and_scd(SCAN_ENABLE_CDL, tmp_path)
+    bad = _swap_d_and_scd(REPO / "cells" / name / f"{name}.cdl", tmp_path)
     ff = ffspec.from_cdl(bad)   # the function lines are untouched: the devices are wrong
     run = ffsim.functional_steps(ff, ffspec.random_steps(ff, CYCLES, SEED), STEP_NS, SLEW_NS)
-    errors = ffsim.run_functional(ff, ffsim.cell_spec(ff, bad), cond, shapes, run, root / "swapped")
-    assert errors and all("budl_sedfrbn_1: Q" in e or "budl_sedfrbn_1: Q_N" in e for e in errors)
+    errors = ffsim.run_functional(ff, ffsim.cell_spec(ff, bad), cond, shapes, run, root / f"swapped_{name}")
+    assert errors and all(f"{name}: Q" in e or f"{name}: Q_N" in e for e in errors)
 
 
-def test_d_and_scd_swapped_in_the_scan_enable_flipflop_fail_lvs(tmp_path):
-    """The built layout of budl_sedfrbn_1 against its hand CDL with D and SCD
-    swapped on the devices: the kit's LVS must refuse it (and accept the CDL)."""
+@pytest.mark.parametrize("name", SWAP_CELLS)
+def test_d_and_scd_swapped_in_a_scan_flipflop_fail_lvs(name, tmp_path):
+    """The built layout against its hand CDL with D and SCD swapped on the
+    devices: the kit's LVS must refuse it (and accept the CDL)."""
     from budl import checks
-    gds = REPO / "build" / "gds" / "budl_sedfrbn_1.gds"
+    gds = REPO / "build" / "gds" / f"{name}.gds"
     if not gds.is_file():
         pytest.fail(f"{gds} missing: run make cells first")
-    bad = _swap_d_and_scd(SCAN_ENABLE_CDL, tmp_path)
-    assert checks.run_lvs(gds, SCAN_ENABLE_CDL, "budl_sedfrbn_1", tmp_path / "good").match
-    assert not checks.run_lvs(gds, bad, "budl_sedfrbn_1", tmp_path / "swapped").match
+    cdl = REPO / "cells" / name / f"{name}.cdl"
+    bad = _swap_d_and_scd(cdl, tmp_path)
+    assert checks.run_lvs(gds, cdl, name, tmp_path / "good").match
+    assert not checks.run_lvs(gds, bad, name, tmp_path / "swapped").match
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])

@@ -117,12 +117,19 @@ def test_a_record_on_a_small_cell_is_named_as_not_used(tmp_path):
                           "so its placement is searched") for n in result.notes), result.notes
 
 
-@pytest.mark.parametrize("name", ["budl_sdfrbn_1", "budl_edfrbn_1"])
+# The circuit each tried record was written for: budl_sdfrbn_1's as it was before each latch got
+# its own c1 (its record with local phases routes, cells/budl_sdfrbn_1), budl_edfrbn_1's own.
+TRIED_ON = {"budl_sdfrbn_1": ROOT / "tests" / "cases" / "flipflops" / "sdfrbn_one_c1.cdl",
+            "budl_edfrbn_1": ROOT / "cells" / "budl_edfrbn_1" / "budl_edfrbn_1.cdl"}
+
+
+@pytest.mark.parametrize("name", sorted(TRIED_ON))
 def test_the_tried_records_place_within_their_sites(name):
     """The floorplans of row find-ff-metal1-clock-crossing place, spread and opened by their
-    *.METAL1 records, within the cell's 38 sites (ff-sites), with every device the cell's own."""
+    *.METAL1 records, within the cell's 38 sites (ff-sites), with every device of the circuit
+    they were tried on."""
     case = netlist.read(ROOT / "tests" / "cases" / "finds" / f"{name}_columns.cdl")
-    own = netlist.read(ROOT / "cells" / name / f"{name}.cdl")
+    own = netlist.read(TRIED_ON[name])
     assert [(d.name, d.d, d.g, d.s, d.w, d.l) for d in case.devices] == \
         [(d.name, d.d, d.g, d.s, d.w, d.l) for d in own.devices]
     base = native._large_placement(case, TECH, native.METAL1_PLACEMENT)

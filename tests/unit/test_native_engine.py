@@ -10,6 +10,8 @@ from budl import tech as techmod
 from budl.engines import native
 
 CASES = Path(__file__).resolve().parent.parent / "cases" / "netlists"
+# A flip-flop with no floorplan record, placed by the engine's search (budl_sdfrbn_1 has a record).
+SEARCHED_FF = Path(__file__).resolve().parent.parent / "cases" / "flipflops" / "sdfrbn_one_c1.cdl"
 
 
 @pytest.fixture(scope="module")
@@ -198,9 +200,9 @@ def test_crossings_counts_joins_that_cross_between_the_rows():
 
 
 def test_untangle_uncrosses_a_flipflop_and_keeps_its_columns(tech):
-    """budl_sdfrbn_1's output stage pairs the pMOS of s2 = !s1 with the nMOS of Q = !s1: their
-    joins cross.  Untangled, none do, and every column keeps its place and its gates."""
-    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
+    """A scan flip-flop's output stage (tests/cases/flipflops/sdfrbn_one_c1.cdl) pairs the
+    pMOS of s2 = !s1 with the nMOS of Q = !s1: their joins cross.  Untangled, none do, and every column keeps its place and its gates."""
+    cell = netlist.read(SEARCHED_FF)
     f = template.frame(tech)
     band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
     tangled = place.place(cell, tech, band, **dict(native.METAL1_PLACEMENT, untangled=False), keep=1)[0]
@@ -213,9 +215,9 @@ def test_untangle_uncrosses_a_flipflop_and_keeps_its_columns(tech):
 
 
 def test_metal1_search_refuses_a_width_below_the_placement(tech, tmp_path):
-    """budl_sdfrbn_1's placement is 28.1 sites wide: a search within 28 sites routes nothing,
-    says why, and writes no layout."""
-    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
+    """A scan flip-flop's searched placement (sdfrbn_one_c1.cdl) is 28.1 sites wide: a search
+    within 28 sites routes nothing, says why, and writes no layout."""
+    cell = netlist.read(SEARCHED_FF)
     out = tmp_path / "ff.gds"
     with pytest.raises(native.EngineError, match=r"no site left to open \(28\.1 sites before spreading\)"):
         native.metal1_search(cell, tech, 28, out, log=lambda _: None)
@@ -226,8 +228,8 @@ def test_rail_lanes_stand_devices_against_the_channel(tech):
     """On Metal1 alone a flip-flop's devices stand against the channel (every nMOS Activ up to
     the band's top, every pMOS Activ down to the band's bottom), so that the grid has GatPoly
     lanes beside the rails, Gat.d from the tie under each, and a narrow gate is reached at its
-    rail-side end as well as in the channel: budl_sdfrbn_1's MN12 (c1, 0.42 um)."""
-    cell = netlist.read(Path(__file__).resolve().parents[2] / "cells" / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
+    rail-side end as well as in the channel: sdfrbn_one_c1.cdl's MN12 (c1, 0.42 um)."""
+    cell = netlist.read(SEARCHED_FF)
     f = template.frame(tech)
     placement = native._large_placement(cell, tech, native.METAL1_PLACEMENT)
     width = round(math.ceil(placement.width / f.site) * f.site, 3)

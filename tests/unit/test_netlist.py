@@ -58,8 +58,7 @@ def test_folded_widths_add_up():
 
 
 def test_spread_hint_is_read():
-    cell = netlist.read(CELLS / "budl_sdfrbn_1" / "budl_sdfrbn_1.cdl")
-    assert cell.spread == 8
+    assert netlist.read(CASES / "good_spread.cdl").spread == 8
     assert netlist.read(CASES / "good_inv.cdl").spread is None
 
 

@@ -27,7 +27,7 @@ a shipped cell; the build checks this (below) rather than relying on it.
 
 | cell | function (`*.FF` line of its CDL) | devices | nearest shipped cell (devices, sites) |
 |---|---|---|---|
-| budl_sdfrbn_1 | scan, reset: `clocked_on=!CLK next_state=(SCE&SCD)\|(!SCE&D) clear=!RESET_B` | 34 | sg13g2_sdfrbp_1 (46, 38) |
+| budl_sdfrbn_1 | scan, reset: `clocked_on=!CLK next_state=(SCE&SCD)\|(!SCE&D) clear=!RESET_B` | 36 | sg13g2_sdfrbp_1 (46, 38) |
 | budl_sdfrbn_2 | as budl_sdfrbn_1, drive x2 | 34 | sg13g2_sdfrbp_2 (46, 40) |
 | budl_sdfsbn_1 | scan, set: `... preset=!SET_B` | 36 | sg13g2_sdfrbp_1 (46, 38) |
 | budl_sdfbbn_1 | scan, set and reset: `... clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L` | 40 | sg13g2_sdfbbp_1 (48, 35) |
@@ -54,6 +54,10 @@ cells`), held against these by the rows `ff-sites-<cell>` of
 One structure serves all seven (see each CDL's header):
 
 - two clock inverters, `cn = !CLK` and `c1 = !cn`;
+  budl_sdfrbn_1 has one `c1` inverter per latch instead, `c1m = !cn` for
+  the master and `c1s = !cn` for the slave, each half of the others'
+  single one (n 0.48 um, p 0.47 um), so that on GatPoly and Metal1 alone
+  neither phase has to cross the cell (Layout, "A floorplan in the CDL");
 - the next-state choice as transmission gates before the master: scan mux
   (D or SCD), enable mux (D or the slave's `s2`, which carries the state),
   or both in series;
@@ -142,6 +146,26 @@ with its diffusion nets in the order they stand.  The engine places them as
 written (`place.place_columns`), spreads and opens them by `*.METAL1`, and
 routes them on GatPoly and Metal1 alone, once: no placement is searched for
 a cell that has a record.
+
+budl_sdfrbn_1 is the first with a record (its CDL).  Its columns, left to
+right: the scan mux, the `cn` inverter's two fingers, the `c1m` inverter,
+the master (transmission gate, clocked feedback, its stack), the NAND, the
+`c1s` inverter, the slave (transmission gate, clocked NAND feedback), the
+output inverters; spread by 7 sites, one more before each of columns 10,
+11 and 12 (`*.METAL1 7 10 11 12`).  Each latch's `c1` inverter stands just
+before its transmission gate, so where `c1m` (or `c1s`) and `cn` meet, one
+runs on GatPoly (the inverter's straight gate) and the other on Metal1 (its
+output's drain join); with one `c1` for both latches the two phases had to
+cross each other between the master's transmission gate and its clocked
+feedback, and no floorplan of that circuit routed within 38 sites (README,
+"Metal1 only inside cells"; row `find-ff-metal1-clock-crossing`).  Built
+by `budl cells budl_sdfrbn_1` it is 38 sites (36 before, with Metal2), has
+no Metal2 or Via1, is kit DRC and LVS clean alone and in the all-with-all
+abutment array (`make drc lvs`), and routes in 9 sweeps (11 s with its
+`*.CHOICE` line).  Characterised again from that layout (`budl lib
+budl_sdfrbn_1`), its clock-to-Q worst ratio to sg13g2_sdfrbp_1 over the
+kit's 98 points is 0.958 at typ and 0.967 at slow (0.973 and 0.980 with the
+old layout): the split `c1` loads each inverter less.
 
 The sites, engine and checks of each built flip-flop are in
 `reports/cells.md` (`make cells`).
