@@ -19,7 +19,7 @@ from pathlib import Path
 import pytest
 
 from budl import characterize as ch
-from budl import ffcheck, ffspec, ffsim, liberty, sequential
+from budl import ffcheck, ffspec, ffsim, liberty, netlist, sequential
 
 REPO = Path(__file__).resolve().parents[2]
 FLIPFLOPS = ffcheck.repo_flipflops(REPO / "cells")
@@ -91,9 +91,15 @@ def test_every_mode_in_ngspice(path, typ):
     assert ffsim.run_functional(ff, ffsim.cell_spec(ff, path), cond, shapes, run, root / ff.name) == []
 
 
+def _scan_with_floorplan(path: Path) -> bool:
+    cell = netlist.read(path)
+    return "SCD" in cell.ports and bool(cell.columns)
+
+
 # The scan-enable flip-flop, and each scan flip-flop whose floorplan its CDL carries (*.COLUMNS):
 # a swap of D and SCD on the devices must fail in ngspice and in the kit's LVS of its layout.
-SWAP_CELLS = ["budl_sedfrbn_1", "budl_sdfrbn_1"]
+SWAP_CELLS = ["budl_sedfrbn_1"] + [p.stem for p in FLIPFLOPS
+                                    if p.stem != "budl_sedfrbn_1" and _scan_with_floorplan(p)]
 
 
 def _swap_d_and_scd(cdl: Path, out_dir: Path) -> Path:

@@ -177,17 +177,17 @@ The package `budl/` has one job per module:
   under the narrow devices and cross the supply stubs, which no source/drain join between the
   rows does, and a gate is reached at its rail-side end as well as in the channel; the channel
   itself, now as wide in every column, gets a GatPoly row Gat.d from each row's Activ, so that
-  two nets can cross a drain wall there one above the other.  budl_sdfrbn_1 carries a record
-  and routes so, at its 38 sites with no Metal2 or Via1 (`budl synth
-  cells/budl_sdfrbn_1/budl_sdfrbn_1.cdl -o OUT.gds`: 9 sweeps, 11 s with its `*.CHOICE` line):
-  its circuit gives each latch its own `c1` inverter (docs/flipflops.md, Circuit), since with
+  two nets can cross a drain wall there one above the other.  budl_sdfrbn_1 and budl_sdfrbn_2
+  carry a record and route so, at their 38 and 40 sites with no Metal2 or Via1 (`budl synth
+  cells/CELL/CELL.cdl -o OUT.gds`: 9 and 16 sweeps, 11 and 6 s with their `*.CHOICE` lines):
+  their circuit gives each latch its own `c1` inverter (docs/flipflops.md, Circuit), since with
   one `c1` for both latches the two clock phases must cross each other between the master's
   transmission gate and its clocked feedback.  That crossing stopped every floorplan of the
   one-`c1` circuit: by the search at 38 sites (`--metal1-sites 38`, on the code of commit
   ab5d0e2) at 1 clashing pair (c1/cn), and at 44 sites still at 1, so width was not what was
   missing; by floorplans written from the circuit (`*.COLUMNS`, about 90 routings over
   floorplans, spreads and openings) at 1 as well, and the same record spread to 40, 42, 44 and
-  46 sites still ends with c1/cn.  budl_edfrbn_1 has no record yet: its best floorplan ends
+  46 sites (at commit 6b04fca) still ends with c1/cn.  budl_edfrbn_1 has no record yet: its best floorplan ends
   with c1/cn and m2/s2 (2 pairs, about 50 routings).  Both floorplans that do not route are
   kept in `tests/cases/finds/` (row find-ff-metal1-clock-crossing).
 - **No clock decides a layout**: every search is bounded by a count, so a cell comes out the
@@ -222,7 +222,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | The frame rule at the sides, on every candidate | Metal1 one grid step nearer a side than half M1.b, on either side; Metal1 outside the frame | `tests/unit/test_abutment.py::test_metal1_a_grid_step_nearer_fails_on_either_side`, `tests/unit/test_abutment.py::test_metal1_outside_the_frame_fails` |
 | A flip-flop's `*.CHOICE` record taken only where its key seals the choice (`make cells`) | budl_qmux_1's choice over its first pool recorded, then one net's route number changed, or the key: CP-SAT chooses, to the routes of a routing without the record, and the record's file and line are named; the unchanged record routes it with no CP-SAT run, to the same routes; a CDL record with a bad key, item, sweep or net, or two of one sweep, fails naming file and line | `tests/unit/test_pool_route.py::test_a_stale_record_gives_way_to_cp_sat`, `tests/unit/test_pool_route.py::test_a_recorded_choice_is_taken_without_solving`, `tests/unit/test_netlist.py::test_bad_netlist_names_file_and_line` |
 | The build's choice of candidate (`make cells`) | a candidate refused by DRC or LVS; a DRC marker in no candidate cell | `tests/unit/test_build_choice.py::test_a_candidate_refused_by_drc_gives_way_to_the_next`, `tests/unit/test_build_choice.py::test_a_candidate_refused_by_lvs_never_reaches_drc`, `tests/unit/test_build_choice.py::test_a_drc_marker_in_no_cell_fails_the_build` |
-| Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on the devices of budl_sedfrbn_1 and of budl_sdfrbn_1 (F1); two nets of a flip-flop swapped in the block's CDL; in the dynamic block's CDL, one of the library exerciser's budl_qmux_4 made a budl_qmux_2 and one budl_d3lqmux_2 a budl_d3lqmux_1 (same pins and function, another drive) | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_a_scan_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_dynamic_block_signs_off` |
+| Kit LVS against the hand CDL (`make lvs`, V3) | gate contacts removed (D2); an inner node cut and two inputs of the D3L qmux swapped (D3); the kit's a22oi_1 with inputs swapped on two transistors, port names swapped, a port label removed; D and SCD swapped on the devices of budl_sedfrbn_1 and of each scan flip-flop whose CDL carries its floorplan, budl_sdfrbn_1 and budl_sdfrbn_2 (F1); two nets of a flip-flop swapped in the block's CDL; in the dynamic block's CDL, one of the library exerciser's budl_qmux_4 made a budl_qmux_2 and one budl_d3lqmux_2 a budl_d3lqmux_1 (same pins and function, another drive) | `tests/signoff/test_layout_faults.py::test_removed_gate_contacts_are_caught`, `tests/signoff/test_layout_faults.py::test_cut_inner_node_is_caught`, `tests/signoff/test_layout_faults.py::test_swapped_inputs_of_an_asymmetric_cell_are_caught`, `tests/signoff/test_kit_checks.py::test_lvs_catches_inputs_swapped_on_two_transistors`, `tests/signoff/test_kit_checks.py::test_lvs_catches_swapped_port_names`, `tests/signoff/test_kit_checks.py::test_lvs_catches_a_missing_port_label`, `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_a_scan_flipflop_fail_lvs`, `tests/signoff/test_block.py::test_routed_kit_block_signs_off`, `tests/signoff/test_block.py::test_dynamic_block_signs_off` |
 | Kit LVS of device sizes (D6) | on budl_qmux_1, budl_d3lqmux_1 and budl_sdfrbn_1: one card of a copy of the CDL with W one grid step wider, one with L one step longer, and one gate's Activ one step wider in a copy of the layout (the same W in the other unit, 0.74u as 740n, matches); on budl_qmux_1, W wider by 1.05e-6 of itself (0.95e-6 matches) | `tests/signoff/test_lvs_damage.py::test_a_grid_step_in_w_or_l_fails_lvs`, `tests/signoff/test_lvs_damage.py::test_the_lvs_tolerance_is_relative_one_in_a_million` |
 | The library's checks, one bad cell among many (`make lvs`, `make xor`, `make drc`'s array of every cell, each on a copy of the built library given with `--build`) | budl_d3lqmux_1 with one gate's Activ a grid step wider: LVS 16 of 17 match; budl_qmux_2 replaced by the kit's a22oi_1 under its name: XOR; budl_qmux_4 with one Metal2 square under M2.d: one marker (the abutment array stood in for by a clean one): each command fails, naming that cell and no other | `tests/signoff/test_one_bad_cell.py::test_lvs_of_the_library_names_the_one_bad_cell`, `tests/signoff/test_one_bad_cell.py::test_xor_of_the_library_names_the_one_shipped_cell`, `tests/signoff/test_one_bad_cell.py::test_drc_of_the_library_names_the_one_cell_with_a_marker` |
 | Positional LVS: each cell placed in a top cell with its pins labelled, and called by an X line in the port order of its LEF and Verilog model, two levels in the deck's strict port mode (`make lvs`, D7) | a copy of the cell's CDL with two ports swapped in its `.SUBCKT` line, which the single-cell LVS matches: VDD and VSS of budl_qmux_1, Ci1 and In1 of budl_d3lqmux_1, Ci1o and CLK of budl_d3lif_1, D and SCD of budl_sdfrbn_1, each beside the cell's own CDL, which passes; Ci1 and In1 of budl_qmux_1 swapped, through `budl lvs`, which fails naming the cell; each swap's only reasons are the two ports' mismatch, each port wired where the schematic has the other; a port added to budl_qmux_1's `.SUBCKT` line, which the X line lacks (KLayout's pin count error named); a LEF or Verilog model missing, cut short, garbled, or in another order | `tests/signoff/test_positional_lvs.py::test_two_ports_swapped_in_the_subckt_line_fail_the_positional_lvs`, `tests/signoff/test_positional_lvs.py::test_budl_lvs_fails_a_cell_whose_cdl_has_two_ports_swapped`, `tests/signoff/test_positional_lvs.py::test_a_port_the_lef_lacks_fails_naming_the_pin_count`, `tests/unit/test_positional.py::test_a_missing_or_garbled_view_fails_naming_the_file` |
@@ -234,7 +234,7 @@ copy of the kit's rule table in a kit tree that `budl synth` is given through `P
 | Keeper hold mark (M2) | the keeper loop cut in each dynamic cell's netlist, and in budl_d3lqmux_1's layout, re-extracted (F2), each beside the good cell in the same test | `tests/signoff/test_dynamic_marks.py::test_keeper_hold`, `tests/signoff/test_extracted.py::test_keeper_cut_in_the_layout_fails_hold` |
 | Crowbar mark (M3) | each precharge pMOS of each dynamic cell (Domino's clock pMOS too) shorted in turn, against the cell extracted from its layout; a netlist given as its own reference is refused | `tests/signoff/test_dynamic_marks.py::test_no_crowbar`, `tests/unit/test_dynamic_netlists.py::test_crowbar_mark_refuses_the_measured_netlist_as_its_reference` |
 | Re-simulation of a committed table point within 10 % (V8) | a Liberty copy with the checked delay table halved, every characterised cell at typ and slow; for each flip-flop a copy with the Q delay halved and one with D's setup lowered by twice its tolerance; the D3L evaluation table halved; the kit's inv_1 cell_rise halved (D5) | `tests/signoff/test_extracted.py::test_one_arc_per_cell_resimulated_within_10_percent`, `tests/signoff/test_extracted.py::test_flipflop_liberty_resimulated_within_10_percent`, `tests/signoff/test_dynamic_liberty.py::test_halved_delay_is_caught`, `tests/signoff/test_characterize.py::test_halved_delay_would_be_caught` |
-| Flip-flop function in ngspice, every mode | D and SCD swapped on the devices of budl_sedfrbn_1 and of budl_sdfrbn_1 (F1) | `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_a_scan_flipflop_fail` |
+| Flip-flop function in ngspice, every mode | D and SCD swapped on the devices of budl_sedfrbn_1 and of each scan flip-flop whose CDL carries its floorplan, budl_sdfrbn_1 and budl_sdfrbn_2 (F1) | `tests/signoff/test_flipflops.py::test_d_and_scd_swapped_in_a_scan_flipflop_fail` |
 | Setup and hold search criterion | 20 ps inside the value found | `tests/signoff/test_flipflops.py::test_constraint_point_meets_its_criterion` |
 | No flip-flop duplicates a shipped one (`make ffcheck`, C7h) | a netlist of sg13g2_sdfrbp_1's function under other pin names, also described by its inverted state | `tests/unit/test_flipflop_function.py::test_a_netlist_equal_to_sdfrbp_1_is_refused`, `tests/unit/test_flipflop_function.py::test_the_duplicate_is_refused_when_described_by_its_inverted_state`, `tests/unit/test_flipflop_function.py::test_ffcheck_command_fails_on_the_duplicate` |
 | Verilog models against the function in Icarus (C8c) | an AND turned OR in budl_qmux_1's model; a flip-flop model on the wrong edge, with D and SCD swapped, with clear setting | `tests/unit/test_views.py::test_icarus_check_catches_wrong_model`, `tests/unit/test_flipflop_views.py::test_icarus_check_catches_a_damaged_model` |

@@ -28,7 +28,7 @@ a shipped cell; the build checks this (below) rather than relying on it.
 | cell | function (`*.FF` line of its CDL) | devices | nearest shipped cell (devices, sites) |
 |---|---|---|---|
 | budl_sdfrbn_1 | scan, reset: `clocked_on=!CLK next_state=(SCE&SCD)\|(!SCE&D) clear=!RESET_B` | 36 | sg13g2_sdfrbp_1 (46, 38) |
-| budl_sdfrbn_2 | as budl_sdfrbn_1, drive x2 | 34 | sg13g2_sdfrbp_2 (46, 40) |
+| budl_sdfrbn_2 | as budl_sdfrbn_1, drive x2 | 36 | sg13g2_sdfrbp_2 (46, 40) |
 | budl_sdfsbn_1 | scan, set: `... preset=!SET_B` | 36 | sg13g2_sdfrbp_1 (46, 38) |
 | budl_sdfbbn_1 | scan, set and reset: `... clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L` | 40 | sg13g2_sdfbbp_1 (48, 35) |
 | budl_edfrbn_1 | enable, reset: `clocked_on=!CLK next_state=(DE&D)\|(!DE&IQ) clear=!RESET_B` | 34 | sg13g2_sdfrbp_1 (46, 38) |
@@ -54,7 +54,7 @@ cells`), held against these by the rows `ff-sites-<cell>` of
 One structure serves all seven (see each CDL's header):
 
 - two clock inverters, `cn = !CLK` and `c1 = !cn`;
-  budl_sdfrbn_1 has one `c1` inverter per latch instead, `c1m = !cn` for
+  budl_sdfrbn_1 and budl_sdfrbn_2 have one `c1` inverter per latch instead, `c1m = !cn` for
   the master and `c1s = !cn` for the slave, each half of the others'
   single one (n 0.48 um, p 0.47 um), so that on GatPoly and Metal1 alone
   neither phase has to cross the cell (Layout, "A floorplan in the CDL");
@@ -166,6 +166,16 @@ abutment array (`make drc lvs`), and routes in 9 sweeps (11 s with its
 budl_sdfrbn_1`), its clock-to-Q worst ratio to sg13g2_sdfrbp_1 over the
 kit's 98 points is 0.958 at typ and 0.967 at slow (0.973 and 0.980 with the
 old layout): the split `c1` loads each inverter less.
+
+budl_sdfrbn_2 (x2) has the same circuit change and floorplan with its
+wider devices, the `s2` inverter in two fingers so that the rail lanes
+pass under it, and the slave's clocked NAND stack ordered `s1`-`c1s`-`nc`-
+`RESET_B`-`nd`-`s2`-VSS (one series stack, the same function), so that its
+RESET_B and `s2` gates stand in straight columns: 40 sites (39 before, with
+Metal2; row ff-sites allows 40), no Metal2 or Via1, clean in the same
+checks, routed in 16 sweeps (6 s with its two `*.CHOICE` lines); clock-to-Q
+worst ratio to sg13g2_sdfrbp_2 0.946 at typ and 0.951 at slow (0.978 and
+0.968 before).
 
 The sites, engine and checks of each built flip-flop are in
 `reports/cells.md` (`make cells`).
