@@ -117,25 +117,33 @@ def test_a_record_on_a_small_cell_is_named_as_not_used(tmp_path):
                           "so its placement is searched") for n in result.notes), result.notes
 
 
-# The circuit each tried record was written for: budl_sdfrbn_1's as it was before each latch got
-# its own c1 (its record with local phases routes, cells/budl_sdfrbn_1), budl_edfrbn_1's own.
-TRIED_ON = {"budl_sdfrbn_1": ROOT / "tests" / "cases" / "flipflops" / "sdfrbn_one_c1.cdl",
-            "budl_edfrbn_1": ROOT / "cells" / "budl_edfrbn_1" / "budl_edfrbn_1.cdl"}
+# Each tried record (in tests/cases/finds/) with the sites it was tried at and the circuit it was
+# written for: budl_sdfrbn_1's as it was before each latch got its own c1 (its record with local
+# phases routes, cells/budl_sdfrbn_1), budl_edfrbn_1's own; the others carry their own variant of
+# the cell's circuit (their headers say which).
+FINDS = ROOT / "tests" / "cases" / "finds"
+TRIED = {"budl_sdfrbn_1_columns.cdl": (38, ROOT / "tests" / "cases" / "flipflops" / "sdfrbn_one_c1.cdl"),
+         "budl_edfrbn_1_columns.cdl": (38, ROOT / "cells" / "budl_edfrbn_1" / "budl_edfrbn_1.cdl"),
+         "budl_edfrbn_1_local_c1.cdl": (38, None), "budl_sdfsbn_1_columns.cdl": (41, None),
+         "budl_sedfrbn_1_columns.cdl": (43, None), "budl_edfrbn_2_columns.cdl": (43, None),
+         "budl_sdfbbn_1_columns.cdl": (36, None)}
 
 
-@pytest.mark.parametrize("name", sorted(TRIED_ON))
+@pytest.mark.parametrize("name", sorted(TRIED))
 def test_the_tried_records_place_within_their_sites(name):
-    """The floorplans of row find-ff-metal1-clock-crossing place, spread and opened by their
-    *.METAL1 records, within the cell's 38 sites (ff-sites), with every device of the circuit
-    they were tried on."""
-    case = netlist.read(ROOT / "tests" / "cases" / "finds" / f"{name}_columns.cdl")
-    own = netlist.read(TRIED_ON[name])
-    assert [(d.name, d.d, d.g, d.s, d.w, d.l) for d in case.devices] == \
-        [(d.name, d.d, d.g, d.s, d.w, d.l) for d in own.devices]
+    """The floorplans of rows find-ff-metal1-clock-crossing and find-ff-metal1-set-and-enable
+    place, spread and opened by their *.METAL1 records, within the sites they were tried at,
+    with every device of the circuit they were written for."""
+    sites, circuit = TRIED[name]
+    case = netlist.read(FINDS / name)
+    if circuit is not None:
+        own = netlist.read(circuit)
+        assert [(d.name, d.d, d.g, d.s, d.w, d.l) for d in case.devices] == \
+            [(d.name, d.d, d.g, d.s, d.w, d.l) for d in own.devices]
     base = native._large_placement(case, TECH, native.METAL1_PLACEMENT)
     spread_sites, openings = case.metal1
     placed = native._opened(base, spread_sites, openings, TECH)
-    assert math.ceil(round(placed.width, 3) / template.frame(TECH).site - 1e-9) == 38
+    assert math.ceil(round(placed.width, 3) / template.frame(TECH).site - 1e-9) == sites
 
 
 def test_a_column_after_every_finger_is_placed_is_refused():

@@ -1,5 +1,6 @@
 * A floorplan record tried for budl_sdfrbn_1 on Metal1 alone (row find-ff-metal1-clock-crossing): it
-* places within 38 sites but does not route; the device cards are the cell's own.
+* places within 38 sites but does not route; the device cards are those of the circuit budl_sdfrbn_1
+* had before each latch got its own c1 inverter (tests/cases/flipflops/sdfrbn_one_c1.cdl).
 .SUBCKT budl_sdfrbn_1 Q Q_N CLK D RESET_B SCD SCE VDD VSS
 *.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I Q:O Q_N:O VDD:B VSS:B
 *.COLUMNS VDD:MP2:sceb/VSS:MN2:sceb SCD:MP4:x/SCD:MN4:x D:MP3:x/D:MN3:x x:MP5:m1/x:MN5:m1

@@ -187,9 +187,14 @@ The package `budl/` has one job per module:
   ab5d0e2) at 1 clashing pair (c1/cn), and at 44 sites still at 1, so width was not what was
   missing; by floorplans written from the circuit (`*.COLUMNS`, about 90 routings over
   floorplans, spreads and openings) at 1 as well, and the same record spread to 40, 42, 44 and
-  46 sites (at commit 6b04fca) still ends with c1/cn.  budl_edfrbn_1 has no record yet: its best floorplan ends
-  with c1/cn and m2/s2 (2 pairs, about 50 routings).  Both floorplans that do not route are
-  kept in `tests/cases/finds/` (row find-ff-metal1-clock-crossing).
+  46 sites (at commit 6b04fca) still ends with c1/cn.  The other five flip-flops keep their
+  Metal2 (row ff-metal1-only): with c1 per latch and other circuit variants, about 380 further
+  routings (`budl synth` and the same router drawing its plan; the router of commit 6b04fca,
+  unchanged since) left budl_edfrbn_1 at 1 clashing pair at 38 sites,
+  budl_sdfsbn_1 at 1 at 39 to 41, budl_sedfrbn_1 at 1 at 43, budl_edfrbn_2 at 2 at 43 and
+  budl_sdfbbn_1 at 5 at 36; the best record of each is kept in `tests/cases/finds/`, its circuit
+  checked in budl.ffsim's functional run (rows
+  find-ff-metal1-clock-crossing and find-ff-metal1-set-and-enable say what clashes and why).
 - **No clock decides a layout**: every search is bounded by a count, so a cell comes out the
   same on a fast machine and on a loaded one, with any number of processes: the native engine
   stops after `MAX_PLACEMENT_TRIES` placement tries (`budl/engines/native.py` says how that
