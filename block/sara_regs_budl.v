@@ -1,10 +1,11 @@
 // Falling-edge registers for the SARA block's D3L version, one of each of
 // Budl's seven flip-flops (specification rows C7a-C7g) among them.  The
 // gate-level checks (Yosys, OpenSTA, Icarus) use them.  Routing them does not
-// run yet: `python -m budl.block --d3l-registers block/sara_regs_budl.v
-// --orfs-styles d3l` stops at its pin-access probe, which finds no access
+// run yet: `python -m budl.block --dynamic-registers block/sara_regs_budl.v
+// --orfs-designs dynamic` stops at its pin-access probe, which finds no access
 // point on budl_sedfrbn_1/SCD (row find-ff-pin-access), so V6 stays on the
-// unmet list for the seven.
+// unmet list for the seven.  block/sara_regs_budl_metal1.v routes: every
+// register one of the two flip-flops drawn on Metal1 alone.
 //
 // The array evaluates while clk is high and precharges while it is low, so a
 // register that captures on the falling edge takes the array's result at the

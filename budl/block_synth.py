@@ -28,6 +28,7 @@ BUILD = ROOT / "build" / "block"
 SOURCES = (BLOCK / "sara.v",)
 REGISTERS = BLOCK / "sara_regs_kit.v"
 BUDL_REGISTERS = BLOCK / "sara_regs_budl.v"   # falling-edge registers, Budl's seven flip-flops among them
+METAL1_REGISTERS = BLOCK / "sara_regs_budl_metal1.v"   # every register a Budl flip-flop on Metal1 alone
 SDC = BLOCK / "sara.sdc"
 TESTBENCH = BLOCK / "sara_tb.v"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")

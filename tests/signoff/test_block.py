@@ -41,11 +41,12 @@ def test_static_gate_level_matches_model(tmp_path, with_budl, keep_qmux):
     assert sim.passed, f"{sim.summary} (log {sim.log})"
 
 
-@pytest.mark.parametrize("registers", [synth.REGISTERS, synth.BUDL_REGISTERS], ids=["kit_registers", "budl_registers"])
+@pytest.mark.parametrize("registers", [synth.REGISTERS, synth.BUDL_REGISTERS, synth.METAL1_REGISTERS],
+                         ids=["kit_registers", "budl_registers", "metal1_registers"])
 def test_dynamic_gate_level_matches_model(tmp_path, registers):
-    """The dynamic design, its four arrays each with the kit's registers, and each with Budl's
-    falling-edge registers (all seven flip-flops among them); every register cell is mapped and
-    every array passes."""
+    """The dynamic design, its four arrays each with the kit's registers, each with Budl's
+    falling-edge registers (all seven flip-flops among them), and each with only those drawn on
+    Metal1 alone; every register cell is mapped and every array passes."""
     mapping = synth.synthesize("dynamic", LIBS, True, False, out_dir=tmp_path / "synth", registers=registers)
     assert set(synth.block_cells(registers)) - set(synth.BUDL_CELLS) <= set(mapping.cells), \
         f"not every register cell of {registers} was mapped: {sorted(mapping.cells)}"

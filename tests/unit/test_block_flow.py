@@ -105,6 +105,20 @@ def test_registers_choose_the_testbench_edge(tmp_path):
         block_synth.register_defines(mixed, cdl_of)
 
 
+def test_metal1_registers_are_flipflops_with_a_floorplan():
+    """block/sara_regs_budl_metal1.v instantiates Budl flip-flops only, each one whose CDL
+    carries its floorplan (*.COLUMNS, routed on GatPoly and Metal1 alone), all falling-edge."""
+    from budl import ffspec, netlist
+    regs = block_synth.METAL1_REGISTERS
+    cells = set(block_synth.block_cells(regs)) - set(block_synth.BUDL_CELLS)
+    assert cells == {"budl_sdfrbn_1", "budl_sdfrbn_2"}
+    for cell in cells:
+        path = block_synth.cell_cdl(cell)
+        assert ffspec.is_flipflop(path) and netlist.read(path).columns, f"{path}: no *.COLUMNS floorplan"
+    assert block_synth.register_defines(regs) == ("SARA_FALLING_EDGE",)
+    assert "sg13g2_" not in regs.read_text()
+
+
 def test_falling_edge_registers_pass_only_with_their_testbench_timing(tmp_path):
     """RTL of the dynamic design with Budl's registers in Icarus: the testbench timed to the
     falling edge passes every array; timed to the kit's rising edge (the define left out) it

@@ -303,6 +303,36 @@ router's Metal2 passes the flip-flops' own (row
 `find-ff-block-metal2-spacing`).  Both wait for flip-flops on Metal1 alone
 (row `ff-metal1-only`).
 
+The two flip-flops drawn on Metal1 alone do route in the block.
+`block/sara_regs_budl_metal1.v` makes every register of the dynamic design
+one of them (budl_sdfrbn_2 for every sixth, budl_sdfrbn_1 for the others:
+152 Budl flip-flops over the four arrays).  It was run as `python -m
+budl.block --dynamic-registers block/sara_regs_budl_metal1.v --orfs-designs
+dynamic --no-spice` at commit 76cfed8, `NUM_CORES=6` on cores 2-7, with
+another job on cores 0-1.  The same command without `--dynamic-registers`
+ran the kit's registers on the same cores just after.
+
+| registers | instances | cell area um2 | util % | STA+SPEF slack typ / slow ns | kit DRC | kit LVS | routed Icarus | ORFS s | pin access / detailed route CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| Budl, Metal1 alone | 1442 | 25882 | 55 | -0.873 / -1.747 | 0 | match | PASS, every array | 200 | 280 / 141 |
+| kit (sara_regs_kit.v) | 1087 | 19204 | 41 | +0.039 / -0.862 | 0 | match | PASS, every array | 132 | 153 / 112 |
+
+The slack is not a like-for-like comparison of the cells.  The kit's
+registers capture on the rising edge, a full 2.0 ns cycle after the array's
+`dyn_clk` input (input delay 0.4 ns in block/sara.sdc).  Budl's capture on
+the falling edge, half a cycle after it.  So the worst D3L path, from
+`d3l_dyn_clk` through the interface cell and four qmux stages to an output
+register, has 1.0 ns less time with Budl's registers:
+
+- Budl's registers: data arrives at 1.500 ns; required at 0.779 ns (the
+  1.0 ns edge less budl_sdfrbn_2's 0.221 ns setup).
+- The kit's registers: data arrives at 1.690 ns; required at 1.867 ns.
+
+The block's constraints do not yet say which edge the dynamic arrays'
+registers must meet, and the five flip-flops with Metal2 are in no routed
+block (specification V6; rows `find-ff-pin-access`,
+`find-ff-block-metal2-spacing`).
+
 ## The build-time check against shipped cells
 
 `python -m budl.ffcheck` (budl/ffcheck.py) reads the kit's typ Liberty at
