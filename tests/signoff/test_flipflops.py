@@ -19,7 +19,7 @@ from pathlib import Path
 import pytest
 
 from budl import characterize as ch
-from budl import ffcheck, ffspec, ffsim, liberty, netlist, sequential
+from budl import build, ffcheck, ffspec, ffsim, liberty, netlist, sequential
 
 REPO = Path(__file__).resolve().parents[2]
 FLIPFLOPS = ffcheck.repo_flipflops(REPO / "cells")
@@ -121,7 +121,7 @@ def _swap_d_and_scd(cdl: Path, out_dir: Path) -> Path:
 @pytest.mark.parametrize("name", SWAP_CELLS)
 def test_d_and_scd_swapped_in_a_scan_flipflop_fail(name, tmp_path, typ):
     cond, shapes, root = typ
-    bad = _swap_d_and_scd(REPO / "cells" / name / f"{name}.cdl", tmp_path)
+    bad = _swap_d_and_scd(build.cdl_path(name), tmp_path)
     ff = ffspec.from_cdl(bad)   # the function lines are untouched: the devices are wrong
     run = ffsim.functional_steps(ff, ffspec.random_steps(ff, CYCLES, SEED), STEP_NS, SLEW_NS)
     errors = ffsim.run_functional(ff, ffsim.cell_spec(ff, bad), cond, shapes, run, root / f"swapped_{name}")
@@ -136,7 +136,7 @@ def test_d_and_scd_swapped_in_a_scan_flipflop_fail_lvs(name, tmp_path):
     gds = REPO / "build" / "gds" / f"{name}.gds"
     if not gds.is_file():
         pytest.fail(f"{gds} missing: run make cells first")
-    cdl = REPO / "cells" / name / f"{name}.cdl"
+    cdl = build.cdl_path(name)
     bad = _swap_d_and_scd(cdl, tmp_path)
     assert checks.run_lvs(gds, cdl, name, tmp_path / "good").match
     assert not checks.run_lvs(gds, bad, name, tmp_path / "swapped").match

@@ -201,7 +201,8 @@ def test_crossings_counts_joins_that_cross_between_the_rows():
 
 def test_untangle_uncrosses_a_flipflop_and_keeps_its_columns(tech):
     """A scan flip-flop's output stage (tests/cases/flipflops/sdfrbn_one_c1.cdl) pairs the
-    pMOS of s2 = !s1 with the nMOS of Q = !s1: their joins cross.  Untangled, none do, and every column keeps its place and its gates."""
+    pMOS of s2 = !s1 with the nMOS of Q = !s1: their joins cross.  Untangled, none do, and
+    every column keeps its place and its gates."""
     cell = netlist.read(SEARCHED_FF)
     f = template.frame(tech)
     band = {"n": round(f.n_top - f.n_bottom, 3), "p": round(f.p_top - f.p_bottom, 3)}
