@@ -9,7 +9,8 @@ Budl's cells, OpenSTA, Icarus at every level, ORFS and the kit's sign-off.
 Two designs (block/sara.v): static, the static version, routed on the kit's
 cells alone and with Budl's; dynamic, the D3L, In-pair D3L, Domino and
 exerciser arrays side by side in one routed block, each array checked on its
-own by the testbench.
+own by the testbench, its registers Budl's falling-edge flip-flops
+(--dynamic-registers) and, routed again for comparison, the kit's.
 
 Budl's views are paths, not assumptions: a step that needs a Budl file that
 is missing is skipped with a message naming it.  Writes reports/block.md
@@ -89,17 +90,25 @@ def better(mappings: list[synth.Mapping], with_budl: bool) -> synth.Mapping | No
     return min(own, key=lambda m: synth.preference(m.area, m.slack[synth.CORNERS[1]])) if own else None
 
 
-def orfs_plan(designs: list[str]) -> list[tuple[str, str]]:
-    """(design, library set) of each ORFS run: the static design on the kit alone too."""
-    return [(d, "kit") for d in designs if d == "static"] + [(d, "budl") for d in designs]
+def orfs_plan(designs: list[str], registers: synth.Registers) -> list[tuple[str, str, Path]]:
+    """(design, library set, register file) of each ORFS run: the static design on the kit
+    alone too, and the dynamic design with the kit's registers too where its own are not
+    (the same block with either register set)."""
+    plan = [(d, "kit", synth.REGISTERS) for d in designs if d == "static"]
+    for d in designs:
+        plan.append((d, "budl", registers.of(d)))
+        if d == "dynamic" and registers.of(d) != synth.REGISTERS:
+            plan.append((d, "budl", synth.REGISTERS))
+    return plan
 
 
-def not_run(args: argparse.Namespace, skipped: list[str]) -> list[str]:
+def not_run(args: argparse.Namespace, registers: synth.Registers, skipped: list[str]) -> list[str]:
     """The parts of a whole block run that this one left out, each with why."""
-    out = [f"ORFS {design} with {libset}: "
+    chosen = orfs_plan(args.orfs_designs, registers)
+    out = [f"ORFS {design} with {libset}, registers {_relative(regs)}: "
            + ("--no-orfs" if args.no_orfs else f"not in --orfs-designs ({' '.join(args.orfs_designs)})")
-           for design, libset in orfs_plan(list(synth.DESIGNS))
-           if args.no_orfs or (design, libset) not in orfs_plan(args.orfs_designs)]
+           for design, libset, regs in orfs_plan(list(synth.DESIGNS), registers)
+           if args.no_orfs or (design, libset, regs) not in chosen]
     out += skipped
     return out + (["D3L against Domino on the routed blocks (SPICE): --no-spice"] if args.no_spice else [])
 
@@ -108,19 +117,19 @@ def orfs_runs(designs: list[str], views: orfs.BudlViews, registers: synth.Regist
               reuse: bool = False) -> tuple[list[orfs.OrfsRun], list[str]]:
     """The runs made, and why the others were skipped."""
     runs, skipped = [], []
-    for design, libset in orfs_plan(designs):
-        regs = registers.of(design, libset == "budl")
+    for design, libset, regs in orfs_plan(designs, registers):
         cells = orfs.cells_of(design, libset, regs)
+        what = f"ORFS {design} with {libset}, registers {_relative(regs)}"
         missing = views.missing(cells)
         if missing:
-            print(f"[block] skipping ORFS {design} with {libset}: missing {'; '.join(missing)}", flush=True)
-            skipped.append(f"ORFS {design} with {libset}: missing {'; '.join(missing)}")
+            print(f"[block] skipping {what}: missing {'; '.join(missing)}", flush=True)
+            skipped.append(f"{what}: missing {'; '.join(missing)}")
             continue
         blocked = orfs.pin_access_problems(views.lef, cells, synth.BUILD / "pin_access" / design) if cells else []
         if blocked:
-            print(f"[block] skipping ORFS {design} with {libset}: the router finds no access point on "
+            print(f"[block] skipping {what}: the router finds no access point on "
                   f"{', '.join(blocked)} ({views.lef})", flush=True)
-            skipped.append(f"ORFS {design} with {libset}: no pin access on {', '.join(blocked)}")
+            skipped.append(f"{what}: no pin access on {', '.join(blocked)}")
             continue
         runs.append(orfs.run_flow(design, libset, views, regs, reuse))
     return runs, skipped
@@ -149,15 +158,15 @@ def synthesis_table(mappings: list[synth.Mapping]) -> list[str]:
 
 
 def orfs_table(runs: list[orfs.OrfsRun]) -> list[str]:
-    lines = ["| run | instances | cell area um2 | util % | slack typ ns (ORFS) | STA+SPEF typ / slow ns | DRC | LVS | "
-             "routed Icarus | ORFS s | pin access CPU s | detailed route CPU s | DRC s | LVS s | sim s |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| run | registers | instances | cell area um2 | util % | slack typ ns (ORFS) | STA+SPEF typ / slow ns | "
+             "DRC | LVS | routed Icarus | ORFS s | pin access CPU s | detailed route CPU s | DRC s | LVS s | sim s |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in runs:
         secs = " | ".join([f"{r.seconds['orfs']:.0f}" if "orfs" in r.seconds else "-",
                            *(f"{r.cpu[k]:.0f}" if k in r.cpu else "-" for k in ("pin access", "detailed route")),
                            *(f"{r.seconds[k]:.0f}" if k in r.seconds else "-" for k in ("drc", "lvs", "simulation"))])
         lvs = "-" if r.lvs_match is None else ("match" if r.lvs_match else "MISMATCH")
-        lines.append(f"| {r.name} | {r.instances or '-'} | {r.area or '-'} | {r.utilization or '-'} | "
+        lines.append(f"| {r.name} | {r.registers.name} | {r.instances or '-'} | {r.area or '-'} | {r.utilization or '-'} | "
                      f"{_slack(r.slack)} | {' / '.join(_slack(r.sta_slack.get(c)) for c in synth.CORNERS)} | "
                      f"{'-' if r.drc_errors is None else r.drc_errors} | {lvs} | "
                      f"{r.simulation or r.problem.splitlines()[0][:60]} | {secs} |")
@@ -178,10 +187,29 @@ def verdict(mappings: list[synth.Mapping]) -> list[str]:
                else "The combined library wins on neither area nor slack.")]
 
 
-def dynamic_comparison(runs: list[orfs.OrfsRun], jobs: int) -> list[str]:
+def registers_comparison(runs: list[orfs.OrfsRun], registers: synth.Registers) -> list[str]:
+    """The dynamic design with its own registers against the same design with the kit's:
+    area, slack with SPEF at each corner, and the router's CPU time."""
+    own = next((r for r in runs if r.design == "dynamic" and r.registers == registers.dynamic), None)
+    kit = next((r for r in runs if r.design == "dynamic" and r.registers == synth.REGISTERS), None)
+    if own is None or kit is None or own is kit:
+        return []
+    if not (own.ok and kit.ok):
+        return [f"- Registers compared: not both signed off ({own.name}: {'yes' if own.ok else 'no'}; "
+                f"{kit.name}: {'yes' if kit.ok else 'no'})."]
+    gained = lambda a, b: "-" if a is None or b is None else f"{a - b:+.3f}"
+    slack = "; ".join(f"{c} {gained(own.sta_slack.get(c), kit.sta_slack.get(c))} ns" for c in synth.CORNERS)
+    cpu = "; ".join(f"{k} {own.cpu.get(k, '-')} against {kit.cpu.get(k, '-')} CPU s" for k in ("pin access", "detailed route"))
+    area = f"{(own.area - kit.area) / kit.area * 100:+.1f} %" if own.area and kit.area else "-"
+    return [f"- Registers compared, the same dynamic design: {own.name} ({_relative(own.registers)}) against "
+            f"{kit.name} ({_relative(kit.registers)}): {own.instances} against {kit.instances} instances, cell area "
+            f"{area}, slack with SPEF gained {slack}; {cpu}."]
+
+
+def dynamic_comparison(runs: list[orfs.OrfsRun], registers: synth.Registers, jobs: int) -> list[str]:
     """D3L against Domino on their arrays in the routed dynamic block (budl.block_dynamic) if it
     signed off; else on 5-stage chains of the Magic-extracted cells (build/extract, budl.d3l_measure)."""
-    done = {r.design: r for r in runs if r.ok}
+    done = {r.design: r for r in runs if r.ok and r.registers == registers.of(r.design, r.libset == "budl")}
     start = time.monotonic()
     if "dynamic" in done:
         blocks = {a: block_dynamic.build(a, done["dynamic"].results) for a in block_dynamic.STYLES}
@@ -214,7 +242,9 @@ def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs
              "the cells the others leave out, one kind per stage in the order their precharge needs: "
              + ", ".join(orfs.ARRAY_CELLS["exerciser"])
              + f". Constraints block/sara.sdc: {synth.clock_period_ns():.1f} ns clock, "
-             "20 % input/output delay, 10 fF load, sg13g2_buf_1 driving; kit Liberty "
+             "20 % input/output delay counted from the registers' capture edge (rising for the kit's, "
+             "falling for Budl's), each dyn_clk rising at the other edge, 10 fF load, sg13g2_buf_1 driving; "
+             "kit Liberty "
              + ", ".join(synth.CORNERS) + "; Budl Liberty: "
              + (", ".join(_relative(p) for p in libs.budl.values()) or "none") + ".",
              "",
@@ -244,7 +274,7 @@ def write_report(path: Path, libs: synth.Libraries, mappings, dynamic, rtl, runs
                 lines.append(f"- {r.name} LVS: " + "; ".join(r.lvs_reasons[:5]))
             if r.problem:
                 lines.append(f"- {r.name}: " + r.problem.splitlines()[0])
-        lines += [""]
+        lines += [*registers_comparison(runs, registers), ""]
     lines += comparison + [f"Whole flow: {total / 60:.1f} min.", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
@@ -257,9 +287,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--budl-gds", default=str(synth.ROOT / "build" / "gds" / "{cell}.gds"))
     ap.add_argument("--registers", type=Path, default=synth.REGISTERS,
                     help="file defining module sara_dff for the static version with Budl's cells")
-    ap.add_argument("--dynamic-registers", type=Path, default=synth.REGISTERS,
-                    help="file defining module sara_dff for the dynamic design's four arrays (Budl's "
-                         "falling-edge registers: block/sara_regs_budl.v)")
+    ap.add_argument("--dynamic-registers", type=Path, default=synth.Registers().dynamic,
+                    help="file defining module sara_dff for the dynamic design's four arrays (the "
+                         "dynamic design is routed with the kit's registers too, for comparison)")
     ap.add_argument("--no-orfs", action="store_true")
     ap.add_argument("--reuse-orfs", action="store_true",
                     help="sign off the final GDS of earlier ORFS runs where there is one instead of rerunning ORFS")
@@ -282,8 +312,14 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     views = orfs.BudlViews.find(args.budl_lef, args.budl_gds, args.budl_lib, registers.static, registers.dynamic)
     runs, skipped = ([], []) if args.no_orfs else orfs_runs(args.orfs_designs, views, registers, args.reuse_orfs)
-    comparison = [] if args.no_spice else dynamic_comparison(runs, args.spice_jobs)
-    missing = not_run(args, skipped_mappings + skipped)
+    comparison = []
+    if not args.no_spice:
+        try:
+            comparison = dynamic_comparison(runs, registers, args.spice_jobs)
+        except block_dynamic.BlockSpiceError as exc:
+            print(f"error: D3L against Domino: {exc}", flush=True)
+            skipped.append(f"D3L against Domino on the routed blocks (SPICE): {exc}")
+    missing = not_run(args, registers, skipped_mappings + skipped)
     total = time.monotonic() - start
     write_report(args.report, libs, mappings, dynamic, rtl, runs, missing, total, comparison, registers)
     print("\n".join(synthesis_table(mappings)))

@@ -80,6 +80,7 @@ def cells_of(design: str, libset: str, registers: Path = synth.REGISTERS) -> lis
 class OrfsRun:
     design: str
     libset: str
+    registers: Path = synth.REGISTERS   # the file defining module sara_dff
     seconds: dict[str, float] = field(default_factory=dict)   # step -> wall time
     cpu: dict[str, float] = field(default_factory=dict)       # "pin access", "detailed route" -> CPU s
     area: float | None = None          # um2, OpenROAD's design area (standard cells)
@@ -97,7 +98,13 @@ class OrfsRun:
 
     @property
     def name(self) -> str:
-        return f"sara_{self.design}_{self.libset}"
+        """sara_<design>_<libset>, and the register file's name where it is not the design's
+        own (synth.Registers()): the dynamic design with the kit's registers is
+        sara_dynamic_budl_kit_registers."""
+        own = synth.Registers().of(self.design, self.libset == "budl")
+        other = "" if self.registers.resolve() == own.resolve() else \
+            "_" + self.registers.stem.removeprefix("sara_regs_") + "_registers"
+        return f"sara_{self.design}_{self.libset}{other}"
 
     @property
     def top(self) -> str:
@@ -179,9 +186,10 @@ def cores() -> int:
     return int(os.environ.get("NUM_CORES") or len(os.sched_getaffinity(0)))
 
 
-def make_vars(run: OrfsRun, views: BudlViews, cdl: Path, registers: Path) -> list[str]:
+def make_vars(run: OrfsRun, views: BudlViews, cdl: Path) -> list[str]:
     out = [f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", f"SARA_DESIGN={run.design}",
-           f"SARA_LIBSET={run.libset}", f"NUM_CORES={cores()}", f"CDL_FILE={cdl}", f"SARA_REGISTERS={registers}"]
+           f"SARA_LIBSET={run.libset}", f"DESIGN_NICKNAME={run.name}", f"NUM_CORES={cores()}", f"CDL_FILE={cdl}",
+           f"SARA_REGISTERS={run.registers}", f"{synth.CAPTURE_EDGE_VAR}={synth.capture_edge(run.registers)}"]
     if run.libset == "budl":
         out += [f"BUDL_LEF={views.lef.resolve()}",
                 f"BUDL_GDS={' '.join(str(p.resolve()) for p in views.gds.values() if p.is_file())}",
@@ -263,7 +271,7 @@ def routed_slack(run: OrfsRun, views: BudlViews, work: Path) -> None:
         liberty = [synth.kit_lib(corner)] + ([views.liberty[corner]] if run.libset == "budl" else [])
         run.sta_slack[corner], by_array = synth.sta_slacks(
             run.results / "6_final.v", liberty, run.design, work, f"routed_{corner}",
-            spef=run.results / "6_final.spef", groups=arrays if len(arrays) > 1 else ())
+            spef=run.results / "6_final.spef", groups=arrays if len(arrays) > 1 else (), registers=run.registers)
         if by_array:
             run.array_slack[corner] = by_array
 
@@ -304,14 +312,14 @@ def run_flow(design: str, libset: str, views: BudlViews, registers: Path = synth
     """One run from nothing to the kit's sign-off of the final GDS; with reuse, the
     sign-off of a finished run's results (the ORFS time then comes from the flow's
     logs)."""
-    run = OrfsRun(design, libset)
+    run = OrfsRun(design, libset, registers)
     signoff = synth.BUILD / "signoff" / run.name
     reuse = reuse and (run.results / "6_final.gds").is_file()
     if not reuse:
         clean(run)
     cdl = cell_cdl(views.cdl if libset == "budl" else [], signoff / "cells.cdl")
     make = ["make", "-f", str(FLOW_HOME / "Makefile"),
-            *make_vars(run, views, cdl, registers)]
+            *make_vars(run, views, cdl)]
     try:
         if reuse:
             run.seconds["orfs"] = flow_seconds(run)
@@ -330,12 +338,13 @@ def run_flow(design: str, libset: str, views: BudlViews, registers: Path = synth
         result = _timed(run, "lvs", lambda: lvs(gds, reference, run.top, signoff / "lvs"))
         run.lvs_match, run.lvs_reasons = result.match, result.reasons[:10]
         sim = _timed(run, "simulation", lambda: synth.simulate([run.results / "6_final.v"], signoff / "sim",
-                                                             design, registers=registers))
+                                                             design, registers=run.registers))
         run.simulation, run.simulations = sim.summary, sim.verdicts
     except (synth.BlockError, checks.CheckError) as exc:
         run.problem = str(exc)
         print(f"error: {run.name}: {exc}", flush=True)
     routed = run.results / "6_final.v"
-    figures.record("routed", run.name, {**asdict(run), "ok": run.ok, "slow_slack": run.sta_slack.get(synth.CORNERS[1]),
+    figures.record("routed", run.name, {**asdict(run), "registers": run.registers.name, "ok": run.ok,
+                                        "slow_slack": run.sta_slack.get(synth.CORNERS[1]),
                                         "cells": figures.routed_cells(routed) if routed.is_file() else {}})
     return run

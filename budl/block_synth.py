@@ -31,6 +31,7 @@ BUDL_REGISTERS = BLOCK / "sara_regs_budl.v"   # falling-edge registers, Budl's s
 METAL1_REGISTERS = BLOCK / "sara_regs_budl_metal1.v"   # every register a Budl flip-flop on Metal1 alone
 SDC = BLOCK / "sara.sdc"
 TESTBENCH = BLOCK / "sara_tb.v"
+CAPTURE_EDGE_VAR = "SARA_CAPTURE_EDGE"   # block/sara.sdc's I/O delays count from this edge of clk
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 BUDL_CELLS = ("budl_qmux_1", "budl_qmux_2", "budl_qmux_4", "budl_d3lqmux_1", "budl_d3lqmux_2",
               "budl_d3lqmuxin_1", "budl_d3lqmuxin_2", "budl_dominoqmux_1", "budl_dominoqmux_2", "budl_d3lif_1")
@@ -104,12 +105,13 @@ def block_cells(registers: Path = REGISTERS) -> list[str]:
 class Registers:
     """The register files: the static design's with Budl's cells (the kit-only
     mapping always has the kit's flip-flops) and the dynamic design's (one file
-    for its four arrays, which share clk).  BUDL_REGISTERS (Budl's falling-edge
-    registers) is one of the dynamic design's in the gate-level checks; the
-    routed dynamic block takes it with `--dynamic-registers` (docs/flipflops.md,
-    In the routed block)."""
+    for its four arrays, which share clk).  The dynamic design's registers are
+    Budl's falling-edge flip-flops drawn on Metal1 alone (METAL1_REGISTERS);
+    BUDL_REGISTERS (all seven of Budl's flip-flops) is one of its register
+    files in the gate-level checks, the kit's (REGISTERS) the one it is
+    compared with in `make block` (docs/flipflops.md, In the routed block)."""
     static: Path = REGISTERS
-    dynamic: Path = REGISTERS
+    dynamic: Path = METAL1_REGISTERS
 
     def of(self, design: str, with_budl: bool = True) -> Path:
         if design == "dynamic":
@@ -121,16 +123,21 @@ def cell_cdl(cell: str) -> Path:
     return ROOT / "cells" / cell / f"{cell}.cdl"
 
 
-def register_defines(registers: Path = REGISTERS, cdl_of=cell_cdl) -> tuple[str, ...]:
-    """The testbench's define for the registers' capture edge, read from the
-    *.FF lines of the Budl flip-flops the register file instantiates (the kit's
-    are rising-edge)."""
+def capture_edge(registers: Path = REGISTERS, cdl_of=cell_cdl) -> str:
+    """The registers' capture edge, "rise" or "fall", read from the *.FF lines of
+    the Budl flip-flops the register file instantiates (the kit's are rising-edge);
+    block/sara.sdc takes it as CAPTURE_EDGE_VAR."""
     cells = [c for c in block_cells(registers) if c not in BUDL_CELLS]
     falling = {c: ffspec.from_cdl(cdl_of(c)).falling_edge for c in cells}
     if len(set(falling.values())) > 1:
         raise BlockError(f"{registers}:1: registers capture on both clock edges: "
                          + ", ".join(f"{c} {'falling' if f else 'rising'}" for c, f in sorted(falling.items())))
-    return ("SARA_FALLING_EDGE",) if any(falling.values()) else ()
+    return "fall" if any(falling.values()) else "rise"
+
+
+def register_defines(registers: Path = REGISTERS, cdl_of=cell_cdl) -> tuple[str, ...]:
+    """The testbench's define for the registers' capture edge (capture_edge)."""
+    return ("SARA_FALLING_EDGE",) if capture_edge(registers, cdl_of) == "fall" else ()
 
 
 def budl_models(registers: Path = REGISTERS, out_dir: Path = BUILD) -> Path:
@@ -176,6 +183,7 @@ class Mapping:
     area: float = 0.0              # um2, from the Liberty areas
     slack: dict[str, float] = field(default_factory=dict)  # corner -> worst setup slack (ns)
     notes: list[str] = field(default_factory=list)
+    registers: Path = REGISTERS    # the file defining module sara_dff
 
     @property
     def cell_count(self) -> int:
@@ -270,7 +278,7 @@ def synthesize(design: str, libs: Libraries, with_budl: bool, keep_qmux: bool,
     script.write_text(yosys_script(design, libs, with_budl, keep_qmux, netlist, stat, registers))
     run(["yosys", "-q", "-l", str(work / "yosys.log"), str(script)], work / "yosys.out", f"Yosys {name}")
     cells = leaf_cells(stat)
-    mapping = Mapping(name, design, with_budl, keep_qmux, netlist, cells)
+    mapping = Mapping(name, design, with_budl, keep_qmux, netlist, cells, registers=registers)
     mapping.area = total_area(cells, libs.files(CORNERS[0], with_budl), mapping.notes)
     return mapping
 
@@ -278,12 +286,14 @@ def synthesize(design: str, libs: Libraries, with_budl: bool, keep_qmux: bool,
 # ------------------------------------------------------------------ OpenSTA
 
 def sta_script(netlist: Path, liberty: list[Path], design: str, sdc: Path = SDC, spef: Path | None = None,
-               groups: tuple[str, ...] = ()) -> str:
+               groups: tuple[str, ...] = (), edge: str = "rise") -> str:
     """OpenSTA on one netlist: the worst setup path and the worst slack; with groups, one
     path group per array of the dynamic design (its registers' data and asynchronous
-    pins, named <array>.*, and its output ports, <array>_*) and the worst path of each."""
+    pins, named <array>.*, and its output ports, <array>_*) and the worst path of each.
+    edge: the registers' capture edge, which the SDC's I/O delays count from."""
     lines = [f"read_liberty {lib}" for lib in liberty]
-    lines += [f"read_verilog {netlist}", f"link_design {top(design)}", f"read_sdc {sdc}"]
+    lines += [f"read_verilog {netlist}", f"link_design {top(design)}", f"set ::env({CAPTURE_EDGE_VAR}) {edge}",
+              f"read_sdc {sdc}"]
     if spef:
         lines.append(f"read_spef {spef}")
     if groups:
@@ -328,10 +338,12 @@ def group_slacks(out: str, groups: tuple[str, ...], log: Path) -> dict[str, floa
 
 
 def sta_slacks(netlist: Path, liberty: list[Path], design: str, work: Path, tag: str,
-               spef: Path | None = None, groups: tuple[str, ...] = ()) -> tuple[float, dict[str, float]]:
-    """Worst setup slack (ns) of the design and of each group (sta_script)."""
+               spef: Path | None = None, groups: tuple[str, ...] = (),
+               registers: Path = REGISTERS) -> tuple[float, dict[str, float]]:
+    """Worst setup slack (ns) of the design and of each group (sta_script), the I/O
+    delays counted from the registers' capture edge."""
     script, log = work / f"sta_{tag}.tcl", work / f"sta_{tag}.log"
-    script.write_text(sta_script(netlist, liberty, design, spef=spef, groups=groups))
+    script.write_text(sta_script(netlist, liberty, design, spef=spef, groups=groups, edge=capture_edge(registers)))
     out = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], log, f"OpenSTA {tag}")
     m = re.search(WORST_SLACK, out)
     if not m:
@@ -340,8 +352,8 @@ def sta_slacks(netlist: Path, liberty: list[Path], design: str, work: Path, tag:
 
 
 def worst_slack(netlist: Path, liberty: list[Path], design: str, work: Path, tag: str,
-                spef: Path | None = None) -> float:
-    return sta_slacks(netlist, liberty, design, work, tag, spef)[0]
+                spef: Path | None = None, registers: Path = REGISTERS) -> float:
+    return sta_slacks(netlist, liberty, design, work, tag, spef, registers=registers)[0]
 
 
 def preference(area: float, slow_slack: float) -> tuple:
@@ -354,7 +366,8 @@ def time_mapping(mapping: Mapping, libs: Libraries) -> None:
     """Worst setup slack at every corner, recorded with the area for the unmet list (budl.figures)."""
     for corner in CORNERS:
         liberty = libs.files(corner, mapping.with_budl or mapping.design != "static")
-        mapping.slack[corner] = worst_slack(mapping.netlist, liberty, mapping.design, mapping.netlist.parent, corner)
+        mapping.slack[corner] = worst_slack(mapping.netlist, liberty, mapping.design, mapping.netlist.parent, corner,
+                                            registers=mapping.registers)
     figures.record("synth", mapping.name, {"name": mapping.name, "design": mapping.design, "with_budl": mapping.with_budl,
                                            "keep_qmux": mapping.keep_qmux, "area": mapping.area,
                                            "cells": mapping.cell_count, "slow_slack": mapping.slack[CORNERS[1]]})

@@ -12,6 +12,11 @@
 # BUDL_LEF, BUDL_GDS, BUDL_TYP_LIB, BUDL_SLOW_LIB: Budl's views (defaults:
 #              the repository's lef/, build/gds/, lib/)
 # SARA_REGISTERS: the file defining module sara_dff (the register cell)
+# SARA_CAPTURE_EDGE  rise | fall   (the registers' capture edge, from which
+#              sara.sdc counts the I/O delays: fall for Budl's falling-edge
+#              flip-flops; budl.block_synth.capture_edge reads it from the cells)
+# DESIGN_NICKNAME: budl.block_orfs names a run with other registers than the
+#              design's own (sara_dynamic_budl_kit_registers)
 
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BUDL_ROOT := $(abspath $(BLOCK_DIR)/..)
@@ -26,7 +31,15 @@ export DESIGN_NAME = sara_$(SARA_DESIGN)
 export PLATFORM = ihp-sg13g2
 export DESIGN_NICKNAME = sara_$(SARA_DESIGN)_$(SARA_LIBSET)
 
-export SARA_REGISTERS ?= $(BLOCK_DIR)/sara_regs_kit.v
+# Each design's own registers: the kit's for the static version, Budl's falling-edge
+# flip-flops on Metal1 alone for the dynamic one (budl.block_synth.Registers).
+ifeq ($(SARA_DESIGN),static)
+  export SARA_REGISTERS ?= $(BLOCK_DIR)/sara_regs_kit.v
+  export SARA_CAPTURE_EDGE ?= rise
+else
+  export SARA_REGISTERS ?= $(BLOCK_DIR)/sara_regs_budl_metal1.v
+  export SARA_CAPTURE_EDGE ?= fall
+endif
 export VERILOG_FILES = $(BLOCK_DIR)/sara.v $(SARA_REGISTERS)
 # sara.v includes sara_version.vh from its own folder.
 export VERILOG_INCLUDE_DIRS = $(BLOCK_DIR)
@@ -34,7 +47,8 @@ export SDC_FILE = $(BLOCK_DIR)/sara.sdc
 
 # Budl's views, as variables so that a run can point at any build of them.
 BUDL_CELLS = budl_qmux_1 budl_qmux_2 budl_qmux_4 budl_d3lqmux_1 budl_d3lqmux_2 \
-             budl_d3lqmuxin_1 budl_d3lqmuxin_2 budl_dominoqmux_1 budl_dominoqmux_2 budl_d3lif_1
+             budl_d3lqmuxin_1 budl_d3lqmuxin_2 budl_dominoqmux_1 budl_dominoqmux_2 budl_d3lif_1 \
+             $(sort $(shell sed -n 's/^ *\(budl_[a-z0-9_]*\) .*/\1/p' $(SARA_REGISTERS)))
 export BUDL_LEF ?= $(BUDL_ROOT)/lef/budl.lef
 export BUDL_GDS ?= $(foreach c,$(BUDL_CELLS),$(BUDL_ROOT)/build/gds/$(c).gds)
 export BUDL_TYP_LIB ?= $(BUDL_ROOT)/lib/budl_typ_1p20V_25C.lib

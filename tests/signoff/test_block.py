@@ -6,10 +6,11 @@ D3L, In-pair D3L, Domino and exerciser arrays side by side) likewise, each
 array on its own.  Then ORFS, three runs: the static block on the kit alone to
 the final GDS, signed off by the kit's DRC and LVS and simulated, each check
 shown to fail on a planted fault; the static block with Budl's cells, and the
-dynamic block, to the final GDS through the same checks, with the kit's
-registers (Budl's flip-flops in the routed block: docs/flipflops.md), where the
-simulation is shown a planted fault in each array, and on the exerciser LVS a
-cell of the wrong drive too."""
+dynamic block, to the final GDS through the same checks, its registers Budl's
+falling-edge flip-flops drawn on Metal1 alone (block/sara_regs_budl_metal1.v:
+budl_sdfrbn_1 and budl_sdfrbn_2; the other five keep Metal2, docs/flipflops.md),
+where the simulation is shown a planted fault in each array, and on the
+exerciser LVS a cell of the wrong drive too."""
 from __future__ import annotations
 
 import os
@@ -26,6 +27,7 @@ from budl import shifter_model
 LIBS = synth.Libraries.find(str(synth.ROOT / "lib" / "budl_{corner}.lib"))
 REGISTERS = synth.Registers()
 DYNAMIC_ARRAYS = synth.DESIGNS["dynamic"]
+REGISTER_CELLS = set(synth.block_cells(REGISTERS.dynamic)) - set(synth.BUDL_CELLS)   # Budl's flip-flops
 
 
 @pytest.mark.parametrize("with_budl", [False, True], ids=["kit", "kit+budl"])
@@ -215,8 +217,9 @@ EXERCISER_INPUTS = {"budl_dominoqmux_2": ("In1", "In2"), "budl_d3lqmuxin_2": ("I
 def test_dynamic_block_signs_off(tmp_path):
     """The dynamic design (block/sara.v's sara_dynamic: the D3L, In-pair D3L, Domino and
     exerciser arrays side by side, each with its own registers, control and dyn_clk) signed
-    off as one block (signed_off_budl_block), each array placing its own cells, the exerciser
-    the x2 and x4 cells that the others leave out.  Then the faults, each caught where it was
+    off as one block (signed_off_budl_block), each array placing its own cells and Budl's
+    flip-flops (its registers), the exerciser the x2 and x4 cells that the others leave out.
+    Each flip-flop's Q_N is open: LVS matches with no waiver (checks.open_everywhere).  Then the faults, each caught where it was
     planted.  Icarus, for each array: one wrong connection among its registers' D pins fails
     that array's vectors and no other's; in the exerciser, two inputs of one instance
     exchanged, for each of its Budl cell kinds in turn (the vectors reach every stage).  LVS
@@ -226,7 +229,7 @@ def test_dynamic_block_signs_off(tmp_path):
     netlist, regs = run.results / "6_final.v", REGISTERS.of("dynamic")
     for array in DYNAMIC_ARRAYS:
         placed = placed_in(netlist, f"{array}.")
-        assert placed == set(orfs.ARRAY_CELLS[array]), f"{run.name}: array {array} places {placed}"
+        assert placed == set(orfs.ARRAY_CELLS[array]) | REGISTER_CELLS, f"{run.name}: array {array} places {placed}"
         wrong = wrong_connection(netlist, tmp_path / f"{array}_wrong.v", f"{array}.")
         sim = synth.simulate([wrong], tmp_path / f"sim_{array}", "dynamic", registers=regs)
         assert caught_by_its_own_vectors(sim, array), f"a wrong connection in {array}: {sim.summary}"

@@ -163,3 +163,44 @@ def test_every_block_version_places_at_the_platforms_padding_and_density():
     assert placement_settings(block_orfs.CONFIG.read_text()) == []
     planted = "# PLACE_DENSITY: the platform's\nexport PLACE_DENSITY ?= 0.6\nexport CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1\n"
     assert placement_settings(planted) == ["export PLACE_DENSITY ?= 0.6", "export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1"]
+
+
+def test_a_run_is_named_by_its_design_and_other_registers():
+    """A run with its design's own registers keeps the design's name; the dynamic design with
+    the kit's registers (make block's comparison) is a run of its own, in its own ORFS folder."""
+    names = {(d, l, r.name): block_orfs.OrfsRun(d, l, r).name for d, l, r in [
+        ("static", "kit", block_synth.REGISTERS), ("static", "budl", block_synth.REGISTERS),
+        ("dynamic", "budl", block_synth.METAL1_REGISTERS), ("dynamic", "budl", block_synth.REGISTERS),
+        ("dynamic", "budl", block_synth.BUDL_REGISTERS)]}
+    assert list(names.values()) == ["sara_static_kit", "sara_static_budl", "sara_dynamic_budl",
+                                    "sara_dynamic_budl_kit_registers", "sara_dynamic_budl_budl_registers"]
+    assert block_synth.Registers().dynamic == block_synth.METAL1_REGISTERS
+    plan = block.orfs_plan(["static", "dynamic"], block_synth.Registers())
+    assert plan == [("static", "kit", block_synth.REGISTERS), ("static", "budl", block_synth.REGISTERS),
+                    ("dynamic", "budl", block_synth.METAL1_REGISTERS), ("dynamic", "budl", block_synth.REGISTERS)]
+    kit_only = block_synth.Registers(dynamic=block_synth.REGISTERS)
+    assert block.orfs_plan(["dynamic"], kit_only) == [("dynamic", "budl", block_synth.REGISTERS)]
+
+
+def _routed(registers: Path, area: float, typ: float, slow: float, pin_access: float) -> block_orfs.OrfsRun:
+    arrays = block_synth.DESIGNS["dynamic"]
+    return block_orfs.OrfsRun("dynamic", "budl", registers, area=area, instances=1000, drc_errors=0,
+                              lvs_match=True, simulations=dict.fromkeys(arrays, "SARA PASS 384 vectors"),
+                              sta_slack=dict(zip(block_synth.CORNERS, (typ, slow))),
+                              cpu={"pin access": pin_access, "detailed route": 100.0})
+
+
+@pytest.mark.parametrize("budl_first", [True, False], ids=["budl run first", "kit run first"])
+def test_registers_comparison_is_budl_against_kit_in_either_order(budl_first):
+    """Budl's registers' run against the kit's: area and slack differences keep their sign
+    whichever run comes first, and each CPU figure stays with its run."""
+    own = _routed(block_synth.METAL1_REGISTERS, 1100.0, -0.5, -1.5, 280.0)
+    kit = _routed(block_synth.REGISTERS, 1000.0, -0.2, -1.0, 150.0)
+    line, = block.registers_comparison([own, kit] if budl_first else [kit, own], block_synth.Registers())
+    assert "sara_dynamic_budl (block/sara_regs_budl_metal1.v) against sara_dynamic_budl_kit_registers" in line
+    assert "cell area +10.0 %" in line
+    assert f"{block_synth.CORNERS[0]} -0.300 ns; {block_synth.CORNERS[1]} -0.500 ns" in line
+    assert "pin access 280.0 against 150.0 CPU s" in line
+    kit.lvs_match = False
+    line, = block.registers_comparison([own, kit], block_synth.Registers())
+    assert "not both signed off" in line and "sara_dynamic_budl_kit_registers: no" in line

@@ -407,14 +407,18 @@ def test_spef_without_a_unit_or_nets_is_refused(tmp_path, text, error):
 
 # ---------------------------------------------------------------- the block flow
 
-def _signed_off(design: str, libset: str) -> block_orfs.OrfsRun:
+def _signed_off(design: str, libset: str, registers: Path = block_synth.REGISTERS) -> block_orfs.OrfsRun:
     arrays = block_synth.DESIGNS[design]
-    return block_orfs.OrfsRun(design, libset, drc_errors=0, lvs_match=True,
+    return block_orfs.OrfsRun(design, libset, registers, drc_errors=0, lvs_match=True,
                               simulation=f"SARA PASS 384 vectors: {', '.join(arrays)}",
                               simulations=dict.fromkeys(arrays, "SARA PASS 384 vectors"))
 
 
-def _block(monkeypatch, tmp_path, argv: list[str], skip: str = "") -> tuple[int, str]:
+def _comparison(runs, registers, jobs) -> list[str]:
+    return ["## D3L against Domino", ""]
+
+
+def _block(monkeypatch, tmp_path, argv: list[str], skip: str = "", comparison=_comparison) -> tuple[int, str]:
     """python -m budl.block with Yosys, OpenSTA, Icarus and ORFS stood in for by passes
     (ORFS leaves out the run named skip, as a missing view would), and its report."""
     def synthesize(design, libs, with_budl, keep, registers=None):
@@ -422,8 +426,8 @@ def _block(monkeypatch, tmp_path, argv: list[str], skip: str = "") -> tuple[int,
                                    {"budl_qmux_1": 80} if with_budl else {"sg13g2_mux2_1": 80}, 3500.0)
 
     def orfs_runs(designs, views, registers, reuse=False):
-        plan = block.orfs_plan(designs)
-        return ([_signed_off(s, l) for s, l in plan if f"ORFS {s} with {l}" != skip],
+        plan = block.orfs_plan(designs, registers)
+        return ([_signed_off(s, l, r) for s, l, r in plan if f"ORFS {s} with {l}, registers {block._relative(r)}" != skip],
                 [f"{skip}: missing lef/budl.lef"] if skip else [])
 
     passed = block_synth.Simulation(True, "SARA PASS 384 vectors: static", Path("icarus.log"))
@@ -431,7 +435,7 @@ def _block(monkeypatch, tmp_path, argv: list[str], skip: str = "") -> tuple[int,
     monkeypatch.setattr(block_synth, "time_mapping", lambda m, libs: m.slack.update(dict.fromkeys(block_synth.CORNERS, 0.1)))
     monkeypatch.setattr(block_synth, "simulate", lambda *args, **kwargs: passed)
     monkeypatch.setattr(block, "orfs_runs", orfs_runs)
-    monkeypatch.setattr(block, "dynamic_comparison", lambda runs, jobs: ["## D3L against Domino", ""])
+    monkeypatch.setattr(block, "dynamic_comparison", comparison)
     report = tmp_path / "block.md"
     rc = block.main([*argv, "--report", str(report)])
     return rc, report.read_text()
@@ -442,16 +446,40 @@ def test_a_whole_block_run_passes(monkeypatch, tmp_path):
     assert rc == 0 and "not run" not in report and "## D3L against Domino" in report
 
 
+KIT_REGS, METAL1_REGS = "block/sara_regs_kit.v", "block/sara_regs_budl_metal1.v"
+
+
 @pytest.mark.parametrize("argv, skip, missing", [
-    (["--no-orfs"], "", ["ORFS static with kit: --no-orfs", "ORFS dynamic with budl: --no-orfs"]),
+    (["--no-orfs"], "", [f"ORFS static with kit, registers {KIT_REGS}: --no-orfs",
+                         f"ORFS dynamic with budl, registers {METAL1_REGS}: --no-orfs",
+                         f"ORFS dynamic with budl, registers {KIT_REGS}: --no-orfs"]),
     (["--no-spice"], "", ["D3L against Domino on the routed blocks (SPICE): --no-spice"]),
-    ([], "ORFS dynamic with budl", ["ORFS dynamic with budl: missing lef/budl.lef"]),
+    ([], f"ORFS dynamic with budl, registers {METAL1_REGS}",
+     [f"ORFS dynamic with budl, registers {METAL1_REGS}: missing lef/budl.lef"]),
+    ([], f"ORFS dynamic with budl, registers {KIT_REGS}",
+     [f"ORFS dynamic with budl, registers {KIT_REGS}: missing lef/budl.lef"]),
     (["--budl-lib", "none_{corner}.lib"], "", ["Yosys with Budl's cells: no Liberty with budl_qmux_1 (none found)"]),
-    (["--orfs-designs", "static"], "", ["ORFS dynamic with budl: not in --orfs-designs (static)"]),
-], ids=["no orfs", "no spice", "skipped run", "no Budl mapping", "designs left out"])
+    (["--orfs-designs", "static"], "", [f"ORFS dynamic with budl, registers {METAL1_REGS}: not in --orfs-designs (static)",
+                                        f"ORFS dynamic with budl, registers {KIT_REGS}: not in --orfs-designs (static)"]),
+], ids=["no orfs", "no spice", "skipped run", "skipped comparison run", "no Budl mapping", "designs left out"])
 def test_a_partial_block_run_fails_and_says_what_was_not_run(monkeypatch, tmp_path, capsys, argv, skip, missing):
     rc, report = _block(monkeypatch, tmp_path, argv, skip)
     out = capsys.readouterr().out
     assert rc == 1 and "**Not a whole run** (exit 1)" in report
     for m in missing:
         assert f"- not run: {m}" in report and f"error: not run: {m}" in out
+
+
+
+def test_a_block_run_whose_spice_cannot_start_fails_naming_the_file(monkeypatch, tmp_path, capsys):
+    """The routed arrays' SPICE comparison needs the cells' extraction: without it the run
+    ends with exit 1 and its report says what was missing, rather than a traceback."""
+    from budl import block_dynamic
+    missing = "build/extract/budl_d3lif_1/budl_d3lif_1.spice: missing; run python -m budl extract"
+
+    def no_extraction(runs, registers, jobs):
+        raise block_dynamic.BlockSpiceError(missing)
+
+    rc, report = _block(monkeypatch, tmp_path, [], comparison=no_extraction)
+    assert rc == 1 and f"- not run: D3L against Domino on the routed blocks (SPICE): {missing}" in report
+    assert f"error: D3L against Domino: {missing}" in capsys.readouterr().out

@@ -60,14 +60,16 @@ OpenSTA, ORFS with the kit's DRC/LVS of the final GDS, routed simulation, D3L ag
 ngspice; `NUM_CORES` caps the cores, `python -m budl.block --help` for `--registers`,
 `--dynamic-registers`, `--reuse-orfs`; a run that leaves a part out (`--no-orfs`, `--no-spice`, fewer
 `--orfs-designs`, a design skipped for a missing view) exits 1 and its report opens with what was
-not run and why; three runs reach the final GDS: the static version on the kit alone and with
+not run and why; four runs reach the final GDS: the static version on the kit alone and with
 Budl's cells, and the dynamic design, the D3L, In-pair D3L, Domino and library-exerciser arrays
 side by side in one block (the exerciser is the array built of the x2 and x4 cells that the others
 leave out), each array with its own registers, control and dyn_clk and checked on its own by the
-testbench; `block/sara_regs_budl.v` holds falling-edge registers with one of each of Budl's
-seven flip-flops, which the gate-level checks use for the dynamic design too, and
-`block/sara_regs_budl_metal1.v` only the two drawn on Metal1 alone, which route in the dynamic
-design: docs/flipflops.md, In the routed block),
+testbench, its registers Budl's falling-edge flip-flops drawn on Metal1 alone
+(`block/sara_regs_budl_metal1.v`, the default), and the same design with the kit's registers for
+comparison; block/sara.sdc counts the I/O delays from the registers' capture edge;
+`block/sara_regs_budl.v` holds falling-edge registers with one of each of Budl's seven
+flip-flops, which the gate-level checks use for the dynamic design: docs/flipflops.md, In the
+routed block),
 `make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
 `make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist, the long ones
 first, each ORFS block run on its worker's share of the cores: `docs/parallel.md`; whether every

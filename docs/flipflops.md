@@ -285,53 +285,59 @@ the committed `cells/CELL/CELL.lef`.
 
 ## In the routed block
 
-`block/sara_regs_budl.v` holds the SARA block's 38 registers, all capturing
-on the falling edge: one of each of Budl's seven flip-flops and, for the
-other 31, the kit's sg13g2_dfrbpq_1 on the inverted clock.  The gate-level
-checks map and simulate the dynamic design (the D3L, In-pair D3L, Domino and
-exerciser arrays, each with its own 38 registers) with it
-(`tests/signoff/test_block.py::test_dynamic_gate_level_matches_model`).
-`make block` routes every design with the kit's registers
-(`block/sara_regs_kit.v`), so `reports/block.md` has no routed block with
-Budl's flip-flops.  `python -m budl.block --dynamic-registers
-block/sara_regs_budl.v` would route the dynamic design with them, but it
-stops at its pin-access probe: OpenROAD finds no access point on
-budl_sedfrbn_1/SCD, whose landings lie between the cell's own Metal2 straps
-(row `find-ff-pin-access` of `targets.toml`).  A D3L block routed with the
-other six kinds as its registers fails the kit's DRC on M2.b where the
-router's Metal2 passes the flip-flops' own (row
-`find-ff-block-metal2-spacing`).  Both wait for flip-flops on Metal1 alone
-(row `ff-metal1-only`).
+The dynamic design's registers are Budl's: `block/sara_regs_budl_metal1.v`
+(`budl.block_synth.Registers`, the default of `python -m budl.block
+--dynamic-registers`) makes every one of its 38 registers per array a
+flip-flop drawn on Metal1 alone, budl_sdfrbn_2 for every sixth and
+budl_sdfrbn_1 for the others: 152 Budl flip-flops over the four arrays, each
+with SCD and SCE tied low and Q_N open.  CI routes it to the final GDS and
+signs it off (`tests/signoff/test_block.py::test_dynamic_block_signs_off`);
+`make block` routes it again with the kit's registers
+(`block/sara_regs_kit.v`, sg13g2_dfrbpq_1 on the rising edge), as the run
+sara_dynamic_budl_kit_registers.  The Q_N left open in the block passes the
+kit's LVS with no waiver: the layout's extraction makes no cell pin for a
+net that does not reach the parent, KLayout pairs the schematic's pin with
+none, and the project's cross-reference check accepts that only where every
+instance leaves the pin open (`checks.open_everywhere`,
+`tests/signoff/test_open_output.py`).
 
-The two flip-flops drawn on Metal1 alone do route in the block.
-`block/sara_regs_budl_metal1.v` makes every register of the dynamic design
-one of them (budl_sdfrbn_2 for every sixth, budl_sdfrbn_1 for the others:
-152 Budl flip-flops over the four arrays).  It was run as `python -m
-budl.block --dynamic-registers block/sara_regs_budl_metal1.v --orfs-designs
-dynamic --no-spice` at commit 76cfed8, `NUM_CORES=6` on cores 2-7, with
-another job on cores 0-1.  The same command without `--dynamic-registers`
-ran the kit's registers on the same cores just after.
+block/sara.sdc counts the input and output delays from the registers'
+capture edge (`SARA_CAPTURE_EDGE`, which `budl.block_synth.capture_edge`
+reads from the register file's cells) and starts each array's `dyn_clk` at
+the other edge, as the testbench drives it: either register set gives the
+arrays' evaluation half a period.  Before, the delays counted from the
+rising edge for both, which gave Budl's falling-edge registers 1.0 ns less
+than the kit's for the same D3L path.
+
+`make block` with `NUM_CORES=6` on cores 2-7 (ORFS in its first run, the
+sign-off and SPICE in `make block BLOCK_ARGS=--reuse-orfs` on the same
+results; reports/block.md):
 
 | registers | instances | cell area um2 | util % | STA+SPEF slack typ / slow ns | kit DRC | kit LVS | routed Icarus | ORFS s | pin access / detailed route CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| Budl, Metal1 alone | 1442 | 25882 | 55 | -0.873 / -1.747 | 0 | match | PASS, every array | 200 | 280 / 141 |
-| kit (sara_regs_kit.v) | 1087 | 19204 | 41 | +0.039 / -0.862 | 0 | match | PASS, every array | 132 | 153 / 112 |
+| Budl, Metal1 alone (sara_dynamic_budl) | 1447 | 25599 | 54 | -0.483 / -1.362 | 0 | match | PASS, every array | 165 | 167 / 144 |
+| kit (sara_dynamic_budl_kit_registers) | 1117 | 19900 | 42 | -0.397 / -1.230 | 0 | match | PASS, every array | 176 | 151 / 158 |
 
-The slack is not a like-for-like comparison of the cells.  The kit's
-registers capture on the rising edge, a full 2.0 ns cycle after the array's
-`dyn_clk` input (input delay 0.4 ns in block/sara.sdc).  Budl's capture on
-the falling edge, half a cycle after it.  So the worst D3L path, from
-`d3l_dyn_clk` through the interface cell and four qmux stages to an output
-register, has 1.0 ns less time with Budl's registers:
+Budl's registers cost 28.6 % more cell area and 0.09 / 0.13 ns of slack:
+they are scan flip-flops (a 2:1 mux before each latch pair, 38 and 40
+sites) standing in for the kit's plain one (sg13g2_dfrbpq_1, 27 sites),
+and the flow ties each SCD and SCE low with a tie cell of its own (304
+sg13g2_tielo of 7.26 um2 in the routed netlist: 2207 of the 5699 um2
+more).  The worst
+path of either is the same kind: `d3l_dyn_clk` through its buffers, the
+interface cell and four qmux stages to an output register, half a period
+after the launch edge.
 
-- Budl's registers: data arrives at 1.500 ns; required at 0.779 ns (the
-  1.0 ns edge less budl_sdfrbn_2's 0.221 ns setup).
-- The kit's registers: data arrives at 1.690 ns; required at 1.867 ns.
-
-The block's constraints do not yet say which edge the dynamic arrays'
-registers must meet, and the five flip-flops with Metal2 are in no routed
-block (specification V6; rows `find-ff-pin-access`,
-`find-ff-block-metal2-spacing`).
+The other five flip-flops still carry Metal2 and are in no routed block
+(specification V6, figure `routed:library_cells_unused`): OpenROAD finds no
+access point on budl_sedfrbn_1/SCD, whose landings lie between the cell's
+own Metal2 straps (row `find-ff-pin-access`), and a D3L block routed with
+budl_sdfsbn_1, budl_sdfbbn_1, budl_edfrbn_1 and budl_edfrbn_2 among its
+registers failed the kit's DRC on M2.b where the router's Metal2 passes the
+flip-flops' own (row `find-ff-block-metal2-spacing`).  `block/sara_regs_budl.v`
+holds one of each of the seven with the kit's sg13g2_dfrbpq_1 on the
+inverted clock for the other 31, for the gate-level checks
+(`tests/signoff/test_block.py::test_dynamic_gate_level_matches_model`).
 
 ## The build-time check against shipped cells
 
