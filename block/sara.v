@@ -35,8 +35,9 @@
 //
 // Wiring and control decode: budl/shifter_model.py (the reference model).
 // Registers: module sara_dff, from a separate file (block/sara_regs_kit.v
-// holds the kit's flip-flop, block/sara_regs_budl.v Budl's seven), so that
-// another flip-flop drops in by file.
+// holds the kit's flip-flop, block/sara_regs_budl.v Budl's), so that
+// another flip-flop drops in by file; its parameters INDEX and ARRAY let the
+// file choose a cell per register and per array.
 //
 // Timing of the dynamic versions: dyn_clk is the array's own clock, as the
 // paper's D3L_CLK and Domino_CLK (its Fig. 9): 0 precharges, 1 evaluates.

@@ -17,13 +17,13 @@
   genvar i;
   generate
     for (i = 0; i < 16; i = i + 1) begin : data_reg
-      sara_dff #(.INDEX(i)) r (.clk(clk), .rst_n(rst_n), .d(data_in[i]), .q(data[i]));
+      sara_dff #(.INDEX(i), .ARRAY(ARRAY)) r (.clk(clk), .rst_n(rst_n), .d(data_in[i]), .q(data[i]));
     end
     for (i = 0; i < 6; i = i + 1) begin : ctrl_reg
-      sara_dff #(.INDEX(16 + i)) r (.clk(clk), .rst_n(rst_n), .d(ctrl_in[i]), .q(ctrl[i]));
+      sara_dff #(.INDEX(16 + i), .ARRAY(ARRAY)) r (.clk(clk), .rst_n(rst_n), .d(ctrl_in[i]), .q(ctrl[i]));
     end
     for (i = 0; i < 16; i = i + 1) begin : out_reg
-      sara_dff #(.INDEX(22 + i)) r (.clk(clk), .rst_n(rst_n), .d(result[i]), .q(data_out[i]));
+      sara_dff #(.INDEX(22 + i), .ARRAY(ARRAY)) r (.clk(clk), .rst_n(rst_n), .d(result[i]), .q(data_out[i]));
     end
   endgenerate
 

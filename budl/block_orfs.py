@@ -153,7 +153,8 @@ def pin_access_problems(lef: Path, cells: list[str], work: Path) -> list[str]:
         flips = ("R0", "MY") if row % 2 == 0 else ("MX", "R180")
         tcl.append(f"place_inst -name {name} -location {{{(k * 16 + k % 7) * 0.48:.2f} {row * 3.78:.2f}}} "
                    f"-orientation {flips[k * 2 // PROBE_PLACEMENTS]} -status FIRM")
-    tcl.append("pin_access")
+    # Pin access on the flip-flops that keep Metal2 takes minutes per cell: on every core given.
+    tcl += [f"set_thread_count {cores()}", "pin_access"]
     (work / "probe.tcl").write_text("\n".join(tcl) + "\n")
     proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / "probe.tcl")],
                           capture_output=True, text=True, cwd=work)
@@ -322,12 +323,15 @@ def run_flow(design: str, libset: str, views: BudlViews, registers: Path = synth
             *make_vars(run, views, cdl)]
     try:
         if reuse:
-            run.seconds["orfs"] = flow_seconds(run)
-            print(f"[block] {run.name}: reusing {run.results} (ORFS {run.seconds['orfs']:.0f} s by its logs)", flush=True)
+            print(f"[block] {run.name}: reusing {run.results}", flush=True)
         else:
             _timed(run, "orfs", lambda: synth.run(make + ["finish"], signoff / "orfs.log", f"ORFS {run.name}"))
         final_cdl = run.results / "6_final.cdl"
         _timed(run, "cdl", lambda: synth.run(make + [str(final_cdl)], signoff / "cdl.log", "write_cdl"))
+        if reuse:
+            # Read only now: ORFS's make reruns the flow for the CDL when an input has changed since.
+            run.seconds["orfs"] = flow_seconds(run)
+            print(f"[block] {run.name}: ORFS {run.seconds['orfs']:.0f} s by its logs", flush=True)
         read_finish(run)
         _timed(run, "sta", lambda: routed_slack(run, views, signoff))
         gds = run.results / "6_final.gds"

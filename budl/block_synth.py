@@ -27,8 +27,7 @@ BLOCK = ROOT / "block"
 BUILD = ROOT / "build" / "block"
 SOURCES = (BLOCK / "sara.v",)
 REGISTERS = BLOCK / "sara_regs_kit.v"
-BUDL_REGISTERS = BLOCK / "sara_regs_budl.v"   # falling-edge registers, Budl's seven flip-flops among them
-METAL1_REGISTERS = BLOCK / "sara_regs_budl_metal1.v"   # every register a Budl flip-flop on Metal1 alone
+BUDL_REGISTERS = BLOCK / "sara_regs_budl.v"   # falling-edge registers, every one a Budl flip-flop
 SDC = BLOCK / "sara.sdc"
 TESTBENCH = BLOCK / "sara_tb.v"
 CAPTURE_EDGE_VAR = "SARA_CAPTURE_EDGE"   # block/sara.sdc's I/O delays count from this edge of clk
@@ -106,12 +105,11 @@ class Registers:
     """The register files: the static design's with Budl's cells (the kit-only
     mapping always has the kit's flip-flops) and the dynamic design's (one file
     for its four arrays, which share clk).  The dynamic design's registers are
-    Budl's falling-edge flip-flops drawn on Metal1 alone (METAL1_REGISTERS);
-    BUDL_REGISTERS (all seven of Budl's flip-flops) is one of its register
-    files in the gate-level checks, the kit's (REGISTERS) the one it is
-    compared with in `make block` (docs/flipflops.md, In the routed block)."""
+    Budl's falling-edge flip-flops, six of the seven among them (BUDL_REGISTERS); the
+    kit's (REGISTERS) are the ones they are compared with in `make block`
+    (docs/flipflops.md, In the routed block)."""
     static: Path = REGISTERS
-    dynamic: Path = METAL1_REGISTERS
+    dynamic: Path = BUDL_REGISTERS
 
     def of(self, design: str, with_budl: bool = True) -> Path:
         if design == "dynamic":

@@ -32,12 +32,12 @@ export PLATFORM = ihp-sg13g2
 export DESIGN_NICKNAME = sara_$(SARA_DESIGN)_$(SARA_LIBSET)
 
 # Each design's own registers: the kit's for the static version, Budl's falling-edge
-# flip-flops on Metal1 alone for the dynamic one (budl.block_synth.Registers).
+# flip-flops for the dynamic one (budl.block_synth.Registers).
 ifeq ($(SARA_DESIGN),static)
   export SARA_REGISTERS ?= $(BLOCK_DIR)/sara_regs_kit.v
   export SARA_CAPTURE_EDGE ?= rise
 else
-  export SARA_REGISTERS ?= $(BLOCK_DIR)/sara_regs_budl_metal1.v
+  export SARA_REGISTERS ?= $(BLOCK_DIR)/sara_regs_budl.v
   export SARA_CAPTURE_EDGE ?= fall
 endif
 export VERILOG_FILES = $(BLOCK_DIR)/sara.v $(SARA_REGISTERS)

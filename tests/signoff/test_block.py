@@ -7,8 +7,7 @@ array on its own.  Then ORFS, three runs: the static block on the kit alone to
 the final GDS, signed off by the kit's DRC and LVS and simulated, each check
 shown to fail on a planted fault; the static block with Budl's cells, and the
 dynamic block, to the final GDS through the same checks, its registers Budl's
-falling-edge flip-flops drawn on Metal1 alone (block/sara_regs_budl_metal1.v:
-budl_sdfrbn_1 and budl_sdfrbn_2; the other five keep Metal2, docs/flipflops.md),
+falling-edge flip-flops, six of the seven among them (block/sara_regs_budl.v),
 where the simulation is shown a planted fault in each array, and on the
 exerciser LVS a cell of the wrong drive too."""
 from __future__ import annotations
@@ -28,6 +27,9 @@ LIBS = synth.Libraries.find(str(synth.ROOT / "lib" / "budl_{corner}.lib"))
 REGISTERS = synth.Registers()
 DYNAMIC_ARRAYS = synth.DESIGNS["dynamic"]
 REGISTER_CELLS = set(synth.block_cells(REGISTERS.dynamic)) - set(synth.BUDL_CELLS)   # Budl's flip-flops
+# The dynamic design's registers in each array but the exerciser, which has six of the seven
+# (block/sara_regs_budl.v).
+METAL1_FLIPFLOPS = {"budl_sdfrbn_1", "budl_sdfrbn_2"}
 
 
 @pytest.mark.parametrize("with_budl", [False, True], ids=["kit", "kit+budl"])
@@ -43,12 +45,12 @@ def test_static_gate_level_matches_model(tmp_path, with_budl, keep_qmux):
     assert sim.passed, f"{sim.summary} (log {sim.log})"
 
 
-@pytest.mark.parametrize("registers", [synth.REGISTERS, synth.BUDL_REGISTERS, synth.METAL1_REGISTERS],
-                         ids=["kit_registers", "budl_registers", "metal1_registers"])
+@pytest.mark.parametrize("registers", [synth.REGISTERS, synth.BUDL_REGISTERS],
+                         ids=["kit_registers", "budl_registers"])
 def test_dynamic_gate_level_matches_model(tmp_path, registers):
-    """The dynamic design, its four arrays each with the kit's registers, each with Budl's
-    falling-edge registers (all seven flip-flops among them), and each with only those drawn on
-    Metal1 alone; every register cell is mapped and every array passes."""
+    """The dynamic design, its four arrays each with the kit's registers, and each with Budl's
+    falling-edge registers (six of the seven flip-flops among them); every register cell is mapped
+    and every array passes."""
     mapping = synth.synthesize("dynamic", LIBS, True, False, out_dir=tmp_path / "synth", registers=registers)
     assert set(synth.block_cells(registers)) - set(synth.BUDL_CELLS) <= set(mapping.cells), \
         f"not every register cell of {registers} was mapped: {sorted(mapping.cells)}"
@@ -218,7 +220,8 @@ def test_dynamic_block_signs_off(tmp_path):
     """The dynamic design (block/sara.v's sara_dynamic: the D3L, In-pair D3L, Domino and
     exerciser arrays side by side, each with its own registers, control and dyn_clk) signed
     off as one block (signed_off_budl_block), each array placing its own cells and Budl's
-    flip-flops (its registers), the exerciser the x2 and x4 cells that the others leave out.
+    flip-flops (its registers), the exerciser the x2 and x4 cells and four of the five
+    flip-flops that the others leave out.
     Each flip-flop's Q_N is open: LVS matches with no waiver (checks.open_everywhere).  Then the faults, each caught where it was
     planted.  Icarus, for each array: one wrong connection among its registers' D pins fails
     that array's vectors and no other's; in the exerciser, two inputs of one instance
@@ -229,7 +232,8 @@ def test_dynamic_block_signs_off(tmp_path):
     netlist, regs = run.results / "6_final.v", REGISTERS.of("dynamic")
     for array in DYNAMIC_ARRAYS:
         placed = placed_in(netlist, f"{array}.")
-        assert placed == set(orfs.ARRAY_CELLS[array]) | REGISTER_CELLS, f"{run.name}: array {array} places {placed}"
+        registers = REGISTER_CELLS if array == "exerciser" else METAL1_FLIPFLOPS
+        assert placed == set(orfs.ARRAY_CELLS[array]) | registers, f"{run.name}: array {array} places {placed}"
         wrong = wrong_connection(netlist, tmp_path / f"{array}_wrong.v", f"{array}.")
         sim = synth.simulate([wrong], tmp_path / f"sim_{array}", "dynamic", registers=regs)
         assert caught_by_its_own_vectors(sim, array), f"a wrong connection in {array}: {sim.summary}"

@@ -91,10 +91,6 @@ def test_registers_choose_the_testbench_edge(tmp_path):
     regs = block_synth.Registers(dynamic=block_synth.BUDL_REGISTERS)
     assert regs.of("static", False) == regs.of("static") == block_synth.REGISTERS
     assert regs.of("dynamic") == block_synth.BUDL_REGISTERS
-    # Budl's registers hold every one of Budl's flip-flops.
-    from budl import build, ffspec
-    flipflops = {c for c in build.cell_names() if ffspec.is_flipflop(build.cdl_path(c))}
-    assert flipflops and flipflops <= set(block_synth.block_cells(block_synth.BUDL_REGISTERS))
     # budl_sdfrbn_1 with its clock phases exchanged: a rising-edge flip-flop.
     rising = Path(__file__).resolve().parents[1] / "cases" / "flipflops" / "dup_sdfrbp.cdl"
     mixed = tmp_path / "mixed.v"
@@ -105,16 +101,23 @@ def test_registers_choose_the_testbench_edge(tmp_path):
         block_synth.register_defines(mixed, cdl_of)
 
 
-def test_metal1_registers_are_flipflops_with_a_floorplan():
-    """block/sara_regs_budl_metal1.v instantiates Budl flip-flops only, each one whose CDL
-    carries its floorplan (*.COLUMNS, routed on GatPoly and Metal1 alone), all falling-edge."""
-    from budl import ffspec, netlist
-    regs = block_synth.METAL1_REGISTERS
+def test_budl_registers_are_the_flipflops_and_metal1_ones_outside_the_exerciser():
+    """block/sara_regs_budl.v instantiates Budl flip-flops only, all falling-edge, every one
+    of the library's among them but budl_sedfrbn_1 (row find-ff-pin-access); a branch that does
+    not name the exerciser array places a flip-flop whose CDL carries its floorplan (*.COLUMNS,
+    routed on GatPoly and Metal1 alone)."""
+    from budl import build, ffspec, netlist
+    regs = block_synth.BUDL_REGISTERS
     cells = set(block_synth.block_cells(regs)) - set(block_synth.BUDL_CELLS)
-    assert cells == {"budl_sdfrbn_1", "budl_sdfrbn_2"}
-    for cell in cells:
+    flipflops = {c for c in build.cell_names() if ffspec.is_flipflop(build.cdl_path(c))}
+    assert len(flipflops) == 7 and cells == flipflops - {"budl_sedfrbn_1"}
+    branches = re.findall(r"if \((.*?)\) begin : \w+\n\s*(budl_\w+)|end else begin : \w+\n\s*(budl_\w+)",
+                          regs.read_text())
+    outside = {a or b for cond, a, b in branches if "EXERCISER" not in cond}
+    assert outside == {"budl_sdfrbn_1", "budl_sdfrbn_2"}
+    for cell in outside:
         path = block_synth.cell_cdl(cell)
-        assert ffspec.is_flipflop(path) and netlist.read(path).columns, f"{path}: no *.COLUMNS floorplan"
+        assert netlist.read(path).columns, f"{path}: no *.COLUMNS floorplan"
     assert block_synth.register_defines(regs) == ("SARA_FALLING_EDGE",)
     assert "sg13g2_" not in regs.read_text()
 
@@ -170,14 +173,14 @@ def test_a_run_is_named_by_its_design_and_other_registers():
     the kit's registers (make block's comparison) is a run of its own, in its own ORFS folder."""
     names = {(d, l, r.name): block_orfs.OrfsRun(d, l, r).name for d, l, r in [
         ("static", "kit", block_synth.REGISTERS), ("static", "budl", block_synth.REGISTERS),
-        ("dynamic", "budl", block_synth.METAL1_REGISTERS), ("dynamic", "budl", block_synth.REGISTERS),
-        ("dynamic", "budl", block_synth.BUDL_REGISTERS)]}
+        ("dynamic", "budl", block_synth.BUDL_REGISTERS), ("dynamic", "budl", block_synth.REGISTERS),
+        ("static", "budl", block_synth.BUDL_REGISTERS)]}
     assert list(names.values()) == ["sara_static_kit", "sara_static_budl", "sara_dynamic_budl",
-                                    "sara_dynamic_budl_kit_registers", "sara_dynamic_budl_budl_registers"]
-    assert block_synth.Registers().dynamic == block_synth.METAL1_REGISTERS
+                                    "sara_dynamic_budl_kit_registers", "sara_static_budl_budl_registers"]
+    assert block_synth.Registers().dynamic == block_synth.BUDL_REGISTERS
     plan = block.orfs_plan(["static", "dynamic"], block_synth.Registers())
     assert plan == [("static", "kit", block_synth.REGISTERS), ("static", "budl", block_synth.REGISTERS),
-                    ("dynamic", "budl", block_synth.METAL1_REGISTERS), ("dynamic", "budl", block_synth.REGISTERS)]
+                    ("dynamic", "budl", block_synth.BUDL_REGISTERS), ("dynamic", "budl", block_synth.REGISTERS)]
     kit_only = block_synth.Registers(dynamic=block_synth.REGISTERS)
     assert block.orfs_plan(["dynamic"], kit_only) == [("dynamic", "budl", block_synth.REGISTERS)]
 
@@ -194,10 +197,10 @@ def _routed(registers: Path, area: float, typ: float, slow: float, pin_access: f
 def test_registers_comparison_is_budl_against_kit_in_either_order(budl_first):
     """Budl's registers' run against the kit's: area and slack differences keep their sign
     whichever run comes first, and each CPU figure stays with its run."""
-    own = _routed(block_synth.METAL1_REGISTERS, 1100.0, -0.5, -1.5, 280.0)
+    own = _routed(block_synth.BUDL_REGISTERS, 1100.0, -0.5, -1.5, 280.0)
     kit = _routed(block_synth.REGISTERS, 1000.0, -0.2, -1.0, 150.0)
     line, = block.registers_comparison([own, kit] if budl_first else [kit, own], block_synth.Registers())
-    assert "sara_dynamic_budl (block/sara_regs_budl_metal1.v) against sara_dynamic_budl_kit_registers" in line
+    assert "sara_dynamic_budl (block/sara_regs_budl.v) against sara_dynamic_budl_kit_registers" in line
     assert "cell area +10.0 %" in line
     assert f"{block_synth.CORNERS[0]} -0.300 ns; {block_synth.CORNERS[1]} -0.500 ns" in line
     assert "pin access 280.0 against 150.0 CPU s" in line

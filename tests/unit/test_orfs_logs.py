@@ -136,3 +136,27 @@ def test_a_pin_access_log_without_its_line_fails_naming_it(tmp_path, name, old, 
     _doctor(log, old, new)
     with pytest.raises(BlockError, match=error):
         block_orfs.read_pin_access(log, exit_code)
+
+
+def test_a_reused_run_takes_its_flow_time_from_the_logs_its_cdl_step_leaves(monkeypatch, tmp_path):
+    """--reuse-orfs: ORFS's make reruns the flow for the CDL when an input changed since
+    the results were made, so the run's ORFS time is read after that step.  The CDL step
+    here rewrites the route log's wall time from 3:18.03 to 9:18.03, as a rerun would."""
+    from budl import block_synth, figures
+    run = _run(monkeypatch, tmp_path / "orfs")
+    _where(run, "6_final.v").with_name("6_final.gds").write_text("")
+    monkeypatch.setattr(block_synth, "BUILD", tmp_path / "build")
+
+    def make(cmd, log, what):
+        _doctor(_where(run, "5_2_route.log"), "Elapsed time: 3:18.03", "Elapsed time: 9:18.03")
+
+    def stop(_run):
+        raise BlockError("stopped after the CDL step")
+
+    monkeypatch.setattr(block_synth, "run", make)
+    monkeypatch.setattr(block_orfs, "read_finish", stop)
+    monkeypatch.setattr(figures, "record", lambda *args, **kwargs: None)
+    views = block_orfs.BudlViews(Path("b.lef"), {}, {}, [])
+    reused = block_orfs.run_flow("static", "kit", views, reuse=True)
+    assert reused.problem == "stopped after the CDL step"
+    assert reused.seconds["orfs"] == pytest.approx(3.23 + 71.46 + 558.03)

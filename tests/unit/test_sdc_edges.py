@@ -64,10 +64,10 @@ def test_the_block_passes_the_edge_of_its_registers():
     """OpenSTA's script and ORFS's make variables carry the registers' edge."""
     from budl import block_orfs
     assert block_synth.capture_edge(block_synth.REGISTERS) == "rise"
-    assert block_synth.capture_edge(block_synth.METAL1_REGISTERS) == "fall"
+    assert block_synth.capture_edge(block_synth.BUDL_REGISTERS) == "fall"
     script = block_synth.sta_script(Path("n.v"), [Path("a.lib")], "dynamic", edge="fall")
     assert script.index("set ::env(SARA_CAPTURE_EDGE) fall") < script.index("read_sdc")
-    for registers, edge in ((block_synth.METAL1_REGISTERS, "fall"), (block_synth.REGISTERS, "rise")):
+    for registers, edge in ((block_synth.BUDL_REGISTERS, "fall"), (block_synth.REGISTERS, "rise")):
         run = block_orfs.OrfsRun("dynamic", "budl", registers)
         views = block_orfs.BudlViews(Path("b.lef"), {}, dict.fromkeys(block_synth.CORNERS, Path("b.lib")), [])
         assert f"SARA_CAPTURE_EDGE={edge}" in block_orfs.make_vars(run, views, Path("c.cdl"))

@@ -446,20 +446,20 @@ def test_a_whole_block_run_passes(monkeypatch, tmp_path):
     assert rc == 0 and "not run" not in report and "## D3L against Domino" in report
 
 
-KIT_REGS, METAL1_REGS = "block/sara_regs_kit.v", "block/sara_regs_budl_metal1.v"
+KIT_REGS, BUDL_REGS = "block/sara_regs_kit.v", "block/sara_regs_budl.v"
 
 
 @pytest.mark.parametrize("argv, skip, missing", [
     (["--no-orfs"], "", [f"ORFS static with kit, registers {KIT_REGS}: --no-orfs",
-                         f"ORFS dynamic with budl, registers {METAL1_REGS}: --no-orfs",
+                         f"ORFS dynamic with budl, registers {BUDL_REGS}: --no-orfs",
                          f"ORFS dynamic with budl, registers {KIT_REGS}: --no-orfs"]),
     (["--no-spice"], "", ["D3L against Domino on the routed blocks (SPICE): --no-spice"]),
-    ([], f"ORFS dynamic with budl, registers {METAL1_REGS}",
-     [f"ORFS dynamic with budl, registers {METAL1_REGS}: missing lef/budl.lef"]),
+    ([], f"ORFS dynamic with budl, registers {BUDL_REGS}",
+     [f"ORFS dynamic with budl, registers {BUDL_REGS}: missing lef/budl.lef"]),
     ([], f"ORFS dynamic with budl, registers {KIT_REGS}",
      [f"ORFS dynamic with budl, registers {KIT_REGS}: missing lef/budl.lef"]),
     (["--budl-lib", "none_{corner}.lib"], "", ["Yosys with Budl's cells: no Liberty with budl_qmux_1 (none found)"]),
-    (["--orfs-designs", "static"], "", [f"ORFS dynamic with budl, registers {METAL1_REGS}: not in --orfs-designs (static)",
+    (["--orfs-designs", "static"], "", [f"ORFS dynamic with budl, registers {BUDL_REGS}: not in --orfs-designs (static)",
                                         f"ORFS dynamic with budl, registers {KIT_REGS}: not in --orfs-designs (static)"]),
 ], ids=["no orfs", "no spice", "skipped run", "skipped comparison run", "no Budl mapping", "designs left out"])
 def test_a_partial_block_run_fails_and_says_what_was_not_run(monkeypatch, tmp_path, capsys, argv, skip, missing):

@@ -64,12 +64,10 @@ not run and why; four runs reach the final GDS: the static version on the kit al
 Budl's cells, and the dynamic design, the D3L, In-pair D3L, Domino and library-exerciser arrays
 side by side in one block (the exerciser is the array built of the x2 and x4 cells that the others
 leave out), each array with its own registers, control and dyn_clk and checked on its own by the
-testbench, its registers Budl's falling-edge flip-flops drawn on Metal1 alone
-(`block/sara_regs_budl_metal1.v`, the default), and the same design with the kit's registers for
-comparison; block/sara.sdc counts the I/O delays from the registers' capture edge;
-`block/sara_regs_budl.v` holds falling-edge registers with one of each of Budl's seven
-flip-flops, which the gate-level checks use for the dynamic design: docs/flipflops.md, In the
-routed block),
+testbench, its registers Budl's falling-edge flip-flops (`block/sara_regs_budl.v`, the default:
+the two drawn on Metal1 alone in every array, four of the other five once each in the exerciser),
+and the same design with the kit's registers for comparison; block/sara.sdc counts the I/O delays
+from the registers' capture edge: docs/flipflops.md, In the routed block),
 `make d3l` (D3L against Domino on the extracted cells, `reports/d3l_vs_domino.md`),
 `make unit`, `make signoff` (the sign-off tests run in parallel with pytest-xdist, the long ones
 first, each ORFS block run on its worker's share of the cores: `docs/parallel.md`; whether every

@@ -285,20 +285,33 @@ the committed `cells/CELL/CELL.lef`.
 
 ## In the routed block
 
-The dynamic design's registers are Budl's: `block/sara_regs_budl_metal1.v`
+The dynamic design's registers are Budl's: `block/sara_regs_budl.v`
 (`budl.block_synth.Registers`, the default of `python -m budl.block
---dynamic-registers`) makes every one of its 38 registers per array a
-flip-flop drawn on Metal1 alone, budl_sdfrbn_2 for every sixth and
-budl_sdfrbn_1 for the others: 152 Budl flip-flops over the four arrays, each
-with SCD and SCE tied low and Q_N open.  CI routes it to the final GDS and
-signs it off (`tests/signoff/test_block.py::test_dynamic_block_signs_off`);
-`make block` routes it again with the kit's registers
-(`block/sara_regs_kit.v`, sg13g2_dfrbpq_1 on the rising edge), as the run
-sara_dynamic_budl_kit_registers.  The Q_N left open in the block passes the
-kit's LVS with no waiver: the layout's extraction makes no cell pin for a
-net that does not reach the parent, KLayout pairs the schematic's pin with
-none, and the project's cross-reference check accepts that only where every
-instance leaves the pin open (`checks.open_everywhere`,
+--dynamic-registers`) makes every one of its 38 registers per array a Budl
+falling-edge flip-flop.  The D3L, In-pair D3L and Domino arrays take the two
+drawn on Metal1 alone, budl_sdfrbn_2 for every sixth register and
+budl_sdfrbn_1 for the others; the library-exerciser array, which holds what
+the others leave out, takes budl_sdfsbn_1, budl_sdfbbn_1, budl_edfrbn_1 and
+budl_edfrbn_2 once each (registers 12, 18, 24 and 30), the rest as the
+others.  Each has its scan inputs tied off, its enable on, an unused set
+held off, and Q_N open.  budl_sedfrbn_1 is left out: OpenROAD's pin access
+finds no access point on its SCD, which the cell's own Metal2 boxes in (row
+`find-ff-pin-access`), so the library's seventeenth cell is in no routed
+block (specification V6, figure `routed:library_cells_unused`).  The other
+four Metal2 flip-flops sit in the exerciser once each because their pin
+access is slow: OpenROAD's pin access took 850 CPU s in the run below
+against 167 with only the two Metal1 flip-flops (BLOCK-A, the same design
+before).
+
+CI routes the design to the final GDS and signs it off
+(`tests/signoff/test_block.py::test_dynamic_block_signs_off`, each array
+placing its own cells and registers); `make block` routes it again with the
+kit's registers (`block/sara_regs_kit.v`, sg13g2_dfrbpq_1 on the rising
+edge), as the run sara_dynamic_budl_kit_registers.  The Q_N left open in
+the block passes the kit's LVS with no waiver: the layout's extraction makes
+no cell pin for a net that does not reach the parent, KLayout pairs the
+schematic's pin with none, and the project's cross-reference check accepts
+that only where every instance leaves the pin open (`checks.open_everywhere`,
 `tests/signoff/test_open_output.py`).
 
 block/sara.sdc counts the input and output delays from the registers'
@@ -309,35 +322,34 @@ arrays' evaluation half a period.  Before, the delays counted from the
 rising edge for both, which gave Budl's falling-edge registers 1.0 ns less
 than the kit's for the same D3L path.
 
-`make block` with `NUM_CORES=6` on cores 2-7 (ORFS in its first run, the
-sign-off and SPICE in `make block BLOCK_ARGS=--reuse-orfs` on the same
-results; reports/block.md):
+`make block` (reports/block.md): the kit's registers from BLOCK-A
+(`NUM_CORES=6`, cores 2-7, an otherwise idle machine), Budl's from BLOCK-C
+(`NUM_CORES=4 taskset -c 2-5 make block BLOCK_ARGS=--reuse-orfs` with the
+dynamic run's ORFS results removed, so that ORFS ran it afresh):
 
 | registers | instances | cell area um2 | util % | STA+SPEF slack typ / slow ns | kit DRC | kit LVS | routed Icarus | ORFS s | pin access / detailed route CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| Budl, Metal1 alone (sara_dynamic_budl) | 1447 | 25599 | 54 | -0.483 / -1.362 | 0 | match | PASS, every array | 165 | 167 / 144 |
-| kit (sara_dynamic_budl_kit_registers) | 1117 | 19900 | 42 | -0.397 / -1.230 | 0 | match | PASS, every array | 176 | 151 / 158 |
+| Budl, block/sara_regs_budl.v (sara_dynamic_budl) | 1442 | 25516 | 54 | -0.452 / -1.316 | 0 | match | PASS, every array | 651 (4 cores) | 850 / 375 |
+| kit (sara_dynamic_budl_kit_registers) | 1117 | 19900 | 42 | -0.397 / -1.230 | 0 | match | PASS, every array | 176 (6 cores) | 151 / 158 |
 
-Budl's registers cost 28.6 % more cell area and 0.09 / 0.13 ns of slack:
+Budl's registers cost 28.2 % more cell area and 0.05 / 0.09 ns of slack:
 they are scan flip-flops (a 2:1 mux before each latch pair, 38 and 40
-sites) standing in for the kit's plain one (sg13g2_dfrbpq_1, 27 sites),
-and the flow ties each SCD and SCE low with a tie cell of its own (304
-sg13g2_tielo of 7.26 um2 in the routed netlist: 2207 of the 5699 um2
-more).  The worst
-path of either is the same kind: `d3l_dyn_clk` through its buffers, the
-interface cell and four qmux stages to an output register, half a period
-after the launch edge.
+sites for the two in most registers) standing in for the kit's plain one
+(sg13g2_dfrbpq_1, 27 sites), and the flow ties each SCD and SCE low with a
+tie cell of its own (BLOCK-C's routed netlist: 300 sg13g2_tielo and 3
+sg13g2_tiehi of 7.26 um2 each, 2200 of the 5616 um2 more).  The worst
+path of either is the same kind: `d3l_dyn_clk` or `domino_dyn_clk` through
+its buffers and the array to an output register, half a period after the
+launch edge.
 
-The other five flip-flops still carry Metal2 and are in no routed block
-(specification V6, figure `routed:library_cells_unused`): OpenROAD finds no
-access point on budl_sedfrbn_1/SCD, whose landings lie between the cell's
-own Metal2 straps (row `find-ff-pin-access`), and a D3L block routed with
-budl_sdfsbn_1, budl_sdfbbn_1, budl_edfrbn_1 and budl_edfrbn_2 among its
-registers failed the kit's DRC on M2.b where the router's Metal2 passes the
-flip-flops' own (row `find-ff-block-metal2-spacing`).  `block/sara_regs_budl.v`
-holds one of each of the seven with the kit's sg13g2_dfrbpq_1 on the
-inverted clock for the other 31, for the gate-level checks
-(`tests/signoff/test_block.py::test_dynamic_gate_level_matches_model`).
+A trial made before budl_sdfrbn_1 and budl_sdfrbn_2 were drawn on Metal1
+alone, with six of the seven flip-flops (those two then still on Metal2)
+four times each,
+failed the kit's DRC with 8 M2.b markers where the router's Metal2 passed the
+flip-flops' own.  With the present layouts no such marker comes back: the
+four Metal2 flip-flops four times each (once in each array, budl_sedfrbn_1
+left out; a diagnostic run of the dynamic design on 3 cores) gave kit DRC 0,
+LVS match and Icarus PASS, as does BLOCK-C with them once each.
 
 ## The build-time check against shipped cells
 
