@@ -299,9 +299,9 @@ finds no access point on its SCD, which the cell's own Metal2 boxes in (row
 `find-ff-pin-access`), so the library's seventeenth cell is in no routed
 block (specification V6, figure `routed:library_cells_unused`).  The other
 four Metal2 flip-flops sit in the exerciser once each because their pin
-access is slow: OpenROAD's pin access took 850 CPU s in the run below
-against 167 with only the two Metal1 flip-flops (BLOCK-A, the same design
-before).
+access is slow: OpenROAD's pin access took 867 CPU s in the run below
+against 167 in an earlier `make block` of the same design with only the two
+Metal1 flip-flops.
 
 CI routes the design to the final GDS and signs it off
 (`tests/signoff/test_block.py::test_dynamic_block_signs_off`, each array
@@ -322,25 +322,27 @@ arrays' evaluation half a period.  Before, the delays counted from the
 rising edge for both, which gave Budl's falling-edge registers 1.0 ns less
 than the kit's for the same D3L path.
 
-`make block` (reports/block.md): the kit's registers from BLOCK-A
-(`NUM_CORES=6`, cores 2-7, an otherwise idle machine), Budl's from BLOCK-C
-(`NUM_CORES=4 taskset -c 2-5 make block BLOCK_ARGS=--reuse-orfs` with the
-dynamic run's ORFS results removed, so that ORFS ran it afresh):
+`NUM_CORES=4 taskset -c 2-5 make block BLOCK_ARGS=--reuse-orfs`
+(reports/block.md as committed; every design's inputs had changed since its
+last results, so ORFS's make ran each flow afresh inside the run):
 
 | registers | instances | cell area um2 | util % | STA+SPEF slack typ / slow ns | kit DRC | kit LVS | routed Icarus | ORFS s | pin access / detailed route CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| Budl, block/sara_regs_budl.v (sara_dynamic_budl) | 1442 | 25516 | 54 | -0.452 / -1.316 | 0 | match | PASS, every array | 651 (4 cores) | 850 / 375 |
-| kit (sara_dynamic_budl_kit_registers) | 1117 | 19900 | 42 | -0.397 / -1.230 | 0 | match | PASS, every array | 176 (6 cores) | 151 / 158 |
+| Budl, block/sara_regs_budl.v (sara_dynamic_budl) | 1442 | 25516 | 54 | -0.452 / -1.316 | 0 | match | PASS, every array | 538 | 867 / 322 |
+| kit (sara_dynamic_budl_kit_registers) | 1122 | 19855 | 42 | -0.326 / -1.121 | 0 | match | PASS, every array | 408 | 557 / 439 |
 
-Budl's registers cost 28.2 % more cell area and 0.05 / 0.09 ns of slack:
+The kit's run shared the machine with a sign-off test's ORFS run on two
+other cores, and its CPU times are the higher for it: an earlier `make
+block` of the same design with the kit's registers on an otherwise idle
+machine spent 151 CPU s in pin access and 158 in detailed route.
+
+Budl's registers cost 28.5 % more cell area and 0.13 / 0.20 ns of slack:
 they are scan flip-flops (a 2:1 mux before each latch pair, 38 and 40
 sites for the two in most registers) standing in for the kit's plain one
 (sg13g2_dfrbpq_1, 27 sites), and the flow ties each SCD and SCE low with a
-tie cell of its own (BLOCK-C's routed netlist: 300 sg13g2_tielo and 3
-sg13g2_tiehi of 7.26 um2 each, 2200 of the 5616 um2 more).  The worst
-path of either is the same kind: `d3l_dyn_clk` or `domino_dyn_clk` through
-its buffers and the array to an output register, half a period after the
-launch edge.
+tie cell of its own (300 sg13g2_tielo and 3 sg13g2_tiehi of 7.26 um2 each
+in the routed netlist, 2200 of the 5661 um2 more).  The worst array of
+either is the Domino one (reports/block.md, slack by array).
 
 A trial made before budl_sdfrbn_1 and budl_sdfrbn_2 were drawn on Metal1
 alone, with six of the seven flip-flops (those two then still on Metal2)
@@ -349,7 +351,7 @@ failed the kit's DRC with 8 M2.b markers where the router's Metal2 passed the
 flip-flops' own.  With the present layouts no such marker comes back: the
 four Metal2 flip-flops four times each (once in each array, budl_sedfrbn_1
 left out; a diagnostic run of the dynamic design on 3 cores) gave kit DRC 0,
-LVS match and Icarus PASS, as does BLOCK-C with them once each.
+LVS match and Icarus PASS, as does the run above with them once each.
 
 ## The build-time check against shipped cells
 
