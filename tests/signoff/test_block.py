@@ -221,10 +221,11 @@ def test_dynamic_block_signs_off(tmp_path):
     exerciser arrays side by side, each with its own registers, control and dyn_clk) signed
     off as one block (signed_off_budl_block), each array placing its own cells and Budl's
     flip-flops (its registers), the exerciser the x2 and x4 cells and four of the five
-    flip-flops that the others leave out.
-    Each flip-flop's Q_N is open: LVS matches with no waiver (checks.open_everywhere).  Then the faults, each caught where it was
-    planted.  Icarus, for each array: one wrong connection among its registers' D pins fails
-    that array's vectors and no other's; in the exerciser, two inputs of one instance
+    flip-flops that the others leave out.  Each flip-flop's Q_N is open; LVS's cross-reference
+    check accepts a schematic pin without a layout partner only where every instance leaves it
+    open (checks.open_everywhere).  Then the faults, each caught where it was planted.  Icarus,
+    for each array: one wrong connection among its registers' D pins fails that array's
+    vectors and no other's; in the exerciser, two inputs of one instance
     exchanged, for each of its Budl cell kinds in turn (the vectors reach every stage).  LVS
     fails when one budl_qmux_4 of the reference is a budl_qmux_2 (same pins and function, only
     the output stage's devices differ) and when one budl_d3lqmux_2 is a budl_d3lqmux_1."""
